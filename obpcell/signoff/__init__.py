@@ -1,0 +1,1 @@
+"""Sign-off wrappers: one module per tool (Magic DRC, KLayout DRC, Magic extraction, netgen LVS)."""

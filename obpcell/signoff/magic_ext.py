@@ -1,0 +1,147 @@
+"""Magic extraction to SPICE, for LVS ("lvs") or with R and C parasitics ("rc").
+
+One Magic session reads the GDS once and extracts every requested cell: start-up and GDS
+reading dominate the runtime for small cells, so a library is extracted in one call.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from obpcell.signoff.tools import executable, kit
+
+MODES = ("lvs", "rc")
+SENTINEL = "OBP_MAGIC_EXT_DONE"
+
+# Per mode, the ext2spice (and extresist) commands after `extract all`. `%(out)s` is the
+# output file. rc: extresist needs the .sim/.nodes files of ext2sim; `subcircuit top on`
+# gives the .subckt wrapper that the lvs mode writes by itself.
+_MODE_TCL = {
+    "lvs": """
+        ext2spice lvs
+        ext2spice -o %(out)s
+""",
+    "rc": """
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice cthresh 0
+        ext2spice rthresh 0
+        ext2spice subcircuit top on
+        ext2spice extresist on
+        ext2spice -o %(out)s
+""",
+}
+
+
+class MagicExtError(RuntimeError):
+    pass
+
+
+def tcl_word(s: str) -> str:
+    """A Tcl brace-quoted word; refuses what braces cannot quote safely."""
+    if any(ch in s for ch in "{}\\\n"):
+        raise MagicExtError(f"cannot pass {s!r} to Magic (braces, backslash or newline)")
+    return "{" + s + "}"
+
+
+def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
+               ref_spice: dict[str, Path]) -> str:
+    """The Tcl for one session. Each cell is extracted in `outdir` (Magic writes .ext/.sim
+    files into the current directory) into outdir/<cell>.spice."""
+    lines = [
+        "if {[catch {",
+        f"    gds read {tcl_word(str(gds))}",
+        f"    cd {tcl_word(str(outdir))}",
+    ]
+    for cell in cells:
+        c = tcl_word(cell)
+        lines += [
+            f"    if {{[cellname list exists {c}] eq \"0\"}} {{ error \"cell {cell} not found\" }}",
+            f"    load {c}",
+            "    select top cell",
+        ]
+        if cell in ref_spice:
+            # port order follows the reference subckt instead of label reading order
+            lines.append(f"    readspice {tcl_word(str(Path(ref_spice[cell]).resolve()))}")
+        lines += ["    extract path .", "    extract all"]
+        lines.append(_MODE_TCL[mode] % {"out": tcl_word(str(outdir / f"{cell}.spice"))})
+        lines.append(f"    puts \"OBP_EXT_CELL_DONE\\t{cell}\"")
+    lines += [
+        f"    puts {SENTINEL}",
+        "} err]} {",
+        "    puts \"OBP_MAGIC_ERROR\\t$err\"",
+        "}",
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
+            ref_spice: dict[str, Path] | None = None, timeout: float = 1800) -> dict[str, Path]:
+    """Extract `cells` of `gds`; returns {cell: workdir/<mode>/<cell>.spice}.
+
+    ref_spice maps a cell to a reference netlist holding its .subckt, read before the
+    extraction so the extracted ports come out in the reference order.
+    """
+    if mode not in MODES:
+        raise ValueError(f"unknown mode {mode!r}; use one of {MODES}")
+    if not cells:
+        raise ValueError("no cells to extract")
+    ref_spice = dict(ref_spice or {})
+    for cell, ref in ref_spice.items():
+        if not Path(ref).is_file():
+            raise MagicExtError(f"reference netlist for {cell} not found: {ref}")
+    k = kit()
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise MagicExtError(f"magic extract: no GDS file {gds}")
+    workdir = Path(workdir).resolve()
+    outdir = workdir / mode
+    outdir.mkdir(parents=True, exist_ok=True)
+    outs = {c: outdir / f"{c}.spice" for c in cells}
+    for p in outs.values():
+        p.unlink(missing_ok=True)  # a stale netlist must not pass for a fresh one
+    tcl = workdir / f"magic_ext_{mode}.tcl"
+    tcl.write_text(ext_script(gds, cells, outdir, mode, ref_spice))
+    log = workdir / f"magic_ext_{mode}.log"
+    cmd = [executable("magic"), "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(tcl)]
+    try:
+        p = subprocess.run(cmd, cwd=outdir, env=k.env(), stdin=subprocess.DEVNULL,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise MagicExtError(f"magic extract {gds}: timed out after {timeout} s") from e
+    log.write_text(p.stdout)
+    out_lines = p.stdout.splitlines()
+    errs = [l for l in out_lines if l.startswith("OBP_MAGIC_ERROR")]
+    if errs:
+        raise MagicExtError(f"magic extract {gds}: {errs[0].split(chr(9), 1)[-1]} (log {log})")
+    if p.returncode != 0 or SENTINEL not in out_lines:
+        raise MagicExtError(f"magic extract {gds}: did not finish (exit {p.returncode}, log {log})")
+    for cell, path in outs.items():
+        if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.I | re.M):
+            raise MagicExtError(f"magic extract {gds}: no netlist with .subckt {cell} at {path} (log {log})")
+    return outs
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="Magic extraction of cells of a GDS to SPICE")
+    ap.add_argument("gds", type=Path)
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--mode", choices=MODES, default="lvs")
+    ap.add_argument("--workdir", type=Path, default=Path("build/signoff/magic_ext"))
+    ap.add_argument("--ref", type=Path, help="reference netlist holding the cells' .subckt")
+    a = ap.parse_args(argv)
+    refs = {c: a.ref for c in a.cells} if a.ref else None
+    for cell, path in extract(a.gds, a.cells, a.workdir, a.mode, refs).items():
+        print(f"{cell}: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
