@@ -202,6 +202,8 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         y0 = bar["bottom"].top if "bottom" in bar else -endcap
         y1 = bar["top"].bottom if "top" in bar else p.w + endcap
         g.add("poly", db.Box(glo, min(y0, -endcap), ghi, max(y1, p.w + endcap)))
+    if not ends:  # an uncontacted gate is pinned on its end cap
+        g.label("G", "poly", db.Box(gates[0][0], p.w, gates[0][1], p.w + endcap))
 
     # implants and wells
     imp = diff.enlarged(rt.get(ENCLOSURE, "nsdm", "diff"), rt.get(ENCLOSURE, "nsdm", "diff"))

@@ -57,7 +57,10 @@ class MagicError(RuntimeError):
 def parse_magic_drc(text: str) -> list[DrcError]:
     """Turn the script's OBP_DRC_BOX lines into DrcErrors in microns.
 
-    Raises if the scale line is missing, since boxes without it cannot be placed.
+    `drc listall why` can list the very same box twice for one rule (seen for licon.11
+    with a diff contact 0.05 from a gate); such exact repeats are dropped so
+    that counts mean distinct error boxes. Raises if the scale line is missing, since
+    boxes without it cannot be placed.
     """
     scale = None
     raw: list[tuple[list[int], str]] = []
@@ -66,7 +69,9 @@ def parse_magic_drc(text: str) -> list[DrcError]:
         if parts[0] == "OBP_DRC_SCALE":
             scale = float(parts[1])
         elif parts[0] == "OBP_DRC_BOX":
-            raw.append(([int(v) for v in parts[1].split()], parts[2].strip()))
+            entry = ([int(v) for v in parts[1].split()], parts[2].strip())
+            if entry not in raw:
+                raw.append(entry)
     if scale is None:
         raise MagicError("Magic printed no OBP_DRC_SCALE line")
     errors = []

@@ -58,10 +58,12 @@ def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
         f"    gds read {tcl_word(str(gds))}",
         f"    cd {tcl_word(str(outdir))}",
     ]
+    for cell in cells:  # all checked before any extraction starts
+        c = tcl_word(cell)
+        lines.append(f"    if {{[cellname list exists {c}] eq \"0\"}} {{ error \"cell {cell} not found\" }}")
     for cell in cells:
         c = tcl_word(cell)
         lines += [
-            f"    if {{[cellname list exists {c}] eq \"0\"}} {{ error \"cell {cell} not found\" }}",
             f"    load {c}",
             "    select top cell",
         ]

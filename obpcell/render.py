@@ -1,0 +1,33 @@
+"""PNG pictures of cells with the kit's layer colours (klayout.lay, no display needed)."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.lay as lay
+
+
+def kit_layer_props() -> Path | None:
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    p = Path(root) / pdk / "libs.tech" / "klayout" / "tech" / f"{pdk}.lyp" if root else None
+    return p if p and p.is_file() else None
+
+
+def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: int = 600) -> Path:
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    props = kit_layer_props()
+    if props:
+        view.load_layer_props(str(props))
+    layout = view.cellview(0).layout()
+    if not layout.has_cell(cell):
+        raise ValueError(f"render: no cell '{cell}' in {gds}")
+    view.select_cell(layout.cell(cell).cell_index(), 0)
+    view.max_hier()
+    view.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    tmp = png.with_suffix(".tmp.png")
+    view.save_image(str(tmp), width_px, height_px)
+    tmp.replace(png)
+    return png
