@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, RuleError, RuleTable, layer
+from .rules import ENCLOSURE, ENCLOSURE_ONE_DIR, GRID_NM, SIZE, SPACE, RuleError, RuleTable, layer
 
 CUT_LAYERS = ("licon1", "mcon", "via", "via2")
 
@@ -105,7 +105,7 @@ def emit(layout: db.Layout, name: str, geom: Geometry) -> db.Cell:
 
 
 # ---------------------------------------------------------------- cut arrays
-def grid_floor(v: int, grid: int = 5) -> int:
+def grid_floor(v: int, grid: int = GRID_NM) -> int:
     return (v // grid) * grid
 
 

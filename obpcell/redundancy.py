@@ -137,7 +137,7 @@ def _netlist(layout: db.Layout, cell: db.Cell):
     return l2n, lay
 
 
-def check_cell(layout: db.Layout, cell_name: str, rt: RuleTable) -> CellReport:
+def flat_copy(layout: db.Layout, cell_name: str) -> tuple[db.Layout, db.Cell]:
     if not layout.has_cell(cell_name):
         raise ValueError(f"redundancy: no cell '{cell_name}' in the layout")
     work = db.Layout()
@@ -145,29 +145,37 @@ def check_cell(layout: db.Layout, cell_name: str, rt: RuleTable) -> CellReport:
     flat = work.create_cell(cell_name)
     flat.copy_tree(layout.cell(cell_name))
     flat.flatten(-1, True)
+    return work, flat
+
+
+def sites(reg: dict[str, db.Region]):
+    """(landing, site region, cuts in it) for every landing site that holds a cut."""
+    for ld in LANDINGS:
+        cuts_all = reg[ld.cut]
+        for site_poly in (reg[ld.lower] & reg[ld.upper]).each():
+            site = db.Region(site_poly)
+            cuts = [p for p in cuts_all.interacting(site).each() if not (db.Region(p) & site).is_empty()]
+            if cuts:
+                yield ld, site, cuts
+
+
+def check_cell(layout: db.Layout, cell_name: str, rt: RuleTable) -> CellReport:
+    work, flat = flat_copy(layout, cell_name)
     reg = _regions(work, flat)
     l2n, lay = _netlist(work, flat)
     rep = CellReport(cell_name)
-    for ld in LANDINGS:
-        cuts_all = reg[ld.cut]
-        landing = reg[ld.lower] & reg[ld.upper]
-        for site_poly in landing.each():
-            site = db.Region(site_poly)
-            cuts = cuts_all.interacting(site)  # cuts touching this site
-            cuts = db.Region([p for p in cuts.each() if not (db.Region(p) & site).is_empty()])
-            n = cuts.count()
-            if n == 0:
-                continue
-            first = next(iter(cuts.each()))
-            net = l2n.probe_net(lay[ld.cut], first.bbox().center())
-            name = net.expanded_name() if net else "?"
-            per = rep.cuts.setdefault(name, {})
-            per[ld.cut] = per.get(ld.cut, 0) + n
-            if n == 1 and two_fit(rt, reg, ld, site):
-                s = rep.singles.setdefault(name, {})
-                s[ld.cut] = s.get(ld.cut, 0) + 1
-                c = first.bbox().center()
-                rep.flags.append(Flag(cell_name, name, ld.cut, c.x * layout.dbu, c.y * layout.dbu))
+    for ld, site, cuts in sites(reg):
+        n = len(cuts)
+        first = cuts[0]
+        net = l2n.probe_net(lay[ld.cut], first.bbox().center())
+        name = net.expanded_name() if net else "?"
+        per = rep.cuts.setdefault(name, {})
+        per[ld.cut] = per.get(ld.cut, 0) + n
+        if n == 1 and two_fit(rt, reg, ld, site):
+            s = rep.singles.setdefault(name, {})
+            s[ld.cut] = s.get(ld.cut, 0) + 1
+            c = first.bbox().center()
+            rep.flags.append(Flag(cell_name, name, ld.cut, c.x * layout.dbu, c.y * layout.dbu))
     return rep
 
 

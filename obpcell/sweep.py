@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .geometry import Geometry, emit
+from .geometry import Geometry, emit, grid_floor
 from .pcells import PCELLS
 from .pcells.fet import FetParams
 from .pcells.guard_ring import guard_ring_params, draw_guard_ring
@@ -94,7 +94,7 @@ def body_tap(rt: RuleTable, fet_geom: Geometry, polarity: str) -> Geometry:
     imp_fet = fet_geom.bbox("nsdm", "psdm")
     imp_tap = tap.bbox("nsdm", "psdm")
     dx = imp_fet.left - rt.get(SPACE, "nsdm") - imp_tap.right
-    dy = (imp_fet.center().y - imp_tap.center().y) // 5 * 5
+    dy = grid_floor(imp_fet.center().y - imp_tap.center().y)
     return tap.transformed(db.Trans(dx, dy))
 
 
@@ -122,8 +122,8 @@ def ring_case(rt: RuleTable, params: dict) -> Geometry:
     if fb.width() + 2 * need > p.inner_w or fb.height() + 2 * need > p.inner_h:
         raise ValueError(f"guard ring opening {p.inner_w}x{p.inner_h} nm too small for {device} "
                          f"({fb.width()}x{fb.height()} nm plus {need} nm each side)")
-    dx = (p.inner_w - fb.width()) // 2 // 5 * 5 - fb.left
-    dy = (p.inner_h - fb.height()) // 2 // 5 * 5 - fb.bottom
+    dx = grid_floor((p.inner_w - fb.width()) // 2) - fb.left
+    dy = grid_floor((p.inner_h - fb.height()) // 2) - fb.bottom
     out = Geometry()
     out.merge(ring)
     out.merge(fet, db.Trans(dx, dy))
@@ -170,7 +170,7 @@ def write_sweep(out_dir: Path, pcells=None) -> dict[str, list[Case]]:
         layout.dbu = 0.001
         top, cases = build_sweep(pcell, layout)
         gds, meta = out_dir / f"{pcell}.gds", out_dir / f"{pcell}.json"
-        tmp = out_dir / f".{pcell}.gds.tmp"
+        tmp = out_dir / f".tmp-{pcell}.gds"
         layout.write(str(tmp), db.SaveLayoutOptions())
         tmp.replace(gds)
         tmpj = out_dir / f".{pcell}.json.tmp"

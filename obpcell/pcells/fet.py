@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, centred_1d, fit_1d, fit_cuts, grow_to_width
+from ..geometry import Geometry, bbox_of, centred_1d, fit_1d, fit_cuts, grid_floor, grow_to_width
 from ..rules import AREA, ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from . import params as P
 
@@ -26,6 +26,8 @@ DEVICES = {
 MAX_W_NM = 100_000
 MAX_L_NM = 20_000
 MAX_NF = 64
+MAX_SD_COLS = 8
+MAX_GATE_CUTS = 64
 GATE_CONTACTS = ("top", "bottom", "both", "none")
 
 
@@ -71,7 +73,7 @@ def fet_params(rt: RuleTable, device: str, w_um: float, l_um: float, nf: int = 1
     w = P.length_dbu(pc, "w_um", w_um, rt.get(WIDTH, "gate"), MAX_W_NM, rt.rule_id(WIDTH, "gate"))
     l = P.length_dbu(pc, "l_um", l_um, rt.get(WIDTH, "poly"), MAX_L_NM, rt.rule_id(WIDTH, "poly"))
     nf = P.count(pc, "nf", nf, 1, MAX_NF, "pcell")
-    sd_cols = P.count(pc, "sd_cols", sd_cols, 1, 8, "pcell")
+    sd_cols = P.count(pc, "sd_cols", sd_cols, 1, MAX_SD_COLS, "pcell")
     fit = sd_rows_that_fit(rt, w)
     if sd_rows is None:
         sd_rows = fit
@@ -81,7 +83,7 @@ def fet_params(rt: RuleTable, device: str, w_um: float, l_um: float, nf: int = 1
     if gate_contact == "none" and nf > 1:
         raise P.PCellParameterError(pc, "gate_contact", gate_contact, "pcell",
                                     "'none' only with nf=1 (fingers must be joined)")
-    gate_cuts = P.count(pc, "gate_cuts", gate_cuts, 1, 64, "pcell")
+    gate_cuts = P.count(pc, "gate_cuts", gate_cuts, 1, MAX_GATE_CUTS, "pcell")
     for name, v in (("share_left", share_left), ("share_right", share_right)):
         if not isinstance(v, bool):
             raise P.PCellParameterError(pc, name, v, "pcell", "True or False")
@@ -139,7 +141,7 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         elif k == p.nf and not p.share_right:
             x0 = lo + to_gate
         else:
-            x0 = lo + ((hi - lo) - colw) // 2 // 5 * 5
+            x0 = lo + grid_floor(((hi - lo) - colw) // 2)
         cols_x = [x0 + i * (cut + cs) for i in range(p.sd_cols)]
         cuts = [db.Box(cx, cy, cx + cut, cy + cut) for cy in rows_y for cx in cols_x]
         term = node_terminal(k)
@@ -236,7 +238,7 @@ def _gate_bar(rt: RuleTable, p: FetParams, gates, side: str, g: Geometry,
     need = p.gate_cuts * cut + (p.gate_cuts - 1) * rt.get(SPACE, "licon1") + 2 * e8
     if xr - xl < need:
         grow = need - (xr - xl)
-        xl -= (grow // 2) // 5 * 5
+        xl -= grid_floor(grow // 2)
         xr = xl + max(need, gates[-1][1] - xl)
     poly_bar = db.Box(xl, y - e8a, xr, y + cut + e8a)
     cuts = fit_cuts(rt, "licon1", poly_bar, ("poly", "li1"))

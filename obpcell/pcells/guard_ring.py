@@ -10,12 +10,13 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, fit_1d
+from ..geometry import Geometry, fit_1d, grid_floor
 from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
 from . import params as P
 
 KINDS = {"p": "psdm", "n": "nsdm"}
 MAX_NM = 200_000
+MAX_RING_W_NM = 10_000
 
 
 @dataclass(frozen=True)
@@ -45,7 +46,7 @@ def guard_ring_params(rt: RuleTable, kind: str, inner_w_um: float, inner_h_um: f
     ih = P.length_dbu("guard_ring", "inner_h_um", inner_h_um, lo, MAX_NM, rt.rule_id(SPACE, "nsdm"))
     if ring_w_um is None:
         ring_w_um = min_ring_width(rt) / 1000
-    rw = P.length_dbu("guard_ring", "ring_w_um", ring_w_um, min_ring_width(rt), 10_000,
+    rw = P.length_dbu("guard_ring", "ring_w_um", ring_w_um, min_ring_width(rt), MAX_RING_W_NM,
                       rt.rule_id(ENCLOSURE, "tap", "licon1"))
     if not isinstance(net, str) or not net:
         raise P.PCellParameterError("guard_ring", "net", net, "pcell", "a non-empty net name")
@@ -62,7 +63,7 @@ def draw_guard_ring(rt: RuleTable, p: GuardRingParams) -> Geometry:
         g.add("tap", s)
     cut, cs = rt.get(SIZE, "licon1"), rt.get(SPACE, "licon1")
     e0, e1 = rt.get(ENCLOSURE, "tap", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "tap", "licon1")
-    off = (rw - cut) // 2 // 5 * 5          # cut offset across the ring
+    off = grid_floor((rw - cut) // 2)         # cut offset across the ring
     li_e, li_e1 = rt.get(ENCLOSURE, "li1", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "li1", "licon1")
     end = max(e1, off - li_e + li_e1)       # licon.7 in the tap and li.5 where the li band turns
     cuts = []

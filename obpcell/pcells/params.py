@@ -7,6 +7,8 @@ from __future__ import annotations
 
 from ..rules import GRID_NM, RuleTable, um_to_dbu
 
+FLOAT_TOL_NM = 1e-6   # a value in um is on the nm grid if it is this close to it
+
 
 class PCellParameterError(ValueError):
     def __init__(self, pcell: str, param: str, value, rule_id: str, legal: str):
@@ -20,7 +22,7 @@ def length_dbu(pcell: str, param: str, value_um: float, lo_nm: int, hi_nm: int, 
         raise PCellParameterError(pcell, param, value_um, rule_id, "a number in um")
     nm = um_to_dbu(value_um)
     legal = f"{lo_nm / 1000:.3f} .. {hi_nm / 1000:.3f} um on the {GRID_NM} nm grid"
-    if abs(nm - value_um * 1000) > 1e-6 or nm % GRID_NM:
+    if abs(nm - value_um * 1000) > FLOAT_TOL_NM or nm % GRID_NM:
         raise PCellParameterError(pcell, param, value_um, "grid", legal)
     if not lo_nm <= nm <= hi_nm:
         raise PCellParameterError(pcell, param, value_um, rule_id, legal)

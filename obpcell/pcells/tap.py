@@ -15,6 +15,7 @@ from . import params as P
 
 KINDS = {"ptap": ("psdm", False), "ntap": ("nsdm", True)}
 MAX_NM = 100_000
+UM2_PER_NM2 = 1e-6
 
 
 @dataclass(frozen=True)
@@ -34,12 +35,13 @@ def tap_params(rt: RuleTable, kind: str, w_um: float | None = None, h_um: float 
     if w_um is None:
         w_um = (cut + 2 * rt.get(ENCLOSURE_ONE_DIR, "tap", "licon1")) / 1000
     if h_um is None:
-        h_um = max(cut + 2 * rt.get(ENCLOSURE, "tap", "licon1"), -(-rt.get(AREA, "tap") // int(w_um * 1000) // 5) * 5) / 1000
+        h_um = max(cut + 2 * rt.get(ENCLOSURE, "tap", "licon1"),
+                   rt.min_length_for_area("tap", round(w_um * 1000))) / 1000
     w = P.length_dbu(kind, "w_um", w_um, rt.get(WIDTH, "diff"), MAX_NM, rt.rule_id(WIDTH, "diff"))
     h = P.length_dbu(kind, "h_um", h_um, rt.get(WIDTH, "diff"), MAX_NM, rt.rule_id(WIDTH, "diff"))
     if w * h < rt.get(AREA, "tap"):
-        raise P.PCellParameterError(kind, "w_um*h_um", round(w * h / 1e6, 5), rt.rule_id(AREA, "tap"),
-                                    f">= {rt.get(AREA, 'tap') / 1e6} um^2")
+        raise P.PCellParameterError(kind, "w_um*h_um", f"{w * h * UM2_PER_NM2:.4f} um^2",
+                                    rt.rule_id(AREA, "tap"), f">= {rt.get(AREA, 'tap') * UM2_PER_NM2:.5f} um^2")
     if not fit_cuts(rt, "licon1", db.Box(0, 0, w, h), ("tap",)):
         raise P.PCellParameterError(kind, "w_um/h_um", (w_um, h_um), rt.rule_id(ENCLOSURE_ONE_DIR, "tap", "licon1"),
                                     "large enough for one licon: 0.17 um plus 0.12 um on one pair of sides"

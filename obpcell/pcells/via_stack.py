@@ -18,6 +18,7 @@ CONDUCTORS = ("poly", "li1", "met1", "met2", "met3")
 CUTS = (("licon1", "licon1"), ("mcon", "mcon"), ("via", "via"), ("via2", "via2"))
 AREA_LAYERS = ("li1", "met1", "met2", "met3")
 MAX_NM = 50_000
+MAX_CUTS = 32
 
 
 @dataclass(frozen=True)
@@ -43,8 +44,8 @@ def via_stack_params(rt: RuleTable, bottom: str = "li1", top: str = "met2", cuts
     P.rule_table("via_stack", rt)
     P.choice("via_stack", "bottom", bottom, CONDUCTORS[:-1])
     P.choice("via_stack", "top", top, CONDUCTORS[CONDUCTORS.index(bottom) + 1:])
-    P.count("via_stack", "cuts_x", cuts_x, 1, 32, "pcell")
-    P.count("via_stack", "cuts_y", cuts_y, 1, 32, "pcell")
+    P.count("via_stack", "cuts_x", cuts_x, 1, MAX_CUTS, "pcell")
+    P.count("via_stack", "cuts_y", cuts_y, 1, MAX_CUTS, "pcell")
     w = h = None
     if w_um is not None:
         w = P.length_dbu("via_stack", "w_um", w_um, 1, MAX_NM, "pcell")

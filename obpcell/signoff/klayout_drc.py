@@ -73,19 +73,17 @@ def _value_bbox(v: rdb.RdbItemValue) -> kdb.DBox | None:
     return None
 
 
-def placements(gds: Path, top: str, cell: str) -> list[kdb.DCplxTrans]:
+def placements(ly: kdb.Layout, top: str, cell: str) -> list[kdb.DCplxTrans]:
     """Every transformation (microns) that places layout cell `cell` in `top`.
 
     The kit decks run in deep mode: an error that holds in every placement of a sub-cell
     is reported once, in that sub-cell, and the report names only one example placement.
     The full list is therefore taken from the GDS itself.
     """
-    ly = kdb.Layout()
-    ly.read(str(gds))
     t = ly.cell(top)
     c = ly.cell(cell)
     if t is None or c is None:
-        raise KlayoutDrcError(f"{gds}: no cell {top if t is None else cell!r}")
+        raise KlayoutDrcError(f"layout has no cell {top if t is None else cell!r}")
     if c.cell_index() == t.cell_index():
         return [kdb.DCplxTrans()]
     it = t.begin_instances_rec()
@@ -109,7 +107,8 @@ def parse_lyrdb(report: Path, engine: str, top: str, gds: Path) -> list[DrcError
     if db.top_cell_name and db.top_cell_name != top:
         raise KlayoutDrcError(f"{report}: checked top cell {db.top_cell_name!r}, expected {top!r}")
     errors = []
-    trans_cache: dict[str, list[kdb.DCplxTrans]] = {}
+    trans_cache: dict[str, list[kdb.DCplxTrans]] = {top: [kdb.DCplxTrans()]}
+    layout: kdb.Layout | None = None  # read only if an error sits in a sub-cell
     for item in db.each_item():
         cat = db.category_by_id(item.category_id())
         boxes = [b for b in map(_value_bbox, item.each_value()) if b is not None]
@@ -126,7 +125,10 @@ def parse_lyrdb(report: Path, engine: str, top: str, gds: Path) -> list[DrcError
                                   "cannot place it in the top cell")
         name = rc.layout_name() or rc.name()
         if name not in trans_cache:
-            trans_cache[name] = placements(gds, top, name)
+            if layout is None:
+                layout = kdb.Layout()
+                layout.read(str(gds))
+            trans_cache[name] = placements(layout, top, name)
         for t in trans_cache[name]:
             tb = t * bb
             errors.append(DrcError(engine, cat.name(), msg,

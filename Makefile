@@ -1,0 +1,42 @@
+# obpcell flow: source -> GDS -> DRC -> extraction -> LVS -> reports.
+#   make        install the pinned Python packages into .venv and build the library and its reports
+#   make test   the same build, then every test (this is what .ci/run calls)
+# Everything under build/ is rebuilt from source; nothing there is committed.
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV   := .venv
+PY     := $(VENV)/bin/python
+BUILD  := build
+JOBS   ?= $(shell nproc)
+STAMP  := $(VENV)/.installed
+
+export PYTHONPATH := $(CURDIR)
+export PDK ?= sky130A
+
+.PHONY: all venv sweep signoff pictures test clean
+
+all: signoff pictures
+
+venv: $(STAMP)
+$(STAMP): requirements.txt
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the folder that holds $(PDK))"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# 1. PCell sweep GDS from source
+sweep: $(STAMP)
+	$(PY) -m obpcell.sweep $(BUILD)/sweep
+
+# 2-4. DRC (Magic, two KLayout decks), extraction + LVS of every FET, cut redundancy
+signoff: $(STAMP)
+	$(PY) -m obpcell.check_pcells $(BUILD) --jobs $(JOBS)
+
+pictures: signoff
+	$(PY) -m obpcell.pictures $(BUILD)
+
+test: signoff
+	$(PY) -m pytest -q -n $(JOBS) tests
+
+clean:
+	rm -rf $(BUILD)
