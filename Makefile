@@ -35,7 +35,7 @@ signoff: $(STAMP)
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
-test: signoff
+test: signoff pictures
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

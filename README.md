@@ -1,0 +1,112 @@
+# obpcell
+
+A yield-first standard-cell library for SkyWater SKY130, generated from Python on
+`klayout.db`. Every layout is drawn by the project's own PCells from one rule table; no
+kit cell is copied. The PDK processes under `$PDK_ROOT` are the only outside input.
+
+## Set-up and use
+
+On a machine with the tools listed below and `PDK_ROOT` set (the folder that holds `sky130A`):
+
+```sh
+make          # installs the pinned Python packages into .venv, builds the sweep, signs it off, draws the pictures
+make test     # the same build, then every test (this is what .ci/run calls)
+```
+
+Other targets: `make sweep` (GDS only), `make signoff` (DRC, LVS, redundancy), `make pictures`,
+`make clean`. `JOBS=N` sets the parallelism (default `nproc`).
+Everything under `build/` is rebuilt from source on every run and never committed.
+
+One PCell instance from the command line (a bad parameter stops with the PCell, the
+parameter, the rule ID and the legal range, and writes nothing):
+
+```sh
+PYTHONPATH=. .venv/bin/python -m obpcell.pcell_cli nfet_01v8 w_um=0.65 l_um=0.15 nf=2 -o nfet.gds
+# nfet_01v8 D: 2 licon1, 2 mcon / G: 2 licon1 / S: 4 licon1, 4 mcon
+PYTHONPATH=. .venv/bin/python -m obpcell.pcell_cli nfet_01v8 w_um=0.3 l_um=0.15 -o x.gds
+# error: nfet_01v8: parameter w_um=0.3 violates difftap.2; legal: 0.420 .. 100.000 um on the 5 nm grid
+```
+
+The contact-redundancy report on any layout:
+`PYTHONPATH=. .venv/bin/python -m obpcell.redundancy LAYOUT.gds CELL [--margin-nm N]`.
+
+## What exists
+
+| where | what |
+|---|---|
+| `obpcell/rules.py` | the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened) |
+| `obpcell/geometry.py` | layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell |
+| `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default) |
+| `obpcell/template.py` | the row template (below) |
+| `obpcell/sweep.py` | the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm |
+| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py` |
+| `obpcell/check_pcells.py` | the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt` |
+| `obpcell/reference.py` | FET reference netlists written from the parameters (not from the layout) |
+| `obpcell/redundancy.py` | single cuts where a second would fit, per cell and net, read from the layout |
+| `obpcell/faults.py` | planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted |
+| `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
+| `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
+
+## Row template
+
+![row template](docs/row_template.png)
+
+| item | value |
+|---|---|
+| row height | 4.08 um = 12 tracks of 0.34 um |
+| SITE `obpcell_site` | 0.46 um wide (written to the LEF with the row cells) |
+| power rails | met1, 0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges |
+| n-well | from y = 2.04 um to 0.20 um past the top edge (merges with the row flipped about VPWR) |
+| select boundary | nsdm below, psdm above y = 2.04 um in every cell |
+| li1 signal pins | centred on x = 0.23 + k*0.46 um, y = 0.17 + k*0.34 um |
+| power clocks | VPC on met2 centred on track 4 (y = 1.53 um), VPCB on track 7 (y = 2.55 um), 0.48 um wide, clear of the met1 rails |
+| `areaid.standardc`, `prBoundary` | the whole cell, (0, 0) to (width, 4.08 um) |
+
+The picture (`make pictures` writes it to `build/reports/row_template.png`) shows a
+four-site frame: rails, n-well, implants, the VPC/VPCB met2 tracks and the li1 pin grid.
+
+## PCell sign-off
+
+`make signoff` builds every sweep instance from source and checks it; the table below is
+`build/reports/pcell_signoff.md` from `make test` on the 8-core machine (wall time 13 s):
+
+| PCell | cases | Magic drc(full) | KLayout _mr (feol+beol) | KLayout lydrc (FEOL on) | LVS match | W/L/nf | single cuts where two fit |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 32 | 0 | 0 | 0 | 32/32 | 32/32 | 0 |
+| pfet_01v8 | 32 | 0 | 0 | 0 | 32/32 | 32/32 | 0 |
+| pfet_01v8_hvt | 32 | 0 | 0 | 0 | 32/32 | 32/32 | 0 |
+| ptap | 22 | 0 | 0 | 0 | - | - | 0 |
+| ntap | 22 | 0 | 0 | 0 | - | - | 0 |
+| guard_ring | 22 | 0 | 0 | 0 | - | - | 0 |
+| via_stack | 24 | 0 | 0 | 0 | - | - | 0 |
+
+- DRC counts are error boxes from the tools' own reports, attributed to the instance they lie on.
+  A lone FET is drawn with its body tap beside it (Magic's full style checks taps and latch-up).
+- LVS: Magic `ext2spice lvs`, netgen with the kit set-up; a pass needs "Circuits match uniquely",
+  no property errors and a clean JSON (netgen exits 0 on a mismatch). Because netgen merges
+  parallel devices, W, L and the finger count are also read back from the extracted netlist.
+- Planted faults run in the tests: an li1 gap 5 nm below li.3 on an nfet (caught by Magic and
+  both KLayout decks at the fault), one licon of a pair deleted (caught by the redundancy
+  report), the drain licons deleted (netgen fails).
+
+Building all 186 sweep instances takes 0.17-0.19 s (three runs of
+`PYTHONPATH=. .venv/bin/python -c "import time; from obpcell.sweep import build_all_in_memory; t=time.perf_counter(); n=build_all_in_memory(); print(n, time.perf_counter()-t)"`);
+the test suite holds it under 2 s.
+
+## Tools and versions
+
+Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
+ngspice 45, Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
+`requirements.txt` and installed by `make` into `.venv`: klayout 0.30.8 (the Python module),
+pytest 9.2.0, pytest-xdist 3.8.0 and their dependencies.
+
+Substitutions: none so far. gdstk is not used yet, so it is not installed.
+
+## Tool facts met on the way
+
+- `klayout.db.Region.sized(dx, dy)` with two integers reads the second as the sizing mode;
+  anisotropic sizing needs `sized(dx, dy, 2)`.
+- `sky130A_mr.drc` has no licon.11 (diff contact to gate); Magic and the FEOL lydrc do.
+- Magic snaps off-grid input silently ("Input off lambda grid"); the wrapper refuses it.
+
+References: `../shared/references/INDEX.md`.
