@@ -200,19 +200,6 @@ class RuleTable:
         return tuple(self._by_key.values())
 
 
-def snap_up(v_nm: int) -> int:
-    """Round up to the manufacturing grid."""
-    return _snap_up(v_nm)
-
-
-def snap_down(v_nm: int) -> int:
-    return (v_nm // GRID_NM) * GRID_NM
-
-
-def on_grid(v_nm: int) -> bool:
-    return v_nm % GRID_NM == 0
-
-
 def um_to_dbu(v_um: float) -> int:
     """Micrometres to dbu; the caller checks the grid."""
     return int(round(v_um / DBU_UM))

@@ -47,9 +47,12 @@ class DrcResult:
         width errors just outside an edge, so a cell's own error may only touch its area)."""
         return [e for e in self.errors if boxes_touch(e.box_um, box_um)]
 
-    def summary(self) -> str:
+    def summary(self, boxes: bool = False) -> str:
+        """Count per rule; with boxes, every error box too (the CLIs' output)."""
         lines = [f"{self.engine} {self.top}: {self.count} errors"]
         lines += [f"  {n:5d}  {rule}" for rule, n in self.by_rule().items()]
+        if boxes:
+            lines += ["  " + " ".join(f"{v:.3f}" for v in e.box_um) + f"  {e.rule_id}" for e in self.errors]
         return "\n".join(lines)
 
 

@@ -124,10 +124,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--boxes", action="store_true", help="also print every error box")
     a = ap.parse_args(argv)
     r = run_magic_drc(a.gds, a.top, a.workdir)
-    print(r.summary())
-    if a.boxes:
-        for e in r.errors:
-            print("  " + " ".join(f"{v:.3f}" for v in e.box_um) + f"  {e.rule_id}")
+    print(r.summary(boxes=a.boxes))
     return 1 if r.count else 0
 
 
