@@ -29,13 +29,20 @@ class Geometry:
     labels: list[Label] = field(default_factory=list)
     # terminal -> cut layer -> cuts placed
     cuts: dict[str, dict[str, int]] = field(default_factory=dict)
+    # terminal -> conductor shapes that carry it, for composing cells from devices
+    nets: dict[str, list[tuple[str, db.Box]]] = field(default_factory=dict)
 
-    def add(self, layer_name: str, box: db.Box) -> db.Box:
+    def add(self, layer_name: str, box: db.Box, net: str | None = None) -> db.Box:
         layer(layer_name)  # unknown names fail here, not at emit time
         if box.empty() or box.width() <= 0 or box.height() <= 0:
             raise ValueError(f"degenerate box {box} on {layer_name}")
         self.shapes.setdefault(layer_name, []).append(box)
+        if net is not None:
+            self.nets.setdefault(net, []).append((layer_name, box))
         return box
+
+    def net_boxes(self, net: str, layer_name: str) -> list[db.Box]:
+        return [b for l, b in self.nets.get(net, []) if l == layer_name]
 
     def add_cuts(self, terminal: str, cut_layer: str, boxes: list[db.Box]) -> None:
         for b in boxes:
@@ -65,17 +72,26 @@ class Geometry:
             g.shapes[name] = [b.transformed(t) for b in boxes]
         g.labels = [Label(l.text, l.layer, l.box.transformed(t)) for l in self.labels]
         g.cuts = {k: dict(v) for k, v in self.cuts.items()}
+        g.nets = {k: [(l, b.transformed(t)) for l, b in v] for k, v in self.nets.items()}
         return g
 
-    def merge(self, other: "Geometry", t: db.Trans = db.Trans(), prefix: str = "") -> None:
+    def merge(self, other: "Geometry", t: db.Trans = db.Trans(), rename: dict[str, str] | None = None,
+              labels: bool = True, skip_layers: tuple[str, ...] = ()) -> None:
+        """Add `other` moved by t; its terminals renamed to the nets they join here."""
         o = other.transformed(t)
+        ren = rename or {}
         for name, boxes in o.shapes.items():
-            self.shapes.setdefault(name, []).extend(boxes)
-        self.labels.extend(o.labels)
+            if name not in skip_layers:
+                self.shapes.setdefault(name, []).extend(boxes)
+        if labels:
+            self.labels.extend(Label(ren.get(l.text, l.text), l.layer, l.box) for l in o.labels)
         for term, per in o.cuts.items():
-            mine = self.cuts.setdefault(prefix + term, {})
+            mine = self.cuts.setdefault(ren.get(term, term), {})
             for k, v in per.items():
                 mine[k] = mine.get(k, 0) + v
+        for term, shapes in o.nets.items():
+            self.nets.setdefault(ren.get(term, term), []).extend(
+                (l, b) for l, b in shapes if l not in skip_layers)
 
     def total_cuts(self) -> dict[str, int]:
         out: dict[str, int] = {}

@@ -106,11 +106,13 @@ _RULES: tuple[Rule, ...] = (
     _r("licon.15", ENCLOSURE, "npc", "licon1@poly", 100, "npc enclosure of poly licon"),
     _r("licon.4", SPACE, "licon1@diff", "npc", 90, "diff licon to npc spacing"),
     _r("npc.1", WIDTH, "npc", None, 270, "npc width"),
+    _r("npc.2", SPACE, "npc", None, 270, "npc spacing"),
     # implants and threshold adjust
     _r("nsd.1", WIDTH, "nsdm", None, 380, "n/p select width"),
     _r("nsd.2", SPACE, "nsdm", None, 380, "n/p select spacing"),
     _r("nsd.5a", ENCLOSURE, "nsdm", "diff", 125, "select enclosure of diff/tap"),
     _r("hvtp.1", WIDTH, "hvtp", None, 380, "hvtp width"),
+    _r("hvtp.2", SPACE, "hvtp", None, 380, "hvtp spacing"),
     _r("hvtp.3", ENCLOSURE, "hvtp", "gate", 180, "hvtp enclosure of the pfet (diff and gate)"),
     _r("nwell.1", WIDTH, "nwell", None, 840, "nwell width"),
     _r("nwell.2a", SPACE, "nwell", None, 1270, "nwell spacing"),

@@ -26,7 +26,7 @@ class RowTemplate:
     tracks: int = 12
     rail_w: int = 480
     well_y: int = 2040                 # nwell bottom edge and nsdm/psdm boundary
-    well_overhang: int = 200           # nwell past the top edge, shared with the flipped row
+    well_overhang: int = 200           # nwell past the top, left and right edges: abutting wells merge
     pin_x0: int = 230                  # li1 pin grid: x = pin_x0 + k * site_w
     pin_y0: int = 170                  # y = pin_y0 + k * track_pitch
     pclock_w: int = 480                # VPC / VPCB met2 track width
@@ -58,11 +58,11 @@ def frame(rt: RuleTable, t: RowTemplate, width: int) -> Geometry:
     g = Geometry()
     h = t.height
     half = t.rail_w // 2
-    g.add("met1", db.Box(0, -half, width, half))
-    g.add("met1", db.Box(0, h - half, width, h + half))
+    g.add("met1", db.Box(0, -half, width, half), net="VGND")
+    g.add("met1", db.Box(0, h - half, width, h + half), net="VPWR")
     g.label("VGND", "met1", db.Box(0, -half, width, half))
     g.label("VPWR", "met1", db.Box(0, h - half, width, h + half))
-    g.add("nwell", db.Box(0, t.well_y, width, h + t.well_overhang))
+    g.add("nwell", db.Box(-t.well_overhang, t.well_y, width + t.well_overhang, h + t.well_overhang))
     g.add("areaid.standardc", db.Box(0, 0, width, h))
     g.add("prBoundary", db.Box(0, 0, width, h))
     return g

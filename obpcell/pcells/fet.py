@@ -7,6 +7,8 @@ licon and mcon cuts as fit; regions of one terminal are strapped on met1 (S belo
 diffusion, D above). Gate fingers are joined by a poly bar carrying a row of poly
 licons (at least `gate_cuts`) under a li1 bar. A shared end (`share_left/right`) is left
 uncontacted at the poly.7 minimum so that a neighbour can continue the diffusion.
+`gate_contact="external"` leaves the fingers bare at the end caps for a cell that
+joins and contacts them itself (a shared n/p gate in a row cell).
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ MAX_L_NM = 20_000
 MAX_NF = 64
 MAX_SD_COLS = 8
 MAX_GATE_CUTS = 64
-GATE_CONTACTS = ("top", "bottom", "both", "none")
+GATE_CONTACTS = ("top", "bottom", "both", "none", "external")
 
 
 @dataclass(frozen=True)
@@ -149,7 +151,7 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         arr = bbox_of(cuts)
         li = db.Box(arr.left - li_en, arr.bottom - li_en1, arr.right + li_en, arr.top + li_en1)
         li = grow_to_width(li, li_w, rt.min_length_for_area("li1", max(li.width(), li_w)))
-        li_strips[k] = g.add("li1", li)
+        li_strips[k] = g.add("li1", li, net=term)
         # mcon + met1 on the strip
         mcons = fit_cuts(rt, "mcon", li, ("li1",))
         g.add_cuts(term, "mcon", mcons)
@@ -170,7 +172,7 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
             continue
         if len(ks) == 1:
             b = m1_strips[ks[0]]
-            g.add("met1", b)
+            g.add("met1", b, net=term)
             term_boxes[term] = [b]
             continue
         xl = min(m1_strips[k].left for k in ks)
@@ -178,18 +180,20 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         if term == "S":
             strap = db.Box(xl, lo_all - m1_sp - strap_w, xr, lo_all - m1_sp)
             for k in ks:
-                g.add("met1", db.Box(m1_strips[k].left, strap.top, m1_strips[k].right, m1_strips[k].top))
+                g.add("met1", db.Box(m1_strips[k].left, strap.top, m1_strips[k].right, m1_strips[k].top), net=term)
         else:
             strap = db.Box(xl, hi_all + m1_sp, xr, hi_all + m1_sp + strap_w)
             for k in ks:
-                g.add("met1", db.Box(m1_strips[k].left, m1_strips[k].bottom, m1_strips[k].right, strap.bottom))
-        g.add("met1", strap)
+                g.add("met1", db.Box(m1_strips[k].left, m1_strips[k].bottom, m1_strips[k].right, strap.bottom),
+                      net=term)
+        g.add("met1", strap, net=term)
         term_boxes[term] = [strap]
     for term, boxes in term_boxes.items():
         g.label(term, "met1", boxes[0])
 
     # gate poly and contacts
-    ends = {"top": ("top",), "bottom": ("bottom",), "both": ("top", "bottom"), "none": ()}[p.gate_contact]
+    ends = {"top": ("top",), "bottom": ("bottom",), "both": ("top", "bottom"), "none": (),
+            "external": ()}[p.gate_contact]
     endcap = rt.get(EXTENSION, "poly", "diff")
     sd_li_top = max((b.top for b in li_strips.values()), default=p.w)
     sd_li_bot = min((b.bottom for b in li_strips.values()), default=0)
@@ -203,8 +207,8 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
     for glo, ghi in gates:
         y0 = bar["bottom"].top if "bottom" in bar else -endcap
         y1 = bar["top"].bottom if "top" in bar else p.w + endcap
-        g.add("poly", db.Box(glo, min(y0, -endcap), ghi, max(y1, p.w + endcap)))
-    if not ends:  # an uncontacted gate is pinned on its end cap
+        g.add("poly", db.Box(glo, min(y0, -endcap), ghi, max(y1, p.w + endcap)), net="G")
+    if p.gate_contact == "none":  # an uncontacted gate is pinned on its end cap
         g.label("G", "poly", db.Box(gates[0][0], p.w, gates[0][1], p.w + endcap))
 
     # implants and wells
@@ -254,7 +258,7 @@ def _gate_bar(rt: RuleTable, p: FetParams, gates, side: str, g: Geometry,
     part = Geometry()
     part.add("poly", poly_bar)
     part.add_cuts("G", "licon1", cuts)
-    part.add("li1", li)
+    part.add("li1", li, net="G")
     part.add("npc", npc)
     if side == "top" or p.gate_contact == "bottom":
         part.label("G", "li1", li)

@@ -128,7 +128,16 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
     for cell, path in outs.items():
         if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.I | re.M):
             raise MagicExtError(f"magic extract {gds}: no netlist with .subckt {cell} at {path} (log {log})")
+    if mode == "rc":
+        for path in outs.values():
+            path.write_text(strip_floating_marks(path.read_text()))
     return outs
+
+
+def strip_floating_marks(spice: str) -> str:
+    """Magic appends ' **FLOATING' to capacitors on floating nodes; ngspice reads it as a
+    parameter and stops, so the mark is dropped (the capacitor stays)."""
+    return re.sub(r"\s+\*\*FLOATING\s*$", "", spice, flags=re.M)
 
 
 def main(argv: list[str] | None = None) -> int:

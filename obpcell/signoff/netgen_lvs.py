@@ -57,9 +57,25 @@ def _norm(v):
     return v
 
 
-def verdict(out_text: str, blocks: list[dict]) -> tuple[bool, str]:
-    """(ok, short reason) from the .out text and the parsed JSON, worst problem first."""
+def element_lines(spice: str, cell: str) -> int:
+    """Device and parasitic lines inside `.subckt cell` (a cell with none is pins only)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", spice, re.I | re.M | re.S)
+    if not m:
+        return -1
+    return sum(1 for l in m.group(0).splitlines()[1:-1] if l.strip() and l.strip()[0].upper() in "XMRCDQL")
+
+
+def verdict(out_text: str, blocks: list[dict], empty_cells: bool = False) -> tuple[bool, str]:
+    """(ok, short reason) from the .out text and the parsed JSON, worst problem first.
+
+    netgen does not compare a cell without devices ("has no elements ... not checked");
+    for such a cell, `empty_cells` (both netlists hold no element) plus netgen's
+    "Cell pin lists are equivalent." is the whole comparison."""
     j = _json_problems(blocks)
+    if empty_cells and "has no elements and/or nodes" in out_text:
+        if "Cell pin lists are equivalent." in out_text and not j["pins"]:
+            return True, "match (pins only, no devices)"
+        return False, "pin mismatch"
     if "Netlists do not match" in out_text or j["mismatch"]:
         return False, "netlists do not match"
     if "failed pin matching" in out_text or j["pins"]:
@@ -103,7 +119,8 @@ def run_lvs(layout_spice: Path, layout_cell: str, ref_spice: Path, ref_cell: str
         last = [l for l in p.stdout.splitlines() if l.strip()][-1:] or [""]
         raise NetgenError(f"lvs {layout_cell} vs {ref_cell}: netgen wrote no report "
                           f"(exit {p.returncode}, {last[0].strip()!r}, log {log})")
-    ok, why = verdict(out.read_text(), json.loads(js.read_text()))
+    empty = all(element_lines(p.read_text(), c) == 0 for p, c in ((layout_spice, layout_cell), (ref_spice, ref_cell)))
+    ok, why = verdict(out.read_text(), json.loads(js.read_text()), empty_cells=empty)
     return LvsResult(ok, why, out)
 
 

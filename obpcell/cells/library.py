@@ -1,0 +1,244 @@
+"""The obpcell row cells, each one description from which GDS, LEF, Verilog and CDL come.
+
+A `CellSpec` says what the cell is (pins, function, LEF class) and how it is drawn
+(a list of CMOS stages, or a special body: tap, fill, decap). `build_cell` turns a spec
+into geometry in the row template; `devices` lists its transistors for the CDL view.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..geometry import Geometry, bbox_of, fit_cuts, grid_floor
+from ..pcells.fet import draw_fet, fet_params
+from ..pcells.tap import li_over_cuts
+from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
+from ..template import RowTemplate, frame
+from .row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
+from .stage import DEVICE_IMPLANTS, StageSpec, draw_stage
+
+PREFIX = "obpcell__"
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str      # INPUT, OUTPUT, INOUT
+    use: str            # SIGNAL, POWER, GROUND
+
+
+POWER_PINS = (Pin("VGND", "INOUT", "GROUND"), Pin("VNB", "INOUT", "GROUND"),
+              Pin("VPB", "INOUT", "POWER"), Pin("VPWR", "INOUT", "POWER"))
+RAIL_PINS = (Pin("VGND", "INOUT", "GROUND"), Pin("VPWR", "INOUT", "POWER"))
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor of the cell, as the CDL view lists it."""
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str                               # "stages", "tap", "fill", "decap"
+    lef_class: str                          # CORE, CORE WELLTAP, CORE SPACER, CORE TIEHIGH ...
+    signal_pins: tuple[Pin, ...] = ()
+    function: dict[str, str] = field(default_factory=dict)   # output -> Liberty-style expression
+    stages: tuple[StageSpec, ...] = ()
+    sites: int | None = None                # fixed width; None = as narrow as the devices allow
+    decap_w_um: float = 0.0
+    decap_l_um: float = 0.0
+
+    @property
+    def pins(self) -> tuple[Pin, ...]:
+        return self.signal_pins + (RAIL_PINS if self.kind == "tap" else POWER_PINS)
+
+
+def stage_devices(s: StageSpec, index: int) -> list[Device]:
+    out = []
+    pmodel = "sky130_fd_pr__pfet_01v8_hvt" if s.hvt else "sky130_fd_pr__pfet_01v8"
+    n_d = s.gate if s.tie == "hi" else s.out
+    p_d = s.gate if s.tie == "lo" else s.out
+    for f in range(s.nf):
+        out.append(Device(f"MN{index}_{f}", n_d, s.gate, "VGND", "VNB", "sky130_fd_pr__nfet_01v8", s.wn_um, s.l_um))
+        out.append(Device(f"MP{index}_{f}", p_d, s.gate, "VPWR", "VPB", pmodel, s.wp_um, s.l_um))
+    return out
+
+
+def devices(spec: CellSpec) -> list[Device]:
+    if spec.kind == "stages":
+        return [d for i, s in enumerate(spec.stages) for d in stage_devices(s, i)]
+    if spec.kind == "decap":
+        return [Device(f"MN0_{f}", "VGND", "VPWR", "VGND", "VNB", "sky130_fd_pr__nfet_01v8",
+                       spec.decap_w_um, spec.decap_l_um) for f in range(2)]
+    return []
+
+
+# ------------------------------------------------------------------ builders
+def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
+    """VPB on the n-well and VNB on the p-substrate, as the kit labels them."""
+    g.label("VPB", "nwell", db.Box(0, t.well_y, width, t.height))
+    g.label("VNB", "pwell", db.Box(0, 0, width, t.well_y))
+
+
+def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    body = Geometry()
+    x = 0
+    prev = None
+    gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
+    for i, s in enumerate(spec.stages):
+        sg = draw_stage(rt, t, spec.name, s)
+        bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
+        dx = x - bb.left
+        body.merge(sg.geom, db.Trans(dx, 0))
+        if i == 0 and s.gate in {p.name for p in spec.signal_pins}:
+            body.label(s.gate, "li1", sg.gate_li.moved(dx, 0))
+        if prev is not None:
+            # previous output column to this gate's pad, on met1 at the pad's height
+            pad = sg.gate_pad_m1.moved(dx, 0)
+            col = prev
+            body.add("met1", db.Box(col.left, pad.bottom, pad.right, pad.top), net=s.gate)
+        prev = sg.out_m1.moved(dx, 0) if sg.out_m1 is not None else None
+        x = dx + bb.right + gap
+    last = spec.stages[-1]
+    out_li = min(body.net_boxes(last.out, "li1"), key=lambda b: b.bottom)   # the nfet drain strip
+    body.label(last.out, "li1", out_li)
+    g, width = place_in_frame(rt, t, spec.name, body, spec.sites)
+    body_labels(t, g, width)
+    return g, width
+
+
+def build_fill(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    g, width = place_in_frame(rt, t, spec.name, Geometry(), spec.sites)
+    body_labels(t, g, width)
+    return g, width
+
+
+def build_tap(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    """A substrate tap on VGND and a well tap on VPWR, each contacted to its rail."""
+    width = spec.sites * t.site_w
+    g = frame(rt, t, width)
+    cut = rt.get(SIZE, "licon1")
+    clear = edge_clearance(rt, "diff")
+    tap_w = width - 2 * clear              # as wide as abutment allows: two cuts where they fit
+    tap_h = max(cut + 2 * rt.get(ENCLOSURE_ONE_DIR, "tap", "licon1"), rt.min_length_for_area("tap", tap_w))
+    x0 = clear
+    imp = rt.get(ENCLOSURE, "nsdm", "diff")
+    mc, m_sp = rt.get(SIZE, "mcon"), rt.get(SPACE, "mcon")
+    e0, e1 = rt.get(ENCLOSURE, "met1", "mcon"), rt.get(ENCLOSURE_ONE_DIR, "met1", "mcon")
+    # mcons half an mcon spacing from the edge (the flipped row's tap mirrors them), under a
+    # met1 pad that grows out of the rail
+    y_mc = -(-m_sp // 2 // 5) * 5
+    for net, bottom_side in (("VGND", True), ("VPWR", False)):
+        if bottom_side:
+            tap = db.Box(x0, clear, x0 + tap_w, clear + tap_h)
+        else:
+            tap = db.Box(x0, t.height - clear - tap_h, x0 + tap_w, t.height - clear)
+        g.add("tap", tap, net=net)
+        cuts = fit_cuts(rt, "licon1", tap, ("tap",))
+        g.add_cuts(net, "licon1", cuts)
+        li = li_over_cuts(rt, cuts)
+        e_li = rt.get(ENCLOSURE, "li1", "mcon")
+        row = db.Box(li.left, y_mc - e_li, li.right, y_mc + mc + e_li) if bottom_side else \
+            db.Box(li.left, t.height - y_mc - mc - e_li, li.right, t.height - y_mc + e_li)
+        mcons = fit_cuts(rt, "mcon", row, ("li1",))
+        if not mcons:
+            raise CellFitError(spec.name, "no room for an mcon between the tap's li1 and its rail")
+        g.add_cuts(net, "mcon", mcons)
+        g.add("li1", li + row, net=net)
+        arr = bbox_of(mcons)
+        g.add("met1", db.Box(arr.left - e1, 0 if bottom_side else arr.bottom - e0, arr.right + e1,
+                             arr.top + e0 if bottom_side else t.height), net=net)
+    # implants: p+ select around the substrate tap, n+ around the well tap, the rest as every cell
+    ptap, ntap = g.net_boxes("VGND", "tap")[0], g.net_boxes("VPWR", "tap")[0]
+    p_top = max(ptap.top + imp, rt.get(WIDTH, "nsdm"))
+    n_bot = min(ntap.bottom - imp, t.height - rt.get(WIDTH, "nsdm"))
+    g.add("psdm", db.Box(0, 0, width, p_top))
+    g.add("nsdm", db.Box(0, p_top, width, t.well_y))
+    g.add("psdm", db.Box(0, t.well_y, width, n_bot))
+    g.add("nsdm", db.Box(0, n_bot, width, t.height))
+    for lo, hi in ((p_top, t.well_y), (t.well_y, n_bot)):
+        if hi - lo < rt.get(WIDTH, "nsdm"):
+            raise CellFitError(spec.name, f"select band {lo / 1000:.3f}..{hi / 1000:.3f} um narrower than "
+                                          f"{rt.rule_id(WIDTH, 'nsdm')}")
+    check_clearances(rt, t, spec.name, g, width, li_to_edge=True)
+    return g, width
+
+
+def build_decap(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    """An nmos capacitor: two fingers, gate on VPWR, source and drain on VGND."""
+    n = draw_fet(rt, fet_params(rt, "nfet_01v8", spec.decap_w_um, spec.decap_l_um, nf=2, gate_contact="top"))
+    lo_m1, hi_m1 = rail_keepout(rt, t)
+    yn = max(li_edge_keepout(rt) - min(b.bottom for b in n.shapes["li1"]),
+             lo_m1 - min(b.bottom for b in n.net_boxes("D", "met1")))
+    body = Geometry()
+    body.merge(n, db.Trans(0, yn), rename={"S": "VGND", "D": "VGND", "G": "VPWR"}, labels=False,
+               skip_layers=DEVICE_IMPLANTS)
+    # sources and drain down to VGND
+    for b in list(body.net_boxes("VGND", "met1")):
+        body.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
+    # gate bar: extend its li to the left of the device, mcon and met1 up to VPWR there
+    bar = max(body.net_boxes("VPWR", "li1"), key=lambda b: b.top)
+    diff = body.bbox("diff")
+    mc = rt.get(SIZE, "mcon")
+    e0, e1 = rt.get(ENCLOSURE, "met1", "mcon"), rt.get(ENCLOSURE_ONE_DIR, "met1", "mcon")
+    xm = diff.left - rt.get(SPACE, "met1") - e0 - mc - 2 * rt.get(SPACE, "li1")
+    mcon = db.Box(xm, bar.top - mc, xm + mc, bar.top)
+    body.add_cuts("VPWR", "mcon", [mcon])
+    body.add("li1", db.Box(mcon.left, bar.bottom, bar.right, bar.top), net="VPWR")
+    body.add("met1", db.Box(mcon.left - e0, mcon.bottom - e1, mcon.right + e0, t.height), net="VPWR")
+    if yn + diff.height() > t.well_y - rt.get(SPACE, "ndiff", "nwell"):
+        raise CellFitError(spec.name, "decap nfet does not fit below the well edge")
+    g, width = place_in_frame(rt, t, spec.name, body, spec.sites)
+    body_labels(t, g, width)
+    return g, width
+
+
+BUILDERS = {"stages": build_stages, "fill": build_fill, "tap": build_tap, "decap": build_decap}
+
+
+def build_cell(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    return BUILDERS[spec.kind](rt, t, spec)
+
+
+# ------------------------------------------------------------------ the library
+def _inv(name, wn, wp, nf, out="Y"):
+    return CellSpec(PREFIX + name, "stages", "CORE", (Pin("A", "INPUT", "SIGNAL"), Pin(out, "OUTPUT", "SIGNAL")),
+                    {out: "!A"}, (StageSpec(wn, wp, nf=nf, gate="A", out=out),))
+
+
+def _buf(name, first, second):
+    return CellSpec(PREFIX + name, "stages", "CORE", (Pin("A", "INPUT", "SIGNAL"), Pin("X", "OUTPUT", "SIGNAL")),
+                    {"X": "A"}, (StageSpec(*first[:2], nf=first[2], gate="A", out="n1"),
+                                 StageSpec(*second[:2], nf=second[2], gate="n1", out="X", gate_pad=True)))
+
+
+CELLS: dict[str, CellSpec] = {s.name: s for s in (
+    _inv("inv_1", 0.65, 1.0, 1),
+    _inv("inv_2", 0.65, 1.0, 2),
+    _buf("buf_2", (0.42, 0.65, 1), (0.65, 1.0, 2)),
+    _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.2, 2)),
+    CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
+             (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
+    CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},
+             (StageSpec(0.42, 0.42, gate="hi_int", out="LO", tie="lo"),)),
+    CellSpec(PREFIX + "tap_2", "tap", "CORE WELLTAP", sites=2),
+    CellSpec(PREFIX + "fill_1", "fill", "CORE SPACER", sites=1),
+    CellSpec(PREFIX + "fill_2", "fill", "CORE SPACER", sites=2),
+    CellSpec(PREFIX + "decap_7", "decap", "CORE SPACER", sites=7, decap_w_um=1.0, decap_l_um=0.5),
+)}
+
+
+def spec(name: str) -> CellSpec:
+    if name not in CELLS:
+        raise KeyError(f"unknown cell '{name}'; the library has: {', '.join(sorted(CELLS))}")
+    return CELLS[name]
