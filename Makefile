@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff pictures test clean
+.PHONY: all venv sweep signoff cells views pictures test clean
 
-all: signoff pictures
+all: signoff cells pictures
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -32,10 +32,19 @@ sweep: $(STAMP)
 signoff: $(STAMP)
 	$(PY) -m obpcell.check_pcells $(BUILD) --jobs $(JOBS)
 
+# row cells: GDS, DRC in two contexts x three engines, extraction, LVS, LEF check, kit XOR,
+# redundancy, pictures, DC checks; `make cells CELL=obpcell__inv_1` signs off one cell
+cells: $(STAMP)
+	$(PY) -m obpcell.check_cells $(BUILD) --jobs $(JOBS) $(if $(CELL),--cell $(CELL))
+
+# rewrite the committed LEF, Verilog and CDL in lib/ from the cell descriptions
+views: $(STAMP)
+	$(PY) -m obpcell.check_cells $(BUILD) --write-views lib
+
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
-test: signoff pictures
+test: signoff cells pictures
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

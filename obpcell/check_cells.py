@@ -245,9 +245,15 @@ def write_reports(rep: Path, results: list[CellResult], elapsed: float) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("build", type=Path)
+    ap.add_argument("--write-views", type=Path, metavar="DIR",
+                    help="only write the LEF, Verilog and CDL of every cell into DIR (the committed lib/)")
     ap.add_argument("--cell", action="append", help="a cell name (default: all)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     a = ap.parse_args(argv)
+    if a.write_views:
+        for p in write_views(a.write_views):
+            print(f"wrote {p}")
+        return 0
     names = a.cell or list(CELLS)
     try:
         for n in names:

@@ -21,22 +21,39 @@ BUILD = Path(os.environ.get("OBPCELL_BUILD", ROOT / "build"))
 
 
 def _newest_source() -> float:
-    return max(p.stat().st_mtime for p in (ROOT / "obpcell").rglob("*.py"))
+    return max(p.stat().st_mtime for d in ("obpcell", "schematics") for p in (ROOT / d).rglob("*.*"))
+
+
+def _fresh_report(report: Path, rebuild) -> dict:
+    """The JSON report, rebuilt under a lock if missing or older than the sources."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / f".{report.stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not report.is_file() or report.stat().st_mtime < _newest_source():
+            rebuild()
+        return json.loads(report.read_text())
 
 
 @pytest.fixture(scope="session")
 def pcell_signoff() -> dict:
     from obpcell import check_pcells
-    report = BUILD / "reports" / "pcell_signoff.json"
-    BUILD.mkdir(parents=True, exist_ok=True)
-    with open(BUILD / ".pcell_signoff.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not report.is_file() or report.stat().st_mtime < _newest_source():
-            check_pcells.run(BUILD, os.cpu_count() or 2)
-        data = json.loads(report.read_text())
-    return data
+    return _fresh_report(BUILD / "reports" / "pcell_signoff.json",
+                         lambda: check_pcells.run(BUILD, os.cpu_count() or 2))
 
 
 @pytest.fixture(scope="session")
 def sweep_dir(pcell_signoff) -> Path:
     return BUILD / "sweep"
+
+
+@pytest.fixture(scope="session")
+def cell_signoff() -> dict:
+    from obpcell import check_cells
+    from obpcell.cells.library import CELLS
+    return _fresh_report(BUILD / "reports" / "cells_summary.json",
+                         lambda: check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2))
+
+
+@pytest.fixture(scope="session")
+def cell_build(cell_signoff) -> Path:
+    return BUILD / "cells"

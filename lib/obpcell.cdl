@@ -1,0 +1,55 @@
+* obpcell CDL, written from the cell descriptions
+
+.SUBCKT obpcell__inv_1 A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__inv_1
+
+.SUBCKT obpcell__inv_2 A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__inv_2
+
+.SUBCKT obpcell__buf_2 A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__buf_2
+
+.SUBCKT obpcell__buf_4 A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2u L=0.15u
+.ENDS obpcell__buf_4
+
+.SUBCKT obpcell__tiehi_1 HI VGND VNB VPB VPWR
+MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+.ENDS obpcell__tiehi_1
+
+.SUBCKT obpcell__tielo_1 LO VGND VNB VPB VPWR
+MMN0_0 LO hi_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 hi_int hi_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+.ENDS obpcell__tielo_1
+
+.SUBCKT obpcell__tap_2 VGND VPWR
+.ENDS obpcell__tap_2
+
+.SUBCKT obpcell__fill_1 VGND VNB VPB VPWR
+.ENDS obpcell__fill_1
+
+.SUBCKT obpcell__fill_2 VGND VNB VPB VPWR
+.ENDS obpcell__fill_2
+
+.SUBCKT obpcell__decap_7 VGND VNB VPB VPWR
+MMN0_0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.5u
+MMN0_1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.5u
+.ENDS obpcell__decap_7

@@ -1,0 +1,68 @@
+"""Planted faults on copies of row cells: each must be caught by the check it targets."""
+import re
+
+import klayout.db as db
+import pytest
+
+from obpcell import kitxor, lefcheck
+from obpcell.check_cells import SCHEMATICS
+from obpcell.faults import delete_cuts_under_label, narrow_spacing
+from obpcell.rules import RuleTable
+from obpcell.signoff.drc_result import boxes_touch
+from obpcell.signoff.klayout_drc import run_klayout_drc
+from obpcell.signoff.magic_drc import run_magic_drc
+from obpcell.signoff.magic_ext import extract
+from obpcell.signoff.netgen_lvs import run_lvs
+
+
+@pytest.fixture(scope="module")
+def met1_fault(cell_build, tmp_path_factory):
+    # buf_2: bring two met1 shapes side by side to 5 nm below met1.2
+    out = tmp_path_factory.mktemp("cellfault") / "m1.gds"
+    return narrow_spacing(cell_build / "obpcell.gds", "obpcell__buf_2", "met1", RuleTable(), out)
+
+
+@pytest.mark.parametrize("engine", ["magic", "mr", "lydrc_feol"])
+def test_cell_spacing_fault_caught(met1_fault, engine, tmp_path):
+    res = run_magic_drc(met1_fault.gds, met1_fault.cell, tmp_path) if engine == "magic" else \
+        run_klayout_drc(met1_fault.gds, met1_fault.cell, tmp_path, engine)
+    rule = {"magic": "met1.2", "mr": "m1.2", "lydrc_feol": "m1.2"}[engine]
+    assert any(e.rule_id == rule and boxes_touch(e.box_um, met1_fault.box_um) for e in res.errors), res.by_rule()
+
+
+def test_deleting_the_only_contact_of_a_diffusion_node_fails_lvs(cell_build, tmp_path):
+    # tiehi: the nfet source is the cell's one VGND diffusion node and has one licon
+    cell = "obpcell__tiehi_1"
+    f = delete_cuts_under_label(cell_build / "obpcell.gds", cell, "VGND", "licon1", tmp_path / "open.gds")
+    ref = SCHEMATICS / f"{cell}.spice"
+    nets = extract(f.gds, [cell], tmp_path / "ext", "lvs", {cell: ref})
+    r = run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs")
+    assert not r.ok, r
+    # and the undamaged cell passes the same route
+    nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
+    assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok
+
+
+def test_moved_lef_pin_fails_the_lef_check(cell_build):
+    lef = (cell_build / "views" / "obpcell.lef").read_text()
+    layout = db.Layout()
+    layout.read(str(cell_build / "obpcell.gds"))
+    assert lefcheck.check(lef, layout) == []
+    # move the first RECT of pin A of inv_1 up by 1 um, off its li1 shape
+    m = re.search(r"(MACRO obpcell__inv_1.*?PIN A.*?RECT )(\S+) (\S+) (\S+) (\S+)", lef, re.S)
+    moved = lef[:m.start(2)] + f"{m.group(2)} {float(m.group(3)) + 1:.3f} {m.group(4)} {float(m.group(5)) + 1:.3f}" \
+        + lef[m.end(5):]
+    problems = lefcheck.check(moved, layout)
+    assert len(problems) == 1 and problems[0].startswith("obpcell__inv_1/A")
+
+
+def test_kit_xor_finds_a_copied_kit_cell():
+    gds, _ = kitxor.kit_paths()
+    kit = db.Layout()
+    kit.read(str(gds))
+    ours = db.Layout()
+    ours.dbu = kit.dbu
+    c = ours.create_cell("looks_like_inv_1")
+    c.copy_tree(kit.cell("sky130_fd_sc_hd__inv_1"))
+    (v,) = kitxor.compare(ours, {"looks_like_inv_1": 1380})
+    assert not v.ok and "sky130_fd_sc_hd__inv_1" in v.equal

@@ -1,0 +1,66 @@
+"""Acceptance of the row cells: the eight sign-off steps and the DC checks, every cell."""
+import pytest
+
+from obpcell.cells.library import CELLS
+from obpcell.check_cells import CONTEXTS, ENGINES
+from obpcell.dc import TIE_TOLERANCE_V
+
+NAMES = sorted(CELLS)
+
+
+def result(data, name):
+    return next(c for c in data["cells"] if c["name"] == name)
+
+
+def test_every_cell_is_reported(cell_signoff):
+    assert sorted(c["name"] for c in cell_signoff["cells"]) == NAMES
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_drc_clean_between_taps_and_in_the_array(cell_signoff, name):
+    r = result(cell_signoff, name)
+    keys = {f"{c}/{e}" for c in CONTEXTS for e in ENGINES}
+    assert set(r["drc"]) == keys
+    assert {k: v for k, v in r["drc"].items() if v} == {}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lvs_against_hand_written_schematic(cell_signoff, name):
+    assert result(cell_signoff, name)["lvs"].startswith("match")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_pins_on_labelled_shapes_redundancy_and_kit_xor(cell_signoff, name):
+    r = result(cell_signoff, name)
+    assert r["lef"] == []
+    assert r["single_cuts"] == 0
+    assert r["kit_xor_ok"] and r["kit_xor"].startswith("distinct from")
+
+
+def test_every_cell_has_a_picture(cell_signoff, cell_build):
+    for name in NAMES:
+        png = cell_build.parent / "reports" / "cells" / f"{name}.png"
+        assert png.is_file() and png.read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("name,rail", [("obpcell__tiehi_1", "VPWR"), ("obpcell__tielo_1", "VGND")])
+def test_tie_output_at_its_rail_at_tt_and_ss(cell_signoff, name, rail):
+    dcs = result(cell_signoff, name)["dc"]
+    assert {d["corner"] for d in dcs} == {"tt_025C_1v80", "ss_100C_1v60"}
+    for d in dcs:
+        assert abs(d["v_out"] - d["rail_v"]) < TIE_TOLERANCE_V, d
+        assert d["rail_v"] == (0.0 if rail == "VGND" else {"tt_025C_1v80": 1.8, "ss_100C_1v60": 1.6}[d["corner"]])
+
+
+@pytest.mark.parametrize("name", [n for n in NAMES if CELLS[n].kind in ("fill", "decap")])
+def test_fill_and_decap_conduct_only_leakage(cell_signoff, name):
+    for d in result(cell_signoff, name)["dc"]:
+        assert d["ok"] and d["i_supply"] < 1e-9
+        if CELLS[name].kind == "decap":
+            assert 1.0 < d["c_ff"] < 100.0
+
+
+def test_summary_table_written(cell_signoff, cell_build):
+    md = (cell_build.parent / "reports" / "cells_summary.md").read_text()
+    assert "| cell | sites | area um2 | transistors |" in md
+    assert all(n in md for n in NAMES)
