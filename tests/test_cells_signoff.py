@@ -64,3 +64,11 @@ def test_summary_table_written(cell_signoff, cell_build):
     md = (cell_build.parent / "reports" / "cells_summary.md").read_text()
     assert "| cell | sites | area um2 | transistors |" in md
     assert all(n in md for n in NAMES)
+
+
+def test_dc_verdicts_can_fail():
+    from obpcell.dc import DcResult
+    assert not DcResult("t", "tt_025C_1v80", "tie", 1.7985, 1.8, 0.0, None).ok      # 1.5 mV off the rail
+    assert DcResult("t", "tt_025C_1v80", "tie", 1.7995, 1.8, 0.0, None).ok
+    assert not DcResult("f", "tt_025C_1v80", "fill", None, None, 2e-9, None).ok    # conducts
+    assert not DcResult("d", "tt_025C_1v80", "decap", None, None, 0.0, None).ok    # no capacitance measured

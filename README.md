@@ -13,8 +13,10 @@ make          # installs the pinned Python packages into .venv, builds the sweep
 make test     # the same build, then every test (this is what .ci/run calls)
 ```
 
-Other targets: `make sweep` (GDS only), `make signoff` (DRC, LVS, redundancy), `make pictures`,
-`make clean`. `JOBS=N` sets the parallelism (default `nproc`).
+Other targets: `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
+`make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell), `make views`
+(rewrite the committed `lib/` views from the cell descriptions), `make pictures`, `make clean`.
+`JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
 One PCell instance from the command line (a bad parameter stops with the PCell, the
@@ -44,6 +46,11 @@ The contact-redundancy report on any layout:
 | `obpcell/reference.py` | FET reference netlists written from the parameters (not from the layout) |
 | `obpcell/redundancy.py` | single cuts where a second would fit, per cell and net, read from the layout |
 | `obpcell/faults.py` | planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted |
+| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts) |
+| `obpcell/views.py` | LEF (SITE, macros, li1 pins with their real shapes, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/` |
+| `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
+| `obpcell/check_cells.py` | the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png` |
+| `obpcell/lefcheck.py`, `kitxor.py`, `dc.py` | LEF pins against labelled GDS shapes; XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell; ngspice DC checks of ties, fills and decap |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -93,10 +100,56 @@ Building all 186 sweep instances takes 0.17-0.19 s (three runs of
 `PYTHONPATH=. .venv/bin/python -c "import time; from obpcell.sweep import build_all_in_memory; t=time.perf_counter(); n=build_all_in_memory(); print(n, time.perf_counter()-t)"`);
 the test suite holds it under 2 s.
 
+## Row cells
+
+| cell | what |
+|---|---|
+| `obpcell__inv_1`, `obpcell__inv_2` | inverter; nfet 0.65 / pfet 1.0 um per finger, 1 and 2 fingers |
+| `obpcell__buf_2`, `obpcell__buf_4` | buffer: a small inverter driving a two-finger inverter (0.65/1.0 and 1.0/1.2 um per finger) |
+| `obpcell__tiehi_1`, `obpcell__tielo_1` | tie cells: a diode-connected device holds the gate of the output device |
+| `obpcell__tap_2` | substrate tap on VGND and well tap on VPWR, two licons and two mcons each, no logic |
+| `obpcell__fill_1`, `obpcell__fill_2` | fillers |
+| `obpcell__decap_7` | nmos capacitor, gate on VPWR |
+
+Every cell keeps half a spacing rule from its left and right edges, its li1 a full li1 spacing from
+the top and bottom edges (the tap's li1 comes to 0.09 um of the edge to reach its rail mcons, which sit
+half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly), and its met1 a met1
+spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are li1; the output pin is
+the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
+
+`make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
+the table is `build/reports/cells_summary.md` from `make test` (wall time 8 s on 8 cores):
+
+| cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR |
+|---|---|---|---|---|---|---|---|---|---|
+| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
+| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells |
+| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
+| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
+| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
+| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
+| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
+| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells |
+| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
+| obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells |
+
+- Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
+  flipped about VPWR, upright sharing VGND), each a run of `tap X Y` for every ordered pair of cells,
+  so every cell stands beside itself and every other cell.
+- LVS: netgen does not compare a cell with no devices; for tap and fill cells the verdict is netgen's
+  "Cell pin lists are equivalent" with no element in either netlist (a short between two pins merges
+  them into one port and fails).
+- DC (ngspice 45, kit `combined/sky130.lib.spice`, R+C extraction): tie outputs sit at their rail within
+  1 uV at `tt_025C_1v80` and `ss_100C_1v60`; fills draw 0 A; the decap draws 1.7e-18 A and measures
+  11.31 fF (tt) / 11.18 fF (ss) between VPWR and VGND from an AC analysis at 1 MHz.
+- Planted faults in the tests: a met1 gap 5 nm below met1.2 in `buf_2` (caught by all three DRC
+  engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
+  fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it).
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
-ngspice 45, Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
+ngspice 45, Icarus Verilog 13 (the Verilog view compiles), Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
 `requirements.txt` and installed by `make` into `.venv`: klayout 0.30.8 (the Python module),
 pytest 9.2.0, pytest-xdist 3.8.0 and their dependencies.
 
@@ -108,5 +161,8 @@ Substitutions: none so far. gdstk is not used yet, so it is not installed.
   anisotropic sizing needs `sized(dx, dy, 2)`.
 - `sky130A_mr.drc` has no licon.11 (diff contact to gate); Magic and the FEOL lydrc do.
 - Magic snaps off-grid input silently ("Input off lambda grid"); the wrapper refuses it.
+- Magic's R+C extraction marks capacitors on floating nodes with `**FLOATING`, which ngspice reads as
+  a parameter and stops on; the extraction wrapper drops the mark.
+- netgen exits 0 and writes "has no elements and/or nodes ... not checked" for a cell without devices.
 
 References: `../shared/references/INDEX.md`.
