@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .redundancy import _regions, flat_copy, sites
+from .redundancy import _netlist, _regions, flat_copy, sites
 from .rules import RuleTable, SPACE, layer
 
 
@@ -80,11 +80,9 @@ def delete_cuts_under_label(gds: Path, cell: str, label: str, cut_layer: str, ou
     src = db.Layout()
     src.read(str(gds))
     work, flat = flat_copy(src, cell)
-    l2n_region = db.Region(flat.shapes(work.layer(*layer(cut_layer))))
-    # cuts that sit under the met1/li1 shapes the label is on, through the mcon stack
-    from .redundancy import _netlist
-    l2n, lay = _netlist(work, flat)
-    victims = [p.bbox() for p in l2n_region.each()
+    cuts = db.Region(flat.shapes(work.layer(*layer(cut_layer))))
+    l2n, lay = _netlist(work, flat)   # the net of each cut, named by the labels
+    victims = [p.bbox() for p in cuts.each()
                if (n := l2n.probe_net(lay[cut_layer], p.bbox().center())) and n.expanded_name() == label]
     if not victims:
         raise ValueError(f"no {cut_layer} on net {label} in {cell}")
