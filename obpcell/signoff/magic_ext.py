@@ -130,8 +130,49 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
             raise MagicExtError(f"magic extract {gds}: no netlist with .subckt {cell} at {path} (log {log})")
     if mode == "rc":
         for path in outs.values():
-            path.write_text(strip_floating_marks(path.read_text()))
+            path.write_text(canonical_order(strip_floating_marks(path.read_text())))
     return outs
+
+
+def canonical_order(spice: str) -> str:
+    """Magic names and orders the parasitic elements (and the two nodes of each) differently
+    from run to run; the simulator's matrix order, and so its last digits, follow it. Each
+    R and C gets its nodes in sorted order, the elements of a subcircuit are sorted and
+    renumbered, so repeated characterisations are bit-identical."""
+    lines = re.sub(r"\n\+", " ", spice).splitlines()
+    out, body = [], None
+    for line in lines:
+        if re.match(r"^\.subckt\b", line, re.I):
+            out.append(line)
+            body = []
+        elif re.match(r"^\.ends\b", line, re.I) and body is not None:
+            out += _renumber(body)
+            out.append(line)
+            body = None
+        elif body is not None:
+            if line.strip():
+                body.append(line.split())
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def _renumber(elements: list[list[str]]) -> list[str]:
+    keyed = []
+    for f in elements:
+        kind = f[0][0].upper()
+        rest = f[1:]
+        if kind in "RC" and len(rest) >= 3:
+            rest = sorted(rest[:2]) + rest[2:]
+        keyed.append((kind, rest))
+    keyed.sort()
+    count: dict[str, int] = {}
+    out = []
+    for kind, rest in keyed:
+        n = count.get(kind, 0)
+        count[kind] = n + 1
+        out.append(" ".join([f"{kind}{n}"] + rest))
+    return out
 
 
 def strip_floating_marks(spice: str) -> str:

@@ -1,0 +1,114 @@
+"""Liberty-style boolean functions: evaluate them, and find the timing arcs they imply.
+
+Grammar: `!` (not), `&` or `*` (and), `|` or `+` (or), `^` (xor), parentheses, pin names,
+`1` and `0`. Enough for the functions our cells declare.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+
+_TOKEN = re.compile(r"\s*(?:(\()|(\))|(!)|([&*])|([|+])|(\^)|([A-Za-z_][A-Za-z0-9_]*)|([01]))")
+
+
+class FunctionError(ValueError):
+    pass
+
+
+def _tokens(expr: str) -> list[str]:
+    out, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _TOKEN.match(expr, pos)
+        if not m or m.end() == pos:
+            raise FunctionError(f"cannot read function '{expr}' at '{expr[pos:]}'")
+        out.append(next(g for g in m.groups() if g is not None))
+        pos = m.end()
+    return out
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    toks = _tokens(expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise FunctionError(f"unbalanced parentheses in '{expr}'")
+            return v
+        if t == "!":
+            return 1 - atom()
+        if t in ("0", "1"):
+            return int(t)
+        if t not in values:
+            raise FunctionError(f"function '{expr}' uses unknown pin '{t}'")
+        return values[t]
+
+    def andx():
+        v = atom()
+        while peek() in ("&", "*") or (peek() not in (None, ")", "|", "+", "^")):
+            if peek() in ("&", "*"):
+                take()
+            v &= atom()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise FunctionError(f"trailing tokens in '{expr}'")
+    return v
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc: `pin` switching makes `out` switch, the other inputs held at `side`."""
+    pin: str
+    out: str
+    unate: str              # positive_unate / negative_unate
+    side: tuple[tuple[str, int], ...]
+
+
+def vectors(inputs: list[str]):
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        yield dict(zip(inputs, bits))
+
+
+def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
+    """One arc per (input, output) that the function makes sensitive, with the first
+    side-input vector that sensitises it."""
+    out = []
+    for o, expr in sorted(functions.items()):
+        for pin in inputs:
+            others = [i for i in inputs if i != pin]
+            for side in vectors(others):
+                lo = evaluate(expr, {**side, pin: 0})
+                hi = evaluate(expr, {**side, pin: 1})
+                if lo != hi:
+                    out.append(Arc(pin, o, "positive_unate" if hi > lo else "negative_unate",
+                                   tuple(sorted(side.items()))))
+                    break
+    return out
