@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views pictures test clean
+.PHONY: all venv sweep signoff cells views char liberty pictures test clean
 
-all: signoff cells pictures
+all: signoff cells char pictures
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -41,10 +41,18 @@ cells: $(STAMP)
 views: $(STAMP)
 	$(PY) -m obpcell.check_cells $(BUILD) --write-views lib
 
+# characterisation at tt and ss: Liberty, OpenSTA check, re-simulation, comparison with the kit
+char: $(STAMP)
+	$(PY) -m obpcell.characterize $(BUILD) --jobs $(JOBS)
+
+# copy the characterised Liberty files into the committed lib/
+liberty: char
+	cp $(BUILD)/char/lib/obpcell__*.lib lib/
+
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
-test: signoff cells pictures
+test: signoff cells char pictures
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

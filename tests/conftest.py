@@ -57,3 +57,10 @@ def cell_signoff() -> dict:
 @pytest.fixture(scope="session")
 def cell_build(cell_signoff) -> Path:
     return BUILD / "cells"
+
+
+@pytest.fixture(scope="session")
+def char_report() -> dict:
+    from obpcell.characterize import run as char
+    return _fresh_report(BUILD / "reports" / "characterization.json",
+                         lambda: char.run(BUILD, os.cpu_count() or 2))

@@ -271,9 +271,11 @@ _MEAS = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
 
 def simulate(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, workdir: Path) -> dict[str, float]:
     """Run the deck in one ngspice session; return every measurement by name."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
     stem = f"{cell.name}_{corner.name}_{'_'.join(p.name for p in procs)}"
+    # a folder per session: ngspice reads .spiceinit from its working folder, and a file
+    # shared by parallel sessions can be read half-written
+    workdir = (Path(workdir) / stem).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{stem}.sp"
     sp.write_text(deck(cell, corner, fet_lib, procs))
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")

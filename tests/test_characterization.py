@@ -1,0 +1,109 @@
+"""Acceptance of the characterisation: Liberty at tt and ss, OpenSTA, re-simulation, comparison."""
+from pathlib import Path
+
+import pytest
+
+from obpcell.cells.library import CELLS
+from obpcell.characterize.bench import CORNERS, CellModel, CharacterizationError, characterize
+from obpcell.characterize.liberty import parse, table
+from obpcell.characterize.models import write_fet_lib
+from obpcell.characterize.run import build_liberty, lib_path, resim_compare
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_liberty_equals_regenerated(char_report, corner):
+    built = Path(char_report["libs"][corner])
+    committed = ROOT / "lib" / built.name
+    assert committed.read_text() == built.read_text(), f"{committed} is stale: run `make liberty`"
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_liberty_content(char_report, corner):
+    lib = parse(Path(char_report["libs"][corner]).read_text())
+    assert lib.args == [f"obpcell__{corner}"]
+    names = {c.args[0] for c in lib.find("cell")}
+    assert names == set(CELLS)
+    inv = lib.find("cell", "obpcell__inv_1")[0]
+    assert inv.attrs["cell_footprint"] == "inv" and float(inv.attrs["area"]) > 0
+    assert {g.args[0] for g in inv.find("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+    assert len(inv.find("leakage_power")) == 2
+    assert float(inv.find("pin", "A")[0].attrs["capacitance"]) > 0
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        i1, i2, rows = table(lib, "obpcell__inv_1", "Y", "A", name)
+        assert len(i1) == len(i2) == 7 and len(rows) == 7 and all(len(r) == 7 for r in rows)
+        assert all(v > 0 for r in rows for v in r)
+        assert rows[0][0] < rows[-1][-1]      # slower with slew and load
+    y = inv.find("pin", "Y")[0]
+    assert y.attrs["function"] == "!A" and y.find("internal_power")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_without_warnings_and_times_every_cell(char_report, corner):
+    s = char_report["sta"][corner]
+    assert s["read_problems"] == [] and s["time_problems"] == []
+    assert s["arrival_ns"] and s["arrival_ns"] > 0
+
+
+def test_functional_check_covered_every_vector(char_report):
+    for name, spec in CELLS.items():
+        if not spec.function:
+            continue
+        for corner in CORNER_NAMES:
+            rows = char_report["functional"][f"{name}/{corner}"]
+            n_in = sum(1 for p in spec.signal_pins if p.direction == "INPUT")
+            assert len(rows) == 2 ** n_in * len(spec.function)
+
+
+def test_resimulation_within_10_percent(char_report):
+    rs = char_report["resim"]
+    timed = [n for n, s in CELLS.items() if any(p.direction == "INPUT" for p in s.signal_pins)]
+    assert {(r["cell"], r["corner"]) for r in rs} == {(n, c) for n in timed for c in CORNER_NAMES}
+    assert all(r["ok"] for r in rs), [r for r in rs if not r["ok"]]
+
+
+def test_resimulation_catches_a_halved_delay_table(char_report):
+    r = next(x for x in char_report["resim"] if x["cell"] == "obpcell__inv_1" and x["corner"] == "tt_025C_1v80")
+    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    _, ok = resim_compare(text, "obpcell__inv_1", "Y", "A", r["slew_ns"], r["load_pf"], r["simulated"])
+    assert ok
+    # halve the cell_rise table of inv_1 (the first one in its Y pin)
+    start = text.index("cell (obpcell__inv_1)")
+    at = text.index("cell_rise (del_7x7)", start)
+    end = text.index("}", at)
+    block = text[at:end]
+    import re
+    halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}",
+                    block.split("values", 1)[1])
+    bad = text[:at] + block.split("values", 1)[0] + "values" + halved + text[end:]
+    _, ok = resim_compare(bad, "obpcell__inv_1", "Y", "A", r["slew_ns"], r["load_pf"], r["simulated"])
+    assert not ok
+
+
+def test_comparison_report(char_report):
+    rows = char_report["comparison"]
+    assert [r["kit_name"] for r in rows] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
+                                             "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+    for r in rows:
+        for who in ("ours", "kit"):
+            assert all(r[who][k] > 0 for k in ("area_um2", "delay_rise_ps", "delay_fall_ps", "energy_fj"))
+    md = (ROOT / "build" / "reports" / "comparison.md").read_text()
+    assert "obpcell__buf_4" in md and "x)" in md
+
+
+def test_output_that_never_crosses_50_percent_stops_with_cell_corner_and_arc(tmp_path):
+    net = (ROOT / "tests" / "cases" / "broken_inv.spice").resolve()
+    model = CellModel("broken_inv", ("A",), ("Y",), {"Y": "!A"}, net, ("A", "Y", "VGND", "VNB", "VPB", "VPWR"))
+    lib = write_fet_lib(tmp_path / "fetlib")
+    with pytest.raises(CharacterizationError) as e:
+        characterize(model, CORNERS["tt_025C_1v80"], lib, tmp_path / "sim", slews_ns=(0.05,), loads_pf=(0.01,))
+    msg = str(e.value)
+    assert "broken_inv" in msg and "tt_025C_1v80" in msg and "A->Y" in msg
+    # through the Liberty stage: nothing is written
+    out = tmp_path / "lib"
+    with pytest.raises(CharacterizationError):
+        build_liberty([model], {"broken_inv": CELLS["obpcell__inv_1"]}, {"broken_inv": 1380},
+                      ["tt_025C_1v80"], lib, tmp_path / "sim2", out, 2)
+    assert not lib_path(out, "tt_025C_1v80").exists() and not (out.exists() and any(out.iterdir()))
