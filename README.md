@@ -13,7 +13,8 @@ make          # installs the pinned Python packages into .venv, builds the sweep
 make test     # the same build, then every test (this is what .ci/run calls)
 ```
 
-Other targets: `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
+Other targets: `make char` (characterisation, Liberty, OpenSTA, comparison), `make liberty` (copy the
+characterised Liberty into the committed `lib/`), `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
 `make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell), `make views`
 (rewrite the committed `lib/` views from the cell descriptions), `make pictures`, `make clean`.
 `JOBS=N` sets the parallelism (default `nproc`).
@@ -51,6 +52,9 @@ The contact-redundancy report on any layout:
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `obpcell/check_cells.py` | the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png` |
 | `obpcell/lefcheck.py`, `kitxor.py`, `dc.py` | LEF pins against labelled GDS shapes; XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell; ngspice DC checks of ties, fills and decap |
+| `obpcell/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation) |
+| `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts), timing a netlist |
+| `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`; the tests demand that they equal what the build writes |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -146,10 +150,47 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8 s on
   engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
   fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it).
 
+## Characterisation and Liberty
+
+`make char` (`python -m obpcell.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
+25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), one ngspice session on the cell's Magic R+C
+netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
+slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
+functional check (outputs within 10 % of the rail they should be at). Then it writes the NLDM Liberty
+(cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
+leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning) and
+time `tests/cases/sta_all_cells.v`, which uses every cell (a->y arrival 0.314 ns at tt, 0.435 ns at
+ss), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with the table
+(all within 1.3 %; a copy with a halved delay table fails), and writes the comparison below.
+An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
+file is written unless every cell succeeded.
+
+Time: 30 s wall for both corners on 8 cores (`make char`, as logged by the run); the whole
+`make test` from a clean tree, including the PCell and row-cell sign-off, takes about 75 s.
+
+Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
+canonical order (it orders and names parasitics differently from run to run, and the last digits of
+the simulation follow), and every ngspice session has its own folder (a `.spiceinit` shared by
+parallel sessions can be read half-written, and then the kit's `hsa` mode is off).
+
+Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 10 fF):
+
+| ours / kit | area um2 | rise delay ps | fall delay ps | rise slew ps | fall slew ps | energy/transition fJ | leakage nW |
+|---|---|---|---|---|---|---|---|
+| `obpcell__inv_1` / `sky130_fd_sc_hd__inv_1` | 5.63 / 3.75 (1.50x) | 98.7 / 107 (0.92x) | 65.8 / 56.7 (1.16x) | 109 / 111 (0.98x) | 55.6 / 45.3 (1.23x) | 20.9 / 18 (1.16x) | 0.256 / 0.00471 (54.22x) |
+| `obpcell__inv_2` / `sky130_fd_sc_hd__inv_2` | 7.51 / 3.75 (2.00x) | 65 / 69.8 (0.93x) | 46.4 / 40.4 (1.15x) | 59.9 / 58.5 (1.02x) | 32.3 / 26.8 (1.20x) | 22.9 / 19.4 (1.18x) | 0.511 / 0.00943 (54.22x) |
+| `obpcell__buf_2` / `sky130_fd_sc_hd__buf_2` | 11.3 / 5 (2.25x) | 119 / 105 (1.13x) | 135 / 126 (1.08x) | 63.6 / 60.7 (1.05x) | 45.4 / 36.3 (1.25x) | 33 / 27.2 (1.22x) | 0.617 / 0.014 (44.04x) |
+| `obpcell__buf_4` / `sky130_fd_sc_hd__buf_4` | 11.3 / 7.51 (1.50x) | 106 / 93.2 (1.14x) | 113 / 129 (0.88x) | 55.9 / 36.4 (1.54x) | 33.6 / 29.8 (1.13x) | 38.1 / 36.8 (1.03x) | 0.798 / 0.0236 (33.86x) |
+
+Our cells are extracted with parasitics, the kit's netlists are not. The leakage gap is mostly the
+pfet: the kit's cells use `pfet_01v8_hvt`, ours `pfet_01v8` (hvt variants are planned for v0.2). Our
+rows are 4.08 um high against the kit's 2.72 um, and every device has redundant contacts, so the area
+ratio is at least 1.5.
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
-ngspice 45, Icarus Verilog 13 (the Verilog view compiles), Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
+ngspice 45, OpenSTA 3.1.0 (`sta`), Icarus Verilog 13 (the Verilog view compiles), Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
 `requirements.txt` and installed by `make` into `.venv`: klayout 0.30.8 (the Python module),
 pytest 9.2.0, pytest-xdist 3.8.0 and their dependencies.
 
