@@ -161,7 +161,7 @@ functional check (outputs within 10 % of the rail they should be at). Then it wr
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning) and
 time `tests/cases/sta_all_cells.v`, which uses every cell (a->y arrival 0.314 ns at tt, 0.435 ns at
 ss), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with the table
-(all within 1.3 %; a copy with a halved delay table fails), and writes the comparison below.
+(the largest difference is 2.6 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
