@@ -42,7 +42,7 @@ views: $(STAMP)
 	$(PY) -m obpcell.check_cells $(BUILD) --write-views lib
 
 # characterisation at tt and ss: Liberty, OpenSTA check, re-simulation, comparison with the kit
-char: $(STAMP)
+char: cells
 	$(PY) -m obpcell.characterize $(BUILD) --jobs $(JOBS)
 
 # copy the characterised Liberty files into the committed lib/

@@ -97,7 +97,8 @@ _RULES: tuple[Rule, ...] = (
     _r("licon.5a", ENCLOSURE, "diff", "licon1", 40, "diff enclosure of licon"),
     _r("licon.5c", ENCLOSURE_ONE_DIR, "diff", "licon1", 60, "diff enclosure of licon, one pair of sides"),
     _r("licon.7", ENCLOSURE_ONE_DIR, "tap", "licon1", 120, "tap enclosure of licon, one pair of sides"),
-    _r("licon.7a", ENCLOSURE, "tap", "licon1", 40, "tap enclosure of licon (all sides)"),
+    _r("licon.5a", ENCLOSURE, "tap", "licon1", 40,
+       "tap enclosure of licon on all sides: the kit gives only licon.7, so the diff value is used"),
     _r("licon.8", ENCLOSURE, "poly", "licon1", 50, "poly enclosure of licon"),
     _r("licon.8a", ENCLOSURE_ONE_DIR, "poly", "licon1", 80, "poly enclosure of licon, one pair of sides"),
     _r("licon.9", SPACE, "licon1@poly", "psdm", 110, "poly licon to psdm spacing"),
@@ -120,7 +121,7 @@ _RULES: tuple[Rule, ...] = (
     _r("li.1", WIDTH, "li1", None, 170, "li1 width"),
     _r("li.3", SPACE, "li1", None, 170, "li1 spacing"),
     _r("li.5", ENCLOSURE_ONE_DIR, "li1", "licon1", 80, "li1 enclosure of licon, one pair of sides"),
-    _r("li.5a", ENCLOSURE, "li1", "licon1", 0, "li1 enclosure of licon"),
+    _r("li.5", ENCLOSURE, "li1", "licon1", 0, "li1 enclosure of licon on the other pair of sides"),
     _r("li.6", AREA, "li1", None, 56100, "li1 minimum area (nm^2)"),
     # mcon, met1
     _r("ct.1", SIZE, "mcon", None, 170, "mcon is exactly 0.17 x 0.17"),

@@ -61,6 +61,11 @@ def cell_build(cell_signoff) -> Path:
 
 @pytest.fixture(scope="session")
 def char_report() -> dict:
+    from obpcell import check_cells
+    from obpcell.cells.library import CELLS
     from obpcell.characterize import run as char
-    return _fresh_report(BUILD / "reports" / "characterization.json",
-                         lambda: char.run(BUILD, os.cpu_count() or 2))
+
+    def rebuild():   # characterisation reads what the row-cell sign-off extracted
+        check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2)
+        char.run(BUILD, os.cpu_count() or 2)
+    return _fresh_report(BUILD / "reports" / "characterization.json", rebuild)

@@ -1,6 +1,7 @@
 """Characterisation of the row cells at tt and ss, in numbered stages.
 
-  1. the library GDS from source, Magic R+C extraction, a FET-only model library
+  1. the R+C netlists that the row-cell sign-off extracted (`make cells` runs first), the
+     cell widths from the same GDS, a FET-only model library
   2. one ngspice session per cell and corner (cells in parallel): the 7x7 tables,
      leakage in every state, and every input vector for the functional check
   3. the functional check against each cell's function (full-swing outputs)
@@ -23,14 +24,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from ..cells.library import CELLS, CellSpec
-from ..check_cells import SCHEMATICS, build_library
 from ..dc import subckt_ports
 from ..kitxor import kit_paths, kit_widths
-from ..rules import RuleTable
+from ..rules import layer
 from ..signoff import sta
-from ..signoff.magic_ext import extract
-from ..signoff.tools import kit
 from ..template import RowTemplate
 from .bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, CharacterizationError, characterize,
                     functional_failures)
@@ -61,6 +61,23 @@ def cell_model(spec: CellSpec, netlist: Path) -> CellModel:
     sig_out = tuple(p.name for p in spec.signal_pins if p.direction == "OUTPUT")
     return CellModel(spec.name, sig_in, sig_out, dict(spec.function), netlist,
                      tuple(subckt_ports(netlist.read_text(), spec.name)))
+
+
+def signed_off_cells(build: Path, names: list[str]) -> tuple[dict[str, Path], dict[str, int]]:
+    """The R+C netlists and widths of the cells that `obpcell.check_cells` built and extracted
+    in this build; characterising anything else would describe a layout not signed off."""
+    gds = build / "cells" / "obpcell.gds"
+    nets = {n: (build / "cells" / "ext" / "rc" / f"{n}.spice").resolve() for n in names}
+    missing = [n for n, p in nets.items() if not p.is_file() or not gds.is_file()
+               or p.stat().st_mtime < gds.stat().st_mtime]
+    if missing:
+        raise CharacterizationError(missing[0], "-", f"no R+C netlist from this build's row-cell sign-off for "
+                                                     f"{', '.join(missing)}: run `make cells` first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.layer(*layer("prBoundary"))
+    widths = {n: layout.cell(n).bbox_per_layer(box).width() for n in names}
+    return nets, widths
 
 
 def footprint(spec: CellSpec) -> str:
@@ -223,11 +240,8 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     corners = corners or list(CORNERS)
     work = build / "char"
     names = list(CELLS)
-    log(f"stage 1: library, R+C extraction of {len(names)} cells, FET model library")
-    layout, gds, built = build_library(names, RuleTable(), RowTemplate(), build / "cells")
-    widths = {n: w for n, (_, _, w) in built.items()}
-    refs = {n: SCHEMATICS / f"{n}.spice" for n in names}
-    nets = extract(gds, names, work / "ext", "rc", refs)
+    log(f"stage 1: R+C netlists of {len(names)} cells from the row-cell sign-off, FET model library")
+    nets, widths = signed_off_cells(build, names)
     fet_lib = write_fet_lib(work / "fetlib")
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
 
