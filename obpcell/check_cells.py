@@ -31,7 +31,7 @@ import klayout.db as db
 
 from . import dc, kitxor, lefcheck, views
 from .cells.contexts import array, tapped, write_context
-from .cells.library import CELLS, CellSpec, build_cell, devices, spec
+from .cells.library import CELLS, build_cell, devices, spec
 from .geometry import emit
 from .redundancy import check_cell as redundancy_of
 from .render import render_png

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, fit_cuts, grid_floor
+from ..geometry import Geometry, bbox_of, fit_cuts
 from ..pcells.fet import draw_fet, fet_params
 from ..pcells.tap import li_over_cuts
 from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..geometry import Geometry, bbox_of, centred_1d, fit_1d, fit_cuts, grid_floor, grow_to_width
-from ..rules import AREA, ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
+from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from . import params as P
 
 DEVICES = {

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..geometry import Geometry, fit_1d, grid_floor
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
+from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, RuleTable
 from . import params as P
 
 KINDS = {"p": "psdm", "n": "nsdm"}
