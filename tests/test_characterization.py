@@ -107,3 +107,15 @@ def test_output_that_never_crosses_50_percent_stops_with_cell_corner_and_arc(tmp
         build_liberty([model], {"broken_inv": CELLS["obpcell__inv_1"]}, {"broken_inv": 1380},
                       ["tt_025C_1v80"], lib, tmp_path / "sim2", out, 2)
     assert not lib_path(out, "tt_025C_1v80").exists() and not (out.exists() and any(out.iterdir()))
+
+
+def test_sta_lint_sees_a_short_table_row(char_report, tmp_path):
+    from obpcell.signoff import sta
+    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    at = text.index("cell_rise (del_7x7)")
+    row = text.index('"', text.index("values", at))
+    end = text.index(",", row)
+    bad = text[:row + 1] + text[end + 1:].lstrip()          # drop the first number of the first row
+    lib = tmp_path / "short_row.lib"
+    lib.write_text(bad)
+    assert sta.read_liberty(lib, tmp_path).problems

@@ -79,7 +79,7 @@ four-site frame: rails, n-well, implants, the VPC/VPCB met2 tracks and the li1 p
 ## PCell sign-off
 
 `make signoff` builds every sweep instance from source and checks it; the table below is
-`build/reports/pcell_signoff.md` from `make test` on the 8-core machine (wall time 13 s):
+`build/reports/pcell_signoff.md` from `make test` on the 8-core machine (wall time 11-13 s over five runs of this session):
 
 | PCell | cases | Magic drc(full) | KLayout _mr (feol+beol) | KLayout lydrc (FEOL on) | LVS match | W/L/nf | single cuts where two fit |
 |---|---|---|---|---|---|---|---|
@@ -122,7 +122,7 @@ spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are 
 the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
 
 `make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
-the table is `build/reports/cells_summary.md` from `make test` (wall time 8 s on 8 cores):
+the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
 
 | cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR |
 |---|---|---|---|---|---|---|---|---|---|
@@ -165,8 +165,8 @@ ss), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-Time: 30 s wall for both corners on 8 cores (`make char`, as logged by the run); the whole
-`make test` from a clean tree, including the PCell and row-cell sign-off, takes about 75 s.
+Time: 30-34 s wall for both corners on 8 cores (`make char`, as logged by the run); the whole
+`make test` from a clean tree, including the PCell and row-cell sign-off, takes 70-75 s (`time make test`), and 112 s in a fresh clone including the package install.
 
 Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
 canonical order (it orders and names parasitics differently from run to run, and the last digits of
