@@ -10,7 +10,7 @@ from obpcell.characterize.models import write_fet_lib
 from obpcell.characterize.run import build_liberty, lib_path, resim_compare
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60"]
+CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -34,8 +34,11 @@ def test_liberty_content(char_report, corner):
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         i1, i2, rows = table(lib, "obpcell__inv_1", "Y", "A", name)
         assert len(i1) == len(i2) == 7 and len(rows) == 7 and all(len(r) == 7 for r in rows)
-        assert all(v > 0 for r in rows for v in r)
-        assert rows[0][0] < rows[-1][-1]      # slower with slew and load
+        if "transition" in name:
+            assert all(v > 0 for r in rows for v in r)
+        else:   # at ff a 0.8 ns input edge into a tiny load is passed before it is half way: < 0
+            assert all(v > 0 for v in rows[0])
+        assert rows[0][0] < rows[0][-1] and rows[0][-1] < rows[-1][-1]   # slower with load and slew
     y = inv.find("pin", "Y")[0]
     assert y.attrs["function"] == "!A" and y.find("internal_power")
 

@@ -42,6 +42,7 @@ class Corner:
 CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.8),
     "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 100.0, 1.6),
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
 }
 
 

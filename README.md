@@ -54,7 +54,7 @@ The contact-redundancy report on any layout:
 | `obpcell/lefcheck.py`, `kitxor.py`, `dc.py` | LEF pins against labelled GDS shapes; XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell; ngspice DC checks of ties, fills and decap |
 | `obpcell/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation) |
 | `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts), timing a netlist |
-| `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`; the tests demand that they equal what the build writes |
+| `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -153,19 +153,21 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 ## Characterisation and Liberty
 
 `make char` (`python -m obpcell.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
-25 C, 1.80 V) and `ss_100C_1v60` (ss, 100 C, 1.60 V), one ngspice session on the cell's Magic R+C
+25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), one ngspice session on the cell's Magic R+C
 netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
 slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
 functional check (outputs within 10 % of the rail they should be at). Then it writes the NLDM Liberty
 (cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning) and
 time `tests/cases/sta_all_cells.v`, which uses every cell (a->y arrival 0.314 ns at tt, 0.435 ns at
-ss), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with the table
-(the largest difference is 2.6 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
+ss, 0.248 ns at ff), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
+the table (the largest difference is 2.7 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
+At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall/cell_rise for the
+inverters (the output passes 50 % before the input does); the tables keep the simulated values.
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-Time: 30-34 s wall for both corners on 8 cores (`make char`, as logged by the run); the whole
+Time: 37 s wall for the three corners on 8 cores (30-34 s for tt and ss alone) (`make char`, as logged by the run); the whole
 `make test` from a clean tree, including the PCell and row-cell sign-off, takes 70-75 s (`time make test`), and 112 s in a fresh clone including the package install.
 
 Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
