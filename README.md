@@ -162,12 +162,12 @@ leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each 
 time `tests/cases/sta_all_cells.v`, which uses every cell (a->y arrival 0.314 ns at tt, 0.435 ns at
 ss, 0.248 ns at ff), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
 the table (the largest difference is 2.7 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
-At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall/cell_rise for the
+At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall for the
 inverters (the output passes 50 % before the input does); the tables keep the simulated values.
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-Time: 37 s wall for the three corners on 8 cores (30-34 s for tt and ss alone) (`make char`, as logged by the run); the whole
+Time: 37 s wall for the three corners on 8 cores (`make char`, as logged by the run; 30-34 s for tt and ss alone); the whole
 `make test` from a clean tree, including the PCell and row-cell sign-off, takes 70-75 s (`time make test`), and 112 s in a fresh clone including the package install.
 
 Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
