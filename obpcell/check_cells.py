@@ -93,26 +93,25 @@ def build_library(names: list[str], rt: RuleTable, t: RowTemplate, out_dir: Path
     tmp = out_dir / ".tmp-obpcell.gds"
     layout.write(str(tmp))
     tmp.replace(gds)
-    vdir = out_dir / "views"
-    vdir.mkdir(exist_ok=True)
-    ordered = [built[n] for n in names]
-    (vdir / "obpcell.lef").write_text(views.lef_library(ordered, t))
-    (vdir / "obpcell.v").write_text(views.verilog_library([s for s, _, _ in ordered]))
-    (vdir / "obpcell.cdl").write_text(views.cdl_library([s for s, _, _ in ordered]))
+    write_view_files(out_dir / "views", [built[n] for n in names], t)
     return layout, gds, built
+
+
+def write_view_files(dest: Path, ordered: list, t: RowTemplate) -> list[Path]:
+    """LEF, Verilog and CDL of (spec, geometry, width) triples, in their order."""
+    dest.mkdir(parents=True, exist_ok=True)
+    specs = [s for s, _, _ in ordered]
+    files = {"obpcell.lef": views.lef_library(ordered, t), "obpcell.v": views.verilog_library(specs),
+             "obpcell.cdl": views.cdl_library(specs)}
+    for name, text in files.items():
+        (dest / name).write_text(text)
+    return [dest / n for n in files]
 
 
 def write_views(dest: Path, rt: RuleTable | None = None) -> list[Path]:
     """The committed views (lib/), written from every cell's description."""
     rt, t = rt or RuleTable(), RowTemplate()
-    ordered = [(s, *build_cell(rt, t, s)) for s in CELLS.values()]
-    dest.mkdir(parents=True, exist_ok=True)
-    files = {"obpcell.lef": views.lef_library(ordered, t),
-             "obpcell.v": views.verilog_library([s for s, _, _ in ordered]),
-             "obpcell.cdl": views.cdl_library([s for s, _, _ in ordered])}
-    for name, text in files.items():
-        (dest / name).write_text(text)
-    return [dest / n for n in files]
+    return write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in CELLS.values()], t)
 
 
 def _drc(engine: str, gds: Path, top: str, work: Path):
@@ -167,7 +166,7 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
         lvs_f = {n: pool.submit(run_lvs, nets[n], n, refs[n], n, work / "netgen") for n in names}
         rc_nets = ext_f["rc"].result()
         dc_f = {(n, corner): pool.submit(dc.run, n, rc_nets[n], corner, kind, pin, rail, work / "dc")
-                for n, kind, pin, rail in dc_jobs(names) for corner in dc.CORNERS}
+                for n, kind, pin, rail in dc_jobs(names) for corner in dc.DC_CORNERS}
         for (ctx, engine), f in drc_f.items():
             res = f.result()
             log(f"  {ctx:7s} {engine:20s} {res.count} errors")

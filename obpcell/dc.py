@@ -13,9 +13,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .characterize.bench import CORNERS
 from .signoff.tools import executable, kit
 
-CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}
+DC_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")   # names in obpcell.characterize.bench.CORNERS
 TIE_TOLERANCE_V = 1e-3
 LEAKAGE_LIMIT_A = 1e-9
 AC_FREQ_HZ = 1e6
@@ -54,7 +55,8 @@ def subckt_ports(spice: str, cell: str) -> list[str]:
 
 
 def bench(cell: str, netlist: Path, corner: str, kind: str, out_pin: str | None) -> str:
-    lib, temp, vdd = CORNERS[corner]
+    c = CORNERS[corner]
+    lib, temp, vdd = c.models, c.temp_c, c.vdd
     ports = subckt_ports(netlist.read_text(), cell)
     conn = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     nodes = [conn.get(p, p.lower()) for p in ports]
@@ -89,7 +91,7 @@ def run(cell: str, netlist: Path, corner: str, kind: str, out_pin: str | None, r
     if "I" not in vals or (out_pin and "V" not in vals) or (kind == "decap" and "C" not in vals):
         raise DcError(f"{cell} {corner}: ngspice gave no result (exit {p.returncode}, "
                       f"log {workdir / f'{cell}_{corner}.log'})")
-    vdd = CORNERS[corner][2]
+    vdd = CORNERS[corner].vdd
     rail_v = {"VPWR": vdd, "VGND": 0.0}.get(rail) if rail else None
     c = float(vals["C"]) * 1e15 if "C" in vals else None
     if c is not None and not math.isfinite(c):
