@@ -43,7 +43,7 @@ library (obpcell__ff_n40C_1v95) {
     index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1") ;
   }
   power_lut_template (pwr_7x7) {
-    variable_1 : input_net_transition ;
+    variable_1 : input_transition_time ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.8") ;
     index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1") ;

@@ -1,4 +1,5 @@
 """Acceptance of the characterisation: Liberty at tt and ss, OpenSTA, re-simulation, comparison."""
+import re
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ from obpcell.characterize.bench import CORNERS, CellModel, CharacterizationError
 from obpcell.characterize.liberty import parse, table
 from obpcell.characterize.models import write_fet_lib
 from obpcell.characterize.run import build_liberty, lib_path, resim_compare
+from obpcell.characterize.sta_netlist import all_cells_netlist, instance_name, sdc
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
@@ -44,10 +46,82 @@ def test_liberty_content(char_report, corner):
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_opensta_reads_without_warnings_and_times_every_cell(char_report, corner):
+def test_opensta_reads_times_and_evaluates_power_of_every_cell(char_report, corner):
     s = char_report["sta"][corner]
-    assert s["read_problems"] == [] and s["time_problems"] == []
+    assert s["read_problems"] == [] and s["check_problems"] == []
     assert s["arrival_ns"] and s["arrival_ns"] > 0
+    assert s["total_power_w"] > 0
+    switching = all_cells_netlist(list(CELLS.values())).switching
+    assert switching and all(s["internal_power_w"][i] > 0 for i in switching)
+
+
+def test_power_template_uses_the_axis_opensta_evaluates(char_report):
+    lib = parse(Path(char_report["libs"]["tt_025C_1v80"]).read_text())
+    assert lib.find("power_lut_template")[0].attrs["variable_1"] == "input_transition_time"
+    assert lib.find("lu_table_template")[0].attrs["variable_1"] == "input_net_transition"
+
+
+def test_sta_netlist_instantiates_every_cell():
+    net = all_cells_netlist(list(CELLS.values()))
+    for name, spec in CELLS.items():
+        assert f"    {name} {instance_name(spec)} (" in net.verilog
+    timed = {instance_name(s) for s in CELLS.values()
+             if {p.direction for p in s.signal_pins} == {"INPUT", "OUTPUT"}}
+    assert net.switching == timed
+    assert net.inputs[0] == "a" and net.outputs[0] == "y"
+
+
+def test_sta_netlist_gives_extra_inputs_and_outputs_ports():
+    from obpcell.cells.library import CellSpec, Pin
+    two = CellSpec("obpcell__nand2_1", "stages", "CORE", (Pin("A", "INPUT", "SIGNAL"), Pin("B", "INPUT", "SIGNAL"),
+                                                          Pin("Y", "OUTPUT", "SIGNAL")), {"Y": "!(A&B)"})
+    net = all_cells_netlist([CELLS["obpcell__inv_1"], two])
+    assert net.inputs == ("a", "u_nand2_1_B") and net.outputs == ("y",)
+    assert "obpcell__nand2_1 u_nand2_1 (.A(u_inv_1_Y), .B(u_nand2_1_B), .Y(y));" in net.verilog
+
+
+def _check(text: str, tmp_path: Path):
+    from obpcell.signoff import sta
+    net = all_cells_netlist(list(CELLS.values()))
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    lib = _write(tmp_path / "fault.lib", text)
+    (tmp_path / "all_cells.v").write_text(net.verilog)
+    return sta.check_library(lib, tmp_path / "all_cells.v", "all_cells", sdc(net), tmp_path / "sta", set(net.switching))
+
+
+def test_sta_check_fails_on_the_old_power_axis(char_report, tmp_path):
+    """Planted fault: the power template on `input_net_transition`, which read_liberty accepts
+    and report_power refuses (STA-0226)."""
+    from obpcell.signoff import sta
+    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    at = text.index("power_lut_template (pwr_7x7)")
+    end = text.index("}", at)
+    assert "input_transition_time" in text[at:end]
+    bad = text[:at] + text[at:end].replace("input_transition_time", "input_net_transition") + text[end:]
+    assert sta.read_liberty(_write(tmp_path / "read.lib", bad), tmp_path).problems == []   # invisible to the read
+    r = _check(bad, tmp_path)
+    assert r.problems and any("unsupported table axes" in p for p in r.problems)
+    assert r.total_power_w is None
+    assert _check(text, tmp_path / "good").problems == []
+
+
+def test_sta_check_fails_on_zero_internal_power(char_report, tmp_path):
+    """Planted fault: every power table of inv_2 zeroed; its internal power must show as missing."""
+    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    start = text.index("cell (obpcell__inv_2)")
+    end = text.index("cell (", start + 1)
+    block = re.sub(r"((?:rise|fall)_power \(pwr_7x7\) \{\s*values \( \\\n)(.*?)(\);)",
+                   lambda m: m.group(1) + re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", "0", m.group(2)) + m.group(3),
+                   text[start:end], flags=re.S)
+    assert block != text[start:end]
+    r = _check(text[:start] + block + text[end:], tmp_path)
+    assert any("u_inv_2" in p and "internal power" in p for p in r.problems)
+    assert not any("u_inv_1" in p for p in r.problems)
+
+
+def _write(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
 
 
 def test_functional_check_covered_every_vector(char_report):
@@ -77,7 +151,6 @@ def test_resimulation_catches_a_halved_delay_table(char_report):
     at = text.index("cell_rise (del_7x7)", start)
     end = text.index("}", at)
     block = text[at:end]
-    import re
     halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}",
                     block.split("values", 1)[1])
     bad = text[:at] + block.split("values", 1)[0] + "values" + halved + text[end:]

@@ -16,6 +16,12 @@ POWER_PG = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
             "VPB": ("nwell", "device_layer"), "VNB": ("pwell", "device_layer")}
 
 
+# Delay tables take the input slew as `input_net_transition`; OpenSTA's power model accepts
+# only `input_transition_time` there (with the other axis it stops in report_power, STA-0226).
+TEMPLATES = (("lu_table_template", "del_7x7", "input_net_transition"),
+             ("power_lut_template", "pwr_7x7", "input_transition_time"))
+
+
 def g5(v: float) -> str:
     s = f"{v:.5g}"
     return "0" if s in ("-0", "0") else s
@@ -70,9 +76,8 @@ def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cel
          "  default_leakage_power_density : 0 ;", f"  default_max_transition : {g5(slews[-1])} ;"]
     for pg, (_, _) in POWER_PG.items():
         L.append(f"  voltage_map ({pg}, {g5(v if pg in ('VPWR', 'VPB') else 0)}) ;")
-    for kind in ("lu_table_template", "power_lut_template"):
-        name = "del_7x7" if kind == "lu_table_template" else "pwr_7x7"
-        L += [f"  {kind} ({name}) {{", "    variable_1 : input_net_transition ;",
+    for kind, name, axis_1 in TEMPLATES:
+        L += [f"  {kind} ({name}) {{", f"    variable_1 : {axis_1} ;",
               "    variable_2 : total_output_net_capacitance ;",
               f'    index_1 ("{idx1}") ;', f'    index_2 ("{idx2}") ;', "  }"]
     for c in cells:

@@ -6,7 +6,8 @@
      leakage in every state, and every input vector for the functional check
   3. the functional check against each cell's function (full-swing outputs)
   4. one Liberty file per corner, written only when every cell succeeded
-  5. OpenSTA reads each Liberty (no warning allowed) and times a netlist using every cell
+  5. OpenSTA reads each Liberty (no warning allowed), times a netlist of every cell and
+     evaluates its power (report_power: positive total, internal power in every switching cell)
   6. re-simulation: one arc per cell at an off-grid slew and load, within 10 % of the table
   7. the comparison with sky130_fd_sc_hd inv_1, inv_2, buf_2, buf_4 from the same benches
 
@@ -36,11 +37,10 @@ from .bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, Characte
                     functional_failures)
 from .liberty import LibCell, interpolate, parse, table, write_liberty
 from .models import write_fet_lib
+from .sta_netlist import all_cells_netlist, sdc as netlist_sdc
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB_PREFIX = "obpcell"
-STA_NETLIST = ROOT / "tests" / "cases" / "sta_all_cells.v"
-STA_TOP = "all_cells"
 RESIM_TOLERANCE = 0.10
 COMPARE = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
            "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4"}
@@ -227,12 +227,21 @@ def comparison_table(rows: list[dict]) -> list[str]:
     return lines
 
 
-STA_SDC = """create_clock -name vclk -period 10
-set_input_delay 0 -clock vclk [get_ports a]
-set_output_delay 0 -clock vclk [get_ports y]
-set_input_transition 0.05 [all_inputs]
-set_load 0.01 [all_outputs]
-"""
+def sta_check(libs: dict[str, Path], specs: list[CellSpec], work: Path) -> dict:
+    """Stage 5: strict read_liberty, then report_checks and report_power on a netlist of every cell."""
+    net = all_cells_netlist(specs)
+    work.mkdir(parents=True, exist_ok=True)
+    verilog = work / "all_cells.v"
+    verilog.write_text(net.verilog)
+    out = {}
+    for c, p in libs.items():
+        r = sta.read_liberty(p, work)
+        chk = sta.check_library(p, verilog, "all_cells", netlist_sdc(net), work / c, set(net.switching))
+        out[c] = {"read_problems": r.problems, "check_problems": chk.problems, "arrival_ns": chk.arrival_ns,
+                  "total_power_w": chk.total_power_w, "internal_power_w": chk.internal_power_w}
+        log(f"  {c}: read {len(r.problems)} warnings, check {len(chk.problems)} problems; "
+            f"a->y arrival {chk.arrival_ns} ns; report_power total {chk.total_power_w} W")
+    return out
 
 
 def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
@@ -251,13 +260,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     log(f"  wrote {', '.join(str(p) for p in libs.values())} ({time.perf_counter() - t0:.1f} s)")
 
     log("stage 5: OpenSTA")
-    sta_out = {}
-    for c, p in libs.items():
-        r = sta.read_liberty(p, work / "sta")
-        sta_out[c] = {"read_problems": r.problems}
-        tr = sta.time_netlist([p], STA_NETLIST, STA_TOP, STA_SDC, work / "sta" / c)
-        sta_out[c].update(time_problems=tr.problems, arrival_ns=tr.arrival_ns)
-        log(f"  {c}: read {len(r.problems)} warnings; all_cells a->y arrival {tr.arrival_ns} ns")
+    sta_out = sta_check(libs, [CELLS[n] for n in names], work / "sta")
 
     log("stage 6: re-simulation at an off-grid point")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
@@ -298,7 +301,7 @@ def main(argv=None) -> int:
     except CharacterizationError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    bad_sta = any(v["read_problems"] or v["time_problems"] or not v["arrival_ns"] for v in report["sta"].values())
+    bad_sta = any(v["read_problems"] or v["check_problems"] or not v["arrival_ns"] for v in report["sta"].values())
     bad_resim = [r for r in report["resim"] if not r["ok"]]
     print((a.build / "reports" / "comparison.md").read_text())
     return 1 if bad_sta or bad_resim else 0
