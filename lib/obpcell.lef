@@ -20,6 +20,7 @@ MACRO obpcell__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.340 1.740 1.040 1.930 ;
@@ -28,6 +29,7 @@ MACRO obpcell__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.503250 ;
     PORT
       LAYER li1 ;
         RECT 0.820 0.380 1.010 1.080 ;
@@ -89,6 +91,7 @@ MACRO obpcell__inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 0.570 1.740 1.270 1.930 ;
@@ -97,6 +100,7 @@ MACRO obpcell__inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 0.825 0.380 1.015 1.080 ;
@@ -162,6 +166,7 @@ MACRO obpcell__buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.160500 ;
     PORT
       LAYER li1 ;
         RECT 0.285 1.770 0.985 1.960 ;
@@ -170,6 +175,7 @@ MACRO obpcell__buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 1.805 0.380 1.995 1.080 ;
@@ -244,6 +250,7 @@ MACRO obpcell__buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.285 1.740 0.985 1.930 ;
@@ -252,6 +259,7 @@ MACRO obpcell__buf_4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.660000 ;
     PORT
       LAYER li1 ;
         RECT 1.805 0.390 1.995 1.440 ;
@@ -326,6 +334,7 @@ MACRO obpcell__tiehi_1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER li1 ;
         RECT 0.820 3.350 1.010 3.700 ;
@@ -389,6 +398,7 @@ MACRO obpcell__tielo_1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER li1 ;
         RECT 0.820 0.380 1.010 0.730 ;

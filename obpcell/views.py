@@ -62,6 +62,55 @@ def pin_shapes(spec: CellSpec, g: Geometry, width: int, t: RowTemplate) -> list[
     return out
 
 
+# ------------------------------------------------------------------ antenna data
+# conductor -> (cut, conductor) pairs that the cut joins; "sd" is diffusion outside the gates
+CONNECTIONS = (("li1", "mcon", "met1"), ("li1", "licon1", "poly"), ("li1", "licon1", "sd"))
+
+
+def conductors(g: Geometry) -> dict[str, db.Region]:
+    """Merged conductor regions of a cell; diffusion is split by poly into sources and drains."""
+    out = {n: g.region(n).merged() for n in ("li1", "met1", "poly")}
+    out["sd"] = (g.region("diff") - g.region("poly")).merged()
+    return out
+
+
+def trace_net(g: Geometry, start: dict[str, db.Region]) -> dict[str, db.Region]:
+    """Every conductor shape connected to `start` through the cell's own cuts (flood fill)."""
+    cond = conductors(g)
+    net = {n: cond[n].interacting(start.get(n, db.Region())) for n in cond}
+    while True:
+        size = sum(r.count() for r in net.values())
+        for a, cut, b in CONNECTIONS:
+            for x, y in ((a, b), (b, a)):
+                cuts = g.region(cut).interacting(net[x])
+                net[y] = cond[y].interacting(cuts) + net[y]
+                net[y].merge()
+        if sum(r.count() for r in net.values()) == size:
+            return net
+
+
+def pin_net(g: Geometry, pin: str) -> dict[str, db.Region]:
+    return trace_net(g, {"li1": labelled_region(g, "li1", pin)})
+
+
+def gate_area_um2(g: Geometry, pin: str) -> float:
+    """Poly over diffusion on the pin's net: the gate oxide a long wire charges."""
+    return (pin_net(g, pin)["poly"] & g.region("diff")).area() * DBU_UM ** 2
+
+
+def diff_area_um2(g: Geometry, pin: str) -> float:
+    """Source/drain diffusion on the pin's net: the junctions that discharge it."""
+    return pin_net(g, pin)["sd"].area() * DBU_UM ** 2
+
+
+def antenna_lines(direction: str, g: Geometry, pin: str) -> list[str]:
+    if direction == "INPUT":
+        return [f"    ANTENNAGATEAREA {gate_area_um2(g, pin):.6f} ;"]
+    if direction == "OUTPUT":
+        return [f"    ANTENNADIFFAREA {diff_area_um2(g, pin):.6f} ;"]
+    return []
+
+
 def lef_site(t: RowTemplate) -> str:
     return (f"SITE {SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
             f"  SIZE {_um(t.site_w)} BY {_um(t.height)} ;\nEND {SITE_NAME}\n")
@@ -75,6 +124,8 @@ def lef_macro(spec: CellSpec, g: Geometry, width: int, t: RowTemplate) -> str:
     for ps in pins:
         pin = next(p for p in spec.pins if p.name == ps.name)
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if pin.use == "SIGNAL":
+            lines += antenna_lines(pin.direction, g, pin.name)
         if pin.name in ("VPWR", "VGND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {ps.layer} ;"]
