@@ -21,7 +21,9 @@ BUILD = Path(os.environ.get("OBPCELL_BUILD", ROOT / "build"))
 
 
 def _newest_source() -> float:
-    return max(p.stat().st_mtime for d in ("obpcell", "schematics") for p in (ROOT / d).rglob("*.*"))
+    """Newest source file; bytecode caches are written on import and do not count."""
+    return max(p.stat().st_mtime for d in ("obpcell", "schematics") for p in (ROOT / d).rglob("*.*")
+               if "__pycache__" not in p.parts)
 
 
 def _fresh_report(report: Path, rebuild) -> dict:

@@ -48,12 +48,13 @@ The contact-redundancy report on any layout:
 | `obpcell/redundancy.py` | single cuts where a second would fit, per cell and net, read from the layout |
 | `obpcell/faults.py` | planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted |
 | `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts) |
-| `obpcell/views.py` | LEF (SITE, macros, li1 pins with their real shapes, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/` |
+| `obpcell/views.py` | LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `obpcell/check_cells.py` | the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png` |
 | `obpcell/lefcheck.py`, `kitxor.py`, `dc.py` | LEF pins against labelled GDS shapes; XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell; ngspice DC checks of ties, fills and decap |
-| `obpcell/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation) |
-| `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts), timing a netlist |
+| `obpcell/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`) |
+| `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell |
+| `obpcell/signoff/openroad_lef.py` | OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
@@ -121,6 +122,16 @@ half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly
 spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are li1; the output pin is
 the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
 
+Antenna data in the LEF (`make views`): every input pin has `ANTENNAGATEAREA` and every output pin
+`ANTENNADIFFAREA`, in um^2, measured from the cell's geometry: the pin's net is traced from its labelled li1
+through the cell's own mcon and licon1 cuts to met1, poly and source/drain diffusion (diff minus poly);
+the gate area is that poly over diff, the diffusion area that source/drain. Gate areas equal sum(W*L) of
+the pin's transistors (inv_1 A 0.2475, inv_2 A 0.495, buf_2 A 0.1605, buf_4 A 0.2475); diffusion areas are
+inv_1 Y 0.503, inv_2 Y 0.495, buf_2 X 0.495, buf_4 X 0.66, tiehi HI and tielo LO 0.128. The tests check
+every signal pin, the sum(W*L) equality, that a diffusion drawn 0.1 um wider changes the figure, and that
+OpenROAD (`read_lef` of the kit's `sky130_fd_sc_hd__nom.tlef`, then ours) prints no warning and keeps every
+figure; a garbled `ANTENNAGATEAREA` (OpenROAD then drops the file) and a deleted `ANTENNADIFFAREA` fail.
+
 `make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
 the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
 
@@ -158,9 +169,17 @@ netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5
 slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
 functional check (outputs within 10 % of the rail they should be at). Then it writes the NLDM Liberty
 (cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
-leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning) and
-time `tests/cases/sta_all_cells.v`, which uses every cell (a->y arrival 0.314 ns at tt, 0.435 ns at
-ss, 0.248 ns at ff), re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
+leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
+then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
+an input and an output chained from `a` to `y`) and run `report_checks` and `report_power` on it at each
+corner (a->y arrival 0.314 ns at tt, 0.435 ns at ss, 0.248 ns at ff; input activity 0.1, 10 ns virtual
+clock: total power 1.15 uW at tt, 0.925 uW at ss, 1.34 uW at ff, internal power at tt 45 nW in inv_1,
+62 nW in inv_2, 165 nW in buf_2, 220 nW in buf_4). Any Warning/Error/Critical or STA-xxxx line, a
+non-zero exit, a total power that is not positive, or a chained cell without internal power fails the
+check. Power tables use `input_transition_time` and delay tables `input_net_transition` on their first
+axis: `read_liberty` accepts either, but OpenSTA's power model stops on the latter in `report_power`
+(`STA-0226 ... unsupported table axes`). Planted faults: the old axis in the power template, and inv_2's
+power tables zeroed, each fail the check. Then it re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
 the table (the largest difference is 2.7 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
 At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall for the
 inverters (the output passes 50 % before the input does); the tables keep the simulated values.
