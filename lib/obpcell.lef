@@ -14,75 +14,6 @@ MACRO obpcell__inv_1
   CLASS CORE ;
   FOREIGN obpcell__inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 4.080 ;
-  SYMMETRY X Y ;
-  SITE obpcell_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.340 1.740 1.040 1.930 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.820 0.380 1.010 1.080 ;
-    END
-  END Y
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 1.380 2.040 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT 0.000 2.040 1.380 4.080 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.840 1.380 4.320 ;
-    END
-  END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.370 0.380 0.560 1.080 ;
-      RECT 0.370 2.640 0.560 3.690 ;
-      RECT 0.820 2.640 1.010 3.690 ;
-    LAYER met1 ;
-      RECT 0.340 0.240 0.590 1.070 ;
-      RECT 0.790 0.390 1.040 3.690 ;
-      RECT 0.340 2.640 0.590 3.840 ;
-  END
-END obpcell__inv_1
-
-MACRO obpcell__inv_2
-  CLASS CORE ;
-  FOREIGN obpcell__inv_2 ;
-  ORIGIN 0.000 0.000 ;
   SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE obpcell_site ;
@@ -91,7 +22,7 @@ MACRO obpcell__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.570 1.740 1.270 1.930 ;
+        RECT 0.595 1.105 0.785 2.295 ;
     END
   END A
   PIN Y
@@ -99,7 +30,7 @@ MACRO obpcell__inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.825 0.380 1.015 1.080 ;
+        RECT 1.055 0.225 1.245 3.855 ;
     END
   END Y
   PIN VGND
@@ -138,17 +69,99 @@ MACRO obpcell__inv_2
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.375 0.380 0.565 1.080 ;
-      RECT 1.275 0.380 1.465 1.080 ;
-      RECT 0.375 2.640 0.565 3.690 ;
-      RECT 0.825 2.640 1.015 3.690 ;
-      RECT 1.275 2.640 1.465 3.690 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 0.605 2.805 0.795 3.855 ;
+    LAYER mcon ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 0.615 2.875 0.785 3.045 ;
+      RECT 0.615 3.245 0.785 3.415 ;
+      RECT 0.615 3.615 0.785 3.785 ;
     LAYER met1 ;
-      RECT 0.345 0.240 0.595 1.070 ;
-      RECT 1.245 0.240 1.495 1.070 ;
-      RECT 0.795 0.390 1.045 3.690 ;
-      RECT 0.345 2.640 0.595 3.840 ;
-      RECT 1.245 2.640 1.495 3.840 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 0.575 2.805 0.825 3.840 ;
+  END
+END obpcell__inv_1
+
+MACRO obpcell__inv_2
+  CLASS CORE ;
+  FOREIGN obpcell__inv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 3.855 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 1.505 0.225 1.695 0.925 ;
+      RECT 0.605 2.805 0.795 3.855 ;
+      RECT 1.505 2.805 1.695 3.855 ;
+    LAYER mcon ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 1.515 0.305 1.685 0.475 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 1.515 0.675 1.685 0.845 ;
+      RECT 0.615 2.875 0.785 3.045 ;
+      RECT 1.515 2.875 1.685 3.045 ;
+      RECT 0.615 3.245 0.785 3.415 ;
+      RECT 1.515 3.245 1.685 3.415 ;
+      RECT 0.615 3.615 0.785 3.785 ;
+      RECT 1.515 3.615 1.685 3.785 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 1.475 0.240 1.725 0.915 ;
+      RECT 0.575 2.805 0.825 3.840 ;
+      RECT 1.475 2.805 1.725 3.840 ;
   END
 END obpcell__inv_2
 
@@ -156,7 +169,7 @@ MACRO obpcell__buf_2
   CLASS CORE ;
   FOREIGN obpcell__buf_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 3.680 BY 4.080 ;
   SYMMETRY X Y ;
   SITE obpcell_site ;
   PIN A
@@ -164,7 +177,7 @@ MACRO obpcell__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.285 1.770 0.985 1.960 ;
+        RECT 0.595 1.105 0.785 2.975 ;
     END
   END A
   PIN X
@@ -172,7 +185,7 @@ MACRO obpcell__buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.805 0.380 1.995 1.080 ;
+        RECT 2.435 0.225 2.625 3.855 ;
     END
   END X
   PIN VGND
@@ -181,7 +194,7 @@ MACRO obpcell__buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -189,7 +202,7 @@ MACRO obpcell__buf_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.040 ;
+        RECT 0.000 0.000 3.680 2.040 ;
     END
   END VNB
   PIN VPB
@@ -197,7 +210,7 @@ MACRO obpcell__buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 2.760 4.080 ;
+        RECT 0.000 2.040 3.680 4.080 ;
     END
   END VPB
   PIN VPWR
@@ -206,31 +219,40 @@ MACRO obpcell__buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 3.680 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.315 0.380 0.505 0.730 ;
-      RECT 0.765 0.380 0.955 0.730 ;
-      RECT 1.355 0.380 1.545 1.080 ;
-      RECT 2.255 0.380 2.445 1.080 ;
-      RECT 1.365 1.740 2.250 1.930 ;
-      RECT 1.355 2.640 1.545 3.690 ;
-      RECT 1.805 2.640 1.995 3.690 ;
-      RECT 2.255 2.640 2.445 3.690 ;
-      RECT 0.315 3.000 0.505 3.700 ;
-      RECT 0.765 3.000 0.955 3.700 ;
+      RECT 1.985 0.225 2.175 0.925 ;
+      RECT 2.885 0.225 3.075 0.925 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 1.055 0.285 1.245 3.855 ;
+      RECT 1.245 1.515 2.165 2.215 ;
+      RECT 1.985 2.805 2.175 3.855 ;
+      RECT 2.885 2.805 3.075 3.855 ;
+      RECT 0.605 3.155 0.795 3.855 ;
+    LAYER mcon ;
+      RECT 1.995 0.305 2.165 0.475 ;
+      RECT 2.895 0.305 3.065 0.475 ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 1.995 0.675 2.165 0.845 ;
+      RECT 2.895 0.675 3.065 0.845 ;
+      RECT 1.995 2.875 2.165 3.045 ;
+      RECT 2.895 2.875 3.065 3.045 ;
+      RECT 0.615 3.235 0.785 3.405 ;
+      RECT 1.995 3.245 2.165 3.415 ;
+      RECT 2.895 3.245 3.065 3.415 ;
+      RECT 0.615 3.605 0.785 3.775 ;
+      RECT 1.995 3.615 2.165 3.785 ;
+      RECT 2.895 3.615 3.065 3.785 ;
     LAYER met1 ;
-      RECT 0.285 0.240 0.535 0.725 ;
-      RECT 1.325 0.240 1.575 1.070 ;
-      RECT 2.225 0.240 2.475 1.070 ;
-      RECT 0.735 0.390 0.985 3.690 ;
-      RECT 1.775 0.390 2.025 3.690 ;
-      RECT 0.985 1.710 1.605 1.960 ;
-      RECT 1.325 2.640 1.575 3.840 ;
-      RECT 2.225 2.640 2.475 3.840 ;
-      RECT 0.285 3.010 0.535 3.840 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 1.955 0.240 2.205 0.915 ;
+      RECT 2.855 0.240 3.105 0.915 ;
+      RECT 1.955 2.805 2.205 3.840 ;
+      RECT 2.855 2.805 3.105 3.840 ;
+      RECT 0.575 3.165 0.825 3.840 ;
   END
 END obpcell__buf_2
 
@@ -238,7 +260,7 @@ MACRO obpcell__buf_4
   CLASS CORE ;
   FOREIGN obpcell__buf_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 4.080 ;
+  SIZE 3.680 BY 4.080 ;
   SYMMETRY X Y ;
   SITE obpcell_site ;
   PIN A
@@ -246,7 +268,7 @@ MACRO obpcell__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.285 1.740 0.985 1.930 ;
+        RECT 0.595 1.105 0.785 2.295 ;
     END
   END A
   PIN X
@@ -254,7 +276,7 @@ MACRO obpcell__buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.805 0.390 1.995 1.440 ;
+        RECT 2.435 0.225 2.625 3.755 ;
     END
   END X
   PIN VGND
@@ -263,7 +285,7 @@ MACRO obpcell__buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -271,7 +293,7 @@ MACRO obpcell__buf_4
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 2.040 ;
+        RECT 0.000 0.000 3.680 2.040 ;
     END
   END VNB
   PIN VPB
@@ -279,7 +301,7 @@ MACRO obpcell__buf_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 2.760 4.080 ;
+        RECT 0.000 2.040 3.680 4.080 ;
     END
   END VPB
   PIN VPWR
@@ -288,31 +310,44 @@ MACRO obpcell__buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 2.760 4.320 ;
+        RECT 0.000 3.840 3.680 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.315 0.380 0.505 1.080 ;
-      RECT 0.765 0.380 0.955 1.080 ;
-      RECT 1.355 0.390 1.545 1.440 ;
-      RECT 2.255 0.390 2.445 1.440 ;
-      RECT 1.365 1.875 2.250 2.065 ;
-      RECT 0.315 2.640 0.505 3.690 ;
-      RECT 0.765 2.640 0.955 3.690 ;
-      RECT 1.355 2.640 1.545 3.690 ;
-      RECT 1.805 2.640 1.995 3.690 ;
-      RECT 2.255 2.640 2.445 3.690 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 1.055 0.225 1.245 3.855 ;
+      RECT 1.985 0.225 2.175 1.275 ;
+      RECT 2.885 0.225 3.075 1.275 ;
+      RECT 1.245 1.610 2.165 2.310 ;
+      RECT 1.985 2.705 2.175 3.755 ;
+      RECT 2.885 2.705 3.075 3.755 ;
+      RECT 0.605 2.805 0.795 3.855 ;
+    LAYER mcon ;
+      RECT 1.995 0.295 2.165 0.465 ;
+      RECT 2.895 0.295 3.065 0.465 ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 1.995 0.665 2.165 0.835 ;
+      RECT 2.895 0.665 3.065 0.835 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 1.995 1.035 2.165 1.205 ;
+      RECT 2.895 1.035 3.065 1.205 ;
+      RECT 1.995 2.775 2.165 2.945 ;
+      RECT 2.895 2.775 3.065 2.945 ;
+      RECT 0.615 2.875 0.785 3.045 ;
+      RECT 1.995 3.145 2.165 3.315 ;
+      RECT 2.895 3.145 3.065 3.315 ;
+      RECT 0.615 3.245 0.785 3.415 ;
+      RECT 1.995 3.515 2.165 3.685 ;
+      RECT 2.895 3.515 3.065 3.685 ;
+      RECT 0.615 3.615 0.785 3.785 ;
     LAYER met1 ;
-      RECT 0.285 0.240 0.535 1.070 ;
-      RECT 1.325 0.240 1.575 1.440 ;
-      RECT 2.225 0.240 2.475 1.440 ;
-      RECT 0.735 0.390 0.985 3.690 ;
-      RECT 1.775 0.390 2.025 3.690 ;
-      RECT 0.985 1.845 1.605 2.095 ;
-      RECT 0.285 2.640 0.535 3.840 ;
-      RECT 1.325 2.640 1.575 3.840 ;
-      RECT 2.225 2.640 2.475 3.840 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 1.955 0.240 2.205 1.275 ;
+      RECT 2.855 0.240 3.105 1.275 ;
+      RECT 1.955 2.705 2.205 3.840 ;
+      RECT 2.855 2.705 3.105 3.840 ;
+      RECT 0.575 2.805 0.825 3.840 ;
   END
 END obpcell__buf_4
 
@@ -320,7 +355,7 @@ MACRO obpcell__tiehi_1
   CLASS CORE TIEHIGH ;
   FOREIGN obpcell__tiehi_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE obpcell_site ;
   PIN HI
@@ -328,7 +363,7 @@ MACRO obpcell__tiehi_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.820 3.350 1.010 3.700 ;
+        RECT 1.055 2.560 1.245 3.795 ;
     END
   END HI
   PIN VGND
@@ -337,7 +372,7 @@ MACRO obpcell__tiehi_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -345,7 +380,7 @@ MACRO obpcell__tiehi_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 2.040 ;
+        RECT 0.000 0.000 1.840 2.040 ;
     END
   END VNB
   PIN VPB
@@ -353,7 +388,7 @@ MACRO obpcell__tiehi_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 1.380 4.080 ;
+        RECT 0.000 2.040 1.840 4.080 ;
     END
   END VPB
   PIN VPWR
@@ -362,20 +397,21 @@ MACRO obpcell__tiehi_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 1.380 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.370 0.380 0.560 0.730 ;
-      RECT 0.820 0.380 1.010 1.915 ;
-      RECT 0.340 1.915 1.040 2.105 ;
-      RECT 0.370 3.350 0.560 3.700 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 1.055 0.285 1.245 2.380 ;
+      RECT 0.595 1.680 1.055 2.380 ;
+      RECT 0.605 3.445 0.795 3.795 ;
+    LAYER mcon ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 0.615 3.535 0.785 3.705 ;
     LAYER met1 ;
-      RECT 0.340 0.240 0.590 0.725 ;
-      RECT 0.790 0.390 1.040 0.725 ;
-      RECT 0.340 3.355 0.590 3.840 ;
-      RECT 0.790 3.355 1.040 3.690 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 0.575 3.450 0.825 3.840 ;
   END
 END obpcell__tiehi_1
 
@@ -383,7 +419,7 @@ MACRO obpcell__tielo_1
   CLASS CORE TIELOW ;
   FOREIGN obpcell__tielo_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 4.080 ;
+  SIZE 1.840 BY 4.080 ;
   SYMMETRY X Y ;
   SITE obpcell_site ;
   PIN LO
@@ -391,7 +427,7 @@ MACRO obpcell__tielo_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.820 0.380 1.010 0.730 ;
+        RECT 1.055 0.285 1.245 1.500 ;
     END
   END LO
   PIN VGND
@@ -400,7 +436,7 @@ MACRO obpcell__tielo_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -408,7 +444,7 @@ MACRO obpcell__tielo_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 2.040 ;
+        RECT 0.000 0.000 1.840 2.040 ;
     END
   END VNB
   PIN VPB
@@ -416,7 +452,7 @@ MACRO obpcell__tielo_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.040 1.380 4.080 ;
+        RECT 0.000 2.040 1.840 4.080 ;
     END
   END VPB
   PIN VPWR
@@ -425,20 +461,21 @@ MACRO obpcell__tielo_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 1.380 4.320 ;
+        RECT 0.000 3.840 1.840 4.320 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.370 0.380 0.560 0.730 ;
-      RECT 0.340 1.915 1.040 2.105 ;
-      RECT 0.820 2.105 1.010 3.700 ;
-      RECT 0.370 3.350 0.560 3.700 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 0.595 1.680 1.055 2.380 ;
+      RECT 1.055 1.680 1.245 3.795 ;
+      RECT 0.605 3.445 0.795 3.795 ;
+    LAYER mcon ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 0.615 3.535 0.785 3.705 ;
     LAYER met1 ;
-      RECT 0.340 0.240 0.590 0.725 ;
-      RECT 0.790 0.390 1.040 0.725 ;
-      RECT 0.340 3.355 0.590 3.840 ;
-      RECT 0.790 3.355 1.040 3.690 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 0.575 3.450 0.825 3.840 ;
   END
 END obpcell__tielo_1
 
@@ -471,6 +508,11 @@ MACRO obpcell__tap_2
     LAYER li1 ;
       RECT 0.110 0.090 0.810 0.450 ;
       RECT 0.110 3.630 0.810 3.990 ;
+    LAYER mcon ;
+      RECT 0.190 0.100 0.360 0.270 ;
+      RECT 0.560 0.100 0.730 0.270 ;
+      RECT 0.190 3.810 0.360 3.980 ;
+      RECT 0.560 3.810 0.730 3.980 ;
     LAYER met1 ;
       RECT 0.120 0.240 0.800 0.310 ;
       RECT 0.120 3.770 0.800 3.840 ;
@@ -614,6 +656,17 @@ MACRO obpcell__decap_7
       RECT 1.895 0.390 2.085 1.440 ;
       RECT 2.695 0.390 2.885 1.440 ;
       RECT 0.315 1.610 2.515 1.800 ;
+    LAYER mcon ;
+      RECT 1.105 0.460 1.275 0.630 ;
+      RECT 1.905 0.460 2.075 0.630 ;
+      RECT 2.705 0.460 2.875 0.630 ;
+      RECT 1.105 0.830 1.275 1.000 ;
+      RECT 1.905 0.830 2.075 1.000 ;
+      RECT 2.705 0.830 2.875 1.000 ;
+      RECT 1.105 1.200 1.275 1.370 ;
+      RECT 1.905 1.200 2.075 1.370 ;
+      RECT 2.705 1.200 2.875 1.370 ;
+      RECT 0.315 1.630 0.485 1.800 ;
     LAYER met1 ;
       RECT 1.065 0.240 1.315 1.440 ;
       RECT 1.865 0.240 2.115 1.440 ;

@@ -49,12 +49,12 @@ library (obpcell__ff_n40C_1v95) {
     index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1") ;
   }
   cell (obpcell__inv_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "inv" ;
     cell_leakage_power : 0.060582 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0038086 ;
+      value : 0.0038087 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -82,9 +82,9 @@ library (obpcell__ff_n40C_1v95) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0029951 ;
-      rise_capacitance : 0.0029951 ;
-      fall_capacitance : 0.0029951 ;
+      capacitance : 0.0032158 ;
+      rise_capacitance : 0.0032158 ;
+      fall_capacitance : 0.0032158 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -100,43 +100,43 @@ library (obpcell__ff_n40C_1v95) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.023085, 0.031804, 0.048632, 0.076042, 0.13029, 0.29227, 0.56192", \
-            "0.026255, 0.034795, 0.051585, 0.079104, 0.1335, 0.29564, 0.56536", \
-            "0.036592, 0.045529, 0.061829, 0.089128, 0.14354, 0.30589, 0.57575", \
-            "0.04802, 0.060591, 0.080268, 0.1072, 0.16115, 0.32332, 0.59323", \
-            "0.063814, 0.080798, 0.10793, 0.14295, 0.198, 0.35905, 0.6286", \
-            "0.088113, 0.10962, 0.14564, 0.19378, 0.26768, 0.43287, 0.70084", \
-            "0.12895, 0.15548, 0.20061, 0.26357, 0.36454, 0.57952, 0.84921" );
+            "0.021355, 0.0303, 0.047389, 0.0751, 0.12984, 0.29322, 0.56515", \
+            "0.024601, 0.033272, 0.050298, 0.078115, 0.13302, 0.29656, 0.56857", \
+            "0.034479, 0.044064, 0.060504, 0.088071, 0.14299, 0.30676, 0.57892", \
+            "0.04494, 0.058312, 0.078777, 0.1061, 0.16053, 0.32412, 0.59634", \
+            "0.059602, 0.077499, 0.10563, 0.1415, 0.19729, 0.35973, 0.63161", \
+            "0.082803, 0.10524, 0.14234, 0.19151, 0.26652, 0.43337, 0.70364", \
+            "0.12239, 0.15, 0.19629, 0.26034, 0.36261, 0.57961, 0.85164" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.021301, 0.033296, 0.057258, 0.097213, 0.17711, 0.41678, 0.81622", \
-            "0.021328, 0.033293, 0.057269, 0.097211, 0.17711, 0.41678, 0.81622", \
-            "0.027469, 0.036686, 0.057982, 0.097214, 0.17711, 0.41678, 0.81622", \
-            "0.03918, 0.049317, 0.06662, 0.10062, 0.17711, 0.41678, 0.81622", \
-            "0.055166, 0.069239, 0.091142, 0.12046, 0.18631, 0.41678, 0.81622", \
-            "0.079256, 0.098049, 0.12864, 0.16776, 0.2284, 0.42919, 0.81622", \
-            "0.12167, 0.14358, 0.18299, 0.23737, 0.32024, 0.5042, 0.84299" );
+            "0.018616, 0.030785, 0.055133, 0.095721, 0.17688, 0.42036, 0.82614", \
+            "0.018642, 0.030765, 0.05514, 0.095717, 0.17688, 0.42036, 0.82614", \
+            "0.025668, 0.03465, 0.055979, 0.095716, 0.17688, 0.42036, 0.82614", \
+            "0.036558, 0.047487, 0.065031, 0.09934, 0.17688, 0.42036, 0.82614", \
+            "0.051407, 0.066437, 0.089397, 0.11949, 0.18627, 0.42035, 0.82614", \
+            "0.074426, 0.094035, 0.12585, 0.16624, 0.22845, 0.43276, 0.82614", \
+            "0.11625, 0.13864, 0.17898, 0.23466, 0.31939, 0.50752, 0.85264" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.013333, 0.017226, 0.024739, 0.037055, 0.061527, 0.13477, 0.25677", \
-            "0.016426, 0.020345, 0.027878, 0.04023, 0.064734, 0.138, 0.26001", \
-            "0.021326, 0.027606, 0.037301, 0.049982, 0.074474, 0.14776, 0.26978", \
-            "0.024299, 0.033164, 0.046976, 0.064512, 0.091033, 0.16415, 0.28612", \
-            "0.024883, 0.037004, 0.056196, 0.080991, 0.11835, 0.19735, 0.31901", \
-            "0.018891, 0.035491, 0.061757, 0.095945, 0.14839, 0.25733, 0.3857", \
-            "-0.0028171, 0.01981, 0.055811, 0.10266, 0.17474, 0.3274, 0.50428" );
+            "0.012573, 0.016523, 0.024067, 0.036397, 0.060881, 0.13414, 0.25617", \
+            "0.015521, 0.019619, 0.027198, 0.039564, 0.064082, 0.13737, 0.2594", \
+            "0.019753, 0.026444, 0.036489, 0.049317, 0.073821, 0.14712, 0.26917", \
+            "0.022021, 0.031409, 0.045717, 0.063615, 0.090382, 0.16351, 0.28551", \
+            "0.021684, 0.034495, 0.054336, 0.079624, 0.11741, 0.19672, 0.3184", \
+            "0.014414, 0.031954, 0.0591, 0.09394, 0.14697, 0.2565, 0.3851", \
+            "-0.0089823, 0.014857, 0.052037, 0.099785, 0.17265, 0.32613, 0.50346" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.0088635, 0.013676, 0.02342, 0.039622, 0.07204, 0.16932, 0.33145", \
-            "0.010166, 0.014256, 0.023419, 0.039611, 0.072038, 0.16932, 0.33145", \
-            "0.016715, 0.021022, 0.028104, 0.041552, 0.072076, 0.16932, 0.33145", \
-            "0.024912, 0.030826, 0.040137, 0.052348, 0.077677, 0.16931, 0.33145", \
-            "0.038247, 0.046115, 0.058871, 0.075528, 0.1012, 0.17798, 0.33147", \
-            "0.061345, 0.07167, 0.088391, 0.11087, 0.14604, 0.22125, 0.35046", \
-            "0.10295, 0.11631, 0.13825, 0.16761, 0.21449, 0.31691, 0.43898" );
+            "0.0077213, 0.012516, 0.022259, 0.038486, 0.070918, 0.16823, 0.33044", \
+            "0.0092737, 0.01326, 0.022275, 0.038485, 0.070916, 0.16823, 0.33044", \
+            "0.015539, 0.020073, 0.027233, 0.040531, 0.070962, 0.16823, 0.33044", \
+            "0.02328, 0.029514, 0.039143, 0.051547, 0.076701, 0.16823, 0.33044", \
+            "0.036116, 0.044376, 0.057493, 0.074454, 0.10039, 0.17702, 0.33046", \
+            "0.058569, 0.06941, 0.086593, 0.10941, 0.14493, 0.22049, 0.34958", \
+            "0.099496, 0.1134, 0.13594, 0.16575, 0.21301, 0.31591, 0.43828" );
         }
       }
       internal_power () {
@@ -144,39 +144,39 @@ library (obpcell__ff_n40C_1v95) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.011069, 0.011293, 0.011523, 0.011682, 0.011796, 0.011881, 0.011911", \
-            "0.01087, 0.011045, 0.011283, 0.011496, 0.011676, 0.011827, 0.011885", \
-            "0.010899, 0.010942, 0.011054, 0.011222, 0.011439, 0.01169, 0.011809", \
-            "0.011336, 0.011268, 0.011218, 0.011232, 0.011336, 0.011567, 0.011723", \
-            "0.01251, 0.012308, 0.012061, 0.01184, 0.011664, 0.01162, 0.0117", \
-            "0.015255, 0.014841, 0.014314, 0.01377, 0.013147, 0.01242, 0.012098", \
-            "0.021359, 0.020576, 0.019568, 0.018524, 0.017242, 0.015327, 0.013989" );
+            "0.010188, 0.01046, 0.010732, 0.010914, 0.011041, 0.011134, 0.011164", \
+            "0.010009, 0.010206, 0.010476, 0.010714, 0.010913, 0.011076, 0.011138", \
+            "0.010075, 0.010117, 0.010238, 0.010422, 0.010659, 0.01093, 0.011057", \
+            "0.010538, 0.010462, 0.010409, 0.010427, 0.010543, 0.010797, 0.010965", \
+            "0.011748, 0.011525, 0.011265, 0.011039, 0.010866, 0.010838, 0.010934", \
+            "0.014555, 0.014095, 0.013539, 0.012981, 0.012352, 0.011632, 0.011322", \
+            "0.020756, 0.019896, 0.018829, 0.017754, 0.016456, 0.014537, 0.013198" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.00091605, -0.00077083, -0.00065151, -0.00058211, -0.00053822, -0.00050826, -0.00049759", \
-            "-0.0011291, -0.0009524, -0.0007839, -0.00067094, -0.0005924, -0.00053551, -0.0005147", \
-            "-0.0014083, -0.0012502, -0.0010438, -0.00086522, -0.00071702, -0.00059504, -0.00054695", \
-            "-0.0014155, -0.0013682, -0.0012249, -0.0010461, -0.00085633, -0.00066966, -0.00058801", \
-            "-0.00067955, -0.0009703, -0.0011243, -0.0010925, -0.00095872, -0.00075119, -0.00063794", \
-            "0.0018083, 0.0010367, 0.000127, -0.00047213, -0.00071312, -0.0007072, -0.00063134", \
-            "0.0078281, 0.0065227, 0.0046539, 0.0027198, 0.00097967, -3.1686e-05, -0.00028403" );
+            "-0.001472, -0.0012946, -0.0011604, -0.0010861, -0.0010409, -0.0010109, -0.0010004", \
+            "-0.0017026, -0.001492, -0.0013007, -0.0011791, -0.0010979, -0.0010407, -0.0010201", \
+            "-0.001974, -0.0017983, -0.0015699, -0.0013786, -0.0012247, -0.0011013, -0.0010534", \
+            "-0.0019432, -0.001908, -0.0017556, -0.0015643, -0.0013659, -0.0011757, -0.001094", \
+            "-0.0011096, -0.0014574, -0.0016457, -0.0016137, -0.0014715, -0.0012571, -0.0011427", \
+            "0.0014937, 0.00064786, -0.00033531, -0.00097978, -0.0012289, -0.0012146, -0.0011349", \
+            "0.0076359, 0.0062442, 0.0042843, 0.0022772, 0.00047873, -0.00054404, -0.00078888" );
         }
       }
     }
   }
   cell (obpcell__inv_2) {
-    area : 7.5072 ;
+    area : 9.384 ;
     cell_footprint : "inv" ;
-    cell_leakage_power : 0.12117 ;
+    cell_leakage_power : 0.12116 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0076225 ;
+      value : 0.0076134 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.23472 ;
+      value : 0.23471 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -199,9 +199,9 @@ library (obpcell__ff_n40C_1v95) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0054416 ;
-      rise_capacitance : 0.0054416 ;
-      fall_capacitance : 0.0054416 ;
+      capacitance : 0.00591 ;
+      rise_capacitance : 0.00591 ;
+      fall_capacitance : 0.00591 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -217,43 +217,43 @@ library (obpcell__ff_n40C_1v95) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.018099, 0.02264, 0.031413, 0.045567, 0.07327, 0.15539, 0.29175", \
-            "0.021484, 0.025809, 0.034417, 0.048546, 0.076345, 0.15865, 0.29512", \
-            "0.030245, 0.035969, 0.045147, 0.058836, 0.086397, 0.16875, 0.30538", \
-            "0.039283, 0.047114, 0.059943, 0.07694, 0.10447, 0.18627, 0.3228", \
-            "0.052432, 0.06258, 0.079855, 0.10323, 0.1396, 0.22271, 0.35846", \
-            "0.07409, 0.086585, 0.10839, 0.13922, 0.189, 0.29601, 0.43209", \
-            "0.11177, 0.1271, 0.15398, 0.19245, 0.25709, 0.40342, 0.57805" );
+            "0.016843, 0.021559, 0.03061, 0.045098, 0.073336, 0.1569, 0.29562", \
+            "0.02037, 0.024788, 0.03358, 0.048023, 0.076363, 0.16013, 0.29895", \
+            "0.028364, 0.034581, 0.044324, 0.058262, 0.086326, 0.17015, 0.30914", \
+            "0.036562, 0.044996, 0.058519, 0.076153, 0.10431, 0.18755, 0.32645", \
+            "0.048906, 0.059645, 0.077693, 0.10184, 0.13911, 0.2238, 0.36192", \
+            "0.069757, 0.082898, 0.10548, 0.13714, 0.18796, 0.29672, 0.43518", \
+            "0.10656, 0.1226, 0.15038, 0.18974, 0.25548, 0.40378, 0.58057" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.014594, 0.02074, 0.032986, 0.053368, 0.094122, 0.21636, 0.42008", \
-            "0.015205, 0.02079, 0.032963, 0.053361, 0.094122, 0.21636, 0.42008", \
-            "0.023182, 0.027171, 0.036509, 0.054432, 0.094122, 0.21636, 0.42008", \
-            "0.032076, 0.038532, 0.049137, 0.063729, 0.097981, 0.21636, 0.42008", \
-            "0.04529, 0.054095, 0.068636, 0.087808, 0.11836, 0.22191, 0.42008", \
-            "0.067119, 0.077813, 0.097001, 0.12356, 0.1647, 0.25854, 0.43264", \
-            "0.10842, 0.12006, 0.14224, 0.17592, 0.23238, 0.35343, 0.50756" );
+            "0.012589, 0.018962, 0.031616, 0.052672, 0.094775, 0.22102, 0.43142", \
+            "0.013465, 0.019056, 0.031605, 0.052675, 0.094774, 0.22102, 0.43142", \
+            "0.021534, 0.026015, 0.035465, 0.053836, 0.094764, 0.22102, 0.43143", \
+            "0.029604, 0.036697, 0.048144, 0.063341, 0.098711, 0.22102, 0.43142", \
+            "0.041906, 0.051345, 0.066815, 0.087062, 0.1191, 0.2265, 0.43143", \
+            "0.063177, 0.07424, 0.094202, 0.12186, 0.16466, 0.26278, 0.44366", \
+            "0.10424, 0.11605, 0.1387, 0.1732, 0.23122, 0.35624, 0.51749" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.011131, 0.013154, 0.017041, 0.023326, 0.035713, 0.072609, 0.13399", \
-            "0.013716, 0.016186, 0.020169, 0.026471, 0.038888, 0.075818, 0.13721", \
-            "0.016922, 0.020894, 0.02729, 0.035641, 0.048646, 0.085561, 0.14696", \
-            "0.018138, 0.023638, 0.032672, 0.044577, 0.062778, 0.10206, 0.16334", \
-            "0.016411, 0.023918, 0.036273, 0.052793, 0.078485, 0.13234, 0.19652", \
-            "0.0072264, 0.0175, 0.034427, 0.057031, 0.092403, 0.16809, 0.2562", \
-            "-0.018606, -0.0047803, 0.018267, 0.049234, 0.097713, 0.20197, 0.32566" );
+            "0.010567, 0.012645, 0.016566, 0.022874, 0.035276, 0.07219, 0.13359", \
+            "0.012911, 0.01557, 0.019689, 0.026013, 0.038447, 0.075395, 0.13681", \
+            "0.015498, 0.019774, 0.026495, 0.035076, 0.048218, 0.085141, 0.14656", \
+            "0.016114, 0.021995, 0.031438, 0.043678, 0.062167, 0.10165, 0.16295", \
+            "0.01355, 0.021576, 0.034473, 0.051431, 0.077532, 0.1318, 0.19614", \
+            "0.0032077, 0.014165, 0.031829, 0.055038, 0.090963, 0.16724, 0.25568", \
+            "-0.024105, -0.0094506, 0.014543, 0.04632, 0.095569, 0.20065, 0.32482" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.0061961, 0.0085675, 0.013465, 0.021711, 0.038137, 0.087436, 0.16962", \
-            "0.0081566, 0.010004, 0.014104, 0.021763, 0.038124, 0.087443, 0.16962", \
-            "0.013779, 0.016422, 0.020861, 0.026921, 0.040313, 0.087442, 0.16962", \
-            "0.020826, 0.024486, 0.030564, 0.038654, 0.051439, 0.091204, 0.16961", \
-            "0.032904, 0.03769, 0.04571, 0.0567, 0.074053, 0.11208, 0.17845", \
-            "0.054422, 0.060664, 0.071174, 0.08551, 0.1087, 0.15983, 0.22185", \
-            "0.094494, 0.10219, 0.11573, 0.13451, 0.16477, 0.23301, 0.31663" );
+            "0.0053197, 0.0077026, 0.01258, 0.020845, 0.037309, 0.086668, 0.16892", \
+            "0.0074992, 0.0093248, 0.013371, 0.020921, 0.037312, 0.086668, 0.16892", \
+            "0.012699, 0.015546, 0.020164, 0.026287, 0.039569, 0.086655, 0.16892", \
+            "0.019396, 0.023276, 0.029575, 0.037862, 0.05087, 0.090509, 0.16892", \
+            "0.031068, 0.036142, 0.044452, 0.055659, 0.073254, 0.11153, 0.17784", \
+            "0.052094, 0.058677, 0.06956, 0.084193, 0.10764, 0.15912, 0.22138", \
+            "0.091826, 0.099762, 0.1137, 0.13287, 0.16347, 0.23206, 0.31596" );
         }
       }
       internal_power () {
@@ -261,39 +261,39 @@ library (obpcell__ff_n40C_1v95) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.018194, 0.018518, 0.018951, 0.019331, 0.019652, 0.019919, 0.020027", \
-            "0.017948, 0.01815, 0.018492, 0.018887, 0.019312, 0.019742, 0.019935", \
-            "0.018225, 0.018237, 0.018315, 0.018493, 0.018821, 0.019364, 0.019695", \
-            "0.019251, 0.019127, 0.01898, 0.018879, 0.018883, 0.019167, 0.019494", \
-            "0.021809, 0.021495, 0.021072, 0.020628, 0.020141, 0.019687, 0.01964", \
-            "0.02765, 0.027015, 0.026151, 0.025216, 0.024049, 0.022339, 0.021261", \
-            "0.04038, 0.039261, 0.03764, 0.035856, 0.033623, 0.030024, 0.027058" );
+            "0.017067, 0.01745, 0.017958, 0.018396, 0.018758, 0.019053, 0.019167", \
+            "0.016892, 0.017113, 0.017492, 0.017931, 0.018399, 0.018866, 0.019071", \
+            "0.017252, 0.017259, 0.017338, 0.017528, 0.017883, 0.018466, 0.018823", \
+            "0.018335, 0.018192, 0.018032, 0.017927, 0.01794, 0.018254, 0.018611", \
+            "0.020976, 0.020615, 0.020159, 0.019698, 0.019205, 0.018765, 0.018747", \
+            "0.026946, 0.026226, 0.025289, 0.024313, 0.023125, 0.021415, 0.020358", \
+            "0.039831, 0.038602, 0.036861, 0.034994, 0.032713, 0.029098, 0.026149" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.0034371, -0.0031786, -0.0029027, -0.0027072, -0.0025652, -0.0024616, -0.0024235", \
-            "-0.0038589, -0.0035925, -0.0032481, -0.0029646, -0.0027321, -0.0025443, -0.0024714", \
-            "-0.0042976, -0.0041139, -0.0038068, -0.0034609, -0.0030962, -0.0027368, -0.0025787", \
-            "-0.00401, -0.0040864, -0.0040089, -0.0037804, -0.0034263, -0.0029572, -0.0027103", \
-            "-0.0019834, -0.0025401, -0.003164, -0.0034874, -0.003471, -0.003129, -0.0028448", \
-            "0.0036008, 0.0025098, 0.0009161, -0.00072828, -0.0021243, -0.0027398, -0.0027179", \
-            "0.016268, 0.014608, 0.011941, 0.0086755, 0.0045261, 2.3109e-05, -0.001325" );
+            "-0.0046445, -0.0043241, -0.0040153, -0.0038121, -0.003671, -0.003571, -0.0035349", \
+            "-0.0050543, -0.0047557, -0.0043741, -0.0040721, -0.0038373, -0.0036555, -0.0035868", \
+            "-0.0054456, -0.0052576, -0.0049263, -0.0045609, -0.0041914, -0.0038411, -0.0036911", \
+            "-0.0050391, -0.0051672, -0.0051114, -0.0048749, -0.0045114, -0.0040485, -0.0038127", \
+            "-0.0028376, -0.0034761, -0.0041877, -0.0045612, -0.0045499, -0.0042059, -0.0039316", \
+            "0.0029238, 0.0017345, 2.8788e-05, -0.0017108, -0.003182, -0.003811, -0.0037892", \
+            "0.015752, 0.013988, 0.011192, 0.0078105, 0.0035514, -0.0010478, -0.0023962" );
         }
       }
     }
   }
   cell (obpcell__buf_2) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
-    cell_leakage_power : 0.14356 ;
+    cell_leakage_power : 0.14357 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.23851 ;
+      value : 0.23852 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.048614 ;
+      value : 0.048619 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -316,9 +316,9 @@ library (obpcell__ff_n40C_1v95) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0021871 ;
-      rise_capacitance : 0.0021871 ;
-      fall_capacitance : 0.0021871 ;
+      capacitance : 0.0024211 ;
+      rise_capacitance : 0.0024211 ;
+      fall_capacitance : 0.0024211 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -334,43 +334,43 @@ library (obpcell__ff_n40C_1v95) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.052631, 0.05788, 0.06735, 0.081961, 0.10996, 0.19234, 0.32886", \
-            "0.055754, 0.061006, 0.070469, 0.085073, 0.11306, 0.19545, 0.33198", \
-            "0.065425, 0.070639, 0.080041, 0.09457, 0.12251, 0.20493, 0.34152", \
-            "0.07943, 0.084749, 0.094189, 0.10865, 0.13648, 0.21886, 0.3555", \
-            "0.095687, 0.10157, 0.1115, 0.12623, 0.15409, 0.23635, 0.37295", \
-            "0.11075, 0.11775, 0.12907, 0.14463, 0.17268, 0.25468, 0.39128", \
-            "0.11861, 0.12699, 0.14076, 0.1589, 0.18854, 0.27052, 0.40675" );
+            "0.04956, 0.055177, 0.065013, 0.079984, 0.10852, 0.19234, 0.3312", \
+            "0.052685, 0.058301, 0.068125, 0.083094, 0.11162, 0.19545, 0.33432", \
+            "0.062373, 0.067953, 0.077712, 0.092588, 0.12106, 0.20492, 0.34385", \
+            "0.076124, 0.081856, 0.091692, 0.10651, 0.13486, 0.21867, 0.35766", \
+            "0.091709, 0.098159, 0.10858, 0.12368, 0.15208, 0.23578, 0.37473", \
+            "0.10584, 0.11352, 0.12552, 0.14156, 0.17016, 0.2536, 0.39256", \
+            "0.11268, 0.12168, 0.13624, 0.15506, 0.18535, 0.26879, 0.40739" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.019318, 0.024904, 0.036178, 0.055489, 0.095302, 0.21707, 0.4208", \
-            "0.019293, 0.024898, 0.036191, 0.0555, 0.095309, 0.21707, 0.4208", \
-            "0.019342, 0.02494, 0.036225, 0.055522, 0.095319, 0.21707, 0.4208", \
-            "0.020821, 0.026155, 0.037053, 0.055984, 0.095476, 0.21708, 0.4208", \
-            "0.024549, 0.029628, 0.039801, 0.057848, 0.096451, 0.2173, 0.42081", \
-            "0.030191, 0.035673, 0.045444, 0.061998, 0.098516, 0.2179, 0.42115", \
-            "0.038018, 0.044754, 0.055686, 0.071561, 0.10491, 0.21958, 0.42176" );
+            "0.016904, 0.022728, 0.034395, 0.054365, 0.095498, 0.22127, 0.43169", \
+            "0.016873, 0.022734, 0.034394, 0.054368, 0.095497, 0.22127, 0.43169", \
+            "0.01692, 0.022756, 0.034438, 0.054404, 0.095513, 0.22127, 0.43169", \
+            "0.018558, 0.024097, 0.035358, 0.054893, 0.095671, 0.22128, 0.43169", \
+            "0.022291, 0.027651, 0.038139, 0.056749, 0.096652, 0.2215, 0.43169", \
+            "0.027462, 0.033555, 0.043807, 0.060935, 0.09869, 0.22209, 0.43204", \
+            "0.03462, 0.042042, 0.053855, 0.070464, 0.10506, 0.22375, 0.43265" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.067038, 0.071495, 0.078885, 0.088895, 0.10533, 0.14635, 0.20895", \
-            "0.070459, 0.074911, 0.082301, 0.092311, 0.10875, 0.14977, 0.21238", \
-            "0.081512, 0.085949, 0.093319, 0.10332, 0.11976, 0.16081, 0.22342", \
-            "0.10076, 0.10517, 0.11253, 0.12254, 0.13901, 0.18011, 0.24275", \
-            "0.13288, 0.13773, 0.14575, 0.15646, 0.17366, 0.21529, 0.27803", \
-            "0.17682, 0.18249, 0.19183, 0.20426, 0.22349, 0.26756, 0.33133", \
-            "0.23857, 0.24517, 0.2561, 0.27077, 0.29345, 0.34201, 0.40757" );
+            "0.063867, 0.06863, 0.076333, 0.086536, 0.10307, 0.14413, 0.20674", \
+            "0.067297, 0.072054, 0.079751, 0.089955, 0.10649, 0.14755, 0.21016", \
+            "0.078363, 0.083107, 0.090783, 0.10098, 0.11753, 0.1586, 0.22122", \
+            "0.097607, 0.10233, 0.10998, 0.12019, 0.13677, 0.17789, 0.24054", \
+            "0.12917, 0.13439, 0.14277, 0.15374, 0.17111, 0.21281, 0.27555", \
+            "0.17226, 0.17835, 0.18811, 0.20086, 0.22031, 0.26446, 0.32823", \
+            "0.23308, 0.24015, 0.25155, 0.26656, 0.28952, 0.33818, 0.40371" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.016967, 0.020262, 0.025944, 0.034349, 0.049947, 0.095882, 0.17486", \
-            "0.01701, 0.020262, 0.025946, 0.034357, 0.049954, 0.095879, 0.17486", \
-            "0.017023, 0.020287, 0.025984, 0.034388, 0.049978, 0.095885, 0.17486", \
-            "0.017225, 0.020456, 0.026159, 0.034541, 0.050093, 0.095927, 0.17488", \
-            "0.020787, 0.023975, 0.029543, 0.037624, 0.052458, 0.097024, 0.17525", \
-            "0.027001, 0.030479, 0.036453, 0.044789, 0.059244, 0.10196, 0.17803", \
-            "0.035294, 0.039206, 0.045944, 0.055363, 0.070552, 0.11096, 0.18338" );
+            "0.015472, 0.018846, 0.024672, 0.033187, 0.048862, 0.094869, 0.17399", \
+            "0.015485, 0.018859, 0.024669, 0.033184, 0.048861, 0.094871, 0.17399", \
+            "0.015491, 0.018877, 0.024712, 0.033213, 0.048872, 0.094875, 0.17399", \
+            "0.015699, 0.019074, 0.024912, 0.033367, 0.048985, 0.094918, 0.174", \
+            "0.019344, 0.022673, 0.028391, 0.036571, 0.05144, 0.096069, 0.17439", \
+            "0.025419, 0.029057, 0.035201, 0.043669, 0.05819, 0.10096, 0.17718", \
+            "0.033498, 0.037582, 0.044504, 0.054076, 0.069387, 0.10983, 0.1824" );
         }
       }
       internal_power () {
@@ -378,39 +378,39 @@ library (obpcell__ff_n40C_1v95) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.015489, 0.015604, 0.015843, 0.016179, 0.016594, 0.017055, 0.017267", \
-            "0.015422, 0.015533, 0.015768, 0.016096, 0.016507, 0.016975, 0.017193", \
-            "0.01531, 0.015397, 0.015579, 0.015844, 0.016218, 0.016719, 0.016985", \
-            "0.015417, 0.015433, 0.015509, 0.01567, 0.015962, 0.01646, 0.01678", \
-            "0.015929, 0.01587, 0.01583, 0.01586, 0.016012, 0.016415, 0.016752", \
-            "0.017404, 0.017259, 0.017093, 0.016969, 0.016928, 0.017117, 0.0174", \
-            "0.021316, 0.021052, 0.020727, 0.020416, 0.020121, 0.019945, 0.02004" );
+            "0.013438, 0.013551, 0.013798, 0.014153, 0.014589, 0.015058, 0.015269", \
+            "0.013369, 0.013481, 0.013723, 0.014069, 0.0145, 0.014976, 0.015194", \
+            "0.013273, 0.013357, 0.013542, 0.013818, 0.014206, 0.014719, 0.014984", \
+            "0.013419, 0.013421, 0.013492, 0.013656, 0.013955, 0.014463, 0.014785", \
+            "0.013972, 0.013892, 0.013838, 0.013863, 0.014017, 0.014428, 0.014769", \
+            "0.015509, 0.015327, 0.015136, 0.015, 0.014955, 0.01515, 0.015436", \
+            "0.019522, 0.019188, 0.01882, 0.018488, 0.018183, 0.01801, 0.018112" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.022618, 0.022709, 0.022967, 0.023283, 0.023611, 0.023927, 0.024063", \
-            "0.022503, 0.022587, 0.022842, 0.023157, 0.023488, 0.023807, 0.023945", \
-            "0.022357, 0.022419, 0.022645, 0.022946, 0.023283, 0.023632, 0.023787", \
-            "0.022356, 0.022375, 0.022547, 0.022817, 0.023165, 0.023577, 0.02378", \
-            "0.0231, 0.022948, 0.022958, 0.023129, 0.023429, 0.023873, 0.024129", \
-            "0.025256, 0.02482, 0.024483, 0.024449, 0.024621, 0.025016, 0.025301", \
-            "0.029918, 0.029188, 0.028332, 0.027855, 0.027769, 0.028002, 0.028265" );
+            "0.021557, 0.021586, 0.021834, 0.02215, 0.022464, 0.022753, 0.022872", \
+            "0.021441, 0.021467, 0.021711, 0.022026, 0.022343, 0.022634, 0.022755", \
+            "0.021307, 0.021311, 0.02152, 0.021821, 0.022147, 0.022467, 0.022605", \
+            "0.021333, 0.021286, 0.021435, 0.021705, 0.022043, 0.022427, 0.022609", \
+            "0.022182, 0.021927, 0.021878, 0.022037, 0.022329, 0.022746, 0.022977", \
+            "0.024469, 0.023913, 0.023457, 0.023382, 0.023541, 0.023914, 0.024173", \
+            "0.029243, 0.028396, 0.027397, 0.026825, 0.026711, 0.026927, 0.027166" );
         }
       }
     }
   }
   cell (obpcell__buf_4) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
     cell_leakage_power : 0.19917 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.27332 ;
+      value : 0.27331 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.12501 ;
+      value : 0.12502 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -433,9 +433,9 @@ library (obpcell__ff_n40C_1v95) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0028613 ;
-      rise_capacitance : 0.0028613 ;
-      fall_capacitance : 0.0028613 ;
+      capacitance : 0.0030021 ;
+      rise_capacitance : 0.0030021 ;
+      fall_capacitance : 0.0030021 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -451,43 +451,43 @@ library (obpcell__ff_n40C_1v95) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.048432, 0.052611, 0.060319, 0.072432, 0.09582, 0.16451, 0.27798", \
-            "0.051579, 0.055757, 0.063465, 0.075564, 0.098941, 0.16764, 0.28111", \
-            "0.061342, 0.065483, 0.073115, 0.085113, 0.10838, 0.17706, 0.29062", \
-            "0.074562, 0.078801, 0.086497, 0.098436, 0.12154, 0.19008, 0.30367", \
-            "0.089259, 0.093959, 0.10206, 0.11418, 0.13725, 0.20563, 0.31913", \
-            "0.10214, 0.1078, 0.11715, 0.13009, 0.15337, 0.22135, 0.3348", \
-            "0.10665, 0.11347, 0.12499, 0.14046, 0.16559, 0.23387, 0.34694" );
+            "0.045145, 0.049613, 0.057641, 0.070086, 0.094002, 0.16408, 0.27979", \
+            "0.048294, 0.052765, 0.060791, 0.073221, 0.097117, 0.1672, 0.28292", \
+            "0.058068, 0.062492, 0.070432, 0.082748, 0.10653, 0.1766, 0.29241", \
+            "0.070873, 0.075454, 0.083475, 0.095766, 0.11937, 0.18929, 0.30514", \
+            "0.084722, 0.089911, 0.098443, 0.11091, 0.13449, 0.20427, 0.32002", \
+            "0.09646, 0.1027, 0.11267, 0.12607, 0.14987, 0.21925, 0.33497", \
+            "0.099651, 0.107, 0.11922, 0.13532, 0.16107, 0.2308, 0.34618" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.017994, 0.022688, 0.032164, 0.048383, 0.081701, 0.18324, 0.353", \
-            "0.01799, 0.022658, 0.03214, 0.048384, 0.081704, 0.18324, 0.353", \
-            "0.018053, 0.022733, 0.032214, 0.048423, 0.081714, 0.18324, 0.353", \
-            "0.019659, 0.024119, 0.033185, 0.048985, 0.081921, 0.18325, 0.353", \
-            "0.023312, 0.027448, 0.035808, 0.050792, 0.082933, 0.18354, 0.35303", \
-            "0.028898, 0.033371, 0.041433, 0.055092, 0.085166, 0.18418, 0.35344", \
-            "0.036598, 0.042212, 0.051593, 0.065003, 0.092473, 0.18671, 0.35442" );
+            "0.015511, 0.020417, 0.030252, 0.047137, 0.081748, 0.18717, 0.36336", \
+            "0.015548, 0.020392, 0.030262, 0.047144, 0.081753, 0.18717, 0.36336", \
+            "0.015538, 0.020464, 0.030328, 0.04718, 0.081771, 0.18717, 0.36336", \
+            "0.017428, 0.021984, 0.031387, 0.047797, 0.081991, 0.18718, 0.36336", \
+            "0.021037, 0.025382, 0.034073, 0.049561, 0.082979, 0.18748, 0.3634", \
+            "0.026147, 0.031158, 0.039677, 0.053873, 0.085167, 0.18809, 0.36381", \
+            "0.033185, 0.039381, 0.04952, 0.06368, 0.092382, 0.19059, 0.36481" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.064759, 0.068037, 0.073537, 0.080998, 0.092999, 0.12157, 0.16309", \
-            "0.067853, 0.071111, 0.076609, 0.084072, 0.096073, 0.12465, 0.16617", \
-            "0.07823, 0.081479, 0.086961, 0.09441, 0.10641, 0.135, 0.17653", \
-            "0.096677, 0.099912, 0.10538, 0.11283, 0.12486, 0.15351, 0.19507", \
-            "0.1264, 0.13008, 0.13625, 0.14453, 0.15752, 0.18717, 0.229", \
-            "0.16641, 0.17075, 0.17801, 0.18783, 0.20308, 0.23582, 0.27929", \
-            "0.22342, 0.22847, 0.23699, 0.24855, 0.26673, 0.30496, 0.35168" );
+            "0.061026, 0.064535, 0.070278, 0.077891, 0.089944, 0.11846, 0.15995", \
+            "0.064135, 0.067635, 0.073364, 0.080971, 0.093026, 0.12155, 0.16304", \
+            "0.074574, 0.078049, 0.083757, 0.091354, 0.10341, 0.13194, 0.17344", \
+            "0.093028, 0.0965, 0.1022, 0.1098, 0.12188, 0.15047, 0.192", \
+            "0.12192, 0.1259, 0.13238, 0.14089, 0.15402, 0.18371, 0.2255", \
+            "0.16088, 0.16553, 0.17315, 0.18323, 0.19866, 0.23141, 0.27482", \
+            "0.21681, 0.22222, 0.23112, 0.24297, 0.26135, 0.29959, 0.34615" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.015281, 0.017455, 0.021342, 0.027025, 0.037242, 0.066122, 0.11504", \
-            "0.015277, 0.017457, 0.021363, 0.027033, 0.037241, 0.066118, 0.11505", \
-            "0.015318, 0.017504, 0.021384, 0.027068, 0.03726, 0.06612, 0.11505", \
-            "0.015564, 0.01773, 0.021638, 0.027269, 0.03742, 0.066191, 0.11507", \
-            "0.019704, 0.021884, 0.025704, 0.031175, 0.040815, 0.068216, 0.11596", \
-            "0.02597, 0.028385, 0.032651, 0.038671, 0.048584, 0.074739, 0.12043", \
-            "0.034076, 0.036818, 0.041653, 0.048545, 0.059893, 0.086233, 0.12869" );
+            "0.013937, 0.016179, 0.020164, 0.025903, 0.036191, 0.065227, 0.11446", \
+            "0.013963, 0.016207, 0.020189, 0.02591, 0.036194, 0.065228, 0.11446", \
+            "0.013948, 0.016227, 0.020194, 0.025955, 0.036185, 0.065233, 0.11446", \
+            "0.014334, 0.016548, 0.020492, 0.026176, 0.036372, 0.065301, 0.11449", \
+            "0.018516, 0.020767, 0.024678, 0.030241, 0.039918, 0.067432, 0.11542", \
+            "0.024629, 0.027145, 0.031514, 0.037637, 0.047614, 0.073825, 0.11979", \
+            "0.03258, 0.035385, 0.04032, 0.047302, 0.058723, 0.085091, 0.12777" );
         }
       }
       internal_power () {
@@ -495,33 +495,33 @@ library (obpcell__ff_n40C_1v95) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.019373, 0.019507, 0.019778, 0.020191, 0.020787, 0.021561, 0.021953", \
-            "0.019261, 0.019394, 0.01966, 0.020061, 0.020639, 0.021419, 0.021824", \
-            "0.019104, 0.019196, 0.019388, 0.019689, 0.020167, 0.020945, 0.021434", \
-            "0.019216, 0.019231, 0.019307, 0.019471, 0.019804, 0.020502, 0.021048", \
-            "0.019869, 0.019812, 0.019766, 0.019779, 0.01992, 0.020415, 0.020939", \
-            "0.022028, 0.021891, 0.021719, 0.021569, 0.021478, 0.021641, 0.022017", \
-            "0.028163, 0.027904, 0.02757, 0.027226, 0.026851, 0.026528, 0.02658" );
+            "0.016827, 0.016964, 0.017252, 0.017689, 0.018311, 0.019087, 0.019465", \
+            "0.016712, 0.016848, 0.017131, 0.017555, 0.018156, 0.018938, 0.019332", \
+            "0.016584, 0.016677, 0.016874, 0.017186, 0.017678, 0.018465, 0.018944", \
+            "0.016741, 0.016749, 0.016819, 0.016988, 0.017331, 0.018038, 0.01858", \
+            "0.017453, 0.017378, 0.017319, 0.017328, 0.017476, 0.017983, 0.018506", \
+            "0.019712, 0.019539, 0.019344, 0.019185, 0.019097, 0.019274, 0.019658", \
+            "0.026018, 0.025679, 0.025298, 0.024933, 0.024553, 0.024248, 0.02432" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.030412, 0.030445, 0.030688, 0.031053, 0.031471, 0.031902, 0.032093", \
-            "0.030229, 0.030253, 0.030487, 0.030851, 0.031271, 0.031707, 0.031901", \
-            "0.03005, 0.030052, 0.030244, 0.03058, 0.031001, 0.031476, 0.031699", \
-            "0.030177, 0.030123, 0.030245, 0.030533, 0.030952, 0.031498, 0.031786", \
-            "0.03158, 0.031313, 0.031163, 0.031281, 0.031607, 0.032163, 0.032509", \
-            "0.035179, 0.034633, 0.03401, 0.033721, 0.033819, 0.03427, 0.034636", \
-            "0.042641, 0.041838, 0.040713, 0.039739, 0.039291, 0.03946, 0.039771" );
+            "0.028605, 0.028565, 0.02878, 0.029149, 0.029552, 0.029939, 0.030104", \
+            "0.028422, 0.028385, 0.028584, 0.028948, 0.029354, 0.029748, 0.029916", \
+            "0.028259, 0.028195, 0.028355, 0.028688, 0.029097, 0.029533, 0.029729", \
+            "0.028438, 0.028308, 0.02838, 0.028661, 0.029073, 0.029584, 0.02984", \
+            "0.029995, 0.029619, 0.029361, 0.029447, 0.029764, 0.030289, 0.030601", \
+            "0.033738, 0.033081, 0.032322, 0.03194, 0.032015, 0.032441, 0.032773", \
+            "0.041312, 0.040402, 0.039144, 0.038048, 0.037532, 0.037683, 0.037969" );
         }
       }
     }
   }
   cell (obpcell__tiehi_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tiehi" ;
-    cell_leakage_power : 5.9181e-08 ;
+    cell_leakage_power : 6.0211e-08 ;
     leakage_power () {
-      value : 5.9181e-08 ;
+      value : 6.0211e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -551,11 +551,11 @@ library (obpcell__ff_n40C_1v95) {
     }
   }
   cell (obpcell__tielo_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tielo" ;
-    cell_leakage_power : 2.4577e-08 ;
+    cell_leakage_power : 2.1059e-08 ;
     leakage_power () {
-      value : 2.4577e-08 ;
+      value : 2.1059e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -658,9 +658,9 @@ library (obpcell__ff_n40C_1v95) {
   cell (obpcell__decap_7) {
     area : 13.138 ;
     cell_footprint : "decap" ;
-    cell_leakage_power : -1.5958e-08 ;
+    cell_leakage_power : -1.3866e-08 ;
     leakage_power () {
-      value : -1.5958e-08 ;
+      value : -1.3866e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {

@@ -49,7 +49,7 @@ library (obpcell__ss_100C_1v60) {
     index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1") ;
   }
   cell (obpcell__inv_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "inv" ;
     cell_leakage_power : 1.4174 ;
     leakage_power () {
@@ -82,9 +82,9 @@ library (obpcell__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0029187 ;
-      rise_capacitance : 0.0029187 ;
-      fall_capacitance : 0.0029187 ;
+      capacitance : 0.0031393 ;
+      rise_capacitance : 0.0031393 ;
+      fall_capacitance : 0.0031393 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -100,43 +100,43 @@ library (obpcell__ss_100C_1v60) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.033949, 0.045774, 0.068684, 0.10632, 0.18118, 0.40529, 0.77862", \
-            "0.037338, 0.049248, 0.072323, 0.1101, 0.18508, 0.40928, 0.78265", \
-            "0.048927, 0.060655, 0.083765, 0.12172, 0.19691, 0.42132, 0.79478", \
-            "0.066394, 0.080744, 0.10378, 0.14162, 0.21688, 0.44148, 0.81505", \
-            "0.088202, 0.10964, 0.14208, 0.18249, 0.25742, 0.48199, 0.85564", \
-            "0.11355, 0.14521, 0.19365, 0.25345, 0.34004, 0.56381, 0.93725", \
-            "0.14084, 0.18555, 0.25605, 0.34488, 0.47405, 0.72939, 1.1016" );
+            "0.031655, 0.043744, 0.0669, 0.10479, 0.18007, 0.4054, 0.78072", \
+            "0.034998, 0.047149, 0.070487, 0.10854, 0.18396, 0.40938, 0.78474", \
+            "0.046635, 0.058509, 0.081846, 0.12008, 0.19573, 0.42138, 0.79685", \
+            "0.062941, 0.078261, 0.10182, 0.13992, 0.21564, 0.4415, 0.81708", \
+            "0.082754, 0.10563, 0.13941, 0.1807, 0.25609, 0.48192, 0.8576", \
+            "0.10532, 0.13894, 0.18932, 0.25058, 0.33854, 0.56358, 0.93906", \
+            "0.12919, 0.17631, 0.24933, 0.34021, 0.47126, 0.72886, 1.1032" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.032434, 0.049035, 0.082334, 0.13785, 0.24889, 0.58204, 1.1373", \
-            "0.032431, 0.049044, 0.082334, 0.13785, 0.24889, 0.58204, 1.1373", \
-            "0.034226, 0.049265, 0.082324, 0.13784, 0.24889, 0.58204, 1.1373", \
-            "0.0465, 0.057823, 0.085397, 0.13785, 0.24889, 0.58204, 1.1373", \
-            "0.070146, 0.084315, 0.10668, 0.14935, 0.25013, 0.58204, 1.1373", \
-            "0.10562, 0.12673, 0.15834, 0.19801, 0.27872, 0.58263, 1.1373", \
-            "0.15753, 0.18969, 0.23787, 0.29601, 0.3808, 0.6285, 1.1394" );
+            "0.02864, 0.045436, 0.079113, 0.13529, 0.24765, 0.58476, 1.1466", \
+            "0.02863, 0.045429, 0.079114, 0.13529, 0.24766, 0.58476, 1.1466", \
+            "0.030955, 0.045822, 0.079111, 0.13529, 0.24765, 0.58476, 1.1466", \
+            "0.044266, 0.055102, 0.082532, 0.1353, 0.24765, 0.58476, 1.1466", \
+            "0.066233, 0.08143, 0.1045, 0.14729, 0.24898, 0.58476, 1.1466", \
+            "0.099668, 0.12235, 0.15547, 0.1965, 0.27798, 0.58538, 1.1466", \
+            "0.14858, 0.18284, 0.23324, 0.29321, 0.38007, 0.63141, 1.1487" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.026199, 0.034231, 0.04982, 0.075469, 0.12653, 0.27944, 0.53419", \
-            "0.029982, 0.038132, 0.053855, 0.079599, 0.13073, 0.28369, 0.53846", \
-            "0.042115, 0.050277, 0.066159, 0.092074, 0.14335, 0.29644, 0.55125", \
-            "0.058011, 0.06954, 0.08718, 0.11313, 0.16452, 0.31774, 0.57262", \
-            "0.079701, 0.096634, 0.12265, 0.15519, 0.20716, 0.36042, 0.61535", \
-            "0.10903, 0.13371, 0.17182, 0.21959, 0.28982, 0.44629, 0.70109", \
-            "0.14817, 0.18376, 0.23907, 0.30884, 0.4117, 0.61707, 0.87334" );
+            "0.024585, 0.032734, 0.048382, 0.074055, 0.12513, 0.27806, 0.53284", \
+            "0.028308, 0.036589, 0.052393, 0.078172, 0.12932, 0.2823, 0.53709", \
+            "0.040267, 0.048682, 0.064656, 0.090622, 0.14193, 0.29504, 0.54989", \
+            "0.05512, 0.067374, 0.085663, 0.11166, 0.16308, 0.31634, 0.57124", \
+            "0.075308, 0.093285, 0.12027, 0.15351, 0.20571, 0.35901, 0.61397", \
+            "0.10248, 0.12864, 0.16815, 0.21696, 0.28804, 0.44487, 0.69971", \
+            "0.13858, 0.17625, 0.23354, 0.30479, 0.40891, 0.61547, 0.87195" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.019825, 0.030055, 0.050566, 0.084784, 0.15324, 0.35861, 0.70091", \
-            "0.019814, 0.030056, 0.050561, 0.084782, 0.15324, 0.35861, 0.70091", \
-            "0.022148, 0.030926, 0.050553, 0.084783, 0.15324, 0.35861, 0.70091", \
-            "0.032387, 0.039843, 0.055357, 0.085823, 0.15324, 0.35861, 0.70091", \
-            "0.049391, 0.059781, 0.076314, 0.10025, 0.15778, 0.35861, 0.70091", \
-            "0.076764, 0.091502, 0.11443, 0.14399, 0.19159, 0.36459, 0.70091", \
-            "0.12148, 0.1425, 0.17502, 0.21637, 0.279, 0.42441, 0.71529" );
+            "0.01738, 0.027605, 0.048122, 0.082355, 0.15082, 0.35624, 0.69862", \
+            "0.01737, 0.027599, 0.048133, 0.082353, 0.15082, 0.35624, 0.69862", \
+            "0.020227, 0.028722, 0.048107, 0.082353, 0.15082, 0.35624, 0.69862", \
+            "0.030262, 0.038153, 0.053288, 0.083498, 0.15082, 0.35624, 0.69862", \
+            "0.046448, 0.05742, 0.074446, 0.098332, 0.15555, 0.35624, 0.69862", \
+            "0.072597, 0.088198, 0.11189, 0.142, 0.18978, 0.36237, 0.69862", \
+            "0.11558, 0.13785, 0.17149, 0.21365, 0.27694, 0.42255, 0.71317" );
         }
       }
       internal_power () {
@@ -144,29 +144,29 @@ library (obpcell__ss_100C_1v60) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.0079904, 0.008082, 0.0081546, 0.0081966, 0.0082237, 0.0082422, 0.0081568", \
-            "0.0078482, 0.0079627, 0.0080722, 0.0081446, 0.008195, 0.0082317, 0.0081504", \
-            "0.0076735, 0.0077729, 0.0079035, 0.0080178, 0.0081141, 0.0081941, 0.0081248", \
-            "0.0076324, 0.007685, 0.0077803, 0.0078933, 0.008016, 0.0081406, 0.0080832", \
-            "0.0077486, 0.0077445, 0.007765, 0.0078208, 0.0079197, 0.008067, 0.0080064", \
-            "0.0081675, 0.0080959, 0.008017, 0.0079638, 0.0079523, 0.008025, 0.0078768", \
-            "0.009218, 0.0090522, 0.0088374, 0.0086245, 0.0084069, 0.0082126, 0.0075888" );
+            "0.0074305, 0.007553, 0.0076429, 0.007692, 0.0077224, 0.0077427, 0.0076384", \
+            "0.0072776, 0.0074202, 0.0075517, 0.007635, 0.0076912, 0.007731, 0.007632", \
+            "0.0071058, 0.0072194, 0.0073688, 0.0074974, 0.007604, 0.0076909, 0.0076032", \
+            "0.0070766, 0.0071336, 0.0072384, 0.0073635, 0.0074984, 0.0076336, 0.0075568", \
+            "0.0072068, 0.0072009, 0.007223, 0.0072846, 0.0073934, 0.0075541, 0.0074736", \
+            "0.0076432, 0.0075641, 0.0074806, 0.0074269, 0.0074197, 0.007504, 0.0073248", \
+            "0.0087197, 0.0085385, 0.008312, 0.0080928, 0.0078733, 0.0076845, 0.006984" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.00019614, -0.00012248, -6.7501e-05, -3.723e-05, -1.8112e-05, -5.1155e-06, -1.2277e-06", \
-            "-0.00033598, -0.00022761, -0.00013433, -7.763e-05, -4.0375e-05, -1.4716e-05, -6.348e-06", \
-            "-0.00057424, -0.00044147, -0.00029308, -0.00018506, -0.00010487, -4.4137e-05, -2.2039e-05", \
-            "-0.00072711, -0.00061571, -0.0004596, -0.00031726, -0.00019282, -8.6812e-05, -4.5012e-05", \
-            "-0.00076251, -0.00070888, -0.00060141, -0.00046598, -0.00031347, -0.00015448, -8.314e-05", \
-            "-0.00052908, -0.00056983, -0.00057395, -0.00052245, -0.00041096, -0.00023449, -0.00013383", \
-            "0.00031575, 0.00011595, -9.0857e-05, -0.00022745, -0.00028904, -0.00023588, -0.00015361" );
+            "-0.00055942, -0.00046466, -0.00040016, -0.00036724, -0.00034739, -0.00033426, -0.00033038", \
+            "-0.00071608, -0.00058175, -0.0004731, -0.00041067, -0.0003714, -0.00034518, -0.00033671", \
+            "-0.00096637, -0.0008106, -0.00064211, -0.0005244, -0.00043909, -0.0003761, -0.00035354", \
+            "-0.001114, -0.00099021, -0.00081728, -0.00066237, -0.00052983, -0.00041978, -0.00037701", \
+            "-0.0011344, -0.0010791, -0.00096349, -0.00081744, -0.00065515, -0.00048927, -0.00041588", \
+            "-0.0008753, -0.0009264, -0.00093357, -0.00087805, -0.00075832, -0.0005723, -0.0004679", \
+            "1.4051e-05, -0.00021176, -0.00043757, -0.00058104, -0.00064092, -0.00057844, -0.00049019" );
         }
       }
     }
   }
   cell (obpcell__inv_2) {
-    area : 7.5072 ;
+    area : 9.384 ;
     cell_footprint : "inv" ;
     cell_leakage_power : 2.8312 ;
     leakage_power () {
@@ -199,9 +199,9 @@ library (obpcell__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0052879 ;
-      rise_capacitance : 0.0052879 ;
-      fall_capacitance : 0.0052879 ;
+      capacitance : 0.0057562 ;
+      rise_capacitance : 0.0057562 ;
+      fall_capacitance : 0.0057562 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -217,43 +217,43 @@ library (obpcell__ss_100C_1v60) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.026145, 0.032397, 0.044288, 0.063514, 0.10141, 0.21439, 0.40238", \
-            "0.029556, 0.035776, 0.047756, 0.06713, 0.10519, 0.21831, 0.40637", \
-            "0.041377, 0.047425, 0.05919, 0.078567, 0.11679, 0.23019, 0.41839", \
-            "0.054758, 0.064136, 0.079045, 0.09862, 0.1367, 0.2502, 0.43853", \
-            "0.070764, 0.084759, 0.10702, 0.13539, 0.17754, 0.29067, 0.479", \
-            "0.088295, 0.10848, 0.14125, 0.18355, 0.24626, 0.37294, 0.56071", \
-            "0.10618, 0.13381, 0.17987, 0.24112, 0.334, 0.51972, 0.72599" );
+            "0.024336, 0.030877, 0.043084, 0.06262, 0.10099, 0.21524, 0.40531", \
+            "0.02777, 0.034217, 0.046491, 0.066182, 0.10473, 0.21914, 0.40927", \
+            "0.039326, 0.045906, 0.057862, 0.077535, 0.11625, 0.23096, 0.42125", \
+            "0.051429, 0.061621, 0.077394, 0.097514, 0.13606, 0.25088, 0.44132", \
+            "0.065551, 0.080687, 0.10418, 0.13359, 0.17676, 0.2912, 0.48164", \
+            "0.080657, 0.10228, 0.1367, 0.18042, 0.24455, 0.37317, 0.56309", \
+            "0.095684, 0.12503, 0.17309, 0.23616, 0.33092, 0.51907, 0.72776" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.022027, 0.030464, 0.047359, 0.075528, 0.13189, 0.30096, 0.58274", \
-            "0.021993, 0.030448, 0.047349, 0.075526, 0.13189, 0.30096, 0.58274", \
-            "0.026019, 0.032693, 0.047763, 0.075522, 0.13189, 0.30096, 0.58274", \
-            "0.039294, 0.045537, 0.056763, 0.079594, 0.13202, 0.30096, 0.58274", \
-            "0.058838, 0.068162, 0.083063, 0.10238, 0.14471, 0.30102, 0.58274", \
-            "0.088219, 0.10236, 0.1245, 0.15243, 0.19461, 0.32229, 0.58346", \
-            "0.13173, 0.15246, 0.18593, 0.22839, 0.29001, 0.41518, 0.63007" );
+            "0.019227, 0.027869, 0.045184, 0.074051, 0.13178, 0.30497, 0.59362", \
+            "0.019151, 0.027854, 0.045171, 0.074049, 0.13178, 0.30497, 0.59362", \
+            "0.024, 0.030491, 0.045691, 0.074034, 0.13178, 0.30497, 0.59362", \
+            "0.036776, 0.044006, 0.055226, 0.078373, 0.13193, 0.30497, 0.59362", \
+            "0.055063, 0.065273, 0.081226, 0.10155, 0.14489, 0.30502, 0.59362", \
+            "0.082398, 0.097794, 0.12141, 0.15073, 0.19479, 0.32633, 0.5943", \
+            "0.12336, 0.14555, 0.18086, 0.22512, 0.28888, 0.41859, 0.64059" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.020811, 0.025021, 0.033067, 0.04609, 0.071809, 0.14855, 0.27627", \
-            "0.024527, 0.028808, 0.036971, 0.050117, 0.075937, 0.15276, 0.28052", \
-            "0.035815, 0.040872, 0.04914, 0.062414, 0.088413, 0.16543, 0.29327", \
-            "0.048681, 0.056116, 0.06805, 0.083452, 0.10948, 0.18664, 0.31457", \
-            "0.066005, 0.076894, 0.094425, 0.11709, 0.1511, 0.22928, 0.35724", \
-            "0.089125, 0.10491, 0.13046, 0.16365, 0.21357, 0.31468, 0.44311", \
-            "0.11958, 0.14221, 0.17903, 0.22715, 0.29999, 0.44799, 0.6135" );
+            "0.019486, 0.023836, 0.031973, 0.045051, 0.070796, 0.14756, 0.27531", \
+            "0.023179, 0.02758, 0.035856, 0.049063, 0.074915, 0.15176, 0.27955", \
+            "0.034022, 0.039477, 0.048013, 0.061347, 0.087387, 0.16443, 0.29229", \
+            "0.045922, 0.053937, 0.066471, 0.082325, 0.10845, 0.18564, 0.31359", \
+            "0.061856, 0.073553, 0.091945, 0.1153, 0.14988, 0.22829, 0.35628", \
+            "0.082976, 0.0999, 0.12666, 0.16084, 0.21163, 0.31359, 0.44214", \
+            "0.11063, 0.13484, 0.17335, 0.22286, 0.29696, 0.44625, 0.61241" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.013248, 0.018454, 0.028795, 0.046033, 0.080506, 0.18395, 0.35635", \
-            "0.013214, 0.018434, 0.028792, 0.046025, 0.08051, 0.18395, 0.35635", \
-            "0.017458, 0.021198, 0.029873, 0.046053, 0.08051, 0.18395, 0.35635", \
-            "0.026643, 0.031373, 0.039147, 0.051791, 0.081907, 0.18395, 0.35635", \
-            "0.041302, 0.047947, 0.058724, 0.073104, 0.097266, 0.18621, 0.35635", \
-            "0.065217, 0.074678, 0.089924, 0.10988, 0.14074, 0.21459, 0.36269", \
-            "0.105, 0.11851, 0.14022, 0.16848, 0.21161, 0.30275, 0.42327" );
+            "0.011432, 0.016647, 0.026993, 0.04424, 0.07873, 0.18223, 0.35471", \
+            "0.011374, 0.016617, 0.026987, 0.044232, 0.078734, 0.18223, 0.35471", \
+            "0.016247, 0.019742, 0.028212, 0.044282, 0.078733, 0.18223, 0.35471", \
+            "0.024732, 0.029767, 0.037909, 0.050311, 0.08023, 0.18223, 0.35471", \
+            "0.038593, 0.045705, 0.056931, 0.071663, 0.0959, 0.18457, 0.35471", \
+            "0.061384, 0.071524, 0.087455, 0.10793, 0.13924, 0.21322, 0.36116", \
+            "0.099576, 0.11407, 0.13678, 0.1658, 0.20958, 0.30139, 0.422" );
         }
       }
       internal_power () {
@@ -261,29 +261,29 @@ library (obpcell__ss_100C_1v60) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.013059, 0.013248, 0.013436, 0.013564, 0.013655, 0.013722, 0.013746", \
-            "0.012779, 0.01297, 0.013205, 0.013398, 0.013554, 0.013679, 0.013726", \
-            "0.01252, 0.012643, 0.012842, 0.013067, 0.013307, 0.013549, 0.013656", \
-            "0.012537, 0.012584, 0.012685, 0.012842, 0.013072, 0.013386, 0.013557", \
-            "0.012866, 0.012838, 0.012822, 0.012847, 0.012949, 0.013212, 0.013422", \
-            "0.013818, 0.0137, 0.013545, 0.013396, 0.013266, 0.013242, 0.013355", \
-            "0.016084, 0.015835, 0.015482, 0.015094, 0.014628, 0.014034, 0.013749" );
+            "0.012322, 0.012577, 0.012817, 0.012972, 0.013076, 0.013151, 0.013178", \
+            "0.01205, 0.012283, 0.012565, 0.012791, 0.012967, 0.013104, 0.013155", \
+            "0.011829, 0.011964, 0.012187, 0.012439, 0.012704, 0.012967, 0.013082", \
+            "0.011877, 0.011925, 0.012033, 0.012204, 0.012454, 0.012793, 0.012976", \
+            "0.012237, 0.012203, 0.012184, 0.01221, 0.012322, 0.012607, 0.012834", \
+            "0.013227, 0.013094, 0.012925, 0.012769, 0.012639, 0.012626, 0.012755", \
+            "0.015551, 0.015272, 0.014891, 0.014486, 0.014009, 0.013413, 0.013139" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.0016907, -0.0015292, -0.0013763, -0.0012775, -0.0012108, -0.0011632, -0.0011462", \
-            "-0.0020125, -0.0018095, -0.0015831, -0.0014154, -0.0012911, -0.0011982, -0.0011644", \
-            "-0.0024645, -0.0022703, -0.0019964, -0.0017357, -0.0015021, -0.0013007, -0.0012198", \
-            "-0.0026825, -0.0025516, -0.0023268, -0.0020583, -0.001758, -0.0014429, -0.0012998", \
-            "-0.0026226, -0.0025893, -0.0024891, -0.0023128, -0.0020384, -0.0016451, -0.0014254", \
-            "-0.0019712, -0.0020817, -0.0021811, -0.0022069, -0.0021208, -0.0018234, -0.0015698", \
-            "2.6181e-06, -0.00033115, -0.0007656, -0.0011573, -0.0014822, -0.0016392, -0.0015509" );
+            "-0.0024916, -0.002287, -0.0021047, -0.0019963, -0.0019275, -0.0018806, -0.0018643", \
+            "-0.0028387, -0.00259, -0.0023262, -0.0021418, -0.0020116, -0.0019182, -0.0018849", \
+            "-0.003278, -0.0030616, -0.0027547, -0.0024695, -0.0022263, -0.0020223, -0.0019421", \
+            "-0.0034699, -0.00333, -0.0030872, -0.0027983, -0.0024838, -0.0021628, -0.0020207", \
+            "-0.0033701, -0.0033426, -0.0032407, -0.0030545, -0.0027662, -0.0023634, -0.0021438", \
+            "-0.0026587, -0.0027936, -0.0029115, -0.0029428, -0.0028513, -0.0025415, -0.0022849", \
+            "-0.00059586, -0.00097325, -0.0014519, -0.0018723, -0.0022102, -0.0023615, -0.0022654" );
         }
       }
     }
   }
   cell (obpcell__buf_2) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
     cell_leakage_power : 3.5654 ;
     leakage_power () {
@@ -316,9 +316,9 @@ library (obpcell__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0021269 ;
-      rise_capacitance : 0.0021269 ;
-      fall_capacitance : 0.0021269 ;
+      capacitance : 0.0023608 ;
+      rise_capacitance : 0.0023608 ;
+      fall_capacitance : 0.0023608 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -334,43 +334,43 @@ library (obpcell__ss_100C_1v60) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.10805, 0.11666, 0.13148, 0.15316, 0.1928, 0.30669, 0.49498", \
-            "0.1122, 0.12081, 0.13563, 0.15731, 0.19695, 0.31085, 0.49914", \
-            "0.12482, 0.13342, 0.14823, 0.1699, 0.20955, 0.32347, 0.51176", \
-            "0.1463, 0.15489, 0.16965, 0.19126, 0.23089, 0.34485, 0.53319", \
-            "0.18918, 0.19776, 0.2125, 0.23407, 0.27365, 0.38765, 0.57609", \
-            "0.25875, 0.26859, 0.2847, 0.30728, 0.34747, 0.46147, 0.64988", \
-            "0.3567, 0.36911, 0.38856, 0.41393, 0.45614, 0.57098, 0.75947" );
+            "0.10234, 0.11159, 0.12702, 0.14917, 0.18936, 0.30454, 0.4949", \
+            "0.10648, 0.11574, 0.13116, 0.15331, 0.19351, 0.30869, 0.49905", \
+            "0.1191, 0.12835, 0.14376, 0.1659, 0.20609, 0.3213, 0.51167", \
+            "0.14059, 0.14982, 0.16518, 0.18726, 0.22742, 0.34267, 0.53309", \
+            "0.18336, 0.1926, 0.20794, 0.22997, 0.27009, 0.38539, 0.5759", \
+            "0.25146, 0.26227, 0.27923, 0.30239, 0.34317, 0.45848, 0.64897", \
+            "0.34704, 0.36075, 0.38145, 0.40764, 0.45054, 0.5667, 0.75729" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.034539, 0.042374, 0.05772, 0.083589, 0.13712, 0.30373, 0.58514", \
-            "0.034536, 0.042374, 0.05771, 0.083593, 0.13712, 0.30373, 0.58514", \
-            "0.03455, 0.04237, 0.057727, 0.083601, 0.13712, 0.30373, 0.58514", \
-            "0.034563, 0.042402, 0.057769, 0.083638, 0.13715, 0.30373, 0.58514", \
-            "0.035485, 0.043177, 0.05834, 0.084033, 0.13733, 0.30375, 0.58515", \
-            "0.043333, 0.050477, 0.06444, 0.08851, 0.13977, 0.3042, 0.58517", \
-            "0.05651, 0.064239, 0.077643, 0.099491, 0.14699, 0.3068, 0.58598" );
+            "0.030931, 0.039063, 0.054865, 0.081405, 0.1363, 0.30707, 0.59537", \
+            "0.030941, 0.039074, 0.054859, 0.081397, 0.1363, 0.30706, 0.59537", \
+            "0.03095, 0.039082, 0.054869, 0.081414, 0.1363, 0.30707, 0.59537", \
+            "0.030933, 0.039085, 0.054916, 0.081464, 0.13633, 0.30707, 0.59537", \
+            "0.032064, 0.039983, 0.055558, 0.081875, 0.13652, 0.30709, 0.59537", \
+            "0.040019, 0.04753, 0.061851, 0.086498, 0.13902, 0.30756, 0.59539", \
+            "0.05248, 0.061033, 0.075093, 0.09752, 0.1462, 0.3101, 0.5962" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.12949, 0.13778, 0.15159, 0.17056, 0.20238, 0.28445, 0.41344", \
-            "0.13335, 0.14164, 0.15544, 0.17443, 0.20625, 0.28832, 0.4173", \
-            "0.14522, 0.1535, 0.16729, 0.18628, 0.21811, 0.30019, 0.42918", \
-            "0.16555, 0.1738, 0.18756, 0.20652, 0.23837, 0.3205, 0.44952", \
-            "0.20669, 0.2149, 0.22862, 0.24758, 0.27948, 0.36174, 0.49084", \
-            "0.27579, 0.28487, 0.29976, 0.31993, 0.35304, 0.43611, 0.56534", \
-            "0.36445, 0.37541, 0.39306, 0.41626, 0.45301, 0.54066, 0.6717" );
+            "0.1234, 0.13229, 0.14665, 0.16597, 0.19796, 0.28005, 0.40903", \
+            "0.12725, 0.13614, 0.15051, 0.16983, 0.20182, 0.28391, 0.41289", \
+            "0.13912, 0.148, 0.16235, 0.18167, 0.21367, 0.29578, 0.42476", \
+            "0.15946, 0.16831, 0.18262, 0.20192, 0.23394, 0.31609, 0.4451", \
+            "0.20058, 0.20938, 0.22364, 0.24294, 0.27502, 0.3573, 0.48639", \
+            "0.26844, 0.27825, 0.29384, 0.31447, 0.3479, 0.43106, 0.56028", \
+            "0.35483, 0.36673, 0.38529, 0.4091, 0.44622, 0.53403, 0.66507" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.031474, 0.037519, 0.048452, 0.065281, 0.097519, 0.19495, 0.36326", \
-            "0.03148, 0.037518, 0.04845, 0.065278, 0.097521, 0.19495, 0.36326", \
-            "0.031465, 0.037541, 0.04846, 0.065287, 0.097524, 0.19495, 0.36326", \
-            "0.031486, 0.037579, 0.048517, 0.065344, 0.097565, 0.19496, 0.36326", \
-            "0.031752, 0.037867, 0.048802, 0.065583, 0.097728, 0.19501, 0.36328", \
-            "0.037674, 0.043676, 0.054336, 0.070533, 0.10139, 0.19645, 0.36365", \
-            "0.049603, 0.056031, 0.066975, 0.083071, 0.11323, 0.2051, 0.36811" );
+            "0.02853, 0.03484, 0.045981, 0.062919, 0.095243, 0.19279, 0.36128", \
+            "0.028533, 0.034826, 0.04598, 0.062916, 0.09524, 0.19279, 0.36128", \
+            "0.028532, 0.034847, 0.045986, 0.062934, 0.095242, 0.19279, 0.36128", \
+            "0.028537, 0.03488, 0.046039, 0.062992, 0.095286, 0.19279, 0.36129", \
+            "0.028817, 0.035171, 0.046327, 0.063243, 0.095446, 0.19284, 0.3613", \
+            "0.034877, 0.041167, 0.052083, 0.068411, 0.099315, 0.19437, 0.36168", \
+            "0.046531, 0.053374, 0.064652, 0.080883, 0.11108, 0.20299, 0.36619" );
         }
       }
       internal_power () {
@@ -378,29 +378,29 @@ library (obpcell__ss_100C_1v60) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.011062, 0.011154, 0.011319, 0.011527, 0.011765, 0.01201, 0.012118", \
-            "0.011028, 0.011119, 0.011285, 0.011493, 0.011733, 0.01198, 0.012086", \
-            "0.010941, 0.011031, 0.011191, 0.011395, 0.011634, 0.01189, 0.012", \
-            "0.010843, 0.010923, 0.011067, 0.011249, 0.011478, 0.01175, 0.01188", \
-            "0.010774, 0.010821, 0.010917, 0.011056, 0.011257, 0.011549, 0.011718", \
-            "0.010889, 0.010893, 0.010927, 0.011003, 0.011146, 0.011415, 0.01161", \
-            "0.011384, 0.011339, 0.0113, 0.011294, 0.011347, 0.011533, 0.011718" );
+            "0.0096773, 0.0097722, 0.0099485, 0.010171, 0.010421, 0.010672, 0.010779", \
+            "0.0096427, 0.0097364, 0.0099128, 0.010136, 0.010389, 0.010641, 0.010747", \
+            "0.0095543, 0.0096478, 0.0098195, 0.010036, 0.010288, 0.010549, 0.010659", \
+            "0.0094592, 0.0095444, 0.0096962, 0.0098893, 0.010128, 0.010407, 0.010538", \
+            "0.0094105, 0.0094566, 0.0095546, 0.009699, 0.0099074, 0.010207, 0.010376", \
+            "0.0095506, 0.0095477, 0.0095776, 0.0096538, 0.0098006, 0.010076, 0.010272", \
+            "0.010077, 0.010017, 0.0099674, 0.0099571, 0.010009, 0.010199, 0.010387" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.015236, 0.015369, 0.015597, 0.015856, 0.016122, 0.016379, 0.016488", \
-            "0.015198, 0.015331, 0.015561, 0.015821, 0.016089, 0.016345, 0.016454", \
-            "0.015119, 0.015248, 0.015472, 0.015729, 0.015999, 0.016262, 0.016372", \
-            "0.015035, 0.015154, 0.015359, 0.015602, 0.015873, 0.016155, 0.01628", \
-            "0.014936, 0.015024, 0.015191, 0.015407, 0.01568, 0.01601, 0.016176", \
-            "0.015038, 0.015072, 0.015169, 0.015328, 0.01557, 0.01593, 0.016146", \
-            "0.015594, 0.015544, 0.015539, 0.015607, 0.015771, 0.016101, 0.016348" );
+            "0.014461, 0.014597, 0.014838, 0.015107, 0.015373, 0.015619, 0.01572", \
+            "0.014423, 0.014559, 0.0148, 0.015072, 0.015339, 0.015585, 0.015685", \
+            "0.014344, 0.014477, 0.014711, 0.014979, 0.015249, 0.015501, 0.015604", \
+            "0.014268, 0.014386, 0.014602, 0.014852, 0.015125, 0.015396, 0.015513", \
+            "0.014182, 0.014269, 0.014439, 0.014662, 0.014936, 0.015258, 0.015415", \
+            "0.01432, 0.014341, 0.014433, 0.014594, 0.014837, 0.01519, 0.015395", \
+            "0.014928, 0.014848, 0.014824, 0.014885, 0.015048, 0.015372, 0.01561" );
         }
       }
     }
   }
   cell (obpcell__buf_4) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
     cell_leakage_power : 4.2627 ;
     leakage_power () {
@@ -433,9 +433,9 @@ library (obpcell__ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0027846 ;
-      rise_capacitance : 0.0027846 ;
-      fall_capacitance : 0.0027846 ;
+      capacitance : 0.0029256 ;
+      rise_capacitance : 0.0029256 ;
+      fall_capacitance : 0.0029256 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -451,43 +451,43 @@ library (obpcell__ss_100C_1v60) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.091761, 0.098396, 0.11024, 0.12807, 0.16124, 0.25693, 0.41481", \
-            "0.095806, 0.10244, 0.11428, 0.13211, 0.16529, 0.26099, 0.41887", \
-            "0.10816, 0.11479, 0.12661, 0.14441, 0.17756, 0.27329, 0.4312", \
-            "0.12916, 0.13575, 0.14751, 0.16522, 0.1983, 0.29405, 0.45206", \
-            "0.16882, 0.17555, 0.18738, 0.20508, 0.23809, 0.33381, 0.49191", \
-            "0.22701, 0.23466, 0.24764, 0.26629, 0.29992, 0.39577, 0.55378", \
-            "0.30628, 0.31581, 0.33126, 0.35205, 0.38727, 0.4836, 0.64177" );
+            "0.085828, 0.092933, 0.10525, 0.12349, 0.15718, 0.25409, 0.41391", \
+            "0.089863, 0.096966, 0.10928, 0.12752, 0.16121, 0.25814, 0.41797", \
+            "0.1022, 0.1093, 0.1216, 0.1398, 0.17346, 0.27042, 0.43028", \
+            "0.12322, 0.13028, 0.1425, 0.1606, 0.19417, 0.29116, 0.45113", \
+            "0.16232, 0.16959, 0.18196, 0.20007, 0.23357, 0.33052, 0.49059", \
+            "0.21879, 0.22717, 0.24084, 0.25998, 0.29414, 0.39125, 0.55123", \
+            "0.29536, 0.30589, 0.32236, 0.34383, 0.37963, 0.47719, 0.63735" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.030987, 0.037543, 0.050535, 0.07254, 0.11786, 0.25788, 0.49355", \
-            "0.030996, 0.037542, 0.050539, 0.072539, 0.11786, 0.25788, 0.49355", \
-            "0.030977, 0.037547, 0.050551, 0.072555, 0.11787, 0.25788, 0.49355", \
-            "0.031036, 0.037581, 0.05062, 0.072612, 0.11791, 0.25788, 0.49355", \
-            "0.03304, 0.039293, 0.051858, 0.073384, 0.11825, 0.25793, 0.49356", \
-            "0.03997, 0.045873, 0.05763, 0.077935, 0.12112, 0.25872, 0.49363", \
-            "0.051644, 0.057775, 0.068943, 0.087419, 0.1274, 0.26117, 0.49473" );
+            "0.02728, 0.034081, 0.0475, 0.070162, 0.11681, 0.26079, 0.50298", \
+            "0.02729, 0.034069, 0.047497, 0.070165, 0.11682, 0.26079, 0.50298", \
+            "0.027262, 0.034077, 0.047499, 0.070176, 0.11683, 0.26079, 0.50298", \
+            "0.027308, 0.034125, 0.047585, 0.070238, 0.11686, 0.26079, 0.50298", \
+            "0.029674, 0.036128, 0.049022, 0.071112, 0.11722, 0.26084, 0.50298", \
+            "0.036628, 0.042774, 0.054832, 0.075675, 0.12012, 0.26165, 0.50307", \
+            "0.047792, 0.054491, 0.066161, 0.08515, 0.12627, 0.264, 0.50416" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.10877, 0.11436, 0.12378, 0.13672, 0.15812, 0.2113, 0.29188", \
-            "0.11245, 0.11804, 0.12746, 0.14041, 0.16181, 0.21499, 0.29558", \
-            "0.124, 0.12958, 0.13898, 0.15193, 0.17334, 0.22654, 0.30713", \
-            "0.14404, 0.14959, 0.15896, 0.1719, 0.19332, 0.24658, 0.3272", \
-            "0.18424, 0.18981, 0.19921, 0.21219, 0.23372, 0.28714, 0.36785", \
-            "0.24532, 0.25181, 0.26256, 0.27705, 0.30035, 0.35589, 0.4371", \
-            "0.32122, 0.32926, 0.34243, 0.35975, 0.38655, 0.44695, 0.53104" );
+            "0.10244, 0.10845, 0.11828, 0.13147, 0.15295, 0.20607, 0.28661", \
+            "0.10611, 0.11212, 0.12195, 0.13515, 0.15664, 0.20976, 0.2903", \
+            "0.11767, 0.12367, 0.13348, 0.14667, 0.16817, 0.2213, 0.30185", \
+            "0.13775, 0.14371, 0.15348, 0.16666, 0.18818, 0.24136, 0.32194", \
+            "0.17777, 0.18377, 0.19358, 0.20682, 0.22845, 0.28182, 0.36248", \
+            "0.23693, 0.24399, 0.25531, 0.27018, 0.29372, 0.34935, 0.43056", \
+            "0.30998, 0.31875, 0.33267, 0.35051, 0.37762, 0.43805, 0.52206" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.025747, 0.029579, 0.03657, 0.047221, 0.067237, 0.12588, 0.22636", \
-            "0.025747, 0.029579, 0.03657, 0.047221, 0.067236, 0.12588, 0.22636", \
-            "0.025718, 0.029596, 0.036581, 0.047255, 0.067263, 0.12588, 0.22636", \
-            "0.025757, 0.029653, 0.036642, 0.047326, 0.06731, 0.1259, 0.22636", \
-            "0.02662, 0.030381, 0.037296, 0.047846, 0.067673, 0.12605, 0.22641", \
-            "0.033793, 0.037599, 0.044403, 0.054635, 0.07372, 0.12981, 0.22797", \
-            "0.045887, 0.050113, 0.057327, 0.06761, 0.086162, 0.14024, 0.23536" );
+            "0.023327, 0.027335, 0.034474, 0.045242, 0.065343, 0.12421, 0.22508", \
+            "0.023327, 0.027336, 0.034473, 0.045227, 0.065343, 0.12421, 0.22508", \
+            "0.023342, 0.027354, 0.034483, 0.045263, 0.065368, 0.12421, 0.22508", \
+            "0.023362, 0.027388, 0.034556, 0.045322, 0.065408, 0.12423, 0.22508", \
+            "0.024462, 0.028345, 0.035319, 0.045928, 0.065812, 0.12439, 0.22514", \
+            "0.031632, 0.035646, 0.042589, 0.052899, 0.072056, 0.12835, 0.22681", \
+            "0.043482, 0.047997, 0.055429, 0.065825, 0.084392, 0.13857, 0.23403" );
         }
       }
       internal_power () {
@@ -495,33 +495,33 @@ library (obpcell__ss_100C_1v60) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.014007, 0.014125, 0.014342, 0.01463, 0.014989, 0.0154, 0.015589", \
-            "0.013946, 0.014066, 0.01428, 0.014567, 0.01493, 0.015346, 0.015536", \
-            "0.013803, 0.013919, 0.014126, 0.014398, 0.014747, 0.015176, 0.015381", \
-            "0.013647, 0.013747, 0.013921, 0.014149, 0.014464, 0.014908, 0.015157", \
-            "0.013551, 0.013609, 0.013721, 0.013888, 0.014148, 0.014587, 0.014888", \
-            "0.013744, 0.013757, 0.013802, 0.013894, 0.01407, 0.014443, 0.014762", \
-            "0.014575, 0.01454, 0.01451, 0.014512, 0.014577, 0.01482, 0.015099" );
+            "0.012281, 0.012413, 0.012645, 0.012956, 0.013336, 0.013751, 0.013934", \
+            "0.012221, 0.012349, 0.012582, 0.01289, 0.013273, 0.013696, 0.01388", \
+            "0.012073, 0.012201, 0.012424, 0.012715, 0.013083, 0.013519, 0.01372", \
+            "0.011928, 0.012034, 0.012221, 0.012465, 0.012792, 0.013246, 0.013494", \
+            "0.011861, 0.011919, 0.012037, 0.012212, 0.012482, 0.012929, 0.013232", \
+            "0.01209, 0.012098, 0.012141, 0.012234, 0.012417, 0.012797, 0.013117", \
+            "0.012966, 0.012918, 0.012878, 0.012876, 0.012943, 0.013192, 0.013475" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.020471, 0.020634, 0.020906, 0.021215, 0.021539, 0.021852, 0.021986", \
-            "0.020396, 0.020559, 0.020831, 0.021142, 0.021468, 0.021782, 0.021916", \
-            "0.020252, 0.020407, 0.020668, 0.020973, 0.021302, 0.021628, 0.021768", \
-            "0.02012, 0.020255, 0.020489, 0.020773, 0.021102, 0.021463, 0.02163", \
-            "0.02003, 0.020125, 0.020308, 0.020555, 0.020883, 0.021308, 0.021534", \
-            "0.020351, 0.020382, 0.02048, 0.020654, 0.020934, 0.02138, 0.021664", \
-            "0.021499, 0.021434, 0.021409, 0.021468, 0.021644, 0.022035, 0.022345" );
+            "0.019154, 0.019324, 0.019621, 0.019946, 0.02027, 0.020568, 0.02069", \
+            "0.019078, 0.019247, 0.019544, 0.01987, 0.020196, 0.020496, 0.020617", \
+            "0.018936, 0.019098, 0.019382, 0.0197, 0.02003, 0.020341, 0.020469", \
+            "0.018813, 0.018956, 0.019203, 0.0195, 0.019834, 0.02018, 0.020335", \
+            "0.018755, 0.018849, 0.019037, 0.019293, 0.019626, 0.02004, 0.020252", \
+            "0.019133, 0.019146, 0.019237, 0.019412, 0.019695, 0.020135, 0.020403", \
+            "0.020357, 0.020254, 0.0202, 0.02025, 0.020425, 0.020812, 0.021108" );
         }
       }
     }
   }
   cell (obpcell__tiehi_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tiehi" ;
-    cell_leakage_power : 2.5938e-08 ;
+    cell_leakage_power : 3.348e-08 ;
     leakage_power () {
-      value : 2.5938e-08 ;
+      value : 3.348e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -551,11 +551,11 @@ library (obpcell__ss_100C_1v60) {
     }
   }
   cell (obpcell__tielo_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tielo" ;
-    cell_leakage_power : 1.9408e-05 ;
+    cell_leakage_power : 1.9378e-05 ;
     leakage_power () {
-      value : 1.9408e-05 ;
+      value : 1.9378e-05 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -658,9 +658,9 @@ library (obpcell__ss_100C_1v60) {
   cell (obpcell__decap_7) {
     area : 13.138 ;
     cell_footprint : "decap" ;
-    cell_leakage_power : 5.2826e-09 ;
+    cell_leakage_power : 5.1085e-10 ;
     leakage_power () {
-      value : 5.2826e-09 ;
+      value : 5.1085e-10 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {

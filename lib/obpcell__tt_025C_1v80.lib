@@ -49,12 +49,12 @@ library (obpcell__tt_025C_1v80) {
     index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1") ;
   }
   cell (obpcell__inv_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "inv" ;
     cell_leakage_power : 0.25555 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.003445 ;
+      value : 0.0034451 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -82,9 +82,9 @@ library (obpcell__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002959 ;
-      rise_capacitance : 0.002959 ;
-      fall_capacitance : 0.002959 ;
+      capacitance : 0.0031797 ;
+      rise_capacitance : 0.0031797 ;
+      fall_capacitance : 0.0031797 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -100,43 +100,43 @@ library (obpcell__tt_025C_1v80) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.026443, 0.03594, 0.05424, 0.084144, 0.14347, 0.32087, 0.61631", \
-            "0.029773, 0.039231, 0.057617, 0.087663, 0.14713, 0.32465, 0.62013", \
-            "0.041325, 0.050484, 0.068641, 0.098699, 0.15832, 0.33608, 0.63167", \
-            "0.055122, 0.068236, 0.088303, 0.11799, 0.17746, 0.35529, 0.65099", \
-            "0.072989, 0.091854, 0.12092, 0.15741, 0.21677, 0.39413, 0.68979", \
-            "0.09631, 0.12241, 0.16385, 0.21652, 0.29447, 0.47323, 0.76817", \
-            "0.12903, 0.16335, 0.21965, 0.29395, 0.40625, 0.63326, 0.9271" );
+            "0.024585, 0.034328, 0.052885, 0.083069, 0.14286, 0.32159, 0.6192", \
+            "0.027928, 0.037565, 0.056209, 0.086548, 0.14649, 0.32535, 0.62302", \
+            "0.039234, 0.048834, 0.067172, 0.097509, 0.15762, 0.33673, 0.63452", \
+            "0.051902, 0.065904, 0.086817, 0.11674, 0.17669, 0.35588, 0.65379", \
+            "0.06819, 0.088252, 0.11848, 0.1559, 0.21589, 0.39462, 0.69249", \
+            "0.089649, 0.11715, 0.16009, 0.214, 0.29317, 0.47353, 0.77069", \
+            "0.12025, 0.1562, 0.21422, 0.29006, 0.40393, 0.63311, 0.92926" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.024709, 0.037931, 0.064423, 0.1086, 0.19696, 0.46203, 0.90381", \
-            "0.02469, 0.037919, 0.064422, 0.1086, 0.19696, 0.46203, 0.90381", \
-            "0.028982, 0.03982, 0.064442, 0.1086, 0.19696, 0.46203, 0.90381", \
-            "0.041961, 0.051225, 0.07115, 0.11022, 0.19696, 0.46203, 0.90381", \
-            "0.061137, 0.074821, 0.096081, 0.12739, 0.20251, 0.46203, 0.90381", \
-            "0.089264, 0.10933, 0.13983, 0.17786, 0.24059, 0.4686, 0.90381", \
-            "0.13219, 0.15975, 0.20404, 0.2597, 0.34078, 0.5345, 0.91888" );
+            "0.021707, 0.035139, 0.06203, 0.10687, 0.19656, 0.46564, 0.91409", \
+            "0.021695, 0.035138, 0.062032, 0.10687, 0.19656, 0.46564, 0.91409", \
+            "0.026724, 0.037388, 0.062088, 0.10687, 0.19656, 0.46564, 0.91409", \
+            "0.039397, 0.04941, 0.069249, 0.10864, 0.19656, 0.46564, 0.91409", \
+            "0.057405, 0.072102, 0.09439, 0.12619, 0.20229, 0.46564, 0.91409", \
+            "0.083787, 0.10516, 0.13711, 0.17646, 0.24059, 0.47224, 0.91409", \
+            "0.12491, 0.15376, 0.19972, 0.25704, 0.34012, 0.53806, 0.92903" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.01808, 0.023472, 0.033901, 0.051019, 0.085053, 0.18694, 0.35667", \
-            "0.02154, 0.026997, 0.037507, 0.054692, 0.088777, 0.1907, 0.36045", \
-            "0.030698, 0.037667, 0.048593, 0.065845, 0.10001, 0.20202, 0.3718", \
-            "0.039458, 0.049599, 0.065188, 0.0848, 0.11893, 0.22095, 0.39075", \
-            "0.049208, 0.063728, 0.08626, 0.11466, 0.15682, 0.259, 0.42873", \
-            "0.058514, 0.078965, 0.111, 0.15185, 0.21268, 0.33595, 0.50515", \
-            "0.063431, 0.091977, 0.13694, 0.19473, 0.28182, 0.45918, 0.65938" );
+            "0.016989, 0.022479, 0.032954, 0.050087, 0.084135, 0.18604, 0.3558", \
+            "0.020438, 0.025972, 0.036544, 0.05375, 0.087851, 0.1898, 0.35957", \
+            "0.028979, 0.036407, 0.047614, 0.064892, 0.09908, 0.20111, 0.37091", \
+            "0.036867, 0.047642, 0.063809, 0.083841, 0.11799, 0.22004, 0.38987", \
+            "0.045399, 0.06079, 0.084142, 0.11315, 0.15579, 0.25809, 0.42784", \
+            "0.053053, 0.07468, 0.10784, 0.14953, 0.21108, 0.33503, 0.50426", \
+            "0.055702, 0.085849, 0.13233, 0.19128, 0.27938, 0.45776, 0.65848" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.012637, 0.019409, 0.032952, 0.055527, 0.10066, 0.23609, 0.4618", \
-            "0.012853, 0.019387, 0.032954, 0.055526, 0.10066, 0.23608, 0.4618", \
-            "0.01874, 0.023501, 0.034608, 0.055638, 0.10066, 0.23609, 0.4618", \
-            "0.028033, 0.034501, 0.044883, 0.061723, 0.10182, 0.23609, 0.4618", \
-            "0.042717, 0.051823, 0.066053, 0.084559, 0.11686, 0.23723, 0.4618", \
-            "0.066651, 0.079228, 0.099089, 0.12468, 0.16369, 0.26299, 0.46496", \
-            "0.1073, 0.12449, 0.15171, 0.18717, 0.2414, 0.35538, 0.51927" );
+            "0.01109, 0.017822, 0.031343, 0.053929, 0.099075, 0.23455, 0.46034", \
+            "0.011368, 0.01778, 0.031347, 0.053928, 0.099075, 0.23455, 0.46034", \
+            "0.017426, 0.022286, 0.033171, 0.054076, 0.099076, 0.23455, 0.46034", \
+            "0.026202, 0.033047, 0.04376, 0.060394, 0.10031, 0.23455, 0.46034", \
+            "0.040168, 0.049791, 0.064498, 0.08332, 0.11559, 0.23574, 0.46034", \
+            "0.063193, 0.076447, 0.09694, 0.123, 0.16243, 0.26171, 0.46357", \
+            "0.10261, 0.12073, 0.1488, 0.18489, 0.23967, 0.35423, 0.51808" );
         }
       }
       internal_power () {
@@ -144,34 +144,34 @@ library (obpcell__tt_025C_1v80) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.0097733, 0.0099368, 0.010083, 0.010174, 0.010236, 0.010281, 0.010287", \
-            "0.0095729, 0.0097364, 0.0099221, 0.010063, 0.010171, 0.010254, 0.010276", \
-            "0.0094304, 0.0095214, 0.0096732, 0.0098402, 0.01001, 0.010172, 0.010231", \
-            "0.0095337, 0.0095446, 0.0095992, 0.0097036, 0.0098613, 0.010071, 0.010168", \
-            "0.0099819, 0.0099051, 0.00983, 0.009797, 0.0098311, 0.0099821, 0.010093", \
-            "0.01114, 0.010947, 0.010703, 0.010471, 0.010253, 0.01011, 0.010098", \
-            "0.013802, 0.013426, 0.012933, 0.012414, 0.011803, 0.011028, 0.010525" );
+            "0.0090374, 0.0092456, 0.0094228, 0.009529, 0.0095981, 0.0096466, 0.0096498", \
+            "0.0088381, 0.0090313, 0.0092479, 0.0094084, 0.0095276, 0.0096179, 0.0096372", \
+            "0.0087163, 0.0088154, 0.0089833, 0.0091685, 0.0093544, 0.0095303, 0.0095886", \
+            "0.0088398, 0.0088494, 0.0089077, 0.009022, 0.0091946, 0.0094221, 0.009522", \
+            "0.0093105, 0.0092251, 0.0091453, 0.0091132, 0.009155, 0.0093235, 0.0094392", \
+            "0.010501, 0.010289, 0.010031, 0.0097924, 0.009574, 0.0094417, 0.0094302", \
+            "0.013214, 0.012802, 0.012282, 0.011748, 0.011129, 0.010354, 0.0098316" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.00052999, -0.0004189, -0.00033117, -0.00028183, -0.00025081, -0.00022955, -0.00022197", \
-            "-0.00071471, -0.00056703, -0.00043139, -0.00034554, -0.00028765, -0.00024652, -0.00023169", \
-            "-0.00099672, -0.0008414, -0.0006532, -0.0005027, -0.00038449, -0.00029128, -0.00025559", \
-            "-0.0011266, -0.0010202, -0.00084976, -0.00067406, -0.00050625, -0.00035317, -0.0002892", \
-            "-0.00099954, -0.0010078, -0.00094405, -0.00081894, -0.00064697, -0.00044112, -0.0003403", \
-            "-0.00019902, -0.00044629, -0.00064306, -0.0007098, -0.00066766, -0.00050633, -0.00038906", \
-            "0.0021717, 0.0015501, 0.00080778, 0.00023609, -0.00014551, -0.00032685, -0.00031753" );
+            "-0.00099831, -0.00086003, -0.00075868, -0.00070549, -0.00067344, -0.00065214, -0.00064471", \
+            "-0.0012001, -0.0010214, -0.00086599, -0.00077289, -0.00071262, -0.00067101, -0.00065626", \
+            "-0.0014874, -0.0013111, -0.0010999, -0.00093695, -0.00081253, -0.00071722, -0.00068136", \
+            "-0.0016031, -0.0014894, -0.0013035, -0.0011141, -0.00093749, -0.00078008, -0.00071536", \
+            "-0.0014424, -0.0014634, -0.0013985, -0.0012646, -0.0010825, -0.00086922, -0.0007666", \
+            "-0.00057268, -0.00086155, -0.0010848, -0.0011564, -0.0011083, -0.00093698, -0.00081583", \
+            "0.0018944, 0.001211, 0.00041013, -0.00019564, -0.00058808, -0.00076243, -0.00074627" );
         }
       }
     }
   }
   cell (obpcell__inv_2) {
-    area : 7.5072 ;
+    area : 9.384 ;
     cell_footprint : "inv" ;
     cell_leakage_power : 0.51109 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.006887 ;
+      value : 0.0068836 ;
       related_pg_pin : VPWR ;
     }
     leakage_power () {
@@ -199,9 +199,9 @@ library (obpcell__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0053693 ;
-      rise_capacitance : 0.0053693 ;
-      fall_capacitance : 0.0053693 ;
+      capacitance : 0.0058377 ;
+      rise_capacitance : 0.0058377 ;
+      fall_capacitance : 0.0058377 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -217,43 +217,43 @@ library (obpcell__tt_025C_1v80) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.020608, 0.025597, 0.035166, 0.050551, 0.080739, 0.17047, 0.31964", \
-            "0.024083, 0.028951, 0.038464, 0.053923, 0.084256, 0.17416, 0.32341", \
-            "0.034474, 0.040343, 0.049733, 0.064975, 0.0953, 0.18541, 0.33482", \
-            "0.045208, 0.053629, 0.067142, 0.084662, 0.1146, 0.20454, 0.35402", \
-            "0.0589, 0.0708, 0.090191, 0.11543, 0.15356, 0.24363, 0.39281", \
-            "0.07744, 0.093316, 0.12003, 0.15587, 0.21077, 0.32336, 0.47175", \
-            "0.10463, 0.12514, 0.16017, 0.20857, 0.28559, 0.44747, 0.63115" );
+            "0.019182, 0.024421, 0.034275, 0.049988, 0.080696, 0.17182, 0.32325", \
+            "0.022765, 0.027761, 0.037523, 0.05331, 0.084168, 0.17548, 0.327", \
+            "0.032551, 0.038941, 0.048772, 0.064286, 0.095122, 0.18665, 0.33835", \
+            "0.042218, 0.051355, 0.065636, 0.083872, 0.11432, 0.20567, 0.35745", \
+            "0.05456, 0.067331, 0.087732, 0.11387, 0.15296, 0.24457, 0.39606", \
+            "0.071634, 0.088476, 0.11635, 0.1533, 0.20942, 0.32388, 0.47464", \
+            "0.097127, 0.11878, 0.15514, 0.20481, 0.28328, 0.44733, 0.63324" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.016886, 0.023613, 0.037146, 0.059655, 0.10468, 0.23975, 0.46484", \
-            "0.016906, 0.023609, 0.037144, 0.05966, 0.10468, 0.23975, 0.46484", \
-            "0.023665, 0.028275, 0.039237, 0.059887, 0.10469, 0.23975, 0.46484", \
-            "0.034793, 0.041062, 0.050836, 0.067472, 0.1067, 0.23974, 0.46484", \
-            "0.050684, 0.059643, 0.073929, 0.092638, 0.12467, 0.24242, 0.46484", \
-            "0.074235, 0.086906, 0.10769, 0.13449, 0.17472, 0.27415, 0.47163", \
-            "0.11273, 0.12902, 0.15724, 0.19574, 0.25431, 0.37314, 0.53774" );
+            "0.014672, 0.021646, 0.035586, 0.058817, 0.10524, 0.24449, 0.47658", \
+            "0.014733, 0.021629, 0.035584, 0.058814, 0.10524, 0.24449, 0.47658", \
+            "0.022404, 0.026841, 0.037927, 0.05908, 0.10523, 0.24449, 0.47658", \
+            "0.032423, 0.039292, 0.049904, 0.066939, 0.10732, 0.24449, 0.47658", \
+            "0.047103, 0.056891, 0.072196, 0.092009, 0.1254, 0.24715, 0.47658", \
+            "0.069253, 0.082784, 0.10477, 0.13287, 0.17488, 0.27868, 0.48319", \
+            "0.10647, 0.12352, 0.15288, 0.19274, 0.25323, 0.3764, 0.5485" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.014717, 0.017544, 0.022942, 0.031661, 0.048842, 0.10005, 0.18526", \
-            "0.0182, 0.02103, 0.026475, 0.035263, 0.052514, 0.10378, 0.18901", \
-            "0.025418, 0.029882, 0.037046, 0.046363, 0.063672, 0.11504, 0.20033", \
-            "0.031784, 0.038244, 0.048665, 0.062167, 0.082599, 0.13396, 0.21926", \
-            "0.038272, 0.047429, 0.062339, 0.081858, 0.11143, 0.17218, 0.2573", \
-            "0.043135, 0.055963, 0.076953, 0.10467, 0.14714, 0.23469, 0.3342", \
-            "0.042017, 0.059822, 0.089104, 0.12796, 0.18797, 0.31343, 0.45654" );
+            "0.013859, 0.016773, 0.022238, 0.030992, 0.048191, 0.099423, 0.18465", \
+            "0.017346, 0.020259, 0.025756, 0.034588, 0.051859, 0.10315, 0.1884", \
+            "0.023817, 0.028649, 0.036157, 0.045696, 0.06302, 0.11441, 0.19972", \
+            "0.029386, 0.036331, 0.047262, 0.061165, 0.081923, 0.13333, 0.21865", \
+            "0.034785, 0.04459, 0.060195, 0.08028, 0.11035, 0.17157, 0.2567", \
+            "0.038128, 0.051849, 0.07378, 0.10227, 0.14545, 0.23373, 0.33361", \
+            "0.034967, 0.053946, 0.084503, 0.12441, 0.1854, 0.3119, 0.45557" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.0085395, 0.012006, 0.018865, 0.030256, 0.053069, 0.12149, 0.23551", \
-            "0.0093135, 0.01223, 0.018854, 0.030247, 0.053069, 0.12149, 0.23551", \
-            "0.015276, 0.018262, 0.023199, 0.032331, 0.053291, 0.12149, 0.23551", \
-            "0.023233, 0.027338, 0.034066, 0.043133, 0.059882, 0.12181, 0.23551", \
-            "0.036016, 0.041757, 0.051111, 0.063478, 0.082802, 0.13373, 0.23677", \
-            "0.057485, 0.065333, 0.078213, 0.095384, 0.12203, 0.1791, 0.2629", \
-            "0.094868, 0.10554, 0.12313, 0.1466, 0.18335, 0.26191, 0.35513" );
+            "0.0074182, 0.010816, 0.017635, 0.029094, 0.051905, 0.12038, 0.23448", \
+            "0.0082273, 0.011151, 0.017633, 0.029083, 0.051911, 0.12038, 0.23448", \
+            "0.014106, 0.017229, 0.022281, 0.031318, 0.052167, 0.12038, 0.23448", \
+            "0.021576, 0.025987, 0.032954, 0.042241, 0.058915, 0.12073, 0.23448", \
+            "0.033743, 0.03986, 0.049613, 0.062279, 0.081873, 0.13281, 0.23577", \
+            "0.054426, 0.062787, 0.076181, 0.093757, 0.12079, 0.17828, 0.26207", \
+            "0.09079, 0.10213, 0.12044, 0.14445, 0.18169, 0.26079, 0.35436" );
         }
       }
       internal_power () {
@@ -261,29 +261,29 @@ library (obpcell__tt_025C_1v80) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.015992, 0.016271, 0.016595, 0.016844, 0.017035, 0.017184, 0.01724", \
-            "0.015666, 0.015891, 0.016217, 0.016533, 0.016825, 0.017086, 0.017194", \
-            "0.015554, 0.015639, 0.015817, 0.016069, 0.016406, 0.016829, 0.017046", \
-            "0.015886, 0.015869, 0.015883, 0.015964, 0.016164, 0.016573, 0.016864", \
-            "0.01692, 0.016788, 0.016622, 0.016478, 0.016388, 0.016489, 0.016715", \
-            "0.01943, 0.019135, 0.018728, 0.018289, 0.017779, 0.017196, 0.016999", \
-            "0.025057, 0.024503, 0.023713, 0.022835, 0.021721, 0.020027, 0.018853" );
+            "0.015033, 0.01538, 0.015777, 0.016071, 0.016289, 0.016454, 0.016515", \
+            "0.014748, 0.015006, 0.015379, 0.015738, 0.016065, 0.01635, 0.016465", \
+            "0.014699, 0.014789, 0.014979, 0.015253, 0.015622, 0.016078, 0.01631", \
+            "0.015074, 0.015051, 0.015063, 0.015149, 0.015365, 0.015807, 0.016119", \
+            "0.016157, 0.016007, 0.015826, 0.015675, 0.015587, 0.015709, 0.015957", \
+            "0.018739, 0.018405, 0.017965, 0.017507, 0.016987, 0.016409, 0.016229", \
+            "0.024472, 0.023854, 0.023003, 0.022086, 0.020946, 0.019242, 0.018076" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "-0.0025773, -0.0023539, -0.0021349, -0.0019842, -0.0018799, -0.0018047, -0.001777", \
-            "-0.0029688, -0.0027181, -0.0024208, -0.0021853, -0.0020029, -0.0018615, -0.0018078", \
-            "-0.0034625, -0.0032546, -0.0029437, -0.0026193, -0.0023046, -0.0020132, -0.0018906", \
-            "-0.0035785, -0.0034806, -0.0032739, -0.0029876, -0.0026286, -0.0022087, -0.0020038", \
-            "-0.0030785, -0.0031825, -0.0032179, -0.0031273, -0.0028871, -0.0024453, -0.0021617", \
-            "-0.0010553, -0.0015085, -0.0020459, -0.0024323, -0.0026193, -0.0025005, -0.0022651", \
-            "0.0042246, 0.0033259, 0.0020228, 0.00067116, -0.00062761, -0.0016313, -0.0018735" );
+            "-0.0036063, -0.0033278, -0.0030732, -0.002911, -0.0028054, -0.0027324, -0.0027062", \
+            "-0.004009, -0.0037081, -0.0033704, -0.003117, -0.0029304, -0.0027915, -0.0027401", \
+            "-0.0044724, -0.0042436, -0.003903, -0.0035565, -0.0032319, -0.0029417, -0.002823", \
+            "-0.0045401, -0.0044443, -0.0042271, -0.0039243, -0.0035519, -0.0031315, -0.0029319", \
+            "-0.0039498, -0.0040919, -0.0041495, -0.0040593, -0.0038086, -0.0033604, -0.0030815", \
+            "-0.0017907, -0.0023113, -0.0029167, -0.0033424, -0.0035395, -0.0034117, -0.0031756", \
+            "0.0036488, 0.0026646, 0.0012629, -0.00017009, -0.0015283, -0.0025475, -0.0027813" );
         }
       }
     }
   }
   cell (obpcell__buf_2) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
     cell_leakage_power : 0.6166 ;
     leakage_power () {
@@ -293,7 +293,7 @@ library (obpcell__tt_025C_1v80) {
     }
     leakage_power () {
       when : "A" ;
-      value : 0.21461 ;
+      value : 0.2146 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -316,9 +316,9 @@ library (obpcell__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0021588 ;
-      rise_capacitance : 0.0021588 ;
-      fall_capacitance : 0.0021588 ;
+      capacitance : 0.0023927 ;
+      rise_capacitance : 0.0023927 ;
+      fall_capacitance : 0.0023927 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -334,43 +334,43 @@ library (obpcell__tt_025C_1v80) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.070711, 0.076926, 0.087878, 0.10435, 0.13528, 0.22546, 0.37483", \
-            "0.074319, 0.080536, 0.091485, 0.10796, 0.13888, 0.22907, 0.37845", \
-            "0.08538, 0.091587, 0.10251, 0.11894, 0.14985, 0.24007, 0.38947", \
-            "0.10395, 0.11011, 0.12096, 0.13733, 0.16818, 0.25844, 0.40792", \
-            "0.13338, 0.14001, 0.15133, 0.16797, 0.19888, 0.28906, 0.43857", \
-            "0.17027, 0.17814, 0.19081, 0.20837, 0.23978, 0.3301, 0.47955", \
-            "0.2129, 0.22266, 0.23814, 0.25816, 0.29111, 0.38148, 0.53087" );
+            "0.06683, 0.073503, 0.084903, 0.10178, 0.13325, 0.22482, 0.37646", \
+            "0.070435, 0.077109, 0.088507, 0.10538, 0.13685, 0.22843, 0.38007", \
+            "0.081499, 0.088164, 0.099533, 0.11636, 0.14781, 0.23942, 0.39109", \
+            "0.10006, 0.10667, 0.11796, 0.13471, 0.1661, 0.25775, 0.4095", \
+            "0.1288, 0.13603, 0.14787, 0.16493, 0.1964, 0.28797, 0.43975", \
+            "0.16445, 0.17314, 0.18654, 0.20462, 0.2366, 0.32832, 0.48005", \
+            "0.20546, 0.21617, 0.23264, 0.25338, 0.28698, 0.37877, 0.53044" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.023972, 0.030176, 0.042529, 0.063574, 0.10706, 0.24109, 0.46612", \
-            "0.023978, 0.030163, 0.042533, 0.063576, 0.10706, 0.24109, 0.46612", \
-            "0.02398, 0.030185, 0.042537, 0.063596, 0.10707, 0.24109, 0.46612", \
-            "0.024226, 0.030403, 0.042738, 0.063728, 0.10713, 0.2411, 0.46612", \
-            "0.027879, 0.033633, 0.045253, 0.065394, 0.10791, 0.24118, 0.46612", \
-            "0.034671, 0.040355, 0.051116, 0.069768, 0.11046, 0.242, 0.46637", \
-            "0.04432, 0.051088, 0.062144, 0.079275, 0.11641, 0.24368, 0.46708" );
+            "0.02121, 0.027698, 0.040485, 0.062203, 0.10709, 0.24531, 0.47734", \
+            "0.021214, 0.027695, 0.04049, 0.06221, 0.10709, 0.24531, 0.47734", \
+            "0.021212, 0.027702, 0.040502, 0.062219, 0.1071, 0.24531, 0.47734", \
+            "0.021573, 0.027987, 0.040708, 0.06236, 0.10716, 0.24532, 0.47734", \
+            "0.025382, 0.031382, 0.043339, 0.0641, 0.10796, 0.2454, 0.47734", \
+            "0.031924, 0.038077, 0.049269, 0.068477, 0.11047, 0.24622, 0.4776", \
+            "0.04083, 0.048363, 0.060188, 0.077989, 0.11637, 0.24785, 0.47829" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.09094, 0.096861, 0.10665, 0.11997, 0.14203, 0.19788, 0.28432", \
-            "0.094583, 0.1005, 0.11029, 0.12361, 0.14567, 0.20153, 0.28797", \
-            "0.10608, 0.11199, 0.12175, 0.13507, 0.15714, 0.21301, 0.29946", \
-            "0.12606, 0.13194, 0.14168, 0.15498, 0.17707, 0.23299, 0.31947", \
-            "0.16446, 0.17055, 0.18051, 0.194, 0.21628, 0.27239, 0.35894", \
-            "0.2196, 0.22672, 0.23825, 0.25346, 0.27765, 0.33586, 0.42289", \
-            "0.2914, 0.3, 0.31397, 0.33218, 0.35995, 0.42236, 0.51124" );
+            "0.08663, 0.092995, 0.1032, 0.11677, 0.13896, 0.19484, 0.28128", \
+            "0.090275, 0.096635, 0.10683, 0.12041, 0.1426, 0.19848, 0.28492", \
+            "0.10178, 0.10813, 0.11831, 0.13187, 0.15407, 0.20997, 0.29642", \
+            "0.12178, 0.1281, 0.13824, 0.15179, 0.17401, 0.22996, 0.31644", \
+            "0.15982, 0.16641, 0.17685, 0.19063, 0.21306, 0.26921, 0.35576", \
+            "0.21379, 0.2215, 0.23361, 0.24921, 0.27364, 0.33195, 0.419", \
+            "0.28401, 0.2933, 0.30795, 0.32667, 0.35477, 0.4173, 0.50617" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.022293, 0.026524, 0.034026, 0.045369, 0.066839, 0.13086, 0.24132", \
-            "0.022294, 0.026525, 0.034027, 0.045371, 0.066841, 0.13086, 0.24132", \
-            "0.02228, 0.026526, 0.034034, 0.045411, 0.066864, 0.13087, 0.24132", \
-            "0.022318, 0.026578, 0.034124, 0.045485, 0.066907, 0.13088, 0.24132", \
-            "0.024255, 0.028346, 0.035602, 0.046583, 0.067613, 0.13116, 0.24141", \
-            "0.030933, 0.035278, 0.042696, 0.053517, 0.073722, 0.13493, 0.24295", \
-            "0.041155, 0.046156, 0.054449, 0.065729, 0.085332, 0.14346, 0.24821" );
+            "0.020199, 0.024661, 0.032335, 0.043779, 0.065324, 0.12945, 0.24006", \
+            "0.020197, 0.024661, 0.032333, 0.043781, 0.065323, 0.12945, 0.24006", \
+            "0.020233, 0.024682, 0.032357, 0.043824, 0.065348, 0.12945, 0.24006", \
+            "0.020275, 0.024736, 0.032442, 0.043896, 0.06539, 0.12946, 0.24006", \
+            "0.022364, 0.026692, 0.034073, 0.045107, 0.06614, 0.12975, 0.24015", \
+            "0.028886, 0.03349, 0.041138, 0.052044, 0.072319, 0.13359, 0.24174", \
+            "0.038802, 0.044103, 0.052714, 0.064187, 0.083851, 0.14201, 0.24691" );
         }
       }
       internal_power () {
@@ -378,29 +378,29 @@ library (obpcell__tt_025C_1v80) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.013566, 0.013683, 0.013904, 0.014187, 0.01452, 0.014873, 0.01503", \
-            "0.013515, 0.013631, 0.01385, 0.014131, 0.014465, 0.014822, 0.01498", \
-            "0.013395, 0.013503, 0.013702, 0.013961, 0.014283, 0.01466, 0.014837", \
-            "0.013311, 0.01338, 0.01352, 0.013724, 0.014015, 0.014423, 0.014647", \
-            "0.013411, 0.013422, 0.01348, 0.013601, 0.013821, 0.014214, 0.014481", \
-            "0.013925, 0.013874, 0.013838, 0.013854, 0.013961, 0.014263, 0.014537", \
-            "0.015354, 0.015229, 0.015084, 0.014973, 0.014921, 0.015038, 0.015251" );
+            "0.011814, 0.01193, 0.012163, 0.012466, 0.012816, 0.013176, 0.013333", \
+            "0.01176, 0.011877, 0.012108, 0.012408, 0.012759, 0.013123, 0.01328", \
+            "0.01164, 0.011753, 0.011962, 0.012236, 0.012574, 0.012958, 0.013136", \
+            "0.011578, 0.011646, 0.01179, 0.012002, 0.012304, 0.012721, 0.012947", \
+            "0.011711, 0.011714, 0.011767, 0.011889, 0.012115, 0.012516, 0.012785", \
+            "0.012264, 0.012195, 0.012146, 0.012157, 0.012265, 0.012573, 0.012848", \
+            "0.013747, 0.013589, 0.013422, 0.013299, 0.013242, 0.013362, 0.013577" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.019226, 0.019373, 0.019639, 0.019945, 0.020259, 0.020561, 0.020689", \
-            "0.019147, 0.019292, 0.019559, 0.019865, 0.020181, 0.020483, 0.020612", \
-            "0.019013, 0.019145, 0.019399, 0.019696, 0.020014, 0.020331, 0.020468", \
-            "0.018907, 0.01902, 0.019237, 0.019512, 0.019836, 0.020195, 0.020363", \
-            "0.018984, 0.019036, 0.019182, 0.019408, 0.019721, 0.020136, 0.02036", \
-            "0.01966, 0.019594, 0.019614, 0.019742, 0.019988, 0.020406, 0.020676", \
-            "0.021497, 0.021232, 0.021031, 0.020994, 0.021107, 0.021443, 0.021725" );
+            "0.018261, 0.018397, 0.018677, 0.018986, 0.019296, 0.019578, 0.019694", \
+            "0.018183, 0.018318, 0.018593, 0.018908, 0.019217, 0.0195, 0.019617", \
+            "0.018053, 0.018177, 0.018436, 0.018741, 0.019053, 0.019351, 0.019476", \
+            "0.017959, 0.018059, 0.018281, 0.018561, 0.018882, 0.019223, 0.019377", \
+            "0.018077, 0.018104, 0.018244, 0.018471, 0.018782, 0.019179, 0.019386", \
+            "0.018834, 0.018709, 0.0187, 0.01882, 0.019064, 0.019467, 0.019719", \
+            "0.02078, 0.020426, 0.020155, 0.020092, 0.020199, 0.020522, 0.020788" );
         }
       }
     }
   }
   cell (obpcell__buf_4) {
-    area : 11.261 ;
+    area : 15.014 ;
     cell_footprint : "buf" ;
     cell_leakage_power : 0.79806 ;
     leakage_power () {
@@ -410,7 +410,7 @@ library (obpcell__tt_025C_1v80) {
     }
     leakage_power () {
       when : "A" ;
-      value : 0.51487 ;
+      value : 0.51488 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -433,9 +433,9 @@ library (obpcell__tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0028249 ;
-      rise_capacitance : 0.0028249 ;
-      fall_capacitance : 0.0028249 ;
+      capacitance : 0.0029657 ;
+      rise_capacitance : 0.0029657 ;
+      fall_capacitance : 0.0029657 ;
       related_power_pin : VPWR ;
       related_ground_pin : VGND ;
     }
@@ -451,43 +451,43 @@ library (obpcell__tt_025C_1v80) {
         timing_type : combinational ;
         cell_rise (del_7x7) {
           values ( \
-            "0.063901, 0.068856, 0.077822, 0.091602, 0.11773, 0.19385, 0.31953", \
-            "0.067517, 0.072471, 0.081437, 0.095211, 0.12133, 0.19746, 0.32315", \
-            "0.07864, 0.083584, 0.092517, 0.10624, 0.1323, 0.20844, 0.33419", \
-            "0.096949, 0.10185, 0.11071, 0.12433, 0.15029, 0.22641, 0.35225", \
-            "0.12386, 0.12917, 0.13844, 0.15232, 0.17836, 0.25431, 0.38014", \
-            "0.15681, 0.16308, 0.17346, 0.18812, 0.2145, 0.29046, 0.41627", \
-            "0.19351, 0.20134, 0.2141, 0.23095, 0.25881, 0.33488, 0.46044" );
+            "0.059712, 0.065024, 0.074367, 0.088511, 0.11516, 0.19261, 0.32044", \
+            "0.063324, 0.068632, 0.077977, 0.092112, 0.11876, 0.19622, 0.32406", \
+            "0.074451, 0.079752, 0.089061, 0.10313, 0.12971, 0.20718, 0.33508", \
+            "0.09265, 0.097912, 0.10714, 0.1211, 0.14757, 0.22502, 0.35301", \
+            "0.11862, 0.12441, 0.13414, 0.14839, 0.17496, 0.25225, 0.38024", \
+            "0.15007, 0.15702, 0.16804, 0.18315, 0.21005, 0.28735, 0.41534", \
+            "0.1848, 0.1934, 0.20702, 0.22453, 0.25298, 0.33038, 0.45812" );
         }
         rise_transition (del_7x7) {
           values ( \
-            "0.022325, 0.027546, 0.038063, 0.055919, 0.092712, 0.20559, 0.39484", \
-            "0.022322, 0.027546, 0.038065, 0.055925, 0.092711, 0.20558, 0.39484", \
-            "0.022321, 0.027555, 0.038078, 0.055941, 0.092722, 0.20559, 0.39484", \
-            "0.022846, 0.027988, 0.038359, 0.056119, 0.092797, 0.20559, 0.39484", \
-            "0.026412, 0.031203, 0.040955, 0.057986, 0.093761, 0.20575, 0.39484", \
-            "0.032838, 0.037483, 0.046472, 0.062125, 0.096204, 0.20666, 0.39522", \
-            "0.042144, 0.04768, 0.056959, 0.071386, 0.10236, 0.20854, 0.39604" );
+            "0.019494, 0.024947, 0.03585, 0.054372, 0.092516, 0.20941, 0.40531", \
+            "0.019481, 0.024945, 0.03585, 0.054373, 0.092516, 0.20941, 0.40531", \
+            "0.019494, 0.024947, 0.035864, 0.054403, 0.092526, 0.20941, 0.40531", \
+            "0.020164, 0.025446, 0.036206, 0.0546, 0.09261, 0.20942, 0.40531", \
+            "0.023882, 0.028809, 0.038867, 0.056516, 0.093588, 0.20958, 0.40532", \
+            "0.030117, 0.035111, 0.044463, 0.060633, 0.095966, 0.21046, 0.40571", \
+            "0.038695, 0.044849, 0.054806, 0.069853, 0.10202, 0.21228, 0.4065" );
         }
         cell_fall (del_7x7) {
           values ( \
-            "0.078771, 0.082829, 0.089629, 0.098888, 0.11401, 0.15086, 0.20561", \
-            "0.082233, 0.086288, 0.093082, 0.10234, 0.11746, 0.15432, 0.20907", \
-            "0.09339, 0.09743, 0.10421, 0.11346, 0.12858, 0.16546, 0.22022", \
-            "0.113, 0.11701, 0.12376, 0.13301, 0.14816, 0.18508, 0.23988", \
-            "0.14862, 0.15297, 0.16017, 0.16992, 0.18552, 0.22284, 0.27775", \
-            "0.19696, 0.20216, 0.21077, 0.22215, 0.23985, 0.27997, 0.3363", \
-            "0.25916, 0.26549, 0.276, 0.28996, 0.3113, 0.35648, 0.41548" );
+            "0.074187, 0.078553, 0.085656, 0.095096, 0.11028, 0.14708, 0.2018", \
+            "0.07765, 0.082012, 0.089107, 0.09855, 0.11374, 0.15054, 0.20527", \
+            "0.088838, 0.093182, 0.10026, 0.10969, 0.12488, 0.1617, 0.21643", \
+            "0.1085, 0.11281, 0.11986, 0.12928, 0.1445, 0.18137, 0.23613", \
+            "0.14341, 0.14812, 0.15571, 0.1657, 0.18148, 0.21879, 0.27367", \
+            "0.19023, 0.19588, 0.20496, 0.21669, 0.23459, 0.27473, 0.33103", \
+            "0.25058, 0.25741, 0.26845, 0.28282, 0.30443, 0.34963, 0.4085" );
         }
         fall_transition (del_7x7) {
           values ( \
-            "0.018604, 0.021345, 0.026195, 0.03357, 0.047114, 0.086176, 0.15271", \
-            "0.018611, 0.021348, 0.026215, 0.033571, 0.047117, 0.086177, 0.15271", \
-            "0.018616, 0.021365, 0.026235, 0.033592, 0.047131, 0.086182, 0.1527", \
-            "0.018682, 0.021447, 0.026337, 0.033688, 0.0472, 0.086204, 0.15271", \
-            "0.021679, 0.024357, 0.029056, 0.036016, 0.048915, 0.086984, 0.15302", \
-            "0.028652, 0.031564, 0.036534, 0.04361, 0.056187, 0.092714, 0.15648", \
-            "0.038673, 0.042071, 0.047867, 0.055855, 0.068837, 0.10341, 0.16385" );
+            "0.016888, 0.019725, 0.024757, 0.032167, 0.045802, 0.08505, 0.15192", \
+            "0.016876, 0.019739, 0.024759, 0.032154, 0.045797, 0.085051, 0.15192", \
+            "0.016884, 0.019734, 0.024779, 0.032169, 0.045817, 0.085053, 0.15191", \
+            "0.016931, 0.019806, 0.024862, 0.032258, 0.045865, 0.085065, 0.15192", \
+            "0.020183, 0.02297, 0.027794, 0.034826, 0.047772, 0.085928, 0.15224", \
+            "0.027037, 0.030098, 0.035243, 0.042395, 0.054998, 0.091645, 0.15574", \
+            "0.036795, 0.040343, 0.046353, 0.054478, 0.067527, 0.10215, 0.16286" );
         }
       }
       internal_power () {
@@ -495,33 +495,33 @@ library (obpcell__tt_025C_1v80) {
         related_pg_pin : VPWR ;
         rise_power (pwr_7x7) {
           values ( \
-            "0.01707, 0.017207, 0.017468, 0.017836, 0.01833, 0.018931, 0.01922", \
-            "0.016981, 0.017119, 0.017378, 0.01774, 0.018231, 0.018839, 0.019134", \
-            "0.016787, 0.016916, 0.017151, 0.01747, 0.017914, 0.018535, 0.018873", \
-            "0.016658, 0.016734, 0.016888, 0.017124, 0.017495, 0.018113, 0.018524", \
-            "0.016782, 0.016799, 0.016862, 0.016992, 0.017249, 0.01779, 0.018236", \
-            "0.017518, 0.017473, 0.017436, 0.017446, 0.017554, 0.017926, 0.018338", \
-            "0.019738, 0.019619, 0.019472, 0.019346, 0.019266, 0.019372, 0.019651" );
+            "0.014892, 0.015038, 0.015317, 0.01571, 0.016229, 0.016834, 0.017114", \
+            "0.014799, 0.014946, 0.015225, 0.015611, 0.016125, 0.016738, 0.017024", \
+            "0.014609, 0.014745, 0.014996, 0.015335, 0.015797, 0.016424, 0.016758", \
+            "0.014513, 0.014591, 0.01475, 0.014995, 0.015379, 0.016007, 0.016414", \
+            "0.01468, 0.01469, 0.01475, 0.014883, 0.015149, 0.015698, 0.016144", \
+            "0.015472, 0.01541, 0.015362, 0.015368, 0.015478, 0.015859, 0.016274", \
+            "0.01778, 0.017628, 0.017457, 0.017319, 0.017237, 0.017351, 0.017638" );
         }
         fall_power (pwr_7x7) {
           values ( \
-            "0.025836, 0.026006, 0.026319, 0.026684, 0.027068, 0.027443, 0.027605", \
-            "0.025699, 0.025867, 0.026177, 0.026542, 0.026929, 0.027309, 0.027472", \
-            "0.025495, 0.025647, 0.02593, 0.026277, 0.026668, 0.027072, 0.027251", \
-            "0.025361, 0.025478, 0.025717, 0.026037, 0.026434, 0.026902, 0.027132", \
-            "0.025638, 0.025671, 0.025814, 0.026059, 0.026427, 0.026952, 0.027252", \
-            "0.026915, 0.026798, 0.026762, 0.026868, 0.027134, 0.027638, 0.027987", \
-            "0.030114, 0.029781, 0.029442, 0.029295, 0.029363, 0.029732, 0.030077" );
+            "0.024194, 0.024359, 0.024687, 0.025066, 0.025444, 0.025791, 0.025934", \
+            "0.024059, 0.024221, 0.024544, 0.024923, 0.025303, 0.025655, 0.025799", \
+            "0.023861, 0.024006, 0.024305, 0.024661, 0.025046, 0.025424, 0.025585", \
+            "0.023751, 0.023857, 0.024098, 0.024427, 0.024825, 0.02527, 0.025479", \
+            "0.024106, 0.024105, 0.02423, 0.024476, 0.024844, 0.025348, 0.025624", \
+            "0.025504, 0.025314, 0.025225, 0.025317, 0.02558, 0.026068, 0.026393", \
+            "0.028836, 0.028412, 0.027979, 0.027784, 0.027839, 0.028198, 0.028523" );
         }
       }
     }
   }
   cell (obpcell__tiehi_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tiehi" ;
-    cell_leakage_power : 1.8398e-08 ;
+    cell_leakage_power : 2.5756e-08 ;
     leakage_power () {
-      value : 1.8398e-08 ;
+      value : 2.5756e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -551,11 +551,11 @@ library (obpcell__tt_025C_1v80) {
     }
   }
   cell (obpcell__tielo_1) {
-    area : 5.6304 ;
+    area : 7.5072 ;
     cell_footprint : "tielo" ;
-    cell_leakage_power : 1.497e-06 ;
+    cell_leakage_power : 1.4878e-06 ;
     leakage_power () {
-      value : 1.497e-06 ;
+      value : 1.4878e-06 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {
@@ -658,9 +658,9 @@ library (obpcell__tt_025C_1v80) {
   cell (obpcell__decap_7) {
     area : 13.138 ;
     cell_footprint : "decap" ;
-    cell_leakage_power : 1.4512e-08 ;
+    cell_leakage_power : 1.4795e-08 ;
     leakage_power () {
-      value : 1.4512e-08 ;
+      value : 1.4795e-08 ;
       related_pg_pin : VPWR ;
     }
     pg_pin (VGND) {

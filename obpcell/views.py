@@ -82,9 +82,10 @@ def lef_macro(spec: CellSpec, g: Geometry, width: int, t: RowTemplate) -> str:
         lines += ["    END", f"  END {pin.name}"]
     pin_li = db.Region([b for ps in pins if ps.layer == "li1" for b in ps.rects])
     rails = db.Region([b for ps in pins if ps.layer == "met1" for b in ps.rects])
-    obs = {"li1": g.region("li1") - pin_li, "met1": g.region("met1") - rails}
+    # the router lands its own mcons on the li1 pins: it must see the cell's mcons too
+    obs = {"li1": g.region("li1") - pin_li, "mcon": g.region("mcon"), "met1": g.region("met1") - rails}
     lines.append("  OBS")
-    for lname in ("li1", "met1"):
+    for lname in ("li1", "mcon", "met1"):
         rects = _rects(obs[lname])
         if rects:
             lines.append(f"    LAYER {lname} ;")

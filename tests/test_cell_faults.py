@@ -16,18 +16,19 @@ from obpcell.signoff.netgen_lvs import run_lvs
 
 
 @pytest.fixture(scope="module")
-def met1_fault(cell_build, tmp_path_factory):
-    # buf_2: bring two met1 shapes side by side to 5 nm below met1.2
-    out = tmp_path_factory.mktemp("cellfault") / "m1.gds"
-    return narrow_spacing(cell_build / "obpcell.gds", "obpcell__buf_2", "met1", RuleTable(), out)
+def li_fault(cell_build, tmp_path_factory):
+    # buf_2: bring the input pin column and the next li1 column to 5 nm below li.3
+    # (met1 outside the rails is only the source straps, merged with the rails)
+    out = tmp_path_factory.mktemp("cellfault") / "li.gds"
+    return narrow_spacing(cell_build / "obpcell.gds", "obpcell__buf_2", "li1", RuleTable(), out)
 
 
 @pytest.mark.parametrize("engine", ["magic", "mr", "lydrc_feol"])
-def test_cell_spacing_fault_caught(met1_fault, engine, tmp_path):
-    res = run_magic_drc(met1_fault.gds, met1_fault.cell, tmp_path) if engine == "magic" else \
-        run_klayout_drc(met1_fault.gds, met1_fault.cell, tmp_path, engine)
-    rule = {"magic": "met1.2", "mr": "m1.2", "lydrc_feol": "m1.2"}[engine]
-    assert any(e.rule_id == rule and boxes_touch(e.box_um, met1_fault.box_um) for e in res.errors), res.by_rule()
+def test_cell_spacing_fault_caught(li_fault, engine, tmp_path):
+    res = run_magic_drc(li_fault.gds, li_fault.cell, tmp_path) if engine == "magic" else \
+        run_klayout_drc(li_fault.gds, li_fault.cell, tmp_path, engine)
+    rule = {"magic": "li.3", "mr": "li.3", "lydrc_feol": "li.3"}[engine]
+    assert any(e.rule_id == rule and boxes_touch(e.box_um, li_fault.box_um) for e in res.errors), res.by_rule()
 
 
 def test_deleting_the_only_contact_of_a_diffusion_node_fails_lvs(cell_build, tmp_path):

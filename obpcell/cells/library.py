@@ -16,7 +16,7 @@ from ..pcells.tap import li_over_cuts
 from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
 from ..template import RowTemplate, frame
 from .row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
-from .stage import DEVICE_IMPLANTS, StageSpec, draw_stage
+from .stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
 
 PREFIX = "obpcell__"
 
@@ -91,30 +91,40 @@ def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
 
 
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    """Stages left to right, each drain column a whole number of pin pitches from the first,
+    so that every pin column lands on the pin grid; a stage's output reaches the next
+    gate on li1 through the gap between the devices."""
     body = Geometry()
     x = 0
-    prev = None
+    prev: StageGeom | None = None
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
+    pins = {p.name for p in spec.signal_pins}
     for i, s in enumerate(spec.stages):
-        sg = draw_stage(rt, t, spec.name, s)
+        sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
-        body.merge(sg.geom, db.Trans(dx, 0))
-        if i == 0 and s.gate in {p.name for p in spec.signal_pins}:
-            body.label(s.gate, "li1", sg.gate_li.moved(dx, 0))
         if prev is not None:
-            # previous output column to this gate's pad, on met1 at the pad's height
-            pad = sg.gate_pad_m1.moved(dx, 0)
-            col = prev
-            body.add("met1", db.Box(col.left, pad.bottom, pad.right, pad.top), net=s.gate)
-        prev = sg.out_m1.moved(dx, 0) if sg.out_m1 is not None else None
-        x = dx + bb.right + gap
-    last = spec.stages[-1]
-    out_li = min(body.net_boxes(last.out, "li1"), key=lambda b: b.bottom)   # the nfet drain strip
-    body.label(last.out, "li1", out_li)
-    g, width = place_in_frame(rt, t, spec.name, body, spec.sites)
+            dx += -(sg.drain_x + dx - prev.drain_x) % t.site_w
+        sg = _moved(sg, dx)
+        body.merge(sg.geom)
+        if sg.pin_li is not None:
+            body.label(s.gate, "li1", sg.pin_li)
+        if prev is not None:
+            body.add("li1", db.Box(prev.out_li.left, sg.gate_li.bottom, sg.gate_li.right, sg.gate_li.top),
+                     net=s.gate)
+        prev = sg
+        x = bb.right + dx + gap
+    body.label(spec.stages[-1].out, "li1", prev.out_li)
+    first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
+    g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=first.center().x)
     body_labels(t, g, width)
     return g, width
+
+
+def _moved(sg: StageGeom, dx: int) -> StageGeom:
+    pin = sg.pin_li.moved(dx, 0) if sg.pin_li is not None else None
+    return StageGeom(sg.geom.transformed(db.Trans(dx, 0)), sg.gate_li.moved(dx, 0), pin,
+                     sg.out_li.moved(dx, 0), sg.drain_x + dx)
 
 
 def build_fill(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
@@ -219,7 +229,7 @@ def _inv(name, wn, wp, nf, out="Y"):
 def _buf(name, first, second):
     return CellSpec(PREFIX + name, "stages", "CORE", (Pin("A", "INPUT", "SIGNAL"), Pin("X", "OUTPUT", "SIGNAL")),
                     {"X": "A"}, (StageSpec(*first[:2], nf=first[2], gate="A", out="n1"),
-                                 StageSpec(*second[:2], nf=second[2], gate="n1", out="X", gate_pad=True)))
+                                 StageSpec(*second[:2], nf=second[2], gate="n1", out="X")))
 
 
 CELLS: dict[str, CellSpec] = {s.name: s for s in (

@@ -51,13 +51,21 @@ def sites_for(t: RowTemplate, width: int) -> int:
 
 
 def place_in_frame(rt: RuleTable, t: RowTemplate, cell: str, body: Geometry, sites: int | None,
-                   implants: bool = True) -> tuple[Geometry, int]:
-    """Centre `body` (drawn from x=0) in the smallest frame that holds it, or in `sites`
-    sites; check every clearance; return the cell geometry and its width."""
+                   implants: bool = True, anchor_x: int | None = None) -> tuple[Geometry, int]:
+    """Place `body` (drawn from x=0) in the smallest frame that holds it, or in `sites`
+    sites: centred, or with `anchor_x` on the pin grid (x = pin_x0 + k * site_w) as far
+    left as the edge clearance allows. Check every clearance; return the cell and its width."""
     bb = body.bbox(*EDGE_LAYERS)
     if bb.empty():
         bb = db.Box(0, 0, 0, 0)
-    need = bb.width() + 2 * max(edge_clearance(rt, l) for l in EDGE_LAYERS)
+    clear = max(edge_clearance(rt, l) for l in EDGE_LAYERS)
+    shift = None
+    if anchor_x is not None:
+        shift = clear - bb.left
+        shift += (t.pin_x0 - (anchor_x + shift)) % t.site_w
+        need = bb.right + shift + clear
+    else:
+        need = bb.width() + 2 * clear
     n = sites_for(t, need)
     if sites is not None:
         if sites < max(n, 1):
@@ -65,7 +73,7 @@ def place_in_frame(rt: RuleTable, t: RowTemplate, cell: str, body: Geometry, sit
                                      f"is {sites} sites ({sites * t.site_w / 1000:.2f} um) wide")
         n = sites
     width = n * t.site_w
-    dx = grid_floor((width - bb.width()) // 2) - bb.left
+    dx = shift if shift is not None else grid_floor((width - bb.width()) // 2) - bb.left
     g = frame(rt, t, width)
     g.merge(body, db.Trans(dx, 0))
     if implants:

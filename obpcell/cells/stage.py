@@ -1,11 +1,13 @@
 """A CMOS stage: an nfet below the well edge and a pfet above it sharing one gate.
 
-Both FETs come from the PCell with `gate_contact="external"`; the pfet is mirrored so
-that its source strap faces VPWR. Sources run to the rails on met1. The fingers are
-joined by a poly strap in the gap between the devices, carrying a licon row under a li1
-bar (the gate net). The drain column is joined from nfet to pfet on met1, unless the
-stage is a tie, whose one drain is tied to the gate on li1 instead.
-Only nf = 1 or 2 is offered: the drain is then one column and the gap stays free.
+Both FETs come from the PCell with `gate_contact="external"` and `drain_metal=False`;
+the pfet is mirrored so that its source strap faces VPWR. Sources run to the rails on
+met1, which is the only met1 a stage draws: the router needs the rest (the pin style of
+the README). The drains are joined on li1 into one column, the output pin; the gate is
+contacted in the gap between the devices, one pin pitch left of the drain column, and a
+first stage's gate gets a li1 column over the met1 tracks of the gap, its input pin. A tie
+stage ties one drain to the gate on li1 and runs the other into the gap as its output.
+Only nf = 1 or 2 is offered: the drain is then one column.
 """
 from __future__ import annotations
 
@@ -13,11 +15,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, fit_cuts, grid_floor
+from ..geometry import Geometry, bbox_of, grid_floor, grow_to_width
 from ..pcells.fet import draw_fet, fet_params
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, RuleTable
+from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from ..template import RowTemplate
-from .row import CellFitError, li_edge_keepout, rail_keepout
+from .row import CellFitError, edge_clearance, li_edge_keepout
 
 DEVICE_IMPLANTS = ("nsdm", "psdm", "nwell")   # drawn by the frame instead
 
@@ -31,35 +33,37 @@ class StageSpec:
     gate: str = "A"              # net of the shared gate
     out: str | None = "Y"        # net of the joined drains (None for a tie)
     tie: str | None = None       # "hi": pfet drain is `out_p`, nfet drain tied to gate; "lo": mirror
-    gate_pad: bool = False       # met1 pad on the gate bar, for a connection from the left
     hvt: bool = False
 
 
 @dataclass
 class StageGeom:
     geom: Geometry
-    gate_li: db.Box
-    gate_pad_m1: db.Box | None
-    out_m1: db.Box | None        # the met1 column of the output
+    gate_li: db.Box              # li1 over the gate licons, where a wire from the left lands
+    pin_li: db.Box | None        # the gate's pin column (gate_pin stages)
+    out_li: db.Box               # the output column
+    drain_x: int                 # centre of the drain column
 
 
-def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec) -> StageGeom:
+def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin: bool = False) -> StageGeom:
     if s.nf not in (1, 2):
         raise CellFitError(cell, f"stage nf={s.nf}: row stages take nf 1 or 2")
-    n = draw_fet(rt, fet_params(rt, "nfet_01v8", s.wn_um, s.l_um, nf=s.nf, gate_contact="external"))
+    n = draw_fet(rt, fet_params(rt, "nfet_01v8", s.wn_um, s.l_um, nf=s.nf, gate_contact="external",
+                                drain_metal=False))
     pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
-    p = draw_fet(rt, fet_params(rt, pdev, s.wp_um, s.l_um, nf=s.nf, gate_contact="external"))
+    p = draw_fet(rt, fet_params(rt, pdev, s.wp_um, s.l_um, nf=s.nf, gate_contact="external",
+                                drain_metal=False))
     wn, wp = n.bbox("diff").height(), p.bbox("diff").height()
-    lo_m1, hi_m1 = rail_keepout(rt, t)
     li_keep = li_edge_keepout(rt)
 
-    # nfet as low as the rail spacing allows (its drain and li stay clear of VGND)
-    yn = max([lo_m1 - b.bottom for b in n.net_boxes("D", "met1")] +
-             [li_keep - b.bottom for b in n.shapes["li1"]])
-    # pfet mirrored (M0 puts y = -y), its diffusion top as high as VPWR allows
+    # nfet as low as its li1, its diffusion (abutment with the row flipped about VGND, and
+    # the select that ends at the row edge) and its poly end caps allow; the pfet mirrored
+    # (M0 puts y = -y) and as high as the same rules allow under VPWR
+    dev_keep = max(edge_clearance(rt, "diff"), rt.get(ENCLOSURE, "nsdm", "diff"),
+                   edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
+    yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
-    yp = min([hi_m1 - b.top for b in pm.net_boxes("D", "met1")] +
-             [t.height - li_keep - b.top for b in pm.shapes["li1"]])
+    yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
     g = Geometry()
     g.merge(n, db.Trans(0, yn), rename={"S": "VGND", "D": "_nd", "G": s.gate}, labels=False,
             skip_layers=DEVICE_IMPLANTS)
@@ -81,72 +85,113 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec) -> StageG
     for b in list(g.net_boxes("VPWR", "met1")):
         g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
 
-    # gate strap between the devices
-    cut = rt.get(SIZE, "licon1")
+    gate_li = _gate_contact(rt, t, cell, s, g, x_gate=_drain_x(g) - t.site_w, n_top=n_top, p_bot=p_bot)
+    li_sp = rt.get(SPACE, "li1")
+    nd_li, pd_li = g.net_boxes("_nd", "li1")[0], g.net_boxes("_pd", "li1")[0]
+    pin_li = None
+    if gate_pin:
+        n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
+        col = _track_column(rt, t, cell, s.gate, gate_li.center().x, n_li_top + li_sp, p_li_bot - li_sp)
+        pin_li = g.add("li1", col + gate_li, net=s.gate)
+    if s.tie is None:        # drains joined on li1: the output column
+        out_li = g.add("li1", db.Box(nd_li.left, nd_li.bottom, pd_li.right, pd_li.top), net="_nd")
+        _rename(g, "_pd", s.out)
+    elif s.tie == "hi":      # nfet drain to the gate (diode), pfet drain down into the gap is the output
+        g.add("li1", db.Box(nd_li.left, nd_li.bottom, nd_li.right, gate_li.top), net="_nd")
+        g.add("li1", db.Box(gate_li.left, gate_li.bottom, nd_li.right, gate_li.top), net="_nd")
+        out_li = g.add("li1", db.Box(pd_li.left, gate_li.top + li_sp, pd_li.right, pd_li.top), net="_pd")
+        _rename(g, "_nd", s.gate)
+    else:                    # "lo": pfet drain to the gate, nfet drain up into the gap is the output
+        g.add("li1", db.Box(pd_li.left, gate_li.bottom, pd_li.right, pd_li.top), net="_pd")
+        g.add("li1", db.Box(gate_li.left, gate_li.bottom, pd_li.right, gate_li.top), net="_pd")
+        out_li = g.add("li1", db.Box(nd_li.left, nd_li.bottom, nd_li.right, gate_li.bottom - li_sp), net="_nd")
+        _rename(g, "_pd", s.gate)
+    _rename(g, "_nd" if s.tie != "hi" else "_pd", s.out)
+    _check_tracks(rt, t, cell, s.out, out_li)
+    return StageGeom(g, gate_li, pin_li, out_li, _drain_x(g, s.out))
+
+
+def _drain_x(g: Geometry, net: str = "_nd") -> int:
+    """Centre of the drain column: the nfet drain strip (the lowest li1 of the drain net)."""
+    return min(g.net_boxes(net, "li1"), key=lambda b: b.bottom).center().x
+
+
+def _device_li(g: Geometry, n_top: int, p_bot: int) -> tuple[int, int]:
+    """Top of the nfet's li1 strips and bottom of the pfet's: the edges of the gap."""
+    n_li_top = max(b.top for b in g.shapes["li1"] if b.bottom < n_top)
+    p_li_bot = min(b.bottom for b in g.shapes["li1"] if b.top > p_bot)
+    return n_li_top, p_li_bot
+
+
+def _track_column(rt: RuleTable, t: RowTemplate, cell: str, net: str, x: int, lo: int, hi: int) -> db.Box:
+    """A li1 column at x over every met1 track whose landing (an mcon-sized li1 square)
+    fits in [lo, hi]: the router's access points on the pin."""
+    half = rt.get(SIZE, "mcon") // 2
+    ys = [y for y in t.pin_ys() if y - half >= lo and y + half <= hi]
+    if len(ys) < 2:
+        raise CellFitError(cell, f"pin {net}: the gap between the devices holds {len(ys)} met1 track(s) "
+                                 f"at x {x / 1000:.3f} um; the pin style needs 2")
+    hw = rt.get(WIDTH, "li1") // 2 + rt.get(ENCLOSURE, "li1", "mcon")
+    return db.Box(x - hw, ys[0] - half, x + hw, ys[-1] + half)
+
+
+def _check_tracks(rt: RuleTable, t: RowTemplate, cell: str, net: str, box: db.Box, need: int = 2) -> None:
+    half = rt.get(SIZE, "mcon") // 2
+    ys = [y for y in t.pin_ys() if box.bottom <= y - half and y + half <= box.top]
+    if len(ys) < need:
+        raise CellFitError(cell, f"pin {net}: its li1 column {box.bottom / 1000:.3f}..{box.top / 1000:.3f} um "
+                                 f"covers {len(ys)} met1 track(s); the pin style needs {need}")
+
+
+def _gate_contact(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, g: Geometry, x_gate: int,
+                  n_top: int, p_bot: int) -> db.Box:
+    """Two poly licons in the gap, centred on the pin column x_gate one pin pitch left of the
+    drain: stacked if the gap allows, else side by side towards the left (never under the
+    drain column). A poly strap joins them to every finger. Returns the li1 over the cuts."""
+    cut, c_sp = rt.get(SIZE, "licon1"), rt.get(SPACE, "licon1")
     npc_en = rt.get(ENCLOSURE, "npc", "licon1@poly")
-    m1_y = rt.get(ENCLOSURE, "met1", "mcon")
-    n_li_top = max(b.top for b in g.shapes["li1"] if b.top <= n_top + cut * 2)
+    li_e0, li_e1 = rt.get(ENCLOSURE, "li1", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "li1", "licon1")
+    e8, e8a = rt.get(ENCLOSURE, "poly", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "poly", "licon1")
+    li_sp = rt.get(SPACE, "li1")
+    n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
     n_licon_top = max(b.top for b in g.shapes["licon1"] if b.top <= n_top)
-    p_li_bot = min(b.bottom for b in g.shapes["li1"] if b.bottom >= p_bot - cut * 2)
     p_licon_bot = min(b.bottom for b in g.shapes["licon1"] if b.bottom >= p_bot)
-    lo = max(n_top + rt.get(SPACE, "licon1@poly", "diff"), n_li_top + rt.get(SPACE, "li1"),
-             n_licon_top + rt.get(SPACE, "licon1@diff", "npc") + npc_en)
-    hi = min(p_bot - max(rt.get(SPACE, "licon1@poly", "diff"),
-                         rt.get(ENCLOSURE, "nsdm", "diff") + rt.get(SPACE, "licon1@poly", "psdm")),
-             p_li_bot - rt.get(SPACE, "li1"), p_licon_bot - rt.get(SPACE, "licon1@diff", "npc") - npc_en)
-    if s.gate_pad:
-        lo = max(lo, max(b.top for b in g.shapes["met1"] if b.top < t.well_y) + rt.get(SPACE, "met1") + m1_y)
-        hi = min(hi, min(b.bottom for b in g.shapes["met1"] if b.bottom > t.well_y) - rt.get(SPACE, "met1") - m1_y)
-    if hi - lo < cut:
-        raise CellFitError(cell, f"no room for the gate contact between the devices "
-                                 f"({(hi - lo) / 1000:.3f} um, need {cut / 1000:.3f} um)")
-    y0 = lo + grid_floor((hi - lo - cut) // 2)
-    e8a = rt.get(ENCLOSURE_ONE_DIR, "poly", "licon1")
+
+    def bounds(li_ey: int) -> tuple[int, int]:
+        lo = max(n_top + rt.get(SPACE, "licon1@poly", "diff"), n_li_top + li_sp + li_ey,
+                 n_licon_top + rt.get(SPACE, "licon1@diff", "npc") + npc_en)
+        hi = min(p_bot - max(rt.get(SPACE, "licon1@poly", "diff"),
+                             rt.get(ENCLOSURE, "nsdm", "diff") + rt.get(SPACE, "licon1@poly", "psdm")),
+                 p_li_bot - li_sp - li_ey, p_licon_bot - rt.get(SPACE, "licon1@diff", "npc") - npc_en)
+        return lo, hi
+
+    x0 = x_gate - cut // 2
+    lo, hi = bounds(li_e1)
+    pair = 2 * cut + c_sp
+    if hi - lo >= pair:                       # stacked, li1 and poly long in y
+        y0 = lo + grid_floor((hi - lo - pair) // 2)
+        cuts = [db.Box(x0, y, x0 + cut, y + cut) for y in (y0, y0 + cut + c_sp)]
+        (px, py), (lx, ly) = (e8, e8a), (li_e0, li_e1)
+    else:                                     # side by side, long in x
+        lo, hi = bounds(li_e0)
+        if hi - lo < cut:
+            raise CellFitError(cell, f"no room for the gate contact between the devices "
+                                     f"({(hi - lo) / 1000:.3f} um, need {cut / 1000:.3f} um)")
+        y0 = lo + grid_floor((hi - lo - cut) // 2)
+        cuts = [db.Box(x, y0, x + cut, y0 + cut) for x in (x0 - cut - c_sp, x0)]
+        (px, py), (lx, ly) = (e8a, e8), (li_e1, li_e0)
+    arr = bbox_of(cuts)
+    pad = db.Box(arr.left - px, arr.bottom - py, arr.right + px, arr.top + py)
     gates = sorted(g.net_boxes(s.gate, "poly"), key=lambda b: b.left)
-    xl, xr = gates[0].left, gates[-1].right
-    need = 2 * cut + rt.get(SPACE, "licon1") + 2 * rt.get(ENCLOSURE, "poly", "licon1")
-    if xr - xl < need:
-        xl -= grid_floor((need - (xr - xl)) // 2)
-        xr = xl + need
-    strap = g.add("poly", db.Box(xl, y0 - e8a, xr, y0 + cut + e8a), net=s.gate)
+    g.add("poly", db.Box(min(pad.left, gates[0].left), pad.bottom, max(pad.right, gates[-1].right), pad.top),
+          net=s.gate)
     for gb in gates:
         g.add("poly", db.Box(gb.left, n_top, gb.right, p_bot), net=s.gate)
-    cuts = fit_cuts(rt, "licon1", strap, ("poly", "li1"))
     g.add_cuts(s.gate, "licon1", cuts)
-    arr = bbox_of(cuts)
-    g.add("npc", arr.enlarged(npc_en, npc_en))
-    li_e1, li_e0 = rt.get(ENCLOSURE_ONE_DIR, "li1", "licon1"), rt.get(ENCLOSURE, "li1", "licon1")
-    li_bar = db.Box(arr.left - li_e1, arr.bottom - li_e0, arr.right + li_e1, arr.top + li_e0)
-    pad_m1 = None
-    if s.gate_pad:
-        # mcon over the leftmost source column, on a li1 extension of the gate bar
-        col = min(g.net_boxes("VGND", "li1"), key=lambda b: b.left)
-        mc = rt.get(SIZE, "mcon")
-        mx = col.center().x - mc // 2
-        mcon = db.Box(mx, y0, mx + mc, y0 + mc)
-        g.add_cuts(s.gate, "mcon", [mcon])
-        li_bar = db.Box(min(li_bar.left, mcon.left), li_bar.bottom, li_bar.right, li_bar.top)
-        e1 = rt.get(ENCLOSURE_ONE_DIR, "met1", "mcon")
-        pad_m1 = g.add("met1", db.Box(mcon.left - e1, mcon.bottom - m1_y, mcon.right + e1, mcon.top + m1_y),
-                       net=s.gate)
-    g.add("li1", li_bar, net=s.gate)
-
-    out_m1 = None
-    nd_li, pd_li = g.net_boxes("_nd", "li1")[0], g.net_boxes("_pd", "li1")[0]
-    if s.tie is None:
-        nd, pd = g.net_boxes("_nd", "met1")[0], g.net_boxes("_pd", "met1")[0]
-        out_m1 = g.add("met1", db.Box(nd.left, nd.bottom, nd.right, pd.top), net="_nd")
-        _rename(g, "_pd", s.out)
-        _rename(g, "_nd", s.out)
-    elif s.tie == "hi":   # nfet drain to the gate (diode), pfet drain is the output
-        g.add("li1", db.Box(nd_li.left, nd_li.bottom, nd_li.right, li_bar.top), net="_nd")
-        _rename(g, "_nd", s.gate)
-        _rename(g, "_pd", s.out)
-    else:                 # "lo": pfet drain to the gate, nfet drain is the output
-        g.add("li1", db.Box(pd_li.left, li_bar.bottom, pd_li.right, pd_li.top), net="_pd")
-        _rename(g, "_pd", s.gate)
-        _rename(g, "_nd", s.out)
-    return StageGeom(g, li_bar, pad_m1, out_m1)
+    g.add("npc", grow_to_width(arr.enlarged(npc_en, npc_en), rt.get(WIDTH, "npc"), rt.get(WIDTH, "npc")))
+    li = grow_to_width(db.Box(arr.left - lx, arr.bottom - ly, arr.right + lx, arr.top + ly),
+                       rt.get(WIDTH, "li1"), rt.get(WIDTH, "li1"))
+    return g.add("li1", li, net=s.gate)
 
 
 def _rename(g: Geometry, old: str, new: str) -> None:

@@ -7,7 +7,8 @@ licon and mcon cuts as fit; regions of one terminal are strapped on met1 (S belo
 diffusion, D above). Gate fingers are joined by a poly bar carrying a row of poly
 licons (at least `gate_cuts`) under a li1 bar. A shared end (`share_left/right`) is left
 uncontacted at the poly.7 minimum so that a neighbour can continue the diffusion.
-`gate_contact="external"` leaves the fingers bare at the end caps for a cell that
+`drain_metal=False` stops the drain at li1 (a row cell joins its drains there and keeps
+met1 free for the router). `gate_contact="external"` leaves the fingers bare at the end caps for a cell that
 joins and contacts them itself (a shared n/p gate in a row cell).
 """
 from __future__ import annotations
@@ -46,6 +47,7 @@ class FetParams:
     sd_rows: int
     gate_contact: str
     gate_cuts: int
+    drain_metal: bool = True
 
     @property
     def model(self) -> str:
@@ -67,7 +69,8 @@ def sd_rows_that_fit(rt: RuleTable, w_nm: int) -> int:
 
 def fet_params(rt: RuleTable, device: str, w_um: float, l_um: float, nf: int = 1,
                share_left: bool = False, share_right: bool = False, sd_cols: int = 1,
-               sd_rows: int | None = None, gate_contact: str = "top", gate_cuts: int = 2) -> FetParams:
+               sd_rows: int | None = None, gate_contact: str = "top", gate_cuts: int = 2,
+               drain_metal: bool = True) -> FetParams:
     """Check every parameter against the rules; raise PCellParameterError before any drawing."""
     pc = device if device in DEVICES else "fet"
     P.rule_table(pc, rt)
@@ -86,13 +89,17 @@ def fet_params(rt: RuleTable, device: str, w_um: float, l_um: float, nf: int = 1
         raise P.PCellParameterError(pc, "gate_contact", gate_contact, "pcell",
                                     "'none' only with nf=1 (fingers must be joined)")
     gate_cuts = P.count(pc, "gate_cuts", gate_cuts, 1, MAX_GATE_CUTS, "pcell")
-    for name, v in (("share_left", share_left), ("share_right", share_right)):
+    for name, v in (("share_left", share_left), ("share_right", share_right), ("drain_metal", drain_metal)):
         if not isinstance(v, bool):
             raise P.PCellParameterError(pc, name, v, "pcell", "True or False")
     if nf == 1 and share_left and share_right:
         raise P.PCellParameterError(pc, "share_right", share_right, "pcell",
                                     "a single finger keeps at least one contacted side")
-    return FetParams(device, w, l, nf, share_left, share_right, sd_cols, sd_rows, gate_contact, gate_cuts)
+    if not drain_metal and nf > 2:
+        raise P.PCellParameterError(pc, "drain_metal", drain_metal, "pcell",
+                                    "False only with nf <= 2 (more drain strips are joined on met1)")
+    return FetParams(device, w, l, nf, share_left, share_right, sd_cols, sd_rows, gate_contact, gate_cuts,
+                     drain_metal)
 
 
 def node_terminal(k: int) -> str:
@@ -152,6 +159,8 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         li = db.Box(arr.left - li_en, arr.bottom - li_en1, arr.right + li_en, arr.top + li_en1)
         li = grow_to_width(li, li_w, rt.min_length_for_area("li1", max(li.width(), li_w)))
         li_strips[k] = g.add("li1", li, net=term)
+        if term == "D" and not p.drain_metal:
+            continue
         # mcon + met1 on the strip
         mcons = fit_cuts(rt, "mcon", li, ("li1",))
         g.add_cuts(term, "mcon", mcons)
@@ -167,7 +176,8 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
     lo_all = min((b.bottom for b in m1_strips.values()), default=0)
     hi_all = max((b.top for b in m1_strips.values()), default=p.w)
     term_boxes: dict[str, list[db.Box]] = {}
-    for term, ks in (("S", [k for k in contacted if k % 2 == 0]), ("D", [k for k in contacted if k % 2 == 1])):
+    for term, ks in (("S", [k for k in contacted if k % 2 == 0]),
+                     ("D", [k for k in contacted if k % 2 == 1 and k in m1_strips])):
         if not ks:
             continue
         if len(ks) == 1:
@@ -190,6 +200,9 @@ def draw_fet(rt: RuleTable, p: FetParams) -> Geometry:
         term_boxes[term] = [strap]
     for term, boxes in term_boxes.items():
         g.label(term, "met1", boxes[0])
+    d_li = [li_strips[k] for k in contacted if k % 2 == 1]
+    if not p.drain_metal and d_li:
+        g.label("D", "li1", min(d_li, key=lambda b: b.left))
 
     # gate poly and contacts
     ends = {"top": ("top",), "bottom": ("bottom",), "both": ("top", "bottom"), "none": (),
