@@ -145,8 +145,9 @@ the test suite holds it under 2 s.
 Every cell keeps half a spacing rule from its left and right edges, its li1 a full li1 spacing from
 the top and bottom edges (the tap's li1 comes to 0.09 um of the edge to reach its rail mcons, which sit
 half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly), and its met1 a met1
-spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are li1; the output pin is
-the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
+spacing from the rails except where a source joins one; its diffusion and poly keep half their spacing
+(and the select enclosure) from the top and bottom edges, so rows flipped about a rail abut cleanly.
+Pins A, Y/X, HI, LO are li1 columns in the pin style above.
 
 `make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
 the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
