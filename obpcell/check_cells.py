@@ -12,6 +12,8 @@ Stages:
   7. the contact-redundancy report
   8. a PNG of each cell
   9. DC checks of the ties, fills and decap on the R+C netlists at tt and ss
+ 10. OpenROAD pin access of every cell alone, R0 and MX: every signal pin needs at least
+     two on-grid access points in both orientations
 The summary table goes to build/reports/cells_summary.{md,json}; exit 1 on any failure.
 
     python -m obpcell.check_cells build [--cell obpcell__inv_1 ...] [--jobs N]
@@ -40,6 +42,8 @@ from .signoff.klayout_drc import run_klayout_drc
 from .signoff.magic_drc import run_magic_drc
 from .signoff.magic_ext import extract
 from .signoff.netgen_lvs import run_lvs
+from .signoff import pin_access
+from .signoff.tools import kit
 from .template import RowTemplate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -63,6 +67,9 @@ class CellResult:
     kit_xor: str = ""
     kit_xor_ok: bool = False
     dc: list[dict] = field(default_factory=list)
+    access_points: str = ""                                          # on-grid APs per pin, R0/MX
+    access_by_pin: dict[str, dict[str, list[int]]] = field(default_factory=dict)  # orient -> pin -> [APs, on-grid]
+    pin_access_problems: list[str] = field(default_factory=list)
 
     @property
     def drc_total(self) -> int:
@@ -71,7 +78,7 @@ class CellResult:
     @property
     def ok(self) -> bool:
         return (self.drc_total == 0 and self.lvs.startswith("match") and not self.lef and self.single_cuts == 0
-                and self.kit_xor_ok and all(d["ok"] for d in self.dc))
+                and self.kit_xor_ok and all(d["ok"] for d in self.dc) and not self.pin_access_problems)
 
 
 def log(msg: str) -> None:
@@ -159,6 +166,8 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
         if not r.is_file():
             raise SystemExit(f"{n}: no hand-written schematic at {r}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        pa_f = pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / "obpcell.lef", names,
+                           work / "pin_access")
         drc_f = {(ctx, e): pool.submit(_drc, e, ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", work / "drc" / ctx)
                  for ctx in CONTEXTS for e in ENGINES}
         ext_f = {mode: pool.submit(extract, gds, names, work / "ext", mode, refs) for mode in ("lvs", "rc")}
@@ -184,8 +193,10 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
             results[n].lvs = r.verdict if r.ok else f"FAIL: {r.verdict}"
         for (n, corner), f in dc_f.items():
             results[n].dc.append(dict(asdict(f.result()), ok=f.result().ok))
+        apply_pin_access(results, pa_f.result())
     log(f"  lvs: {sum(r.lvs == 'match' for r in results.values())}/{len(names)} match; "
-        f"dc: {sum(len(r.dc) for r in results.values())} runs")
+        f"dc: {sum(len(r.dc) for r in results.values())} runs; pin access: "
+        f"{sum(not r.pin_access_problems for r in results.values())}/{len(names)} cells reachable")
 
     log("stages 5-8: LEF check, kit XOR, redundancy, pictures")
     lef_problems = lefcheck.check((work / "views" / "obpcell.lef").read_text(), layout)
@@ -203,16 +214,28 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
     return out
 
 
+def apply_pin_access(results: dict[str, CellResult], pa: list[pin_access.PinAccess]) -> None:
+    """Stage 10: access points per pin into each cell's result; every problem names cell, orientation, pin."""
+    for n, r in results.items():
+        mine = [p for p in pa if p.cell == n]
+        r.access_points = pin_access.summary(mine, n)
+        r.pin_access_problems = pin_access.problems(mine)
+        for p in mine:
+            r.access_by_pin.setdefault(p.orient, {})[p.pin] = [len(p.points), p.on_grid]
+        r.pin_access_problems += [f"{n} {o} pin {pin.name}: not in the pin-access run" for o in pin_access.ORIENTS
+                                  for pin in spec(n).signal_pins if pin.name not in r.access_by_pin.get(o, {})]
+
+
 def summary_table(results: list[CellResult]) -> list[str]:
     head = ["cell", "sites", "area um2", "transistors"] + [f"DRC {c}/{e}" for c in CONTEXTS for e in
                                                           ("Magic", "KL mr", "KL lydrc")] + \
-        ["LVS", "LEF", "single cuts", "kit XOR"]
+        ["LVS", "LEF", "single cuts", "kit XOR", "access points per pin"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in results:
         drc = [str(sum(r.drc.get(f"{c}/{e}", {}).values())) for c in CONTEXTS for e in ENGINES]
         lines.append("| " + " | ".join([r.name, str(r.sites), f"{r.area_um2:.2f}", str(r.transistors)] + drc +
                                         [r.lvs, "ok" if not r.lef else f"{len(r.lef)} problems",
-                                         str(r.single_cuts), r.kit_xor]) + " |")
+                                         str(r.single_cuts), r.kit_xor, r.access_points]) + " |")
     return lines
 
 
@@ -233,10 +256,14 @@ def write_reports(rep: Path, results: list[CellResult], elapsed: float) -> None:
             else:
                 what = f"I(VPWR) = {d['i_supply']:.3g} A"
             lines.append(f"| {r.name} | {d['corner']} | {d['kind']} | {what} {'ok' if d['ok'] else 'FAIL'} |")
-    lines += ["", f"Wall time {elapsed:.1f} s."]
+    lines += ["", "Access points per pin: on-grid access points (x on a 0.46 um vertical track, y on a 0.34 um",
+              "horizontal track) that OpenROAD's pin access found with the cell alone in an R0 / MX row;",
+              "`0!` is DRT-0073 (no access point at all). A pass needs at least "
+              f"{pin_access.MIN_ON_GRID} in both orientations.", "", f"Wall time {elapsed:.1f} s."]
     bad = [r for r in results if not r.ok]
     lines += ["", "## Failing cells", ""] + ([f"- {r.name}: drc={ {k: v for k, v in r.drc.items() if v} } "
                                              f"lvs={r.lvs} lef={r.lef} single={r.single_cuts} xor={r.kit_xor}"
+                                             + "".join(f"\n  - pin access: {p}" for p in r.pin_access_problems)
                                              for r in bad] or ["none"])
     (rep / "cells_summary.md").write_text("\n".join(lines) + "\n")
 

@@ -1,17 +1,22 @@
 """Planted faults: damaged copies of a layout that a check must catch.
 
-Each function copies one cell of a GDS, damages the copy and writes it to a new file,
+Each GDS function copies one cell of a GDS, damages the copy and writes it to a new file,
 returning where the damage is, so that a test can demand that a check reports it there.
+`strap_over_pin` damages a cell description instead, for the views written from it.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
 
+from .cells.library import CellSpec, build_cell, spec
+from .geometry import Geometry
 from .redundancy import _netlist, _regions, flat_copy, sites
 from .rules import RuleTable, SPACE, layer
+from .template import RowTemplate
+from .views import labelled_region
 
 
 @dataclass(frozen=True)
@@ -96,3 +101,16 @@ def delete_cuts_under_label(gds: Path, cell: str, label: str, cut_layer: str, ou
         bb += v
     d = bb.to_dtype(work.dbu)
     return Fault(out, cell, f"all {cut_layer} of net {label} deleted", (d.left, d.bottom, d.right, d.top))
+
+
+def strap_over_pin(rt: RuleTable, t: RowTemplate, cell: str, pin: str,
+                   suffix: str = "_fault") -> tuple[CellSpec, Geometry, int]:
+    """A copy of `cell` named `<cell><suffix>` with a met1 box over the whole li1 shape of
+    `pin` (the old output strap): its LEF OBS then covers the pin, so no mcon can land."""
+    s = spec(cell)
+    g, width = build_cell(rt, t, s)
+    shape = labelled_region(g, "li1", pin)
+    if shape.is_empty():
+        raise ValueError(f"{cell}: no li1 shape under the label {pin}")
+    g.add("met1", shape.bbox(), pin)
+    return replace(s, name=s.name + suffix), g, width

@@ -4,10 +4,14 @@ import re
 import klayout.db as db
 import pytest
 
-from obpcell import kitxor, lefcheck
+from obpcell import kitxor, lefcheck, views
+from obpcell.cells.library import build_cell, spec
 from obpcell.check_cells import SCHEMATICS
-from obpcell.faults import delete_cuts_under_label, narrow_spacing
+from obpcell.faults import delete_cuts_under_label, narrow_spacing, strap_over_pin
 from obpcell.rules import RuleTable
+from obpcell.signoff.pin_access import MIN_ON_GRID, run_pin_access
+from obpcell.signoff.tools import kit
+from obpcell.template import RowTemplate
 from obpcell.signoff.drc_result import boxes_touch
 from obpcell.signoff.klayout_drc import run_klayout_drc
 from obpcell.signoff.magic_drc import run_magic_drc
@@ -66,3 +70,22 @@ def test_kit_xor_finds_a_copied_kit_cell():
     c.copy_tree(kit.cell("sky130_fd_sc_hd__inv_1"))
     (v,) = kitxor.compare(ours, {"looks_like_inv_1": 1380})
     assert not v.ok and "sky130_fd_sc_hd__inv_1" in v.equal
+
+
+def test_strap_over_the_output_pin_fails_pin_access(tmp_path):
+    # inv_1 with a met1 box over its whole Y li1 shape (the old output strap), beside the real inv_1
+    rt, t = RuleTable(), RowTemplate()
+    good = (spec("obpcell__inv_1"), *build_cell(rt, t, spec("obpcell__inv_1")))
+    fault = strap_over_pin(rt, t, "obpcell__inv_1", "Y")
+    lef = tmp_path / "fault.lef"
+    lef.write_text(views.lef_library([good, fault], t))
+    cells = [good[0].name, fault[0].name]
+    res = run_pin_access(kit().tech_lef, lef, cells, tmp_path / "pa")
+    bad = {(r.orient, r.pin): r for r in res if r.cell == "obpcell__inv_1_fault"}
+    assert set(bad) == {(o, p) for o in ("R0", "MX") for p in ("A", "Y")}
+    for orient in ("R0", "MX"):
+        y = bad[(orient, "Y")]
+        assert not y.ok and (y.error.startswith("DRT-0073") or y.on_grid < MIN_ON_GRID), y
+        assert y.problem().startswith(f"obpcell__inv_1_fault {orient} pin Y:")
+    # and the undamaged cell passes in the same run
+    assert [r.problem() for r in res if r.cell == "obpcell__inv_1" and not r.ok] == []

@@ -4,6 +4,7 @@ import pytest
 from obpcell.cells.library import CELLS
 from obpcell.check_cells import CONTEXTS, ENGINES
 from obpcell.dc import TIE_TOLERANCE_V
+from obpcell.signoff.pin_access import MIN_ON_GRID, ORIENTS
 
 NAMES = sorted(CELLS)
 
@@ -37,6 +38,16 @@ def test_lef_pins_on_labelled_shapes_redundancy_and_kit_xor(cell_signoff, name):
     assert r["kit_xor_ok"] and r["kit_xor"].startswith("distinct from")
 
 
+@pytest.mark.parametrize("name", NAMES)
+def test_every_signal_pin_has_two_on_grid_access_points_in_r0_and_mx(cell_signoff, name):
+    r = result(cell_signoff, name)
+    assert r["pin_access_problems"] == []
+    for pin in CELLS[name].signal_pins:
+        for orient in ORIENTS:
+            n_aps, on_grid = r["access_by_pin"][orient][pin.name]
+            assert on_grid >= MIN_ON_GRID, (name, orient, pin.name, n_aps, on_grid)
+
+
 def test_every_cell_has_a_picture(cell_signoff, cell_build):
     for name in NAMES:
         png = cell_build.parent / "reports" / "cells" / f"{name}.png"
@@ -62,7 +73,7 @@ def test_fill_and_decap_conduct_only_leakage(cell_signoff, name):
 
 def test_summary_table_written(cell_signoff, cell_build):
     md = (cell_build.parent / "reports" / "cells_summary.md").read_text()
-    assert "| cell | sites | area um2 | transistors |" in md
+    assert "| cell | sites | area um2 | transistors |" in md and "| access points per pin |" in md
     assert all(n in md for n in NAMES)
 
 

@@ -41,6 +41,10 @@ class Kit:
         return self.tech / "klayout" / "drc" / f"{self.pdk}.lydrc"
 
     @property
+    def tech_lef(self) -> Path:
+        return self.pdk_root / self.pdk / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+
+    @property
     def spice_lib(self) -> Path:
         return self.tech / "combined" / "sky130.lib.spice"
 

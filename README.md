@@ -121,21 +121,21 @@ half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly
 spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are li1; the output pin is
 the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
 
-`make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
+`make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue, the DC checks and OpenROAD pin access;
 the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
 
-| cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR |
-|---|---|---|---|---|---|---|---|---|---|
-| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells |
-| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
-| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
-| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
-| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells |
-| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
-| obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells |
+| cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 0/0, Y 0!/0! |
+| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 0!/0!, Y 0!/0! |
+| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 0/0, X 0!/0! |
+| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 0/0, X 0!/0! |
+| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | HI 0!/0! |
+| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | LO 0!/0! |
+| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells | - |
+| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | - |
 
 - Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
   flipped about VPWR, upright sharing VGND), each a run of `tap X Y` for every ordered pair of cells,
@@ -146,9 +146,15 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 - DC (ngspice 45, kit `combined/sky130.lib.spice`, R+C extraction): tie outputs sit at their rail within
   1 uV at `tt_025C_1v80` and `ss_100C_1v60`; fills draw 0 A; the decap draws 1.7e-18 A and measures
   11.31 fF (tt) / 11.18 fF (ss) between VPWR and VGND from an AC analysis at 1 MHz.
+- Pin access (`obpcell/signoff/pin_access.py`): one OpenROAD run puts every cell alone in an R0 and an MX
+  row of `obpcell_site` (core origin on the site grid, the sky130hd `make_tracks` grid), gives each signal
+  pin a net and runs drt's `pin_access` with met1 as the lowest routing layer. The column counts, per pin,
+  the access points on the routing grid in both x (0.23 + k*0.46 um) and y (0.17 + k*0.34 um), R0/MX;
+  `0!` is DRT-0073 (none at all). Every signal pin needs at least two in both orientations.
 - Planted faults in the tests: a met1 gap 5 nm below met1.2 in `buf_2` (caught by all three DRC
   engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
-  fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it).
+  fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it), a copy of `inv_1` with a met1 strap over its
+  whole Y li1 shape (pin access fails on Y).
 
 ## Characterisation and Liberty
 
