@@ -153,12 +153,12 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 
 | cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 0/0, Y 0!/0! |
-| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 0!/0!, Y 0!/0! |
-| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 0/0, X 0!/0! |
-| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 0/0, X 0!/0! |
-| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | HI 0!/0! |
-| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | LO 0!/0! |
+| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 4/4, Y 10/10 |
+| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
+| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 6/6, X 10/10 |
+| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 4/4, X 10/10 |
+| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | HI 3/3 |
+| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | LO 3/3 |
 | obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells | - |
 | obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
@@ -177,7 +177,8 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
   row of `obpcell_site` (core origin on the site grid, the sky130hd `make_tracks` grid), gives each signal
   pin a net and runs drt's `pin_access` with met1 as the lowest routing layer. The column counts, per pin,
   the access points on the routing grid in both x (0.23 + k*0.46 um) and y (0.17 + k*0.34 um), R0/MX;
-  `0!` is DRT-0073 (none at all). Every signal pin needs at least two in both orientations.
+  `0!` is DRT-0073 (none at all). Every signal pin needs at least two in both orientations. The run takes
+  0.8-0.9 s for the whole library and runs beside the DRC jobs.
 - Planted faults in the tests: a met1 gap 5 nm below met1.2 in `buf_2` (caught by all three DRC
   engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
   fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it), a copy of `inv_1` with a met1 strap over its
