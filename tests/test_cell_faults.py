@@ -4,10 +4,14 @@ import re
 import klayout.db as db
 import pytest
 
-from obpcell import kitxor, lefcheck
+from obpcell import kitxor, lefcheck, views
+from obpcell.cells.library import build_cell, spec
 from obpcell.check_cells import SCHEMATICS
-from obpcell.faults import delete_cuts_under_label, narrow_spacing
+from obpcell.faults import delete_cuts_under_label, narrow_spacing, strap_over_pin
 from obpcell.rules import RuleTable
+from obpcell.signoff.pin_access import MIN_ON_GRID, run_pin_access
+from obpcell.signoff.tools import kit
+from obpcell.template import RowTemplate
 from obpcell.signoff.drc_result import boxes_touch
 from obpcell.signoff.klayout_drc import run_klayout_drc
 from obpcell.signoff.magic_drc import run_magic_drc
@@ -16,18 +20,19 @@ from obpcell.signoff.netgen_lvs import run_lvs
 
 
 @pytest.fixture(scope="module")
-def met1_fault(cell_build, tmp_path_factory):
-    # buf_2: bring two met1 shapes side by side to 5 nm below met1.2
-    out = tmp_path_factory.mktemp("cellfault") / "m1.gds"
-    return narrow_spacing(cell_build / "obpcell.gds", "obpcell__buf_2", "met1", RuleTable(), out)
+def li_fault(cell_build, tmp_path_factory):
+    # buf_2: bring the input pin column and the next li1 column to 5 nm below li.3
+    # (met1 outside the rails is only the source straps, merged with the rails)
+    out = tmp_path_factory.mktemp("cellfault") / "li.gds"
+    return narrow_spacing(cell_build / "obpcell.gds", "obpcell__buf_2", "li1", RuleTable(), out)
 
 
 @pytest.mark.parametrize("engine", ["magic", "mr", "lydrc_feol"])
-def test_cell_spacing_fault_caught(met1_fault, engine, tmp_path):
-    res = run_magic_drc(met1_fault.gds, met1_fault.cell, tmp_path) if engine == "magic" else \
-        run_klayout_drc(met1_fault.gds, met1_fault.cell, tmp_path, engine)
-    rule = {"magic": "met1.2", "mr": "m1.2", "lydrc_feol": "m1.2"}[engine]
-    assert any(e.rule_id == rule and boxes_touch(e.box_um, met1_fault.box_um) for e in res.errors), res.by_rule()
+def test_cell_spacing_fault_caught(li_fault, engine, tmp_path):
+    res = run_magic_drc(li_fault.gds, li_fault.cell, tmp_path) if engine == "magic" else \
+        run_klayout_drc(li_fault.gds, li_fault.cell, tmp_path, engine)
+    rule = {"magic": "li.3", "mr": "li.3", "lydrc_feol": "li.3"}[engine]
+    assert any(e.rule_id == rule and boxes_touch(e.box_um, li_fault.box_um) for e in res.errors), res.by_rule()
 
 
 def test_deleting_the_only_contact_of_a_diffusion_node_fails_lvs(cell_build, tmp_path):
@@ -66,3 +71,22 @@ def test_kit_xor_finds_a_copied_kit_cell():
     c.copy_tree(kit.cell("sky130_fd_sc_hd__inv_1"))
     (v,) = kitxor.compare(ours, {"looks_like_inv_1": 1380})
     assert not v.ok and "sky130_fd_sc_hd__inv_1" in v.equal
+
+
+def test_strap_over_the_output_pin_fails_pin_access(tmp_path):
+    # inv_1 with a met1 box over its whole Y li1 shape (the old output strap), beside the real inv_1
+    rt, t = RuleTable(), RowTemplate()
+    good = (spec("obpcell__inv_1"), *build_cell(rt, t, spec("obpcell__inv_1")))
+    fault = strap_over_pin(rt, t, "obpcell__inv_1", "Y")
+    lef = tmp_path / "fault.lef"
+    lef.write_text(views.lef_library([good, fault], t))
+    cells = [good[0].name, fault[0].name]
+    res = run_pin_access(kit().tech_lef, lef, cells, tmp_path / "pa")
+    bad = {(r.orient, r.pin): r for r in res if r.cell == "obpcell__inv_1_fault"}
+    assert set(bad) == {(o, p) for o in ("R0", "MX") for p in ("A", "Y")}
+    for orient in ("R0", "MX"):
+        y = bad[(orient, "Y")]
+        assert not y.ok and (y.error.startswith("DRT-0073") or y.on_grid < MIN_ON_GRID), y
+        assert y.problem().startswith(f"obpcell__inv_1_fault {orient} pin Y:")
+    # and the undamaged cell passes in the same run
+    assert [r.problem() for r in res if r.cell == "obpcell__inv_1" and not r.ok] == []

@@ -70,12 +70,39 @@ The contact-redundancy report on any layout:
 | power rails | met1, 0.48 um wide, centred on the bottom (VGND) and top (VPWR) edges |
 | n-well | from y = 2.04 um to 0.20 um past the top edge (merges with the row flipped about VPWR) |
 | select boundary | nsdm below, psdm above y = 2.04 um in every cell |
-| li1 signal pins | centred on x = 0.23 + k*0.46 um, y = 0.17 + k*0.34 um |
+| li1 signal pins | vertical li1 columns centred on x = 0.23 + k*0.46 um (the kit's li1 tracks), each covering at least two met1 tracks y = 0.17 + k*0.34 um (pin style below) |
 | power clocks | VPC on met2 centred on track 4 (y = 1.53 um), VPCB on track 7 (y = 2.55 um), 0.48 um wide, clear of the met1 rails |
 | `areaid.standardc`, `prBoundary` | the whole cell, (0, 0) to (width, 4.08 um) |
 
 The picture (`make pictures` writes it to `build/reports/row_template.png`) shows a
 four-site frame: rails, n-well, implants, the VPC/VPCB met2 tracks and the li1 pin grid.
+
+### Pin style
+
+A router reaches an li1 pin by dropping its own mcon (the tech LEF's `L1M1_PR`: a 0.17 um li1
+square, a 0.29 x 0.23 um met1 pad) at an access point. So every obpcell pin is drawn for that:
+
+- **Signal pins are li1 columns on the li1 track grid**, x = 0.23 + k*0.46 um, 0.19 um wide, covering at
+  least two met1 tracks (y = 0.17 + k*0.34 um) with a whole mcon landing each. The cell checks this as it is
+  drawn (`CellFitError` names the pin and the tracks it found). Mirrored (MX, MY) placements keep the points
+  on grid because the row height and the cell width are whole numbers of pitches.
+- **Outputs: the n and p drains are joined on li1**, one column from the nfet drain to the pfet drain
+  through the gap between the devices; no met1 strap lies over a drain (the FET PCell's `drain_metal=False`).
+- **Inputs: the gate is contacted in the gap, one pin pitch left of the drain column**, with two poly
+  licons (stacked when the gap allows, else side by side away from the drain), and its li1 column runs over
+  every met1 track of the gap. A second stage's gate is reached on li1 from the first stage's drain column
+  through the gap; internal nets never use met1.
+- **The only met1 a logic cell draws is its rails and the source straps** that join them, so the met1 pads
+  of the router's vias see nothing but those straps, which keep 0.18 um or more from a pad on a pin column.
+- **The LEF OBS tells the truth**: li1 that is not a pin, every mcon cut of the cell (the router's cuts must
+  keep mcon spacing from them), and met1 that is not a rail.
+
+Why this and not the alternatives (measured with OpenROAD's pin access on the committed LEF): an output
+declared on li1 under its own met1 strap had no access point at all (DRT-0073 for every output); declaring
+the strap as a met1 pin routed, but let the router drop vias onto the cell's own mcons, which its LEF did
+not show. Joining drains on li1 costs no extra layer and frees met1 over the whole cell; keeping pins on
+the li1 grid costs area (inv_1 grew from 3 to 4 sites, the buffers from 6 to 8), which the netlist cells
+of the next issue recover with wider devices. Per-cell access-point counts are in the row-cell table.
 
 ## PCell sign-off
 
@@ -119,8 +146,9 @@ the test suite holds it under 2 s.
 Every cell keeps half a spacing rule from its left and right edges, its li1 a full li1 spacing from
 the top and bottom edges (the tap's li1 comes to 0.09 um of the edge to reach its rail mcons, which sit
 half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly), and its met1 a met1
-spacing from the rails except where a source joins one. Pins A, Y/X, HI, LO are li1; the output pin is
-the nfet drain strip (not yet on the 0.46 um x pin grid; the input bars cover a grid point).
+spacing from the rails except where a source joins one; its diffusion and poly keep half their spacing
+(and the select enclosure) from the top and bottom edges, so rows flipped about a rail abut cleanly.
+Pins A, Y/X, HI, LO are li1 columns in the pin style above.
 
 Antenna data in the LEF (`make views`): every input pin has `ANTENNAGATEAREA` and every output pin
 `ANTENNADIFFAREA`, in um^2, measured from the cell's geometry: the pin's net is traced from its labelled li1
@@ -132,21 +160,21 @@ every signal pin, the sum(W*L) equality, that a diffusion drawn 0.1 um wider cha
 OpenROAD (`read_lef` of the kit's `sky130_fd_sc_hd__nom.tlef`, then ours) prints no warning and keeps every
 figure; a garbled `ANTENNAGATEAREA` (OpenROAD then drops the file) and a deleted `ANTENNADIFFAREA` fail.
 
-`make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue and the DC checks;
+`make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue, the DC checks and OpenROAD pin access;
 the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
 
-| cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR |
-|---|---|---|---|---|---|---|---|---|---|
-| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells |
-| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
-| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells |
-| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells |
-| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
-| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells |
-| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells |
-| obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells |
+| cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 4/4, Y 10/10 |
+| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
+| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 6/6, X 10/10 |
+| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 4/4, X 10/10 |
+| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | HI 3/3 |
+| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | LO 3/3 |
+| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells | - |
+| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | - |
 
 - Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
   flipped about VPWR, upright sharing VGND), each a run of `tap X Y` for every ordered pair of cells,
@@ -157,9 +185,16 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 - DC (ngspice 45, kit `combined/sky130.lib.spice`, R+C extraction): tie outputs sit at their rail within
   1 uV at `tt_025C_1v80` and `ss_100C_1v60`; fills draw 0 A; the decap draws 1.7e-18 A and measures
   11.31 fF (tt) / 11.18 fF (ss) between VPWR and VGND from an AC analysis at 1 MHz.
+- Pin access (`obpcell/signoff/pin_access.py`): one OpenROAD run puts every cell alone in an R0 and an MX
+  row of `obpcell_site` (core origin on the site grid, the sky130hd `make_tracks` grid), gives each signal
+  pin a net and runs drt's `pin_access` with met1 as the lowest routing layer. The column counts, per pin,
+  the access points on the routing grid in both x (0.23 + k*0.46 um) and y (0.17 + k*0.34 um), R0/MX;
+  `0!` is DRT-0073 (none at all). Every signal pin needs at least two in both orientations. The run takes
+  0.8-0.9 s for the whole library and runs beside the DRC jobs.
 - Planted faults in the tests: a met1 gap 5 nm below met1.2 in `buf_2` (caught by all three DRC
   engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
-  fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it).
+  fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it), a copy of `inv_1` with a met1 strap over its
+  whole Y li1 shape (pin access fails on Y).
 
 ## Characterisation and Liberty
 
@@ -172,15 +207,15 @@ functional check (outputs within 10 % of the rail they should be at). Then it wr
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
 then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
 an input and an output chained from `a` to `y`) and run `report_checks` and `report_power` on it at each
-corner (a->y arrival 0.314 ns at tt, 0.435 ns at ss, 0.248 ns at ff; input activity 0.1, 10 ns virtual
-clock: total power 1.15 uW at tt, 0.925 uW at ss, 1.34 uW at ff, internal power at tt 45 nW in inv_1,
-62 nW in inv_2, 165 nW in buf_2, 220 nW in buf_4). Any Warning/Error/Critical or STA-xxxx line, a
+corner (a->y arrival 0.307 ns at tt, 0.425 ns at ss, 0.242 ns at ff; input activity 0.1, 10 ns virtual
+clock: total power 1.12 uW at tt, 0.899 uW at ss, 1.30 uW at ff, internal power at tt 40 nW in inv_1,
+53 nW in inv_2, 152 nW in buf_2, 202 nW in buf_4). Any Warning/Error/Critical or STA-xxxx line, a
 non-zero exit, a total power that is not positive, or a chained cell without internal power fails the
 check. Power tables use `input_transition_time` and delay tables `input_net_transition` on their first
 axis: `read_liberty` accepts either, but OpenSTA's power model stops on the latter in `report_power`
 (`STA-0226 ... unsupported table axes`). Planted faults: the old axis in the power template, and inv_2's
 power tables zeroed, each fail the check. Then it re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
-the table (the largest difference is 2.7 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
+the table (the largest difference is 2.8 %, within the 10 % allowed; a copy with a halved delay table fails), and writes the comparison below.
 At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall for the
 inverters (the output passes 50 % before the input does); the tables keep the simulated values.
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
