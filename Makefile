@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char liberty pictures test clean
+.PHONY: all venv sweep signoff cells views char liberty pictures synth test clean
 
-all: signoff cells char pictures
+all: signoff cells char pictures synth
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -52,7 +52,12 @@ liberty: char
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
-test: signoff cells char pictures
+# synthesis of tests/cases/ onto sky130_fd_sc_hd and obpcell: SAT proof, simulation, timing, comparison
+# (obpcell is skipped, with the reason, until its Liberty holds a functionally complete set)
+synth: $(STAMP)
+	$(PY) -m obpcell.synth $(BUILD) --jobs $(JOBS)
+
+test: signoff cells char pictures synth
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

@@ -16,7 +16,8 @@ make test     # the same build, then every test (this is what .ci/run calls)
 Other targets: `make char` (characterisation, Liberty, OpenSTA, comparison), `make liberty` (copy the
 characterised Liberty into the committed `lib/`), `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
 `make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell), `make views`
-(rewrite the committed `lib/` views from the cell descriptions), `make pictures`, `make clean`.
+(rewrite the committed `lib/` views from the cell descriptions), `make synth` (map the test designs onto the kit and
+obpcell, prove and simulate them, time them), `make pictures`, `make clean`.
 `JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
@@ -56,6 +57,7 @@ The contact-redundancy report on any layout:
 | `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell |
 | `obpcell/signoff/openroad_lef.py` | OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
+| `obpcell/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `iverilog.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -243,10 +245,49 @@ pfet: the kit's cells use `pfet_01v8_hvt`, ours `pfet_01v8` (hvt variants are pl
 rows are 4.08 um high against the kit's 2.72 um, and every device has redundant contacts, so the area
 ratio is at least 1.5.
 
+## Synthesis
+
+`make synth` (`python -m obpcell.synth build [--library sky130_fd_sc_hd|obpcell]`) maps the RTL in
+`tests/cases/` (`addcmp8.v`: 8-bit sum, carry, a < b, a == b; `mult4x4.v`: 4x4 unsigned product) onto
+each library and checks the result, in stages:
+
+1. **map**: Yosys `synth -flatten`, `abc -liberty` with a `-dont_use` list computed from the Liberty
+   (no output function: tap, fill, decap, diode; constant outputs: ties, placed by `hilomap`; Liberty
+   power-management marks: isolation, level shifter, always-on, clock gating, extra supply pins), `insbuf`
+   with the smallest buffer, `opt_clean -purge`, `stat -liberty` for the area. Cells left generic
+   (a flip-flop) stop the step: only combinational designs until the flip-flops exist.
+2. **cells**: every instance must be a logic or tie cell of the Liberty with a Verilog model; otherwise the
+   error names the cell, the instance and the line.
+3. **SAT proof**: `miter -equiv -flatten` of the RTL against the netlist on the cells' Verilog models,
+   `sat -verify -prove-asserts` (a failure shows the counterexample). Yosys cannot read the kit's UDPs, so a
+   kit cell whose model uses one (the muxes) is proved on its Liberty function and the report says so.
+4. **simulation**: Icarus runs RTL and netlist side by side on the same models (kit: `-DFUNCTIONAL
+   -DUNIT_DELAY=#1` and `primitives.v`), exhaustive up to 16 input bits (both designs), else corner and
+   4096 seeded random vectors; outputs compared with `!==`.
+5. **timing**: OpenSTA on the same Liberty, virtual clock, input slew 50 ps, load 10 fF; any warning stops the step.
+
+A library is mapped only if its logic cells are enough for ABC: a buffer (ABC dies without one) and a
+functionally complete set (for each Post class, a cell outside it). Until the logic set lands,
+obpcell (inverters and buffers only) is skipped with that reason in the report, not failed; its column
+in `build/reports/synthesis.md` fills in by itself once the Liberty has e.g. a nand2. The kit mapping today
+(tt, 2.6-2.9 s for `make synth`, same figures over three runs):
+
+| design | cells | area (um2) | critical path (ns) | SAT miter | simulation |
+|---|---|---|---|---|---|
+| addcmp8 | 46 | 325.31 | 2.595 (a[1] -> cout, a chain of maj3) | equal | 65536 vectors, 0 mismatches |
+| mult4x4 | 55 | 402.89 | 2.082 (a[1] -> p[7]) | equal | 256 vectors, 0 mismatches |
+
+Planted faults in `tests/test_synthesis.py` (7 s with `-n 8`): one cell swapped for a same-pin cell
+of another function (the multiplier's and2 becomes an or2) fails both the proof and the simulation;
+a foreign cell, a cell without a Verilog model and an isolation cell in the netlist stop with the cell's
+name; a sequential RTL is refused; OpenSTA warnings (a cell missing from the Liberty) stop the timing.
+A subset of the kit (inv_1, buf_1, nand2_1, conb_1) maps and proves the multiplier, inverters and
+buffers alone are reported as incomplete.
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
-ngspice 45, OpenSTA 3.1.0 (`sta`), Icarus Verilog 13 (the Verilog view compiles), Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
+ngspice 45, OpenSTA 3.1.0 (`sta`), Icarus Verilog 13 (the Verilog view compiles; synthesis simulation), Yosys 0.69 (synthesis), Python 3.11.7; the kit at `$PDK_ROOT/sky130A`. Python packages pinned in
 `requirements.txt` and installed by `make` into `.venv`: klayout 0.30.8 (the Python module),
 pytest 9.2.0, pytest-xdist 3.8.0 and their dependencies.
 
