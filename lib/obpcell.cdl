@@ -53,3 +53,43 @@ MMP0_0 hi_int hi_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
 MMN0_0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.5u
 MMN0_1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.5u
 .ENDS obpcell__decap_7
+
+.SUBCKT obpcell__inv_1_hvt A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__inv_1_hvt
+
+.SUBCKT obpcell__inv_2_hvt A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__inv_2_hvt
+
+.SUBCKT obpcell__buf_2_hvt A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__buf_2_hvt
+
+.SUBCKT obpcell__buf_4_hvt A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
+.ENDS obpcell__buf_4_hvt
+
+.SUBCKT obpcell__tiehi_1_hvt HI VGND VNB VPB VPWR
+MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+.ENDS obpcell__tiehi_1_hvt
+
+.SUBCKT obpcell__tielo_1_hvt LO VGND VNB VPB VPWR
+MMN0_0 LO hi_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 hi_int hi_int VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+.ENDS obpcell__tielo_1_hvt

@@ -685,4 +685,484 @@ MACRO obpcell__decap_7
   END
 END obpcell__decap_7
 
+MACRO obpcell__inv_1_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__inv_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.503250 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 3.720 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 0.605 2.670 0.795 3.720 ;
+    LAYER mcon ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 0.615 2.740 0.785 2.910 ;
+      RECT 0.615 3.110 0.785 3.280 ;
+      RECT 0.615 3.480 0.785 3.650 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 0.575 2.670 0.825 3.840 ;
+  END
+END obpcell__inv_1_hvt
+
+MACRO obpcell__inv_2_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__inv_2_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 3.720 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 1.505 0.225 1.695 0.925 ;
+      RECT 0.605 2.670 0.795 3.720 ;
+      RECT 1.505 2.670 1.695 3.720 ;
+    LAYER mcon ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 1.515 0.305 1.685 0.475 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 1.515 0.675 1.685 0.845 ;
+      RECT 0.615 2.740 0.785 2.910 ;
+      RECT 1.515 2.740 1.685 2.910 ;
+      RECT 0.615 3.110 0.785 3.280 ;
+      RECT 1.515 3.110 1.685 3.280 ;
+      RECT 0.615 3.480 0.785 3.650 ;
+      RECT 1.515 3.480 1.685 3.650 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 1.475 0.240 1.725 0.915 ;
+      RECT 0.575 2.670 0.825 3.840 ;
+      RECT 1.475 2.670 1.725 3.840 ;
+  END
+END obpcell__inv_2_hvt
+
+MACRO obpcell__buf_2_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__buf_2_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.160500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.635 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 0.225 2.625 3.720 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.680 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.680 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 1.985 0.225 2.175 0.925 ;
+      RECT 2.885 0.225 3.075 0.925 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 1.055 0.285 1.245 3.720 ;
+      RECT 1.245 1.445 2.165 2.145 ;
+      RECT 1.985 2.670 2.175 3.720 ;
+      RECT 2.885 2.670 3.075 3.720 ;
+      RECT 0.605 3.020 0.795 3.720 ;
+    LAYER mcon ;
+      RECT 1.995 0.305 2.165 0.475 ;
+      RECT 2.895 0.305 3.065 0.475 ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 1.995 0.675 2.165 0.845 ;
+      RECT 2.895 0.675 3.065 0.845 ;
+      RECT 1.995 2.740 2.165 2.910 ;
+      RECT 2.895 2.740 3.065 2.910 ;
+      RECT 0.615 3.100 0.785 3.270 ;
+      RECT 1.995 3.110 2.165 3.280 ;
+      RECT 2.895 3.110 3.065 3.280 ;
+      RECT 0.615 3.470 0.785 3.640 ;
+      RECT 1.995 3.480 2.165 3.650 ;
+      RECT 2.895 3.480 3.065 3.650 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 1.955 0.240 2.205 0.915 ;
+      RECT 2.855 0.240 3.105 0.915 ;
+      RECT 1.955 2.670 2.205 3.840 ;
+      RECT 2.855 2.670 3.105 3.840 ;
+      RECT 0.575 3.030 0.825 3.840 ;
+  END
+END obpcell__buf_2_hvt
+
+MACRO obpcell__buf_4_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__buf_4_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.660000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 0.225 2.625 3.620 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.680 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.680 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.225 0.795 0.925 ;
+      RECT 1.055 0.225 1.245 3.720 ;
+      RECT 1.985 0.225 2.175 1.275 ;
+      RECT 2.885 0.225 3.075 1.275 ;
+      RECT 1.245 1.540 2.165 2.240 ;
+      RECT 1.985 2.570 2.175 3.620 ;
+      RECT 2.885 2.570 3.075 3.620 ;
+      RECT 0.605 2.670 0.795 3.720 ;
+    LAYER mcon ;
+      RECT 1.995 0.295 2.165 0.465 ;
+      RECT 2.895 0.295 3.065 0.465 ;
+      RECT 0.615 0.305 0.785 0.475 ;
+      RECT 1.995 0.665 2.165 0.835 ;
+      RECT 2.895 0.665 3.065 0.835 ;
+      RECT 0.615 0.675 0.785 0.845 ;
+      RECT 1.995 1.035 2.165 1.205 ;
+      RECT 2.895 1.035 3.065 1.205 ;
+      RECT 1.995 2.640 2.165 2.810 ;
+      RECT 2.895 2.640 3.065 2.810 ;
+      RECT 0.615 2.740 0.785 2.910 ;
+      RECT 1.995 3.010 2.165 3.180 ;
+      RECT 2.895 3.010 3.065 3.180 ;
+      RECT 0.615 3.110 0.785 3.280 ;
+      RECT 1.995 3.380 2.165 3.550 ;
+      RECT 2.895 3.380 3.065 3.550 ;
+      RECT 0.615 3.480 0.785 3.650 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.915 ;
+      RECT 1.955 0.240 2.205 1.275 ;
+      RECT 2.855 0.240 3.105 1.275 ;
+      RECT 1.955 2.570 2.205 3.770 ;
+      RECT 2.855 2.570 3.105 3.770 ;
+      RECT 0.575 2.670 0.825 3.840 ;
+      RECT 1.955 3.770 3.105 3.840 ;
+  END
+END obpcell__buf_4_hvt
+
+MACRO obpcell__tiehi_1_hvt
+  CLASS CORE TIEHIGH ;
+  FOREIGN obpcell__tiehi_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 2.490 1.245 3.660 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 1.055 0.285 1.245 2.310 ;
+      RECT 0.595 1.610 1.055 2.310 ;
+      RECT 0.605 3.310 0.795 3.660 ;
+    LAYER mcon ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 0.615 3.400 0.785 3.570 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 0.575 3.315 0.825 3.840 ;
+  END
+END obpcell__tiehi_1_hvt
+
+MACRO obpcell__tielo_1_hvt
+  CLASS CORE TIELOW ;
+  FOREIGN obpcell__tielo_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.285 1.245 1.430 ;
+    END
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 1.840 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 1.840 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.605 0.285 0.795 0.635 ;
+      RECT 0.595 1.610 1.055 2.310 ;
+      RECT 1.055 1.610 1.245 3.660 ;
+      RECT 0.605 3.310 0.795 3.660 ;
+    LAYER mcon ;
+      RECT 0.615 0.375 0.785 0.545 ;
+      RECT 0.615 3.400 0.785 3.570 ;
+    LAYER met1 ;
+      RECT 0.575 0.240 0.825 0.630 ;
+      RECT 0.575 3.315 0.825 3.840 ;
+  END
+END obpcell__tielo_1_hvt
+
 END LIBRARY

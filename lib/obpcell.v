@@ -144,3 +144,97 @@ module obpcell__decap_7 (
     inout VPWR;
 `endif
 endmodule
+
+module obpcell__inv_1_hvt (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__inv_2_hvt (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__buf_2_hvt (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__buf_4_hvt (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__tiehi_1_hvt (HI
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign HI = 1'b1;
+endmodule
+
+module obpcell__tielo_1_hvt (LO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign LO = 1'b0;
+endmodule

@@ -682,4 +682,540 @@ library (obpcell__ff_n40C_1v95) {
       voltage_name : VPWR ;
     }
   }
+  cell (obpcell__inv_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.0085275 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.0038086 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.013246 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0031 ;
+      rise_capacitance : 0.0031 ;
+      fall_capacitance : 0.0031 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.026795, 0.038238, 0.060125, 0.095671, 0.16595, 0.37577, 0.72506", \
+            "0.030253, 0.041486, 0.063382, 0.099098, 0.16959, 0.37964, 0.72902", \
+            "0.04242, 0.053161, 0.074637, 0.11025, 0.18092, 0.39134, 0.74094", \
+            "0.058053, 0.07258, 0.095, 0.13016, 0.20059, 0.41112, 0.76093", \
+            "0.081531, 0.10163, 0.13238, 0.17155, 0.24124, 0.45129, 0.80114", \
+            "0.11832, 0.1456, 0.18821, 0.2424, 0.32441, 0.53319, 0.88244", \
+            "0.18054, 0.21584, 0.27306, 0.34793, 0.46159, 0.6999, 1.0471" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.023132, 0.038237, 0.068481, 0.11887, 0.21965, 0.52199, 1.0259", \
+            "0.023103, 0.038236, 0.068482, 0.11887, 0.21965, 0.52199, 1.0259", \
+            "0.02681, 0.039554, 0.068478, 0.11887, 0.21965, 0.52199, 1.0259", \
+            "0.037683, 0.048614, 0.072919, 0.11939, 0.21965, 0.52199, 1.0259", \
+            "0.053524, 0.068598, 0.09223, 0.13113, 0.2219, 0.52199, 1.0259", \
+            "0.077038, 0.098242, 0.13039, 0.17183, 0.24789, 0.52357, 1.0259", \
+            "0.11325, 0.14163, 0.18694, 0.24394, 0.33004, 0.56528, 1.0297" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.012512, 0.016437, 0.02395, 0.03626, 0.060731, 0.13398, 0.256", \
+            "0.015469, 0.019562, 0.027112, 0.039451, 0.063946, 0.13722, 0.25925", \
+            "0.019685, 0.026381, 0.036421, 0.049236, 0.073713, 0.14698, 0.26902", \
+            "0.021662, 0.031217, 0.045593, 0.063512, 0.090283, 0.16339, 0.28537", \
+            "0.019722, 0.033208, 0.053691, 0.079282, 0.1172, 0.19658, 0.31825", \
+            "0.0079822, 0.026833, 0.055678, 0.092043, 0.14608, 0.25614, 0.38487", \
+            "-0.026286, 3.9628e-05, 0.040356, 0.091438, 0.16803, 0.32456, 0.50273" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.0077191, 0.012513, 0.022238, 0.038474, 0.070905, 0.16822, 0.33043", \
+            "0.0092509, 0.013252, 0.02227, 0.038471, 0.070901, 0.16822, 0.33043", \
+            "0.015455, 0.020007, 0.027213, 0.040534, 0.070955, 0.16822, 0.33042", \
+            "0.023347, 0.029517, 0.039095, 0.051537, 0.07671, 0.16822, 0.33042", \
+            "0.035684, 0.044438, 0.057728, 0.074574, 0.10045, 0.17705, 0.33045", \
+            "0.055836, 0.067878, 0.086531, 0.11011, 0.14548, 0.2207, 0.34965", \
+            "0.090693, 0.10679, 0.13211, 0.16492, 0.21456, 0.3171, 0.43881" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.0098147, 0.010074, 0.010327, 0.010495, 0.010612, 0.010698, 0.010706", \
+            "0.0096021, 0.0098121, 0.01008, 0.010308, 0.010496, 0.010649, 0.010686", \
+            "0.0094612, 0.0095649, 0.0097434, 0.009962, 0.010216, 0.010493, 0.010596", \
+            "0.0095214, 0.0095465, 0.0096229, 0.0097539, 0.009967, 0.0103, 0.01047", \
+            "0.0098369, 0.0097785, 0.0097383, 0.0097461, 0.00983, 0.010085, 0.010282", \
+            "0.010699, 0.010516, 0.010319, 0.010156, 0.010035, 0.010033, 0.010105", \
+            "0.012788, 0.012372, 0.011907, 0.011479, 0.011028, 0.010536, 0.010132" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.001041, -0.00088406, -0.00077295, -0.00071316, -0.0006772, -0.00065366, -0.00064557", \
+            "-0.0012486, -0.0010516, -0.00088715, -0.0007892, -0.00072613, -0.00068278, -0.00066739", \
+            "-0.001556, -0.0013611, -0.0011337, -0.00096125, -0.00083263, -0.00073382, -0.00069639", \
+            "-0.0016914, -0.0015622, -0.001358, -0.0011534, -0.00096565, -0.00079996, -0.00073208", \
+            "-0.0015682, -0.0015665, -0.0014812, -0.0013278, -0.0011272, -0.00089745, -0.00078775", \
+            "-0.00086168, -0.0010812, -0.0012357, -0.0012678, -0.0011886, -0.00098503, -0.00084835", \
+            "0.0011855, 0.00060349, -2.4801e-05, -0.00047261, -0.00076285, -0.00086306, -0.00081084" );
+        }
+      }
+    }
+  }
+  cell (obpcell__inv_2_hvt) {
+    area : 9.384 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.017053 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.0076132 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.026492 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0056929 ;
+      rise_capacitance : 0.0056929 ;
+      fall_capacitance : 0.0056929 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.020912, 0.026957, 0.038471, 0.056913, 0.09291, 0.19954, 0.3766", \
+            "0.024632, 0.030427, 0.041754, 0.060211, 0.096372, 0.20326, 0.38047", \
+            "0.035871, 0.042555, 0.053425, 0.071531, 0.10758, 0.21473, 0.39219", \
+            "0.048972, 0.058151, 0.072799, 0.091915, 0.1275, 0.2344, 0.41199", \
+            "0.068997, 0.081595, 0.10183, 0.12819, 0.16882, 0.27482, 0.45212", \
+            "0.10185, 0.11837, 0.14579, 0.18224, 0.23831, 0.35763, 0.53384", \
+            "0.15975, 0.18063, 0.21606, 0.2648, 0.34201, 0.50604, 0.70003" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.01569, 0.023484, 0.038999, 0.06484, 0.11651, 0.27152, 0.52983", \
+            "0.01569, 0.023449, 0.038993, 0.064835, 0.11652, 0.27152, 0.52983", \
+            "0.021534, 0.027154, 0.040313, 0.064834, 0.11652, 0.27152, 0.52984", \
+            "0.030757, 0.037935, 0.049303, 0.069949, 0.11721, 0.27152, 0.52983", \
+            "0.043989, 0.053627, 0.069097, 0.089897, 0.12945, 0.27204, 0.52983", \
+            "0.063738, 0.077002, 0.098546, 0.12646, 0.17009, 0.29198, 0.53144", \
+            "0.096807, 0.11314, 0.1418, 0.18083, 0.24048, 0.36846, 0.57305" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.010519, 0.012588, 0.016491, 0.022779, 0.035163, 0.072063, 0.13346", \
+            "0.012872, 0.015534, 0.019638, 0.025943, 0.038354, 0.075281, 0.13669", \
+            "0.015482, 0.019752, 0.026457, 0.035026, 0.04815, 0.085044, 0.14645", \
+            "0.015654, 0.021717, 0.031301, 0.043581, 0.062079, 0.10156, 0.16284", \
+            "0.01126, 0.019741, 0.03328, 0.050787, 0.077211, 0.13164, 0.19601", \
+            "-0.0039133, 0.0079363, 0.026866, 0.051504, 0.08904, 0.16656, 0.25533", \
+            "-0.04294, -0.026442, -1.0434e-05, 0.034417, 0.087102, 0.19706, 0.32326" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.0053556, 0.0077398, 0.012609, 0.020876, 0.037346, 0.086703, 0.16895", \
+            "0.0075214, 0.009344, 0.013403, 0.020965, 0.037347, 0.086702, 0.16895", \
+            "0.01275, 0.015522, 0.020138, 0.026297, 0.03961, 0.08669, 0.16895", \
+            "0.019501, 0.023413, 0.029633, 0.037863, 0.050894, 0.090558, 0.16895", \
+            "0.030296, 0.03579, 0.044578, 0.055959, 0.073427, 0.11163, 0.17791", \
+            "0.048608, 0.056025, 0.068083, 0.083987, 0.10837, 0.1596, 0.22162", \
+            "0.081242, 0.091025, 0.10713, 0.12866, 0.16241, 0.23384, 0.31719" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.016409, 0.016791, 0.01727, 0.017674, 0.018006, 0.018275, 0.018381", \
+            "0.01613, 0.01639, 0.016789, 0.017221, 0.017668, 0.018108, 0.018299", \
+            "0.016018, 0.016122, 0.016322, 0.016612, 0.017039, 0.017663, 0.018026", \
+            "0.016247, 0.016249, 0.016294, 0.016414, 0.016665, 0.017224, 0.017685", \
+            "0.017001, 0.016885, 0.016764, 0.016684, 0.016683, 0.016926, 0.017312", \
+            "0.01893, 0.018617, 0.018243, 0.017891, 0.017536, 0.017224, 0.017246", \
+            "0.023484, 0.022803, 0.021958, 0.021139, 0.020219, 0.018999, 0.018273" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.0037373, -0.0034326, -0.0031597, -0.0029892, -0.0028742, -0.0027939, -0.0027652", \
+            "-0.0041285, -0.0038266, -0.0034678, -0.0032048, -0.0030112, -0.0028667, -0.0028132", \
+            "-0.0046433, -0.0043982, -0.00403, -0.0036626, -0.0033239, -0.003027, -0.002905", \
+            "-0.0047589, -0.0046442, -0.0043988, -0.0040685, -0.0036692, -0.0032271, -0.0030189", \
+            "-0.0042918, -0.004383, -0.0043882, -0.0042604, -0.0039711, -0.0034805, -0.0031824", \
+            "-0.0025369, -0.0029567, -0.003407, -0.0036981, -0.0038018, -0.0035916, -0.0033123", \
+            "0.0020163, 0.0011463, -3.0876e-05, -0.0011489, -0.0021466, -0.0028917, -0.0030194" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_2_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.024565 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.030295 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.018835 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0022871 ;
+      rise_capacitance : 0.0022871 ;
+      fall_capacitance : 0.0022871 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.052978, 0.059699, 0.07178, 0.09058, 0.12686, 0.2338, 0.41103", \
+            "0.056119, 0.06284, 0.074911, 0.093689, 0.12996, 0.23692, 0.41416", \
+            "0.065817, 0.07249, 0.084476, 0.10316, 0.13939, 0.24643, 0.42375", \
+            "0.079491, 0.086249, 0.09824, 0.11685, 0.15299, 0.26007, 0.4375", \
+            "0.09509, 0.10228, 0.11461, 0.13334, 0.1695, 0.2765, 0.45397", \
+            "0.10796, 0.11635, 0.12974, 0.14892, 0.18498, 0.29186, 0.46937", \
+            "0.10839, 0.11856, 0.13445, 0.15537, 0.1919, 0.29824, 0.47558" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.019112, 0.026302, 0.040939, 0.065899, 0.11696, 0.27175, 0.53011", \
+            "0.019081, 0.026328, 0.04093, 0.065911, 0.11696, 0.27175, 0.53011", \
+            "0.01913, 0.02634, 0.040976, 0.065934, 0.11696, 0.27176, 0.53011", \
+            "0.020326, 0.027292, 0.041563, 0.066198, 0.11704, 0.27176, 0.53011", \
+            "0.023446, 0.029937, 0.04346, 0.067452, 0.11765, 0.27187, 0.53011", \
+            "0.029102, 0.035381, 0.047768, 0.070054, 0.11877, 0.27231, 0.53036", \
+            "0.037031, 0.044228, 0.056457, 0.076695, 0.122, 0.27284, 0.53077" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.077798, 0.082978, 0.091106, 0.10169, 0.11868, 0.16037, 0.22327", \
+            "0.081556, 0.086729, 0.094853, 0.10544, 0.12243, 0.16412, 0.22702", \
+            "0.093656, 0.098824, 0.10693, 0.1175, 0.1345, 0.17619, 0.2391", \
+            "0.11481, 0.11995, 0.12803, 0.1386, 0.15561, 0.19733, 0.26025", \
+            "0.15532, 0.16077, 0.16923, 0.18007, 0.19729, 0.2392, 0.30217", \
+            "0.21694, 0.22337, 0.23344, 0.24611, 0.26522, 0.30905, 0.37269", \
+            "0.30838, 0.31599, 0.3281, 0.34355, 0.36633, 0.41439, 0.47965" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.018236, 0.021538, 0.027047, 0.035295, 0.050777, 0.096451, 0.17509", \
+            "0.018242, 0.021538, 0.027054, 0.035296, 0.050776, 0.09645, 0.17509", \
+            "0.018245, 0.021538, 0.027078, 0.035298, 0.050785, 0.096447, 0.17509", \
+            "0.018275, 0.021562, 0.027135, 0.035366, 0.050814, 0.096462, 0.17509", \
+            "0.020565, 0.023785, 0.029052, 0.036824, 0.05174, 0.09684, 0.17523", \
+            "0.026762, 0.030463, 0.036311, 0.044061, 0.058045, 0.10089, 0.17719", \
+            "0.035695, 0.039989, 0.046988, 0.055909, 0.069964, 0.10967, 0.18239" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.012947, 0.01314, 0.013466, 0.01386, 0.014294, 0.014724, 0.01491", \
+            "0.012887, 0.013077, 0.013398, 0.01378, 0.014209, 0.01465, 0.014841", \
+            "0.012738, 0.012899, 0.013165, 0.013488, 0.013894, 0.014389, 0.014633", \
+            "0.012613, 0.01272, 0.012914, 0.013175, 0.013544, 0.014079, 0.014393", \
+            "0.012661, 0.012708, 0.012823, 0.01301, 0.013311, 0.013833, 0.014202", \
+            "0.013118, 0.013101, 0.01313, 0.013227, 0.013435, 0.013886, 0.014274", \
+            "0.014488, 0.014393, 0.01432, 0.014309, 0.014393, 0.014707, 0.015062" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.020915, 0.02108, 0.021395, 0.021735, 0.022061, 0.022354, 0.022476", \
+            "0.020799, 0.020963, 0.021275, 0.021617, 0.021945, 0.022241, 0.022362", \
+            "0.02063, 0.020783, 0.021071, 0.021403, 0.021734, 0.022045, 0.022175", \
+            "0.020513, 0.020639, 0.020891, 0.021198, 0.021542, 0.021899, 0.022058", \
+            "0.020604, 0.020653, 0.020821, 0.021077, 0.021415, 0.021834, 0.022046", \
+            "0.021241, 0.021149, 0.021178, 0.021335, 0.021616, 0.022053, 0.022313", \
+            "0.02291, 0.022601, 0.022408, 0.022405, 0.022565, 0.022948, 0.023232" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_4_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.02506 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.029222 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.020898 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0028902 ;
+      rise_capacitance : 0.0028902 ;
+      fall_capacitance : 0.0028902 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.048974, 0.05444, 0.064456, 0.080223, 0.11073, 0.20019, 0.34791", \
+            "0.052143, 0.057605, 0.067615, 0.08336, 0.11384, 0.20331, 0.35106", \
+            "0.061921, 0.067336, 0.077246, 0.09286, 0.12322, 0.21274, 0.36062", \
+            "0.074753, 0.080232, 0.090178, 0.10571, 0.13593, 0.2254, 0.37339", \
+            "0.088842, 0.094647, 0.1048, 0.12039, 0.15056, 0.23992, 0.38791", \
+            "0.099398, 0.10619, 0.11726, 0.13321, 0.16326, 0.25233, 0.40035", \
+            "0.095876, 0.1042, 0.11749, 0.13512, 0.16566, 0.25417, 0.40184" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.017915, 0.023945, 0.036293, 0.057294, 0.10003, 0.22924, 0.44484", \
+            "0.017879, 0.023971, 0.036285, 0.057292, 0.10002, 0.22925, 0.44483", \
+            "0.017949, 0.023965, 0.036329, 0.057307, 0.10004, 0.22925, 0.44484", \
+            "0.01914, 0.025001, 0.036979, 0.057649, 0.10012, 0.22925, 0.44483", \
+            "0.022132, 0.027429, 0.038711, 0.058759, 0.10075, 0.22943, 0.44484", \
+            "0.027571, 0.032674, 0.042863, 0.061348, 0.10183, 0.22987, 0.44516", \
+            "0.0354, 0.041283, 0.051388, 0.068035, 0.10529, 0.23046, 0.44555" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.07415, 0.07804, 0.084251, 0.092286, 0.10482, 0.13413, 0.17616", \
+            "0.077641, 0.081521, 0.087727, 0.095759, 0.10829, 0.1376, 0.17963", \
+            "0.089191, 0.093059, 0.099243, 0.10726, 0.1198, 0.14911, 0.19115", \
+            "0.10963, 0.11348, 0.11965, 0.12766, 0.1402, 0.16954, 0.21159", \
+            "0.14796, 0.15213, 0.15878, 0.16729, 0.18026, 0.20992, 0.25206", \
+            "0.20539, 0.21032, 0.21825, 0.22846, 0.24367, 0.276, 0.31941", \
+            "0.29157, 0.2974, 0.30688, 0.31925, 0.33781, 0.37557, 0.42185" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.016849, 0.019112, 0.022911, 0.028389, 0.038436, 0.067261, 0.1161", \
+            "0.016841, 0.019123, 0.022919, 0.028399, 0.038435, 0.067255, 0.1161", \
+            "0.016849, 0.019112, 0.022929, 0.028402, 0.03843, 0.067268, 0.1161", \
+            "0.016848, 0.019133, 0.022965, 0.028446, 0.03846, 0.067275, 0.1161", \
+            "0.019722, 0.022002, 0.025697, 0.030805, 0.040164, 0.068035, 0.11644", \
+            "0.026009, 0.028593, 0.032897, 0.038553, 0.04779, 0.073822, 0.12003", \
+            "0.034889, 0.037823, 0.0429, 0.049712, 0.060187, 0.085341, 0.12799" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.016365, 0.01659, 0.016973, 0.017476, 0.018111, 0.018841, 0.019178", \
+            "0.01627, 0.016493, 0.016872, 0.017354, 0.017968, 0.01871, 0.019063", \
+            "0.016031, 0.016214, 0.016517, 0.016905, 0.01744, 0.018221, 0.018673", \
+            "0.015822, 0.01594, 0.016162, 0.016467, 0.016925, 0.0177, 0.01824", \
+            "0.015812, 0.015873, 0.016007, 0.01622, 0.016576, 0.017277, 0.01786", \
+            "0.016312, 0.01631, 0.016352, 0.016461, 0.016698, 0.017261, 0.017827", \
+            "0.017995, 0.017918, 0.017857, 0.017851, 0.017941, 0.018309, 0.018784" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.027825, 0.028004, 0.02836, 0.028773, 0.029195, 0.029591, 0.029758", \
+            "0.027648, 0.027823, 0.02817, 0.028584, 0.029008, 0.029408, 0.029576", \
+            "0.027405, 0.027564, 0.027892, 0.028281, 0.028705, 0.029126, 0.029307", \
+            "0.027264, 0.027388, 0.027657, 0.028022, 0.028457, 0.028937, 0.029162", \
+            "0.027474, 0.027493, 0.02766, 0.027946, 0.028356, 0.028901, 0.029191", \
+            "0.028442, 0.028307, 0.02829, 0.028441, 0.028762, 0.029309, 0.029655", \
+            "0.030869, 0.030513, 0.030216, 0.030145, 0.030296, 0.03075, 0.031114" );
+        }
+      }
+    }
+  }
+  cell (obpcell__tiehi_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tiehi" ;
+    cell_leakage_power : -2.273e-08 ;
+    leakage_power () {
+      value : -2.273e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (HI) {
+      direction : output ;
+      function : "1" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
+  cell (obpcell__tielo_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tielo" ;
+    cell_leakage_power : 8.8367e-08 ;
+    leakage_power () {
+      value : 8.8367e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (LO) {
+      direction : output ;
+      function : "0" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
 }

@@ -682,4 +682,540 @@ library (obpcell__ss_100C_1v60) {
       voltage_name : VPWR ;
     }
   }
+  cell (obpcell__inv_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.0079284 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.0093472 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.0065096 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0030089 ;
+      rise_capacitance : 0.0030089 ;
+      fall_capacitance : 0.0030089 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.043943, 0.061049, 0.093943, 0.1479, 0.25521, 0.57648, 1.1117", \
+            "0.047819, 0.065084, 0.098268, 0.15246, 0.25995, 0.58135, 1.1166", \
+            "0.061414, 0.078531, 0.1119, 0.16644, 0.2743, 0.59604, 1.1314", \
+            "0.085851, 0.10261, 0.13575, 0.19034, 0.29847, 0.62061, 1.1562", \
+            "0.12673, 0.15008, 0.18492, 0.23924, 0.34735, 0.66985, 1.2057", \
+            "0.188, 0.22392, 0.27611, 0.33873, 0.44644, 0.7689, 1.305", \
+            "0.27921, 0.33474, 0.41518, 0.51071, 0.64551, 0.96814, 1.5042" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.038218, 0.060917, 0.10638, 0.18219, 0.33381, 0.78868, 1.5468", \
+            "0.038217, 0.060914, 0.10639, 0.18219, 0.33381, 0.78868, 1.5468", \
+            "0.038208, 0.060922, 0.10638, 0.18219, 0.33381, 0.78868, 1.5468", \
+            "0.043164, 0.062437, 0.10638, 0.18219, 0.33381, 0.78868, 1.5468", \
+            "0.063599, 0.078429, 0.11355, 0.18283, 0.33381, 0.78868, 1.5468", \
+            "0.098461, 0.11917, 0.15091, 0.20484, 0.33768, 0.78868, 1.5468", \
+            "0.1552, 0.18576, 0.23049, 0.28662, 0.38928, 0.79164, 1.5468" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.024266, 0.032303, 0.04786, 0.073484, 0.12452, 0.27743, 0.5322", \
+            "0.02814, 0.036302, 0.051975, 0.077665, 0.12875, 0.28169, 0.53647", \
+            "0.040217, 0.048584, 0.064428, 0.090262, 0.14146, 0.29448, 0.54929", \
+            "0.055005, 0.067298, 0.085539, 0.11143, 0.16272, 0.31583, 0.57068", \
+            "0.074453, 0.092814, 0.12002, 0.15329, 0.20542, 0.35857, 0.61344", \
+            "0.098244, 0.12591, 0.16667, 0.21615, 0.28755, 0.44442, 0.69919", \
+            "0.12248, 0.16466, 0.22636, 0.30063, 0.40678, 0.61457, 0.87125" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.017353, 0.027599, 0.0481, 0.082332, 0.1508, 0.35622, 0.6986", \
+            "0.017333, 0.027588, 0.04811, 0.082335, 0.1508, 0.35622, 0.6986", \
+            "0.020144, 0.028697, 0.048082, 0.082335, 0.1508, 0.35622, 0.6986", \
+            "0.030088, 0.038001, 0.053253, 0.083506, 0.1508, 0.35622, 0.6986", \
+            "0.046612, 0.057418, 0.074371, 0.09833, 0.15558, 0.35622, 0.6986", \
+            "0.074228, 0.089427, 0.11259, 0.14234, 0.18997, 0.36243, 0.6986", \
+            "0.12027, 0.14248, 0.1753, 0.21626, 0.27837, 0.42307, 0.71331" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.0071268, 0.0072385, 0.0073203, 0.0073651, 0.007393, 0.0074117, 0.0067088", \
+            "0.0069775, 0.0071138, 0.007236, 0.007313, 0.0073648, 0.0074016, 0.0066912", \
+            "0.0067786, 0.0069023, 0.0070534, 0.0071787, 0.0072806, 0.007363, 0.0066256", \
+            "0.0066719, 0.0067606, 0.0068909, 0.0070286, 0.0071683, 0.0073037, 0.0065104", \
+            "0.0066219, 0.0066737, 0.0067605, 0.0068718, 0.0070181, 0.0072048, 0.0062576", \
+            "0.0066491, 0.0066647, 0.0067032, 0.0067664, 0.0068734, 0.007067, 0.0056304", \
+            "0.0068131, 0.0067878, 0.0067699, 0.006773, 0.0068099, 0.0069312, 0.0035136" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.00030859, -0.00024235, -0.00019969, -0.0001785, -0.00016627, -0.00015833, -0.00015554", \
+            "-0.00041945, -0.00031957, -0.00024702, -0.00020804, -0.00018428, -0.0001684, -0.00016281", \
+            "-0.00063611, -0.00049561, -0.00036469, -0.00028275, -0.00022731, -0.00018792, -0.00017362", \
+            "-0.00080826, -0.00067102, -0.00050985, -0.00038566, -0.00029029, -0.0002168, -0.00018899", \
+            "-0.00092839, -0.00082943, -0.00068044, -0.00053178, -0.0003927, -0.00026834, -0.00021689", \
+            "-0.0009494, -0.00090394, -0.00081213, -0.00068705, -0.00053114, -0.00035173, -0.00026516", \
+            "-0.00080575, -0.00081933, -0.00080771, -0.00075674, -0.00064947, -0.00045866, -0.00033665" );
+        }
+      }
+    }
+  }
+  cell (obpcell__inv_2_hvt) {
+    area : 9.384 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.012033 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.015701 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.0083644 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0055102 ;
+      rise_capacitance : 0.0055102 ;
+      fall_capacitance : 0.0055102 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.033548, 0.042707, 0.059872, 0.08747, 0.1418, 0.30372, 0.57316", \
+            "0.037473, 0.046605, 0.063938, 0.091781, 0.14635, 0.3085, 0.57802", \
+            "0.051434, 0.060251, 0.077445, 0.10543, 0.16035, 0.32296, 0.59271", \
+            "0.074522, 0.084713, 0.10154, 0.12932, 0.18428, 0.34725, 0.61728", \
+            "0.10911, 0.12473, 0.14867, 0.17853, 0.23318, 0.3962, 0.66652", \
+            "0.16068, 0.18484, 0.22164, 0.26697, 0.33254, 0.49516, 0.76551", \
+            "0.23717, 0.27429, 0.33114, 0.401, 0.50094, 0.69462, 0.96457" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.025613, 0.037118, 0.060217, 0.098726, 0.17577, 0.40687, 0.79203", \
+            "0.025601, 0.037107, 0.060219, 0.09873, 0.17577, 0.40687, 0.79203", \
+            "0.025888, 0.037072, 0.060208, 0.098727, 0.17576, 0.40687, 0.79203", \
+            "0.03439, 0.042522, 0.061952, 0.098711, 0.17577, 0.40687, 0.79203", \
+            "0.05324, 0.062949, 0.07831, 0.10747, 0.1768, 0.40687, 0.79203", \
+            "0.083635, 0.097293, 0.11869, 0.14677, 0.20038, 0.40779, 0.79203", \
+            "0.13209, 0.15308, 0.18457, 0.22363, 0.28273, 0.44771, 0.79525" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.019323, 0.023591, 0.031628, 0.044629, 0.070322, 0.14705, 0.27479", \
+            "0.023146, 0.027486, 0.035644, 0.048745, 0.074509, 0.15129, 0.27904", \
+            "0.03407, 0.039503, 0.047975, 0.061205, 0.087115, 0.16402, 0.29183", \
+            "0.045843, 0.053932, 0.066476, 0.082267, 0.10829, 0.18532, 0.31318", \
+            "0.060753, 0.072851, 0.091596, 0.11512, 0.14973, 0.22803, 0.35592", \
+            "0.077438, 0.095789, 0.12407, 0.15935, 0.21088, 0.31321, 0.44176", \
+            "0.090578, 0.11869, 0.16184, 0.2153, 0.29273, 0.44459, 0.61155" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.011537, 0.016749, 0.027089, 0.04434, 0.078834, 0.18233, 0.35481", \
+            "0.011476, 0.016722, 0.027087, 0.044335, 0.078827, 0.18232, 0.35481", \
+            "0.016211, 0.019756, 0.028297, 0.044391, 0.078828, 0.18233, 0.35481", \
+            "0.024743, 0.029707, 0.037852, 0.050361, 0.080345, 0.18232, 0.35481", \
+            "0.039186, 0.046044, 0.057065, 0.071697, 0.095989, 0.18471, 0.35481", \
+            "0.063462, 0.073418, 0.088897, 0.10885, 0.13973, 0.21349, 0.36133", \
+            "0.10406, 0.11903, 0.14167, 0.16996, 0.21246, 0.30268, 0.42263" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.011794, 0.012029, 0.012246, 0.012385, 0.01248, 0.012547, 0.012571", \
+            "0.011511, 0.011743, 0.01201, 0.012218, 0.012379, 0.012505, 0.012552", \
+            "0.011203, 0.011368, 0.01161, 0.011865, 0.012123, 0.012373, 0.012482", \
+            "0.011063, 0.011171, 0.011344, 0.01156, 0.011838, 0.012189, 0.012371", \
+            "0.011028, 0.011083, 0.011183, 0.011325, 0.011545, 0.011926, 0.012187", \
+            "0.011142, 0.011148, 0.011175, 0.011234, 0.011355, 0.011646, 0.011931", \
+            "0.011537, 0.011486, 0.01143, 0.011392, 0.011388, 0.011494, 0.011674" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.0018926, -0.0017368, -0.0016111, -0.0015408, -0.0014972, -0.0014682, -0.0014578", \
+            "-0.0021651, -0.0019564, -0.0017602, -0.0016363, -0.0015541, -0.001497, -0.0014765", \
+            "-0.0025955, -0.0023711, -0.002094, -0.0018703, -0.0016977, -0.0015642, -0.0015135", \
+            "-0.0028755, -0.0026948, -0.0024249, -0.0021509, -0.0018943, -0.0016626, -0.0015671", \
+            "-0.0030222, -0.0029144, -0.0027213, -0.0024728, -0.0021703, -0.0018261, -0.0016615", \
+            "-0.0029728, -0.002939, -0.0028532, -0.0027051, -0.002458, -0.0020594, -0.0018136", \
+            "-0.0025912, -0.0026361, -0.0026703, -0.0026608, -0.0025705, -0.0022816, -0.0020061" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_2_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.017235 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.012787 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.021684 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0022091 ;
+      rise_capacitance : 0.0022091 ;
+      fall_capacitance : 0.0022091 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.1158, 0.12717, 0.14689, 0.17645, 0.23214, 0.39501, 0.66485", \
+            "0.12002, 0.13139, 0.15111, 0.18068, 0.23638, 0.39926, 0.66909", \
+            "0.1328, 0.14417, 0.16386, 0.19341, 0.24911, 0.41203, 0.68188", \
+            "0.1544, 0.16573, 0.18535, 0.21481, 0.27048, 0.43349, 0.70342", \
+            "0.19748, 0.20875, 0.2283, 0.25769, 0.31334, 0.47648, 0.74658", \
+            "0.26822, 0.28039, 0.30086, 0.33084, 0.38669, 0.5498, 0.82001", \
+            "0.36767, 0.38194, 0.40464, 0.43625, 0.49305, 0.65663, 0.92678" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.035086, 0.046023, 0.067625, 0.10423, 0.17939, 0.40944, 0.7946", \
+            "0.035108, 0.046018, 0.067635, 0.10423, 0.17939, 0.40944, 0.7946", \
+            "0.035116, 0.046018, 0.067641, 0.10424, 0.17939, 0.40944, 0.7946", \
+            "0.035108, 0.046043, 0.067675, 0.10427, 0.17941, 0.40944, 0.7946", \
+            "0.035519, 0.046411, 0.067949, 0.10443, 0.17947, 0.40945, 0.7946", \
+            "0.040609, 0.050934, 0.071562, 0.10687, 0.18057, 0.40953, 0.7946", \
+            "0.05108, 0.060754, 0.079911, 0.11323, 0.18449, 0.41096, 0.79507" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.15976, 0.16953, 0.18504, 0.20556, 0.23902, 0.32294, 0.45254", \
+            "0.16423, 0.17401, 0.18952, 0.21006, 0.24352, 0.32744, 0.45704", \
+            "0.17808, 0.18785, 0.20335, 0.22389, 0.25736, 0.34128, 0.47088", \
+            "0.2018, 0.21156, 0.22703, 0.24756, 0.28104, 0.36498, 0.49459", \
+            "0.25018, 0.2599, 0.27533, 0.29583, 0.32932, 0.41333, 0.54298", \
+            "0.34669, 0.35651, 0.37205, 0.39266, 0.4263, 0.51051, 0.64025", \
+            "0.50418, 0.51633, 0.53484, 0.55828, 0.59483, 0.68197, 0.81223" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.033735, 0.039966, 0.051049, 0.06805, 0.10028, 0.19679, 0.36383", \
+            "0.033757, 0.03996, 0.051063, 0.068033, 0.10028, 0.19679, 0.36383", \
+            "0.033739, 0.039966, 0.051064, 0.068048, 0.10029, 0.19679, 0.36383", \
+            "0.033762, 0.039966, 0.051076, 0.068068, 0.1003, 0.19679, 0.36383", \
+            "0.033788, 0.040057, 0.051186, 0.068181, 0.10037, 0.19681, 0.36383", \
+            "0.035498, 0.041467, 0.052263, 0.068983, 0.10088, 0.197, 0.36389", \
+            "0.047854, 0.053989, 0.064385, 0.080024, 0.11009, 0.20221, 0.36583" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.0092728, 0.0094147, 0.0096325, 0.0098706, 0.010115, 0.010344, 0.010438", \
+            "0.0092487, 0.0093905, 0.009608, 0.0098472, 0.010095, 0.010326, 0.010418", \
+            "0.0091859, 0.0093271, 0.0095378, 0.009771, 0.010019, 0.01026, 0.010355", \
+            "0.009102, 0.009233, 0.0094246, 0.0096334, 0.0098723, 0.010136, 0.010253", \
+            "0.0089524, 0.009057, 0.0092146, 0.009397, 0.0096258, 0.0099253, 0.010085", \
+            "0.0088268, 0.0089037, 0.0090274, 0.0091792, 0.0093851, 0.0096965, 0.0098944", \
+            "0.0088093, 0.0088568, 0.0089426, 0.0090584, 0.009229, 0.0095232, 0.0097344" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.014018, 0.014176, 0.014422, 0.014681, 0.014927, 0.015146, 0.015235", \
+            "0.013982, 0.014141, 0.014389, 0.014649, 0.014896, 0.015115, 0.015203", \
+            "0.013905, 0.014061, 0.014307, 0.014569, 0.014818, 0.015039, 0.015127", \
+            "0.013826, 0.013975, 0.014213, 0.014467, 0.014717, 0.014947, 0.015041", \
+            "0.013733, 0.013867, 0.014077, 0.01431, 0.014561, 0.01482, 0.014936", \
+            "0.013623, 0.013722, 0.013891, 0.014097, 0.014349, 0.014658, 0.014821", \
+            "0.013629, 0.013686, 0.0138, 0.01396, 0.014187, 0.014522, 0.014743" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_4_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.018934 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.017866 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.020002 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0027992 ;
+      rise_capacitance : 0.0027992 ;
+      fall_capacitance : 0.0027992 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.097888, 0.10685, 0.12286, 0.14733, 0.19374, 0.32908, 0.55269", \
+            "0.10201, 0.11097, 0.12697, 0.15144, 0.19787, 0.33323, 0.55684", \
+            "0.1145, 0.12345, 0.13942, 0.16384, 0.21022, 0.34564, 0.5693", \
+            "0.13557, 0.14446, 0.16032, 0.1846, 0.23089, 0.36639, 0.59022", \
+            "0.1753, 0.18423, 0.20008, 0.2243, 0.27051, 0.40607, 0.63009", \
+            "0.23357, 0.24322, 0.2599, 0.28471, 0.33126, 0.46675, 0.6908", \
+            "0.31144, 0.32254, 0.34088, 0.36694, 0.4141, 0.54983, 0.77407" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.03214, 0.041194, 0.059324, 0.090035, 0.15281, 0.344, 0.66371", \
+            "0.032132, 0.041191, 0.059326, 0.090039, 0.15281, 0.344, 0.66371", \
+            "0.032129, 0.04119, 0.059322, 0.090044, 0.15281, 0.344, 0.66371", \
+            "0.032142, 0.041228, 0.059384, 0.090091, 0.15283, 0.344, 0.66371", \
+            "0.033311, 0.042161, 0.059972, 0.090406, 0.15294, 0.344, 0.66371", \
+            "0.03793, 0.046479, 0.063708, 0.093247, 0.15454, 0.34434, 0.66371", \
+            "0.047029, 0.054983, 0.070986, 0.098786, 0.15798, 0.34596, 0.66457" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.13193, 0.13852, 0.14913, 0.1632, 0.18583, 0.24066, 0.32209", \
+            "0.13636, 0.14296, 0.15358, 0.16766, 0.19029, 0.24512, 0.32656", \
+            "0.1503, 0.15688, 0.16749, 0.18156, 0.20421, 0.25904, 0.34048", \
+            "0.17441, 0.18097, 0.19155, 0.2056, 0.22825, 0.28311, 0.36456", \
+            "0.22365, 0.23018, 0.24072, 0.25476, 0.27743, 0.33236, 0.41386", \
+            "0.31916, 0.32611, 0.33716, 0.35161, 0.37464, 0.42992, 0.51154", \
+            "0.46867, 0.47751, 0.49122, 0.50851, 0.53474, 0.59396, 0.67744" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.0277, 0.031591, 0.038644, 0.049466, 0.069651, 0.12813, 0.22793", \
+            "0.027676, 0.031594, 0.03866, 0.04945, 0.069651, 0.12812, 0.22793", \
+            "0.027696, 0.031582, 0.038662, 0.049471, 0.069647, 0.12812, 0.22793", \
+            "0.027706, 0.031609, 0.038697, 0.049509, 0.069675, 0.12813, 0.22793", \
+            "0.027768, 0.031703, 0.038815, 0.049627, 0.069749, 0.12815, 0.22793", \
+            "0.031446, 0.035078, 0.041627, 0.051793, 0.071173, 0.12877, 0.22816", \
+            "0.043843, 0.047745, 0.05436, 0.064048, 0.08226, 0.1369, 0.2328" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.011879, 0.012054, 0.012328, 0.012654, 0.013026, 0.013409, 0.013573", \
+            "0.011838, 0.012011, 0.012284, 0.012609, 0.012985, 0.013375, 0.013539", \
+            "0.01173, 0.011902, 0.012165, 0.01247, 0.012832, 0.013241, 0.013422", \
+            "0.011582, 0.011733, 0.011958, 0.012221, 0.012552, 0.012989, 0.013221", \
+            "0.01135, 0.011469, 0.011653, 0.011878, 0.012178, 0.012633, 0.012926", \
+            "0.011189, 0.011276, 0.011421, 0.011604, 0.011862, 0.012297, 0.012629", \
+            "0.011211, 0.011266, 0.011366, 0.011504, 0.011711, 0.012096, 0.012434" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.018728, 0.018916, 0.019219, 0.019532, 0.019833, 0.020097, 0.020203", \
+            "0.018655, 0.018848, 0.01915, 0.019466, 0.019768, 0.020032, 0.020138", \
+            "0.018517, 0.018704, 0.019001, 0.019316, 0.01962, 0.019891, 0.019997", \
+            "0.01839, 0.018566, 0.018846, 0.019148, 0.019453, 0.01974, 0.019856", \
+            "0.018238, 0.018388, 0.018633, 0.018907, 0.019217, 0.01955, 0.019702", \
+            "0.018103, 0.018216, 0.018405, 0.018648, 0.018954, 0.01935, 0.019562", \
+            "0.018173, 0.018234, 0.018361, 0.018546, 0.018815, 0.019234, 0.019504" );
+        }
+      }
+    }
+  }
+  cell (obpcell__tiehi_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tiehi" ;
+    cell_leakage_power : 4.243e-08 ;
+    leakage_power () {
+      value : 4.243e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (HI) {
+      direction : output ;
+      function : "1" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
+  cell (obpcell__tielo_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tielo" ;
+    cell_leakage_power : 3.0925e-08 ;
+    leakage_power () {
+      value : 3.0925e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (LO) {
+      direction : output ;
+      function : "0" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
 }

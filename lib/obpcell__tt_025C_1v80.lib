@@ -682,4 +682,540 @@ library (obpcell__tt_025C_1v80) {
       voltage_name : VPWR ;
     }
   }
+  cell (obpcell__inv_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.0046965 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.0034451 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.0059478 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.00306 ;
+      rise_capacitance : 0.00306 ;
+      fall_capacitance : 0.00306 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.031644, 0.044357, 0.068629, 0.10819, 0.18663, 0.42117, 0.81177", \
+            "0.035426, 0.048104, 0.072539, 0.11232, 0.19095, 0.42567, 0.81633", \
+            "0.048673, 0.061001, 0.085294, 0.12521, 0.20415, 0.43923, 0.83007", \
+            "0.069469, 0.084007, 0.10791, 0.14763, 0.2266, 0.46198, 0.85303", \
+            "0.1004, 0.12164, 0.15321, 0.19372, 0.27236, 0.50776, 0.89902", \
+            "0.14691, 0.17831, 0.22474, 0.28141, 0.36545, 0.60023, 0.99146", \
+            "0.21854, 0.264, 0.33238, 0.41594, 0.53651, 0.78684, 1.1773" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.027164, 0.044006, 0.077763, 0.13403, 0.24658, 0.58423, 1.147", \
+            "0.027159, 0.044003, 0.077762, 0.13403, 0.24658, 0.58423, 1.147", \
+            "0.02854, 0.044017, 0.077758, 0.13403, 0.24658, 0.58423, 1.147", \
+            "0.038277, 0.050274, 0.079359, 0.13403, 0.24658, 0.58423, 1.147", \
+            "0.056783, 0.071035, 0.09451, 0.14053, 0.24663, 0.58423, 1.147", \
+            "0.085681, 0.10569, 0.13585, 0.17549, 0.26369, 0.58423, 1.147", \
+            "0.12886, 0.15908, 0.20286, 0.25629, 0.33808, 0.60804, 1.147" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.016857, 0.022291, 0.032715, 0.049817, 0.083844, 0.18574, 0.35549", \
+            "0.020357, 0.025848, 0.036359, 0.053517, 0.087583, 0.1895, 0.35926", \
+            "0.02889, 0.036322, 0.047504, 0.064728, 0.098861, 0.20084, 0.37062", \
+            "0.036604, 0.047478, 0.063682, 0.08371, 0.11781, 0.2198, 0.38959", \
+            "0.044045, 0.059974, 0.083706, 0.11288, 0.15558, 0.25786, 0.42758", \
+            "0.047328, 0.070723, 0.10557, 0.1483, 0.21043, 0.33471, 0.50396", \
+            "0.037223, 0.071452, 0.12261, 0.18536, 0.27635, 0.45661, 0.65789" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.011086, 0.017788, 0.031336, 0.053915, 0.099062, 0.23453, 0.46032", \
+            "0.011358, 0.017776, 0.031338, 0.053913, 0.099062, 0.23453, 0.46032", \
+            "0.017346, 0.02225, 0.033178, 0.054077, 0.099059, 0.23453, 0.46032", \
+            "0.026205, 0.032986, 0.043728, 0.060406, 0.10032, 0.23453, 0.46032", \
+            "0.040614, 0.050114, 0.064622, 0.08338, 0.11565, 0.23575, 0.46032", \
+            "0.063775, 0.077538, 0.098053, 0.12373, 0.1628, 0.26185, 0.46359", \
+            "0.10123, 0.12141, 0.15118, 0.18773, 0.24177, 0.35509, 0.5184" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.0086996, 0.0088938, 0.0090565, 0.0091539, 0.0092176, 0.0092623, 0.0092034", \
+            "0.0084937, 0.008686, 0.0088927, 0.009043, 0.0091543, 0.0092383, 0.0091926", \
+            "0.0082856, 0.0084158, 0.0086044, 0.0087955, 0.0089802, 0.0091512, 0.0091404", \
+            "0.0082175, 0.0082916, 0.0084179, 0.008579, 0.0087826, 0.0090283, 0.0090558", \
+            "0.0082572, 0.0082778, 0.0083326, 0.0084253, 0.008581, 0.0088511, 0.0089064", \
+            "0.0084835, 0.0084453, 0.008419, 0.0084247, 0.0084821, 0.0086706, 0.0086562", \
+            "0.0091042, 0.0089812, 0.0088445, 0.0087302, 0.0086414, 0.0086317, 0.0081324" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.00065446, -0.00054368, -0.00046544, -0.00042523, -0.00040139, -0.00038605, -0.00038074", \
+            "-0.00082474, -0.00066994, -0.00054724, -0.0004779, -0.00043438, -0.00040504, -0.00039466", \
+            "-0.0011111, -0.00093231, -0.00074001, -0.00060637, -0.00051077, -0.00044035, -0.00041435", \
+            "-0.0012916, -0.0011443, -0.00094366, -0.00076503, -0.00061463, -0.00049014, -0.00044097", \
+            "-0.0013519, -0.0012753, -0.0011317, -0.00095684, -0.00076647, -0.00057322, -0.00048732", \
+            "-0.0012013, -0.0012126, -0.0011773, -0.0010835, -0.00092251, -0.00068842, -0.00055852", \
+            "-0.00062124, -0.00075588, -0.00087857, -0.00093923, -0.00092287, -0.00077226, -0.00063154" );
+        }
+      }
+    }
+  }
+  cell (obpcell__inv_2_hvt) {
+    area : 9.384 ;
+    cell_footprint : "inv" ;
+    cell_leakage_power : 0.0093865 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.0068835 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.011889 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0056129 ;
+      rise_capacitance : 0.0056129 ;
+      fall_capacitance : 0.0056129 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "!A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.024521, 0.03132, 0.044092, 0.064514, 0.10449, 0.22325, 0.42067", \
+            "0.028502, 0.035127, 0.047877, 0.068435, 0.10863, 0.22763, 0.42516", \
+            "0.04208, 0.048396, 0.060802, 0.081236, 0.12156, 0.24094, 0.43872", \
+            "0.059501, 0.068964, 0.083755, 0.10389, 0.14399, 0.26347, 0.46147", \
+            "0.085622, 0.099546, 0.12112, 0.14835, 0.19004, 0.30915, 0.50722", \
+            "0.12516, 0.14556, 0.17741, 0.21745, 0.27645, 0.40189, 0.59957", \
+            "0.18779, 0.21657, 0.26258, 0.32144, 0.40835, 0.58149, 0.7858" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.018382, 0.027007, 0.044268, 0.073069, 0.13065, 0.30338, 0.59126", \
+            "0.018329, 0.026993, 0.044261, 0.07307, 0.13065, 0.30338, 0.59126", \
+            "0.021518, 0.028518, 0.044301, 0.073063, 0.13065, 0.30338, 0.59126", \
+            "0.031851, 0.038369, 0.05068, 0.075228, 0.13064, 0.30338, 0.59126", \
+            "0.047433, 0.056536, 0.071307, 0.09142, 0.13787, 0.30338, 0.59126", \
+            "0.071714, 0.085057, 0.10559, 0.13196, 0.17365, 0.31411, 0.59126", \
+            "0.10773, 0.12767, 0.15849, 0.19662, 0.25291, 0.37874, 0.61534" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.013781, 0.016667, 0.022083, 0.030797, 0.047966, 0.099177, 0.1844", \
+            "0.017303, 0.020203, 0.025661, 0.034446, 0.051671, 0.10293, 0.18817", \
+            "0.023771, 0.028611, 0.036108, 0.045618, 0.062893, 0.11422, 0.1995", \
+            "0.029121, 0.036162, 0.047161, 0.061078, 0.081819, 0.13317, 0.21845", \
+            "0.033038, 0.043362, 0.059483, 0.079881, 0.11011, 0.1714, 0.2565", \
+            "0.03111, 0.046259, 0.069949, 0.09992, 0.14424, 0.23323, 0.33331", \
+            "0.013526, 0.035596, 0.070251, 0.11424, 0.17935, 0.30954, 0.45445" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.007474, 0.010881, 0.017702, 0.02915, 0.051961, 0.12044, 0.23454", \
+            "0.0082821, 0.011216, 0.017695, 0.029138, 0.051965, 0.12044, 0.23454", \
+            "0.01412, 0.017226, 0.022307, 0.031383, 0.052232, 0.12043, 0.23454", \
+            "0.021767, 0.026075, 0.032962, 0.042262, 0.058986, 0.12079, 0.23454", \
+            "0.034285, 0.040402, 0.05002, 0.062496, 0.082001, 0.13292, 0.23585", \
+            "0.05446, 0.063473, 0.077385, 0.094999, 0.12163, 0.17865, 0.26227", \
+            "0.087588, 0.10078, 0.12115, 0.14672, 0.18461, 0.26263, 0.35529" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.014443, 0.01478, 0.015145, 0.015413, 0.015612, 0.015763, 0.01582", \
+            "0.01412, 0.014393, 0.014761, 0.015101, 0.015406, 0.01567, 0.015777", \
+            "0.013846, 0.014001, 0.014253, 0.014563, 0.014944, 0.015396, 0.01562", \
+            "0.013802, 0.013878, 0.01402, 0.014226, 0.014543, 0.015062, 0.015397", \
+            "0.013962, 0.013966, 0.014003, 0.014088, 0.014265, 0.014685, 0.015075", \
+            "0.014506, 0.014429, 0.014347, 0.014293, 0.01429, 0.014457, 0.014747", \
+            "0.015892, 0.015684, 0.015428, 0.015182, 0.014929, 0.014696, 0.014695" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "-0.0028344, -0.0025949, -0.0023941, -0.0022704, -0.002191, -0.0021365, -0.0021172", \
+            "-0.0032094, -0.0029218, -0.002631, -0.0024301, -0.0022893, -0.0021878, -0.0021509", \
+            "-0.0037226, -0.0034631, -0.0031178, -0.0028, -0.0025295, -0.0023047, -0.0022161", \
+            "-0.0039638, -0.0037975, -0.0035123, -0.0031809, -0.0028237, -0.0024641, -0.0023052", \
+            "-0.0039586, -0.0038984, -0.0037522, -0.0035193, -0.0031747, -0.002706, -0.0024523", \
+            "-0.0035183, -0.0035808, -0.0036116, -0.0035649, -0.0033913, -0.0029749, -0.0026529", \
+            "-0.0021646, -0.0024022, -0.0026843, -0.0029132, -0.003065, -0.0030084, -0.0027835" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_2_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.01395 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.015189 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.012711 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0022527 ;
+      rise_capacitance : 0.0022527 ;
+      fall_capacitance : 0.0022527 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.07292, 0.080891, 0.094905, 0.11624, 0.15687, 0.27616, 0.47382", \
+            "0.076565, 0.084536, 0.098545, 0.11987, 0.16051, 0.27981, 0.47747", \
+            "0.087685, 0.09564, 0.1096, 0.13087, 0.17148, 0.29083, 0.48855", \
+            "0.10627, 0.11417, 0.12804, 0.14924, 0.18982, 0.30928, 0.5071", \
+            "0.13552, 0.14378, 0.15799, 0.17938, 0.21993, 0.33939, 0.53732", \
+            "0.17201, 0.18125, 0.19639, 0.21831, 0.25913, 0.37874, 0.57665", \
+            "0.21099, 0.22238, 0.23986, 0.2633, 0.30474, 0.42412, 0.62222" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.023734, 0.031835, 0.048073, 0.075659, 0.13221, 0.30447, 0.59237", \
+            "0.023739, 0.031833, 0.048077, 0.075667, 0.13221, 0.30447, 0.59238", \
+            "0.023733, 0.031845, 0.048083, 0.075682, 0.13222, 0.30447, 0.59237", \
+            "0.023918, 0.032024, 0.048202, 0.075751, 0.13224, 0.30447, 0.59238", \
+            "0.026444, 0.034192, 0.049861, 0.076764, 0.13264, 0.30449, 0.59238", \
+            "0.03192, 0.039088, 0.053696, 0.079461, 0.13421, 0.30504, 0.59249", \
+            "0.041549, 0.048702, 0.062111, 0.085562, 0.13739, 0.30601, 0.5932" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.10664, 0.11348, 0.12424, 0.13837, 0.16125, 0.21804, 0.30484", \
+            "0.11076, 0.11761, 0.12835, 0.14249, 0.16538, 0.22217, 0.30897", \
+            "0.12379, 0.13062, 0.14135, 0.15548, 0.17837, 0.23517, 0.32198", \
+            "0.14641, 0.15321, 0.16392, 0.17804, 0.20093, 0.25775, 0.34457", \
+            "0.19239, 0.19917, 0.20986, 0.22398, 0.24691, 0.30381, 0.39067", \
+            "0.27264, 0.2805, 0.29252, 0.30782, 0.3319, 0.38971, 0.47671", \
+            "0.39117, 0.401, 0.41595, 0.43446, 0.46198, 0.52374, 0.61234" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.023534, 0.027785, 0.035219, 0.046517, 0.067938, 0.13157, 0.24147", \
+            "0.023533, 0.027794, 0.03521, 0.046521, 0.067929, 0.13156, 0.24147", \
+            "0.023556, 0.027792, 0.035207, 0.046534, 0.067931, 0.13157, 0.24147", \
+            "0.023568, 0.027795, 0.035255, 0.046569, 0.06796, 0.13157, 0.24147", \
+            "0.023783, 0.02806, 0.035513, 0.046777, 0.068104, 0.13162, 0.24148", \
+            "0.03003, 0.034218, 0.041206, 0.051714, 0.071816, 0.13336, 0.24204", \
+            "0.040932, 0.045919, 0.053692, 0.064145, 0.083083, 0.14131, 0.24663" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.011386, 0.011568, 0.011856, 0.012182, 0.012524, 0.01285, 0.012985", \
+            "0.011344, 0.011525, 0.011811, 0.012134, 0.012477, 0.012808, 0.012946", \
+            "0.01124, 0.011413, 0.011675, 0.011969, 0.012302, 0.012659, 0.012818", \
+            "0.011081, 0.01122, 0.011435, 0.011691, 0.01201, 0.012417, 0.012627", \
+            "0.010941, 0.011041, 0.011204, 0.011416, 0.011705, 0.012136, 0.012402", \
+            "0.010948, 0.011004, 0.011114, 0.011273, 0.011513, 0.011927, 0.012233", \
+            "0.011274, 0.011284, 0.011333, 0.011429, 0.011604, 0.011961, 0.012276" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.017766, 0.017948, 0.018246, 0.018563, 0.018867, 0.019139, 0.01925", \
+            "0.017689, 0.017872, 0.018169, 0.018489, 0.018794, 0.019066, 0.019177", \
+            "0.017553, 0.017726, 0.018017, 0.018332, 0.018639, 0.018919, 0.019033", \
+            "0.017441, 0.017603, 0.017867, 0.018166, 0.018475, 0.018777, 0.018906", \
+            "0.017328, 0.017452, 0.017671, 0.017938, 0.018256, 0.018615, 0.018787", \
+            "0.017386, 0.017451, 0.017597, 0.01781, 0.018106, 0.018512, 0.018739", \
+            "0.017805, 0.017788, 0.01784, 0.017971, 0.018206, 0.018608, 0.018881" );
+        }
+      }
+    }
+  }
+  cell (obpcell__buf_4_hvt) {
+    area : 15.014 ;
+    cell_footprint : "buf" ;
+    cell_leakage_power : 0.014163 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.015141 ;
+      related_pg_pin : VPWR ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.013184 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0028504 ;
+      rise_capacitance : 0.0028504 ;
+      fall_capacitance : 0.0028504 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+    pin (X) {
+      direction : output ;
+      function : "A" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (del_7x7) {
+          values ( \
+            "0.065672, 0.072133, 0.083767, 0.10175, 0.13613, 0.2366, 0.40251", \
+            "0.069323, 0.075784, 0.087415, 0.10539, 0.13976, 0.24025, 0.40617", \
+            "0.080504, 0.086947, 0.098519, 0.1164, 0.15069, 0.25121, 0.41723", \
+            "0.09875, 0.10513, 0.11662, 0.13439, 0.16859, 0.26917, 0.43533", \
+            "0.12528, 0.13197, 0.14375, 0.16169, 0.1959, 0.29636, 0.46261", \
+            "0.15736, 0.16479, 0.1773, 0.19565, 0.22995, 0.33051, 0.49672", \
+            "0.18906, 0.19819, 0.21266, 0.23233, 0.26719, 0.36738, 0.5336" );
+        }
+        rise_transition (del_7x7) {
+          values ( \
+            "0.02229, 0.029132, 0.042903, 0.066292, 0.114, 0.25886, 0.50083", \
+            "0.022296, 0.029131, 0.042904, 0.066294, 0.11399, 0.25886, 0.50083", \
+            "0.022282, 0.029144, 0.042915, 0.066299, 0.114, 0.25886, 0.50083", \
+            "0.022605, 0.029399, 0.043084, 0.066396, 0.11404, 0.25886, 0.50083", \
+            "0.025133, 0.031593, 0.044817, 0.067575, 0.11458, 0.25889, 0.50083", \
+            "0.030255, 0.036168, 0.048442, 0.070092, 0.11605, 0.25957, 0.50109", \
+            "0.039407, 0.045284, 0.056464, 0.076047, 0.11929, 0.26051, 0.50181" );
+        }
+        cell_fall (del_7x7) {
+          values ( \
+            "0.090807, 0.095536, 0.10307, 0.11296, 0.12872, 0.16642, 0.22166", \
+            "0.09489, 0.099617, 0.10715, 0.11704, 0.1328, 0.1705, 0.22575", \
+            "0.10795, 0.11267, 0.12018, 0.13006, 0.14582, 0.18353, 0.23878", \
+            "0.13072, 0.13541, 0.1429, 0.15277, 0.16854, 0.20628, 0.26154", \
+            "0.17667, 0.18139, 0.1889, 0.19881, 0.21465, 0.25249, 0.3078", \
+            "0.25236, 0.2581, 0.26708, 0.27848, 0.29587, 0.33546, 0.39134", \
+            "0.36485, 0.37206, 0.38336, 0.3976, 0.4186, 0.46264, 0.5209" );
+        }
+        fall_transition (del_7x7) {
+          values ( \
+            "0.019858, 0.02257, 0.027368, 0.034654, 0.048184, 0.087233, 0.15357", \
+            "0.019879, 0.022576, 0.027379, 0.034646, 0.048197, 0.087226, 0.15356", \
+            "0.019881, 0.02258, 0.027402, 0.034662, 0.048207, 0.08723, 0.15356", \
+            "0.019865, 0.02261, 0.027427, 0.034705, 0.048238, 0.087235, 0.15357", \
+            "0.02071, 0.023315, 0.027975, 0.035131, 0.048513, 0.087364, 0.15361", \
+            "0.027603, 0.030398, 0.035031, 0.041684, 0.054045, 0.090899, 0.15533", \
+            "0.038313, 0.041665, 0.047107, 0.054347, 0.066436, 0.10066, 0.16193" );
+        }
+      }
+      internal_power () {
+        related_pin : "A" ;
+        related_pg_pin : VPWR ;
+        rise_power (pwr_7x7) {
+          values ( \
+            "0.014483, 0.014692, 0.015037, 0.015464, 0.015979, 0.01654, 0.01679", \
+            "0.01441, 0.014621, 0.014962, 0.015382, 0.015893, 0.016465, 0.01672", \
+            "0.01424, 0.01444, 0.014748, 0.015114, 0.015578, 0.016176, 0.016483", \
+            "0.013989, 0.014143, 0.01439, 0.014697, 0.015115, 0.015744, 0.016133", \
+            "0.013787, 0.013897, 0.014085, 0.014329, 0.014687, 0.015296, 0.015746", \
+            "0.013797, 0.01386, 0.013982, 0.014162, 0.014445, 0.014987, 0.015457", \
+            "0.014251, 0.014266, 0.014319, 0.014423, 0.014619, 0.015056, 0.015498" );
+        }
+        fall_power (pwr_7x7) {
+          values ( \
+            "0.0237, 0.023916, 0.02428, 0.024668, 0.025042, 0.025376, 0.025512", \
+            "0.023573, 0.023792, 0.02415, 0.02454, 0.024916, 0.025252, 0.025388", \
+            "0.023361, 0.023564, 0.023913, 0.024291, 0.024669, 0.025018, 0.02516", \
+            "0.023194, 0.023378, 0.023685, 0.024042, 0.024423, 0.02481, 0.024979", \
+            "0.023042, 0.023176, 0.023424, 0.023741, 0.02413, 0.024595, 0.024825", \
+            "0.023161, 0.023226, 0.023383, 0.023629, 0.023984, 0.024497, 0.024795", \
+            "0.023806, 0.023775, 0.023816, 0.023955, 0.024226, 0.02472, 0.025067" );
+        }
+      }
+    }
+  }
+  cell (obpcell__tiehi_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tiehi" ;
+    cell_leakage_power : 3.8116e-08 ;
+    leakage_power () {
+      value : 3.8116e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (HI) {
+      direction : output ;
+      function : "1" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
+  cell (obpcell__tielo_1_hvt) {
+    area : 7.5072 ;
+    cell_footprint : "tielo" ;
+    cell_leakage_power : 2.5694e-08 ;
+    leakage_power () {
+      value : 2.5694e-08 ;
+      related_pg_pin : VPWR ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : VGND ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      voltage_name : VNB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      voltage_name : VPB ;
+      physical_connection : device_layer ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : VPWR ;
+    }
+    pin (LO) {
+      direction : output ;
+      function : "0" ;
+      max_capacitance : 0.1 ;
+      related_power_pin : VPWR ;
+      related_ground_pin : VGND ;
+    }
+  }
 }

@@ -68,7 +68,7 @@ def test_sta_netlist_instantiates_every_cell():
     timed = {instance_name(s) for s in CELLS.values()
              if {p.direction for p in s.signal_pins} == {"INPUT", "OUTPUT"}}
     assert net.switching == timed
-    assert net.inputs[0] == "a" and net.outputs[0] == "y"
+    assert net.inputs[0] == "a" and "y" in net.outputs
 
 
 def test_sta_netlist_gives_extra_inputs_and_outputs_ports():
@@ -160,8 +160,9 @@ def test_resimulation_catches_a_halved_delay_table(char_report):
 
 def test_comparison_report(char_report):
     rows = char_report["comparison"]
-    assert [r["kit_name"] for r in rows] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
-                                             "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+    kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+    assert [(r["ours_name"], r["kit_name"]) for r in rows] == \
+        [(f"obpcell__{k.split('__')[1]}{fl}", k) for fl in ("", "_hvt") for k in kit]
     for r in rows:
         for who in ("ours", "kit"):
             assert all(r[who][k] > 0 for k in ("area_um2", "delay_rise_ps", "delay_fall_ps", "energy_fj"))
@@ -195,3 +196,11 @@ def test_sta_lint_sees_a_short_table_row(char_report, tmp_path):
     lib = tmp_path / "short_row.lib"
     lib.write_text(bad)
     assert sta.read_liberty(lib, tmp_path).problems
+
+
+def test_hvt_flavour_leaks_less(char_report):
+    """The low-leakage flavour must earn its name: every hvt twin leaks less than its svt cell."""
+    rows = {r["ours_name"]: r["ours"] for r in char_report["comparison"]}
+    for name, ours in rows.items():
+        if name.endswith("_hvt"):
+            assert ours["leakage_nw"] < rows[name.removesuffix("_hvt")]["leakage_nw"] / 5, name

@@ -6,7 +6,7 @@ into geometry in the row template; `devices` lists its transistors for the CDL v
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -19,6 +19,7 @@ from .row import CellFitError, check_clearances, edge_clearance, li_edge_keepout
 from .stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
 
 PREFIX = "obpcell__"
+HVT_SUFFIX = "_hvt"       # low-leakage flavour of a CMOS cell (pfet_01v8_hvt pull-ups)
 
 
 @dataclass(frozen=True)
@@ -115,6 +116,8 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
         prev = sg
         x = bb.right + dx + gap
     body.label(spec.stages[-1].out, "li1", prev.out_li)
+    if body.shapes.get("hvtp"):   # one hvtp band over every pfet: no hvtp gap narrower than hvtp.2
+        body.shapes["hvtp"] = [bbox_of(body.shapes["hvtp"])]
     first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
     g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=first.center().x)
     body_labels(t, g, width)
@@ -246,6 +249,15 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     CellSpec(PREFIX + "fill_2", "fill", "CORE SPACER", sites=2),
     CellSpec(PREFIX + "decap_7", "decap", "CORE SPACER", sites=7, decap_w_um=1.0, decap_l_um=0.5),
 )}
+
+
+def hvt_flavour(s: CellSpec) -> CellSpec:
+    """The low-leakage twin of a CMOS cell: every pull-up a pfet_01v8_hvt, the same name with
+    HVT_SUFFIX, the same footprint, so that a resizer can swap the two."""
+    return replace(s, name=s.name + HVT_SUFFIX, stages=tuple(replace(st, hvt=True) for st in s.stages))
+
+
+CELLS.update({h.name: h for h in (hvt_flavour(s) for s in list(CELLS.values()) if s.kind == "stages")})
 
 
 def spec(name: str) -> CellSpec:

@@ -63,6 +63,8 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
                    edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
     yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
+    if s.hvt:   # hvtp keeps half its spacing from the row edge (the flipped row may be svt or hvt)
+        dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
     yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
     g = Geometry()
     g.merge(n, db.Trans(0, yn), rename={"S": "VGND", "D": "_nd", "G": s.gate}, labels=False,

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..cells.library import CELLS, CellSpec
+from ..cells.library import CELLS, HVT_SUFFIX, CellSpec
 from ..dc import subckt_ports
 from ..kitxor import kit_paths, kit_widths
 from ..rules import layer
@@ -42,8 +42,10 @@ from .sta_netlist import all_cells_netlist, sdc as netlist_sdc
 ROOT = Path(__file__).resolve().parents[2]
 LIB_PREFIX = "obpcell"
 RESIM_TOLERANCE = 0.10
-COMPARE = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
-           "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4"}
+_KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
+              "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4"}
+# both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
+COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
 FOOTPRINTS = {"CORE TIEHIGH": "tiehi", "CORE TIELOW": "tielo", "CORE WELLTAP": "tap"}
 
@@ -83,7 +85,7 @@ def signed_off_cells(build: Path, names: list[str]) -> tuple[dict[str, Path], di
 def footprint(spec: CellSpec) -> str:
     if spec.lef_class in FOOTPRINTS:
         return FOOTPRINTS[spec.lef_class]
-    return spec.name.removeprefix("obpcell__").rsplit("_", 1)[0]
+    return spec.name.removeprefix("obpcell__").removesuffix(HVT_SUFFIX).rsplit("_", 1)[0]
 
 
 def simulate_all(models: list[CellModel], corners: list[str], fet_lib: Path, work: Path, jobs: int,

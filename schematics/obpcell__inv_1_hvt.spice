@@ -1,0 +1,5 @@
+* obpcell__inv_1_hvt: Y = !A. Low-leakage flavour: every pull-up is pfet_01v8_hvt. Hand-written LVS reference.
+.subckt obpcell__inv_1_hvt A Y VGND VNB VPB VPWR
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends
