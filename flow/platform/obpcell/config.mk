@@ -1,0 +1,75 @@
+# OpenROAD-flow-scripts platform for obpcell: the kit's technology LEF with our own row cells.
+# Use it from a design config.mk with
+#   export PLATFORM     = obpcell
+#   export PLATFORM_DIR = <repo>/flow/platform/obpcell
+# and OBPCELL_ROOT = <repo> (defaults to three levels above this folder).
+# The repository's own CI runs flow/block.tcl directly; it sources the same tcl files.
+
+OBPCELL_ROOT ?= $(abspath $(PLATFORM_DIR)/../../..)
+PDK          ?= sky130A
+
+export PROCESS = 130
+
+#-----------------------------------------------------
+# Tech/Libs: the kit's technology LEF (read where it lies), our cells
+#-----------------------------------------------------
+export TECH_LEF  = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+export SC_LEF    = $(OBPCELL_ROOT)/lib/obpcell.lef
+export LIB_FILES = $(OBPCELL_ROOT)/lib/obpcell__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
+# written by `make cells` (obpcell/check_cells.py stage 1)
+export GDS_FILES = $(OBPCELL_ROOT)/build/cells/obpcell.gds $(ADDITIONAL_GDS)
+
+# physical-only cells are never used for logic
+export DONT_USE_CELLS += obpcell__tap_2 obpcell__fill_1 obpcell__fill_2 obpcell__decap_7
+
+export FILL_CELLS ?= obpcell__decap_7 obpcell__fill_2 obpcell__fill_1
+
+#-----------------------------------------------------
+# Yosys
+#-----------------------------------------------------
+export TIEHI_CELL_AND_PORT    = obpcell__tiehi_1 HI
+export TIELO_CELL_AND_PORT    = obpcell__tielo_1 LO
+export MIN_BUF_CELL_AND_PORTS = obpcell__buf_2 A X
+export ABC_DRIVER_CELL        = obpcell__buf_2
+export ABC_LOAD_IN_FF         = 5
+# no latches, clock gates or adders in the library yet: no map files
+
+#-----------------------------------------------------
+# Floorplan
+#-----------------------------------------------------
+# SITE obpcell_site (0.46 x 4.08 um) is defined in lib/obpcell.lef
+export PLACE_SITE    = obpcell_site
+export IO_PLACER_H  ?= met3
+export IO_PLACER_V  ?= met2
+export PDN_TCL      ?= $(PLATFORM_DIR)/pdn.tcl
+export MAKE_TRACKS  ?= $(PLATFORM_DIR)/make_tracks.tcl
+export TAP_CELL_NAME = obpcell__tap_2
+export TAPCELL_TCL  ?= $(PLATFORM_DIR)/tapcell.tcl
+export MACRO_PLACE_HALO ?= 40 40
+
+#-----------------------------------------------------
+# Place
+#-----------------------------------------------------
+export PLACE_DENSITY ?= 0.60
+
+#-----------------------------------------------------
+# Route: li1 only inside cells
+#-----------------------------------------------------
+export MIN_ROUTING_LAYER     ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER     ?= met5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export SET_RC_TCL    ?= $(PLATFORM_DIR)/setRC.tcl
+
+#-----------------------------------------------------
+# Sign-off
+#-----------------------------------------------------
+# our own small KLayout tech (layer map for LEF/DEF); ORFS fills in the LEF files at run time
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/obpcell.lyt
+export KLAYOUT_DRC_FILE  =
+export KLAYOUT_LVS_FILE  =
+export CDL_FILE          = $(OBPCELL_ROOT)/lib/obpcell.cdl
+export PWR_NETS_VOLTAGES ?= VPWR 1.8
+export GND_NETS_VOLTAGES ?= VGND 0.0
+export IR_DROP_LAYER     ?= met1
+export REMOVE_CELLS_FOR_LEC = obpcell__tap_2*
