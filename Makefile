@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char liberty pictures test clean
+.PHONY: all venv sweep signoff cells views char liberty pictures block test clean
 
 all: signoff cells char pictures
 
@@ -49,10 +49,16 @@ char: cells
 liberty: char
 	cp $(BUILD)/char/lib/obpcell__*.lib lib/
 
+# the routed test block: every logic cell >= 2 times, OpenROAD place and route
+# (flow/block.tcl, platform flow/platform/obpcell), GDS merge, DRC x3, extraction, LVS;
+# report build/reports/block.{md,json,png}
+block: cells
+	$(PY) -m obpcell.block $(BUILD) --threads $(JOBS)
+
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
-test: signoff cells char pictures
+test: signoff cells char pictures block
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

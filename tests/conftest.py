@@ -20,16 +20,16 @@ sys.path.insert(0, str(ROOT))
 BUILD = Path(os.environ.get("OBPCELL_BUILD", ROOT / "build"))
 
 
-def _newest_source() -> float:
-    return max(p.stat().st_mtime for d in ("obpcell", "schematics") for p in (ROOT / d).rglob("*.*"))
+def _newest_source(dirs=("obpcell", "schematics")) -> float:
+    return max(p.stat().st_mtime for d in dirs for p in (ROOT / d).rglob("*.*"))
 
 
-def _fresh_report(report: Path, rebuild) -> dict:
+def _fresh_report(report: Path, rebuild, sources=("obpcell", "schematics")) -> dict:
     """The JSON report, rebuilt under a lock if missing or older than the sources."""
     BUILD.mkdir(parents=True, exist_ok=True)
     with open(BUILD / f".{report.stem}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not report.is_file() or report.stat().st_mtime < _newest_source():
+        if not report.is_file() or report.stat().st_mtime < _newest_source(sources):
             rebuild()
         return json.loads(report.read_text())
 
@@ -69,3 +69,12 @@ def char_report() -> dict:
         check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2)
         char.run(BUILD, os.cpu_count() or 2)
     return _fresh_report(BUILD / "reports" / "characterization.json", rebuild)
+
+
+@pytest.fixture(scope="session")
+def block_report(cell_signoff) -> dict:
+    """The routed block's report (make block); rebuilt if older than the sources, the flow
+    scripts or the committed views it reads."""
+    from obpcell.block.run import run_block
+    return _fresh_report(BUILD / "reports" / "block.json", lambda: run_block(BUILD, "full", "block"),
+                         sources=("obpcell", "schematics", "flow", "lib"))

@@ -1,0 +1,136 @@
+"""The routed block: acceptance from its report, the generators, and planted faults."""
+from __future__ import annotations
+
+import dataclasses
+
+import pytest
+
+from obpcell.block import faults, merge
+from obpcell.block.flow import PLATFORM_DIR, parse_drt_report, platform_config, read_config_mk
+from obpcell.block.lvs_netlist import LvsNetlistError, parse_verilog, spice_netlist
+from obpcell.block.netlist import build_netlist, logic_cells, verilog
+from obpcell.block.run import ENGINES, run_block
+from obpcell.cells.library import CELLS, Pin
+from obpcell.signoff.klayout_drc import run_klayout_drc
+from obpcell.signoff.magic_drc import run_magic_drc
+
+from conftest import BUILD, ROOT
+
+
+# ------------------------------------------------------------------ the full block (make block)
+def test_block_routes_with_zero_violations(block_report):
+    assert block_report["flow_ok"], block_report["flow_error"]
+    assert block_report["drt_violations"] == 0, block_report["drt_by_type"]
+
+
+def test_block_drc_clean_in_every_engine(block_report):
+    assert set(block_report["drc"]) == set(ENGINES)
+    assert {e: r for e, r in block_report["drc"].items() if r} == {}, block_report["drc_where"]
+
+
+def test_block_lvs_matches_routed_netlist(block_report):
+    assert block_report["lvs"] == "match", block_report["lvs_report"]
+
+
+def test_every_library_cell_in_the_block_at_least_twice(block_report):
+    assert {n: block_report["cells"].get(n, 0) for n in CELLS if block_report["cells"].get(n, 0) < 2} == {}
+
+
+def test_block_report_has_figures_and_picture(block_report):
+    r = block_report
+    assert 60 <= r["utilisation_pct"] <= 100 and r["core_area_um2"] > 0
+    assert r["wire_length_um"] > 0 and r["vias"] > 0
+    assert {"openroad", "merge", "drc", "extract", "lvs"} <= set(r["stages_s"])
+    assert r["openroad_stages_s"]["detailed_route"] >= 0
+    png = BUILD / "reports" / "block.png"
+    assert png.read_bytes()[:4] == b"\x89PNG"
+    assert (BUILD / "reports" / "block.md").is_file()
+
+
+# ------------------------------------------------------------------ generators
+def test_netlist_uses_every_logic_cell_twice_and_picks_up_new_cells():
+    counts = build_netlist().count_by_master()
+    assert {s.name for s in logic_cells()} == set(counts)
+    assert min(counts.values()) >= 2
+    # a cell added later (two inputs) is chained like the others, without changes here
+    nand = dataclasses.replace(CELLS["obpcell__inv_1"], name="obpcell__nand2_1",
+                               signal_pins=(Pin("A", "INPUT", "SIGNAL"), Pin("B", "INPUT", "SIGNAL"),
+                                            Pin("Y", "OUTPUT", "SIGNAL")), function={"Y": "!(A&B)"})
+    n = build_netlist({**CELLS, nand.name: nand})
+    assert n.count_by_master()[nand.name] >= 2
+    for i in n.instances:
+        if i.master == nand.name:
+            assert {p for p, _ in i.pins} == {"A", "B", "Y"}
+    # every net has a driver: an input port or exactly one cell output
+    v = verilog(n)
+    assert "module obpcell_block" in v and v.count("obpcell__nand2_1 ") >= 2
+
+
+def test_lvs_reference_follows_schematic_port_order_and_refuses_open_pins(tmp_path):
+    v = """module top (a, y, VPWR, VGND);
+ input a; output y; inout VPWR; inout VGND;
+ obpcell__inv_1 u1 (.A(a), .Y(y), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+ obpcell__fill_1 f1 (.VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+endmodule
+"""
+    sp = spice_netlist(parse_verilog(v, "top"), ROOT / "schematics")
+    assert ".subckt top a y VPWR VGND" in sp
+    assert "Xu1 a y VGND VGND VPWR VPWR obpcell__inv_1" in sp
+    assert ".subckt obpcell__inv_1 A Y VGND VNB VPB VPWR" in sp
+    with pytest.raises(LvsNetlistError, match="f1.*VPB"):
+        spice_netlist(parse_verilog(v.replace(".VPB(VPWR), .VPWR(VPWR));\nendmodule", ".VPWR(VPWR));\nendmodule"),
+                                    "top"), ROOT / "schematics")
+
+
+def test_platform_config_reads_our_cells_and_the_kit_tech_lef():
+    cfg = platform_config()
+    assert cfg["PLACE_SITE"] == "obpcell_site" and cfg["TAP_CELL_NAME"] == "obpcell__tap_2"
+    assert cfg["SC_LEF"] == str(ROOT / "lib" / "obpcell.lef")
+    assert cfg["TECH_LEF"].endswith("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    assert set(cfg["FILL_CELLS"].split()) == {n for n, s in CELLS.items() if s.kind in ("fill", "decap")}
+    assert read_config_mk("A = x\nexport B ?= $(A)/y\nB ?= z\nC += 1\nC += 2\n", {}) == \
+        {"A": "x", "B": "x/y", "C": "1 2"}
+
+
+def test_committed_klayout_tech_is_the_merge_settings():
+    assert (PLATFORM_DIR / "obpcell.lyt").read_text() == merge.lyt_text()
+
+
+def test_drt_report_counts_violations_by_type():
+    rpt = ("violation type: Short\n\tsrcs: a b\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
+           "violation type: Short\n\tsrcs: a c\nviolation type: Metal Spacing\n")
+    assert parse_drt_report(rpt) == {"Metal Spacing": 1, "Short": 2}
+
+
+# ------------------------------------------------------------------ planted faults
+def _output_pin(cell):
+    return next(p.name for p in CELLS[cell].signal_pins if p.direction == "OUTPUT")
+
+
+def test_moved_output_pin_in_the_lef_fails_the_block(tmp_path, cell_signoff):
+    """Output pin of inv_1 shifted by 1 um in the LEF the router reads: the LEF check names
+    it, and the small block does not pass (LVS, or the router finds no access)."""
+    lef = (ROOT / "lib" / "obpcell.lef").read_text()
+    bad = tmp_path / "moved.lef"
+    bad.write_text(faults.move_lef_pin(lef, "obpcell__inv_1", _output_pin("obpcell__inv_1"), 1.0))
+    r = run_block(tmp_path, "small", "block_moved_pin", bad, threads=2)
+    assert any("obpcell__inv_1" in p and "Y" in p for p in r.lef_problems), r.lef_problems
+    assert not r.ok
+    if r.flow_ok and r.drt_violations == 0:
+        assert r.lvs != "match"
+
+
+def test_small_block_passes_with_the_true_lef(tmp_path, cell_signoff):
+    """The control for the moved-pin fault: the same small block with lib/obpcell.lef passes."""
+    r = run_block(tmp_path, "small", "block_small", None, threads=2)
+    assert r.ok, (r.flow_error, r.drt_violations, r.drc, r.drc_where[:5], r.lvs)
+
+
+def test_met1_spacing_fault_in_the_block_gds_fails_drc(tmp_path, block_report):
+    gds = tmp_path / "fault.gds"
+    bar = faults.plant_met1_gap(block_report["gds"], "obpcell_block", gds)
+    box = (bar.left, bar.bottom, bar.right, bar.top)
+    m = run_magic_drc(gds, "obpcell_block", tmp_path / "magic")
+    k = run_klayout_drc(gds, "obpcell_block", tmp_path / "mr", "mr")
+    assert any(e.rule_id == "met1.2" for e in m.errors_in(box)), m.summary()
+    assert any(e.rule_id == "m1.2" for e in k.errors_in(box)), k.summary()
