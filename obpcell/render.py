@@ -14,7 +14,9 @@ def kit_layer_props() -> Path | None:
     return p if p and p.is_file() else None
 
 
-def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: int = 600) -> Path:
+def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: int = 600,
+               hide: tuple[tuple[int, int], ...] = ()) -> Path:
+    """`hide` lists (layer, datatype) pairs not drawn (e.g. a block's prBoundary hatch)."""
     view = lay.LayoutView()
     view.load_layout(str(gds))
     props = kit_layer_props()
@@ -24,6 +26,14 @@ def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: 
     if not layout.has_cell(cell):
         raise ValueError(f"render: no cell '{cell}' in {gds}")
     view.select_cell(layout.cell(cell).cell_index(), 0)
+    if hide:
+        it = view.begin_layers()
+        while not it.at_end():
+            lp = it.current()
+            if (lp.source_layer, lp.source_datatype) in hide:
+                lp.visible = False
+                view.set_layer_properties(it, lp)
+            it.next()
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)

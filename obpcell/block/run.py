@@ -180,7 +180,7 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
 
     log("stage 7: picture")
     png = build / "reports" / f"{name}.png"
-    _timed(res, "png", render_png, gds, top, png, 1000, 1000)
+    _timed(res, "png", render_png, gds, top, png, 1000, 1000, hide=((235, 4), (81, 4)))
     res.png = str(png)
     return _finish(build, res, t0)
 
