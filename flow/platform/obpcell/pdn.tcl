@@ -11,7 +11,8 @@ set_voltage_domain -name CORE -power VPWR -ground VGND
 
 define_pdn_grid -name grid -voltage_domains CORE -pins {met5}
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid grid -layer met4 -width 1.60 -pitch 27.60 -offset 6.90
-add_pdn_stripe -grid grid -layer met5 -width 1.60 -pitch 24.48 -offset 6.12
+# VPWR and VGND straps side by side (-spacing), so that a core of 7.2 um fits a pair
+add_pdn_stripe -grid grid -layer met4 -width 1.60 -spacing 1.70 -pitch 27.60 -offset 2.30
+add_pdn_stripe -grid grid -layer met5 -width 1.60 -spacing 1.70 -pitch 24.48 -offset 2.04
 add_pdn_connect -grid grid -layers {met1 met4}
 add_pdn_connect -grid grid -layers {met4 met5}
