@@ -108,16 +108,17 @@ def _output_pin(cell):
 
 
 def test_moved_output_pin_in_the_lef_fails_the_block(tmp_path, cell_signoff):
-    """Output pin of inv_1 shifted by 1 um in the LEF the router reads: the LEF check names
-    it, and the small block does not pass (LVS, or the router finds no access)."""
+    """Output pin of inv_1 shifted 1 um left in the LEF the router reads: the LEF check names
+    it; the router connects to the false pin without complaint, and LVS of the block fails
+    (the output net is open in the GDS)."""
     lef = (ROOT / "lib" / "obpcell.lef").read_text()
     bad = tmp_path / "moved.lef"
-    bad.write_text(faults.move_lef_pin(lef, "obpcell__inv_1", _output_pin("obpcell__inv_1"), 1.0))
+    bad.write_text(faults.move_lef_pin(lef, "obpcell__inv_1", _output_pin("obpcell__inv_1"), -1.0))
     r = run_block(tmp_path, "small", "block_moved_pin", bad, threads=2)
     assert any("obpcell__inv_1" in p and "Y" in p for p in r.lef_problems), r.lef_problems
+    assert r.flow_ok and r.drt_violations == 0, (r.flow_error, r.drt_by_type)
+    assert r.lvs not in ("match", "not run"), r.lvs
     assert not r.ok
-    if r.flow_ok and r.drt_violations == 0:
-        assert r.lvs != "match"
 
 
 def test_small_block_passes_with_the_true_lef(tmp_path, cell_signoff):

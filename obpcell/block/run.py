@@ -40,8 +40,11 @@ from obpcell.signoff.netgen_lvs import run_lvs
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "schematics"
 ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
-# the full block and the small one the planted-fault tests route
+# the full block and the small one the planted-fault tests route: netlist shape and the
+# floorplan utilisation of the logic cells (the taps come on top: in a core of 3 rows
+# they take a larger share, so the small block is floorplanned looser)
 SIZES = {"full": {"chains": 6, "passes": 2, "min_copies": 2}, "small": {"chains": 1, "passes": 1, "min_copies": 1}}
+UTIL_PCT = {"full": 65, "small": 45}
 
 
 def log(msg: str) -> None:
@@ -53,6 +56,7 @@ class BlockResult:
     name: str
     size: str
     sc_lef: str
+    floorplan_util_pct: float = 0.0
     netlist_cells: dict[str, int] = field(default_factory=dict)
     lef_problems: list[str] = field(default_factory=list)
     flow_ok: bool = False
@@ -128,7 +132,7 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     cfg = platform_config()
     cells_gds = Path(cfg["GDS_FILES"].split()[0])
     lef = Path(sc_lef).resolve() if sc_lef else Path(cfg["SC_LEF"])
-    res = BlockResult(name, size, str(lef))
+    res = BlockResult(name, size, str(lef), UTIL_PCT[size])
     if not cells_gds.is_file():
         raise SystemExit(f"block: no cell GDS at {cells_gds}: run `make cells` first")
     top = blocknet.TOP
@@ -145,7 +149,8 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     res.lef_problems = _timed(res, "lefcheck", lefcheck.check, lef.read_text(), cells_ly)
 
     log(f"stage 3: OpenROAD ({len(n.instances)} cells)")
-    fr: FlowResult = _timed(res, "openroad", run_flow, v, top, work / "openroad", sc_lef=lef, threads=threads)
+    fr: FlowResult = _timed(res, "openroad", run_flow, v, top, work / "openroad", sc_lef=lef,
+                              util_pct=UTIL_PCT[size], threads=threads)
     res.flow_ok, res.flow_error = fr.ok, fr.error
     res.cells, res.rows, res.core_um, res.die_um = fr.cells, fr.rows, list(fr.core_um), list(fr.die_um)
     res.core_area_um2 = fr.core_area_um2 if fr.core_um else None
@@ -202,7 +207,8 @@ def report_md(r: BlockResult) -> str:
              f"| rows | {r.rows} |",
              f"| core | {r.core_um} um, {r.core_area_um2} um2 |",
              f"| die | {r.die_um} um |",
-             f"| utilisation (all cells in the core) | {r.utilisation_pct} % |",
+             f"| utilisation: floorplan target (logic cells) / final (with taps) | "
+             f"{r.floorplan_util_pct:g} % / {r.utilisation_pct} % |",
              f"| wire length | {r.wire_length_um} um |",
              f"| vias | {r.vias} |",
              f"| detailed-router violations | {r.drt_violations} {r.drt_by_type or ''} |",
