@@ -21,7 +21,9 @@ BUILD = Path(os.environ.get("OBPCELL_BUILD", ROOT / "build"))
 
 
 def _newest_source(dirs=("obpcell", "schematics")) -> float:
-    return max(p.stat().st_mtime for d in dirs for p in (ROOT / d).rglob("*.*"))
+    # compiled bytecode is not a source: a module first imported after a report was written
+    # (e.g. by `make block` after `make char`) must not make that report look stale
+    return max(p.stat().st_mtime for d in dirs for p in (ROOT / d).rglob("*.*") if "__pycache__" not in p.parts)
 
 
 def _fresh_report(report: Path, rebuild, sources=("obpcell", "schematics")) -> dict:
