@@ -4,8 +4,9 @@ Every cell of `CELLS` that has a logic function is instantiated at least `min_co
 times, so a cell added to the library later is routed, merged and LVS-checked in the
 block without touching this file. Cells with inputs form chains: each chain starts at an
 input port and passes through every such cell in turn (rotated per chain so that every
-pair of cells meets as driver and load); the chain ends at an output port. Cells without
-inputs (ties) drive output ports. Physical cells (tap, fill, decap) are added by the
+pair of cells meets as driver and load); the chain ends at an output port. One input port
+fans out to one more instance of each such cell. Cells without inputs (ties) drive output
+ports. Physical cells (tap, fill, decap) are added by the
 flow (tapcell, filler_placement), not here.
 """
 from __future__ import annotations
@@ -56,8 +57,9 @@ def _outputs(s: CellSpec) -> list[str]:
 
 
 def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, passes: int = 1,
-                  min_copies: int = 2, top: str = TOP) -> Netlist:
-    """Chains of the cells with inputs, ties on output ports.
+                  min_copies: int = 2, fanout: bool = True, top: str = TOP) -> Netlist:
+    """Chains of the cells with inputs, a fan-out net into one more of each, ties on
+    output ports.
 
     Each chain passes `passes` times through the cell list, more if needed for every cell
     with inputs to appear at least `min_copies` times; a multi-input cell takes its extra
@@ -93,6 +95,17 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
             last = insts[-1]
             insts[-1] = Instance(last.name, last.master,
                                  tuple((pin, port_out if net == history[-1] else net) for pin, net in last.pins))
+    if gates and fanout:
+        # one net driving an input of every cell with inputs: a multi-pin net across the block
+        inputs.append("fan_in")
+        for k, s in enumerate(gates):
+            name = f"f{k}_{s.name.removeprefix('obpcell__')}"
+            outs = _outputs(s)
+            port = f"fan_out{k}"
+            outputs.append(port)
+            insts.append(Instance(name, s.name, tuple([(pin, "fan_in") for pin in _inputs(s)] +
+                                                      [(o, port if j == 0 else f"n_{name}_{o}")
+                                                       for j, o in enumerate(outs)])))
     for s in ties:
         for k in range(min_copies):
             name = f"t{k}_{s.name.removeprefix('obpcell__')}"

@@ -43,7 +43,7 @@ ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 # the full block and the small one the planted-fault tests route: netlist shape and the
 # floorplan utilisation of the logic cells (the taps come on top: in a core of 3 rows
 # they take a larger share, so the small block is floorplanned looser)
-SIZES = {"full": {"chains": 6, "passes": 2, "min_copies": 2}, "small": {"chains": 1, "passes": 1, "min_copies": 1}}
+SIZES = {"full": {"chains": 12, "passes": 4, "min_copies": 2}, "small": {"chains": 1, "passes": 1, "min_copies": 1}}
 UTIL_PCT = {"full": 65, "small": 45}
 
 
