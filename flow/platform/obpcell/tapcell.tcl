@@ -22,7 +22,8 @@ proc obp_tap_columns {master_name distance_um} {
   set xs {}
   for {set x $x0} {$x + $tap_w <= $x1} {incr x $pitch} { lappend xs $x }
   set xr [expr {$x0 + (($x1 - $x0 - $tap_w) / $site_w) * $site_w}]
-  if {[lindex $xs end] < $xr} { lappend xs $xr }
+  # (unless it would overlap the last column, which is then within a tap width of the edge)
+  if {$xr >= [lindex $xs end] + $tap_w} { lappend xs $xr }
   set n 0
   foreach row $rows {
     set y      [[$row getBBox] yMin]
