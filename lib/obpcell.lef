@@ -20,6 +20,7 @@ MACRO obpcell__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.595 1.105 0.785 2.295 ;
@@ -28,6 +29,7 @@ MACRO obpcell__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.503250 ;
     PORT
       LAYER li1 ;
         RECT 1.055 0.225 1.245 3.855 ;
@@ -93,6 +95,7 @@ MACRO obpcell__inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 0.595 1.105 0.785 2.295 ;
@@ -101,6 +104,7 @@ MACRO obpcell__inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 1.055 0.225 1.245 3.855 ;
@@ -175,6 +179,7 @@ MACRO obpcell__buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.160500 ;
     PORT
       LAYER li1 ;
         RECT 0.595 1.105 0.785 2.975 ;
@@ -183,6 +188,7 @@ MACRO obpcell__buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 2.435 0.225 2.625 3.855 ;
@@ -266,6 +272,7 @@ MACRO obpcell__buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.595 1.105 0.785 2.295 ;
@@ -274,6 +281,7 @@ MACRO obpcell__buf_4
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.660000 ;
     PORT
       LAYER li1 ;
         RECT 2.435 0.225 2.625 3.755 ;
@@ -361,6 +369,7 @@ MACRO obpcell__tiehi_1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER li1 ;
         RECT 1.055 2.560 1.245 3.795 ;
@@ -425,6 +434,7 @@ MACRO obpcell__tielo_1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER li1 ;
         RECT 1.055 0.285 1.245 1.500 ;
