@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char liberty pictures block test clean
+.PHONY: all venv sweep signoff cells views char liberty pictures block block-orfs test clean
 
 all: signoff cells char pictures
 
@@ -54,6 +54,10 @@ liberty: char
 # report build/reports/block.{md,json,png}
 block: cells
 	$(PY) -m obpcell.block $(BUILD) --threads $(JOBS)
+
+# the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
+block-orfs: block
+	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
 
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)

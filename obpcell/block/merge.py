@@ -2,8 +2,9 @@
 
 Our own klayout.db script (not $FLOW_HOME/util/def2stream.py): the layer map is written
 here, from the kit's GDS numbers, and the same settings are committed as the ORFS platform's
-KLayout technology (flow/platform/obpcell/obpcell.lyt, checked by a test). Block pins get metal, a pin shape and a text label (x/20, x/16, x/5),
-the form Magic and the kit's KLayout LVS read as ports.
+KLayout technology (flow/platform/obpcell/obpcell.lyt, checked by a test). Block pins get
+metal, a pin shape and a text label (x/20, x/16, x/5), the form Magic and the kit's
+KLayout LVS read as ports.
 """
 from __future__ import annotations
 
@@ -29,8 +30,9 @@ def layer_map_text() -> str:
     """Name-based layer map for KLayout's LEF/DEF reader: `<layer>.<purpose> : gds/dt`."""
     lines = [f"{OUTLINE_NAME} : {OUTLINE[0]}/{OUTLINE[1]}"]
     for name, gl in ROUTING.items():
-        lines += [f"{name}.drawing : {gl}/{DRAWING_DT}", f"{name}.pin : {gl}/{PIN_DT}",
-                  f"{name}.label : {gl}/{LABEL_DT}"]
+        # a pin is metal too: mapped to the pin layer and (the "+" adds a target) the drawing
+        lines += [f"{name}.drawing : {gl}/{DRAWING_DT}", f"+{name}.pin : {gl}/{PIN_DT}",
+                  f"+{name}.pin : {gl}/{DRAWING_DT}", f"{name}.label : {gl}/{LABEL_DT}"]
     for name, (gl, dt) in CUTS.items():
         lines.append(f"{name}.drawing : {gl}/{dt}")
     return "\n".join(lines)
@@ -97,21 +99,6 @@ def def_options(tech_lef: Path, cell_lef: Path, cells: db.Layout) -> db.LoadLayo
     return opt
 
 
-def pin_metal(ly: db.Layout, top: db.Cell) -> int:
-    """Copy the block's pin shapes (x/16) onto the drawing layer (x/20) so that the pins are
-    metal; returns the number of shapes copied."""
-    n = 0
-    for gl in ROUTING.values():
-        pin = ly.find_layer(gl, PIN_DT)
-        if pin is None:
-            continue
-        drw = ly.layer(gl, DRAWING_DT)
-        for s in top.shapes(pin).each():
-            top.shapes(drw).insert(s)
-            n += 1
-    return n
-
-
 def missing_macros(ly: db.Layout, cells: db.Layout, top: db.Cell) -> list[str]:
     """Cells placed in the block that have no geometry from the cell GDS (empty cells)."""
     names = {c.name for c in cells.each_cell()}
@@ -145,7 +132,8 @@ def merge(def_file: Path, tech_lef: Path, cell_lef: Path, cells_gds: Path, out_g
     empty = missing_macros(ly, cells, top)
     if empty:
         raise MergeError(f"merge {def_file}: cells with no geometry: {empty}")
-    n_pins = pin_metal(ly, top)
+    n_pins = sum(top.shapes(li).size() for li in (ly.find_layer(gl, PIN_DT) for gl in ROUTING.values())
+                 if li is not None)
     ly.write(str(out_gds))
     return {"cells_placed": sum(1 for _ in top.each_inst()), "masters": sorted(placed & lib_names),
             "pin_shapes": n_pins}
