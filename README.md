@@ -16,7 +16,8 @@ make test     # the same build, then every test (this is what .ci/run calls)
 Other targets: `make char` (characterisation, Liberty, OpenSTA, comparison), `make liberty` (copy the
 characterised Liberty into the committed `lib/`), `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
 `make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell), `make views`
-(rewrite the committed `lib/` views from the cell descriptions), `make pictures`, `make clean`.
+(rewrite the committed `lib/` views from the cell descriptions), `make block` (the routed test block, below),
+`make block-orfs` (the same block through OpenROAD-flow-scripts; not part of `make test`), `make pictures`, `make clean`.
 `JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
@@ -56,6 +57,9 @@ The contact-redundancy report on any layout:
 | `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell |
 | `obpcell/signoff/openroad_lef.py` | OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
+| `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/block/merge.py`) |
+| `flow/block.tcl`, `flow/orfs/` | the OpenROAD Tcl flow of the test block (sources the platform's tcl files); an ORFS design config for the same block |
+| `obpcell/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
 | `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -242,6 +246,61 @@ Our cells are extracted with parasitics, the kit's netlists are not. The leakage
 pfet: the kit's cells use `pfet_01v8_hvt`, ours `pfet_01v8` (hvt variants are planned for v0.2). Our
 rows are 4.08 um high against the kit's 2.72 um, and every device has redundant contacts, so the area
 ratio is at least 1.5.
+
+## Routed block
+
+`make block` (after `make cells`) places and routes a block of the library's cells and signs it off;
+`make test` runs it before pytest. Report: `build/reports/block.{md,json}` and `block.png`.
+
+1. Netlist (`obpcell/block/netlist.py`, from `CELLS`, so a new cell is picked up): 12 chains that pass
+   4 times through every cell with inputs (rotated per chain), a fan-out net into one more of each,
+   and two of each tie cell on output ports.
+2. The LEF the flow reads is checked against the cells' GDS (`lefcheck`).
+3. OpenROAD (`flow/block.tcl`, settings from `flow/platform/obpcell/config.mk`): floorplan at 65 %
+   on `obpcell_site` with the core origin on the 0.46/0.34 um track grid, tracks, taps, PDN (met1
+   follow-pins, met4/met5 strap pairs, power pins on met5), global placement, detailed placement,
+   `filler_placement` with `decap_7`, `fill_2`, `fill_1`, global route, detailed route on met1-met5
+   (li1 only inside cells). DEF, ODB and the routed Verilog with power pins and every physical cell.
+4. DEF + `build/cells/obpcell.gds` merged with `klayout.db` (macros always from the GDS; block pins
+   as metal + pin shape + label).
+5. DRC of the merged GDS: Magic drc(full), kit `sky130A_mr.drc` (feol+beol), kit lydrc (FEOL on).
+6. Magic extraction of the block and netgen LVS against a SPICE netlist written from the routed
+   Verilog and the hand-written `schematics/` (a pass is netgen's unique match, read as `netgen_lvs.py` reads it).
+
+Measured (`build/reports/block.md`, 8 cores):
+
+| item | value |
+|---|---|
+| cells | 200 logic (49 each of inv_1, inv_2, buf_2, buf_4; 2 each of tiehi_1, tielo_1) + 84 tap_2, 82 fill_2, 58 fill_1, 27 decap_7 |
+| rows, core | 14 rows, 59.8 x 57.1 um = 3416 um2 |
+| utilisation | 65 % of the core by the logic cells (floorplan), 77 % with the taps |
+| wire length, vias | 1989 um, 690 vias |
+| detailed-router violations | 0 (detailed route 1.3-1.7 s) |
+| DRC Magic / KLayout mr / KLayout lydrc | 0 / 0 / 0 |
+| LVS | match: every cell compared with its schematic, then the top: 227 instances (tap and fill cells, which have no devices, flattened away), 215 nets |
+| time | 17-18 s on a quiet machine (OpenROAD 1.6 s, extraction and DRC in parallel 15.6 s), 22-27 s under load |
+
+Time added to CI: `make block` 17-27 s, the block tests 8-10 s of pytest wall time (`make test`
+took 2 min 06 s to 3 min 21 s in this session, depending on the load from other jobs).
+
+Tap placement: OpenROAD's `tapcell -distance 14` puts one tap every 28 um per row, offset by 14 um
+in alternate rows; in a 26 um wide core it left every other row without a tap. `obpcell__tap_2`'s
+li1 and mcons come to 0.09 um of the row edge, so `tapcell.tcl` places taps itself, in the same
+columns in every row (at most 14 um apart, the last flush with the core's right edge).
+
+Planted faults (`tests/test_block.py`): inv_1's output pin moved 1 um left in the LEF the router
+reads (a small block of 12 logic cells): the LEF check names the pin, the router connects to the
+false pin with 0 violations, and LVS fails (plus an li.6 error in all three DRC engines where the
+router's via lands); the same small block with the true LEF passes. A met1 bar 0.10 um beside a
+routed met1 wire in a copy of the block GDS: Magic reports met1.2 and the mr deck m1.2 at the bar.
+Unit tests cover the netlist generator (a two-input cell added to a copy of `CELLS` is chained
+without changes), the LVS reference, the `config.mk` reader and the committed `.lyt`.
+
+ORFS: `make block-orfs` runs OpenROAD-flow-scripts on the platform with the same netlist
+(`SYNTH_NETLIST_FILES`, `flow/orfs/config.mk`); measured: 21 s of tool time, 0 detailed-router
+violations, Magic and KLayout mr 0 errors on `6_final.gds`. Pitfall met: with 8 threads on a loaded
+machine, global placement of this small block spun for 35-65 s (0.01 s with one thread), so
+`block.tcl` places with one thread and routes with `JOBS`.
 
 ## Tools and versions
 
