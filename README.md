@@ -322,7 +322,7 @@ Measured (`build/reports/block.md`, 8 cores):
 | time | 17-18 s on a quiet machine (OpenROAD 1.6 s, extraction and DRC in parallel 15.6 s), 22-27 s under load |
 
 Time added to CI: `make block` 17-27 s, the block tests 8-10 s of pytest wall time (`make test`
-took 2 min 06 s to 3 min 21 s in this session, depending on the load from other jobs).
+took 1 min 56 s to 3 min 21 s in this session with the block, depending on the load from other jobs).
 
 Tap placement: OpenROAD's `tapcell -distance 14` puts one tap every 28 um per row, offset by 14 um
 in alternate rows; in a 26 um wide core it left every other row without a tap. `obpcell__tap_2`'s
