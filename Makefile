@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char liberty pictures synth test clean
+.PHONY: all venv sweep signoff cells views char liberty pictures block block-orfs synth test clean
 
 all: signoff cells char pictures synth
 
@@ -49,6 +49,16 @@ char: cells
 liberty: char
 	cp $(BUILD)/char/lib/obpcell__*.lib lib/
 
+# the routed test block: every logic cell >= 2 times, OpenROAD place and route
+# (flow/block.tcl, platform flow/platform/obpcell), GDS merge, DRC x3, extraction, LVS;
+# report build/reports/block.{md,json,png}
+block: cells
+	$(PY) -m obpcell.block $(BUILD) --threads $(JOBS)
+
+# the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
+block-orfs: block
+	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
+
 pictures: signoff
 	$(PY) -m obpcell.pictures $(BUILD)
 
@@ -57,7 +67,7 @@ pictures: signoff
 synth: $(STAMP)
 	$(PY) -m obpcell.synth $(BUILD) --jobs $(JOBS)
 
-test: signoff cells char pictures synth
+test: signoff cells char pictures block synth
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:
