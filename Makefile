@@ -26,24 +26,24 @@ $(STAMP): requirements.txt
 
 # 1. PCell sweep GDS from source
 sweep: $(STAMP)
-	$(PY) -m obpcell.sweep $(BUILD)/sweep
+	$(PY) -m obpcell.flows.sweep $(BUILD)/sweep
 
 # 2-4. DRC (Magic, two KLayout decks), extraction + LVS of every FET, cut redundancy
 signoff: $(STAMP)
-	$(PY) -m obpcell.check_pcells $(BUILD) --jobs $(JOBS)
+	$(PY) -m obpcell.flows.pcell_signoff $(BUILD) --jobs $(JOBS)
 
 # row cells: GDS, DRC in two contexts x three engines, extraction, LVS, LEF check, kit XOR,
 # redundancy, pictures, DC checks; `make cells CELL=obpcell__inv_1` signs off one cell
 cells: $(STAMP)
-	$(PY) -m obpcell.check_cells $(BUILD) --jobs $(JOBS) $(if $(CELL),--cell $(CELL))
+	$(PY) -m obpcell.flows.cell_signoff $(BUILD) --jobs $(JOBS) $(if $(CELL),--cell $(CELL))
 
 # rewrite the committed LEF, Verilog and CDL in lib/ from the cell descriptions
 views: $(STAMP)
-	$(PY) -m obpcell.check_cells $(BUILD) --write-views lib
+	$(PY) -m obpcell.flows.cell_signoff $(BUILD) --write-views lib
 
 # characterisation at tt and ss: Liberty, OpenSTA check, re-simulation, comparison with the kit
 char: cells
-	$(PY) -m obpcell.characterize $(BUILD) --jobs $(JOBS)
+	$(PY) -m obpcell.flows.characterize $(BUILD) --jobs $(JOBS)
 
 # copy the characterised Liberty files into the committed lib/
 liberty: char
@@ -53,19 +53,19 @@ liberty: char
 # (flow/block.tcl, platform flow/platform/obpcell), GDS merge, DRC x3, extraction, LVS;
 # report build/reports/block.{md,json,png}
 block: cells
-	$(PY) -m obpcell.block $(BUILD) --threads $(JOBS)
+	$(PY) -m obpcell.flows.block $(BUILD) --threads $(JOBS)
 
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
 	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
 
 pictures: signoff
-	$(PY) -m obpcell.pictures $(BUILD)
+	$(PY) -m obpcell.views.pictures $(BUILD)
 
 # synthesis of tests/cases/ onto sky130_fd_sc_hd and obpcell: SAT proof, simulation, timing, comparison
 # (obpcell is skipped, with the reason, until its Liberty holds a functionally complete set)
 synth: $(STAMP)
-	$(PY) -m obpcell.synth $(BUILD) --jobs $(JOBS)
+	$(PY) -m obpcell.flows.synth $(BUILD) --jobs $(JOBS)
 
 test: signoff cells char pictures block synth
 	$(PY) -m pytest -q -n $(JOBS) tests

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .rules import ENCLOSURE, ENCLOSURE_ONE_DIR, GRID_NM, SIZE, SPACE, RuleError, RuleTable, layer
+from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, GRID_NM, SIZE, SPACE, RuleError, RuleTable, layer
 
 CUT_LAYERS = ("licon1", "mcon", "via", "via2")
 

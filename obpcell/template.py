@@ -13,8 +13,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import Geometry
-from .rules import RuleTable, WIDTH
+from obpcell.geometry import Geometry
+from obpcell.rules import RuleTable, WIDTH
 
 SITE_NAME = "obpcell_site"
 

@@ -38,7 +38,7 @@ def _fresh_report(report: Path, rebuild, sources=("obpcell", "schematics")) -> d
 
 @pytest.fixture(scope="session")
 def pcell_signoff() -> dict:
-    from obpcell import check_pcells
+    from obpcell.flows import pcell_signoff as check_pcells
     return _fresh_report(BUILD / "reports" / "pcell_signoff.json",
                          lambda: check_pcells.run(BUILD, os.cpu_count() or 2))
 
@@ -50,7 +50,7 @@ def sweep_dir(pcell_signoff) -> Path:
 
 @pytest.fixture(scope="session")
 def cell_signoff() -> dict:
-    from obpcell import check_cells
+    from obpcell.flows import cell_signoff as check_cells
     from obpcell.cells.library import CELLS
     return _fresh_report(BUILD / "reports" / "cells_summary.json",
                          lambda: check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2))
@@ -63,9 +63,9 @@ def cell_build(cell_signoff) -> Path:
 
 @pytest.fixture(scope="session")
 def char_report() -> dict:
-    from obpcell import check_cells
+    from obpcell.flows import cell_signoff as check_cells
     from obpcell.cells.library import CELLS
-    from obpcell.characterize import run as char
+    from obpcell.flows.characterize import run as char
 
     def rebuild():   # characterisation reads what the row-cell sign-off extracted
         check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2)
@@ -77,6 +77,6 @@ def char_report() -> dict:
 def block_report(cell_signoff) -> dict:
     """The routed block's report (make block); rebuilt if older than the sources, the flow
     scripts or the committed views it reads."""
-    from obpcell.block.run import run_block
+    from obpcell.flows.block.run import run_block
     return _fresh_report(BUILD / "reports" / "block.json", lambda: run_block(BUILD, "full", "block"),
                          sources=("obpcell", "schematics", "flow", "lib"))

@@ -5,11 +5,11 @@ import dataclasses
 
 import pytest
 
-from obpcell.block import faults, merge
-from obpcell.block.flow import PLATFORM_DIR, parse_drt_report, platform_config, read_config_mk
-from obpcell.block.lvs_netlist import LvsNetlistError, parse_verilog, spice_netlist
-from obpcell.block.netlist import build_netlist, logic_cells, verilog
-from obpcell.block.run import ENGINES, run_block
+from obpcell.flows.block import faults, merge
+from obpcell.flows.block.flow import PLATFORM_DIR, parse_drt_report, platform_config, read_config_mk
+from obpcell.flows.block.lvs_netlist import LvsNetlistError, parse_verilog, spice_netlist
+from obpcell.flows.block.netlist import build_netlist, logic_cells, verilog
+from obpcell.flows.block.run import ENGINES, run_block
 from obpcell.cells.library import CELLS, Pin
 from obpcell.signoff.klayout_drc import run_klayout_drc
 from obpcell.signoff.magic_drc import run_magic_drc

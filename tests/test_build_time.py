@@ -1,6 +1,6 @@
 import time
 
-from obpcell.sweep import build_all_in_memory
+from obpcell.flows.sweep import build_all_in_memory
 
 BUDGET_S = 2.0
 

@@ -20,7 +20,7 @@ def test_unknown_cell_is_named():
 
 
 def test_unknown_cell_on_the_command_line(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "obpcell.check_cells", str(tmp_path), "--cell", "obpcell__nand9"],
+    p = subprocess.run([sys.executable, "-m", "obpcell.flows.cell_signoff", str(tmp_path), "--cell", "obpcell__nand9"],
                        capture_output=True, text=True, env={"PYTHONPATH": str(ROOT)})
     assert p.returncode == 2 and "unknown cell 'obpcell__nand9'" in p.stderr
     assert list(tmp_path.iterdir()) == []

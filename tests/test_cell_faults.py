@@ -4,10 +4,14 @@ import re
 import klayout.db as db
 import pytest
 
-from obpcell import kitxor, lefcheck, views
+from obpcell.checks import kitxor
+
+from obpcell.checks import lefcheck
+
+from obpcell.views import abstract as views
 from obpcell.cells.library import build_cell, spec
-from obpcell.check_cells import SCHEMATICS
-from obpcell.faults import delete_cuts_under_label, narrow_spacing, strap_over_pin
+from obpcell.flows.cell_signoff import SCHEMATICS
+from obpcell.checks.faults import delete_cuts_under_label, narrow_spacing, strap_over_pin
 from obpcell.rules import RuleTable
 from obpcell.signoff.pin_access import MIN_ON_GRID, run_pin_access
 from obpcell.signoff.tools import kit

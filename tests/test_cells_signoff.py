@@ -2,8 +2,8 @@
 import pytest
 
 from obpcell.cells.library import CELLS
-from obpcell.check_cells import CONTEXTS, ENGINES
-from obpcell.dc import TIE_TOLERANCE_V
+from obpcell.flows.cell_signoff import CONTEXTS, ENGINES
+from obpcell.flows.characterize.dc import TIE_TOLERANCE_V
 from obpcell.signoff.pin_access import MIN_ON_GRID, ORIENTS
 
 NAMES = sorted(CELLS)
@@ -78,7 +78,7 @@ def test_summary_table_written(cell_signoff, cell_build):
 
 
 def test_dc_verdicts_can_fail():
-    from obpcell.dc import DcResult
+    from obpcell.flows.characterize.dc import DcResult
     assert not DcResult("t", "tt_025C_1v80", "tie", 1.7985, 1.8, 0.0, None).ok      # 1.5 mV off the rail
     assert DcResult("t", "tt_025C_1v80", "tie", 1.7995, 1.8, 0.0, None).ok
     assert not DcResult("f", "tt_025C_1v80", "fill", None, None, 2e-9, None).ok    # conducts

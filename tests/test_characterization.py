@@ -5,11 +5,11 @@ from pathlib import Path
 import pytest
 
 from obpcell.cells.library import CELLS
-from obpcell.characterize.bench import CORNERS, CellModel, CharacterizationError, characterize
-from obpcell.characterize.liberty import parse, table
-from obpcell.characterize.models import write_fet_lib
-from obpcell.characterize.run import build_liberty, lib_path, resim_compare
-from obpcell.characterize.sta_netlist import all_cells_netlist, instance_name, sdc
+from obpcell.flows.characterize.bench import CORNERS, CellModel, CharacterizationError, characterize
+from obpcell.flows.characterize.liberty import parse, table
+from obpcell.flows.characterize.models import write_fet_lib
+from obpcell.flows.characterize.run import build_liberty, lib_path, resim_compare
+from obpcell.flows.characterize.sta_netlist import all_cells_netlist, instance_name, sdc
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]

@@ -87,7 +87,7 @@ def test_good_parameters_draw():
 
 def test_cli_bad_parameter_writes_nothing(tmp_path):
     out = tmp_path / "x.gds"
-    p = subprocess.run([sys.executable, "-m", "obpcell.pcell_cli", "nfet_01v8", "w_um=0.3", "l_um=0.15",
+    p = subprocess.run([sys.executable, "-m", "obpcell.pcells.cli", "nfet_01v8", "w_um=0.3", "l_um=0.15",
                         "-o", str(out)], capture_output=True, text=True, cwd=tmp_path.parent,
                        env={"PYTHONPATH": str(__import__("pathlib").Path(__file__).resolve().parents[1])})
     assert p.returncode == 2
@@ -97,7 +97,7 @@ def test_cli_bad_parameter_writes_nothing(tmp_path):
 
 def test_cli_good_parameters_write_a_gds(tmp_path):
     out = tmp_path / "x.gds"
-    p = subprocess.run([sys.executable, "-m", "obpcell.pcell_cli", "pfet_01v8_hvt", "w_um=1.0", "l_um=0.15",
+    p = subprocess.run([sys.executable, "-m", "obpcell.pcells.cli", "pfet_01v8_hvt", "w_um=1.0", "l_um=0.15",
                         "nf=2", "-o", str(out)], capture_output=True, text=True,
                        env={"PYTHONPATH": str(__import__("pathlib").Path(__file__).resolve().parents[1])})
     assert p.returncode == 0, p.stderr

@@ -3,8 +3,8 @@ from collections import Counter
 
 import pytest
 
-from obpcell.check_pcells import ENGINES, FETS
-from obpcell.sweep import CASES, MARGINS_NM
+from obpcell.flows.pcell_signoff import ENGINES, FETS
+from obpcell.flows.sweep import CASES, MARGINS_NM
 from obpcell.rules import DEFAULT_MARGIN_NM
 
 PCELLS = sorted(CASES)

@@ -4,11 +4,11 @@ import json
 import klayout.db as db
 import pytest
 
-from obpcell.faults import delete_cuts_under_label, delete_one_cut_of_pair, narrow_spacing
-from obpcell.check_pcells import check_devices
+from obpcell.checks.faults import delete_cuts_under_label, delete_one_cut_of_pair, narrow_spacing
+from obpcell.flows.pcell_signoff import check_devices
 from obpcell.pcells import PCELLS
-from obpcell.redundancy import check_cell
-from obpcell.reference import fet_reference_spice
+from obpcell.checks.redundancy import check_cell
+from obpcell.pcells.reference import fet_reference_spice
 from obpcell.rules import RuleTable
 from obpcell.signoff.drc_result import boxes_touch
 from obpcell.signoff.klayout_drc import run_klayout_drc

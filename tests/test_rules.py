@@ -72,7 +72,12 @@ def _rule_like_literals(path: Path) -> list[tuple[int, object]]:
     return bad
 
 
-@pytest.mark.parametrize("module", sorted((ROOT / "obpcell" / "pcells").glob("*.py")) +
+# the PCells' geometry; their command line and reference-netlist writer draw nothing
+NOT_GEOMETRY = {"cli.py", "reference.py"}
+
+
+@pytest.mark.parametrize("module", sorted(p for p in (ROOT / "obpcell" / "pcells").glob("*.py")
+                                          if p.name not in NOT_GEOMETRY) +
                          [ROOT / "obpcell" / "geometry.py"], ids=lambda p: p.name)
 def test_geometry_code_has_no_rule_literals(module):
     assert _rule_like_literals(module) == []

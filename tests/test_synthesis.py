@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from obpcell.synth import cells as C
-from obpcell.synth import faults, flow, library, report
-from obpcell.synth.netlist import NetlistError, check_cells, instances
-from obpcell.synth.run import DESIGNS
+from obpcell.flows.synth import cells as C
+from obpcell.flows.synth import faults, flow, library, report
+from obpcell.flows.synth.netlist import NetlistError, check_cells, instances
+from obpcell.flows.synth.run import DESIGNS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

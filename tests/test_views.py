@@ -6,13 +6,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from obpcell import views
+from obpcell.views import abstract as views
 from obpcell.cells.library import CELLS, build_cell, devices
-from obpcell.check_cells import write_views
+from obpcell.flows.cell_signoff import write_views
 from obpcell.rules import RuleTable
 from obpcell.signoff import openroad_lef
 from obpcell.template import RowTemplate
-from obpcell.lefcheck import parse_lef_pins
+from obpcell.checks.lefcheck import parse_lef_pins
 
 ROOT = Path(__file__).resolve().parents[1]
 

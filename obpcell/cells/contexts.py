@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..template import RowTemplate
+from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
 

@@ -10,13 +10,13 @@ from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, fit_cuts
-from ..pcells.fet import draw_fet, fet_params
-from ..pcells.tap import li_over_cuts
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
-from ..template import RowTemplate, frame
-from .row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
-from .stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
+from obpcell.geometry import Geometry, bbox_of, fit_cuts
+from obpcell.pcells.fet import draw_fet, fet_params
+from obpcell.pcells.tap import li_over_cuts
+from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
+from obpcell.template import RowTemplate, frame
+from obpcell.cells.row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
+from obpcell.cells.stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
 
 PREFIX = "obpcell__"
 HVT_SUFFIX = "_hvt"       # low-leakage flavour of a CMOS cell (pfet_01v8_hvt pull-ups)

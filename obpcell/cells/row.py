@@ -9,9 +9,9 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from ..geometry import Geometry, grid_floor
-from ..rules import GRID_NM, SPACE, RuleTable
-from ..template import RowTemplate, frame
+from obpcell.geometry import Geometry, grid_floor
+from obpcell.rules import GRID_NM, SPACE, RuleTable
+from obpcell.template import RowTemplate, frame
 
 # layers whose shapes keep half their spacing rule from the left and right cell edges
 EDGE_LAYERS = {"diff": "diff", "tap": "diff", "poly": "poly", "li1": "li1", "met1": "met1",

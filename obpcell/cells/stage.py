@@ -15,11 +15,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, grid_floor, grow_to_width
-from ..pcells.fet import draw_fet, fet_params
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
-from ..template import RowTemplate
-from .row import CellFitError, edge_clearance, li_edge_keepout
+from obpcell.geometry import Geometry, bbox_of, grid_floor, grow_to_width
+from obpcell.pcells.fet import draw_fet, fet_params
+from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
+from obpcell.template import RowTemplate
+from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout
 
 DEVICE_IMPLANTS = ("nsdm", "psdm", "nwell")   # drawn by the frame instead
 

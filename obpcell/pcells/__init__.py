@@ -1,9 +1,9 @@
 """Device PCells. Each module splits parameter checking (`*_params`) from geometry (`draw_*`)."""
-from .fet import draw_fet, fet_params
-from .guard_ring import draw_guard_ring, guard_ring_params
-from .params import PCellParameterError
-from .tap import draw_tap, tap_params
-from .via_stack import draw_via_stack, via_stack_params
+from obpcell.pcells.fet import draw_fet, fet_params
+from obpcell.pcells.guard_ring import draw_guard_ring, guard_ring_params
+from obpcell.pcells.params import PCellParameterError
+from obpcell.pcells.tap import draw_tap, tap_params
+from obpcell.pcells.via_stack import draw_via_stack, via_stack_params
 
 # name -> (parameter checker, drawer); the sweep and the CLI go through this registry
 PCELLS = {

@@ -17,9 +17,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, centred_1d, fit_1d, fit_cuts, grid_floor, grow_to_width
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
-from . import params as P
+from obpcell.geometry import Geometry, bbox_of, centred_1d, fit_1d, fit_cuts, grid_floor, grow_to_width
+from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
+from obpcell.pcells import params as P
 
 DEVICES = {
     "nfet_01v8": ("n", False),

@@ -10,9 +10,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, fit_1d, grid_floor
-from ..rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, RuleTable
-from . import params as P
+from obpcell.geometry import Geometry, fit_1d, grid_floor
+from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, RuleTable
+from obpcell.pcells import params as P
 
 KINDS = {"p": "psdm", "n": "nsdm"}
 MAX_NM = 200_000

@@ -5,7 +5,7 @@ legal range, and is raised before anything is drawn, so nothing half-built is wr
 """
 from __future__ import annotations
 
-from ..rules import GRID_NM, RuleTable, um_to_dbu
+from obpcell.rules import GRID_NM, RuleTable, um_to_dbu
 
 FLOAT_TOL_NM = 1e-6   # a value in um is on the nm grid if it is this close to it
 

@@ -9,9 +9,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, fit_cuts, grow_to_width
-from ..rules import AREA, ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, WIDTH, RuleTable
-from . import params as P
+from obpcell.geometry import Geometry, bbox_of, fit_cuts, grow_to_width
+from obpcell.rules import AREA, ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, WIDTH, RuleTable
+from obpcell.pcells import params as P
 
 KINDS = {"ptap": ("psdm", False), "ntap": ("nsdm", True)}
 MAX_NM = 100_000

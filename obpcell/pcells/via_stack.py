@@ -9,9 +9,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..geometry import Geometry, bbox_of, enclosure_options, fit_cuts, min_span
-from ..rules import AREA, ENCLOSURE, WIDTH, RuleTable
-from . import params as P
+from obpcell.geometry import Geometry, bbox_of, enclosure_options, fit_cuts, min_span
+from obpcell.rules import AREA, ENCLOSURE, WIDTH, RuleTable
+from obpcell.pcells import params as P
 
 CONDUCTORS = ("poly", "li1", "met1", "met2", "met3")
 # cut between CONDUCTORS[i] and CONDUCTORS[i+1], and the key its enclosure rules use

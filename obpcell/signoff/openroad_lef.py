@@ -12,7 +12,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import executable, kit
+from obpcell.signoff.tools import executable, kit
 
 TECH_LEF = Path("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
 MARK = "ANTENNA_JSON "

@@ -28,7 +28,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import executable, kit
+from obpcell.signoff.tools import executable, kit
 
 ORIENTS = ("R0", "MX")
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")

@@ -14,7 +14,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import executable, kit
+from obpcell.signoff.tools import executable, kit
 
 
 class StaError(RuntimeError):

@@ -1,5 +1,0 @@
-import sys
-
-from obpcell.block.run import main
-
-sys.exit(main())

@@ -1,0 +1,116 @@
+"""Planted faults: damaged copies of a layout that a check must catch.
+
+Each GDS function copies one cell of a GDS, damages the copy and writes it to a new file,
+returning where the damage is, so that a test can demand that a check reports it there.
+`strap_over_pin` damages a cell description instead, for the views written from it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import klayout.db as db
+
+from obpcell.cells.library import CellSpec, build_cell, spec
+from obpcell.geometry import Geometry
+from obpcell.checks.redundancy import _netlist, _regions, flat_copy, sites
+from obpcell.rules import RuleTable, SPACE, layer
+from obpcell.template import RowTemplate
+from obpcell.views.abstract import labelled_region
+
+
+@dataclass(frozen=True)
+class Fault:
+    gds: Path
+    cell: str
+    what: str
+    box_um: tuple[float, float, float, float]
+
+
+def _write(work: db.Layout, out: Path) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    work.write(str(out))
+
+
+def narrow_spacing(gds: Path, cell: str, layer_name: str, rt: RuleTable, out: Path,
+                   below_nm: int = 5) -> Fault:
+    """Widen one shape towards its nearest neighbour on `layer_name` (side by side in x)
+    until their gap is the spacing rule less `below_nm`; rule from the table, no margin."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    li = work.layer(*layer(layer_name))
+    boxes = [p.bbox() for p in db.Region(flat.shapes(li)).merged().each()]
+    rule = RuleTable(margin_nm=0).get(SPACE, layer_name)
+    best = None
+    for a in boxes:
+        for b in boxes:
+            gap = b.left - a.right
+            ylo, yhi = max(a.bottom, b.bottom), min(a.top, b.top)
+            if gap > rule - below_nm and yhi > ylo and (best is None or gap < best[0]):
+                best = (gap, a, b, ylo, yhi)
+    if best is None:
+        raise ValueError(f"no side-by-side pair on {layer_name} in {cell} to narrow")
+    gap, a, b, ylo, yhi = best
+    fill = db.Box(a.right, ylo, b.left - (rule - below_nm), yhi)
+    flat.shapes(li).insert(fill)
+    _write(work, out)
+    f = fill.to_dtype(work.dbu)
+    return Fault(out, cell, f"{layer_name} gap {gap} -> {rule - below_nm} nm",
+                 (f.right, f.bottom, f.right + (rule - below_nm) * work.dbu, f.top))
+
+
+def delete_one_cut_of_pair(gds: Path, cell: str, cut_layer: str, out: Path) -> Fault:
+    """Delete one cut from the first landing site that holds exactly two of them."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    for ld, site, cuts in sites(_regions(work, flat)):
+        if ld.cut == cut_layer and len(cuts) == 2:
+            victim = cuts[0].bbox()
+            shapes = flat.shapes(work.layer(*layer(cut_layer)))
+            for s in list(shapes.each()):
+                if s.bbox() == victim:
+                    shapes.erase(s)
+                    break
+            _write(work, out)
+            v = victim.to_dtype(work.dbu)
+            return Fault(out, cell, f"one {cut_layer} of a pair deleted", (v.left, v.bottom, v.right, v.top))
+    raise ValueError(f"no site with exactly two {cut_layer} cuts in {cell}")
+
+
+def delete_cuts_under_label(gds: Path, cell: str, label: str, cut_layer: str, out: Path) -> Fault:
+    """Delete every `cut_layer` cut on the S/D region of one terminal (e.g. all drain
+    licons): the node's only contact gone, which LVS must see as an open."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    cuts = db.Region(flat.shapes(work.layer(*layer(cut_layer))))
+    l2n, lay = _netlist(work, flat)   # the net of each cut, named by the labels
+    victims = [p.bbox() for p in cuts.each()
+               if (n := l2n.probe_net(lay[cut_layer], p.bbox().center())) and n.expanded_name() == label]
+    if not victims:
+        raise ValueError(f"no {cut_layer} on net {label} in {cell}")
+    shapes = flat.shapes(work.layer(*layer(cut_layer)))
+    for s in list(shapes.each()):
+        if s.bbox() in victims:
+            shapes.erase(s)
+    _write(work, out)
+    bb = db.Box()
+    for v in victims:
+        bb += v
+    d = bb.to_dtype(work.dbu)
+    return Fault(out, cell, f"all {cut_layer} of net {label} deleted", (d.left, d.bottom, d.right, d.top))
+
+
+def strap_over_pin(rt: RuleTable, t: RowTemplate, cell: str, pin: str,
+                   suffix: str = "_fault") -> tuple[CellSpec, Geometry, int]:
+    """A copy of `cell` named `<cell><suffix>` with a met1 box over the whole li1 shape of
+    `pin` (the old output strap): its LEF OBS then covers the pin, so no mcon can land."""
+    s = spec(cell)
+    g, width = build_cell(rt, t, s)
+    shape = labelled_region(g, "li1", pin)
+    if shape.is_empty():
+        raise ValueError(f"{cell}: no li1 shape under the label {pin}")
+    g.add("met1", shape.bbox(), pin)
+    return replace(s, name=s.name + suffix), g, width

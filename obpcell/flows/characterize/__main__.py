@@ -1,0 +1,5 @@
+import sys
+
+from obpcell.flows.characterize.run import main
+
+sys.exit(main())

@@ -1,0 +1,310 @@
+"""ngspice benches: one deck, one ngspice session per cell and corner.
+
+A deck holds many copies of the cell side by side, each with its own supply source, so
+that one transient measures a whole table: for every timing arc, one copy per (input
+slew, output load) point, driven by an input that rises and then falls. Measurement
+procedures are kept in a registry in the manner of CharLib: each writes its part of the
+deck and reads its results back.
+
+  arcs      cell_rise/fall, rise/fall_transition, internal energy, input charge
+  leakage   supply current in every input state
+  function  the outputs across every input vector, for the functional check
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from obpcell.signoff.tools import executable, kit
+from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, evaluate, vectors
+
+SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.8)
+LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+T1_NS = 0.2          # first input edge
+HOLD_NS = 5.0        # time from the first edge to the second, and from the second to the end
+FN_PERIOD_NS = 2.0   # functional check: one input vector per period
+FN_EDGE_NS = 0.05
+FN_LOAD_PF = 0.005
+SLEW_LO, SLEW_HI = 0.2, 0.8      # Liberty slew thresholds (fraction of VDD)
+FULL_SWING = 0.1                 # an output must come within 10 % of its rail
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    models: str
+    temp_c: float
+    vdd: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.8),
+    "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 100.0, 1.6),
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
+}
+
+
+class CharacterizationError(RuntimeError):
+    def __init__(self, cell: str, corner: str, what: str):
+        self.cell, self.corner, self.what = cell, corner, what
+        super().__init__(f"{cell} at {corner}: {what}")
+
+
+@dataclass(frozen=True)
+class CellModel:
+    """What the benches need to know of a cell."""
+    name: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict
+    netlist: Path            # R+C extracted (or, for the kit, its own SPICE) netlist
+    ports: tuple[str, ...]   # the subckt's port order
+
+    @property
+    def arcs(self) -> list[Arc]:
+        return find_arcs(list(self.inputs), self.functions)
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    slews_ns: tuple[float, ...]
+    loads_pf: tuple[float, ...]
+    cell_rise: list[list[float]] = field(default_factory=list)       # ns, [slew][load]
+    cell_fall: list[list[float]] = field(default_factory=list)
+    rise_transition: list[list[float]] = field(default_factory=list)
+    fall_transition: list[list[float]] = field(default_factory=list)
+    rise_energy: list[list[float]] = field(default_factory=list)     # pJ, internal (load energy removed)
+    fall_energy: list[list[float]] = field(default_factory=list)
+    rise_total_energy: list[list[float]] = field(default_factory=list)  # pJ drawn from VPWR
+    fall_total_energy: list[list[float]] = field(default_factory=list)
+    input_cap_pf: float = 0.0
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    arcs: list[ArcResult]
+    leakage_nw: list[tuple[dict, float]]       # (input state, leakage power)
+    functional: list[tuple[dict, str, int, float]]   # (inputs, output, expected, simulated V)
+
+
+# ------------------------------------------------------------------ deck pieces
+def _node(tag: str, pin: str) -> str:
+    return f"{tag}_{pin.lower()}"
+
+
+def _instance(tag: str, cell: CellModel, drive: dict[str, str]) -> list[str]:
+    """One copy of the cell on its own supply `vdd_<tag>`."""
+    conn = []
+    for p in cell.ports:
+        if p in ("VPWR", "VPB"):
+            conn.append(f"vdd_{tag}")
+        elif p in ("VGND", "VNB"):
+            conn.append("0")
+        else:
+            conn.append(drive.get(p, _node(tag, p)))
+    return [f"Vdd_{tag} vdd_{tag} 0 {{vdd}}", f"X{tag} {' '.join(conn)} {cell.name}"]
+
+
+def _ps(t_ns: float) -> str:
+    """Time in ps, rounded to 0.1 ps so that source breakpoints never fall a hair apart."""
+    return f"{round(t_ns * 1e4) / 10:g}p"
+
+
+class ArcProcedure:
+    """Delay, transition, energy and input charge over a slew x load grid, per arc."""
+    name = "arcs"
+
+    def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF):
+        self.slews, self.loads = tuple(slews_ns), tuple(loads_pf)
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        out = []
+        vh = corner.vdd / 2
+        lo, hi = SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
+        t1, t2 = T1_NS, T1_NS + HOLD_NS
+        for ai, arc in enumerate(cell.arcs):
+            for si, s in enumerate(self.slews):
+                ramp = s / (SLEW_HI - SLEW_LO)
+                for li, c in enumerate(self.loads):
+                    tag = f"a{ai}s{si}l{li}"
+                    pin, o = _node(tag, arc.pin), _node(tag, arc.out)
+                    out += _instance(tag, cell, {})
+                    out.append(f"Vin_{tag} {pin} 0 PWL(0 0 {_ps(t1)} 0 {_ps(t1 + ramp)} {{vdd}} "
+                               f"{_ps(t2)} {{vdd}} {_ps(t2 + ramp)} 0)")
+                    for sp, sv in arc.side:
+                        out.append(f"Vs_{tag}_{sp.lower()} {_node(tag, sp)} 0 {{{'vdd' if sv else 0}}}")
+                    for op in cell.outputs:
+                        out.append(f"Cl_{tag}_{op.lower()} {_node(tag, op)} 0 {c * 1e-12:g}")
+                    first, second = ("rise", "fall") if arc.unate == "positive_unate" else ("fall", "rise")
+                    out += [
+                        f".meas tran {tag}_d{first[0]} trig v({pin}) val={vh} rise=1 targ v({o}) val={vh} {first}=1",
+                        f".meas tran {tag}_d{second[0]} trig v({pin}) val={vh} fall=1 targ v({o}) val={vh} {second}=1",
+                        f".meas tran {tag}_tr trig v({o}) val={lo} rise=1 targ v({o}) val={hi} rise=1",
+                        f".meas tran {tag}_tf trig v({o}) val={hi} fall=1 targ v({o}) val={lo} fall=1",
+                        f".meas tran {tag}_e{first[0]} integ i(Vdd_{tag}) from={_ps(t1 - 0.1)} to={_ps(t2 - 0.1)}",
+                        f".meas tran {tag}_e{second[0]} integ i(Vdd_{tag}) from={_ps(t2 - 0.1)} "
+                        f"to={_ps(t2 + HOLD_NS - 0.1)}",
+                        f".meas tran {tag}_q integ i(Vin_{tag}) from={_ps(t1 - 0.05)} to={_ps(t2 - 0.1)}",
+                    ]
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict[str, float]) -> list[ArcResult]:
+        res = []
+        v = corner.vdd
+        for ai, arc in enumerate(cell.arcs):
+            r = ArcResult(arc, self.slews, self.loads)
+            for si in range(len(self.slews)):
+                rows = {k: [] for k in ("dr", "df", "tr", "tf", "er", "ef")}
+                for li, c in enumerate(self.loads):
+                    tag = f"a{ai}s{si}l{li}"
+                    for k in rows:
+                        key = f"{tag}_{k}"
+                        if key not in m:
+                            what = {"dr": "cell_rise", "df": "cell_fall", "tr": "rise_transition",
+                                    "tf": "fall_transition", "er": "rise energy", "ef": "fall energy"}[k]
+                            raise CharacterizationError(
+                                cell.name, corner.name,
+                                f"arc {arc.pin}->{arc.out} {what} at slew {self.slews[si]} ns, load "
+                                f"{c} pF: the output never crossed its threshold (no {key})")
+                        rows[k].append(m[key])
+                r.cell_rise.append([x * 1e9 for x in rows["dr"]])
+                r.cell_fall.append([x * 1e9 for x in rows["df"]])
+                r.rise_transition.append([x * 1e9 for x in rows["tr"]])
+                r.fall_transition.append([x * 1e9 for x in rows["tf"]])
+                e_r = [-x * v * 1e12 for x in rows["er"]]
+                e_f = [-x * v * 1e12 for x in rows["ef"]]
+                r.rise_total_energy.append(e_r)
+                r.fall_total_energy.append(e_f)
+                # charging the load takes C V^2 from VPWR on a rising output; the rest is internal
+                r.rise_energy.append([e - c * v * v for e, c in zip(e_r, self.loads)])
+                r.fall_energy.append(list(e_f))
+            mid = f"a{ai}s{len(self.slews) // 2}l{len(self.loads) // 2}_q"
+            r.input_cap_pf = -m[mid] / v * 1e12 if mid in m else 0.0
+            res.append(r)
+        return res
+
+
+class LeakageProcedure:
+    name = "leakage"
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        out = []
+        t_end = T1_NS + 2 * HOLD_NS
+        for j, vec in enumerate(vectors(list(cell.inputs))):
+            tag = f"lk{j}"
+            out += _instance(tag, cell, {})
+            for p, val in vec.items():
+                out.append(f"Vs_{tag}_{p.lower()} {_node(tag, p)} 0 {{{'vdd' if val else 0}}}")
+            out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(t_end - 2)} to={_ps(t_end)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict[str, float]):
+        out = []
+        for j, vec in enumerate(vectors(list(cell.inputs))):
+            key = f"lk{j}_i"
+            if key not in m:
+                raise CharacterizationError(cell.name, corner.name, f"no leakage result for state {vec}")
+            out.append((vec, -m[key] * corner.vdd * 1e9))
+        return out
+
+
+class FunctionProcedure:
+    name = "function"
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        tag = "fn"
+        out = _instance(tag, cell, {})
+        vecs = list(vectors(list(cell.inputs)))
+        for p in cell.inputs:
+            pts = ["0 0"]
+            prev = 0
+            for j, vec in enumerate(vecs):
+                t = j * FN_PERIOD_NS + T1_NS
+                if vec[p] != prev:
+                    pts += [f"{_ps(t)} {{{'vdd' if prev else 0}}}", f"{_ps(t + FN_EDGE_NS)} {{{'vdd' if vec[p] else 0}}}"]
+                    prev = vec[p]
+            out.append(f"Vf_{p.lower()} {_node(tag, p)} 0 PWL({' '.join(pts)})")
+        for o in cell.outputs:
+            out.append(f"Cl_fn_{o.lower()} {_node(tag, o)} 0 {FN_LOAD_PF * 1e-12:g}")
+            for j in range(len(vecs)):
+                out.append(f".meas tran fn{j}_{o.lower()} find v({_node(tag, o)}) "
+                           f"at={_ps((j + 1) * FN_PERIOD_NS + T1_NS - 0.2)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict[str, float]):
+        out = []
+        for j, vec in enumerate(vectors(list(cell.inputs))):
+            for o in cell.outputs:
+                key = f"fn{j}_{o.lower()}"
+                if key not in m:
+                    raise CharacterizationError(cell.name, corner.name, f"no functional result for {o} at {vec}")
+                out.append((vec, o, evaluate(cell.functions[o], vec), m[key]))
+        return out
+
+
+PROCEDURES = {p.name: p for p in (ArcProcedure, LeakageProcedure, FunctionProcedure)}
+
+
+def stop_ns(cell: CellModel) -> float:
+    return max(T1_NS + 2 * HOLD_NS, (2 ** len(cell.inputs)) * FN_PERIOD_NS + T1_NS + 0.5)
+
+
+def deck(cell: CellModel, corner: Corner, fet_lib: Path, procs: list) -> str:
+    lines = [f"* {cell.name} at {corner.name}: {', '.join(p.name for p in procs)}",
+             f".lib {fet_lib} {corner.models}",
+             f".include {cell.netlist}",
+             f".param vdd={corner.vdd}",
+             f".temp {corner.temp_c}",
+             ".options noacct"]
+    for p in procs:
+        lines += p.deck(cell, corner)
+    lines += [f".tran 2p {_ps(stop_ns(cell))}", ".end", ""]
+    return "\n".join(lines)
+
+
+_MEAS = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
+
+
+def simulate(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, workdir: Path) -> dict[str, float]:
+    """Run the deck in one ngspice session; return every measurement by name."""
+    stem = f"{cell.name}_{corner.name}_{'_'.join(p.name for p in procs)}"
+    # a folder per session: ngspice reads .spiceinit from its working folder, and a file
+    # shared by parallel sessions can be read half-written
+    workdir = (Path(workdir) / stem).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    sp = workdir / f"{stem}.sp"
+    sp.write_text(deck(cell, corner, fet_lib, procs))
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    p = subprocess.run([executable("ngspice"), "-b", str(sp)], capture_output=True, text=True,
+                       cwd=workdir, env=kit().env(), timeout=1800)
+    log = workdir / f"{stem}.log"
+    log.write_text(p.stdout + p.stderr)
+    if "Timestep too small" in p.stdout + p.stderr or p.returncode != 0:
+        raise CharacterizationError(cell.name, corner.name, f"ngspice failed (exit {p.returncode}, log {log})")
+    return {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}
+
+
+def characterize(cell: CellModel, corner: Corner, fet_lib: Path, workdir: Path,
+                 slews_ns=SLEWS_NS, loads_pf=LOADS_PF, with_function: bool = True) -> CellResult:
+    procs = [ArcProcedure(slews_ns, loads_pf), LeakageProcedure()]
+    if with_function and cell.outputs:
+        procs.append(FunctionProcedure())
+    m = simulate(cell, corner, fet_lib, procs, workdir)
+    arcs = procs[0].collect(cell, corner, m)
+    leak = procs[1].collect(cell, corner, m)
+    fn = procs[2].collect(cell, corner, m) if len(procs) > 2 else []
+    return CellResult(cell.name, corner.name, arcs, leak, fn)
+
+
+def functional_failures(r: CellResult, vdd: float) -> list[str]:
+    """Vectors whose output is not the Verilog model's value at full swing."""
+    bad = []
+    for vec, o, want, got in r.functional:
+        if (want and got < (1 - FULL_SWING) * vdd) or (not want and got > FULL_SWING * vdd):
+            bad.append(f"{r.cell} {r.corner}: {o}={got:.3f} V at {vec}, expected {want}")
+    return bad

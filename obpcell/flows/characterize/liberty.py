@@ -1,0 +1,246 @@
+"""NLDM Liberty: writing it from characterisation results, reading it back, interpolating.
+
+Written deterministically (fixed order, 5 significant digits) so that a committed file
+can be compared with a regenerated one. The reader is a small generic Liberty parser
+(groups, simple and complex attributes), enough for our files and for checks on them.
+"""
+from __future__ import annotations
+
+import bisect
+import re
+from dataclasses import dataclass, field
+
+from obpcell.flows.characterize.bench import SLEW_HI, SLEW_LO, CellResult, Corner
+
+POWER_PG = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
+            "VPB": ("nwell", "device_layer"), "VNB": ("pwell", "device_layer")}
+
+
+# Delay tables take the input slew as `input_net_transition`; OpenSTA's power model accepts
+# only `input_transition_time` there (with the other axis it stops in report_power, STA-0226).
+TEMPLATES = (("lu_table_template", "del_7x7", "input_net_transition"),
+             ("power_lut_template", "pwr_7x7", "input_transition_time"))
+
+
+def g5(v: float) -> str:
+    s = f"{v:.5g}"
+    return "0" if s in ("-0", "0") else s
+
+
+@dataclass
+class LibCell:
+    """What the writer needs of one cell beside its simulation results."""
+    name: str
+    area_um2: float
+    footprint: str
+    pg_pins: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict
+    result: CellResult | None       # None: a physical cell with no simulation (leakage 0)
+    max_capacitance_pf: float = 0.1
+
+
+def _table(name: str, template: str, rows: list[list[float]], indent: str) -> list[str]:
+    vals = ", \\\n".join(f'{indent}    "{", ".join(g5(x) for x in row)}"' for row in rows)
+    return [f"{indent}{name} ({template}) {{", f"{indent}  values ( \\", vals + " );", f"{indent}}}"]
+
+
+def _when(state: dict) -> str:
+    return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
+
+
+def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cells: list[LibCell]) -> str:
+    v = corner.vdd
+    idx1 = ", ".join(g5(s) for s in slews)
+    idx2 = ", ".join(g5(c) for c in loads)
+    L = [f"library ({lib_name}) {{",
+         "  comment : \"obpcell, characterised with ngspice on Magic R+C extracted netlists\" ;",
+         "  delay_model : table_lookup ;",
+         "  time_unit : \"1ns\" ;", "  voltage_unit : \"1V\" ;", "  current_unit : \"1mA\" ;",
+         "  pulling_resistance_unit : \"1kohm\" ;", "  leakage_power_unit : \"1nW\" ;",
+         "  capacitive_load_unit (1, pf) ;",
+         "  nom_process : 1 ;", f"  nom_temperature : {g5(corner.temp_c)} ;", f"  nom_voltage : {g5(v)} ;",
+         f"  operating_conditions ({corner.name}) {{",
+         f"    process : 1 ;", f"    temperature : {g5(corner.temp_c)} ;", f"    voltage : {g5(v)} ;", "  }",
+         f"  default_operating_conditions : {corner.name} ;",
+         "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
+         "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
+         f"  slew_lower_threshold_pct_rise : {g5(SLEW_LO * 100)} ;",
+         f"  slew_upper_threshold_pct_rise : {g5(SLEW_HI * 100)} ;",
+         f"  slew_lower_threshold_pct_fall : {g5(SLEW_LO * 100)} ;",
+         f"  slew_upper_threshold_pct_fall : {g5(SLEW_HI * 100)} ;",
+         "  slew_derate_from_library : 1 ;",
+         "  default_cell_leakage_power : 0 ;", "  default_fanout_load : 1 ;",
+         "  default_inout_pin_cap : 0 ;", "  default_input_pin_cap : 0 ;", "  default_output_pin_cap : 0 ;",
+         "  default_leakage_power_density : 0 ;", f"  default_max_transition : {g5(slews[-1])} ;"]
+    for pg, (_, _) in POWER_PG.items():
+        L.append(f"  voltage_map ({pg}, {g5(v if pg in ('VPWR', 'VPB') else 0)}) ;")
+    for kind, name, axis_1 in TEMPLATES:
+        L += [f"  {kind} ({name}) {{", f"    variable_1 : {axis_1} ;",
+              "    variable_2 : total_output_net_capacitance ;",
+              f'    index_1 ("{idx1}") ;', f'    index_2 ("{idx2}") ;', "  }"]
+    for c in cells:
+        L += _cell(c, v)
+    L.append("}")
+    return "\n".join(L) + "\n"
+
+
+def _cell(c: LibCell, v: float) -> list[str]:
+    r = c.result
+    L = [f"  cell ({c.name}) {{", f"    area : {g5(c.area_um2)} ;", f'    cell_footprint : "{c.footprint}" ;']
+    leak = r.leakage_nw if r else []
+    avg = sum(x for _, x in leak) / len(leak) if leak else 0.0
+    L.append(f"    cell_leakage_power : {g5(avg)} ;")
+    for state, val in leak:
+        L += ["    leakage_power () {"]
+        if state:
+            L.append(f'      when : "{_when(state)}" ;')
+        L += [f"      value : {g5(val)} ;", "      related_pg_pin : VPWR ;", "    }"]
+    for pg in c.pg_pins:
+        t, phys = POWER_PG[pg]
+        L += [f"    pg_pin ({pg}) {{", f"      pg_type : {t} ;", f"      voltage_name : {pg} ;"]
+        if phys:
+            L.append(f'      physical_connection : {phys} ;')
+        L.append("    }")
+    arcs = r.arcs if r else []
+    for p in c.inputs:
+        cap = max((a.input_cap_pf for a in arcs if a.arc.pin == p), default=0.0)
+        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(cap)} ;",
+              f"      rise_capacitance : {g5(cap)} ;", f"      fall_capacitance : {g5(cap)} ;",
+              "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;", "    }"]
+    for o in c.outputs:
+        L += [f"    pin ({o}) {{", "      direction : output ;", f'      function : "{c.functions[o]}" ;',
+              f"      max_capacitance : {g5(c.max_capacitance_pf)} ;",
+              "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
+        for a in arcs:
+            if a.arc.out != o:
+                continue
+            L += ["      timing () {", f'        related_pin : "{a.arc.pin}" ;',
+                  f"        timing_sense : {a.arc.unate} ;", "        timing_type : combinational ;"]
+            L += _table("cell_rise", "del_7x7", a.cell_rise, "        ")
+            L += _table("rise_transition", "del_7x7", a.rise_transition, "        ")
+            L += _table("cell_fall", "del_7x7", a.cell_fall, "        ")
+            L += _table("fall_transition", "del_7x7", a.fall_transition, "        ")
+            L += ["      }", "      internal_power () {", f'        related_pin : "{a.arc.pin}" ;',
+                  "        related_pg_pin : VPWR ;"]
+            L += _table("rise_power", "pwr_7x7", a.rise_energy, "        ")
+            L += _table("fall_power", "pwr_7x7", a.fall_energy, "        ")
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+# ------------------------------------------------------------------ reading
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def find(self, kind: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+
+_TOK = re.compile(r'\s*(?:(\\\n)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+def _lex(text: str) -> list[str]:
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    out, pos = [], 0
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                break
+            raise ValueError(f"liberty: cannot read at '{text[pos:pos + 30]}'")
+        pos = m.end()
+        if m.group(1):
+            continue
+        tok = next(g for g in m.groups()[1:] if g is not None)
+        out.append(tok)
+    return out
+
+
+def parse(text: str) -> Group:
+    toks = _lex(text)
+    pos = 0
+
+    def group_body(g: Group):
+        nonlocal pos
+        while toks[pos] != "}":
+            name = toks[pos]
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                val = toks[pos]
+                pos += 1
+                if toks[pos] == ";":
+                    pos += 1
+                g.attrs[name] = val.strip('"')
+            elif toks[pos] == "(":
+                pos += 1
+                args = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(toks[pos].strip('"'))
+                    pos += 1
+                pos += 1
+                if toks[pos] == "{":
+                    pos += 1
+                    sub = Group(name, args)
+                    group_body(sub)
+                    g.groups.append(sub)
+                else:
+                    if toks[pos] == ";":
+                        pos += 1
+                    g.attrs.setdefault(name, []).append(args)
+            else:
+                raise ValueError(f"liberty: unexpected '{toks[pos]}' after '{name}'")
+        pos += 1
+
+    name = toks[pos]
+    pos += 1
+    assert toks[pos] == "("
+    pos += 1
+    args = []
+    while toks[pos] != ")":
+        args.append(toks[pos].strip('"'))
+        pos += 1
+    pos += 2  # ) {
+    root = Group(name, args)
+    group_body(root)
+    return root
+
+
+def numbers(s: str) -> list[float]:
+    return [float(x) for x in s.replace("\\", " ").split(",") if x.strip()]
+
+
+def table(lib: Group, cell: str, out: str, related: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """(index_1, index_2, values) of one NLDM table, the indices from its template."""
+    c = lib.find("cell", cell)[0]
+    pin = c.find("pin", out)[0]
+    for t in pin.find("timing"):
+        if t.attrs.get("related_pin") == related:
+            tab = t.find(name)[0]
+            tmpl = lib.find("lu_table_template", tab.args[0])[0]
+            i1 = numbers(tmpl.attrs["index_1"][0][0])
+            i2 = numbers(tmpl.attrs["index_2"][0][0])
+            rows = [numbers(r) for r in tab.attrs["values"][0]]
+            return i1, i2, rows
+    raise KeyError(f"no timing {related}->{out} in {cell}")
+
+
+def interpolate(i1: list[float], i2: list[float], rows: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation (linear extrapolation past the edges), as STA tools do."""
+    def bracket(idx, v):
+        k = min(max(bisect.bisect_right(idx, v) - 1, 0), len(idx) - 2)
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    a, fx = bracket(i1, x)
+    b, fy = bracket(i2, y)
+    v00, v01 = rows[a][b], rows[a][b + 1]
+    v10, v11 = rows[a + 1][b], rows[a + 1][b + 1]
+    return (v00 * (1 - fx) * (1 - fy) + v10 * fx * (1 - fy) + v01 * (1 - fx) * fy + v11 * fx * fy)

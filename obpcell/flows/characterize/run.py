@@ -1,0 +1,314 @@
+"""Characterisation of the row cells at tt and ss, in numbered stages.
+
+  1. the R+C netlists that the row-cell sign-off extracted (`make cells` runs first), the
+     cell widths from the same GDS, a FET-only model library
+  2. one ngspice session per cell and corner (cells in parallel): the 7x7 tables,
+     leakage in every state, and every input vector for the functional check
+  3. the functional check against each cell's function (full-swing outputs)
+  4. one Liberty file per corner, written only when every cell succeeded
+  5. OpenSTA reads each Liberty (no warning allowed), times a netlist of every cell and
+     evaluates its power (report_power: positive total, internal power in every switching cell)
+  6. re-simulation: one arc per cell at an off-grid slew and load, within 10 % of the table
+  7. the comparison with sky130_fd_sc_hd inv_1, inv_2, buf_2, buf_4 from the same benches
+
+    python -m obpcell.flows.characterize build [--jobs N]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from obpcell.cells.library import CELLS, HVT_SUFFIX, CellSpec
+from obpcell.flows.characterize.dc import subckt_ports
+from obpcell.checks.kitxor import kit_paths, kit_widths
+from obpcell.rules import layer
+from obpcell.signoff import sta
+from obpcell.template import RowTemplate
+from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, CharacterizationError, characterize,
+                    functional_failures)
+from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, table, write_liberty
+from obpcell.flows.characterize.models import write_fet_lib
+from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
+from obpcell import REPO_ROOT
+
+ROOT = REPO_ROOT
+LIB_PREFIX = "obpcell"
+RESIM_TOLERANCE = 0.10
+_KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
+              "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4"}
+# both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
+COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
+COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
+FOOTPRINTS = {"CORE TIEHIGH": "tiehi", "CORE TIELOW": "tielo", "CORE WELLTAP": "tap"}
+
+
+def log(msg: str) -> None:
+    print(f"[characterize {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def lib_path(out_dir: Path, corner: str) -> Path:
+    return out_dir / f"{LIB_PREFIX}__{corner}.lib"
+
+
+def cell_model(spec: CellSpec, netlist: Path) -> CellModel:
+    sig_in = tuple(p.name for p in spec.signal_pins if p.direction == "INPUT")
+    sig_out = tuple(p.name for p in spec.signal_pins if p.direction == "OUTPUT")
+    return CellModel(spec.name, sig_in, sig_out, dict(spec.function), netlist,
+                     tuple(subckt_ports(netlist.read_text(), spec.name)))
+
+
+def signed_off_cells(build: Path, names: list[str]) -> tuple[dict[str, Path], dict[str, int]]:
+    """The R+C netlists and widths of the cells that `obpcell.flows.cell_signoff` built and extracted
+    in this build; characterising anything else would describe a layout not signed off."""
+    gds = build / "cells" / "obpcell.gds"
+    nets = {n: (build / "cells" / "ext" / "rc" / f"{n}.spice").resolve() for n in names}
+    missing = [n for n, p in nets.items() if not p.is_file() or not gds.is_file()
+               or p.stat().st_mtime < gds.stat().st_mtime]
+    if missing:
+        raise CharacterizationError(missing[0], "-", f"no R+C netlist from this build's row-cell sign-off for "
+                                                     f"{', '.join(missing)}: run `make cells` first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.layer(*layer("prBoundary"))
+    widths = {n: layout.cell(n).bbox_per_layer(box).width() for n in names}
+    return nets, widths
+
+
+def footprint(spec: CellSpec) -> str:
+    if spec.lef_class in FOOTPRINTS:
+        return FOOTPRINTS[spec.lef_class]
+    return spec.name.removeprefix("obpcell__").removesuffix(HVT_SUFFIX).rsplit("_", 1)[0]
+
+
+def simulate_all(models: list[CellModel], corners: list[str], fet_lib: Path, work: Path, jobs: int,
+                 **grid) -> dict[tuple[str, str], CellResult]:
+    """Stage 2: every (cell, corner) in its own ngspice session, in parallel."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {(m.name, c): pool.submit(characterize, m, CORNERS[c], fet_lib, work / c, **grid)
+                for m in models for c in corners}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: dict[str, int],
+                  corners: list[str], fet_lib: Path, work: Path, out_dir: Path, jobs: int) -> dict[str, Path]:
+    """Stages 2-4. Nothing is written unless every cell at every corner succeeded."""
+    results = simulate_all(models, corners, fet_lib, work, jobs)
+    bad = [b for (n, c), r in results.items() for b in functional_failures(r, CORNERS[c].vdd)]
+    if bad:
+        raise CharacterizationError(bad[0].split()[0], bad[0].split()[1].rstrip(":"),
+                                    "functional check failed: " + "; ".join(bad))
+    t = RowTemplate()
+    texts = {}
+    for c in corners:
+        cells = []
+        for m in models:
+            s = specs[m.name]
+            pg = tuple(p.name for p in s.pins if p.use != "SIGNAL")
+            cells.append(LibCell(m.name, widths[m.name] * t.height / 1e6, footprint(s), pg, m.inputs, m.outputs,
+                                 m.functions, results[(m.name, c)], max(LOADS_PF)))
+        texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for c, text in texts.items():
+        p = lib_path(out_dir, c)
+        tmp = p.with_name(".tmp-" + p.name)
+        tmp.write_text(text)
+        tmp.replace(p)
+        paths[c] = p
+    return paths, results
+
+
+@dataclass
+class Resim:
+    cell: str
+    corner: str
+    arc: str
+    slew_ns: float
+    load_pf: float
+    simulated: dict          # table name -> ns
+    table: dict              # table name -> interpolated ns
+    ok: bool
+
+
+def off_grid_point() -> tuple[float, float]:
+    """Between the 3rd and 4th index values of each axis (geometric mean): off the grid."""
+    return (round(math.sqrt(SLEWS_NS[2] * SLEWS_NS[3]), 4), round(math.sqrt(LOADS_PF[2] * LOADS_PF[3]), 5))
+
+
+RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def resim_compare(lib_text: str, cell: str, out: str, pin: str, slew: float, load: float,
+                  simulated: dict) -> tuple[dict, bool]:
+    lib = parse(lib_text)
+    interp = {}
+    ok = True
+    for name in RESIM_TABLES:
+        i1, i2, rows = table(lib, cell, out, pin, name)
+        interp[name] = interpolate(i1, i2, rows, slew, load)
+        if abs(interp[name] - simulated[name]) > RESIM_TOLERANCE * abs(simulated[name]):
+            ok = False
+    return interp, ok
+
+
+def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
+    """Stage 6."""
+    slew, load = off_grid_point()
+    timed = [m for m in models if m.arcs]
+    res = simulate_all(timed, list(lib_paths), fet_lib, work / "resim", jobs,
+                       slews_ns=(slew,), loads_pf=(load,), with_function=False)
+    out = []
+    for (name, c), r in sorted(res.items()):
+        a = r.arcs[0]
+        sim = {"cell_rise": a.cell_rise[0][0], "cell_fall": a.cell_fall[0][0],
+               "rise_transition": a.rise_transition[0][0], "fall_transition": a.fall_transition[0][0]}
+        interp, ok = resim_compare(lib_paths[c].read_text(), name, a.arc.out, a.arc.pin, slew, load, sim)
+        out.append(Resim(name, c, f"{a.arc.pin}->{a.arc.out}", slew, load, sim, interp, ok))
+    return out
+
+
+def kit_model(kit_cell: str, work: Path) -> CellModel:
+    """The kit cell's own SPICE subcircuit (not extracted), cut out of the kit netlist."""
+    base = kit_paths()[0].parents[1] / "spice" / "sky130_fd_sc_hd.spice"
+    text = base.read_text()
+    start = text.index(f".subckt {kit_cell} ")
+    end = text.index(".ends", start) + len(".ends")
+    work.mkdir(parents=True, exist_ok=True)
+    path = (work / f"{kit_cell}.spice").resolve()
+    path.write_text(text[start:end] + "\n")
+    ports = tuple(text[start:text.index("\n", start)].split()[2:])
+    out = "Y" if "Y" in ports else "X"
+    return CellModel(kit_cell, ("A",), (out,), {out: "!A" if out == "Y" else "A"}, path, ports)
+
+
+def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_lib: Path, work: Path,
+                     jobs: int) -> list[dict]:
+    """Stage 7: ours and the kit's through the same benches at tt, 50 ps / 10 fF."""
+    t = RowTemplate()
+    kit_w = kit_widths(kit_paths()[1])
+    pairs = [(models[o], kit_model(k, work / "kit")) for o, k in COMPARE.items() if o in models]
+    allm = [m for p in pairs for m in p]
+    res = simulate_all(allm, ["tt_025C_1v80"], fet_lib, work / "compare", jobs,
+                       slews_ns=(COMPARE_POINT[0],), loads_pf=(COMPARE_POINT[1],), with_function=False)
+    rows = []
+    for ours, theirs in pairs:
+        row = {"ours_name": ours.name, "kit_name": theirs.name}
+        for who, m, area in (("ours", ours, widths[ours.name] * t.height / 1e6),
+                             ("kit", theirs, kit_w[theirs.name] * 2720 / 1e6)):
+            r = res[(m.name, "tt_025C_1v80")]
+            a = r.arcs[0]
+            row[who] = {"area_um2": area,
+                        "delay_rise_ps": a.cell_rise[0][0] * 1e3, "delay_fall_ps": a.cell_fall[0][0] * 1e3,
+                        "slew_rise_ps": a.rise_transition[0][0] * 1e3, "slew_fall_ps": a.fall_transition[0][0] * 1e3,
+                        "energy_fj": (a.rise_total_energy[0][0] + a.fall_total_energy[0][0]) / 2 * 1e3,
+                        "leakage_nw": sum(x for _, x in r.leakage_nw) / len(r.leakage_nw)}
+        rows.append(row)
+    return rows
+
+
+COMPARE_COLUMNS = (("area_um2", "area um2"), ("delay_rise_ps", "rise delay ps"), ("delay_fall_ps", "fall delay ps"),
+                   ("slew_rise_ps", "rise slew ps"), ("slew_fall_ps", "fall slew ps"),
+                   ("energy_fj", "energy/transition fJ"), ("leakage_nw", "leakage nW"))
+
+
+def comparison_table(rows: list[dict]) -> list[str]:
+    head = "| ours / kit | " + " | ".join(h for _, h in COMPARE_COLUMNS) + " |"
+    lines = [head, "|" + "---|" * (len(COMPARE_COLUMNS) + 1)]
+    for r in rows:
+        cells = [f"{r['ours'][k]:.3g} / {r['kit'][k]:.3g} ({r['ours'][k] / r['kit'][k]:.2f}x)" if r['kit'][k] else
+                 f"{r['ours'][k]:.3g} / 0" for k, _ in COMPARE_COLUMNS]
+        lines.append(f"| `{r['ours_name']}` / `{r['kit_name']}` | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sta_check(libs: dict[str, Path], specs: list[CellSpec], work: Path) -> dict:
+    """Stage 5: strict read_liberty, then report_checks and report_power on a netlist of every cell."""
+    net = all_cells_netlist(specs)
+    work.mkdir(parents=True, exist_ok=True)
+    verilog = work / "all_cells.v"
+    verilog.write_text(net.verilog)
+    out = {}
+    for c, p in libs.items():
+        r = sta.read_liberty(p, work)
+        chk = sta.check_library(p, verilog, "all_cells", netlist_sdc(net), work / c, set(net.switching))
+        out[c] = {"read_problems": r.problems, "check_problems": chk.problems, "arrival_ns": chk.arrival_ns,
+                  "total_power_w": chk.total_power_w, "internal_power_w": chk.internal_power_w}
+        log(f"  {c}: read {len(r.problems)} warnings, check {len(chk.problems)} problems; "
+            f"a->y arrival {chk.arrival_ns} ns; report_power total {chk.total_power_w} W")
+    return out
+
+
+def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
+    t0 = time.perf_counter()
+    corners = corners or list(CORNERS)
+    work = build / "char"
+    names = list(CELLS)
+    log(f"stage 1: R+C netlists of {len(names)} cells from the row-cell sign-off, FET model library")
+    nets, widths = signed_off_cells(build, names)
+    fet_lib = write_fet_lib(work / "fetlib")
+    models = {n: cell_model(CELLS[n], nets[n]) for n in names}
+
+    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice each, {jobs} in parallel")
+    libs, results = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
+                                  work / "lib", jobs)
+    log(f"  wrote {', '.join(str(p) for p in libs.values())} ({time.perf_counter() - t0:.1f} s)")
+
+    log("stage 5: OpenSTA")
+    sta_out = sta_check(libs, [CELLS[n] for n in names], work / "sta")
+
+    log("stage 6: re-simulation at an off-grid point")
+    resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
+    for r in resim:
+        log(f"  {r.cell:18s} {r.corner} {r.arc}: " + ", ".join(
+            f"{k} {r.simulated[k] * 1e3:.1f}/{r.table[k] * 1e3:.1f} ps" for k in RESIM_TABLES) + (" ok" if r.ok else " FAIL"))
+
+    log("stage 7: comparison with sky130_fd_sc_hd")
+    comp = compare_with_kit(models, widths, fet_lib, work, jobs)
+    elapsed = time.perf_counter() - t0
+    report = {"elapsed_s": round(elapsed, 1), "corners": corners, "libs": {c: str(p) for c, p in libs.items()},
+              "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
+              "functional": {f"{n}/{c}": [[v, o, want, got] for v, o, want, got in r.functional]
+                             for (n, c), r in results.items()}}
+    write_reports(build / "reports", report)
+    log(f"done in {elapsed:.1f} s")
+    return report
+
+
+def write_reports(rep: Path, report: dict) -> None:
+    rep.mkdir(parents=True, exist_ok=True)
+    (rep / "characterization.json").write_text(json.dumps(report, indent=1))
+    slew, load = COMPARE_POINT
+    lines = ["# Comparison with sky130_fd_sc_hd", "",
+             f"tt_025C_1v80, input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF; ours from R+C extracted netlists, "
+             "the kit's from its own SPICE netlists; the same ngspice benches and FET models.", ""]
+    lines += comparison_table(report["comparison"])
+    (rep / "comparison.md").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("build", type=Path)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    a = ap.parse_args(argv)
+    try:
+        report = run(a.build, a.jobs)
+    except CharacterizationError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    bad_sta = any(v["read_problems"] or v["check_problems"] or not v["arrival_ns"] for v in report["sta"].values())
+    bad_resim = [r for r in report["resim"] if not r["ok"]]
+    print((a.build / "reports" / "comparison.md").read_text())
+    return 1 if bad_sta or bad_resim else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -26,43 +26,33 @@ One PCell instance from the command line (a bad parameter stops with the PCell, 
 parameter, the rule ID and the legal range, and writes nothing):
 
 ```sh
-PYTHONPATH=. .venv/bin/python -m obpcell.pcell_cli nfet_01v8 w_um=0.65 l_um=0.15 nf=2 -o nfet.gds
+PYTHONPATH=. .venv/bin/python -m obpcell.pcells.cli nfet_01v8 w_um=0.65 l_um=0.15 nf=2 -o nfet.gds
 # nfet_01v8 D: 2 licon1, 2 mcon / G: 2 licon1 / S: 4 licon1, 4 mcon
-PYTHONPATH=. .venv/bin/python -m obpcell.pcell_cli nfet_01v8 w_um=0.3 l_um=0.15 -o x.gds
+PYTHONPATH=. .venv/bin/python -m obpcell.pcells.cli nfet_01v8 w_um=0.3 l_um=0.15 -o x.gds
 # error: nfet_01v8: parameter w_um=0.3 violates difftap.2; legal: 0.420 .. 100.000 um on the 5 nm grid
 ```
 
 The contact-redundancy report on any layout:
-`PYTHONPATH=. .venv/bin/python -m obpcell.redundancy LAYOUT.gds CELL [--margin-nm N]`.
+`PYTHONPATH=. .venv/bin/python -m obpcell.checks.redundancy LAYOUT.gds CELL [--margin-nm N]`.
 
 ## What exists
 
 | where | what |
 |---|---|
-| `obpcell/rules.py` | the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened) |
-| `obpcell/geometry.py` | layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell |
-| `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default) |
-| `obpcell/template.py` | the row template (below) |
-| `obpcell/sweep.py` | the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm |
-| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py` |
-| `obpcell/check_pcells.py` | the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt` |
-| `obpcell/reference.py` | FET reference netlists written from the parameters (not from the layout) |
-| `obpcell/redundancy.py` | single cuts where a second would fit, per cell and net, read from the layout |
-| `obpcell/faults.py` | planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted |
-| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts) |
-| `obpcell/views.py` | LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/` |
+| `obpcell/rules.py`, `geometry.py`, `template.py` | the core: the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened); geometry: layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell; the row template (below) |
+| `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
+| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
+| `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
+| `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
+| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone) |
+| `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
+| `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
+| `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
+| `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `iverilog.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
-| `obpcell/check_cells.py` | the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png` |
-| `obpcell/lefcheck.py`, `kitxor.py`, `dc.py` | LEF pins against labelled GDS shapes; XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell; ngspice DC checks of ties, fills and decap |
-| `obpcell/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`) |
-| `obpcell/signoff/sta.py` | OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell |
-| `obpcell/signoff/openroad_lef.py` | OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
-| `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/block/merge.py`) |
+| `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
 | `flow/block.tcl`, `flow/orfs/` | the OpenROAD Tcl flow of the test block (sources the platform's tcl files); an ORFS design config for the same block |
-| `obpcell/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
-| `obpcell/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `iverilog.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
-| `obpcell/pictures.py`, `render.py` | PNGs of the template and sample PCells in `build/reports/` |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
 ## Row template
@@ -135,7 +125,7 @@ of the next issue recover with wider devices. Per-cell access-point counts are i
   report), the drain licons deleted (netgen fails).
 
 Building all 186 sweep instances takes 0.17-0.19 s (three runs of
-`PYTHONPATH=. .venv/bin/python -c "import time; from obpcell.sweep import build_all_in_memory; t=time.perf_counter(); n=build_all_in_memory(); print(n, time.perf_counter()-t)"`);
+`PYTHONPATH=. .venv/bin/python -c "import time; from obpcell.flows.sweep import build_all_in_memory; t=time.perf_counter(); n=build_all_in_memory(); print(n, time.perf_counter()-t)"`);
 the test suite holds it under 2 s.
 
 ## Row cells
@@ -204,7 +194,7 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 
 ## Characterisation and Liberty
 
-`make char` (`python -m obpcell.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
+`make char` (`python -m obpcell.flows.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
 25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), one ngspice session on the cell's Magic R+C
 netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
 slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
@@ -251,7 +241,7 @@ ratio is at least 1.5.
 
 ## Synthesis
 
-`make synth` (`python -m obpcell.synth build [--library sky130_fd_sc_hd|obpcell]`) maps the RTL in
+`make synth` (`python -m obpcell.flows.synth build [--library sky130_fd_sc_hd|obpcell]`) maps the RTL in
 `tests/cases/` (`addcmp8.v`: 8-bit sum, carry, a < b, a == b; `mult4x4.v`: 4x4 unsigned product) onto
 each library and checks the result, in stages:
 
@@ -293,7 +283,7 @@ buffers alone are reported as incomplete.
 `make block` (after `make cells`) places and routes a block of the library's cells and signs it off;
 `make test` runs it before pytest. Report: `build/reports/block.{md,json}` and `block.png`.
 
-1. Netlist (`obpcell/block/netlist.py`, from `CELLS`, so a new cell is picked up): 12 chains that pass
+1. Netlist (`obpcell/flows/block/netlist.py`, from `CELLS`, so a new cell is picked up): 12 chains that pass
    4 times through every cell with inputs (rotated per chain), a fan-out net into one more of each,
    and two of each tie cell on output ports.
 2. The LEF the flow reads is checked against the cells' GDS (`lefcheck`).
