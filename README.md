@@ -161,16 +161,22 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 
 | cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 4/4, Y 10/10 |
-| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
-| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 6/6, X 10/10 |
-| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 4/4, X 10/10 |
-| obpcell__tiehi_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | HI 3/3 |
-| obpcell__tielo_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | LO 3/3 |
+| obpcell__inv_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
+| obpcell__inv_2 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
+| obpcell__buf_2 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, X 10/10 |
+| obpcell__buf_4 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 10/10 |
+| obpcell__tiehi_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
+| obpcell__tielo_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
 | obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells | - |
 | obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | - |
+| obpcell__inv_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
+| obpcell__inv_2_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
+| obpcell__buf_2_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 5/5, X 10/10 |
+| obpcell__buf_4_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 9/9 |
+| obpcell__tiehi_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
+| obpcell__tielo_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
 
 - Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
   flipped about VPWR, upright sharing VGND), each a run of `tap X Y` for every ordered pair of cells,
@@ -229,15 +235,27 @@ Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 1
 
 | ours / kit | area um2 | rise delay ps | fall delay ps | rise slew ps | fall slew ps | energy/transition fJ | leakage nW |
 |---|---|---|---|---|---|---|---|
-| `obpcell__inv_1` / `sky130_fd_sc_hd__inv_1` | 5.63 / 3.75 (1.50x) | 98.7 / 107 (0.92x) | 65.8 / 56.7 (1.16x) | 109 / 111 (0.98x) | 55.6 / 45.3 (1.23x) | 20.9 / 18 (1.16x) | 0.256 / 0.00471 (54.22x) |
-| `obpcell__inv_2` / `sky130_fd_sc_hd__inv_2` | 7.51 / 3.75 (2.00x) | 65 / 69.8 (0.93x) | 46.4 / 40.4 (1.15x) | 59.9 / 58.5 (1.02x) | 32.3 / 26.8 (1.20x) | 22.9 / 19.4 (1.18x) | 0.511 / 0.00943 (54.22x) |
-| `obpcell__buf_2` / `sky130_fd_sc_hd__buf_2` | 11.3 / 5 (2.25x) | 119 / 105 (1.13x) | 135 / 126 (1.08x) | 63.6 / 60.7 (1.05x) | 45.4 / 36.3 (1.25x) | 33 / 27.2 (1.22x) | 0.617 / 0.014 (44.04x) |
-| `obpcell__buf_4` / `sky130_fd_sc_hd__buf_4` | 11.3 / 7.51 (1.50x) | 106 / 93.2 (1.14x) | 113 / 129 (0.88x) | 55.9 / 36.4 (1.54x) | 33.6 / 29.8 (1.13x) | 38.1 / 36.8 (1.03x) | 0.798 / 0.0236 (33.86x) |
+| `obpcell__inv_1` / `sky130_fd_sc_hd__inv_1` | 7.51 / 3.75 (2.00x) | 97.5 / 107 (0.91x) | 64.9 / 56.7 (1.14x) | 107 / 111 (0.96x) | 54.1 / 45.3 (1.19x) | 20.3 / 18 (1.13x) | 0.256 / 0.00471 (54.22x) |
+| `obpcell__inv_2` / `sky130_fd_sc_hd__inv_2` | 9.38 / 3.75 (2.50x) | 64.3 / 69.8 (0.92x) | 45.7 / 40.4 (1.13x) | 59.1 / 58.5 (1.01x) | 31.3 / 26.8 (1.17x) | 22 / 19.4 (1.14x) | 0.511 / 0.00943 (54.22x) |
+| `obpcell__buf_2` / `sky130_fd_sc_hd__buf_2` | 15 / 5 (3.00x) | 116 / 105 (1.10x) | 132 / 126 (1.05x) | 62.2 / 60.7 (1.02x) | 43.8 / 36.3 (1.21x) | 31.7 / 27.2 (1.17x) | 0.617 / 0.014 (44.04x) |
+| `obpcell__buf_4` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 103 / 93.2 (1.11x) | 110 / 129 (0.85x) | 54.4 / 36.4 (1.49x) | 32.2 / 29.8 (1.08x) | 36.2 / 36.8 (0.98x) | 0.798 / 0.0236 (33.87x) |
+| `obpcell__inv_1_hvt` / `sky130_fd_sc_hd__inv_1` | 7.51 / 3.75 (2.00x) | 125 / 107 (1.17x) | 64.7 / 56.7 (1.14x) | 134 / 111 (1.21x) | 54.1 / 45.3 (1.19x) | 20.3 / 18 (1.13x) | 0.0047 / 0.00471 (1.00x) |
+| `obpcell__inv_2_hvt` / `sky130_fd_sc_hd__inv_2` | 9.38 / 3.75 (2.50x) | 81.2 / 69.8 (1.16x) | 45.6 / 40.4 (1.13x) | 73.1 / 58.5 (1.25x) | 31.4 / 26.8 (1.17x) | 22.1 / 19.4 (1.14x) | 0.00939 / 0.00943 (1.00x) |
+| `obpcell__buf_2_hvt` / `sky130_fd_sc_hd__buf_2` | 15 / 5 (3.00x) | 131 / 105 (1.24x) | 155 / 126 (1.24x) | 75.7 / 60.7 (1.25x) | 46.5 / 36.3 (1.28x) | 31.4 / 27.2 (1.15x) | 0.014 / 0.014 (1.00x) |
+| `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 116 / 93.2 (1.25x) | 130 / 129 (1.00x) | 66.3 / 36.4 (1.82x) | 34.7 / 29.8 (1.16x) | 35.9 / 36.8 (0.98x) | 0.0142 / 0.0236 (0.60x) |
 
-Our cells are extracted with parasitics, the kit's netlists are not. The leakage gap is mostly the
-pfet: the kit's cells use `pfet_01v8_hvt`, ours `pfet_01v8` (hvt variants are planned for v0.2). Our
-rows are 4.08 um high against the kit's 2.72 um, and every device has redundant contacts, so the area
-ratio is at least 1.5.
+Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
+34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
+our `_hvt` flavour, which leaks 0.60-1.00x the kit for 1.00-1.25x its delay. Our rows are 4.08 um high
+against the kit's 2.72 um, every device has redundant contacts, and every pin sits on the li1 track grid
+(pin style above), so the area is 2-3x the kit's today; the netlist cells of issue 8 are to bring it to 1.5x.
+
+**Flavours.** Every CMOS cell comes as `obpcell__<cell>` (pfet_01v8 pull-ups) and
+`obpcell__<cell>_hvt` (pfet_01v8_hvt pull-ups, one hvtp band over the pfets, kept half an hvtp spacing
+from every cell edge so either flavour abuts the other). They share one LEF, one Liberty per corner and
+one `cell_footprint`, so a user picks a set with `dont_use` (`*_hvt`, or its complement) and a resizer can
+swap a cell for its twin in place (same width, same pins); the array sign-off stands every svt cell
+beside every hvt cell.
 
 ## Synthesis
 
