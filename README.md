@@ -223,8 +223,10 @@ inverters (the output passes 50 % before the input does); the tables keep the si
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-Time: 37 s wall for the three corners on 8 cores (`make char`, as logged by the run; 30-34 s for tt and ss alone); the whole
-`make test` from a clean tree, including the PCell and row-cell sign-off, takes 70-75 s (`time make test`), and 112 s in a fresh clone including the package install.
+Time: 94 s wall for 16 cells (both flavours) at three corners on 8 cores (`make char` in the fresh-clone CI run
+below, as logged by the run). The whole CI (`CI=true bash .ci/run` in a fresh clone with `../shared` beside it,
+package install, PCell and row-cell sign-off, characterisation, pictures, routed block, synthesis, 249 tests)
+took 3 min 24 s wall on 8 cores with the machine otherwise idle.
 
 Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
 canonical order (it orders and names parasitics differently from run to run, and the last digits of
