@@ -17,6 +17,8 @@ from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, Rule
 from obpcell.template import RowTemplate, frame
 from obpcell.cells.row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
 from obpcell.cells.stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
+from obpcell.cells import logic
+from obpcell.cells.logic import LogicStageSpec
 
 PREFIX = "obpcell__"
 HVT_SUFFIX = "_hvt"       # low-leakage flavour of a CMOS cell (pfet_01v8_hvt pull-ups)
@@ -64,9 +66,15 @@ class CellSpec:
         return self.signal_pins + (RAIL_PINS if self.kind == "tap" else POWER_PINS)
 
 
-def stage_devices(s: StageSpec, index: int) -> list[Device]:
+def stage_devices(s: StageSpec | LogicStageSpec, index: int) -> list[Device]:
     out = []
     pmodel = "sky130_fd_pr__pfet_01v8_hvt" if s.hvt else "sky130_fd_pr__pfet_01v8"
+    if isinstance(s, LogicStageSpec):
+        for name, d, g, src, pol in logic.stage_devices(s, index):
+            out.append(Device(name, d, g, src, "VNB" if pol == "n" else "VPB",
+                              "sky130_fd_pr__nfet_01v8" if pol == "n" else pmodel,
+                              s.wn_um if pol == "n" else s.wp_um, s.l_um))
+        return out
     n_d = s.gate if s.tie == "hi" else s.out
     p_d = s.gate if s.tie == "lo" else s.out
     for f in range(s.nf):
@@ -101,7 +109,10 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
     pins = {p.name for p in spec.signal_pins}
     for i, s in enumerate(spec.stages):
-        sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+        if isinstance(s, LogicStageSpec):
+            sg = logic.draw_logic_stage(rt, t, spec.name, s)
+        else:
+            sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
         if prev is not None:
@@ -235,11 +246,20 @@ def _buf(name, first, second):
                                  StageSpec(*second[:2], nf=second[2], gate="n1", out="X")))
 
 
+def _gate(name, pulldown, function, wn, wp):
+    """A one-stage complementary gate: pins are the pull-down's inputs and Y."""
+    ins = tuple(Pin(i, "INPUT", "SIGNAL") for i in logic.inputs(pulldown))
+    return CellSpec(PREFIX + name, "stages", "CORE", ins + (Pin("Y", "OUTPUT", "SIGNAL"),), {"Y": function},
+                    (LogicStageSpec(pulldown, wn, wp),))
+
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
     _buf("buf_2", (0.42, 0.65, 1), (0.65, 1.0, 2)),
     _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.2, 2)),
+    _gate("nand2_1", ("s", "A", "B"), "!(A&B)", 0.65, 1.0),
+    _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.0),
     CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},

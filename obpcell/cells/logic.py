@@ -1,0 +1,226 @@
+"""A complementary static CMOS stage with several inputs (nand, nor, ...).
+
+The pull-down network is a series/parallel expression over the inputs, e.g. nand2 =
+("s", "A", "B"), nor2 = ("p", "A", "B"); the pull-up is its dual. Both networks are laid
+along one diffusion each (the diffusion-chain PCell), gates in one order shared by the n
+and the p row (found by trying every order: the stages are small), gates on the site
+pitch so that every S/D node sits on a li1 pin column. Rail nodes go to the rails on
+met1 like an inverter's sources; series-internal nodes stay bare; the output nodes are
+joined on li1 (through a bare node of the other row when they sit on different columns).
+Each input is contacted in the gap on a pin column next to its gate, no two pads on
+neighbouring columns (their poly would be closer than poly.2).
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from types import SimpleNamespace
+from typing import Union
+
+import klayout.db as db
+
+from obpcell.geometry import Geometry
+from obpcell.pcells.chain import chain_params, draw_chain
+from obpcell.rules import ENCLOSURE, EXTENSION, SPACE, WIDTH, RuleTable
+from obpcell.template import RowTemplate
+from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout
+from obpcell.cells.stage import (DEVICE_IMPLANTS, StageGeom, _check_tracks, _device_li, _gate_contact,
+                                 _track_column)
+
+Expr = Union[str, tuple]
+
+
+@dataclass(frozen=True)
+class LogicStageSpec:
+    pulldown: Expr                  # series ("s", ...) / parallel ("p", ...) expression over input names
+    wn_um: float
+    wp_um: float
+    l_um: float = 0.15
+    out: str = "Y"
+    hvt: bool = False
+
+    @property
+    def gate(self) -> str:          # the first input: where a wire from a previous stage would land
+        return inputs(self.pulldown)[0]
+
+
+def inputs(e: Expr) -> list[str]:
+    return [e] if isinstance(e, str) else [i for c in e[1:] for i in inputs(c)]
+
+
+def dual(e: Expr) -> Expr:
+    if isinstance(e, str):
+        return e
+    return ("p" if e[0] == "s" else "s",) + tuple(dual(c) for c in e[1:])
+
+
+def network_edges(e: Expr, top: str, bot: str, prefix: str) -> list[tuple[str, str, str]]:
+    """Transistors (gate, node, node) of expression e between nets top and bot."""
+    if isinstance(e, str):
+        return [(e, top, bot)]
+    if e[0] == "p":
+        return [x for i, c in enumerate(e[1:]) for x in network_edges(c, top, bot, f"{prefix}{i}")]
+    nets = [top] + [f"{prefix}_{i}" for i in range(len(e) - 2)] + [bot]
+    return [x for i, c in enumerate(e[1:]) for x in network_edges(c, nets[i], nets[i + 1], f"{prefix}_{i}")]
+
+
+def paths_for(edges: list[tuple[str, str, str]], order: tuple[str, ...]) -> list[list[str]]:
+    """Nodes of each diffusion that takes the transistors in gate order (one per start node)."""
+    by_gate = {g: (a, b) for g, a, b in edges}
+    out = []
+    for start in dict.fromkeys(by_gate[order[0]]):
+        nodes = [start]
+        for g in order:
+            a, b = by_gate[g]
+            if nodes[-1] not in (a, b):
+                break
+            nodes.append(b if nodes[-1] == a else a)
+        else:
+            out.append(nodes)
+    return out
+
+
+@dataclass(frozen=True)
+class Layout:
+    order: tuple[str, ...]
+    n_nodes: tuple[str, ...]
+    p_nodes: tuple[str, ...]
+
+
+def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
+    """The first gate order for which both networks are one diffusion each and every node
+    that is not a rail or the output appears once (a bare series node)."""
+    n_edges = network_edges(s.pulldown, s.out, "VGND", "nn")
+    p_edges = network_edges(dual(s.pulldown), s.out, "VPWR", "pn")
+    ins = inputs(s.pulldown)
+    if len(set(ins)) != len(ins):
+        raise CellFitError(cell, f"stage {s.pulldown}: each input may drive one transistor per row")
+    for order in itertools.permutations(ins):
+        for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
+            internal = [x for x in n + p if x not in (s.out, "VGND", "VPWR")]
+            if len(internal) != len(set(internal)):
+                continue
+            lay = Layout(order, tuple(n), tuple(p))
+            try:
+                _pad_columns(cell, order, _output_route(cell, lay, s.out)[0])
+            except CellFitError:
+                continue
+            return lay
+    raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
+                             f"diffusion each with single internal nodes, the output on one li1 column "
+                             f"and a free pin column beside every gate")
+
+
+def contact_flags(nodes: tuple[str, ...], out: str) -> tuple[str, ...]:
+    return tuple("met1" if x in ("VGND", "VPWR") else "li1" if x == out else "none" for x in nodes)
+
+
+def stage_devices(s: LogicStageSpec, index: int):
+    """(name, d, g, s, polarity) of every transistor, in layout order."""
+    lay = stage_layout("", s)
+    out = []
+    for polarity, nodes in (("n", lay.n_nodes), ("p", lay.p_nodes)):
+        for k, gate in enumerate(lay.order):
+            out.append((f"M{polarity.upper()}{index}_{k}", nodes[k + 1], gate, nodes[k], polarity))
+    return out
+
+
+def _pad_columns(cell: str, order: tuple[str, ...], y_col: int) -> tuple[int, ...]:
+    """A pin column per gate (k or k+1 for gate k): distinct, not the output's, no two neighbours."""
+    for cols in itertools.product(*[(k, k + 1) for k in range(len(order))]):
+        if y_col in cols or len(set(cols)) != len(cols):
+            continue
+        if all(abs(a - b) > 1 for a, b in itertools.combinations(cols, 2)):
+            return cols
+    raise CellFitError(cell, f"inputs {', '.join(order)}: no pin columns beside their gates that keep "
+                             f"poly.2 between the gate pads and clear of the output column")
+
+
+def _output_route(cell: str, lay: Layout, out: str) -> tuple[int, str, int]:
+    """(column through the gap, row whose bare node carries the jog or '', column of the jog's far end)."""
+    yn = [k for k, x in enumerate(lay.n_nodes) if x == out]
+    yp = [k for k, x in enumerate(lay.p_nodes) if x == out]
+    if len(yn) == 1 and len(yp) == 1:
+        cn, cp = yn[0], yp[0]
+        if cn == cp:
+            return cn, "", cn
+        if abs(cn - cp) == 1 and lay.n_nodes[cp] not in ("VGND", out) and lay.p_nodes[cp] == out:
+            return cp, "n", cn
+        if abs(cn - cp) == 1 and lay.p_nodes[cn] not in ("VPWR", out):
+            return cn, "p", cp
+    raise CellFitError(cell, f"output {out} at n columns {yn} and p columns {yp}: the stage joins one n "
+                             f"node and one p node on the same or neighbouring columns only")
+
+
+def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> StageGeom:
+    lay = stage_layout(cell, s)
+    pitch_um = t.site_w / 1000
+    pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
+    n = draw_chain(rt, chain_params(rt, "nfet_01v8", s.wn_um, s.l_um, pitch_um, lay.n_nodes,
+                                    contact_flags(lay.n_nodes, s.out)))
+    p = draw_chain(rt, chain_params(rt, pdev, s.wp_um, s.l_um, pitch_um, lay.p_nodes,
+                                    contact_flags(lay.p_nodes, s.out)))
+    wn, wp = n.bbox("diff").height(), p.bbox("diff").height()
+    li_keep = li_edge_keepout(rt)
+    dev_keep = max(edge_clearance(rt, "diff"), rt.get(ENCLOSURE, "nsdm", "diff"),
+                   edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
+    yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
+    pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
+    if s.hvt:
+        dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
+    yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
+    g = Geometry()
+    gates = {f"G{k}": name for k, name in enumerate(lay.order)}
+    g.merge(n, db.Trans(0, yn), rename={**gates, s.out: "_nd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
+    g.merge(pm, db.Trans(0, yp), rename={**gates, s.out: "_pd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
+    n_top, p_bot = yn + wn, yp - wp
+    if n_top > t.well_y - rt.get(SPACE, "ndiff", "nwell"):
+        raise CellFitError(cell, f"nfet w={s.wn_um} um: its diffusion top {n_top / 1000:.3f} um passes "
+                                 f"{rt.rule_id(SPACE, 'ndiff', 'nwell')} below the well edge at "
+                                 f"{t.well_y / 1000:.2f} um; the devices do not fit the row")
+    if p_bot < t.well_y + rt.get(ENCLOSURE, "nwell", "pdiff"):
+        raise CellFitError(cell, f"pfet w={s.wp_um} um: its diffusion bottom {p_bot / 1000:.3f} um is "
+                                 f"inside {rt.rule_id(ENCLOSURE, 'nwell', 'pdiff')} of the well edge; "
+                                 f"the devices do not fit the row")
+    for b in list(g.net_boxes("VGND", "met1")):
+        g.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
+    for b in list(g.net_boxes("VPWR", "met1")):
+        g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
+
+    y_col, jog_row, far_col = _output_route(cell, lay, s.out)
+    cols = _pad_columns(cell, lay.order, y_col)
+    li_sp = rt.get(SPACE, "li1")
+    n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
+    first_li = None
+    for name, c in zip(lay.order, cols):
+        gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=c * t.site_w,
+                                n_top=n_top, p_bot=p_bot)
+        col = _track_column(rt, t, cell, name, gate_li.center().x, n_li_top + li_sp, p_li_bot - li_sp)
+        pin = g.add("li1", col + gate_li, net=name)
+        g.label(name, "li1", pin)
+        if name == s.gate:
+            first_li = gate_li
+    # output: a li1 column from the n strip to the p strip, through a bare node when they differ
+    nd = {b.center().x: b for b in g.net_boxes("_nd", "li1")}
+    pd = {b.center().x: b for b in g.net_boxes("_pd", "li1")}
+    hw = rt.get(WIDTH, "li1") // 2
+    x = y_col * t.site_w
+    if jog_row == "":
+        out_li = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, pd[x].top), net="_nd")
+    elif jog_row == "n":
+        strip = nd[far_col * t.site_w]
+        out_li = g.add("li1", db.Box(x - hw, strip.top - 2 * hw, x + hw, pd[x].top), net="_nd")
+        g.add("li1", db.Box(min(x, strip.center().x) - hw, strip.top - 2 * hw,
+                            max(x, strip.center().x) + hw, strip.top), net="_nd")
+    else:
+        strip = pd[far_col * t.site_w]
+        out_li = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, strip.bottom + 2 * hw), net="_nd")
+        g.add("li1", db.Box(min(x, strip.center().x) - hw, strip.bottom,
+                            max(x, strip.center().x) + hw, strip.bottom + 2 * hw), net="_nd")
+    for old in ("_nd", "_pd"):
+        g.nets.setdefault(s.out, []).extend(g.nets.pop(old, []))
+        per = g.cuts.setdefault(s.out, {})
+        for k, v in g.cuts.pop(old, {}).items():
+            per[k] = per.get(k, 0) + v
+    _check_tracks(rt, t, cell, s.out, out_li)
+    return StageGeom(g, first_li, None, out_li, x)
