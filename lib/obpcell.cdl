@@ -30,6 +30,20 @@ MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
 MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2u L=0.15u
 .ENDS obpcell__buf_4
 
+.SUBCKT obpcell__nand2_1 A B Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__nand2_1
+
+.SUBCKT obpcell__nor2_1 A B Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__nor2_1
+
 .SUBCKT obpcell__tiehi_1 HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
@@ -83,6 +97,20 @@ MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
 MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
 MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
 .ENDS obpcell__buf_4_hvt
+
+.SUBCKT obpcell__nand2_1_hvt A B Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__nand2_1_hvt
+
+.SUBCKT obpcell__nor2_1_hvt A B Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__nor2_1_hvt
 
 .SUBCKT obpcell__tiehi_1_hvt HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

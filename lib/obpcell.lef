@@ -359,6 +359,189 @@ MACRO obpcell__buf_4
   END
 END obpcell__buf_4
 
+MACRO obpcell__nand2_1
+  CLASS CORE ;
+  FOREIGN obpcell__nand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.705 2.295 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.511500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 0.225 0.785 0.925 ;
+        RECT 0.785 0.755 1.235 0.925 ;
+        RECT 1.065 0.925 1.235 2.805 ;
+        RECT 1.055 2.805 1.245 3.855 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 0.595 2.805 0.785 3.855 ;
+      RECT 1.515 2.805 1.705 3.855 ;
+    LAYER mcon ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 0.605 2.875 0.775 3.045 ;
+      RECT 1.525 2.875 1.695 3.045 ;
+      RECT 0.605 3.245 0.775 3.415 ;
+      RECT 1.525 3.245 1.695 3.415 ;
+      RECT 0.605 3.615 0.775 3.785 ;
+      RECT 1.525 3.615 1.695 3.785 ;
+    LAYER met1 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 0.565 2.805 0.815 3.840 ;
+      RECT 1.485 2.805 1.735 3.840 ;
+  END
+END obpcell__nand2_1
+
+MACRO obpcell__nor2_1
+  CLASS CORE ;
+  FOREIGN obpcell__nor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.705 2.295 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.511500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.065 0.925 1.235 2.805 ;
+        RECT 0.595 2.805 0.785 3.855 ;
+        RECT 0.785 2.805 1.235 2.975 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.595 0.225 0.785 0.925 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 1.515 2.805 1.705 3.855 ;
+    LAYER mcon ;
+      RECT 0.605 0.305 0.775 0.475 ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 0.605 0.675 0.775 0.845 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 1.525 2.875 1.695 3.045 ;
+      RECT 1.525 3.245 1.695 3.415 ;
+      RECT 1.525 3.615 1.695 3.785 ;
+    LAYER met1 ;
+      RECT 0.565 0.240 0.815 0.915 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 1.485 2.805 1.735 3.840 ;
+  END
+END obpcell__nor2_1
+
 MACRO obpcell__tiehi_1
   CLASS CORE TIEHIGH ;
   FOREIGN obpcell__tiehi_1 ;
@@ -1034,6 +1217,189 @@ MACRO obpcell__buf_4_hvt
       RECT 1.955 3.770 3.105 3.840 ;
   END
 END obpcell__buf_4_hvt
+
+MACRO obpcell__nand2_1_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__nand2_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.705 2.295 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.511500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 0.225 0.785 0.925 ;
+        RECT 0.785 0.755 1.235 0.925 ;
+        RECT 1.065 0.925 1.235 2.670 ;
+        RECT 1.055 2.670 1.245 3.720 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 0.595 2.670 0.785 3.720 ;
+      RECT 1.515 2.670 1.705 3.720 ;
+    LAYER mcon ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 0.605 2.740 0.775 2.910 ;
+      RECT 1.525 2.740 1.695 2.910 ;
+      RECT 0.605 3.110 0.775 3.280 ;
+      RECT 1.525 3.110 1.695 3.280 ;
+      RECT 0.605 3.480 0.775 3.650 ;
+      RECT 1.525 3.480 1.695 3.650 ;
+    LAYER met1 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 0.565 2.670 0.815 3.840 ;
+      RECT 1.485 2.670 1.735 3.840 ;
+  END
+END obpcell__nand2_1_hvt
+
+MACRO obpcell__nor2_1_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__nor2_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.300 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.705 2.295 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.511500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.065 0.925 1.235 2.670 ;
+        RECT 0.595 2.670 0.785 3.720 ;
+        RECT 0.785 2.670 1.235 2.840 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.300 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.300 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 2.300 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 2.300 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.595 0.225 0.785 0.925 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 1.515 2.670 1.705 3.720 ;
+    LAYER mcon ;
+      RECT 0.605 0.305 0.775 0.475 ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 0.605 0.675 0.775 0.845 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 1.525 2.740 1.695 2.910 ;
+      RECT 1.525 3.110 1.695 3.280 ;
+      RECT 1.525 3.480 1.695 3.650 ;
+    LAYER met1 ;
+      RECT 0.565 0.240 0.815 0.915 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 1.485 2.670 1.735 3.840 ;
+  END
+END obpcell__nor2_1_hvt
 
 MACRO obpcell__tiehi_1_hvt
   CLASS CORE TIEHIGH ;

@@ -65,6 +65,40 @@ module obpcell__buf_4 (A, X
     assign X = A;
 endmodule
 
+module obpcell__nand2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B);
+endmodule
+
+module obpcell__nor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B);
+endmodule
+
 module obpcell__tiehi_1 (HI
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -207,6 +241,40 @@ module obpcell__buf_4_hvt (A, X
     inout VPWR;
 `endif
     assign X = A;
+endmodule
+
+module obpcell__nand2_1_hvt (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B);
+endmodule
+
+module obpcell__nor2_1_hvt (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B);
 endmodule
 
 module obpcell__tiehi_1_hvt (HI
