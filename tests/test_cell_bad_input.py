@@ -38,3 +38,23 @@ def test_devices_taller_than_the_row():
     with pytest.raises(CellFitError) as e:
         build_cell(RuleTable(), RowTemplate(), s)
     assert e.value.cell == "obpcell__inv_big" and "do not fit the row" in e.value.reason
+
+
+def test_logic_stage_taller_than_the_row_names_cell_and_device():
+    from obpcell.cells.logic import LogicStageSpec
+    s = replace(CELLS["obpcell__nand2_1"], name="obpcell__nand2_big",
+                stages=(LogicStageSpec(("s", "A", "B"), 2.5, 1.0),))
+    with pytest.raises(CellFitError) as e:
+        build_cell(RuleTable(), RowTemplate(), s)
+    assert e.value.cell == "obpcell__nand2_big" and "nfet w=2.5" in e.value.reason
+    assert "do not fit the row" in e.value.reason
+
+
+def test_logic_stage_with_no_single_diffusion_layout_is_refused():
+    # aoi21's pull-up joins two pfet nodes that a single li1 column cannot reach
+    from obpcell.cells.logic import LogicStageSpec
+    s = replace(CELLS["obpcell__nand2_1"], name="obpcell__aoi_x",
+                stages=(LogicStageSpec(("p", ("s", "A1", "A2"), "B1"), 0.65, 1.0),))
+    with pytest.raises(CellFitError) as e:
+        build_cell(RuleTable(), RowTemplate(), s)
+    assert e.value.cell == "obpcell__aoi_x" and "no gate order" in e.value.reason

@@ -94,3 +94,14 @@ def test_strap_over_the_output_pin_fails_pin_access(tmp_path):
         assert y.problem().startswith(f"obpcell__inv_1_fault {orient} pin Y:")
     # and the undamaged cell passes in the same run
     assert [r.problem() for r in res if r.cell == "obpcell__inv_1" and not r.ok] == []
+
+
+@pytest.mark.parametrize("cell", ["obpcell__nand2_1", "obpcell__nor2_1"])
+def test_cutting_the_inner_node_of_a_series_stack_fails_lvs(cell_build, cell, tmp_path):
+    from obpcell.checks.faults import cut_series_node
+    f = cut_series_node(cell_build / "obpcell.gds", cell, tmp_path / "cut.gds")
+    ref = SCHEMATICS / f"{cell}.spice"
+    nets = extract(f.gds, [cell], tmp_path / "ext", "lvs", {cell: ref})
+    assert not run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs").ok
+    nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
+    assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok

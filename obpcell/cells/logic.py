@@ -102,7 +102,7 @@ def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
                 continue
             lay = Layout(order, tuple(n), tuple(p))
             try:
-                _pad_columns(cell, order, _output_route(cell, lay, s.out)[0])
+                _pad_columns(cell, order, _output_route(cell, lay, s.out).gap_cols)
             except CellFitError:
                 continue
             return lay
@@ -125,31 +125,83 @@ def stage_devices(s: LogicStageSpec, index: int):
     return out
 
 
-def _pad_columns(cell: str, order: tuple[str, ...], y_col: int) -> tuple[int, ...]:
-    """A pin column per gate (k or k+1 for gate k): distinct, not the output's, no two neighbours."""
-    for cols in itertools.product(*[(k, k + 1) for k in range(len(order))]):
-        if y_col in cols or len(set(cols)) != len(cols):
+def _pad_columns(cell: str, order: tuple[str, ...], gap_cols: frozenset[int]) -> tuple[int, ...]:
+    """A pin column per gate: next to it (k or k+1 for gate k), or one further out for the end
+    gates (its poly jog then crosses no other finger); distinct, clear of the output's gap
+    columns, no two neighbours (their pads would break poly.2). Fewest columns outside."""
+    n = len(order)
+    options = [[k, k + 1] + ([-1] if k == 0 else []) + ([n + 1] if k == n - 1 else []) for k in range(n)]
+    best = None
+    for cols in itertools.product(*options):
+        if gap_cols & set(cols) or len(set(cols)) != n:
             continue
-        if all(abs(a - b) > 1 for a, b in itertools.combinations(cols, 2)):
-            return cols
-    raise CellFitError(cell, f"inputs {', '.join(order)}: no pin columns beside their gates that keep "
-                             f"poly.2 between the gate pads and clear of the output column")
+        if any(abs(a - b) < 2 for a, b in itertools.combinations(cols, 2)):
+            continue
+        outside = sum(c < 0 or c > n for c in cols)
+        if best is None or outside < best[0]:
+            best = (outside, cols)
+    if best is None:
+        raise CellFitError(cell, f"inputs {', '.join(order)}: no pin columns beside their gates that keep "
+                                 f"poly.2 between the gate pads and clear of the output columns")
+    return best[1]
 
 
-def _output_route(cell: str, lay: Layout, out: str) -> tuple[int, str, int]:
-    """(column through the gap, row whose bare node carries the jog or '', column of the jog's far end)."""
-    yn = [k for k, x in enumerate(lay.n_nodes) if x == out]
-    yp = [k for k, x in enumerate(lay.p_nodes) if x == out]
-    if len(yn) == 1 and len(yp) == 1:
-        cn, cp = yn[0], yp[0]
-        if cn == cp:
-            return cn, "", cn
-        if abs(cn - cp) == 1 and lay.n_nodes[cp] not in ("VGND", out) and lay.p_nodes[cp] == out:
-            return cp, "n", cn
-        if abs(cn - cp) == 1 and lay.p_nodes[cn] not in ("VPWR", out):
-            return cn, "p", cp
-    raise CellFitError(cell, f"output {out} at n columns {yn} and p columns {yp}: the stage joins one n "
-                             f"node and one p node on the same or neighbouring columns only")
+@dataclass(frozen=True)
+class OutRoute:
+    """How the output nodes are joined on li1."""
+    straight: tuple[int, ...]                       # columns with the output in both rows: one column
+    jogs: tuple[tuple[int, str, int], ...]          # (column, row whose bare node it crosses, target column)
+
+    @property
+    def gap_cols(self) -> frozenset[int]:
+        return frozenset(self.straight) | frozenset(c for c, _, _ in self.jogs)
+
+    @property
+    def main(self) -> int:
+        return (self.straight or tuple(c for c, _, _ in self.jogs))[0]
+
+
+def _output_route(cell: str, lay: Layout, out: str) -> OutRoute:
+    """Join every output node: a straight column where both rows have it; elsewhere a column
+    through the gap into the other row's bare node there, and a jog over bare nodes to that
+    row's nearest output node. Refused unless all output nodes end up joined."""
+    rows = {"n": lay.n_nodes, "p": lay.p_nodes}
+    rails = {"n": "VGND", "p": "VPWR"}
+    ids = {("n", k) for k, x in enumerate(lay.n_nodes) if x == out} | \
+          {("p", k) for k, x in enumerate(lay.p_nodes) if x == out}
+    parent = {i: i for i in ids}
+
+    def find(i):
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    straight, jogs = [], []
+    for k in sorted({k for _, k in ids}):
+        if ("n", k) in ids and ("p", k) in ids:
+            straight.append(k)
+            parent[find(("n", k))] = find(("p", k))
+    for side, k in sorted(ids):
+        other = "p" if side == "n" else "n"
+        if (other, k) in ids:
+            continue
+        nodes = rows[other]
+        bare = lambda c: nodes[c] not in (out, rails[other])
+        if not bare(k):
+            continue
+        targets = [c for c, x in enumerate(nodes) if x == out and all(bare(j) for j in range(min(c, k) + 1, max(c, k)))]
+        if not targets:
+            continue
+        c = min(targets, key=lambda c: abs(c - k))
+        if find((side, k)) == find((other, c)):
+            continue
+        jogs.append((k, other, c))
+        parent[find((side, k))] = find((other, c))
+    if len({find(i) for i in ids}) != 1:
+        raise CellFitError(cell, f"output {out} at n columns {sorted(k for s, k in ids if s == 'n')} and p "
+                                 f"columns {sorted(k for s, k in ids if s == 'p')}: no li1 route through the gap "
+                                 f"and bare nodes joins them all")
+    return OutRoute(tuple(straight), tuple(jogs))
 
 
 def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> StageGeom:
@@ -187,8 +239,8 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
     for b in list(g.net_boxes("VPWR", "met1")):
         g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
 
-    y_col, jog_row, far_col = _output_route(cell, lay, s.out)
-    cols = _pad_columns(cell, lay.order, y_col)
+    route = _output_route(cell, lay, s.out)
+    cols = _pad_columns(cell, lay.order, route.gap_cols)
     li_sp = rt.get(SPACE, "li1")
     n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
     first_li = None
@@ -200,23 +252,26 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
         g.label(name, "li1", pin)
         if name == s.gate:
             first_li = gate_li
-    # output: a li1 column from the n strip to the p strip, through a bare node when they differ
+    # output: li1 columns from strip to strip, or through a bare node and a jog to the next strip
     nd = {b.center().x: b for b in g.net_boxes("_nd", "li1")}
     pd = {b.center().x: b for b in g.net_boxes("_pd", "li1")}
     hw = rt.get(WIDTH, "li1") // 2
-    x = y_col * t.site_w
-    if jog_row == "":
-        out_li = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, pd[x].top), net="_nd")
-    elif jog_row == "n":
-        strip = nd[far_col * t.site_w]
-        out_li = g.add("li1", db.Box(x - hw, strip.top - 2 * hw, x + hw, pd[x].top), net="_nd")
-        g.add("li1", db.Box(min(x, strip.center().x) - hw, strip.top - 2 * hw,
-                            max(x, strip.center().x) + hw, strip.top), net="_nd")
-    else:
-        strip = pd[far_col * t.site_w]
-        out_li = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, strip.bottom + 2 * hw), net="_nd")
-        g.add("li1", db.Box(min(x, strip.center().x) - hw, strip.bottom,
-                            max(x, strip.center().x) + hw, strip.bottom + 2 * hw), net="_nd")
+    cols_li = {}
+    for k in route.straight:
+        x = k * t.site_w
+        cols_li[k] = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, pd[x].top), net="_nd")
+    for k, row, c in route.jogs:
+        x, xt = k * t.site_w, c * t.site_w
+        if row == "n":
+            strip = nd[xt]
+            cols_li[k] = g.add("li1", db.Box(x - hw, strip.top - 2 * hw, x + hw, pd[x].top), net="_nd")
+            g.add("li1", db.Box(min(x, xt) - hw, strip.top - 2 * hw, max(x, xt) + hw, strip.top), net="_nd")
+        else:
+            strip = pd[xt]
+            cols_li[k] = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, strip.bottom + 2 * hw), net="_nd")
+            g.add("li1", db.Box(min(x, xt) - hw, strip.bottom, max(x, xt) + hw, strip.bottom + 2 * hw), net="_nd")
+    out_li = cols_li[route.main]
+    x = route.main * t.site_w
     for old in ("_nd", "_pd"):
         g.nets.setdefault(s.out, []).extend(g.nets.pop(old, []))
         per = g.cuts.setdefault(s.out, {})

@@ -114,3 +114,31 @@ def strap_over_pin(rt: RuleTable, t: RowTemplate, cell: str, pin: str,
         raise ValueError(f"{cell}: no li1 shape under the label {pin}")
     g.add("met1", shape.bbox(), pin)
     return replace(s, name=s.name + suffix), g, width
+
+
+def cut_series_node(gds: Path, cell: str, out: Path, width_nm: int = 100) -> Fault:
+    """Cut the diffusion across the first series-internal node (bare diffusion between two
+    gates, no licon): the stack becomes two devices with floating ends, which LVS must see."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    diff_l, poly_l = work.layer(*layer("diff")), work.layer(*layer("poly"))
+    diff = db.Region(flat.shapes(diff_l)).merged()
+    gates = sorted((diff & db.Region(flat.shapes(poly_l))).merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    licons = db.Region(flat.shapes(work.layer(*layer("licon1"))))
+    for a, b in zip(gates, gates[1:]):
+        ga, gb = a.bbox(), b.bbox()
+        if ga.bottom != gb.bottom or gb.left <= ga.right:
+            continue
+        node = db.Box(ga.right, ga.bottom, gb.left, ga.top)
+        if not (licons & db.Region(node)).is_empty():
+            continue
+        xc = node.center().x
+        cut = db.Box(xc - width_nm // 2, node.bottom, xc + width_nm // 2, node.top)
+        rest = (diff - db.Region(cut)).merged()
+        flat.shapes(diff_l).clear()
+        flat.shapes(diff_l).insert(rest)
+        _write(work, out)
+        d = cut.to_dtype(work.dbu)
+        return Fault(out, cell, "series node cut", (d.left, d.bottom, d.right, d.top))
+    raise ValueError(f"no series-internal (uncontacted) diffusion node in {cell}")
