@@ -40,9 +40,27 @@ MMP0_1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 .SUBCKT obpcell__nor2_1 A B Y VGND VNB VPB VPWR
 MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMN0_1 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
-MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
-MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8 W=1.4u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.4u L=0.15u
 .ENDS obpcell__nor2_1
+
+.SUBCKT obpcell__nand3_1 A B C Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 nn_1 B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND C nn_1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_2 VPWR C Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__nand3_1
+
+.SUBCKT obpcell__nor3_1 A B C Y VGND VNB VPB VPWR
+MMN0_0 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND C Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__nor3_1
 
 .SUBCKT obpcell__tiehi_1 HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
@@ -108,9 +126,27 @@ MMP0_1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 .SUBCKT obpcell__nor2_1_hvt A B Y VGND VNB VPB VPWR
 MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMN0_1 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
-MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
-MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.4u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.4u L=0.15u
 .ENDS obpcell__nor2_1_hvt
+
+.SUBCKT obpcell__nand3_1_hvt A B C Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 nn_1 B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND C nn_1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_2 VPWR C Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__nand3_1_hvt
+
+.SUBCKT obpcell__nor3_1_hvt A B C Y VGND VNB VPB VPWR
+MMN0_0 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND C Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__nor3_1_hvt
 
 .SUBCKT obpcell__tiehi_1_hvt HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

@@ -461,31 +461,31 @@ MACRO obpcell__nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.307500 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.105 0.785 2.295 ;
+        RECT 0.595 1.105 0.785 2.025 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.307500 ;
     PORT
       LAYER li1 ;
-        RECT 1.515 1.105 1.705 2.295 ;
+        RECT 1.515 1.105 1.705 2.025 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.511500 ;
+    ANTENNADIFFAREA 0.635500 ;
     PORT
       LAYER li1 ;
         RECT 1.055 0.225 1.245 0.925 ;
-        RECT 1.065 0.925 1.235 2.805 ;
-        RECT 0.595 2.805 0.785 3.855 ;
-        RECT 0.785 2.805 1.235 2.975 ;
+        RECT 1.065 0.925 1.235 2.430 ;
+        RECT 0.595 2.430 0.785 3.830 ;
+        RECT 0.785 2.430 1.235 2.600 ;
     END
   END Y
   PIN VGND
@@ -526,21 +526,229 @@ MACRO obpcell__nor2_1
     LAYER li1 ;
       RECT 0.595 0.225 0.785 0.925 ;
       RECT 1.515 0.225 1.705 0.925 ;
-      RECT 1.515 2.805 1.705 3.855 ;
+      RECT 1.515 2.430 1.705 3.830 ;
     LAYER mcon ;
       RECT 0.605 0.305 0.775 0.475 ;
       RECT 1.525 0.305 1.695 0.475 ;
       RECT 0.605 0.675 0.775 0.845 ;
       RECT 1.525 0.675 1.695 0.845 ;
-      RECT 1.525 2.875 1.695 3.045 ;
-      RECT 1.525 3.245 1.695 3.415 ;
-      RECT 1.525 3.615 1.695 3.785 ;
+      RECT 1.525 2.490 1.695 2.660 ;
+      RECT 1.525 2.860 1.695 3.030 ;
+      RECT 1.525 3.230 1.695 3.400 ;
+      RECT 1.525 3.600 1.695 3.770 ;
     LAYER met1 ;
       RECT 0.565 0.240 0.815 0.915 ;
       RECT 1.485 0.240 1.735 0.915 ;
-      RECT 1.485 2.805 1.735 3.840 ;
+      RECT 1.485 2.420 1.735 3.840 ;
   END
 END obpcell__nor2_1
+
+MACRO obpcell__nand3_1
+  CLASS CORE ;
+  FOREIGN obpcell__nand3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.935 2.215 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 1.105 2.625 2.295 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.821500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.065 0.925 1.235 2.455 ;
+        RECT 1.065 2.455 1.985 2.625 ;
+        RECT 1.985 2.455 2.155 2.805 ;
+        RECT 1.065 2.625 1.235 2.805 ;
+        RECT 1.055 2.805 1.245 3.855 ;
+        RECT 1.975 2.805 2.165 3.855 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 2.435 0.225 2.625 0.925 ;
+      RECT 1.515 2.805 1.705 3.855 ;
+      RECT 2.435 2.805 2.625 3.855 ;
+    LAYER mcon ;
+      RECT 2.445 0.305 2.615 0.475 ;
+      RECT 2.445 0.675 2.615 0.845 ;
+      RECT 1.525 2.875 1.695 3.045 ;
+      RECT 2.445 2.875 2.615 3.045 ;
+      RECT 1.525 3.245 1.695 3.415 ;
+      RECT 2.445 3.245 2.615 3.415 ;
+      RECT 1.525 3.615 1.695 3.785 ;
+      RECT 2.445 3.615 2.615 3.785 ;
+    LAYER met1 ;
+      RECT 2.405 0.240 2.655 0.915 ;
+      RECT 1.485 2.805 1.735 3.840 ;
+      RECT 2.405 2.805 2.655 3.840 ;
+  END
+END obpcell__nand3_1
+
+MACRO obpcell__nor3_1
+  CLASS CORE ;
+  FOREIGN obpcell__nor3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.515 1.935 2.295 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 1.105 2.625 2.295 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.713000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.975 0.225 2.165 0.925 ;
+        RECT 1.065 0.925 1.235 1.105 ;
+        RECT 1.985 0.925 2.155 1.275 ;
+        RECT 1.065 1.105 1.985 1.275 ;
+        RECT 1.065 1.275 1.235 2.805 ;
+        RECT 1.055 2.805 1.245 3.855 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 2.435 0.225 2.625 0.925 ;
+      RECT 2.435 2.805 2.625 3.855 ;
+    LAYER mcon ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 2.445 0.305 2.615 0.475 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 2.445 0.675 2.615 0.845 ;
+      RECT 2.445 2.875 2.615 3.045 ;
+      RECT 2.445 3.245 2.615 3.415 ;
+      RECT 2.445 3.615 2.615 3.785 ;
+    LAYER met1 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 2.405 0.240 2.655 0.915 ;
+      RECT 2.405 2.805 2.655 3.840 ;
+  END
+END obpcell__nor3_1
 
 MACRO obpcell__tiehi_1
   CLASS CORE TIEHIGH ;
@@ -1320,31 +1528,31 @@ MACRO obpcell__nor2_1_hvt
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.307500 ;
     PORT
       LAYER li1 ;
-        RECT 0.595 1.105 0.785 2.295 ;
+        RECT 0.595 1.105 0.785 1.960 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
+    ANTENNAGATEAREA 0.307500 ;
     PORT
       LAYER li1 ;
-        RECT 1.515 1.105 1.705 2.295 ;
+        RECT 1.515 1.105 1.705 1.960 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.511500 ;
+    ANTENNADIFFAREA 0.635500 ;
     PORT
       LAYER li1 ;
         RECT 1.055 0.225 1.245 0.925 ;
-        RECT 1.065 0.925 1.235 2.670 ;
-        RECT 0.595 2.670 0.785 3.720 ;
-        RECT 0.785 2.670 1.235 2.840 ;
+        RECT 1.065 0.925 1.235 2.295 ;
+        RECT 0.595 2.295 0.785 3.695 ;
+        RECT 0.785 2.295 1.235 2.465 ;
     END
   END Y
   PIN VGND
@@ -1385,21 +1593,229 @@ MACRO obpcell__nor2_1_hvt
     LAYER li1 ;
       RECT 0.595 0.225 0.785 0.925 ;
       RECT 1.515 0.225 1.705 0.925 ;
-      RECT 1.515 2.670 1.705 3.720 ;
+      RECT 1.515 2.295 1.705 3.695 ;
     LAYER mcon ;
       RECT 0.605 0.305 0.775 0.475 ;
       RECT 1.525 0.305 1.695 0.475 ;
       RECT 0.605 0.675 0.775 0.845 ;
       RECT 1.525 0.675 1.695 0.845 ;
-      RECT 1.525 2.740 1.695 2.910 ;
-      RECT 1.525 3.110 1.695 3.280 ;
-      RECT 1.525 3.480 1.695 3.650 ;
+      RECT 1.525 2.355 1.695 2.525 ;
+      RECT 1.525 2.725 1.695 2.895 ;
+      RECT 1.525 3.095 1.695 3.265 ;
+      RECT 1.525 3.465 1.695 3.635 ;
     LAYER met1 ;
       RECT 0.565 0.240 0.815 0.915 ;
       RECT 1.485 0.240 1.735 0.915 ;
-      RECT 1.485 2.670 1.735 3.840 ;
+      RECT 1.485 2.285 1.735 3.840 ;
   END
 END obpcell__nor2_1_hvt
+
+MACRO obpcell__nand3_1_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__nand3_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.105 1.935 2.145 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 1.105 2.625 2.295 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.821500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.065 0.925 1.235 2.490 ;
+        RECT 1.235 2.320 2.155 2.490 ;
+        RECT 1.065 2.490 1.235 2.670 ;
+        RECT 1.985 2.490 2.155 2.670 ;
+        RECT 1.055 2.670 1.245 3.720 ;
+        RECT 1.975 2.670 2.165 3.720 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 2.435 0.225 2.625 0.925 ;
+      RECT 1.515 2.670 1.705 3.720 ;
+      RECT 2.435 2.670 2.625 3.720 ;
+    LAYER mcon ;
+      RECT 2.445 0.305 2.615 0.475 ;
+      RECT 2.445 0.675 2.615 0.845 ;
+      RECT 1.525 2.740 1.695 2.910 ;
+      RECT 2.445 2.740 2.615 2.910 ;
+      RECT 1.525 3.110 1.695 3.280 ;
+      RECT 2.445 3.110 2.615 3.280 ;
+      RECT 1.525 3.480 1.695 3.650 ;
+      RECT 2.445 3.480 2.615 3.650 ;
+    LAYER met1 ;
+      RECT 2.405 0.240 2.655 0.915 ;
+      RECT 1.485 2.670 1.735 3.840 ;
+      RECT 2.405 2.670 2.655 3.840 ;
+  END
+END obpcell__nand3_1_hvt
+
+MACRO obpcell__nor3_1_hvt
+  CLASS CORE ;
+  FOREIGN obpcell__nor3_1_hvt ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE obpcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.105 0.785 2.295 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.515 1.445 1.935 2.295 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.435 1.105 2.625 2.295 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.713000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.055 0.225 1.245 0.925 ;
+        RECT 1.975 0.225 2.165 0.925 ;
+        RECT 1.065 0.925 1.235 1.105 ;
+        RECT 1.985 0.925 2.155 1.275 ;
+        RECT 1.065 1.105 1.985 1.275 ;
+        RECT 1.065 1.275 1.235 2.670 ;
+        RECT 1.055 2.670 1.245 3.720 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 2.040 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.040 3.220 4.080 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 3.220 4.320 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 1.515 0.225 1.705 0.925 ;
+      RECT 2.435 0.225 2.625 0.925 ;
+      RECT 2.435 2.670 2.625 3.720 ;
+    LAYER mcon ;
+      RECT 1.525 0.305 1.695 0.475 ;
+      RECT 2.445 0.305 2.615 0.475 ;
+      RECT 1.525 0.675 1.695 0.845 ;
+      RECT 2.445 0.675 2.615 0.845 ;
+      RECT 2.445 2.740 2.615 2.910 ;
+      RECT 2.445 3.110 2.615 3.280 ;
+      RECT 2.445 3.480 2.615 3.650 ;
+    LAYER met1 ;
+      RECT 1.485 0.240 1.735 0.915 ;
+      RECT 2.405 0.240 2.655 0.915 ;
+      RECT 2.405 2.670 2.655 3.840 ;
+  END
+END obpcell__nor3_1_hvt
 
 MACRO obpcell__tiehi_1_hvt
   CLASS CORE TIEHIGH ;

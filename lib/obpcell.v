@@ -99,6 +99,42 @@ module obpcell__nor2_1 (A, B, Y
     assign Y = ~(A|B);
 endmodule
 
+module obpcell__nand3_1 (A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B&C);
+endmodule
+
+module obpcell__nor3_1 (A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B|C);
+endmodule
+
 module obpcell__tiehi_1 (HI
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -275,6 +311,42 @@ module obpcell__nor2_1_hvt (A, B, Y
     inout VPWR;
 `endif
     assign Y = ~(A|B);
+endmodule
+
+module obpcell__nand3_1_hvt (A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B&C);
+endmodule
+
+module obpcell__nor3_1_hvt (A, B, C, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B|C);
 endmodule
 
 module obpcell__tiehi_1_hvt (HI

@@ -96,7 +96,7 @@ def test_strap_over_the_output_pin_fails_pin_access(tmp_path):
     assert [r.problem() for r in res if r.cell == "obpcell__inv_1" and not r.ok] == []
 
 
-@pytest.mark.parametrize("cell", ["obpcell__nand2_1", "obpcell__nor2_1"])
+@pytest.mark.parametrize("cell", ["obpcell__nand2_1", "obpcell__nor2_1", "obpcell__nand3_1"])
 def test_cutting_the_inner_node_of_a_series_stack_fails_lvs(cell_build, cell, tmp_path):
     from obpcell.checks.faults import cut_series_node
     f = cut_series_node(cell_build / "obpcell.gds", cell, tmp_path / "cut.gds")

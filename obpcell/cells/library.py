@@ -259,7 +259,9 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _buf("buf_2", (0.42, 0.65, 1), (0.65, 1.0, 2)),
     _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.2, 2)),
     _gate("nand2_1", ("s", "A", "B"), "!(A&B)", 0.65, 1.0),
-    _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.0),
+    _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.4),    # two pfets in series: wider
+    _gate("nand3_1", ("s", "A", "B", "C"), "!(A&B&C)", 0.65, 1.0),
+    _gate("nor3_1", ("p", "A", "B", "C"), "!(A|B|C)", 0.65, 1.0),
     CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},

@@ -95,6 +95,7 @@ def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
     ins = inputs(s.pulldown)
     if len(set(ins)) != len(ins):
         raise CellFitError(cell, f"stage {s.pulldown}: each input may drive one transistor per row")
+    best = None
     for order in itertools.permutations(ins):
         for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
             internal = [x for x in n + p if x not in (s.out, "VGND", "VPWR")]
@@ -102,10 +103,13 @@ def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
                 continue
             lay = Layout(order, tuple(n), tuple(p))
             try:
-                _pad_columns(cell, order, _output_route(cell, lay, s.out).gap_cols)
+                score, _ = _best_plan(cell, lay, s.out)
             except CellFitError:
                 continue
-            return lay
+            if best is None or score < best[0]:
+                best = (score, lay)
+    if best is not None:
+        return best[1]
     raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
                              f"diffusion each with single internal nodes, the output on one li1 column "
                              f"and a free pin column beside every gate")
@@ -125,83 +129,111 @@ def stage_devices(s: LogicStageSpec, index: int):
     return out
 
 
-def _pad_columns(cell: str, order: tuple[str, ...], gap_cols: frozenset[int]) -> tuple[int, ...]:
-    """A pin column per gate: next to it (k or k+1 for gate k), or one further out for the end
-    gates (its poly jog then crosses no other finger); distinct, clear of the output's gap
-    columns, no two neighbours (their pads would break poly.2). Fewest columns outside."""
-    n = len(order)
-    options = [[k, k + 1] + ([-1] if k == 0 else []) + ([n + 1] if k == n - 1 else []) for k in range(n)]
-    best = None
-    for cols in itertools.product(*options):
-        if gap_cols & set(cols) or len(set(cols)) != n:
-            continue
-        if any(abs(a - b) < 2 for a, b in itertools.combinations(cols, 2)):
-            continue
-        outside = sum(c < 0 or c > n for c in cols)
-        if best is None or outside < best[0]:
-            best = (outside, cols)
-    if best is None:
-        raise CellFitError(cell, f"inputs {', '.join(order)}: no pin columns beside their gates that keep "
-                                 f"poly.2 between the gate pads and clear of the output columns")
-    return best[1]
-
-
 @dataclass(frozen=True)
-class OutRoute:
-    """How the output nodes are joined on li1."""
-    straight: tuple[int, ...]                       # columns with the output in both rows: one column
-    jogs: tuple[tuple[int, str, int], ...]          # (column, row whose bare node it crosses, target column)
+class Plan:
+    """Where the output runs and where each input is contacted, in half-pitch units
+    (node columns even, gate fingers odd)."""
+    straight: tuple[int, ...]                       # node columns with the output in both rows
+    jogs: tuple[tuple[int, str, int], ...]          # (column, "n"/"p": bare row crossed, or "gap-n"/"gap-p": band at that row's gap edge, target column)
+    pads: tuple[tuple[int, int], ...]               # per gate in order: (pad unit, pin unit)
 
     @property
-    def gap_cols(self) -> frozenset[int]:
-        return frozenset(self.straight) | frozenset(c for c, _, _ in self.jogs)
+    def full_units(self) -> frozenset[int]:
+        """Units where an output column crosses the whole gap."""
+        return frozenset(2 * k for k in self.straight) | frozenset(2 * k for k, r, _ in self.jogs if r in ("n", "p"))
 
     @property
     def main(self) -> int:
-        return (self.straight or tuple(c for c, _, _ in self.jogs))[0]
+        return (self.straight or tuple(k for k, r, _ in self.jogs if r in ("n", "p")))[0]
 
 
-def _output_route(cell: str, lay: Layout, out: str) -> OutRoute:
-    """Join every output node: a straight column where both rows have it; elsewhere a column
-    through the gap into the other row's bare node there, and a jog over bare nodes to that
-    row's nearest output node. Refused unless all output nodes end up joined."""
+def _pad_options(k: int, n: int) -> list[tuple[int, int]]:
+    """(pad unit, pin unit) for gate k of n: on its finger with the pin on either side, or on a
+    node column beside an end gate (no other finger within reach of the pad's poly)."""
+    f = 2 * k + 1
+    out = [(f, f - 1), (f, f + 1)]
+    if k == 0:
+        out += [(0, 0), (-2, -2)]
+    if k == n - 1:
+        out += [(2 * n, 2 * n), (2 * n + 2, 2 * n + 2)]
+    return out
+
+
+def _pads_ok(pads, full: frozenset[int]) -> bool:
+    spans = [(min(a, b), max(a, b)) for a, b in pads]
+    if len({b for _, b in pads}) != len(pads):
+        return False
+    for (pa, _), (pb, _) in itertools.combinations(pads, 2):
+        if abs(pa - pb) < 3:                        # poly pads 0.29 um wide: poly.2 needs 0.69 um between centres
+            return False
+    for (l1, h1), (l2, h2) in itertools.combinations(spans, 2):
+        if l2 - h1 < 2 and l1 - h2 < 2:            # li1 of two inputs on neighbouring units
+            return False
+    return all(u - h >= 2 or l - u >= 2 for l, h in spans for u in full)
+
+
+def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]:
+    """Every way to join the output nodes: (straight columns, jogs), fewest band jogs first."""
     rows = {"n": lay.n_nodes, "p": lay.p_nodes}
     rails = {"n": "VGND", "p": "VPWR"}
-    ids = {("n", k) for k, x in enumerate(lay.n_nodes) if x == out} | \
-          {("p", k) for k, x in enumerate(lay.p_nodes) if x == out}
-    parent = {i: i for i in ids}
-
-    def find(i):
-        while parent[i] != i:
-            i = parent[i]
-        return i
-
-    straight, jogs = [], []
-    for k in sorted({k for _, k in ids}):
-        if ("n", k) in ids and ("p", k) in ids:
-            straight.append(k)
-            parent[find(("n", k))] = find(("p", k))
-    for side, k in sorted(ids):
+    ids = sorted({("n", k) for k, x in enumerate(lay.n_nodes) if x == out} |
+                 {("p", k) for k, x in enumerate(lay.p_nodes) if x == out})
+    straight = tuple(sorted({k for s, k in ids if (("p" if s == "n" else "n"), k) in ids}))
+    extras = [(s, k) for s, k in ids if k not in straight]
+    per = []
+    for side, k in extras:
         other = "p" if side == "n" else "n"
-        if (other, k) in ids:
-            continue
         nodes = rows[other]
-        bare = lambda c: nodes[c] not in (out, rails[other])
-        if not bare(k):
-            continue
-        targets = [c for c, x in enumerate(nodes) if x == out and all(bare(j) for j in range(min(c, k) + 1, max(c, k)))]
-        if not targets:
-            continue
-        c = min(targets, key=lambda c: abs(c - k))
-        if find((side, k)) == find((other, c)):
-            continue
-        jogs.append((k, other, c))
-        parent[find((side, k))] = find((other, c))
-    if len({find(i) for i in ids}) != 1:
-        raise CellFitError(cell, f"output {out} at n columns {sorted(k for s, k in ids if s == 'n')} and p "
-                                 f"columns {sorted(k for s, k in ids if s == 'p')}: no li1 route through the gap "
-                                 f"and bare nodes joins them all")
-    return OutRoute(tuple(straight), tuple(jogs))
+        opts = [None]
+        if nodes[k] not in (out, rails[other]):
+            bare = lambda c: nodes[c] not in (out, rails[other])
+            opts += [(k, other, c) for c, x in enumerate(nodes)
+                     if x == out and all(bare(j) for j in range(min(c, k) + 1, max(c, k)))]
+        opts += [(k, "gap-" + side, c) for c in straight]
+        per.append(opts)
+    out_opts = []
+    for combo in itertools.product(*per):
+        jogs = tuple(j for j in combo if j is not None)
+        parent = {i: i for i in ids}
+
+        def find(i):
+            while parent[i] != i:
+                i = parent[i]
+            return i
+
+        for k in straight:
+            parent[find(("n", k))] = find(("p", k))
+        for k, r, c in jogs:
+            side = r[-1] if r.startswith("gap") else ("p" if r == "n" else "n")
+            target = ("n", c) if r.startswith("gap") else (r, c)   # a band ends on a straight column
+            parent[find((side, k))] = find(target)
+        if len({find(i) for i in ids}) == 1 and (straight or any(r in ("n", "p") for _, r, _ in jogs)):
+            out_opts.append((straight, jogs))
+    return sorted(out_opts, key=lambda o: (sum(r.startswith("gap") for _, r, _ in o[1]), len(o[1])))
+
+
+def plan_stage(cell: str, lay: Layout, out: str) -> Plan:
+    return _best_plan(cell, lay, out)[1]
+
+
+def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
+    """The plan with the fewest band jogs, then the fewest pads outside the diffusion
+    (each costs a site), then the fewest pads on fingers."""
+    n = len(lay.order)
+    best = None
+    for straight, jogs in _route_options(lay, out):
+        full = Plan(straight, jogs, ()).full_units
+        for pads in itertools.product(*[_pad_options(k, n) for k in range(n)]):
+            if not _pads_ok(pads, full):
+                continue
+            score = (sum(r.startswith("gap") for _, r, _ in jogs), sum(p < 0 or p > 2 * n for p, _ in pads),
+                     sum(p % 2 for p, _ in pads))
+            if best is None or score < best[0]:
+                best = (score, Plan(straight, jogs, pads))
+    if best is None:
+        raise CellFitError(cell, f"output {out}, inputs {', '.join(lay.order)}: no li1 route joins the output "
+                                 f"nodes with a contact for every input clear of it (poly.2, li.3)")
+    return best
 
 
 def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> StageGeom:
@@ -239,39 +271,58 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
     for b in list(g.net_boxes("VPWR", "met1")):
         g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
 
-    route = _output_route(cell, lay, s.out)
-    cols = _pad_columns(cell, lay.order, route.gap_cols)
-    li_sp = rt.get(SPACE, "li1")
+    plan = plan_stage(cell, lay, s.out)
+    li_sp, li_w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")
     n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
+    half = t.site_w // 2
+    # bands: output jogs along the gap's edge, under the p strips or over the n strips
+    bands = {}
+    for k, r, c in plan.jogs:
+        if r == "gap-p":
+            bands.setdefault("p", []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
+        elif r == "gap-n":
+            bands.setdefault("n", []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
     first_li = None
-    for name, c in zip(lay.order, cols):
-        gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=c * t.site_w,
+    for name, (pad_u, pin_u) in zip(lay.order, plan.pads):
+        gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=pad_u * half,
                                 n_top=n_top, p_bot=p_bot)
-        col = _track_column(rt, t, cell, name, gate_li.center().x, n_li_top + li_sp, p_li_bot - li_sp)
+        lo_u, hi_u = min(pad_u, pin_u), max(pad_u, pin_u)
+        under = lambda side: any(l - hi_u < 2 and lo_u - h < 2 for l, h in bands.get(side, []))
+        lo = n_li_top + li_sp + (li_w + li_sp if under("n") else 0)
+        hi = p_li_bot - li_sp - (li_w + li_sp if under("p") else 0)
+        col = _track_column(rt, t, cell, name, pin_u * half, lo, hi)
         pin = g.add("li1", col + gate_li, net=name)
         g.label(name, "li1", pin)
         if name == s.gate:
             first_li = gate_li
-    # output: li1 columns from strip to strip, or through a bare node and a jog to the next strip
+    # output: li1 columns from strip to strip, or through a bare node / along a band to the next one
     nd = {b.center().x: b for b in g.net_boxes("_nd", "li1")}
     pd = {b.center().x: b for b in g.net_boxes("_pd", "li1")}
-    hw = rt.get(WIDTH, "li1") // 2
+    hw = li_w // 2
     cols_li = {}
-    for k in route.straight:
+    for k in plan.straight:
         x = k * t.site_w
         cols_li[k] = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, pd[x].top), net="_nd")
-    for k, row, c in route.jogs:
+    for k, row, c in plan.jogs:
         x, xt = k * t.site_w, c * t.site_w
         if row == "n":
             strip = nd[xt]
             cols_li[k] = g.add("li1", db.Box(x - hw, strip.top - 2 * hw, x + hw, pd[x].top), net="_nd")
             g.add("li1", db.Box(min(x, xt) - hw, strip.top - 2 * hw, max(x, xt) + hw, strip.top), net="_nd")
-        else:
+        elif row == "p":
             strip = pd[xt]
             cols_li[k] = g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, strip.bottom + 2 * hw), net="_nd")
             g.add("li1", db.Box(min(x, xt) - hw, strip.bottom, max(x, xt) + hw, strip.bottom + 2 * hw), net="_nd")
-    out_li = cols_li[route.main]
-    x = route.main * t.site_w
+        elif row == "gap-p":
+            top = p_li_bot - li_sp
+            g.add("li1", db.Box(x - hw, top - li_w, x + hw, pd[x].top), net="_nd")
+            g.add("li1", db.Box(min(x, xt) - hw, top - li_w, max(x, xt) + hw, top), net="_nd")
+        else:
+            bot = n_li_top + li_sp
+            g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, bot + li_w), net="_nd")
+            g.add("li1", db.Box(min(x, xt) - hw, bot, max(x, xt) + hw, bot + li_w), net="_nd")
+    out_li = cols_li[plan.main]
+    x = plan.main * t.site_w
     for old in ("_nd", "_pd"):
         g.nets.setdefault(s.out, []).extend(g.nets.pop(old, []))
         per = g.cuts.setdefault(s.out, {})
