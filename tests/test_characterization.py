@@ -204,3 +204,31 @@ def test_hvt_flavour_leaks_less(char_report):
     for name, ours in rows.items():
         if name.endswith("_hvt"):
             assert ours["leakage_nw"] < rows[name.removesuffix("_hvt")]["leakage_nw"] / 5, name
+
+
+def _conducts(expr, v):
+    """Does a series/parallel network conduct for input values v (nfet sense)."""
+    if isinstance(expr, str):
+        return bool(v[expr])
+    parts = [_conducts(c, v) for c in expr[1:]]
+    return all(parts) if expr[0] == "s" else any(parts)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_liberty_function_of_each_logic_stage_cell_equals_its_description(char_report, corner):
+    """Every multi-input cell: the Liberty function, the CellSpec function and the pull-down
+    network (output low exactly when it conducts) agree on every input vector."""
+    import itertools
+    from obpcell.cells.logic import LogicStageSpec, inputs
+    from obpcell.flows.characterize.boolean import evaluate
+    lib = parse(Path(char_report["libs"][corner]).read_text())
+    logic = {n: s for n, s in CELLS.items() if len(s.stages) == 1 and isinstance(s.stages[0], LogicStageSpec)}
+    assert {"obpcell__nand2_1", "obpcell__nor2_1", "obpcell__nand2_1_hvt", "obpcell__nor2_1_hvt"} <= set(logic)
+    for name, s in logic.items():
+        st = s.stages[0]
+        f = lib.find("cell", name)[0].find("pin", st.out)[0].attrs["function"].strip('"')
+        ins = inputs(st.pulldown)
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            v = dict(zip(ins, bits))
+            want = 0 if _conducts(st.pulldown, v) else 1
+            assert evaluate(f, v) == evaluate(s.function[st.out], v) == want, (name, v, f)

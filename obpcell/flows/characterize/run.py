@@ -177,8 +177,9 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
     return out
 
 
-def kit_model(kit_cell: str, work: Path) -> CellModel:
-    """The kit cell's own SPICE subcircuit (not extracted), cut out of the kit netlist."""
+def kit_model(kit_cell: str, work: Path, twin: CellModel | None = None) -> CellModel:
+    """The kit cell's own SPICE subcircuit (not extracted), cut out of the kit netlist; its pins
+    and function those of our twin (same pin names), else a one-input inverter or buffer."""
     base = kit_paths()[0].parents[1] / "spice" / "sky130_fd_sc_hd.spice"
     text = base.read_text()
     start = text.index(f".subckt {kit_cell} ")
@@ -187,6 +188,8 @@ def kit_model(kit_cell: str, work: Path) -> CellModel:
     path = (work / f"{kit_cell}.spice").resolve()
     path.write_text(text[start:end] + "\n")
     ports = tuple(text[start:text.index("\n", start)].split()[2:])
+    if twin is not None and set(twin.inputs) | set(twin.outputs) <= set(ports):
+        return CellModel(kit_cell, tuple(twin.inputs), tuple(twin.outputs), dict(twin.functions), path, ports)
     out = "Y" if "Y" in ports else "X"
     return CellModel(kit_cell, ("A",), (out,), {out: "!A" if out == "Y" else "A"}, path, ports)
 
@@ -196,7 +199,7 @@ def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_l
     """Stage 7: ours and the kit's through the same benches at tt, 50 ps / 10 fF."""
     t = RowTemplate()
     kit_w = kit_widths(kit_paths()[1])
-    pairs = [(models[o], kit_model(k, work / "kit")) for o, k in COMPARE.items() if o in models]
+    pairs = [(models[o], kit_model(k, work / "kit", models[o])) for o, k in COMPARE.items() if o in models]
     allm = [m for p in pairs for m in p]
     res = simulate_all(allm, ["tt_025C_1v80"], fet_lib, work / "compare", jobs,
                        slews_ns=(COMPARE_POINT[0],), loads_pf=(COMPARE_POINT[1],), with_function=False)

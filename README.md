@@ -40,8 +40,8 @@ The contact-redundancy report on any layout:
 | where | what |
 |---|---|
 | `obpcell/rules.py`, `geometry.py`, `template.py` | the core: the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened); geometry: layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell; the row template (below) |
-| `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
-| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
+| `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default), `chain.py` (`diff_chain`: gates on a given pitch along one diffusion, each S/D node bare, on li1 or on li1+met1, as many licons as fit); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
+| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
 | `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
 | `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone) |
@@ -134,6 +134,8 @@ the test suite holds it under 2 s.
 |---|---|
 | `obpcell__inv_1`, `obpcell__inv_2` | inverter; nfet 0.65 / pfet 1.0 um per finger, 1 and 2 fingers |
 | `obpcell__buf_2`, `obpcell__buf_4` | buffer: a small inverter driving a two-finger inverter (0.65/1.0 and 1.0/1.2 um per finger) |
+| `obpcell__nand2_1`, `obpcell__nor2_1` | Y = !(A&B), !(A\|B): one logic stage; nfet 0.65 um, pfet 1.0 um (nand2) / 1.4 um (nor2, two in series) |
+| `obpcell__nand3_1`, `obpcell__nor3_1` | Y = !(A&B&C), !(A\|B\|C): one logic stage; nfet 0.65 um, pfet 1.0 um |
 | `obpcell__tiehi_1`, `obpcell__tielo_1` | tie cells: a diode-connected device holds the gate of the output device |
 | `obpcell__tap_2` | substrate tap on VGND and well tap on VPWR, two licons and two mcons each, no logic |
 | `obpcell__fill_1`, `obpcell__fill_2` | fillers |
@@ -144,7 +146,26 @@ the top and bottom edges (the tap's li1 comes to 0.09 um of the edge to reach it
 half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly), and its met1 a met1
 spacing from the rails except where a source joins one; its diffusion and poly keep half their spacing
 (and the select enclosure) from the top and bottom edges, so rows flipped about a rail abut cleanly.
-Pins A, Y/X, HI, LO are li1 columns in the pin style above.
+Pins A, B, C, Y/X, HI, LO are li1 columns in the pin style above.
+
+**Logic stages** (`obpcell/cells/logic.py`). A stage is a pull-down expression over its inputs
+(nand2 = `("s", "A", "B")`, nor2 = `("p", "A", "B")`); the pull-up is its dual. Each network is laid
+along one diffusion (`obpcell/pcells/chain.py`), gates in one order for both rows, found by trying every
+order and both ends of each Euler path; gates sit on the 0.46 um site pitch, so every S/D node is
+on a li1 pin column. Rail nodes get licons, mcons and a met1 strap to their rail (the only met1),
+series-internal nodes stay bare, output nodes get licons and li1. The planner then picks, over every
+layout, how the output nodes are joined: a straight li1 column where both rows have the output, else a
+column through the gap into the other row's bare node and a li1 jog over bare nodes to its output
+strip (nand2), or a li1 band along the gap's edge to a straight column (nand3: the second p output);
+and where each input is contacted: a poly pad with two stacked licons in the gap, on a node column
+beside an end gate, one column further out, or on the gate's own finger with the li1 bridged to the
+neighbouring pin column (a pad on a column between two other fingers would be 0.01 um from them,
+poly.2 needs 0.22). Pads keep 0.69 um between centres (poly.2), input and output li1 keep a whole
+pitch apart (li.3), pins under a band stop below it (B of nand3/nor3 keeps 3 tracks). Fewest bands,
+then fewest pads outside the diffusion (each costs a site) win. A stage that needs an internal node in
+two places (aoi21, oai21) or devices that do not fit the row stops with a `CellFitError` naming the
+cell and the device or the stage. nor2's series pull-up is 1.4 um: at 1.0 um the hvt flavour at
+`ss_100C_1v60` did not finish a 20-80 % rise into 0.1 pF within the 5 ns bench window.
 
 Antenna data in the LEF (`make views`): every input pin has `ANTENNAGATEAREA` and every output pin
 `ANTENNADIFFAREA`, in um^2, measured from the cell's geometry: the pin's net is traced from its labelled li1
@@ -165,16 +186,24 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 | obpcell__inv_2 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
 | obpcell__buf_2 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, X 10/10 |
 | obpcell__buf_4 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 10/10 |
+| obpcell__nand2_1 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, B 4/4, Y 11/11 |
+| obpcell__nor2_1 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, Y 11/11 |
+| obpcell__nand3_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 15/15 |
+| obpcell__nor3_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
 | obpcell__tiehi_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
 | obpcell__tielo_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
-| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
-| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 5 kit cells | - |
-| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 3 kit cells | - |
+| obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 5 kit cells | - |
+| obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | - |
 | obpcell__inv_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
 | obpcell__inv_2_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
 | obpcell__buf_2_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 5/5, X 10/10 |
 | obpcell__buf_4_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 9/9 |
+| obpcell__nand2_1_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, B 4/4, Y 11/11 |
+| obpcell__nor2_1_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, Y 10/10 |
+| obpcell__nand3_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
+| obpcell__nor3_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
 | obpcell__tiehi_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
 | obpcell__tielo_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
 
@@ -197,6 +226,8 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
   engines), the only licon of `tiehi_1`'s source deleted (LVS fails), a LEF pin moved 1 um (the LEF check
   fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it), a copy of `inv_1` with a met1 strap over its
   whole Y li1 shape (pin access fails on Y).
+  The diffusion of a series stack cut (0.1 um) across its bare inner node in `nand2_1`, `nor2_1` and `nand3_1`
+  (`cut_series_node`): LVS fails for each, the undamaged cell matches.
 
 ## Characterisation and Liberty
 
@@ -233,7 +264,7 @@ canonical order (it orders and names parasitics differently from run to run, and
 the simulation follow), and every ngspice session has its own folder (a `.spiceinit` shared by
 parallel sessions can be read half-written, and then the kit's `hsa` mode is off).
 
-Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 10 fF):
+Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 10 fF; for nand2/nor2 the arc A->Y, the kit cell given our pins and function):
 
 | ours / kit | area um2 | rise delay ps | fall delay ps | rise slew ps | fall slew ps | energy/transition fJ | leakage nW |
 |---|---|---|---|---|---|---|---|
@@ -241,10 +272,14 @@ Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 1
 | `obpcell__inv_2` / `sky130_fd_sc_hd__inv_2` | 9.38 / 3.75 (2.50x) | 64.3 / 69.8 (0.92x) | 45.7 / 40.4 (1.13x) | 59.1 / 58.5 (1.01x) | 31.3 / 26.8 (1.17x) | 22 / 19.4 (1.14x) | 0.511 / 0.00943 (54.22x) |
 | `obpcell__buf_2` / `sky130_fd_sc_hd__buf_2` | 15 / 5 (3.00x) | 116 / 105 (1.10x) | 132 / 126 (1.05x) | 62.2 / 60.7 (1.02x) | 43.8 / 36.3 (1.21x) | 31.7 / 27.2 (1.17x) | 0.617 / 0.014 (44.04x) |
 | `obpcell__buf_4` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 103 / 93.2 (1.11x) | 110 / 129 (0.85x) | 54.4 / 36.4 (1.49x) | 32.2 / 29.8 (1.08x) | 36.2 / 36.8 (0.98x) | 0.798 / 0.0236 (33.87x) |
+| `obpcell__nand2_1` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 101 / 110 (0.92x) | 95.7 / 81.8 (1.17x) | 110 / 114 (0.97x) | 95.5 / 78.4 (1.22x) | 21.3 / 18.5 (1.15x) | 0.258 / 0.00681 (37.81x) |
+| `obpcell__nor2_1` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 135 / 209 (0.65x) | 69 / 61.8 (1.12x) | 162 / 230 (0.70x) | 57.1 / 49.4 (1.16x) | 21.9 / 20 (1.10x) | 0.207 / 0.00674 (30.71x) |
 | `obpcell__inv_1_hvt` / `sky130_fd_sc_hd__inv_1` | 7.51 / 3.75 (2.00x) | 125 / 107 (1.17x) | 64.7 / 56.7 (1.14x) | 134 / 111 (1.21x) | 54.1 / 45.3 (1.19x) | 20.3 / 18 (1.13x) | 0.0047 / 0.00471 (1.00x) |
 | `obpcell__inv_2_hvt` / `sky130_fd_sc_hd__inv_2` | 9.38 / 3.75 (2.50x) | 81.2 / 69.8 (1.16x) | 45.6 / 40.4 (1.13x) | 73.1 / 58.5 (1.25x) | 31.4 / 26.8 (1.17x) | 22.1 / 19.4 (1.14x) | 0.00939 / 0.00943 (1.00x) |
 | `obpcell__buf_2_hvt` / `sky130_fd_sc_hd__buf_2` | 15 / 5 (3.00x) | 131 / 105 (1.24x) | 155 / 126 (1.24x) | 75.7 / 60.7 (1.25x) | 46.5 / 36.3 (1.28x) | 31.4 / 27.2 (1.15x) | 0.014 / 0.014 (1.00x) |
 | `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 116 / 93.2 (1.25x) | 130 / 129 (1.00x) | 66.3 / 36.4 (1.82x) | 34.7 / 29.8 (1.16x) | 35.9 / 36.8 (0.98x) | 0.0142 / 0.0236 (0.60x) |
+| `obpcell__nand2_1_hvt` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 130 / 110 (1.18x) | 95.6 / 81.8 (1.17x) | 139 / 114 (1.22x) | 95.7 / 78.4 (1.22x) | 21.3 / 18.5 (1.15x) | 0.00678 / 0.00681 (1.00x) |
+| `obpcell__nor2_1_hvt` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 175 / 209 (0.84x) | 68.6 / 61.8 (1.11x) | 201 / 230 (0.87x) | 57 / 49.4 (1.15x) | 21.9 / 20 (1.09x) | 0.00661 / 0.00674 (0.98x) |
 
 Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
 34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
