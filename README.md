@@ -316,10 +316,16 @@ each library and checks the result, in stages:
 5. **timing**: OpenSTA on the same Liberty, virtual clock, input slew 50 ps, load 10 fF; any warning stops the step.
 
 A library is mapped only if its logic cells are enough for ABC: a buffer (ABC dies without one) and a
-functionally complete set (for each Post class, a cell outside it). Until the logic set lands,
-obpcell (inverters and buffers only) is skipped with that reason in the report, not failed; its column
-in `build/reports/synthesis.md` fills in by itself once the Liberty has e.g. a nand2. The kit mapping today
-(tt, 2.6-2.9 s for `make synth`, same figures over three runs):
+functionally complete set (for each Post class, a cell outside it); a library without them is skipped
+with that reason in the report, not failed. With nand2/nor2/nand3/nor3 obpcell maps, proves and
+simulates both designs (`make synth`, tt, about 2.5 s):
+
+| library | design | cells | area (um2) | critical path (ns) | SAT miter | simulation |
+|---|---|---|---|---|---|---|
+| obpcell | addcmp8 | 130 (33 inv_1, 36 nand2_1, 3 nand3_1, 52 nor2_1, 6 nor3_1) | 1191.77 (3.66x the kit) | 1.685 (b[1] -> sum[7]; 0.65x) | equal | 65536 vectors, 0 mismatches |
+| obpcell | mult4x4 | 126 (25 inv_1, 45 nand2_1, 11 nand3_1, 37 nor2_1, 8 nor3_1) | 1206.79 (3.00x) | 2.224 (a[1] -> p[6]; 1.07x) | equal | 256 vectors, 0 mismatches |
+
+The kit mapping:
 
 | design | cells | area (um2) | critical path (ns) | SAT miter | simulation |
 |---|---|---|---|---|---|
