@@ -359,7 +359,13 @@ buffers alone are reported as incomplete.
 6. Magic extraction of the block and netgen LVS against a SPICE netlist written from the routed
    Verilog and the hand-written `schematics/` (a pass is netgen's unique match, read as `netgen_lvs.py` reads it).
 
-Measured (`build/reports/block.md`, 8 cores):
+With the logic stages (`build/reports/block.md` of `make block`, 8 cores shared with other jobs): 788 logic
+cells (49 each of the 16 inverter, buffer, nand2, nor2, nand3, nor3 cells in both flavours, 2 of each tie) + 280
+tap_2 + fill and decap, 28 rows, core 117.8 x 114.2 um = 13453 um2, 65 % / 75 % utilisation, 7805 um of wire,
+3833 vias, **0 detailed-router violations** (detailed route 10.9 s), DRC Magic / KLayout mr / lydrc
+0 / 0 / 0, LVS match; 175 s wall under load (extraction and DRC of the larger block ran 162 s in parallel).
+
+Measured before the logic stages (inverters and buffers only, 8 cores):
 
 | item | value |
 |---|---|
