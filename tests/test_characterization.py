@@ -160,7 +160,8 @@ def test_resimulation_catches_a_halved_delay_table(char_report):
 
 def test_comparison_report(char_report):
     rows = char_report["comparison"]
-    kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+    kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4",
+           "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
     assert [(r["ours_name"], r["kit_name"]) for r in rows] == \
         [(f"obpcell__{k.split('__')[1]}{fl}", k) for fl in ("", "_hvt") for k in kit]
     for r in rows:
