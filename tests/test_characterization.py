@@ -182,7 +182,7 @@ def test_output_that_never_crosses_50_percent_stops_with_cell_corner_and_arc(tmp
     out = tmp_path / "lib"
     with pytest.raises(CharacterizationError):
         build_liberty([model], {"broken_inv": CELLS["obpcell__inv_1"]}, {"broken_inv": 1380},
-                      ["tt_025C_1v80"], lib, tmp_path / "sim2", out, 2)
+                      ["tt_025C_1v80"], lib, tmp_path / "sim2", out, 2, verilog=ROOT / "lib" / "obpcell.v")
     assert not lib_path(out, "tt_025C_1v80").exists() and not (out.exists() and any(out.iterdir()))
 
 
@@ -204,3 +204,114 @@ def test_hvt_flavour_leaks_less(char_report):
     for name, ours in rows.items():
         if name.endswith("_hvt"):
             assert ours["leakage_nw"] < rows[name.removesuffix("_hvt")]["leakage_nw"] / 5, name
+
+
+# ------------------------------------------------ function check against the Verilog model
+def _levels(char_report) -> dict:
+    """The simulated levels of the last run, as CellResults: the check re-runs without ngspice."""
+    from obpcell.flows.characterize.bench import CellResult
+    return {tuple(k.split("/")): CellResult(*k.split("/"), [], [], [(v, o, got) for v, o, _, got in rows])
+            for k, rows in char_report["functional"].items()}
+
+
+def _models() -> list[CellModel]:
+    """The cells' pins and functions; no netlist needed to check levels already simulated."""
+    return [CellModel(n, tuple(p.name for p in s.signal_pins if p.direction == "INPUT"),
+                  tuple(p.name for p in s.signal_pins if p.direction == "OUTPUT"), dict(s.function), Path("-"), ())
+        for n, s in CELLS.items()]
+
+
+def test_function_expectations_come_from_the_verilog_view(char_report):
+    assert char_report["function_verilog"].endswith("cells/views/obpcell.v")
+    rows = [r for v in char_report["functional"].values() for r in v]
+    assert rows and all(want in ("0", "1") for _, _, want, _ in rows)
+
+
+def test_planted_verilog_fault_fails_the_function_check(char_report, tmp_path):
+    """Planted fault: inv_1's Verilog model made a buffer; the extracted netlist's levels (from the
+    last characterisation, no new ngspice run) must then fail for inv_1 alone, at every corner."""
+    from obpcell.flows.characterize import verilog_model
+    from obpcell.flows.characterize.run import function_failures, model_ports
+    good = Path(char_report["function_verilog"]).read_text()
+    start = good.index("module obpcell__inv_1 (")
+    end = good.index("endmodule", start)
+    assert "assign Y = ~A;" in good[start:end]
+    bad = tmp_path / "bad" / "obpcell.v"
+    bad.parent.mkdir()
+    bad.write_text(good[:start] + good[start:end].replace("assign Y = ~A;", "assign Y = A;") + good[end:])
+    models, levels = _models(), _levels(char_report)
+    ok = verilog_model.simulate(Path(char_report["function_verilog"]), model_ports(models), tmp_path / "good")
+    assert function_failures(models, levels, ok) == []
+    fails = function_failures(models, levels, verilog_model.simulate(bad, model_ports(models), tmp_path / "bad"))
+    assert {(c, k) for c, k, _ in fails} == {("obpcell__inv_1", k) for k in CORNER_NAMES}
+    assert len(fails) == 2 * len(CORNER_NAMES)
+    msg = next(m for c, k, m in fails if k == "tt_025C_1v80" and "A=0" in m)
+    assert "obpcell__inv_1 at tt_025C_1v80, inputs A=0: Y" in msg and "expects 0" in msg and "1.800 V" in msg
+
+
+def test_verilog_testbench_walks_every_vector_of_multi_input_cells(tmp_path):
+    """Generic in the number of inputs: a 2- and a 3-input model, all 2^n vectors, one run."""
+    from obpcell.flows.characterize import verilog_model
+    from obpcell.flows.characterize.boolean import evaluate, vectors
+    src = tmp_path / "cells.v"
+    src.write_text("module t_nand2 (A, B, Y); input A; input B; output Y; assign Y = ~(A & B); endmodule\n"
+                   "module t_aoi21 (A1, A2, B1, Y); input A1; input A2; input B1; output Y;\n"
+                   "    assign Y = ~((A1 & A2) | B1); endmodule\n")
+    cells = [verilog_model.Ports("t_nand2", ("A", "B"), ("Y",)),
+             verilog_model.Ports("t_aoi21", ("A1", "A2", "B1"), ("Y",))]
+    fn = {"t_nand2": "!(A&B)", "t_aoi21": "!((A1&A2)|B1)"}
+    got = verilog_model.simulate(src, cells, tmp_path / "iv")
+    assert len(got) == 4 + 8
+    for c in cells:
+        vecs = list(vectors(list(c.inputs)))
+        assert all(got[(c.cell, j, "Y")] == str(evaluate(fn[c.cell], v)) for j, v in enumerate(vecs))
+        right = [(v, "Y", 1.8 * evaluate(fn[c.cell], v)) for v in vecs]
+        assert verilog_model.mismatches(c, "tt", 1.8, right, got) == []
+        wrong = right[:-1] + [(vecs[-1], "Y", 1.8 - right[-1][2])]      # last vector's level flipped
+        bad = verilog_model.mismatches(c, "tt", 1.8, wrong, got)
+        assert len(bad) == 1 and c.cell in bad[0] and "A" in bad[0]
+        assert verilog_model.mismatches(c, "tt", 1.8, right[:-1], got)   # a missing vector fails too
+
+
+# ------------------------------------------------ geometric means of the comparison
+_RATIO = re.compile(r"\(([0-9.]+)x\)")
+
+
+def geomean_row_problems(md: str) -> list[str]:
+    """Each 'geometric mean' row of comparison.md against the geomean of its flavour's printed
+    ratios (2 decimals each, hence the 0.011 tolerance)."""
+    import math
+    rows = [l for l in md.splitlines() if l.startswith("| `obpcell__")]
+    out = []
+    for which, pick in (("standard", lambda l: "_hvt`" not in l), ("hvt", lambda l: "_hvt`" in l)):
+        geo = next((l for l in md.splitlines() if l.startswith(f"| geometric mean, {which} ")), None)
+        mine = [[float(x) for x in _RATIO.findall(l)] for l in rows if pick(l)]
+        if geo is None or not mine:
+            out.append(f"{which}: no geomean row or no cells")
+            continue
+        printed = [float(x) for x in _RATIO.findall(geo)]
+        for col, g in enumerate(printed):
+            want = math.exp(sum(math.log(r[col]) for r in mine) / len(mine))
+            if abs(want - g) > 0.011:
+                out.append(f"{which} column {col}: printed {g}, rows give {want:.3f}")
+    return out
+
+
+def test_comparison_geomean_rows(char_report):
+    import math
+    from obpcell.flows.characterize.run import COMPARE_COLUMNS
+    rows = char_report["comparison"]
+    for which in ("standard", "hvt"):
+        mine = [r for r in rows if r["ours_name"].endswith("_hvt") == (which == "hvt")]
+        assert len(mine) == 4
+        for k, _ in COMPARE_COLUMNS:
+            g = char_report["comparison_geomean"][which][k]
+            want = math.exp(sum(math.log(r["ours"][k] / r["kit"][k]) for r in mine) / len(mine))
+            assert g["cells"] == 4 and g["ratio"] == pytest.approx(want, rel=1e-9), (which, k)
+    md = (ROOT / "build" / "reports" / "comparison.md").read_text()
+    assert geomean_row_problems(md) == []
+    # planted fault: one cell's area ratio changed in the table; its geomean row no longer fits
+    line = next(l for l in md.splitlines() if l.startswith("| `obpcell__inv_1_hvt`"))
+    bad = md.replace(line, _RATIO.sub("(9.00x)", line, count=1))
+    problems = geomean_row_problems(bad)
+    assert len(problems) == 1 and problems[0].startswith("hvt column 0")

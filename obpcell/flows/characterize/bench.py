@@ -8,7 +8,8 @@ deck and reads its results back.
 
   arcs      cell_rise/fall, rise/fall_transition, internal energy, input charge
   leakage   supply current in every input state
-  function  the outputs across every input vector, for the functional check
+  function  the output levels across every input vector; `verilog_model` says what they
+            should be, from the cells' Verilog view
 """
 from __future__ import annotations
 
@@ -18,7 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from obpcell.signoff.tools import executable, kit
-from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, evaluate, vectors
+from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, vectors
 
 SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.8)
 LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
@@ -28,7 +29,6 @@ FN_PERIOD_NS = 2.0   # functional check: one input vector per period
 FN_EDGE_NS = 0.05
 FN_LOAD_PF = 0.005
 SLEW_LO, SLEW_HI = 0.2, 0.8      # Liberty slew thresholds (fraction of VDD)
-FULL_SWING = 0.1                 # an output must come within 10 % of its rail
 
 
 @dataclass(frozen=True)
@@ -89,7 +89,7 @@ class CellResult:
     corner: str
     arcs: list[ArcResult]
     leakage_nw: list[tuple[dict, float]]       # (input state, leakage power)
-    functional: list[tuple[dict, str, int, float]]   # (inputs, output, expected, simulated V)
+    functional: list[tuple[dict, str, float]]   # (inputs, output, simulated V)
 
 
 # ------------------------------------------------------------------ deck pieces
@@ -243,7 +243,7 @@ class FunctionProcedure:
                 key = f"fn{j}_{o.lower()}"
                 if key not in m:
                     raise CharacterizationError(cell.name, corner.name, f"no functional result for {o} at {vec}")
-                out.append((vec, o, evaluate(cell.functions[o], vec), m[key]))
+                out.append((vec, o, m[key]))
         return out
 
 
@@ -300,11 +300,3 @@ def characterize(cell: CellModel, corner: Corner, fet_lib: Path, workdir: Path,
     fn = procs[2].collect(cell, corner, m) if len(procs) > 2 else []
     return CellResult(cell.name, corner.name, arcs, leak, fn)
 
-
-def functional_failures(r: CellResult, vdd: float) -> list[str]:
-    """Vectors whose output is not the Verilog model's value at full swing."""
-    bad = []
-    for vec, o, want, got in r.functional:
-        if (want and got < (1 - FULL_SWING) * vdd) or (not want and got > FULL_SWING * vdd):
-            bad.append(f"{r.cell} {r.corner}: {o}={got:.3f} V at {vec}, expected {want}")
-    return bad

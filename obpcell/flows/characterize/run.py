@@ -4,7 +4,8 @@
      cell widths from the same GDS, a FET-only model library
   2. one ngspice session per cell and corner (cells in parallel): the 7x7 tables,
      leakage in every state, and every input vector for the functional check
-  3. the functional check against each cell's function (full-swing outputs)
+  3. the functional check: every output level at every input vector and corner against the
+     cell's Verilog model, simulated by one Icarus run over all cells (full-swing outputs)
   4. one Liberty file per corner, written only when every cell succeeded
   5. OpenSTA reads each Liberty (no warning allowed), times a netlist of every cell and
      evaluates its power (report_power: positive total, internal power in every switching cell)
@@ -28,13 +29,15 @@ from pathlib import Path
 import klayout.db as db
 
 from obpcell.cells.library import CELLS, HVT_SUFFIX, CellSpec
+from obpcell.flows.characterize.boolean import vectors
 from obpcell.flows.characterize.dc import subckt_ports
 from obpcell.checks.kitxor import kit_paths, kit_widths
 from obpcell.rules import layer
 from obpcell.signoff import sta
 from obpcell.template import RowTemplate
-from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, CharacterizationError, characterize,
-                    functional_failures)
+from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, CharacterizationError,
+                                              characterize)
+from obpcell.flows.characterize import verilog_model
 from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, table, write_liberty
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
@@ -98,14 +101,35 @@ def simulate_all(models: list[CellModel], corners: list[str], fet_lib: Path, wor
         return {k: f.result() for k, f in futs.items()}
 
 
+def model_ports(models: list[CellModel]) -> list[verilog_model.Ports]:
+    return [verilog_model.Ports(m.name, m.inputs, m.outputs) for m in models if m.outputs]
+
+
+def function_failures(models: list[CellModel], results: dict[tuple[str, str], CellResult],
+                      expected: dict) -> list[tuple[str, str, str]]:
+    """Stage 3: (cell, corner, message) for every simulated level the Verilog model disagrees with."""
+    ports = {p.cell: p for p in model_ports(models)}
+    return [(n, c, msg) for (n, c), r in sorted(results.items()) if n in ports
+            for msg in verilog_model.mismatches(ports[n], c, CORNERS[c].vdd, r.functional, expected)]
+
+
+def check_function(models: list[CellModel], results: dict, verilog: Path, work: Path) -> dict:
+    """Stage 3, raising on the first failing cell with every mismatch listed; returns what the
+    Verilog model gave, by (cell, vector index, output)."""
+    expected = verilog_model.simulate(verilog, model_ports(models), work)
+    bad = function_failures(models, results, expected)
+    if bad:
+        raise CharacterizationError(bad[0][0], bad[0][1], f"functional check against {verilog} failed: "
+                                    + "; ".join(m for _, _, m in bad))
+    return expected
+
+
 def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: dict[str, int],
-                  corners: list[str], fet_lib: Path, work: Path, out_dir: Path, jobs: int) -> dict[str, Path]:
+                  corners: list[str], fet_lib: Path, work: Path, out_dir: Path, jobs: int,
+                  *, verilog: Path) -> tuple[dict[str, Path], dict, dict]:
     """Stages 2-4. Nothing is written unless every cell at every corner succeeded."""
     results = simulate_all(models, corners, fet_lib, work, jobs)
-    bad = [b for (n, c), r in results.items() for b in functional_failures(r, CORNERS[c].vdd)]
-    if bad:
-        raise CharacterizationError(bad[0].split()[0], bad[0].split()[1].rstrip(":"),
-                                    "functional check failed: " + "; ".join(bad))
+    expected = check_function(models, results, verilog, work / "verilog")
     t = RowTemplate()
     texts = {}
     for c in corners:
@@ -124,7 +148,7 @@ def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: d
         tmp.write_text(text)
         tmp.replace(p)
         paths[c] = p
-    return paths, results
+    return paths, results, expected
 
 
 @dataclass
@@ -220,6 +244,21 @@ COMPARE_COLUMNS = (("area_um2", "area um2"), ("delay_rise_ps", "rise delay ps"),
                    ("energy_fj", "energy/transition fJ"), ("leakage_nw", "leakage nW"))
 
 
+def flavour(name: str) -> str:
+    return "hvt" if name.endswith(HVT_SUFFIX) else "standard"
+
+
+def geomean_ratios(rows: list[dict], which: str) -> dict:
+    """Per column: the geometric mean of ours/kit over the compared cells of one flavour, and the
+    number of cells it covers (a kit value of 0 has no ratio and is left out)."""
+    out = {}
+    for k, _ in COMPARE_COLUMNS:
+        ratios = [r["ours"][k] / r["kit"][k] for r in rows if flavour(r["ours_name"]) == which and r["kit"][k] > 0]
+        out[k] = {"ratio": math.exp(sum(math.log(x) for x in ratios) / len(ratios)) if ratios else None,
+                  "cells": len(ratios)}
+    return out
+
+
 def comparison_table(rows: list[dict]) -> list[str]:
     head = "| ours / kit | " + " | ".join(h for _, h in COMPARE_COLUMNS) + " |"
     lines = [head, "|" + "---|" * (len(COMPARE_COLUMNS) + 1)]
@@ -227,6 +266,13 @@ def comparison_table(rows: list[dict]) -> list[str]:
         cells = [f"{r['ours'][k]:.3g} / {r['kit'][k]:.3g} ({r['ours'][k] / r['kit'][k]:.2f}x)" if r['kit'][k] else
                  f"{r['ours'][k]:.3g} / 0" for k, _ in COMPARE_COLUMNS]
         lines.append(f"| `{r['ours_name']}` / `{r['kit_name']}` | " + " | ".join(cells) + " |")
+    for which in ("standard", "hvt"):
+        g = geomean_ratios(rows, which)
+        if not any(v["cells"] for v in g.values()):
+            continue
+        n = max(v["cells"] for v in g.values())
+        cells = [f"({v['ratio']:.2f}x)" if v["ratio"] is not None else "-" for v in g.values()]
+        lines.append(f"| geometric mean, {which} ({n} cells) | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -257,9 +303,14 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     fet_lib = write_fet_lib(work / "fetlib")
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
 
-    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice each, {jobs} in parallel")
-    libs, results = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
-                                  work / "lib", jobs)
+    verilog = build / "cells" / "views" / "obpcell.v"
+    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice each, {jobs} in parallel; "
+        f"function check against {verilog}")
+    libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
+                                            work / "lib", jobs, verilog=verilog)
+    n_levels = sum(len(r.functional) for r in results.values())
+    log(f"  function check: {n_levels} output levels (every input vector, every corner) match the Verilog "
+        f"model of {len(model_ports(list(models.values())))} cells")
     log(f"  wrote {', '.join(str(p) for p in libs.values())} ({time.perf_counter() - t0:.1f} s)")
 
     log("stage 5: OpenSTA")
@@ -276,11 +327,19 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     elapsed = time.perf_counter() - t0
     report = {"elapsed_s": round(elapsed, 1), "corners": corners, "libs": {c: str(p) for c, p in libs.items()},
               "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
-              "functional": {f"{n}/{c}": [[v, o, want, got] for v, o, want, got in r.functional]
+              "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
+              "function_verilog": str(verilog),
+              "functional": {f"{n}/{c}": [[v, o, expected_level(expected, models[n], v, o), got]
+                                          for v, o, got in r.functional]
                              for (n, c), r in results.items()}}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
     return report
+
+
+def expected_level(expected: dict, m: CellModel, vec: dict, out: str) -> str | None:
+    j = next(i for i, v in enumerate(vectors(list(m.inputs))) if v == vec)
+    return expected.get((m.name, j, out))
 
 
 def write_reports(rep: Path, report: dict) -> None:

@@ -22,7 +22,7 @@ from pathlib import Path
 from obpcell.flows.characterize.boolean import evaluate
 from obpcell.signoff import sta
 from obpcell.flows.synth.cells import LibraryCells
-from obpcell.flows.synth.iverilog import compile_and_run
+from obpcell.signoff.iverilog import compile_and_run
 from obpcell.flows.synth.library import CellLibrary
 from obpcell.flows.synth.netlist import NetlistError, check_cells, model_modules
 from obpcell.flows.synth.yosys import YosysError, quote, run_yosys

@@ -44,11 +44,11 @@ The contact-redundancy report on any layout:
 | `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
 | `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
-| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone) |
+| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
 | `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
-| `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `iverilog.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
+| `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
