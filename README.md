@@ -204,7 +204,16 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), one ngspice session on the cell's Magic R+C
 netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
 slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
-functional check (outputs within 10 % of the rail they should be at). Then it writes the NLDM Liberty
+functional check. The expected levels come from the Verilog view itself, not from the function string it
+is written from: one generated Icarus test bench (`build/char/sim/verilog/obpcell_function_tb.v`)
+instantiates every module of this build's `build/cells/views/obpcell.v` (the same text as the committed
+`lib/obpcell.v`), applies all 2^n input vectors of each cell and prints the outputs (one iverilog + vvp run,
+0.06 s for 12 cells with outputs, 20 levels); each ngspice level must then be within 10 % of the rail
+the model gives (x or z fails) at tt, ss and ff (60 levels today). A mismatch stops the run naming cell, corner,
+input vector, the expected level and the simulated volts. Planted fault: a copy of the view with inv_1's
+`assign Y = ~A;` made `assign Y = A;`, checked against the levels of the last run (no new ngspice), fails
+inv_1 at all three corners and nothing else; a 2- and a 3-input model show the bench walks 4 and 8
+vectors. Then it writes the NLDM Liberty
 (cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
 then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
@@ -245,6 +254,13 @@ Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 1
 | `obpcell__inv_2_hvt` / `sky130_fd_sc_hd__inv_2` | 9.38 / 3.75 (2.50x) | 81.2 / 69.8 (1.16x) | 45.6 / 40.4 (1.13x) | 73.1 / 58.5 (1.25x) | 31.4 / 26.8 (1.17x) | 22.1 / 19.4 (1.14x) | 0.00939 / 0.00943 (1.00x) |
 | `obpcell__buf_2_hvt` / `sky130_fd_sc_hd__buf_2` | 15 / 5 (3.00x) | 131 / 105 (1.24x) | 155 / 126 (1.24x) | 75.7 / 60.7 (1.25x) | 46.5 / 36.3 (1.28x) | 31.4 / 27.2 (1.15x) | 0.014 / 0.014 (1.00x) |
 | `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 116 / 93.2 (1.25x) | 130 / 129 (1.00x) | 66.3 / 36.4 (1.82x) | 34.7 / 29.8 (1.16x) | 35.9 / 36.8 (0.98x) | 0.0142 / 0.0236 (0.60x) |
+| geometric mean, standard (4 cells) | (2.34x) | (1.01x) | (1.04x) | (1.10x) | (1.16x) | (1.10x) | (45.76x) |
+| geometric mean, hvt (4 cells) | (2.34x) | (1.20x) | (1.13x) | (1.36x) | (1.20x) | (1.10x) | (0.88x) |
+
+The geometric-mean rows (also `comparison_geomean` in `characterization.json`) are over the compared
+cells of each flavour; a test recomputes them from the rows, and fails on a copy with one row's ratio changed. Against
+issue 8's targets: delay 1.01x rise / 1.04x fall (standard, target at most 1.1x), leakage 0.88x (hvt, at
+most 2x), area 2.34x (at most 1.5x: not met yet).
 
 Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
 34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
