@@ -15,7 +15,7 @@ export PDK ?= sky130A
 
 .PHONY: all venv sweep signoff cells views char liberty pictures block block-orfs synth test clean
 
-all: signoff cells char pictures synth
+all: signoff cells char pictures block synth
 
 venv: $(STAMP)
 $(STAMP): requirements.txt

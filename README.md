@@ -9,7 +9,7 @@ kit cell is copied. The PDK processes under `$PDK_ROOT` are the only outside inp
 On a machine with the tools listed below and `PDK_ROOT` set (the folder that holds `sky130A`):
 
 ```sh
-make          # installs the pinned Python packages into .venv, builds the sweep, signs it off, draws the pictures
+make          # installs the pinned Python packages into .venv; builds and signs off the PCells and cells, characterises them, routes the test block, synthesises the test designs, draws the pictures
 make test     # the same build, then every test (this is what .ci/run calls)
 ```
 
