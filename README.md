@@ -9,7 +9,7 @@ kit cell is copied. The PDK processes under `$PDK_ROOT` are the only outside inp
 On a machine with the tools listed below and `PDK_ROOT` set (the folder that holds `sky130A`):
 
 ```sh
-make          # installs the pinned Python packages into .venv, builds the sweep, signs it off, draws the pictures
+make          # installs the pinned Python packages into .venv; builds and signs off the PCells and cells, characterises them, routes the test block, synthesises the test designs, draws the pictures
 make test     # the same build, then every test (this is what .ci/run calls)
 ```
 
@@ -44,11 +44,11 @@ The contact-redundancy report on any layout:
 | `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
 | `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
-| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone) |
+| `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
 | `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
-| `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `iverilog.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
+| `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
@@ -235,7 +235,16 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), one ngspice session on the cell's Magic R+C
 netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
 slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
-functional check (outputs within 10 % of the rail they should be at). Then it writes the NLDM Liberty
+functional check. The expected levels come from the Verilog view itself, not from the function string it
+is written from: one generated Icarus test bench (`build/char/sim/verilog/obpcell_function_tb.v`)
+instantiates every module of this build's `build/cells/views/obpcell.v` (the same text as the committed
+`lib/obpcell.v`), applies all 2^n input vectors of each cell and prints the outputs (one iverilog + vvp run,
+0.06 s for 12 cells with outputs, 20 levels); each ngspice level must then be within 10 % of the rail
+the model gives (x or z fails) at tt, ss and ff (60 levels today). A mismatch stops the run naming cell, corner,
+input vector, the expected level and the simulated volts. Planted fault: a copy of the view with inv_1's
+`assign Y = ~A;` made `assign Y = A;`, checked against the levels of the last run (no new ngspice), fails
+inv_1 at all three corners and nothing else; a 2- and a 3-input model show the bench walks 4 and 8
+vectors. Then it writes the NLDM Liberty
 (cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
 then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
@@ -280,6 +289,13 @@ Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 1
 | `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 116 / 93.2 (1.25x) | 130 / 129 (1.00x) | 66.3 / 36.4 (1.82x) | 34.7 / 29.8 (1.16x) | 35.9 / 36.8 (0.98x) | 0.0142 / 0.0236 (0.60x) |
 | `obpcell__nand2_1_hvt` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 130 / 110 (1.18x) | 95.6 / 81.8 (1.17x) | 139 / 114 (1.22x) | 95.7 / 78.4 (1.22x) | 21.3 / 18.5 (1.15x) | 0.00678 / 0.00681 (1.00x) |
 | `obpcell__nor2_1_hvt` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 175 / 209 (0.84x) | 68.6 / 61.8 (1.11x) | 201 / 230 (0.87x) | 57 / 49.4 (1.15x) | 21.9 / 20 (1.09x) | 0.00661 / 0.00674 (0.98x) |
+| geometric mean, standard (4 cells) | (2.34x) | (1.01x) | (1.04x) | (1.10x) | (1.16x) | (1.10x) | (45.76x) |
+| geometric mean, hvt (4 cells) | (2.34x) | (1.20x) | (1.13x) | (1.36x) | (1.20x) | (1.10x) | (0.88x) |
+
+The geometric-mean rows (also `comparison_geomean` in `characterization.json`) are over the compared
+cells of each flavour; a test recomputes them from the rows, and fails on a copy with one row's ratio changed. Against
+issue 8's targets: delay 1.01x rise / 1.04x fall (standard, target at most 1.1x), leakage 0.88x (hvt, at
+most 2x), area 2.34x (at most 1.5x: not met yet).
 
 Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
 34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
