@@ -332,11 +332,11 @@ def test_comparison_geomean_rows(char_report):
     rows = char_report["comparison"]
     for which in ("standard", "hvt"):
         mine = [r for r in rows if r["ours_name"].endswith("_hvt") == (which == "hvt")]
-        assert len(mine) == 4
+        assert len(mine) == len(rows) // 2 >= 4
         for k, _ in COMPARE_COLUMNS:
             g = char_report["comparison_geomean"][which][k]
             want = math.exp(sum(math.log(r["ours"][k] / r["kit"][k]) for r in mine) / len(mine))
-            assert g["cells"] == 4 and g["ratio"] == pytest.approx(want, rel=1e-9), (which, k)
+            assert g["cells"] == len(mine) and g["ratio"] == pytest.approx(want, rel=1e-9), (which, k)
     md = (ROOT / "build" / "reports" / "comparison.md").read_text()
     assert geomean_row_problems(md) == []
     # planted fault: one cell's area ratio changed in the table; its geomean row no longer fits

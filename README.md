@@ -263,7 +263,7 @@ inverters (the output passes 50 % before the input does); the tables keep the si
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-Time: 94 s wall for 16 cells (both flavours) at three corners on 8 cores (`make char` in the fresh-clone CI run
+With the logic cells (24 cells) `make char` took 887 s and 900 s wall on 8 cores shared with other jobs (load 6-7); the 3-input cells' single ngspice session per corner (3 arcs x 49 copies over 16.7 ns) is the longest pole. Before them: 94 s wall for 16 cells (both flavours) at three corners on 8 cores (`make char` in the fresh-clone CI run
 below, as logged by the run). The whole CI (`CI=true bash .ci/run` in a fresh clone with `../shared` beside it,
 package install, PCell and row-cell sign-off, characterisation, pictures, routed block, synthesis, 249 tests)
 took 3 min 24 s wall on 8 cores with the machine otherwise idle.
@@ -289,13 +289,13 @@ Comparison (`build/reports/comparison.md`, same benches, tt, 50 ps input slew, 1
 | `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 15 / 7.51 (2.00x) | 116 / 93.2 (1.25x) | 130 / 129 (1.00x) | 66.3 / 36.4 (1.82x) | 34.7 / 29.8 (1.16x) | 35.9 / 36.8 (0.98x) | 0.0142 / 0.0236 (0.60x) |
 | `obpcell__nand2_1_hvt` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 130 / 110 (1.18x) | 95.6 / 81.8 (1.17x) | 139 / 114 (1.22x) | 95.7 / 78.4 (1.22x) | 21.3 / 18.5 (1.15x) | 0.00678 / 0.00681 (1.00x) |
 | `obpcell__nor2_1_hvt` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 175 / 209 (0.84x) | 68.6 / 61.8 (1.11x) | 201 / 230 (0.87x) | 57 / 49.4 (1.15x) | 21.9 / 20 (1.09x) | 0.00661 / 0.00674 (0.98x) |
-| geometric mean, standard (4 cells) | (2.34x) | (1.01x) | (1.04x) | (1.10x) | (1.16x) | (1.10x) | (45.76x) |
-| geometric mean, hvt (4 cells) | (2.34x) | (1.20x) | (1.13x) | (1.36x) | (1.20x) | (1.10x) | (0.88x) |
+| geometric mean, standard (6 cells) | (2.39x) | (0.92x) | (1.07x) | (1.00x) | (1.17x) | (1.11x) | (41.47x) |
+| geometric mean, hvt (6 cells) | (2.39x) | (1.13x) | (1.13x) | (1.24x) | (1.20x) | (1.11x) | (0.91x) |
 
 The geometric-mean rows (also `comparison_geomean` in `characterization.json`) are over the compared
 cells of each flavour; a test recomputes them from the rows, and fails on a copy with one row's ratio changed. Against
-issue 8's targets: delay 1.01x rise / 1.04x fall (standard, target at most 1.1x), leakage 0.88x (hvt, at
-most 2x), area 2.34x (at most 1.5x: not met yet).
+issue 8's targets (6 cells per flavour with nand2/nor2): delay 0.92x rise / 1.07x fall (standard, target at most 1.1x),
+leakage 0.91x (hvt, at most 2x), area 2.39x (at most 1.5x: not met yet; nand3/nor3 are 2.10x the kit's 5 sites, no kit twin in the table yet).
 
 Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
 34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
