@@ -263,7 +263,7 @@ inverters (the output passes 50 % before the input does); the tables keep the si
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
 
-With the logic cells (24 cells) `make char` took 887 s and 900 s wall on 8 cores shared with other jobs (load 6-7); the 3-input cells' single ngspice session per corner (3 arcs x 49 copies over 16.7 ns) is the longest pole. Before them: 94 s wall for 16 cells (both flavours) at three corners on 8 cores (`make char` in the fresh-clone CI run
+With the logic cells (24 cells) `make char` took 813 s wall in a fresh-clone CI run on an otherwise idle 8-core machine (887 s and 900 s shared with other jobs), and the whole CI 16 min 43 s (`time CI=true bash .ci/run`); the 3-input cells' single ngspice session per corner (3 arcs x 49 copies over 16.7 ns) is the longest pole. Before them: 94 s wall for 16 cells (both flavours) at three corners on 8 cores (`make char` in the fresh-clone CI run
 below, as logged by the run). The whole CI (`CI=true bash .ci/run` in a fresh clone with `../shared` beside it,
 package install, PCell and row-cell sign-off, characterisation, pictures, routed block, synthesis, 249 tests)
 took 3 min 24 s wall on 8 cores with the machine otherwise idle.
