@@ -24,7 +24,7 @@ from obpcell.pcells.chain import chain_params, draw_chain
 from obpcell.rules import ENCLOSURE, EXTENSION, SPACE, WIDTH, RuleTable
 from obpcell.template import RowTemplate
 from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout
-from obpcell.cells.stage import (DEVICE_IMPLANTS, StageGeom, _check_tracks, _device_li, _gate_contact,
+from obpcell.cells.stage import (DEVICE_IMPLANTS, fit_and_strap, StageGeom, _check_tracks, _device_li, _gate_contact,
                                  _track_column)
 
 Expr = Union[str, tuple]
@@ -258,18 +258,7 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
     g.merge(n, db.Trans(0, yn), rename={**gates, s.out: "_nd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     g.merge(pm, db.Trans(0, yp), rename={**gates, s.out: "_pd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     n_top, p_bot = yn + wn, yp - wp
-    if n_top > t.well_y - rt.get(SPACE, "ndiff", "nwell"):
-        raise CellFitError(cell, f"nfet w={s.wn_um} um: its diffusion top {n_top / 1000:.3f} um passes "
-                                 f"{rt.rule_id(SPACE, 'ndiff', 'nwell')} below the well edge at "
-                                 f"{t.well_y / 1000:.2f} um; the devices do not fit the row")
-    if p_bot < t.well_y + rt.get(ENCLOSURE, "nwell", "pdiff"):
-        raise CellFitError(cell, f"pfet w={s.wp_um} um: its diffusion bottom {p_bot / 1000:.3f} um is "
-                                 f"inside {rt.rule_id(ENCLOSURE, 'nwell', 'pdiff')} of the well edge; "
-                                 f"the devices do not fit the row")
-    for b in list(g.net_boxes("VGND", "met1")):
-        g.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
-    for b in list(g.net_boxes("VPWR", "met1")):
-        g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
+    fit_and_strap(rt, t, cell, s, g, n_top, p_bot)
 
     plan = plan_stage(cell, lay, s.out)
     li_sp, li_w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")

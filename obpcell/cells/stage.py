@@ -72,20 +72,7 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
     g.merge(pm, db.Trans(0, yp), rename={"S": "VPWR", "D": "_pd", "G": s.gate}, labels=False,
             skip_layers=DEVICE_IMPLANTS)
     n_top, p_bot = yn + wn, yp - wp
-    if n_top > t.well_y - rt.get(SPACE, "ndiff", "nwell"):
-        raise CellFitError(cell, f"nfet w={s.wn_um} um: its diffusion top {n_top / 1000:.3f} um passes "
-                                 f"{rt.rule_id(SPACE, 'ndiff', 'nwell')} below the well edge at "
-                                 f"{t.well_y / 1000:.2f} um; the devices do not fit the row")
-    if p_bot < t.well_y + rt.get(ENCLOSURE, "nwell", "pdiff"):
-        raise CellFitError(cell, f"pfet w={s.wp_um} um: its diffusion bottom {p_bot / 1000:.3f} um is "
-                                 f"inside {rt.rule_id(ENCLOSURE, 'nwell', 'pdiff')} of the well edge; "
-                                 f"the devices do not fit the row")
-
-    # sources to the rails
-    for b in list(g.net_boxes("VGND", "met1")):
-        g.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
-    for b in list(g.net_boxes("VPWR", "met1")):
-        g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
+    fit_and_strap(rt, t, cell, s, g, n_top, p_bot)
 
     gate_li = _gate_contact(rt, t, cell, s, g, x_gate=_drain_x(g) - t.site_w, n_top=n_top, p_bot=p_bot)
     li_sp = rt.get(SPACE, "li1")
@@ -111,6 +98,23 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
     _rename(g, "_nd" if s.tie != "hi" else "_pd", s.out)
     _check_tracks(rt, t, cell, s.out, out_li)
     return StageGeom(g, gate_li, pin_li, out_li, _drain_x(g, s.out))
+
+
+def fit_and_strap(rt: RuleTable, t: RowTemplate, cell: str, s, g: Geometry, n_top: int, p_bot: int) -> None:
+    """Refuse devices that cross the well edge's rules; run the source straps to the rails.
+    Shared by the inverter stage and the multi-input logic stage."""
+    if n_top > t.well_y - rt.get(SPACE, "ndiff", "nwell"):
+        raise CellFitError(cell, f"nfet w={s.wn_um} um: its diffusion top {n_top / 1000:.3f} um passes "
+                                 f"{rt.rule_id(SPACE, 'ndiff', 'nwell')} below the well edge at "
+                                 f"{t.well_y / 1000:.2f} um; the devices do not fit the row")
+    if p_bot < t.well_y + rt.get(ENCLOSURE, "nwell", "pdiff"):
+        raise CellFitError(cell, f"pfet w={s.wp_um} um: its diffusion bottom {p_bot / 1000:.3f} um is "
+                                 f"inside {rt.rule_id(ENCLOSURE, 'nwell', 'pdiff')} of the well edge; "
+                                 f"the devices do not fit the row")
+    for b in list(g.net_boxes("VGND", "met1")):
+        g.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
+    for b in list(g.net_boxes("VPWR", "met1")):
+        g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
 
 
 def _drain_x(g: Geometry, net: str = "_nd") -> int:
