@@ -102,37 +102,147 @@ def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
     """Stages left to right, each drain column a whole number of pin pitches from the first,
     so that every pin column lands on the pin grid; a stage's output reaches the next
-    gate on li1 through the gap between the devices."""
-    body = Geometry()
-    x = 0
-    prev: StageGeom | None = None
-    gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
+    gate on li1 through the gap between the devices (`_link`)."""
     pins = {p.name for p in spec.signal_pins}
     for i, s in enumerate(spec.stages):
-        if isinstance(s, LogicStageSpec):
-            sg = logic.draw_logic_stage(rt, t, spec.name, s)
-        else:
-            sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+        if i > 0 and isinstance(s, LogicStageSpec):
+            raise CellFitError(spec.name, f"stage {i} {s.pulldown}: a logic stage draws every input as a pin "
+                                          f"column, so it must be the first stage (its gate {s.gate} cannot "
+                                          f"come from stage {i - 1})")
+    drawn = [_draw(rt, t, spec, s, i, pins) for i, s in enumerate(spec.stages)]
+    gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
+    placed: list[StageGeom] = []
+    x = 0
+    for sg in drawn:
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
-        if prev is not None:
-            dx += -(sg.drain_x + dx - prev.drain_x) % t.site_w
-        sg = _moved(sg, dx)
-        body.merge(sg.geom)
-        if sg.pin_li is not None:
-            body.label(s.gate, "li1", sg.pin_li)
-        if prev is not None:
-            body.add("li1", db.Box(prev.out_li.left, sg.gate_li.bottom, sg.gate_li.right, sg.gate_li.top),
-                     net=s.gate)
-        prev = sg
+        if placed:
+            dx += -(sg.drain_x + dx - placed[-1].drain_x) % t.site_w
+        placed.append(_moved(sg, dx))
         x = bb.right + dx + gap
-    body.label(spec.stages[-1].out, "li1", prev.out_li)
+    body = Geometry()
+    links = []
+    for i, s in enumerate(spec.stages):
+        if i + 1 < len(spec.stages) and isinstance(s, LogicStageSpec):
+            placed[i], link = _logic_link(rt, t, spec, i, placed)
+        elif i + 1 < len(spec.stages):
+            g = placed[i + 1].gate_li
+            link = [db.Box(placed[i].out_li.left, g.bottom, g.right, g.top)]
+        else:
+            link = []
+        body.merge(placed[i].geom)
+        if placed[i].pin_li is not None:
+            body.label(s.gate, "li1", placed[i].pin_li)
+        for b in link:
+            body.add("li1", b, net=s.out)
+        links.append((s.out, link))
+    for net, link in links:
+        _check_link(rt, spec.name, body, net, link)
+    body.label(spec.stages[-1].out, "li1", placed[-1].out_li)
     if body.shapes.get("hvtp"):   # one hvtp band over every pfet: no hvtp gap narrower than hvtp.2
         body.shapes["hvtp"] = [bbox_of(body.shapes["hvtp"])]
     first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
     g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=first.center().x)
     body_labels(t, g, width)
     return g, width
+
+
+def _draw(rt: RuleTable, t: RowTemplate, spec: CellSpec, s, i: int, pins: set[str],
+          link_band: tuple[int, int] | None = None) -> StageGeom:
+    if isinstance(s, LogicStageSpec):
+        return logic.draw_logic_stage(rt, t, spec.name, s, link_band=link_band)
+    return draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+
+
+def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: int) -> tuple[int, int]:
+    """Top of the nfet row's li1 and bottom of the pfet row's li1 between x_lo and x_hi: the
+    strips over the diffusions (everything in the gap keeps a li1 spacing inside the diffusion
+    edges, so a strip is li1 that reaches within that of its row's diffusion)."""
+    sp = rt.get(SPACE, "li1")
+    diff = [b for b in g.shapes.get("diff", [])]
+    n_top = max(b.top for b in diff if b.top <= t.well_y)
+    p_bot = min(b.bottom for b in diff if b.bottom >= t.well_y)
+    li = [b for b in g.shapes.get("li1", []) if b.right > x_lo and b.left < x_hi]
+    return (max(b.top for b in li if b.top <= n_top + sp and b.bottom < n_top),
+            min(b.bottom for b in li if b.bottom >= p_bot - sp and b.top > p_bot))
+
+
+def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
+                placed: list[StageGeom]) -> tuple[StageGeom, list[db.Box]]:
+    """A logic stage's output to the next gate: its input pins may lie right of its output
+    column, so the link runs as a li1 band along one edge of the gap (under the pfets' li1 or
+    over the nfets'), across those pins, which the stage redraws stopping short of the band,
+    then drops onto the next gate's contact. The side the stage's own output bands use is
+    tried first; the first side whose pins keep their tracks wins."""
+    s, nxt = spec.stages[i], placed[i + 1]
+    cur = placed[i]
+    sp, w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")
+    x0, x1 = cur.out_li.left, nxt.gate_li.right
+    n_a, p_a = _row_li_edges(rt, t, cur.geom, x0, x1)
+    n_b, p_b = _row_li_edges(rt, t, nxt.geom, x0, x1 + sp)
+    plan = logic.plan_stage(spec.name, logic.stage_layout(spec.name, s), s.out)
+    own = [r[-1] for _, r, _ in plan.jogs if r.startswith("gap-")]
+    reasons = []
+    for side in dict.fromkeys(own + ["p", "n"]):
+        top = min(p_a, p_b) - sp if side == "p" else max(n_a, n_b) + sp + w
+        band = (top - w, top)
+        try:
+            sg = _draw(rt, t, spec, s, i, set(), link_band=band)
+        except CellFitError as e:
+            reasons.append(f"along the {side}-side edge of the gap: {e.reason}")
+            continue
+        sg = _moved(sg, cur.drain_x - sg.drain_x)
+        g = nxt.gate_li
+        bar = db.Box(x0, band[0], x1, band[1])
+        stub = db.Box(g.left, min(g.bottom, bar.bottom), g.right, max(g.top, bar.top))
+        # the stage's own output bands in the gap: filled up to the bar (no li1 notch between)
+        fills = [db.Box(max(b.left, x0), min(b.bottom, bar.bottom), b.right, max(b.top, bar.top))
+                 for b in sg.geom.net_boxes(s.out, "li1")
+                 if n_a < b.bottom and b.top < p_a and b.width() > b.height() and b.right > x0
+                 and (b.bottom >= bar.top if side == "p" else b.top <= bar.bottom)]
+        link = [bar, stub] + fills
+        trial = Geometry()
+        trial.merge(sg.geom)
+        trial.merge(nxt.geom)
+        for b in link:
+            trial.add("li1", b, net=s.out)
+        clash = _li_clash(rt, trial, s.out, link)
+        if clash is None:
+            return sg, link
+        reasons.append(f"along the {side}-side edge of the gap: {clash}")
+    raise CellFitError(spec.name, f"net {s.out} from stage {i} to stage {i + 1} cannot be routed on li1: "
+                                  + "; ".join(reasons))
+
+
+def _li_clash(rt: RuleTable, g: Geometry, net: str, link: list[db.Box]) -> str | None:
+    """The first li.3 fault at the link: li1 of another net closer than li.3 to the net's li1
+    (or touching it: a short), or a gap narrower than li.3 in the merged li1 next to the link."""
+    sp = rt.get(SPACE, "li1")
+    mine = g.net_boxes(net, "li1")
+    um = lambda v: f"{v / 1000:.3f}"
+    for b in g.shapes.get("li1", []):
+        if b in mine:
+            continue
+        for m in mine:
+            dx = max(0, b.left - m.right, m.left - b.right)
+            dy = max(0, b.bottom - m.top, m.bottom - b.top)
+            if dx * dx + dy * dy < sp * sp:
+                return (f"li1 at x {um(b.left)}..{um(b.right)} um, y {um(b.bottom)}..{um(b.top)} um is "
+                        f"{um((dx * dx + dy * dy) ** 0.5)} um from it ({rt.rule_id(SPACE, 'li1')} needs {um(sp)} um)")
+    near = db.Region(link).sized(sp)
+    for ep in db.Region(g.shapes.get("li1", [])).merged().space_check(sp).each():
+        e = ep.bbox()
+        if not (near & db.Region(e.enlarged(1, 1))).is_empty():
+            return (f"a li1 gap at x {um(e.left)}..{um(e.right)} um, y {um(e.bottom)}..{um(e.top)} um is narrower "
+                    f"than {rt.rule_id(SPACE, 'li1')} ({um(sp)} um)")
+    return None
+
+
+def _check_link(rt: RuleTable, cell: str, body: Geometry, net: str, link: list[db.Box]) -> None:
+    clash = _li_clash(rt, body, net, link)
+    if clash is not None:
+        raise CellFitError(cell, f"net {net}: {clash}")
+
 
 
 def _moved(sg: StageGeom, dx: int) -> StageGeom:
@@ -253,6 +363,15 @@ def _gate(name, pulldown, function, wn, wp):
                     (LogicStageSpec(pulldown, wn, wp),))
 
 
+def _and_or(name, pulldown, function, first, out):
+    """A logic stage into n1 and an inverter onto X: and/or from nand/nor. first = (wn, wp)
+    of the logic stage, out = (wn, wp, nf) of the output inverter."""
+    ins = tuple(Pin(i, "INPUT", "SIGNAL") for i in logic.inputs(pulldown))
+    return CellSpec(PREFIX + name, "stages", "CORE", ins + (Pin("X", "OUTPUT", "SIGNAL"),), {"X": function},
+                    (LogicStageSpec(pulldown, *first, out="n1"),
+                     StageSpec(*out[:2], nf=out[2], gate="n1", out="X")))
+
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
@@ -262,6 +381,12 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.4),    # two pfets in series: wider
     _gate("nand3_1", ("s", "A", "B", "C"), "!(A&B&C)", 0.65, 1.0),
     _gate("nor3_1", ("p", "A", "B", "C"), "!(A|B|C)", 0.65, 1.0),
+    _and_or("and2_1", ("s", "A", "B"), "A&B", (0.42, 0.42), (0.65, 1.0, 1)),
+    _and_or("and3_1", ("s", "A", "B", "C"), "A&B&C", (0.42, 0.42), (0.65, 1.0, 1)),
+    _and_or("or2_1", ("p", "A", "B"), "A|B", (0.42, 0.65), (0.65, 1.0, 1)),
+    _and_or("or3_1", ("p", "A", "B", "C"), "A|B|C", (0.42, 0.65), (0.65, 1.0, 1)),
+    _and_or("and2_2", ("s", "A", "B"), "A&B", (0.42, 0.42), (0.65, 1.0, 2)),
+    _and_or("or2_2", ("p", "A", "B"), "A|B", (0.42, 0.65), (0.65, 1.0, 2)),
     CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},

@@ -236,7 +236,11 @@ def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
     return best
 
 
-def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> StageGeom:
+def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec,
+                     link_band: tuple[int, int] | None = None) -> StageGeom:
+    """link_band: the y range of a li1 band that carries the output from the main column to a
+    later stage on the right (drawn by the cell); pins right of the main column stop a li1
+    spacing short of it, so the band crosses them on li1."""
     lay = stage_layout(cell, s)
     pitch_um = t.site_w / 1000
     pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
@@ -279,6 +283,11 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
         under = lambda side: any(l - hi_u < 2 and lo_u - h < 2 for l, h in bands.get(side, []))
         lo = n_li_top + li_sp + (li_w + li_sp if under("n") else 0)
         hi = p_li_bot - li_sp - (li_w + li_sp if under("p") else 0)
+        if link_band is not None and lo_u > 2 * plan.main:
+            if 2 * link_band[0] > lo + hi:
+                hi = min(hi, link_band[0] - li_sp)
+            else:
+                lo = max(lo, link_band[1] + li_sp)
         col = _track_column(rt, t, cell, name, pin_u * half, lo, hi)
         pin = g.add("li1", col + gate_li, net=name)
         g.label(name, "li1", pin)
