@@ -62,6 +62,68 @@ MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 .ENDS obpcell__nor3_1
 
+.SUBCKT obpcell__and2_1 A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__and2_1
+
+.SUBCKT obpcell__and3_1 A B C X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 nn_1 B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_2 VGND C nn_1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 n1 B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_2 VPWR C n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__and3_1
+
+.SUBCKT obpcell__or2_1 A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__or2_1
+
+.SUBCKT obpcell__or3_1 A B C X VGND VNB VPB VPWR
+MMN0_0 VGND A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_2 VGND C n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__or3_1
+
+.SUBCKT obpcell__and2_2 A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__and2_2
+
+.SUBCKT obpcell__or2_2 A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__or2_2
+
 .SUBCKT obpcell__tiehi_1 HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
@@ -147,6 +209,68 @@ MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 .ENDS obpcell__nor3_1_hvt
+
+.SUBCKT obpcell__and2_1_hvt A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__and2_1_hvt
+
+.SUBCKT obpcell__and3_1_hvt A B C X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 nn_1 B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_2 VGND C nn_1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 n1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_2 VPWR C n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__and3_1_hvt
+
+.SUBCKT obpcell__or2_1_hvt A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__or2_1_hvt
+
+.SUBCKT obpcell__or3_1_hvt A B C X VGND VNB VPB VPWR
+MMN0_0 VGND A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_2 VGND C n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__or3_1_hvt
+
+.SUBCKT obpcell__and2_2_hvt A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__and2_2_hvt
+
+.SUBCKT obpcell__or2_2_hvt A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__or2_2_hvt
 
 .SUBCKT obpcell__tiehi_1_hvt HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

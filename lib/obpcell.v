@@ -135,6 +135,110 @@ module obpcell__nor3_1 (A, B, C, Y
     assign Y = ~(A|B|C);
 endmodule
 
+module obpcell__and2_1 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B;
+endmodule
+
+module obpcell__and3_1 (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B&C;
+endmodule
+
+module obpcell__or2_1 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B;
+endmodule
+
+module obpcell__or3_1 (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B|C;
+endmodule
+
+module obpcell__and2_2 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B;
+endmodule
+
+module obpcell__or2_2 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B;
+endmodule
+
 module obpcell__tiehi_1 (HI
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -347,6 +451,110 @@ module obpcell__nor3_1_hvt (A, B, C, Y
     inout VPWR;
 `endif
     assign Y = ~(A|B|C);
+endmodule
+
+module obpcell__and2_1_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B;
+endmodule
+
+module obpcell__and3_1_hvt (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B&C;
+endmodule
+
+module obpcell__or2_1_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B;
+endmodule
+
+module obpcell__or3_1_hvt (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B|C;
+endmodule
+
+module obpcell__and2_2_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A&B;
+endmodule
+
+module obpcell__or2_2_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A|B;
 endmodule
 
 module obpcell__tiehi_1_hvt (HI

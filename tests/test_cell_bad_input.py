@@ -58,3 +58,52 @@ def test_logic_stage_with_no_single_diffusion_layout_is_refused():
     with pytest.raises(CellFitError) as e:
         build_cell(RuleTable(), RowTemplate(), s)
     assert e.value.cell == "obpcell__aoi_x" and "no gate order" in e.value.reason
+
+
+def test_logic_stage_link_that_cannot_be_routed_names_cell_net_and_reason():
+    # an output inverter this wide pulls the band towards the middle of the gap, onto the
+    # nand2's B contact: the link n1 fits along neither edge of the gap
+    base = CELLS["obpcell__and2_1"]
+    s = replace(base, name="obpcell__and2_wide", stages=(base.stages[0], StageSpec(1.0, 1.2, gate="n1", out="X")))
+    with pytest.raises(CellFitError) as e:
+        build_cell(RuleTable(), RowTemplate(), s)
+    assert e.value.cell == "obpcell__and2_wide" and "net n1" in e.value.reason
+    assert "cannot be routed" in e.value.reason and "li.3" in e.value.reason
+    assert "p-side" in e.value.reason and "n-side" in e.value.reason
+
+
+def test_logic_stage_after_another_stage_is_refused():
+    from obpcell.cells.logic import LogicStageSpec
+    base = CELLS["obpcell__and2_1"]
+    s = replace(base, name="obpcell__inv_nand", stages=(StageSpec(0.65, 1.0, gate="A", out="n1"),
+                                                        LogicStageSpec(("s", "n1", "B"), 0.42, 0.42, out="X")))
+    with pytest.raises(CellFitError) as e:
+        build_cell(RuleTable(), RowTemplate(), s)
+    assert e.value.cell == "obpcell__inv_nand" and "must be the first stage" in e.value.reason
+
+
+def test_link_clash_check_catches_li1_too_close_to_the_band():
+    # planted fault: a li1 square of another net 5 nm inside li.3 of the link band of and2_1
+    import klayout.db as db
+    from obpcell.cells import library as lib
+    from obpcell.rules import SPACE
+    rt, t = RuleTable(), RowTemplate()
+    g, _ = build_cell(rt, t, CELLS["obpcell__and2_1"])
+    band = max((b for b in g.net_boxes("n1", "li1") if b.width() > b.height()), key=lambda b: b.width())
+    assert lib._li_clash(rt, g, "n1", [band]) is None
+    sp = rt.get(SPACE, "li1")
+    x = band.center().x
+    g.add("li1", db.Box(x, band.top + sp - 5, x + band.height(), band.top + sp - 5 + band.height()), net="planted")
+    assert "li.3" in lib._li_clash(rt, g, "n1", [band])
+    # and a same-net notch: two n1 bars 5 nm closer than li.3
+    from obpcell.geometry import Geometry
+    g2 = Geometry()
+    w = band.height()
+    bars = [db.Box(0, 0, 4 * sp, w), db.Box(0, w + sp - 5, 4 * sp, 2 * w + sp - 5)]
+    for b in bars:
+        g2.add("li1", b, net="n1")
+    assert "narrower than li.3" in lib._li_clash(rt, g2, "n1", bars[:1])
+    g3 = Geometry()
+    for b in (bars[0], bars[1].moved(0, 5)):
+        g3.add("li1", b, net="n1")
+    assert lib._li_clash(rt, g3, "n1", bars[:1]) is None

@@ -135,7 +135,8 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
             body.label(s.gate, "li1", placed[i].pin_li)
         for b in link:
             body.add("li1", b, net=s.out)
-        links.append((s.out, link))
+        if link:
+            links.append((s.out, link))
     for net, link in links:
         _check_link(rt, spec.name, body, net, link)
     body.label(spec.stages[-1].out, "li1", placed[-1].out_li)

@@ -48,7 +48,9 @@ LIB_PREFIX = "obpcell"
 RESIM_TOLERANCE = 0.10
 _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
               "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4",
-              "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1"}
+              "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1",
+              **{f"obpcell__{c}": f"sky130_fd_sc_hd__{c}" for c in ("and2_1", "and3_1", "or2_1", "or3_1",
+                                                                    "and2_2", "or2_2")}}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
