@@ -98,17 +98,24 @@ def vectors(inputs: list[str]):
 
 
 def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
-    """One arc per (input, output) that the function makes sensitive, with the first
-    side-input vector that sensitises it."""
+    """The arcs the function makes sensitive: per (input, output), one arc per sense it
+    shows (a binate pin such as an xor input gives a positive and a negative one), each
+    with the first side-input vector that sensitises it in that sense."""
     out = []
     for o, expr in sorted(functions.items()):
         for pin in inputs:
             others = [i for i in inputs if i != pin]
+            seen = set()
             for side in vectors(others):
                 lo = evaluate(expr, {**side, pin: 0})
                 hi = evaluate(expr, {**side, pin: 1})
-                if lo != hi:
-                    out.append(Arc(pin, o, "positive_unate" if hi > lo else "negative_unate",
-                                   tuple(sorted(side.items()))))
-                    break
+                sense = "positive_unate" if hi > lo else "negative_unate"
+                if lo != hi and sense not in seen:
+                    seen.add(sense)
+                    out.append(Arc(pin, o, sense, tuple(sorted(side.items()))))
     return out
+
+
+def timing_sense(senses: set[str]) -> str:
+    """Liberty timing_sense of one (input, output) pair from the senses of its arcs."""
+    return senses.pop() if len(senses) == 1 else "non_unate"

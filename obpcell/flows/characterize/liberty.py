@@ -10,6 +10,7 @@ import bisect
 import re
 from dataclasses import dataclass, field
 
+from obpcell.flows.characterize.boolean import timing_sense
 from obpcell.flows.characterize.bench import SLEW_HI, SLEW_LO, CellResult, Corner
 
 POWER_PG = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
@@ -113,22 +114,40 @@ def _cell(c: LibCell, v: float) -> list[str]:
         L += [f"    pin ({o}) {{", "      direction : output ;", f'      function : "{c.functions[o]}" ;',
               f"      max_capacitance : {g5(c.max_capacitance_pf)} ;",
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
-        for a in arcs:
-            if a.arc.out != o:
-                continue
-            L += ["      timing () {", f'        related_pin : "{a.arc.pin}" ;',
-                  f"        timing_sense : {a.arc.unate} ;", "        timing_type : combinational ;"]
-            L += _table("cell_rise", "del_7x7", a.cell_rise, "        ")
-            L += _table("rise_transition", "del_7x7", a.rise_transition, "        ")
-            L += _table("cell_fall", "del_7x7", a.cell_fall, "        ")
-            L += _table("fall_transition", "del_7x7", a.fall_transition, "        ")
-            L += ["      }", "      internal_power () {", f'        related_pin : "{a.arc.pin}" ;',
-                  "        related_pg_pin : VPWR ;"]
-            L += _table("rise_power", "pwr_7x7", a.rise_energy, "        ")
-            L += _table("fall_power", "pwr_7x7", a.fall_energy, "        ")
-            L.append("      }")
+        for pin in c.inputs:
+            group = [a for a in arcs if a.arc.out == o and a.arc.pin == pin]
+            if group:
+                L += _timing(group)
         L.append("    }")
     L.append("  }")
+    return L
+
+
+def _worst(group: list, name: str) -> list[list[float]]:
+    """Element by element the largest of the arcs' tables: a non_unate arc's bound."""
+    tables = [getattr(a, name) for a in group]
+    return [[max(t[i][j] for t in tables) for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
+
+
+def _timing(group: list) -> list[str]:
+    """One timing group per (input, output): a unate arc's own tables, or for a binate input
+    (both senses seen) non_unate with the worst of its arcs; internal power per arc, with
+    the side inputs as its `when` where the pin has more than one."""
+    pin = group[0].arc.pin
+    L = ["      timing () {", f'        related_pin : "{pin}" ;',
+         f"        timing_sense : {timing_sense({a.arc.unate for a in group})} ;",
+         "        timing_type : combinational ;"]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(name, "del_7x7", _worst(group, name), "        ")
+    L.append("      }")
+    for a in group:
+        L += ["      internal_power () {", f'        related_pin : "{pin}" ;']
+        if len(group) > 1:
+            L.append(f'        when : "{_when(dict(a.arc.side))}" ;')
+        L.append("        related_pg_pin : VPWR ;")
+        L += _table("rise_power", "pwr_7x7", a.rise_energy, "        ")
+        L += _table("fall_power", "pwr_7x7", a.fall_energy, "        ")
+        L.append("      }")
     return L
 
 

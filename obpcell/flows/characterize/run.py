@@ -196,8 +196,9 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
     out = []
     for (name, c), r in sorted(res.items()):
         a = r.arcs[0]
-        sim = {"cell_rise": a.cell_rise[0][0], "cell_fall": a.cell_fall[0][0],
-               "rise_transition": a.rise_transition[0][0], "fall_transition": a.fall_transition[0][0]}
+        # a binate pin's table bounds all of its arcs: compare with the worst of them
+        group = [g for g in r.arcs if (g.arc.pin, g.arc.out) == (a.arc.pin, a.arc.out)]
+        sim = {k: max(getattr(g, k)[0][0] for g in group) for k in RESIM_TABLES}
         interp, ok = resim_compare(lib_paths[c].read_text(), name, a.arc.out, a.arc.pin, slew, load, sim)
         out.append(Resim(name, c, f"{a.arc.pin}->{a.arc.out}", slew, load, sim, interp, ok))
     return out
