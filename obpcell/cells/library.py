@@ -246,11 +246,11 @@ def _buf(name, first, second):
                                  StageSpec(*second[:2], nf=second[2], gate="n1", out="X")))
 
 
-def _gate(name, pulldown, function, wn, wp):
+def _gate(name, pulldown, function, wn, wp, fingers=1):
     """A one-stage complementary gate: pins are the pull-down's inputs and Y."""
     ins = tuple(Pin(i, "INPUT", "SIGNAL") for i in logic.inputs(pulldown))
     return CellSpec(PREFIX + name, "stages", "CORE", ins + (Pin("Y", "OUTPUT", "SIGNAL"),), {"Y": function},
-                    (LogicStageSpec(pulldown, wn, wp),))
+                    (LogicStageSpec(pulldown, wn, wp, fingers=fingers),))
 
 
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
@@ -262,6 +262,16 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.4),    # two pfets in series: wider
     _gate("nand3_1", ("s", "A", "B", "C"), "!(A&B&C)", 0.65, 1.0),
     _gate("nor3_1", ("p", "A", "B", "C"), "!(A|B|C)", 0.65, 1.0),
+    # and-or-invert / or-and-invert: two pfets (nfets) in series at most, the pfets as wide as
+    # the row allows with the outer li1 band that joins the internal pull-up (pull-down) node
+    _gate("aoi21_1", ("p", ("s", "A1", "A2"), "B1"), "!((A1&A2)|B1)", 0.65, 1.3),
+    _gate("oai21_1", ("s", ("p", "A1", "A2"), "B1"), "!((A1|A2)&B1)", 0.65, 1.3),
+    _gate("aoi22_1", ("p", ("s", "A1", "A2"), ("s", "B1", "B2")), "!((A1&A2)|(B1&B2))", 0.65, 1.3),
+    _gate("oai22_1", ("s", ("p", "A1", "A2"), ("p", "B1", "B2")), "!((A1|A2)&(B1|B2))", 0.65, 1.3),
+    # drive 2: one finger cannot be twice as wide (nand2 stops at 0.9 / 1.4 um: the pins
+    # need two met1 tracks in the gap), so two fingers per input
+    _gate("nand2_2", ("s", "A", "B"), "!(A&B)", 0.65, 1.0, fingers=2),
+    _gate("nor2_2", ("p", "A", "B"), "!(A|B)", 0.65, 1.3, fingers=2),
     CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},

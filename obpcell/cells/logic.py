@@ -9,6 +9,14 @@ met1 like an inverter's sources; series-internal nodes stay bare; the output nod
 joined on li1 (through a bare node of the other row when they sit on different columns).
 Each input is contacted in the gap on a pin column next to its gate, no two pads on
 neighbouring columns (their poly would be closer than poly.2).
+
+An internal node that an Euler path visits more than once (the pull-up of aoi21: A1 || A2
+in series with B1) is contacted at each visit and joined by a li1 band along the row's
+outer edge, between the diffusion and the rail (the row moves into the gap by one li1
+width and spacing); the band passes under the met1 straps of rail nodes it crosses, whose
+li1 stays inside the diffusion. An input may drive several fingers per row (`fingers`):
+each transistor is repeated in parallel, the fingers of one input sit side by side and
+one poly pad joins them.
 """
 from __future__ import annotations
 
@@ -38,6 +46,7 @@ class LogicStageSpec:
     l_um: float = 0.15
     out: str = "Y"
     hvt: bool = False
+    fingers: int = 1                # parallel transistors per input and row, side by side
 
     @property
     def gate(self) -> str:          # the first input: where a wire from a previous stage would land
@@ -65,68 +74,129 @@ def network_edges(e: Expr, top: str, bot: str, prefix: str) -> list[tuple[str, s
 
 
 def paths_for(edges: list[tuple[str, str, str]], order: tuple[str, ...]) -> list[list[str]]:
-    """Nodes of each diffusion that takes the transistors in gate order (one per start node)."""
-    by_gate = {g: (a, b) for g, a, b in edges}
-    out = []
-    for start in dict.fromkeys(by_gate[order[0]]):
-        nodes = [start]
-        for g in order:
-            a, b = by_gate[g]
-            if nodes[-1] not in (a, b):
-                break
-            nodes.append(b if nodes[-1] == a else a)
-        else:
-            out.append(nodes)
-    return out
+    """Nodes of each diffusion that takes the transistors in gate order (every start node,
+    every choice among transistors of the same gate)."""
+    out: dict[tuple[str, ...], None] = {}
+
+    def walk(nodes: list[str], used: frozenset[int]) -> None:
+        if len(nodes) == len(order) + 1:
+            out[tuple(nodes)] = None
+            return
+        for i, (g, a, b) in enumerate(edges):
+            if i not in used and g == order[len(nodes) - 1] and nodes[-1] in (a, b):
+                walk(nodes + [b if nodes[-1] == a else a], used | {i})
+        if order[len(nodes) - 1] is None:              # a spacer: the diffusion runs on, same node
+            walk(nodes + [nodes[-1]], used)
+
+    for start in dict.fromkeys(x for g, a, b in edges if g == order[0] for x in (a, b)):
+        walk([start], frozenset())
+    return [list(p) for p in out]
+
+
+RAILS = ("VGND", "VPWR")
 
 
 @dataclass(frozen=True)
 class Layout:
-    order: tuple[str, ...]
+    order: tuple[str | None, ...]   # gate slots left to right; None: a spacer (no gate, one site)
     n_nodes: tuple[str, ...]
     p_nodes: tuple[str, ...]
+    out: str = "Y"
+
+    def flags(self, row: str) -> tuple[str, ...]:
+        return contact_flags(self.n_nodes if row == "n" else self.p_nodes, self.out)
+
+    def bands(self, row: str) -> dict[str, tuple[int, int]]:
+        """Internal nets visited more than once in the row: (first, last) node column."""
+        return outer_bands(self.n_nodes if row == "n" else self.p_nodes, self.out)
+
+    @property
+    def inputs(self) -> list[str]:
+        return [g for g in dict.fromkeys(self.order) if g is not None]
+
+    @property
+    def spacers(self) -> tuple[int, ...]:
+        return tuple(k for k, g in enumerate(self.order) if g is None)
+
+
+def outer_bands(nodes: tuple[str, ...], out: str) -> dict[str, tuple[int, int]]:
+    cols: dict[str, list[int]] = {}
+    for k, x in enumerate(nodes):
+        if x not in RAILS and x != out:
+            cols.setdefault(x, []).append(k)
+    # neighbouring columns of one net have a spacer between them: the diffusion joins them
+    return {x: (c[0], c[-1]) for x, c in cols.items() if sum(k - 1 not in c for k in c) > 1}
+
+
+def bands_fit(bands: dict[str, tuple[int, int]]) -> bool:
+    """Bands of one row share its one outer li1 track: spans apart by a free column."""
+    spans = sorted(bands.values())
+    return all(b[0] - a[1] >= 2 for a, b in zip(spans, spans[1:]))
+
+
+def gate_orders(ins: list[str], fingers: int, spacers: int = 0) -> list[tuple[str | None, ...]]:
+    """Every order of the inputs, each input's fingers side by side (one pad joins them);
+    with a spacer (one site, no gate) between two inputs when asked: it frees a column for
+    the pads of its neighbours (four gates in a row leave no room for four pads)."""
+    out = []
+    for perm in itertools.permutations(ins):
+        blocks = [tuple([i] * fingers) for i in perm]
+        if spacers == 0:
+            out.append(sum(blocks, ()))
+        else:
+            out += [sum(blocks[:k], ()) + (None,) + sum(blocks[k:], ()) for k in range(1, len(blocks))]
+    return out
+
+
+def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tuple, Layout, Plan]]:
+    """(score, layout, plan) of every gate order for which both networks are one diffusion
+    each, best first: fewest outer bands (each narrows the gap), then the plan's score."""
+    n_edges = [e for e in network_edges(s.pulldown, s.out, "VGND", "nn") for _ in range(s.fingers)]
+    p_edges = [e for e in network_edges(dual(s.pulldown), s.out, "VPWR", "pn") for _ in range(s.fingers)]
+    ins = inputs(s.pulldown)
+    if len(set(ins)) != len(ins):
+        raise CellFitError(cell, f"stage {s.pulldown}: each input may appear once in the expression")
+    out = []
+    for order in gate_orders(ins, s.fingers, spacers):
+        for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
+            lay = Layout(order, tuple(n), tuple(p), s.out)
+            if not (bands_fit(lay.bands("n")) and bands_fit(lay.bands("p"))):
+                continue
+            n_bands = len(lay.bands("n")) + len(lay.bands("p"))
+            out += [((n_bands,) + score, lay, plan) for score, plan in _plans(lay, s.out)]
+    if not out:
+        raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
+                                 f"diffusion each with the internal nodes on one outer li1 band per row, the "
+                                 f"output on one li1 column and a free pin column beside every gate")
+    return sorted(out, key=lambda c: c[0])
 
 
 def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
-    """The first gate order for which both networks are one diffusion each and every node
-    that is not a rail or the output appears once (a bare series node)."""
-    n_edges = network_edges(s.pulldown, s.out, "VGND", "nn")
-    p_edges = network_edges(dual(s.pulldown), s.out, "VPWR", "pn")
-    ins = inputs(s.pulldown)
-    if len(set(ins)) != len(ins):
-        raise CellFitError(cell, f"stage {s.pulldown}: each input may drive one transistor per row")
-    best = None
-    for order in itertools.permutations(ins):
-        for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
-            internal = [x for x in n + p if x not in (s.out, "VGND", "VPWR")]
-            if len(internal) != len(set(internal)):
-                continue
-            lay = Layout(order, tuple(n), tuple(p))
-            try:
-                score, _ = _best_plan(cell, lay, s.out)
-            except CellFitError:
-                continue
-            if best is None or score < best[0]:
-                best = (score, lay)
-    if best is not None:
-        return best[1]
-    raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
-                             f"diffusion each with single internal nodes, the output on one li1 column "
-                             f"and a free pin column beside every gate")
+    return candidates(cell, s)[0][1]
 
 
 def contact_flags(nodes: tuple[str, ...], out: str) -> tuple[str, ...]:
-    return tuple("met1" if x in ("VGND", "VPWR") else "li1" if x == out else "none" for x in nodes)
+    """Rails on met1; the output, internal nodes joined by a band and chain ends on li1;
+    a series node visited once stays bare."""
+    bands = outer_bands(nodes, out)
+    last = len(nodes) - 1
+    return tuple("met1" if x in RAILS else "li1" if x == out or x in bands or k in (0, last) else "none"
+                 for k, x in enumerate(nodes))
 
 
 def stage_devices(s: LogicStageSpec, index: int):
-    """(name, d, g, s, polarity) of every transistor, in layout order."""
-    lay = stage_layout("", s)
+    """(name, d, g, s, polarity) of every transistor, in the order of the drawn layout."""
+    lay = chosen(RuleTable(), RowTemplate(), "", s)[0]
     out = []
     for polarity, nodes in (("n", lay.n_nodes), ("p", lay.p_nodes)):
         for k, gate in enumerate(lay.order):
+            if gate is None:
+                continue
             out.append((f"M{polarity.upper()}{index}_{k}", nodes[k + 1], gate, nodes[k], polarity))
     return out
+
+
+Span = tuple[int, int]
 
 
 @dataclass(frozen=True)
@@ -135,27 +205,57 @@ class Plan:
     (node columns even, gate fingers odd)."""
     straight: tuple[int, ...]                       # node columns with the output in both rows
     jogs: tuple[tuple[int, str, int], ...]          # (column, "n"/"p": bare row crossed, or "gap-n"/"gap-p": band at that row's gap edge, target column)
-    pads: tuple[tuple[int, int], ...]               # per gate in order: (pad unit, pin unit)
+    pads: tuple[tuple[int, int], ...]               # per input in gate order: (pad unit, pin unit)
+    # one column (node column d) across the gap, joined to the output strips of each row by a
+    # band along that row's gap edge (span in units, None where the column meets the strip)
+    descent: tuple[int, Span | None, Span | None] | None = None   # (d, n band, p band)
 
     @property
     def full_units(self) -> frozenset[int]:
         """Units where an output column crosses the whole gap."""
-        return frozenset(2 * k for k in self.straight) | frozenset(2 * k for k, r, _ in self.jogs if r in ("n", "p"))
+        d = frozenset([2 * self.descent[0]]) if self.descent else frozenset()
+        return d | frozenset(2 * k for k in self.straight) | \
+            frozenset(2 * k for k, r, _ in self.jogs if r in ("n", "p"))
 
     @property
     def main(self) -> int:
+        if self.descent:
+            return self.descent[0]
         return (self.straight or tuple(k for k, r, _ in self.jogs if r in ("n", "p")))[0]
 
+    @property
+    def gap_bands(self) -> dict[str, list[Span]]:
+        """Output bands along the gap's edges, per row, in units."""
+        out: dict[str, list[Span]] = {}
+        for k, r, c in self.jogs:
+            if r.startswith("gap"):
+                out.setdefault(r[-1], []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
+        if self.descent:
+            for side, span in zip("np", self.descent[1:]):
+                if span:
+                    out.setdefault(side, []).append(span)
+        return out
 
-def _pad_options(k: int, n: int) -> list[tuple[int, int]]:
-    """(pad unit, pin unit) for gate k of n: on its finger with the pin on either side, or on a
-    node column beside an end gate (no other finger within reach of the pad's poly)."""
-    f = 2 * k + 1
-    out = [(f, f - 1), (f, f + 1)]
-    if k == 0:
+
+def _pad_options(order: tuple[str | None, ...], name: str) -> list[tuple[int, int]]:
+    """(pad unit, pin unit) for input `name`, whose fingers sit side by side in `order`: on a
+    finger with the pin on either side, on a node column between two of its own fingers,
+    or beside its end fingers where no other finger is within reach of the pad's poly (a
+    chain end: the node column and one further out; a spacer: the node column and the
+    spacer's own column, with the pin on either side)."""
+    n = len(order)
+    ks = [k for k, g in enumerate(order) if g == name]
+    first, last = ks[0], ks[-1]
+    out = [(2 * k + 1, 2 * k + 1 + d) for k in ks for d in (-1, 1)]
+    out += [(2 * k, 2 * k) for k in range(first + 1, last + 1)]
+    if first == 0:
         out += [(0, 0), (-2, -2)]
-    if k == n - 1:
+    elif order[first - 1] is None:
+        out += [(2 * first, 2 * first), (2 * first - 1, 2 * first), (2 * first - 1, 2 * first - 2)]
+    if last == n - 1:
         out += [(2 * n, 2 * n), (2 * n + 2, 2 * n + 2)]
+    elif order[last + 1] is None:
+        out += [(2 * last + 2, 2 * last + 2), (2 * last + 3, 2 * last + 2), (2 * last + 3, 2 * last + 4)]
     return out
 
 
@@ -175,7 +275,7 @@ def _pads_ok(pads, full: frozenset[int]) -> bool:
 def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]:
     """Every way to join the output nodes: (straight columns, jogs), fewest band jogs first."""
     rows = {"n": lay.n_nodes, "p": lay.p_nodes}
-    rails = {"n": "VGND", "p": "VPWR"}
+    flags = {"n": lay.flags("n"), "p": lay.flags("p")}
     ids = sorted({("n", k) for k, x in enumerate(lay.n_nodes) if x == out} |
                  {("p", k) for k, x in enumerate(lay.p_nodes) if x == out})
     straight = tuple(sorted({k for s, k in ids if (("p" if s == "n" else "n"), k) in ids}))
@@ -183,10 +283,9 @@ def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]
     per = []
     for side, k in extras:
         other = "p" if side == "n" else "n"
-        nodes = rows[other]
+        nodes, bare = rows[other], (lambda c, f=flags[other]: f[c] == "none")
         opts = [None]
-        if nodes[k] not in (out, rails[other]):
-            bare = lambda c: nodes[c] not in (out, rails[other])
+        if bare(k):
             opts += [(k, other, c) for c, x in enumerate(nodes)
                      if x == out and all(bare(j) for j in range(min(c, k) + 1, max(c, k)))]
         opts += [(k, "gap-" + side, c) for c in straight]
@@ -203,6 +302,10 @@ def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]
 
         for k in straight:
             parent[find(("n", k))] = find(("p", k))
+        for k in lay.spacers:                               # the diffusion joins a spacer's two nodes
+            for side in ("n", "p"):
+                if rows[side][k] == out:
+                    parent[find((side, k))] = find((side, k + 1))
         for k, r, c in jogs:
             side = r[-1] if r.startswith("gap") else ("p" if r == "n" else "n")
             target = ("n", c) if r.startswith("gap") else (r, c)   # a band ends on a straight column
@@ -212,73 +315,124 @@ def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]
     return sorted(out_opts, key=lambda o: (sum(r.startswith("gap") for _, r, _ in o[1]), len(o[1])))
 
 
+def _descent_options(lay: Layout, out: str) -> list[tuple[int, Span | None, Span | None]]:
+    """One column across the gap at node column d (the chain's or one beside it) and, in
+    each row whose output strips it does not meet alone, a band along the gap edge that
+    reaches every output strip of that row: for stages whose output leaves each row next to
+    a middle gate (aoi21: the middle input's contact would be within li.3 of a straight
+    column)."""
+    n = len(lay.order)
+    opts = []
+    for d in range(-1, n + 2):
+        spans = []
+        for nodes in (lay.n_nodes, lay.p_nodes):
+            ks = [k for k, x in enumerate(nodes) if x == out]
+            spans.append(None if ks == [d] else (2 * min(ks + [d]), 2 * max(ks + [d])))
+        if spans != [None, None]:
+            opts.append((d, *spans))
+    return opts
+
+
 def plan_stage(cell: str, lay: Layout, out: str) -> Plan:
     return _best_plan(cell, lay, out)[1]
 
 
-def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
-    """The plan with the fewest band jogs, then the fewest pads outside the diffusion
-    (each costs a site), then the fewest pads on fingers."""
+def _plans(lay: Layout, out: str):
+    """(score, plan) of every route and contact choice: routes without a descent column
+    first, then the fewest gap bands, the fewest pads outside the diffusion (each costs a
+    site), the fewest pads on fingers."""
     n = len(lay.order)
-    best = None
-    for straight, jogs in _route_options(lay, out):
-        full = Plan(straight, jogs, ()).full_units
-        for pads in itertools.product(*[_pad_options(k, n) for k in range(n)]):
-            if not _pads_ok(pads, full):
-                continue
-            score = (sum(r.startswith("gap") for _, r, _ in jogs), sum(p < 0 or p > 2 * n for p, _ in pads),
-                     sum(p % 2 for p, _ in pads))
-            if best is None or score < best[0]:
-                best = (score, Plan(straight, jogs, pads))
+    pad_opts = [_pad_options(lay.order, i) for i in lay.inputs]
+    routes = [Plan(st, jogs, ()) for st, jogs in _route_options(lay, out)]
+    routes += [Plan((), (), (), d) for d in _descent_options(lay, out)]
+    for r in routes:
+        full = r.full_units
+        for pads in itertools.product(*pad_opts):
+            if _pads_ok(pads, full):
+                score = (r.descent is not None, sum(map(len, r.gap_bands.values())),
+                         sum(p < 0 or p > 2 * n for p, _ in pads), sum(p % 2 for p, _ in pads))
+                yield score, Plan(r.straight, r.jogs, pads, r.descent)
+
+
+def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
+    best = min(_plans(lay, out), key=lambda sp: sp[0], default=None)
     if best is None:
-        raise CellFitError(cell, f"output {out}, inputs {', '.join(lay.order)}: no li1 route joins the output "
+        raise CellFitError(cell, f"output {out}, inputs {', '.join(lay.inputs)}: no li1 route joins the output "
                                  f"nodes with a contact for every input clear of it (poly.2, li.3)")
     return best
 
 
+MAX_TRIALS = 400          # candidate layouts drawn before giving up (the stages are small)
+
+
+def chosen(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> tuple[Layout, Plan, StageGeom]:
+    """The best candidate that draws: the planner does not know the gap's height, so a
+    plan whose pins under bands lose their tracks falls through to the next one. The
+    first (best) candidate's error is the one reported."""
+    first = None
+    for spacers in (0, 1):
+        try:
+            cands = candidates(cell, s, spacers)
+        except CellFitError as e:
+            first = first or e
+            continue
+        for _, lay, plan in cands[:MAX_TRIALS]:
+            try:
+                return lay, plan, _draw(rt, t, cell, s, lay, plan)
+            except CellFitError as e:
+                first = first or e
+    raise first
+
+
 def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> StageGeom:
-    lay = stage_layout(cell, s)
+    return chosen(rt, t, cell, s)[2]
+
+
+def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layout, plan: Plan) -> StageGeom:
     pitch_um = t.site_w / 1000
     pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
-    n = draw_chain(rt, chain_params(rt, "nfet_01v8", s.wn_um, s.l_um, pitch_um, lay.n_nodes,
-                                    contact_flags(lay.n_nodes, s.out)))
-    p = draw_chain(rt, chain_params(rt, pdev, s.wp_um, s.l_um, pitch_um, lay.p_nodes,
-                                    contact_flags(lay.p_nodes, s.out)))
+    n = draw_chain(rt, chain_params(rt, "nfet_01v8", s.wn_um, s.l_um, pitch_um, lay.n_nodes, lay.flags("n"),
+                                    lay.spacers))
+    p = draw_chain(rt, chain_params(rt, pdev, s.wp_um, s.l_um, pitch_um, lay.p_nodes, lay.flags("p"),
+                                    lay.spacers))
     wn, wp = n.bbox("diff").height(), p.bbox("diff").height()
     li_keep = li_edge_keepout(rt)
+    li_sp, li_w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")
+    band_track = li_w + li_sp               # what an outer band takes from the gap
+    n_keep = li_keep + (band_track if lay.bands("n") else 0)
+    p_keep = li_keep + (band_track if lay.bands("p") else 0)
     dev_keep = max(edge_clearance(rt, "diff"), rt.get(ENCLOSURE, "nsdm", "diff"),
                    edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
-    yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
+    yn = max([n_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
     if s.hvt:
         dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
-    yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
+    yp = min([t.height - p_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
     g = Geometry()
-    gates = {f"G{k}": name for k, name in enumerate(lay.order)}
+    gates = {f"G{k}": name for k, name in enumerate(lay.order) if name is not None}
     g.merge(n, db.Trans(0, yn), rename={**gates, s.out: "_nd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     g.merge(pm, db.Trans(0, yp), rename={**gates, s.out: "_pd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     n_top, p_bot = yn + wn, yp - wp
     fit_and_strap(rt, t, cell, s, g, n_top, p_bot)
+    _outer_bands(g, lay.bands("n"), (li_keep, li_keep + li_w), t.site_w)
+    _outer_bands(g, lay.bands("p"), (t.height - li_keep - li_w, t.height - li_keep), t.site_w)
 
-    plan = plan_stage(cell, lay, s.out)
-    li_sp, li_w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")
     n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
     half = t.site_w // 2
     # bands: output jogs along the gap's edge, under the p strips or over the n strips
-    bands = {}
-    for k, r, c in plan.jogs:
-        if r == "gap-p":
-            bands.setdefault("p", []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
-        elif r == "gap-n":
-            bands.setdefault("n", []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
+    bands = plan.gap_bands
     first_li = None
-    for name, (pad_u, pin_u) in zip(lay.order, plan.pads):
-        gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=pad_u * half,
-                                n_top=n_top, p_bot=p_bot)
+    for name, (pad_u, pin_u) in zip(lay.inputs, plan.pads):
         lo_u, hi_u = min(pad_u, pin_u), max(pad_u, pin_u)
         under = lambda side: any(l - hi_u < 2 and lo_u - h < 2 for l, h in bands.get(side, []))
-        lo = n_li_top + li_sp + (li_w + li_sp if under("n") else 0)
-        hi = p_li_bot - li_sp - (li_w + li_sp if under("p") else 0)
+        edges = (n_li_top + (li_w + li_sp if under("n") else 0), p_li_bot - (li_w + li_sp if under("p") else 0))
+        # the pad centred in the gap, or between the bands where that would touch one
+        trial = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g.transformed(db.Trans()),
+                              x_gate=pad_u * half, n_top=n_top, p_bot=p_bot)
+        clear = trial.bottom >= edges[0] + li_sp and trial.top <= edges[1] - li_sp
+        gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=pad_u * half,
+                                n_top=n_top, p_bot=p_bot, li_limits=None if clear else edges)
+        lo, hi = edges[0] + li_sp, edges[1] - li_sp
         col = _track_column(rt, t, cell, name, pin_u * half, lo, hi)
         pin = g.add("li1", col + gate_li, net=name)
         g.label(name, "li1", pin)
@@ -310,6 +464,19 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
             bot = n_li_top + li_sp
             g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, bot + li_w), net="_nd")
             g.add("li1", db.Box(min(x, xt) - hw, bot, max(x, xt) + hw, bot + li_w), net="_nd")
+    if plan.descent:
+        d, n_span, p_span = plan.descent
+        x = d * t.site_w
+        lo = n_li_top + li_sp if n_span else nd[x].bottom
+        hi = p_li_bot - li_sp if p_span else pd[x].top
+        for span, strips, (b0, b1) in ((n_span, nd, (lo, lo + li_w)), (p_span, pd, (hi - li_w, hi))):
+            if span is None:
+                continue
+            g.add("li1", db.Box(span[0] * half - hw, b0, span[1] * half + hw, b1), net="_nd")
+            for xs, strip in strips.items():
+                if span[0] * half <= xs <= span[1] * half:
+                    g.add("li1", db.Box(xs - hw, min(strip.bottom, b0), xs + hw, max(strip.top, b1)), net="_nd")
+        cols_li[d] = g.add("li1", db.Box(x - hw, lo, x + hw, hi), net="_nd")
     out_li = cols_li[plan.main]
     x = plan.main * t.site_w
     for old in ("_nd", "_pd"):
@@ -319,3 +486,15 @@ def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec
             per[k] = per.get(k, 0) + v
     _check_tracks(rt, t, cell, s.out, out_li)
     return StageGeom(g, first_li, None, out_li, x)
+
+
+def _outer_bands(g: Geometry, bands: dict[str, tuple[int, int]], band_y: tuple[int, int], pitch: int) -> None:
+    """Join each band net's node strips by a li1 band at band_y, outside the diffusion: the
+    strips run out to it, other nodes' li1 stops inside the diffusion (a rail strap's met1
+    crosses over the band)."""
+    lo_y, hi_y = band_y
+    for net, (c0, c1) in bands.items():
+        strips = [b for b in g.net_boxes(net, "li1") if c0 * pitch <= b.center().x <= c1 * pitch]
+        for b in strips:
+            g.add("li1", db.Box(b.left, min(b.bottom, lo_y), b.right, max(b.top, hi_y)), net=net)
+        g.add("li1", db.Box(min(b.left for b in strips), lo_y, max(b.right for b in strips), hi_y), net=net)

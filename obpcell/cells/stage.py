@@ -150,16 +150,17 @@ def _check_tracks(rt: RuleTable, t: RowTemplate, cell: str, net: str, box: db.Bo
 
 
 def _gate_contact(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, g: Geometry, x_gate: int,
-                  n_top: int, p_bot: int) -> db.Box:
+                  n_top: int, p_bot: int, li_limits: tuple[int, int] | None = None) -> db.Box:
     """Two poly licons in the gap, centred on the pin column x_gate one pin pitch left of the
     drain: stacked if the gap allows, else side by side towards the left (never under the
-    drain column). A poly strap joins them to every finger. Returns the li1 over the cuts."""
+    drain column). A poly strap joins them to every finger. `li_limits` replaces the li1
+    edges of the gap (another net's li1 band runs along it there). Returns the li1 over the cuts."""
     cut, c_sp = rt.get(SIZE, "licon1"), rt.get(SPACE, "licon1")
     npc_en = rt.get(ENCLOSURE, "npc", "licon1@poly")
     li_e0, li_e1 = rt.get(ENCLOSURE, "li1", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "li1", "licon1")
     e8, e8a = rt.get(ENCLOSURE, "poly", "licon1"), rt.get(ENCLOSURE_ONE_DIR, "poly", "licon1")
     li_sp = rt.get(SPACE, "li1")
-    n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
+    n_li_top, p_li_bot = li_limits or _device_li(g, n_top, p_bot)
     n_licon_top = max(b.top for b in g.shapes["licon1"] if b.top <= n_top)
     p_licon_bot = min(b.bottom for b in g.shapes["licon1"] if b.bottom >= p_bot)
 

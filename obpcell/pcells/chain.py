@@ -5,7 +5,8 @@ Euler path), so neighbouring devices share a node. Node k is centred at x = k * 
 gate k between nodes k and k+1; with pitch = the site width every node lands on the li1
 pin grid. A node is drawn by its contact flag: "none" (series-internal, bare diffusion),
 "li1" (licon column under a li1 strip) or "met1" (also mcons and a met1 strip, for a
-rail). Nets are the node names given; gates are nets G0, G1, ...
+rail). Nets are the node names given; gates are nets G0, G1, ... A spacer slot has no
+gate: the diffusion runs on between two nodes of one net (a free column for contacts).
 """
 from __future__ import annotations
 
@@ -31,6 +32,7 @@ class ChainParams:
     pitch: int
     nodes: tuple[str, ...]          # net of each S/D node, left to right
     contacts: tuple[str, ...]       # contact flag of each node
+    spacers: tuple[int, ...] = ()   # gate slots left empty: the diffusion runs on between two nodes of one net
 
     @property
     def polarity(self) -> str:
@@ -48,7 +50,7 @@ def min_pitch(rt: RuleTable, l: int) -> int:
 
 
 def chain_params(rt: RuleTable, device: str, w_um: float, l_um: float, pitch_um: float,
-                 nodes: tuple[str, ...], contacts: tuple[str, ...]) -> ChainParams:
+                 nodes: tuple[str, ...], contacts: tuple[str, ...], spacers: tuple[int, ...] = ()) -> ChainParams:
     """Check every parameter against the rules; raise PCellParameterError before any drawing."""
     pc = "diff_chain"
     P.rule_table(pc, rt)
@@ -67,7 +69,11 @@ def chain_params(rt: RuleTable, device: str, w_um: float, l_um: float, pitch_um:
         if contacts[k] == "none":
             raise P.PCellParameterError(pc, "contacts", contacts, "pcell",
                                         f"end node {k} ({nodes[k]}) must be contacted")
-    return ChainParams(device, w, l, pitch, nodes, contacts)
+    for k in spacers:
+        if not 0 < k < len(nodes) - 2 or nodes[k] != nodes[k + 1]:
+            raise P.PCellParameterError(pc, "spacers", spacers, "pcell",
+                                        f"an inner gate slot between two nodes of one net (slot {k})")
+    return ChainParams(device, w, l, pitch, nodes, contacts, tuple(spacers))
 
 
 def draw_chain(rt: RuleTable, p: ChainParams) -> Geometry:
@@ -100,7 +106,7 @@ def draw_chain(rt: RuleTable, p: ChainParams) -> Geometry:
         m1 = db.Box(ma.left - e4, ma.bottom - e5, ma.right + e4, ma.top + e5)
         g.add("met1", grow_to_width(m1, rt.get(WIDTH, "met1"), rt.min_length_for_area("met1", m1.width())), net=net)
     endcap = rt.get(EXTENSION, "poly", "diff")
-    for k in range(n_gates):
+    for k in (k for k in range(n_gates) if k not in p.spacers):
         xc = k * p.pitch + p.pitch // 2
         g.add("poly", db.Box(xc - p.l // 2, -endcap, xc - p.l // 2 + p.l, p.w + endcap), net=f"G{k}")
     imp = diff.enlarged(rt.get(ENCLOSURE, "nsdm", "diff"), rt.get(ENCLOSURE, "nsdm", "diff"))
