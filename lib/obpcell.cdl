@@ -62,6 +62,68 @@ MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 .ENDS obpcell__nor3_1
 
+.SUBCKT obpcell__aoi21_1 A1 A2 B1 Y VGND VNB VPB VPWR
+MMN0_0 nn0_0 A2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y A1 nn0_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A2 pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_2 pn_0 A1 Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_3 VPWR B1 pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__aoi21_1
+
+.SUBCKT obpcell__oai21_1 A1 A2 B1 Y VGND VNB VPB VPWR
+MMN0_0 Y A2 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 nn_0 A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn0_0 A2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_2 Y A1 pn0_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_3 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__oai21_1
+
+.SUBCKT obpcell__aoi22_1 A1 A2 B1 B2 Y VGND VNB VPB VPWR
+MMN0_0 nn0_0 A2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y A1 nn0_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 nn1_0 B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_4 VGND B2 nn1_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A2 pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_2 pn_0 A1 Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_3 VPWR B1 pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_4 pn_0 B2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__aoi22_1
+
+.SUBCKT obpcell__oai22_1 A1 A2 B1 B2 Y VGND VNB VPB VPWR
+MMN0_0 Y A2 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 nn_0 A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_4 nn_0 B2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn0_0 A2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_2 Y A1 pn0_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_3 pn1_0 B1 Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_4 VPWR B2 pn1_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__oai22_1
+
+.SUBCKT obpcell__nand2_2 A B Y VGND VNB VPB VPWR
+MMN0_0 Y A nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 nn_0 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP0_3 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__nand2_2
+
+.SUBCKT obpcell__nor2_2 A B Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_1 pn_0 A Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_2 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP0_3 pn_0 B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__nor2_2
+
 .SUBCKT obpcell__tiehi_1 HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
@@ -147,6 +209,68 @@ MMP0_0 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMP0_1 pn_1 B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMP0_2 VPWR C pn_1 VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 .ENDS obpcell__nor3_1_hvt
+
+.SUBCKT obpcell__aoi21_1_hvt A1 A2 B1 Y VGND VNB VPB VPWR
+MMN0_0 nn0_0 A2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y A1 nn0_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A2 pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_2 pn_0 A1 Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_3 VPWR B1 pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__aoi21_1_hvt
+
+.SUBCKT obpcell__oai21_1_hvt A1 A2 B1 Y VGND VNB VPB VPWR
+MMN0_0 Y A2 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 nn_0 A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn0_0 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_2 Y A1 pn0_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_3 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__oai21_1_hvt
+
+.SUBCKT obpcell__aoi22_1_hvt A1 A2 B1 B2 Y VGND VNB VPB VPWR
+MMN0_0 nn0_0 A2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y A1 nn0_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 nn1_0 B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_4 VGND B2 nn1_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A2 pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_2 pn_0 A1 Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_3 VPWR B1 pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_4 pn_0 B2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__aoi22_1_hvt
+
+.SUBCKT obpcell__oai22_1_hvt A1 A2 B1 B2 Y VGND VNB VPB VPWR
+MMN0_0 Y A2 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 nn_0 A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B1 nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_4 nn_0 B2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 pn0_0 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_2 Y A1 pn0_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_3 pn1_0 B1 Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_4 VPWR B2 pn1_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__oai22_1_hvt
+
+.SUBCKT obpcell__nand2_2_hvt A B Y VGND VNB VPB VPWR
+MMN0_0 Y A nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 nn_0 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP0_3 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__nand2_2_hvt
+
+.SUBCKT obpcell__nor2_2_hvt A B Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_2 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN0_3 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP0_0 Y A pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_1 pn_0 A Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_2 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP0_3 pn_0 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__nor2_2_hvt
 
 .SUBCKT obpcell__tiehi_1_hvt HI VGND VNB VPB VPWR
 MMN0_0 lo_int lo_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

@@ -135,6 +135,114 @@ module obpcell__nor3_1 (A, B, C, Y
     assign Y = ~(A|B|C);
 endmodule
 
+module obpcell__aoi21_1 (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1&A2)|B1);
+endmodule
+
+module obpcell__oai21_1 (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1|A2)&B1);
+endmodule
+
+module obpcell__aoi22_1 (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1&A2)|(B1&B2));
+endmodule
+
+module obpcell__oai22_1 (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1|A2)&(B1|B2));
+endmodule
+
+module obpcell__nand2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B);
+endmodule
+
+module obpcell__nor2_2 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B);
+endmodule
+
 module obpcell__tiehi_1 (HI
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -347,6 +455,114 @@ module obpcell__nor3_1_hvt (A, B, C, Y
     inout VPWR;
 `endif
     assign Y = ~(A|B|C);
+endmodule
+
+module obpcell__aoi21_1_hvt (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1&A2)|B1);
+endmodule
+
+module obpcell__oai21_1_hvt (A1, A2, B1, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1|A2)&B1);
+endmodule
+
+module obpcell__aoi22_1_hvt (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1&A2)|(B1&B2));
+endmodule
+
+module obpcell__oai22_1_hvt (A1, A2, B1, B2, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A1;
+    input A2;
+    input B1;
+    input B2;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~((A1|A2)&(B1|B2));
+endmodule
+
+module obpcell__nand2_2_hvt (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A&B);
+endmodule
+
+module obpcell__nor2_2_hvt (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~(A|B);
 endmodule
 
 module obpcell__tiehi_1_hvt (HI

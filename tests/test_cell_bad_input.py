@@ -51,10 +51,11 @@ def test_logic_stage_taller_than_the_row_names_cell_and_device():
 
 
 def test_logic_stage_with_no_single_diffusion_layout_is_refused():
-    # aoi21's pull-up joins two pfet nodes that a single li1 column cannot reach
+    # aoi221: no gate order lays both networks out as one diffusion each with one outer
+    # band per row and a contact for every input
     from obpcell.cells.logic import LogicStageSpec
-    s = replace(CELLS["obpcell__nand2_1"], name="obpcell__aoi_x",
-                stages=(LogicStageSpec(("p", ("s", "A1", "A2"), "B1"), 0.65, 1.0),))
+    s = replace(CELLS["obpcell__nand2_1"], name="obpcell__aoi221_x",
+                stages=(LogicStageSpec(("p", ("s", "A1", "A2"), ("s", "B1", "B2"), "C1"), 0.65, 1.0),))
     with pytest.raises(CellFitError) as e:
         build_cell(RuleTable(), RowTemplate(), s)
-    assert e.value.cell == "obpcell__aoi_x" and "no gate order" in e.value.reason
+    assert e.value.cell == "obpcell__aoi221_x" and "no gate order" in e.value.reason

@@ -105,3 +105,25 @@ def test_cutting_the_inner_node_of_a_series_stack_fails_lvs(cell_build, cell, tm
     assert not run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs").ok
     nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
     assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok
+
+
+@pytest.mark.parametrize("cell, net", [("obpcell__aoi21_1", "pn_0"), ("obpcell__nand2_2", "nn_0")])
+def test_cutting_the_outer_band_of_an_internal_node_fails_lvs(cell_build, cell, net, tmp_path):
+    # the li1 band outside the diffusion joins the visits of one internal node (aoi21: the
+    # pull-up node between A1 || A2 and B1; nand2_2: the node between the A and B fingers);
+    # cut between its first two visits, the node splits in two
+    from obpcell.checks.faults import cut_layer
+    g, _ = build_cell(RuleTable(), RowTemplate(), spec(cell))
+    boxes = g.net_boxes(net, "li1")
+    band = max(boxes, key=lambda b: b.width())
+    xs = sorted({b.center().x for b in boxes if b is not band})
+    assert len(xs) >= 2 and band.width() > xs[1] - xs[0]
+    xc, half = (xs[0] + xs[1]) // 2, 50
+    f = cut_layer(cell_build / "obpcell.gds", cell, "li1",
+                  ((xc - half) / 1000, band.bottom / 1000, (xc + half) / 1000, band.top / 1000),
+                  tmp_path / "cut.gds", "outer band cut")
+    ref = SCHEMATICS / f"{cell}.spice"
+    nets = extract(f.gds, [cell], tmp_path / "ext", "lvs", {cell: ref})
+    assert not run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs").ok
+    nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
+    assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok

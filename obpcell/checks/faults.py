@@ -142,3 +142,41 @@ def cut_series_node(gds: Path, cell: str, out: Path, width_nm: int = 100) -> Fau
         d = cut.to_dtype(work.dbu)
         return Fault(out, cell, "series node cut", (d.left, d.bottom, d.right, d.top))
     raise ValueError(f"no series-internal (uncontacted) diffusion node in {cell}")
+
+
+def swap_pin_labels(gds: Path, cell: str, a: str, b: str, out: Path) -> Fault:
+    """Swap the texts of two pin labels: the layout then wires input `a`'s transistors to
+    pin `b` and back (for an asymmetric cell, a different function), which the extracted-
+    netlist simulation against the Verilog model must see."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    where = []
+    for li in work.layer_indexes():
+        for s in flat.shapes(li).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                where.append(s.bbox().to_dtype(work.dbu))
+    if {len(where)} != {2}:
+        raise ValueError(f"{cell}: expected one label each of {a} and {b}, found {len(where)}")
+    _write(work, out)
+    box = where[0] + where[1]
+    return Fault(out, cell, f"labels {a} and {b} swapped", (box.left, box.bottom, box.right, box.top))
+
+
+def cut_layer(gds: Path, cell: str, layer_name: str, box_um: tuple[float, float, float, float], out: Path,
+              what: str = "cut") -> Fault:
+    """Remove `layer_name` inside one box of a copy of `cell` (e.g. across a li1 band that
+    joins the visits of one internal node: the node splits, which LVS must see)."""
+    src = db.Layout()
+    src.read(str(gds))
+    work, flat = flat_copy(src, cell)
+    li = work.layer(*layer(layer_name))
+    cut = db.DBox(*box_um).to_itype(work.dbu)
+    rest = (db.Region(flat.shapes(li)) - db.Region(cut)).merged()
+    if rest == db.Region(flat.shapes(li)).merged():
+        raise ValueError(f"{cell}: nothing on {layer_name} inside {box_um}")
+    flat.shapes(li).clear()
+    flat.shapes(li).insert(rest)
+    _write(work, out)
+    return Fault(out, cell, what, box_um)
