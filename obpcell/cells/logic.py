@@ -20,6 +20,8 @@ one poly pad joins them.
 """
 from __future__ import annotations
 
+import functools
+import heapq
 import itertools
 from dataclasses import dataclass
 from types import SimpleNamespace
@@ -151,6 +153,23 @@ def gate_orders(ins: list[str], fingers: int, spacers: int = 0) -> list[tuple[st
 def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tuple, Layout, Plan]]:
     """(score, layout, plan) of every gate order for which both networks are one diffusion
     each, best first: fewest outer bands (each narrows the gap), then the plan's score."""
+    try:
+        return _candidates(s.pulldown, s.out, s.fingers, spacers)
+    except _NoOrder:
+        raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
+                                 f"diffusion each with the internal nodes on one outer li1 band per row, the "
+                                 f"output on one li1 column and a free pin column beside every gate") from None
+
+
+class _NoOrder(Exception):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int) -> list[tuple[tuple, Layout, Plan]]:
+    """The topology alone decides the candidates (not the widths or the flavour)."""
+    s = SimpleNamespace(pulldown=pulldown, out=out_net, fingers=fingers)
+    cell = ""
     n_edges = [e for e in network_edges(s.pulldown, s.out, "VGND", "nn") for _ in range(s.fingers)]
     p_edges = [e for e in network_edges(dual(s.pulldown), s.out, "VPWR", "pn") for _ in range(s.fingers)]
     ins = inputs(s.pulldown)
@@ -165,9 +184,7 @@ def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tup
             n_bands = len(lay.bands("n")) + len(lay.bands("p"))
             out += [((n_bands,) + score, lay, plan) for score, plan in _plans(lay, s.out)]
     if not out:
-        raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
-                                 f"diffusion each with the internal nodes on one outer li1 band per row, the "
-                                 f"output on one li1 column and a free pin column beside every gate")
+        raise _NoOrder()
     return sorted(out, key=lambda c: c[0])
 
 
@@ -206,21 +223,14 @@ class Plan:
     straight: tuple[int, ...]                       # node columns with the output in both rows
     jogs: tuple[tuple[int, str, int], ...]          # (column, "n"/"p": bare row crossed, or "gap-n"/"gap-p": band at that row's gap edge, target column)
     pads: tuple[tuple[int, int], ...]               # per input in gate order: (pad unit, pin unit)
-    # one column (node column d) across the gap, joined to the output strips of each row by a
-    # band along that row's gap edge (span in units, None where the column meets the strip)
-    descent: tuple[int, Span | None, Span | None] | None = None   # (d, n band, p band)
 
     @property
     def full_units(self) -> frozenset[int]:
         """Units where an output column crosses the whole gap."""
-        d = frozenset([2 * self.descent[0]]) if self.descent else frozenset()
-        return d | frozenset(2 * k for k in self.straight) | \
-            frozenset(2 * k for k, r, _ in self.jogs if r in ("n", "p"))
+        return frozenset(2 * k for k in self.straight) | frozenset(2 * k for k, r, _ in self.jogs if r in ("n", "p"))
 
     @property
     def main(self) -> int:
-        if self.descent:
-            return self.descent[0]
         return (self.straight or tuple(k for k, r, _ in self.jogs if r in ("n", "p")))[0]
 
     @property
@@ -230,10 +240,6 @@ class Plan:
         for k, r, c in self.jogs:
             if r.startswith("gap"):
                 out.setdefault(r[-1], []).append((min(2 * k, 2 * c), max(2 * k, 2 * c)))
-        if self.descent:
-            for side, span in zip("np", self.descent[1:]):
-                if span:
-                    out.setdefault(side, []).append(span)
         return out
 
 
@@ -259,17 +265,28 @@ def _pad_options(order: tuple[str | None, ...], name: str) -> list[tuple[int, in
     return out
 
 
+def _pad_pair_ok(a: tuple[int, int], b: tuple[int, int]) -> bool:
+    (pa, ia), (pb, ib) = a, b
+    (l1, h1), (l2, h2) = sorted((pa, ia)), sorted((pb, ib))
+    return ia != ib and abs(pa - pb) >= 3 and not (l2 - h1 < 2 and l1 - h2 < 2)
+    # poly pads 0.29 um wide: poly.2 needs 0.69 um between centres; li1 of two inputs not on neighbouring units
+
+
 def _pads_ok(pads, full: frozenset[int]) -> bool:
     spans = [(min(a, b), max(a, b)) for a, b in pads]
-    if len({b for _, b in pads}) != len(pads):
+    if not all(_pad_pair_ok(a, b) for a, b in itertools.combinations(pads, 2)):
         return False
-    for (pa, _), (pb, _) in itertools.combinations(pads, 2):
-        if abs(pa - pb) < 3:                        # poly pads 0.29 um wide: poly.2 needs 0.69 um between centres
-            return False
-    for (l1, h1), (l2, h2) in itertools.combinations(spans, 2):
-        if l2 - h1 < 2 and l1 - h2 < 2:            # li1 of two inputs on neighbouring units
-            return False
     return all(u - h >= 2 or l - u >= 2 for l, h in spans for u in full)
+
+
+def _pad_sets(opts: list[list[tuple[int, int]]], chosen: tuple = ()):
+    """Every choice of one option per input, pairwise clear (depth-first, pruned)."""
+    if len(chosen) == len(opts):
+        yield chosen
+        return
+    for o in opts[len(chosen)]:
+        if all(_pad_pair_ok(o, c) for c in chosen):
+            yield from _pad_sets(opts, chosen + (o,))
 
 
 def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]:
@@ -315,43 +332,31 @@ def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]
     return sorted(out_opts, key=lambda o: (sum(r.startswith("gap") for _, r, _ in o[1]), len(o[1])))
 
 
-def _descent_options(lay: Layout, out: str) -> list[tuple[int, Span | None, Span | None]]:
-    """One column across the gap at node column d (the chain's or one beside it) and, in
-    each row whose output strips it does not meet alone, a band along the gap edge that
-    reaches every output strip of that row: for stages whose output leaves each row next to
-    a middle gate (aoi21: the middle input's contact would be within li.3 of a straight
-    column)."""
-    n = len(lay.order)
-    opts = []
-    for d in range(-1, n + 2):
-        spans = []
-        for nodes in (lay.n_nodes, lay.p_nodes):
-            ks = [k for k, x in enumerate(nodes) if x == out]
-            spans.append(None if ks == [d] else (2 * min(ks + [d]), 2 * max(ks + [d])))
-        if spans != [None, None]:
-            opts.append((d, *spans))
-    return opts
-
 
 def plan_stage(cell: str, lay: Layout, out: str) -> Plan:
     return _best_plan(cell, lay, out)[1]
 
 
 def _plans(lay: Layout, out: str):
-    """(score, plan) of every route and contact choice: routes without a descent column
-    first, then the fewest gap bands, the fewest pads outside the diffusion (each costs a
-    site), the fewest pads on fingers."""
+    """(score, plan) of every route and its best contact choices: the fewest gap bands, the
+    fewest pads outside the diffusion (each costs a site), the fewest pads on fingers."""
     n = len(lay.order)
     pad_opts = [_pad_options(lay.order, i) for i in lay.inputs]
     routes = [Plan(st, jogs, ()) for st, jogs in _route_options(lay, out)]
-    routes += [Plan((), (), (), d) for d in _descent_options(lay, out)]
     for r in routes:
         full = r.full_units
-        for pads in itertools.product(*pad_opts):
-            if _pads_ok(pads, full):
-                score = (r.descent is not None, sum(map(len, r.gap_bands.values())),
-                         sum(p < 0 or p > 2 * n for p, _ in pads), sum(p % 2 for p, _ in pads))
-                yield score, Plan(r.straight, r.jogs, pads, r.descent)
+        clear = [[o for o in opts if _pads_ok([o], full)] for opts in pad_opts]   # each pad alone first
+        route_score = (sum(map(len, r.gap_bands.values())),)
+        pad_score = lambda pads: (sum(p < 0 or p > 2 * n for p, _ in pads), sum(p % 2 for p, _ in pads))
+        # the best few contact choices per route: enough to fall back on when one does not draw
+        for pads in heapq.nsmallest(PADS_PER_ROUTE, _pad_sets(clear), key=pad_score):
+            yield route_score + pad_score(pads), Plan(r.straight, r.jogs, pads)
+
+
+def _near(pad: tuple[int, int], spans: list[Span]) -> bool:
+    """A pad's li1 (pad to pin) within a unit of one of the bands: it must stay clear of it."""
+    lo_u, hi_u = sorted(pad)
+    return any(l - hi_u < 2 and lo_u - h < 2 for l, h in spans)
 
 
 def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
@@ -362,13 +367,26 @@ def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
     return best
 
 
+PADS_PER_ROUTE = 4        # contact choices kept per output route
 MAX_TRIALS = 400          # candidate layouts drawn before giving up (the stages are small)
+
+
+_CHOSEN: dict = {}
 
 
 def chosen(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> tuple[Layout, Plan, StageGeom]:
     """The best candidate that draws: the planner does not know the gap's height, so a
     plan whose pins under bands lose their tracks falls through to the next one. The
-    first (best) candidate's error is the one reported."""
+    first (best) candidate's error is the one reported. Remembered per rule margin,
+    template and stage (the drawing is a pure function of them)."""
+    key = (rt.margin_nm, t, s)
+    if key not in _CHOSEN:
+        _CHOSEN[key] = _choose(rt, t, cell, s)
+    lay, plan, sg = _CHOSEN[key]
+    return lay, plan, StageGeom(sg.geom.transformed(db.Trans()), sg.gate_li, sg.pin_li, sg.out_li, sg.drain_x)
+
+
+def _choose(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> tuple[Layout, Plan, StageGeom]:
     first = None
     for spacers in (0, 1):
         try:
@@ -424,7 +442,7 @@ def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layo
     first_li = None
     for name, (pad_u, pin_u) in zip(lay.inputs, plan.pads):
         lo_u, hi_u = min(pad_u, pin_u), max(pad_u, pin_u)
-        under = lambda side: any(l - hi_u < 2 and lo_u - h < 2 for l, h in bands.get(side, []))
+        under = lambda side: _near((pad_u, pin_u), bands.get(side, []))
         edges = (n_li_top + (li_w + li_sp if under("n") else 0), p_li_bot - (li_w + li_sp if under("p") else 0))
         # the pad centred in the gap, or between the bands where that would touch one
         trial = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g.transformed(db.Trans()),
@@ -464,19 +482,6 @@ def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layo
             bot = n_li_top + li_sp
             g.add("li1", db.Box(x - hw, nd[x].bottom, x + hw, bot + li_w), net="_nd")
             g.add("li1", db.Box(min(x, xt) - hw, bot, max(x, xt) + hw, bot + li_w), net="_nd")
-    if plan.descent:
-        d, n_span, p_span = plan.descent
-        x = d * t.site_w
-        lo = n_li_top + li_sp if n_span else nd[x].bottom
-        hi = p_li_bot - li_sp if p_span else pd[x].top
-        for span, strips, (b0, b1) in ((n_span, nd, (lo, lo + li_w)), (p_span, pd, (hi - li_w, hi))):
-            if span is None:
-                continue
-            g.add("li1", db.Box(span[0] * half - hw, b0, span[1] * half + hw, b1), net="_nd")
-            for xs, strip in strips.items():
-                if span[0] * half <= xs <= span[1] * half:
-                    g.add("li1", db.Box(xs - hw, min(strip.bottom, b0), xs + hw, max(strip.top, b1)), net="_nd")
-        cols_li[d] = g.add("li1", db.Box(x - hw, lo, x + hw, hi), net="_nd")
     out_li = cols_li[plan.main]
     x = plan.main * t.site_w
     for old in ("_nd", "_pd"):
