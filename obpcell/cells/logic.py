@@ -16,7 +16,10 @@ outer edge, between the diffusion and the rail (the row moves into the gap by on
 width and spacing); the band passes under the met1 straps of rail nodes it crosses, whose
 li1 stays inside the diffusion. An input may drive several fingers per row (`fingers`):
 each transistor is repeated in parallel, the fingers of one input sit side by side and
-one poly pad joins them.
+one poly pad joins them. Where no order leaves a column for every input's contact (four
+inputs in a row; aoi21 with the row's widest pfets), a spacer slot without a gate lets the
+diffusion run on for one site and frees a column beside it. The planner cannot see the
+gap's height, so candidates are drawn best first until one fits.
 """
 from __future__ import annotations
 
@@ -38,6 +41,8 @@ from obpcell.cells.stage import (DEVICE_IMPLANTS, fit_and_strap, StageGeom, _che
                                  _track_column)
 
 Expr = Union[str, tuple]
+PADS_PER_ROUTE = 4        # contact choices kept per output route
+MAX_TRIALS = 400          # candidate layouts drawn before giving up (the stages are small)
 
 
 @dataclass(frozen=True)
@@ -153,6 +158,9 @@ def gate_orders(ins: list[str], fingers: int, spacers: int = 0) -> list[tuple[st
 def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tuple, Layout, Plan]]:
     """(score, layout, plan) of every gate order for which both networks are one diffusion
     each, best first: fewest outer bands (each narrows the gap), then the plan's score."""
+    ins = inputs(s.pulldown)
+    if len(set(ins)) != len(ins):
+        raise CellFitError(cell, f"stage {s.pulldown}: each input may appear once in the expression")
     try:
         return _candidates(s.pulldown, s.out, s.fingers, spacers)
     except _NoOrder:
@@ -168,28 +176,19 @@ class _NoOrder(Exception):
 @functools.lru_cache(maxsize=None)
 def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int) -> list[tuple[tuple, Layout, Plan]]:
     """The topology alone decides the candidates (not the widths or the flavour)."""
-    s = SimpleNamespace(pulldown=pulldown, out=out_net, fingers=fingers)
-    cell = ""
-    n_edges = [e for e in network_edges(s.pulldown, s.out, "VGND", "nn") for _ in range(s.fingers)]
-    p_edges = [e for e in network_edges(dual(s.pulldown), s.out, "VPWR", "pn") for _ in range(s.fingers)]
-    ins = inputs(s.pulldown)
-    if len(set(ins)) != len(ins):
-        raise CellFitError(cell, f"stage {s.pulldown}: each input may appear once in the expression")
+    n_edges = [e for e in network_edges(pulldown, out_net, "VGND", "nn") for _ in range(fingers)]
+    p_edges = [e for e in network_edges(dual(pulldown), out_net, "VPWR", "pn") for _ in range(fingers)]
     out = []
-    for order in gate_orders(ins, s.fingers, spacers):
+    for order in gate_orders(inputs(pulldown), fingers, spacers):
         for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
-            lay = Layout(order, tuple(n), tuple(p), s.out)
+            lay = Layout(order, tuple(n), tuple(p), out_net)
             if not (bands_fit(lay.bands("n")) and bands_fit(lay.bands("p"))):
                 continue
             n_bands = len(lay.bands("n")) + len(lay.bands("p"))
-            out += [((n_bands,) + score, lay, plan) for score, plan in _plans(lay, s.out)]
+            out += [((n_bands,) + score, lay, plan) for score, plan in _plans(lay, out_net)]
     if not out:
         raise _NoOrder()
     return sorted(out, key=lambda c: c[0])
-
-
-def stage_layout(cell: str, s: LogicStageSpec) -> Layout:
-    return candidates(cell, s)[0][1]
 
 
 def contact_flags(nodes: tuple[str, ...], out: str) -> tuple[str, ...]:
@@ -333,10 +332,6 @@ def _route_options(lay: Layout, out: str) -> list[tuple[tuple[int, ...], tuple]]
 
 
 
-def plan_stage(cell: str, lay: Layout, out: str) -> Plan:
-    return _best_plan(cell, lay, out)[1]
-
-
 def _plans(lay: Layout, out: str):
     """(score, plan) of every route and its best contact choices: the fewest gap bands, the
     fewest pads outside the diffusion (each costs a site), the fewest pads on fingers."""
@@ -359,16 +354,6 @@ def _near(pad: tuple[int, int], spans: list[Span]) -> bool:
     return any(l - hi_u < 2 and lo_u - h < 2 for l, h in spans)
 
 
-def _best_plan(cell: str, lay: Layout, out: str) -> tuple[tuple, Plan]:
-    best = min(_plans(lay, out), key=lambda sp: sp[0], default=None)
-    if best is None:
-        raise CellFitError(cell, f"output {out}, inputs {', '.join(lay.inputs)}: no li1 route joins the output "
-                                 f"nodes with a contact for every input clear of it (poly.2, li.3)")
-    return best
-
-
-PADS_PER_ROUTE = 4        # contact choices kept per output route
-MAX_TRIALS = 400          # candidate layouts drawn before giving up (the stages are small)
 
 
 _CHOSEN: dict = {}
