@@ -102,3 +102,15 @@ def test_cli_good_parameters_write_a_gds(tmp_path):
                        env={"PYTHONPATH": str(__import__("pathlib").Path(__file__).resolve().parents[1])})
     assert p.returncode == 0, p.stderr
     assert out.is_file() and "S: " in p.stdout
+
+
+def test_chain_spacer_joins_only_one_net():
+    # a gate slot left empty keeps the diffusion running: both its nodes must be one net
+    from obpcell.pcells.chain import chain_params, draw_chain
+    nodes, flags = ("Y", "n1", "n1", "VGND"), ("li1", "none", "none", "met1")
+    g = draw_chain(RT, chain_params(RT, "nfet_01v8", 0.65, 0.15, 0.46, nodes, flags, spacers=(1,)))
+    assert sorted(n for n in g.nets if n.startswith("G")) == ["G0", "G2"]
+    for bad, spacers in (((("Y", "n1", "n2", "VGND")), (1,)), (nodes, (0,))):
+        with pytest.raises(PCellParameterError) as e:
+            chain_params(RT, "nfet_01v8", 0.65, 0.15, 0.46, bad, flags, spacers=spacers)
+        assert (e.value.pcell, e.value.param) == ("diff_chain", "spacers")
