@@ -181,7 +181,7 @@ def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
     x0, x1 = cur.out_li.left, nxt.gate_li.right
     n_a, p_a = _row_li_edges(rt, t, cur.geom, x0, x1)
     n_b, p_b = _row_li_edges(rt, t, nxt.geom, x0, x1 + sp)
-    plan = logic.plan_stage(spec.name, logic.stage_layout(spec.name, s), s.out)
+    plan = logic.chosen(rt, t, spec.name, s)[1]
     own = [r[-1] for _, r, _ in plan.jogs if r.startswith("gap-")]
     reasons = []
     for side in dict.fromkeys(own + ["p", "n"]):
@@ -357,11 +357,11 @@ def _buf(name, first, second):
                                  StageSpec(*second[:2], nf=second[2], gate="n1", out="X")))
 
 
-def _gate(name, pulldown, function, wn, wp):
+def _gate(name, pulldown, function, wn, wp, fingers=1):
     """A one-stage complementary gate: pins are the pull-down's inputs and Y."""
     ins = tuple(Pin(i, "INPUT", "SIGNAL") for i in logic.inputs(pulldown))
     return CellSpec(PREFIX + name, "stages", "CORE", ins + (Pin("Y", "OUTPUT", "SIGNAL"),), {"Y": function},
-                    (LogicStageSpec(pulldown, wn, wp),))
+                    (LogicStageSpec(pulldown, wn, wp, fingers=fingers),))
 
 
 def _and_or(name, pulldown, function, first, out):
@@ -388,6 +388,16 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _and_or("or3_1", ("p", "A", "B", "C"), "A|B|C", (0.42, 0.65), (0.65, 1.0, 1)),
     _and_or("and2_2", ("s", "A", "B"), "A&B", (0.42, 0.42), (0.65, 1.0, 2)),
     _and_or("or2_2", ("p", "A", "B"), "A|B", (0.42, 0.65), (0.65, 1.0, 2)),
+    # and-or-invert / or-and-invert: two pfets (nfets) in series at most, the pfets as wide as
+    # the row allows with the outer li1 band that joins the internal pull-up (pull-down) node
+    _gate("aoi21_1", ("p", ("s", "A1", "A2"), "B1"), "!((A1&A2)|B1)", 0.65, 1.3),
+    _gate("oai21_1", ("s", ("p", "A1", "A2"), "B1"), "!((A1|A2)&B1)", 0.65, 1.3),
+    _gate("aoi22_1", ("p", ("s", "A1", "A2"), ("s", "B1", "B2")), "!((A1&A2)|(B1&B2))", 0.65, 1.3),
+    _gate("oai22_1", ("s", ("p", "A1", "A2"), ("p", "B1", "B2")), "!((A1|A2)&(B1|B2))", 0.65, 1.3),
+    # drive 2: one finger cannot be twice as wide (nand2 stops at 0.9 / 1.4 um: the pins
+    # need two met1 tracks in the gap), so two fingers per input
+    _gate("nand2_2", ("s", "A", "B"), "!(A&B)", 0.65, 1.0, fingers=2),
+    _gate("nor2_2", ("p", "A", "B"), "!(A|B)", 0.65, 1.3, fingers=2),
     CellSpec(PREFIX + "tiehi_1", "stages", "CORE TIEHIGH", (Pin("HI", "OUTPUT", "SIGNAL"),), {"HI": "1"},
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},
