@@ -4,6 +4,6 @@ XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMN2a X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 XMN2b X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
-XMP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
-XMP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+XMP2a X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.315 l=0.15
+XMP2b X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.315 l=0.15
 .ends

@@ -100,24 +100,32 @@ def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
 
 
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
-    """Stages left to right, each drain column a whole number of pin pitches from the first,
-    so that every pin column lands on the pin grid; a stage's output reaches the next
-    gate on li1 through the gap between the devices."""
+    """Stages left to right, every pin column on the pin grid of the first stage's (an
+    inverting stage with an output pin is drawn with its output column on that grid; a logic
+    stage is moved a whole number of pin pitches from the first); a stage's output reaches
+    the next gate on li1 through the gap between the devices."""
     body = Geometry()
     x = 0
     prev: StageGeom | None = None
+    grid = None
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
     pins = {p.name for p in spec.signal_pins}
     for i, s in enumerate(spec.stages):
         if isinstance(s, LogicStageSpec):
             sg = logic.draw_logic_stage(rt, t, spec.name, s)
         else:
-            sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+            sg = draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins),
+                            out_pin=(i == 0 and s.out in pins))
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
-        if prev is not None:
+        if prev is not None and isinstance(s, StageSpec):
+            if s.out in pins:    # its output column on the first stage's grid (bb.left stays)
+                sg = draw_stage(rt, t, spec.name, s, out_pin=True, grid_x=grid - dx)
+        elif prev is not None:
             dx += -(sg.drain_x + dx - prev.drain_x) % t.site_w
         sg = _moved(sg, dx)
+        if grid is None:
+            grid = sg.drain_x
         body.merge(sg.geom)
         if sg.pin_li is not None:
             body.label(s.gate, "li1", sg.pin_li)
@@ -125,12 +133,15 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
             body.add("li1", db.Box(prev.out_li.left, sg.gate_li.bottom, sg.gate_li.right, sg.gate_li.top),
                      net=s.gate)
         prev = sg
-        x = bb.right + dx + gap
+        x = sg.geom.bbox("diff", "poly", "li1", "met1", "npc").right + gap
     body.label(spec.stages[-1].out, "li1", prev.out_li)
     if body.shapes.get("hvtp"):   # one hvtp band over every pfet: no hvtp gap narrower than hvtp.2
         body.shapes["hvtp"] = [bbox_of(body.shapes["hvtp"])]
-    first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
-    g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=first.center().x)
+    if isinstance(spec.stages[0], StageSpec):
+        anchor = grid
+    else:
+        anchor = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom).center().x
+    g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=anchor)
     body_labels(t, g, width)
     return g, width
 
@@ -253,11 +264,21 @@ def _gate(name, pulldown, function, wn, wp):
                     (LogicStageSpec(pulldown, wn, wp),))
 
 
+# the widest n/p pair per finger that the row holds with the gate contact stacked in the gap
+# and two met1 tracks on each pin column, in both flavours (hvtp keeps the hvt pfet lower)
+WIDE = (0.96, 1.465)
+CLK_WN = 0.61          # clkbuf: nfet / pfet = 1 / 2.4 for equal rise and fall (the kit's ratio)
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
+    _inv("inv_4", *WIDE, 3),
+    _inv("inv_8", *WIDE, 6),
+    _buf("buf_1", (0.42, 0.65, 1), (0.65, 1.0, 1)),
     _buf("buf_2", (0.42, 0.65, 1), (0.65, 1.0, 2)),
-    _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.2, 2)),
+    _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.315, 2)),
+    _buf("buf_8", (*WIDE, 2), (*WIDE, 6)),
+    _buf("clkbuf_4", (0.42, 1.0, 1), (CLK_WN, WIDE[1], 3)),
     _gate("nand2_1", ("s", "A", "B"), "!(A&B)", 0.65, 1.0),
     _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.4),    # two pfets in series: wider
     _gate("nand3_1", ("s", "A", "B", "C"), "!(A&B&C)", 0.65, 1.0),

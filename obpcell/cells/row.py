@@ -58,14 +58,17 @@ def place_in_frame(rt: RuleTable, t: RowTemplate, cell: str, body: Geometry, sit
     bb = body.bbox(*EDGE_LAYERS)
     if bb.empty():
         bb = db.Box(0, 0, 0, 0)
-    clear = max(edge_clearance(rt, l) for l in EDGE_LAYERS)
+    # each layer keeps its own clearance from the edges: the leftmost and rightmost points
+    # the cell's edges may take
+    lo = min((b.left - edge_clearance(rt, l) for l in EDGE_LAYERS for b in body.shapes.get(l, [])), default=0)
+    hi = max((b.right + edge_clearance(rt, l) for l in EDGE_LAYERS for b in body.shapes.get(l, [])), default=0)
     shift = None
     if anchor_x is not None:
-        shift = clear - bb.left
+        shift = -lo
         shift += (t.pin_x0 - (anchor_x + shift)) % t.site_w
-        need = bb.right + shift + clear
+        need = hi + shift
     else:
-        need = bb.width() + 2 * clear
+        need = hi - lo
     n = sites_for(t, need)
     if sites is not None:
         if sites < max(n, 1):
@@ -73,7 +76,7 @@ def place_in_frame(rt: RuleTable, t: RowTemplate, cell: str, body: Geometry, sit
                                      f"is {sites} sites ({sites * t.site_w / 1000:.2f} um) wide")
         n = sites
     width = n * t.site_w
-    dx = shift if shift is not None else grid_floor((width - bb.width()) // 2) - bb.left
+    dx = shift if shift is not None else grid_floor((width - (hi - lo)) // 2) - lo
     g = frame(rt, t, width)
     g.merge(body, db.Trans(dx, 0))
     if implants:

@@ -7,7 +7,9 @@ the README). The drains are joined on li1 into one column, the output pin; the g
 contacted in the gap between the devices, one pin pitch left of the drain column, and a
 first stage's gate gets a li1 column over the met1 tracks of the gap, its input pin. A tie
 stage ties one drain to the gate on li1 and runs the other into the gap as its output.
-Only nf = 1 or 2 is offered: the drain is then one column.
+With more fingers every drain strip gets its own column from the nfet to the pfet, and a li1
+bar across the gap, right of the gate contact, joins the columns; the leftmost column is
+the one on the pin grid. A tie stage takes nf 1 or 2 (its drain is one column).
 """
 from __future__ import annotations
 
@@ -19,7 +21,7 @@ from obpcell.geometry import Geometry, bbox_of, grid_floor, grow_to_width
 from obpcell.pcells.fet import draw_fet, fet_params
 from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from obpcell.template import RowTemplate
-from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout
+from obpcell.cells.row import EDGE_LAYERS, CellFitError, edge_clearance, li_edge_keepout
 
 DEVICE_IMPLANTS = ("nsdm", "psdm", "nwell")   # drawn by the frame instead
 
@@ -41,13 +43,18 @@ class StageGeom:
     geom: Geometry
     gate_li: db.Box              # li1 over the gate licons, where a wire from the left lands
     pin_li: db.Box | None        # the gate's pin column (gate_pin stages)
-    out_li: db.Box               # the output column
-    drain_x: int                 # centre of the drain column
+    out_li: db.Box               # the output column (its pin column, if it has one)
+    drain_x: int                 # centre of the stage's column on the pin grid: the output pin
+                                 # column, else the gate pin column, else the first drain column
 
 
-def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin: bool = False) -> StageGeom:
-    if s.nf not in (1, 2):
-        raise CellFitError(cell, f"stage nf={s.nf}: row stages take nf 1 or 2")
+def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin: bool = False,
+               out_pin: bool = False, grid_x: int | None = None) -> StageGeom:
+    """The stage drawn from x = 0. `gate_pin`: its gate gets a pin column on the pin grid.
+    `out_pin`: its output gets a pin column on the grid through `grid_x` (stage coordinates),
+    or through the gate pin column when the stage has one."""
+    if s.nf < 1 or (s.tie is not None and s.nf > 2):
+        raise CellFitError(cell, f"stage nf={s.nf}: a row stage takes nf >= 1, a tie stage nf 1 or 2")
     n = draw_fet(rt, fet_params(rt, "nfet_01v8", s.wn_um, s.l_um, nf=s.nf, gate_contact="external",
                                 drain_metal=False))
     pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
@@ -63,6 +70,8 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
                    edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
     yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
+    if s.hvt:
+        _hvtp_over_gates(rt, pm)
     if s.hvt:   # hvtp keeps half its spacing from the row edge (the flipped row may be svt or hvt)
         dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
     yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
@@ -74,6 +83,8 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
     n_top, p_bot = yn + wn, yp - wp
     fit_and_strap(rt, t, cell, s, g, n_top, p_bot)
 
+    if s.tie is None:
+        return _inverter_stage(rt, t, cell, s, g, n_top, p_bot, gate_pin, out_pin, grid_x)
     gate_li = _gate_contact(rt, t, cell, s, g, x_gate=_drain_x(g) - t.site_w, n_top=n_top, p_bot=p_bot)
     li_sp = rt.get(SPACE, "li1")
     nd_li, pd_li = g.net_boxes("_nd", "li1")[0], g.net_boxes("_pd", "li1")[0]
@@ -82,10 +93,7 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
         n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
         col = _track_column(rt, t, cell, s.gate, gate_li.center().x, n_li_top + li_sp, p_li_bot - li_sp)
         pin_li = g.add("li1", col + gate_li, net=s.gate)
-    if s.tie is None:        # drains joined on li1: the output column
-        out_li = g.add("li1", db.Box(nd_li.left, nd_li.bottom, pd_li.right, pd_li.top), net="_nd")
-        _rename(g, "_pd", s.out)
-    elif s.tie == "hi":      # nfet drain to the gate (diode), pfet drain down into the gap is the output
+    if s.tie == "hi":        # nfet drain to the gate (diode), pfet drain down into the gap is the output
         g.add("li1", db.Box(nd_li.left, nd_li.bottom, nd_li.right, gate_li.top), net="_nd")
         g.add("li1", db.Box(gate_li.left, gate_li.bottom, nd_li.right, gate_li.top), net="_nd")
         out_li = g.add("li1", db.Box(pd_li.left, gate_li.top + li_sp, pd_li.right, pd_li.top), net="_pd")
@@ -98,6 +106,55 @@ def draw_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, gate_pin:
     _rename(g, "_nd" if s.tie != "hi" else "_pd", s.out)
     _check_tracks(rt, t, cell, s.out, out_li)
     return StageGeom(g, gate_li, pin_li, out_li, _drain_x(g, s.out))
+
+
+def _inverter_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, g: Geometry, n_top: int,
+                    p_bot: int, gate_pin: bool, out_pin: bool, grid_x: int | None) -> StageGeom:
+    """Gate contact, pin columns and drain columns of an inverting stage. The gate contact
+    sits as far right as the first drain column allows (a li1 spacing short of it), so that
+    it sticks out of the devices no more than it must; the gate pin column lies on the grid
+    as far left as the cell edge allows; the output pin column on the first grid column
+    right of the gate's li1. Every drain strip gets a column from the nfet to the pfet, and
+    a li1 bar at the gate contact's height joins them and the output pin column."""
+    li_sp = rt.get(SPACE, "li1")
+    hw = rt.get(WIDTH, "li1") // 2 + rt.get(ENCLOSURE, "li1", "mcon")
+    nd_all = sorted(g.net_boxes("_nd", "li1"), key=lambda b: b.left)
+    pd_all = sorted(g.net_boxes("_pd", "li1"), key=lambda b: b.left)
+    d_left = min(b.left for b in nd_all + pd_all)
+    x_try = d_left - t.site_w
+    trial = _gate_contact(rt, t, cell, s, g.transformed(db.Trans()), x_gate=x_try, n_top=n_top, p_bot=p_bot)
+    gate_li = _gate_contact(rt, t, cell, s, g, x_gate=x_try + d_left - li_sp - trial.right,
+                            n_top=n_top, p_bot=p_bot)
+    n_li_top, p_li_bot = _device_li(g, n_top, p_bot)
+    gap_lo, gap_hi = n_li_top + li_sp, p_li_bot - li_sp
+    pin_li, x_pin = None, None
+    if gate_pin:
+        edge = min(b.left - edge_clearance(rt, lname) for lname in EDGE_LAYERS for b in g.shapes.get(lname, []))
+        x_pin = min(edge + t.pin_x0, d_left - li_sp - hw)
+        col = _track_column(rt, t, cell, s.gate, x_pin, gap_lo, gap_hi)
+        pin_li = g.add("li1", col + gate_li, net=s.gate)
+    cols = [g.add("li1", db.Box(nb.left, nb.bottom, pb.right, pb.top), net="_nd")
+            for nb, pb in zip(nd_all, pd_all)]
+    out_li, x_out = cols[0], (x_pin if gate_pin else cols[0].center().x)
+    if out_pin:
+        grid = x_pin if gate_pin else grid_x
+        if grid is None:
+            raise CellFitError(cell, f"stage {s.gate}->{s.out}: an output pin column needs the pin grid")
+        lo = max(b.right for b in ([gate_li] + ([pin_li] if pin_li else []))) + li_sp + hw
+        x_out = grid + -(-(lo - grid) // t.site_w) * t.site_w
+        col = _track_column(rt, t, cell, s.out, x_out, gap_lo, gap_hi)
+        for c in cols:        # a drain column closer than li.3: one shape, no notch between
+            if 0 < col.left - c.right < li_sp or 0 < c.left - col.right < li_sp:
+                col = db.Box(min(col.left, c.left), col.bottom, max(col.right, c.right), col.top)
+        out_li = g.add("li1", col, net="_nd")
+    joined = cols + ([out_li] if out_pin else [])
+    if len(joined) > 1:
+        g.add("li1", db.Box(min(b.left for b in joined), gate_li.bottom, max(b.right for b in joined),
+                            gate_li.top), net="_nd")
+    _rename(g, "_pd", s.out)
+    _rename(g, "_nd", s.out)
+    _check_tracks(rt, t, cell, s.out, out_li)
+    return StageGeom(g, gate_li, pin_li, out_li, x_out)
 
 
 def fit_and_strap(rt: RuleTable, t: RowTemplate, cell: str, s, g: Geometry, n_top: int, p_bot: int) -> None:
@@ -117,9 +174,21 @@ def fit_and_strap(rt: RuleTable, t: RowTemplate, cell: str, s, g: Geometry, n_to
         g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
 
 
+def _hvtp_over_gates(rt: RuleTable, p: Geometry) -> None:
+    """hvtp.3 asks hvtp to enclose the pfet's gates, not its source/drain ends: trimming the
+    band to the gates in x keeps it off the cell edges' hvtp clearance, so the hvt twin is no
+    wider than its svt cell. Its extent in y (over the diffusion) stays as the PCell drew it."""
+    e = rt.get(ENCLOSURE, "hvtp", "gate")
+    gates = p.net_boxes("G", "poly")
+    band = bbox_of(p.shapes["hvtp"])
+    p.shapes["hvtp"] = [grow_to_width(db.Box(min(b.left for b in gates) - e, band.bottom,
+                                             max(b.right for b in gates) + e, band.top),
+                                      rt.get(WIDTH, "hvtp"), rt.get(WIDTH, "hvtp"))]
+
+
 def _drain_x(g: Geometry, net: str = "_nd") -> int:
-    """Centre of the drain column: the nfet drain strip (the lowest li1 of the drain net)."""
-    return min(g.net_boxes(net, "li1"), key=lambda b: b.bottom).center().x
+    """Centre of the pin's drain column: the leftmost nfet drain strip (the lowest li1 of the net)."""
+    return min(g.net_boxes(net, "li1"), key=lambda b: (b.bottom, b.left)).center().x
 
 
 def _device_li(g: Geometry, n_top: int, p_bot: int) -> tuple[int, int]:

@@ -8,7 +8,8 @@ diffusion, D above). Gate fingers are joined by a poly bar carrying a row of pol
 licons (at least `gate_cuts`) under a li1 bar. A shared end (`share_left/right`) is left
 uncontacted at the poly.7 minimum so that a neighbour can continue the diffusion.
 `drain_metal=False` stops the drain at li1 (a row cell joins its drains there and keeps
-met1 free for the router). `gate_contact="external"` leaves the fingers bare at the end caps for a cell that
+met1 free for the router); with more than two fingers only together with
+`gate_contact="external"`, since the drain strips are then left apart for the cell to join. `gate_contact="external"` leaves the fingers bare at the end caps for a cell that
 joins and contacts them itself (a shared n/p gate in a row cell).
 """
 from __future__ import annotations
@@ -95,9 +96,10 @@ def fet_params(rt: RuleTable, device: str, w_um: float, l_um: float, nf: int = 1
     if nf == 1 and share_left and share_right:
         raise P.PCellParameterError(pc, "share_right", share_right, "pcell",
                                     "a single finger keeps at least one contacted side")
-    if not drain_metal and nf > 2:
+    if not drain_metal and nf > 2 and gate_contact != "external":
         raise P.PCellParameterError(pc, "drain_metal", drain_metal, "pcell",
-                                    "False only with nf <= 2 (more drain strips are joined on met1)")
+                                    "False with nf > 2 only for gate_contact='external' (the row cell "
+                                    "joins the drain strips itself)")
     return FetParams(device, w, l, nf, share_left, share_right, sd_cols, sd_rows, gate_contact, gate_cuts,
                      drain_metal)
 
