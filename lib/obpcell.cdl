@@ -12,6 +12,37 @@ MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 .ENDS obpcell__inv_2
 
+.SUBCKT obpcell__inv_4 A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_2 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+.ENDS obpcell__inv_4
+
+.SUBCKT obpcell__inv_8 A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_2 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_3 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_4 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_4 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_5 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_5 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+.ENDS obpcell__inv_8
+
+.SUBCKT obpcell__buf_1 A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__buf_1
+
 .SUBCKT obpcell__buf_2 A X VGND VNB VPB VPWR
 MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
@@ -25,10 +56,40 @@ MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
 MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
-MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.315u L=0.15u
 MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
-MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.315u L=0.15u
 .ENDS obpcell__buf_4
+
+.SUBCKT obpcell__buf_8 A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN0_1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_5 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_5 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+.ENDS obpcell__buf_8
+
+.SUBCKT obpcell__clkbuf_4 A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+MMN1_2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.465u L=0.15u
+.ENDS obpcell__clkbuf_4
 
 .SUBCKT obpcell__nand2_1 A B Y VGND VNB VPB VPWR
 MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
@@ -98,6 +159,37 @@ MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 .ENDS obpcell__inv_2_hvt
 
+.SUBCKT obpcell__inv_4_hvt A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_2 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+.ENDS obpcell__inv_4_hvt
+
+.SUBCKT obpcell__inv_8_hvt A Y VGND VNB VPB VPWR
+MMN0_0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_1 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_2 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_3 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_4 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_5 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+.ENDS obpcell__inv_8_hvt
+
+.SUBCKT obpcell__buf_1_hvt A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__buf_1_hvt
+
 .SUBCKT obpcell__buf_2_hvt A X VGND VNB VPB VPWR
 MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
@@ -111,10 +203,40 @@ MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
 MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
-MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.315u L=0.15u
 MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
-MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.2u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.315u L=0.15u
 .ENDS obpcell__buf_4_hvt
+
+.SUBCKT obpcell__buf_8_hvt A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN0_1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP0_1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_5 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.965u L=0.15u
+MMP1_5 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+.ENDS obpcell__buf_8_hvt
+
+.SUBCKT obpcell__clkbuf_4_hvt A X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN1_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+MMN1_2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.61u L=0.15u
+MMP1_2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.465u L=0.15u
+.ENDS obpcell__clkbuf_4_hvt
 
 .SUBCKT obpcell__nand2_1_hvt A B Y VGND VNB VPB VPWR
 MMN0_0 nn_0 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u

@@ -33,6 +33,54 @@ module obpcell__inv_2 (A, Y
     assign Y = ~A;
 endmodule
 
+module obpcell__inv_4 (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__inv_8 (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__buf_1 (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
 module obpcell__buf_2 (A, X
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -50,6 +98,38 @@ module obpcell__buf_2 (A, X
 endmodule
 
 module obpcell__buf_4 (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__buf_8 (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__clkbuf_4 (A, X
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif
@@ -247,6 +327,54 @@ module obpcell__inv_2_hvt (A, Y
     assign Y = ~A;
 endmodule
 
+module obpcell__inv_4_hvt (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__inv_8_hvt (A, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+module obpcell__buf_1_hvt (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
 module obpcell__buf_2_hvt (A, X
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -264,6 +392,38 @@ module obpcell__buf_2_hvt (A, X
 endmodule
 
 module obpcell__buf_4_hvt (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__buf_8_hvt (A, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = A;
+endmodule
+
+module obpcell__clkbuf_4_hvt (A, X
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif

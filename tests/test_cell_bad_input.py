@@ -58,3 +58,32 @@ def test_logic_stage_with_no_single_diffusion_layout_is_refused():
     with pytest.raises(CellFitError) as e:
         build_cell(RuleTable(), RowTemplate(), s)
     assert e.value.cell == "obpcell__aoi_x" and "no gate order" in e.value.reason
+
+
+@pytest.mark.parametrize("stage, words", [
+    (StageSpec(1.6, 1.0, nf=6), ("nfet w=1.6", "do not fit the row")),
+    (StageSpec(0.96, 1.7, nf=6), ("pfet w=1.7", "do not fit the row")),
+    (StageSpec(1.44, 1.3, nf=4), ("nfet w=1.44 um / pfet w=1.3 um (nf=4)", "fewer than 2 met1 tracks for pin A")),
+    (StageSpec(0.96, 1.465, nf=0), ("nf=0",)),
+])
+def test_multi_finger_stage_that_does_not_fit_names_cell_and_device(stage, words, tmp_path):
+    """A multi-finger inverter whose fingers are too wide for the row (or leave the gap too
+    short for the pin columns) is refused with the cell, the device and the reason."""
+    s = replace(CELLS["obpcell__inv_8"], name="obpcell__inv_x", stages=(stage,))
+    with pytest.raises(CellFitError) as e:
+        build_cell(RuleTable(), RowTemplate(), s)
+    assert e.value.cell == "obpcell__inv_x"
+    for w in words:
+        assert w in e.value.reason
+
+
+def test_widest_fingers_fit_in_both_flavours():
+    """The library's wide pfet finger is the row's limit: it builds in both flavours, and 5 nm
+    more on the hvt pfet crosses difftap.8 at the well edge."""
+    from obpcell.cells.library import WIDE, hvt_flavour
+    base = CELLS["obpcell__inv_4"]
+    for sp in (base, hvt_flavour(base)):
+        build_cell(RuleTable(), RowTemplate(), sp)
+    st = StageSpec(WIDE[0], WIDE[1] + 0.005, nf=3, hvt=True)
+    with pytest.raises(CellFitError, match="pfet w=1.47 um.*do not fit the row"):
+        build_cell(RuleTable(), RowTemplate(), replace(base, name="obpcell__inv_x", stages=(st,)))

@@ -266,7 +266,7 @@ def _gate(name, pulldown, function, wn, wp):
 
 # the widest n/p pair per finger that the row holds with the gate contact stacked in the gap
 # and two met1 tracks on each pin column, in both flavours (hvtp keeps the hvt pfet lower)
-WIDE = (0.96, 1.465)
+WIDE = (0.965, 1.465)
 CLK_WN = 0.61          # clkbuf: nfet / pfet = 1 / 2.4 for equal rise and fall (the kit's ratio)
 
 CELLS: dict[str, CellSpec] = {s.name: s for s in (

@@ -131,7 +131,7 @@ def _inverter_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, g: G
     if gate_pin:
         edge = min(b.left - edge_clearance(rt, lname) for lname in EDGE_LAYERS for b in g.shapes.get(lname, []))
         x_pin = min(edge + t.pin_x0, d_left - li_sp - hw)
-        col = _track_column(rt, t, cell, s.gate, x_pin, gap_lo, gap_hi)
+        col = _gap_column(rt, t, cell, s, s.gate, x_pin, gap_lo, gap_hi)
         pin_li = g.add("li1", col + gate_li, net=s.gate)
     cols = [g.add("li1", db.Box(nb.left, nb.bottom, pb.right, pb.top), net="_nd")
             for nb, pb in zip(nd_all, pd_all)]
@@ -142,7 +142,7 @@ def _inverter_stage(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, g: G
             raise CellFitError(cell, f"stage {s.gate}->{s.out}: an output pin column needs the pin grid")
         lo = max(b.right for b in ([gate_li] + ([pin_li] if pin_li else []))) + li_sp + hw
         x_out = grid + -(-(lo - grid) // t.site_w) * t.site_w
-        col = _track_column(rt, t, cell, s.out, x_out, gap_lo, gap_hi)
+        col = _gap_column(rt, t, cell, s, s.out, x_out, gap_lo, gap_hi)
         for c in cols:        # a drain column closer than li.3: one shape, no notch between
             if 0 < col.left - c.right < li_sp or 0 < c.left - col.right < li_sp:
                 col = db.Box(min(col.left, c.left), col.bottom, max(col.right, c.right), col.top)
@@ -172,6 +172,17 @@ def fit_and_strap(rt: RuleTable, t: RowTemplate, cell: str, s, g: Geometry, n_to
         g.add("met1", db.Box(b.left, 0, b.right, b.top), net="VGND")
     for b in list(g.net_boxes("VPWR", "met1")):
         g.add("met1", db.Box(b.left, b.bottom, b.right, t.height), net="VPWR")
+
+
+def _gap_column(rt: RuleTable, t: RowTemplate, cell: str, s: StageSpec, net: str, x: int, lo: int,
+                hi: int) -> db.Box:
+    """A pin column in the gap; too wide devices are named if the gap is too short for it."""
+    half = rt.get(SIZE, "mcon") // 2
+    if len([y for y in t.pin_ys() if y - half >= lo and y + half <= hi]) < 2:
+        raise CellFitError(cell, f"stage {s.gate}->{s.out} nfet w={s.wn_um} um / pfet w={s.wp_um} um (nf={s.nf}): "
+                                 f"the gap between the devices, {lo / 1000:.3f}..{hi / 1000:.3f} um clear of "
+                                 f"their li1, holds fewer than 2 met1 tracks for pin {net}; the pin style needs 2")
+    return _track_column(rt, t, cell, net, x, lo, hi)
 
 
 def _hvtp_over_gates(rt: RuleTable, p: Geometry) -> None:

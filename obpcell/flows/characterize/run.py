@@ -48,7 +48,10 @@ LIB_PREFIX = "obpcell"
 RESIM_TOLERANCE = 0.10
 _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
               "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4",
-              "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1"}
+              "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1",
+              "obpcell__inv_4": "sky130_fd_sc_hd__inv_4", "obpcell__inv_8": "sky130_fd_sc_hd__inv_8",
+              "obpcell__buf_1": "sky130_fd_sc_hd__buf_1", "obpcell__buf_8": "sky130_fd_sc_hd__buf_8",
+              "obpcell__clkbuf_4": "sky130_fd_sc_hd__clkbuf_4"}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
