@@ -102,3 +102,13 @@ def test_cli_good_parameters_write_a_gds(tmp_path):
                        env={"PYTHONPATH": str(__import__("pathlib").Path(__file__).resolve().parents[1])})
     assert p.returncode == 0, p.stderr
     assert out.is_file() and "S: " in p.stdout
+
+
+def test_bare_drains_with_many_fingers_only_for_a_row_cell():
+    """Drain strips left apart on li1 (nf > 2) are legal only when the caller also contacts
+    the gate (gate_contact='external'), i.e. a row stage that joins them itself."""
+    with pytest.raises(PCellParameterError) as e:
+        fet_params(RT, "nfet_01v8", 0.65, 0.15, nf=3, drain_metal=False)
+    assert e.value.param == "drain_metal" and "external" in str(e.value)
+    g = draw_fet(RT, fet_params(RT, "nfet_01v8", 0.65, 0.15, nf=3, drain_metal=False, gate_contact="external"))
+    assert len(g.net_boxes("D", "li1")) == 2 and g.net_boxes("D", "met1") == []
