@@ -3,13 +3,14 @@
 Both FETs come from the PCell with `gate_contact="external"` and `drain_metal=False`;
 the pfet is mirrored so that its source strap faces VPWR. Sources run to the rails on
 met1, which is the only met1 a stage draws: the router needs the rest (the pin style of
-the README). The drains are joined on li1 into one column, the output pin; the gate is
-contacted in the gap between the devices, one pin pitch left of the drain column, and a
-first stage's gate gets a li1 column over the met1 tracks of the gap, its input pin. A tie
-stage ties one drain to the gate on li1 and runs the other into the gap as its output.
-With more fingers every drain strip gets its own column from the nfet to the pfet, and a li1
-bar across the gap, right of the gate contact, joins the columns; the leftmost column is
-the one on the pin grid. A tie stage takes nf 1 or 2 (its drain is one column).
+the README). Every drain strip gets a li1 column from the nfet drain to the pfet drain
+through the gap; the gate is contacted in the gap a li1 spacing left of the first drain
+column (any number of fingers). A first stage's gate gets a li1 pin column on the pin grid
+over the met1 tracks of the gap, as far left as the cell edge allows; an output that is a
+pin gets its own column on the same grid, on the first grid column right of the gate's li1,
+and a li1 bar at the gate contact's height joins it to every drain column (the drain
+strips of a multi-finger device lie on the finger pitch, not on the pin grid). A tie stage
+(nf 1 or 2) ties one drain to the gate on li1 and runs the other into the gap as its output.
 """
 from __future__ import annotations
 
