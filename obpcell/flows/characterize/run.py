@@ -51,7 +51,9 @@ _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky
               "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1",
               "obpcell__inv_4": "sky130_fd_sc_hd__inv_4", "obpcell__inv_8": "sky130_fd_sc_hd__inv_8",
               "obpcell__buf_1": "sky130_fd_sc_hd__buf_1", "obpcell__buf_8": "sky130_fd_sc_hd__buf_8",
-              "obpcell__clkbuf_4": "sky130_fd_sc_hd__clkbuf_4"}
+              "obpcell__clkbuf_4": "sky130_fd_sc_hd__clkbuf_4",
+              **{f"obpcell__{c}": f"sky130_fd_sc_hd__{c}" for c in ("and2_1", "and3_1", "or2_1", "or3_1",
+                                                                    "and2_2", "or2_2")}}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
@@ -197,8 +199,9 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
     out = []
     for (name, c), r in sorted(res.items()):
         a = r.arcs[0]
-        sim = {"cell_rise": a.cell_rise[0][0], "cell_fall": a.cell_fall[0][0],
-               "rise_transition": a.rise_transition[0][0], "fall_transition": a.fall_transition[0][0]}
+        # a binate pin's table bounds all of its arcs: compare with the worst of them
+        group = [g for g in r.arcs if (g.arc.pin, g.arc.out) == (a.arc.pin, a.arc.out)]
+        sim = {k: max(getattr(g, k)[0][0] for g in group) for k in RESIM_TABLES}
         interp, ok = resim_compare(lib_paths[c].read_text(), name, a.arc.out, a.arc.pin, slew, load, sim)
         out.append(Resim(name, c, f"{a.arc.pin}->{a.arc.out}", slew, load, sim, interp, ok))
     return out
