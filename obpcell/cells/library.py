@@ -100,9 +100,9 @@ def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
 
 
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
-    """Stages left to right, each drain column a whole number of pin pitches from the first,
-    so that every pin column lands on the pin grid; a stage's output reaches the next
-    gate on li1 through the gap between the devices (`_link`)."""
+    """Stages left to right, every pin column on the pin grid of the first stage's (an
+    inverting stage with an output pin is drawn with its output column on that grid); a
+    stage's output reaches the next gate on li1 through the gap between the devices (`_link`)."""
     pins = {p.name for p in spec.signal_pins}
     for i, s in enumerate(spec.stages):
         if i > 0 and isinstance(s, LogicStageSpec):
@@ -113,13 +113,13 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
     placed: list[StageGeom] = []
     x = 0
-    for sg in drawn:
+    for s, sg in zip(spec.stages, drawn):
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
-        if placed:
-            dx += -(sg.drain_x + dx - placed[-1].drain_x) % t.site_w
+        if placed and s.out in pins:   # its output column on the first stage's grid (bb.left stays)
+            sg = draw_stage(rt, t, spec.name, s, out_pin=True, grid_x=placed[0].drain_x - dx)
         placed.append(_moved(sg, dx))
-        x = bb.right + dx + gap
+        x = placed[-1].geom.bbox("diff", "poly", "li1", "met1", "npc").right + gap
     body = Geometry()
     links = []
     for i, s in enumerate(spec.stages):
@@ -142,8 +142,11 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
     body.label(spec.stages[-1].out, "li1", placed[-1].out_li)
     if body.shapes.get("hvtp"):   # one hvtp band over every pfet: no hvtp gap narrower than hvtp.2
         body.shapes["hvtp"] = [bbox_of(body.shapes["hvtp"])]
-    first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
-    g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=first.center().x)
+    if isinstance(spec.stages[0], StageSpec):
+        anchor = placed[0].drain_x
+    else:
+        anchor = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom).center().x
+    g, width = place_in_frame(rt, t, spec.name, body, spec.sites, anchor_x=anchor)
     body_labels(t, g, width)
     return g, width
 
@@ -152,7 +155,8 @@ def _draw(rt: RuleTable, t: RowTemplate, spec: CellSpec, s, i: int, pins: set[st
           link_band: tuple[int, int] | None = None) -> StageGeom:
     if isinstance(s, LogicStageSpec):
         return logic.draw_logic_stage(rt, t, spec.name, s, link_band=link_band)
-    return draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+    return draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins),
+                      out_pin=(i == 0 and s.out in pins))
 
 
 def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: int) -> tuple[int, int]:
@@ -373,11 +377,21 @@ def _and_or(name, pulldown, function, first, out):
                      StageSpec(*out[:2], nf=out[2], gate="n1", out="X")))
 
 
+# the widest n/p pair per finger that the row holds with the gate contact stacked in the gap
+# and two met1 tracks on each pin column, in both flavours (hvtp keeps the hvt pfet lower)
+WIDE = (0.965, 1.465)
+CLK_WN = 0.61          # clkbuf: nfet / pfet = 1 / 2.4 for equal rise and fall (the kit's ratio)
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
+    _inv("inv_4", *WIDE, 3),
+    _inv("inv_8", *WIDE, 6),
+    _buf("buf_1", (0.42, 0.65, 1), (0.65, 1.0, 1)),
     _buf("buf_2", (0.42, 0.65, 1), (0.65, 1.0, 2)),
-    _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.2, 2)),
+    _buf("buf_4", (0.65, 1.0, 1), (1.0, 1.315, 2)),
+    _buf("buf_8", (*WIDE, 2), (*WIDE, 6)),
+    _buf("clkbuf_4", (0.42, 1.0, 1), (CLK_WN, WIDE[1], 3)),
     _gate("nand2_1", ("s", "A", "B"), "!(A&B)", 0.65, 1.0),
     _gate("nor2_1", ("p", "A", "B"), "!(A|B)", 0.65, 1.4),    # two pfets in series: wider
     _gate("nand3_1", ("s", "A", "B", "C"), "!(A&B&C)", 0.65, 1.0),

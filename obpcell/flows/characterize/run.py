@@ -52,6 +52,9 @@ _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky
               "obpcell__nand2_2": "sky130_fd_sc_hd__nand2_2", "obpcell__nor2_2": "sky130_fd_sc_hd__nor2_2",
               "obpcell__aoi21_1": "sky130_fd_sc_hd__a21oi_1", "obpcell__oai21_1": "sky130_fd_sc_hd__o21ai_1",
               "obpcell__aoi22_1": "sky130_fd_sc_hd__a22oi_1", "obpcell__oai22_1": "sky130_fd_sc_hd__o22ai_1",
+              "obpcell__inv_4": "sky130_fd_sc_hd__inv_4", "obpcell__inv_8": "sky130_fd_sc_hd__inv_8",
+              "obpcell__buf_1": "sky130_fd_sc_hd__buf_1", "obpcell__buf_8": "sky130_fd_sc_hd__buf_8",
+              "obpcell__clkbuf_4": "sky130_fd_sc_hd__clkbuf_4",
               **{f"obpcell__{c}": f"sky130_fd_sc_hd__{c}" for c in ("and2_1", "and3_1", "or2_1", "or3_1",
                                                                     "and2_2", "or2_2")}}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
