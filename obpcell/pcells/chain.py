@@ -17,14 +17,14 @@ import klayout.db as db
 from obpcell.geometry import Geometry, bbox_of, fit_1d, fit_cuts, grow_to_width
 from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from obpcell.pcells import params as P
-from obpcell.pcells.fet import DEVICES, MAX_L_NM, MAX_W_NM
+from obpcell.pcells.fet import DEVICES, MAX_L_NM, MAX_W_NM, DeviceKind
 
 CONTACTS = ("none", "li1", "met1")
 MAX_GATES = 16
 
 
 @dataclass(frozen=True)
-class ChainParams:
+class ChainParams(DeviceKind):
     """Checked parameters, in dbu."""
     device: str
     w: int
@@ -33,14 +33,6 @@ class ChainParams:
     nodes: tuple[str, ...]          # net of each S/D node, left to right
     contacts: tuple[str, ...]       # contact flag of each node
     spacers: tuple[int, ...] = ()   # gate slots left empty: the diffusion runs on between two nodes of one net
-
-    @property
-    def polarity(self) -> str:
-        return DEVICES[self.device][0]
-
-    @property
-    def hvt(self) -> bool:
-        return DEVICES[self.device][1]
 
 
 def min_pitch(rt: RuleTable, l: int) -> int:

@@ -35,8 +35,22 @@ MAX_GATE_CUTS = 64
 GATE_CONTACTS = ("top", "bottom", "both", "none", "external")
 
 
+class DeviceKind:
+    """Polarity and threshold flavour of a PCell's `device` (a DEVICES key), shared by the
+    single-FET and the diffusion-chain parameters."""
+    device: str
+
+    @property
+    def polarity(self) -> str:
+        return DEVICES[self.device][0]
+
+    @property
+    def hvt(self) -> bool:
+        return DEVICES[self.device][1]
+
+
 @dataclass(frozen=True)
-class FetParams:
+class FetParams(DeviceKind):
     """Checked parameters, in dbu."""
     device: str
     w: int
@@ -53,14 +67,6 @@ class FetParams:
     @property
     def model(self) -> str:
         return f"sky130_fd_pr__{self.device}"
-
-    @property
-    def polarity(self) -> str:
-        return DEVICES[self.device][0]
-
-    @property
-    def hvt(self) -> bool:
-        return DEVICES[self.device][1]
 
 
 def sd_rows_that_fit(rt: RuleTable, w_nm: int) -> int:
