@@ -17,7 +17,7 @@ from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, Rule
 from obpcell.template import RowTemplate, frame
 from obpcell.cells.row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
 from obpcell.cells.stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
-from obpcell.cells import logic
+from obpcell.cells import logic, route
 from obpcell.cells.logic import LogicStageSpec
 
 PREFIX = "obpcell__"
@@ -70,8 +70,10 @@ def stage_devices(s: StageSpec | LogicStageSpec, index: int) -> list[Device]:
     out = []
     pmodel = "sky130_fd_pr__pfet_01v8_hvt" if s.hvt else "sky130_fd_pr__pfet_01v8"
     if isinstance(s, LogicStageSpec):
-        for name, d, g, src, pol in logic.stage_devices(s, index):
-            out.append(Device(name, d, g, src, "VNB" if pol == "n" else "VPB",
+        devs = logic.stage_devices(s, index)
+        ren = _internal_names(s, index, {n for _, d, _, src, _ in devs for n in (d, src)})
+        for name, d, g, src, pol in devs:
+            out.append(Device(name, ren.get(d, d), g, ren.get(src, src), "VNB" if pol == "n" else "VPB",
                               "sky130_fd_pr__nfet_01v8" if pol == "n" else pmodel,
                               s.wn_um if pol == "n" else s.wp_um, s.l_um))
         return out
@@ -99,17 +101,50 @@ def body_labels(t: RowTemplate, g: Geometry, width: int) -> None:
     g.label("VNB", "pwell", db.Box(0, 0, width, t.well_y))
 
 
+def stage_inputs(s: StageSpec | LogicStageSpec) -> list[str]:
+    if isinstance(s, LogicStageSpec):
+        return logic.inputs(s.pulldown)
+    return [] if s.tie else [s.gate]
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Which stage draws each input pin (the first that uses it) and which input of a stage
+    the previous stage's output reaches (`fed`)."""
+    pins: tuple[frozenset[str], ...]
+    fed: tuple[str | None, ...]
+
+
+def wiring(spec: CellSpec) -> Wiring:
+    ins = {p.name for p in spec.signal_pins if p.direction == "INPUT"}
+    first: dict[str, int] = {}
+    for i, s in enumerate(spec.stages):
+        for net in stage_inputs(s):
+            if net in ins:
+                first.setdefault(net, i)
+    pins = tuple(frozenset(n for n, j in first.items() if j == i) for i in range(len(spec.stages)))
+    fed = tuple(spec.stages[i - 1].out if i and spec.stages[i - 1].out in stage_inputs(s) else None
+                for i, s in enumerate(spec.stages))
+    return Wiring(pins, fed)
+
+
+def _internal_names(s: StageSpec | LogicStageSpec, i: int, nets) -> dict[str, str]:
+    """A logic stage's internal nodes are named by its topology (nn_0 ...): a later stage's
+    get its index appended, so that two stages never share one."""
+    if i == 0 or not isinstance(s, LogicStageSpec):
+        return {}
+    own = set(logic.inputs(s.pulldown)) | {s.out, "VGND", "VPWR", "VNB", "VPB"}
+    return {n: f"{n}_s{i}" for n in nets if n not in own}
+
+
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
     """Stages left to right, each drain column a whole number of pin pitches from the first,
-    so that every pin column lands on the pin grid; a stage's output reaches the next
-    gate on li1 through the gap between the devices (`_link`)."""
-    pins = {p.name for p in spec.signal_pins}
-    for i, s in enumerate(spec.stages):
-        if i > 0 and isinstance(s, LogicStageSpec):
-            raise CellFitError(spec.name, f"stage {i} {s.pulldown}: a logic stage draws every input as a pin "
-                                          f"column, so it must be the first stage (its gate {s.gate} cannot "
-                                          f"come from stage {i - 1})")
-    drawn = [_draw(rt, t, spec, s, i, pins) for i, s in enumerate(spec.stages)]
+    so that every pin column lands on the pin grid. A stage's output reaches the next stage's
+    input on li1 through the gap between the devices (`_link`, `_logic_link`); every other
+    stage-to-stage net (a shared input pin, an output that skips a stage, a link li1 cannot
+    carry) is a met1 trunk (`obpcell.cells.route`)."""
+    w = wiring(spec)
+    drawn = [_draw(rt, t, spec, s, i, w) for i, s in enumerate(spec.stages)]
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
     placed: list[StageGeom] = []
     x = 0
@@ -120,26 +155,34 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
             dx += -(sg.drain_x + dx - placed[-1].drain_x) % t.site_w
         placed.append(_moved(sg, dx))
         x = bb.right + dx + gap
+    links: dict[int, list[db.Box]] = {}
+    li1_why: dict[str, str] = {}
+    for i in range(len(spec.stages) - 1):
+        if w.fed[i + 1] is None:
+            continue
+        try:
+            if isinstance(spec.stages[i], LogicStageSpec):
+                placed[i], links[i] = _logic_link(rt, t, spec, i, placed, w)
+            else:
+                links[i] = _link(rt, spec, i, placed)
+        except CellFitError as e:
+            li1_why[spec.stages[i].out] = e.reason      # the net goes on met1 below
     body = Geometry()
-    links = []
     for i, s in enumerate(spec.stages):
-        if i + 1 < len(spec.stages) and isinstance(s, LogicStageSpec):
-            placed[i], link = _logic_link(rt, t, spec, i, placed)
-        elif i + 1 < len(spec.stages):
-            g = placed[i + 1].gate_li
-            link = [db.Box(placed[i].out_li.left, g.bottom, g.right, g.top)]
-        else:
-            link = []
-        body.merge(placed[i].geom)
+        g = placed[i].geom
+        body.merge(g, rename=_internal_names(s, i, g.nets))
         if placed[i].pin_li is not None:
             body.label(s.gate, "li1", placed[i].pin_li)
-        for b in link:
+        for b in links.get(i, []):
             body.add("li1", b, net=s.out)
-        if link:
-            links.append((s.out, link))
-    for net, link in links:
-        _check_link(rt, spec.name, body, net, link)
-    body.label(spec.stages[-1].out, "li1", placed[-1].out_li)
+    for i, link in links.items():
+        _check_link(rt, spec.name, body, spec.stages[i].out, link)
+    outs = {p.name for p in spec.signal_pins if p.direction == "OUTPUT"}
+    for i, s in enumerate(spec.stages):
+        if s.out in outs:
+            body.label(s.out, "li1", placed[i].out_li)
+    route.route(rt, t, spec.name, body, _trunks(spec, w, placed, links, li1_why),
+                {l.text: _pin_box(body, l) for l in body.labels if l.layer == "li1"})
     if body.shapes.get("hvtp"):   # one hvtp band over every pfet: no hvtp gap narrower than hvtp.2
         body.shapes["hvtp"] = [bbox_of(body.shapes["hvtp"])]
     first = min(body.net_boxes(spec.stages[0].out, "li1"), key=lambda b: b.bottom)
@@ -148,11 +191,49 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
     return g, width
 
 
-def _draw(rt: RuleTable, t: RowTemplate, spec: CellSpec, s, i: int, pins: set[str],
+def _pin_box(g: Geometry, lab) -> db.Box:
+    """The li1 column under a pin label: the tallest li1 box of the net that holds the label."""
+    c = lab.box.center()
+    return max((b for b in g.net_boxes(lab.text, "li1") if b.contains(c)), key=lambda b: b.height())
+
+
+def _trunks(spec: CellSpec, w: Wiring, placed: list[StageGeom], links: dict[int, list[db.Box]],
+            li1_why: dict[str, str]) -> list[route.Trunk]:
+    """Every net that reaches a stage no li1 link serves: its li1 in each stage (the output
+    column, else the tallest li1 of the net there: a pin column or a landing), joined by a
+    met1 trunk."""
+    terms: dict[str, list[db.Box]] = {}
+    for i, s in enumerate(spec.stages):
+        for net in stage_inputs(s):
+            if not (w.fed[i] == net and (i - 1) in links):
+                terms.setdefault(net, []).append(max(placed[i].geom.net_boxes(net, "li1"), key=lambda b: b.height()))
+        if s.out is not None:
+            terms.setdefault(s.out, []).insert(0, placed[i].out_li)
+    return [route.Trunk(n, tuple(b), li1_why.get(n, "")) for n, b in terms.items() if len(b) > 1]
+
+
+def _draw(rt: RuleTable, t: RowTemplate, spec: CellSpec, s, i: int, w: Wiring,
           link_band: tuple[int, int] | None = None) -> StageGeom:
     if isinstance(s, LogicStageSpec):
-        return logic.draw_logic_stage(rt, t, spec.name, s, link_band=link_band)
-    return draw_stage(rt, t, spec.name, s, gate_pin=(i == 0 and s.gate in pins))
+        return logic.draw_logic_stage(rt, t, spec.name, s, link_band=link_band, pins=w.pins[i], fed=w.fed[i])
+    return draw_stage(rt, t, spec.name, s, gate_pin=s.gate in w.pins[i])
+
+
+def _link(rt: RuleTable, spec: CellSpec, i: int, placed: list[StageGeom]) -> list[db.Box]:
+    """An inverter's output to the next stage's fed input: a li1 bar from its drain column at
+    the height of the landing; refused (the net then goes on met1) where it clashes."""
+    g = placed[i + 1].gate_li
+    link = [db.Box(placed[i].out_li.left, g.bottom, g.right, g.top)]
+    trial = Geometry()
+    trial.merge(placed[i].geom)
+    trial.merge(placed[i + 1].geom)
+    net = spec.stages[i].out
+    for b in link:
+        trial.add("li1", b, net=net)
+    why = _li_clash(rt, trial, net, link)
+    if why is not None:
+        raise CellFitError(spec.name, f"net {net} from stage {i} to stage {i + 1} cannot be routed on li1: {why}")
+    return link
 
 
 def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: int) -> tuple[int, int]:
@@ -169,7 +250,7 @@ def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: i
 
 
 def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
-                placed: list[StageGeom]) -> tuple[StageGeom, list[db.Box]]:
+                placed: list[StageGeom], wr: Wiring) -> tuple[StageGeom, list[db.Box]]:
     """A logic stage's output to the next gate: its input pins may lie right of its output
     column, so the link runs as a li1 band along one edge of the gap (under the pfets' li1 or
     over the nfets'), across those pins, which the stage redraws stopping short of the band,
@@ -188,7 +269,7 @@ def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
         top = min(p_a, p_b) - sp if side == "p" else max(n_a, n_b) + sp + w
         band = (top - w, top)
         try:
-            sg = _draw(rt, t, spec, s, i, set(), link_band=band)
+            sg = _draw(rt, t, spec, s, i, wr, link_band=band)
         except CellFitError as e:
             reasons.append(f"along the {side}-side edge of the gap: {e.reason}")
             continue
@@ -373,6 +454,23 @@ def _and_or(name, pulldown, function, first, out):
                      StageSpec(*out[:2], nf=out[2], gate="n1", out="X")))
 
 
+def _multi(name, ins, function, stages):
+    """A cell of several stages whose nets are named in the stages: `ins` are the input
+    pins, `function` maps each output pin to its expression (in pin order)."""
+    pins = tuple(Pin(i, "INPUT", "SIGNAL") for i in ins) + tuple(Pin(o, "OUTPUT", "SIGNAL") for o in function)
+    return CellSpec(PREFIX + name, "stages", "CORE", pins, dict(function), tuple(stages))
+
+
+L = LogicStageSpec
+MULTI = (
+    # xor2 = aoi21(A, B, nor2(A, B)); xnor2 = oai21(A, B, nand2(A, B)): A and B reach both stages
+    _multi("xor2_1", "AB", {"X": "(A&!B)|(!A&B)"},
+           (L(("p", "A", "B"), 0.42, 0.65, out="n1"), L(("p", ("s", "A", "B"), "n1"), 0.65, 1.3, out="X"))),
+    _multi("xnor2_1", "AB", {"Y": "(A&B)|(!A&!B)"},
+           (L(("s", "A", "B"), 0.42, 0.42, out="n1"), L(("s", ("p", "A", "B"), "n1"), 0.65, 1.3, out="Y"))),
+)
+
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
@@ -402,6 +500,7 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
              (StageSpec(0.42, 0.42, gate="lo_int", out="HI", tie="hi"),)),
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},
              (StageSpec(0.42, 0.42, gate="hi_int", out="LO", tie="lo"),)),
+    *MULTI,
     CellSpec(PREFIX + "tap_2", "tap", "CORE WELLTAP", sites=2),
     CellSpec(PREFIX + "fill_1", "fill", "CORE SPACER", sites=1),
     CellSpec(PREFIX + "fill_2", "fill", "CORE SPACER", sites=2),

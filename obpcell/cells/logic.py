@@ -388,16 +388,23 @@ def _choose(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec) -> tupl
 
 
 def draw_logic_stage(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec,
-                     link_band: tuple[int, int] | None = None) -> StageGeom:
+                     link_band: tuple[int, int] | None = None, pins: frozenset[str] | None = None,
+                     fed: str | None = None) -> StageGeom:
     """link_band: the y range of a li1 band that carries the output from the main column to a
     later stage on the right (drawn by the cell); pins right of the main column stop a li1
-    spacing short of it, so the band crosses them on li1. The plan is the stage's own."""
+    spacing short of it, so the band crosses them on li1. The plan is the stage's own.
+    pins: the inputs drawn as pin columns (None: all); the others get a landing, the li1 over
+    their gate contact only, where the cell's route arrives. fed: the input whose landing is
+    returned as `gate_li` (a wire from the previous stage arrives there)."""
     lay, plan, sg = chosen(rt, t, cell, s)
-    return sg if link_band is None else _draw(rt, t, cell, s, lay, plan, link_band)
+    if link_band is None and pins is None and fed is None:
+        return sg
+    return _draw(rt, t, cell, s, lay, plan, link_band, pins, fed)
 
 
 def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layout, plan: Plan,
-          link_band: tuple[int, int] | None = None) -> StageGeom:
+          link_band: tuple[int, int] | None = None, pins: frozenset[str] | None = None,
+          fed: str | None = None) -> StageGeom:
     pitch_um = t.site_w / 1000
     pdev = "pfet_01v8_hvt" if s.hvt else "pfet_01v8"
     n = draw_chain(rt, chain_params(rt, "nfet_01v8", s.wn_um, s.l_um, pitch_um, lay.n_nodes, lay.flags("n"),
@@ -441,6 +448,10 @@ def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layo
         clear = trial.bottom >= edges[0] + li_sp and trial.top <= edges[1] - li_sp
         gate_li = _gate_contact(rt, t, cell, SimpleNamespace(gate=name), g, x_gate=pad_u * half,
                                 n_top=n_top, p_bot=p_bot, li_limits=None if clear else edges)
+        if name == (fed or s.gate):
+            first_li = gate_li
+        if pins is not None and name not in pins:
+            continue                        # a landing: the cell routes the net to gate_li
         lo, hi = edges[0] + li_sp, edges[1] - li_sp
         if link_band is not None and lo_u > 2 * plan.main:
             if 2 * link_band[0] > lo + hi:
@@ -450,8 +461,6 @@ def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layo
         col = _track_column(rt, t, cell, name, pin_u * half, lo, hi)
         pin = g.add("li1", col + gate_li, net=name)
         g.label(name, "li1", pin)
-        if name == s.gate:
-            first_li = gate_li
     # output: li1 columns from strip to strip, or through a bare node / along a band to the next one
     nd = {b.center().x: b for b in g.net_boxes("_nd", "li1")}
     pd = {b.center().x: b for b in g.net_boxes("_pd", "li1")}

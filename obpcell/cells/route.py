@@ -1,0 +1,214 @@
+"""Internal nets of a row cell that li1 cannot carry: one met1 trunk per net on a met1 track.
+
+A net that must reach a stage other than the next one (a cell input shared by two stages,
+like A of xor2, or an output that skips a stage, like t1 of maj3) runs on met1 (met2 is
+the power clocks'): a horizontal trunk on a met1 track (y = pin_y0 + k * pitch) from its
+leftmost to its rightmost terminal, and an mcon at each terminal, on its li1 (a pin
+column, an output column, or a landing over a gate contact, which grows a li1 stub to the
+track when it does not cover it). The trunk is a met1 width tall, so the router's via pads
+on the neighbouring tracks of the columns it crosses keep met1.2; the mcon pads cost the
+column they stand on that track and its neighbours.
+
+The met1 is OBS in the LEF, so it takes router access points from the pin columns it
+crosses: the tracks are chosen (every assignment, depth first, fewest lost access points
+first) so that every signal pin keeps the pin style's two access tracks, modelled with the
+router's own via (`L1M1_PR`: an mcon in a met1 pad with the rule table's enclosures at zero
+margin, as the technology LEF draws it). No assignment: CellFitError naming the net.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from obpcell.geometry import Geometry
+from obpcell.rules import GRID_NM, ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
+from obpcell.template import RowTemplate
+from obpcell.cells.row import CellFitError
+
+PIN_TRACKS = 2          # the pin style: access points per pin
+
+
+@dataclass(frozen=True)
+class Trunk:
+    net: str
+    terminals: tuple[db.Box, ...]   # li1 the net has in each stage it must join
+    li1_reason: str = ""            # why a li1 link could not carry it (for the error)
+
+
+@dataclass(frozen=True)
+class Drawn:
+    li1: tuple[db.Box, ...]
+    mcon: tuple[db.Box, ...]
+    met1: tuple[db.Box, ...]
+
+
+def draw_trunk(rt: RuleTable, tr: Trunk, y: int) -> Drawn:
+    """An mcon on every terminal at track y (its li1 stretched to cover it), met1 pads and a
+    met1-wide trunk between the outermost ones."""
+    mc = rt.get(SIZE, "mcon")
+    e_li = rt.get(ENCLOSURE, "li1", "mcon")
+    e0, e1 = rt.get(ENCLOSURE, "met1", "mcon"), rt.get(ENCLOSURE_ONE_DIR, "met1", "mcon")
+    hw_li = rt.get(WIDTH, "li1") // 2 + e_li
+    half, w = mc // 2, rt.get(WIDTH, "met1")
+    li, cuts, m1 = [], [], []
+    xs = []
+    for b in tr.terminals:
+        x = b.center().x
+        xs.append(x)
+        cut = db.Box(x - half, y - half, x - half + mc, y - half + mc)
+        need = cut.enlarged(e_li, e_li)
+        if not b.contains(need.p1) or not b.contains(need.p2):
+            li.append(db.Box(min(need.left, x - hw_li), min(b.bottom, need.bottom),
+                             max(need.right, x + hw_li), max(b.top, need.top)))
+        cuts.append(cut)
+        m1.append(db.Box(cut.left - e1, cut.bottom - e0, cut.right + e1, cut.top + e0))
+    m1.append(db.Box(min(xs), y - w // 2, max(xs), y - w // 2 + w))
+    return Drawn(tuple(li), tuple(cuts), tuple(m1))
+
+
+def clash(rt: RuleTable, g: Geometry, net: str, d: Drawn) -> str | None:
+    """The first rule a trunk breaks against the cell: met1.2 to met1 of other nets, ct.2 to
+    other mcons, li.3 to li1 of other nets (a li1 stub); None when it fits."""
+    um = lambda v: f"{v / 1000:.3f}"
+
+    def near(layer: str, mine: list[db.Box], others: list[db.Box]) -> str | None:
+        sp = rt.get(SPACE, layer)
+        grown = db.Region(mine).sized(sp - 1)
+        for o in others:
+            if not (grown & db.Region(o)).is_empty():
+                return (f"{layer} at x {um(o.left)}..{um(o.right)} um, y {um(o.bottom)}..{um(o.top)} um is closer "
+                        f"than {rt.rule_id(SPACE, layer)} ({um(sp)} um)")
+        return None
+
+    own_m1 = g.net_boxes(net, "met1")
+    other_m1 = [b for b in g.shapes.get("met1", []) if b not in own_m1]
+    other_li = [b for b in g.shapes.get("li1", []) if b not in g.net_boxes(net, "li1")]
+    reason = (near("met1", list(d.met1), other_m1) or near("mcon", list(d.mcon), g.shapes.get("mcon", []))
+              or (near("li1", list(d.li1), other_li) if d.li1 else None))
+    if reason:
+        return reason
+    # a notch in the net's own met1 or li1 (two of its shapes closer than the spacing)
+    for layer, new in (("met1", d.met1), ("li1", d.li1)):
+        if not new:
+            continue
+        sp = rt.get(SPACE, layer)
+        merged = db.Region(g.net_boxes(net, layer) + list(new)).merged()
+        if not merged.space_check(sp).is_empty():
+            return f"its own {layer} leaves a gap narrower than {rt.rule_id(SPACE, layer)} ({um(sp)} um)"
+    return None
+
+
+def access_tracks(t: RowTemplate, g: Geometry, pin_li: db.Box) -> list[int]:
+    """Tracks of a li1 pin column where the router's via fits: its mcon on the column, its
+    pad clear of every met1 and its cut clear of every mcon (the LEF shows them all)."""
+    r0 = RuleTable(margin_nm=0)      # the router's via is the technology LEF's, at zero margin
+    mc = r0.get(SIZE, "mcon")
+    half = mc // 2
+    px, py = half + r0.get(ENCLOSURE_ONE_DIR, "met1", "mcon"), half + r0.get(ENCLOSURE, "met1", "mcon")
+    m1 = db.Region(g.shapes.get("met1", []))
+    cuts = db.Region(g.shapes.get("mcon", []))
+    x = pin_li.center().x
+    out = []
+    for y in t.pin_ys():
+        cut = db.Box(x - half, y - half, x - half + mc, y - half + mc)
+        if not pin_li.contains(cut.p1) or not pin_li.contains(cut.p2):
+            continue
+        pad = db.Box(x - px, y - py, x + px, y + py)
+        if (m1 & db.Region(pad).sized(r0.get(SPACE, "met1") - 1)).is_empty() and \
+                (cuts & db.Region(cut).sized(r0.get(SPACE, "mcon") - 1)).is_empty():
+            out.append(y)
+    return out
+
+
+def candidate_ys(t: RowTemplate) -> list[int]:
+    """Every met1 track, and one grid step either side of it: a trunk beside another's mcon
+    pad on the next track needs a few nm more than the track pitch leaves (met1.2 plus the
+    margin), while one grid step off a track still leaves the router's via on the next track
+    clear of it."""
+    return [y + d for y in t.pin_ys() for d in (0, -GRID_NM, GRID_NM)]
+
+
+def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Trunk],
+          pins: dict[str, db.Box]) -> None:
+    """Draw every trunk into g on the track assignment that fits the rules, leaves every pin
+    its access tracks, and takes the fewest access points (depth first over the trunks, each
+    trunk's tracks checked against the cell and the trunks before it)."""
+    if not trunks:
+        return
+    fits: list[list[Drawn]] = []
+    for tr in trunks:
+        opts, reasons = [], []
+        for y in candidate_ys(t):
+            d = draw_trunk(rt, tr, y)
+            why = clash(rt, g, tr.net, d)
+            if why is None:
+                opts.append(d)
+            elif y in t.pin_ys():
+                reasons.append(f"track y {y / 1000:.2f} um: {why}")
+        if not opts:
+            raise CellFitError(cell, f"net {tr.net} cannot be routed on li1 or met1: "
+                                     + (f"li1: {tr.li1_reason}; " if tr.li1_reason else "")
+                                     + "met1: no track from x "
+                                     f"{min(b.left for b in tr.terminals) / 1000:.3f} to "
+                                     f"{max(b.right for b in tr.terminals) / 1000:.3f} um fits ("
+                                     + "; ".join(reasons) + ")")
+        fits.append(opts)
+    base = {p: len(access_tracks(t, g, b)) for p, b in pins.items()}
+    best, short = None, None
+
+    def leaf(combo: tuple[Drawn, ...]) -> None:
+        nonlocal best, short
+        trial = _with(g, trunks, combo)
+        left = {p: len(access_tracks(t, trial, b)) for p, b in pins.items()}
+        worst = min(left, key=left.get)
+        if left[worst] < PIN_TRACKS:
+            if short is None or left[worst] > short[1]:
+                short = (worst, left[worst])
+            return
+        lost = sum(base[p] - left[p] for p in pins)
+        if best is None or lost < best[0]:
+            best = (lost, combo)
+
+    def walk(combo: tuple[Drawn, ...]) -> None:
+        if len(combo) == len(trunks):
+            leaf(combo)
+            return
+        for d in fits[len(combo)]:
+            if not any(_pair_clash(rt, c, d) for c in combo):
+                walk(combo + (d,))
+
+    walk(())
+    if best is None:
+        nets = ", ".join(tr.net for tr in trunks)
+        why = (f"every met1 track choice leaves pin {short[0]} {short[1]} router access track(s), the pin style "
+               f"needs {PIN_TRACKS}" if short else "no choice of tracks keeps the trunks apart (met1.2, ct.2, li.3)")
+        raise CellFitError(cell, f"net(s) {nets} cannot be routed on li1 or met1: {why}")
+    for tr, d in zip(trunks, best[1]):
+        _add(g, tr.net, d)
+
+
+def _pair_clash(rt: RuleTable, a: Drawn, b: Drawn) -> bool:
+    """Two trunks of different nets closer than their layers' spacing."""
+    for layer in ("li1", "mcon", "met1"):
+        ra, rb = db.Region(list(getattr(a, layer))), db.Region(list(getattr(b, layer)))
+        if not (ra.sized(rt.get(SPACE, layer) - 1) & rb).is_empty():
+            return True
+    return False
+
+
+def _add(g: Geometry, net: str, d: Drawn) -> None:
+    for b in d.li1:
+        g.add("li1", b, net=net)
+    for b in d.met1:
+        g.add("met1", b, net=net)
+    g.add_cuts(net, "mcon", list(d.mcon))
+
+
+def _with(g: Geometry, trunks: list[Trunk], combo) -> Geometry:
+    out = Geometry()
+    out.merge(g)
+    for tr, d in zip(trunks, combo):
+        _add(out, tr.net, d)
+    return out
