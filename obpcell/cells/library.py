@@ -468,6 +468,14 @@ MULTI = (
            (L(("p", "A", "B"), 0.42, 0.65, out="n1"), L(("p", ("s", "A", "B"), "n1"), 0.65, 1.3, out="X"))),
     _multi("xnor2_1", "AB", {"Y": "(A&B)|(!A&!B)"},
            (L(("s", "A", "B"), 0.42, 0.42, out="n1"), L(("s", ("p", "A", "B"), "n1"), 0.65, 1.3, out="Y"))),
+    # mux2: X = S ? A1 : A0 = !aoi22(A0 & !S, A1 & S); S reaches the inverter and the aoi22
+    _multi("mux2_1", ("A0", "A1", "S"), {"X": "(A0&!S)|(A1&S)"},
+           (StageSpec(0.42, 0.42, gate="S", out="sb"), L(("p", ("s", "A0", "sb"), ("s", "A1", "S")), 0.65, 1.3, out="n1"),
+            StageSpec(0.65, 1.0, gate="n1", out="X"))),
+    # maj3: X = nand2(nand2(A, B), oai21(A, B, C)); t1 skips the oai21 stage
+    _multi("maj3_1", "ABC", {"X": "(A&B)|(A&C)|(B&C)"},
+           (L(("s", "A", "B"), 0.42, 0.42, out="t1"), L(("s", ("p", "A", "B"), "C"), 0.42, 0.65, out="t2"),
+            L(("s", "t1", "t2"), 0.65, 1.0, out="X"))),
 )
 
 
