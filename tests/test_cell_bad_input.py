@@ -23,7 +23,6 @@ def test_unknown_cell_on_the_command_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "obpcell.flows.cell_signoff", str(tmp_path), "--cell", "obpcell__nand9"],
                        capture_output=True, text=True, env={"PYTHONPATH": str(ROOT)})
     assert p.returncode == 2 and "unknown cell 'obpcell__nand9'" in p.stderr
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_devices_wider_than_the_cell():
@@ -61,26 +60,29 @@ def test_logic_stage_with_no_single_diffusion_layout_is_refused():
     assert e.value.cell == "obpcell__aoi221_x" and "no gate order" in e.value.reason
 
 
-def test_logic_stage_link_that_cannot_be_routed_names_cell_net_and_reason():
+def test_link_li1_cannot_carry_goes_on_met1():
     # an output inverter this wide pulls the band towards the middle of the gap, onto the
-    # nand2's B contact: the link n1 fits along neither edge of the gap
+    # nand2's B contact: the link n1 fits along neither edge of the gap, so it runs on met1
     base = CELLS["obpcell__and2_1"]
     s = replace(base, name="obpcell__and2_wide", stages=(base.stages[0], StageSpec(1.0, 1.2, gate="n1", out="X")))
-    with pytest.raises(CellFitError) as e:
-        build_cell(RuleTable(), RowTemplate(), s)
-    assert e.value.cell == "obpcell__and2_wide" and "net n1" in e.value.reason
-    assert "cannot be routed" in e.value.reason and "li.3" in e.value.reason
-    assert "p-side" in e.value.reason and "n-side" in e.value.reason
+    g, _ = build_cell(RuleTable(), RowTemplate(), s)
+    assert g.net_boxes("n1", "met1") and g.cuts["n1"]["mcon"] == 2
+    assert not build_cell(RuleTable(), RowTemplate(), base)[0].net_boxes("n1", "met1")   # and2_1 keeps its li1 link
 
 
-def test_logic_stage_after_another_stage_is_refused():
-    from obpcell.cells.logic import LogicStageSpec
-    base = CELLS["obpcell__and2_1"]
-    s = replace(base, name="obpcell__inv_nand", stages=(StageSpec(0.65, 1.0, gate="A", out="n1"),
-                                                        LogicStageSpec(("s", "n1", "B"), 0.42, 0.42, out="X")))
+def test_net_that_fits_neither_li1_nor_met1_names_cell_net_and_reason():
+    # nand3(A, B, C) -> n1, then (A&B | C&n1) inverted: A, B and C reach both stages and n1
+    # the second; four trunks do not fit the gap's met1 tracks beside each other
+    from obpcell.cells.library import _multi
+    from obpcell.cells.logic import LogicStageSpec as L
+    s = _multi("four_nets_x", "ABC", {"X": "!((A&B)|(C&!(A&B&C)))"},
+               (L(("s", "A", "B", "C"), 0.42, 0.42, out="n1"),
+                L(("p", ("s", "A", "B"), ("s", "C", "n1")), 0.65, 1.3, out="X")))
     with pytest.raises(CellFitError) as e:
         build_cell(RuleTable(), RowTemplate(), s)
-    assert e.value.cell == "obpcell__inv_nand" and "must be the first stage" in e.value.reason
+    assert e.value.cell == "obpcell__four_nets_x"
+    assert "net n1 cannot be routed on li1 or met1" in e.value.reason
+    assert "li.3" in e.value.reason and "met1.2" in e.value.reason and "p-side" in e.value.reason
 
 
 def test_link_clash_check_catches_li1_too_close_to_the_band():

@@ -1,6 +1,6 @@
 """Planted fault of the issue: two inputs of an asymmetric cell swapped in the layout (aoi21's
-A1 with B1) must fail the extracted-netlist simulation against the Verilog model; the true
-layout must pass the same route. tt only, one ngspice run each (a few seconds)."""
+A1 with B1, mux2's S with A0) must fail the extracted-netlist simulation against the Verilog
+model; the true layout must pass the same route. tt only, one ngspice run each (a few seconds)."""
 import klayout.db as db
 import pytest
 
@@ -15,27 +15,31 @@ from obpcell.signoff.magic_ext import extract
 from obpcell.template import RowTemplate
 from obpcell.views import abstract as views
 
-CELL = "obpcell__aoi21_1"
 CORNER = "tt_025C_1v80"
+# cell, the two pins swapped, an input vector where the swap must show
+CASES = [("obpcell__aoi21_1", "A1", "B1", "A1=1 A2=0 B1=0: Y: the Verilog model expects 1"),
+         # A0=1 A1=0 S=0 selects A0 (1); swapped, S sees 1 and A0 sees 0: X follows A1 (0)
+         ("obpcell__mux2_1", "S", "A0", "A0=1 A1=0 S=0: X: the Verilog model expects 1")]
 
 
-@pytest.fixture(scope="module")
-def true_layout(tmp_path_factory):
+@pytest.fixture(scope="module", params=CASES, ids=[c[0] for c in CASES])
+def case(request, tmp_path_factory):
+    cell = request.param[0]
     work = tmp_path_factory.mktemp("fnfault")
-    s = spec(CELL)
+    s = spec(cell)
     g, _ = build_cell(RuleTable(), RowTemplate(), s)
     ly = db.Layout()
     ly.dbu = 0.001
-    emit(ly, CELL, g)
+    emit(ly, cell, g)
     ly.write(str(work / "true.gds"))
     (work / "obpcell.v").write_text(views.verilog_library([s]))
-    return work
+    return request.param, work
 
 
-def function_check(gds, work):
+def function_check(cell, gds, work):
     """Extract (R+C), simulate every input vector at tt, compare with the Verilog model."""
-    s = spec(CELL)
-    net = extract(gds, [CELL], work / "ext", "rc")[CELL]
+    s = spec(cell)
+    net = extract(gds, [cell], work / "ext", "rc")[cell]
     m = cell_model(s, net)
     corner = bench.CORNERS[CORNER]
     proc = bench.FunctionProcedure()
@@ -44,13 +48,14 @@ def function_check(gds, work):
     return verilog_model.mismatches(model_ports([m])[0], CORNER, corner.vdd, levels, expected)
 
 
-def test_true_aoi21_passes_the_function_check(true_layout):
-    assert function_check(true_layout / "true.gds", true_layout / "true") == []
+def test_true_layout_passes_the_function_check(case):
+    (cell, _, _, _), work = case
+    assert function_check(cell, work / "true.gds", work / "true") == []
 
 
-def test_swapped_inputs_fail_the_function_check(true_layout):
-    f = swap_pin_labels(true_layout / "true.gds", CELL, "A1", "B1", true_layout / "swapped.gds")
-    bad = function_check(f.gds, true_layout / "swapped")
-    assert bad and all(b.startswith(f"{CELL} at {CORNER}") for b in bad), bad
-    # A1=1 A2=0 B1=0: the true cell holds Y at 1; with A1 and B1 swapped it pulls Y to 0
-    assert any("A1=1 A2=0 B1=0: Y: the Verilog model expects 1" in b for b in bad), bad
+def test_swapped_inputs_fail_the_function_check(case):
+    (cell, a, b, vector), work = case
+    f = swap_pin_labels(work / "true.gds", cell, a, b, work / "swapped.gds")
+    bad = function_check(cell, f.gds, work / "swapped")
+    assert bad and all(x.startswith(f"{cell} at {CORNER}") for x in bad), bad
+    assert any(vector in x for x in bad), bad

@@ -100,27 +100,29 @@ def clash(rt: RuleTable, g: Geometry, net: str, d: Drawn) -> str | None:
     return None
 
 
-def access_tracks(t: RowTemplate, g: Geometry, pin_li: db.Box) -> list[int]:
-    """Tracks of a li1 pin column where the router's via fits: its mcon on the column, its
-    pad clear of every met1 and its cut clear of every mcon (the LEF shows them all)."""
-    r0 = RuleTable(margin_nm=0)      # the router's via is the technology LEF's, at zero margin
-    mc = r0.get(SIZE, "mcon")
-    half = mc // 2
+def _router_via(t: RowTemplate, x: int, y: int) -> tuple[db.Box, db.Box]:
+    """The router's via at (x, y): its mcon and its met1 pad (`L1M1_PR` of the technology LEF:
+    the rule table's enclosures at zero margin)."""
+    r0 = RuleTable(margin_nm=0)
+    half = r0.get(SIZE, "mcon") // 2
     px, py = half + r0.get(ENCLOSURE_ONE_DIR, "met1", "mcon"), half + r0.get(ENCLOSURE, "met1", "mcon")
-    m1 = db.Region(g.shapes.get("met1", []))
-    cuts = db.Region(g.shapes.get("mcon", []))
+    return db.Box(x - half, y - half, x + half, y + half), db.Box(x - px, y - py, x + px, y + py)
+
+
+def access_tracks(t: RowTemplate, g: Geometry, pin_li: db.Box, extra: tuple[Drawn, ...] = ()) -> list[int]:
+    """Tracks of a li1 pin column where the router's via fits: its mcon on the column, its
+    pad clear of every met1 and its cut clear of every mcon (the LEF shows them all), those
+    of g and of the trunks in `extra`."""
+    r0 = RuleTable(margin_nm=0)
+    m1 = g.shapes.get("met1", []) + [b for d in extra for b in d.met1]
+    cuts = g.shapes.get("mcon", []) + [b for d in extra for b in d.mcon]
     x = pin_li.center().x
     out = []
     for y in t.pin_ys():
-        cut = db.Box(x - half, y - half, x - half + mc, y - half + mc)
-        if not pin_li.contains(cut.p1) or not pin_li.contains(cut.p2):
-            continue
-        pad = db.Box(x - px, y - py, x + px, y + py)
-        if (m1 & db.Region(pad).sized(r0.get(SPACE, "met1") - 1)).is_empty() and \
-                (cuts & db.Region(cut).sized(r0.get(SPACE, "mcon") - 1)).is_empty():
+        via = _router_via(t, x, y)
+        if pin_li.contains(via[0].p1) and pin_li.contains(via[0].p2) and not _blocked(r0, via, m1, cuts):
             out.append(y)
     return out
-
 
 def candidate_ys(t: RowTemplate) -> list[int]:
     """Every met1 track, and one grid step either side of it: a trunk beside another's mcon
@@ -155,23 +157,30 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
                                      f"{max(b.right for b in tr.terminals) / 1000:.3f} um fits ("
                                      + "; ".join(reasons) + ")")
         fits.append(opts)
-    base = {p: len(access_tracks(t, g, b)) for p, b in pins.items()}
+    free = {p: access_tracks(t, g, b) for p, b in pins.items()}
+    r0 = RuleTable(margin_nm=0)
     best, short = None, None
 
     def leaf(combo: tuple[Drawn, ...]) -> None:
         nonlocal best, short
-        trial = _with(g, trunks, combo)
-        left = {p: len(access_tracks(t, trial, b)) for p, b in pins.items()}
+        m1 = [b for d in combo for b in d.met1]
+        cuts = [b for d in combo for b in d.mcon]
+        left = {p: sum(1 for y in ys if not _blocked(r0, _router_via(t, pins[p].center().x, y), m1, cuts))
+                for p, ys in free.items()}
         worst = min(left, key=left.get)
         if left[worst] < PIN_TRACKS:
             if short is None or left[worst] > short[1]:
                 short = (worst, left[worst])
             return
-        lost = sum(base[p] - left[p] for p in pins)
+        lost = sum(len(free[p]) - left[p] for p in pins)
         if best is None or lost < best[0]:
             best = (lost, combo)
 
+    deepest = 0
+
     def walk(combo: tuple[Drawn, ...]) -> None:
+        nonlocal deepest
+        deepest = max(deepest, len(combo))
         if len(combo) == len(trunks):
             leaf(combo)
             return
@@ -181,21 +190,39 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
 
     walk(())
     if best is None:
-        nets = ", ".join(tr.net for tr in trunks)
-        why = (f"every met1 track choice leaves pin {short[0]} {short[1]} router access track(s), the pin style "
-               f"needs {PIN_TRACKS}" if short else "no choice of tracks keeps the trunks apart (met1.2, ct.2, li.3)")
-        raise CellFitError(cell, f"net(s) {nets} cannot be routed on li1 or met1: {why}")
+        if short is not None:
+            raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
+                                     f"met1: every choice of met1 tracks leaves pin {short[0]} {short[1]} router "
+                                     f"access track(s), the pin style needs {PIN_TRACKS}")
+        stuck = trunks[deepest]
+        raise CellFitError(cell, f"net {stuck.net} cannot be routed on li1 or met1: "
+                                 + (f"li1: {stuck.li1_reason}; " if stuck.li1_reason else "")
+                                 + f"met1: none of its {len(fits[deepest])} free tracks keeps "
+                                 + ", ".join(rt.rule_id(SPACE, l) for l in ("met1", "mcon", "li1"))
+                                 + f" from the trunks of {', '.join(tr.net for tr in trunks[:deepest])}")
     for tr, d in zip(trunks, best[1]):
         _add(g, tr.net, d)
 
 
+def _gap2(a: db.Box, b: db.Box) -> int:
+    """Squared distance between two boxes (0 when they touch or overlap)."""
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    return dx * dx + dy * dy
+
+
+def _closer(sp: int, mine, others) -> bool:
+    return any(_gap2(a, b) < sp * sp for a in mine for b in others)
+
+
+def _blocked(r0: RuleTable, via: tuple[db.Box, db.Box], m1: list[db.Box], cuts: list[db.Box]) -> bool:
+    cut, pad = via
+    return _closer(r0.get(SPACE, "met1"), [pad], m1) or _closer(r0.get(SPACE, "mcon"), [cut], cuts)
+
+
 def _pair_clash(rt: RuleTable, a: Drawn, b: Drawn) -> bool:
     """Two trunks of different nets closer than their layers' spacing."""
-    for layer in ("li1", "mcon", "met1"):
-        ra, rb = db.Region(list(getattr(a, layer))), db.Region(list(getattr(b, layer)))
-        if not (ra.sized(rt.get(SPACE, layer) - 1) & rb).is_empty():
-            return True
-    return False
+    return any(_closer(rt.get(SPACE, layer), getattr(a, layer), getattr(b, layer)) for layer in ("li1", "mcon", "met1"))
 
 
 def _add(g: Geometry, net: str, d: Drawn) -> None:
