@@ -476,6 +476,11 @@ MULTI = (
     _multi("maj3_1", "ABC", {"X": "(A&B)|(A&C)|(B&C)"},
            (L(("s", "A", "B"), 0.42, 0.42, out="t1"), L(("s", ("p", "A", "B"), "C"), 0.42, 0.65, out="t2"),
             L(("s", "t1", "t2"), 0.65, 1.0, out="X"))),
+    # half adder: n2 = nor2(A, B), SUM = aoi21(A, B, n2) (the xor2), COUT = nor2(SUM, n2) = A&B;
+    # n2 reaches the next stage on li1 and the last on met1
+    _multi("ha_1", "AB", {"COUT": "A&B", "SUM": "(A&!B)|(!A&B)"},
+           (L(("p", "A", "B"), 0.42, 0.65, out="n2"), L(("p", ("s", "A", "B"), "n2"), 0.65, 1.3, out="SUM"),
+            L(("p", "SUM", "n2"), 0.65, 1.3, out="COUT"))),
 )
 
 
