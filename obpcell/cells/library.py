@@ -481,6 +481,14 @@ MULTI = (
     _multi("ha_1", "AB", {"COUT": "A&B", "SUM": "(A&!B)|(!A&B)"},
            (L(("p", "A", "B"), 0.42, 0.65, out="n2"), L(("p", ("s", "A", "B"), "n2"), 0.65, 1.3, out="SUM"),
             L(("p", "SUM", "n2"), 0.65, 1.3, out="COUT"))),
+    # drive 2: a two-finger output inverter; xor2_2 inverts the xnor2 (the planner cannot give
+    # aoi21 two fingers per input: no single-diffusion order)
+    _multi("xor2_2", "AB", {"X": "(A&!B)|(!A&B)"},
+           (L(("s", "A", "B"), 0.42, 0.42, out="n1"), L(("s", ("p", "A", "B"), "n1"), 0.42, 0.65, out="xn"),
+            StageSpec(0.65, 1.0, nf=2, gate="xn", out="X"))),
+    _multi("mux2_2", ("A0", "A1", "S"), {"X": "(A0&!S)|(A1&S)"},
+           (StageSpec(0.42, 0.42, gate="S", out="sb"), L(("p", ("s", "A0", "sb"), ("s", "A1", "S")), 0.65, 1.3, out="n1"),
+            StageSpec(0.65, 1.0, nf=2, gate="n1", out="X"))),
 )
 
 
