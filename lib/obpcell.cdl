@@ -196,6 +196,115 @@ MMN0_0 LO hi_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 hi_int hi_int VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
 .ENDS obpcell__tielo_1
 
+.SUBCKT obpcell__xor2_1 A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 X A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n1 X VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X B pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A X VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_3 VPWR n1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__xor2_1
+
+.SUBCKT obpcell__xnor2_1 A B Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 Y B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 nn_0_s1 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n1 nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_2 Y A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_3 VPWR n1 Y VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__xnor2_1
+
+.SUBCKT obpcell__mux2_1 A0 A1 S X VGND VNB VPB VPWR
+MMN0_0 sb S VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 sb S VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 nn0_0_s1 sb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 n1 A0 nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 nn1_0_s1 A1 n1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_4 VGND S nn1_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 n1 sb pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A0 n1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_3 VPWR A1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_4 pn_0_s1 S VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMN2_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__mux2_1
+
+.SUBCKT obpcell__maj3_1 A B C X VGND VNB VPB VPWR
+MMN0_0 nn_0 A t1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 t1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 VPWR B t1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 t2 B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 nn_0_s1 A t2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND C nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_2 t2 A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_3 VPWR C t2 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN2_0 nn_0_s2 t1 X VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN2_1 VGND t2 nn_0_s2 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X t1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMP2_1 VPWR t2 X VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__maj3_1
+
+.SUBCKT obpcell__ha_1 A B COUT SUM VGND VNB VPB VPWR
+MMN0_0 n2 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n2 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 SUM A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n2 SUM VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 SUM B pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A SUM VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_3 VPWR n2 pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMN2_0 COUT SUM VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN2_1 VGND n2 COUT VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 pn_0_s2 SUM COUT VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP2_1 VPWR n2 pn_0_s2 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__ha_1
+
+.SUBCKT obpcell__xor2_2 A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 xn B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 nn_0_s1 A xn VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND n1 nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_2 xn A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_3 VPWR n1 xn VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN2_0 X xn VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X xn VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN2_1 X xn VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_1 X xn VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__xor2_2
+
+.SUBCKT obpcell__mux2_2 A0 A1 S X VGND VNB VPB VPWR
+MMN0_0 sb S VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 sb S VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42u L=0.15u
+MMN1_0 nn0_0_s1 sb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 n1 A0 nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 nn1_0_s1 A1 n1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_4 VGND S nn1_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 n1 sb pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A0 n1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_3 VPWR A1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP1_4 pn_0_s1 S VPWR VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMN2_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN2_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+.ENDS obpcell__mux2_2
+
 .SUBCKT obpcell__tap_2 VGND VPWR
 .ENDS obpcell__tap_2
 
@@ -405,3 +514,112 @@ MMP0_0 HI lo_int VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
 MMN0_0 LO hi_int VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMP0_0 hi_int hi_int VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
 .ENDS obpcell__tielo_1_hvt
+
+.SUBCKT obpcell__xor2_1_hvt A B X VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 X A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n1 X VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 X B pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A X VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_3 VPWR n1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__xor2_1_hvt
+
+.SUBCKT obpcell__xnor2_1_hvt A B Y VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 Y B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 nn_0_s1 A Y VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n1 nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_2 Y A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_3 VPWR n1 Y VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__xnor2_1_hvt
+
+.SUBCKT obpcell__mux2_1_hvt A0 A1 S X VGND VNB VPB VPWR
+MMN0_0 sb S VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 nn0_0_s1 sb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 n1 A0 nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 nn1_0_s1 A1 n1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_4 VGND S nn1_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 n1 sb pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A0 n1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_3 VPWR A1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_4 pn_0_s1 S VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMN2_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__mux2_1_hvt
+
+.SUBCKT obpcell__maj3_1_hvt A B C X VGND VNB VPB VPWR
+MMN0_0 nn_0 A t1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 t1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 VPWR B t1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 t2 B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 nn_0_s1 A t2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND C nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_2 t2 A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_3 VPWR C t2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN2_0 nn_0_s2 t1 X VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN2_1 VGND t2 nn_0_s2 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMP2_1 VPWR t2 X VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__maj3_1_hvt
+
+.SUBCKT obpcell__ha_1_hvt A B COUT SUM VGND VNB VPB VPWR
+MMN0_0 n2 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 SUM A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 VGND n2 SUM VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 SUM B pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A SUM VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_3 VPWR n2 pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMN2_0 COUT SUM VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN2_1 VGND n2 COUT VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 pn_0_s2 SUM COUT VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP2_1 VPWR n2 pn_0_s2 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__ha_1_hvt
+
+.SUBCKT obpcell__xor2_2_hvt A B X VGND VNB VPB VPWR
+MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMP0_1 VPWR B n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 xn B nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 nn_0_s1 A xn VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND n1 nn_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 pn0_0_s1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_2 xn A pn0_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_3 VPWR n1 xn VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN2_0 X xn VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X xn VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN2_1 X xn VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_1 X xn VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__xor2_2_hvt
+
+.SUBCKT obpcell__mux2_2_hvt A0 A1 S X VGND VNB VPB VPWR
+MMN0_0 sb S VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MMN1_0 nn0_0_s1 sb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_2 n1 A0 nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_3 nn1_0_s1 A1 n1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN1_4 VGND S nn1_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP1_0 n1 sb pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_2 pn_0_s1 A0 n1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_3 VPWR A1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP1_4 pn_0_s1 S VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMN2_0 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_0 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN2_1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP2_1 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+.ENDS obpcell__mux2_2_hvt

@@ -377,6 +377,130 @@ module obpcell__tielo_1 (LO
     assign LO = 1'b0;
 endmodule
 
+module obpcell__xor2_1 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__xnor2_1 (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = (A&B)|(~A&~B);
+endmodule
+
+module obpcell__mux2_1 (A0, A1, S, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A0;
+    input A1;
+    input S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A0&~S)|(A1&S);
+endmodule
+
+module obpcell__maj3_1 (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&B)|(A&C)|(B&C);
+endmodule
+
+module obpcell__ha_1 (A, B, COUT, SUM
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign COUT = A&B;
+    assign SUM = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__xor2_2 (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__mux2_2 (A0, A1, S, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A0;
+    input A1;
+    input S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A0&~S)|(A1&S);
+endmodule
+
 module obpcell__tap_2 (
 `ifdef USE_POWER_PINS
     VGND, VPWR
@@ -801,4 +925,128 @@ module obpcell__tielo_1_hvt (LO
     inout VPWR;
 `endif
     assign LO = 1'b0;
+endmodule
+
+module obpcell__xor2_1_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__xnor2_1_hvt (A, B, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign Y = (A&B)|(~A&~B);
+endmodule
+
+module obpcell__mux2_1_hvt (A0, A1, S, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A0;
+    input A1;
+    input S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A0&~S)|(A1&S);
+endmodule
+
+module obpcell__maj3_1_hvt (A, B, C, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&B)|(A&C)|(B&C);
+endmodule
+
+module obpcell__ha_1_hvt (A, B, COUT, SUM
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign COUT = A&B;
+    assign SUM = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__xor2_2_hvt (A, B, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__mux2_2_hvt (A0, A1, S, X
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A0;
+    input A1;
+    input S;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign X = (A0&~S)|(A1&S);
 endmodule
