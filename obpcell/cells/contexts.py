@@ -1,9 +1,13 @@
 """DRC contexts for row cells: each cell between two taps, and an abutment array.
 
 The array has three rows: row 0 upright, row 1 flipped about the shared VPWR rail, row
-2 upright again sharing VGND with row 1. Each row runs `tap X Y` segments so that every
-cell stands beside itself and beside every other cell (both orders), with a tap at
-least every three cells for the latch-up rules.
+2 upright again sharing VGND with row 1. Each row runs `tap X Y` segments, with a tap at
+least every three cells for the latch-up rules. Every cell stands beside itself, and
+every kind of right edge beside every kind of left edge: two cells whose geometry within
+one interaction distance (the largest spacing rule of a layer a cell draws near its
+edges) of an edge is the same, shape for shape, meet their neighbours the same way there,
+so one of them stands for both. All pairs of 70 cells would be 4900 pairs, 20 minutes of
+DRC; the edge kinds are a few dozen.
 """
 from __future__ import annotations
 
@@ -11,6 +15,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from obpcell.rules import SPACE, RuleTable
 from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
@@ -34,12 +39,45 @@ def tapped(cells: list[str], widths: dict[str, int], tap: str, t: RowTemplate) -
     return out
 
 
-def abutment_pairs(cells: list[str]) -> list[tuple[str, str]]:
-    return [(a, b) for a in cells for b in cells]
+def interaction_nm(rt: RuleTable) -> int:
+    """How far an abutting neighbour's shapes can matter: the largest spacing rule, with the
+    margin, of every layer but nwell (the frame draws the same well in every cell)."""
+    return max(rt.get(r.kind, r.layer, r.other) for r in rt.all_rules()
+               if r.kind == SPACE and not r.layer.startswith("nwell"))
 
 
-def array(cells: list[str], widths: dict[str, int], tap: str, t: RowTemplate) -> list[Placement]:
-    pairs = abutment_pairs(cells)
+def edge_signature(layout: db.Layout, cell: str, side: str, band_nm: int) -> tuple:
+    """Every layer's shapes within band_nm of the cell's left or right edge, in the band's own
+    coordinates: equal signatures meet a neighbour the same way."""
+    c = layout.cell(cell)
+    w = c.bbox().width()
+    x0 = 0 if side == "left" else w - band_nm
+    clip = db.Region(db.Box(x0, c.bbox().bottom, x0 + band_nm, c.bbox().top))
+    out = []
+    for li in layout.layer_indexes():
+        r = (db.Region(c.begin_shapes_rec(li)) & clip).merged().moved(-x0, 0)
+        if not r.is_empty():
+            info = layout.get_info(li)
+            out.append((info.layer, info.datatype, tuple(sorted(str(p) for p in r.each()))))
+    return tuple(out)
+
+
+def abutment_pairs(cells: list[str], sig_right: dict[str, tuple] | None = None,
+                   sig_left: dict[str, tuple] | None = None) -> list[tuple[str, str]]:
+    """Each cell beside itself, and one pair per (right-edge kind, left-edge kind), the first
+    cell of each kind standing for it; without signatures, every ordered pair."""
+    if sig_right is None or sig_left is None:
+        return [(a, b) for a in cells for b in cells]
+    rights = {sig_right[c]: c for c in reversed(cells)}
+    lefts = {sig_left[c]: c for c in reversed(cells)}
+    pairs = [(c, c) for c in cells]
+    pairs += [(a, b) for a in rights.values() for b in lefts.values() if a != b]
+    return pairs
+
+
+def array(cells: list[str], widths: dict[str, int], tap: str, t: RowTemplate,
+          pairs: list[tuple[str, str]] | None = None) -> list[Placement]:
+    pairs = pairs if pairs is not None else abutment_pairs(cells)
     out = []
     for row in range(3):
         flipped = row % 2 == 1

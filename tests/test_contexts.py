@@ -1,0 +1,57 @@
+"""The abutment array: each cell beside itself and every right-edge kind beside every
+left-edge kind; a cell whose edge differs gets pairs of its own."""
+import klayout.db as db
+
+from obpcell.cells.contexts import abutment_pairs, edge_signature, interaction_nm
+from obpcell.cells.library import CELLS, build_cell
+from obpcell.geometry import emit
+from obpcell.rules import RuleTable
+from obpcell.template import RowTemplate
+
+
+def _layout(names, extra=None):
+    rt, t = RuleTable(), RowTemplate()
+    ly = db.Layout()
+    for n in names:
+        g, _ = build_cell(rt, t, CELLS[n])
+        if extra and n in extra:
+            g.add(*extra[n])
+        emit(ly, n, g)
+    return ly
+
+
+def _pairs(ly, names):
+    band = interaction_nm(RuleTable())
+    sig = {side: {n: edge_signature(ly, n, side, band) for n in names} for side in ("left", "right")}
+    return sig, abutment_pairs(names, sig["right"], sig["left"])
+
+
+def test_band_is_the_largest_spacing_but_the_wells():
+    assert interaction_nm(RuleTable()) == RuleTable().get("space", "nsdm")
+
+
+def test_every_right_kind_meets_every_left_kind_and_each_cell_itself():
+    names = ["obpcell__inv_1", "obpcell__nand2_1", "obpcell__xor2_1", "obpcell__tap_2", "obpcell__fill_1"]
+    ly = _layout(names)
+    sig, pairs = _pairs(ly, names)
+    assert all((n, n) in pairs for n in names)
+    for r in set(sig["right"].values()):
+        for l in set(sig["left"].values()):
+            assert any(sig["right"][a] == r and sig["left"][b] == l for a, b in pairs)
+    assert len(pairs) < len(names) ** 2
+
+
+def test_a_shape_near_an_edge_makes_a_new_kind():
+    # planted: a li1 square 0.1 um inside fill_1's left edge; it must meet every right edge
+    names = ["obpcell__inv_1", "obpcell__fill_1", "obpcell__fill_2"]
+    base, _ = _pairs(_layout(names), names)
+    assert base["left"]["obpcell__fill_1"] == base["left"]["obpcell__fill_2"]
+    ly = _layout(names, {"obpcell__fill_1": ("li1", db.Box(100, 1500, 270, 1670))})
+    sig, pairs = _pairs(ly, names)
+    assert sig["left"]["obpcell__fill_1"] != sig["left"]["obpcell__fill_2"]
+    for a in names:
+        assert any(sig["right"][x] == sig["right"][a] and y == "obpcell__fill_1" for x, y in pairs)
+    # a shape further in than the band changes nothing
+    ly = _layout(names, {"obpcell__fill_2": ("li1", db.Box(500, 1500, 670, 1670))})
+    sig, _ = _pairs(ly, names)
+    assert sig["left"]["obpcell__fill_2"] == base["left"]["obpcell__fill_2"]
