@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char liberty pictures block block-orfs synth test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs synth test clean
 
 all: signoff cells char pictures block synth
 
@@ -44,6 +44,10 @@ views: $(STAMP)
 # characterisation at tt and ss: Liberty, OpenSTA check, re-simulation, comparison with the kit
 char: cells
 	$(PY) -m obpcell.flows.characterize $(BUILD) --jobs $(JOBS)
+
+# characterise only some cells (CELL="obpcell__a obpcell__b"): build/char/partial/, never lib/
+char-cell: cells
+	$(PY) -m obpcell.flows.characterize $(BUILD) --jobs $(JOBS) $(foreach c,$(CELL),--cell $(c))
 
 # copy the characterised Liberty files into the committed lib/
 liberty: char

@@ -135,3 +135,34 @@ def test_met1_spacing_fault_in_the_block_gds_fails_drc(tmp_path, block_report):
     k = run_klayout_drc(gds, "obpcell_block", tmp_path / "mr", "mr")
     assert any(e.rule_id == "met1.2" for e in m.errors_in(box)), m.summary()
     assert any(e.rule_id == "m1.2" for e in k.errors_in(box)), k.summary()
+
+
+def _grown_library(n_gates: int) -> dict:
+    """The library with n_gates extra two-input cells (copies of nand2 under new names)."""
+    base = CELLS["obpcell__nand2_1"]
+    extra = {f"obpcell__x{k}_1": dataclasses.replace(base, name=f"obpcell__x{k}_1") for k in range(n_gates)}
+    return {**CELLS, **extra}
+
+
+def _pairs(n) -> set:
+    """(driver master, load master) over the nets of a netlist."""
+    drv = {net: i.master for i in n.instances for p, net in i.pins if p in ("Y", "X")}
+    return {(drv[net], i.master) for i in n.instances for p, net in i.pins if p not in ("Y", "X") and net in drv}
+
+
+def test_full_block_size_stays_bounded_as_the_library_grows():
+    """About 70 cells (60 with inputs): the full block keeps to ~800 chained cells, each cell
+    still several times in it, and the chains pair many different cells."""
+    from obpcell.flows.block.run import SIZES
+    today = build_netlist(**SIZES["full"])
+    n_now = len([s for s in logic_cells() if any(p.direction == "INPUT" for p in s.signal_pins)])
+    grown = build_netlist(_grown_library(60 - n_now), **SIZES["full"])
+    gates = [m for m, k in grown.count_by_master().items() if k > 2]
+    assert len(gates) >= 60
+    assert len(grown.instances) <= len(today.instances) + 60 + 8, len(grown.instances)
+    assert min(grown.count_by_master().values()) >= 2
+    assert min(grown.count_by_master()[m] for m in gates) >= SIZES["full"]["chains"]
+    # without max_gates the same library would be four times larger
+    assert len(build_netlist(_grown_library(44), chains=12, passes=4, min_copies=2).instances) > 2900
+    # the strides give each chain its own neighbours: far more distinct pairs than cells
+    assert len(_pairs(grown)) > 5 * len(gates)

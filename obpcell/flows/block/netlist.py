@@ -3,8 +3,11 @@
 Every cell of `CELLS` that has a logic function is instantiated at least `min_copies`
 times, so a cell added to the library later is routed, merged and LVS-checked in the
 block without touching this file. Cells with inputs form chains: each chain starts at an
-input port and passes through every such cell in turn (rotated per chain so that every
-pair of cells meets as driver and load); the chain ends at an output port. One input port
+input port and passes through every such cell in turn, each chain in its own order (a
+rotation and a stride through the cell list, so that different chains pair different
+cells as driver and load); the chain ends at an output port. The number of passes shrinks
+as the library grows (`max_gates`), so that the block stays about the same size: every
+cell then appears once per chain, plus the fan-out copy. One input port
 fans out to one more instance of each such cell. Cells without inputs (ties) drive output
 ports. Physical cells (tap, fill, decap) are added by the
 flow (tapcell, filler_placement), not here.
@@ -56,12 +59,27 @@ def _outputs(s: CellSpec) -> list[str]:
     return [p.name for p in s.signal_pins if p.direction == "OUTPUT"]
 
 
+def strides(n: int, chains: int) -> list[int]:
+    """One step per chain through a list of n cells: the numbers below n that share no factor
+    with n (so a chain visits every cell once per pass), in turn."""
+    ok = [s for s in range(1, n) if math.gcd(s, n) == 1] or [1]
+    return [ok[c % len(ok)] for c in range(chains)]
+
+
+def chain_order(gates: list, c: int, stride: int) -> list:
+    """Chain c's order: start at cell c, then every `stride`-th cell (mod the list)."""
+    n = len(gates)
+    return [gates[(c + k * stride) % n] for k in range(n)]
+
+
 def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, passes: int = 1,
-                  min_copies: int = 2, fanout: bool = True, top: str = TOP) -> Netlist:
+                  min_copies: int = 2, fanout: bool = True, top: str = TOP,
+                  max_gates: int | None = None) -> Netlist:
     """Chains of the cells with inputs, a fan-out net into one more of each, ties on
     output ports.
 
-    Each chain passes `passes` times through the cell list, more if needed for every cell
+    Each chain passes `passes` times through the cell list, fewer if `chains x passes x
+    cells` would exceed `max_gates` (never fewer than one), more if needed for every cell
     with inputs to appear at least `min_copies` times; a multi-input cell takes its extra
     inputs from earlier nets of the same chain (or the chain's input port).
     """
@@ -74,12 +92,14 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
     inputs: list[str] = []
     outputs: list[str] = []
     if gates:
+        if max_gates is not None:
+            passes = max(1, min(passes, max_gates // (chains * len(gates))))
         passes = max(passes, math.ceil(min_copies / chains))
-        for c in range(chains):
+        for c, stride in enumerate(strides(len(gates), chains)):
             port = f"in{c}"
             inputs.append(port)
             history = [port]
-            order = gates[c % len(gates):] + gates[:c % len(gates)]
+            order = chain_order(gates, c, stride)
             for p in range(passes):
                 for k, s in enumerate(order):
                     ins = _inputs(s)

@@ -43,8 +43,11 @@ SCHEMATICS = ROOT / "schematics"
 ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 # the full block and the small one the planted-fault tests route: netlist shape and the
 # floorplan utilisation of the logic cells (the taps come on top: in a core of 3 rows
-# they take a larger share, so the small block is floorplanned looser)
-SIZES = {"full": {"chains": 12, "passes": 4, "min_copies": 2}, "small": {"chains": 1, "passes": 1, "min_copies": 1}}
+# they take a larger share, so the small block is floorplanned looser). The full block keeps
+# to about 800 chained cells whatever the library size: 4 passes of 12 chains with 16 logic
+# cells, one pass (each cell 12 times plus its fan-out copy) from 34 logic cells on.
+SIZES = {"full": {"chains": 12, "passes": 4, "min_copies": 2, "max_gates": 800},
+         "small": {"chains": 1, "passes": 1, "min_copies": 1}}
 UTIL_PCT = {"full": 65, "small": 45}
 
 

@@ -1,10 +1,13 @@
-"""ngspice benches: one deck, one ngspice session per cell and corner.
+"""ngspice benches: per cell and corner, one ngspice session per timing arc, one for
+leakage and one for the functional check.
 
 A deck holds many copies of the cell side by side, each with its own supply source, so
-that one transient measures a whole table: for every timing arc, one copy per (input
+that one transient measures a whole table: for one timing arc, one copy per (input
 slew, output load) point, driven by an input that rises and then falls. Measurement
 procedures are kept in a registry in the manner of CharLib: each writes its part of the
-deck and reads its results back.
+deck and reads its results back. Splitting a cell's work into sessions lets a pool spread
+it over cores (longest first), and keeps each transient as short as its own procedure
+needs: the functional walk of a 3-input cell is 16.7 ns long, the arcs need 10.2 ns.
 
   arcs      cell_rise/fall, rise/fall_transition, internal energy, input charge
   leakage   supply current in every input state
@@ -29,6 +32,32 @@ FN_PERIOD_NS = 2.0   # functional check: one input vector per period
 FN_EDGE_NS = 0.05
 FN_LOAD_PF = 0.005
 SLEW_LO, SLEW_HI = 0.2, 0.8      # Liberty slew thresholds (fraction of VDD)
+TAIL_NS = 2 * HOLD_NS            # a session's second try: the transient this much longer
+
+
+@dataclass(frozen=True)
+class Stepping:
+    """How ngspice picks its time steps: `.tran 2p <stop> 0 <max_step_ps>p` and the truncation
+    error tolerances (None: ngspice's defaults)."""
+    max_step_ps: float
+    chgtol: float | None = None
+    trtol: float | None = None
+
+    def options(self) -> str:
+        return "".join(f" {k}={v:g}" for k, v in (("chgtol", self.chgtol), ("trtol", self.trtol)) if v is not None)
+
+
+# The tables: steps chosen by the local truncation error. ngspice's default charge tolerance
+# (1e-14 C) is larger than the charge these femtofarad nodes move, which turns that control
+# off; the step then sits at its cap and the former bench capped it at 2 ps everywhere (5100
+# steps for 10.2 ns, nearly all of them on settled copies). With chgtol 1e-19 C and trtol 0.5
+# the steps shrink on every edge and grow to 50 ps between them: against a 1 ps fixed-step
+# reference it is as close as the 2 ps bench (largest delay difference 0.2 %, slew 0.4 %, on
+# nand2_1 tt, inv_1 ff, buf_4 tt and nor3_1_hvt ss), at a fraction of the steps.
+ADAPTIVE = Stepping(50.0, 1e-19, 0.5)
+# the former fixed 2 ps step: the re-simulation (stage 6) uses it, an independent check of
+# the tables the adaptive steps gave
+FIXED_2PS = Stepping(2.0)
 
 
 @dataclass(frozen=True)
@@ -119,15 +148,26 @@ class ArcProcedure:
     """Delay, transition, energy and input charge over a slew x load grid, per arc."""
     name = "arcs"
 
-    def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF):
+    def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF, arc_index: int | None = None):
         self.slews, self.loads = tuple(slews_ns), tuple(loads_pf)
+        self.arc_index = arc_index      # one arc of the cell, or all of them
+
+    def _arcs(self, cell: CellModel) -> list[tuple[int, Arc]]:
+        """(index in cell.arcs, arc): the index names the deck's tags whichever session runs it."""
+        return [(i, a) for i, a in enumerate(cell.arcs) if self.arc_index in (None, i)]
+
+    def copies(self, cell: CellModel) -> int:
+        return len(self._arcs(cell)) * len(self.slews) * len(self.loads)
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return T1_NS + 2 * HOLD_NS
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         out = []
         vh = corner.vdd / 2
         lo, hi = SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
         t1, t2 = T1_NS, T1_NS + HOLD_NS
-        for ai, arc in enumerate(cell.arcs):
+        for ai, arc in self._arcs(cell):
             for si, s in enumerate(self.slews):
                 ramp = s / (SLEW_HI - SLEW_LO)
                 for li, c in enumerate(self.loads):
@@ -156,7 +196,7 @@ class ArcProcedure:
     def collect(self, cell: CellModel, corner: Corner, m: dict[str, float]) -> list[ArcResult]:
         res = []
         v = corner.vdd
-        for ai, arc in enumerate(cell.arcs):
+        for ai, arc in self._arcs(cell):
             r = ArcResult(arc, self.slews, self.loads)
             for si in range(len(self.slews)):
                 rows = {k: [] for k in ("dr", "df", "tr", "tf", "er", "ef")}
@@ -192,6 +232,12 @@ class ArcProcedure:
 class LeakageProcedure:
     name = "leakage"
 
+    def copies(self, cell: CellModel) -> int:
+        return 2 ** len(cell.inputs)
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return T1_NS + 2 * HOLD_NS
+
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         out = []
         t_end = T1_NS + 2 * HOLD_NS
@@ -215,6 +261,12 @@ class LeakageProcedure:
 
 class FunctionProcedure:
     name = "function"
+
+    def copies(self, cell: CellModel) -> int:
+        return 1
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return (2 ** len(cell.inputs)) * FN_PERIOD_NS + T1_NS + 0.5
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         tag = "fn"
@@ -250,35 +302,40 @@ class FunctionProcedure:
 PROCEDURES = {p.name: p for p in (ArcProcedure, LeakageProcedure, FunctionProcedure)}
 
 
-def stop_ns(cell: CellModel) -> float:
-    return max(T1_NS + 2 * HOLD_NS, (2 ** len(cell.inputs)) * FN_PERIOD_NS + T1_NS + 0.5)
+def stop_ns(cell: CellModel, procs: list) -> float:
+    return max(p.stop_ns(cell) for p in procs)
 
 
-def deck(cell: CellModel, corner: Corner, fet_lib: Path, procs: list) -> str:
+def deck(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, tail_ns: float = 0.0,
+         stepping: Stepping = ADAPTIVE) -> str:
     lines = [f"* {cell.name} at {corner.name}: {', '.join(p.name for p in procs)}",
              f".lib {fet_lib} {corner.models}",
              f".include {cell.netlist}",
              f".param vdd={corner.vdd}",
              f".temp {corner.temp_c}",
-             ".options noacct"]
+             ".options noacct" + stepping.options()]
     for p in procs:
         lines += p.deck(cell, corner)
-    lines += [f".tran 2p {_ps(stop_ns(cell))}", ".end", ""]
+    lines += [f".tran 2p {_ps(stop_ns(cell, procs) + tail_ns)} 0 {stepping.max_step_ps:g}p", ".end", ""]
     return "\n".join(lines)
 
 
 _MEAS = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
 
 
-def simulate(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, workdir: Path) -> dict[str, float]:
-    """Run the deck in one ngspice session; return every measurement by name."""
-    stem = f"{cell.name}_{corner.name}_{'_'.join(p.name for p in procs)}"
+def simulate(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, workdir: Path,
+             label: str | None = None, tail_ns: float = 0.0, stepping: Stepping = ADAPTIVE) -> dict[str, float]:
+    """Run the deck in one ngspice session (its transient `tail_ns` longer than the
+    procedures ask); return every measurement by name."""
+    stem = f"{cell.name}_{corner.name}_{label or '_'.join(p.name for p in procs)}"
+    if tail_ns:
+        stem += f"_tail{tail_ns:g}ns"
     # a folder per session: ngspice reads .spiceinit from its working folder, and a file
     # shared by parallel sessions can be read half-written
     workdir = (Path(workdir) / stem).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{stem}.sp"
-    sp.write_text(deck(cell, corner, fet_lib, procs))
+    sp.write_text(deck(cell, corner, fet_lib, procs, tail_ns, stepping))
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     p = subprocess.run([executable("ngspice"), "-b", str(sp)], capture_output=True, text=True,
                        cwd=workdir, env=kit().env(), timeout=1800)
@@ -289,14 +346,67 @@ def simulate(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, workdi
     return {k.lower(): float(v) for k, v in _MEAS.findall(p.stdout)}
 
 
-def characterize(cell: CellModel, corner: Corner, fet_lib: Path, workdir: Path,
-                 slews_ns=SLEWS_NS, loads_pf=LOADS_PF, with_function: bool = True) -> CellResult:
-    procs = [ArcProcedure(slews_ns, loads_pf), LeakageProcedure()]
+@dataclass(frozen=True)
+class Session:
+    """One ngspice run of one cell at one corner: its procedures, and a label naming its folder."""
+    cell: CellModel
+    corner: Corner
+    label: str
+    procs: tuple
+    stepping: Stepping = ADAPTIVE
+
+    def cost(self) -> float:
+        """Relative run time, to start the longest sessions first: copies x transient length x
+        netlist size (a cell's R+C netlist lines stand for its nodes and elements)."""
+        size = len(self.cell.netlist.read_text().splitlines()) if self.cell.netlist.is_file() else 1
+        return sum(p.copies(self.cell) for p in self.procs) * stop_ns(self.cell, self.procs) * size
+
+    def run(self, fet_lib: Path, workdir: Path) -> dict[str, float]:
+        """The session's measurements. If an output has not finished its last transition when
+        the transient ends (a weak cell into 0.1 pF at ss rises for ~5 ns after the second
+        edge), the session runs once more with the transient TAIL_NS longer; the deck is
+        otherwise the same, and an output that still never crosses stops the run as before."""
+        m = simulate(self.cell, self.corner, fet_lib, list(self.procs), workdir, self.label, 0.0, self.stepping)
+        if self.complete(m):
+            return m
+        return simulate(self.cell, self.corner, fet_lib, list(self.procs), workdir, self.label, TAIL_NS, self.stepping)
+
+    def complete(self, m: dict[str, float]) -> bool:
+        try:
+            for p in self.procs:
+                p.collect(self.cell, self.corner, m)
+        except CharacterizationError:
+            return False
+        return True
+
+
+def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_PF,
+             with_function: bool = True, stepping: Stepping = ADAPTIVE) -> list[Session]:
+    """A cell's work at one corner: a session per timing arc, one for leakage, one for the
+    functional check. The split depends only on the cell, never on the number of workers,
+    so the results are the same whatever the parallelism."""
+    out = [Session(cell, corner, f"arc{i}", (ArcProcedure(slews_ns, loads_pf, i),), stepping)
+           for i in range(len(cell.arcs))]
+    out.append(Session(cell, corner, "leakage", (LeakageProcedure(),), stepping))
     if with_function and cell.outputs:
-        procs.append(FunctionProcedure())
-    m = simulate(cell, corner, fet_lib, procs, workdir)
-    arcs = procs[0].collect(cell, corner, m)
-    leak = procs[1].collect(cell, corner, m)
-    fn = procs[2].collect(cell, corner, m) if len(procs) > 2 else []
+        out.append(Session(cell, corner, "function", (FunctionProcedure(),), stepping))
+    return out
+
+
+def collect(cell: CellModel, corner: Corner, done: list[tuple[Session, dict[str, float]]]) -> CellResult:
+    """One CellResult from the measurements of a cell's sessions (arcs in the cell's order)."""
+    arcs, leak, fn = [], [], []
+    for s, m in done:
+        for p in s.procs:
+            got = p.collect(cell, corner, m)
+            {"arcs": arcs, "leakage": leak, "function": fn}[p.name].extend(got)
     return CellResult(cell.name, corner.name, arcs, leak, fn)
 
+
+def characterize(cell: CellModel, corner: Corner, fet_lib: Path, workdir: Path,
+                 slews_ns=SLEWS_NS, loads_pf=LOADS_PF, with_function: bool = True,
+                 stepping: Stepping = ADAPTIVE) -> CellResult:
+    """Every session of one cell at one corner, one after the other (collect raises, naming
+    the arc, if a session's second try still misses a measurement)."""
+    todo = sessions(cell, corner, slews_ns, loads_pf, with_function, stepping)
+    return collect(cell, corner, [(s, s.run(fet_lib, workdir)) for s in todo])

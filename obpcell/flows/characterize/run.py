@@ -2,8 +2,9 @@
 
   1. the R+C netlists that the row-cell sign-off extracted (`make cells` runs first), the
      cell widths from the same GDS, a FET-only model library
-  2. one ngspice session per cell and corner (cells in parallel): the 7x7 tables,
-     leakage in every state, and every input vector for the functional check
+  2. per cell and corner, one ngspice session per timing arc (its 7x7 tables), one for
+     leakage in every state, one walking every input vector for the functional check; all
+     sessions of all cells in one pool, longest first
   3. the functional check: every output level at every input vector and corner against the
      cell's Verilog model, simulated by one Icarus run over all cells (full-swing outputs)
   4. one Liberty file per corner, written only when every cell succeeded
@@ -13,6 +14,7 @@
   7. the comparison with sky130_fd_sc_hd inv_1, inv_2, buf_2, buf_4 from the same benches
 
     python -m obpcell.flows.characterize build [--jobs N]
+    python -m obpcell.flows.characterize build --cell obpcell__nand3_1 [--cell ...] [--corner tt_025C_1v80]
 """
 from __future__ import annotations
 
@@ -35,8 +37,8 @@ from obpcell.checks.kitxor import kit_paths, kit_widths
 from obpcell.rules import layer
 from obpcell.signoff import sta
 from obpcell.template import RowTemplate
-from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEWS_NS, CellModel, CellResult, CharacterizationError,
-                                              characterize)
+from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel, CellResult,
+                                              CharacterizationError, collect, sessions)
 from obpcell.flows.characterize import verilog_model
 from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, table, write_liberty
 from obpcell.flows.characterize.models import write_fet_lib
@@ -95,11 +97,33 @@ def footprint(spec: CellSpec) -> str:
 
 def simulate_all(models: list[CellModel], corners: list[str], fet_lib: Path, work: Path, jobs: int,
                  **grid) -> dict[tuple[str, str], CellResult]:
-    """Stage 2: every (cell, corner) in its own ngspice session, in parallel."""
+    """Stage 2: every session of every (cell, corner) in its own ngspice, in parallel, the
+    longest first so that no long session starts last; the per-session wall times go to
+    `work/sessions.json`."""
+    plan = {(m.name, c): (m, sessions(m, CORNERS[c], **grid)) for m in models for c in corners}
+    todo = sorted(((k, i) for k, (_, ss) in plan.items() for i in range(len(ss))),
+                  key=lambda ki: (-plan[ki[0]][1][ki[1]].cost(), ki))
+    times: dict[str, float] = {}
+
+    def one(key, i):
+        s = plan[key][1][i]
+        t = time.perf_counter()
+        m = s.run(fet_lib, work / s.corner.name)
+        times[f"{s.cell.name}/{s.corner.name}/{s.label}"] = round(time.perf_counter() - t, 2)
+        return m
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {(m.name, c): pool.submit(characterize, m, CORNERS[c], fet_lib, work / c, **grid)
-                for m in models for c in corners}
-        return {k: f.result() for k, f in futs.items()}
+        futs = {ki: pool.submit(one, *ki) for ki in todo}
+        try:
+            got = {ki: futs[ki].result() for ki in todo}
+        except BaseException:
+            for f in futs.values():       # a failed session stops the run: start no more
+                f.cancel()
+            raise
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
+    return {(n, c): collect(m, CORNERS[c], [(s, got[((n, c), i)]) for i, s in enumerate(ss)])
+            for (n, c), (m, ss) in plan.items()}
 
 
 def model_ports(models: list[CellModel]) -> list[verilog_model.Ports]:
@@ -186,11 +210,12 @@ def resim_compare(lib_text: str, cell: str, out: str, pin: str, slew: float, loa
 
 
 def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
-    """Stage 6."""
+    """Stage 6, with the fixed 2 ps step of the former bench: a check of the tables that does not
+    rest on the adaptive steps they were simulated with."""
     slew, load = off_grid_point()
     timed = [m for m in models if m.arcs]
     res = simulate_all(timed, list(lib_paths), fet_lib, work / "resim", jobs,
-                       slews_ns=(slew,), loads_pf=(load,), with_function=False)
+                       slews_ns=(slew,), loads_pf=(load,), with_function=False, stepping=FIXED_2PS)
     out = []
     for (name, c), r in sorted(res.items()):
         a = r.arcs[0]
@@ -308,14 +333,15 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
 
     verilog = build / "cells" / "views" / "obpcell.v"
-    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice each, {jobs} in parallel; "
-        f"function check against {verilog}")
+    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice per arc, leakage and function "
+        f"check, {jobs} in parallel, longest first; function check against {verilog}")
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
                                             work / "lib", jobs, verilog=verilog)
     n_levels = sum(len(r.functional) for r in results.values())
     log(f"  function check: {n_levels} output levels (every input vector, every corner) match the Verilog "
         f"model of {len(model_ports(list(models.values())))} cells")
-    log(f"  wrote {', '.join(str(p) for p in libs.values())} ({time.perf_counter() - t0:.1f} s)")
+    log(f"  wrote {', '.join(str(p) for p in libs.values())} ({time.perf_counter() - t0:.1f} s); "
+        f"longest sessions: {longest_sessions(work / 'sim')}")
 
     log("stage 5: OpenSTA")
     sta_out = sta_check(libs, [CELLS[n] for n in names], work / "sta")
@@ -323,8 +349,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     log("stage 6: re-simulation at an off-grid point")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
     for r in resim:
-        log(f"  {r.cell:18s} {r.corner} {r.arc}: " + ", ".join(
-            f"{k} {r.simulated[k] * 1e3:.1f}/{r.table[k] * 1e3:.1f} ps" for k in RESIM_TABLES) + (" ok" if r.ok else " FAIL"))
+        log_resim(r)
 
     log("stage 7: comparison with sky130_fd_sc_hd")
     comp = compare_with_kit(models, widths, fet_lib, work, jobs)
@@ -333,11 +358,59 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
               "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
               "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
               "function_verilog": str(verilog),
-              "functional": {f"{n}/{c}": [[v, o, expected_level(expected, models[n], v, o), got]
-                                          for v, o, got in r.functional]
-                             for (n, c), r in results.items()}}
+              "functional": functional_rows(models, results, expected)}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
+    return report
+
+
+def log_resim(r: Resim) -> None:
+    log(f"  {r.cell:18s} {r.corner} {r.arc}: " + ", ".join(
+        f"{k} {r.simulated[k] * 1e3:.1f}/{r.table[k] * 1e3:.1f} ps" for k in RESIM_TABLES) + (" ok" if r.ok else " FAIL"))
+
+
+def longest_sessions(work: Path, n: int = 3) -> str:
+    times = json.loads((work / "sessions.json").read_text())
+    return ", ".join(f"{k} {v:.0f} s" for k, v in list(times.items())[:n])
+
+
+def functional_rows(models: dict[str, CellModel], results: dict, expected: dict) -> dict:
+    return {f"{n}/{c}": [[v, o, expected_level(expected, models[n], v, o), got] for v, o, got in r.functional]
+            for (n, c), r in results.items()}
+
+
+PARTIAL = "partial"
+
+
+def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | None = None) -> dict:
+    """A developer's run of some cells: their sessions, the function check, a Liberty of just
+    these cells and the re-simulation against it, all under build/char/partial/ (its own
+    sim folders, lib/ and report.json), never in build/char/lib/ or build/reports/, so a
+    partial Liberty cannot reach `make liberty` or the tests. OpenSTA (a netlist of every cell)
+    and the kit comparison are left to the full run."""
+    unknown = [c for c in cells if c not in CELLS]
+    if unknown:
+        raise CharacterizationError(unknown[0], "-", f"not a library cell (known: {', '.join(CELLS)})")
+    t0 = time.perf_counter()
+    corners = corners or list(CORNERS)
+    work = build / "char" / PARTIAL
+    names = list(dict.fromkeys(cells))
+    nets, widths = signed_off_cells(build, names)
+    fet_lib = write_fet_lib(work / "fetlib")
+    models = {n: cell_model(CELLS[n], nets[n]) for n in names}
+    verilog = build / "cells" / "views" / "obpcell.v"
+    log(f"partial run of {', '.join(names)} at {', '.join(corners)} into {work}")
+    libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
+                                            work / "lib", jobs, verilog=verilog)
+    log(f"  wrote {', '.join(str(p) for p in libs.values())}; longest sessions: {longest_sessions(work / 'sim')}")
+    resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
+    for r in resim:
+        log_resim(r)
+    report = {"elapsed_s": round(time.perf_counter() - t0, 1), "cells": names, "corners": corners,
+              "libs": {c: str(p) for c, p in libs.items()}, "resim": [asdict(r) for r in resim],
+              "functional": functional_rows(models, results, expected)}
+    (work / "report.json").write_text(json.dumps(report, indent=1))
+    log(f"done in {report['elapsed_s']} s; report {work / 'report.json'}")
     return report
 
 
@@ -361,8 +434,18 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("build", type=Path)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--cell", action="append", default=[], metavar="NAME",
+                    help=f"only this cell (repeatable): a Liberty of these cells in <build>/char/{PARTIAL}/lib, "
+                         "no OpenSTA, no kit comparison, the committed and full-run files untouched")
+    ap.add_argument("--corner", action="append", default=[], choices=list(CORNERS),
+                    help="with --cell: only this corner (repeatable)")
     a = ap.parse_args(argv)
     try:
+        if a.cell:
+            rep = run_cells(a.build, a.jobs, a.cell, a.corner or None)
+            return 1 if any(not r["ok"] for r in rep["resim"]) else 0
+        if a.corner:
+            ap.error("--corner works only with --cell (the full run writes every corner)")
         report = run(a.build, a.jobs)
     except CharacterizationError as e:
         print(f"error: {e}", file=sys.stderr)
