@@ -1,9 +1,9 @@
-"""ngspice benches: per cell and corner, one ngspice session per timing arc, one for
+"""ngspice benches: per cell and corner, one ngspice session per timing arc and input slew, one for
 leakage and one for the functional check.
 
 A deck holds many copies of the cell side by side, each with its own supply source, so
 that one transient measures a whole table: for one timing arc, one copy per (input
-slew, output load) point, driven by an input that rises and then falls. Measurement
+slew, output load) point (one slew per session), driven by an input that rises and then falls. Measurement
 procedures are kept in a registry in the manner of CharLib: each writes its part of the
 deck and reads its results back. Splitting a cell's work into sessions lets a pool spread
 it over cores (longest first), and keeps each transient as short as its own procedure
@@ -148,16 +148,21 @@ class ArcProcedure:
     """Delay, transition, energy and input charge over a slew x load grid, per arc."""
     name = "arcs"
 
-    def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF, arc_index: int | None = None):
+    def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF, arc_index: int | None = None,
+                 slew_index: int | None = None):
         self.slews, self.loads = tuple(slews_ns), tuple(loads_pf)
         self.arc_index = arc_index      # one arc of the cell, or all of them
+        self.slew_index = slew_index    # one row of the grid, or all of them
 
     def _arcs(self, cell: CellModel) -> list[tuple[int, Arc]]:
         """(index in cell.arcs, arc): the index names the deck's tags whichever session runs it."""
         return [(i, a) for i, a in enumerate(cell.arcs) if self.arc_index in (None, i)]
 
+    def _slews(self) -> list[tuple[int, float]]:
+        return [(i, s) for i, s in enumerate(self.slews) if self.slew_index in (None, i)]
+
     def copies(self, cell: CellModel) -> int:
-        return len(self._arcs(cell)) * len(self.slews) * len(self.loads)
+        return len(self._arcs(cell)) * len(self._slews()) * len(self.loads)
 
     def stop_ns(self, cell: CellModel) -> float:
         return T1_NS + 2 * HOLD_NS
@@ -168,7 +173,7 @@ class ArcProcedure:
         lo, hi = SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
         t1, t2 = T1_NS, T1_NS + HOLD_NS
         for ai, arc in self._arcs(cell):
-            for si, s in enumerate(self.slews):
+            for si, s in self._slews():
                 ramp = s / (SLEW_HI - SLEW_LO)
                 for li, c in enumerate(self.loads):
                     tag = f"a{ai}s{si}l{li}"
@@ -198,7 +203,7 @@ class ArcProcedure:
         v = corner.vdd
         for ai, arc in self._arcs(cell):
             r = ArcResult(arc, self.slews, self.loads)
-            for si in range(len(self.slews)):
+            for si, _ in self._slews():
                 rows = {k: [] for k in ("dr", "df", "tr", "tf", "er", "ef")}
                 for li, c in enumerate(self.loads):
                     tag = f"a{ai}s{si}l{li}"
@@ -382,11 +387,14 @@ class Session:
 
 def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_PF,
              with_function: bool = True, stepping: Stepping = ADAPTIVE) -> list[Session]:
-    """A cell's work at one corner: a session per timing arc, one for leakage, one for the
-    functional check. The split depends only on the cell, never on the number of workers,
-    so the results are the same whatever the parallelism."""
-    out = [Session(cell, corner, f"arc{i}", (ArcProcedure(slews_ns, loads_pf, i),), stepping)
-           for i in range(len(cell.arcs))]
+    """A cell's work at one corner: a session per timing arc and input slew (one row of the
+    tables: the loads' copies), one for leakage, one for the functional check. With steps
+    that follow the edges, a deck holding only copies that switch together takes few steps:
+    nand2_1's A->Y at tt took 3.4 s of CPU in 7 row sessions, 8.3 s as one 49-copy deck, and
+    11 s as 49 one-copy decks. The split depends only on the cell, never on the number of
+    workers, so the results are the same whatever the parallelism."""
+    out = [Session(cell, corner, f"arc{i}s{j}", (ArcProcedure(slews_ns, loads_pf, i, j),), stepping)
+           for i in range(len(cell.arcs)) for j in range(len(slews_ns))]
     out.append(Session(cell, corner, "leakage", (LeakageProcedure(),), stepping))
     if with_function and cell.outputs:
         out.append(Session(cell, corner, "function", (FunctionProcedure(),), stepping))
@@ -394,12 +402,16 @@ def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_
 
 
 def collect(cell: CellModel, corner: Corner, done: list[tuple[Session, dict[str, float]]]) -> CellResult:
-    """One CellResult from the measurements of a cell's sessions (arcs in the cell's order)."""
-    arcs, leak, fn = [], [], []
-    for s, m in done:
-        for p in s.procs:
-            got = p.collect(cell, corner, m)
-            {"arcs": arcs, "leakage": leak, "function": fn}[p.name].extend(got)
+    """One CellResult from the measurements of a cell's sessions: their names are unique over
+    the cell (a{arc}s{slew}l{load}_..., lk.., fn..), so the union is read as one deck's."""
+    m: dict[str, float] = {}
+    for _, got in done:
+        m.update(got)
+    procs = {p.name: p for s, _ in done for p in s.procs}
+    grid = procs.get("arcs")
+    arcs = ArcProcedure(grid.slews, grid.loads).collect(cell, corner, m) if grid else []
+    leak = procs["leakage"].collect(cell, corner, m) if "leakage" in procs else []
+    fn = procs["function"].collect(cell, corner, m) if "function" in procs else []
     return CellResult(cell.name, corner.name, arcs, leak, fn)
 
 

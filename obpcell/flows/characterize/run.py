@@ -2,7 +2,7 @@
 
   1. the R+C netlists that the row-cell sign-off extracted (`make cells` runs first), the
      cell widths from the same GDS, a FET-only model library
-  2. per cell and corner, one ngspice session per timing arc (its 7x7 tables), one for
+  2. per cell and corner, one ngspice session per timing arc and slew (a row of its tables), one for
      leakage in every state, one walking every input vector for the functional check; all
      sessions of all cells in one pool, longest first
   3. the functional check: every output level at every input vector and corner against the
@@ -333,7 +333,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
 
     verilog = build / "cells" / "views" / "obpcell.v"
-    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice per arc, leakage and function "
+    log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice per arc and slew, leakage and function "
         f"check, {jobs} in parallel, longest first; function check against {verilog}")
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
                                             work / "lib", jobs, verilog=verilog)
