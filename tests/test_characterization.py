@@ -344,3 +344,28 @@ def test_comparison_geomean_rows(char_report):
     bad = md.replace(line, _RATIO.sub("(9.00x)", line, count=1))
     problems = geomean_row_problems(bad)
     assert len(problems) == 1 and problems[0].startswith("hvt column 0")
+
+
+def test_partial_run_of_one_cell_writes_only_its_own_folder(char_report):
+    """`--cell`: one cell's sessions and a Liberty of that cell alone under build/char/partial/;
+    the full run's Liberty files are left as they were."""
+    from obpcell.flows.characterize.run import PARTIAL, main
+    full = {c: Path(p).read_bytes() for c, p in char_report["libs"].items()}
+    assert main([str(ROOT / "build"), "--jobs", "2", "--cell", "obpcell__inv_1", "--corner", "tt_025C_1v80"]) == 0
+    part = ROOT / "build" / "char" / PARTIAL / "lib" / "obpcell__tt_025C_1v80.lib"
+    assert {c.args[0] for c in parse(part.read_text()).find("cell")} == {"obpcell__inv_1"}
+    assert {c: Path(p).read_bytes() for c, p in char_report["libs"].items()} == full
+    with pytest.raises(SystemExit):
+        main([str(ROOT / "build"), "--corner", "tt_025C_1v80"])      # --corner alone would be a partial Liberty
+    assert main([str(ROOT / "build"), "--cell", "obpcell__no_such_cell"]) == 1
+
+
+def test_sessions_split_a_cell_by_arc_and_slew_whatever_the_workers():
+    from obpcell.flows.characterize.bench import ADAPTIVE, FIXED_2PS, SLEWS_NS, deck, sessions
+    model = CellModel("obpcell__nand3_1", ("A", "B", "C"), ("Y",), {"Y": "!(A&B&C)"}, Path("-"), ("A", "B", "C", "Y"))
+    ss = sessions(model, CORNERS["tt_025C_1v80"])
+    assert [s.label for s in ss] == [f"arc{a}s{j}" for a in range(3) for j in range(len(SLEWS_NS))] + ["leakage", "function"]
+    text = deck(model, CORNERS["tt_025C_1v80"], Path("lib"), list(ss[0].procs))
+    assert text.count("\nVin_") == 7 and ".tran 2p 10200p 0 50p" in text and "chgtol=1e-19" in text
+    ref = deck(model, CORNERS["tt_025C_1v80"], Path("lib"), list(ss[0].procs), stepping=FIXED_2PS)
+    assert ".tran 2p 10200p 0 2p" in ref and "chgtol" not in ref and ADAPTIVE != FIXED_2PS
