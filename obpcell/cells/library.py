@@ -115,17 +115,28 @@ class Wiring:
     fed: tuple[str | None, ...]
 
 
-def wiring(spec: CellSpec) -> Wiring:
+def wiring(spec: CellSpec, moved: dict[str, int] | None = None) -> Wiring:
+    """Each input pin drawn in the first stage that uses it, or in the stage `moved` names."""
     ins = {p.name for p in spec.signal_pins if p.direction == "INPUT"}
     first: dict[str, int] = {}
     for i, s in enumerate(spec.stages):
         for net in stage_inputs(s):
             if net in ins:
                 first.setdefault(net, i)
+    first.update(moved or {})
     pins = tuple(frozenset(n for n, j in first.items() if j == i) for i in range(len(spec.stages)))
     fed = tuple(spec.stages[i - 1].out if i and spec.stages[i - 1].out in stage_inputs(s) else None
                 for i, s in enumerate(spec.stages))
     return Wiring(pins, fed)
+
+
+def wirings(spec: CellSpec) -> list[Wiring]:
+    """The default wiring first, then one input pin at a time moved to each later stage that
+    uses it: a pin column under the trunks of several nets can lose its router access tracks
+    where the same pin drawn in a stage fewer trunks cross keeps them (the full adder's CIN)."""
+    ins = [p.name for p in spec.signal_pins if p.direction == "INPUT"]
+    users = {n: [i for i, s in enumerate(spec.stages) if n in stage_inputs(s)] for n in ins}
+    return [wiring(spec)] + [wiring(spec, {n: i}) for n in ins for i in users[n][1:]]
 
 
 def _internal_names(s: StageSpec | LogicStageSpec, i: int, nets) -> dict[str, str]:
@@ -138,13 +149,25 @@ def _internal_names(s: StageSpec | LogicStageSpec, i: int, nets) -> dict[str, st
 
 
 def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
+    """The stages drawn with the first wiring (`wirings`) that fits; none: the default
+    wiring's CellFitError."""
+    first = None
+    for w in wirings(spec):
+        try:
+            return _build_wired(rt, t, spec, w)
+        except CellFitError as e:
+            first = first or e
+    raise first
+
+
+def _build_wired(rt: RuleTable, t: RowTemplate, spec: CellSpec, w: Wiring) -> tuple[Geometry, int]:
     """Stages left to right, every pin column on the pin grid of the first stage's (a later
-    stage with a pin is moved onto it, or an inverting stage with only an output pin is drawn
+    stage with a pin or an output pin is moved onto it, one with neither packs against its
+    left neighbour, or an inverting stage with only an output pin is drawn
     with its output column on it). A stage's output reaches the next stage's
     input on li1 through the gap between the devices (`_link`, `_logic_link`); every other
     stage-to-stage net (a shared input pin, an output that skips a stage, a link li1 cannot
     carry) is a met1 trunk (`obpcell.cells.route`)."""
-    w = wiring(spec)
     drawn = [_draw(rt, t, spec, s, i, w) for i, s in enumerate(spec.stages)]
     gap = max(rt.get(SPACE, l) for l in ("diff", "poly", "li1", "met1", "npc"))
     placed: list[StageGeom] = []
@@ -153,7 +176,7 @@ def build_stages(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometr
     for i, (s, sg) in enumerate(zip(spec.stages, drawn)):
         bb = sg.geom.bbox("diff", "poly", "li1", "met1", "npc")
         dx = x - bb.left
-        if placed and (isinstance(s, LogicStageSpec) or s.gate in w.pins[i]):
+        if placed and (isinstance(s, LogicStageSpec) and (w.pins[i] or s.out in outs) or s.gate in w.pins[i]):
             dx += -(sg.drain_x + dx - placed[0].drain_x) % t.site_w    # its columns on the first stage's grid
         elif placed and s.out in outs:   # its output column on the first stage's grid (bb.left stays)
             sg = draw_stage(rt, t, spec.name, s, out_pin=True, grid_x=placed[0].drain_x - dx)
@@ -506,6 +529,14 @@ MULTI = (
     _multi("ha_1", "AB", {"COUT": "A&B", "SUM": "(A&!B)|(!A&B)"},
            (L(("p", "A", "B"), 0.42, 0.65, out="n2"), L(("p", ("s", "A", "B"), "n2"), 0.65, 1.3, out="SUM"),
             L(("p", "SUM", "n2"), 0.65, 1.3, out="COUT"))),
+    # full adder: p = xor2(A, B) (nor2 + aoi21), g = nor2(p, n1) = A&B, COUT = !aoi21(p, CIN, g),
+    # SUM = xor2(p, CIN) (nor2 + aoi21); the SUM stages last, where fewer trunks cross CIN's pin;
+    # the nor2 pfets at 0.55 um leave B and CIN two access tracks in the hvt flavour
+    _multi("fa_1", ("A", "B", "CIN"), {"COUT": "(A&B)|(CIN&(A|B))", "SUM": "(A&!B&!CIN)|(!A&B&!CIN)|(!A&!B&CIN)|(A&B&CIN)"},
+           (L(("p", "A", "B"), 0.42, 0.55, out="n1"), L(("p", ("s", "A", "B"), "n1"), 0.42, 0.65, out="p"),
+            L(("p", "p", "n1"), 0.42, 0.65, out="g"), L(("p", ("s", "p", "CIN"), "g"), 0.42, 0.65, out="cb"),
+            StageSpec(0.65, 1.0, gate="cb", out="COUT"), L(("p", "p", "CIN"), 0.42, 0.55, out="n2"),
+            L(("p", ("s", "p", "CIN"), "n2"), 0.65, 1.3, out="SUM"))),
     # drive 2: a two-finger output inverter; xor2_2 inverts the xnor2 (the planner cannot give
     # aoi21 two fingers per input: no single-diffusion order)
     _multi("xor2_2", "AB", {"X": "(A&!B)|(!A&B)"},

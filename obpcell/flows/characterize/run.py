@@ -58,7 +58,7 @@ _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky
               **{f"obpcell__{c}": f"sky130_fd_sc_hd__{c}" for c in ("and2_1", "and3_1", "or2_1", "or3_1",
                                                                     "and2_2", "or2_2", "xor2_1", "xnor2_1",
                                                                     "mux2_1", "maj3_1", "ha_1", "xor2_2",
-                                                                    "mux2_2")}}
+                                                                    "mux2_2", "fa_1")}}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
