@@ -332,6 +332,41 @@ MMP2_0 pn_0_s2 SUM COUT VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
 MMP2_1 VPWR n2 pn_0_s2 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
 .ENDS obpcell__ha_1
 
+.SUBCKT obpcell__fa_1 A B CIN COUT SUM VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8 W=0.55u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8 W=0.55u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 p A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND n1 p VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 p B pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_2 pn_0_s1 A p VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP1_3 VPWR n1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN2_0 g p VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN2_1 VGND n1 g VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP2_0 pn_0_s2 p g VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP2_1 VPWR n1 pn_0_s2 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN3_0 nn0_0_s3 CIN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN3_2 cb p nn0_0_s3 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN3_3 VGND g cb VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP3_0 cb CIN pn_0_s3 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP3_2 pn_0_s3 p cb VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMP3_3 VPWR g pn_0_s3 VPB sky130_fd_pr__pfet_01v8 W=0.65u L=0.15u
+MMN4_0 COUT cb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP4_0 COUT cb VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u
+MMN5_0 n2 p VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN5_1 VGND CIN n2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP5_0 pn_0_s5 p n2 VPB sky130_fd_pr__pfet_01v8 W=0.55u L=0.15u
+MMP5_1 VPWR CIN pn_0_s5 VPB sky130_fd_pr__pfet_01v8 W=0.55u L=0.15u
+MMN6_0 nn0_0_s6 CIN VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN6_2 SUM p nn0_0_s6 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN6_3 VGND n2 SUM VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP6_0 SUM CIN pn_0_s6 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP6_2 pn_0_s6 p SUM VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+MMP6_3 VPWR n2 pn_0_s6 VPB sky130_fd_pr__pfet_01v8 W=1.3u L=0.15u
+.ENDS obpcell__fa_1
+
 .SUBCKT obpcell__xor2_2 A B X VGND VNB VPB VPWR
 MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 MMN0_1 VGND B nn_0 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
@@ -711,6 +746,41 @@ MMN2_1 VGND n2 COUT VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MMP2_0 pn_0_s2 SUM COUT VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
 MMP2_1 VPWR n2 pn_0_s2 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
 .ENDS obpcell__ha_1_hvt
+
+.SUBCKT obpcell__fa_1_hvt A B CIN COUT SUM VGND VNB VPB VPWR
+MMN0_0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN0_1 VGND B n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP0_0 pn_0 A n1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.55u L=0.15u
+MMP0_1 VPWR B pn_0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.55u L=0.15u
+MMN1_0 nn0_0_s1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_2 p A nn0_0_s1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN1_3 VGND n1 p VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP1_0 p B pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_2 pn_0_s1 A p VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP1_3 VPWR n1 pn_0_s1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN2_0 g p VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN2_1 VGND n1 g VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP2_0 pn_0_s2 p g VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP2_1 VPWR n1 pn_0_s2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN3_0 nn0_0_s3 CIN VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN3_2 cb p nn0_0_s3 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN3_3 VGND g cb VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP3_0 cb CIN pn_0_s3 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP3_2 pn_0_s3 p cb VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMP3_3 VPWR g pn_0_s3 VPB sky130_fd_pr__pfet_01v8_hvt W=0.65u L=0.15u
+MMN4_0 COUT cb VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP4_0 COUT cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1u L=0.15u
+MMN5_0 n2 p VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMN5_1 VGND CIN n2 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMP5_0 pn_0_s5 p n2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.55u L=0.15u
+MMP5_1 VPWR CIN pn_0_s5 VPB sky130_fd_pr__pfet_01v8_hvt W=0.55u L=0.15u
+MMN6_0 nn0_0_s6 CIN VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN6_2 SUM p nn0_0_s6 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMN6_3 VGND n2 SUM VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MMP6_0 SUM CIN pn_0_s6 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP6_2 pn_0_s6 p SUM VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+MMP6_3 VPWR n2 pn_0_s6 VPB sky130_fd_pr__pfet_01v8_hvt W=1.3u L=0.15u
+.ENDS obpcell__fa_1_hvt
 
 .SUBCKT obpcell__xor2_2_hvt A B X VGND VNB VPB VPWR
 MMN0_0 nn_0 A n1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

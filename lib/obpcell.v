@@ -546,6 +546,26 @@ module obpcell__ha_1 (A, B, COUT, SUM
     assign SUM = (A&~B)|(~A&B);
 endmodule
 
+module obpcell__fa_1 (A, B, CIN, COUT, SUM
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign COUT = (A&B)|(CIN&(A|B));
+    assign SUM = (A&~B&~CIN)|(~A&B&~CIN)|(~A&~B&CIN)|(A&B&CIN);
+endmodule
+
 module obpcell__xor2_2 (A, B, X
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -1174,6 +1194,26 @@ module obpcell__ha_1_hvt (A, B, COUT, SUM
 `endif
     assign COUT = A&B;
     assign SUM = (A&~B)|(~A&B);
+endmodule
+
+module obpcell__fa_1_hvt (A, B, CIN, COUT, SUM
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input B;
+    input CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    assign COUT = (A&B)|(CIN&(A|B));
+    assign SUM = (A&~B&~CIN)|(~A&B&~CIN)|(~A&~B&CIN)|(A&B&CIN);
 endmodule
 
 module obpcell__xor2_2_hvt (A, B, X
