@@ -128,7 +128,6 @@ def test_link_clash_check_catches_li1_too_close_to_the_band():
     g.add("li1", db.Box(x, band.top + sp - 5, x + band.height(), band.top + sp - 5 + band.height()), net="planted")
     assert "li.3" in lib._li_clash(rt, g, "n1", [band])
     # and a same-net notch: two n1 bars 5 nm closer than li.3
-    from obpcell.geometry import Geometry
     g2 = Geometry()
     w = band.height()
     bars = [db.Box(0, 0, 4 * sp, w), db.Box(0, w + sp - 5, 4 * sp, 2 * w + sp - 5)]
@@ -151,3 +150,35 @@ def test_off_grid_shape_stops_the_cell_with_layer_and_shape():
     with pytest.raises(CellFitError) as e:
         check_grid("obpcell__inv_1", g)
     assert e.value.cell == "obpcell__inv_1" and "met1" in e.value.reason and "off the 5 nm grid" in e.value.reason
+
+
+def test_pin_moved_to_a_later_stage_when_the_first_loses_its_access_tracks():
+    """fa_1 with CIN drawn in its first stage (the default wiring) leaves CIN one router access
+    track; `wirings` moves it to a later stage that uses it, where the cell fits."""
+    from obpcell.cells.library import _build_wired, wiring, wirings
+    s = CELLS["obpcell__fa_1"]
+    with pytest.raises(CellFitError) as e:
+        _build_wired(RuleTable(), RowTemplate(), s, wiring(s))
+    assert e.value.cell == "obpcell__fa_1" and "pin CIN 1 router access track" in e.value.reason
+    ws = wirings(s)
+    assert ws[0] == wiring(s) and len(ws) > 1
+    build_cell(RuleTable(), RowTemplate(), s)
+
+
+def test_backward_li1_link_falls_back_to_met1():
+    """A logic stage whose fed input's landing lies left of the previous stage's output (g =
+    nor2(n1, p) in fa_1) has no gap edge to run a li1 link along: the net goes on met1, no crash."""
+    from obpcell.cells.library import _row_li_edges
+    with pytest.raises(CellFitError) as e:
+        _row_li_edges(RuleTable(), RowTemplate(), "obpcell__x", "n1", _fa_stage_geom(), 10_000, 10_001)
+    assert e.value.cell == "obpcell__x" and "net n1" in e.value.reason
+    b = CELLS["obpcell__fa_1"]
+    st = list(b.stages)
+    st[2] = replace(st[2], pulldown=("p", "n1", "p"))
+    build_cell(RuleTable(), RowTemplate(), replace(b, stages=tuple(st)))
+
+
+def _fa_stage_geom():
+    from obpcell.cells.library import _draw, wiring
+    s = CELLS["obpcell__fa_1"]
+    return _draw(RuleTable(), RowTemplate(), s, s.stages[0], 0, wiring(s)).geom

@@ -267,7 +267,8 @@ def _link(rt: RuleTable, spec: CellSpec, i: int, placed: list[StageGeom]) -> lis
     return link
 
 
-def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: int) -> tuple[int, int]:
+def _row_li_edges(rt: RuleTable, t: RowTemplate, cell: str, net: str, g: Geometry, x_lo: int,
+                  x_hi: int) -> tuple[int, int]:
     """Top of the nfet row's li1 and bottom of the pfet row's li1 between x_lo and x_hi: the
     strips over the diffusions (everything in the gap keeps a li1 spacing inside the diffusion
     edges, so a strip is li1 that reaches within that of its row's diffusion)."""
@@ -276,8 +277,12 @@ def _row_li_edges(rt: RuleTable, t: RowTemplate, g: Geometry, x_lo: int, x_hi: i
     n_top = max(b.top for b in diff if b.top <= t.well_y)
     p_bot = min(b.bottom for b in diff if b.bottom >= t.well_y)
     li = [b for b in g.shapes.get("li1", []) if b.right > x_lo and b.left < x_hi]
-    return (max(b.top for b in li if b.top <= n_top + sp and b.bottom < n_top),
-            min(b.bottom for b in li if b.bottom >= p_bot - sp and b.top > p_bot))
+    n_li = [b.top for b in li if b.top <= n_top + sp and b.bottom < n_top]
+    p_li = [b.bottom for b in li if b.bottom >= p_bot - sp and b.top > p_bot]
+    if not n_li or not p_li:     # the link's x range runs backwards (its landing left of the output)
+        raise CellFitError(cell, f"net {net}: no {'nfet' if not n_li else 'pfet'} row li1 between x "
+                                 f"{x_lo / 1000:.3f} and {x_hi / 1000:.3f} um to run a li1 link along")
+    return max(n_li), min(p_li)
 
 
 def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
@@ -291,8 +296,8 @@ def _logic_link(rt: RuleTable, t: RowTemplate, spec: CellSpec, i: int,
     cur = placed[i]
     sp, w = rt.get(SPACE, "li1"), rt.get(WIDTH, "li1")
     x0, x1 = cur.out_li.left, nxt.gate_li.right
-    n_a, p_a = _row_li_edges(rt, t, cur.geom, x0, x1)
-    n_b, p_b = _row_li_edges(rt, t, nxt.geom, x0, x1 + sp)
+    n_a, p_a = _row_li_edges(rt, t, spec.name, s.out, cur.geom, x0, x1)
+    n_b, p_b = _row_li_edges(rt, t, spec.name, s.out, nxt.geom, x0, x1 + sp)
     plan = logic.chosen(rt, t, spec.name, s)[1]
     own = [r[-1] for _, r, _ in plan.jogs if r.startswith("gap-")]
     reasons = []
