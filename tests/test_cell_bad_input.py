@@ -118,6 +118,7 @@ def test_link_clash_check_catches_li1_too_close_to_the_band():
     # planted fault: a li1 square of another net 5 nm inside li.3 of the link band of and2_1
     import klayout.db as db
     from obpcell.cells import library as lib
+    from obpcell.geometry import Geometry
     from obpcell.rules import SPACE
     rt, t = RuleTable(), RowTemplate()
     g, _ = build_cell(rt, t, CELLS["obpcell__and2_1"])
