@@ -4,7 +4,9 @@
 # tap every 28 um per row, offset by 14 um in alternate rows; in a 26 um wide core it left
 # every other row without a tap.) obp_tap_columns places them in fixed columns,
 # every row, at most TAP_DISTANCE_UM apart (the kit's latch-up rule asks for a tap within
-# 15 um of every diffusion; 14 um columns keep each cell within 7 um).
+# 15 um of every diffusion; columns 28 um apart keep every point within 13.6 um of a tap's
+# edge, and leave 27 um between them for the widest cell, fa_1 at 14.7 um; Magic's LU rules
+# check the merged block).
 proc obp_tap_columns {master_name distance_um} {
   set block  [ord::get_db_block]
   set db     [ord::get_db]
@@ -39,4 +41,4 @@ proc obp_tap_columns {master_name distance_um} {
   puts "obp_tap_columns: $n taps of $master_name in [llength $xs] columns x [llength $rows] rows"
 }
 
-obp_tap_columns $::env(TAP_CELL_NAME) [expr {[info exists ::env(TAP_DISTANCE_UM)] ? $::env(TAP_DISTANCE_UM) : 14}]
+obp_tap_columns $::env(TAP_CELL_NAME) [expr {[info exists ::env(TAP_DISTANCE_UM)] ? $::env(TAP_DISTANCE_UM) : 28}]
