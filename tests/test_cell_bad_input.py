@@ -183,3 +183,23 @@ def _fa_stage_geom():
     from obpcell.cells.library import _draw, wiring
     s = CELLS["obpcell__fa_1"]
     return _draw(RuleTable(), RowTemplate(), s, s.stages[0], 0, wiring(s)).geom
+
+
+def test_given_gate_order_is_kept_or_refused_when_it_has_no_euler_path():
+    # aoi21's pull-up is (A1|A2) in series with B1: with B1 between A1 and A2 the pfets are
+    # not one diffusion; A2, A1, B1 (with a spacer) is the order the planner draws
+    from obpcell.cells import logic
+    from obpcell.cells.logic import LogicStageSpec
+    base = CELLS["obpcell__aoi21_1"]
+    st = base.stages[0]
+    good = replace(st, order=("A2", "A1", "B1"))
+    lay, _, _ = logic.chosen(RuleTable(), RowTemplate(), "obpcell__aoi21_g", good)
+    assert [g for g in lay.order if g is not None] == ["A2", "A1", "B1"]
+    for order, words in ((("A1", "B1", "A2"), ("given gate order A1, B1, A2", "no Euler path")),
+                         (("A1", "B1"), ("not an order of its inputs",))):
+        s = replace(base, name="obpcell__aoi21_x", stages=(replace(st, order=order),))
+        with pytest.raises(CellFitError) as e:
+            build_cell(RuleTable(), RowTemplate(), s)
+        assert e.value.cell == "obpcell__aoi21_x"
+        for w in words:
+            assert w in e.value.reason

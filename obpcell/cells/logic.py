@@ -54,6 +54,7 @@ class LogicStageSpec:
     out: str = "Y"
     hvt: bool = False
     fingers: int = 1                # parallel transistors per input and row, side by side
+    order: tuple[str, ...] | None = None   # the gate order, left to right, where the designer knows better
 
     @property
     def gate(self) -> str:          # the first input: where a wire from a previous stage would land
@@ -161,9 +162,16 @@ def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tup
     ins = inputs(s.pulldown)
     if len(set(ins)) != len(ins):
         raise CellFitError(cell, f"stage {s.pulldown}: each input may appear once in the expression")
+    if s.order is not None and sorted(s.order) != sorted(ins):
+        raise CellFitError(cell, f"stage {s.pulldown}: the given gate order {', '.join(s.order)} is not an order "
+                                 f"of its inputs {', '.join(ins)}")
     try:
-        return _candidates(s.pulldown, s.out, s.fingers, spacers)
+        return _candidates(s.pulldown, s.out, s.fingers, spacers, s.order)
     except _NoOrder:
+        if s.order is not None:
+            raise CellFitError(cell, f"stage {s.pulldown}: the given gate order {', '.join(s.order)} has no Euler "
+                                     f"path: the nfets or the pfets in that order are not one diffusion with "
+                                     f"the internal nodes on one outer li1 band per row") from None
         raise CellFitError(cell, f"stage {s.pulldown}: no gate order lays the nfets and the pfets out as one "
                                  f"diffusion each with the internal nodes on one outer li1 band per row, the "
                                  f"output on one li1 column and a free pin column beside every gate") from None
@@ -174,12 +182,16 @@ class _NoOrder(Exception):
 
 
 @functools.lru_cache(maxsize=None)
-def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int) -> list[tuple[tuple, Layout, Plan]]:
-    """The topology alone decides the candidates (not the widths or the flavour)."""
+def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int,
+                given: tuple[str, ...] | None = None) -> list[tuple[tuple, Layout, Plan]]:
+    """The topology alone decides the candidates (not the widths or the flavour); `given`
+    keeps only the orders that take the gates in that order."""
     n_edges = [e for e in network_edges(pulldown, out_net, "VGND", "nn") for _ in range(fingers)]
     p_edges = [e for e in network_edges(dual(pulldown), out_net, "VPWR", "pn") for _ in range(fingers)]
     out = []
     for order in gate_orders(inputs(pulldown), fingers, spacers):
+        if given is not None and tuple(dict.fromkeys(g for g in order if g is not None)) != tuple(given):
+            continue
         for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
             lay = Layout(order, tuple(n), tuple(p), out_net)
             if not (bands_fit(lay.bands("n")) and bands_fit(lay.bands("p"))):
