@@ -159,11 +159,16 @@ def test_resimulation_catches_a_halved_delay_table(char_report):
 
 
 def test_comparison_report(char_report):
+    from obpcell.flows.characterize.run import _KIT_TWINS
     rows = char_report["comparison"]
-    kit = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4",
-           "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"]
+    # every cell of issue 8's logic set beside its kit twin, in both flavours
+    issue_set = ("inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 clkbuf_4 nand2_1 nand3_1 nor2_1 nor3_1 and2_1 and3_1 "
+                 "or2_1 or3_1 xor2_1 xnor2_1 mux2_1 maj3_1 nand2_2 nor2_2 and2_2 or2_2 xor2_2 mux2_2 ha_1 fa_1").split()
+    kit_names = {"aoi21_1": "a21oi_1", "oai21_1": "o21ai_1", "aoi22_1": "a22oi_1", "oai22_1": "o22ai_1"}
+    for c in issue_set + list(kit_names):
+        assert _KIT_TWINS.get(f"obpcell__{c}") == f"sky130_fd_sc_hd__{kit_names.get(c, c)}", c
     assert [(r["ours_name"], r["kit_name"]) for r in rows] == \
-        [(f"obpcell__{k.split('__')[1]}{fl}", k) for fl in ("", "_hvt") for k in kit]
+        [(o + fl, k) for fl in ("", "_hvt") for o, k in _KIT_TWINS.items()]
     for r in rows:
         for who in ("ours", "kit"):
             assert all(r[who][k] > 0 for k in ("area_um2", "delay_rise_ps", "delay_fall_ps", "energy_fj"))

@@ -51,6 +51,7 @@ RESIM_TOLERANCE = 0.10
 _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
               "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4",
               "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1",
+              "obpcell__nand3_1": "sky130_fd_sc_hd__nand3_1", "obpcell__nor3_1": "sky130_fd_sc_hd__nor3_1",
               "obpcell__nand2_2": "sky130_fd_sc_hd__nand2_2", "obpcell__nor2_2": "sky130_fd_sc_hd__nor2_2",
               "obpcell__aoi21_1": "sky130_fd_sc_hd__a21oi_1", "obpcell__oai21_1": "sky130_fd_sc_hd__o21ai_1",
               "obpcell__aoi22_1": "sky130_fd_sc_hd__a22oi_1", "obpcell__oai22_1": "sky130_fd_sc_hd__o22ai_1",

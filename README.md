@@ -41,12 +41,12 @@ The contact-redundancy report on any layout:
 |---|---|
 | `obpcell/rules.py`, `geometry.py`, `template.py` | the core: the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened); geometry: layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell; the row template (below) |
 | `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default), `chain.py` (`diff_chain`: gates on a given pitch along one diffusion, each S/D node bare, on li1 or on li1+met1, as many licons as fit); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
-| `obpcell/cells/` | row cells: `row.py` (frame, abutment clearances, fit errors), `stage.py` (an n/p stage with a shared gate built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell), `library.py` (one `CellSpec` per cell and its builder), `contexts.py` (the DRC contexts); each CMOS cell also in its `_hvt` flavour |
+| `obpcell/cells/` | row cells: `row.py` (frame, per-layer abutment clearances, fit errors), `stage.py` (an inverting n/p stage of any number of fingers built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell: Euler order, outer bands, fingers, spacers), `route.py` (met1 trunks for nets between stages, track search), `library.py` (one `CellSpec` per cell: a list of stages with named nets, and its builder), `contexts.py` (the DRC contexts, the array by edge kinds); each CMOS cell also in its `_hvt` flavour |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
 | `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
 | `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
 | `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
-| `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function), `boolean.py` (functions and arcs), `liberty.py` (writer, reader, interpolation), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
+| `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function; sessions per arc and input slew; adaptive time steps), `boolean.py` (functions and arcs, both senses of a binate input), `liberty.py` (writer, reader, interpolation; non_unate groups), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
 | `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
@@ -84,12 +84,19 @@ square, a 0.29 x 0.23 um met1 pad) at an access point. So every obpcell pin is d
   on grid because the row height and the cell width are whole numbers of pitches.
 - **Outputs: the n and p drains are joined on li1**, one column from the nfet drain to the pfet drain
   through the gap between the devices; no met1 strap lies over a drain (the FET PCell's `drain_metal=False`).
-- **Inputs: the gate is contacted in the gap, one pin pitch left of the drain column**, with two poly
-  licons (stacked when the gap allows, else side by side away from the drain), and its li1 column runs over
-  every met1 track of the gap. A second stage's gate is reached on li1 from the first stage's drain column
-  through the gap; internal nets never use met1.
-- **The only met1 a logic cell draws is its rails and the source straps** that join them, so the met1 pads
-  of the router's vias see nothing but those straps, which keep 0.18 um or more from a pad on a pin column.
+- **Inputs: the gate is contacted in the gap** with two poly licons (stacked when the gap allows, else
+  side by side), and the input's li1 column, on the grid, runs over every met1 track of the gap. In an
+  inverting stage the contact sits a li1 spacing left of the first drain column and the pin column as far
+  left as the cell edge allows; in a logic stage on the gate's finger or beside an end gate (below).
+  Multi-finger stages give every drain strip its own column, joined to the output pin column by a li1 bar
+  at the gate contact's height.
+- **Nets between stages run on li1 where they can** (the next stage's gate from a drain column, or a li1
+  band along one edge of the gap that the input pins it crosses stop short of), **and on met1 where they
+  cannot**: an input that reaches several stages (A and B of xor2, S of mux2), an output that skips a stage
+  (t1 of maj3), a link li1 cannot carry. Such a net is one horizontal met1 trunk on a met1 track of the gap
+  with an mcon on each terminal (`obpcell/cells/route.py`); the track search keeps met1.2, ct.2 and li.3
+  with the margin, and keeps at least two router access tracks free on every pin column. met2 is never
+  used (it is the power clocks' layer). Cells without such nets draw no met1 but rails and source straps.
 - **The LEF OBS tells the truth**: li1 that is not a pin, every mcon cut of the cell (the router's cuts must
   keep mcon spacing from them), and met1 that is not a rail.
 
@@ -97,8 +104,9 @@ Why this and not the alternatives (measured with OpenROAD's pin access on the co
 declared on li1 under its own met1 strap had no access point at all (DRT-0073 for every output); declaring
 the strap as a met1 pin routed, but let the router drop vias onto the cell's own mcons, which its LEF did
 not show. Joining drains on li1 costs no extra layer and frees met1 over the whole cell; keeping pins on
-the li1 grid costs area (inv_1 grew from 3 to 4 sites, the buffers from 6 to 8), which the netlist cells
-of the next issue recover with wider devices. Per-cell access-point counts are in the row-cell table.
+the li1 grid cost area at first (inv_1 grew from 3 to 4 sites, the buffers from 6 to 8); wider devices on
+the row's full height, the gate contact pulled to the drain and per-layer edge clearances brought inv_1
+back to 3 sites and the buffers to 6. Per-cell access-point counts are in the row-cell table.
 
 ## PCell sign-off
 
@@ -132,10 +140,19 @@ the test suite holds it under 2 s.
 
 | cell | what |
 |---|---|
-| `obpcell__inv_1`, `obpcell__inv_2` | inverter; nfet 0.65 / pfet 1.0 um per finger, 1 and 2 fingers |
-| `obpcell__buf_2`, `obpcell__buf_4` | buffer: a small inverter driving a two-finger inverter (0.65/1.0 and 1.0/1.2 um per finger) |
-| `obpcell__nand2_1`, `obpcell__nor2_1` | Y = !(A&B), !(A\|B): one logic stage; nfet 0.65 um, pfet 1.0 um (nand2) / 1.4 um (nor2, two in series) |
-| `obpcell__nand3_1`, `obpcell__nor3_1` | Y = !(A&B&C), !(A\|B\|C): one logic stage; nfet 0.65 um, pfet 1.0 um |
+| `obpcell__inv_1`, `_2`, `_4`, `_8` | inverter; 0.65/1.0 um (nfet/pfet per finger) x 1 and 2 fingers; the row's widest pair 0.965/1.465 um x 3 and 6 fingers |
+| `obpcell__buf_1`, `_2`, `_4`, `_8` | buffer: two inverting stages (0.42/0.65 -> 0.65/1.0; 0.42/0.65 -> 0.65/1.0 x2; 0.65/1.0 -> 1.0/1.315 x2; 0.965/1.465 x2 -> x6) |
+| `obpcell__clkbuf_4` | clock buffer, nfet/pfet 1/2.4 for equal rise and fall: 0.42/1.0 -> 0.61/1.465 x3 |
+| `obpcell__nand2_1`, `nor2_1`, `nand3_1`, `nor3_1` | one logic stage; nfet 0.65 um, pfet 1.0 um (nor2: 1.4 um, two in series) |
+| `obpcell__nand2_2`, `nor2_2` | one logic stage, two fingers per input (0.65/1.0 and 0.65/1.3 um) |
+| `obpcell__aoi21_1`, `oai21_1`, `aoi22_1`, `oai22_1` | one logic stage; nfet 0.65, pfet 1.3 um; the internal node that appears twice in a row joined by an outer li1 band |
+| `obpcell__and2_1`, `and3_1`, `or2_1`, `or3_1`, `and2_2`, `or2_2` | nand/nor stage (0.42/0.42, 0.42/0.65 um) into an output inverter (0.65/1.0 x 1 or 2) |
+| `obpcell__xor2_1`, `xnor2_1` | nor2(A,B) -> aoi21(A,B,n1); nand2(A,B) -> oai21(A,B,n1): A and B on met1 trunks to the second stage |
+| `obpcell__xor2_2` | xnor2 core into a two-finger inverter |
+| `obpcell__mux2_1`, `mux2_2` | X = S ? A1 : A0: inv(S) -> aoi22(A0&sb, A1&S) -> inverter (1 or 2 fingers); S on a met1 trunk |
+| `obpcell__maj3_1` | nand2(A,B), oai21(A,B,C), nand2(t1,t2) |
+| `obpcell__ha_1` | COUT = A&B, SUM = A^B: nor2 -> aoi21 (SUM) -> nor2(SUM, n2) (COUT) |
+| `obpcell__fa_1` | COUT, SUM of A, B, CIN from seven stages: p = xor(A,B), g = nor2(p,n1), COUT = inv(aoi21(p,CIN,g)), SUM = xor(p,CIN) |
 | `obpcell__tiehi_1`, `obpcell__tielo_1` | tie cells: a diode-connected device holds the gate of the output device |
 | `obpcell__tap_2` | substrate tap on VGND and well tap on VPWR, two licons and two mcons each, no logic |
 | `obpcell__fill_1`, `obpcell__fill_2` | fillers |
@@ -146,13 +163,13 @@ the top and bottom edges (the tap's li1 comes to 0.09 um of the edge to reach it
 half an mcon spacing from the edge so the flipped row's tap mirrors them cleanly), and its met1 a met1
 spacing from the rails except where a source joins one; its diffusion and poly keep half their spacing
 (and the select enclosure) from the top and bottom edges, so rows flipped about a rail abut cleanly.
-Pins A, B, C, Y/X, HI, LO are li1 columns in the pin style above.
+Signal pins are li1 columns in the pin style above.
 
 **Logic stages** (`obpcell/cells/logic.py`). A stage is a pull-down expression over its inputs
 (nand2 = `("s", "A", "B")`, nor2 = `("p", "A", "B")`); the pull-up is its dual. Each network is laid
 along one diffusion (`obpcell/pcells/chain.py`), gates in one order for both rows, found by trying every
 order and both ends of each Euler path; gates sit on the 0.46 um site pitch, so every S/D node is
-on a li1 pin column. Rail nodes get licons, mcons and a met1 strap to their rail (the only met1),
+on a li1 pin column. Rail nodes get licons, mcons and a met1 strap to their rail,
 series-internal nodes stay bare, output nodes get licons and li1. The planner then picks, over every
 layout, how the output nodes are joined: a straight li1 column where both rows have the output, else a
 column through the gap into the other row's bare node and a li1 jog over bare nodes to its output
@@ -161,11 +178,27 @@ and where each input is contacted: a poly pad with two stacked licons in the gap
 beside an end gate, one column further out, or on the gate's own finger with the li1 bridged to the
 neighbouring pin column (a pad on a column between two other fingers would be 0.01 um from them,
 poly.2 needs 0.22). Pads keep 0.69 um between centres (poly.2), input and output li1 keep a whole
-pitch apart (li.3), pins under a band stop below it (B of nand3/nor3 keeps 3 tracks). Fewest bands,
-then fewest pads outside the diffusion (each costs a site) win. A stage that needs an internal node in
-two places (aoi21, oai21) or devices that do not fit the row stops with a `CellFitError` naming the
+pitch apart (li.3), pins under a band stop below it. Fewest bands, then fewest pads outside the
+diffusion (each costs a site) win; since the planner cannot see the gap's height, candidates are drawn
+best first until one fits. An internal node that appears at two places of one row (the pull-up of
+aoi21, the pull-down of oai21) gets contacts at both and an outer li1 band between the diffusion and the
+rail, under the met1 straps it crosses. A gate slot may be left empty (a spacer: the diffusion runs on
+between two nodes of one net), and an input may have two fingers side by side under one pad (drive 2).
+A stage that fits no order, or devices that do not fit the row, stop with a `CellFitError` naming the
 cell and the device or the stage. nor2's series pull-up is 1.4 um: at 1.0 um the hvt flavour at
 `ss_100C_1v60` did not finish a 20-80 % rise into 0.1 pF within the 5 ns bench window.
+
+**Cells of several stages** (`obpcell/cells/library.py`, `route.py`). A cell is a list of stages whose
+nets are named: its devices, CDL, LVS reference topology and Liberty function all come from that list
+(the hand-written schematic is the reference LVS compares against). A cell input is drawn as a pin column
+in the first stage that uses it (or, where that leaves a pin too few access tracks, a later one: fa_1's
+CIN); other stages get a landing, the li1 over the gate contact. Stages are placed left to right, every
+stage with a pin on the first stage's pin grid, the others packed. A stage's output reaches the next
+stage's input on li1 (from an inverter's drain column, or a logic stage's band along the gap's edge); every
+other net that joins stages is a met1 trunk (pin style above). A later stage's internal nodes get its
+index appended, so two stages never share one. A net that fits neither li1 nor met1 stops with a
+`CellFitError` naming the cell, the net and each reason (li.3, met1.2, or too few access tracks left for a
+pin); nothing is written for that cell. Every shape is checked on the 5 nm grid before the cell is written.
 
 Antenna data in the LEF (`make views`): every input pin has `ANTENNAGATEAREA` and every output pin
 `ANTENNADIFFAREA`, in um^2, measured from the cell's geometry: the pin's net is traced from its labelled li1
@@ -208,8 +241,14 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 | obpcell__tielo_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
 
 - Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
-  flipped about VPWR, upright sharing VGND), each a run of `tap X Y` for every ordered pair of cells,
-  so every cell stands beside itself and every other cell.
+  flipped about VPWR, upright sharing VGND), each a run of `tap X Y` pairs: every cell beside itself, and
+  every kind of right edge beside every kind of left edge. Two cells whose shapes on every layer within
+  390 nm of an edge (the largest spacing rule with the margin, nsd.2/hvtp.2, but nwell, which the frame
+  draws alike in every cell) are the same meet any neighbour the same way there, so the first of a kind
+  stands for it (`obpcell/cells/contexts.py`). With 74 cells: 1 right-edge and 20 left-edge kinds, 94
+  pairs, where every ordered pair would be 5476 (with 72 cells the full array's DRC ran over 20 minutes;
+  the reduced one 7 s). A test plants a li1 square 0.1 um inside fill_1's left edge: it becomes a kind of
+  its own and meets every right edge; the same square 0.5 um in changes nothing.
 - LVS: netgen does not compare a cell with no devices; for tap and fill cells the verdict is netgen's
   "Cell pin lists are equivalent" with no element in either netlist (a short between two pins merges
   them into one port and fails).
