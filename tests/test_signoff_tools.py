@@ -210,3 +210,16 @@ def test_lvs_match_and_failing_twins(nfet_lib):
 
     with pytest.raises(NetgenError, match="nosuch"):
         run_lvs(out["nfet"], "nosuch", refs["nfet"], "nfet", w / "none")
+
+
+def test_rc_extraction_of_the_library_is_repeatable(cell_build, tmp_path):
+    """Two R+C extractions of the whole library give the same netlists byte for byte (Magic
+    runs with address randomisation off); the Liberty's reproducibility rests on it."""
+    from obpcell.cells.library import CELLS
+    from obpcell.signoff.magic_ext import extract, fixed_addresses
+    assert fixed_addresses()[-1] == "-R"
+    names = list(CELLS)
+    refs = {n: Path(__file__).resolve().parents[1] / "schematics" / f"{n}.spice" for n in names}
+    a = extract(cell_build / "obpcell.gds", names, tmp_path / "a", "rc", refs)
+    b = extract(cell_build / "obpcell.gds", names, tmp_path / "b", "rc", refs)
+    assert [n for n in names if a[n].read_text() != b[n].read_text()] == []

@@ -7,6 +7,8 @@ from __future__ import annotations
 
 import argparse
 import re
+import platform
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -111,7 +113,7 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
     tcl = workdir / f"magic_ext_{mode}.tcl"
     tcl.write_text(ext_script(gds, cells, outdir, mode, ref_spice))
     log = workdir / f"magic_ext_{mode}.log"
-    cmd = [executable("magic"), "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(tcl)]
+    cmd = fixed_addresses() + [executable("magic"), "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(tcl)]
     try:
         p = subprocess.run(cmd, cwd=outdir, env=k.env(), stdin=subprocess.DEVNULL,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -132,6 +134,19 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
         for path in outs.values():
             path.write_text(canonical_order(strip_floating_marks(path.read_text())))
     return outs
+
+
+def fixed_addresses() -> list[str]:
+    """The prefix that runs a tool with address-space randomisation off. Magic's extraction
+    walks tables in an order that follows its heap addresses: with randomised addresses the
+    same library extracted twice gave different R+C netlists (a capacitance's last digit, the
+    names of split nodes), and the Liberty's last digits followed. `setarch -R` (util-linux)
+    makes repeated extractions identical."""
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        raise MagicExtError("setarch (util-linux) not found: Magic's R+C extraction is repeatable only with "
+                            "address randomisation off")
+    return [setarch, platform.machine(), "-R"]
 
 
 def canonical_order(spice: str) -> str:

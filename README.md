@@ -271,10 +271,23 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
 ## Characterisation and Liberty
 
 `make char` (`python -m obpcell.flows.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
-25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), one ngspice session on the cell's Magic R+C
-netlist: 49 copies of the cell per timing arc (input slew 0.01-0.8 ns x load 0.5 fF-0.1 pF, 20-80 %
-slews, 50 % delays), one copy per input state for leakage, and one walking every input vector for the
-functional check. The expected levels come from the Verilog view itself, not from the function string it
+25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), ngspice on the cell's Magic R+C
+netlist: per timing arc and input slew one session of 7 copies (one per load; input slew 0.01-0.8 ns x
+load 0.5 fF-0.1 pF, 20-80 % slews, 50 % delays), one session with a copy per input state for leakage,
+and one walking every input vector for the functional check; all sessions of all cells in one pool,
+longest first (`build/char/sim/sessions.json` has each session's wall time). A binate input (xor, the mux
+select, the adder's sum) is simulated in both senses, with the first side-input state that gives each,
+and written as one `non_unate` timing group whose tables are the worse of the two, with internal power
+per side state (`when`). Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
+charge these femtofarad nodes move, which turns its step control off; the former bench therefore capped
+the step at 2 ps everywhere (5154 points for 10.2 ns, nearly all on settled copies). The tables now run
+with `chgtol=1e-19 trtol=0.5` and steps up to 50 ps, which shrink on every edge: against a 1 ps fixed-step
+reference (nand2_1 tt, inv_1 ff, buf_4 tt, nor3_1_hvt ss) as close as the 2 ps bench (delay 0.2 %, slew
+0.4 %); the re-simulation below keeps the fixed 2 ps step, an independent check. A session with a missing
+measurement runs once more with the transient 10 ns longer (slow ss outputs into 0.1 pF); one that still
+never crosses stops the run. `python -m obpcell.flows.characterize build --cell NAME [--corner C]`
+(`make char-cell CELL="a b"`) characterises a few cells into `build/char/partial/` for a designer, never
+touching the full run's files. The expected levels come from the Verilog view itself, not from the function string it
 is written from: one generated Icarus test bench (`build/char/sim/verilog/obpcell_function_tb.v`)
 instantiates every module of this build's `build/cells/views/obpcell.v` (the same text as the committed
 `lib/obpcell.v`), applies all 2^n input vectors of each cell and prints the outputs (one iverilog + vvp run,
