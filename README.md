@@ -204,41 +204,91 @@ Antenna data in the LEF (`make views`): every input pin has `ANTENNAGATEAREA` an
 `ANTENNADIFFAREA`, in um^2, measured from the cell's geometry: the pin's net is traced from its labelled li1
 through the cell's own mcon and licon1 cuts to met1, poly and source/drain diffusion (diff minus poly);
 the gate area is that poly over diff, the diffusion area that source/drain. Gate areas equal sum(W*L) of
-the pin's transistors (inv_1 A 0.2475, inv_2 A 0.495, buf_2 A 0.1605, buf_4 A 0.2475); diffusion areas are
-inv_1 Y 0.503, inv_2 Y 0.495, buf_2 X 0.495, buf_4 X 0.66, tiehi HI and tielo LO 0.128. The tests check
+the pin's transistors (inv_1 A 0.2475, inv_2 A 0.495, buf_2 A 0.1605, buf_4 A 0.2475; every cell's figures
+are in `lib/obpcell.lef`). The tests check
 every signal pin, the sum(W*L) equality, that a diffusion drawn 0.1 um wider changes the figure, and that
 OpenROAD (`read_lef` of the kit's `sky130_fd_sc_hd__nom.tlef`, then ours) prints no warning and keeps every
 figure; a garbled `ANTENNAGATEAREA` (OpenROAD then drops the file) and a deleted `ANTENNADIFFAREA` fail.
 
 `make cells` signs off every cell (or `CELL=...` one) in the eight stages of the issue, the DC checks and OpenROAD pin access;
-the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s on 8 cores, as logged by the run):
+the table is `build/reports/cells_summary.md` of a fresh-clone `CI=true bash .ci/run` (74 cells, wall time 102 s on 8 cores, as logged by the run):
 
 | cell | sites | area um2 | transistors | DRC tapped Magic/mr/lydrc | DRC array Magic/mr/lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
 |---|---|---|---|---|---|---|---|---|---|---|
-| obpcell__inv_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
-| obpcell__inv_2 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
-| obpcell__buf_2 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, X 10/10 |
-| obpcell__buf_4 | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 10/10 |
+| obpcell__inv_1 | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 4/4, Y 8/8 |
+| obpcell__inv_2 | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 8/8 |
+| obpcell__inv_4 | 5 | 9.38 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 2/2, Y 15/15 |
+| obpcell__inv_8 | 8 | 15.01 | 12 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 2/2, Y 25/25 |
+| obpcell__buf_1 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 6/6, X 4/4 |
+| obpcell__buf_2 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 6/6, X 4/4 |
+| obpcell__buf_4 | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 4/4, X 2/2 |
+| obpcell__buf_8 | 11 | 20.64 | 16 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 2/2, X 8/8 |
+| obpcell__clkbuf_4 | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, X 5/5 |
 | obpcell__nand2_1 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, B 4/4, Y 11/11 |
 | obpcell__nor2_1 | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, Y 11/11 |
 | obpcell__nand3_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 15/15 |
 | obpcell__nor3_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
+| obpcell__and2_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 6/6, B 4/4, X 4/4 |
+| obpcell__and3_1 | 9 | 16.89 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 35 kit cells | A 6/6, B 3/3, C 4/4, X 4/4 |
+| obpcell__or2_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 6/6, B 3/3, X 4/4 |
+| obpcell__or3_1 | 9 | 16.89 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 35 kit cells | A 6/6, B 4/4, C 4/4, X 4/4 |
+| obpcell__and2_2 | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, B 4/4, X 4/4 |
+| obpcell__or2_2 | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, B 3/3, X 4/4 |
+| obpcell__aoi21_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A1 4/4, A2 4/4, B1 4/4, Y 11/11 |
+| obpcell__oai21_1 | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A1 3/3, A2 3/3, B1 3/3, Y 9/9 |
+| obpcell__aoi22_1 | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A1 4/4, A2 4/4, B1 4/4, B2 4/4, Y 11/11 |
+| obpcell__oai22_1 | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A1 3/3, A2 3/3, B1 3/3, B2 3/3, Y 9/9 |
+| obpcell__nand2_2 | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 3/3, B 2/2, Y 14/14 |
+| obpcell__nor2_2 | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, Y 13/13 |
 | obpcell__tiehi_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
 | obpcell__tielo_1 | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
+| obpcell__xor2_1 | 11 | 20.64 | 10 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 3/3, B 3/3, X 9/9 |
+| obpcell__xnor2_1 | 11 | 20.64 | 10 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 3/3, B 3/3, Y 7/7 |
+| obpcell__mux2_1 | 12 | 22.52 | 12 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A0 2/2, A1 2/2, S 3/3, X 4/4 |
+| obpcell__maj3_1 | 15 | 28.15 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 9 kit cells | A 4/4, B 3/3, C 4/4, X 10/10 |
+| obpcell__ha_1 | 15 | 28.15 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 9 kit cells | A 3/3, B 3/3, COUT 9/9, SUM 8/8 |
+| obpcell__fa_1 | 32 | 60.06 | 32 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 1 kit cells | A 4/4, B 2/2, CIN 2/2, COUT 2/2, SUM 9/9 |
+| obpcell__xor2_2 | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, X 5/5 |
+| obpcell__mux2_2 | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A0 2/2, A1 2/2, S 3/3, X 4/4 |
 | obpcell__tap_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__fill_1 | 1 | 1.88 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 5 kit cells | - |
 | obpcell__fill_2 | 2 | 3.75 | 0 | 0/0/0 | 0/0/0 | match (pins only, no devices) | ok | 0 | distinct from 3 kit cells | - |
 | obpcell__decap_7 | 7 | 13.14 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | - |
-| obpcell__inv_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 10/10 |
-| obpcell__inv_2_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, Y 10/10 |
-| obpcell__buf_2_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 5/5, X 10/10 |
-| obpcell__buf_4_hvt | 8 | 15.01 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 4/4, X 9/9 |
+| obpcell__inv_1_hvt | 3 | 5.63 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 4/4, Y 8/8 |
+| obpcell__inv_2_hvt | 4 | 7.51 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, Y 8/8 |
+| obpcell__inv_4_hvt | 5 | 9.38 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 2/2, Y 14/14 |
+| obpcell__inv_8_hvt | 8 | 15.01 | 12 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 2/2, Y 24/24 |
+| obpcell__buf_1_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 5/5, X 4/4 |
+| obpcell__buf_2_hvt | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 5/5, X 4/4 |
+| obpcell__buf_4_hvt | 6 | 11.26 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 26 kit cells | A 4/4, X 2/2 |
+| obpcell__buf_8_hvt | 11 | 20.64 | 16 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 2/2, X 8/8 |
+| obpcell__clkbuf_4_hvt | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, X 5/5 |
 | obpcell__nand2_1_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 4/4, B 4/4, Y 11/11 |
 | obpcell__nor2_1_hvt | 5 | 9.38 | 4 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, Y 10/10 |
 | obpcell__nand3_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
-| obpcell__nor3_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, C 4/4, Y 14/14 |
+| obpcell__nor3_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 2/2, C 4/4, Y 14/14 |
+| obpcell__and2_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 6/6, B 4/4, X 4/4 |
+| obpcell__and3_1_hvt | 9 | 16.89 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 35 kit cells | A 6/6, B 3/3, C 4/4, X 4/4 |
+| obpcell__or2_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 5/5, B 4/4, X 4/4 |
+| obpcell__or3_1_hvt | 9 | 16.89 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 35 kit cells | A 5/5, B 4/4, C 4/4, X 4/4 |
+| obpcell__and2_2_hvt | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 6/6, B 4/4, X 4/4 |
+| obpcell__or2_2_hvt | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A 5/5, B 4/4, X 4/4 |
+| obpcell__aoi21_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A1 4/4, A2 4/4, B1 4/4, Y 11/11 |
+| obpcell__oai21_1_hvt | 7 | 13.14 | 6 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A1 3/3, A2 3/3, B1 3/3, Y 11/11 |
+| obpcell__aoi22_1_hvt | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A1 4/4, A2 4/4, B1 4/4, B2 4/4, Y 11/11 |
+| obpcell__oai22_1_hvt | 8 | 15.01 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 42 kit cells | A1 3/3, A2 3/3, B1 3/3, B2 3/3, Y 11/11 |
+| obpcell__nand2_2_hvt | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 3/3, B 2/2, Y 13/13 |
+| obpcell__nor2_2_hvt | 7 | 13.14 | 8 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 46 kit cells | A 4/4, B 3/3, Y 13/13 |
 | obpcell__tiehi_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | HI 3/3 |
 | obpcell__tielo_1_hvt | 4 | 7.51 | 2 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 15 kit cells | LO 3/3 |
+| obpcell__xor2_1_hvt | 11 | 20.64 | 10 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 2/2, B 2/2, X 9/9 |
+| obpcell__xnor2_1_hvt | 11 | 20.64 | 10 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 12 kit cells | A 3/3, B 3/3, Y 9/9 |
+| obpcell__mux2_1_hvt | 12 | 22.52 | 12 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A0 2/2, A1 2/2, S 3/3, X 4/4 |
+| obpcell__maj3_1_hvt | 15 | 28.15 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 9 kit cells | A 4/4, B 3/3, C 3/3, X 10/10 |
+| obpcell__ha_1_hvt | 15 | 28.15 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 9 kit cells | A 2/2, B 2/2, COUT 10/10, SUM 8/8 |
+| obpcell__fa_1_hvt | 32 | 60.06 | 32 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 1 kit cells | A 4/4, B 2/2, CIN 2/2, COUT 2/2, SUM 9/9 |
+| obpcell__xor2_2_hvt | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, X 4/4 |
+| obpcell__mux2_2_hvt | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A0 2/2, A1 2/2, S 3/3, X 4/4 |
 
 - Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
   flipped about VPWR, upright sharing VGND), each a run of `tap X Y` pairs: every cell beside itself, and
@@ -266,7 +316,13 @@ the table is `build/reports/cells_summary.md` from `make test` (wall time 8-13 s
   fails), a copy of `sky130_fd_sc_hd__inv_1` (the kit XOR finds it), a copy of `inv_1` with a met1 strap over its
   whole Y li1 shape (pin access fails on Y).
   The diffusion of a series stack cut (0.1 um) across its bare inner node in `nand2_1`, `nor2_1` and `nand3_1`
-  (`cut_series_node`): LVS fails for each, the undamaged cell matches.
+  (`cut_series_node`): LVS fails for each, the undamaged cell matches. The outer li1 band cut in `aoi21_1` and
+  `nand2_2`: LVS fails. Two inputs of an asymmetric cell swapped in a copy of its layout (`swap_pin_labels`:
+  aoi21_1 A1 with B1, mux2_1 S with A0), extracted and run through the ngspice function check at tt against
+  the Verilog model: each fails naming the cell, the input vector and the level (mux2_1: A0=1 A1=0 S=0, X
+  expected 1); the true layouts pass (`tests/test_cell_function_fault.py`). A met1 box 2 nm off the grid,
+  a link band with another net's li1 5 nm inside li.3, and a given gate order without an Euler path each
+  stop with the cell named (`tests/test_cell_bad_input.py`).
 
 ## Characterisation and Liberty
 
@@ -385,13 +441,17 @@ each library and checks the result, in stages:
 
 A library is mapped only if its logic cells are enough for ABC: a buffer (ABC dies without one) and a
 functionally complete set (for each Post class, a cell outside it); a library without them is skipped
-with that reason in the report, not failed. With nand2/nor2/nand3/nor3 obpcell maps, proves and
-simulates both designs (`make synth`, tt, about 2.5 s):
+with that reason in the report, not failed. With the whole logic set, ABC uses aoi/oai, xor/xnor, maj3
+and and/or cells; obpcell maps, proves and simulates both designs (`make synth` after the Liberty of this
+session, tt, about 3 s; `build/reports/synthesis.md`):
 
 | library | design | cells | area (um2) | critical path (ns) | SAT miter | simulation |
 |---|---|---|---|---|---|---|
-| obpcell | addcmp8 | 130 (33 inv_1, 36 nand2_1, 3 nand3_1, 52 nor2_1, 6 nor3_1) | 1191.77 (3.66x the kit) | 1.685 (b[1] -> sum[7]; 0.65x) | equal | 65536 vectors, 0 mismatches |
-| obpcell | mult4x4 | 126 (25 inv_1, 45 nand2_1, 11 nand3_1, 37 nor2_1, 8 nor3_1) | 1206.79 (3.00x) | 2.224 (a[1] -> p[6]; 1.07x) | equal | 256 vectors, 0 mismatches |
+| obpcell | addcmp8 | 55 (1 aoi21_1, 4 aoi22_1, 10 inv_1, 6 maj3_1, 7 nand2_1, 6 nor2_1, 2 nor3_1, 3 oai21_1, 1 oai22_1, 9 xnor2_1, 6 xor2_1) | 810.78 (2.49x the kit) | 1.648 (b[0] -> sum[7]; 0.64x) | equal | 65536 vectors, 0 mismatches |
+| obpcell | mult4x4 | 57 (4 and2_1, 1 aoi21_1, 2 aoi22_1, 3 inv_1, 5 maj3_1, 12 nand2_1, 1 nand3_1, 7 nor2_1, 1 nor3_1, 3 oai21_1, 1 or2_1, 1 or3_1, 12 xnor2_1, 4 xor2_1) | 857.70 (2.13x) | 2.094 (a[1] -> p[6]; 1.01x) | equal | 256 vectors, 0 mismatches |
+
+Before the rest of the logic set (nand2/nor2/nand3/nor3 and inverters only) the same designs took 130 and
+126 cells, 1191.77 and 1206.79 um2 (3.66x and 3.00x the kit).
 
 The kit mapping:
 
@@ -413,8 +473,9 @@ buffers alone are reported as incomplete.
 `make test` runs it before pytest. Report: `build/reports/block.{md,json}` and `block.png`.
 
 1. Netlist (`obpcell/flows/block/netlist.py`, from `CELLS`, so a new cell is picked up): 12 chains that pass
-   4 times through every cell with inputs (rotated per chain), a fan-out net into one more of each,
-   and two of each tie cell on output ports.
+   through every cell with inputs, each chain with its own stride so that different chains pair different
+   cells, as many passes as keep the block under 800 gates (at least one per chain), a fan-out net into one
+   more of each, and two of each tie cell on output ports.
 2. The LEF the flow reads is checked against the cells' GDS (`lefcheck`).
 3. OpenROAD (`flow/block.tcl`, settings from `flow/platform/obpcell/config.mk`): floorplan at 65 %
    on `obpcell_site` with the core origin on the 0.46/0.34 um track grid, tracks, taps, PDN (met1
@@ -427,7 +488,13 @@ buffers alone are reported as incomplete.
 6. Magic extraction of the block and netgen LVS against a SPICE netlist written from the routed
    Verilog and the hand-written `schematics/` (a pass is netgen's unique match, read as `netgen_lvs.py` reads it).
 
-With the logic stages (`build/reports/block.md` of `make block`, 8 cores shared with other jobs): 788 logic
+With the 74-cell library (`build/reports/block.md` of `make test` in this session, 8 cores): 866 cells (13 of
+every logic cell in both flavours, 2 of each tie), 36 rows, core 148.6 x 146.9 um = 21823 um2, 65 % / 70 %
+utilisation, 11761 um of wire, 5157 vias, **0 detailed-router violations**, DRC Magic / KLayout mr / lydrc
+0 / 0 / 0, LVS match; 663 s wall, of which Magic's extraction of the block took 5.4 min and the FEOL lydrc
+deck 10.5 min (in parallel; Magic DRC 13 s, the mr deck 4 s): the lydrc deck is the block's long pole.
+
+Before, with the first logic stages (8 cores shared with other jobs): 788 logic
 cells (49 each of the 16 inverter, buffer, nand2, nor2, nand3, nor3 cells in both flavours, 2 of each tie) + 280
 tap_2 + fill and decap, 28 rows, core 117.8 x 114.2 um = 13453 um2, 65 % / 75 % utilisation, 7805 um of wire,
 3833 vias, **0 detailed-router violations** (detailed route 10.9 s), DRC Magic / KLayout mr / lydrc
@@ -452,7 +519,9 @@ took 1 min 56 s to 3 min 21 s in this session with the block, depending on the l
 Tap placement: OpenROAD's `tapcell -distance 14` puts one tap every 28 um per row, offset by 14 um
 in alternate rows; in a 26 um wide core it left every other row without a tap. `obpcell__tap_2`'s
 li1 and mcons come to 0.09 um of the row edge, so `tapcell.tcl` places taps itself, in the same
-columns in every row (at most 14 um apart, the last flush with the core's right edge).
+columns in every row (at most 28 um apart, the last flush with the core's right edge: every point of a
+row lies within 13.6 um of a tap's edge, inside the 15 um latch-up rule that Magic's LU checks verify on the
+merged block; 14 um columns left 13.1 um between taps, too little for fa_1's 14.7 um).
 
 Planted faults (`tests/test_block.py`): inv_1's output pin moved 1 um left in the LEF the router
 reads (a small block of 12 logic cells): the LEF check names the pin, the router connects to the
