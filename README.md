@@ -295,7 +295,7 @@ the table is `build/reports/cells_summary.md` of a fresh-clone `CI=true bash .ci
   every kind of right edge beside every kind of left edge. Two cells whose shapes on every layer within
   390 nm of an edge (the largest spacing rule with the margin, nsd.2/hvtp.2, but nwell, which the frame
   draws alike in every cell) are the same meet any neighbour the same way there, so the first of a kind
-  stands for it (`obpcell/cells/contexts.py`). With 74 cells: 1 right-edge and 20 left-edge kinds, 94
+  stands for it (`obpcell/cells/contexts.py`). With 74 cells: 1 right-edge and 19 left-edge kinds, 92
   pairs, where every ordered pair would be 5476 (with 72 cells the full array's DRC ran over 20 minutes;
   the reduced one 7 s). A test plants a li1 square 0.1 um inside fill_1's left edge: it becomes a kind of
   its own and meets every right edge; the same square 0.5 um in changes nothing.
@@ -555,5 +555,11 @@ Substitutions: none so far. gdstk is not used yet, so it is not installed.
 - Magic's R+C extraction marks capacitors on floating nodes with `**FLOATING`, which ngspice reads as
   a parameter and stops on; the extraction wrapper drops the mark.
 - netgen exits 0 and writes "has no elements and/or nodes ... not checked" for a cell without devices.
+- Magic's R+C extraction of the whole library in one session is not repeatable with address-space
+  randomisation on (two runs differed in a capacitance's last digit and in the names of split nodes,
+  which sorting does not undo); under `setarch <arch> -R` (util-linux) repeated runs are identical, so the
+  extraction wrapper runs Magic that way and stops if `setarch` is missing.
+- ngspice's default `chgtol` (1e-14 C) exceeds the charge of femtofarad cell nodes, which disables its
+  truncation-error step control; `.options chgtol=1e-19 trtol=0.5` brings it back.
 
 References: `../shared/references/INDEX.md`.
