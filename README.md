@@ -296,7 +296,7 @@ the table is `build/reports/cells_summary.md` of a fresh-clone `CI=true bash .ci
   390 nm of an edge (the largest spacing rule with the margin, nsd.2/hvtp.2, but nwell, which the frame
   draws alike in every cell) are the same meet any neighbour the same way there, so the first of a kind
   stands for it (`obpcell/cells/contexts.py`). With 74 cells: 1 right-edge and 19 left-edge kinds, 92
-  pairs, where every ordered pair would be 5476 (with 72 cells the full array's DRC ran over 20 minutes;
+  pairs, where every ordered pair would be 5476 (with 72 cells the full array's DRC had not finished after 9 minutes when it was stopped;
   the reduced one 7 s). A test plants a li1 square 0.1 um inside fill_1's left edge: it becomes a kind of
   its own and meets every right edge; the same square 0.5 um in changes nothing.
 - LVS: netgen does not compare a cell with no devices; for tap and fill cells the verdict is netgen's
