@@ -6,7 +6,7 @@ import pytest
 
 from obpcell.cells.library import CELLS
 from obpcell.flows.characterize.bench import CORNERS, CellModel, CharacterizationError, characterize
-from obpcell.flows.characterize.liberty import parse, table
+from obpcell.flows.characterize.liberty import first_difference, parse, table
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.run import build_liberty, lib_path, resim_compare
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, instance_name, sdc
@@ -19,7 +19,21 @@ CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 def test_committed_liberty_equals_regenerated(char_report, corner):
     built = Path(char_report["libs"][corner])
     committed = ROOT / "lib" / built.name
-    assert committed.read_text() == built.read_text(), f"{committed} is stale: run `make liberty`"
+    diff = first_difference(committed.read_text(), built.read_text())
+    assert diff is None, f"{committed} is stale ({diff}): run `make liberty`"
+
+
+def test_liberty_staleness_check_can_fail():
+    """Planted faults: a 1 % table entry, a renamed cell and a changed integer are stale; the last digit is not."""
+    text = (ROOT / "lib" / "obpcell__tt_025C_1v80.lib").read_text()
+    m = re.search(r'"(0\.0\d{4,})', text)
+    old = m.group(1)
+    assert first_difference(text, text.replace(m.group(0), '"' + f"{float(old) * 1.01:.5g}", 1))
+    last = old[:-1] + str((int(old[-1]) + 1) % 10)
+    assert first_difference(text, text.replace(m.group(0), '"' + last, 1)) is None
+    assert first_difference(text, text.replace("obpcell__nand2_1", "obpcell__nand2_9", 1))
+    assert first_difference(text, text.replace("(7x7", "(6x7", 1).replace("_7x7", "_6x7", 1))
+    assert first_difference(text, text + "\n")
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

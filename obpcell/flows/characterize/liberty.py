@@ -263,3 +263,36 @@ def interpolate(i1: list[float], i2: list[float], rows: list[list[float]], x: fl
     v00, v01 = rows[a][b], rows[a][b + 1]
     v10, v11 = rows[a + 1][b], rows[a + 1][b + 1]
     return (v00 * (1 - fx) * (1 - fy) + v10 * fx * (1 - fy) + v01 * (1 - fx) * fy + v11 * fx * fy)
+
+
+_NUM = re.compile(r"(?<![\w.])-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def first_difference(a: str, b: str, rel: float = 1e-3, floor: float = 1e-4) -> str | None:
+    """Where two Liberty texts differ beyond float noise, or None.
+
+    The text between numbers and every integer must be identical; a real number
+    may differ by `rel` of itself plus `floor` of the largest magnitude on its line
+    (so that an entry near zero in a table row is judged at the row's scale). Why: glibc picks exp/log by
+    CPU (FMA or not), so ngspice on another host moves the last digit of a few
+    table entries; a stale Liberty differs in text or far beyond that.
+    """
+    la, lb = a.splitlines(), b.splitlines()
+    if len(la) != len(lb):
+        return f"{len(la)} lines against {len(lb)}"
+    for n, (x, y) in enumerate(zip(la, lb), 1):
+        if x == y:
+            continue
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            return f"line {n}: text differs: {x.strip()!r} / {y.strip()!r}"
+        scale = max(abs(float(t)) for t in _NUM.findall(x) + _NUM.findall(y))
+        for tx, ty in zip(_NUM.findall(x), _NUM.findall(y)):
+            if not re.search(r"[.eE]", tx + ty):
+                if tx != ty:   # integers (counts, units, indices) are exact
+                    return f"line {n}: {tx} against {ty}: {x.strip()!r}"
+                continue
+            vx, vy = float(tx), float(ty)
+            tol = rel * max(abs(vx), abs(vy)) + floor * scale
+            if abs(vx - vy) > tol:
+                return f"line {n}: {tx} against {ty} (tolerance {tol:.3g}): {x.strip()!r}"
+    return None
