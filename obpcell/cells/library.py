@@ -19,6 +19,7 @@ from obpcell.cells.row import CellFitError, check_clearances, edge_clearance, li
 from obpcell.cells.stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
 from obpcell.cells import logic, route
 from obpcell.cells.logic import LogicStageSpec
+from obpcell.cells.flops import DRIVES as FLOP_DRIVES, FLOPS, Sequential
 
 PREFIX = "obpcell__"
 HVT_SUFFIX = "_hvt"       # low-leakage flavour of a CMOS cell (pfet_01v8_hvt pull-ups)
@@ -60,6 +61,7 @@ class CellSpec:
     sites: int | None = None                # fixed width; None = as narrow as the devices allow
     decap_w_um: float = 0.0
     decap_l_um: float = 0.0
+    sequential: Sequential | None = None    # a flip-flop or latch: its state IQ drives the outputs
 
     @property
     def pins(self) -> tuple[Pin, ...]:
@@ -553,6 +555,16 @@ MULTI = (
 )
 
 
+def _flop(kind: str, drive: int) -> CellSpec:
+    """A flip-flop or latch of `obpcell.cells.flops`: its input pins, Q = IQ."""
+    ins, stages, seq = FLOPS[kind]
+    pins = tuple(Pin(i, "INPUT", "SIGNAL") for i in ins) + (Pin("Q", "OUTPUT", "SIGNAL"),)
+    return CellSpec(f"{PREFIX}{kind}_{drive}", "stages", "CORE", pins, {}, stages(drive), sequential=seq)
+
+
+SEQUENTIAL = tuple(_flop(k, d) for k in FLOPS for d in FLOP_DRIVES[k])
+
+
 CELLS: dict[str, CellSpec] = {s.name: s for s in (
     _inv("inv_1", 0.65, 1.0, 1),
     _inv("inv_2", 0.65, 1.0, 2),
@@ -588,6 +600,7 @@ CELLS: dict[str, CellSpec] = {s.name: s for s in (
     CellSpec(PREFIX + "tielo_1", "stages", "CORE TIELOW", (Pin("LO", "OUTPUT", "SIGNAL"),), {"LO": "0"},
              (StageSpec(0.42, 0.42, gate="hi_int", out="LO", tie="lo"),)),
     *MULTI,
+    *SEQUENTIAL,
     CellSpec(PREFIX + "tap_2", "tap", "CORE WELLTAP", sites=2),
     CellSpec(PREFIX + "fill_1", "fill", "CORE SPACER", sites=1),
     CellSpec(PREFIX + "fill_2", "fill", "CORE SPACER", sites=2),

@@ -167,8 +167,47 @@ def verilog_module(spec: CellSpec) -> str:
     lines += ["`ifdef USE_POWER_PINS"] + [f"    inout {p.name};" for p in pwr] + ["`endif"]
     for out, expr in sorted(spec.function.items()):
         lines.append(f"    assign {out} = {verilog_expr(expr)};")
+    if spec.sequential is not None:
+        lines += _sequential_body(spec)
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def _clear_edge(clear: str) -> tuple[str, str]:
+    """(edge, pin) on which an active clear starts: "!RESET_B" -> negedge RESET_B."""
+    pin = clear.lstrip("!")
+    return ("negedge" if clear.startswith("!") else "posedge"), pin
+
+
+def _sequential_body(spec: CellSpec) -> list[str]:
+    """The state IQ as Liberty's ff / latch group says it, Q = IQ, and a specify block with
+    the delay paths and zero-limit timing checks (an SDF from the Liberty fills them in)."""
+    seq = spec.sequential
+    data = [p.name for p in spec.signal_pins if p.direction == "INPUT" and p.name != seq.clock
+            and (seq.clear is None or p.name != _clear_edge(seq.clear)[1])]
+    nxt = verilog_expr(seq.next_state)
+    out = ["    reg IQ;"]
+    spec_lines = ["    specify"]
+    if seq.kind == "ff":
+        if seq.clear is not None:
+            edge, pin = _clear_edge(seq.clear)
+            out += [f"    always @(posedge {seq.clock} or {edge} {pin})",
+                    f"        if ({verilog_expr(seq.clear)}) IQ <= 1'b0;", f"        else IQ <= {nxt};"]
+            spec_lines += [f"        ({edge} {pin} => (Q +: 1'b0)) = (0, 0);",
+                           f"        $recovery(posedge {pin}, posedge {seq.clock}, 0);",
+                           f"        $removal(posedge {pin}, posedge {seq.clock}, 0);"]
+        else:
+            out += [f"    always @(posedge {seq.clock}) IQ <= {nxt};"]
+        spec_lines += [f"        (posedge {seq.clock} => (Q +: IQ)) = (0, 0);"]
+    else:
+        out += [f"    always @* if ({seq.clock}) IQ = {nxt};"]
+        spec_lines += [f"        (posedge {seq.clock} => (Q +: IQ)) = (0, 0);"]
+        spec_lines += [f"        ({d} => Q) = (0, 0);" for d in data]
+    edge = "posedge" if seq.kind == "ff" else "negedge"      # a latch closes on the falling enable
+    for d in data:
+        spec_lines += [f"        $setup({d}, {edge} {seq.clock}, 0);", f"        $hold({edge} {seq.clock}, {d}, 0);"]
+    spec_lines += [f"        $width(posedge {seq.clock}, 0);", f"        $width(negedge {seq.clock}, 0);", "    endspecify"]
+    return out + ["    assign Q = IQ;"] + spec_lines
 
 
 def verilog_library(specs: list[CellSpec]) -> str:
