@@ -13,7 +13,7 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs synth test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs gcd synth test clean
 
 all: signoff cells char pictures block synth
 
@@ -62,6 +62,12 @@ block: cells
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
 	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
+
+# ORFS's gcd (its RTL where ORFS keeps it) through flow/platform/obpcell and through the kit's
+# sky130hd at one clock: DRC x3 of the obpcell GDS, both routed netlists simulated against the RTL;
+# report build/reports/gcd.{md,json} (cell and core area, slack, power, run time, ratios)
+gcd: cells
+	$(PY) -m obpcell.flows.gcd $(BUILD) --jobs $(JOBS)
 
 pictures: signoff
 	$(PY) -m obpcell.views.pictures $(BUILD)

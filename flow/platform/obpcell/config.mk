@@ -32,7 +32,10 @@ export TIELO_CELL_AND_PORT    = obpcell__tielo_1 LO
 export MIN_BUF_CELL_AND_PORTS = obpcell__buf_2 A X
 export ABC_DRIVER_CELL        = obpcell__buf_2
 export ABC_LOAD_IN_FF         = 5
-# no latches, clock gates or adders in the library yet: no map files
+# latches onto obpcell__dlxtp_1; flip-flops are mapped by dfflibmap from the Liberty's ff groups.
+# No clock-gate cell: no CLKGATE_MAP_FILE; no adder map (fa_1/ha_1 are left to ABC).
+export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
+export ADDER_MAP_FILE ?=
 
 #-----------------------------------------------------
 # Floorplan
@@ -51,6 +54,11 @@ export MACRO_PLACE_HALO ?= 40 40
 # Place
 #-----------------------------------------------------
 export PLACE_DENSITY ?= 0.60
+
+#-----------------------------------------------------
+# CTS: the clock tree of obpcell__clkbuf_4 only (balanced rise/fall)
+#-----------------------------------------------------
+export CTS_BUF_LIST ?= obpcell__clkbuf_4
 
 #-----------------------------------------------------
 # Route: li1 only inside cells

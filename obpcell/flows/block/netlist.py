@@ -11,11 +11,20 @@ cell then appears once per chain, plus the fan-out copy. One input port
 fans out to one more instance of each such cell. Cells without inputs (ties) drive output
 ports. Physical cells (tap, fill, decap) are added by the
 flow (tapcell, filler_placement), not here.
+
+Flip-flops and latches (`CellSpec.sequential`) are spliced into the chains, `flop_copies`
+of each spread over different chains: the data inputs take chain nets like a logic cell's
+inputs (D the previous net, then SE, SI, DE ... earlier ones), Q drives the chain onward.
+Their clock (or latch enable) pins hang on a clock tree written here, the clock port into
+one clock buffer that drives `clock_fanout`-sized groups of leaf buffers (so the block
+needs no CTS and no Liberty timing for it); a pin of the clear expression (RESET_B) comes
+from its own input port, so the flops are not held cleared by logic.
 """
 from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +32,8 @@ from pathlib import Path
 from obpcell.cells.library import CELLS, CellSpec
 
 TOP = "obpcell_block"
+CLOCK_PORT = "clk"
+CLOCK_BUFFER = "obpcell__clkbuf_4"
 
 
 @dataclass(frozen=True)
@@ -51,6 +62,25 @@ def logic_cells(cells: dict[str, CellSpec] | None = None) -> list[CellSpec]:
     return [s for s in (cells or CELLS).values() if s.function]
 
 
+def sequential_cells(cells: dict[str, CellSpec] | None = None) -> list[CellSpec]:
+    """Flip-flops and latches, in library order."""
+    return [s for s in (cells or CELLS).values() if s.sequential is not None]
+
+
+def _clear_pins(s: CellSpec) -> list[str]:
+    """Input pins named in the clear expression (e.g. RESET_B of "!RESET_B")."""
+    if s.sequential is None or not s.sequential.clear:
+        return []
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", s.sequential.clear))
+    return [p for p in _inputs(s) if p in names]
+
+
+def _data_pins(s: CellSpec) -> list[str]:
+    """The inputs a chain drives: all of a logic cell's; a flop's but its clock and clear."""
+    skip = set(_clear_pins(s)) | ({s.sequential.clock} if s.sequential is not None else set())
+    return [p for p in _inputs(s) if p not in skip]
+
+
 def _inputs(s: CellSpec) -> list[str]:
     return [p.name for p in s.signal_pins if p.direction == "INPUT"]
 
@@ -72,9 +102,52 @@ def chain_order(gates: list, c: int, stride: int) -> list:
     return [gates[(c + k * stride) % n] for k in range(n)]
 
 
+def flop_slots(flops: list[CellSpec], chains: int, copies: int) -> dict[int, list[CellSpec]]:
+    """Chain -> the flops spliced into it: copy k of flop j goes to chain
+    (j + k * chains // copies) mod chains, so the copies of one flop sit in different chains."""
+    out: dict[int, list[CellSpec]] = {c: [] for c in range(chains)}
+    for j, s in enumerate(flops):
+        for k in range(copies):
+            out[(j + k * max(1, chains // copies)) % chains].append(s)
+    return out
+
+
+def splice(order: list, extra: list) -> list:
+    """`order` with `extra` spread evenly through it (none at the very start, so that a
+    flop's D comes from logic)."""
+    out = list(order)
+    for i, s in enumerate(extra):
+        pos = (i + 1) * len(order) // (len(extra) + 1) + i
+        out.insert(max(1, pos), s)
+    return out
+
+
+def clock_tree(sinks: list[tuple[str, str]], buffer: CellSpec, fanout: int,
+               port: str = CLOCK_PORT) -> tuple[list[Instance], dict[tuple[str, str], str]]:
+    """Buffers from the clock port to every (instance, pin) of `sinks`: a root buffer, and
+    below it leaf buffers of at most `fanout` sinks each (the root drives the sinks itself when
+    they fit under one buffer). Returns the buffers and the net of each sink."""
+    if fanout < 1:
+        raise ValueError(f"block netlist: clock fan-out must be at least 1, not {fanout}")
+    a = _inputs(buffer)
+    y = _outputs(buffer)
+    if len(a) != 1 or len(y) != 1:
+        raise ValueError(f"block netlist: clock buffer {buffer.name} must have one input and one output")
+    root = Instance("ck_root", buffer.name, ((a[0], port), (y[0], "ck_root_net")))
+    if len(sinks) <= fanout:
+        return [root], {s: "ck_root_net" for s in sinks}
+    bufs, net_of = [root], {}
+    for g in range(math.ceil(len(sinks) / fanout)):
+        net = f"ck_leaf{g}_net"
+        bufs.append(Instance(f"ck_leaf{g}", buffer.name, ((a[0], "ck_root_net"), (y[0], net))))
+        net_of.update({s: net for s in sinks[g * fanout:(g + 1) * fanout]})
+    return bufs, net_of
+
+
 def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, passes: int = 1,
                   min_copies: int = 2, fanout: bool = True, top: str = TOP,
-                  max_gates: int | None = None) -> Netlist:
+                  max_gates: int | None = None, flop_copies: int | None = None,
+                  clock_fanout: int = 8, clock_buffer: str = CLOCK_BUFFER) -> Netlist:
     """Chains of the cells with inputs, a fan-out net into one more of each, ties on
     output ports.
 
@@ -83,7 +156,11 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
     with inputs to appear at least `min_copies` times; a multi-input cell takes its extra
     inputs from earlier nets of the same chain (or the chain's input port).
     """
-    specs = logic_cells(cells)
+    lib = cells or CELLS
+    specs = logic_cells(lib)
+    flops = sequential_cells(lib) if (min_copies if flop_copies is None else flop_copies) else []
+    if flops and clock_buffer not in lib:
+        raise ValueError(f"block netlist: clock buffer {clock_buffer} is not in the library")
     if not specs:
         raise ValueError("block netlist: the library has no cell with a logic function")
     gates = [s for s in specs if _inputs(s)]
@@ -95,16 +172,21 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
         if max_gates is not None:
             passes = max(1, min(passes, max_gates // (chains * len(gates))))
         passes = max(passes, math.ceil(min_copies / chains))
+        slots = flop_slots(flops, chains, min_copies if flop_copies is None else flop_copies)
         for c, stride in enumerate(strides(len(gates), chains)):
             port = f"in{c}"
             inputs.append(port)
             history = [port]
             order = chain_order(gates, c, stride)
             for p in range(passes):
-                for k, s in enumerate(order):
-                    ins = _inputs(s)
+                # the chain's flops go into its first pass
+                for k, s in enumerate(splice(order, slots[c]) if p == 0 else order):
+                    ins = _data_pins(s)
                     conns = [(pin, history[-1 - j] if j < len(history) else history[0])
                              for j, pin in enumerate(ins)]
+                    conns += [(pin, f"{CLOCK_PORT}_pending") for pin in
+                              ([s.sequential.clock] if s.sequential is not None else [])]
+                    conns += [(pin, f"rst_{pin.lower()}") for pin in _clear_pins(s)]
                     outs = _outputs(s)
                     name = f"c{c}_p{p}_{k}_{s.name.removeprefix('obpcell__')}"
                     nets = [f"n_{name}_{o}" for o in outs]
@@ -126,6 +208,14 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
             insts.append(Instance(name, s.name, tuple([(pin, "fan_in") for pin in _inputs(s)] +
                                                       [(o, port if j == 0 else f"n_{name}_{o}")
                                                        for j, o in enumerate(outs)])))
+    sinks = [(i.name, pin) for i in insts for pin, net in i.pins if net == f"{CLOCK_PORT}_pending"]
+    if sinks:
+        bufs, net_of = clock_tree(sinks, lib[clock_buffer], clock_fanout)
+        insts = [Instance(i.name, i.master, tuple((pin, net_of[(i.name, pin)] if (i.name, pin) in net_of else net)
+                                                  for pin, net in i.pins)) for i in insts] + bufs
+        inputs.insert(0, CLOCK_PORT)
+        clears = sorted({net for i in insts for _, net in i.pins if net.startswith("rst_")})
+        inputs[1:1] = clears
     for s in ties:
         for k in range(min_copies):
             name = f"t{k}_{s.name.removeprefix('obpcell__')}"

@@ -47,7 +47,7 @@ ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 # to about 800 chained cells whatever the library size: 4 passes of 12 chains with 16 logic
 # cells, one pass (each cell 12 times plus its fan-out copy) from 34 logic cells on.
 SIZES = {"full": {"chains": 12, "passes": 4, "min_copies": 2, "max_gates": 800},
-         "small": {"chains": 1, "passes": 1, "min_copies": 1}}
+         "small": {"chains": 1, "passes": 1, "min_copies": 1, "flop_copies": 0}}
 UTIL_PCT = {"full": 65, "small": 45}
 
 

@@ -1,0 +1,1 @@
+"""ORFS gcd on obpcell and on the kit, with DRC and gate-level simulation."""

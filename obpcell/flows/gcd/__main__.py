@@ -1,0 +1,5 @@
+import sys
+
+from obpcell.flows.gcd.run import main
+
+sys.exit(main())
