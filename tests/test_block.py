@@ -8,7 +8,7 @@ import pytest
 from obpcell.flows.block import faults, merge
 from obpcell.flows.block.flow import PLATFORM_DIR, parse_drt_report, platform_config, read_config_mk
 from obpcell.flows.block.lvs_netlist import LvsNetlistError, parse_verilog, spice_netlist
-from obpcell.flows.block.netlist import build_netlist, logic_cells, verilog
+from obpcell.flows.block.netlist import CLOCK_BUFFER, CLOCK_PORT, build_netlist, logic_cells, sequential_cells, verilog
 from obpcell.flows.block.run import ENGINES, run_block
 from obpcell.cells.library import CELLS, Pin
 from obpcell.signoff.klayout_drc import run_klayout_drc
@@ -50,7 +50,7 @@ def test_block_report_has_figures_and_picture(block_report):
 # ------------------------------------------------------------------ generators
 def test_netlist_uses_every_logic_cell_twice_and_picks_up_new_cells():
     counts = build_netlist().count_by_master()
-    assert {s.name for s in logic_cells()} == set(counts)
+    assert {s.name for s in logic_cells()} | {s.name for s in sequential_cells()} == set(counts)
     assert min(counts.values()) >= 2
     # a cell added later (two inputs) is chained like the others, without changes here
     nand = dataclasses.replace(CELLS["obpcell__inv_1"], name="obpcell__nand2_1",
@@ -64,6 +64,57 @@ def test_netlist_uses_every_logic_cell_twice_and_picks_up_new_cells():
     # every net has a driver: an input port or exactly one cell output
     v = verilog(n)
     assert "module obpcell_block" in v and v.count("obpcell__nand2_1 ") >= 2
+
+
+def _drivers_and_loads(n):
+    """net -> driving (instance, pin) list, net -> loading (instance, pin) list."""
+    outs = {s.name: {p.name for p in s.signal_pins if p.direction == "OUTPUT"} for s in CELLS.values()}
+    drv, load = {}, {}
+    for i in n.instances:
+        for pin, net in i.pins:
+            (drv if pin in outs[i.master] else load).setdefault(net, []).append((i.name, pin))
+    return drv, load
+
+
+def test_block_flops_are_clocked_by_the_buffer_tree_and_feed_the_chains():
+    """Every flop and latch at least twice; its clock (enable) on a net driven by the clock
+    buffer, the buffers fed from the clock port; its clear from an input port; its Q loaded;
+    every net driven once (an input port or one output)."""
+    from obpcell.flows.block.run import SIZES
+    n = build_netlist(**SIZES["full"])
+    counts = n.count_by_master()
+    flops = sequential_cells()
+    assert flops and all(counts.get(s.name, 0) >= 2 for s in flops)
+    drv, load = _drivers_and_loads(n)
+    by_name = {i.name: i for i in n.instances}
+    assert all(len(d) == 1 and net not in n.inputs for net, d in drv.items())
+    assert all(net in drv or net in n.inputs for net in load)
+    for i in n.instances:
+        s = CELLS[i.master]
+        if s.sequential is None:
+            continue
+        pins = dict(i.pins)
+        (bname, _), = drv[pins[s.sequential.clock]]
+        buf = by_name[bname]
+        assert buf.master == CLOCK_BUFFER
+        root = dict(buf.pins)["A"]
+        assert root == CLOCK_PORT or by_name[drv[root][0][0]].master == CLOCK_BUFFER
+        if s.sequential.clear:
+            assert pins["RESET_B"] in n.inputs
+        assert load.get(pins["Q"]) or pins["Q"] in n.outputs
+    # no flop pin left open
+    for i in n.instances:
+        assert {p.name for p in CELLS[i.master].signal_pins} == {p for p, _ in i.pins}, i.name
+    # the leaf buffers drive at most the fan-out asked for
+    sinks = [len(load.get(net, [])) for net in {dict(b.pins)["X"] for b in n.instances if b.name.startswith("ck_")}]
+    assert max(sinks) <= 8
+
+
+def test_block_netlist_refuses_a_library_without_its_clock_buffer():
+    lib = {k: v for k, v in CELLS.items() if k != CLOCK_BUFFER}
+    with pytest.raises(ValueError, match="clock buffer"):
+        build_netlist(lib)
+    assert not any(CELLS[i.master].sequential for i in build_netlist(lib, flop_copies=0).instances)
 
 
 def test_lvs_reference_follows_schematic_port_order_and_refuses_open_pins(tmp_path):

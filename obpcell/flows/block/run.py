@@ -44,9 +44,12 @@ ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 # the full block and the small one the planted-fault tests route: netlist shape and the
 # floorplan utilisation of the logic cells (the taps come on top: in a core of 3 rows
 # they take a larger share, so the small block is floorplanned looser). The full block keeps
-# to about 800 chained cells whatever the library size: 4 passes of 12 chains with 16 logic
-# cells, one pass (each cell 12 times plus its fan-out copy) from 34 logic cells on.
-SIZES = {"full": {"chains": 12, "passes": 4, "min_copies": 2, "max_gates": 800},
+# to about 800 chained cells whatever the library size: 4 passes of 10 chains with 16 logic
+# cells, one pass (each cell 10 times plus its fan-out copy) from 34 logic cells on; the
+# flip-flops and latches twice each on top. 10 chains, not 12 as before the flops: two
+# chains of logic cells take about the area of the 36 flops, so the block (and its DRC and
+# extraction time) stays the same size.
+SIZES = {"full": {"chains": 10, "passes": 4, "min_copies": 2, "max_gates": 800},
          "small": {"chains": 1, "passes": 1, "min_copies": 1, "flop_copies": 0}}
 UTIL_PCT = {"full": 65, "small": 45}
 
