@@ -5,7 +5,7 @@
 #   OBP_VERILOG OBP_TOP               the block netlist and its top module
 #   OBP_OUT                           output folder (DEF, ODB, Verilog, DRT report)
 #   OBP_UTIL OBP_PLACE_DENSITY OBP_THREADS OBP_DRT_END_ITER
-#   and the platform's TAP_CELL_NAME FILL_CELLS PLACE_SITE MIN/MAX_ROUTING_LAYER ...
+#   and the platform's TAP_CELL_NAME BLOCK_FILL_CELLS PLACE_SITE MIN/MAX_ROUTING_LAYER ...
 # Progress and results are printed as "OBP_<KIND> ..." lines that flow.py reads.
 
 proc obp_env {name {default ""}} {
@@ -60,7 +60,8 @@ global_placement -density [obp_env OBP_PLACE_DENSITY 0.75]
 obp_stage global_place
 detailed_placement
 obp_stage detailed_place
-filler_placement [obp_env FILL_CELLS]
+# fill and decap before routing (the router sees decap_7's met1); ORFS's FILL_CELLS come after
+filler_placement [obp_env BLOCK_FILL_CELLS]
 # the fill and decap cells came after pdn.tcl's global_connect: tie their rails too
 global_connect
 check_placement -verbose

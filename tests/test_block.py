@@ -138,7 +138,8 @@ def test_platform_config_reads_our_cells_and_the_kit_tech_lef():
     assert cfg["PLACE_SITE"] == "obpcell_site" and cfg["TAP_CELL_NAME"] == "obpcell__tap_2"
     assert cfg["SC_LEF"] == str(ROOT / "lib" / "obpcell.lef")
     assert cfg["TECH_LEF"].endswith("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
-    assert set(cfg["FILL_CELLS"].split()) == {n for n, s in CELLS.items() if s.kind in ("fill", "decap")}
+    assert set(cfg["BLOCK_FILL_CELLS"].split()) == {n for n, s in CELLS.items() if s.kind in ("fill", "decap")}
+    assert set(cfg["FILL_CELLS"].split()) == {n for n, s in CELLS.items() if s.kind == "fill"}
     assert read_config_mk("A = x\nexport B ?= $(A)/y\nB ?= z\nC += 1\nC += 2\n", {}) == \
         {"A": "x", "B": "x/y", "C": "1 2"}
 

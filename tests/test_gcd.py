@@ -12,7 +12,7 @@ from obpcell.cells.library import CELLS
 from obpcell.flows.block.flow import platform_config
 from obpcell.flows.gcd import sim
 from obpcell.flows.gcd.orfs import OrfsRun, stage_times
-from obpcell.flows.gcd.platform import check_config, check_map, check_platform
+from obpcell.flows.gcd.platform import check_config, check_map, check_platform, check_post_route_fill
 from obpcell.flows.gcd.run import ENGINES
 
 from conftest import BUILD, ROOT
@@ -35,6 +35,10 @@ def test_platform_check_catches_misspelt_cells_and_usable_physical_cells():
     assert "CTS_BUF_LIST: no cell obpcell__clkbuf_9" in problems
     assert any(p.startswith("CTS_BUF_LIST: obpcell__inv_1 is not a buffer") for p in problems)
     assert "DONT_USE_CELLS: physical cell obpcell__decap_7 may be used for logic" in problems
+    lef = (ROOT / "lib" / "obpcell.lef").read_text()
+    assert check_post_route_fill(cfg, lef) == []
+    assert check_post_route_fill(dict(cfg, FILL_CELLS="obpcell__decap_7 obpcell__fill_1"), lef) == \
+        ["FILL_CELLS: obpcell__decap_7 has met1 besides its rails (ORFS fills after routing)"]
     latch = (ROOT / "flow" / "platform" / "obpcell" / "cells_latch.v").read_text()
     assert check_map(latch.replace(".GATE(E)", ".G(E)")) == ["map: obpcell__dlxtp_1 has no pin G"]
 

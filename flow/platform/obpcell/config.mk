@@ -22,7 +22,11 @@ export GDS_FILES = $(OBPCELL_ROOT)/build/cells/obpcell.gds $(ADDITIONAL_GDS)
 # physical-only cells are never used for logic
 export DONT_USE_CELLS += obpcell__tap_2 obpcell__fill_1 obpcell__fill_2 obpcell__decap_7
 
-export FILL_CELLS ?= obpcell__decap_7 obpcell__fill_2 obpcell__fill_1
+# ORFS places fill after detailed routing, so its fill cells may hold nothing on met1 but
+# the rails: decap_7 has met1 straps and would short the routing above it (measured on gcd:
+# 679 met1.2 errors at decap_7 fillers). flow/block.tcl fills before routing, with decap.
+export FILL_CELLS ?= obpcell__fill_2 obpcell__fill_1
+export BLOCK_FILL_CELLS ?= obpcell__decap_7 obpcell__fill_2 obpcell__fill_1
 
 #-----------------------------------------------------
 # Yosys

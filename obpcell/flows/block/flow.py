@@ -23,7 +23,7 @@ FLOW_TCL = ROOT / "flow" / "block.tcl"
 _ASSIGN = re.compile(r"^\s*(?:export\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*(\?=|\+=|:=|=)\s*(.*?)\s*$")
 _REF = re.compile(r"\$\(([A-Za-z_][A-Za-z0-9_]*)\)")
 # platform variables block.tcl reads
-PLATFORM_VARS = ("PLACE_SITE", "TAP_CELL_NAME", "FILL_CELLS", "MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER",
+PLATFORM_VARS = ("PLACE_SITE", "TAP_CELL_NAME", "BLOCK_FILL_CELLS", "MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER",
                  "MIN_CLK_ROUTING_LAYER", "IO_PLACER_H", "IO_PLACER_V", "PDN_TCL", "MAKE_TRACKS",
                  "TAPCELL_TCL", "FASTROUTE_TCL")
 

@@ -49,6 +49,21 @@ def check_config(cfg: dict[str, str], cells: dict[str, CellSpec] | None = None) 
     return out
 
 
+def check_post_route_fill(cfg: dict[str, str], lef: str) -> list[str]:
+    """ORFS places FILL_CELLS after detailed routing: a fill cell with met1 besides its rails
+    (an OBS on met1, or a signal pin) would short or crowd the routed wires above it."""
+    out = []
+    for n in cfg.get("FILL_CELLS", "").split():
+        m = re.search(rf"^MACRO {re.escape(n)}\n(.*?)^END {re.escape(n)}\n", lef, re.M | re.S)
+        if not m:
+            out.append(f"FILL_CELLS: no MACRO {n} in the LEF")
+            continue
+        obs = m.group(1).split("\n  OBS", 1)
+        if len(obs) == 2 and re.search(r"LAYER met1 ;", obs[1]):
+            out.append(f"FILL_CELLS: {n} has met1 besides its rails (ORFS fills after routing)")
+    return out
+
+
 def check_map(text: str, cells: dict[str, CellSpec] | None = None, what: str = "map") -> list[str]:
     """Problems with the cells a Yosys techmap file instantiates: unknown cell or pin."""
     cells = cells or CELLS
@@ -66,7 +81,7 @@ def check_map(text: str, cells: dict[str, CellSpec] | None = None, what: str = "
 
 def check_platform(platform_dir: Path = PLATFORM_DIR) -> list[str]:
     cfg = platform_config(platform_dir)
-    out = check_config(cfg)
+    out = check_config(cfg) + check_post_route_fill(cfg, Path(cfg["SC_LEF"]).read_text())
     latch = cfg.get("LATCH_MAP_FILE")
     if latch:
         out += check_map(Path(latch).read_text(), what=Path(latch).name)
