@@ -15,7 +15,7 @@ export PDK ?= sky130A
 
 .PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs gcd synth test clean
 
-all: signoff cells char pictures block synth
+all: signoff cells char pictures block synth gcd
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -77,7 +77,7 @@ pictures: signoff
 synth: $(STAMP)
 	$(PY) -m obpcell.flows.synth $(BUILD) --jobs $(JOBS)
 
-test: signoff cells char pictures block synth
+test: signoff cells char pictures block synth gcd
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:
