@@ -212,14 +212,21 @@ def test_lvs_match_and_failing_twins(nfet_lib):
         run_lvs(out["nfet"], "nosuch", refs["nfet"], "nfet", w / "none")
 
 
-def test_rc_extraction_of_the_library_is_repeatable(cell_build, tmp_path):
-    """Two R+C extractions of the whole library give the same netlists byte for byte (Magic
-    runs with address randomisation off); the Liberty's reproducibility rests on it."""
+def test_rc_extraction_of_the_library_is_repeatable(cell_build, tmp_path, monkeypatch):
+    """The library's R+C extraction, repeated from a copy of the GDS in another, longer
+    folder with a larger environment, gives the sign-off's netlists byte for byte: Magic
+    runs with address randomisation off, in a staging folder and an environment that do
+    not depend on the caller (a fresh clone's Liberty rests on it)."""
+    import shutil
     from obpcell.cells.library import CELLS
     from obpcell.signoff.magic_ext import extract, fixed_addresses
     assert fixed_addresses()[-1] == "-R"
     names = list(CELLS)
     refs = {n: Path(__file__).resolve().parents[1] / "schematics" / f"{n}.spice" for n in names}
-    a = extract(cell_build / "obpcell.gds", names, tmp_path / "a", "rc", refs)
-    b = extract(cell_build / "obpcell.gds", names, tmp_path / "b", "rc", refs)
-    assert [n for n in names if a[n].read_text() != b[n].read_text()] == []
+    elsewhere = tmp_path / ("a-folder-name-longer-than-any-checkout-" * 3)
+    elsewhere.mkdir()
+    shutil.copyfile(cell_build / "obpcell.gds", elsewhere / "copy.gds")
+    monkeypatch.setenv("OBPCELL_UNRELATED_VARIABLE", "x" * 4096)
+    again = extract(elsewhere / "copy.gds", names, elsewhere, "rc", refs)
+    signed = {n: cell_build / "ext" / "rc" / f"{n}.spice" for n in names}
+    assert [n for n in names if again[n].read_text() != signed[n].read_text()] == []

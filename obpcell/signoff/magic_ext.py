@@ -6,6 +6,9 @@ reading dominate the runtime for small cells, so a library is extracted in one c
 from __future__ import annotations
 
 import argparse
+import contextlib
+import fcntl
+import hashlib
 import re
 import platform
 import shutil
@@ -52,7 +55,7 @@ def tcl_word(s: str) -> str:
 
 
 def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
-               ref_spice: dict[str, Path]) -> str:
+               ref_spice: dict[str, Path], relative: bool = False) -> str:
     """The Tcl for one session. Each cell is extracted in `outdir` (Magic writes .ext/.sim
     files into the current directory) into outdir/<cell>.spice."""
     lines = [
@@ -71,7 +74,8 @@ def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
         ]
         if cell in ref_spice:
             # port order follows the reference subckt instead of label reading order
-            lines.append(f"    readspice {tcl_word(str(Path(ref_spice[cell]).resolve()))}")
+            ref = Path(ref_spice[cell]) if relative else Path(ref_spice[cell]).resolve()
+            lines.append(f"    readspice {tcl_word(str(ref))}")
         lines += ["    extract path .", "    extract all"]
         lines.append(_MODE_TCL[mode] % {"out": tcl_word(str(outdir / f"{cell}.spice"))})
         lines.append(f"    puts \"OBP_EXT_CELL_DONE\\t{cell}\"")
@@ -110,16 +114,19 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
     outs = {c: outdir / f"{c}.spice" for c in cells}
     for p in outs.values():
         p.unlink(missing_ok=True)  # a stale netlist must not pass for a fresh one
-    tcl = workdir / f"magic_ext_{mode}.tcl"
-    tcl.write_text(ext_script(gds, cells, outdir, mode, ref_spice))
     log = workdir / f"magic_ext_{mode}.log"
-    cmd = fixed_addresses() + [executable("magic"), "-dnull", "-noconsole", "-rcfile", str(k.magicrc), str(tcl)]
-    try:
-        p = subprocess.run(cmd, cwd=outdir, env=k.env(), stdin=subprocess.DEVNULL,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise MagicExtError(f"magic extract {gds}: timed out after {timeout} s") from e
+    with _fixed_stage(gds, cells, mode, ref_spice) as (stage, script):
+        (workdir / f"magic_ext_{mode}.tcl").write_text(script)
+        cmd = fixed_addresses() + [executable("magic"), "-dnull", "-noconsole", "-rcfile", str(k.magicrc), "ext.tcl"]
+        try:
+            p = subprocess.run(cmd, cwd=stage / "out", env=_fixed_env(k, stage), stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               timeout=timeout)
+        except subprocess.TimeoutExpired as e:
+            raise MagicExtError(f"magic extract {gds}: timed out after {timeout} s") from e
+        for f in (stage / "out").iterdir():
+            if f.is_file() and f.name != "ext.tcl":
+                shutil.copyfile(f, outdir / f.name)
     log.write_text(p.stdout)
     out_lines = p.stdout.splitlines()
     errs = [l for l in out_lines if l.startswith("OBP_MAGIC_ERROR")]
@@ -134,6 +141,48 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
         for path in outs.values():
             path.write_text(canonical_order(strip_floating_marks(path.read_text())))
     return outs
+
+
+STAGE_ROOT = Path("/tmp")     # not $TMPDIR: the staging path must be the same on every machine
+
+
+@contextlib.contextmanager
+def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Path]):
+    """A staging folder whose path, file names and script do not depend on where the
+    checkout lies. Why: with address randomisation off, Magic's heap layout still follows
+    the length of every path and environment string it stores, and its extraction order
+    follows the heap (the same library extracted from /work/main and from a fresh clone
+    gave different R+C netlists). Keyed by the inputs' digest, locked against a twin run."""
+    refs = {c: Path(r).read_bytes() for c, r in ref_spice.items()}
+    h = hashlib.sha256(gds.read_bytes())
+    for part in [mode, *cells, *(c.encode() + b"\0" + r for c, r in sorted(refs.items()))]:
+        h.update(part if isinstance(part, bytes) else part.encode())
+        h.update(b"\0")
+    stage = STAGE_ROOT / f"obpcell-magic-{h.hexdigest()[:16]}"
+    stage.mkdir(exist_ok=True)
+    with open(stage / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            out = stage / "out"
+            shutil.rmtree(out, ignore_errors=True)
+            out.mkdir()
+            shutil.copyfile(gds, out / "in.gds")
+            names = {c: f"ref{i}.spice" for i, c in enumerate(sorted(refs))}
+            for c, name in names.items():
+                (out / name).write_bytes(refs[c])
+            script = ext_script(Path("in.gds"), cells, Path("."), mode, {c: Path(n) for c, n in names.items()},
+                                relative=True)
+            (out / "ext.tcl").write_text(script)
+            yield stage, script
+        finally:
+            shutil.rmtree(stage, ignore_errors=True)
+
+
+def _fixed_env(k, stage: Path) -> dict[str, str]:
+    """Only what Magic needs, with values that do not depend on the caller's environment."""
+    magic_dir = str(Path(executable("magic")).parent)
+    return {"PATH": f"{magic_dir}:/usr/local/bin:/usr/bin:/bin", "HOME": str(stage), "PDK_ROOT": str(k.pdk_root),
+            "PDK": k.pdk, "LANG": "C"}
 
 
 def fixed_addresses() -> list[str]:
