@@ -620,6 +620,14 @@ Substitutions: none so far. gdstk is not used yet, so it is not installed.
   randomisation on (two runs differed in a capacitance's last digit and in the names of split nodes,
   which sorting does not undo); under `setarch <arch> -R` (util-linux) repeated runs are identical, so the
   extraction wrapper runs Magic that way and stops if `setarch` is missing.
+- Even with randomisation off, Magic's heap layout follows the length of the paths and environment
+  strings it stores: the library extracted from `/work/main` and from a fresh clone elsewhere gave
+  different R+C netlists, and the regenerated Liberty differed from the committed one by up to 0.2 %
+  (small-load transitions; a CI run failed on it). The wrapper now runs Magic in `/tmp/obpcell-magic-<digest>`
+  with relative file names and a fixed environment; a test re-extracts from a longer folder with a
+  larger environment and gets the sign-off's netlists byte for byte. The committed-Liberty check compares
+  text and integers exactly and real numbers within 0.1 % (+0.01 % of the row's largest), for the last
+  digits that another host's libm can move.
 - ngspice's default `chgtol` (1e-14 C) exceeds the charge of femtofarad cell nodes, which disables its
   truncation-error step control; `.options chgtol=1e-19 trtol=0.5` brings it back.
 
