@@ -43,6 +43,20 @@ def test_platform_check_catches_misspelt_cells_and_usable_physical_cells():
     assert check_map(latch.replace(".GATE(E)", ".G(E)")) == ["map: obpcell__dlxtp_1 has no pin G"]
 
 
+def test_preflight_refuses_a_liberty_without_flops(tmp_path):
+    from obpcell.flows.gcd.run import preflight
+    cfg = platform_config()
+    lib = tmp_path / "noflops.lib"
+    lib.write_text("library (x) {\n  cell (obpcell__inv_1) {\n  }\n}\n")
+    gds = tmp_path / "cells.gds"
+    gds.write_bytes(b"")
+    problems = preflight(dict(cfg, LIB_FILES=str(lib), GDS_FILES=str(gds)))
+    assert problems == [f"LIB_FILES: no flip-flop (ff group) in {lib}: characterise the flops first"]
+    lib.write_text("library (x) {\n  cell (obpcell__dfxtp_1) {\n    ff (IQ, IQN) {\n    }\n  }\n}\n")
+    assert preflight(dict(cfg, LIB_FILES=str(lib), GDS_FILES=str(gds))) == []
+    assert preflight(dict(cfg, LIB_FILES=str(lib), GDS_FILES=str(tmp_path / "none.gds")))[0].startswith("GDS_FILES")
+
+
 def test_latch_map_puts_both_latch_polarities_on_dlxtp(tmp_path):
     """Yosys maps a positive and a negative latch with the platform's LATCH_MAP_FILE."""
     yosys = shutil.which("yosys")

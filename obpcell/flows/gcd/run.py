@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -26,13 +27,31 @@ from pathlib import Path
 
 from obpcell import REPO_ROOT
 from obpcell.flows.block.run import ENGINES, _drc
+from obpcell.flows.block.flow import platform_config
 from obpcell.flows.gcd import sim
+from obpcell.flows.gcd.platform import check_config
 from obpcell.flows.gcd.orfs import OrfsRun, flow_home, run_orfs
 
 OBP_CONFIG = REPO_ROOT / "flow" / "gcd" / "config.mk"
 SDC = REPO_ROOT / "flow" / "gcd" / "constraint.sdc"
 # the clock both libraries are timed against (ns); see the README for why this one
 PERIOD_NS = 5.0
+
+
+def preflight(cfg: dict[str, str]) -> list[str]:
+    """What would make the obpcell run fail late: platform names that are not our cells, a
+    Liberty without flip-flops (Yosys's dfflibmap then leaves gcd's registers unmapped), no
+    cell GDS."""
+    out = check_config(cfg)
+    libs = [Path(p) for p in cfg.get("LIB_FILES", "").split()]
+    if not libs or not all(p.is_file() for p in libs):
+        out.append(f"LIB_FILES: missing {[str(p) for p in libs if not p.is_file()] or 'none given'}")
+    elif not any(re.search(r"^\s*ff\s*\(", p.read_text(), re.M) for p in libs):
+        out.append(f"LIB_FILES: no flip-flop (ff group) in {' '.join(map(str, libs))}: characterise the flops first")
+    gds = cfg.get("GDS_FILES", "").split()
+    if not gds or not all(Path(g).is_file() for g in gds):
+        out.append(f"GDS_FILES: missing {gds or 'none given'}: run `make cells` first")
+    return out
 
 
 def kit_config() -> Path:
@@ -79,6 +98,12 @@ def run_gcd(build: Path, period_ns: float = PERIOD_NS, jobs: int = 4, obp_vars: 
     res = GcdResult(period_ns)
     env = {"GCD_CLOCK_PERIOD": f"{period_ns:g}"}
     cores = max(1, jobs // 2)
+
+    cfg = platform_config()
+    cfg.update(obp_vars or {})
+    problems = preflight(cfg)
+    if problems:
+        raise SystemExit("gcd: the obpcell platform is not ready:\n  " + "\n  ".join(problems))
 
     log(f"stage 1: ORFS gcd on obpcell and sky130hd at {period_ns:g} ns ({cores} cores each)")
     with ThreadPoolExecutor(max_workers=2) as pool:
