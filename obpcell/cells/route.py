@@ -136,7 +136,7 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
           pins: dict[str, db.Box]) -> None:
     """Draw every trunk into g on the track assignment that fits the rules, leaves every pin
     its access tracks, and takes the fewest access points (depth first over the trunks, each
-    trunk's tracks checked against the cell and the trunks before it)."""
+    trunk's tracks checked against the cell and the trunks before it; `_search`)."""
     if not trunks:
         return
     fits: list[list[Drawn]] = []
@@ -157,51 +157,95 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
                                      f"{max(b.right for b in tr.terminals) / 1000:.3f} um fits ("
                                      + "; ".join(reasons) + ")")
         fits.append(opts)
-    free = {p: access_tracks(t, g, b) for p, b in pins.items()}
-    r0 = RuleTable(margin_nm=0)
-    best, short = None, None
-
-    def leaf(combo: tuple[Drawn, ...]) -> None:
-        nonlocal best, short
-        m1 = [b for d in combo for b in d.met1]
-        cuts = [b for d in combo for b in d.mcon]
-        left = {p: sum(1 for y in ys if not _blocked(r0, _router_via(t, pins[p].center().x, y), m1, cuts))
-                for p, ys in free.items()}
-        worst = min(left, key=left.get)
-        if left[worst] < PIN_TRACKS:
-            if short is None or left[worst] > short[1]:
-                short = (worst, left[worst])
-            return
-        lost = sum(len(free[p]) - left[p] for p in pins)
-        if best is None or lost < best[0]:
-            best = (lost, combo)
-
-    deepest = 0
-
-    def walk(combo: tuple[Drawn, ...]) -> None:
-        nonlocal deepest
-        deepest = max(deepest, len(combo))
-        if len(combo) == len(trunks):
-            leaf(combo)
-            return
-        for d in fits[len(combo)]:
-            if not any(_pair_clash(rt, c, d) for c in combo):
-                walk(combo + (d,))
-
-    walk(())
-    if best is None:
-        if short is not None:
-            raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
-                                     f"met1: every choice of met1 tracks leaves pin {short[0]} {short[1]} router "
-                                     f"access track(s), the pin style needs {PIN_TRACKS}")
-        stuck = trunks[deepest]
+    combo = _search(rt, t, fits, pins, {p: access_tracks(t, g, b) for p, b in pins.items()})
+    if isinstance(combo, tuple) and combo and combo[0] == "short":
+        raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
+                                 f"met1: every choice of met1 tracks leaves pin {combo[1]} {combo[2]} router "
+                                 f"access track(s), the pin style needs {PIN_TRACKS}")
+    if isinstance(combo, int):
+        stuck = trunks[combo]
         raise CellFitError(cell, f"net {stuck.net} cannot be routed on li1 or met1: "
                                  + (f"li1: {stuck.li1_reason}; " if stuck.li1_reason else "")
-                                 + f"met1: none of its {len(fits[deepest])} free tracks keeps "
+                                 + f"met1: none of its {len(fits[combo])} free tracks keeps "
                                  + ", ".join(rt.rule_id(SPACE, l) for l in ("met1", "mcon", "li1"))
-                                 + f" from the trunks of {', '.join(tr.net for tr in trunks[:deepest])}")
-    for tr, d in zip(trunks, best[1]):
+                                 + f" from the trunks of {', '.join(tr.net for tr in trunks[:combo])}")
+    for tr, d in zip(trunks, combo):
         _add(g, tr.net, d)
+
+
+def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[str, db.Box],
+            free: dict[str, list[int]]):
+    """The track assignment (one option per trunk, no two clashing) that takes the fewest router
+    access points and leaves every pin PIN_TRACKS, the first such in depth-first order.
+    Each option's blocked access points are a bit mask, and a branch stops as soon as it has
+    lost as many points as the best so far or left a pin too few (both only grow with more
+    trunks), which gives the exhaustive search's answer without walking every assignment.
+    Returns the options, or ("short", pin, tracks) for the best a pin can keep when no
+    assignment leaves every pin its tracks, or the index of the trunk no assignment reaches."""
+    r0 = RuleTable(margin_nm=0)
+    slots = [(p, y) for p, ys in free.items() for y in ys]
+    pin_bits = {p: sum(1 << k for k, (q, _) in enumerate(slots) if q == p) for p in free}
+    masks = [[sum(1 << k for k, (p, y) in enumerate(slots)
+                  if _blocked(r0, _router_via(t, pins[p].center().x, y), list(d.met1), list(d.mcon)))
+              for d in opts] for opts in fits]
+    pair: dict[tuple[int, int, int, int], bool] = {}
+
+    def ok(i: int, a: int, chosen: tuple[int, ...]) -> bool:
+        for j, b in enumerate(chosen):
+            key = (j, b, i, a)
+            if key not in pair:
+                pair[key] = not _pair_clash(rt, fits[j][b], fits[i][a])
+            if not pair[key]:
+                return False
+        return True
+
+    def worst(mask: int) -> tuple[str, int]:
+        left = {p: len(free[p]) - bin(mask & pin_bits[p]).count("1") for p in free}
+        w = min(left, key=left.get)
+        return w, left[w]
+
+    n = len(fits)
+    best: list = [None, None]          # lost, choice
+    deepest = 0
+
+    def walk(chosen: tuple[int, ...], mask: int) -> None:
+        nonlocal deepest
+        deepest = max(deepest, len(chosen))
+        lost = bin(mask).count("1")
+        if (best[0] is not None and lost >= best[0]) or (free and worst(mask)[1] < PIN_TRACKS):
+            return
+        if len(chosen) == n:
+            best[0], best[1] = lost, chosen
+            return
+        i = len(chosen)
+        for a in range(len(fits[i])):
+            if ok(i, a, chosen):
+                walk(chosen + (a,), mask | masks[i][a])
+
+    walk((), 0)
+    if best[1] is not None:
+        return tuple(fits[i][a] for i, a in enumerate(best[1]))
+    # no assignment keeps every pin's tracks: the most a pin can keep, or where the trunks jam
+    short: list = [None, -1]
+    deepest = 0
+
+    def most(chosen: tuple[int, ...], mask: int) -> None:
+        nonlocal deepest
+        deepest = max(deepest, len(chosen))
+        if short[0] is not None and worst(mask)[1] <= short[1]:
+            return
+        if len(chosen) == n:
+            short[0], short[1] = worst(mask)
+            return
+        i = len(chosen)
+        for a in range(len(fits[i])):
+            if ok(i, a, chosen):
+                most(chosen + (a,), mask | masks[i][a])
+
+    most((), 0)
+    if short[0] is not None:
+        return ("short", short[0], short[1])
+    return deepest
 
 
 def _gap2(a: db.Box, b: db.Box) -> int:
