@@ -177,76 +177,72 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
             free: dict[str, list[int]]):
     """The track assignment (one option per trunk, no two clashing) that takes the fewest router
     access points and leaves every pin PIN_TRACKS, the first such in depth-first order.
-    Each option's blocked access points are a bit mask, and a branch stops as soon as it has
-    lost as many points as the best so far or left a pin too few (both only grow with more
-    trunks), which gives the exhaustive search's answer without walking every assignment.
-    Returns the options, or ("short", pin, tracks) for the best a pin can keep when no
+    Each option's blocked access points are a bit mask, and so are the options of every other
+    trunk it does not clash with; a branch stops as soon as it has lost as many points as the
+    best so far, left a pin too few (both only grow with more trunks) or left a later trunk no
+    option, which gives the exhaustive search's answer without walking every assignment.
+    Returns the options, or ("short", pin, tracks) for the most a pin can keep when no
     assignment leaves every pin its tracks, or the index of the trunk no assignment reaches."""
     r0 = RuleTable(margin_nm=0)
     slots = [(p, y) for p, ys in free.items() for y in ys]
-    pin_bits = {p: sum(1 << k for k, (q, _) in enumerate(slots) if q == p) for p in free}
+    pin_bits = [(p, len(free[p]), sum(1 << k for k, (q, _) in enumerate(slots) if q == p)) for p in free]
     masks = [[sum(1 << k for k, (p, y) in enumerate(slots)
                   if _blocked(r0, _router_via(t, pins[p].center().x, y), list(d.met1), list(d.mcon)))
               for d in opts] for opts in fits]
-    pair: dict[tuple[int, int, int, int], bool] = {}
-
-    def ok(i: int, a: int, chosen: tuple[int, ...]) -> bool:
-        for j, b in enumerate(chosen):
-            key = (j, b, i, a)
-            if key not in pair:
-                pair[key] = not _pair_clash(rt, fits[j][b], fits[i][a])
-            if not pair[key]:
-                return False
-        return True
+    n = len(fits)
+    # compat[i][a][j]: the options of trunk j > i that option a of trunk i does not clash with
+    compat = [[[sum(1 << b for b, e in enumerate(fits[j]) if not _pair_clash(rt, d, e)) if j > i else 0
+                for j in range(n)] for d in fits[i]] for i in range(n)]
 
     def worst(mask: int) -> tuple[str, int]:
-        left = {p: len(free[p]) - bin(mask & pin_bits[p]).count("1") for p in free}
-        w = min(left, key=left.get)
-        return w, left[w]
+        w, least = None, None
+        for p, total, bits in pin_bits:
+            left = total - (mask & bits).bit_count()
+            if least is None or left < least:
+                w, least = p, left
+        return w, least
 
-    n = len(fits)
     best: list = [None, None]          # lost, choice
-    deepest = 0
+    full = [(1 << len(o)) - 1 for o in fits]
 
-    def walk(chosen: tuple[int, ...], mask: int) -> None:
-        nonlocal deepest
-        deepest = max(deepest, len(chosen))
-        lost = bin(mask).count("1")
-        if (best[0] is not None and lost >= best[0]) or (free and worst(mask)[1] < PIN_TRACKS):
-            return
-        if len(chosen) == n:
-            best[0], best[1] = lost, chosen
+    def walk(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
+        lost = mask.bit_count()
+        if (best[0] is not None and lost >= best[0]) or (pin_bits and worst(mask)[1] < PIN_TRACKS):
             return
         i = len(chosen)
+        if i == n:
+            best[0], best[1] = lost, chosen
+            return
         for a in range(len(fits[i])):
-            if ok(i, a, chosen):
-                walk(chosen + (a,), mask | masks[i][a])
+            if allowed[i] >> a & 1:
+                nxt = tuple(m & c for m, c in zip(allowed, compat[i][a]))
+                if all(nxt[j] for j in range(i + 1, n)):
+                    walk(chosen + (a,), mask | masks[i][a], nxt)
 
-    walk((), 0)
+    walk((), 0, tuple(full))
     if best[1] is not None:
         return tuple(fits[i][a] for i, a in enumerate(best[1]))
     # no assignment keeps every pin's tracks: the most a pin can keep, or where the trunks jam
     short: list = [None, -1]
     deepest = 0
 
-    def most(chosen: tuple[int, ...], mask: int) -> None:
+    def most(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
         nonlocal deepest
-        deepest = max(deepest, len(chosen))
+        i = len(chosen)
+        deepest = max(deepest, i)
         if short[0] is not None and worst(mask)[1] <= short[1]:
             return
-        if len(chosen) == n:
+        if i == n:
             short[0], short[1] = worst(mask)
             return
-        i = len(chosen)
         for a in range(len(fits[i])):
-            if ok(i, a, chosen):
-                most(chosen + (a,), mask | masks[i][a])
+            if allowed[i] >> a & 1:
+                most(chosen + (a,), mask | masks[i][a], tuple(m & c for m, c in zip(allowed, compat[i][a])))
 
-    most((), 0)
+    most((), 0, tuple(full))
     if short[0] is not None:
         return ("short", short[0], short[1])
     return deepest
-
 
 def _gap2(a: db.Box, b: db.Box) -> int:
     """Squared distance between two boxes (0 when they touch or overlap)."""
