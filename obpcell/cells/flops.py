@@ -30,11 +30,16 @@ class Sequential:
     clear: str | None = None        # Liberty expression, true while the state is forced to 0
 
 
-def _core(data_stage: L, q_fingers: int) -> tuple:
+def _n3() -> L:
+    return L(("s", "n2", "CLK", "n4"), *W_INT, out="n3")
+
+
+def _core(data_stage: L, q_fingers: int, data_first: bool = False) -> tuple:
     """The six-NAND edge-triggered core around a data stage that drives n4 (n3 in series
-    with the data), stages ordered so that each feeds the next on li1 where it can."""
-    return (L(("s", "n2", "CLK", "n4"), *W_INT, out="n3"),
-            data_stage,
+    with the data), stages ordered so that each feeds the next on li1 where it can;
+    `data_first` puts the data stage before n3 (an inverter feeding it on li1)."""
+    head = (data_stage, _n3()) if data_first else (_n3(), data_stage)
+    return (*head,
             L(("s", "n4", "n2"), *W_INT, out="n1"),
             L(("s", "n1", "CLK"), *W_INT, out="n2"),
             L(("s", "n2", "qb"), *W_INT, out="q"),
@@ -87,7 +92,7 @@ def sdfxtp(q_fingers: int = 1) -> tuple:
 def edfxtp(q_fingers: int = 1) -> tuple:
     """Enable: DE high takes D, low holds q."""
     return ((StageSpec(*W_INT, gate="DE", out="deb"),) + _mux_data("DE", "deb", "D", "q")
-            + _core(_data_nand(), q_fingers))
+            + _core(_data_nand(), q_fingers, data_first=True))
 
 
 def sedfxtp(q_fingers: int = 1) -> tuple:
@@ -96,7 +101,7 @@ def sedfxtp(q_fingers: int = 1) -> tuple:
              L(("p", ("s", "q", "deb"), ("s", "D", "DE")), *W_INT, out="en"),
              StageSpec(*W_INT, gate="en", out="e"),
              StageSpec(*W_INT, gate="SE", out="seb")) + _mux_data("SE", "seb", "SI", "e")
-            + _core(_data_nand(), q_fingers))
+            + _core(_data_nand(), q_fingers, data_first=True))
 
 
 FF = "ff"

@@ -190,9 +190,22 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
                   if _blocked(r0, _router_via(t, pins[p].center().x, y), list(d.met1), list(d.mcon)))
               for d in opts] for opts in fits]
     n = len(fits)
-    # compat[i][a][j]: the options of trunk j > i that option a of trunk i does not clash with
-    compat = [[[sum(1 << b for b, e in enumerate(fits[j]) if not _pair_clash(rt, d, e)) if j > i else 0
-                for j in range(n)] for d in fits[i]] for i in range(n)]
+    # compat[i][a][j]: the options of trunk j that option a of trunk i does not clash with
+    clear = {(i, a, j, b): not _pair_clash(rt, d, e) for i in range(n) for j in range(i + 1, n)
+             for a, d in enumerate(fits[i]) for b, e in enumerate(fits[j])}
+    compat = [[[sum(1 << b for b in range(len(fits[j])) if clear[(i, a, j, b) if i < j else (j, b, i, a)])
+                if j != i else 0 for j in range(n)] for a in range(len(fits[i]))] for i in range(n)]
+    # an option that blocks no fewer points and clashes with no fewer options than an earlier
+    # option of its trunk can never be the first best, nor keep a pin more tracks: skipped
+    full = []
+    for i in range(n):
+        keep = 0
+        for b in range(len(fits[i])):
+            if not any(masks[i][a] & ~masks[i][b] == 0
+                       and all(compat[i][b][j] & ~compat[i][a][j] == 0 for j in range(n))
+                       for a in range(b) if keep >> a & 1):
+                keep |= 1 << b
+        full.append(keep)
 
     def worst(mask: int) -> tuple[str, int]:
         w, least = None, None
@@ -203,7 +216,12 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
         return w, least
 
     best: list = [None, None]          # lost, choice
-    full = [(1 << len(o)) - 1 for o in fits]
+
+    def bits(m: int):
+        while m:
+            low = m & -m
+            yield low.bit_length() - 1
+            m ^= low
 
     def walk(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
         lost = mask.bit_count()
@@ -213,11 +231,23 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
         if i == n:
             best[0], best[1] = lost, chosen
             return
-        for a in range(len(fits[i])):
-            if allowed[i] >> a & 1:
-                nxt = tuple(m & c for m, c in zip(allowed, compat[i][a]))
-                if all(nxt[j] for j in range(i + 1, n)):
-                    walk(chosen + (a,), mask | masks[i][a], nxt)
+        # look ahead: every later trunk keeps an option that leaves each pin its tracks and
+        # loses fewer points than the best so far
+        kept = list(allowed)
+        for j in range(i + 1, n):
+            keep, fewest = 0, None
+            for a in bits(allowed[j]):
+                m = mask | masks[j][a]
+                if not pin_bits or worst(m)[1] >= PIN_TRACKS:
+                    keep |= 1 << a
+                    fewest = m.bit_count() if fewest is None else min(fewest, m.bit_count())
+            if not keep or (best[0] is not None and fewest >= best[0]):
+                return
+            kept[j] = keep
+        for a in bits(allowed[i]):
+            nxt = tuple(m & c for m, c in zip(kept, compat[i][a]))
+            if all(nxt[j] for j in range(i + 1, n)):
+                walk(chosen + (a,), mask | masks[i][a], nxt)
 
     walk((), 0, tuple(full))
     if best[1] is not None:
@@ -230,19 +260,23 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
         nonlocal deepest
         i = len(chosen)
         deepest = max(deepest, i)
-        if short[0] is not None and worst(mask)[1] <= short[1]:
+        # (walk found no assignment that leaves every pin PIN_TRACKS: one track short is the most)
+        if short[0] is not None and (short[1] >= PIN_TRACKS - 1 or worst(mask)[1] <= short[1]):
             return
         if i == n:
             short[0], short[1] = worst(mask)
             return
-        for a in range(len(fits[i])):
-            if allowed[i] >> a & 1:
-                most(chosen + (a,), mask | masks[i][a], tuple(m & c for m, c in zip(allowed, compat[i][a])))
+        if short[0] is not None and any(max((worst(mask | masks[j][a])[1] for a in bits(allowed[j])), default=-1)
+                                        <= short[1] for j in range(i + 1, n)):
+            return      # a later trunk leaves no more than the best so far whatever it takes
+        for a in bits(allowed[i]):
+            most(chosen + (a,), mask | masks[i][a], tuple(m & c for m, c in zip(allowed, compat[i][a])))
 
     most((), 0, tuple(full))
     if short[0] is not None:
         return ("short", short[0], short[1])
     return deepest
+
 
 def _gap2(a: db.Box, b: db.Box) -> int:
     """Squared distance between two boxes (0 when they touch or overlap)."""
