@@ -4,11 +4,11 @@ Why static gates and not transmission gates: every storage node is driven by a
 complementary gate at all times (no floating or ratioed node that a leaky or slow
 device can upset), so the cells are made of the stages the logic set already signs
 off. The edge-triggered flops are the classic six-NAND positive-edge structure (three
-cross-coupled pairs: n1/n2 and n3/n4 steer, q/qb store), the latch is the four-NAND
+cross-coupled pairs: n1/n2 and n3/n4 steer, qs/qb store), the latch is the four-NAND
 gated D latch; Q is an inverter off the storage node qb so that the load on Q never
 reaches the loop. The data muxes of the scan and enable flops are folded into the
 n4 stage's pull-down (n3 in series with the mux's and-or), the enable's hold path
-feeds q back.
+feeds qs back. The storage node is qs, not q: SPICE readers (netgen, CDL) do not tell q from Q.
 """
 from __future__ import annotations
 
@@ -42,8 +42,8 @@ def _core(data_stage: L, q_fingers: int, data_first: bool = False) -> tuple:
     return (*head,
             L(("s", "n4", "n2"), *W_INT, out="n1"),
             L(("s", "n1", "CLK"), *W_INT, out="n2"),
-            L(("s", "n2", "qb"), *W_INT, out="q"),
-            L(("s", "q", "n3"), *W_INT, out="qb"),
+            L(("s", "n2", "qb"), *W_INT, out="qs"),
+            L(("s", "qs", "n3"), *W_INT, out="qb"),
             StageSpec(*W_OUT, nf=q_fingers, gate="qb", out="Q"))
 
 
@@ -52,23 +52,23 @@ def dfxtp(q_fingers: int = 1) -> tuple:
 
 
 def dfrtp(q_fingers: int = 1) -> tuple:
-    """RESET_B low forces n4, n2 and qb high: q low, Q low, whatever CLK does; on release
+    """RESET_B low forces n4, n2 and qb high: qs low, Q low, whatever CLK does; on release
     with CLK high n2 stays high (n1 is low), so the flop waits for the next edge."""
     return (L(("s", "n2", "CLK", "n4"), *W_INT, out="n3"),
             L(("s", "n3", "D", "RESET_B"), *W_INT, out="n4"),
             L(("s", "n4", "n2"), *W_INT, out="n1"),
             L(("s", "n1", "CLK", "RESET_B"), *W_INT, out="n2"),
-            L(("s", "n2", "qb"), *W_INT, out="q"),
-            L(("s", "q", "n3", "RESET_B"), *W_INT, out="qb"),
+            L(("s", "n2", "qb"), *W_INT, out="qs"),
+            L(("s", "qs", "n3", "RESET_B"), *W_INT, out="qb"),
             StageSpec(*W_OUT, nf=q_fingers, gate="qb", out="Q"))
 
 
 def dlxtp(q_fingers: int = 1) -> tuple:
-    """Transparent while GATE is high: s = !D, r = D; held by q/qb while GATE is low."""
+    """Transparent while GATE is high: s = !D, r = D; held by qs/qb while GATE is low."""
     return (L(("s", "D", "GATE"), *W_INT, out="s"),
             L(("s", "s", "GATE"), *W_INT, out="r"),
-            L(("s", "r", "q"), *W_INT, out="qb"),
-            L(("s", "qb", "s"), *W_INT, out="q"),
+            L(("s", "r", "qs"), *W_INT, out="qb"),
+            L(("s", "qb", "s"), *W_INT, out="qs"),
             StageSpec(*W_OUT, nf=q_fingers, gate="qb", out="Q"))
 
 
@@ -90,15 +90,15 @@ def sdfxtp(q_fingers: int = 1) -> tuple:
 
 
 def edfxtp(q_fingers: int = 1) -> tuple:
-    """Enable: DE high takes D, low holds q."""
-    return ((StageSpec(*W_INT, gate="DE", out="deb"),) + _mux_data("DE", "deb", "D", "q")
+    """Enable: DE high takes D, low holds qs."""
+    return ((StageSpec(*W_INT, gate="DE", out="deb"),) + _mux_data("DE", "deb", "D", "qs")
             + _core(_data_nand(), q_fingers, data_first=True))
 
 
 def sedfxtp(q_fingers: int = 1) -> tuple:
-    """Scan over enable: SE high takes SI; else DE high takes D, low holds q."""
+    """Scan over enable: SE high takes SI; else DE high takes D, low holds qs."""
     return ((StageSpec(*W_INT, gate="DE", out="deb"),
-             L(("p", ("s", "q", "deb"), ("s", "D", "DE")), *W_INT, out="en"),
+             L(("p", ("s", "qs", "deb"), ("s", "D", "DE")), *W_INT, out="en"),
              StageSpec(*W_INT, gate="en", out="e"),
              StageSpec(*W_INT, gate="SE", out="seb")) + _mux_data("SE", "seb", "SI", "e")
             + _core(_data_nand(), q_fingers, data_first=True))

@@ -1,0 +1,56 @@
+* obpcell__sdfxtp_1: positive-edge scan D flip-flop, Q = IQ, IQ takes SE ? SI : D on the rising edge of CLK.
+* The scan mux (inverter SE -> seb, aoi22 onto mb, inverter onto data) feeds the six-NAND core,
+* whose n4 stage is nand2(n3, data); Q is an inverter off qb. Hand-written LVS reference.
+.subckt obpcell__sdfxtp_1 CLK D SE SI Q VGND VNB VPB VPWR
+* inverter: SE -> seb
+XMNS0 seb SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS0 seb SE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* aoi22(D&seb | SI&SE) onto mb: mb - D - g0 - seb - VGND and mb - SI - g1 - SE - VGND in series;
+* the D and seb pfets in parallel from mb to g2, the SI and SE pfets in parallel from g2 to VPWR
+XMNS1D mb D g0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNS1SEB g0 seb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNS1SI mb SI g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNS1SE g1 SE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS1D mb D g2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPS1SEB mb seb g2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPS1SI g2 SI VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPS1SE g2 SE VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* inverter: mb -> data
+XMNS2 data mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPS2 data mb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand3(n2, CLK, n4) onto n3: nfets n3 - n2 - a0 - CLK - a1 - n4 - VGND; pfets in parallel
+XMNC0A n3 n2 a0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC0B a0 CLK a1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC0C a1 n4 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC0A n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC0B n3 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC0C n3 n4 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand2(n3, data) onto n4: nfets n4 - n3 - b0 - data - VGND; pfets in parallel
+XMNC1A n4 n3 b0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC1B b0 data VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC1A n4 n3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC1B n4 data VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand2(n4, n2) onto n1: nfets n1 - n4 - c0 - n2 - VGND; pfets in parallel
+XMNC2A n1 n4 c0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC2B c0 n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC2A n1 n4 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC2B n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand2(n1, CLK) onto n2: nfets n2 - n1 - d0 - CLK - VGND; pfets in parallel
+XMNC3A n2 n1 d0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC3B d0 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC3A n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC3B n2 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand2(n2, qb) onto qs: nfets qs - n2 - e0 - qb - VGND; pfets in parallel
+XMNC4A qs n2 e0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC4B e0 qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC4A qs n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC4B qs qb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* nand2(qs, n3) onto qb: nfets qb - qs - f0 - n3 - VGND; pfets in parallel
+XMNC5A qb qs f0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMNC5B f0 n3 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPC5A qb qs VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC5B qb n3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* inverter: qb -> Q
+XMNQ Q qb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPQ Q qb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends
