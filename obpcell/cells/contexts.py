@@ -8,6 +8,12 @@ one interaction distance (the largest spacing rule of a layer a cell draws near 
 edges) of an edge is the same, shape for shape, meet their neighbours the same way there,
 so one of them stands for both. All pairs of 70 cells would be 4900 pairs, 20 minutes of
 DRC; the edge kinds are a few dozen.
+
+Two cells only abut where both fit between two tap columns (the platform's tapcell puts one
+every TAP_PITCH_NM in every row): a pair wider than that (a flip-flop beside itself) is
+drawn with the narrowest cells of the same two edge kinds instead, and a pair of kinds whose
+narrowest cells still do not fit is never placed side by side, so it is left out (between
+two taps it would break the latch-up rules, which no placement can).
 """
 from __future__ import annotations
 
@@ -19,6 +25,7 @@ from obpcell.rules import SPACE, RuleTable
 from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
+TAP_PITCH_NM = 28000     # flow/platform/obpcell/tapcell.tcl: tap columns at most 28 um apart
 
 
 @dataclass(frozen=True)
@@ -63,16 +70,33 @@ def edge_signature(layout: db.Layout, cell: str, side: str, band_nm: int) -> tup
 
 
 def abutment_pairs(cells: list[str], sig_right: dict[str, tuple] | None = None,
-                   sig_left: dict[str, tuple] | None = None) -> list[tuple[str, str]]:
+                   sig_left: dict[str, tuple] | None = None, widths: dict[str, int] | None = None,
+                   room_nm: int | None = None) -> list[tuple[str, str]]:
     """Each cell beside itself, and one pair per (right-edge kind, left-edge kind), the first
-    cell of each kind standing for it; without signatures, every ordered pair."""
+    cell of each kind standing for it; without signatures, every ordered pair. With widths and
+    room_nm (the most cell width between two taps), a pair wider than the room is drawn with
+    the narrowest cells of its two edge kinds, or left out when those do not fit either."""
     if sig_right is None or sig_left is None:
-        return [(a, b) for a in cells for b in cells]
-    rights = {sig_right[c]: c for c in reversed(cells)}
-    lefts = {sig_left[c]: c for c in reversed(cells)}
-    pairs = [(c, c) for c in cells]
-    pairs += [(a, b) for a in rights.values() for b in lefts.values() if a != b]
-    return pairs
+        pairs = [(a, b) for a in cells for b in cells]
+    else:
+        rights = {sig_right[c]: c for c in reversed(cells)}
+        lefts = {sig_left[c]: c for c in reversed(cells)}
+        pairs = [(c, c) for c in cells]
+        pairs += [(a, b) for a in rights.values() for b in lefts.values() if a != b]
+    if widths is None or room_nm is None:
+        return pairs
+    same_r = (lambda a: [c for c in cells if sig_right[c] == sig_right[a]]) if sig_right else (lambda a: [a])
+    same_l = (lambda b: [c for c in cells if sig_left[c] == sig_left[b]]) if sig_left else (lambda b: [b])
+    out = []
+    for a, b in pairs:
+        if widths[a] + widths[b] > room_nm:
+            a = min(same_r(a), key=lambda c: widths[c])
+            b = min(same_l(b), key=lambda c: widths[c])
+            if widths[a] + widths[b] > room_nm:
+                continue
+        if (a, b) not in out:
+            out.append((a, b))
+    return out
 
 
 def array(cells: list[str], widths: dict[str, int], tap: str, t: RowTemplate,
