@@ -127,3 +127,30 @@ def test_cutting_the_outer_band_of_an_internal_node_fails_lvs(cell_build, cell, 
     assert not run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs").ok
     nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
     assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok
+
+
+@pytest.mark.parametrize("cell, net, gap", [
+    ("obpcell__dfxtp_1", "qb", -1),     # the store: qb back to the qs stage
+    ("obpcell__dfxtp_1", "n2", -1),     # the n1/n2 pair: n2 back to the n1 (and n3) stage
+    ("obpcell__dlxtp_1", "qs", -1),     # the latch's store: qs back to the qb stage
+])
+def test_cutting_a_storage_loop_wire_of_a_flop_fails_lvs(cell_build, cell, net, gap, tmp_path):
+    # the met1 trunk that closes a cross-coupled pair, cut between two of its mcon pads
+    # (`gap` indexes the gaps between neighbouring pads, -1 the rightmost): the driver and the gate it feeds
+    # back part, which LVS must see
+    from obpcell.checks.faults import cut_layer
+    g, _ = build_cell(RuleTable(), RowTemplate(), spec(cell))
+    boxes = g.net_boxes(net, "met1")
+    trunk = max(boxes, key=lambda b: b.width())
+    xs = sorted(b.center().x for b in boxes if b is not trunk)
+    assert len(xs) >= 2 and trunk.left <= xs[0] and xs[-1] <= trunk.right
+    a, b = list(zip(xs, xs[1:]))[gap]
+    xc, half = (a + b) // 2, 50
+    f = cut_layer(cell_build / "obpcell.gds", cell, "met1",
+                  ((xc - half) / 1000, trunk.bottom / 1000, (xc + half) / 1000, trunk.top / 1000),
+                  tmp_path / "cut.gds", f"{net} trunk cut")
+    ref = SCHEMATICS / f"{cell}.spice"
+    nets = extract(f.gds, [cell], tmp_path / "ext", "lvs", {cell: ref})
+    assert not run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs").ok
+    nets = extract(cell_build / "obpcell.gds", [cell], tmp_path / "ext0", "lvs", {cell: ref})
+    assert run_lvs(nets[cell], cell, ref, cell, tmp_path / "lvs0").ok
