@@ -601,6 +601,283 @@ module obpcell__mux2_2 (A0, A1, S, X
     assign X = (A0&~S)|(A1&S);
 endmodule
 
+module obpcell__dfxtp_1 (CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= D;
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__dfrtp_1 (CLK, D, RESET_B, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input RESET_B;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK or negedge RESET_B)
+        if (~RESET_B) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = IQ;
+    specify
+        (negedge RESET_B => (Q +: 1'b0)) = (0, 0);
+        $recovery(posedge RESET_B, posedge CLK, 0);
+        $removal(posedge RESET_B, posedge CLK, 0);
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__dlxtp_1 (D, GATE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input D;
+    input GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (posedge GATE => (Q +: IQ)) = (0, 0);
+        (D => Q) = (0, 0);
+        $setup(D, negedge GATE, 0);
+        $hold(negedge GATE, D, 0);
+        $width(posedge GATE, 0);
+        $width(negedge GATE, 0);
+    endspecify
+endmodule
+
+module obpcell__sdfxtp_1 (CLK, D, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&D);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sdfxtp_2 (CLK, D, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&D);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__edfxtp_1 (CLK, D, DE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (DE&D)|(~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__edfxtp_2 (CLK, D, DE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (DE&D)|(~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_1 (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_2 (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
 module obpcell__tap_2 (
 `ifdef USE_POWER_PINS
     VGND, VPWR
@@ -1249,4 +1526,281 @@ module obpcell__mux2_2_hvt (A0, A1, S, X
     inout VPWR;
 `endif
     assign X = (A0&~S)|(A1&S);
+endmodule
+
+module obpcell__dfxtp_1_hvt (CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= D;
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__dfrtp_1_hvt (CLK, D, RESET_B, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input RESET_B;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK or negedge RESET_B)
+        if (~RESET_B) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = IQ;
+    specify
+        (negedge RESET_B => (Q +: 1'b0)) = (0, 0);
+        $recovery(posedge RESET_B, posedge CLK, 0);
+        $removal(posedge RESET_B, posedge CLK, 0);
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__dlxtp_1_hvt (D, GATE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input D;
+    input GATE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @* if (GATE) IQ = D;
+    assign Q = IQ;
+    specify
+        (posedge GATE => (Q +: IQ)) = (0, 0);
+        (D => Q) = (0, 0);
+        $setup(D, negedge GATE, 0);
+        $hold(negedge GATE, D, 0);
+        $width(posedge GATE, 0);
+        $width(negedge GATE, 0);
+    endspecify
+endmodule
+
+module obpcell__sdfxtp_1_hvt (CLK, D, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&D);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sdfxtp_2_hvt (CLK, D, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&D);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__edfxtp_1_hvt (CLK, D, DE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (DE&D)|(~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__edfxtp_2_hvt (CLK, D, DE, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (DE&D)|(~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_1_hvt (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_2_hvt (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
 endmodule
