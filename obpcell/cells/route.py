@@ -249,7 +249,21 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
             if all(nxt[j] for j in range(i + 1, n)):
                 walk(chosen + (a,), mask | masks[i][a], nxt)
 
-    walk((), 0, tuple(full))
+    def keeps(p_bits: int, total: int, order: list[int], k: int, mask: int, allowed: tuple[int, ...]) -> bool:
+        """Some choice of the trunks in `order` (from the k-th on) leaves the pin PIN_TRACKS."""
+        if total - (mask & p_bits).bit_count() < PIN_TRACKS:
+            return False
+        if k == len(order):
+            return True
+        i = order[k]
+        return any(keeps(p_bits, total, order, k + 1, mask | masks[i][a],
+                         tuple(m & c for m, c in zip(allowed, compat[i][a]))) for a in bits(allowed[i]))
+
+    # each pin alone, with only the trunks that can take its tracks: a pin that cannot keep
+    # its tracks even so rules out every assignment (a quick answer where walk would try all)
+    if all(keeps(p_bits, total, [i for i in range(n) if any(m & p_bits for m in masks[i])], 0, 0, tuple(full))
+           for _, total, p_bits in pin_bits):
+        walk((), 0, tuple(full))
     if best[1] is not None:
         return tuple(fits[i][a] for i, a in enumerate(best[1]))
     # no assignment keeps every pin's tracks: the most a pin can keep, or where the trunks jam
