@@ -10,8 +10,9 @@ on the neighbouring tracks of the columns it crosses keep met1.2; the mcon pads 
 column they stand on that track and its neighbours.
 
 The met1 is OBS in the LEF, so it takes router access points from the pin columns it
-crosses: the tracks are chosen (every assignment, depth first, fewest lost access points
-first) so that every signal pin keeps the pin style's two access tracks, modelled with the
+crosses: the tracks are chosen (the first assignment in depth-first order that loses the
+fewest access points, found by branch and bound on bit masks, `_search`) so that every
+signal pin keeps the pin style's two access tracks, modelled with the
 router's own via (`L1M1_PR`: an mcon in a met1 pad with the rule table's enclosures at zero
 margin, as the technology LEF draws it). No assignment: CellFitError naming the net.
 """
