@@ -10,8 +10,9 @@ on the neighbouring tracks of the columns it crosses keep met1.2; the mcon pads 
 column they stand on that track and its neighbours.
 
 The met1 is OBS in the LEF, so it takes router access points from the pin columns it
-crosses: the tracks are chosen (every assignment, depth first, fewest lost access points
-first) so that every signal pin keeps the pin style's two access tracks, modelled with the
+crosses: the tracks are chosen (the first assignment in depth-first order that loses the
+fewest access points, found by branch and bound on bit masks, `_search`) so that every
+signal pin keeps the pin style's two access tracks, modelled with the
 router's own via (`L1M1_PR`: an mcon in a met1 pad with the rule table's enclosures at zero
 margin, as the technology LEF draws it). No assignment: CellFitError naming the net.
 """
@@ -136,7 +137,7 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
           pins: dict[str, db.Box]) -> None:
     """Draw every trunk into g on the track assignment that fits the rules, leaves every pin
     its access tracks, and takes the fewest access points (depth first over the trunks, each
-    trunk's tracks checked against the cell and the trunks before it)."""
+    trunk's tracks checked against the cell and the trunks before it; `_search`)."""
     if not trunks:
         return
     fits: list[list[Drawn]] = []
@@ -157,51 +158,139 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
                                      f"{max(b.right for b in tr.terminals) / 1000:.3f} um fits ("
                                      + "; ".join(reasons) + ")")
         fits.append(opts)
-    free = {p: access_tracks(t, g, b) for p, b in pins.items()}
-    r0 = RuleTable(margin_nm=0)
-    best, short = None, None
-
-    def leaf(combo: tuple[Drawn, ...]) -> None:
-        nonlocal best, short
-        m1 = [b for d in combo for b in d.met1]
-        cuts = [b for d in combo for b in d.mcon]
-        left = {p: sum(1 for y in ys if not _blocked(r0, _router_via(t, pins[p].center().x, y), m1, cuts))
-                for p, ys in free.items()}
-        worst = min(left, key=left.get)
-        if left[worst] < PIN_TRACKS:
-            if short is None or left[worst] > short[1]:
-                short = (worst, left[worst])
-            return
-        lost = sum(len(free[p]) - left[p] for p in pins)
-        if best is None or lost < best[0]:
-            best = (lost, combo)
-
-    deepest = 0
-
-    def walk(combo: tuple[Drawn, ...]) -> None:
-        nonlocal deepest
-        deepest = max(deepest, len(combo))
-        if len(combo) == len(trunks):
-            leaf(combo)
-            return
-        for d in fits[len(combo)]:
-            if not any(_pair_clash(rt, c, d) for c in combo):
-                walk(combo + (d,))
-
-    walk(())
-    if best is None:
-        if short is not None:
-            raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
-                                     f"met1: every choice of met1 tracks leaves pin {short[0]} {short[1]} router "
-                                     f"access track(s), the pin style needs {PIN_TRACKS}")
-        stuck = trunks[deepest]
+    combo = _search(rt, t, fits, pins, {p: access_tracks(t, g, b) for p, b in pins.items()})
+    if isinstance(combo, tuple) and combo and combo[0] == "short":
+        raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
+                                 f"met1: every choice of met1 tracks leaves pin {combo[1]} {combo[2]} router "
+                                 f"access track(s), the pin style needs {PIN_TRACKS}")
+    if isinstance(combo, int):
+        stuck = trunks[combo]
         raise CellFitError(cell, f"net {stuck.net} cannot be routed on li1 or met1: "
                                  + (f"li1: {stuck.li1_reason}; " if stuck.li1_reason else "")
-                                 + f"met1: none of its {len(fits[deepest])} free tracks keeps "
+                                 + f"met1: none of its {len(fits[combo])} free tracks keeps "
                                  + ", ".join(rt.rule_id(SPACE, l) for l in ("met1", "mcon", "li1"))
-                                 + f" from the trunks of {', '.join(tr.net for tr in trunks[:deepest])}")
-    for tr, d in zip(trunks, best[1]):
+                                 + f" from the trunks of {', '.join(tr.net for tr in trunks[:combo])}")
+    for tr, d in zip(trunks, combo):
         _add(g, tr.net, d)
+
+
+def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[str, db.Box],
+            free: dict[str, list[int]]):
+    """The track assignment (one option per trunk, no two clashing) that takes the fewest router
+    access points and leaves every pin PIN_TRACKS, the first such in depth-first order.
+    Each option's blocked access points are a bit mask, and so are the options of every other
+    trunk it does not clash with; a branch stops as soon as it has lost as many points as the
+    best so far, left a pin too few (both only grow with more trunks) or left a later trunk no
+    option, which gives the exhaustive search's answer without walking every assignment.
+    Returns the options, or ("short", pin, tracks) for the most a pin can keep when no
+    assignment leaves every pin its tracks, or the index of the trunk no assignment reaches."""
+    r0 = RuleTable(margin_nm=0)
+    slots = [(p, y) for p, ys in free.items() for y in ys]
+    pin_bits = [(p, len(free[p]), sum(1 << k for k, (q, _) in enumerate(slots) if q == p)) for p in free]
+    masks = [[sum(1 << k for k, (p, y) in enumerate(slots)
+                  if _blocked(r0, _router_via(t, pins[p].center().x, y), list(d.met1), list(d.mcon)))
+              for d in opts] for opts in fits]
+    n = len(fits)
+    # compat[i][a][j]: the options of trunk j that option a of trunk i does not clash with
+    clear = {(i, a, j, b): not _pair_clash(rt, d, e) for i in range(n) for j in range(i + 1, n)
+             for a, d in enumerate(fits[i]) for b, e in enumerate(fits[j])}
+    compat = [[[sum(1 << b for b in range(len(fits[j])) if clear[(i, a, j, b) if i < j else (j, b, i, a)])
+                if j != i else 0 for j in range(n)] for a in range(len(fits[i]))] for i in range(n)]
+    # an option that blocks no fewer points and clashes with no fewer options than an earlier
+    # option of its trunk can never be the first best, nor keep a pin more tracks: skipped
+    full = []
+    for i in range(n):
+        keep = 0
+        for b in range(len(fits[i])):
+            if not any(masks[i][a] & ~masks[i][b] == 0
+                       and all(compat[i][b][j] & ~compat[i][a][j] == 0 for j in range(n))
+                       for a in range(b) if keep >> a & 1):
+                keep |= 1 << b
+        full.append(keep)
+
+    def worst(mask: int) -> tuple[str, int]:
+        w, least = None, None
+        for p, total, bits in pin_bits:
+            left = total - (mask & bits).bit_count()
+            if least is None or left < least:
+                w, least = p, left
+        return w, least
+
+    best: list = [None, None]          # lost, choice
+
+    def bits(m: int):
+        while m:
+            low = m & -m
+            yield low.bit_length() - 1
+            m ^= low
+
+    def walk(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
+        lost = mask.bit_count()
+        if (best[0] is not None and lost >= best[0]) or (pin_bits and worst(mask)[1] < PIN_TRACKS):
+            return
+        i = len(chosen)
+        if i == n:
+            best[0], best[1] = lost, chosen
+            return
+        # look ahead: every later trunk keeps an option that leaves each pin its tracks and
+        # loses fewer points than the best so far
+        kept = list(allowed)
+        for j in range(i + 1, n):
+            keep, fewest = 0, None
+            for a in bits(allowed[j]):
+                m = mask | masks[j][a]
+                if not pin_bits or worst(m)[1] >= PIN_TRACKS:
+                    keep |= 1 << a
+                    fewest = m.bit_count() if fewest is None else min(fewest, m.bit_count())
+            if not keep or (best[0] is not None and fewest >= best[0]):
+                return
+            kept[j] = keep
+        for a in bits(allowed[i]):
+            nxt = tuple(m & c for m, c in zip(kept, compat[i][a]))
+            if all(nxt[j] for j in range(i + 1, n)):
+                walk(chosen + (a,), mask | masks[i][a], nxt)
+
+    def keeps(p_bits: int, total: int, order: list[int], k: int, mask: int, allowed: tuple[int, ...]) -> bool:
+        """Some choice of the trunks in `order` (from the k-th on) leaves the pin PIN_TRACKS."""
+        if total - (mask & p_bits).bit_count() < PIN_TRACKS:
+            return False
+        if k == len(order):
+            return True
+        i = order[k]
+        return any(keeps(p_bits, total, order, k + 1, mask | masks[i][a],
+                         tuple(m & c for m, c in zip(allowed, compat[i][a]))) for a in bits(allowed[i]))
+
+    # each pin alone, with only the trunks that can take its tracks: a pin that cannot keep
+    # its tracks even so rules out every assignment (a quick answer where walk would try all)
+    if all(keeps(p_bits, total, [i for i in range(n) if any(m & p_bits for m in masks[i])], 0, 0, tuple(full))
+           for _, total, p_bits in pin_bits):
+        walk((), 0, tuple(full))
+    if best[1] is not None:
+        return tuple(fits[i][a] for i, a in enumerate(best[1]))
+    # no assignment keeps every pin's tracks: the most a pin can keep, or where the trunks jam
+    short: list = [None, -1]
+    deepest = 0
+
+    def most(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
+        nonlocal deepest
+        i = len(chosen)
+        deepest = max(deepest, i)
+        # (walk found no assignment that leaves every pin PIN_TRACKS: one track short is the most)
+        if short[0] is not None and (short[1] >= PIN_TRACKS - 1 or worst(mask)[1] <= short[1]):
+            return
+        if i == n:
+            short[0], short[1] = worst(mask)
+            return
+        if short[0] is not None and any(max((worst(mask | masks[j][a])[1] for a in bits(allowed[j])), default=-1)
+                                        <= short[1] for j in range(i + 1, n)):
+            return      # a later trunk leaves no more than the best so far whatever it takes
+        for a in bits(allowed[i]):
+            most(chosen + (a,), mask | masks[i][a], tuple(m & c for m, c in zip(allowed, compat[i][a])))
+
+    most((), 0, tuple(full))
+    if short[0] is not None:
+        return ("short", short[0], short[1])
+    return deepest
 
 
 def _gap2(a: db.Box, b: db.Box) -> int:
