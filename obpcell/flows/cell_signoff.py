@@ -179,7 +179,7 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
             raise SystemExit(f"{n}: no hand-written schematic at {r}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         pa_f = pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / "obpcell.lef", names,
-                           work / "pin_access")
+                           work / "pin_access", max(1, jobs // 2))
         drc_f = {(ctx, e): pool.submit(_drc, e, ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", work / "drc" / ctx)
                  for ctx in CONTEXTS for e in ENGINES}
         ext_f = {mode: pool.submit(extract, gds, names, work / "ext", mode, refs) for mode in ("lvs", "rc")}

@@ -127,7 +127,7 @@ def _um(v: int) -> str:
     return f"{v / 1000:.3f}"
 
 
-def tcl_script(tech_lef: Path, cell_lef: Path, v: Path, places, core_w_nm: int, out: Path) -> str:
+def tcl_script(tech_lef: Path, cell_lef: Path, v: Path, places, core_w_nm: int, out: Path, threads: int = 1) -> str:
     core = (CORE_X0_NM, CORE_Y0_NM, CORE_X0_NM + core_w_nm, CORE_Y0_NM + len(ORIENTS) * ROW_H_NM)
     die = (0, 0, core[2] + CORE_X0_NM, core[3] + CORE_Y0_NM)
     tracks = "".join(f"make_tracks {l} -x_offset {_um(a)} -x_pitch {_um(b)} -y_offset {_um(c)} -y_pitch {_um(d)}\n"
@@ -157,6 +157,7 @@ proc place_one {{name orient x_nm y_nm}} {{
     }}
   }}
 }}
+set_thread_count {threads}
 set_routing_layers -signal met1-met5
 set out [open {out} w]
 for {{set pass 0}} {{1}} {{incr pass}} {{
@@ -217,7 +218,8 @@ def ordered(results: list[PinAccess], cells: list[str]) -> list[PinAccess]:
     return sorted(results, key=lambda r: (cells.index(r.cell), ORIENTS.index(r.orient)))
 
 
-def run_pin_access(tech_lef: Path, cell_lef: Path, cells: list[str], workdir: Path) -> list[PinAccess]:
+def run_pin_access(tech_lef: Path, cell_lef: Path, cells: list[str], workdir: Path,
+                   threads: int = 1) -> list[PinAccess]:
     """Pin access of every signal pin of `cells`, R0 and MX, in one openroad run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -233,7 +235,7 @@ def run_pin_access(tech_lef: Path, cell_lef: Path, cells: list[str], workdir: Pa
     out = workdir / "pa_result.txt"
     out.unlink(missing_ok=True)
     script = workdir / "pa.tcl"
-    script.write_text(tcl_script(Path(tech_lef).resolve(), doubled, v, places, core_w, out))
+    script.write_text(tcl_script(Path(tech_lef).resolve(), doubled, v, places, core_w, out, threads))
     p = subprocess.run([executable("openroad"), "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                        cwd=workdir, env=kit().env(), timeout=600)
     log = p.stdout + p.stderr
