@@ -34,8 +34,11 @@ from obpcell.flows.gcd.orfs import OrfsRun, flow_home, run_orfs
 
 OBP_CONFIG = REPO_ROOT / "flow" / "gcd" / "config.mk"
 SDC = REPO_ROOT / "flow" / "gcd" / "constraint.sdc"
-# the clock both libraries are timed against (ns); see the README for why this one
-PERIOD_NS = 5.0
+# the clock both libraries are timed against (ns). ORFS's own gcd clock (1.1 ns) closes on
+# neither (the kit: -1.53 ns worst slack); of 3, 3.5, 4 and 5 ns, 4 is the shortest on which
+# both ended with positive setup slack (measured with the flop timing of the first
+# characterised dfxtp_1: obpcell -0.373 / -0.060 / +0.125 ns, kit -0.165 / +0.061 / +0.365 ns).
+PERIOD_NS = 4.0
 
 
 def preflight(cfg: dict[str, str]) -> list[str]:
