@@ -598,6 +598,30 @@ violations, Magic and KLayout mr 0 errors on `6_final.gds`. Pitfall met: with 8 
 machine, global placement of this small block spun for 35-65 s (0.01 s with one thread), so
 `block.tcl` places with one thread and routes with `JOBS`.
 
+## Flip-flops in the block; gcd through ORFS (`make gcd`)
+
+**Block.** `netlist.py` splices every flip-flop and latch of `CELLS` (`CellSpec.sequential`)
+into the chains, twice each, in different chains: data inputs from chain nets (D the previous
+net, SE/SI/DE earlier ones), Q drives the chain on; the clock (or latch enable) from port `clk`
+through a root `clkbuf_4` and leaf `clkbuf_4`s of at most 8 sinks each (written in the
+netlist, so no CTS or flop Liberty is needed); `RESET_B` from its own port `rst_reset_b`.
+The block has 10 chains instead of 12, so that its area (and DRC and extraction time) stays
+the same. `flow/block.tcl` fills with `BLOCK_FILL_CELLS` (decap_7, fill_2, fill_1) before
+routing; ORFS's `FILL_CELLS` (fill_2, fill_1 only) come after routing, where decap_7's met1
+straps shorted the wires above them (679 Magic met1.2 errors on gcd).
+
+**gcd.** `make gcd` (part of `make test`) runs ORFS's gcd (`$FLOW_HOME/designs/src/gcd/gcd.v`,
+read where it lies) twice in parallel at one clock: on `flow/platform/obpcell` with
+`flow/gcd/config.mk` (ORFS's sky130hd gcd settings) and on the kit's sky130hd with ORFS's own
+`designs/sky130hd/gcd/config.mk`, both with `flow/gcd/constraint.sdc` (ORFS's SDC, period from
+`GCD_CLOCK_PERIOD`, default 4 ns). Then Magic, KLayout mr and KLayout lydrc on obpcell's
+`6_final.gds`, and Icarus runs each routed netlist beside the RTL (`tests/cases/gcd_tb.v`:
+24 operand pairs, handshake outputs compared every cycle, results against the bench's own
+gcd); obpcell on `lib/obpcell.v`, the kit on its models. Report `build/reports/gcd.{md,json}`.
+Platform additions: `LATCH_MAP_FILE` (`cells_latch.v`: both latch polarities on dlxtp_1),
+`CTS_BUF_LIST = obpcell__clkbuf_4`, post-route fill without decap; `obpcell/flows/gcd/platform.py`
+checks every cell and pin name in `config.mk` and the map against `CELLS`.
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
