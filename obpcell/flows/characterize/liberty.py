@@ -40,6 +40,7 @@ class LibCell:
     functions: dict
     result: CellResult | None       # None: a physical cell with no simulation (leakage 0)
     max_capacitance_pf: float = 0.1
+    lines: list[str] | None = None  # a cell group written elsewhere (a flip-flop or latch: sequential.py)
 
 
 def _table(name: str, template: str, rows: list[list[float]], indent: str) -> list[str]:
@@ -51,7 +52,8 @@ def _when(state: dict) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
 
 
-def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cells: list[LibCell]) -> str:
+def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cells: list[LibCell],
+                  extra_templates: tuple[str, ...] = ()) -> str:
     v = corner.vdd
     idx1 = ", ".join(g5(s) for s in slews)
     idx2 = ", ".join(g5(c) for c in loads)
@@ -81,13 +83,27 @@ def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cel
         L += [f"  {kind} ({name}) {{", f"    variable_1 : {axis_1} ;",
               "    variable_2 : total_output_net_capacitance ;",
               f'    index_1 ("{idx1}") ;', f'    index_2 ("{idx2}") ;', "  }"]
+    L += list(extra_templates)
     for c in cells:
         L += _cell(c, v)
     L.append("}")
     return "\n".join(L) + "\n"
 
 
+def pg_lines(pg_pins: tuple[str, ...]) -> list[str]:
+    L = []
+    for pg in pg_pins:
+        t, phys = POWER_PG[pg]
+        L += [f"    pg_pin ({pg}) {{", f"      pg_type : {t} ;", f"      voltage_name : {pg} ;"]
+        if phys:
+            L.append(f'      physical_connection : {phys} ;')
+        L.append("    }")
+    return L
+
+
 def _cell(c: LibCell, v: float) -> list[str]:
+    if c.lines is not None:
+        return c.lines
     r = c.result
     L = [f"  cell ({c.name}) {{", f"    area : {g5(c.area_um2)} ;", f'    cell_footprint : "{c.footprint}" ;']
     leak = r.leakage_nw if r else []
@@ -98,12 +114,7 @@ def _cell(c: LibCell, v: float) -> list[str]:
         if state:
             L.append(f'      when : "{_when(state)}" ;')
         L += [f"      value : {g5(val)} ;", "      related_pg_pin : VPWR ;", "    }"]
-    for pg in c.pg_pins:
-        t, phys = POWER_PG[pg]
-        L += [f"    pg_pin ({pg}) {{", f"      pg_type : {t} ;", f"      voltage_name : {pg} ;"]
-        if phys:
-            L.append(f'      physical_connection : {phys} ;')
-        L.append("    }")
+    L += pg_lines(c.pg_pins)
     arcs = r.arcs if r else []
     for p in c.inputs:
         cap = max((a.input_cap_pf for a in arcs if a.arc.pin == p), default=0.0)

@@ -39,8 +39,9 @@ from obpcell.signoff import sta
 from obpcell.template import RowTemplate
 from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel, CellResult,
                                               CharacterizationError, collect, sessions)
+from obpcell.flows.characterize import sequential as seqmod
 from obpcell.flows.characterize import verilog_model
-from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, table, write_liberty
+from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, pg_lines, table, write_liberty
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
 from obpcell import REPO_ROOT
@@ -160,12 +161,28 @@ def check_function(models: list[CellModel], results: dict, verilog: Path, work: 
     return expected
 
 
+def seq_cell(m: CellModel, spec: CellSpec) -> seqmod.SeqCell:
+    return seqmod.SeqCell(m, spec.sequential)
+
+
 def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: dict[str, int],
                   corners: list[str], fet_lib: Path, work: Path, out_dir: Path, jobs: int,
-                  *, verilog: Path) -> tuple[dict[str, Path], dict, dict]:
-    """Stages 2-4. Nothing is written unless every cell at every corner succeeded."""
-    results = simulate_all(models, corners, fet_lib, work, jobs)
-    expected = check_function(models, results, verilog, work / "verilog")
+                  *, verilog: Path, seq_out: dict | None = None) -> tuple[dict[str, Path], dict, dict]:
+    """Stages 2-4 (the flip-flops and latches through `sequential`'s stages S2-S4, their results
+    into `seq_out`). Nothing is written unless every cell at every corner succeeded."""
+    comb = [m for m in models if specs[m.name].sequential is None]
+    seqs = [seq_cell(m, specs[m.name]) for m in models if specs[m.name].sequential is not None]
+    t_comb = time.perf_counter()
+    results = simulate_all(comb, corners, fet_lib, work, jobs) if comb else {}
+    expected = check_function(comb, results, verilog, work / "verilog") if comb else {}
+    t_seq = time.perf_counter()
+    seq_res = seqmod.characterize_all(seqs, [CORNERS[c] for c in corners], fet_lib, work / "seq", jobs, verilog) \
+        if seqs else {}
+    if seqs:
+        log(f"  sequential: {len(seqs)} cells x {len(corners)} corners in {time.perf_counter() - t_seq:.1f} s "
+            f"(combinational {t_seq - t_comb:.1f} s)")
+    if seq_out is not None:
+        seq_out.update(seq_res)
     t = RowTemplate()
     texts = {}
     for c in corners:
@@ -173,9 +190,16 @@ def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: d
         for m in models:
             s = specs[m.name]
             pg = tuple(p.name for p in s.pins if p.use != "SIGNAL")
-            cells.append(LibCell(m.name, widths[m.name] * t.height / 1e6, footprint(s), pg, m.inputs, m.outputs,
+            area = widths[m.name] * t.height / 1e6
+            if s.sequential is not None:
+                sc = seq_cell(m, s)
+                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)], max(LOADS_PF))
+                cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs, {}, None, lines=lines))
+                continue
+            cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs,
                                  m.functions, results[(m.name, c)], max(LOADS_PF)))
-        texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells)
+        texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells,
+                                 tuple(seqmod.templates()) if seqs else ())
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = {}
     for c, text in texts.items():
@@ -347,8 +371,9 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     verilog = build / "cells" / "views" / "obpcell.v"
     log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice per arc and slew, leakage and function "
         f"check, {jobs} in parallel, longest first; function check against {verilog}")
+    seq_res: dict = {}
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
-                                            work / "lib", jobs, verilog=verilog)
+                                            work / "lib", jobs, verilog=verilog, seq_out=seq_res)
     n_levels = sum(len(r.functional) for r in results.values())
     log(f"  function check: {n_levels} output levels (every input vector, every corner) match the Verilog "
         f"model of {len(model_ports(list(models.values())))} cells")
@@ -362,6 +387,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
     for r in resim:
         log_resim(r)
+    seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
 
     log("stage 7: comparison with sky130_fd_sc_hd")
     comp = compare_with_kit(models, widths, fet_lib, work, jobs)
@@ -370,10 +396,30 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
               "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
               "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
               "function_verilog": str(verilog),
-              "functional": functional_rows(models, results, expected)}
+              "functional": functional_rows(models, results, expected),
+              **seq_report(models, seq_res, seq_resim)}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
     return report
+
+
+def resimulate_seq(models: dict, seq_res: dict, libs: dict, fet_lib: Path, work: Path, jobs: int) -> list:
+    """Stage 6 for the flip-flops and latches (sequential.resimulate), logged."""
+    seqs = [seq_cell(m, CELLS[n]) for n, m in models.items() if CELLS[n].sequential is not None]
+    if not seqs:
+        return []
+    out = seqmod.resimulate(seqs, {c: p.read_text() for c, p in libs.items()}, fet_lib, work / "resim_seq", jobs,
+                            FIXED_2PS)
+    for r in out:
+        log(f"  {r.cell:22s} {r.corner} {r.what}: {r.simulated} / table {r.table}" + (" ok" if r.ok else " FAIL"))
+    return out
+
+
+def seq_report(models: dict, seq_res: dict, seq_resim: list) -> dict:
+    seqs = [seq_cell(m, CELLS[n]) for n, m in models.items() if CELLS[n].sequential is not None]
+    return {"sequential": seqmod.summary(seq_res, seqs),
+            "sequential_functional": {f"{n}/{c}": r.functional for (n, c), r in seq_res.items()},
+            "seq_resim": [asdict(r) for r in seq_resim]}
 
 
 def log_resim(r: Resim) -> None:
@@ -382,7 +428,10 @@ def log_resim(r: Resim) -> None:
 
 
 def longest_sessions(work: Path, n: int = 3) -> str:
-    times = json.loads((work / "sessions.json").read_text())
+    f = work / "sessions.json"
+    if not f.is_file():
+        return "-"
+    times = json.loads(f.read_text())
     return ", ".join(f"{k} {v:.0f} s" for k, v in list(times.items())[:n])
 
 
@@ -412,15 +461,17 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
     verilog = build / "cells" / "views" / "obpcell.v"
     log(f"partial run of {', '.join(names)} at {', '.join(corners)} into {work}")
+    seq_res: dict = {}
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
-                                            work / "lib", jobs, verilog=verilog)
+                                            work / "lib", jobs, verilog=verilog, seq_out=seq_res)
     log(f"  wrote {', '.join(str(p) for p in libs.values())}; longest sessions: {longest_sessions(work / 'sim')}")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
     for r in resim:
         log_resim(r)
+    seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
     report = {"elapsed_s": round(time.perf_counter() - t0, 1), "cells": names, "corners": corners,
               "libs": {c: str(p) for c, p in libs.items()}, "resim": [asdict(r) for r in resim],
-              "functional": functional_rows(models, results, expected)}
+              "functional": functional_rows(models, results, expected), **seq_report(models, seq_res, seq_resim)}
     (work / "report.json").write_text(json.dumps(report, indent=1))
     log(f"done in {report['elapsed_s']} s; report {work / 'report.json'}")
     return report
@@ -455,7 +506,7 @@ def main(argv=None) -> int:
     try:
         if a.cell:
             rep = run_cells(a.build, a.jobs, a.cell, a.corner or None)
-            return 1 if any(not r["ok"] for r in rep["resim"]) else 0
+            return 1 if any(not r["ok"] for r in rep["resim"] + rep["seq_resim"]) else 0
         if a.corner:
             ap.error("--corner works only with --cell (the full run writes every corner)")
         report = run(a.build, a.jobs)
@@ -463,7 +514,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 1
     bad_sta = any(v["read_problems"] or v["check_problems"] or not v["arrival_ns"] for v in report["sta"].values())
-    bad_resim = [r for r in report["resim"] if not r["ok"]]
+    bad_resim = [r for r in report["resim"] + report["seq_resim"] if not r["ok"]]
     print((a.build / "reports" / "comparison.md").read_text())
     return 1 if bad_sta or bad_resim else 0
 

@@ -31,6 +31,20 @@ def _outs(spec: CellSpec) -> list[str]:
     return [p.name for p in spec.signal_pins if p.direction == "OUTPUT"]
 
 
+CLOCK_PORT = "clk"
+
+
+def _chain_first(spec: CellSpec) -> list[str]:
+    """The inputs, the one the chain enters first: a flip-flop's or latch's first data pin (its
+    clock goes to the clock port, other pins to their own ports)."""
+    ins = _ins(spec)
+    if spec.sequential is None:
+        return ins
+    clear = spec.sequential.clear or ""
+    data = [p for p in ins if p != spec.sequential.clock and p not in clear]
+    return data[:1] + [p for p in ins if p not in data[:1]]
+
+
 def instance_name(spec: CellSpec) -> str:
     return "u_" + spec.name.split("__", 1)[-1]
 
@@ -38,11 +52,16 @@ def instance_name(spec: CellSpec) -> str:
 def all_cells_netlist(specs: list[CellSpec], top: str = TOP) -> StaNetlist:
     chain = [s.name for s in specs if _ins(s) and _outs(s)]
     inputs, outputs, wires, body = ["a"] if chain else [], [], [], []
+    if any(s.sequential for s in specs):
+        inputs.append(CLOCK_PORT)
     net = "a"
     for s in specs:
         inst = instance_name(s)
         conns = []
-        for i, pin in enumerate(_ins(s)):
+        for i, pin in enumerate(_chain_first(s)):
+            if s.sequential and pin == s.sequential.clock:
+                conns.append((pin, CLOCK_PORT))
+                continue
             port = net if i == 0 else f"{inst}_{pin}"
             if i:
                 inputs.append(port)
@@ -66,9 +85,12 @@ def all_cells_netlist(specs: list[CellSpec], top: str = TOP) -> StaNetlist:
 
 
 def sdc(n: StaNetlist, period_ns: float = 10.0, slew_ns: float = 0.05, load_pf: float = 0.01) -> str:
-    """A virtual clock, zero I/O delays, one input slew and one load on every port."""
-    return (f"create_clock -name vclk -period {period_ns:g}\n"
-            f"set_input_delay 0 -clock vclk [get_ports {{{' '.join(n.inputs)}}}]\n"
+    """A clock on the clock port if the netlist has flip-flops or latches (else a virtual one),
+    zero I/O delays, one input slew and one load on every port."""
+    data = [p for p in n.inputs if p != CLOCK_PORT]
+    clock = f"[get_ports {CLOCK_PORT}]" if CLOCK_PORT in n.inputs else ""
+    return (f"create_clock -name vclk -period {period_ns:g} {clock}\n"
+            f"set_input_delay 0 -clock vclk [get_ports {{{' '.join(data)}}}]\n"
             f"set_output_delay 0 -clock vclk [get_ports {{{' '.join(n.outputs)}}}]\n"
             f"set_input_transition {slew_ns:g} [all_inputs]\n"
             f"set_load {load_pf:g} [all_outputs]\n")

@@ -1,0 +1,1192 @@
+"""Flip-flops and latches: the benches, the function check against the Verilog view, and their
+Liberty groups, in numbered stages (after lctime), all derived from the cell's `Sequential`.
+
+  S1. modes: from the Sequential, the data pins, the clear pin and its levels, a preload vector
+      for each state (one that loads it whatever the state was), and for every constrained pin
+      and sense the side values (other data pins, held state) that make the pin decide the state
+  S2. function: a timed vector sequence (every data vector after each state: load 0/1, hold,
+      scan shift, enable off; clear asserted with the clock low, held through an edge, released
+      with the clock high; a latch opaque, transparent and following, opaque again), one copy on
+      the R+C netlist in ngspice at every corner, and the cell's Verilog model in Icarus with the
+      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND)
+  S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
+      with the energy of an edge that switches Q and of one that does not (clock-pin energy),
+      input charges, leakage per (clock, state)
+  S4. setup / hold (recovery / removal of RESET_B) per data pin, per sense, over clock slew x
+      data slew, by a search in two passes (below)
+  S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
+
+Setup / hold criterion (the one the tables hold). A copy of the cell is preloaded with the old
+state; the constrained pin moves at `offset` before (setup, recovery) or after (hold, removal)
+the reference edge (CLK rising; GATE falling for a latch), 50 % to 50 %. A copy passes when
+
+  capture (ff setup, ff hold, recovery, latch setup): Q crosses 50 % once, to the value the
+      Sequential says, and its delay from the reference (the clock edge; for a latch's setup the
+      data edge) is at most 1.10x the delay of the same copy at the largest offset (10 % push-out);
+  keep (latch hold, removal): Q never crosses 50 % (the held state survives).
+
+The constraint is the smallest passing offset: pass 1 runs SEARCH_COPIES offsets evenly over
+SEARCH_RANGE_NS in one ngspice deck, pass 2 REFINE_COPIES offsets evenly between the last
+failing and the first passing offset of pass 1 (a bisection done in parallel copies); the
+table holds the first passing offset of pass 2, so it errs towards safety by at most one pass-2
+step (SEARCH_STEP_NS / (REFINE_COPIES + 1)). An offset range with no failing or no passing copy
+stops the run naming cell, corner, pin and sense.
+"""
+from __future__ import annotations
+
+import json
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from obpcell.cells.flops import Sequential
+from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
+                                              Corner, Session, Stepping, _instance, _node, _ps)
+from obpcell.flows.characterize.boolean import evaluate, vectors
+from obpcell.flows.characterize.liberty import g5
+from obpcell.signoff.iverilog import compile_and_run
+
+STATE = "IQ"
+SEQ_SLEWS_NS = (0.02, 0.1, 0.4)       # clock and data slews of the sequential tables (3 x 3 constraints)
+SEQ_LOADS_PF = LOADS_PF               # Q loads of the clock-to-Q tables
+DATA_SLEW_NS = 0.05                   # side and preload edges
+FN_SLEW_NS = 0.03                     # the function sequence's edges
+FN_LOAD_PF = 0.005
+CONSTRAINT_LOAD_PF = 0.005
+PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by this fraction
+SEARCH_RANGE_NS = (-0.75, 1.0)
+SEARCH_CYCLES = 3                     # offsets per data slew and round
+SEARCH_ROUNDS = 4                     # 875 ps apart, then 219, 55 and 13.7 ps
+FULL_SWING = 0.1
+
+# a constraint cycle's time line (ns from the cycle's start, 50 % points)
+C_INIT = 0.1             # the pins take the check's preload levels
+C_PRELOAD = 0.4          # the preload edge (a latch: GATE rises here and stays high until C_REF)
+C_PRELOAD_END = 1.0      # its clock falls (ff)
+C_SIDE = 1.3             # side pins and the constrained pin take their "before" levels
+C_WATCH = 1.7            # from here on a crossing of Q counts
+C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
+C_HIGH = 0.6             # the clock's high time after the reference edge (ff)
+CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, 5 fF) before the next cycle
+
+
+# ------------------------------------------------------------------ S1: modes
+@dataclass(frozen=True)
+class SeqCell:
+    model: CellModel
+    seq: Sequential
+
+    @property
+    def name(self) -> str:
+        return self.model.name
+
+    @property
+    def out(self) -> str:
+        return self.model.outputs[0]
+
+    @property
+    def clear_pins(self) -> tuple[str, ...]:
+        if self.seq.clear is None:
+            return ()
+        return tuple(p for p in self.model.inputs if re.search(rf"\b{p}\b", self.seq.clear))
+
+    @property
+    def data_pins(self) -> tuple[str, ...]:
+        return tuple(p for p in self.model.inputs if p != self.seq.clock and p not in self.clear_pins)
+
+    def clear_levels(self, active: bool) -> dict[str, int]:
+        for v in vectors(list(self.clear_pins)):
+            if bool(evaluate(self.seq.clear, v)) == active:
+                return v
+        raise CharacterizationError(self.name, "-", f"no levels of {self.clear_pins} make clear "
+                                                    f"'{self.seq.clear}' {'true' if active else 'false'}")
+
+    @property
+    def idle(self) -> dict[str, int]:
+        """The clear pins at their inactive levels (nothing, without a clear)."""
+        return self.clear_levels(False) if self.seq.clear else {}
+
+    def next_state(self, data: dict[str, int], iq: int) -> int:
+        return evaluate(self.seq.next_state, {**data, STATE: iq})
+
+    def preload(self, state: int) -> dict[str, int]:
+        """A data vector that loads `state` whatever the state was (an enable flop's DE=1)."""
+        for v in vectors(list(self.data_pins)):
+            if all(self.next_state(v, q) == state for q in (0, 1)):
+                return v
+        raise CharacterizationError(self.name, "-", f"no data vector loads {state} regardless of {STATE} "
+                                                    f"(next_state '{self.seq.next_state}')")
+
+    def sensitise(self, pin: str, before: int, when: str) -> tuple[dict[str, int], int, str]:
+        """(other data pins, held state q0, criterion) with which `pin` moving from `before` decides
+        the state at the edge. Capture, preferred: the edge must move Q (setup: q0 is what `before`
+        loads and the new level loads the other; hold: q0 is what the new level would load, the
+        edge loads the other). Keep, where no capture exists (an enable's DE falling before the
+        edge, rising after it): the edge must leave q0, which the wrong level would change."""
+        others = [p for p in self.data_pins if p != pin]
+        found = {}
+        for side in vectors(others):
+            for q0 in (0, 1):
+                nb = self.next_state({**side, pin: before}, q0)
+                na = self.next_state({**side, pin: 1 - before}, q0)
+                edge, wrong = (nb, na) if when == "hold" else (na, nb)
+                if edge != q0 and wrong == q0:
+                    found.setdefault("capture", (side, q0))
+                elif edge == q0 and wrong != q0:
+                    found.setdefault("keep", (side, q0))
+        for crit in ("capture", "keep"):
+            if crit in found:
+                return (*found[crit], crit)
+        raise CharacterizationError(self.name, "-", f"no side values make {pin} decide the state")
+
+
+@dataclass(frozen=True)
+class Check:
+    """One constraint to search: `pin` moves before -> after at offset from the reference edge."""
+    kind: str            # setup, hold, recovery, removal
+    pin: str
+    before: int
+    criterion: str       # capture or keep
+    data: dict           # data pins' levels (pin's own at `before`) from T_SIDE
+    initial: dict        # every input pin's level at t=0 (preload)
+    q0: int              # Q before the reference edge
+    q1: int              # Q the capture criterion expects
+
+    @property
+    def sense(self) -> str:
+        return "rise" if self.before == 0 else "fall"
+
+    @property
+    def name(self) -> str:
+        return f"{self.kind}_{self.pin}_{self.sense}"
+
+
+def checks(sc: SeqCell) -> list[Check]:
+    """Every constraint of the cell: setup and hold of each data pin in both senses; for a clear,
+    recovery and removal of its release."""
+    out = []
+    latch = sc.seq.kind == "latch"
+    clock_idle = {sc.seq.clock: 0}
+    for pin in sc.data_pins:
+        for kind in ("setup", "hold"):
+            for before in (0, 1):
+                side, q0, crit = sc.sensitise(pin, before, kind)
+                data = {**side, pin: before}
+                if latch:       # transparent until the reference edge: the state is the data's
+                    q0, crit = sc.next_state(data, q0), ("keep" if kind == "hold" else "capture")
+                pre = data if latch else sc.preload(q0)
+                if crit == "keep":
+                    q1 = q0
+                else:
+                    q1 = sc.next_state(data if kind == "hold" else {**data, pin: 1 - before}, q0)
+                out.append(Check(kind, pin, before, crit, data, {**clock_idle, **sc.idle, **pre}, q0, q1))
+    if sc.seq.clear and not latch:
+        act = sc.clear_levels(True)
+        if len(act) != 1:
+            raise CharacterizationError(sc.name, "-", "recovery / removal need a one-pin clear")
+        (cpin, cval), = act.items()
+        w = sc.preload(1)
+        for kind, crit in (("recovery", "capture"), ("removal", "keep")):
+            out.append(Check(kind, cpin, cval, crit, dict(w), {**clock_idle, cpin: cval, **w}, 0,
+                             1 if crit == "capture" else 0))
+    return out
+
+
+# ------------------------------------------------------------------ waves
+@dataclass
+class Wave:
+    """Levels of a copy's input pins: initial levels, then (50 % time, pin, level, 20-80 % slew)."""
+    initial: dict[str, int]
+    events: list[tuple[float, str, int, float]] = field(default_factory=list)
+
+    def add(self, t: float, pin: str, level: int, slew: float) -> None:
+        self.events.append((round(t, 4), pin, level, slew))
+
+    def set(self, t: float, levels: dict[str, int], slew: float = DATA_SLEW_NS) -> None:
+        for p, v in levels.items():
+            self.add(t, p, v, slew)
+
+    def pwl(self, pin: str) -> str:
+        """The pin's source: a PWL of linear ramps whose 20-80 % time is the slew (level changes only)."""
+        lvl = self.initial[pin]
+        pts = [f"0 {{{'vdd' if lvl else 0}}}"]
+        for t, p, v, s in sorted(e for e in self.events if e[1] == pin):
+            if v == lvl:
+                continue
+            ramp = s / (SLEW_HI - SLEW_LO)
+            pts += [f"{_ps(t - ramp / 2)} {{{'vdd' if lvl else 0}}}", f"{_ps(t + ramp / 2)} {{{'vdd' if v else 0}}}"]
+            lvl = v
+        return f"PWL({' '.join(pts)})"
+
+    def level_at(self, pin: str, t: float) -> int:
+        lvl = self.initial[pin]
+        for te, p, v, _ in sorted(self.events):
+            if p == pin and te <= t:
+                lvl = v
+        return lvl
+
+
+def copy_lines(tag: str, cell: CellModel, wave: Wave, load_pf: float) -> list[str]:
+    out = _instance(tag, cell, {})
+    for p in cell.inputs:
+        out.append(f"V{p.lower()}_{tag} {_node(tag, p)} 0 {wave.pwl(p)}")
+    for o in cell.outputs:
+        out.append(f"Cl_{tag}_{o.lower()} {_node(tag, o)} 0 {load_pf * 1e-12:g}")
+    return out
+
+
+def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float) -> None:
+    w.add(t_rise, sc.seq.clock, 1, slew)
+    w.add(t_fall, sc.seq.clock, 0, slew)
+
+
+# ------------------------------------------------------------------ S2: function
+# each sample 0.9 ns after the last event: Q settles within 10 % of its rail at ss
+FF_PERIOD_NS = 2.5          # inputs at +0.2, CLK rises at +1.0, falls at +1.8; Q sampled at +0.9 and +2.4
+LATCH_PERIOD_NS = 4.0       # inputs at +0.2 (opaque), GATE rises +1.0, data flipped +2.0, GATE falls +3.0, data back +3.3
+
+
+@dataclass(frozen=True)
+class Sequence:
+    wave: Wave
+    samples: tuple[tuple[float, str], ...]      # (time, what the sample checks)
+    stop_ns: float
+
+
+def _ramp_half(slew: float) -> float:
+    return slew / (SLEW_HI - SLEW_LO) / 2
+
+
+def function_sequence(sc: SeqCell) -> Sequence:
+    """Every data vector after each held state (a preload cycle, then the vector), then for a clear:
+    asserted with the clock low, held through an edge, released with the clock high, and a load."""
+    latch = sc.seq.kind == "latch"
+    period = LATCH_PERIOD_NS if latch else FF_PERIOD_NS
+    clk = sc.seq.clock
+    w = Wave({clk: 0, **sc.idle, **sc.preload(0)})
+    samples: list[tuple[float, str]] = []
+    cycles: list[tuple[dict, str, list]] = []      # (data vector, label, extra events (dt, pin, level))
+    for q in (0, 1):
+        for v in vectors(list(sc.data_pins)):
+            cycles.append((sc.preload(q), f"load {q}", []))
+            cycles.append((v, f"{_fmt(v)} after {q}", []))
+    if sc.seq.clear and not latch:
+        act, idle, one = sc.clear_levels(True), sc.idle, sc.preload(1)
+        cycles += [(one, "load 1", []),
+                   (one, "clear asserted, clock low; held through an edge", [(0.3, act)]),
+                   (one, "clear released, clock high", [(1.4, idle)]),
+                   (one, "load 1 after the clear", [])]
+    t = 0.0
+    # an unsampled first cycle: the state is defined from then on in both simulators
+    w.set(t + 0.2, sc.preload(0), FN_SLEW_NS)
+    _clock_edge(w, sc, t + 1.0, t + (3.0 if latch else 1.8), FN_SLEW_NS)
+    t += period
+    for k, (v, label, extra) in enumerate(cycles):
+        w.set(t + 0.2, v, FN_SLEW_NS)
+        for dt, lv in extra:
+            w.set(t + dt, lv, FN_SLEW_NS)
+        if latch:
+            flipped = {p: 1 - x for p, x in v.items()}
+            samples.append((t + 0.9, f"cycle {k} ({label}): opaque, data set"))
+            w.add(t + 1.0, clk, 1, FN_SLEW_NS)
+            samples.append((t + 1.9, f"cycle {k} ({label}): transparent"))
+            w.set(t + 2.0, flipped, FN_SLEW_NS)
+            samples.append((t + 2.9, f"cycle {k} ({label}): transparent, data flipped"))
+            w.add(t + 3.0, clk, 0, FN_SLEW_NS)
+            w.set(t + 3.3, v, FN_SLEW_NS)
+            samples.append((t + 3.9, f"cycle {k} ({label}): opaque after the close, data back"))
+        else:
+            samples.append((t + 0.9, f"cycle {k} ({label}): before the edge"))
+            _clock_edge(w, sc, t + 1.0, t + 1.8, FN_SLEW_NS)
+            samples.append((t + 2.4, f"cycle {k} ({label}): after the edge"))
+        t += period
+    return Sequence(w, tuple(samples), t + 0.2)
+
+
+def _fmt(v: dict) -> str:
+    return " ".join(f"{p}={x}" for p, x in v.items()) or "-"
+
+
+class SeqFunctionProcedure:
+    """S2: one copy walking the function sequence; Q sampled at each sample time."""
+    name = "seqfunction"
+
+    def __init__(self, sc: SeqCell):
+        self.sc = sc
+        self.s = function_sequence(sc)
+
+    def copies(self, cell: CellModel) -> int:
+        return 1
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return self.s.stop_ns
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        out = copy_lines("sf", cell, self.s.wave, FN_LOAD_PF)
+        q = _node("sf", self.sc.out)
+        out += [f".meas tran sf{k} find v({q}) at={_ps(t)}" for k, (t, _) in enumerate(self.s.samples)]
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[float]:
+        missing = [k for k in range(len(self.s.samples)) if f"sf{k}" not in m]
+        if missing:
+            raise CharacterizationError(cell.name, corner.name, f"no Q sample {missing[0]} in the function sequence")
+        return [m[f"sf{k}"] for k in range(len(self.s.samples))]
+
+
+SEQ_TB_TOP = "obpcell_sequential_tb"
+
+
+def verilog_testbench(cells: list[SeqCell]) -> str:
+    """One Icarus bench: each cell's module driven by its own function sequence (the events at
+    their 50 % times, in ps), Q printed at each sample time as `SQ <cell> <sample> <level>`."""
+    decl, inst, procs = [], [], []
+    for i, sc in enumerate(cells):
+        s = function_sequence(sc)
+        w = s.wave
+        pins = list(sc.model.inputs)
+        decl += [f"    reg c{i}_{p};" for p in pins] + [f"    wire c{i}_{sc.out};"]
+        inst.append(f"    {sc.name} u{i} (" + ", ".join(f".{p}(c{i}_{p})" for p in pins + [sc.out]) + ");")
+        acts = [(round(t * 1000), 0, f"c{i}_{p} = 1'b{v};") for t, p, v, _ in w.events]
+        acts += [(round(t * 1000), 1, f'$display("SQ {sc.name} {k} %b", c{i}_{sc.out});')
+                 for k, (t, _) in enumerate(s.samples)]
+        body = [f"        c{i}_{p} = 1'b{w.initial[p]};" for p in pins]
+        now = 0
+        for t_ps, _, a in sorted(acts):
+            if t_ps > now:
+                body.append(f"        #{t_ps - now};")
+                now = t_ps
+            body.append(f"        {a}")
+        procs += ["    initial begin", *body, "    end"]
+    return "\n".join(["`timescale 1ps / 1ps", f"module {SEQ_TB_TOP};", *decl, *inst, *procs, "endmodule", ""])
+
+
+_SQ = re.compile(r"^SQ (\S+) (\d+) ([01xzXZ])$", re.M)
+
+
+def simulate_verilog(verilog: Path, cells: list[SeqCell], work: Path) -> dict[tuple[str, int], str]:
+    """(cell, sample) -> the Verilog model's Q (0, 1, x or z)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / f"{SEQ_TB_TOP}.v"
+    tb.write_text(verilog_testbench(cells))
+    out = compile_and_run([verilog, tb], (), work, SEQ_TB_TOP)
+    return {(c, int(k)): v.lower() for c, k, v in _SQ.findall(out)}
+
+
+def reference_levels(sc: SeqCell) -> list[int]:
+    """What the Sequential itself says Q is at each sample (events in time order; an ff loads
+    on the clock's rising level change, a latch follows while enabled, a clear forces 0): an
+    independent check of the Verilog model, not of the layout."""
+    s = function_sequence(sc)
+    lv = dict(s.wave.initial)
+    iq = None
+    acts = sorted([(t, 0, p, v) for t, p, v, _ in s.wave.events] + [(t, 1, k, None) for k, (t, _) in enumerate(s.samples)])
+    out = []
+    for t, is_sample, p, v in acts:
+        if is_sample:
+            out.append(iq)
+            continue
+        rising = p == sc.seq.clock and lv[p] == 0 and v == 1
+        lv[p] = v
+        data = {d: lv[d] for d in sc.data_pins}
+        if sc.seq.clear and evaluate(sc.seq.clear, lv):
+            iq = 0
+        elif sc.seq.kind == "latch":
+            if lv[sc.seq.clock]:
+                iq = sc.next_state(data, iq if iq is not None else 0)
+        elif rising:
+            iq = sc.next_state(data, iq if iq is not None else 0)
+    return out
+
+
+def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expected: dict) -> list[str]:
+    s = function_sequence(sc)
+    bad = []
+    for k, ((t, what), got) in enumerate(zip(s.samples, volts)):
+        want = expected.get((sc.name, k))
+        where = f"{sc.name} at {corner.name}, sample {k} at {t:g} ns, {what}: {sc.out}"
+        if want not in ("0", "1"):
+            bad.append(f"{where}: the Verilog model gives {want or 'nothing'}, ngspice {got:.3f} V")
+        elif (want == "1" and got < (1 - FULL_SWING) * corner.vdd) or (want == "0" and got > FULL_SWING * corner.vdd):
+            bad.append(f"{where}: the Verilog model gives {want}, ngspice {got:.3f} V")
+    if len(volts) != len(s.samples):
+        bad.append(f"{sc.name} at {corner.name}: {len(volts)} samples simulated, {len(s.samples)} in the sequence")
+    return bad
+
+
+# ------------------------------------------------------------------ S3: clock arcs, leakage
+# clock arc deck: preload 0, Q rises at the 2nd edge, falls at the 3rd, the 4th switches nothing
+ARC_EDGES_NS = (0.5, 3.0, 6.0, 9.0)
+ARC_HIGH_NS = 1.2
+ARC_DATA_NS = (None, 2.0, 5.0, None)      # data vector changes before edges 2 and 3
+ARC_CAP_NS = 11.0                         # after this, each input pin toggles once for its charge
+CAP_STEP_NS = 0.6
+
+
+@dataclass
+class ArcTables:
+    """One (related pin, Q) arc over slew x load: ns, pJ."""
+    related: str
+    kind: str                                   # rising_edge, combinational, clear
+    slews: tuple
+    loads: tuple
+    cell_rise: list = field(default_factory=list)
+    cell_fall: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+    rise_energy: list = field(default_factory=list)
+    fall_energy: list = field(default_factory=list)
+
+
+class ClockArcProcedure:
+    """S3: one clock (enable) slew, a copy per Q load. Edge 2 loads 1, edge 3 loads 0, edge 4
+    loads the held 0 again; Q's internal energy per edge is the supply energy of that clock cycle
+    less the energy of cycle 4 (which switches the clock and nothing else: the clock pin's
+    internal energy, rise and fall) and, rising, less C V^2. Then
+    every input pin toggles once, alone, with the clock low, for its input charge."""
+    name = "clockarc"
+
+    def __init__(self, sc: SeqCell, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
+        self.sc, self.si, self.slews, self.loads = sc, slew_index, tuple(slews), tuple(loads)
+
+    @property
+    def slew(self) -> float:
+        return self.slews[self.si]
+
+    def wave(self) -> Wave:
+        sc = self.sc
+        v0, v1 = sc.preload(0), sc.preload(1)
+        w = Wave({sc.seq.clock: 0, **sc.idle, **v0})
+        for k, t in enumerate(ARC_EDGES_NS):
+            if ARC_DATA_NS[k] is not None:
+                w.set(ARC_DATA_NS[k], v1 if k == 1 else v0)
+            _clock_edge(w, sc, t, t + ARC_HIGH_NS, self.slew)
+        lv = {p: w.level_at(p, ARC_CAP_NS) for p in sc.model.inputs}
+        for j, p in enumerate(sc.model.inputs):
+            if p != sc.seq.clock:
+                w.add(ARC_CAP_NS + j * CAP_STEP_NS, p, 1 - lv[p], DATA_SLEW_NS)
+        return w
+
+    def copies(self, cell: CellModel) -> int:
+        return len(self.loads)
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return ARC_CAP_NS + len(cell.inputs) * CAP_STEP_NS
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        sc, out = self.sc, []
+        vh, lo, hi = corner.vdd / 2, SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
+        w = self.wave()
+        half = _ramp_half(self.slew)
+        e = ARC_EDGES_NS
+        for li, c in enumerate(self.loads):
+            tag = f"ck{self.si}l{li}"
+            q = _node(tag, sc.out)
+            out += copy_lines(tag, cell, w, c)
+            out += [f".meas tran {tag}_tqr when v({q})={vh} rise=1 td={_ps(e[1] - half)}",
+                    f".meas tran {tag}_tqf when v({q})={vh} fall=1 td={_ps(e[2] - half)}",
+                    f".meas tran {tag}_tr trig v({q}) val={lo} rise=1 td={_ps(e[1] - half)} "
+                    f"targ v({q}) val={hi} rise=1 td={_ps(e[1] - half)}",
+                    f".meas tran {tag}_tf trig v({q}) val={hi} fall=1 td={_ps(e[2] - half)} "
+                    f"targ v({q}) val={lo} fall=1 td={_ps(e[2] - half)}"]
+            # windows from just before one edge to just before the next event: an edge and the
+            # clock's fall after it, whatever Q's load makes it last
+            for k, (a, b) in {"er": (e[1] - half, ARC_DATA_NS[2] - 0.1), "ef": (e[2] - half, e[3] - half),
+                              "ckr": (e[3] - half, e[3] + ARC_HIGH_NS - half),
+                              "ckf": (e[3] + ARC_HIGH_NS - half, ARC_CAP_NS - 0.1)}.items():
+                out.append(f".meas tran {tag}_{k} integ i(Vdd_{tag}) from={_ps(a - 0.05)} to={_ps(b - 0.05)}")
+            if li == 0:
+                t_ck = e[3] - half - 0.05
+                out.append(f".meas tran {tag}_qclk integ i(V{sc.seq.clock.lower()}_{tag}) "
+                           f"from={_ps(t_ck)} to={_ps(t_ck + ARC_HIGH_NS)}")
+                for j, p in enumerate(sc.model.inputs):
+                    if p != sc.seq.clock:
+                        t = ARC_CAP_NS + j * CAP_STEP_NS - 0.1
+                        out.append(f".meas tran {tag}_q{p.lower()} integ i(V{p.lower()}_{tag}) "
+                                   f"from={_ps(t)} to={_ps(t + CAP_STEP_NS - 0.05)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict:
+        """{'rows': per load (rise delay, fall delay, rise slew, fall slew ns, rise / fall internal pJ),
+        'clock_energy': (rise, fall) pJ, 'caps': pin -> pF}."""
+        v = corner.vdd
+        rows = []
+        for li, c in enumerate(self.loads):
+            tag = f"ck{self.si}l{li}"
+            need = [f"{tag}_{k}" for k in ("tqr", "tqf", "tr", "tf", "er", "ef", "ckr", "ckf")]
+            miss = [k for k in need if k not in m]
+            if miss:
+                raise CharacterizationError(cell.name, corner.name, f"{self.sc.seq.clock}->{self.sc.out} at slew "
+                                            f"{self.slew} ns, load {c} pF: no {miss[0]} (Q never switched)")
+            ck = -(m[f"{tag}_ckr"] + m[f"{tag}_ckf"]) * v * 1e12     # a clock cycle that switches nothing
+            rows.append((m[f"{tag}_tqr"] * 1e9 - ARC_EDGES_NS[1], m[f"{tag}_tqf"] * 1e9 - ARC_EDGES_NS[2],
+                         m[f"{tag}_tr"] * 1e9, m[f"{tag}_tf"] * 1e9,
+                         -m[f"{tag}_er"] * v * 1e12 - ck - c * v * v, -m[f"{tag}_ef"] * v * 1e12 - ck))
+        t0 = f"ck{self.si}l0"
+        caps = {self.sc.seq.clock: abs(m.get(f"{t0}_qclk", 0.0)) / v * 1e12}
+        for p in self.sc.model.inputs:
+            if f"{t0}_q{p.lower()}" in m:
+                caps[p] = abs(m[f"{t0}_q{p.lower()}"]) / v * 1e12
+        return {"rows": rows, "clock_energy": (-m[f"{t0}_ckr"] * v * 1e12, -m[f"{t0}_ckf"] * v * 1e12),
+                "caps": caps}
+
+
+class SideArcProcedure:
+    """S3: an arc from a non-clock pin, one slew, a copy per Q load: a latch's D->Q while
+    transparent (rises at 2 ns, falls at 6 ns), or the clear's RESET_B->Q (Q preloaded to 1 by a
+    clock edge, the clear asserted at 3 ns and released at 6 ns: Q falls only)."""
+    name = "sidearc"
+    T_PRE, T_ON, T_OFF, T_END = 0.5, 3.0, 6.0, 9.0
+
+    def __init__(self, sc: SeqCell, pin: str, kind: str, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
+        self.sc, self.pin, self.kind, self.si = sc, pin, kind, slew_index
+        self.slews, self.loads = tuple(slews), tuple(loads)
+
+    def wave(self) -> tuple[Wave, int]:
+        """(wave, Q's first move: 1 rise, 0 fall)."""
+        sc, s = self.sc, self.slews[self.si]
+        if self.kind == "combinational":          # latch transparent: GATE high from T_PRE
+            side, _, _ = sc.sensitise(self.pin, 0, "setup")
+            w = Wave({sc.seq.clock: 0, **sc.idle, **side, self.pin: 0})
+            w.add(self.T_PRE, sc.seq.clock, 1, DATA_SLEW_NS)
+            first = sc.next_state({**side, self.pin: 1}, 0)
+            w.add(self.T_ON, self.pin, 1, s)
+            w.add(self.T_OFF, self.pin, 0, s)
+            return w, first
+        one, act = sc.preload(1), sc.clear_levels(True)
+        w = Wave({sc.seq.clock: 0, **sc.idle, **one})
+        _clock_edge(w, sc, self.T_PRE, self.T_PRE + ARC_HIGH_NS, DATA_SLEW_NS)
+        w.set(self.T_ON, act, s)
+        w.set(self.T_OFF, sc.idle, s)
+        return w, 0
+
+    def copies(self, cell: CellModel) -> int:
+        return len(self.loads)
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return self.T_END
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        vh, lo, hi = corner.vdd / 2, SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
+        w, first = self.wave()
+        half = _ramp_half(self.slews[self.si])
+        out = []
+        for li, c in enumerate(self.loads):
+            tag = f"sa{self.si}l{li}"
+            q = _node(tag, self.sc.out)
+            out += copy_lines(tag, cell, w, c)
+            d1, d2 = ("rise", "fall") if first else ("fall", "rise")
+            out += [f".meas tran {tag}_t1 when v({q})={vh} {d1}=1 td={_ps(self.T_ON - half)}",
+                    f".meas tran {tag}_s1 trig v({q}) val={lo if first else hi} {d1}=1 td={_ps(self.T_ON - half)} "
+                    f"targ v({q}) val={hi if first else lo} {d1}=1 td={_ps(self.T_ON - half)}",
+                    f".meas tran {tag}_e1 integ i(Vdd_{tag}) from={_ps(self.T_ON - half - 0.05)} "
+                    f"to={_ps(self.T_OFF - half - 0.05)}"]
+            if self.kind == "combinational":
+                out += [f".meas tran {tag}_t2 when v({q})={vh} {d2}=1 td={_ps(self.T_OFF - half)}",
+                        f".meas tran {tag}_s2 trig v({q}) val={hi if first else lo} {d2}=1 td={_ps(self.T_OFF - half)} "
+                        f"targ v({q}) val={lo if first else hi} {d2}=1 td={_ps(self.T_OFF - half)}",
+                        f".meas tran {tag}_e2 integ i(Vdd_{tag}) from={_ps(self.T_OFF - half - 0.05)} "
+                        f"to={_ps(self.T_END - 0.05)}"]
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple]:
+        """Per load: (delay, transition, internal pJ) of Q's first move, then of its second (None for a clear)."""
+        v = corner.vdd
+        _, first = self.wave()
+        rows = []
+        for li, c in enumerate(self.loads):
+            tag = f"sa{self.si}l{li}"
+            keys = ("t1", "s1", "e1") + (("t2", "s2", "e2") if self.kind == "combinational" else ())
+            miss = [k for k in keys if f"{tag}_{k}" not in m]
+            if miss:
+                raise CharacterizationError(cell.name, corner.name, f"{self.pin}->{self.sc.out} at slew "
+                                            f"{self.slews[self.si]} ns, load {c} pF: no {miss[0]}")
+            e1 = -m[f"{tag}_e1"] * v * 1e12 - (c * v * v if first else 0)
+            row = [m[f"{tag}_t1"] * 1e9 - self.T_ON, m[f"{tag}_s1"] * 1e9, e1]
+            if self.kind == "combinational":
+                e2 = -m[f"{tag}_e2"] * v * 1e12 - (0 if first else c * v * v)
+                row += [m[f"{tag}_t2"] * 1e9 - self.T_OFF, m[f"{tag}_s2"] * 1e9, e2]
+            rows.append((first, *row))
+        return rows
+
+
+class SeqLeakageProcedure:
+    """S3: leakage with the state loaded and held, the clock low and high (a latch's enable high
+    makes it transparent: the state is then the data's)."""
+    name = "seqleakage"
+    T_END = 6.0
+
+    def __init__(self, sc: SeqCell):
+        self.sc = sc
+
+    def states(self) -> list[tuple[int, int]]:
+        return [(ck, q) for ck in (0, 1) for q in (0, 1)]
+
+    def copies(self, cell: CellModel) -> int:
+        return len(self.states())
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return self.T_END
+
+    def when(self, ck: int, q: int) -> dict:
+        return {**self.sc.idle, **self.sc.preload(q), self.sc.seq.clock: ck, self.sc.out: q}
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        sc, out = self.sc, []
+        for j, (ck, q) in enumerate(self.states()):
+            tag = f"lk{j}"
+            w = Wave({sc.seq.clock: 0, **sc.idle, **sc.preload(q)})
+            _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
+            if ck:
+                w.add(2.5, sc.seq.clock, 1, DATA_SLEW_NS)
+            out += copy_lines(tag, cell, w, FN_LOAD_PF)
+            out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(self.T_END - 2)} to={_ps(self.T_END)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple[dict, float]]:
+        out = []
+        for j, (ck, q) in enumerate(self.states()):
+            if f"lk{j}_i" not in m:
+                raise CharacterizationError(cell.name, corner.name, f"no leakage for clock {ck}, state {q}")
+            out.append((self.when(ck, q), -m[f"lk{j}_i"] * corner.vdd * 1e9))
+        return out
+
+
+# ------------------------------------------------------------------ S4: constraints
+def round_offsets(bracket: tuple[float, float] | None) -> tuple[float, ...]:
+    """Round 1: SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS, both ends included (the upper end
+    is the push-out reference); later rounds: SEARCH_CYCLES strictly inside the bracket."""
+    if bracket is None:
+        lo, hi = SEARCH_RANGE_NS
+        return tuple(round(lo + (hi - lo) * k / (SEARCH_CYCLES - 1), 6) for k in range(SEARCH_CYCLES))
+    fail, ok = bracket
+    return tuple(round(fail + (ok - fail) * k / (SEARCH_CYCLES + 1), 6) for k in range(1, SEARCH_CYCLES + 1))
+
+
+def resolution_ns() -> float:
+    lo, hi = SEARCH_RANGE_NS
+    return (hi - lo) / (SEARCH_CYCLES - 1) / (SEARCH_CYCLES + 1) ** (SEARCH_ROUNDS - 1)
+
+
+class ConstraintProcedure:
+    """S4: one check at one clock slew, one round of the search: a single copy of the cell that
+    runs one cycle per (data slew, offset), one after the other (copies side by side would make
+    every copy take the small steps of every other copy's edges). Each cycle: the pins take
+    the check's preload levels, a preload edge, the side and "before" levels, then the reference
+    edge with the constrained pin moving at the offset."""
+    name = "constraint"
+
+    def __init__(self, sc: SeqCell, check: Check, clock_slew_index: int, offsets: dict[int, tuple],
+                 ref_delay: dict[int, float] | None = None, slews=SEQ_SLEWS_NS):
+        self.sc, self.check, self.ci, self.slews = sc, check, clock_slew_index, tuple(slews)
+        self.offsets = offsets                   # data slew index -> offsets (ns) of this round
+        self.ref_delay = ref_delay               # data slew index -> push-out reference (round 1 finds it)
+
+    @property
+    def latch(self) -> bool:
+        return self.sc.seq.kind == "latch"
+
+    def cycles(self) -> list[tuple[int, int, float]]:
+        return [(di, oi, o) for di, offs in sorted(self.offsets.items()) for oi, o in enumerate(offs)]
+
+    def event_ns(self, t0: float, offset: float) -> float:
+        early = self.check.kind in ("setup", "recovery")
+        return t0 + (C_REF - offset if early else C_REF + offset)
+
+    def wave(self) -> Wave:
+        sc, ch = self.sc, self.check
+        cs = self.slews[self.ci]
+        w = Wave({**ch.initial})
+        for k, (di, _, o) in enumerate(self.cycles()):
+            t0 = k * CYCLE_NS
+            ds = self.slews[di]
+            if k:
+                w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p not in (sc.seq.clock, ch.pin)})
+                w.add(t0 + C_INIT, ch.pin, ch.initial[ch.pin], ds)
+            if self.latch:
+                w.add(t0 + C_PRELOAD, sc.seq.clock, 1, cs)
+                w.add(t0 + C_REF, sc.seq.clock, 0, cs)
+            else:
+                _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_PRELOAD_END, cs)
+                _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + C_HIGH, cs)
+            w.set(t0 + C_SIDE, {p: v for p, v in ch.data.items() if p != ch.pin})
+            w.add(t0 + C_SIDE, ch.pin, ch.before, ds)
+            w.add(self.event_ns(t0, o), ch.pin, 1 - ch.before, ds)
+        return w
+
+    def copies(self, cell: CellModel) -> int:
+        return 1
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return len(self.cycles()) * CYCLE_NS
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        vh = corner.vdd / 2
+        q = _node("cs", self.sc.out)
+        out = copy_lines("cs", cell, self.wave(), CONSTRAINT_LOAD_PF)
+        for k, _ in enumerate(self.cycles()):
+            a, b = k * CYCLE_NS + C_WATCH, (k + 1) * CYCLE_NS
+            out += [f".meas tran k{k}_x1 when v({q})={vh} cross=1 from={_ps(a)} to={_ps(b)}",
+                    f".meas tran k{k}_x2 when v({q})={vh} cross=2 from={_ps(a)} to={_ps(b)}"]
+        return out
+
+    def _delay(self, m: dict, k: int, offset: float) -> float | None:
+        """Q's crossing after the reference (the clock edge; a latch's data edge for its setup)."""
+        if f"k{k}_x1" not in m:
+            return None
+        t0 = k * CYCLE_NS
+        t_ref = self.event_ns(t0, offset) if (self.latch and self.check.kind == "setup") else t0 + C_REF
+        return m[f"k{k}_x1"] * 1e9 - t_ref
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict[int, list[tuple[float, bool]]]:
+        """Per data slew: (offset, passes) in offset order. In round 1 the largest offset is the
+        reference: it must pass (capture: settle at the expected state; keep: never cross), and its
+        delay is kept in `ref_delay`."""
+        ch = self.check
+        cyc = self.cycles()
+        if self.ref_delay is None:
+            self.ref_delay = {}
+            for k, (di, oi, o) in enumerate(cyc):
+                if oi != len(self.offsets[di]) - 1:
+                    continue
+                d = self._delay(m, k, o)
+                if ch.criterion == "capture" and (d is None or f"k{k}_x2" in m):
+                    raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset "
+                                                f"{o} ns Q does not settle to {ch.q1}")
+                if ch.criterion == "keep" and d is not None:
+                    raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset "
+                                                f"{o} ns Q loses its state")
+                self.ref_delay[di] = d
+        out: dict[int, list] = {}
+        for k, (di, oi, o) in enumerate(cyc):
+            if ch.criterion == "keep":
+                ok = f"k{k}_x1" not in m
+            else:
+                d = self._delay(m, k, o)
+                ok = d is not None and f"k{k}_x2" not in m and d <= (1 + PUSHOUT) * self.ref_delay[di]
+            out.setdefault(di, []).append((o, ok))
+        return {di: sorted(v) for di, v in out.items()}
+
+
+def boundary(cell: str, corner: str, what: str, verdicts: list[tuple[float, bool]],
+             bracket: tuple[float, float] | None) -> tuple[float, float]:
+    """The new (failing, passing) bracket: the last failing offset and the first passing one
+    above it (a pass below a fail does not count: conservative). Round 1 must see both."""
+    fail, ok = bracket if bracket else (None, None)
+    fails = [o for o, good in verdicts if not good]
+    if fails:
+        fail = max(fails)
+    elif bracket is None:
+        raise CharacterizationError(cell, corner, f"{what}: every offset from {verdicts[0][0]} ns passes; "
+                                                  f"widen SEARCH_RANGE_NS")
+    above = [o for o, good in verdicts if good and o > fail]
+    if above:
+        ok = min(above)
+    elif bracket is None:
+        raise CharacterizationError(cell, corner, f"{what}: no offset up to {fail} ns passes")
+    return fail, ok
+
+
+# ------------------------------------------------------------------ results and Liberty
+@dataclass
+class SeqResult:
+    cell: str
+    corner: str
+    clock_arc: ArcTables
+    side_arcs: list[ArcTables]
+    clock_energy: list[tuple[float, float]]           # per clock slew: (rise, fall) pJ, Q not switching
+    caps: dict[str, float]
+    leakage_nw: list[tuple[dict, float]]
+    constraints: dict[str, list[list[float]]]         # check name -> [clock slew][data slew] ns
+    functional: list[float] = field(default_factory=list)
+
+
+def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
+    kind = "rising_edge"
+    a = ArcTables(sc.seq.clock, kind, tuple(slews), tuple(loads))
+    for r in per_slew:
+        rows = r["rows"]
+        a.cell_rise.append([x[0] for x in rows])
+        a.cell_fall.append([x[1] for x in rows])
+        a.rise_transition.append([x[2] for x in rows])
+        a.fall_transition.append([x[3] for x in rows])
+        a.rise_energy.append([x[4] for x in rows])
+        a.fall_energy.append([x[5] for x in rows])
+    return a
+
+
+def arc_from_side(pin: str, kind: str, slews, loads, per_slew: list[list[tuple]]) -> ArcTables:
+    a = ArcTables(pin, kind, tuple(slews), tuple(loads))
+    for rows in per_slew:
+        first = rows[0][0]
+        one = [(r[1], r[2], r[3]) for r in rows]
+        two = [(r[4], r[5], r[6]) for r in rows] if len(rows[0]) > 4 else None
+        rise, fall = (one, two) if first else (two, one)
+        if rise:
+            a.cell_rise.append([x[0] for x in rise])
+            a.rise_transition.append([x[1] for x in rise])
+            a.rise_energy.append([x[2] for x in rise])
+        if fall:
+            a.cell_fall.append([x[0] for x in fall])
+            a.fall_transition.append([x[1] for x in fall])
+            a.fall_energy.append([x[2] for x in fall])
+    return a
+
+
+TEMPLATES = ("  lu_table_template (seq_del_3x7) {", "    variable_1 : input_net_transition ;",
+             "    variable_2 : total_output_net_capacitance ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{l}\") ;", "  }",
+             "  power_lut_template (seq_pwr_3x7) {", "    variable_1 : input_transition_time ;",
+             "    variable_2 : total_output_net_capacitance ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{l}\") ;", "  }",
+             "  power_lut_template (seq_pwr_3) {", "    variable_1 : input_transition_time ;",
+             "    index_1 (\"{s}\") ;", "  }",
+             "  lu_table_template (seq_con_3x3) {", "    variable_1 : related_pin_transition ;",
+             "    variable_2 : constrained_pin_transition ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{s}\") ;", "  }")
+
+
+def templates(slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF) -> list[str]:
+    s = ", ".join(g5(x) for x in slews)
+    l_ = ", ".join(g5(x) for x in loads)
+    return [t.replace("{s}", s).replace("{l}", l_) for t in TEMPLATES]
+
+
+def _tab(name: str, tmpl: str, rows: list[list[float]], ind: str) -> list[str]:
+    vals = ", \\\n".join(f'{ind}    "{", ".join(g5(x) for x in row)}"' for row in rows)
+    return [f"{ind}{name} ({tmpl}) {{", f"{ind}  values ( \\", vals + " );", f"{ind}}}"]
+
+
+def _when(state: dict) -> str:
+    return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
+
+
+CONSTRAINT_TYPES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
+
+
+def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[str], r: SeqResult,
+                 max_cap_pf: float) -> list[str]:
+    """S5: one cell group."""
+    seq = sc.seq
+    L = [f"  cell ({sc.name}) {{", f"    area : {g5(area_um2)} ;", f'    cell_footprint : "{footprint}" ;']
+    avg = sum(x for _, x in r.leakage_nw) / len(r.leakage_nw)
+    L.append(f"    cell_leakage_power : {g5(avg)} ;")
+    for state, val in r.leakage_nw:
+        L += ["    leakage_power () {", f'      when : "{_when(state)}" ;', f"      value : {g5(val)} ;",
+              "      related_pg_pin : VPWR ;", "    }"]
+    L += pg_lines
+    if seq.kind == "ff":
+        L += [f'    ff ({STATE}, {STATE}N) {{', f'      clocked_on : "{seq.clock}" ;',
+              f'      next_state : "{seq.next_state}" ;']
+        if seq.clear:
+            L.append(f'      clear : "{seq.clear}" ;')
+        L.append("    }")
+    else:
+        L += [f'    latch ({STATE}, {STATE}N) {{', f'      enable : "{seq.clock}" ;',
+              f'      data_in : "{seq.next_state}" ;', "    }"]
+    edge = "rising" if seq.kind == "ff" else "falling"
+    for p in sc.model.inputs:
+        cap = r.caps.get(p, 0.0)
+        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(cap)} ;",
+              f"      rise_capacitance : {g5(cap)} ;", f"      fall_capacitance : {g5(cap)} ;",
+              "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
+        if p == seq.clock:
+            L.append("      clock : true ;")
+            L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
+            L += _tab("rise_power", "seq_pwr_3", [[e[0] for e in r.clock_energy]], "        ")
+            L += _tab("fall_power", "seq_pwr_3", [[e[1] for e in r.clock_energy]], "        ")
+            L.append("      }")
+        for kind in ("setup", "hold", "recovery", "removal"):
+            tabs = {s: r.constraints.get(f"{kind}_{p}_{s}") for s in ("rise", "fall")}
+            if not any(tabs.values()):
+                continue
+            L += ["      timing () {", f'        related_pin : "{seq.clock}" ;',
+                  f"        timing_type : {CONSTRAINT_TYPES[kind]}_{edge} ;"]
+            for s, t in tabs.items():
+                if t:
+                    L += _tab(f"{s}_constraint", "seq_con_3x3", t, "        ")
+            L.append("      }")
+        L.append("    }")
+    L += [f"    pin ({sc.out}) {{", "      direction : output ;", f'      function : "{STATE}" ;',
+          f"      max_capacitance : {g5(max_cap_pf)} ;", "      related_power_pin : VPWR ;",
+          "      related_ground_pin : VGND ;"]
+    for a in [r.clock_arc] + r.side_arcs:
+        sense = {"rising_edge": "non_unate", "combinational": "positive_unate", "clear": "positive_unate"}[a.kind]
+        L += ["      timing () {", f'        related_pin : "{a.related}" ;', f"        timing_sense : {sense} ;",
+              f"        timing_type : {a.kind} ;"]
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if getattr(a, name):
+                L += _tab(name, "seq_del_3x7", getattr(a, name), "        ")
+        L.append("      }")
+        if a.rise_energy or a.fall_energy:
+            L += ["      internal_power () {", f'        related_pin : "{a.related}" ;', "        related_pg_pin : VPWR ;"]
+            # OpenSTA wants both senses: a clear moves Q one way only (the other gets zero)
+            rise = a.rise_energy or [[0.0] * len(a.loads) for _ in a.slews]
+            fall = a.fall_energy or [[0.0] * len(a.loads) for _ in a.slews]
+            L += _tab("rise_power", "seq_pwr_3x7", rise, "        ")
+            L += _tab("fall_power", "seq_pwr_3x7", fall, "        ")
+            L.append("      }")
+    L += ["    }", "  }"]
+    return L
+
+
+# ------------------------------------------------------------------ orchestration
+# The search's steps: chgtol 1e-15 C and steps up to 200 ps between edges. On the R+C dfxtp_1
+# (tt, 9 cycles) Q's crossings moved by 1.1 ps against 1e-16 C (8 ps at 1e-14 C), far inside the
+# search's 13.7 ps resolution, in half the time (1.2 s against 2.4 s).
+CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
+# The clock arcs, leakage and function sequence: chgtol 1e-16 C, steps up to 50 ps as the
+# combinational tables. The tables' 1e-19 C took 35.6 s for one clock slew of dfxtp_1 (7 loads),
+# 1e-16 C 11.6 s with clock-to-Q within 0.3 ps and the smallest load's Q slew within 1.4 %
+# of it (1e-15 C: 6.9 s, but that slew 4.5 % off).
+SEQ_STEPPING = Stepping(50.0, 1e-16, 1.0)
+
+
+def first_round(sc: SeqCell, corner: Corner) -> list:
+    """The sessions of one cell at one corner that need nothing else: clock arcs, side arcs,
+    leakage, the function sequence, and round 1 of every constraint search."""
+    m = sc.model
+    st = SEQ_STEPPING
+    out = [Session(m, corner, f"clk{i}", (ClockArcProcedure(sc, i),), st) for i in range(len(SEQ_SLEWS_NS))]
+    for pin, kind in side_arcs(sc):
+        out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
+                for i in range(len(SEQ_SLEWS_NS))]
+    out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), st))
+    out.append(Session(m, corner, "seqfunction", (SeqFunctionProcedure(sc),), st))
+    r1 = {di: round_offsets(None) for di in range(len(SEQ_SLEWS_NS))}
+    for ch in checks(sc):
+        out += [Session(m, corner, f"{ch.name}_c{ci}_r1", (ConstraintProcedure(sc, ch, ci, r1),), CONSTRAINT_STEPPING)
+                for ci in range(len(SEQ_SLEWS_NS))]
+    return out
+
+
+def side_arcs(sc: SeqCell) -> list[tuple[str, str]]:
+    """(pin, timing type) of the non-clock arcs: a latch's data pins, an ff's clear."""
+    if sc.seq.kind == "latch":
+        return [(p, "combinational") for p in sc.data_pins]
+    return [(p, "clear") for p in sc.clear_pins]
+
+
+def run_pool(todo: list, fet_lib: Path, work: Path, jobs: int, times: dict) -> list[dict]:
+    """Every session in its own ngspice, in parallel, the longest first; measurements in input order."""
+    order = sorted(range(len(todo)), key=lambda i: (-todo[i].cost(), i))
+
+    def one(i):
+        s = todo[i]
+        t = time.perf_counter()
+        m = s.run(fet_lib, work / s.corner.name)
+        times[f"{s.cell.name}/{s.corner.name}/{s.label}"] = round(time.perf_counter() - t, 2)
+        return m
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {i: pool.submit(one, i) for i in order}
+        try:
+            return [futs[i].result() for i in range(len(todo))]
+        except BaseException:
+            for f in futs.values():
+                f.cancel()
+            raise
+
+
+@dataclass
+class Search:
+    """One constraint search (check, clock slew): its bracket per data slew, round after round."""
+    sc: SeqCell
+    corner: Corner
+    check: Check
+    ci: int
+    ref_delay: dict | None = None
+    brackets: dict = field(default_factory=dict)
+
+    def update(self, proc: ConstraintProcedure, m: dict, first: bool) -> None:
+        got = proc.collect(self.sc.model, self.corner, m)
+        if first:
+            self.ref_delay = proc.ref_delay
+        for di, verdicts in got.items():
+            what = (f"{self.check.name} at clock slew {SEQ_SLEWS_NS[self.ci]} ns, "
+                    f"data slew {SEQ_SLEWS_NS[di]} ns")
+            self.brackets[di] = boundary(self.sc.name, self.corner.name, what, verdicts,
+                                         None if first else self.brackets[di])
+
+    def session(self, rnd: int):
+        offs = {di: round_offsets(b) for di, b in sorted(self.brackets.items())}
+        p = ConstraintProcedure(self.sc, self.check, self.ci, offs, dict(self.ref_delay))
+        return Session(self.sc.model, self.corner, f"{self.check.name}_c{self.ci}_r{rnd}", (p,), CONSTRAINT_STEPPING)
+
+    def values(self) -> list[float]:
+        """Per data slew: the first passing offset of the last round (errs late by < one step)."""
+        return [self.brackets[di][1] for di in sorted(self.brackets)]
+
+
+def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path, work: Path, jobs: int,
+                     verilog: Path | None) -> dict[tuple[str, str], SeqResult]:
+    """S2-S4 for every sequential cell and corner: round 1 (with every other session) in one pool,
+    then each further round of the searches in its own; then the function check of every sample
+    against the Verilog model (raises naming the first failing cell)."""
+    times: dict[str, float] = {}
+    r1 = [(sc, c, s) for sc in cells for c in corners for s in first_round(sc, c)]
+    got1 = run_pool([s for _, _, s in r1], fet_lib, work, jobs, times)
+    by: dict = {}
+    searches: dict = {}
+    for (sc, c, s), m in zip(r1, got1):
+        p = s.procs[0]
+        if isinstance(p, ConstraintProcedure):
+            srch = Search(sc, c, p.check, p.ci)
+            srch.update(p, m, True)
+            searches[(sc.name, c.name, p.check.name, p.ci)] = srch
+        else:
+            by.setdefault((sc.name, c.name), []).append((s, m))
+    for rnd in range(2, SEARCH_ROUNDS + 1):
+        todo = [(k, srch.session(rnd)) for k, srch in searches.items()]
+        got = run_pool([s for _, s in todo], fet_lib, work, jobs, times)
+        for (k, s), m in zip(todo, got):
+            searches[k].update(s.procs[0], m, False)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "seq_sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
+    results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)],
+                                           {k[2:]: v for k, v in searches.items() if k[:2] == (sc.name, c.name)})
+               for sc in cells for c in corners}
+    if verilog is not None:
+        check_function(cells, corners, results, verilog, work / "verilog")
+    return results
+
+
+def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, verilog: Path, work: Path) -> dict:
+    """S2's comparison: every ngspice sample against the Verilog model's Q; raises on a mismatch."""
+    expected = simulate_verilog(verilog, cells, work)
+    bad = [(sc.name, c.name, msg) for sc in cells for c in corners
+           for msg in function_mismatches(sc, c, results[(sc.name, c.name)].functional, expected)]
+    if bad:
+        raise CharacterizationError(bad[0][0], bad[0][1], f"sequential function check against {verilog} failed: "
+                                    + "; ".join(m for _, _, m in bad[:8]) + (f" ... ({len(bad)} in all)" if len(bad) > 8 else ""))
+    return expected
+
+
+def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
+    clk, side, leak, fn = {}, {}, [], []
+    for s, m in done:
+        p = s.procs[0]
+        if isinstance(p, ClockArcProcedure):
+            clk[p.si] = p.collect(sc.model, c, m)
+        elif isinstance(p, SideArcProcedure):
+            side.setdefault((p.pin, p.kind), {})[p.si] = p.collect(sc.model, c, m)
+        elif isinstance(p, SeqLeakageProcedure):
+            leak = p.collect(sc.model, c, m)
+        elif isinstance(p, SeqFunctionProcedure):
+            fn = p.collect(sc.model, c, m)
+    n = len(SEQ_SLEWS_NS)
+    arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF, [clk[i] for i in range(n)])
+    sides = [arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF, [rows[i] for i in range(n)])
+             for (pin, kind), rows in side.items()]
+    caps: dict[str, float] = {}
+    for r in clk.values():
+        for p, x in r["caps"].items():
+            caps[p] = max(caps.get(p, 0.0), x)
+    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in range(n)] for ch in checks(sc)}
+    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn)
+
+
+# ------------------------------------------------------------------ S6: re-simulation
+RESIM_TOLERANCE = 0.10
+
+
+def constraint_table(lib, cell: str, pin: str, timing_type: str, name: str) -> list[list[float]]:
+    """The values of one constraint table (rows: clock slew, columns: data slew) of a parsed Liberty."""
+    from obpcell.flows.characterize.liberty import numbers
+    c = lib.find("cell", cell)[0]
+    for t in c.find("pin", pin)[0].find("timing"):
+        if t.attrs.get("timing_type") == timing_type and t.find(name):
+            return [numbers(r) for r in t.find(name)[0].attrs["values"][0]]
+    raise KeyError(f"no {timing_type} {name} on {cell}/{pin}")
+
+
+@dataclass
+class SeqResim:
+    cell: str
+    corner: str
+    what: str
+    simulated: dict
+    table: dict
+    ok: bool
+
+
+def resim_point() -> tuple[float, float]:
+    """Clock slew and Q load between table points (geometric means of the 2nd and 3rd values)."""
+    s, l_ = SEQ_SLEWS_NS, SEQ_LOADS_PF
+    return round((s[1] * s[2]) ** 0.5, 4), round((l_[2] * l_[3]) ** 0.5, 5)
+
+
+def resim_margin_ns(value: float) -> float:
+    """How far below the table a copy must fail: 10 % of the value, at least two search steps
+    (the table errs late by under one step, and the re-simulation's own steps move the edge)."""
+    return max(RESIM_TOLERANCE * abs(value), 2 * resolution_ns())
+
+
+def resim_sessions(sc: SeqCell, corner: Corner, lib_text: str, stepping) -> tuple[list, dict]:
+    """The clock arc at an off-grid slew and load, and the first data pin's rising setup at the
+    table's middle point: a copy at the table value must pass, one a margin below must fail."""
+    from obpcell.flows.characterize.liberty import parse
+    lib = parse(lib_text)
+    slew, load = resim_point()
+    ch = next(c for c in checks(sc) if c.kind == "setup")
+    typ = f"setup_{'rising' if sc.seq.kind == 'ff' else 'falling'}"
+    mid = len(SEQ_SLEWS_NS) // 2
+    v = constraint_table(lib, sc.name, ch.pin, typ, f"{ch.sense}_constraint")[mid][mid]
+    offs = tuple(sorted({round(v - resim_margin_ns(v), 6), round(v, 6)})) + (SEARCH_RANGE_NS[1],)
+    arc = Session(sc.model, corner, "resim_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), stepping)
+    con = Session(sc.model, corner, f"resim_{ch.name}", (ConstraintProcedure(sc, ch, mid, {mid: offs}),), stepping)
+    return [arc, con], {"check": ch, "value": v, "offsets": offs, "slew": slew, "load": load}
+
+
+def resim_judge(sc: SeqCell, corner: Corner, lib_text: str, info: dict, m_arc: dict, m_con: dict,
+                arc_proc, con_proc) -> list[SeqResim]:
+    from obpcell.flows.characterize.liberty import interpolate, parse, table
+    lib = parse(lib_text)
+    r = arc_proc.collect(sc.model, corner, m_arc)["rows"][0]
+    sim = {"cell_rise": r[0], "cell_fall": r[1]}
+    tab = {k: interpolate(*table(lib, sc.name, sc.out, sc.seq.clock, k), info["slew"], info["load"]) for k in sim}
+    ok = all(abs(tab[k] - sim[k]) <= RESIM_TOLERANCE * abs(sim[k]) for k in sim)
+    out = [SeqResim(sc.name, corner.name, f"{sc.seq.clock}->{sc.out} at {info['slew']} ns, {info['load']} pF",
+                    sim, tab, ok)]
+    verdicts = dict(con_proc.collect(sc.model, corner, m_con)[len(SEQ_SLEWS_NS) // 2])
+    v = info["value"]
+    low = info["offsets"][0]
+    ok = verdicts[round(v, 6)] and not verdicts[low]
+    out.append(SeqResim(sc.name, corner.name, f"{info['check'].name} at the middle point: passes at the table's "
+                        f"{v * 1e3:.1f} ps, fails at {low * 1e3:.1f} ps",
+                        {"passes_at_table": verdicts[round(v, 6)], "fails_below": not verdicts[low]},
+                        {"value_ns": v, "below_ns": low}, ok))
+    return out
+
+
+def resimulate(cells: list[SeqCell], lib_texts: dict[str, str], fet_lib: Path, work: Path, jobs: int,
+               stepping) -> list[SeqResim]:
+    """S6: per cell and corner, one clock arc and one setup against the Liberty, with `stepping`
+    (the fixed 2 ps step of the combinational re-simulation)."""
+    plan = []
+    for sc in cells:
+        for c, text in lib_texts.items():
+            ss, info = resim_sessions(sc, CORNERS[c], text, stepping)
+            plan.append((sc, c, text, info, ss))
+    got = run_pool([s for *_, ss in plan for s in ss], fet_lib, work, jobs, {})
+    out = []
+    for k, (sc, c, text, info, ss) in enumerate(plan):
+        out += resim_judge(sc, CORNERS[c], text, info, got[2 * k], got[2 * k + 1],
+                           ss[0].procs[0], ss[1].procs[0])
+    return out
+
+
+def summary(results: dict, cells: list[SeqCell]) -> dict:
+    """For the report: per cell and corner, clock-to-Q and the constraints at the tables' middle
+    point (clock slew 0.1 ns, data slew 0.1 ns, load 10 fF where a load applies), leakage."""
+    mid = len(SEQ_SLEWS_NS) // 2
+    li = SEQ_LOADS_PF.index(0.01)
+    out = {}
+    for (name, c), r in sorted(results.items()):
+        a = r.clock_arc
+        out[f"{name}/{c}"] = {
+            "clk_to_q_rise_ps": a.cell_rise[mid][li] * 1e3, "clk_to_q_fall_ps": a.cell_fall[mid][li] * 1e3,
+            "constraints_ps": {k: v[mid][mid] * 1e3 for k, v in r.constraints.items()},
+            "leakage_nw": sum(x for _, x in r.leakage_nw) / len(r.leakage_nw),
+            "clock_energy_fj": [x * 1e3 for x in r.clock_energy[mid]]}
+    return out
