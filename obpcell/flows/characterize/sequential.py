@@ -1190,3 +1190,104 @@ def summary(results: dict, cells: list[SeqCell]) -> dict:
             "leakage_nw": sum(x for _, x in r.leakage_nw) / len(r.leakage_nw),
             "clock_energy_fj": [x * 1e3 for x in r.clock_energy[mid]]}
     return out
+
+
+# ------------------------------------------------------------------ S7: Yosys dfflibmap
+DFFLIBMAP_RTL = """module seqmap (input clk, rst_n, d, en, g, output reg q_ff, q_rst, q_en, q_lat);
+    always @(posedge clk) q_ff <= d;
+    always @(posedge clk or negedge rst_n) if (!rst_n) q_rst <= 1'b0; else q_rst <= d;
+    always @(posedge clk) if (en) q_en <= d;
+    always @* if (g) q_lat = d;
+endmodule
+"""
+_MATCH = re.compile(r"cell (\S+) \(.*?\) is a direct match for cell type \$(\S+)\.")
+
+
+@dataclass(frozen=True)
+class DfflibmapResult:
+    direct: dict            # Yosys internal type -> our cell that matches it directly
+    mapped: dict            # cell -> instances after mapping DFFLIBMAP_RTL
+    left: list              # internal flip-flop / latch cells dfflibmap did not map
+
+
+def dfflibmap(liberty: Path, work: Path) -> DfflibmapResult:
+    """What `dfflibmap -liberty` makes of the Liberty: the cells it takes as direct matches of
+    Yosys's internal types (`-info`), and the cells a small design of a plain flop, a flop with
+    an active-low reset, an enable flop and a latch maps onto."""
+    from obpcell.flows.synth.yosys import run_yosys
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    lib = Path(liberty).resolve()
+    info = run_yosys(f"dfflibmap -info -liberty {lib}\n", work, "dfflibmap_info")
+    direct = {t: c for c, t in _MATCH.findall(info.text)}
+    (work / "seqmap.v").write_text(DFFLIBMAP_RTL)
+    out = work / "seqmap_mapped.v"
+    run_yosys(f"read_verilog {work / 'seqmap.v'}\nsynth -top seqmap -noabc\ndfflibmap -liberty {lib}\n"
+              f"opt_clean\nwrite_verilog -noattr {out}\n", work, "dfflibmap_map")
+    text = out.read_text()
+    mapped: dict[str, int] = {}
+    for cell in re.findall(r"^\s*(\S+)\s+\S+\s*\(\s*$", text, re.M):     # `<cell> <instance> (`
+        mapped[cell] = mapped.get(cell, 0) + 1
+    left = sorted(c for c in mapped if c.startswith(("\\$_DFF", "\\$_DLATCH", "$_DFF", "$_DLATCH")))
+    return DfflibmapResult(direct, {c: n for c, n in mapped.items() if c not in left}, left)
+
+
+# ------------------------------------------------------------------ S8: OpenROAD clock tree synthesis
+CTS_FLOPS = 48
+CTS_BUFFER = "obpcell__clkbuf_4"
+
+
+def cts_netlist(flop: str, n: int = CTS_FLOPS) -> str:
+    """A shift register of `n` flops on one clock: a fan-out CTS has to buffer."""
+    body = [f"    {flop} r{i} (.CLK(clk), .D({'d' if i == 0 else f'q{i - 1}'}), .Q({'y' if i == n - 1 else f'q{i}'}));"
+            for i in range(n)]
+    wires = ", ".join(f"q{i}" for i in range(n - 1))
+    return "\n".join(["module cts_top (clk, d, y);", "    input clk, d;", "    output y;", f"    wire {wires};",
+                      *body, "endmodule", ""])
+
+
+def cts_tcl(tech_lef: Path, sc_lef: Path, liberty: Path, verilog: Path, platform: Path, site: str) -> str:
+    return "\n".join([
+        f"read_lef {tech_lef}", f"read_lef {sc_lef}", f"read_liberty {liberty}", f"read_verilog {verilog}",
+        "link_design cts_top", f"source {platform / 'setRC.tcl'}",
+        "create_clock -name clk -period 5 [get_ports clk]",
+        "set_input_delay 0 -clock clk [get_ports d]", "set_output_delay 0 -clock clk [get_ports y]",
+        f"initialize_floorplan -site {site} -utilization 30 -aspect_ratio 1.0 -core_space {{4.08 4.08 4.14 4.14}}",
+        f"source {platform / 'make_tracks.tcl'}",
+        "place_pins -hor_layers met3 -ver_layers met2",
+        "global_placement -density 0.5", "detailed_placement",
+        f"clock_tree_synthesis -root_buf {CTS_BUFFER} -buf_list {CTS_BUFFER} -sink_clustering_enable",
+        "set_propagated_clock [all_clocks]", "estimate_parasitics -placement",
+        "report_clock_skew", "report_checks -path_delay min_max -digits 4",
+        f'puts "OBP_CTS_BUFFERS [llength [get_cells -filter "ref_name == {CTS_BUFFER}"]]"', ""])
+
+
+@dataclass(frozen=True)
+class CtsResult:
+    buffers: int | None          # clock buffers CTS inserted
+    problems: list               # Error / Warning lines, a non-zero exit
+    log: Path
+
+
+def cts_check(tech_lef: Path, sc_lef: Path, liberty: Path, platform: Path, site: str, work: Path,
+              flop: str = "obpcell__dfxtp_1") -> CtsResult:
+    """OpenROAD reads the Liberty with its LEF, places a shift register of `flop` and runs
+    clock_tree_synthesis with our clock buffer; then propagated-clock timing."""
+    import subprocess
+    from obpcell.signoff.tools import executable, kit
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    v = work / "cts_top.v"
+    v.write_text(cts_netlist(flop))
+    tcl = work / "cts.tcl"
+    tcl.write_text(cts_tcl(Path(tech_lef).resolve(), Path(sc_lef).resolve(), Path(liberty).resolve(), v,
+                           Path(platform).resolve(), site))
+    p = subprocess.run([executable("openroad"), "-no_splash", "-no_init", "-exit", str(tcl)], capture_output=True,
+                       text=True, cwd=work, env=kit().env(), timeout=600, stdin=subprocess.DEVNULL)
+    log = work / "cts.log"
+    log.write_text(p.stdout + p.stderr)
+    problems = [l for l in (p.stdout + p.stderr).splitlines() if re.match(r"^\s*\[?(ERROR|Error|WARNING|Warning)", l)]
+    if p.returncode:
+        problems.append(f"openroad exited with {p.returncode}")
+    m = re.search(r"^OBP_CTS_BUFFERS (\d+)", p.stdout, re.M)
+    return CtsResult(int(m.group(1)) if m else None, problems, log)
