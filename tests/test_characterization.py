@@ -150,7 +150,8 @@ def test_functional_check_covered_every_vector(char_report):
 
 def test_resimulation_within_10_percent(char_report):
     rs = char_report["resim"]
-    timed = [n for n, s in CELLS.items() if any(p.direction == "INPUT" for p in s.signal_pins)]
+    timed = [n for n, s in CELLS.items() if any(p.direction == "INPUT" for p in s.signal_pins)
+             and s.sequential is None]      # flip-flops and latches: test_sequential.py
     assert {(r["cell"], r["corner"]) for r in rs} == {(n, c) for n in timed for c in CORNER_NAMES}
     assert all(r["ok"] for r in rs), [r for r in rs if not r["ok"]]
 

@@ -63,6 +63,10 @@ _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky
                                                                     "and2_2", "or2_2", "xor2_1", "xnor2_1",
                                                                     "mux2_1", "maj3_1", "ha_1", "xor2_2",
                                                                     "mux2_2", "fa_1")}}
+# flip-flops and latches beside the kit's; the kit's scan pins SCD / SCE are our SI / SE
+_SEQ_KIT_TWINS = {f"obpcell__{c}": f"sky130_fd_sc_hd__{c}"
+                  for c in ("dfxtp_1", "dfrtp_1", "dlxtp_1", "sdfxtp_1", "edfxtp_1", "sedfxtp_1")}
+KIT_PIN_NAMES = {"SCD": "SI", "SCE": "SE"}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
@@ -304,6 +308,83 @@ def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_l
     return rows
 
 
+def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
+    """The kit's flip-flop or latch from its own SPICE netlist, inside a wrapper subcircuit with
+    our pin names (SCD -> SI, SCE -> SE) so the same benches drive it."""
+    base = kit_paths()[0].parents[1] / "spice" / "sky130_fd_sc_hd.spice"
+    text = base.read_text()
+    start = text.index(f".subckt {kit_cell} ")
+    end = text.index(".ends", start) + len(".ends")
+    ports = text[start:text.index("\n", start)].split()[2:]
+    ours = [KIT_PIN_NAMES.get(p, p) for p in ports]
+    missing = (set(twin.inputs) | set(twin.outputs)) - set(ours)
+    if missing:
+        raise CharacterizationError(kit_cell, "-", f"no kit pin for {', '.join(sorted(missing))}")
+    wrap = f"{kit_cell}_obppins"
+    work.mkdir(parents=True, exist_ok=True)
+    path = (work / f"{wrap}.spice").resolve()
+    path.write_text(text[start:end] + f"\n.subckt {wrap} {' '.join(ours)}\nX0 {' '.join(ours)} {kit_cell}\n.ends\n")
+    return CellModel(wrap, tuple(twin.inputs), tuple(twin.outputs), {}, path, tuple(ours))
+
+
+def compare_seq_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_lib: Path, work: Path,
+                         jobs: int) -> list[dict]:
+    """Stage 7 for the flip-flops and latches: ours and the kit's at tt through the same benches
+    (sequential.compare_point at the comparison's slew and load)."""
+    t = RowTemplate()
+    kit_w = kit_widths(kit_paths()[1])
+    pairs = [(o, k) for o, k in _SEQ_KIT_TWINS.items() if o in models]
+    cells = []
+    for o, k in pairs:
+        cells.append(seq_cell(models[o], CELLS[o]))
+        cells.append(seqmod.SeqCell(kit_seq_model(k, work / "kit", models[o]), CELLS[o].sequential))
+    slew, load = COMPARE_POINT
+    got = seqmod.compare_point(cells, CORNERS["tt_025C_1v80"], slew, load, fet_lib, work / "compare_seq", jobs)
+    rows = []
+    for o, k in pairs:
+        rows.append({"ours_name": o, "kit_name": k,
+                     "ours": {"area_um2": widths[o] * t.height / 1e6, **got[o]},
+                     "kit": {"area_um2": kit_w[k] * 2720 / 1e6, **got[f"{k}_obppins"]}})
+    return rows
+
+
+SEQ_COMPARE_COLUMNS = (("area_um2", "area um2"), ("clk_q_rise_ps", "clk-to-Q rise ps"),
+                       ("clk_q_fall_ps", "clk-to-Q fall ps"), ("setup_ps", "setup ps"), ("hold_ps", "hold ps"),
+                       ("energy_toggle_fj", "energy/clock, Q toggling fJ"), ("energy_idle_fj", "energy/clock, Q held fJ"),
+                       ("leakage_nw", "leakage nW"))
+
+
+def seq_comparison_table(rows: list[dict]) -> list[str]:
+    """Ratios where both are positive (a hold time may be negative or zero: then both values only)."""
+    lines = ["| ours / kit | " + " | ".join(h for _, h in SEQ_COMPARE_COLUMNS) + " |",
+             "|" + "---|" * (len(SEQ_COMPARE_COLUMNS) + 1)]
+    for r in rows:
+        cells = []
+        for k, _ in SEQ_COMPARE_COLUMNS:
+            a, b = r["ours"][k], r["kit"][k]
+            cells.append(f"{a:.3g} / {b:.3g} ({a / b:.2f}x)" if a > 0 and b > 0 else f"{a:.3g} / {b:.3g}")
+        lines.append(f"| `{r['ours_name']}` / `{r['kit_name']}` | " + " | ".join(cells) + " |")
+    return lines
+
+
+def hvt_table(seq_summary: dict) -> list[str]:
+    """Leakage and clock-to-Q of each _hvt flop against its standard twin, every corner."""
+    lines = ["| cell | corner | leakage nW (hvt / std) | clk-to-Q rise ps | clk-to-Q fall ps |", "|---|---|---|---|---|"]
+    for key, h in sorted(seq_summary.items()):
+        name, c = key.split("/")
+        if not name.endswith(HVT_SUFFIX):
+            continue
+        s = seq_summary.get(f"{name.removesuffix(HVT_SUFFIX)}/{c}")
+        if not s:
+            continue
+        lines.append(f"| `{name}` | {c} | {h['leakage_nw']:.3g} / {s['leakage_nw']:.3g} "
+                     f"({h['leakage_nw'] / s['leakage_nw']:.2f}x) | {h['clk_to_q_rise_ps']:.0f} / "
+                     f"{s['clk_to_q_rise_ps']:.0f} ({h['clk_to_q_rise_ps'] / s['clk_to_q_rise_ps']:.2f}x) | "
+                     f"{h['clk_to_q_fall_ps']:.0f} / {s['clk_to_q_fall_ps']:.0f} "
+                     f"({h['clk_to_q_fall_ps'] / s['clk_to_q_fall_ps']:.2f}x) |")
+    return lines
+
+
 COMPARE_COLUMNS = (("area_um2", "area um2"), ("delay_rise_ps", "rise delay ps"), ("delay_fall_ps", "fall delay ps"),
                    ("slew_rise_ps", "rise slew ps"), ("slew_fall_ps", "fall slew ps"),
                    ("energy_fj", "energy/transition fJ"), ("leakage_nw", "leakage nW"))
@@ -390,14 +471,18 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
 
     log("stage 7: comparison with sky130_fd_sc_hd")
-    comp = compare_with_kit(models, widths, fet_lib, work, jobs)
+    comb_models = {n: m for n, m in models.items() if CELLS[n].sequential is None}
+    comp = compare_with_kit(comb_models, widths, fet_lib, work, jobs)
+    t7 = time.perf_counter()
+    seq_comp = compare_seq_with_kit(models, widths, fet_lib, work, jobs)
+    log(f"  flip-flops and latches against the kit's: {len(seq_comp)} pairs in {time.perf_counter() - t7:.1f} s")
     elapsed = time.perf_counter() - t0
     report = {"elapsed_s": round(elapsed, 1), "corners": corners, "libs": {c: str(p) for c, p in libs.items()},
               "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
               "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
               "function_verilog": str(verilog),
               "functional": functional_rows(models, results, expected),
-              **seq_report(models, seq_res, seq_resim)}
+              **seq_report(models, seq_res, seq_resim), "seq_comparison": seq_comp}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
     return report
@@ -490,6 +575,17 @@ def write_reports(rep: Path, report: dict) -> None:
              f"tt_025C_1v80, input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF; ours from R+C extracted netlists, "
              "the kit's from its own SPICE netlists; the same ngspice benches and FET models.", ""]
     lines += comparison_table(report["comparison"])
+    if report.get("seq_comparison"):
+        lines += ["", "## Flip-flops and latches", "",
+                  f"Same run, tt_025C_1v80, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF; the kit's "
+                  "cells from their SPICE netlists (scan pins SCD / SCE as SI / SE). Setup and hold: the first data "
+                  "pin, the worse of its two senses, by the search of `sequential.py` (10 % clock-to-Q push-out); "
+                  "energy per clock: supply energy of one clock cycle with Q toggling every cycle (mean of a rise "
+                  "and a fall cycle) and with Q held.", ""]
+        lines += seq_comparison_table(report["seq_comparison"])
+    if report.get("sequential"):
+        lines += ["", "### hvt against standard flavour (tables' middle point: clock slew 0.1 ns, 10 fF)", ""]
+        lines += hvt_table(report["sequential"])
     (rep / "comparison.md").write_text("\n".join(lines) + "\n")
 
 

@@ -49,7 +49,8 @@ from obpcell.flows.characterize.liberty import g5
 from obpcell.signoff.iverilog import compile_and_run
 
 STATE = "IQ"
-SEQ_SLEWS_NS = (0.02, 0.1, 0.4)       # clock and data slews of the sequential tables (3 x 3 constraints)
+SEQ_SLEWS_NS = (0.02, 0.1, 0.4)       # clock (enable, clear) slews of the clock-to-Q tables
+CONSTRAINT_SLEWS_NS = (0.05, 0.4)     # clock x data slews of the constraint tables (2 x 2)
 SEQ_LOADS_PF = LOADS_PF               # Q loads of the clock-to-Q tables
 DATA_SLEW_NS = 0.05                   # side and preload edges
 FN_SLEW_NS = 0.03                     # the function sequence's edges
@@ -61,12 +62,14 @@ SEARCH_CYCLES = 3                     # offsets per data slew and round
 SEARCH_ROUNDS = 4                     # 875 ps apart, then 219, 55 and 13.7 ps
 FULL_SWING = 0.1
 
-# a constraint cycle's time line (ns from the cycle's start, 50 % points)
-C_INIT = 0.1             # the pins take the check's preload levels
-C_PRELOAD = 0.4          # the preload edge (a latch: GATE rises here and stays high until C_REF)
-C_PRELOAD_END = 1.0      # its clock falls (ff)
-C_SIDE = 1.3             # side pins and the constrained pin take their "before" levels
-C_WATCH = 1.7            # from here on a crossing of Q counts
+# a constraint cycle's time line (ns from the cycle's start, 50 % points); the preload levels
+# move with fast edges well before the preload edge (a 0.4 ns data edge 0.3 ns before it was
+# inside that edge's own setup window at ss and ff, and the preload failed)
+C_INIT = 0.1             # the pins take the check's preload levels (DATA_SLEW_NS edges)
+C_PRELOAD = 0.6          # the preload edge (a latch: GATE rises here and stays high until C_REF)
+C_PRELOAD_END = 1.2      # its clock falls (ff)
+C_SIDE = 1.6             # side pins and the constrained pin take their "before" levels
+C_WATCH = 2.0            # from here on a crossing of Q counts
 C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
 C_HIGH = 0.6             # the clock's high time after the reference edge (ff)
 CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, 5 fF) before the next cycle
@@ -245,7 +248,8 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 # ------------------------------------------------------------------ S2: function
 # each sample 0.9 ns after the last event: Q settles within 10 % of its rail at ss
 FF_PERIOD_NS = 2.5          # inputs at +0.2, CLK rises at +1.0, falls at +1.8; Q sampled at +0.9 and +2.4
-LATCH_PERIOD_NS = 4.0       # inputs at +0.2 (opaque), GATE rises +1.0, data flipped +2.0, GATE falls +3.0, data back +3.3
+LATCH_PERIOD_NS = 5.0       # inputs +0.2 (opaque), GATE rises +1.0, data flipped +2.0 and back +3.0, GATE falls +3.9,
+                            # data flipped again +4.2 (opaque: the state stays the vector's)
 
 
 @dataclass(frozen=True)
@@ -281,7 +285,7 @@ def function_sequence(sc: SeqCell) -> Sequence:
     t = 0.0
     # an unsampled first cycle: the state is defined from then on in both simulators
     w.set(t + 0.2, sc.preload(0), FN_SLEW_NS)
-    _clock_edge(w, sc, t + 1.0, t + (3.0 if latch else 1.8), FN_SLEW_NS)
+    _clock_edge(w, sc, t + 1.0, t + (3.9 if latch else 1.8), FN_SLEW_NS)
     t += period
     for k, (v, label, extra) in enumerate(cycles):
         w.set(t + 0.2, v, FN_SLEW_NS)
@@ -294,9 +298,10 @@ def function_sequence(sc: SeqCell) -> Sequence:
             samples.append((t + 1.9, f"cycle {k} ({label}): transparent"))
             w.set(t + 2.0, flipped, FN_SLEW_NS)
             samples.append((t + 2.9, f"cycle {k} ({label}): transparent, data flipped"))
-            w.add(t + 3.0, clk, 0, FN_SLEW_NS)
-            w.set(t + 3.3, v, FN_SLEW_NS)
-            samples.append((t + 3.9, f"cycle {k} ({label}): opaque after the close, data back"))
+            w.set(t + 3.0, v, FN_SLEW_NS)
+            w.add(t + 3.9, clk, 0, FN_SLEW_NS)
+            w.set(t + 4.2, flipped, FN_SLEW_NS)
+            samples.append((t + 4.9, f"cycle {k} ({label}): opaque after the close, data flipped"))
         else:
             samples.append((t + 0.9, f"cycle {k} ({label}): before the edge"))
             _clock_edge(w, sc, t + 1.0, t + 1.8, FN_SLEW_NS)
@@ -422,8 +427,8 @@ def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expecte
 ARC_EDGES_NS = (0.5, 3.0, 6.0, 9.0)
 ARC_HIGH_NS = 1.2
 ARC_DATA_NS = (None, 2.0, 5.0, None)      # data vector changes before edges 2 and 3
-ARC_CAP_NS = 11.0                         # after this, each input pin toggles once for its charge
-CAP_STEP_NS = 0.6
+ARC_END_NS = 11.0
+CAP_STEP_NS = 0.6                         # leakage deck: after it, each input pin toggles once for its charge
 
 
 @dataclass
@@ -464,17 +469,13 @@ class ClockArcProcedure:
             if ARC_DATA_NS[k] is not None:
                 w.set(ARC_DATA_NS[k], v1 if k == 1 else v0)
             _clock_edge(w, sc, t, t + ARC_HIGH_NS, self.slew)
-        lv = {p: w.level_at(p, ARC_CAP_NS) for p in sc.model.inputs}
-        for j, p in enumerate(sc.model.inputs):
-            if p != sc.seq.clock:
-                w.add(ARC_CAP_NS + j * CAP_STEP_NS, p, 1 - lv[p], DATA_SLEW_NS)
         return w
 
     def copies(self, cell: CellModel) -> int:
         return len(self.loads)
 
     def stop_ns(self, cell: CellModel) -> float:
-        return ARC_CAP_NS + len(cell.inputs) * CAP_STEP_NS
+        return ARC_END_NS
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         sc, out = self.sc, []
@@ -496,17 +497,12 @@ class ClockArcProcedure:
             # clock's fall after it, whatever Q's load makes it last
             for k, (a, b) in {"er": (e[1] - half, ARC_DATA_NS[2] - 0.1), "ef": (e[2] - half, e[3] - half),
                               "ckr": (e[3] - half, e[3] + ARC_HIGH_NS - half),
-                              "ckf": (e[3] + ARC_HIGH_NS - half, ARC_CAP_NS - 0.1)}.items():
+                              "ckf": (e[3] + ARC_HIGH_NS - half, ARC_END_NS - 0.1)}.items():
                 out.append(f".meas tran {tag}_{k} integ i(Vdd_{tag}) from={_ps(a - 0.05)} to={_ps(b - 0.05)}")
             if li == 0:
                 t_ck = e[3] - half - 0.05
                 out.append(f".meas tran {tag}_qclk integ i(V{sc.seq.clock.lower()}_{tag}) "
                            f"from={_ps(t_ck)} to={_ps(t_ck + ARC_HIGH_NS)}")
-                for j, p in enumerate(sc.model.inputs):
-                    if p != sc.seq.clock:
-                        t = ARC_CAP_NS + j * CAP_STEP_NS - 0.1
-                        out.append(f".meas tran {tag}_q{p.lower()} integ i(V{p.lower()}_{tag}) "
-                                   f"from={_ps(t)} to={_ps(t + CAP_STEP_NS - 0.05)}")
         return out
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict:
@@ -527,9 +523,6 @@ class ClockArcProcedure:
                          -m[f"{tag}_er"] * v * 1e12 - ck - c * v * v, -m[f"{tag}_ef"] * v * 1e12 - ck))
         t0 = f"ck{self.si}l0"
         caps = {self.sc.seq.clock: abs(m.get(f"{t0}_qclk", 0.0)) / v * 1e12}
-        for p in self.sc.model.inputs:
-            if f"{t0}_q{p.lower()}" in m:
-                caps[p] = abs(m[f"{t0}_q{p.lower()}"]) / v * 1e12
         return {"rows": rows, "clock_energy": (-m[f"{t0}_ckr"] * v * 1e12, -m[f"{t0}_ckf"] * v * 1e12),
                 "caps": caps}
 
@@ -615,7 +608,8 @@ class SideArcProcedure:
 
 class SeqLeakageProcedure:
     """S3: leakage with the state loaded and held, the clock low and high (a latch's enable high
-    makes it transparent: the state is then the data's)."""
+    makes it transparent: the state is then the data's); then, in the first copy, each input
+    pin but the clock toggles once, alone, for its input charge (the clock's is the clock arc's)."""
     name = "seqleakage"
     T_END = 6.0
 
@@ -629,7 +623,10 @@ class SeqLeakageProcedure:
         return len(self.states())
 
     def stop_ns(self, cell: CellModel) -> float:
-        return self.T_END
+        return self.T_END + (len(cell.inputs) + 1) * CAP_STEP_NS
+
+    def toggled(self) -> list[str]:
+        return [p for p in self.sc.model.inputs if p != self.sc.seq.clock]
 
     def when(self, ck: int, q: int) -> dict:
         return {**self.sc.idle, **self.sc.preload(q), self.sc.seq.clock: ck, self.sc.out: q}
@@ -642,9 +639,19 @@ class SeqLeakageProcedure:
             _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
             if ck:
                 w.add(2.5, sc.seq.clock, 1, DATA_SLEW_NS)
+            if j == 0:
+                for k, p in enumerate(self.toggled()):
+                    t = self.T_END + (k + 1) * CAP_STEP_NS
+                    w.add(t, p, 1 - w.level_at(p, t), DATA_SLEW_NS)
+                    out.append(f".meas tran cap_{p.lower()} integ i(V{p.lower()}_{tag}) "
+                               f"from={_ps(t - CAP_STEP_NS / 2)} to={_ps(t + CAP_STEP_NS / 2)}")
             out += copy_lines(tag, cell, w, FN_LOAD_PF)
             out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(self.T_END - 2)} to={_ps(self.T_END)}")
         return out
+
+    def caps(self, corner: Corner, m: dict) -> dict[str, float]:
+        """Input capacitance (pF) of each toggled pin: |charge| / VDD."""
+        return {p: abs(m[f"cap_{p.lower()}"]) / corner.vdd * 1e12 for p in self.toggled() if f"cap_{p.lower()}" in m}
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple[dict, float]]:
         out = []
@@ -680,7 +687,7 @@ class ConstraintProcedure:
     name = "constraint"
 
     def __init__(self, sc: SeqCell, check: Check, clock_slew_index: int, offsets: dict[int, tuple],
-                 ref_delay: dict[int, float] | None = None, slews=SEQ_SLEWS_NS):
+                 ref_delay: dict[int, float] | None = None, slews=CONSTRAINT_SLEWS_NS):
         self.sc, self.check, self.ci, self.slews = sc, check, clock_slew_index, tuple(slews)
         self.offsets = offsets                   # data slew index -> offsets (ns) of this round
         self.ref_delay = ref_delay               # data slew index -> push-out reference (round 1 finds it)
@@ -704,8 +711,7 @@ class ConstraintProcedure:
             t0 = k * CYCLE_NS
             ds = self.slews[di]
             if k:
-                w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p not in (sc.seq.clock, ch.pin)})
-                w.add(t0 + C_INIT, ch.pin, ch.initial[ch.pin], ds)
+                w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p != sc.seq.clock})
             if self.latch:
                 w.add(t0 + C_PRELOAD, sc.seq.clock, 1, cs)
                 w.add(t0 + C_REF, sc.seq.clock, 0, cs)
@@ -741,32 +747,38 @@ class ConstraintProcedure:
         t_ref = self.event_ns(t0, offset) if (self.latch and self.check.kind == "setup") else t0 + C_REF
         return m[f"k{k}_x1"] * 1e9 - t_ref
 
+    def references(self, cell: CellModel, corner: Corner, m: dict) -> dict[int, float | None]:
+        """The push-out references: given (rounds 2..), or in round 1 the largest offset's cycle,
+        which must pass (capture: Q settles at the expected state; keep: Q never crosses)."""
+        if self.ref_delay is not None:
+            return self.ref_delay
+        ch, refs = self.check, {}
+        for k, (di, oi, o) in enumerate(self.cycles()):
+            if oi != len(self.offsets[di]) - 1:
+                continue
+            d = self._delay(m, k, o)
+            if ch.criterion == "capture" and (d is None or f"k{k}_x2" in m):
+                raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset {o} ns "
+                                            f"(clock slew {self.slews[self.ci]} ns, data slew {self.slews[di]} ns) "
+                                            f"Q does not settle to {ch.q1}")
+            if ch.criterion == "keep" and d is not None:
+                raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset {o} ns "
+                                            f"(clock slew {self.slews[self.ci]} ns, data slew {self.slews[di]} ns) "
+                                            f"Q loses its state")
+            refs[di] = d
+        return refs
+
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict[int, list[tuple[float, bool]]]:
-        """Per data slew: (offset, passes) in offset order. In round 1 the largest offset is the
-        reference: it must pass (capture: settle at the expected state; keep: never cross), and its
-        delay is kept in `ref_delay`."""
+        """Per data slew: (offset, passes) in offset order."""
         ch = self.check
-        cyc = self.cycles()
-        if self.ref_delay is None:
-            self.ref_delay = {}
-            for k, (di, oi, o) in enumerate(cyc):
-                if oi != len(self.offsets[di]) - 1:
-                    continue
-                d = self._delay(m, k, o)
-                if ch.criterion == "capture" and (d is None or f"k{k}_x2" in m):
-                    raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset "
-                                                f"{o} ns Q does not settle to {ch.q1}")
-                if ch.criterion == "keep" and d is not None:
-                    raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset "
-                                                f"{o} ns Q loses its state")
-                self.ref_delay[di] = d
+        refs = self.references(cell, corner, m)
         out: dict[int, list] = {}
-        for k, (di, oi, o) in enumerate(cyc):
+        for k, (di, oi, o) in enumerate(self.cycles()):
             if ch.criterion == "keep":
                 ok = f"k{k}_x1" not in m
             else:
                 d = self._delay(m, k, o)
-                ok = d is not None and f"k{k}_x2" not in m and d <= (1 + PUSHOUT) * self.ref_delay[di]
+                ok = d is not None and f"k{k}_x2" not in m and d <= (1 + PUSHOUT) * refs[di]
             out.setdefault(di, []).append((o, ok))
         return {di: sorted(v) for di, v in out.items()}
 
@@ -842,14 +854,15 @@ TEMPLATES = ("  lu_table_template (seq_del_3x7) {", "    variable_1 : input_net_
              "    variable_2 : total_output_net_capacitance ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{l}\") ;", "  }",
              "  power_lut_template (seq_pwr_3) {", "    variable_1 : input_transition_time ;",
              "    index_1 (\"{s}\") ;", "  }",
-             "  lu_table_template (seq_con_3x3) {", "    variable_1 : related_pin_transition ;",
-             "    variable_2 : constrained_pin_transition ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{s}\") ;", "  }")
+             "  lu_table_template (seq_con_2x2) {", "    variable_1 : related_pin_transition ;",
+             "    variable_2 : constrained_pin_transition ;", "    index_1 (\"{c}\") ;", "    index_2 (\"{c}\") ;", "  }")
 
 
 def templates(slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF) -> list[str]:
     s = ", ".join(g5(x) for x in slews)
     l_ = ", ".join(g5(x) for x in loads)
-    return [t.replace("{s}", s).replace("{l}", l_) for t in TEMPLATES]
+    c = ", ".join(g5(x) for x in CONSTRAINT_SLEWS_NS)
+    return [t.replace("{s}", s).replace("{l}", l_).replace("{c}", c) for t in TEMPLATES]
 
 
 def _tab(name: str, tmpl: str, rows: list[list[float]], ind: str) -> list[str]:
@@ -904,7 +917,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
                   f"        timing_type : {CONSTRAINT_TYPES[kind]}_{edge} ;"]
             for s, t in tabs.items():
                 if t:
-                    L += _tab(f"{s}_constraint", "seq_con_3x3", t, "        ")
+                    L += _tab(f"{s}_constraint", "seq_con_2x2" if len(t) > 1 else "scalar", t, "        ")
             L.append("      }")
         L.append("    }")
     L += [f"    pin ({sc.out}) {{", "      direction : output ;", f'      function : "{STATE}" ;',
@@ -953,11 +966,29 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
                 for i in range(len(SEQ_SLEWS_NS))]
     out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), st))
     out.append(Session(m, corner, "seqfunction", (SeqFunctionProcedure(sc),), st))
-    r1 = {di: round_offsets(None) for di in range(len(SEQ_SLEWS_NS))}
     for ch in checks(sc):
-        out += [Session(m, corner, f"{ch.name}_c{ci}_r1", (ConstraintProcedure(sc, ch, ci, r1),), CONSTRAINT_STEPPING)
-                for ci in range(len(SEQ_SLEWS_NS))]
+        for ci, dis in table_points(sc, ch).items():
+            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None) for di in dis})
+            out.append(Session(m, corner, f"{ch.name}_c{ci}_r1", (p,), CONSTRAINT_STEPPING))
     return out
+
+
+def full_table(sc: SeqCell, ch: Check) -> bool:
+    """The first data pin (the flop's own D) and the clear get clock slew x data slew tables;
+    the scan and enable pins one value (time: a 2 x 2 table per sense of sedfxtp's 4 data pins
+    is 128 searches per corner)."""
+    return ch.pin == sc.data_pins[0] or ch.pin in sc.clear_pins
+
+
+def table_points(sc: SeqCell, ch: Check) -> dict[int, list[int]]:
+    """Clock slew index -> data slew indices searched. A one-value check is searched where a
+    static flop's constraint is largest over the slew range: setup (and recovery) with the
+    fastest clock and slowest data edge, hold (and removal) with the slowest clock and fastest
+    data edge; the Liberty gives it as a scalar, valid for every slew."""
+    n = len(CONSTRAINT_SLEWS_NS)
+    if full_table(sc, ch):
+        return {ci: list(range(n)) for ci in range(n)}
+    return {0: [n - 1]} if ch.kind in ("setup", "recovery") else {n - 1: [0]}
 
 
 def side_arcs(sc: SeqCell) -> list[tuple[str, str]]:
@@ -997,20 +1028,21 @@ class Search:
     ci: int
     ref_delay: dict | None = None
     brackets: dict = field(default_factory=dict)
+    slews: tuple = CONSTRAINT_SLEWS_NS
 
     def update(self, proc: ConstraintProcedure, m: dict, first: bool) -> None:
         got = proc.collect(self.sc.model, self.corner, m)
         if first:
-            self.ref_delay = proc.ref_delay
+            self.ref_delay = proc.references(self.sc.model, self.corner, m)
         for di, verdicts in got.items():
-            what = (f"{self.check.name} at clock slew {SEQ_SLEWS_NS[self.ci]} ns, "
-                    f"data slew {SEQ_SLEWS_NS[di]} ns")
+            what = (f"{self.check.name} at clock slew {self.slews[self.ci]} ns, "
+                    f"data slew {self.slews[di]} ns")
             self.brackets[di] = boundary(self.sc.name, self.corner.name, what, verdicts,
                                          None if first else self.brackets[di])
 
     def session(self, rnd: int):
         offs = {di: round_offsets(b) for di, b in sorted(self.brackets.items())}
-        p = ConstraintProcedure(self.sc, self.check, self.ci, offs, dict(self.ref_delay))
+        p = ConstraintProcedure(self.sc, self.check, self.ci, offs, dict(self.ref_delay), self.slews)
         return Session(self.sc.model, self.corner, f"{self.check.name}_c{self.ci}_r{rnd}", (p,), CONSTRAINT_STEPPING)
 
     def values(self) -> list[float]:
@@ -1036,11 +1068,7 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
             searches[(sc.name, c.name, p.check.name, p.ci)] = srch
         else:
             by.setdefault((sc.name, c.name), []).append((s, m))
-    for rnd in range(2, SEARCH_ROUNDS + 1):
-        todo = [(k, srch.session(rnd)) for k, srch in searches.items()]
-        got = run_pool([s for _, s in todo], fet_lib, work, jobs, times)
-        for (k, s), m in zip(todo, got):
-            searches[k].update(s.procs[0], m, False)
+    refine(searches, fet_lib, work, jobs, times)
     work.mkdir(parents=True, exist_ok=True)
     (work / "seq_sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
     results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)],
@@ -1049,6 +1077,15 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
     if verilog is not None:
         check_function(cells, corners, results, verilog, work / "verilog")
     return results
+
+
+def refine(searches: dict, fet_lib: Path, work: Path, jobs: int, times: dict) -> None:
+    """Rounds 2.. of every search, each round one pool."""
+    for rnd in range(2, SEARCH_ROUNDS + 1):
+        todo = [(k, srch.session(rnd)) for k, srch in searches.items()]
+        got = run_pool([s for _, s in todo], fet_lib, work, jobs, times)
+        for (k, s), m in zip(todo, got):
+            searches[k].update(s.procs[0], m, False)
 
 
 def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, verilog: Path, work: Path) -> dict:
@@ -1063,7 +1100,7 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
 
 
 def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
-    clk, side, leak, fn = {}, {}, [], []
+    clk, side, leak, fn, pin_caps = {}, {}, [], [], {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1072,22 +1109,24 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
             side.setdefault((p.pin, p.kind), {})[p.si] = p.collect(sc.model, c, m)
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
+            pin_caps = p.caps(c, m)
         elif isinstance(p, SeqFunctionProcedure):
             fn = p.collect(sc.model, c, m)
     n = len(SEQ_SLEWS_NS)
     arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF, [clk[i] for i in range(n)])
     sides = [arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF, [rows[i] for i in range(n)])
              for (pin, kind), rows in side.items()]
-    caps: dict[str, float] = {}
+    caps: dict[str, float] = dict(pin_caps)
     for r in clk.values():
         for p, x in r["caps"].items():
             caps[p] = max(caps.get(p, 0.0), x)
-    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in range(n)] for ch in checks(sc)}
+    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))] for ch in checks(sc)}
     return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn)
 
 
 # ------------------------------------------------------------------ S6: re-simulation
 RESIM_TOLERANCE = 0.10
+RESIM_CONSTRAINT_POINT = (0, 1)      # (clock, data) slew index: fast clock, slow data, the largest setup
 
 
 def constraint_table(lib, cell: str, pin: str, timing_type: str, name: str) -> list[list[float]]:
@@ -1124,17 +1163,18 @@ def resim_margin_ns(value: float) -> float:
 
 def resim_sessions(sc: SeqCell, corner: Corner, lib_text: str, stepping) -> tuple[list, dict]:
     """The clock arc at an off-grid slew and load, and the first data pin's rising setup at the
-    table's middle point: a copy at the table value must pass, one a margin below must fail."""
+    table point RESIM_CONSTRAINT_POINT: a copy at the table value must pass, one a margin below
+    must fail."""
     from obpcell.flows.characterize.liberty import parse
     lib = parse(lib_text)
     slew, load = resim_point()
     ch = next(c for c in checks(sc) if c.kind == "setup")
     typ = f"setup_{'rising' if sc.seq.kind == 'ff' else 'falling'}"
-    mid = len(SEQ_SLEWS_NS) // 2
-    v = constraint_table(lib, sc.name, ch.pin, typ, f"{ch.sense}_constraint")[mid][mid]
+    ci, di = RESIM_CONSTRAINT_POINT
+    v = constraint_table(lib, sc.name, ch.pin, typ, f"{ch.sense}_constraint")[ci][di]
     offs = tuple(sorted({round(v - resim_margin_ns(v), 6), round(v, 6)})) + (SEARCH_RANGE_NS[1],)
     arc = Session(sc.model, corner, "resim_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), stepping)
-    con = Session(sc.model, corner, f"resim_{ch.name}", (ConstraintProcedure(sc, ch, mid, {mid: offs}),), stepping)
+    con = Session(sc.model, corner, f"resim_{ch.name}", (ConstraintProcedure(sc, ch, ci, {di: offs}),), stepping)
     return [arc, con], {"check": ch, "value": v, "offsets": offs, "slew": slew, "load": load}
 
 
@@ -1148,11 +1188,13 @@ def resim_judge(sc: SeqCell, corner: Corner, lib_text: str, info: dict, m_arc: d
     ok = all(abs(tab[k] - sim[k]) <= RESIM_TOLERANCE * abs(sim[k]) for k in sim)
     out = [SeqResim(sc.name, corner.name, f"{sc.seq.clock}->{sc.out} at {info['slew']} ns, {info['load']} pF",
                     sim, tab, ok)]
-    verdicts = dict(con_proc.collect(sc.model, corner, m_con)[len(SEQ_SLEWS_NS) // 2])
+    verdicts = dict(con_proc.collect(sc.model, corner, m_con)[RESIM_CONSTRAINT_POINT[1]])
     v = info["value"]
     low = info["offsets"][0]
     ok = verdicts[round(v, 6)] and not verdicts[low]
-    out.append(SeqResim(sc.name, corner.name, f"{info['check'].name} at the middle point: passes at the table's "
+    out.append(SeqResim(sc.name, corner.name, f"{info['check'].name} at clock slew "
+                        f"{CONSTRAINT_SLEWS_NS[RESIM_CONSTRAINT_POINT[0]]} ns, data slew "
+                        f"{CONSTRAINT_SLEWS_NS[RESIM_CONSTRAINT_POINT[1]]} ns: passes at the table's "
                         f"{v * 1e3:.1f} ps, fails at {low * 1e3:.1f} ps",
                         {"passes_at_table": verdicts[round(v, 6)], "fails_below": not verdicts[low]},
                         {"value_ns": v, "below_ns": low}, ok))
@@ -1177,8 +1219,9 @@ def resimulate(cells: list[SeqCell], lib_texts: dict[str, str], fet_lib: Path, w
 
 
 def summary(results: dict, cells: list[SeqCell]) -> dict:
-    """For the report: per cell and corner, clock-to-Q and the constraints at the tables' middle
-    point (clock slew 0.1 ns, data slew 0.1 ns, load 10 fF where a load applies), leakage."""
+    """For the report: per cell and corner, clock-to-Q at clock slew 0.1 ns and 10 fF, the
+    constraints at their first table point (clock and data slew 0.05 ns; a scan or enable
+    pin's single value), leakage and clock-pin energy."""
     mid = len(SEQ_SLEWS_NS) // 2
     li = SEQ_LOADS_PF.index(0.01)
     out = {}
@@ -1186,7 +1229,7 @@ def summary(results: dict, cells: list[SeqCell]) -> dict:
         a = r.clock_arc
         out[f"{name}/{c}"] = {
             "clk_to_q_rise_ps": a.cell_rise[mid][li] * 1e3, "clk_to_q_fall_ps": a.cell_fall[mid][li] * 1e3,
-            "constraints_ps": {k: v[mid][mid] * 1e3 for k, v in r.constraints.items()},
+            "constraints_ps": {k: v[0][0] * 1e3 for k, v in r.constraints.items()},
             "leakage_nw": sum(x for _, x in r.leakage_nw) / len(r.leakage_nw),
             "clock_energy_fj": [x * 1e3 for x in r.clock_energy[mid]]}
     return out
@@ -1291,3 +1334,47 @@ def cts_check(tech_lef: Path, sc_lef: Path, liberty: Path, platform: Path, site:
         problems.append(f"openroad exited with {p.returncode}")
     m = re.search(r"^OBP_CTS_BUFFERS (\d+)", p.stdout, re.M)
     return CtsResult(int(m.group(1)) if m else None, problems, log)
+
+
+# ------------------------------------------------------------------ S9: comparison at one point
+COMPARE_CHECKS = ("setup", "hold")
+
+
+def compare_point(cells: list[SeqCell], corner: Corner, slew: float, load: float, fet_lib: Path, work: Path,
+                  jobs: int) -> dict[str, dict]:
+    """Every cell through the same benches at one clock / data slew and Q load: clock-to-Q,
+    energy per clock cycle (Q toggling every cycle, and Q held), leakage, and the first data
+    pin's setup and hold (the worse of its two senses)."""
+    todo, searches = [], {}
+    for sc in cells:
+        todo += [(sc, Session(sc.model, corner, "cmp_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), SEQ_STEPPING)),
+                 (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), SEQ_STEPPING))]
+        pin = sc.data_pins[0]
+        for ch in checks(sc):
+            if ch.pin == pin and ch.kind in COMPARE_CHECKS:
+                p = ConstraintProcedure(sc, ch, 0, {0: round_offsets(None)}, None, (slew,))
+                todo.append((sc, Session(sc.model, corner, f"cmp_{ch.name}_r1", (p,), CONSTRAINT_STEPPING)))
+    got = run_pool([s for _, s in todo], fet_lib, work, jobs, {})
+    rows: dict[str, dict] = {sc.name: {} for sc in cells}
+    for (sc, s), m in zip(todo, got):
+        p = s.procs[0]
+        if isinstance(p, ClockArcProcedure):
+            r = p.collect(sc.model, corner, m)
+            row = r["rows"][0]
+            v = corner.vdd
+            ck = sum(r["clock_energy"])
+            rows[sc.name].update(clk_q_rise_ps=row[0] * 1e3, clk_q_fall_ps=row[1] * 1e3,
+                                 energy_toggle_fj=((row[4] + load * v * v) + row[5]) / 2 * 1e3 + ck * 1e3,
+                                 energy_idle_fj=ck * 1e3)
+        elif isinstance(p, SeqLeakageProcedure):
+            lk = p.collect(sc.model, corner, m)
+            rows[sc.name]["leakage_nw"] = sum(x for _, x in lk) / len(lk)
+        else:
+            srch = Search(sc, corner, p.check, 0, slews=(slew,))
+            srch.update(p, m, True)
+            searches[(sc.name, p.check.name)] = srch
+    refine(searches, fet_lib, work, jobs, {})
+    for (name, chname), srch in searches.items():
+        key = f"{chname.split('_')[0]}_ps"
+        rows[name][key] = max(rows[name].get(key, -1e9), srch.values()[0] * 1e3)
+    return rows
