@@ -36,6 +36,7 @@ from obpcell.flows.characterize.dc import subckt_ports
 from obpcell.checks.kitxor import kit_paths, kit_widths
 from obpcell.rules import layer
 from obpcell.signoff import sta
+from obpcell.signoff.tools import kit
 from obpcell.template import RowTemplate
 from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel, CellResult,
                                               CharacterizationError, collect, sessions)
@@ -323,7 +324,12 @@ def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
     wrap = f"{kit_cell}_obppins"
     work.mkdir(parents=True, exist_ok=True)
     path = (work / f"{wrap}.spice").resolve()
-    path.write_text(text[start:end] + f"\n.subckt {wrap} {' '.join(ours)}\nX0 {' '.join(ours)} {kit_cell}\n.ends\n")
+    # the kit's flops use sky130_fd_pr__special_nfet_01v8 (not in the continuous FET models):
+    # its tt model, the only corner the comparison runs at
+    pr = kit().pdk_root / kit().pdk / "libs.ref" / "sky130_fd_pr" / "spice"
+    special = [pr / f"sky130_fd_pr__special_nfet_01v8__{f}.spice" for f in ("tt.pm3", "mismatch.corner")]
+    inc = "".join(f".include {f}\n" for f in special) if "special_nfet_01v8" in text[start:end] else ""
+    path.write_text(inc + text[start:end] + f"\n.subckt {wrap} {' '.join(ours)}\nX0 {' '.join(ours)} {kit_cell}\n.ends\n")
     return CellModel(wrap, tuple(twin.inputs), tuple(twin.outputs), {}, path, tuple(ours))
 
 
