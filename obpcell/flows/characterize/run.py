@@ -469,6 +469,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
 
     log("stage 5: OpenSTA")
     sta_out = sta_check(libs, [CELLS[n] for n in names], work / "sta")
+    seq_tools = sequential_tools(build, libs, work / "seq_tools") if any(CELLS[n].sequential for n in names) else {}
 
     log("stage 6: re-simulation at an off-grid point")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
@@ -488,10 +489,23 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
               "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
               "function_verilog": str(verilog),
               "functional": functional_rows(models, results, expected),
-              **seq_report(models, seq_res, seq_resim), "seq_comparison": seq_comp}
+              **seq_report(models, seq_res, seq_resim), "seq_comparison": seq_comp, "seq_tools": seq_tools}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
     return report
+
+
+def sequential_tools(build: Path, libs: dict, work: Path) -> dict:
+    """Stage 5 for the flip-flops and latches: Yosys dfflibmap and OpenROAD CTS on the tt Liberty."""
+    from obpcell.flows.block.flow import PLATFORM_DIR, platform_config
+    tt = libs["tt_025C_1v80"]
+    m = seqmod.dfflibmap(tt, work / "dfflibmap")
+    log(f"  dfflibmap: direct matches {m.direct}; small design mapped onto {m.mapped}, left {m.left}")
+    cfg = platform_config(PLATFORM_DIR)
+    c = seqmod.cts_check(cfg["TECH_LEF"], build / "cells" / "views" / "obpcell.lef", tt, PLATFORM_DIR,
+                         cfg["PLACE_SITE"], work / "cts")
+    log(f"  OpenROAD clock_tree_synthesis with {seqmod.CTS_BUFFER}: {c.buffers} buffers, problems {c.problems}")
+    return {"dfflibmap": asdict(m), "cts": {"buffers": c.buffers, "problems": c.problems, "log": str(c.log)}}
 
 
 def resimulate_seq(models: dict, seq_res: dict, libs: dict, fet_lib: Path, work: Path, jobs: int) -> list:

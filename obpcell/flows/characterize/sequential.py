@@ -12,25 +12,40 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
       with the energy of an edge that switches Q and of one that does not (clock-pin energy),
       input charges, leakage per (clock, state)
-  S4. setup / hold (recovery / removal of RESET_B) per data pin, per sense, over clock slew x
-      data slew, by a search in two passes (below)
+  S4. setup / hold (recovery / removal of RESET_B) per data pin and sense: the first data pin
+      (D) and the clear over clock slew x data slew (2 x 2, CONSTRAINT_SLEWS_NS), the scan and
+      enable pins one value each at the slews where a static flop's constraint is largest
+      (`table_points`), by the search below
   S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
+  S6. re-simulation (fixed 2 ps step): one clock arc off the grid within 10 % of its table, and
+      the first data pin's rising setup at a table point: passes at the table value, fails a
+      margin (10 %, at least two search steps) below it
+  S7. Yosys `dfflibmap -liberty`: which internal flop / latch types map onto our cells
+  S8. OpenROAD: a shift register of flops placed and given a clock tree of our clkbuf_4
+  S9. the comparison with the kit's flops at one slew and load (run.py stage 7)
 
-Setup / hold criterion (the one the tables hold). A copy of the cell is preloaded with the old
-state; the constrained pin moves at `offset` before (setup, recovery) or after (hold, removal)
-the reference edge (CLK rising; GATE falling for a latch), 50 % to 50 %. A copy passes when
+Setup / hold criterion (the one the tables hold). The cell is preloaded with the old state;
+the constrained pin moves at `offset` before (setup, recovery) or after (hold, removal) the
+reference edge (CLK rising; GATE falling for a latch), 50 % to 50 %, Q loaded with 5 fF. A
+cycle passes when
 
-  capture (ff setup, ff hold, recovery, latch setup): Q crosses 50 % once, to the value the
-      Sequential says, and its delay from the reference (the clock edge; for a latch's setup the
-      data edge) is at most 1.10x the delay of the same copy at the largest offset (10 % push-out);
-  keep (latch hold, removal): Q never crosses 50 % (the held state survives).
+  capture (ff setup and hold where the pin's level decides a new state, recovery, latch setup):
+      Q crosses 50 % once, to the value the Sequential says, and its delay from the reference
+      (the clock edge; for a latch's setup the data edge) is at most 1.10x the delay of the same
+      check at the largest offset (10 % clock-to-Q push-out);
+  keep (latch hold, removal, an enable pin whose late level would change the held state): Q
+      never crosses 50 % (the held state survives).
 
-The constraint is the smallest passing offset: pass 1 runs SEARCH_COPIES offsets evenly over
-SEARCH_RANGE_NS in one ngspice deck, pass 2 REFINE_COPIES offsets evenly between the last
-failing and the first passing offset of pass 1 (a bisection done in parallel copies); the
-table holds the first passing offset of pass 2, so it errs towards safety by at most one pass-2
-step (SEARCH_STEP_NS / (REFINE_COPIES + 1)). An offset range with no failing or no passing copy
-stops the run naming cell, corner, pin and sense.
+The constraint is the smallest passing offset, found by a bisection in rounds: round 1 tries
+SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS (the largest is the push-out reference and
+must pass), each later round SEARCH_CYCLES offsets evenly inside the last (failing, passing)
+bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, so it errs late
+(safe) by less than one step, `resolution_ns()` = 13.7 ps. The offsets of one round run as
+consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
+levels, reference edge): copies side by side in one deck would make every copy take the small
+time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
+one copy take about a second). A range with no failing or no passing offset stops the run
+naming cell, corner, check and slews.
 """
 from __future__ import annotations
 
