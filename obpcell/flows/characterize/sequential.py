@@ -40,7 +40,7 @@ The constraint is the smallest passing offset, found by a bisection in rounds: r
 SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS (the largest is the push-out reference and
 must pass), each later round SEARCH_CYCLES offsets evenly inside the last (failing, passing)
 bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, so it errs late
-(safe) by less than one step, `resolution_ns()` = 13.7 ps. The offsets of one round run as
+(safe) by less than one step, `resolution_ns()` = 15.6 ps. The offsets of one round run as
 consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
 levels, reference edge): copies side by side in one deck would make every copy take the small
 time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
@@ -72,19 +72,19 @@ FN_SLEW_NS = 0.03                     # the function sequence's edges
 FN_LOAD_PF = 0.005
 CONSTRAINT_LOAD_PF = 0.005
 PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by this fraction
-SEARCH_RANGE_NS = (-0.75, 1.0)
+SEARCH_RANGE_NS = (-0.75, 1.25)
 SEARCH_CYCLES = 3                     # offsets per data slew and round
-SEARCH_ROUNDS = 4                     # 875 ps apart, then 219, 55 and 13.7 ps
+SEARCH_ROUNDS = 4                     # 1 ns apart, then 250, 62.5 and 15.6 ps
 FULL_SWING = 0.1
 
-# a constraint cycle's time line (ns from the cycle's start, 50 % points); the preload levels
-# move with fast edges well before the preload edge (a 0.4 ns data edge 0.3 ns before it was
-# inside that edge's own setup window at ss and ff, and the preload failed)
+# a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
+# move with fast edges 1.2 ns before the preload edge: a scan flop's SE path (inverter, mux,
+# inverter, n4) at ss with hvt pull-ups did not load a level set 0.5 ns before the edge.
 C_INIT = 0.1             # the pins take the check's preload levels (DATA_SLEW_NS edges)
-C_PRELOAD = 0.6          # the preload edge (a latch: GATE rises here and stays high until C_REF)
-C_PRELOAD_END = 1.2      # its clock falls (ff)
-C_SIDE = 1.6             # side pins and the constrained pin take their "before" levels
-C_WATCH = 2.0            # from here on a crossing of Q counts
+C_PRELOAD = 1.3          # the preload edge (a latch: GATE rises here and stays high until C_REF)
+C_PRELOAD_END = 1.9      # its clock falls (ff)
+C_SIDE = 2.3             # side pins and the constrained pin take their "before" levels
+C_WATCH = 2.7            # from here on a crossing of Q counts
 C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
 C_HIGH = 0.6             # the clock's high time after the reference edge (ff)
 CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, 5 fF) before the next cycle
@@ -262,7 +262,8 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 
 # ------------------------------------------------------------------ S2: function
 # each sample 0.9 ns after the last event: Q settles within 10 % of its rail at ss
-FF_PERIOD_NS = 2.5          # inputs at +0.2, CLK rises at +1.0, falls at +1.8; Q sampled at +0.9 and +2.4
+FF_PERIOD_NS = 3.0          # inputs at +0.2, CLK rises at +1.4 (a scan mux's SE path at ss), falls at +2.2;
+                            # Q sampled at +1.3 and +2.9
 LATCH_PERIOD_NS = 5.0       # inputs +0.2 (opaque), GATE rises +1.0, data flipped +2.0 and back +3.0, GATE falls +3.9,
                             # data flipped again +4.2 (opaque: the state stays the vector's)
 
@@ -295,12 +296,12 @@ def function_sequence(sc: SeqCell) -> Sequence:
         act, idle, one = sc.clear_levels(True), sc.idle, sc.preload(1)
         cycles += [(one, "load 1", []),
                    (one, "clear asserted, clock low; held through an edge", [(0.3, act)]),
-                   (one, "clear released, clock high", [(1.4, idle)]),
+                   (one, "clear released, clock high", [(1.8, idle)]),
                    (one, "load 1 after the clear", [])]
     t = 0.0
     # an unsampled first cycle: the state is defined from then on in both simulators
     w.set(t + 0.2, sc.preload(0), FN_SLEW_NS)
-    _clock_edge(w, sc, t + 1.0, t + (3.9 if latch else 1.8), FN_SLEW_NS)
+    _clock_edge(w, sc, t + (1.0 if latch else 1.4), t + (3.9 if latch else 2.2), FN_SLEW_NS)
     t += period
     for k, (v, label, extra) in enumerate(cycles):
         w.set(t + 0.2, v, FN_SLEW_NS)
@@ -318,9 +319,9 @@ def function_sequence(sc: SeqCell) -> Sequence:
             w.set(t + 4.2, flipped, FN_SLEW_NS)
             samples.append((t + 4.9, f"cycle {k} ({label}): opaque after the close, data flipped"))
         else:
-            samples.append((t + 0.9, f"cycle {k} ({label}): before the edge"))
-            _clock_edge(w, sc, t + 1.0, t + 1.8, FN_SLEW_NS)
-            samples.append((t + 2.4, f"cycle {k} ({label}): after the edge"))
+            samples.append((t + 1.3, f"cycle {k} ({label}): before the edge"))
+            _clock_edge(w, sc, t + 1.4, t + 2.2, FN_SLEW_NS)
+            samples.append((t + 2.9, f"cycle {k} ({label}): after the edge"))
         t += period
     return Sequence(w, tuple(samples), t + 0.2)
 
@@ -961,7 +962,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
 # ------------------------------------------------------------------ orchestration
 # The search's steps: chgtol 1e-15 C and steps up to 200 ps between edges. On the R+C dfxtp_1
 # (tt, 9 cycles) Q's crossings moved by 1.1 ps against 1e-16 C (8 ps at 1e-14 C), far inside the
-# search's 13.7 ps resolution, in half the time (1.2 s against 2.4 s).
+# search's 15.6 ps resolution, in half the time (1.2 s against 2.4 s).
 CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
 # The clock arcs, leakage and function sequence: chgtol 1e-16 C, steps up to 50 ps as the
 # combinational tables. The tables' 1e-19 C took 35.6 s for one clock slew of dfxtp_1 (7 loads),
