@@ -604,7 +604,7 @@ def write_reports(rep: Path, report: dict) -> None:
                   "and a fall cycle) and with Q held.", ""]
         lines += seq_comparison_table(report["seq_comparison"])
     if report.get("sequential"):
-        lines += ["", "### hvt against standard flavour (tables' middle point: clock slew 0.1 ns, 10 fF)", ""]
+        lines += ["", "### hvt against standard flavour (clock slew 0.05 ns, Q load 10 fF, every corner)", ""]
         lines += hvt_table(report["sequential"])
     (rep / "comparison.md").write_text("\n".join(lines) + "\n")
 

@@ -64,7 +64,9 @@ from obpcell.flows.characterize.liberty import g5
 from obpcell.signoff.iverilog import compile_and_run
 
 STATE = "IQ"
-SEQ_SLEWS_NS = (0.02, 0.1, 0.4)       # clock (enable, clear) slews of the clock-to-Q tables
+# Slews: two per axis (time: the whole sequential run of 18 cells x 3 corners is to stay near
+# 8 minutes on 8 cores); the tables interpolate linearly between them as OpenSTA does.
+SEQ_SLEWS_NS = (0.05, 0.4)            # clock (enable, clear) slews of the clock-to-Q tables (x 7 Q loads)
 CONSTRAINT_SLEWS_NS = (0.05, 0.4)     # clock x data slews of the constraint tables (2 x 2)
 SEQ_LOADS_PF = LOADS_PF               # Q loads of the clock-to-Q tables
 DATA_SLEW_NS = 0.05                   # side and preload edges
@@ -864,13 +866,13 @@ def arc_from_side(pin: str, kind: str, slews, loads, per_slew: list[list[tuple]]
     return a
 
 
-TEMPLATES = ("  lu_table_template (seq_del_3x7) {", "    variable_1 : input_net_transition ;",
+TEMPLATES = ("  lu_table_template (seq_del) {", "    variable_1 : input_net_transition ;",
              "    variable_2 : total_output_net_capacitance ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{l}\") ;", "  }",
-             "  power_lut_template (seq_pwr_3x7) {", "    variable_1 : input_transition_time ;",
+             "  power_lut_template (seq_pwr) {", "    variable_1 : input_transition_time ;",
              "    variable_2 : total_output_net_capacitance ;", "    index_1 (\"{s}\") ;", "    index_2 (\"{l}\") ;", "  }",
-             "  power_lut_template (seq_pwr_3) {", "    variable_1 : input_transition_time ;",
+             "  power_lut_template (seq_pwr_1d) {", "    variable_1 : input_transition_time ;",
              "    index_1 (\"{s}\") ;", "  }",
-             "  lu_table_template (seq_con_2x2) {", "    variable_1 : related_pin_transition ;",
+             "  lu_table_template (seq_con) {", "    variable_1 : related_pin_transition ;",
              "    variable_2 : constrained_pin_transition ;", "    index_1 (\"{c}\") ;", "    index_2 (\"{c}\") ;", "  }")
 
 
@@ -922,8 +924,8 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
         if p == seq.clock:
             L.append("      clock : true ;")
             L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
-            L += _tab("rise_power", "seq_pwr_3", [[e[0] for e in r.clock_energy]], "        ")
-            L += _tab("fall_power", "seq_pwr_3", [[e[1] for e in r.clock_energy]], "        ")
+            L += _tab("rise_power", "seq_pwr_1d", [[e[0] for e in r.clock_energy]], "        ")
+            L += _tab("fall_power", "seq_pwr_1d", [[e[1] for e in r.clock_energy]], "        ")
             L.append("      }")
         for kind in ("setup", "hold", "recovery", "removal"):
             tabs = {s: r.constraints.get(f"{kind}_{p}_{s}") for s in ("rise", "fall")}
@@ -933,7 +935,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
                   f"        timing_type : {CONSTRAINT_TYPES[kind]}_{edge} ;"]
             for s, t in tabs.items():
                 if t:
-                    L += _tab(f"{s}_constraint", "seq_con_2x2" if len(t) > 1 else "scalar", t, "        ")
+                    L += _tab(f"{s}_constraint", "seq_con" if len(t) > 1 else "scalar", t, "        ")
             L.append("      }")
         L.append("    }")
     L += [f"    pin ({sc.out}) {{", "      direction : output ;", f'      function : "{STATE}" ;',
@@ -945,15 +947,15 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
               f"        timing_type : {a.kind} ;"]
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             if getattr(a, name):
-                L += _tab(name, "seq_del_3x7", getattr(a, name), "        ")
+                L += _tab(name, "seq_del", getattr(a, name), "        ")
         L.append("      }")
         if a.rise_energy or a.fall_energy:
             L += ["      internal_power () {", f'        related_pin : "{a.related}" ;', "        related_pg_pin : VPWR ;"]
             # OpenSTA wants both senses: a clear moves Q one way only (the other gets zero)
             rise = a.rise_energy or [[0.0] * len(a.loads) for _ in a.slews]
             fall = a.fall_energy or [[0.0] * len(a.loads) for _ in a.slews]
-            L += _tab("rise_power", "seq_pwr_3x7", rise, "        ")
-            L += _tab("fall_power", "seq_pwr_3x7", fall, "        ")
+            L += _tab("rise_power", "seq_pwr", rise, "        ")
+            L += _tab("fall_power", "seq_pwr", fall, "        ")
             L.append("      }")
     L += ["    }", "  }"]
     return L
@@ -964,11 +966,11 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
 # (tt, 9 cycles) Q's crossings moved by 1.1 ps against 1e-16 C (8 ps at 1e-14 C), far inside the
 # search's 15.6 ps resolution, in half the time (1.2 s against 2.4 s).
 CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
-# The clock arcs, leakage and function sequence: chgtol 1e-16 C, steps up to 50 ps as the
+# The clock arcs, leakage and function sequence: chgtol 1e-15 C, steps up to 50 ps as the
 # combinational tables. The tables' 1e-19 C took 35.6 s for one clock slew of dfxtp_1 (7 loads),
-# 1e-16 C 11.6 s with clock-to-Q within 0.3 ps and the smallest load's Q slew within 1.4 %
-# of it (1e-15 C: 6.9 s, but that slew 4.5 % off).
-SEQ_STEPPING = Stepping(50.0, 1e-16, 1.0)
+# 1e-16 C 11.6 s, 1e-15 C 6.9 s with clock-to-Q within 1.3 ps (0.3 %) of 1e-19 C and the
+# smallest load's Q slew 1.6 ps (4.5 %) off; the re-simulation (fixed 2 ps step) checks the tables.
+SEQ_STEPPING = Stepping(50.0, 1e-15, 1.0)
 
 
 def first_round(sc: SeqCell, corner: Corner) -> list:
@@ -1166,9 +1168,10 @@ class SeqResim:
 
 
 def resim_point() -> tuple[float, float]:
-    """Clock slew and Q load between table points (geometric means of the 2nd and 3rd values)."""
+    """Clock slew and Q load between table points (geometric means of the 1st and 2nd slews, of
+    the 3rd and 4th loads)."""
     s, l_ = SEQ_SLEWS_NS, SEQ_LOADS_PF
-    return round((s[1] * s[2]) ** 0.5, 4), round((l_[2] * l_[3]) ** 0.5, 5)
+    return round((s[0] * s[1]) ** 0.5, 4), round((l_[2] * l_[3]) ** 0.5, 5)
 
 
 def resim_margin_ns(value: float) -> float:
@@ -1235,10 +1238,10 @@ def resimulate(cells: list[SeqCell], lib_texts: dict[str, str], fet_lib: Path, w
 
 
 def summary(results: dict, cells: list[SeqCell]) -> dict:
-    """For the report: per cell and corner, clock-to-Q at clock slew 0.1 ns and 10 fF, the
+    """For the report: per cell and corner, clock-to-Q at clock slew 0.05 ns and 10 fF, the
     constraints at their first table point (clock and data slew 0.05 ns; a scan or enable
     pin's single value), leakage and clock-pin energy."""
-    mid = len(SEQ_SLEWS_NS) // 2
+    mid = SEQ_SLEWS_NS.index(0.05)
     li = SEQ_LOADS_PF.index(0.01)
     out = {}
     for (name, c), r in sorted(results.items()):
