@@ -140,8 +140,11 @@ def _instance(tag: str, cell: CellModel, drive: dict[str, str]) -> list[str]:
 
 
 def _ps(t_ns: float) -> str:
-    """Time in ps, rounded to 0.1 ps so that source breakpoints never fall a hair apart."""
-    return f"{round(t_ns * 1e4) / 10:g}p"
+    """Time in ps, rounded to 0.1 ps so that source breakpoints never fall a hair apart; never
+    in exponent form (ngspice reads "3e+06p" as 3e6 seconds, dropping the unit)."""
+    v = round(t_ns * 1e4) / 10
+    s = f"{v:g}"
+    return f"{s if 'e' not in s else f'{v:.1f}'}p"
 
 
 class ArcProcedure:

@@ -629,7 +629,11 @@ class SeqLeakageProcedure:
     makes it transparent: the state is then the data's); then, in the first copy, each input
     pin but the clock toggles once, alone, for its input charge (the clock's is the clock arc's)."""
     name = "seqleakage"
-    T_END = 6.0
+    # Leakage after the state is loaded: the stacked internal nodes settle through leakage
+    # currents for microseconds (dfxtp_1, CLK low, Q 1: 4.5 nA averaged 2.5-4.5 ns after the
+    # edge, 80 pA 2-3 us after it, 75 pA at 20-30 us), so the deck runs 3 us with steps up to
+    # LEAK_STEPPING's 100 ns and averages the last microsecond.
+    T_END = 3000.0
 
     def __init__(self, sc: SeqCell):
         self.sc = sc
@@ -664,7 +668,7 @@ class SeqLeakageProcedure:
                     out.append(f".meas tran cap_{p.lower()} integ i(V{p.lower()}_{tag}) "
                                f"from={_ps(t - CAP_STEP_NS / 2)} to={_ps(t + CAP_STEP_NS / 2)}")
             out += copy_lines(tag, cell, w, FN_LOAD_PF)
-            out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(self.T_END - 2)} to={_ps(self.T_END)}")
+            out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(self.T_END - 1000)} to={_ps(self.T_END)}")
         return out
 
     def caps(self, corner: Corner, m: dict) -> dict[str, float]:
@@ -971,6 +975,7 @@ CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
 # 1e-16 C 11.6 s, 1e-15 C 6.9 s with clock-to-Q within 1.3 ps (0.3 %) of 1e-19 C and the
 # smallest load's Q slew 1.6 ps (4.5 %) off; the re-simulation (fixed 2 ps step) checks the tables.
 SEQ_STEPPING = Stepping(50.0, 1e-15, 1.0)
+LEAK_STEPPING = Stepping(100000.0, 1e-15, 1.0)
 
 
 def first_round(sc: SeqCell, corner: Corner) -> list:
@@ -982,7 +987,7 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
     for pin, kind in side_arcs(sc):
         out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
                 for i in range(len(SEQ_SLEWS_NS))]
-    out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), st))
+    out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), LEAK_STEPPING))
     out.append(Session(m, corner, "seqfunction", (SeqFunctionProcedure(sc),), st))
     for ch in checks(sc):
         for ci, dis in table_points(sc, ch).items():
@@ -1367,7 +1372,7 @@ def compare_point(cells: list[SeqCell], corner: Corner, slew: float, load: float
     todo, searches = [], {}
     for sc in cells:
         todo += [(sc, Session(sc.model, corner, "cmp_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), SEQ_STEPPING)),
-                 (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), SEQ_STEPPING))]
+                 (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), LEAK_STEPPING))]
         pin = sc.data_pins[0]
         for ch in checks(sc):
             if ch.pin == pin and ch.kind in COMPARE_CHECKS:
