@@ -36,11 +36,13 @@ from obpcell.flows.characterize.dc import subckt_ports
 from obpcell.checks.kitxor import kit_paths, kit_widths
 from obpcell.rules import layer
 from obpcell.signoff import sta
+from obpcell.signoff.tools import kit
 from obpcell.template import RowTemplate
 from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel, CellResult,
                                               CharacterizationError, collect, sessions)
+from obpcell.flows.characterize import sequential as seqmod
 from obpcell.flows.characterize import verilog_model
-from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, table, write_liberty
+from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, pg_lines, table, write_liberty
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
 from obpcell import REPO_ROOT
@@ -62,6 +64,10 @@ _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky
                                                                     "and2_2", "or2_2", "xor2_1", "xnor2_1",
                                                                     "mux2_1", "maj3_1", "ha_1", "xor2_2",
                                                                     "mux2_2", "fa_1")}}
+# flip-flops and latches beside the kit's; the kit's scan pins SCD / SCE are our SI / SE
+_SEQ_KIT_TWINS = {f"obpcell__{c}": f"sky130_fd_sc_hd__{c}"
+                  for c in ("dfxtp_1", "dfrtp_1", "dlxtp_1", "sdfxtp_1", "edfxtp_1", "sedfxtp_1")}
+KIT_PIN_NAMES = {"SCD": "SI", "SCE": "SE"}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
 COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
@@ -160,12 +166,28 @@ def check_function(models: list[CellModel], results: dict, verilog: Path, work: 
     return expected
 
 
+def seq_cell(m: CellModel, spec: CellSpec) -> seqmod.SeqCell:
+    return seqmod.SeqCell(m, spec.sequential)
+
+
 def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: dict[str, int],
                   corners: list[str], fet_lib: Path, work: Path, out_dir: Path, jobs: int,
-                  *, verilog: Path) -> tuple[dict[str, Path], dict, dict]:
-    """Stages 2-4. Nothing is written unless every cell at every corner succeeded."""
-    results = simulate_all(models, corners, fet_lib, work, jobs)
-    expected = check_function(models, results, verilog, work / "verilog")
+                  *, verilog: Path, seq_out: dict | None = None) -> tuple[dict[str, Path], dict, dict]:
+    """Stages 2-4 (the flip-flops and latches through `sequential`'s stages S2-S4, their results
+    into `seq_out`). Nothing is written unless every cell at every corner succeeded."""
+    comb = [m for m in models if specs[m.name].sequential is None]
+    seqs = [seq_cell(m, specs[m.name]) for m in models if specs[m.name].sequential is not None]
+    t_comb = time.perf_counter()
+    results = simulate_all(comb, corners, fet_lib, work, jobs) if comb else {}
+    expected = check_function(comb, results, verilog, work / "verilog") if comb else {}
+    t_seq = time.perf_counter()
+    seq_res = seqmod.characterize_all(seqs, [CORNERS[c] for c in corners], fet_lib, work / "seq", jobs, verilog) \
+        if seqs else {}
+    if seqs:
+        log(f"  sequential: {len(seqs)} cells x {len(corners)} corners in {time.perf_counter() - t_seq:.1f} s "
+            f"(combinational {t_seq - t_comb:.1f} s)")
+    if seq_out is not None:
+        seq_out.update(seq_res)
     t = RowTemplate()
     texts = {}
     for c in corners:
@@ -173,9 +195,16 @@ def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: d
         for m in models:
             s = specs[m.name]
             pg = tuple(p.name for p in s.pins if p.use != "SIGNAL")
-            cells.append(LibCell(m.name, widths[m.name] * t.height / 1e6, footprint(s), pg, m.inputs, m.outputs,
+            area = widths[m.name] * t.height / 1e6
+            if s.sequential is not None:
+                sc = seq_cell(m, s)
+                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)], max(LOADS_PF))
+                cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs, {}, None, lines=lines))
+                continue
+            cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs,
                                  m.functions, results[(m.name, c)], max(LOADS_PF)))
-        texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells)
+        texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells,
+                                 tuple(seqmod.templates()) if seqs else ())
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = {}
     for c, text in texts.items():
@@ -280,6 +309,88 @@ def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_l
     return rows
 
 
+def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
+    """The kit's flip-flop or latch from its own SPICE netlist, inside a wrapper subcircuit with
+    our pin names (SCD -> SI, SCE -> SE) so the same benches drive it."""
+    base = kit_paths()[0].parents[1] / "spice" / "sky130_fd_sc_hd.spice"
+    text = base.read_text()
+    start = text.index(f".subckt {kit_cell} ")
+    end = text.index(".ends", start) + len(".ends")
+    ports = text[start:text.index("\n", start)].split()[2:]
+    ours = [KIT_PIN_NAMES.get(p, p) for p in ports]
+    missing = (set(twin.inputs) | set(twin.outputs)) - set(ours)
+    if missing:
+        raise CharacterizationError(kit_cell, "-", f"no kit pin for {', '.join(sorted(missing))}")
+    wrap = f"{kit_cell}_obppins"
+    work.mkdir(parents=True, exist_ok=True)
+    path = (work / f"{wrap}.spice").resolve()
+    # the kit's flops use sky130_fd_pr__special_nfet_01v8 (not in the continuous FET models):
+    # its tt model, the only corner the comparison runs at
+    pr = kit().pdk_root / kit().pdk / "libs.ref" / "sky130_fd_pr" / "spice"
+    special = [pr / f"sky130_fd_pr__special_nfet_01v8__{f}.spice" for f in ("tt.pm3", "mismatch.corner")]
+    inc = "".join(f".include {f}\n" for f in special) if "special_nfet_01v8" in text[start:end] else ""
+    path.write_text(inc + text[start:end] + f"\n.subckt {wrap} {' '.join(ours)}\nX0 {' '.join(ours)} {kit_cell}\n.ends\n")
+    return CellModel(wrap, tuple(twin.inputs), tuple(twin.outputs), {}, path, tuple(ours))
+
+
+def compare_seq_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_lib: Path, work: Path,
+                         jobs: int) -> list[dict]:
+    """Stage 7 for the flip-flops and latches: ours and the kit's at tt through the same benches
+    (sequential.compare_point at the comparison's slew and load)."""
+    t = RowTemplate()
+    kit_w = kit_widths(kit_paths()[1])
+    pairs = [(o, k) for o, k in _SEQ_KIT_TWINS.items() if o in models]
+    cells = []
+    for o, k in pairs:
+        cells.append(seq_cell(models[o], CELLS[o]))
+        cells.append(seqmod.SeqCell(kit_seq_model(k, work / "kit", models[o]), CELLS[o].sequential))
+    slew, load = COMPARE_POINT
+    got = seqmod.compare_point(cells, CORNERS["tt_025C_1v80"], slew, load, fet_lib, work / "compare_seq", jobs)
+    rows = []
+    for o, k in pairs:
+        rows.append({"ours_name": o, "kit_name": k,
+                     "ours": {"area_um2": widths[o] * t.height / 1e6, **got[o]},
+                     "kit": {"area_um2": kit_w[k] * 2720 / 1e6, **got[f"{k}_obppins"]}})
+    return rows
+
+
+SEQ_COMPARE_COLUMNS = (("area_um2", "area um2"), ("clk_q_rise_ps", "clk-to-Q rise ps"),
+                       ("clk_q_fall_ps", "clk-to-Q fall ps"), ("setup_ps", "setup ps"), ("hold_ps", "hold ps"),
+                       ("energy_toggle_fj", "energy/clock, Q toggling fJ"), ("energy_idle_fj", "energy/clock, Q held fJ"),
+                       ("leakage_nw", "leakage nW"))
+
+
+def seq_comparison_table(rows: list[dict]) -> list[str]:
+    """Ratios where both are positive (a hold time may be negative or zero: then both values only)."""
+    lines = ["| ours / kit | " + " | ".join(h for _, h in SEQ_COMPARE_COLUMNS) + " |",
+             "|" + "---|" * (len(SEQ_COMPARE_COLUMNS) + 1)]
+    for r in rows:
+        cells = []
+        for k, _ in SEQ_COMPARE_COLUMNS:
+            a, b = r["ours"][k], r["kit"][k]
+            cells.append(f"{a:.3g} / {b:.3g} ({a / b:.2f}x)" if a > 0 and b > 0 else f"{a:.3g} / {b:.3g}")
+        lines.append(f"| `{r['ours_name']}` / `{r['kit_name']}` | " + " | ".join(cells) + " |")
+    return lines
+
+
+def hvt_table(seq_summary: dict) -> list[str]:
+    """Leakage and clock-to-Q of each _hvt flop against its standard twin, every corner."""
+    lines = ["| cell | corner | leakage nW (hvt / std) | clk-to-Q rise ps | clk-to-Q fall ps |", "|---|---|---|---|---|"]
+    for key, h in sorted(seq_summary.items()):
+        name, c = key.split("/")
+        if not name.endswith(HVT_SUFFIX):
+            continue
+        s = seq_summary.get(f"{name.removesuffix(HVT_SUFFIX)}/{c}")
+        if not s:
+            continue
+        lines.append(f"| `{name}` | {c} | {h['leakage_nw']:.3g} / {s['leakage_nw']:.3g} "
+                     f"({h['leakage_nw'] / s['leakage_nw']:.2f}x) | {h['clk_to_q_rise_ps']:.0f} / "
+                     f"{s['clk_to_q_rise_ps']:.0f} ({h['clk_to_q_rise_ps'] / s['clk_to_q_rise_ps']:.2f}x) | "
+                     f"{h['clk_to_q_fall_ps']:.0f} / {s['clk_to_q_fall_ps']:.0f} "
+                     f"({h['clk_to_q_fall_ps'] / s['clk_to_q_fall_ps']:.2f}x) |")
+    return lines
+
+
 COMPARE_COLUMNS = (("area_um2", "area um2"), ("delay_rise_ps", "rise delay ps"), ("delay_fall_ps", "fall delay ps"),
                    ("slew_rise_ps", "rise slew ps"), ("slew_fall_ps", "fall slew ps"),
                    ("energy_fj", "energy/transition fJ"), ("leakage_nw", "leakage nW"))
@@ -347,8 +458,9 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     verilog = build / "cells" / "views" / "obpcell.v"
     log(f"stages 2-4: {len(names)} cells x {len(corners)} corners, one ngspice per arc and slew, leakage and function "
         f"check, {jobs} in parallel, longest first; function check against {verilog}")
+    seq_res: dict = {}
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
-                                            work / "lib", jobs, verilog=verilog)
+                                            work / "lib", jobs, verilog=verilog, seq_out=seq_res)
     n_levels = sum(len(r.functional) for r in results.values())
     log(f"  function check: {n_levels} output levels (every input vector, every corner) match the Verilog "
         f"model of {len(model_ports(list(models.values())))} cells")
@@ -357,23 +469,62 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
 
     log("stage 5: OpenSTA")
     sta_out = sta_check(libs, [CELLS[n] for n in names], work / "sta")
+    seq_tools = sequential_tools(build, libs, work / "seq_tools") if any(CELLS[n].sequential for n in names) else {}
 
     log("stage 6: re-simulation at an off-grid point")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
     for r in resim:
         log_resim(r)
+    seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
 
     log("stage 7: comparison with sky130_fd_sc_hd")
-    comp = compare_with_kit(models, widths, fet_lib, work, jobs)
+    comb_models = {n: m for n, m in models.items() if CELLS[n].sequential is None}
+    comp = compare_with_kit(comb_models, widths, fet_lib, work, jobs)
+    t7 = time.perf_counter()
+    seq_comp = compare_seq_with_kit(models, widths, fet_lib, work, jobs)
+    log(f"  flip-flops and latches against the kit's: {len(seq_comp)} pairs in {time.perf_counter() - t7:.1f} s")
     elapsed = time.perf_counter() - t0
     report = {"elapsed_s": round(elapsed, 1), "corners": corners, "libs": {c: str(p) for c, p in libs.items()},
               "sta": sta_out, "resim": [asdict(r) for r in resim], "comparison": comp,
               "comparison_geomean": {w: geomean_ratios(comp, w) for w in ("standard", "hvt")},
               "function_verilog": str(verilog),
-              "functional": functional_rows(models, results, expected)}
+              "functional": functional_rows(models, results, expected),
+              **seq_report(models, seq_res, seq_resim), "seq_comparison": seq_comp, "seq_tools": seq_tools}
     write_reports(build / "reports", report)
     log(f"done in {elapsed:.1f} s")
     return report
+
+
+def sequential_tools(build: Path, libs: dict, work: Path) -> dict:
+    """Stage 5 for the flip-flops and latches: Yosys dfflibmap and OpenROAD CTS on the tt Liberty."""
+    from obpcell.flows.block.flow import PLATFORM_DIR, platform_config
+    tt = libs["tt_025C_1v80"]
+    m = seqmod.dfflibmap(tt, work / "dfflibmap")
+    log(f"  dfflibmap: direct matches {m.direct}; small design mapped onto {m.mapped}, left {m.left}")
+    cfg = platform_config(PLATFORM_DIR)
+    c = seqmod.cts_check(cfg["TECH_LEF"], build / "cells" / "views" / "obpcell.lef", tt, PLATFORM_DIR,
+                         cfg["PLACE_SITE"], work / "cts")
+    log(f"  OpenROAD clock_tree_synthesis with {seqmod.CTS_BUFFER}: {c.buffers} buffers, problems {c.problems}")
+    return {"dfflibmap": asdict(m), "cts": {"buffers": c.buffers, "problems": c.problems, "log": str(c.log)}}
+
+
+def resimulate_seq(models: dict, seq_res: dict, libs: dict, fet_lib: Path, work: Path, jobs: int) -> list:
+    """Stage 6 for the flip-flops and latches (sequential.resimulate), logged."""
+    seqs = [seq_cell(m, CELLS[n]) for n, m in models.items() if CELLS[n].sequential is not None]
+    if not seqs:
+        return []
+    out = seqmod.resimulate(seqs, {c: p.read_text() for c, p in libs.items()}, fet_lib, work / "resim_seq", jobs,
+                            FIXED_2PS)
+    for r in out:
+        log(f"  {r.cell:22s} {r.corner} {r.what}: {r.simulated} / table {r.table}" + (" ok" if r.ok else " FAIL"))
+    return out
+
+
+def seq_report(models: dict, seq_res: dict, seq_resim: list) -> dict:
+    seqs = [seq_cell(m, CELLS[n]) for n, m in models.items() if CELLS[n].sequential is not None]
+    return {"sequential": seqmod.summary(seq_res, seqs),
+            "sequential_functional": {f"{n}/{c}": r.functional for (n, c), r in seq_res.items()},
+            "seq_resim": [asdict(r) for r in seq_resim]}
 
 
 def log_resim(r: Resim) -> None:
@@ -382,7 +533,10 @@ def log_resim(r: Resim) -> None:
 
 
 def longest_sessions(work: Path, n: int = 3) -> str:
-    times = json.loads((work / "sessions.json").read_text())
+    f = work / "sessions.json"
+    if not f.is_file():
+        return "-"
+    times = json.loads(f.read_text())
     return ", ".join(f"{k} {v:.0f} s" for k, v in list(times.items())[:n])
 
 
@@ -412,15 +566,17 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     models = {n: cell_model(CELLS[n], nets[n]) for n in names}
     verilog = build / "cells" / "views" / "obpcell.v"
     log(f"partial run of {', '.join(names)} at {', '.join(corners)} into {work}")
+    seq_res: dict = {}
     libs, results, expected = build_liberty(list(models.values()), CELLS, widths, corners, fet_lib, work / "sim",
-                                            work / "lib", jobs, verilog=verilog)
+                                            work / "lib", jobs, verilog=verilog, seq_out=seq_res)
     log(f"  wrote {', '.join(str(p) for p in libs.values())}; longest sessions: {longest_sessions(work / 'sim')}")
     resim = resimulate(list(models.values()), libs, fet_lib, work, jobs)
     for r in resim:
         log_resim(r)
+    seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
     report = {"elapsed_s": round(time.perf_counter() - t0, 1), "cells": names, "corners": corners,
               "libs": {c: str(p) for c, p in libs.items()}, "resim": [asdict(r) for r in resim],
-              "functional": functional_rows(models, results, expected)}
+              "functional": functional_rows(models, results, expected), **seq_report(models, seq_res, seq_resim)}
     (work / "report.json").write_text(json.dumps(report, indent=1))
     log(f"done in {report['elapsed_s']} s; report {work / 'report.json'}")
     return report
@@ -439,6 +595,17 @@ def write_reports(rep: Path, report: dict) -> None:
              f"tt_025C_1v80, input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF; ours from R+C extracted netlists, "
              "the kit's from its own SPICE netlists; the same ngspice benches and FET models.", ""]
     lines += comparison_table(report["comparison"])
+    if report.get("seq_comparison"):
+        lines += ["", "## Flip-flops and latches", "",
+                  f"Same run, tt_025C_1v80, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF; the kit's "
+                  "cells from their SPICE netlists (scan pins SCD / SCE as SI / SE). Setup and hold: the first data "
+                  "pin, the worse of its two senses, by the search of `sequential.py` (10 % clock-to-Q push-out); "
+                  "energy per clock: supply energy of one clock cycle with Q toggling every cycle (mean of a rise "
+                  "and a fall cycle) and with Q held.", ""]
+        lines += seq_comparison_table(report["seq_comparison"])
+    if report.get("sequential"):
+        lines += ["", "### hvt against standard flavour (clock slew 0.05 ns, Q load 10 fF, every corner)", ""]
+        lines += hvt_table(report["sequential"])
     (rep / "comparison.md").write_text("\n".join(lines) + "\n")
 
 
@@ -455,7 +622,7 @@ def main(argv=None) -> int:
     try:
         if a.cell:
             rep = run_cells(a.build, a.jobs, a.cell, a.corner or None)
-            return 1 if any(not r["ok"] for r in rep["resim"]) else 0
+            return 1 if any(not r["ok"] for r in rep["resim"] + rep["seq_resim"]) else 0
         if a.corner:
             ap.error("--corner works only with --cell (the full run writes every corner)")
         report = run(a.build, a.jobs)
@@ -463,7 +630,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 1
     bad_sta = any(v["read_problems"] or v["check_problems"] or not v["arrival_ns"] for v in report["sta"].values())
-    bad_resim = [r for r in report["resim"] if not r["ok"]]
+    bad_resim = [r for r in report["resim"] + report["seq_resim"] if not r["ok"]]
     print((a.build / "reports" / "comparison.md").read_text())
     return 1 if bad_sta or bad_resim else 0
 
