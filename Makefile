@@ -77,7 +77,10 @@ pictures: signoff
 synth: $(STAMP)
 	$(PY) -m obpcell.flows.synth $(BUILD) --jobs $(JOBS)
 
-test: signoff cells char pictures block synth gcd
+# the build stages side by side once the cells are signed off (char keeps every core busy for most
+# of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest
+test:
+	$(MAKE) -j4 signoff cells char pictures block synth gcd
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

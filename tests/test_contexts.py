@@ -58,16 +58,16 @@ def test_a_shape_near_an_edge_makes_a_new_kind():
 
 
 def test_pairs_wider_than_the_room_between_taps_use_the_narrowest_cells_of_their_kinds():
-    # fa_1 and sedfxtp_1 beside themselves are wider than two tap columns leave (the
+    # fa_1 and edfxtp_1 beside themselves are wider than two tap columns leave (the
     # platform never places them so); every pair of edge kinds still meets, drawn narrow
     from obpcell.cells.contexts import TAP_PITCH_NM
-    names = ["obpcell__inv_1", "obpcell__fa_1", "obpcell__sedfxtp_1", "obpcell__fill_1", "obpcell__tap_2"]
+    names = ["obpcell__inv_1", "obpcell__fa_1", "obpcell__edfxtp_1", "obpcell__fill_1", "obpcell__tap_2"]
     rt, t = RuleTable(), RowTemplate()
     widths = {n: build_cell(rt, t, CELLS[n])[1] for n in names}
     ly = _layout(names)
     sig, wide = _pairs(ly, names)
     room = TAP_PITCH_NM - widths["obpcell__tap_2"]
-    assert ("obpcell__sedfxtp_1", "obpcell__sedfxtp_1") in wide
+    assert ("obpcell__edfxtp_1", "obpcell__edfxtp_1") in wide
     pairs = abutment_pairs(names, sig["right"], sig["left"], widths, room)
     assert all(widths[a] + widths[b] <= room for a, b in pairs)
     assert len(pairs) == len(set(pairs))

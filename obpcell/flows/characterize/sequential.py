@@ -44,8 +44,8 @@ bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, s
 consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
 levels, reference edge): copies side by side in one deck would make every copy take the small
 time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
-one copy take about a second). A range with no failing or no passing offset stops the run
-naming cell, corner, check and slews.
+one copy take about a second). A range with no passing offset stops the run naming cell, corner,
+check and slews; one with no failing offset keeps the range's lower end (a safe bound).
 """
 from __future__ import annotations
 
@@ -84,11 +84,11 @@ FULL_SWING = 0.1
 # inverter, n4) at ss with hvt pull-ups did not load a level set 0.5 ns before the edge.
 C_INIT = 0.1             # the pins take the check's preload levels (DATA_SLEW_NS edges)
 C_PRELOAD = 1.3          # the preload edge (a latch: GATE rises here and stays high until C_REF)
-C_PRELOAD_END = 1.9      # its clock falls (ff)
-C_SIDE = 2.3             # side pins and the constrained pin take their "before" levels
-C_WATCH = 2.7            # from here on a crossing of Q counts
+C_PRELOAD_END = 2.5      # its clock falls (ff)
+C_SIDE = 2.9             # side pins and the constrained pin take their "before" levels
+C_WATCH = 3.3            # from here on a crossing of Q counts
 C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
-C_HIGH = 0.6             # the clock's high time after the reference edge (ff)
+C_HIGH = 1.2             # the clock's high time after the reference edge (ff): at ss with hvt pull-ups and a 0.4 ns clock edge, 0.6 ns did not let the scan and enable flops capture
 CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, 5 fF) before the next cycle
 
 
@@ -547,10 +547,10 @@ class ClockArcProcedure:
 
 class SideArcProcedure:
     """S3: an arc from a non-clock pin, one slew, a copy per Q load: a latch's D->Q while
-    transparent (rises at 2 ns, falls at 6 ns), or the clear's RESET_B->Q (Q preloaded to 1 by a
-    clock edge, the clear asserted at 3 ns and released at 6 ns: Q falls only)."""
+    transparent (rises at T_ON, falls at T_OFF), or the clear's RESET_B->Q (Q preloaded to 1 by a
+    clock edge, the clear asserted at T_ON and released at T_OFF: Q falls only)."""
     name = "sidearc"
-    T_PRE, T_ON, T_OFF, T_END = 0.5, 3.0, 6.0, 9.0
+    T_PRE, T_ON, T_OFF, T_END = 0.5, 5.0, 8.0, 11.0     # at ss (hvt) Q into 0.1 pF is not at 80 % by 3 ns
 
     def __init__(self, sc: SeqCell, pin: str, kind: str, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
         self.sc, self.pin, self.kind, self.si = sc, pin, kind, slew_index
@@ -808,14 +808,15 @@ class ConstraintProcedure:
 def boundary(cell: str, corner: str, what: str, verdicts: list[tuple[float, bool]],
              bracket: tuple[float, float] | None) -> tuple[float, float]:
     """The new (failing, passing) bracket: the last failing offset and the first passing one
-    above it (a pass below a fail does not count: conservative). Round 1 must see both."""
+    above it (a pass below a fail does not count: conservative). Round 1 must see a pass; where
+    every offset passes (a hold or removal far below zero: the scan-enable flop's DE path at ss),
+    the range's lower end is kept, later rounds leave it alone, and the table errs safe."""
     fail, ok = bracket if bracket else (None, None)
     fails = [o for o, good in verdicts if not good]
     if fails:
         fail = max(fails)
-    elif bracket is None:
-        raise CharacterizationError(cell, corner, f"{what}: every offset from {verdicts[0][0]} ns passes; "
-                                                  f"widen SEARCH_RANGE_NS")
+    elif bracket is None:       # the window lies below the range: its lower end is a safe bound
+        return verdicts[0][0], verdicts[0][0]
     above = [o for o, good in verdicts if good and o > fail]
     if above:
         ok = min(above)

@@ -153,6 +153,12 @@ the test suite holds it under 2 s.
 | `obpcell__maj3_1` | nand2(A,B), oai21(A,B,C), nand2(t1,t2) |
 | `obpcell__ha_1` | COUT = A&B, SUM = A^B: nor2 -> aoi21 (SUM) -> nor2(SUM, n2) (COUT) |
 | `obpcell__fa_1` | COUT, SUM of A, B, CIN from seven stages: p = xor(A,B), g = nor2(p,n1), COUT = inv(aoi21(p,CIN,g)), SUM = xor(p,CIN) |
+| `obpcell__dfxtp_1` | positive-edge D flip-flop: the six-NAND edge-triggered core (n1/n2, n3/n4 steer, qs/qb store), Q an inverter off qb |
+| `obpcell__dfrtp_1` | the same with asynchronous `RESET_B` (active low) into n4, n2 and qb (NAND3s) |
+| `obpcell__dlxtp_1` | D latch, transparent while `GATE` is high: four NAND2 (gated SR) and the Q inverter |
+| `obpcell__sdfxtp_1`, `_2` | mux-D scan flop (D, SI, SE, CLK): inv(SE), aoi22 and an inverter onto the core's data NAND; `_2`: two-finger Q inverter |
+| `obpcell__edfxtp_1`, `_2` | enable flop (D, DE, CLK): the same mux takes D while DE is high, the stored qs while low |
+| (`sedfxtp_1`, `_2`) | scan-enable flop (D, DE, SI, SE, CLK): enable mux, then the scan mux, then the core; drawn and signed off (DRC, LVS) but **not in the library yet**: at ss with hvt pull-ups the extracted sedfxtp_2_hvt kept Q at 1 where the model loads 0 (`flops.DRIVES`) |
 | `obpcell__tiehi_1`, `obpcell__tielo_1` | tie cells: a diode-connected device holds the gate of the output device |
 | `obpcell__tap_2` | substrate tap on VGND and well tap on VPWR, two licons and two mcons each, no logic |
 | `obpcell__fill_1`, `obpcell__fill_2` | fillers |
@@ -621,6 +627,51 @@ gcd); obpcell on `lib/obpcell.v`, the kit on its models. Report `build/reports/g
 Platform additions: `LATCH_MAP_FILE` (`cells_latch.v`: both latch polarities on dlxtp_1),
 `CTS_BUF_LIST = obpcell__clkbuf_4`, post-route fill without decap; `obpcell/flows/gcd/platform.py`
 checks every cell and pin name in `config.mk` and the map against `CELLS`.
+
+## Flip-flops and latches (issue 9, in progress)
+
+**Cells** (`obpcell/cells/flops.py`, `Sequential` in `CellSpec`). Every storage node is driven by a
+static complementary gate at all times: no transmission gate, no floating or ratioed node, so the
+flops are made of the stages the logic set already signs off (a yield-first choice; it costs area).
+14 cells in the library (7 and their `_hvt` twins; the scan-enable flop is held back, see the table)
+pass the full row-cell sign-off in `make cells` (DRC x3 between
+taps and in arrays, LVS against `schematics/`, LEF, pin access >= 2 points, kit XOR, redundancy, PNG).
+Widths from the layout helper's `make cells` run: dfxtp_1 27 sites (2.53x the kit's area), dfrtp_1 33
+(2.47x), dlxtp_1 17 (2.13x), sdfxtp_1 37 (2.64x), sdfxtp_2 38 (2.59x), edfxtp_1 38 (2.38x), edfxtp_2 39,
+sedfxtp_1 50 (2.59x), sedfxtp_2 51 (2.55x). The internal net is `qs`, not `q`: SPICE does not tell `q`
+from `Q`. A flop beside itself is wider than two tap columns allow (28 um); the array context draws
+such a pair with the narrowest cells of the same edge kinds, which the platform can place. The met1
+track search (`route.py`) became a bit-set search with pruning: the 74 earlier cells draw the same
+shapes, and the 18 flops build in 27 s of CPU (sdfxtp_1 took 130 s, dfrtp_1 over 5 min before);
+`tests/test_build_time.py` holds every cell to 15 s.
+
+**Views and characterisation** (`obpcell/flows/characterize/sequential.py`). Verilog models with a
+`specify` block (delay paths, zero-limit `$setup`/`$hold`/`$recovery`/`$removal`/`$width`), an Icarus
+test of each model against its `Sequential`. A vector sequence per cell (load 0/1, hold, scan shift,
+enable off, reset asserted and released, latch transparent and opaque) runs in ngspice on the R+C
+netlist at tt, ss and ff and is compared sample by sample with Icarus running the same events on the
+Verilog view. Liberty `ff`/`latch` groups, CLK->Q tables (2 clock slews x 7 loads) with internal
+power, clock-pin energy, leakage per state (settled: 3 us deck), setup/hold of D and recovery/removal
+of RESET_B as 2 x 2 tables, SE/SI/DE one value each (at the slews where a static flop's constraint is
+largest). Criterion: the constrained pin moves at an offset from the reference edge (CLK rising, GATE
+falling); an offset passes when Q crosses 50 % once to the expected value with CLK->Q at most 1.10x
+that at the largest offset (10 % push-out), or, for a hold-type check, when Q never crosses; a
+bisection in 4 rounds of 3 offsets over -0.75..2.25 ns keeps the first passing offset (errs safe by
+< 23.4 ps); a window below the range keeps the range's lower end (safe). Planted faults: a halved
+setup table fails the re-simulation; sdfxtp_1 with D and SI swapped fails the function check; a cut
+storage loop (dfxtp_1 qb and n2, dlxtp_1 qs) fails LVS. Yosys `dfflibmap` maps `$_DFF_P_`,
+`$_DFF_PN0_`, `$_DFFE_PP_` and `$_DLATCH_P_` onto dfxtp_1, dfrtp_1, edfxtp_1 and dlxtp_1; it does not
+use the scan flops (a mux in `next_state` is not recognised). OpenROAD `clock_tree_synthesis` builds a
+clkbuf_4 tree on the Liberty (`tests/test_sequential.py`).
+
+Measured by the characterisation helper (tt, CLK slew 50 ps, 10 fF, same benches as the kit's cells):
+dfxtp_1 CLK->Q 386/363 ps (rise/fall) against the kit's 257/205, D setup 141 ps against 94, energy per
+clock 1.27x, leakage 6.8x (dfxtp_1_hvt 0.072 nW against the kit's 0.062); dlxtp_1 and sdfxtp_1 alike.
+**The CLK->Q target (1.2x the kit) is not met (1.5-1.8x)**: the static core has three gates from CLK
+to qb, all at the narrowest devices. `build/reports/comparison.md` holds the run's figures.
+
+Not done yet: the full-library sequential figures in this README, min_pulse_width, data-pin internal
+power, constraint tables for SE/SI/DE, an LVS of the routed gcd.
 
 ## Tools and versions
 
