@@ -73,11 +73,14 @@ class LibraryCheck:
 
 def check_library_tcl(lib: Path, verilog: Path, top: str, sdc: Path, activity: float) -> str:
     """Link a netlist, time it and evaluate its power: report_power reaches the power tables,
-    which read_liberty and report_checks never evaluate."""
+    which read_liberty and report_checks never evaluate. The first path reported ends at an output
+    port (its arrival is the one read back): the worst path overall can be an input port straight
+    into a flop's D, with arrival 0."""
     return (f"read_liberty {Path(lib).resolve()}\nread_verilog {Path(verilog).resolve()}\n"
             f"link_design {top}\nread_sdc {Path(sdc).resolve()}\n"
             f"set_power_activity -input -activity {activity} -duty 0.5\n"
-            "report_checks -path_delay max -fields {slew cap input_pins} -digits 4\n"
+            "report_checks -path_delay max -to [all_outputs] -fields {slew cap input_pins} -digits 4\n"
+            "report_checks -path_delay max -digits 4\n"
             "report_checks -path_delay min -digits 4\n"
             "report_power -digits 4\n"
             "report_power -format json > power.json\n"

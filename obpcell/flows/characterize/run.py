@@ -629,7 +629,7 @@ def main(argv=None) -> int:
     except CharacterizationError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    bad_sta = any(v["read_problems"] or v["check_problems"] or not v["arrival_ns"] for v in report["sta"].values())
+    bad_sta = any(v["read_problems"] or v["check_problems"] or v["arrival_ns"] is None for v in report["sta"].values())
     bad_resim = [r for r in report["resim"] + report["seq_resim"] if not r["ok"]]
     print((a.build / "reports" / "comparison.md").read_text())
     return 1 if bad_sta or bad_resim else 0
