@@ -664,11 +664,25 @@ storage loop (dfxtp_1 qb and n2, dlxtp_1 qs) fails LVS. Yosys `dfflibmap` maps `
 use the scan flops (a mux in `next_state` is not recognised). OpenROAD `clock_tree_synthesis` builds a
 clkbuf_4 tree on the Liberty (`tests/test_sequential.py`).
 
-Measured by the characterisation helper (tt, CLK slew 50 ps, 10 fF, same benches as the kit's cells):
-dfxtp_1 CLK->Q 386/363 ps (rise/fall) against the kit's 257/205, D setup 141 ps against 94, energy per
-clock 1.27x, leakage 6.8x (dfxtp_1_hvt 0.072 nW against the kit's 0.062); dlxtp_1 and sdfxtp_1 alike.
-**The CLK->Q target (1.2x the kit) is not met (1.5-1.8x)**: the static core has three gates from CLK
-to qb, all at the narrowest devices. `build/reports/comparison.md` holds the run's figures.
+Measured in this session's `make liberty` (2409 s for all 88 cells x 3 corners on 8 cores, the
+block running beside it; `build/reports/comparison.md`), tt, clock and data slew 50 ps, Q 10 fF, the
+kit's cells from their SPICE netlists through the same benches:
+
+| ours / kit | area | CLK->Q rise | CLK->Q fall | setup | hold (ps) | energy/clock, Q toggling | leakage |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 2.53x | 386 / 257 ps (1.50x) | 363 / 205 ps (1.77x) | 141 / 94 ps | 16 / -16 | 1.27x | 6.77x |
+| dfrtp_1 | 2.47x | 491 / 257 ps (1.91x) | 387 / 249 ps (1.56x) | 172 / 94 ps | 16 / -16 | 1.39x | 6.77x |
+| dlxtp_1 (GATE) | 2.12x | 378 / 275 ps (1.38x) | 261 / 201 ps (1.30x) | 281 / 141 ps | -125 / -16 | 1.31x | 9.15x |
+| sdfxtp_1 | 2.64x | 385 / 256 ps (1.50x) | 372 / 205 ps (1.82x) | 281 / 141 ps | -109 / -47 | 1.28x | 6.61x |
+| edfxtp_1 | 2.38x | 461 / 237 ps (1.95x) | 371 / 313 ps (1.19x) | 406 / 172 ps | -125 / -47 | 1.40x | 6.91x |
+
+The `_hvt` flops leak 0.14-0.20x the standard ones at tt (dfxtp_1_hvt 0.072 nW) and are 12-16 % slower
+CLK->Q. **The CLK->Q target (1.2x the kit) is not met (1.2-1.95x)**: the static core has three gates
+from CLK to qb, all at the narrowest devices. Bench timings found too short at ss with hvt pull-ups and
+0.4 ns clock edges, and lengthened: the preload clock pulse (0.6 -> 1.2 ns), the reference pulse
+(0.6 -> 1.2 ns) and the clear arc's start (3 -> 5 ns). The re-simulation (2 ps fixed steps) requires
+the setup boundary within 10 % (at least two search steps) of the table: a copy that far below fails,
+one that far above passes (at the table value itself dfrtp_1 at ff failed by a hair).
 
 Not done yet: the full-library sequential figures in this README, min_pulse_width, data-pin internal
 power, constraint tables for SE/SI/DE, an LVS of the routed gcd.
