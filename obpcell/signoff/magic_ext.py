@@ -55,7 +55,7 @@ def tcl_word(s: str) -> str:
 
 
 def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
-               ref_spice: dict[str, Path], relative: bool = False) -> str:
+               ref_spice: dict[str, Path]) -> str:
     """The Tcl for one session. Each cell is extracted in `outdir` (Magic writes .ext/.sim
     files into the current directory) into outdir/<cell>.spice."""
     lines = [
@@ -74,8 +74,7 @@ def ext_script(gds: Path, cells: list[str], outdir: Path, mode: str,
         ]
         if cell in ref_spice:
             # port order follows the reference subckt instead of label reading order
-            ref = Path(ref_spice[cell]) if relative else Path(ref_spice[cell]).resolve()
-            lines.append(f"    readspice {tcl_word(str(ref))}")
+            lines.append(f"    readspice {tcl_word(str(ref_spice[cell]))}")
         lines += ["    extract path .", "    extract all"]
         lines.append(_MODE_TCL[mode] % {"out": tcl_word(str(outdir / f"{cell}.spice"))})
         lines.append(f"    puts \"OBP_EXT_CELL_DONE\\t{cell}\"")
@@ -151,8 +150,8 @@ def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Pa
     """A staging folder whose path, file names and script do not depend on where the
     checkout lies. Why: with address randomisation off, Magic's heap layout still follows
     the length of every path and environment string it stores, and its extraction order
-    follows the heap (the same library extracted from /work/main and from a fresh clone
-    gave different R+C netlists). Keyed by the inputs' digest, locked against a twin run."""
+    follows the heap (the same library extracted from the working checkout and from a fresh
+    clone in another folder gave different R+C netlists). Keyed by the inputs' digest, locked against a twin run."""
     refs = {c: Path(r).read_bytes() for c, r in ref_spice.items()}
     h = hashlib.sha256(gds.read_bytes())
     for part in [mode, *cells, *(c.encode() + b"\0" + r for c, r in sorted(refs.items()))]:
@@ -170,8 +169,7 @@ def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Pa
             names = {c: f"ref{i}.spice" for i, c in enumerate(sorted(refs))}
             for c, name in names.items():
                 (out / name).write_bytes(refs[c])
-            script = ext_script(Path("in.gds"), cells, Path("."), mode, {c: Path(n) for c, n in names.items()},
-                                relative=True)
+            script = ext_script(Path("in.gds"), cells, Path("."), mode, {c: Path(n) for c, n in names.items()})
             (out / "ext.tcl").write_text(script)
             yield stage, script
         finally:

@@ -723,7 +723,7 @@ Substitutions: none so far. gdstk is not used yet, so it is not installed.
   which sorting does not undo); under `setarch <arch> -R` (util-linux) repeated runs are identical, so the
   extraction wrapper runs Magic that way and stops if `setarch` is missing.
 - Even with randomisation off, Magic's heap layout follows the length of the paths and environment
-  strings it stores: the library extracted from `/work/main` and from a fresh clone elsewhere gave
+  strings it stores: the library extracted from the working checkout and from a fresh clone in another folder gave
   different R+C netlists, and the regenerated Liberty differed from the committed one by up to 0.2 %
   (small-load transitions; a CI run failed on it). The wrapper now runs Magic in `/tmp/obpcell-magic-<digest>`
   with relative file names and a fixed environment; a test re-extracts from a longer folder with a
