@@ -11,7 +11,7 @@ import pytest
 from obpcell.cells.library import CELLS
 from obpcell.flows.block.flow import platform_config
 from obpcell.flows.gcd import sim
-from obpcell.flows.gcd.orfs import OrfsRun, stage_times
+from obpcell.flows.gcd.orfs import OrfsRun, run_orfs, stage_times
 from obpcell.flows.gcd.platform import check_config, check_map, check_platform, check_post_route_fill
 from obpcell.flows.gcd.run import ENGINES
 
@@ -85,6 +85,22 @@ def test_orfs_stage_table_and_cell_area_exclude_fill_and_taps():
     r = OrfsRun("x", "/nonexistent", instances_by_class={"fill_cell": 100.0, "tap_cell": 10.0,
                                                            "sequential_cell": 5.0, "inverter": 1.5})
     assert r.cell_area_um2 == 6.5
+
+
+def test_orfs_runs_as_a_make_of_its_own(tmp_path, monkeypatch):
+    """Under `make test` (-j4) the parent's job server and flags reach the flow's subprocesses;
+    ORFS given them ran its floorplan steps out of order and stopped at once (a CI run)."""
+    flow = tmp_path / "flow"
+    flow.mkdir()
+    (flow / "Makefile").write_text("all:\n\t@echo \"flags=[$$MAKEFLAGS] level=[$$MAKELEVEL]\" > $(WORK_HOME)/seen.txt\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/nonexistent")
+    monkeypatch.setenv("MAKELEVEL", "3")
+    work = tmp_path / "work"
+    run_orfs("x", tmp_path / "config.mk", work, {}, {}, cores=1, timeout_s=60)
+    seen = (work / "seen.txt").read_text()
+    assert "jobserver" not in seen and "-j4" not in seen, seen
+    assert "level=[1]" in seen, seen  # a top-level make's recipe, not level 4
 
 
 def test_bench_passes_the_rtl_and_fails_a_broken_copy(tmp_path):

@@ -88,6 +88,12 @@ def read_metrics(run: OrfsRun) -> None:
 _STAGE_ROW = re.compile(r"^(\d_\w+|Total)\s+(\d+)\s+(\d+)\b", re.M)
 
 
+# A parent make (`make test` runs its stages with -j4) exports its job server and flags; ORFS's
+# Makefile is not parallel-safe at the top (2_floorplan.sdc names 2_1_floorplan.sdc, which no rule
+# makes: it appears as a side effect of the serial floorplan step), so ORFS runs as a make of its own.
+_PARENT_MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")
+
+
 def stage_times(make_log: str) -> dict[str, float]:
     """The elapsed seconds per stage from the table ORFS prints at the end of a run."""
     return {m.group(1): float(m.group(2)) for m in _STAGE_ROW.finditer(make_log)}
@@ -103,7 +109,7 @@ def run_orfs(platform: str, design_config: Path, work_home: Path, make_vars: dic
         shutil.rmtree(work_home)
     work_home.mkdir(parents=True)
     run = OrfsRun(platform, str(work_home))
-    env = kit().env()
+    env = {k: v for k, v in kit().env().items() if k not in _PARENT_MAKE_VARS}
     env.update(env_extra)
     make = shutil.which("make")
     if make is None:
