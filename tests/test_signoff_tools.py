@@ -230,3 +230,32 @@ def test_rc_extraction_of_the_library_is_repeatable(cell_build, tmp_path, monkey
     again = extract(elsewhere / "copy.gds", names, elsewhere, "rc", refs)
     signed = {n: cell_build / "ext" / "rc" / f"{n}.spice" for n in names}
     assert [n for n in names if again[n].read_text() != signed[n].read_text()] == []
+
+
+def test_twin_extractions_share_one_staging_folder_in_turn(tmp_path):
+    """Two runs of the same extraction (parallel test workers) take the staging folder in
+    turn: the second, waiting on the lock, must still find its folder (it once found it
+    deleted by the first and failed)."""
+    import threading
+    import time
+    from obpcell.signoff.magic_ext import _fixed_stage
+    gds = tmp_path / "in.gds"
+    gds.write_bytes(b"not a real layout, only hashed " + str(tmp_path).encode())
+    errors, order = [], []
+
+    def run(tag):
+        try:
+            with _fixed_stage(gds, ["c"], "lvs", {}) as (stage, _):
+                order.append(tag)
+                assert (stage / "out" / "in.gds").is_file()
+                time.sleep(0.3)
+        except Exception as e:       # noqa: BLE001 - the failure is the test's verdict
+            errors.append(repr(e))
+    threads = [threading.Thread(target=run, args=(i,)) for i in range(2)]
+    for t in threads:
+        t.start()
+        time.sleep(0.05)
+    for t in threads:
+        t.join()
+    assert not errors, errors
+    assert sorted(order) == [0, 1]

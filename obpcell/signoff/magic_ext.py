@@ -172,8 +172,8 @@ def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Pa
             script = ext_script(Path("in.gds"), cells, Path("."), mode, {c: Path(n) for c, n in names.items()})
             (out / "ext.tcl").write_text(script)
             yield stage, script
-        finally:
-            shutil.rmtree(stage, ignore_errors=True)
+        finally:   # the folder and its lock stay: a twin run waiting on the lock goes on in it
+            shutil.rmtree(stage / "out", ignore_errors=True)
 
 
 def _fixed_env(k, stage: Path) -> dict[str, str]:
