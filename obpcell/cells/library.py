@@ -14,7 +14,7 @@ from obpcell.geometry import Geometry, bbox_of, fit_cuts
 from obpcell.pcells.fet import draw_fet, fet_params
 from obpcell.pcells.tap import li_over_cuts
 from obpcell.rules import GRID_NM, ENCLOSURE, ENCLOSURE_ONE_DIR, SIZE, SPACE, WIDTH, RuleTable
-from obpcell.template import RowTemplate, frame
+from obpcell.template import RowTemplate, frame, pclock_tracks
 from obpcell.cells.row import CellFitError, check_clearances, edge_clearance, li_edge_keepout, place_in_frame, rail_keepout
 from obpcell.cells.stage import DEVICE_IMPLANTS, StageGeom, StageSpec, draw_stage
 from obpcell.cells import logic, route
@@ -35,6 +35,8 @@ class Pin:
 POWER_PINS = (Pin("VGND", "INOUT", "GROUND"), Pin("VNB", "INOUT", "GROUND"),
               Pin("VPB", "INOUT", "POWER"), Pin("VPWR", "INOUT", "POWER"))
 RAIL_PINS = (Pin("VGND", "INOUT", "GROUND"), Pin("VPWR", "INOUT", "POWER"))
+# a CCAL cell's power clocks, on the template's met2 tracks (`template.pclock_tracks`)
+PCLOCK_PINS = (Pin("VPC", "INOUT", "POWER"), Pin("VPCB", "INOUT", "POWER"))
 
 
 @dataclass(frozen=True)
@@ -62,9 +64,16 @@ class CellSpec:
     decap_w_um: float = 0.0
     decap_l_um: float = 0.0
     sequential: Sequential | None = None    # a flip-flop or latch: its state IQ drives the outputs
+    family: str = "cmos"                    # "ccal": clocked adiabatic, on the power clocks VPC/VPCB
+
+    @property
+    def power_clocked(self) -> bool:
+        return self.family == "ccal"
 
     @property
     def pins(self) -> tuple[Pin, ...]:
+        if self.power_clocked:
+            return self.signal_pins + POWER_PINS[:3] + PCLOCK_PINS + POWER_PINS[3:]
         return self.signal_pins + (RAIL_PINS if self.kind == "tap" else POWER_PINS)
 
 
@@ -73,11 +82,12 @@ def stage_devices(s: StageSpec | LogicStageSpec, index: int) -> list[Device]:
     pmodel = "sky130_fd_pr__pfet_01v8_hvt" if s.hvt else "sky130_fd_pr__pfet_01v8"
     if isinstance(s, LogicStageSpec):
         devs = logic.stage_devices(s, index)
-        ren = _internal_names(s, index, {n for _, d, _, src, _ in devs for n in (d, src)})
-        for name, d, g, src, pol in devs:
+        extra = s.extra_devices(index)
+        ren = _internal_names(s, index, {n for _, d, _, src, *_ in devs + extra for n in (d, src)})
+        for name, d, g, src, pol, *w in devs + extra:
             out.append(Device(name, ren.get(d, d), g, ren.get(src, src), "VNB" if pol == "n" else "VPB",
                               "sky130_fd_pr__nfet_01v8" if pol == "n" else pmodel,
-                              s.wn_um if pol == "n" else s.wp_um, s.l_um))
+                              w[0] if w else s.wn_um if pol == "n" else s.wp_um, s.l_um))
         return out
     n_d = s.gate if s.tie == "hi" else s.out
     p_d = s.gate if s.tie == "lo" else s.out
@@ -146,7 +156,7 @@ def _internal_names(s: StageSpec | LogicStageSpec, i: int, nets) -> dict[str, st
     get its index appended, so that two stages never share one."""
     if i == 0 or not isinstance(s, LogicStageSpec):
         return {}
-    own = set(logic.inputs(s.pulldown)) | {s.out, "VGND", "VPWR", "VNB", "VPB"}
+    own = set(logic.inputs(s.pulldown)) | {s.out, "VGND", "VPWR", "VNB", "VPB", "VPC", "VPCB"}
     return {n: f"{n}_s{i}" for n in nets if n not in own}
 
 
@@ -246,7 +256,7 @@ def _trunks(spec: CellSpec, w: Wiring, placed: list[StageGeom], links: dict[int,
 def _draw(rt: RuleTable, t: RowTemplate, spec: CellSpec, s, i: int, w: Wiring,
           link_band: tuple[int, int] | None = None) -> StageGeom:
     if isinstance(s, LogicStageSpec):
-        return logic.draw_logic_stage(rt, t, spec.name, s, link_band=link_band, pins=w.pins[i], fed=w.fed[i])
+        return s.draw(rt, t, spec.name, link_band=link_band, pins=w.pins[i], fed=w.fed[i])
     outs = {p.name for p in spec.signal_pins if p.direction == "OUTPUT"}
     gate_pin = s.gate in w.pins[i]
     return draw_stage(rt, t, spec.name, s, gate_pin=gate_pin, out_pin=s.out in outs and (i == 0 or gate_pin))
@@ -462,6 +472,8 @@ BUILDERS = {"stages": build_stages, "fill": build_fill, "tap": build_tap, "decap
 
 def build_cell(rt: RuleTable, t: RowTemplate, spec: CellSpec) -> tuple[Geometry, int]:
     g, width = BUILDERS[spec.kind](rt, t, spec)
+    if spec.power_clocked:      # the met2 tracks across the whole width: abutted cells join them
+        g.merge(pclock_tracks(t, width))
     check_grid(spec.name, g)
     return g, width
 
@@ -617,7 +629,15 @@ def hvt_flavour(s: CellSpec) -> CellSpec:
 CELLS.update({h.name: h for h in (hvt_flavour(s) for s in list(CELLS.values()) if s.kind == "stages")})
 
 
+def signoff_cells() -> dict[str, CellSpec]:
+    """Every drawn cell: `CELLS` (the characterised library that synthesis, the routed block
+    and gcd use) and the CCAL family (`obpcell.cells.ccal`: signed off, no Liberty yet)."""
+    from obpcell.cells.ccal import CCAL_CELLS     # the family builds on this module
+    return {**CELLS, **CCAL_CELLS}
+
+
 def spec(name: str) -> CellSpec:
-    if name not in CELLS:
-        raise KeyError(f"unknown cell '{name}'; the library has: {', '.join(sorted(CELLS))}")
-    return CELLS[name]
+    cells = signoff_cells()
+    if name not in cells:
+        raise KeyError(f"unknown cell '{name}'; the library has: {', '.join(sorted(cells))}")
+    return cells[name]

@@ -36,7 +36,7 @@ from obpcell.geometry import Geometry
 from obpcell.pcells.chain import chain_params, draw_chain
 from obpcell.rules import ENCLOSURE, EXTENSION, SPACE, WIDTH, RuleTable
 from obpcell.template import RowTemplate
-from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout
+from obpcell.cells.row import CellFitError, edge_clearance, li_edge_keepout, rail_keepout
 from obpcell.cells.stage import (DEVICE_IMPLANTS, fit_and_strap, StageGeom, _check_tracks, _device_li, _gate_contact,
                                  _track_column)
 
@@ -55,10 +55,21 @@ class LogicStageSpec:
     hvt: bool = False
     fingers: int = 1                # parallel transistors per input and row, side by side
     order: tuple[str, ...] | None = None   # the gate order, left to right, where the designer knows better
+    rails: tuple[str, str] = ("VGND", "VPWR")   # the nets the pull-down and the pull-up end on: a net
+    # other than VGND/VPWR (a clocked gate's virtual supplies VN/VP) is joined by a met1 bar
+    # along the row's outer edge instead of a strap to the rail (`_virtual_rail_bar`)
 
     @property
     def gate(self) -> str:          # the first input: where a wire from a previous stage would land
         return inputs(self.pulldown)[0]
+
+    def draw(self, rt: RuleTable, t: RowTemplate, cell: str, **kw) -> StageGeom:
+        """The stage's geometry (`draw_logic_stage`); a clocked stage adds its header/footer."""
+        return draw_logic_stage(rt, t, cell, self, **kw)
+
+    def extra_devices(self, index: int) -> list[tuple[str, str, str, str, str, float]]:
+        """Transistors beside the two networks, (name, d, g, s, polarity, w_um): none here."""
+        return []
 
 
 def inputs(e: Expr) -> list[str]:
@@ -110,13 +121,14 @@ class Layout:
     n_nodes: tuple[str, ...]
     p_nodes: tuple[str, ...]
     out: str = "Y"
+    rails: tuple[str, ...] = RAILS
 
     def flags(self, row: str) -> tuple[str, ...]:
-        return contact_flags(self.n_nodes if row == "n" else self.p_nodes, self.out)
+        return contact_flags(self.n_nodes if row == "n" else self.p_nodes, self.out, self.rails)
 
     def bands(self, row: str) -> dict[str, tuple[int, int]]:
         """Internal nets visited more than once in the row: (first, last) node column."""
-        return outer_bands(self.n_nodes if row == "n" else self.p_nodes, self.out)
+        return outer_bands(self.n_nodes if row == "n" else self.p_nodes, self.out, self.rails)
 
     @property
     def inputs(self) -> list[str]:
@@ -127,10 +139,10 @@ class Layout:
         return tuple(k for k, g in enumerate(self.order) if g is None)
 
 
-def outer_bands(nodes: tuple[str, ...], out: str) -> dict[str, tuple[int, int]]:
+def outer_bands(nodes: tuple[str, ...], out: str, rails: tuple[str, ...] = RAILS) -> dict[str, tuple[int, int]]:
     cols: dict[str, list[int]] = {}
     for k, x in enumerate(nodes):
-        if x not in RAILS and x != out:
+        if x not in rails and x != out:
             cols.setdefault(x, []).append(k)
     # neighbouring columns of one net have a spacer between them: the diffusion joins them
     return {x: (c[0], c[-1]) for x, c in cols.items() if sum(k - 1 not in c for k in c) > 1}
@@ -166,7 +178,7 @@ def candidates(cell: str, s: LogicStageSpec, spacers: int = 0) -> list[tuple[tup
         raise CellFitError(cell, f"stage {s.pulldown}: the given gate order {', '.join(s.order)} is not an order "
                                  f"of its inputs {', '.join(ins)}")
     try:
-        return _candidates(s.pulldown, s.out, s.fingers, spacers, s.order)
+        return _candidates(s.pulldown, s.out, s.fingers, spacers, s.order, s.rails)
     except _NoOrder:
         if s.order is not None:
             raise CellFitError(cell, f"stage {s.pulldown}: the given gate order {', '.join(s.order)} has no Euler "
@@ -183,17 +195,18 @@ class _NoOrder(Exception):
 
 @functools.lru_cache(maxsize=None)
 def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int,
-                given: tuple[str, ...] | None = None) -> list[tuple[tuple, Layout, Plan]]:
+                given: tuple[str, ...] | None = None,
+                rails: tuple[str, str] = RAILS) -> list[tuple[tuple, Layout, Plan]]:
     """The topology alone decides the candidates (not the widths or the flavour); `given`
     keeps only the orders that take the gates in that order."""
-    n_edges = [e for e in network_edges(pulldown, out_net, "VGND", "nn") for _ in range(fingers)]
-    p_edges = [e for e in network_edges(dual(pulldown), out_net, "VPWR", "pn") for _ in range(fingers)]
+    n_edges = [e for e in network_edges(pulldown, out_net, rails[0], "nn") for _ in range(fingers)]
+    p_edges = [e for e in network_edges(dual(pulldown), out_net, rails[1], "pn") for _ in range(fingers)]
     out = []
     for order in gate_orders(inputs(pulldown), fingers, spacers):
         if given is not None and tuple(dict.fromkeys(g for g in order if g is not None)) != tuple(given):
             continue
         for n, p in itertools.product(paths_for(n_edges, order), paths_for(p_edges, order)):
-            lay = Layout(order, tuple(n), tuple(p), out_net)
+            lay = Layout(order, tuple(n), tuple(p), out_net, tuple(rails))
             if not (bands_fit(lay.bands("n")) and bands_fit(lay.bands("p"))):
                 continue
             n_bands = len(lay.bands("n")) + len(lay.bands("p"))
@@ -203,12 +216,12 @@ def _candidates(pulldown: Expr, out_net: str, fingers: int, spacers: int,
     return sorted(out, key=lambda c: c[0])
 
 
-def contact_flags(nodes: tuple[str, ...], out: str) -> tuple[str, ...]:
+def contact_flags(nodes: tuple[str, ...], out: str, rails: tuple[str, ...] = RAILS) -> tuple[str, ...]:
     """Rails on met1; the output, internal nodes joined by a band and chain ends on li1;
     a series node visited once stays bare."""
-    bands = outer_bands(nodes, out)
+    bands = outer_bands(nodes, out, rails)
     last = len(nodes) - 1
-    return tuple("met1" if x in RAILS else "li1" if x == out or x in bands or k in (0, last) else "none"
+    return tuple("met1" if x in rails else "li1" if x == out or x in bands or k in (0, last) else "none"
                  for k, x in enumerate(nodes))
 
 
@@ -431,17 +444,26 @@ def _draw(rt: RuleTable, t: RowTemplate, cell: str, s: LogicStageSpec, lay: Layo
     p_keep = li_keep + (band_track if lay.bands("p") else 0)
     dev_keep = max(edge_clearance(rt, "diff"), rt.get(ENCLOSURE, "nsdm", "diff"),
                    edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
-    yn = max([n_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep])
+    lo_m1, hi_m1 = rail_keepout(rt, t)
+    virtual = [r not in RAILS for r in s.rails]
+    # a virtual rail's met1 keeps a met1 spacing from the real rail (its bar runs along it)
+    yn = max([n_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep] +
+             [lo_m1 - b.bottom for b in n.net_boxes(s.rails[0], "met1") if virtual[0]])
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
     if s.hvt:
         dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
-    yp = min([t.height - p_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep])
+    yp = min([t.height - p_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep] +
+             [hi_m1 - b.top for b in pm.net_boxes(s.rails[1], "met1") if virtual[1]])
     g = Geometry()
     gates = {f"G{k}": name for k, name in enumerate(lay.order) if name is not None}
     g.merge(n, db.Trans(0, yn), rename={**gates, s.out: "_nd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     g.merge(pm, db.Trans(0, yp), rename={**gates, s.out: "_pd"}, labels=False, skip_layers=DEVICE_IMPLANTS)
     n_top, p_bot = yn + wn, yp - wp
     fit_and_strap(rt, t, cell, s, g, n_top, p_bot)
+    if virtual[0]:
+        virtual_rail_bar(rt, g, s.rails[0], lo_m1)
+    if virtual[1]:
+        virtual_rail_bar(rt, g, s.rails[1], hi_m1 - rt.get(WIDTH, "met1"))
     _outer_bands(g, lay.bands("n"), (li_keep, li_keep + li_w), t.site_w)
     _outer_bands(g, lay.bands("p"), (t.height - li_keep - li_w, t.height - li_keep), t.site_w)
 
@@ -520,3 +542,14 @@ def _outer_bands(g: Geometry, bands: dict[str, tuple[int, int]], band_y: tuple[i
         for b in strips:
             g.add("li1", db.Box(b.left, min(b.bottom, lo_y), b.right, max(b.top, hi_y)), net=net)
         g.add("li1", db.Box(min(b.left for b in strips), lo_y, max(b.right for b in strips), hi_y), net=net)
+
+
+def virtual_rail_bar(rt: RuleTable, g: Geometry, net: str, y0: int) -> db.Box:
+    """Join the met1 strips of a virtual rail's nodes by a met1 bar a met1 width tall from
+    y0, along the row's outer edge (a met1 spacing off the real rail): the strips run out to
+    it. Returns the bar (a cell extends it to the devices that feed the virtual rail)."""
+    w = rt.get(WIDTH, "met1")
+    strips = list(g.net_boxes(net, "met1"))
+    for b in strips:
+        g.add("met1", db.Box(b.left, min(b.bottom, y0), b.right, max(b.top, y0 + w)), net=net)
+    return g.add("met1", db.Box(min(b.left for b in strips), y0, max(b.right for b in strips), y0 + w), net=net)

@@ -39,7 +39,7 @@ from obpcell.checks import lefcheck
 
 from obpcell.views import abstract as views
 from obpcell.cells.contexts import TAP_PITCH_NM, abutment_pairs, array, edge_signature, interaction_nm, tapped, write_context
-from obpcell.cells.library import CELLS, build_cell, devices, spec
+from obpcell.cells.library import CELLS, build_cell, devices, signoff_cells, spec
 from obpcell.geometry import emit
 from obpcell.checks.redundancy import check_cell as redundancy_of
 from obpcell.views.render import render_png
@@ -111,21 +111,28 @@ def build_library(names: list[str], rt: RuleTable, t: RowTemplate, out_dir: Path
     return layout, gds, built
 
 
-def write_view_files(dest: Path, ordered: list, t: RowTemplate) -> list[Path]:
+def write_view_files(dest: Path, ordered: list, t: RowTemplate, stem: str = "obpcell") -> list[Path]:
     """LEF, Verilog and CDL of (spec, geometry, width) triples, in their order."""
     dest.mkdir(parents=True, exist_ok=True)
     specs = [s for s, _, _ in ordered]
-    files = {"obpcell.lef": views.lef_library(ordered, t), "obpcell.v": views.verilog_library(specs),
-             "obpcell.cdl": views.cdl_library(specs)}
+    files = {f"{stem}.lef": views.lef_library(ordered, t), f"{stem}.v": views.verilog_library(specs),
+             f"{stem}.cdl": views.cdl_library(specs)}
     for name, text in files.items():
         (dest / name).write_text(text)
     return [dest / n for n in files]
 
 
+CCAL_VIEWS = "obpcell_ccal"     # the CCAL family's LEF, Verilog and CDL, apart from the characterised library's
+
+
 def write_views(dest: Path, rt: RuleTable | None = None) -> list[Path]:
-    """The committed views (lib/), written from every cell's description."""
+    """The committed views (lib/), written from every cell's description: the library of
+    `CELLS` in obpcell.{lef,v,cdl}, the CCAL family (no Liberty yet, so no flow that reads
+    obpcell.lef meets it) in obpcell_ccal.{lef,v,cdl}."""
     rt, t = rt or RuleTable(), RowTemplate()
-    return write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in CELLS.values()], t)
+    out = write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in CELLS.values()], t)
+    ccal = [s for n, s in signoff_cells().items() if n not in CELLS]
+    return out + write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in ccal], t, CCAL_VIEWS)
 
 
 def _drc(engine: str, gds: Path, top: str, work: Path):
@@ -138,7 +145,7 @@ def dc_jobs(names: list[str]) -> list[tuple[str, str, str | None, str | None]]:
     """(cell, kind, output pin, rail) for every cell that has a DC check."""
     out = []
     for n in names:
-        s = CELLS[n]
+        s = spec(n)
         if s.lef_class == "CORE TIEHIGH":
             out.append((n, "tie", s.signal_pins[0].name, "VPWR"))
         elif s.lef_class == "CORE TIELOW":
@@ -292,7 +299,7 @@ def main(argv=None) -> int:
         for p in write_views(a.write_views):
             print(f"wrote {p}")
         return 0
-    names = a.cell or list(CELLS)
+    names = a.cell or list(signoff_cells())
     try:
         for n in names:
             spec(n)

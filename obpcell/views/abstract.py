@@ -57,6 +57,8 @@ def pin_shapes(spec: CellSpec, g: Geometry, width: int, t: RowTemplate) -> list[
             out.append(PinShapes(pin.name, "nwell", (db.Box(0, t.well_y, width, t.height),)))
         elif pin.name == "VNB":
             out.append(PinShapes(pin.name, "pwell", (db.Box(0, 0, width, t.well_y),)))
+        elif pin.name in ("VPC", "VPCB"):    # a CCAL cell's power clocks: the met2 track
+            out.append(PinShapes(pin.name, "met2", tuple(_rects(labelled_region(g, "met2", pin.name)))))
         else:
             out.append(PinShapes(pin.name, "li1", tuple(_rects(labelled_region(g, "li1", pin.name)))))
     return out
@@ -126,17 +128,19 @@ def lef_macro(spec: CellSpec, g: Geometry, width: int, t: RowTemplate) -> str:
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use == "SIGNAL":
             lines += antenna_lines(pin.direction, g, pin.name)
-        if pin.name in ("VPWR", "VGND"):
+        if pin.name in ("VPWR", "VGND", "VPC", "VPCB"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {ps.layer} ;"]
         lines += [f"        {_rect(b)}" for b in ps.rects]
         lines += ["    END", f"  END {pin.name}"]
     pin_li = db.Region([b for ps in pins if ps.layer == "li1" for b in ps.rects])
     rails = db.Region([b for ps in pins if ps.layer == "met1" for b in ps.rects])
-    # the router lands its own mcons on the li1 pins: it must see the cell's mcons too
-    obs = {"li1": g.region("li1") - pin_li, "mcon": g.region("mcon"), "met1": g.region("met1") - rails}
+    # the router lands its own mcons on the li1 pins: it must see the cell's mcons too (and a
+    # CCAL cell's vias under its met2 power-clock pins)
+    obs = {"li1": g.region("li1") - pin_li, "mcon": g.region("mcon"), "met1": g.region("met1") - rails,
+           "via": g.region("via")}
     lines.append("  OBS")
-    for lname in ("li1", "mcon", "met1"):
+    for lname in ("li1", "mcon", "met1", "via"):
         rects = _rects(obs[lname])
         if rects:
             lines.append(f"    LAYER {lname} ;")
