@@ -17,10 +17,12 @@ CUT_LAYERS = ("licon1", "mcon", "via", "via2")
 
 @dataclass(frozen=True)
 class Label:
-    """A pin: text on `<layer>.label` at the box centre plus a `<layer>.pin` rectangle (kit style)."""
+    """A pin: text on `<layer>.label` at the box centre plus a `<layer>.pin` rectangle (kit style);
+    with pin=False the text alone, which names an internal net without making it a port."""
     text: str
     layer: str
     box: db.Box
+    pin: bool = True
 
 
 @dataclass
@@ -50,9 +52,9 @@ class Geometry:
         per = self.cuts.setdefault(terminal, {})
         per[cut_layer] = per.get(cut_layer, 0) + len(boxes)
 
-    def label(self, text: str, layer_name: str, box: db.Box) -> None:
+    def label(self, text: str, layer_name: str, box: db.Box, pin: bool = True) -> None:
         layer(f"{layer_name}.pin")
-        self.labels.append(Label(text, layer_name, box))
+        self.labels.append(Label(text, layer_name, box, pin))
 
     def bbox(self, *layer_names: str) -> db.Box:
         out = db.Box()
@@ -70,7 +72,7 @@ class Geometry:
         g = Geometry()
         for name, boxes in self.shapes.items():
             g.shapes[name] = [b.transformed(t) for b in boxes]
-        g.labels = [Label(l.text, l.layer, l.box.transformed(t)) for l in self.labels]
+        g.labels = [Label(l.text, l.layer, l.box.transformed(t), l.pin) for l in self.labels]
         g.cuts = {k: dict(v) for k, v in self.cuts.items()}
         g.nets = {k: [(l, b.transformed(t)) for l, b in v] for k, v in self.nets.items()}
         return g
@@ -84,7 +86,7 @@ class Geometry:
             if name not in skip_layers:
                 self.shapes.setdefault(name, []).extend(boxes)
         if labels:
-            self.labels.extend(Label(ren.get(l.text, l.text), l.layer, l.box) for l in o.labels)
+            self.labels.extend(Label(ren.get(l.text, l.text), l.layer, l.box, l.pin) for l in o.labels)
         for term, per in o.cuts.items():
             mine = self.cuts.setdefault(ren.get(term, term), {})
             for k, v in per.items():
@@ -114,7 +116,8 @@ def emit(layout: db.Layout, name: str, geom: Geometry) -> db.Cell:
         else:
             cell.shapes(li).insert(db.Region(boxes).merged())
     for lab in geom.labels:
-        cell.shapes(layout.layer(*layer(f"{lab.layer}.pin"))).insert(lab.box)
+        if lab.pin:
+            cell.shapes(layout.layer(*layer(f"{lab.layer}.pin"))).insert(lab.box)
         c = lab.box.center()
         cell.shapes(layout.layer(*layer(f"{lab.layer}.label"))).insert(db.Text(lab.text, db.Trans(c.x, c.y)))
     return cell

@@ -51,9 +51,9 @@ def sweep_dir(pcell_signoff) -> Path:
 @pytest.fixture(scope="session")
 def cell_signoff() -> dict:
     from obpcell.flows import cell_signoff as check_cells
-    from obpcell.cells.library import CELLS
+    from obpcell.cells.library import signoff_cells
     return _fresh_report(BUILD / "reports" / "cells_summary.json",
-                         lambda: check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2))
+                         lambda: check_cells.run(BUILD, list(signoff_cells()), os.cpu_count() or 2))
 
 
 @pytest.fixture(scope="session")
@@ -64,11 +64,11 @@ def cell_build(cell_signoff) -> Path:
 @pytest.fixture(scope="session")
 def char_report() -> dict:
     from obpcell.flows import cell_signoff as check_cells
-    from obpcell.cells.library import CELLS
+    from obpcell.cells.library import signoff_cells
     from obpcell.flows.characterize import run as char
 
     def rebuild():   # characterisation reads what the row-cell sign-off extracted
-        check_cells.run(BUILD, list(CELLS), os.cpu_count() or 2)
+        check_cells.run(BUILD, list(signoff_cells()), os.cpu_count() or 2)
         char.run(BUILD, os.cpu_count() or 2)
     return _fresh_report(BUILD / "reports" / "characterization.json", rebuild)
 

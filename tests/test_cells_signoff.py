@@ -1,11 +1,12 @@
 """Acceptance of the row cells: the eight sign-off steps and the DC checks, every cell."""
 import pytest
 
-from obpcell.cells.library import CELLS
+from obpcell.cells.library import signoff_cells
 from obpcell.flows.cell_signoff import CONTEXTS, ENGINES
 from obpcell.flows.characterize.dc import TIE_TOLERANCE_V
 from obpcell.signoff.pin_access import MIN_ON_GRID, ORIENTS
 
+CELLS = signoff_cells()     # the CCAL family too: signed off like every cell
 NAMES = sorted(CELLS)
 
 

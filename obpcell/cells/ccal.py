@@ -89,7 +89,11 @@ def draw_ccal_stage(rt: RuleTable, t: RowTemplate, cell: str, s: CcalStageSpec, 
     w = rt.get(WIDTH, "met1")
     for net, (y0, y1) in ((s.rails[0], (lo_m1, lo_m1 + w)), (s.rails[1], (hi_m1 - w, hi_m1))):
         bars = [b for b in g.net_boxes(net, "met1") if b.bottom == y0 and b.top == y1]
+        own = next(b for b in bars if b.left >= lb.left and b.right <= lb.right)   # the logic stage's bar
         g.add("met1", db.Box(min(b.left for b in bars), y0, max(b.right for b in bars), y1), net=net)
+        # the net's name on the logic stage's side (a text, no port): a cut between the block
+        # and the networks leaves the named part on the networks
+        g.label(net, "met1", own, pin=False)
     return StageGeom(g, sg.gate_li, sg.pin_li, sg.out_li, sg.drain_x)
 
 
@@ -106,13 +110,15 @@ def clock_block(rt: RuleTable, t: RowTemplate, cell: str, s: CcalStageSpec) -> G
     lo_m1, hi_m1 = rail_keepout(rt, t)
     n = draw_chain(rt, chain_params(rt, "nfet_01v8", s.w_footer_um, s.l_um, pitch / 1000, (vn, "VPCB"),
                                     ("met1", "li1")))
-    p = draw_chain(rt, chain_params(rt, "pfet_01v8", s.w_header_um, s.l_um, pitch / 1000, ("VPC", vp),
-                                    ("li1", "met1")))
+    p = draw_chain(rt, chain_params(rt, "pfet_01v8_hvt" if s.hvt else "pfet_01v8", s.w_header_um, s.l_um,
+                                    pitch / 1000, ("VPC", vp), ("li1", "met1")))
     pm = p.transformed(db.Trans(db.Trans.M0, 0, 0))
     dev_keep = max(edge_clearance(rt, "diff"), rt.get(ENCLOSURE, "nsdm", "diff"),
                    edge_clearance(rt, "poly") + rt.get(EXTENSION, "poly", "diff"))
     yn = max([li_keep - b.bottom for b in n.shapes["li1"]] + [dev_keep] +
              [lo_m1 - b.bottom for b in n.net_boxes(vn, "met1")])
+    if s.hvt:   # hvtp keeps half its spacing from the row edge, as the logic stage's
+        dev_keep = max(dev_keep, edge_clearance(rt, "hvtp") + rt.get(ENCLOSURE, "hvtp", "gate"))
     yp = min([t.height - li_keep - b.top for b in pm.shapes["li1"]] + [t.height - dev_keep] +
              [hi_m1 - b.top for b in pm.net_boxes(vp, "met1")])
     g = Geometry()
@@ -212,13 +218,17 @@ CCAL_CELLS: dict[str, CellSpec] = {s.name: s for s in (
     # xor2 = aoi21(A, B, nor2(A, B)); xnor2 = oai21(A, B, nand2(A, B)): the inner stage has its
     # own header and footer, so no supply node is shared between the two levels. A and B change
     # in the hold half while n1 (gate capacitance only) and the second stage's floating VP/VN and
-    # series nodes share charge with the held output: every device at 0.42 um keeps those nodes
-    # small (at 0.65/1.0 um the held '0' of xor2 rose to 0.767 V at tt, 125 kHz: 133 mV margin;
-    # tests/cases/ccal_hold_check.py)
+    # series nodes share charge with the held output, and n1's held levels (0.6 / 1.1 V) leave the
+    # second stage's n1 devices weakly on: every device at 0.42 um keeps those nodes small (at
+    # 0.65/1.0 um the held '0' of xor2 rose to 0.767 V at tt, 125 kHz), and the second stage's
+    # pfets, header included, are hvt (with svt the held '1' of xnor2 fell to 1.048 V at tt, 50 kHz,
+    # header leakage into VPC; tests/cases/ccal_hold_check.py)
     _ccal("xor2_1", "AB", "(A&!B)|(!A&B)",
           (C(("p", "A", "B"), *W_XOR, out="n1", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]),
-           C(("p", ("s", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]))),
+           C(("p", ("s", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0],
+             hvt=True))),
     _ccal("xnor2_1", "AB", "(A&B)|(!A&!B)",
           (C(("s", "A", "B"), *W_XOR, out="n1", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]),
-           C(("s", ("p", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]))),
+           C(("s", ("p", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0],
+             hvt=True))),
 )}

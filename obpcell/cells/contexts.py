@@ -21,7 +21,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from obpcell.rules import SPACE, RuleTable
+from obpcell.rules import SPACE, RuleTable, layer
 from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
@@ -57,8 +57,10 @@ def edge_signature(layout: db.Layout, cell: str, side: str, band_nm: int) -> tup
     """Every layer's shapes within band_nm of the cell's left or right edge, in the band's own
     coordinates: equal signatures meet a neighbour the same way."""
     c = layout.cell(cell)
-    w = c.bbox().width()
-    x0 = 0 if side == "left" else w - band_nm
+    # the cell's frame, not its bbox: the n-well overhangs both edges, so bbox().width() would
+    # put the right band past the cell (every right edge then looked alike: one kind)
+    frame = c.bbox(layout.layer(*layer("areaid.standardc")))
+    x0 = frame.left if side == "left" else frame.right - band_nm
     clip = db.Region(db.Box(x0, c.bbox().bottom, x0 + band_nm, c.bbox().top))
     out = []
     for li in layout.layer_indexes():

@@ -629,6 +629,13 @@ def hvt_flavour(s: CellSpec) -> CellSpec:
 CELLS.update({h.name: h for h in (hvt_flavour(s) for s in list(CELLS.values()) if s.kind == "stages")})
 
 
+def liberty_cells(cells: dict[str, CellSpec] | None = None) -> dict[str, CellSpec]:
+    """The cells that characterisation, synthesis, the routed block and gcd take: every one but
+    the power-clocked (CCAL) family, which has no Liberty yet. Those flows call this, so a
+    CCAL cell that reaches their cell lists is dropped there, not only left out of `CELLS`."""
+    return {n: s for n, s in (cells or CELLS).items() if not s.power_clocked}
+
+
 def signoff_cells() -> dict[str, CellSpec]:
     """Every drawn cell: `CELLS` (the characterised library that synthesis, the routed block
     and gcd use) and the CCAL family (`obpcell.cells.ccal`: signed off, no Liberty yet)."""

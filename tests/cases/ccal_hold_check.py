@@ -62,7 +62,10 @@ def evaluate(expr: str, env: dict[str, int]) -> int:
     return int(bool(eval(py, {}, dict(env))))
 
 
-def deck(name: str, fet_lib: Path, corner: str, freq: float) -> tuple[str, list[tuple[int, ...]], list[str]]:
+def deck(name: str, fet_lib: Path, corner: str, freq: float,
+         cut: str | None = None) -> tuple[str, list[tuple[int, ...]], list[str]]:
+    """The bench; `cut` (a planted fault): that net of the first stage is opened between the
+    header/footer and the networks (VP: the header's drain no longer reaches the pull-up)."""
     s = CCAL_CELLS[name]
     ins = [p.name for p in s.signal_pins if p.direction == "INPUT"]
     out = next(p.name for p in s.signal_pins if p.direction == "OUTPUT")
@@ -80,7 +83,10 @@ def deck(name: str, fet_lib: Path, corner: str, freq: float) -> tuple[str, list[
                 pts += [(t, vecs[k - 1][i]), (t + 1e-9, vecs[k][i])]
         lines.append(f"V{pin} {pin} 0 PWL(" + " ".join(f"{t:.12g} {v * VDD:g}" for t, v in pts) + ")")
     for d in devices(s):
-        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w_um:g} l={d.l_um:g}")
+        dn, sn = d.d, d.s
+        if cut is not None and d.name in ("MH0", "MF0"):
+            dn, sn = (f"{x}_cut" if x == cut else x for x in (dn, sn))
+        lines.append(f"X{d.name} {dn} {d.g} {sn} {d.b} {d.model} w={d.w_um:g} l={d.l_um:g}")
     t_end = len(vecs) * T
     lines += [".option reltol=1e-5 abstol=1e-15 chgtol=1e-18", f".tran {T / 4000:.6g} {t_end:.6g} 0 {T / 4000:.6g}",
               ".control", "run", f"wrdata out.txt v({out})", ".endc", ".end"]
@@ -88,11 +94,11 @@ def deck(name: str, fet_lib: Path, corner: str, freq: float) -> tuple[str, list[
     return "\n".join(lines) + "\n", vecs, expected
 
 
-def check(name: str, work: Path, fet_lib: Path, corner: str, freq: float) -> dict:
-    d = work / f"{name}_{corner}_{int(freq)}"
+def check(name: str, work: Path, fet_lib: Path, corner: str, freq: float, cut: str | None = None) -> dict:
+    d = work / f"{name}_{corner}_{int(freq)}{'_cut' + cut if cut else ''}"   # one ngspice session per folder
     d.mkdir(parents=True, exist_ok=True)
     (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    text, vecs, expected = deck(name, fet_lib, corner, freq)
+    text, vecs, expected = deck(name, fet_lib, corner, freq, cut)
     (d / "deck.sp").write_text(text)
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=900)
     (d / "ngspice.log").write_text(p.stdout + p.stderr)

@@ -29,7 +29,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from obpcell.cells.library import CELLS, CellSpec
+from obpcell.cells.library import CELLS, CellSpec, liberty_cells
 
 TOP = "obpcell_block"
 CLOCK_PORT = "clk"
@@ -59,12 +59,12 @@ class Netlist:
 
 def logic_cells(cells: dict[str, CellSpec] | None = None) -> list[CellSpec]:
     """Cells with a logic function, in library order."""
-    return [s for s in (cells or CELLS).values() if s.function]
+    return [s for s in liberty_cells(cells).values() if s.function]
 
 
 def sequential_cells(cells: dict[str, CellSpec] | None = None) -> list[CellSpec]:
     """Flip-flops and latches, in library order."""
-    return [s for s in (cells or CELLS).values() if s.sequential is not None]
+    return [s for s in liberty_cells(cells).values() if s.sequential is not None]
 
 
 def _clear_pins(s: CellSpec) -> list[str]:

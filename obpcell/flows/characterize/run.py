@@ -30,7 +30,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from obpcell.cells.library import CELLS, HVT_SUFFIX, CellSpec
+from obpcell.cells.library import CELLS, HVT_SUFFIX, CellSpec, liberty_cells
 from obpcell.flows.characterize.boolean import vectors
 from obpcell.flows.characterize.dc import subckt_ports
 from obpcell.checks.kitxor import kit_paths, kit_widths
@@ -449,7 +449,7 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     t0 = time.perf_counter()
     corners = corners or list(CORNERS)
     work = build / "char"
-    names = list(CELLS)
+    names = list(liberty_cells())
     log(f"stage 1: R+C netlists of {len(names)} cells from the row-cell sign-off, FET model library")
     nets, widths = signed_off_cells(build, names)
     fet_lib = write_fet_lib(work / "fetlib")
@@ -554,7 +554,7 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     sim folders, lib/ and report.json), never in build/char/lib/ or build/reports/, so a
     partial Liberty cannot reach `make liberty` or the tests. OpenSTA (a netlist of every cell)
     and the kit comparison are left to the full run."""
-    unknown = [c for c in cells if c not in CELLS]
+    unknown = [c for c in cells if c not in liberty_cells()]
     if unknown:
         raise CharacterizationError(unknown[0], "-", f"not a library cell (known: {', '.join(CELLS)})")
     t0 = time.perf_counter()
