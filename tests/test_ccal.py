@@ -100,8 +100,9 @@ def test_power_clock_pins_are_met2_tracks_across_the_cell(regenerated, ccal_gds)
         width = geoms[n][1] / 1000
         for name, track in (("VPC", t.vpc_track), ("VPCB", t.vpcb_track)):
             (p,) = [p for p in pins if p.macro == n and p.pin == name]
-            y = t.track_y(track) / 1000
-            assert p.layer == "met2" and p.rect_um == (0.0, y - 0.24, width, y + 0.24), p
+            y = t.track_y(track)
+            assert p.layer == "met2" and tuple(round(v * 1000) for v in p.rect_um) == \
+                (0, y - t.pclock_w // 2, round(width * 1000), y + t.pclock_w // 2), p
         block = re.search(rf"MACRO {n}\n(.*?)END {n}\n", text, re.S).group(1)
         for name in ("VPC", "VPCB"):
             pin = re.search(rf"PIN {name}\n(.*?)END {name}\n", block, re.S).group(1)
@@ -208,3 +209,32 @@ def test_inverter_holds_its_level_and_a_cut_vp_is_caught(hold, tmp_path):
     assert ok["voh_hold_min"] >= 0.9 + HOLD_MARGIN_V and ok["vol_hold_max"] <= 0.9 - HOLD_MARGIN_V
     cut = hold.check("obpcell__ccal_inv_1", tmp_path, lib, "tt", 125e3, cut="VP")
     assert not cut["ok"] and any("'1' falls" in f for f in cut["fails"]), cut
+
+
+def test_openroad_ties_the_power_clocks_to_special_nets(regenerated, tmp_path):
+    """Two abutted CCAL inverters placed by OpenROAD: `global_connect` ties their VPC/VPCB pins to
+    special POWER nets (what pdngen and the router then treat as supply wiring)."""
+    import subprocess
+    from obpcell.signoff.tools import executable, kit
+    (tmp_path / "top.v").write_text(
+        "module top (a, y);\n  input a; output y; wire n;\n"
+        "  obpcell__ccal_inv_1 u1 (.A(a), .Y(n));\n  obpcell__ccal_inv_1 u2 (.A(n), .Y(y));\nendmodule\n")
+    w = build_cell(RuleTable(), RowTemplate(), CCAL_CELLS["obpcell__ccal_inv_1"])[1] / 1000
+    (tmp_path / "run.tcl").write_text("\n".join([
+        f"read_lef {openroad_lef.tech_lef()}", f"read_lef {regenerated / (CCAL_VIEWS + '.lef')}",
+        "read_verilog top.v", "link_design top",
+        "initialize_floorplan -site obpcell_site -die_area {0 0 30 12} -core_area {2.3 4.08 27.6 8.16}",
+        "place_inst -name u1 -origin {4.6 4.08} -orient R0 -status FIRM",
+        f"place_inst -name u2 -origin {{{4.6 + w:.3f} 4.08}} -orient R0 -status FIRM",
+        "add_global_connection -net VPC -pin_pattern {^VPC$} -power",
+        "add_global_connection -net VPCB -pin_pattern {^VPCB$} -power",
+        "global_connect",
+        "foreach n {VPC VPCB} {",
+        "  set net [[ord::get_db_block] findNet $n]",
+        '  puts "NET $n [$net isSpecial] [$net getSigType] [llength [$net getITerms]]"',
+        "}", ""]))
+    p = subprocess.run([executable("openroad"), "-no_splash", "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
+                       capture_output=True, text=True, env=kit().env(), timeout=300)
+    nets = re.findall(r"^NET (\S+) (\S+) (\S+) (\S+)$", p.stdout, re.M)
+    assert nets == [("VPC", "1", "POWER", "2"), ("VPCB", "1", "POWER", "2")], p.stdout + p.stderr
+    assert not re.search(r"ERROR", p.stdout + p.stderr)
