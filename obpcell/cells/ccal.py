@@ -178,11 +178,10 @@ def _pad(rt: RuleTable, g: Geometry, net: str, x: int, y: int, strap: db.Box, sr
     g.add_cuts(net, "licon1", cuts)
     g.add("npc", arr.enlarged(npc_en, npc_en))
     li_pad = g.add("li1", db.Box(arr.left, arr.bottom - li_e1, arr.right, arr.top + li_e1), net=net)
-    # the via stack, centred on the track in y, its side flush with the pad's li1 away from the devices
+    # the via stack centred on the pad in x and on the track in y
     vs = draw_via_stack(rt, via_stack_params(rt, "li1", "met2", cuts_x=2, cuts_y=1, net=net))
     fp = vs.bbox("li1")
-    outward = -1 if x < src_li.left else 1
-    vx = (li_pad.right - fp.right) if outward < 0 else (li_pad.left - fp.left)
+    vx = grid_floor(x - fp.width() // 2) - fp.left
     vy = grid_floor(y - fp.height() // 2) - fp.bottom
     stack = vs.transformed(db.Trans(vx, vy))
     g.merge(stack, labels=False)
