@@ -21,7 +21,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from obpcell.rules import SPACE, RuleTable, layer
+from obpcell.rules import LAYERS, SPACE, RuleTable, layer
 from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
@@ -53,22 +53,53 @@ def interaction_nm(rt: RuleTable) -> int:
                if r.kind == SPACE and not r.layer.startswith("nwell"))
 
 
-def edge_signature(layout: db.Layout, cell: str, side: str, band_nm: int) -> tuple:
-    """Every layer's shapes within band_nm of the cell's left or right edge, in the band's own
+_BASE = {"ndiff": "diff", "pdiff": "diff", "ptap": "tap", "ntap": "tap", "gate": "poly"}
+
+
+def layer_bands_nm(rt: RuleTable) -> dict[str, int]:
+    """How far from an edge each drawn layer's shapes can meet a neighbour's: the largest spacing
+    rule, with the margin, that names the layer on either side (licon1@poly counts for licon1,
+    ndiff for diff, gate for poly; tap as diff, psdm as nsdm). nwell, which the frame draws alike in every cell, and the
+    pin, label and boundary layers, which no deck checks, are left out."""
+    out: dict[str, int] = {}
+    for r in rt.all_rules():
+        if r.kind != SPACE:
+            continue
+        names = [_BASE.get(n.split("@")[0], n.split("@")[0]) for n in (r.layer, r.other) if n]
+        if "nwell" in names:
+            continue
+        for n in names:
+            out[n] = max(out.get(n, 0), rt.get(r.kind, r.layer, r.other))
+    # tap is diffusion to the deck's spacing rules, and psdm is spaced as nsdm
+    out["tap"] = max(out.get("tap", 0), out.get("diff", 0))
+    out["psdm"] = max(out.get("psdm", 0), out.get("nsdm", 0))
+    return out
+
+
+def edge_signature(layout: db.Layout, cell: str, side: str, band_nm: int | dict[str, int]) -> tuple:
+    """Every layer's shapes within band_nm of the cell's left or right edge (one distance for
+    every layer, or one per layer name as `layer_bands_nm` gives), in the band's own
     coordinates: equal signatures meet a neighbour the same way."""
+    if isinstance(band_nm, dict):
+        return tuple(s for name, b in sorted(band_nm.items()) if name in LAYERS
+                     for s in _edge_shapes(layout, cell, side, b, layout.find_layer(*layer(name))))
+    return tuple(s for li in layout.layer_indexes() for s in _edge_shapes(layout, cell, side, band_nm, li))
+
+
+def _edge_shapes(layout: db.Layout, cell: str, side: str, band_nm: int, li: int | None) -> list[tuple]:
     c = layout.cell(cell)
     # the cell's frame, not its bbox: the n-well overhangs both edges, so bbox().width() would
     # put the right band past the cell (every right edge then looked alike: one kind)
     frame = c.bbox(layout.layer(*layer("areaid.standardc")))
     x0 = frame.left if side == "left" else frame.right - band_nm
     clip = db.Region(db.Box(x0, c.bbox().bottom, x0 + band_nm, c.bbox().top))
-    out = []
-    for li in layout.layer_indexes():
-        r = (db.Region(c.begin_shapes_rec(li)) & clip).merged().moved(-x0, 0)
-        if not r.is_empty():
-            info = layout.get_info(li)
-            out.append((info.layer, info.datatype, tuple(sorted(str(p) for p in r.each()))))
-    return tuple(out)
+    if li is None:
+        return []
+    r = (db.Region(c.begin_shapes_rec(li)) & clip).merged().moved(-x0, 0)
+    if r.is_empty():
+        return []
+    info = layout.get_info(li)
+    return [(info.layer, info.datatype, tuple(sorted(str(p) for p in r.each())))]
 
 
 def abutment_pairs(cells: list[str], sig_right: dict[str, tuple] | None = None,

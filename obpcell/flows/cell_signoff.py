@@ -38,7 +38,7 @@ from obpcell.checks import kitxor
 from obpcell.checks import lefcheck
 
 from obpcell.views import abstract as views
-from obpcell.cells.contexts import TAP_PITCH_NM, abutment_pairs, array, edge_signature, interaction_nm, tapped, write_context
+from obpcell.cells.contexts import TAP_PITCH_NM, abutment_pairs, array, edge_signature, layer_bands_nm, tapped, write_context
 from obpcell.cells.library import CELLS, build_cell, devices, signoff_cells, spec
 from obpcell.geometry import emit
 from obpcell.checks.redundancy import check_cell as redundancy_of
@@ -169,11 +169,12 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
 
     ctx_dir = work / "ctx"
     ctx_dir.mkdir(exist_ok=True)
-    band = interaction_nm(rt)
-    sigs = {side: {n: edge_signature(layout, n, side, band) for n in names} for side in ("left", "right")}
+    bands = layer_bands_nm(rt)
+    sigs = {side: {n: edge_signature(layout, n, side, bands) for n in names} for side in ("left", "right")}
     pairs = abutment_pairs(names, sigs["right"], sigs["left"], widths, TAP_PITCH_NM - widths[TAP])
     log(f"  array: {len(pairs)} abutting pairs ({len(set(sigs['right'].values()))} right-edge and "
-        f"{len(set(sigs['left'].values()))} left-edge kinds within {band} nm, and each cell beside itself)")
+        f"{len(set(sigs['left'].values()))} left-edge kinds, each layer within its largest spacing rule "
+        f"({min(bands.values())}..{max(bands.values())} nm), and each cell beside itself)")
     placements = {"tapped": tapped(names, widths, TAP, t), "array": array(names, widths, TAP, t, pairs)}
     for ctx, pl in placements.items():
         write_context(ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", layout, pl)
