@@ -78,3 +78,26 @@ def test_pairs_wider_than_the_room_between_taps_use_the_narrowest_cells_of_their
         assert (narrow > room) or any((sig["right"][x], sig["left"][y]) == kind for x, y in pairs)
     # planted: a room narrower than any two cells leaves no pair at all
     assert abutment_pairs(names, sig["right"], sig["left"], widths, min(widths.values())) == []
+
+
+def test_right_edge_kinds_see_the_cell_and_per_layer_bands():
+    # the right band is measured from the cell frame, not from the bbox that the n-well overhang
+    # widens: a li1 square 0.1 um inside fill_1's right edge makes a right kind of its own (with
+    # the old bbox band every right edge looked alike); with per-layer bands too, and a li1
+    # square further in than li1's own band (but within the global one) changes nothing there
+    from obpcell.cells.contexts import layer_bands_nm
+    names = ["obpcell__fill_1", "obpcell__fill_2"]
+    w1 = RowTemplate().site_w
+    bands = layer_bands_nm(RuleTable())
+    assert bands["li1"] < interaction_nm(RuleTable()) and bands["diff"] == bands["tap"]
+    base = _layout(names)
+    planted = _layout(names, {"obpcell__fill_1": ("li1", db.Box(w1 - 270, 1500, w1 - 100, 1670))})
+    for band in (interaction_nm(RuleTable()), bands):
+        assert edge_signature(base, "obpcell__fill_1", "right", band) == \
+            edge_signature(base, "obpcell__fill_2", "right", band)
+        assert edge_signature(planted, "obpcell__fill_1", "right", band) != \
+            edge_signature(planted, "obpcell__fill_2", "right", band)
+    deeper = _layout(names, {"obpcell__fill_2": ("li1", db.Box(2 * w1 - 470, 1500, 2 * w1 - 300, 1670))})
+    assert edge_signature(deeper, "obpcell__fill_2", "right", bands) == edge_signature(base, "obpcell__fill_2", "right", bands)
+    assert edge_signature(deeper, "obpcell__fill_2", "right", interaction_nm(RuleTable())) != \
+        edge_signature(base, "obpcell__fill_2", "right", interaction_nm(RuleTable()))
