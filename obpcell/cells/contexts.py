@@ -25,6 +25,7 @@ from obpcell.rules import LAYERS, SPACE, RuleTable, layer
 from obpcell.template import RowTemplate
 
 GROUP_GAP_NM = 5000
+PAIRS_PER_BAND = 32      # pairs per three-row band of the array
 TAP_PITCH_NM = 28000     # flow/platform/obpcell/tapcell.tcl: tap columns at most 28 um apart
 
 
@@ -133,21 +134,25 @@ def abutment_pairs(cells: list[str], sig_right: dict[str, tuple] | None = None,
 
 
 def array(cells: list[str], widths: dict[str, int], tap: str, t: RowTemplate,
-          pairs: list[tuple[str, str]] | None = None) -> list[Placement]:
+          pairs: list[tuple[str, str]] | None = None, per_band: int = PAIRS_PER_BAND) -> list[Placement]:
+    """Bands of three rows, `per_band` pairs each, stacked GROUP_GAP_NM apart: the FEOL deck's run
+    time grows faster than the row length (426 pairs in one band: over 12 minutes)."""
     pairs = pairs if pairs is not None else abutment_pairs(cells)
     out = []
-    for row in range(3):
-        flipped = row % 2 == 1
-        y = row * t.height
-        x = 0
-        seq = [tap]
-        for a, b in pairs:
-            seq += [a, b, tap]
-        for name in seq:
-            w = widths[name]
-            trans = db.Trans(db.Trans.M0, x, y + t.height) if flipped else db.Trans(x, y)
-            out.append(Placement(name, db.Box(x, y, x + w, y + t.height), trans))
-            x += w
+    for k in range(0, max(len(pairs), 1), per_band):
+        y0 = (k // per_band) * (3 * t.height + GROUP_GAP_NM)
+        for row in range(3):
+            flipped = row % 2 == 1
+            y = y0 + row * t.height
+            x = 0
+            seq = [tap]
+            for a, b in pairs[k:k + per_band]:
+                seq += [a, b, tap]
+            for name in seq:
+                w = widths[name]
+                trans = db.Trans(db.Trans.M0, x, y + t.height) if flipped else db.Trans(x, y)
+                out.append(Placement(name, db.Box(x, y, x + w, y + t.height), trans))
+                x += w
     return out
 
 
