@@ -296,15 +296,23 @@ the table is `build/reports/cells_summary.md` of a fresh-clone `CI=true bash .ci
 | obpcell__xor2_2_hvt | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A 3/3, B 3/3, X 4/4 |
 | obpcell__mux2_2_hvt | 13 | 24.40 | 14 | 0/0/0 | 0/0/0 | match | ok | 0 | distinct from 21 kit cells | A0 2/2, A1 2/2, S 3/3, X 4/4 |
 
-- Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has three rows (upright,
-  flipped about VPWR, upright sharing VGND), each a run of `tap X Y` pairs: every cell beside itself, and
-  every kind of right edge beside every kind of left edge. Two cells whose shapes on every layer within
-  390 nm of an edge (the largest spacing rule with the margin, nsd.2/hvtp.2, but nwell, which the frame
-  draws alike in every cell) are the same meet any neighbour the same way there, so the first of a kind
-  stands for it (`obpcell/cells/contexts.py`). With 74 cells: 1 right-edge and 19 left-edge kinds, 92
-  pairs, where every ordered pair would be 5476 (with 72 cells the full array's DRC had not finished after 9 minutes when it was stopped;
-  the reduced one 7 s). A test plants a li1 square 0.1 um inside fill_1's left edge: it becomes a kind of
-  its own and meets every right edge; the same square 0.5 um in changes nothing.
+- Contexts: `tapped` places each cell between two `obpcell__tap_2`; `array` has bands of three rows (upright,
+  flipped about VPWR, upright sharing VGND), each row a run of `tap X Y` pairs, 32 pairs per band: every
+  cell beside itself, and every kind of right edge beside every kind of left edge. Two cells whose shapes
+  on every layer within that layer's own largest spacing rule of an edge (with the margin: li1 180 nm,
+  met1 150, poly 220, diff/tap/npc 280, nsdm/psdm/hvtp 390; nwell, which the frame draws alike in every
+  cell, and the pin and label layers, which no deck checks, left out) are the same meet any neighbour the
+  same way there, so the first of a kind stands for it (`obpcell/cells/contexts.py`). Both bands are
+  measured from the cell frame (`areaid.standardc`): until the CCAL work the right band was measured from
+  the cell's bbox, which the n-well overhang widens, so it lay past the cell and every right edge looked
+  alike (one right-edge kind: no cell's right edge but inv_1's met another cell's left edge). With the 94
+  cells of `make cells` (CMOS and CCAL): 17 right-edge and 21 left-edge kinds, 426 pairs, where every
+  ordered pair would be 8836. In one band of three rows the FEOL lydrc deck had not finished the 426 pairs
+  after 12 minutes; in bands of 32 pairs the whole sign-off of the 94 cells took 287 s with `--jobs 4`
+  (94/94 pass). Tests plant a li1 square 0.1 um inside
+  fill_1's left edge and inside its right edge: each becomes a kind of its own (the right one did not with
+  the bbox band) and meets every edge of the other side; a square further in than its layer's band
+  changes nothing.
 - LVS: netgen does not compare a cell with no devices; for tap and fill cells the verdict is netgen's
   "Cell pin lists are equivalent" with no element in either netlist (a short between two pins merges
   them into one port and fails).
@@ -436,7 +444,16 @@ none.
 `build/reports/cells_summary.md`; the array context places each CCAL cell beside itself and every
 right-edge kind beside every left-edge kind, CMOS cells included):
 
-SIGNOFF_TABLE
+| cell | sites | area um2 | transistors | DRC tapped/Magic | DRC tapped/KL mr | DRC tapped/KL lydrc | DRC array/Magic | DRC array/KL mr | DRC array/KL lydrc | LVS | LEF | single cuts | kit XOR | access points per pin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| obpcell__ccal_inv_1 | 9 | 16.89 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 35 kit cells | A 3/3, Y 8/8 |
+| obpcell__ccal_buf_1 | 17 | 31.91 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 17 kit cells | A 2/2, Y 9/9 |
+| obpcell__ccal_nand2_1 | 10 | 18.77 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 20 kit cells | A 3/3, B 3/3, Y 8/8 |
+| obpcell__ccal_nor2_1 | 10 | 18.77 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 20 kit cells | A 3/3, B 3/3, Y 8/8 |
+| obpcell__ccal_xor2_1 | 21 | 39.41 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, B 3/3, Y 6/6 |
+| obpcell__ccal_xnor2_1 | 21 | 39.41 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, B 3/3, Y 6/6 |
+
+That run signed off all 94 cells (CMOS and CCAL) in 287 s with 4 workers, 94/94 passing; the array held 426 pairs (17 right-edge and 21 left-edge kinds), so every CCAL edge stands beside every CMOS edge kind.
 
 Tests (`tests/test_ccal.py`; the sign-off rows are checked by `tests/test_cells_signoff.py` with every
 cell): the family is in the sign-off and in no Liberty flow (the block netlist and the characterisation
