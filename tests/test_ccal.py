@@ -238,3 +238,11 @@ def test_openroad_ties_the_power_clocks_to_special_nets(regenerated, tmp_path):
     nets = re.findall(r"^NET (\S+) (\S+) (\S+) (\S+)$", p.stdout, re.M)
     assert nets == [("VPC", "1", "POWER", "2"), ("VPCB", "1", "POWER", "2")], p.stdout + p.stderr
     assert not re.search(r"ERROR", p.stdout + p.stderr)
+
+
+def test_swapping_vpc_and_vpcb_fails_lvs(ccal_gds, tmp_path):
+    # the power-clock pin labels swapped: the header then sits on VPCB and the footer on VPC
+    from obpcell.checks.faults import swap_pin_labels
+    cell = "obpcell__ccal_inv_1"
+    f = swap_pin_labels(ccal_gds[0], cell, "VPC", "VPCB", tmp_path / "swap.gds")
+    assert not _lvs(f.gds, cell, tmp_path)

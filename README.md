@@ -462,7 +462,8 @@ none); the committed `obpcell_ccal` views equal the regenerated ones; VPC/VPCB a
 cell, `USE POWER`, and met2 holds nothing else; OpenROAD reads the CCAL LEF with no warning; schematic
 ports and device counts, no device on `VPWR`/`VGND`. Planted faults: every licon of M2's source node
 deleted (inv, nand2) fails LVS; the VP bar cut between the header and the pull-up (inv, nand2, xor2)
-fails LVS; the undamaged cells pass; a header 2.5 um wide, a block side "up" and a 2.0 um logic nfet
+fails LVS; the VPC and VPCB pin labels swapped (inv) fail LVS; the undamaged cells pass; OpenROAD ties
+the VPC/VPCB pins of two placed CCAL inverters to special POWER nets with `global_connect`; a header 2.5 um wide, a block side "up" and a 2.0 um logic nfet
 each stop with a `CellFitError` naming the cell; the inverter's hold check passes and, with VP cut in
 the schematic, fails ('1' falls).
 
