@@ -246,3 +246,16 @@ def test_swapping_vpc_and_vpcb_fails_lvs(ccal_gds, tmp_path):
     cell = "obpcell__ccal_inv_1"
     f = swap_pin_labels(ccal_gds[0], cell, "VPC", "VPCB", tmp_path / "swap.gds")
     assert not _lvs(f.gds, cell, tmp_path)
+
+
+def test_every_gate_holds_at_tt_and_ss_at_50_khz(hold, tmp_path):
+    # the slowest clock of the three is the worst for the held levels (leakage through the hold half)
+    from concurrent.futures import ThreadPoolExecutor
+    from obpcell.flows.characterize.models import write_fet_lib
+    lib = write_fet_lib(tmp_path / "models")
+    jobs = [(n, c) for n in NAMES for c in ("tt", "ss")]
+    with ThreadPoolExecutor(3) as pool:
+        res = list(pool.map(lambda j: hold.check(j[0], tmp_path, lib, j[1], 50e3), jobs))
+    assert [r for r in res if not r["ok"]] == []
+    assert min(r["voh_hold_min"] for r in res) >= 0.9 + HOLD_MARGIN_V
+    assert max(r["vol_hold_max"] for r in res) <= 0.9 - HOLD_MARGIN_V
