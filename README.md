@@ -411,8 +411,9 @@ generator, energies); it uses the schematic netlists and ideal clocks.
 
 **Layout.** Each stage is a logic stage of `obpcell/cells/logic.py` (the planner, the diffusion-chain
 PCell, pins and links as in every cell) generalised by one parameter, `LogicStageSpec.rails`: the nets the
-two networks end on. For CMOS they are `VGND`/`VPWR` (straps to the rails, unchanged: every CMOS cell's
-GDS, LEF, Verilog and CDL are byte-identical to before); for CCAL `VN`/`VP`, whose nodes get licons,
+two networks end on. For CMOS they are `VGND`/`VPWR` (straps to the rails, unchanged: the XOR of every
+layer and the labels of the 88 CMOS cells against the previous commit are empty, and `make views` rewrites
+`lib/obpcell.{lef,v,cdl}` byte for byte); for CCAL `VN`/`VP`, whose nodes get licons,
 mcons and a met1 strip like a rail node and are joined by a met1 bar along the row's outer edge, a met1
 spacing off the real rail (`logic.virtual_rail_bar`). Beside the stage (`CcalStageSpec.side`: the first
 stage's on its left, the last one's on its right, so that nets between stages never cross one) stands
@@ -429,9 +430,9 @@ so abutted CCAL cells join them; met2 carries nothing else. Signal pins follow t
 **Views.** `make views` writes the family's LEF, Verilog and CDL to `lib/obpcell_ccal.{lef,v,cdl}`, apart
 from `lib/obpcell.{lef,v,cdl}` (the characterised library, which every P&R flow reads, stays as it was).
 VPC and VPCB are `USE POWER`, `SHAPE ABUTMENT` on met2, like the rails on met1: OpenROAD reads both LEFs
-after the kit's technology LEF with no warning, and a POWER pin can be tied to a special net by
-`add_global_connection`/`global_connect` and strapped by pdngen; the met2 tracks of abutted cells form
-continuous special wires. The vias under the pins are in the OBS. There is no Liberty yet (item 5).
+after the kit's technology LEF with no warning, and `add_global_connection`/`global_connect` tie the
+pins to special POWER nets (tested with two placed CCAL inverters); the met2 tracks of abutted cells
+form continuous wires (pdngen straps to them are not tried yet). The vias under the pins are in the OBS. There is no Liberty yet (item 5).
 
 **Registration.** `library.signoff_cells()` = `CELLS` + `ccal.CCAL_CELLS`: the cell sign-off (`make
 cells`, also `CELL=obpcell__ccal_inv_1`), its tests and the pictures take every one; `CELLS` stays the
