@@ -107,8 +107,18 @@ def build_library(names: list[str], rt: RuleTable, t: RowTemplate, out_dir: Path
     tmp = out_dir / ".tmp-obpcell.gds"
     layout.write(str(tmp))
     tmp.replace(gds)
-    write_view_files(out_dir / "views", [built[n] for n in names], t)
+    for stem, group in view_groups(names).items():
+        write_view_files(out_dir / "views", [built[n] for n in group], t, stem)
     return layout, gds, built
+
+
+def view_groups(names: list[str]) -> dict[str, list[str]]:
+    """Which view files hold which cells: the CCAL family apart, as in lib/, so that a flow that
+    reads build/cells/views/obpcell.lef with the Liberty (the characterisation's CTS check) meets
+    no cell the Liberty lacks."""
+    ccal = [n for n in names if spec(n).power_clocked]
+    out = {"obpcell": [n for n in names if n not in ccal], CCAL_VIEWS: ccal}
+    return {k: v for k, v in out.items() if v}
 
 
 def write_view_files(dest: Path, ordered: list, t: RowTemplate, stem: str = "obpcell") -> list[Path]:
@@ -186,8 +196,9 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
         if not r.is_file():
             raise SystemExit(f"{n}: no hand-written schematic at {r}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pa_f = pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / "obpcell.lef", names,
-                           work / "pin_access", max(1, jobs // 2))
+        pa_f = [pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / f"{stem}.lef", group,
+                            work / "pin_access" / stem, max(1, jobs // 2))
+                for stem, group in view_groups(names).items()]
         drc_f = {(ctx, e): pool.submit(_drc, e, ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", work / "drc" / ctx)
                  for ctx in CONTEXTS for e in ENGINES}
         ext_f = {mode: pool.submit(extract, gds, names, work / "ext", mode, refs) for mode in ("lvs", "rc")}
@@ -213,13 +224,14 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
             results[n].lvs = r.verdict if r.ok else f"FAIL: {r.verdict}"
         for (n, corner), f in dc_f.items():
             results[n].dc.append(dict(asdict(f.result()), ok=f.result().ok))
-        apply_pin_access(results, pa_f.result())
+        apply_pin_access(results, [p for f in pa_f for p in f.result()])
     log(f"  lvs: {sum(r.lvs == 'match' for r in results.values())}/{len(names)} match; "
         f"dc: {sum(len(r.dc) for r in results.values())} runs; pin access: "
         f"{sum(not r.pin_access_problems for r in results.values())}/{len(names)} cells reachable")
 
     log("stages 5-8: LEF check, kit XOR, redundancy, pictures")
-    lef_problems = lefcheck.check((work / "views" / "obpcell.lef").read_text(), layout)
+    lef_problems = [p for stem in view_groups(names) for p in
+                    lefcheck.check((work / "views" / f"{stem}.lef").read_text(), layout)]
     for n in names:
         results[n].lef = [p for p in lef_problems if p.startswith(n + "/") or p.startswith(n + ":")]
     for v in kitxor.compare(layout, {n: widths[n] for n in names}):

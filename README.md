@@ -429,6 +429,9 @@ so abutted CCAL cells join them; met2 carries nothing else. Signal pins follow t
 
 **Views.** `make views` writes the family's LEF, Verilog and CDL to `lib/obpcell_ccal.{lef,v,cdl}`, apart
 from `lib/obpcell.{lef,v,cdl}` (the characterised library, which every P&R flow reads, stays as it was).
+The sign-off's own views are split the same way (`build/cells/views/obpcell_ccal.*`; pin access and the
+LEF check read both), so the characterisation's OpenROAD CTS check, which reads `build/cells/views/obpcell.lef`
+with the Liberty, meets no cell the Liberty lacks.
 VPC and VPCB are `USE POWER`, `SHAPE ABUTMENT` on met2, like the rails on met1: OpenROAD reads both LEFs
 after the kit's technology LEF with no warning, and `add_global_connection`/`global_connect` tie the
 pins to special POWER nets (tested with two placed CCAL inverters); the met2 tracks of abutted cells
