@@ -308,7 +308,7 @@ the table is `build/reports/cells_summary.md` of a fresh-clone `CI=true bash .ci
   alike (one right-edge kind: no cell's right edge but inv_1's met another cell's left edge). With the 94
   cells of `make cells` (CMOS and CCAL): 17 right-edge and 21 left-edge kinds, 426 pairs, where every
   ordered pair would be 8836. In one band of three rows the FEOL lydrc deck had not finished the 426 pairs
-  after 12 minutes; in bands of 32 pairs the whole sign-off of the 94 cells took 287 s with `--jobs 4`
+  after 12 minutes; in bands of 32 pairs the whole sign-off of the 94 cells took 287-379 s with `--jobs 4`
   (94/94 pass). Tests plant a li1 square 0.1 um inside
   fill_1's left edge and inside its right edge: each becomes a kind of its own (the right one did not with
   the bbox band) and meets every edge of the other side; a square further in than its layer's band
@@ -457,7 +457,7 @@ right-edge kind beside every left-edge kind, CMOS cells included):
 | obpcell__ccal_xor2_1 | 21 | 39.41 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, B 3/3, Y 6/6 |
 | obpcell__ccal_xnor2_1 | 21 | 39.41 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | match | ok | 0 | distinct from 15 kit cells | A 4/4, B 3/3, Y 6/6 |
 
-That run signed off all 94 cells (CMOS and CCAL) in 287 s with 4 workers, 94/94 passing; the array held 426 pairs (17 right-edge and 21 left-edge kinds), so every CCAL edge stands beside every CMOS edge kind.
+That run signed off all 94 cells (CMOS and CCAL) in 287 s and 379 s (two runs, 4 workers, the machine shared with other jobs), 94/94 passing; the array held 426 pairs (17 right-edge and 21 left-edge kinds), so every CCAL edge stands beside every CMOS edge kind.
 
 Tests (`tests/test_ccal.py`; the sign-off rows are checked by `tests/test_cells_signoff.py` with every
 cell): the family is in the sign-off and in no Liberty flow (the block netlist and the characterisation
