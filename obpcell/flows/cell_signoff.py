@@ -38,8 +38,8 @@ from obpcell.checks import kitxor
 from obpcell.checks import lefcheck
 
 from obpcell.views import abstract as views
-from obpcell.cells.contexts import TAP_PITCH_NM, abutment_pairs, array, edge_signature, interaction_nm, tapped, write_context
-from obpcell.cells.library import CELLS, build_cell, devices, spec
+from obpcell.cells.contexts import TAP_PITCH_NM, abutment_pairs, array, edge_signature, layer_bands_nm, tapped, write_context
+from obpcell.cells.library import CELLS, build_cell, devices, signoff_cells, spec
 from obpcell.geometry import emit
 from obpcell.checks.redundancy import check_cell as redundancy_of
 from obpcell.views.render import render_png
@@ -107,25 +107,42 @@ def build_library(names: list[str], rt: RuleTable, t: RowTemplate, out_dir: Path
     tmp = out_dir / ".tmp-obpcell.gds"
     layout.write(str(tmp))
     tmp.replace(gds)
-    write_view_files(out_dir / "views", [built[n] for n in names], t)
+    for stem, group in view_groups(names).items():
+        write_view_files(out_dir / "views", [built[n] for n in group], t, stem)
     return layout, gds, built
 
 
-def write_view_files(dest: Path, ordered: list, t: RowTemplate) -> list[Path]:
+def view_groups(names: list[str]) -> dict[str, list[str]]:
+    """Which view files hold which cells: the CCAL family apart, as in lib/, so that a flow that
+    reads build/cells/views/obpcell.lef with the Liberty (the characterisation's CTS check) meets
+    no cell the Liberty lacks."""
+    ccal = [n for n in names if spec(n).power_clocked]
+    out = {"obpcell": [n for n in names if n not in ccal], CCAL_VIEWS: ccal}
+    return {k: v for k, v in out.items() if v}
+
+
+def write_view_files(dest: Path, ordered: list, t: RowTemplate, stem: str = "obpcell") -> list[Path]:
     """LEF, Verilog and CDL of (spec, geometry, width) triples, in their order."""
     dest.mkdir(parents=True, exist_ok=True)
     specs = [s for s, _, _ in ordered]
-    files = {"obpcell.lef": views.lef_library(ordered, t), "obpcell.v": views.verilog_library(specs),
-             "obpcell.cdl": views.cdl_library(specs)}
+    files = {f"{stem}.lef": views.lef_library(ordered, t), f"{stem}.v": views.verilog_library(specs),
+             f"{stem}.cdl": views.cdl_library(specs)}
     for name, text in files.items():
         (dest / name).write_text(text)
     return [dest / n for n in files]
 
 
+CCAL_VIEWS = "obpcell_ccal"     # the CCAL family's LEF, Verilog and CDL, apart from the characterised library's
+
+
 def write_views(dest: Path, rt: RuleTable | None = None) -> list[Path]:
-    """The committed views (lib/), written from every cell's description."""
+    """The committed views (lib/), written from every cell's description: the library of
+    `CELLS` in obpcell.{lef,v,cdl}, the CCAL family (no Liberty yet, so no flow that reads
+    obpcell.lef meets it) in obpcell_ccal.{lef,v,cdl}."""
     rt, t = rt or RuleTable(), RowTemplate()
-    return write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in CELLS.values()], t)
+    out = write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in CELLS.values()], t)
+    ccal = [s for n, s in signoff_cells().items() if n not in CELLS]
+    return out + write_view_files(dest, [(s, *build_cell(rt, t, s)) for s in ccal], t, CCAL_VIEWS)
 
 
 def _drc(engine: str, gds: Path, top: str, work: Path):
@@ -138,7 +155,7 @@ def dc_jobs(names: list[str]) -> list[tuple[str, str, str | None, str | None]]:
     """(cell, kind, output pin, rail) for every cell that has a DC check."""
     out = []
     for n in names:
-        s = CELLS[n]
+        s = spec(n)
         if s.lef_class == "CORE TIEHIGH":
             out.append((n, "tie", s.signal_pins[0].name, "VPWR"))
         elif s.lef_class == "CORE TIELOW":
@@ -162,11 +179,12 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
 
     ctx_dir = work / "ctx"
     ctx_dir.mkdir(exist_ok=True)
-    band = interaction_nm(rt)
-    sigs = {side: {n: edge_signature(layout, n, side, band) for n in names} for side in ("left", "right")}
+    bands = layer_bands_nm(rt)
+    sigs = {side: {n: edge_signature(layout, n, side, bands) for n in names} for side in ("left", "right")}
     pairs = abutment_pairs(names, sigs["right"], sigs["left"], widths, TAP_PITCH_NM - widths[TAP])
     log(f"  array: {len(pairs)} abutting pairs ({len(set(sigs['right'].values()))} right-edge and "
-        f"{len(set(sigs['left'].values()))} left-edge kinds within {band} nm, and each cell beside itself)")
+        f"{len(set(sigs['left'].values()))} left-edge kinds, each layer within its largest spacing rule "
+        f"({min(bands.values())}..{max(bands.values())} nm), and each cell beside itself)")
     placements = {"tapped": tapped(names, widths, TAP, t), "array": array(names, widths, TAP, t, pairs)}
     for ctx, pl in placements.items():
         write_context(ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", layout, pl)
@@ -178,8 +196,9 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
         if not r.is_file():
             raise SystemExit(f"{n}: no hand-written schematic at {r}")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pa_f = pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / "obpcell.lef", names,
-                           work / "pin_access", max(1, jobs // 2))
+        pa_f = [pool.submit(pin_access.run_pin_access, kit().tech_lef, work / "views" / f"{stem}.lef", group,
+                            work / "pin_access" / stem, max(1, jobs // 2))
+                for stem, group in view_groups(names).items()]
         drc_f = {(ctx, e): pool.submit(_drc, e, ctx_dir / f"{ctx}.gds", f"ctx_{ctx}", work / "drc" / ctx)
                  for ctx in CONTEXTS for e in ENGINES}
         ext_f = {mode: pool.submit(extract, gds, names, work / "ext", mode, refs) for mode in ("lvs", "rc")}
@@ -205,13 +224,14 @@ def run(build: Path, names: list[str], jobs: int) -> list[CellResult]:
             results[n].lvs = r.verdict if r.ok else f"FAIL: {r.verdict}"
         for (n, corner), f in dc_f.items():
             results[n].dc.append(dict(asdict(f.result()), ok=f.result().ok))
-        apply_pin_access(results, pa_f.result())
+        apply_pin_access(results, [p for f in pa_f for p in f.result()])
     log(f"  lvs: {sum(r.lvs == 'match' for r in results.values())}/{len(names)} match; "
         f"dc: {sum(len(r.dc) for r in results.values())} runs; pin access: "
         f"{sum(not r.pin_access_problems for r in results.values())}/{len(names)} cells reachable")
 
     log("stages 5-8: LEF check, kit XOR, redundancy, pictures")
-    lef_problems = lefcheck.check((work / "views" / "obpcell.lef").read_text(), layout)
+    lef_problems = [p for stem in view_groups(names) for p in
+                    lefcheck.check((work / "views" / f"{stem}.lef").read_text(), layout)]
     for n in names:
         results[n].lef = [p for p in lef_problems if p.startswith(n + "/") or p.startswith(n + ":")]
     for v in kitxor.compare(layout, {n: widths[n] for n in names}):
@@ -292,7 +312,7 @@ def main(argv=None) -> int:
         for p in write_views(a.write_views):
             print(f"wrote {p}")
         return 0
-    names = a.cell or list(CELLS)
+    names = a.cell or list(signoff_cells())
     try:
         for n in names:
             spec(n)
