@@ -44,13 +44,13 @@ DEFAULT_C_E_F = 200e-15      # the reference's optimum tank capacitor (Sec. V)
 # for the lowest DC energy per period of the unloaded generator at tt and ss.
 DEFAULT_WN_UM = 0.42
 DEFAULT_WP_UM = 0.84
-DEFAULT_L_UM = 0.15
-DEFAULT_PULSE_FRAC = 0.05    # each switch is on for this fraction of the period
+DEFAULT_L_UM = 0.5
+DEFAULT_PULSE_FRAC = 0.08   # each switch is on for this fraction of the period
 EDGE_NS = 1.0                # time-base rise/fall time
 R_TB_OHM = 100.0             # series resistance of each time-base source (ngspice robustness)
 STEPS_PER_PERIOD = 1000      # max step T/1000: per-period energies within 0.01 fJ of T/4000
 RING_PERIODS = 4             # free-ringing run: periods measured
-LOCK_PERIODS = 30            # driven run length
+LOCK_PERIODS = 24            # driven run length
 SETTLE_MIN_PERIODS = 3
 SPICE_OPTIONS = ".option klu method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 vntol=1e-6"
 
@@ -78,7 +78,9 @@ TOLERANCE = LockTolerance()
 class PcgDesign:
     """One generator: target frequency, tank, load it is calibrated for, switch sizing and
     time base, corner; `l_h` is the calibrated inductor, `l_eq4_h` the Eq. 4 value from
-    C_E + load alone, `f_nat_eq4_hz` the natural frequency measured with the latter."""
+    C_E + load alone, `f_nat_eq4_hz` the natural frequency measured with the latter,
+    `l_ring_h` the inductor that makes the free-ringing frequency f (`f_nat_hz` measured with
+    it), and `l_h` that one trimmed so that VPC peaks at the centre of its clamp (T/4)."""
     f_hz: float
     corner: str
     c_e_f: float
@@ -92,6 +94,7 @@ class PcgDesign:
     l_eq4_h: float = 0.0
     f_nat_eq4_hz: float = 0.0
     f_nat_hz: float = 0.0
+    l_ring_h: float = 0.0
     settle_periods: int = SETTLE_MIN_PERIODS
 
     @property
@@ -124,13 +127,15 @@ class PcgMeasurement:
     comp_err_v: float
     peak_phase: float
     settle_periods: int = 0
-    runtime_s: float = 0.0
+    tb_energy_j: float = math.nan      # time-base sources, per period, over the settled window
+    window: int = 1                    # periods in the settled window (the last ones)
+    gate_charge_c: dict = field(default_factory=dict)   # per switch, charge at its 0 -> VDD gate edge
     problems: list[str] = field(default_factory=list)
 
     @property
     def energy_j(self) -> float:
-        """DC energy of the last period (the stationary value)."""
-        return self.energies_j[-1]
+        """DC energy per period, the mean over the settled window (the last `window` periods)."""
+        return sum(self.energies_j[-self.window:]) / self.window
 
 
 def l_eq4(f_hz: float, c_f: float) -> float:
@@ -156,6 +161,17 @@ def dc_energy_expr(supply: str = "vpcg") -> str:
 
 def _tag(node: str) -> str:
     return re.sub(r"\W", "_", node)
+
+
+SWITCHES = ("p1", "n2", "n1", "p2")
+
+
+def timebase_energy_expr(vpc: str = "vpc") -> str:
+    """Power the four ideal time-base sources of the generator whose VPC node is `vpc`
+    deliver (into their series resistors and the switch gates; integrate over whole
+    periods). Our own CMOS drivers would spend about this plus their internal energy."""
+    t = _tag(vpc)
+    return " ".join(f"-v(pcg_{t}_s{sw})*i(VPCG_{t}_T{sw.upper()})" for sw in SWITCHES).replace(" -", " - ").replace("- -", "-")
 
 
 def spice_lines(d: PcgDesign, vpc: str = "vpc", vpcb: str = "vpcb", supply: str = "vpcg") -> list[str]:
@@ -229,8 +245,8 @@ def _tran(d: PcgDesign, periods: float) -> str:
     return f".tran {_ps(T_ns / STEPS_PER_PERIOD)} {_ps(periods * T_ns)} 0 {_ps(T_ns / STEPS_PER_PERIOD)} uic"
 
 
-def _bench(d: PcgDesign, fet_lib: Path, ctl: list[str], periods: float) -> str:
-    lines = _header(d, fet_lib) + spice_lines(d) + [
+def _bench(d: PcgDesign, fet_lib: Path, ctl: list[str], periods: float, load_lines: tuple[str, ...] = ()) -> str:
+    lines = _header(d, fet_lib) + spice_lines(d) + list(load_lines) + [
         f"CLOAD1 vpc 0 {d.load_f:.6g}", f"CLOAD2 vpcb 0 {d.load_f:.6g}",
         f".ic v(vpc)={d.vdd / 2:g} v(vpcb)={d.vdd / 2:g}",
         _tran(d, periods), ".control", "run"] + ctl + ["quit", ".endc", ".end", ""]
@@ -239,21 +255,33 @@ def _bench(d: PcgDesign, fet_lib: Path, ctl: list[str], periods: float) -> str:
     return "\n".join(lines)
 
 
-def free_ring_hz(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str) -> float:
+def free_ring_hz(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, load_lines: tuple[str, ...] = ()) -> float:
     """Natural frequency of the tank with its load and the switches held off, from the
     differential output's rising zero crossings over RING_PERIODS periods."""
     ring = replace(d, pulse_frac=0.0)
     ctl = ["let vd = v(vpc) - v(vpcb)",
            "meas tran ta when vd=0 rise=1",
            f"meas tran tb when vd=0 rise={RING_PERIODS + 1}"]
-    m, _, _ = _run(_bench(ring, fet_lib, ctl, RING_PERIODS + 1.6), workdir, stem)
+    m, _, _ = _run(_bench(ring, fet_lib, ctl, RING_PERIODS + 1.6, load_lines), workdir, stem)
     if "ta" not in m or "tb" not in m or m["tb"] <= m["ta"]:
         raise PcgLockError(f"2N2P-PCG {d.label()}: the tank does not ring with the switches off "
                            f"(fewer than {RING_PERIODS + 1} rising zero crossings of VPC - VPCB)")
     return RING_PERIODS / (m["tb"] - m["ta"])
 
 
-def measure(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, periods: int = LOCK_PERIODS) -> PcgMeasurement:
+def _rising_edges(d: PcgDesign, k: int) -> dict[str, tuple[float, float]]:
+    """Per switch, a window around its gate's 0 -> VDD edge in period k: the start of the
+    pulse for the nfets, its end for the pfets."""
+    T, tw, e = d.period_s, d.pulse_s, EDGE_NS * 1e-9
+    out = {}
+    for sw, centre in (("p1", 0.25), ("n2", 0.25), ("n1", 0.75), ("p2", 0.75)):
+        t = k * T + centre * T + (tw / 2 if sw.startswith("p") else -tw / 2) - e / 2
+        out[sw] = (t - 2 * e, t + min(30 * e, tw / 2))
+    return out
+
+
+def measure(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, periods: int = LOCK_PERIODS,
+            load_lines: tuple[str, ...] = ()) -> PcgMeasurement:
     """The driven run: every period's DC energy (from t = kT), and over the last third of the
     run the outputs' extremes, frequency (mean period of VPC's mid-rail rising crossings),
     VPC's peak position, complementarity and THD (ngspice `fourier` over the last period)."""
@@ -263,8 +291,9 @@ def measure(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, periods: int 
     td = t0 + T / 8                          # VPC rises through mid-rail at kT: start between crossings
     end = periods * T + T / 2                # the run goes half a period beyond the last window
     e = dc_energy_expr("vpcg")
-    ctl = [f"let pdc = {e}", "let vsum = v(vpc) + v(vpcb)"]
+    ctl = [f"let pdc = {e}", f"let ptb = {timebase_energy_expr('vpc')}", "let vsum = v(vpc) + v(vpcb)"]
     ctl += [f"meas tran e{k} integ pdc from={k * T:.9g} to={(k + 1) * T:.9g}" for k in range(periods)]
+    ctl += [f"meas tran etb integ ptb from={t0:.9g} to={periods * T:.9g}"]
     ctl += [f"meas tran {w}{v} {w} v({v}) from={t0:.9g} to={end:.9g}"
             for v in ("vpc", "vpcb") for w in ("min", "max")]
     mid = f"v(vpc)={d.vdd / 2:g}"
@@ -275,7 +304,17 @@ def measure(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, periods: int 
             f"meas tran tcx when {mid} rise={n + 1} td={td:.9g}",
             f"meas tran tf1 when {mid} fall=1 td={td:.9g}",
             f"fourier {d.f_hz:.9g} v(vpc) v(vpcb)"]
-    m, thd, _ = _run(_bench(d, fet_lib, ctl, periods + 0.5), workdir, stem)
+    # the charge each time-base source puts on its switch gate at its 0 -> VDD edge, in the
+    # last whole period (what a CMOS driver would draw from its supply for that gate): the
+    # source current integrated by the solver itself into a 1 fF capacitor (`integ` over the
+    # few time points of a 1 ns edge is not accurate)
+    probes = []
+    for sw, (t_lo, t_hi) in _rising_edges(d, periods - 1).items():
+        probes += [f"FQ{sw} 0 pcgq_{sw} VPCG_vpc_T{sw.upper()} 1", f"CQ{sw} pcgq_{sw} 0 1f",
+                   f"RQ{sw} pcgq_{sw} 0 1e12"]
+        ctl += [f"meas tran qa{sw} find v(pcgq_{sw}) at={t_lo:.9g}",
+                f"meas tran qb{sw} find v(pcgq_{sw}) at={t_hi:.9g}"]
+    m, thd, _ = _run(_bench(d, fet_lib, ctl, periods + 0.5, tuple(load_lines) + tuple(probes)), workdir, stem)
     problems = []
     energies = [m.get(f"e{k}") for k in range(periods)]
     if any(x is None for x in energies):
@@ -301,7 +340,9 @@ def measure(d: PcgDesign, fet_lib: Path, workdir: Path, stem: str, periods: int 
         vpcb_min=m.get("minvpcb", math.nan), vpcb_max=m.get("maxvpcb", math.nan), f_meas_hz=f_meas,
         thd_vpc_pct=thd.get("v(vpc)", math.nan), thd_vpcb_pct=thd.get("v(vpcb)", math.nan),
         comp_err_v=comp, peak_phase=peak_phase, settle_periods=settle_periods(energies),
-        problems=problems)
+        tb_energy_j=m.get("etb", math.nan) / n, window=n,
+        gate_charge_c={sw: abs(m[f"qb{sw}"] - m[f"qa{sw}"]) * 1e-15 if f"qa{sw}" in m and f"qb{sw}" in m
+                       else math.nan for sw in SWITCHES}, problems=problems)
 
 
 def settle_periods(energies_j: list[float], tol: LockTolerance = TOLERANCE) -> int:
@@ -331,7 +372,7 @@ def lock_problems(d: PcgDesign, m: PcgMeasurement, tol: LockTolerance = TOLERANC
             out.append(f"THD of {name} {x:.3g} % (limit {tol.thd_pct:g} %)")
     if not (m.comp_err_v <= tol.comp_rel * v):
         out.append(f"VPC + VPCB departs from {v:g} V by {m.comp_err_v:.3f} V (limit {tol.comp_rel * v:.3f} V)")
-    if m.settle_periods >= len(m.energies_j) - 2:
+    if m.settle_periods > len(m.energies_j) - m.window:
         out.append(f"no steady state: DC energy per period still moving at the end of {len(m.energies_j)} periods "
                    f"(last three {', '.join(f'{x * 1e15:.3f}' for x in m.energies_j[-3:])} fJ)")
     return out
@@ -343,42 +384,82 @@ def check_lock(d: PcgDesign, m: PcgMeasurement, tol: LockTolerance = TOLERANCE) 
         raise PcgLockError(f"2N2P-PCG does not lock: {d.label()}: " + "; ".join(bad))
 
 
-def calibrate(d: PcgDesign, fet_lib: Path, workdir: Path) -> PcgDesign:
-    """Recalibrate L with the load attached: free ring with the Eq. 4 inductor, take the
-    node capacitance the measured frequency implies, recompute L; once more if the second
-    free ring is still off by more than 0.1 %."""
-    f_nat = free_ring_hz(d, fet_lib, workdir, "ring0")
+def ring_calibrate(d: PcgDesign, fet_lib: Path, workdir: Path, load_lines: tuple[str, ...] = ()) -> PcgDesign:
+    """Step 1, with the load attached: free ring with the Eq. 4 inductor, take the node
+    capacitance the measured frequency implies, recompute L (once more if the second free
+    ring is still off by more than 0.1 %)."""
+    f_nat = free_ring_hz(d, fet_lib, workdir, "ring0", load_lines)
     out = replace(d, f_nat_eq4_hz=f_nat)
     for i in (1, 2):
         out = replace(out, l_h=l_eq4(d.f_hz, c_eq4(f_nat, out.l_h)))
-        f_nat = free_ring_hz(out, fet_lib, workdir, f"ring{i}")
-        out = replace(out, f_nat_hz=f_nat)
+        f_nat = free_ring_hz(out, fet_lib, workdir, f"ring{i}", load_lines)
+        out = replace(out, f_nat_hz=f_nat, l_ring_h=out.l_h)
         if abs(f_nat - d.f_hz) <= 1e-3 * d.f_hz:
             break
     return out
 
 
+def phase_trim(d: PcgDesign, fet_lib: Path, workdir: Path,
+               load_lines: tuple[str, ...] = ()) -> tuple[PcgDesign, PcgMeasurement]:
+    """Step 2, driven: while a switch holds its node at the rail the tank stops swinging, so a
+    tank tuned exactly to f lags its clamps (VPC's peak at 0.27 T instead of T/4 with 10 %
+    pulses) and the clamps then fight the inductor current; put VPC's peak on the clamp
+    centre (T/4) by a secant on L (at most TRIM_STEPS short driven runs), then the full
+    driven run of the result: the design's measurement."""
+    pts: list[tuple[float, float]] = []
+    cur = d
+    m = measure(cur, fet_lib, workdir, "trim0", TRIM_PERIODS, load_lines)
+    for i in range(1, TRIM_STEPS + 1):
+        pts.append((cur.l_h, m.peak_phase))
+        if not math.isfinite(m.peak_phase) or abs(m.peak_phase - 0.25) <= PHASE_TOL:
+            break
+        if len(pts) == 1:
+            l_next = cur.l_h * (1 - TRIM_FIRST_STEP)
+        else:
+            (l1, p1), (l2, p2) = pts[-2], pts[-1]
+            l_next = l2 + (0.25 - p2) * (l2 - l1) / (p2 - p1) if p2 != p1 else l2
+        l_next = min(max(l_next, d.l_h * (1 - TRIM_RANGE)), d.l_h * (1 + TRIM_RANGE))
+        cur = replace(cur, l_h=l_next)
+        m = measure(cur, fet_lib, workdir, f"trim{i}", TRIM_PERIODS, load_lines)
+    return cur, measure(cur, fet_lib, workdir, "lock", LOCK_PERIODS, load_lines)
+
+
+TRIM_STEPS = 3
+TRIM_PERIODS = 12          # a trim run: VPC's peak over its last 4 periods (settled after <= 7)
+TRIM_FIRST_STEP = 0.01     # the second point of the secant: L 1 % lower
+TRIM_RANGE = 0.05          # the trim never moves L more than 5 % from the free-ring value
+PHASE_TOL = 0.002          # VPC's peak within 0.002 T (0.7 degrees) of T/4
+
+
 def design(f_hz: float, corner: str, load_f: float, c_e_f: float = DEFAULT_C_E_F, *,
            wn_um: float = DEFAULT_WN_UM, wp_um: float = DEFAULT_WP_UM, l_um: float = DEFAULT_L_UM,
-           pulse_frac: float = DEFAULT_PULSE_FRAC, workdir: Path | None = None) -> PcgDesign:
+           pulse_frac: float = DEFAULT_PULSE_FRAC, workdir: Path | None = None,
+           load_lines: tuple[str, ...] = ()) -> PcgDesign:
     """A calibrated, locked generator for `f_hz` at `corner` with `load_f` per output node
     standing for the gates; raises PcgLockError naming the parameter set and what was
-    measured if it does not lock."""
+    measured if it does not lock. `load_lines` (optional): netlist lines of the real load on
+    nodes `vpc`/`vpcb` (with their .include lines), attached during calibration beside load_f;
+    the design is only as good as the load it was calibrated with (L 1 % off already costs
+    about 10x the DC energy, see the README)."""
     d, _ = design_and_measure(f_hz, corner, load_f, c_e_f, wn_um=wn_um, wp_um=wp_um, l_um=l_um,
-                              pulse_frac=pulse_frac, workdir=workdir)
+                              pulse_frac=pulse_frac, workdir=workdir, load_lines=load_lines)
     return d
 
 
 def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = DEFAULT_C_E_F, *,
                        wn_um: float = DEFAULT_WN_UM, wp_um: float = DEFAULT_WP_UM, l_um: float = DEFAULT_L_UM,
                        pulse_frac: float = DEFAULT_PULSE_FRAC, workdir: Path | None = None,
-                       l_h: float | None = None) -> tuple[PcgDesign, PcgMeasurement]:
+                       l_h: float | None = None, load_lines: tuple[str, ...] = ()) -> tuple[PcgDesign, PcgMeasurement]:
     """`design` plus the driven run's measurement. `l_h` skips the calibration and uses that
     inductor as given (to show what a wrong L does)."""
     if corner not in CORNERS:
         raise PcgLockError(f"2N2P-PCG: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     if not (f_hz > 0 and c_e_f >= 0 and load_f >= 0 and c_e_f + load_f > 0):
-        raise PcgLockError(f"2N2P-PCG: f={f_hz} Hz, C_E={c_e_f} F, load={load_f} F: need f > 0 and a positive tank capacitance")
+        raise PcgLockError(f"2N2P-PCG: f={f_hz} Hz, C_E={c_e_f} F, load={load_f} F: need f > 0 "
+                           f"and a positive tank capacitance")
+    if not (0 < pulse_frac < 0.25 and pulse_frac / f_hz > 2 * EDGE_NS * 1e-9):
+        raise PcgLockError(f"2N2P-PCG: f={f_hz / 1e3:g} kHz, pulse {pulse_frac * 100:g} % of T: the time-base "
+                           f"pulse must be shorter than T/4 and longer than two {EDGE_NS:g} ns edges")
     l0 = l_eq4(f_hz, c_e_f + load_f)
     d = PcgDesign(f_hz=f_hz, corner=corner, c_e_f=c_e_f, load_f=load_f, l_h=l0 if l_h is None else l_h,
                   vdd=CORNERS[corner].vdd, wn_um=wn_um, wp_um=wp_um, l_um=l_um, pulse_frac=pulse_frac,
@@ -391,8 +472,10 @@ def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = D
         workdir = Path(workdir)
         fet_lib = write_fet_lib(workdir / "models")
         if l_h is None:
-            d = calibrate(d, fet_lib, workdir)
-        m = measure(d, fet_lib, workdir, "lock")
+            d = ring_calibrate(d, fet_lib, workdir, tuple(load_lines))
+            d, m = phase_trim(d, fet_lib, workdir, tuple(load_lines))
+        else:
+            m = measure(d, fet_lib, workdir, "lock", LOCK_PERIODS, tuple(load_lines))
         d = replace(d, settle_periods=max(SETTLE_MIN_PERIODS, m.settle_periods))
         check_lock(d, m)
         return d, m
