@@ -150,7 +150,8 @@ def c_eq4(f_hz: float, l_h: float) -> float:
 
 def settle_time_s(d: PcgDesign) -> float:
     """How long a bench must run before measuring: the periods the calibrated generator took
-    to reach a stationary DC energy per period (from a DC or a `uic` start)."""
+    to reach a stationary DC energy per period from a `uic` start (its own initial conditions;
+    from a DC operating point instead it takes about 20 periods more)."""
     return d.settle_periods / d.f_hz
 
 
@@ -178,9 +179,12 @@ def spice_lines(d: PcgDesign, vpc: str = "vpc", vpcb: str = "vpcb", supply: str 
     """The generator's netlist lines: the DC supply `V<supply>` (node <supply> to 0), the four
     switches, L, the two C_E and the four time-base sources (each through R_TB_OHM). No
     model library, temperature or analysis lines. Element and internal node names carry the
-    VPC node's name, so two generators can share a deck. With `uic` the tank starts in its
-    steady state (VPC = VPCB = VDD/2, inductor current at its peak); without it, from the DC
-    operating point, and the first clamp at T/4 sets the swing. pulse_frac = 0 holds every
+    VPC node's name, so two generators can share a deck. Run it with `uic`: the tank then
+    starts in its steady state (VPC = VPCB = VDD/2, inductor current at its peak) and
+    settle_time_s applies; from the DC operating point the first clamp at T/4 sets the swing
+    and the energy per period takes about 20 periods more to settle. The clamps are centred on
+    T/4 (P1, N2) and 3T/4 (N1, P2), so a measuring window that starts at kT or kT + T/2 never
+    cuts one. pulse_frac = 0 holds every
     switch off (free ringing, for calibration)."""
     t = _tag(vpc)
     T_ns = d.period_s * 1e9
