@@ -103,13 +103,13 @@ def test_wrong_inductor_raises_and_writes_no_energy(tmp_path):
 def test_lock_check_fails_on_each_planted_fault():
     """lock_problems on a clean measurement, then with one figure at a time made bad."""
     d = pcg.PcgDesign(f_hz=125e3, corner=TT, c_e_f=200e-15, load_f=LOAD, l_h=15.0, vdd=1.8)
-    good = pcg.PcgMeasurement(energies_j=[1e-15] + [2e-17] * 23, vpc_min=-0.005, vpc_max=1.807,
+    good = pcg.PcgMeasurement(energies_j=[1e-15] + [2e-17] * 19, vpc_min=-0.005, vpc_max=1.807,
                               vpcb_min=-0.005, vpcb_max=1.807, f_meas_hz=125e3, thd_vpc_pct=1.4,
                               thd_vpcb_pct=1.4, comp_err_v=0.003, peak_phase=0.25, settle_periods=1, window=8)
     assert pcg.lock_problems(d, good) == []
     faults = {"frequency": dict(f_meas_hz=126e3), "swings": dict(vpc_max=1.6), "THD of VPCB": dict(thd_vpcb_pct=5.0),
-              "departs": dict(comp_err_v=0.2), "no steady state": dict(energies_j=[i * 1e-15 for i in range(24)],
-                                                                       settle_periods=23)}
+              "departs": dict(comp_err_v=0.2), "no steady state": dict(energies_j=[i * 1e-15 for i in range(20)],
+                                                                       settle_periods=19)}
     for word, change in faults.items():
         bad = pcg.lock_problems(d, replace(good, **change))
         assert any(word in b for b in bad), (word, bad)

@@ -50,7 +50,7 @@ EDGE_NS = 1.0                # time-base rise/fall time
 R_TB_OHM = 100.0             # series resistance of each time-base source (ngspice robustness)
 STEPS_PER_PERIOD = 1000      # max step T/1000: per-period energies within 0.01 fJ of T/4000
 RING_PERIODS = 4             # free-ringing run: periods measured
-LOCK_PERIODS = 24            # driven run length
+LOCK_PERIODS = 20            # driven run length
 SETTLE_MIN_PERIODS = 3
 SPICE_OPTIONS = ".option klu method=gear reltol=1e-5 abstol=1e-14 chgtol=1e-17 vntol=1e-6"
 
@@ -453,9 +453,10 @@ def design(f_hz: float, corner: str, load_f: float, c_e_f: float = DEFAULT_C_E_F
 def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = DEFAULT_C_E_F, *,
                        wn_um: float = DEFAULT_WN_UM, wp_um: float = DEFAULT_WP_UM, l_um: float = DEFAULT_L_UM,
                        pulse_frac: float = DEFAULT_PULSE_FRAC, workdir: Path | None = None,
-                       l_h: float | None = None, load_lines: tuple[str, ...] = ()) -> tuple[PcgDesign, PcgMeasurement]:
-    """`design` plus the driven run's measurement. `l_h` skips the calibration and uses that
-    inductor as given (to show what a wrong L does)."""
+                       l_h: float | None = None, load_lines: tuple[str, ...] = (),
+                       periods: int = LOCK_PERIODS) -> tuple[PcgDesign, PcgMeasurement]:
+    """`design` plus the driven run's measurement (`periods` long). `l_h` skips the
+    calibration and uses that inductor as given (to show what a wrong L does)."""
     if corner not in CORNERS:
         raise PcgLockError(f"2N2P-PCG: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     if not (f_hz > 0 and c_e_f >= 0 and load_f >= 0 and c_e_f + load_f > 0):
@@ -479,7 +480,7 @@ def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = D
             d = ring_calibrate(d, fet_lib, workdir, tuple(load_lines))
             d, m = phase_trim(d, fet_lib, workdir, tuple(load_lines))
         else:
-            m = measure(d, fet_lib, workdir, "lock", LOCK_PERIODS, tuple(load_lines))
+            m = measure(d, fet_lib, workdir, "lock", periods, tuple(load_lines))
         d = replace(d, settle_periods=max(SETTLE_MIN_PERIODS, m.settle_periods))
         check_lock(d, m)
         return d, m

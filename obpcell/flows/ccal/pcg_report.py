@@ -34,8 +34,9 @@ CORNER_NAMES = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 SWEEP_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SWEEP_F_HZ = 50e3
 LOAD_F = 10e-15           # per node: one CCAL gate whose 10 fF output follows VPC while it evaluates
-SWEEP_SIZES = ((0.42, 0.84, 0.15), (0.84, 1.68, 0.15), (0.42, 0.84, 0.5), (0.84, 1.68, 0.5))
+SWEEP_SIZES = ((0.42, 0.84, 0.15), (0.42, 0.84, 0.5), (0.84, 1.68, 0.5))
 SWEEP_PULSES = (0.02, 0.05, 0.08, 0.10)
+DETUNE_PERIODS = 32       # a detuned tank settles more slowly (up to ~20 periods)
 DETUNE = 0.01             # the sweep's robustness check: L 1 % off both ways must still lock
 TIE_FJ = 0.1              # DC energies closer than this are a tie (step halving moves them ~0.01 fJ)
 DRIVER = "obpcell__buf_1"
@@ -121,13 +122,14 @@ def sweep_job(args) -> dict:
         detuned = {}
         for k in (1 - DETUNE, 1 + DETUNE):
             try:
-                pcg.design_and_measure(SWEEP_F_HZ, corner, 0.0, wn_um=wn, wp_um=wp, l_um=l_um, pulse_frac=pf,
-                                       workdir=Path(work) / f"{stem}_x{k:g}", l_h=d.l_h * k)
-                detuned[f"{k:g}"] = "locked"
+                _, mk = pcg.design_and_measure(SWEEP_F_HZ, corner, 0.0, wn_um=wn, wp_um=wp, l_um=l_um, pulse_frac=pf,
+                                               workdir=Path(work) / f"{stem}_x{k:g}", l_h=d.l_h * k,
+                                               periods=DETUNE_PERIODS)
+                detuned[f"{k:g}"] = f"locked, {mk.energy_j * 1e15:.2f} fJ"
             except pcg.PcgLockError as e:
                 detuned[f"{k:g}"] = "no lock: " + _short(str(e))
         row["detuned"] = detuned
-        row["robust"] = all(v == "locked" for v in detuned.values())
+        row["robust"] = all(v.startswith("locked") for v in detuned.values())
     except pcg.PcgLockError as e:
         row.update(status="no lock", error=str(e), robust=False)
     row["runtime_s"] = time.time() - t
