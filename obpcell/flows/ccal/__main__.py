@@ -1,0 +1,5 @@
+import sys
+
+from obpcell.flows.ccal.run import main
+
+sys.exit(main())

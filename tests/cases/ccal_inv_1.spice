@@ -1,0 +1,11 @@
+* obpcell__ccal_inv_1: Y = !A.
+* Hand-written CCAL test netlist (candidate A of ccal-study.md: M1 pfet VPC->VP gate VPCB, M2 nfet VN->VPCB
+* gate VPC; the CMOS pull-up on VP, the pull-down on VN); n 0.42, p 0.84 um, L 0.15 um, every pfet
+* pfet_01v8_hvt (the svt pfets lose the 150 mV hold margin at ss_100C_1v60); diffusion 0.29 um each side.
+* A stand-in until the Magic-extracted netlists of the cell build exist.
+.subckt obpcell__ccal_inv_1 A Y VGND VNB VPB VPC VPCB VPWR
+XM1 VP VPCB VPC VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; header: VPC -> VP while VPC - VPCB > |Vtp|
+XM2 VN VPC VPCB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; footer: VN -> VPCB while VPC - VPCB > Vtn
+XP Y A VP VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
