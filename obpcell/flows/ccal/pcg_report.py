@@ -38,6 +38,7 @@ SWEEP_SIZES = ((0.42, 0.84, 0.15), (0.42, 0.84, 0.5), (0.84, 1.68, 0.5))
 SWEEP_PULSES = (0.02, 0.05, 0.08, 0.10)
 DETUNE_PERIODS = 32       # a detuned tank settles more slowly (up to ~20 periods)
 DETUNE = 0.01             # the sweep's robustness check: L 1 % off both ways must still lock
+STEP_TOL_FJ = 0.05        # a quarter of the time step may move a DC energy per period by this much at most
 TIE_FJ = 0.1              # DC energies closer than this are a tie (step halving moves them ~0.01 fJ)
 DRIVER = "obpcell__buf_1"
 DRIVER_SLEW_NS = 0.1      # the driver's own input slew for its Liberty internal energy
@@ -143,6 +144,19 @@ def _short(err: str) -> str:
     return ", ".join(k for w, k in kinds if w in err) or err[-80:]
 
 
+def step_job(args) -> dict:
+    """The pick at LOAD_F with the time step a quarter of the usual: how much the figures move."""
+    f_hz, corner, steps, work = args
+    saved = pcg.STEPS_PER_PERIOD
+    pcg.STEPS_PER_PERIOD = steps       # this worker process only, restored below
+    try:
+        d, m = pcg.design_and_measure(f_hz, corner, LOAD_F, workdir=Path(work) / f"step_{f_hz / 1e3:g}k_{corner}_{steps}")
+        return {"f_khz": f_hz / 1e3, "corner": corner, "steps_per_period": steps, "e_dc_fj": m.energy_j * 1e15,
+                "l_h": d.l_h, "thd_vpc_pct": m.thd_vpc_pct}
+    finally:
+        pcg.STEPS_PER_PERIOD = saved
+
+
 def bad_job(args) -> dict:
     name, k, work = args
     f_hz, corner = 125e3, "tt_025C_1v80"
@@ -189,9 +203,11 @@ def run(build: Path, jobs: int) -> dict:
     lock_args = [(f, c, ld, str(work)) for ld in (LOAD_F, 0.0) for c in CORNER_NAMES for f in FREQS_HZ]
     sweep_args = [(c, s, p, str(work)) for c in SWEEP_CORNERS for s in SWEEP_SIZES for p in SWEEP_PULSES]
     bad_args = [(n, k, str(work)) for n, k in BAD]
+    step_args = [(SWEEP_F_HZ, c, 4 * pcg.STEPS_PER_PERIOD, str(work)) for c in SWEEP_CORNERS]
     log(f"{len(sweep_args)} sweep points (each with L +-{DETUNE * 100:g} %), {len(lock_args)} locked generators, "
         f"{len(bad_args)} planted bad inputs, {jobs} jobs")
     with ProcessPoolExecutor(jobs) as ex:
+        fst = [ex.submit(step_job, a) for a in step_args]      # the longest jobs first
         fs = [ex.submit(sweep_job, a) for a in sweep_args]
         fl = [ex.submit(lock_job, a) for a in lock_args]
         fb = [ex.submit(bad_job, a) for a in bad_args]
@@ -208,6 +224,7 @@ def run(build: Path, jobs: int) -> dict:
             log(f"{r['f_khz']:g} kHz {r['corner']} load {r['load_ff']:g} fF: {r['status']}"
                 + (f", {r['e_dc_fj']:.3f} fJ/period" if r["status"] == "locked" else ""))
         bad = [f.result() for f in fb]
+        steps = [f.result() for f in fst]
     chosen = pick(sweep)
     defaults = {"wn_um": pcg.DEFAULT_WN_UM, "wp_um": pcg.DEFAULT_WP_UM, "l_um": pcg.DEFAULT_L_UM,
                 "pulse_frac": pcg.DEFAULT_PULSE_FRAC}
@@ -215,9 +232,13 @@ def run(build: Path, jobs: int) -> dict:
            "c_e_ff": pcg.DEFAULT_C_E_F * 1e15, "tolerance": asdict(pcg.TOLERANCE),
            "defaults": defaults, "sweep_pick": chosen,
            "defaults_are_pick": bool(chosen) and all(chosen[k] == v for k, v in defaults.items()),
-           "lock": locks, "sweep": sweep, "bad_input": bad, "runtime_s": time.time() - t0}
+           "lock": locks, "sweep": sweep, "bad_input": bad, "step_check": steps, "runtime_s": time.time() - t0}
+    res["step_moves_fj"] = [abs(st["e_dc_fj"] - r["e_dc_fj"]) for st in steps for r in locks
+                            if r["status"] == "locked" and r["load_ff"] == LOAD_F * 1e15
+                            and (r["f_khz"], r["corner"]) == (st["f_khz"], st["corner"])]
     res["ok"] = (all(r["status"] == "locked" for r in locks) and all(r["status"] == "no lock" for r in bad)
-                 and res["defaults_are_pick"])
+                 and res["defaults_are_pick"] and len(res["step_moves_fj"]) == len(steps)
+                 and all(x <= STEP_TOL_FJ for x in res["step_moves_fj"]))
     out = build / "reports"
     out.mkdir(parents=True, exist_ok=True)
     (out / "pcg.json").write_text(json.dumps(res, indent=1))
@@ -273,6 +294,14 @@ def markdown(res: dict) -> list[str]:
                 f"{c['internal_fj']:.1f} fJ for four) and four buffers' `cell_leakage_power` over one period "
                 f"({c['leakage_fj']:.1f} fJ): {c['total_fj']:.1f} fJ. The ideal PWL sources of the simulation deliver only "
                 f"{tb['e_tb_ideal_fj']:.3f} fJ per period (their 1 ns ramps charge the gates almost adiabatically).", ""]
+    for st in res.get("step_check", []):
+        ref = next((r for r in res["lock"] if r["status"] == "locked" and r["f_khz"] == st["f_khz"]
+                    and r["corner"] == st["corner"] and r["load_ff"] == res["load_ff"]), None)
+        if ref:
+            out.append(f"Step check, {st['f_khz']:g} kHz {st['corner']}: max step T/{st['steps_per_period']} instead of "
+                       f"T/{pcg.STEPS_PER_PERIOD}: DC energy {st['e_dc_fj']:.4f} fJ (was {ref['e_dc_fj']:.4f}), L "
+                       f"{st['l_h']:.6g} H (was {ref['l_h']:.6g}), THD {st['thd_vpc_pct']:.3f} % (was {ref['thd_vpc_pct']:.3f}).")
+    out.append("")
     ch = res["sweep_pick"]
     out += [f"## Sizing sweep ({SWEEP_F_HZ / 1e3:g} kHz, no load, each point also with L x{1 - DETUNE:g} and x{1 + DETUNE:g})", "",
             "| corner | W_n/W_p um | L um | pulse % T | DC energy fJ | THD % | settle | time-base via buf_1 fJ | L -1 % | L +1 % |",

@@ -752,8 +752,10 @@ standing for a CCAL gate whose 10 fF output follows VPC while it evaluates, ener
 
 VPCB mirrors VPC to the millivolt (same extremes and THD). The generator reaches a stationary energy 4-6
 periods after a `uic` start (`settle_time_s`). The frequency error is the resolution of a T/1000 step: the
-clamps force the time base's frequency; what a wrong tank does instead is shown below. A T/4000 step moves
-the per-period DC energies by at most 0.013 fJ.
+clamps force the time base's frequency; what a wrong tank does instead is shown below. Step check in the
+report: the 50 kHz generators with the maximum step T/4000 instead of T/1000 give 0.0969 fJ instead of
+0.0979 fJ (tt) and 0.1730 fJ instead of 0.1728 fJ (ss), L within 0.002 % (the report fails if a DC energy
+moves by more than 0.05 fJ).
 
 **Switch sizes and pulse width** were chosen by the sweep in the report (50 kHz, the longest period and so
 the most leakage per period, tt and ss, no load; every point also run with L 1 % low and 1 % high): among the
@@ -798,9 +800,11 @@ time base; element and internal node names carry the VPC node's name; no .lib/.t
 periods; windows starting at kT or kT + T/2 never cut a clamp); `timebase_energy_expr(vpc)` (the ideal
 time-base sources' power).
 
-Run time of the report: 171 s wall with 4 jobs while the machine carried a load of about 20 (4 min 52 s
-of CPU: 24 sweep points with two detuned runs each, 18 calibrated generators, 2 bad inputs; every ngspice
-session in its own folder under `build/pcg`, which is emptied first). Tests: `tests/test_pcg.py` (8 tests,
+Run time of the report: 124 s wall with 4 jobs while the machine carried a load of 11-17 on its 8 cores
+(5 min 45 s of CPU: 24 sweep points with two detuned runs each, 18 calibrated generators, the two step-check
+generators, 2 bad inputs; every ngspice session in its own folder under `build/pcg`, which is emptied
+first). The report exits non-zero unless every generator locks, both bad inputs are refused, the step check
+holds and the sweep's pick is the code's default sizing. Tests: `tests/test_pcg.py` (8 tests,
 15 s with `-n 4`): Eq. 4 against a hand computation; lock at 50, 125 and 250 kHz from real simulations; a
 caller-style bench built from `spice_lines` with its own node names shows VPC at VDD and VPCB at 0 at T/4,
 the reverse at 3T/4, VPC + VPCB = VDD; the planted L x4 raises, names its parameters and what was measured,
