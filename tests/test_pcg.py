@@ -100,6 +100,31 @@ def test_wrong_inductor_raises_and_writes_no_energy(tmp_path):
     assert "not locked, no energy written" in line and " fJ" not in line
 
 
+def test_tiny_tank_capacitor_raises(tmp_path):
+    """Planted bad input through `design` itself (calibrated): C_E = 1 fF cannot hold a clean
+    sinusoid against the switches' gate charge."""
+    with pytest.raises(pcg.PcgLockError) as e:
+        pcg.design(125e3, TT, LOAD, c_e_f=1e-15, workdir=tmp_path)
+    msg = str(e.value)
+    assert "C_E=1 fF" in msg and "f=125 kHz" in msg and "THD of VPC" in msg
+
+
+def test_sweep_pick_rules():
+    """The sizing pick: a cheaper point that loses lock when detuned is skipped; within TIE_FJ the
+    cheaper time base wins; beyond it the lower DC energy does."""
+    def rows(wn, e_tt, e_ss, tb, robust=True):
+        return [{"wn_um": wn, "wp_um": 2 * wn, "l_um": 0.5, "pulse_frac": 0.08, "status": "locked", "robust": robust,
+                 "e_dc_fj": e, "timebase_cmos_fj": tb, "corner": c}
+                for c, e in zip(pcg_report.SWEEP_CORNERS, (e_tt, e_ss))]
+    fragile = rows(1.0, 0.01, 0.02, 50.0, robust=False)
+    a = rows(0.42, 0.10, 0.17, 130.0)
+    b = rows(0.84, 0.06, 0.12, 150.0)
+    assert pcg_report.pick(fragile + a + b)["wn_um"] == 0.42                  # tie (0.05 fJ): cheaper time base
+    c = rows(0.84, 0.06, 0.05, 150.0)
+    assert pcg_report.pick(fragile + a + c)["wn_um"] == 0.84                  # 0.12 fJ better: lower energy
+    assert pcg_report.pick(fragile) is None
+
+
 def test_lock_check_fails_on_each_planted_fault():
     """lock_problems on a clean measurement, then with one figure at a time made bad."""
     d = pcg.PcgDesign(f_hz=125e3, corner=TT, c_e_f=200e-15, load_f=LOAD, l_h=15.0, vdd=1.8)

@@ -8,8 +8,8 @@ Writes BUILD/reports/pcg.{md,json}:
              CMOS time-base drivers (our Liberty's buf_1) would take
   sweep      switch W/L and pulse width at 50 kHz (the longest period: leakage per period is
              worst), tt and ss, each point also run with L 1 % off both ways; the pick
-  bad input  planted wrong inductors (4x, 1/4x): each must be reported as not locked, with
-             no energy figure
+  bad input  planted wrong inductors (4x, 1/4x) and tiny tank capacitors (1 fF, 5 fF): each must
+             be reported as not locked, with no energy figure
 Every ngspice session runs in its own folder under BUILD/pcg (emptied at the start: nothing
 is kept from an earlier run).
 """
@@ -42,7 +42,10 @@ STEP_TOL_FJ = 0.05        # a quarter of the time step may move a DC energy per 
 TIE_FJ = 0.1              # DC energies closer than this are a tie (step halving moves them ~0.01 fJ)
 DRIVER = "obpcell__buf_1"
 DRIVER_SLEW_NS = 0.1      # the driver's own input slew for its Liberty internal energy
-BAD = (("L x4 (tank at f/2)", 4.0), ("L / 4 (tank at 2f)", 0.25))
+# planted bad inputs at 125 kHz tt: (name, L as a multiple of Eq. 4 given without calibration, or
+# None: calibrated as `design` does, with that C_E)
+BAD = (("L x4 (tank at f/2)", 4.0, pcg.DEFAULT_C_E_F), ("L / 4 (tank at 2f)", 0.25, pcg.DEFAULT_C_E_F),
+       ("C_E = 1 fF", None, 1e-15), ("C_E = 5 fF", None, 5e-15))
 REPO = Path(__file__).resolve().parents[3]
 
 
@@ -158,18 +161,21 @@ def step_job(args) -> dict:
 
 
 def bad_job(args) -> dict:
-    name, k, work = args
+    name, k, c_e_f, work = args
     f_hz, corner = 125e3, "tt_025C_1v80"
-    l_h = pcg.l_eq4(f_hz, pcg.DEFAULT_C_E_F + LOAD_F) * k
-    return bad_input_row(name, f_hz, corner, LOAD_F, l_h, Path(work) / f"bad_{k:g}")
+    l_h = None if k is None else pcg.l_eq4(f_hz, c_e_f + LOAD_F) * k
+    return bad_input_row(name, f_hz, corner, LOAD_F, l_h, Path(work) / f"bad_{len(name)}_{c_e_f * 1e15:g}_{k}",
+                         c_e_f)
 
 
-def bad_input_row(name: str, f_hz: float, corner: str, load_f: float, l_h: float, work: Path) -> dict:
-    """A parameter set run as given (no calibration): the row holds energy figures only if it
-    locks; otherwise the error, naming the parameters and what was measured."""
-    row = {"case": name, "f_khz": f_hz / 1e3, "corner": corner, "l_h": l_h}
+def bad_input_row(name: str, f_hz: float, corner: str, load_f: float, l_h: float | None, work: Path,
+                  c_e_f: float = pcg.DEFAULT_C_E_F) -> dict:
+    """A parameter set run as given (l_h; None: calibrated as `design` does): the row holds
+    energy figures only if it locks; otherwise the error, naming the parameters and what was
+    measured."""
+    row = {"case": name, "f_khz": f_hz / 1e3, "corner": corner, "c_e_ff": c_e_f * 1e15, "l_h": l_h}
     try:
-        d, m = pcg.design_and_measure(f_hz, corner, load_f, workdir=work, l_h=l_h)
+        d, m = pcg.design_and_measure(f_hz, corner, load_f, c_e_f, workdir=work, l_h=l_h)
         row.update(_row(d, m), status="locked")
     except pcg.PcgLockError as e:
         row.update(status="no lock", error=str(e))
@@ -202,7 +208,7 @@ def run(build: Path, jobs: int) -> dict:
     work.mkdir(parents=True)
     lock_args = [(f, c, ld, str(work)) for ld in (LOAD_F, 0.0) for c in CORNER_NAMES for f in FREQS_HZ]
     sweep_args = [(c, s, p, str(work)) for c in SWEEP_CORNERS for s in SWEEP_SIZES for p in SWEEP_PULSES]
-    bad_args = [(n, k, str(work)) for n, k in BAD]
+    bad_args = [(n, k, ce, str(work)) for n, k, ce in BAD]
     step_args = [(SWEEP_F_HZ, c, 4 * pcg.STEPS_PER_PERIOD, str(work)) for c in SWEEP_CORNERS]
     log(f"{len(sweep_args)} sweep points (each with L +-{DETUNE * 100:g} %), {len(lock_args)} locked generators, "
         f"{len(bad_args)} planted bad inputs, {jobs} jobs")
@@ -321,7 +327,8 @@ def markdown(res: dict) -> list[str]:
                f"{ch['pulse_frac'] * 100:g} % ({ch['e_dc_worst_fj']:.3f} fJ worst corner). " if ch else "No point qualifies. ")
             + ("The code's defaults are the pick." if res["defaults_are_pick"] else
                "**The code's defaults are NOT the sweep's pick.**"), "",
-            "## Planted bad inputs (125 kHz, tt, inductor given, no calibration)", ""]
+            "## Planted bad inputs (125 kHz, tt, 10 fF load; the L cases without calibration, the C_E cases "
+            "calibrated as `design` does)", ""]
     for r in res["bad_input"]:
         if r["status"] == "locked":
             out.append(f"- {r['case']}: **locked** (the check missed it), DC energy {r.get('e_dc_fj', math.nan):.3f} fJ")

@@ -785,10 +785,12 @@ per period in all, three orders of magnitude more than the generator's DC energy
 gate's energy (1.25-1.5 fJ at tt, `../shared/notes/ccal-study.md`). Whatever the time base, it is shared by every
 gate on the generator. The reference's "PCG integrated" figures do not say whether they count it.
 
-**Bad input** (planted in the report at 125 kHz tt, L given, no calibration): L x4 (tank at f/2) and L/4
-(tank at 2f) are both reported as not locked, with what was measured (more than one mid-rail crossing per
-period, 382 kHz for L/4, swings -0.15..1.95 V and -0.45..2.30 V, THD 34 % and 181 %, VPC + VPCB off VDD by
-0.68 and 0.95 V), and no energy figure.
+**Bad input** (planted in the report at 125 kHz tt with the 10 fF load): L x4 (tank at f/2) and L/4 (tank
+at 2f), given without calibration, are both reported as not locked with what was measured (more than one
+mid-rail crossing per period, 382 kHz for L/4, swings -0.15..1.95 V and -0.45..2.30 V, THD 34 % and 181 %,
+VPC + VPCB off VDD by 0.68 and 0.95 V); C_E = 1 fF and 5 fF, calibrated as `design` does, are refused on
+THD (4.36 % and 3.79 %: a node of a few fF cannot hold a clean sinusoid against the 2.6-3.9 fC each switch
+gate edge couples in; 20 fF already locks). None of them gets an energy figure.
 
 **API** (for the CCAL gate benches):
 `PcgDesign` (frozen: f_hz, corner, c_e_f, load_f, l_h, vdd, wn_um, wp_um, l_um, pulse_frac, the Eq. 4 and
@@ -800,15 +802,16 @@ time base; element and internal node names carry the VPC node's name; no .lib/.t
 periods; windows starting at kT or kT + T/2 never cut a clamp); `timebase_energy_expr(vpc)` (the ideal
 time-base sources' power).
 
-Run time of the report: 124 s wall with 4 jobs while the machine carried a load of 11-17 on its 8 cores
-(5 min 45 s of CPU: 24 sweep points with two detuned runs each, 18 calibrated generators, the two step-check
-generators, 2 bad inputs; every ngspice session in its own folder under `build/pcg`, which is emptied
+Run time of the report: 151 s wall with 4 jobs while the machine carried a load of 9-15 on its 8 cores
+(6 min 8 s of CPU: 24 sweep points with two detuned runs each, 18 calibrated generators, the two step-check
+generators, 4 bad inputs; every ngspice session in its own folder under `build/pcg`, which is emptied
 first). The report exits non-zero unless every generator locks, both bad inputs are refused, the step check
-holds and the sweep's pick is the code's default sizing. Tests: `tests/test_pcg.py` (8 tests,
-15 s with `-n 4`): Eq. 4 against a hand computation; lock at 50, 125 and 250 kHz from real simulations; a
+holds and the sweep's pick is the code's default sizing. Tests: `tests/test_pcg.py` (10 tests,
+14 s with `-n 4`): Eq. 4 against a hand computation; lock at 50, 125 and 250 kHz from real simulations; a
 caller-style bench built from `spice_lines` with its own node names shows VPC at VDD and VPCB at 0 at T/4,
 the reverse at 3T/4, VPC + VPCB = VDD; the planted L x4 raises, names its parameters and what was measured,
-and its report row and line carry no energy; `lock_problems` fails on each planted bad figure; the
+and its report row and line carry no energy; `design` with C_E = 1 fF raises; the sizing pick skips a
+point that loses lock when detuned and breaks ties on the time base; `lock_problems` fails on each planted bad figure; the
 time-base estimate against the Liberty text. Swapping the two clamp pairs of the time base fails four of them.
 
 ## Tools and versions
