@@ -15,8 +15,9 @@ DC supply only restores what the tank and its load lost since the last clamp.
 L is first taken from Eq. 4 with C = C_E + load, then recalibrated by measurement: a free
 ringing run (switches held off) with the load attached gives the natural frequency, hence
 the node's real capacitance, and L is recomputed from it (2 % of detuning is known to cost
-the generator 2.4-4x its energy, ../shared/notes/sim-route-tools.md, section 8). A design is
-accepted only if a driven run then locks (`LockTolerance`); otherwise `PcgLockError` names
+the generator 2.4-4x its energy, ../shared/notes/sim-route-tools.md, section 8); a driven
+trim then moves L (by under 1 %) until VPC peaks on its clamp's centre, T/4. A design is
+accepted only if the final driven run locks (`LockTolerance`); otherwise `PcgLockError` names
 the parameter set and what was measured, and no energy is given.
 
 API used by the CCAL gate benches: `PcgDesign`, `design`, `spice_lines`, `settle_time_s`,
@@ -41,7 +42,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 DEFAULT_C_E_F = 200e-15      # the reference's optimum tank capacitor (Sec. V)
 # Switch sizes and time-base pulse width: chosen by the sweep of the report (pcg_report.py)
-# for the lowest DC energy per period of the unloaded generator at tt and ss.
+# for the lowest DC energy per period of the unloaded generator at tt and ss among the points
+# that still lock with L 1 % off (narrower pulses do not); the report fails if its pick differs.
 DEFAULT_WN_UM = 0.42
 DEFAULT_WP_UM = 0.84
 DEFAULT_L_UM = 0.5
