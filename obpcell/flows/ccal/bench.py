@@ -36,13 +36,15 @@ STAGGER_S = 0.5e-9
 R_SRC_OHM = 100.0
 WARMUP_PERIODS = 3            # ideal clocks; a generator asks for its own settling time
 STEP_DIV = 2000               # max step T/2000; every run repeats some sessions at T/4000
-# Trapezoidal integration (ngspice's default) conserves charge step by step, so the clock-pin
-# energies integrate cleanly; chgtol 1e-16 C (default 1e-14) keeps the truncation-error control
-# alive on femtofarad nodes. Measured on the inverter and NAND2 at 50 kHz tt: per-period
-# energies at T/2000 within 0.02 fJ of T/4000 and T/8000. The klu/gear/reltol=1e-5/chgtol=1e-17
-# set of ../shared/notes/sim-route-tools.md (8) took 7x the time steps and 50x the time for
-# the same figures, and moved them by up to 0.1 fJ from run to run.
-OPTIONS = ".options chgtol=1e-16"
+# Decks on ideal clocks (and the static references): trapezoidal integration (ngspice's
+# default) with chgtol 1e-16 C (default 1e-14, which turns the truncation-error control off on
+# femtofarad nodes) and reltol 1e-4: the 4-stage chain's per-period energies at T/2000 are then
+# within 0.04 fJ of T/4000 (0.13 fJ at the default reltol). On ideal sinusoids the
+# klu/gear/reltol=1e-5/chgtol=1e-17 set of ../shared/notes/sim-route-tools.md (8) took 7x the
+# time steps and 50x the time. Decks with a 2N2P generator use the generator's own set
+# (pcg.SPICE_OPTIONS, at T/pcg.STEPS_PER_PERIOD): at the defaults its DC and time-base energies
+# moved by up to 1.5 fJ per period when the step was halved.
+OPTIONS = ".options chgtol=1e-16 reltol=1e-4"
 # pass marks (volts from the rails / from mid-rail)
 PEAK_MARGIN_V = 0.1           # at the VPC peak: VOH >= V - 0.1, VOL <= 0.1
 HOLD_MARGIN_V = 0.15          # through the hold half: >= V/2 + 0.15 for a 1, <= V/2 - 0.15 for a 0
@@ -100,6 +102,7 @@ class Dut:
     inputs: tuple[str, ...]       # primary inputs
     stages: tuple[Stage, ...]
     clocked: bool                 # CCAL on VPC/VPCB, else static CMOS on its own DC supply
+    load_every_stage: bool = False   # LOAD_F on every stage output, else on the last only
 
     @property
     def cells(self) -> list[CellModel]:
@@ -124,11 +127,12 @@ def single(tag: str, cell: CellModel, clocked: bool) -> Dut:
     return Dut(tag, cell.name, tuple(cell.inputs), (Stage(cell, tuple((p, p) for p in cell.inputs)),), clocked)
 
 
-def chain(tag: str, cells: list[CellModel]) -> Dut:
+def chain(tag: str, cells: list[CellModel], load_every_stage: bool = True) -> Dut:
     """Stages on one VPC/VPCB pair; stage 1 reads the primary inputs A (B), stage k its first
-    input from stage k-1 and any second input from the primary input it does not already read
-    (B, then A, alternately), so every stage switches. Only the last stage has the 10 fF load:
-    the inner held nodes are as small as a real fanout of one makes them."""
+    input from stage k-1 and any second input from a primary input (B, then A, alternately),
+    so every stage switches. load_every_stage: the bench's 10 fF on every stage output (each
+    stage as loaded as a gate alone, plus the next gate), else on the last one only (inner held
+    nodes as small as a fanout of one makes them)."""
     prim = ("A", "B")
     stages = []
     for i, c in enumerate(cells):
@@ -138,7 +142,8 @@ def chain(tag: str, cells: list[CellModel]) -> Dut:
             pins = ((c.inputs[0], f"o{i}"),) + tuple((p, prim[(i + j) % 2]) for j, p in enumerate(c.inputs[1:]))
         stages.append(Stage(c, pins))
     used = sorted({net for s in stages for _, net in s.pins if net in prim})
-    return Dut(tag, " -> ".join(c.name for c in cells), tuple(used), tuple(stages), True)
+    label = " -> ".join(c.name for c in cells) + ("" if load_every_stage else " (fanout only)")
+    return Dut(tag, label, tuple(used), tuple(stages), True, load_every_stage)
 
 
 # ------------------------------------------------------------------ the deck
@@ -157,6 +162,7 @@ class Plan:
     step_div: int = STEP_DIV
     clock: str = "ideal"
     generators: dict[str, object] = field(default_factory=dict)
+    options: str = OPTIONS
 
     @property
     def period_s(self) -> float:
@@ -243,7 +249,8 @@ def dut_lines(plan: Plan, dut: Dut) -> tuple[list[str], list[str], list[str]]:
             nets[pin] = f"{tag}_{net.lower()}"
         nets[st.cell.outputs[0]] = f"{tag}_o{i + 1}"
         lines.append(_instance(f"{tag}_{i}", st.cell, nets))
-    lines.append(f"Cl_{tag} {tag}_o{len(dut.stages)} 0 {LOAD_F:g}")
+    for i in range(len(dut.stages)) if dut.load_every_stage else [len(dut.stages) - 1]:
+        lines.append(f"Cl_{tag}_{i + 1} {tag}_o{i + 1} 0 {LOAD_F:g}")
     for k, (a, b) in enumerate(plan.windows()):
         meas.append(f"meas tran e_{tag}_{k} integ p_{tag} from={_t(a)} to={_t(b)}")
     for i in range(len(dut.stages)):
@@ -266,7 +273,7 @@ def deck(plan: Plan, fet_lib: Path, netlists: list[Path], pcg=None) -> str:
     lines = [f"* CCAL bench {c.name} {plan.f_hz / 1e3:g} kHz, {plan.clock} clocks, max step T/{plan.step_div}",
              f".lib {fet_lib} {c.models}"]
     lines += [f".include {p}" for p in netlists]
-    lines += [f".temp {c.temp_c}", OPTIONS, f"Vbody vbody 0 {c.vdd}"]
+    lines += [f".temp {c.temp_c}", plan.options, f"Vbody vbody 0 {c.vdd}"]
     if any(d.clocked and d.tag not in plan.generators for d in plan.duts):
         lines += [f"Vvpc vpc 0 SIN({vh} {vh} {plan.f_hz:g})", f"Vvpcb vpcb 0 SIN({vh} {-vh} {plan.f_hz:g})"]
     lets, meas = [], []

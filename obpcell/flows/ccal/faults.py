@@ -89,4 +89,4 @@ def rewire_gate(text: str, cell: str, old: str, new: str, kind: str = "nfet") ->
 def write_copy(src: Path, dest: Path, text: str) -> Path:
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text(f"* planted fault on a copy of {src.name}\n" + text)
-    return dest
+    return dest.resolve()

@@ -41,6 +41,7 @@ CASES = ROOT / "tests" / "cases"
 CORNER_NAMES = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 REQUIRED_CORNERS = CORNER_NAMES          # every corner must pass the function and swing marks
 STEP_CHECK_CORNER = "tt_025C_1v80"
+STEP_CHECK_FREQS = (50e3, 250e3)
 # the CCAL gates: inputs, function of Y (until their CellSpecs are in obpcell/cells/library.py)
 CCAL_GATES = {"obpcell__ccal_inv_1": (("A",), "!A"), "obpcell__ccal_buf_1": (("A",), "A"),
               "obpcell__ccal_nand2_1": (("A", "B"), "!(A&B)"), "obpcell__ccal_nor2_1": (("A", "B"), "!(A|B)"),
@@ -58,8 +59,8 @@ CANDIDATE_DOC = {"a2l": "nor2/nand2 -> aoi21/oai21 (the CMOS xor2 structure), on
                  "ainv": "inverters make Ab, Bb; one complex gate; one header/footer",
                  "a2ltg": "a2ls plus a clocked transmission gate (n gate VPC, p gate VPCB) from the second level to Y",
                  "c2": "each level a split-level core on VPC/VPCB behind a clocked transmission gate (study C2)"}
-CANDIDATE_RUNS = (("tt_025C_1v80", 50e3), ("tt_025C_1v80", 250e3), ("ss_100C_1v60", 50e3),
-                  ("ss_100C_1v60", 250e3))
+# the hold is longest at 50 kHz (the worst case in every trial)
+CANDIDATE_RUNS = (("tt_025C_1v80", 50e3), ("ss_100C_1v60", 50e3))
 TARGET_PIN = 0.2           # CCAL Eavg / kit static Eavg at 50 kHz, gate pins
 TARGET_PCG = 0.5           # the same with the generator integrated
 TARGET_F_HZ = 50e3
@@ -166,7 +167,8 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
         nets.update({pin: f"cal_{net.lower()}" for pin, net in st.pins})
         nets[st.cell.outputs[0]] = f"cal_o{k + 1}"
         lines.append(bench._instance(f"cal{k}", st.cell, nets))
-    lines.append(f"Ccal cal_o{len(dut.stages)} 0 {bench.LOAD_F:g}")
+    for k in range(len(dut.stages)) if dut.load_every_stage else [len(dut.stages) - 1]:
+        lines.append(f"Ccal{k} cal_o{k + 1} 0 {bench.LOAD_F:g}")
     return tuple(lines)
 
 
@@ -198,6 +200,8 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path)
         cache.write_text(json.dumps({"design": asdict(d)}))
     except pcg.PcgLockError as e:
         out = {"error": str(e)}
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        cache.write_text(json.dumps(out))
     return out
 
 
@@ -212,7 +216,8 @@ class Session:
 
     def cost(self) -> float:
         devices = sum(len(c.netlist.read_text().splitlines()) for d in self.plan.duts for c in d.cells)
-        return (devices + 40 * len(self.plan.generators)) * (self.plan.warmup + self.plan.periods) * self.plan.step_div
+        tight = 3 if self.plan.options != bench.OPTIONS else 1
+        return (devices + 40 * len(self.plan.generators)) * (self.plan.warmup + self.plan.periods) * self.plan.step_div * tight
 
 
 def periods_of(duts: list[Dut]) -> int:
@@ -269,59 +274,93 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
         pcg = None
     t1 = time.perf_counter()
 
-    gens: dict[tuple[str, float, str], dict] = {}
+    # stages 2 and 3 share one pool: a corner and frequency's sessions start as soon as its
+    # generators are calibrated, the static and candidate sessions at once
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    groups = [(c, f) for c in corners for f in freqs]
+    gfut: dict[tuple[str, float, str], object] = {}
     if pcg is not None:
-        todo = [(c, f, d) for c in corners for f in freqs for d in [*duts, None]]
-        log(f"stage 2: {len(todo)} generators calibrated with their DUT attached ({jobs} workers)")
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futs = {(c, f, d.tag if d else bench.NOLOAD): pool.submit(design_generator, pcg, c, f, d, work)
-                    for c, f, d in todo}
-            gens = {k: fu.result() for k, fu in futs.items()}
-        bad = [k for k, g in gens.items() if "error" in g]
-        log(f"  {len(gens) - len(bad)} locked, {len(bad)} did not")
+        log(f"stage 2: {len(groups) * (len(duts) + 1)} generators calibrated with their DUT attached "
+            f"(cached in {work / 'pcg'})")
+        for c, f in groups:
+            for d in [*duts, None]:
+                gfut[(c, f, d.tag if d else bench.NOLOAD)] = pool.submit(design_generator, pcg, c, f, d, work)
     else:
         log("stage 2: no generator module (obpcell/flows/ccal/pcg.py): ideal clocks only")
-    t2 = time.perf_counter()
-
-    sessions: list[Session] = []
-    n_ccal = periods_of(duts)
-    for c in corners:
-        for f in freqs:
-            g = {k[2]: v["design"] for k, v in gens.items() if k[0] == c and k[1] == f and "design" in v}
-            warm = max([bench.WARMUP_PERIODS] + [math.ceil(pcg.settle_time_s(d) * f) + 2 for d in g.values()])
-            nets = sorted({m.netlist for d in duts for m in d.cells})
-            plan = Plan(CORNERS[c], f, duts, n_ccal, warm, clock="2N2P" if g else "ideal", generators=g)
-            sessions.append(Session(f"ccal_{c}_{f / 1e3:g}k", "ccal", plan, nets, bool(g)))
-            if step_check and c == STEP_CHECK_CORNER:
-                half = Plan(CORNERS[c], f, duts, n_ccal, warm, plan.step_div * 2, plan.clock, g)
-                sessions.append(Session(f"step_{c}_{f / 1e3:g}k", "step", half, nets, bool(g)))
-            sp = Plan(CORNERS[c], f, sdu, periods_of(sdu), bench.WARMUP_PERIODS, clock="DC")
-            sessions.append(Session(f"static_{c}_{f / 1e3:g}k", "static", sp, sorted({m.netlist for m in statics})))
-    if candidates:
-        cm = candidate_models()
-        cd = [bench.single(f"k{i}", m, True) for i, m in enumerate(cm)]
-        for c, f in CANDIDATE_RUNS:
-            if c in corners:
-                sessions.append(Session(f"cand_{c}_{f / 1e3:g}k", "candidates",
-                                        Plan(CORNERS[c], f, cd, periods_of(cd), bench.WARMUP_PERIODS),
-                                        sorted({m.netlist for m in cm})))
-    sessions.sort(key=lambda s: -s.cost())
-    log(f"stage 3: {len(sessions)} ngspice sessions ({jobs} workers, longest first)")
     done: dict[str, tuple[dict, float]] = {}
     errors: dict[str, str] = {}
+    sessions: list[Session] = []
+    futs: dict[str, object] = {}
 
     def one(s: Session):
         m, wall = bench.simulate(s.plan, fet_lib, s.netlists, work / "sim", s.label, pcg)
         log(f"  {s.label}: {wall:.1f} s")
         return m, wall
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {s.label: pool.submit(one, s) for s in sessions}
-        for label, fu in futs.items():
-            try:
-                done[label] = fu.result()
-            except bench.BenchError as e:
-                errors[label] = str(e)
-                log(f"  {label}: {e}")
+
+    def submit(batch: list[Session]):
+        for s in sorted(batch, key=lambda s: -s.cost()):
+            sessions.append(s)
+            futs[s.label] = pool.submit(one, s)
+
+    n_ccal = periods_of(duts)
+    later = []
+    for c, f in groups:
+        sp = Plan(CORNERS[c], f, sdu, periods_of(sdu), bench.WARMUP_PERIODS, clock="DC")
+        later.append(Session(f"static_{c}_{f / 1e3:g}k", "static", sp, sorted({m.netlist for m in statics})))
+    if candidates:
+        cm = candidate_models()
+        cd = [bench.single(f"k{i}", m, True) for i, m in enumerate(cm)]
+        cd.append(bench.chain("chainfo", [ccal[n] for n in CHAIN], load_every_stage=False))
+        for c, f in CANDIDATE_RUNS:
+            if c in corners:
+                later.append(Session(f"cand_{c}_{f / 1e3:g}k", "candidates",
+                                     Plan(CORNERS[c], f, cd, periods_of(cd), bench.WARMUP_PERIODS),
+                                     sorted({m.netlist for m in cm} | {ccal[n].netlist for n in CHAIN})))
+    submit(later)
+    gens: dict[tuple[str, float, str], dict] = {}
+    nets_of = {d.tag: sorted({m.netlist for m in d.cells}) for d in duts}
+    for c, f in groups:
+        key = f"{c}_{f / 1e3:g}k"
+        for k, fu in gfut.items():
+            if k[:2] == (c, f):
+                gens[k] = fu.result()
+        g = {k[2]: v["design"] for k, v in gens.items() if k[:2] == (c, f) and "design" in v}
+        nbad = sum(1 for k, v in gens.items() if k[:2] == (c, f) and "error" in v)
+        if gfut:
+            log(f"  generators {key}: {len(g)} locked, {nbad} did not")
+        batch = []
+        for d in duts:
+            if d.tag in g:
+                # one DUT on its own generator: the generator's energies need the tight
+                # tolerances of pcg.SPICE_OPTIONS; a deck of all DUTs at those tolerances took
+                # over 7 minutes, one DUT 4-17 s
+                gd = g[d.tag]
+                warm = max(bench.WARMUP_PERIODS, math.ceil(pcg.settle_time_s(gd) * f) + 2)
+                div = pcg.STEPS_PER_PERIOD
+                plan = Plan(CORNERS[c], f, [d], n_ccal, warm, div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
+                half = Plan(CORNERS[c], f, [d], n_ccal, warm, 2 * div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
+            else:
+                plan = Plan(CORNERS[c], f, [d], n_ccal, bench.WARMUP_PERIODS)
+                half = Plan(CORNERS[c], f, [d], n_ccal, bench.WARMUP_PERIODS, 2 * bench.STEP_DIV)
+            batch.append(Session(f"ccal_{key}_{d.tag}", "ccal", plan, nets_of[d.tag], True))
+            if step_check and c == STEP_CHECK_CORNER and f in STEP_CHECK_FREQS:
+                batch.append(Session(f"step_{key}_{d.tag}", "step", half, nets_of[d.tag], True))
+        if bench.NOLOAD in g:
+            gd = g[bench.NOLOAD]
+            warm = max(bench.WARMUP_PERIODS, math.ceil(pcg.settle_time_s(gd) * f) + 2)
+            batch.append(Session(f"noload_{key}", "noload",
+                                 Plan(CORNERS[c], f, [], n_ccal, warm, pcg.STEPS_PER_PERIOD, "2N2P",
+                                      {bench.NOLOAD: gd}, pcg.SPICE_OPTIONS), []))
+        submit(batch)
+    t2 = time.perf_counter()
+    log(f"stage 3: {len(sessions)} ngspice sessions ({jobs} workers)")
+    for label, fu in futs.items():
+        try:
+            done[label] = fu.result()
+        except bench.BenchError as e:
+            errors[label] = str(e)
+            log(f"  {label}: {e}")
+    pool.shutdown()
     t3 = time.perf_counter()
 
     log("stage 4: pass marks, energies, report")
@@ -329,37 +368,55 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
            "kit_netlists": {k: str(v) for k, v in kit.items()}, "cmos_netlists": {k: str(v) for k, v in cmos.items()},
            "pass_marks": {"peak_margin_v": bench.PEAK_MARGIN_V, "hold_margin_v": bench.HOLD_MARGIN_V,
                           "required_corners": list(REQUIRED_CORNERS)},
-           "sessions": {}, "errors": errors, "generators": {}, "step_check": {}, "candidates": {}}
+           "sessions": {}, "session_wall_s": {}, "errors": errors, "generators": {}, "step_check": {},
+           "jobs": jobs}
     for (c, f, tag), g in gens.items():
         res["generators"][f"{c}/{f / 1e3:g}k/{tag}"] = (
             {"error": g["error"]} if "error" in g else {k: v for k, v in asdict(g["design"]).items()})
     by_label = {s.label: s for s in sessions}
+    noload = {}
     for label, (m, wall) in done.items():
         s = by_label[label]
-        rows = bench.read(s.plan, m, label)
-        nl = bench.noload_energy(s.plan, m)
-        sess = {"kind": s.kind, "corner": s.plan.corner.name, "f_hz": s.plan.f_hz, "wall_s": wall,
-                "clock": s.plan.clock, "warmup": s.plan.warmup, "step_div": s.plan.step_div,
-                "duts": {r.tag: dut_record(r, s.plan.corner.vdd, nl) for r in rows}}
+        if s.kind == "noload":
+            noload[(s.plan.corner.name, s.plan.f_hz)] = bench.noload_energy(s.plan, m)
+    for label, (m, wall) in sorted(done.items()):
+        s = by_label[label]
+        res["session_wall_s"][label] = wall
+        if s.kind == "noload":
+            continue
+        c, f = s.plan.corner.name, s.plan.f_hz
+        # the per-DUT sessions of one corner and frequency are reported together
+        merged = f"{s.kind}_{c}_{f / 1e3:g}k"
+        sess = res["sessions"].setdefault(merged, {"kind": s.kind, "corner": c, "f_hz": f, "wall_s": 0.0,
+                                                   "clock": s.plan.clock, "warmup": s.plan.warmup,
+                                                   "step_div": s.plan.step_div, "duts": {}})
+        sess["wall_s"] += wall
+        nl = noload.get((c, f))
         if nl:
             sess["noload_dc_fj"] = sum(nl[0]) / len(nl[0])
             sess["noload_timebase_fj"] = sum(nl[1]) / len(nl[1])
-        res["sessions"][label] = sess
+        for r in bench.read(s.plan, m, label):
+            rec = dut_record(r, s.plan.corner.vdd, nl if r.tag in s.plan.generators else None)
+            rec.update({"clock": s.plan.clock, "step_div": s.plan.step_div, "warmup": s.plan.warmup})
+            sess["duts"][r.tag] = rec
     for label, sess in res["sessions"].items():
         if sess["kind"] != "step":
             continue
         ref = res["sessions"].get(label.replace("step_", "ccal_", 1))
         if not ref:
             continue
-        worst = 0.0
+        per = {}
         for tag, d in sess["duts"].items():
-            worst = max(worst, energy.step_change(ref["duts"][tag]["e_pin_fj"], d["e_pin_fj"]))
+            r = ref["duts"][tag]
+            ch = energy.step_change(r["e_pin_fj"], d["e_pin_fj"])
             if "e_pcg_dc_fj" in d:
-                worst = max(worst, energy.step_change(ref["duts"][tag]["e_pcg_dc_fj"], d["e_pcg_dc_fj"]))
-        res["step_check"][label] = {"max_change_fj": worst, "ok": worst < energy.STEP_CHECK_FJ,
-                                    "steps": f"T/{ref['step_div']} vs T/{sess['step_div']}"}
+                ch = max(ch, energy.step_change([a + b for a, b in zip(r["e_pcg_dc_fj"], r["e_timebase_fj"])],
+                                                [a + b for a, b in zip(d["e_pcg_dc_fj"], d["e_timebase_fj"])]))
+            per[d["label"]] = {"max_change_fj": ch, "steps": f"T/{r['step_div']} vs T/{d['step_div']}"}
+        worst = max((v["max_change_fj"] for v in per.values()), default=0.0)
+        res["step_check"][label] = {"max_change_fj": worst, "ok": worst < energy.STEP_CHECK_FJ, "per_dut": per}
     res["summary"] = summarize(res)
-    res["elapsed_s"] = {"netlists": t1 - t0, "generators": t2 - t1, "sessions": t3 - t2,
+    res["elapsed_s"] = {"netlists": t1 - t0, "generators": t2 - t1, "sessions_after_generators": t3 - t2,
                         "total": time.perf_counter() - t0}
     rep = build / "reports"
     rep.mkdir(parents=True, exist_ok=True)
@@ -420,8 +477,9 @@ def markdown(res: dict) -> list[str]:
     el = res["elapsed_s"]
     out = ["# CCAL simulation", "",
            f"`python -m obpcell.flows.ccal build`: {'PASS' if s['ok'] else 'FAIL'}; {el['total']:.0f} s wall "
-           f"(netlists {el['netlists']:.0f} s, generators {el['generators']:.0f} s, ngspice {el['sessions']:.0f} s; "
-           f"{len(res['sessions'])} sessions). CCAL netlists: {res['ccal_source']}.", ""]
+           f"(netlists {el['netlists']:.0f} s; generators and ngspice in one pool of {res['jobs']} workers: "
+           f"{el['generators']:.0f} s until the last generator, {el['sessions_after_generators']:.0f} s more; "
+           f"{len(res['session_wall_s'])} ngspice sessions). CCAL netlists: {res['ccal_source']}.", ""]
     if res["errors"]:
         out += ["## Errors", ""] + [f"- {k}: {v}" for k, v in res["errors"].items()] + [""]
     pm = res["pass_marks"]
@@ -471,7 +529,8 @@ def markdown(res: dict) -> list[str]:
                     "| DUT | measure | Emin | Emax | Eavg | NED | NSD |", "|---|---|---|---|---|---|---|"]
             for sess in (cs, ss):
                 for d in (sess or {}).get("duts", {}).values():
-                    for meas, key in (("(a) pins" if d["clocked"] else "DC supply", "pin"), ("(b) PCG", "pcg"),
+                    pin = "(a) pins" + (", ideal clocks" if d.get("clock") == "ideal" else "")
+                    for meas, key in ((pin if d["clocked"] else "DC supply", "pin"), ("(b) PCG", "pcg"),
                                       ("(b) - no-load", "pcg_minus_noload")):
                         if key in d:
                             e = d[key]
@@ -483,7 +542,9 @@ def markdown(res: dict) -> list[str]:
             f"(pins and generator DC) must stay below {energy.STEP_CHECK_FJ} fJ.", "",
             "| session | steps | largest change fJ | ok |", "|---|---|---|---|"]
     for k, v in res["step_check"].items():
-        out.append(f"| {k} | {v['steps']} | {v['max_change_fj']:.4f} | {'yes' if v['ok'] else 'NO'} |")
+        for lab, x in v["per_dut"].items():
+            out.append(f"| {k} `{lab}` | {x['steps']} | {x['max_change_fj']:.4f} | "
+                       f"{'yes' if x['max_change_fj'] < energy.STEP_CHECK_FJ else 'NO'} |")
     out += ["", f"## Targets at {TARGET_F_HZ / 1e3:g} kHz (reported, whatever is measured)", "",
             f"CCAL Eavg against the kit's static CMOS of the same function: at most {TARGET_PIN}x on the gate pins, "
             f"at most {TARGET_PCG}x with the generator integrated.", "",
@@ -538,9 +599,11 @@ def markdown(res: dict) -> list[str]:
             out.append(f"| {k} | {fmt(g.get('l_h'), '.5g')} | {g.get('settle_periods', '-')} | "
                        f"{g.get('error', '')[:120]} |")
         out.append("")
-    out += ["## Sessions", "", "| session | clocks | warm-up periods | max step | wall s |", "|---|---|---|---|---|"]
+    out += ["## Sessions", "", f"{len(res['session_wall_s'])} ngspice sessions, {res['jobs']} workers; "
+            f"{sum(res['session_wall_s'].values()):.0f} s of session time in all.", "",
+            "| sessions | clocks | max step | session time s |", "|---|---|---|---|"]
     for k, v in sorted(res["sessions"].items()):
-        out.append(f"| {k} | {v['clock']} | {v['warmup']} | T/{v['step_div']} | {v['wall_s']:.1f} |")
+        out.append(f"| {k} | {v['clock']} | T/{v['step_div']} | {v['wall_s']:.1f} |")
     return out
 
 
