@@ -34,7 +34,7 @@ LOAD_F = 10e-15
 EDGE_S = 1e-9
 STAGGER_S = 0.5e-9
 R_SRC_OHM = 100.0
-WARMUP_PERIODS = 3            # ideal clocks; a generator asks for its own settling time
+WARMUP_PERIODS = 6            # ideal clocks (3 left the XNOR2's first period 0.24 fJ off at 50 kHz); a generator asks for its own settling time
 STEP_DIV = 2000               # max step T/2000; every run repeats some sessions at T/4000
 # Decks on ideal clocks (and the static references): trapezoidal integration (ngspice's
 # default) with chgtol 1e-16 C (default 1e-14, which turns the truncation-error control off on
