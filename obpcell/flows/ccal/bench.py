@@ -1,6 +1,7 @@
-"""ngspice benches of the CCAL gates: one deck per corner and power-clock frequency holds every
-device under test (DUT) side by side, each on its own power-clock ammeters (or its own generator,
-or its own DC supply for the static CMOS references), and one transient measures them all.
+"""ngspice benches of the CCAL gates: a deck holds one or more devices under test (DUTs) side by
+side at one corner and power-clock frequency, each on its own power-clock ammeters (on ideal
+sinusoids, or on its own 2N2P generator) or its own DC supply (the static CMOS references), and
+one transient measures them all.
 
 Timing (t mod T; ../shared/notes/ccal-study.md, sections 2 and 6):
   VPC = V/2 + V/2 sin(wt), VPCB its complement: the evaluation half is [0, T/2] (VPC > VPCB), the
@@ -19,13 +20,12 @@ Timing (t mod T; ../shared/notes/ccal-study.md, sections 2 and 6):
 """
 from __future__ import annotations
 
-import math
 import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from obpcell.flows.characterize.bench import CORNERS, CellModel, Corner
+from obpcell.flows.characterize.bench import CellModel, Corner
 from obpcell.flows.characterize.boolean import evaluate
 from obpcell.signoff.tools import executable, kit
 
@@ -36,15 +36,19 @@ STAGGER_S = 0.5e-9
 R_SRC_OHM = 100.0
 WARMUP_PERIODS = 6            # ideal clocks (3 left the XNOR2's first period 0.24 fJ off at 50 kHz); a generator asks for its own settling time
 STEP_DIV = 2000               # max step T/2000; every run repeats some sessions at T/4000
-# Decks on ideal clocks (and the static references): trapezoidal integration (ngspice's
-# default) with chgtol 1e-16 C (default 1e-14, which turns the truncation-error control off on
-# femtofarad nodes) and reltol 1e-4: the 4-stage chain's per-period energies at T/2000 are then
-# within 0.04 fJ of T/4000 (0.13 fJ at the default reltol). On ideal sinusoids the
-# klu/gear/reltol=1e-5/chgtol=1e-17 set of ../shared/notes/sim-route-tools.md (8) took 7x the
-# time steps and 50x the time. Decks with a 2N2P generator use the generator's own set
-# (pcg.SPICE_OPTIONS, at T/pcg.STEPS_PER_PERIOD): at the defaults its DC and time-base energies
-# moved by up to 1.5 fJ per period when the step was halved.
-OPTIONS = ".options chgtol=1e-16 reltol=1e-4"
+# CCAL decks on ideal clocks: trapezoidal integration (ngspice's default), chgtol 1e-16 C
+# (the default 1e-14 turns the truncation-error control off on femtofarad nodes) and reltol
+# 1e-5: the XNOR2's per-period energies at 50 kHz are then within 0.02 fJ of the same deck at
+# half the step (0.2 fJ at reltol 1e-4, whose 4-stage chain was within 0.04 fJ; 0.13 fJ at the
+# default 1e-3). On ideal sinusoids the klu/gear/reltol=1e-5/chgtol=1e-17 set of
+# ../shared/notes/sim-route-tools.md (8) took 7x the time steps and 50x the time. Decks with a
+# 2N2P generator use the generator's own set (pcg.SPICE_OPTIONS, T/pcg.STEPS_PER_PERIOD): at the
+# defaults its DC and time-base energies moved by up to 1.5 fJ per period when the step was halved.
+OPTIONS = ".options chgtol=1e-16 reltol=1e-5"
+# the static references (tens of fJ per transition, no step check) and the candidate screens
+# (levels only): reltol 1e-4 at T/1000
+SCREEN_OPTIONS = ".options chgtol=1e-16 reltol=1e-4"
+SCREEN_STEP_DIV = 1000
 # pass marks (volts from the rails / from mid-rail)
 PEAK_MARGIN_V = 0.1           # at the VPC peak: VOH >= V - 0.1, VOL <= 0.1
 HOLD_MARGIN_V = 0.15          # through the hold half: >= V/2 + 0.15 for a 1, <= V/2 - 0.15 for a 0

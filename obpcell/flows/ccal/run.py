@@ -7,10 +7,11 @@
      (the R+C netlists of `make cells`, or extracted here the same way); a FET-only model library
   2. a 2N2P generator per corner, frequency and clocked DUT, calibrated with that DUT attached,
      and one with nothing attached (obpcell.flows.ccal.pcg)
-  3. ngspice, all sessions in one pool, longest first: per corner and frequency one session of
-     every CCAL gate and the 4-stage chain on their generators, one of the static CMOS
-     references on DC; the same CCAL sessions at tt with half the time step; the XOR2/XNOR2
-     topology candidates and the svt flavour on ideal clocks at tt and ss, 50 and 250 kHz
+  3. ngspice, in the same pool: per corner, frequency and CCAL DUT (six gates, the 4-stage chain)
+     one session on its own generator (the generator's tolerances make a deck of all DUTs slow),
+     the generator alone, one session of the static CMOS references on DC; the tt 50 kHz CCAL
+     sessions again at half the time step; the XOR2/XNOR2 topology candidates, the svt flavour
+     and the chain with fanout-only inner loads on ideal clocks at tt and ss, 50 kHz
   4. pass marks, energies, NED/NSD, the step check, the targets; build/reports/ccal.{md,json}
 
     python -m obpcell.flows.ccal build [--jobs N] [--ccal-source cases|extracted]
@@ -22,10 +23,9 @@ import hashlib
 import json
 import math
 import os
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from obpcell import REPO_ROOT
@@ -41,7 +41,7 @@ CASES = ROOT / "tests" / "cases"
 CORNER_NAMES = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 REQUIRED_CORNERS = CORNER_NAMES          # every corner must pass the function and swing marks
 STEP_CHECK_CORNER = "tt_025C_1v80"
-STEP_CHECK_FREQS = (50e3, 250e3)
+STEP_CHECK_FREQS = (50e3,)       # the longest absolute step
 # the CCAL gates: inputs, function of Y (until their CellSpecs are in obpcell/cells/library.py)
 CCAL_GATES = {"obpcell__ccal_inv_1": (("A",), "!A"), "obpcell__ccal_buf_1": (("A",), "A"),
               "obpcell__ccal_nand2_1": (("A", "B"), "!(A&B)"), "obpcell__ccal_nor2_1": (("A", "B"), "!(A|B)"),
@@ -216,7 +216,7 @@ class Session:
 
     def cost(self) -> float:
         devices = sum(len(c.netlist.read_text().splitlines()) for d in self.plan.duts for c in d.cells)
-        tight = 3 if self.plan.options != bench.OPTIONS else 1
+        tight = 3 if self.plan.options not in (bench.OPTIONS, bench.SCREEN_OPTIONS) else 1
         return (devices + 40 * len(self.plan.generators)) * (self.plan.warmup + self.plan.periods) * self.plan.step_div * tight
 
 
@@ -305,7 +305,8 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
     n_ccal = periods_of(duts)
     later = []
     for c, f in groups:
-        sp = Plan(CORNERS[c], f, sdu, periods_of(sdu), bench.WARMUP_PERIODS, clock="DC")
+        sp = Plan(CORNERS[c], f, sdu, periods_of(sdu), bench.WARMUP_PERIODS, bench.SCREEN_STEP_DIV, "DC",
+                  options=bench.SCREEN_OPTIONS)
         later.append(Session(f"static_{c}_{f / 1e3:g}k", "static", sp, sorted({m.netlist for m in statics})))
     if candidates:
         cm = candidate_models()
@@ -314,7 +315,8 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
         for c, f in CANDIDATE_RUNS:
             if c in corners:
                 later.append(Session(f"cand_{c}_{f / 1e3:g}k", "candidates",
-                                     Plan(CORNERS[c], f, cd, periods_of(cd), bench.WARMUP_PERIODS),
+                                     Plan(CORNERS[c], f, cd, periods_of(cd), bench.WARMUP_PERIODS,
+                                          bench.SCREEN_STEP_DIV, options=bench.SCREEN_OPTIONS),
                                      sorted({m.netlist for m in cm} | {ccal[n].netlist for n in CHAIN})))
     submit(later)
     gens: dict[tuple[str, float, str], dict] = {}
