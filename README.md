@@ -814,6 +814,169 @@ and its report row and line carry no energy; `design` with C_E = 1 fF raises; th
 point that loses lock when detuned and breaks ties on the time base; `lock_problems` fails on each planted bad figure; the
 time-base estimate against the Liberty text. Swapping the two clamp pairs of the time base fails four of them.
 
+## CCAL simulation
+
+`python -m obpcell.flows.ccal build [BUILD] [--jobs N] [--ccal-source cases|extracted]`
+(`obpcell/flows/ccal/run.py`; benches `bench.py`, metrics `energy.py`, planted faults `faults.py`, the
+published figures `published.py`) writes `build/reports/ccal.{md,json}`; exit 1 if any check fails.
+
+**What runs.** The six CCAL gates (`obpcell__ccal_{inv,buf,nand2,nor2,xor2,xnor2}_1`), a 4-stage chain
+nand2 -> xor2 -> nor2 -> inv on one VPC/VPCB pair (stage k reads stage k-1 and a primary input; 10 fF on
+every stage output), and the static references on DC: `sky130_fd_sc_hd` inv_1, nand2_1, nor2_1, xor2_1
+extracted by Magic (R+C, the project's `magic_ext` wrapper) from the kit's GDS into `build/ccal/kit/` (a
+reference point only; nothing of theirs is written anywhere else), and our `obpcell__{inv,nand2,nor2,xor2}_1`
+(the R+C netlists of `make cells` if they are newer than its GDS, else these four built and extracted into
+`build/ccal/cmos/` the same way). Corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (models, temperature
+and supply: the clocks swing 0..V, VPB = VPWR = V), 50, 125 and 250 kHz, 10 fF loads. Each CCAL DUT has its
+own 2N2P generator (`pcg.py`, section above) calibrated with that DUT attached (cached in `build/ccal/pcg/`
+by the generator's source, the DUT's netlists and the parameters), and one generator runs with nothing on
+it; a generator that does not lock (`PcgLockError`) is listed in the report, no generator energy is written
+from it, and its DUT runs on ideal sinusoids (`SIN(V/2 +-V/2 f)`). One ngspice session per DUT, corner and
+frequency (the generator's energies need its tight tolerances, `pcg.SPICE_OPTIONS`: a deck of all DUTs at
+those tolerances had not finished after 7 minutes, one DUT takes 4-25 s), one per corner and frequency for
+the eight static references, the step check, and two candidate screens; all in one pool, a corner and
+frequency's sessions starting as soon as its generators are calibrated.
+
+**Phase.** VPC = V/2 + V/2 sin(wt): evaluation half [0, T/2] (VPC > VPCB), peak at T/4, hold half
+[T/2, T]. Inputs change once per period at 3T/4, the VPC minimum in the middle of the hold half: that is
+where a flop clocked at the VPC minimum launches, the study (`../shared/notes/ccal-study.md`, section 6)
+measured it the cheapest launch phase (in the evaluation half 3-6x, at the peak as much as static CMOS),
+and it puts the charge sharing of a changing input inside the hold check. 1 ns edges behind 100 ohm, the
+second input 0.5 ns after the first. Sequences: a de Bruijn sequence of the 2^n input vectors, so one
+cyclic pass holds each of the 2^(2n) old -> new transitions once (1-input DUTs repeat theirs 4 times in the
+16 measured periods; their per-transition energy is the mean of the repeats, which agree within 0.02 fJ).
+
+**Pass marks** (every stage output, every measured period, corner supply V): at the VPC peak VOH >= V - 0.1
+and VOL <= 0.1 V; through the whole hold half, inputs changing in it, a 1 >= V/2 + 0.15 V and a 0 <=
+V/2 - 0.15 V. Required at tt, ss and ff, all three frequencies. Static CMOS: the same marks on its settled
+output. Energy: E = integral of V_P I_P over one period from the input edge (Eq. 5 of
+`000_75c3545eebc37e79.txt`), (a) through the gate's VPC and VPCB pins (0 V ammeters), (b) "PCG integrated":
+the DC energy of the gate's own generator plus its four time-base sources, and (b) minus the generator
+alone; static CMOS: its DC supply. Emin, Emax, Eavg, NED = (Emax - Emin)/Emax, NSD = sigma/Eavg over the
+2^(2n) transitions (Eq. 2-3). Per-period energies are negative where the load returns charge to a clock;
+over the closed de Bruijn loop Eavg is the dissipation, and NED can exceed 1.
+
+**Reading of the gates** (hand-written stand-ins `tests/cases/ccal_*.spice` until the cell build extracts the
+drawn cells): candidate A of the study, M1 pfet VPC -> VP gated by VPCB, M2 nfet VN -> VPCB gated by VPC, the
+CMOS pull-up from VP to Y and pull-down from Y to VN; n 0.42, p 0.84, L 0.15 um; buf = two inverters on one
+M1/M2. Two findings of this bench change the study's netlists:
+* **Every pfet is `pfet_01v8_hvt`.** With svt pfets the held 1 follows VPC down in subthreshold at 100 C and
+  the inverter keeps 0.149 V, the NAND2 0.110 V of margin at ss_100C_1v60, 50 kHz (candidate screen below;
+  the buffer 0.070 V in a first trial); with hvt pfets 0.278 / 0.242 V, and the ss energy drops from 2.75 to
+  1.13-1.15 fJ (inverter, leakage). The cells need one hvtp band over their pfets, as our `_hvt` flavour has.
+* **XOR2 / XNOR2: candidate `a2ltg`** keeps the margin, the two-level complex gate does not. Screen at 50 kHz
+  (the longest hold), ideal clocks, worst margin V / Eavg fJ:
+
+| candidate | XOR2 ss | XOR2 tt | XNOR2 ss | XNOR2 tt |
+|---|---|---|---|---|
+| `a2l`: nor2 (nand2) -> aoi21 (oai21), the CMOS structure, one M1/M2 for both levels | 0.098 FAIL / 1.69 | 0.066 FAIL / 2.21 | 0.072 FAIL / 1.67 | 0.084 FAIL / 2.19 |
+| `ainv`: inverters make Ab, Bb, then one complex gate, one M1/M2 | 0.042 FAIL / 2.03 | 0.012 FAIL / 2.63 | 0.075 FAIL / 1.98 | 0.092 FAIL / 2.56 |
+| `a2ls`: as a2l, each level its own M1/M2 | 0.211 / 1.74 | 0.198 / 2.29 | 0.181 / 1.64 | 0.206 / 2.16 |
+| **`a2ltg`**: a2ls, plus a clocked transmission gate (nfet gate VPC, pfet gate VPCB) from the second level to Y | **0.283** / 2.01 | **0.314** / 2.59 | **0.277** / 1.91 | **0.318** / 2.49 |
+| `c2`: each level a split-level core on VPC/VPCB behind a clocked transmission gate (study C2) | 0.268 / 2.69 | 0.297 / 2.96 | 0.253 / 2.44 | 0.307 / 2.62 |
+
+  With one M1/M2 for both levels the first level's small output node shares charge with VP/VN when the inputs
+  change in the hold half (XOR2 `a2l` at tt: a held 0 rises to 0.83 V, 0.07 V from mid-rail). A transmission gate that is off through the
+  whole hold half isolates Y from everything behind it. `a2ltg` has 16 transistors: nor2 (nand2) with
+  M1/M2, aoi21 (oai21) with its own M1b/M2b on VP2/VN2, TN/TP to Y (`tests/cases/ccal_xor2_1.spice`). VP (M1's
+  drain) is the node the fault test cuts.
+
+**Measured** (`python -m obpcell.flows.ccal build --jobs 4`, hand-written netlists, this session). Every gate
+and the chain pass every mark at every corner and frequency; the eight static references too. Worst margin
+to mid-rail through the hold half (V):
+
+| gate | tt 50k | tt 125k | tt 250k | ss 50k | ss 125k | ss 250k | ff 50k | ff 125k | ff 250k | VOH/VOL held, worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 0.314 | 0.329 | 0.341 | 0.278 | 0.298 | 0.315 | 0.333 | 0.345 | 0.355 | 1.078 / 0.642 |
+| buf_1 | 0.269 | 0.284 | 0.296 | 0.250 | 0.274 | 0.293 | 0.274 | 0.286 | 0.295 | 1.050 / 0.701 |
+| nand2_1 | 0.286 | 0.303 | 0.317 | 0.242 | 0.258 | 0.271 | 0.326 | 0.339 | 0.349 | 1.042 / 0.649 |
+| nor2_1 | 0.252 | 0.262 | 0.270 | 0.239 | 0.250 | 0.259 | 0.268 | 0.277 | 0.284 | 1.084 / 0.707 |
+| xor2_1 | 0.328 | 0.343 | 0.354 | 0.301 | 0.324 | 0.342 | 0.341 | 0.354 | 0.365 | 1.101 / 0.634 |
+| xnor2_1 | 0.318 | 0.334 | 0.347 | 0.277 | 0.299 | 0.317 | 0.331 | 0.345 | 0.356 | 1.077 / 0.644 |
+| nand2_1 -> xor2_1 -> nor2_1 -> inv_1 | 0.261 | 0.274 | 0.283 | 0.231 | 0.248 | 0.262 | 0.268 | 0.277 | 0.285 | 1.031 / 0.707 |
+
+Full rail at the peak everywhere (1.80/0.00 V tt, 1.60/0.00 V ss, 1.95/0.00 V ff). Held levels are not full
+rail (last column: the lowest held 1 and highest held 0 over all corners). The chain with only its fanout as
+load on the inner stages (no 10 fF) fails: its nor2 stage (stage 3) holds a 0 up to 0.80 V at tt and
+0.66 V at ss, 50 kHz (margin 0.10 / 0.14 V): its output node is a few fF, and the charge its inputs' changes
+share onto it is no longer diluted by 10 fF. The candidate screen reports it; it is not a pass mark, but
+a netlist with small inner nodes needs the output transmission gate of `a2ltg` (or a wire load).
+
+Energy per transition, Eavg in fJ: (a) gate pins / (b) PCG integrated [NED / NSD of (a)]; static: DC supply;
+n.l. = the generator does not lock with this DUT (below):
+
+ss_100C_1v60:
+
+The generator with nothing attached takes 0.10 fJ DC + 0.04 fJ time base per period at 50 kHz tt (0.02 +
+0.03 at 250 kHz); (b) minus that baseline is in the report. The time-base energy here is that of the four
+ideal pulse sources (the gate charge of the switches); what our own CMOS buffers would take is in the
+generator's report. The generator does not lock by its own criteria with the XNOR2 attached (THD of VPC 3.2-3.4 %,
+limit 3 %) or the chain (THD 6.0-7.0 %, VPCB overshooting to 1.09 V/V), at any corner or frequency (its
+calibration holds the DUT's inputs at 0): those two run on ideal sinusoids, and no (b) figure is written for
+them.
+
+**Targets at 50 kHz** (CCAL Eavg / the kit's static CMOS of the same function): all met.
+
+| corner | gate | kit Eavg fJ | CCAL (a) | ratio (<= 0.2) | CCAL (b) | ratio (<= 0.5) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inv_1 | 9.93 | 1.46 | 0.147 | 2.02 | 0.204 |
+| ss_100C_1v60 | inv_1 | 7.94 | 1.15 | 0.144 | 1.68 | 0.212 |
+| ff_n40C_1v95 | inv_1 | 11.98 | 1.72 | 0.144 | 2.41 | 0.201 |
+| tt_025C_1v80 | nand2_1 | 10.87 | 1.29 | 0.119 | 1.90 | 0.175 |
+| ss_100C_1v60 | nand2_1 | 7.86 | 0.99 | 0.125 | 1.57 | 0.199 |
+| ff_n40C_1v95 | nand2_1 | 13.04 | 1.51 | 0.116 | 2.22 | 0.171 |
+| tt_025C_1v80 | nor2_1 | 9.00 | 1.29 | 0.144 | 1.88 | 0.209 |
+| ss_100C_1v60 | nor2_1 | 7.02 | 0.99 | 0.141 | 1.55 | 0.221 |
+| ff_n40C_1v95 | nor2_1 | 11.11 | 1.52 | 0.137 | 2.22 | 0.200 |
+| tt_025C_1v80 | xor2_1 | 22.49 | 2.60 | 0.116 | 4.07 | 0.181 |
+| ss_100C_1v60 | xor2_1 | 15.77 | 2.00 | 0.127 | 3.34 | 0.212 |
+| ff_n40C_1v95 | xor2_1 | 30.51 | 3.04 | 0.100 | 4.79 | 0.157 |
+
+Our CMOS cells take 1.5-1.7x the kit's energy per transition at tt, 50 kHz (4.5-4.6x at ss, 100 C: their
+svt pull-ups leak; the `_hvt` flavour does not).
+
+**Against the published figures** (`000_75c3545eebc37e79.txt`, Tables II-V, 45 nm; printed beside ours in
+the report for comparison only). The published CMOS AND (9.85 fJ at 50 kHz, NED 99 %, NSD 117 %) is close to
+our kit NAND2 on DC (10.87 fJ, NED 109 %, NSD 175 %). The published CCAL AND (4.98 fJ at 50 kHz) is closest
+in size to our PCG-integrated measure (b): NAND2 + inverter 1.90 + 2.02 = 3.92 fJ (the gate pins alone 2.75
+fJ); the published CCAL XOR 5.61 fJ against our XOR2 4.07 fJ (b), 2.60 fJ (a). The published NED of 1-11 %
+and NSD of 0.2-4.7 % resemble neither measure: per transition our (a) spans -5.9 to +12.0 fJ (NAND2, tt 50
+kHz) and (b) -5.0 to +12.9 fJ, because a falling output returns its charge to the clock and a rising one
+takes it; a NED that small needs a per-period figure dominated by a data-independent baseline several fJ
+large, which our generator (0.14 fJ per period with nothing on it) does not have.
+
+**Numerics.** Decks with a generator run at `pcg.SPICE_OPTIONS` (klu, gear, reltol 1e-5, abstol 1e-14,
+chgtol 1e-17) and T/1000; decks on ideal clocks at trapezoidal integration, reltol 1e-5, chgtol 1e-16,
+T/2000 (the static references and the candidate screens at reltol 1e-4, T/1000). No session stopped on
+"timestep too small". The run repeats every tt 50 kHz CCAL session at half the step and requires every
+per-period energy, pins and generator (DC + time base), to move by less than 0.1 fJ: largest change 0.026 fJ
+(NAND2). What it took: at ngspice's default tolerances the generator's per-period DC and time-base energies
+moved by up to 1.5 fJ when the step was halved, and the ideal-clock XNOR2 by 0.24 fJ at reltol 1e-4.
+
+**Run time.** 305 s wall with `--jobs 4` (90 ngspice sessions, 1164 s of session time; the machine shared,
+load 8-10) when the 72 generator calibrations come from the cache in `build/ccal/pcg/`; 585 s from an
+empty build folder (`python -m obpcell.flows.ccal build build/cold --jobs 4`: the calibrations, 8 per corner
+and frequency, take 374 s of it; the pool starts each corner and frequency's sessions as soon as its
+generators are done). The CI limit is 10 minutes on 8 cores.
+
+**Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
+about 20 s): on copies of the netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
+the NAND2 (held 1 at 0.55 V), VPC swapped with VPCB at the NAND2's and the XOR2's ports, the NAND2's B
+nfet tied to A (a NAND2 that is an inverter of A), the XOR2's first B nfet tied to A: each fails the
+functional check; the true inverter, NAND2 and XOR2 in the same deck pass. The helpers also work on
+Magic's net names (`VPCB.t0`). Further tests: the de Bruijn sequences hold every transition once (a plain
+count does not), NED/NSD by hand, every transcribed column of Tables II/IV recomputed (NED from Emin/Emax;
+the paper's own XOR 125 kHz CCAL NED of 1.1023 % disagrees with its Emin/Emax, 1.02 %, the one known
+exception) and Tables III/V from II/IV; on the build's report: every CCAL gate and the chain pass at every
+corner and frequency, every energy table recomputed from the per-transition energies (a copy with one
+figure changed fails), the generator measure present or its lock failure named, the step check, the targets.
+
+**Switching to the extracted netlists.** Once the cell build extracts the CCAL cells into
+`build/cells/ext/rc/obpcell__ccal_*.spice` (port order A, B, Y, VGND, VNB, VPB, VPC, VPCB, VPWR from their
+schematics), run `python -m obpcell.flows.ccal build --ccal-source extracted`; the functions come from
+`CELLS` when the cells are there (else from `CCAL_GATES` in `run.py`). `run.run(build, jobs,
+ccal_source=...)` takes the same switch; any other set of files can be given by editing `ccal_netlists`.
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
