@@ -876,8 +876,8 @@ M1/M2. Two findings of this bench change the study's netlists:
 | `c2`: each level a split-level core on VPC/VPCB behind a clocked transmission gate (study C2) | 0.268 / 2.69 | 0.297 / 2.96 | 0.253 / 2.44 | 0.307 / 2.62 |
 
   With one M1/M2 for both levels the first level's small output node shares charge with VP/VN when the inputs
-  change in the hold half (XOR2 `a2l` at tt: a held 0 rises to 0.83 V, 0.07 V from mid-rail). A transmission gate that is off through the
-  whole hold half isolates Y from everything behind it. `a2ltg` has 16 transistors: nor2 (nand2) with
+  change in the hold half (XOR2 `a2l` at tt: a held 0 rises to 0.83 V, 0.07 V from mid-rail). A
+  transmission gate that is off through the whole hold half isolates Y from everything behind it. `a2ltg` has 16 transistors: nor2 (nand2) with
   M1/M2, aoi21 (oai21) with its own M1b/M2b on VP2/VN2, TN/TP to Y (`tests/cases/ccal_xor2_1.spice`). VP (M1's
   drain) is the node the fault test cuts.
 
@@ -903,9 +903,45 @@ share onto it is no longer diluted by 10 fF. The candidate screen reports it; it
 a netlist with small inner nodes needs the output transmission gate of `a2ltg` (or a wire load).
 
 Energy per transition, Eavg in fJ: (a) gate pins / (b) PCG integrated [NED / NSD of (a)]; static: DC supply;
-n.l. = the generator does not lock with this DUT (below):
+n.l. = the generator does not lock with this DUT (below). tt_025C_1v80:
+
+| DUT | 50 kHz | 125 kHz | 250 kHz |
+|---|---|---|---|
+| `ccal inv_1` | 1.46 / 2.02 [1.45 / 3.80] | 1.61 / 2.11 [1.43 / 3.64] | 1.74 / 2.23 [1.42 / 3.51] |
+| `ccal buf_1` | 1.58 / 2.26 [1.21 / 2.32] | 1.76 / 2.37 [1.18 / 2.22] | 1.92 / 2.51 [1.16 / 2.15] |
+| `ccal nand2_1` | 1.29 / 1.90 [1.49 / 4.18] | 1.42 / 1.95 [1.47 / 4.04] | 1.53 / 2.04 [1.45 / 3.90] |
+| `ccal nor2_1` | 1.29 / 1.88 [1.43 / 4.31] | 1.43 / 1.96 [1.41 / 4.12] | 1.55 / 2.06 [1.39 / 3.97] |
+| `ccal xor2_1` | 2.60 / 4.07 [1.46 / 2.54] | 2.87 / 4.28 [1.44 / 2.44] | 3.11 / 4.60 [1.43 / 2.36] |
+| `ccal xnor2_1` | 2.50 / n.l. [1.39 / 2.48] | 2.74 / n.l. [1.37 / 2.39] | 2.97 / n.l. [1.35 / 2.31] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 6.30 / n.l. [1.28 / 1.41] | 6.98 / n.l. [1.26 / 1.37] | 7.60 / n.l. [1.24 / 1.34] |
+| `sky130_fd_sc_hd__inv_1` | 9.93 [1.02 / 1.76] | 9.86 [1.02 / 1.77] | 9.84 [1.02 / 1.78] |
+| `obpcell__inv_1` | 15.81 [1.00 / 1.04] | 12.74 [1.00 / 1.40] | 11.71 [1.00 / 1.57] |
+| `sky130_fd_sc_hd__nand2_1` | 10.87 [1.09 / 1.75] | 10.79 [1.10 / 1.77] | 10.75 [1.10 / 1.77] |
+| `obpcell__nand2_1` | 16.45 [1.09 / 1.15] | 13.36 [1.09 / 1.44] | 12.32 [1.09 / 1.60] |
+| `sky130_fd_sc_hd__nor2_1` | 9.00 [1.07 / 1.89] | 8.92 [1.08 / 1.91] | 8.89 [1.08 / 1.91] |
+| `obpcell__nor2_1` | 15.28 [1.11 / 1.23] | 12.83 [1.11 / 1.49] | 11.99 [1.11 / 1.62] |
+| `sky130_fd_sc_hd__xor2_1` | 22.49 [1.01 / 0.95] | 22.32 [1.02 / 0.96] | 22.24 [1.02 / 0.96] |
+| `obpcell__xor2_1` | 37.21 [0.97 / 0.60] | 32.07 [0.99 / 0.76] | 30.31 [0.99 / 0.83] |
 
 ss_100C_1v60:
+
+| DUT | 50 kHz | 125 kHz | 250 kHz |
+|---|---|---|---|
+| `ccal inv_1` | 1.15 / 1.68 [1.44 / 3.74] | 1.33 / 1.75 [1.41 / 3.45] | 1.47 / 1.86 [1.39 / 3.28] |
+| `ccal buf_1` | 1.23 / 1.88 [1.22 / 2.44] | 1.45 / 2.00 [1.19 / 2.24] | 1.62 / 2.15 [1.16 / 2.13] |
+| `ccal nand2_1` | 0.99 / 1.57 [1.48 / 4.25] | 1.16 / 1.63 [1.45 / 3.86] | 1.29 / 1.72 [1.42 / 3.65] |
+| `ccal nor2_1` | 0.99 / 1.55 [1.42 / 4.35] | 1.17 / 1.63 [1.39 / 3.94] | 1.31 / 1.74 [1.36 / 3.73] |
+| `ccal xor2_1` | 2.00 / 3.34 [1.46 / 2.65] | 2.39 / 3.64 [1.42 / 2.38] | 2.67 / 3.88 [1.39 / 2.24] |
+| `ccal xnor2_1` | 1.90 / n.l. [1.38 / 2.61] | 2.27 / n.l. [1.35 / 2.34] | 2.54 / n.l. [1.32 / 2.21] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 4.97 / n.l. [1.27 / 1.42] | 5.94 / n.l. [1.23 / 1.31] | 6.68 / n.l. [1.20 / 1.26] |
+| `sky130_fd_sc_hd__inv_1` | 7.94 [1.01 / 1.74] | 7.83 [1.02 / 1.76] | 7.80 [1.02 / 1.77] |
+| `obpcell__inv_1` | 36.59 [1.00 / 0.63] | 19.56 [1.00 / 0.62] | 13.89 [1.00 / 0.88] |
+| `sky130_fd_sc_hd__nand2_1` | 7.86 [1.09 / 1.78] | 7.78 [1.09 / 1.80] | 7.73 [1.09 / 1.81] |
+| `obpcell__nand2_1` | 36.30 [1.03 / 1.26] | 19.29 [1.07 / 1.02] | 13.60 [1.09 / 1.06] |
+| `sky130_fd_sc_hd__nor2_1` | 7.02 [1.07 / 1.92] | 6.92 [1.07 / 1.95] | 6.87 [1.07 / 1.96] |
+| `obpcell__nor2_1` | 32.62 [1.00 / 0.70] | 18.10 [1.07 / 0.81] | 13.25 [1.09 / 1.07] |
+| `sky130_fd_sc_hd__xor2_1` | 15.77 [1.00 / 1.03] | 15.48 [1.00 / 1.05] | 15.34 [1.01 / 1.05] |
+| `obpcell__xor2_1` | 70.63 [0.83 / 0.46] | 39.96 [0.89 / 0.40] | 29.72 [0.94 / 0.53] |
 
 The generator with nothing attached takes 0.10 fJ DC + 0.04 fJ time base per period at 50 kHz tt (0.02 +
 0.03 at 250 kHz); (b) minus that baseline is in the report. The time-base energy here is that of the four
@@ -953,8 +989,8 @@ per-period energy, pins and generator (DC + time base), to move by less than 0.1
 (NAND2). What it took: at ngspice's default tolerances the generator's per-period DC and time-base energies
 moved by up to 1.5 fJ when the step was halved, and the ideal-clock XNOR2 by 0.24 fJ at reltol 1e-4.
 
-**Run time.** 305 s wall with `--jobs 4` (90 ngspice sessions, 1164 s of session time; the machine shared,
-load 8-10) when the 72 generator calibrations come from the cache in `build/ccal/pcg/`; 585 s from an
+**Run time.** 213-305 s wall with `--jobs 4` (90 ngspice sessions, 802-1164 s of session time; the machine
+shared, load 6-10) when the 72 generator calibrations come from the cache in `build/ccal/pcg/`; 585 s from an
 empty build folder (`python -m obpcell.flows.ccal build build/cold --jobs 4`: the calibrations, 8 per corner
 and frequency, take 374 s of it; the pool starts each corner and frequency's sessions as soon as its
 generators are done). The CI limit is 10 minutes on 8 cores.
