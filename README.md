@@ -844,7 +844,7 @@ measured it the cheapest launch phase (in the evaluation half 3-6x, at the peak 
 and it puts the charge sharing of a changing input inside the hold check. 1 ns edges behind 100 ohm, the
 second input 0.5 ns after the first. Sequences: a de Bruijn sequence of the 2^n input vectors, so one
 cyclic pass holds each of the 2^(2n) old -> new transitions once (1-input DUTs repeat theirs 4 times in the
-16 measured periods; their per-transition energy is the mean of the repeats, which agree within 0.02 fJ).
+16 measured periods; their per-transition energy is the mean of the repeats, which agree within 0.007 fJ).
 
 **Pass marks** (every stage output, every measured period, corner supply V): at the VPC peak VOH >= V - 0.1
 and VOL <= 0.1 V; through the whole hold half, inputs changing in it, a 1 >= V/2 + 0.15 V and a 0 <=
