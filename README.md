@@ -847,6 +847,319 @@ one that far above passes (at the table value itself dfrtp_1 at ff failed by a h
 Not done yet: the full-library sequential figures in this README, min_pulse_width, data-pin internal
 power, constraint tables for SE/SI/DE, an LVS of the routed gcd.
 
+## Power-clock generator (2N2P)
+
+`python -m obpcell.flows.ccal.pcg build --jobs 4` (module `obpcell/flows/ccal/pcg.py`, report
+`obpcell/flows/ccal/pcg_report.py`) writes `build/reports/pcg.{md,json}`: the synchronous 2N2P power-clock
+generator of `000_75c3545eebc37e79.txt` (Sec. II-C, Fig. 3-4, Eq. 4; its reference [51]), simulation only.
+Two kit pfets (`sky130_fd_pr__pfet_01v8`) clamp VPC and VPCB to the generator's DC supply, two kit nfets
+(`sky130_fd_pr__nfet_01v8`) clamp them to ground; an ideal inductor L between VPC and VPCB and a tank
+capacitor C_E from each to ground resonate at Eq. 4, f0 = 1/(2 pi sqrt(L C/2)), C being everything on one
+node. Four time-base pulses (ideal PWL, 1 ns edges, 100 ohm in series) turn each switch on for 8 % of the
+period around an extreme of its node: P1 (VPC to supply) with N2 (VPCB to ground) centred on T/4, N1 with P2
+on 3T/4. So VPC = VDD/2 + VDD/2 sin(2 pi f t), VPCB its complement, peaks at T/4 and 3T/4 as the CCAL
+benches assume, locked to the time base; VDD is the corner's (1.80 V tt, 1.60 V ss, 1.95 V ff).
+
+**Inductor.** With C_E in the hundreds of fF, Eq. 4 asks for inductors of several henries: 101.3 H at
+50 kHz, 16.2 H at 125 kHz, 4.05 H at 250 kHz for C_E = 200 fF (the reference's choice, Sec. V). That is
+acceptable only for an ideal simulation element: real inductors of several henries are large wound parts
+whose series resistance and self-capacitance are not modelled here, and nothing in the library depends on
+one. L is
+taken from Eq. 4 with C = C_E + load, then recalibrated by measurement with the load attached: a
+free-ringing run (switches held off) gives the natural frequency, 49.957 kHz for 50 kHz at tt with the
+Eq. 4 value (the switches' junctions add about 0.2 % to C), and L is recomputed from the capacitance that
+implies (a second free ring is then within 0.1 % of the target). A second, driven step trims L so that VPC
+peaks on the centre of its clamp: while a switch holds its node at the rail the tank stops swinging, so a
+tank tuned exactly to f lags its clamps (peak at 0.27 T with 10 % pulses) and the clamps then push against the
+inductor current. The trim lowers L by 0.8 % (95.51 H instead of 96.33 H at 50 kHz, 10 fF) and puts the
+peak at 0.2502 T.
+
+**Lock** (`LockTolerance` in `pcg.py`): the measured frequency of VPC (mean period of its mid-rail rising
+crossings over the settled window) within 0.5 % of the target with exactly one crossing per period, both
+outputs' extremes within 5 % of VDD of the rails, THD of each (ngspice `fourier`, 10 harmonics) at most
+3 %, |VPC + VPCB - VDD| at most 5 % of VDD at every settled time step, and a stationary DC energy per period
+(every period of the measured window within 0.05 fJ or 1 % of the last). Anything else raises
+`PcgLockError` naming the parameter set (f, corner, C_E, load, L, switch sizes, pulse width) and every
+measured figure that failed; the report then writes "not locked" and no energy figure for it.
+
+Measured (this session, `python -m obpcell.flows.ccal.pcg build --jobs 4`), C_E = 200 fF, 10 fF per node
+standing for a CCAL gate whose 10 fF output follows VPC while it evaluates, energies per power-clock period:
+
+| f | corner | L Eq. 4 / free ring / trimmed (H) | f error | VPC min/max (V) | THD % | max abs(VPC+VPCB-VDD) | DC energy, 10 fF / no load | time base via 4 x buf_1 |
+|---|---|---|---|---|---|---|---|---|
+| 50 kHz | tt | 96.5 / 96.33 / 95.51 | -0.0005 % | -0.005 / 1.807 | 1.39 | 3.0 mV | 0.098 / 0.094 fJ | 131.1 fJ |
+| 125 kHz | tt | 15.44 / 15.41 / 15.28 | -0.0007 % | -0.005 / 1.807 | 1.38 | 2.9 mV | 0.032 / 0.033 fJ | 113.8 fJ |
+| 250 kHz | tt | 3.860 / 3.853 / 3.821 | -0.0005 % | -0.005 / 1.806 | 1.37 | 2.6 mV | 0.019 / 0.018 fJ | 108.0 fJ |
+| 50 kHz | ss_100C_1v60 | 96.5 / 96.32 / 95.50 | -0.0005 % | -0.005 / 1.606 | 1.40 | 2.4 mV | 0.173 / 0.174 fJ | 254.8 fJ |
+| 125 kHz | ss_100C_1v60 | 15.44 / 15.41 / 15.28 | -0.0005 % | -0.004 / 1.606 | 1.38 | 2.3 mV | 0.071 / 0.070 fJ | 151.5 fJ |
+| 250 kHz | ss_100C_1v60 | 3.860 / 3.853 / 3.821 | -0.0005 % | -0.004 / 1.606 | 1.36 | 2.1 mV | 0.043 / 0.041 fJ | 117.1 fJ |
+| 50 kHz | ff_n40C_1v95 | 96.5 / 96.34 / 95.53 | -0.0005 % | -0.005 / 1.958 | 1.39 | 3.8 mV | 0.114 / 0.114 fJ | 125.2 fJ |
+| 125 kHz | ff_n40C_1v95 | 15.44 / 15.41 / 15.28 | -0.0005 % | -0.005 / 1.958 | 1.38 | 3.6 mV | 0.038 / 0.038 fJ | 121.3 fJ |
+| 250 kHz | ff_n40C_1v95 | 3.860 / 3.854 / 3.822 | -0.0005 % | -0.005 / 1.957 | 1.37 | 3.4 mV | 0.013 / 0.013 fJ | 119.9 fJ |
+
+VPCB mirrors VPC to the millivolt (same extremes and THD). The generator reaches a stationary energy 4-6
+periods after a `uic` start (`settle_time_s`). The frequency error is the resolution of a T/1000 step: the
+clamps force the time base's frequency; what a wrong tank does instead is shown below. Step check in the
+report: the 50 kHz generators with the maximum step T/4000 instead of T/1000 give 0.0969 fJ instead of
+0.0979 fJ (tt) and 0.1730 fJ instead of 0.1728 fJ (ss), L within 0.002 % (the report fails if a DC energy
+moves by more than 0.05 fJ).
+
+**Switch sizes and pulse width** were chosen by the sweep in the report (50 kHz, the longest period and so
+the most leakage per period, tt and ss, no load; every point also run with L 1 % low and 1 % high): among the
+points that lock at both corners, also detuned, the lowest worst-corner DC energy, and within 0.1 fJ of it
+the cheapest time base. Pick: W_n/W_p = 0.42/0.84 um, **L = 0.5 um**, pulse 8 % of T. What the sweep shows:
+* Minimum-length switches leak: W 0.42/0.84 um, L 0.15 um costs 4.0-4.2 fJ per period at tt and 28-30 fJ at
+  ss 100 C (50 kHz), 40-170 times the 0.5 um switches (0.094 fJ tt, 0.174 fJ ss), whose time base costs only
+  5-13 % more. Wider switches (0.84/1.68) save up to 0.05 fJ but cost 18-23 fJ more time base and lose lock
+  at L -1 % (THD).
+* Narrow pulses (2 %, 5 % of T) give the lowest THD but no tolerance at all: with L 1 % off the outputs
+  overshoot the rails by 0.1-0.2 V and never settle. In an ideal tank nothing damps an inductor-current
+  error except the tank's own losses; a clamp only resets the voltage, and a wider clamp removes part of
+  the error each half period. 10 % pulses push THD past 3 % at L -1 %.
+* Even at the pick, 1 % of detuning multiplies the generator's DC energy by 6-21 (0.094 -> 2.00 / 1.12 fJ
+  at tt, 0.174 -> 1.70 / 0.97 fJ at ss, L -1 % / +1 %). The generator is only as good as the load it was
+  calibrated with: 1 % of L is 2 fF on a 210 fF node. `design(..., load_lines=...)` calibrates with the
+  real gate netlists attached instead of a capacitor.
+
+**Time base.** The ideal PWL sources deliver 0.02-0.06 fJ per period (their 1 ns ramps charge the gates
+almost adiabatically). Our own CMOS drivers would not: if each of the four signals came from an
+`obpcell__buf_1`, a period costs the switch gate charge from the buffer's supply at its 0 -> VDD edge
+(measured in the same run by a current-integrating probe: 3.94 fC per pfet, 2.57 fC per nfet at tt; 23.4 fJ
+for four), the buffer's internal energy for one rising and one falling output (Liberty `internal_power` of
+`lib/obpcell__<corner>.lib` at 0.1 ns input slew and the gate's Q/VDD as load: 78.8 fJ for four at tt) and
+four buffers' `cell_leakage_power` over one period (28.9 fJ at 50 kHz tt, 172 fJ at 50 kHz ss): 108-255 fJ
+per period in all, three orders of magnitude more than the generator's DC energy and 80-180 times a CCAL
+gate's energy (1.25-1.5 fJ at tt, `../shared/notes/ccal-study.md`). Whatever the time base, it is shared by every
+gate on the generator. The reference's "PCG integrated" figures do not say whether they count it.
+
+**Bad input** (planted in the report at 125 kHz tt with the 10 fF load): L x4 (tank at f/2) and L/4 (tank
+at 2f), given without calibration, are both reported as not locked with what was measured (more than one
+mid-rail crossing per period, 382 kHz for L/4, swings -0.15..1.95 V and -0.45..2.30 V, THD 34 % and 181 %,
+VPC + VPCB off VDD by 0.68 and 0.95 V); C_E = 1 fF and 5 fF, calibrated as `design` does, are refused on
+THD (4.36 % and 3.79 %: a node of a few fF cannot hold a clean sinusoid against the 2.6-3.9 fC each switch
+gate edge couples in; 20 fF already locks). None of them gets an energy figure.
+
+**API** (for the CCAL gate benches):
+`PcgDesign` (frozen: f_hz, corner, c_e_f, load_f, l_h, vdd, wn_um, wp_um, l_um, pulse_frac, the Eq. 4 and
+free-ring L and the frequencies measured with them, settle_periods);
+`design(f_hz, corner, load_f, c_e_f=200e-15) -> PcgDesign` (calibrates; raises `PcgLockError`);
+`spice_lines(d, vpc="vpc", vpcb="vpcb", supply="vpcg")` (the supply source `V<supply>`, switches, L, C_E,
+time base; element and internal node names carry the VPC node's name; no .lib/.temp/.tran: run it with
+`uic`); `settle_time_s(d)`; `dc_energy_expr(supply)` (`-v(vpcg)*i(Vvpcg)`, to integrate over whole
+periods; windows starting at kT or kT + T/2 never cut a clamp); `timebase_energy_expr(vpc)` (the ideal
+time-base sources' power).
+
+Run time of the report: 151 s wall with 4 jobs while the machine carried a load of 9-15 on its 8 cores
+(6 min 8 s of CPU: 24 sweep points with two detuned runs each, 18 calibrated generators, the two step-check
+generators, 4 bad inputs; every ngspice session in its own folder under `build/pcg`, which is emptied
+first). The report exits non-zero unless every generator locks, both bad inputs are refused, the step check
+holds and the sweep's pick is the code's default sizing. Tests: `tests/test_pcg.py` (10 tests,
+14 s with `-n 4`): Eq. 4 against a hand computation; lock at 50, 125 and 250 kHz from real simulations; a
+caller-style bench built from `spice_lines` with its own node names shows VPC at VDD and VPCB at 0 at T/4,
+the reverse at 3T/4, VPC + VPCB = VDD; the planted L x4 raises, names its parameters and what was measured,
+and its report row and line carry no energy; `design` with C_E = 1 fF raises; the sizing pick skips a
+point that loses lock when detuned and breaks ties on the time base; `lock_problems` fails on each planted bad figure; the
+time-base estimate against the Liberty text. Swapping the two clamp pairs of the time base fails four of them.
+
+## CCAL simulation
+
+`python -m obpcell.flows.ccal build [BUILD] [--jobs N] [--ccal-source cases|extracted]`
+(`obpcell/flows/ccal/run.py`; benches `bench.py`, metrics `energy.py`, planted faults `faults.py`, the
+published figures `published.py`) writes `build/reports/ccal.{md,json}`; exit 1 if any check fails.
+
+**What runs.** The six CCAL gates (`obpcell__ccal_{inv,buf,nand2,nor2,xor2,xnor2}_1`), a 4-stage chain
+nand2 -> xor2 -> nor2 -> inv on one VPC/VPCB pair (stage k reads stage k-1 and a primary input; 10 fF on
+every stage output), and the static references on DC: `sky130_fd_sc_hd` inv_1, nand2_1, nor2_1, xor2_1
+extracted by Magic (R+C, the project's `magic_ext` wrapper) from the kit's GDS into `build/ccal/kit/` (a
+reference point only; nothing of theirs is written anywhere else), and our `obpcell__{inv,nand2,nor2,xor2}_1`
+(the R+C netlists of `make cells` if they are newer than its GDS, else these four built and extracted into
+`build/ccal/cmos/` the same way). Corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (models, temperature
+and supply: the clocks swing 0..V, VPB = VPWR = V), 50, 125 and 250 kHz, 10 fF loads. Each CCAL DUT has its
+own 2N2P generator (`pcg.py`, section above) calibrated with that DUT attached (cached in `build/ccal/pcg/`
+by the generator's source, the DUT's netlists and the parameters), and one generator runs with nothing on
+it; a generator that does not lock (`PcgLockError`) is listed in the report, no generator energy is written
+from it, and its DUT runs on ideal sinusoids (`SIN(V/2 +-V/2 f)`). One ngspice session per DUT, corner and
+frequency (the generator's energies need its tight tolerances, `pcg.SPICE_OPTIONS`: a deck of all DUTs at
+those tolerances had not finished after 7 minutes, one DUT takes 4-25 s), one per corner and frequency for
+the eight static references, the step check, and two candidate screens; all in one pool, a corner and
+frequency's sessions starting as soon as its generators are calibrated.
+
+**Phase.** VPC = V/2 + V/2 sin(wt): evaluation half [0, T/2] (VPC > VPCB), peak at T/4, hold half
+[T/2, T]. Inputs change once per period at 3T/4, the VPC minimum in the middle of the hold half: that is
+where a flop clocked at the VPC minimum launches, the study (`../shared/notes/ccal-study.md`, section 6)
+measured it the cheapest launch phase (in the evaluation half 3-6x, at the peak as much as static CMOS),
+and it puts the charge sharing of a changing input inside the hold check. 1 ns edges behind 100 ohm, the
+second input 0.5 ns after the first. Sequences: a de Bruijn sequence of the 2^n input vectors, so one
+cyclic pass holds each of the 2^(2n) old -> new transitions once (1-input DUTs repeat theirs 4 times in the
+16 measured periods; their per-transition energy is the mean of the repeats, which agree within 0.007 fJ).
+
+**Pass marks** (every stage output, every measured period, corner supply V): at the VPC peak VOH >= V - 0.1
+and VOL <= 0.1 V; through the whole hold half, inputs changing in it, a 1 >= V/2 + 0.15 V and a 0 <=
+V/2 - 0.15 V. Required at tt, ss and ff, all three frequencies. Static CMOS: the same marks on its settled
+output. Energy: E = integral of V_P I_P over one period from the input edge (Eq. 5 of
+`000_75c3545eebc37e79.txt`), (a) through the gate's VPC and VPCB pins (0 V ammeters), (b) "PCG integrated":
+the DC energy of the gate's own generator plus its four time-base sources, and (b) minus the generator
+alone; static CMOS: its DC supply. Emin, Emax, Eavg, NED = (Emax - Emin)/Emax, NSD = sigma/Eavg over the
+2^(2n) transitions (Eq. 2-3). Per-period energies are negative where the load returns charge to a clock;
+over the closed de Bruijn loop Eavg is the dissipation, and NED can exceed 1.
+
+**Reading of the gates** (hand-written stand-ins `tests/cases/ccal_*.spice` until the cell build extracts the
+drawn cells): candidate A of the study, M1 pfet VPC -> VP gated by VPCB, M2 nfet VN -> VPCB gated by VPC, the
+CMOS pull-up from VP to Y and pull-down from Y to VN; n 0.42, p 0.84, L 0.15 um; buf = two inverters on one
+M1/M2. Two findings of this bench change the study's netlists:
+* **Every pfet is `pfet_01v8_hvt`.** With svt pfets the held 1 follows VPC down in subthreshold at 100 C and
+  the inverter keeps 0.149 V, the NAND2 0.110 V of margin at ss_100C_1v60, 50 kHz (candidate screen below;
+  the buffer 0.070 V in a first trial); with hvt pfets 0.278 / 0.242 V, and the ss energy drops from 2.75 to
+  1.13-1.15 fJ (inverter, leakage). The cells need one hvtp band over their pfets, as our `_hvt` flavour has.
+* **XOR2 / XNOR2: candidate `a2ltg`** keeps the margin, the two-level complex gate does not. Screen at 50 kHz
+  (the longest hold), ideal clocks, worst margin V / Eavg fJ:
+
+| candidate | XOR2 ss | XOR2 tt | XNOR2 ss | XNOR2 tt |
+|---|---|---|---|---|
+| `a2l`: nor2 (nand2) -> aoi21 (oai21), the CMOS structure, one M1/M2 for both levels | 0.098 FAIL / 1.69 | 0.066 FAIL / 2.21 | 0.072 FAIL / 1.67 | 0.084 FAIL / 2.19 |
+| `ainv`: inverters make Ab, Bb, then one complex gate, one M1/M2 | 0.042 FAIL / 2.03 | 0.012 FAIL / 2.63 | 0.075 FAIL / 1.98 | 0.092 FAIL / 2.56 |
+| `a2ls`: as a2l, each level its own M1/M2 | 0.211 / 1.74 | 0.198 / 2.29 | 0.181 / 1.64 | 0.206 / 2.16 |
+| **`a2ltg`**: a2ls, plus a clocked transmission gate (nfet gate VPC, pfet gate VPCB) from the second level to Y | **0.283** / 2.01 | **0.314** / 2.59 | **0.277** / 1.91 | **0.318** / 2.49 |
+| `c2`: each level a split-level core on VPC/VPCB behind a clocked transmission gate (study C2) | 0.268 / 2.69 | 0.297 / 2.96 | 0.253 / 2.44 | 0.307 / 2.62 |
+
+  With one M1/M2 for both levels the first level's small output node shares charge with VP/VN when the inputs
+  change in the hold half (XOR2 `a2l` at tt: a held 0 rises to 0.83 V, 0.07 V from mid-rail). A
+  transmission gate that is off through the whole hold half isolates Y from everything behind it. `a2ltg` has 16 transistors: nor2 (nand2) with
+  M1/M2, aoi21 (oai21) with its own M1b/M2b on VP2/VN2, TN/TP to Y (`tests/cases/ccal_xor2_1.spice`). VP (M1's
+  drain) is the node the fault test cuts.
+
+**Measured** (`python -m obpcell.flows.ccal build --jobs 4`, hand-written netlists, this session). Every gate
+and the chain pass every mark at every corner and frequency; the eight static references too. Worst margin
+to mid-rail through the hold half (V):
+
+| gate | tt 50k | tt 125k | tt 250k | ss 50k | ss 125k | ss 250k | ff 50k | ff 125k | ff 250k | VOH/VOL held, worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | 0.314 | 0.329 | 0.341 | 0.278 | 0.298 | 0.315 | 0.333 | 0.345 | 0.355 | 1.078 / 0.642 |
+| buf_1 | 0.269 | 0.284 | 0.296 | 0.250 | 0.274 | 0.293 | 0.274 | 0.286 | 0.295 | 1.050 / 0.701 |
+| nand2_1 | 0.286 | 0.303 | 0.317 | 0.242 | 0.258 | 0.271 | 0.326 | 0.339 | 0.349 | 1.042 / 0.649 |
+| nor2_1 | 0.252 | 0.262 | 0.270 | 0.239 | 0.250 | 0.259 | 0.268 | 0.277 | 0.284 | 1.084 / 0.707 |
+| xor2_1 | 0.328 | 0.343 | 0.354 | 0.301 | 0.324 | 0.342 | 0.341 | 0.354 | 0.365 | 1.101 / 0.634 |
+| xnor2_1 | 0.318 | 0.334 | 0.347 | 0.277 | 0.299 | 0.317 | 0.331 | 0.345 | 0.356 | 1.077 / 0.644 |
+| nand2_1 -> xor2_1 -> nor2_1 -> inv_1 | 0.261 | 0.274 | 0.283 | 0.231 | 0.248 | 0.262 | 0.268 | 0.277 | 0.285 | 1.031 / 0.707 |
+
+Full rail at the peak everywhere (1.80/0.00 V tt, 1.60/0.00 V ss, 1.95/0.00 V ff). Held levels are not full
+rail (last column: the lowest held 1 and highest held 0 over all corners). The chain with only its fanout as
+load on the inner stages (no 10 fF) fails: its nor2 stage (stage 3) holds a 0 up to 0.80 V at tt and
+0.66 V at ss, 50 kHz (margin 0.10 / 0.14 V): its output node is a few fF, and the charge its inputs' changes
+share onto it is no longer diluted by 10 fF. The candidate screen reports it; it is not a pass mark, but
+a netlist with small inner nodes needs the output transmission gate of `a2ltg` (or a wire load).
+
+Energy per transition, Eavg in fJ: (a) gate pins / (b) PCG integrated [NED / NSD of (a)]; static: DC supply;
+n.l. = the generator does not lock with this DUT (below). tt_025C_1v80:
+
+| DUT | 50 kHz | 125 kHz | 250 kHz |
+|---|---|---|---|
+| `ccal inv_1` | 1.46 / 2.02 [1.45 / 3.80] | 1.61 / 2.11 [1.43 / 3.64] | 1.74 / 2.23 [1.42 / 3.51] |
+| `ccal buf_1` | 1.58 / 2.26 [1.21 / 2.32] | 1.76 / 2.37 [1.18 / 2.22] | 1.92 / 2.51 [1.16 / 2.15] |
+| `ccal nand2_1` | 1.29 / 1.90 [1.49 / 4.18] | 1.42 / 1.95 [1.47 / 4.04] | 1.53 / 2.04 [1.45 / 3.90] |
+| `ccal nor2_1` | 1.29 / 1.88 [1.43 / 4.31] | 1.43 / 1.96 [1.41 / 4.12] | 1.55 / 2.06 [1.39 / 3.97] |
+| `ccal xor2_1` | 2.60 / 4.07 [1.46 / 2.54] | 2.87 / 4.28 [1.44 / 2.44] | 3.11 / 4.60 [1.43 / 2.36] |
+| `ccal xnor2_1` | 2.50 / n.l. [1.39 / 2.48] | 2.74 / n.l. [1.37 / 2.39] | 2.97 / n.l. [1.35 / 2.31] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 6.30 / n.l. [1.28 / 1.41] | 6.98 / n.l. [1.26 / 1.37] | 7.60 / n.l. [1.24 / 1.34] |
+| `sky130_fd_sc_hd__inv_1` | 9.93 [1.02 / 1.76] | 9.86 [1.02 / 1.77] | 9.84 [1.02 / 1.78] |
+| `obpcell__inv_1` | 15.81 [1.00 / 1.04] | 12.74 [1.00 / 1.40] | 11.71 [1.00 / 1.57] |
+| `sky130_fd_sc_hd__nand2_1` | 10.87 [1.09 / 1.75] | 10.79 [1.10 / 1.77] | 10.75 [1.10 / 1.77] |
+| `obpcell__nand2_1` | 16.45 [1.09 / 1.15] | 13.36 [1.09 / 1.44] | 12.32 [1.09 / 1.60] |
+| `sky130_fd_sc_hd__nor2_1` | 9.00 [1.07 / 1.89] | 8.92 [1.08 / 1.91] | 8.89 [1.08 / 1.91] |
+| `obpcell__nor2_1` | 15.28 [1.11 / 1.23] | 12.83 [1.11 / 1.49] | 11.99 [1.11 / 1.62] |
+| `sky130_fd_sc_hd__xor2_1` | 22.49 [1.01 / 0.95] | 22.32 [1.02 / 0.96] | 22.24 [1.02 / 0.96] |
+| `obpcell__xor2_1` | 37.21 [0.97 / 0.60] | 32.07 [0.99 / 0.76] | 30.31 [0.99 / 0.83] |
+
+ss_100C_1v60:
+
+| DUT | 50 kHz | 125 kHz | 250 kHz |
+|---|---|---|---|
+| `ccal inv_1` | 1.15 / 1.68 [1.44 / 3.74] | 1.33 / 1.75 [1.41 / 3.45] | 1.47 / 1.86 [1.39 / 3.28] |
+| `ccal buf_1` | 1.23 / 1.88 [1.22 / 2.44] | 1.45 / 2.00 [1.19 / 2.24] | 1.62 / 2.15 [1.16 / 2.13] |
+| `ccal nand2_1` | 0.99 / 1.57 [1.48 / 4.25] | 1.16 / 1.63 [1.45 / 3.86] | 1.29 / 1.72 [1.42 / 3.65] |
+| `ccal nor2_1` | 0.99 / 1.55 [1.42 / 4.35] | 1.17 / 1.63 [1.39 / 3.94] | 1.31 / 1.74 [1.36 / 3.73] |
+| `ccal xor2_1` | 2.00 / 3.34 [1.46 / 2.65] | 2.39 / 3.64 [1.42 / 2.38] | 2.67 / 3.88 [1.39 / 2.24] |
+| `ccal xnor2_1` | 1.90 / n.l. [1.38 / 2.61] | 2.27 / n.l. [1.35 / 2.34] | 2.54 / n.l. [1.32 / 2.21] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 4.97 / n.l. [1.27 / 1.42] | 5.94 / n.l. [1.23 / 1.31] | 6.68 / n.l. [1.20 / 1.26] |
+| `sky130_fd_sc_hd__inv_1` | 7.94 [1.01 / 1.74] | 7.83 [1.02 / 1.76] | 7.80 [1.02 / 1.77] |
+| `obpcell__inv_1` | 36.59 [1.00 / 0.63] | 19.56 [1.00 / 0.62] | 13.89 [1.00 / 0.88] |
+| `sky130_fd_sc_hd__nand2_1` | 7.86 [1.09 / 1.78] | 7.78 [1.09 / 1.80] | 7.73 [1.09 / 1.81] |
+| `obpcell__nand2_1` | 36.30 [1.03 / 1.26] | 19.29 [1.07 / 1.02] | 13.60 [1.09 / 1.06] |
+| `sky130_fd_sc_hd__nor2_1` | 7.02 [1.07 / 1.92] | 6.92 [1.07 / 1.95] | 6.87 [1.07 / 1.96] |
+| `obpcell__nor2_1` | 32.62 [1.00 / 0.70] | 18.10 [1.07 / 0.81] | 13.25 [1.09 / 1.07] |
+| `sky130_fd_sc_hd__xor2_1` | 15.77 [1.00 / 1.03] | 15.48 [1.00 / 1.05] | 15.34 [1.01 / 1.05] |
+| `obpcell__xor2_1` | 70.63 [0.83 / 0.46] | 39.96 [0.89 / 0.40] | 29.72 [0.94 / 0.53] |
+
+The generator with nothing attached takes 0.10 fJ DC + 0.04 fJ time base per period at 50 kHz tt (0.02 +
+0.03 at 250 kHz); (b) minus that baseline is in the report. The time-base energy here is that of the four
+ideal pulse sources (the gate charge of the switches); what our own CMOS buffers would take is in the
+generator's report. The generator does not lock by its own criteria with the XNOR2 attached (THD of VPC 3.2-3.4 %,
+limit 3 %) or the chain (THD 6.0-7.0 %, VPCB overshooting to 1.09 V/V), at any corner or frequency (its
+calibration holds the DUT's inputs at 0): those two run on ideal sinusoids, and no (b) figure is written for
+them.
+
+**Targets at 50 kHz** (CCAL Eavg / the kit's static CMOS of the same function): all met.
+
+| corner | gate | kit Eavg fJ | CCAL (a) | ratio (<= 0.2) | CCAL (b) | ratio (<= 0.5) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inv_1 | 9.93 | 1.46 | 0.147 | 2.02 | 0.204 |
+| ss_100C_1v60 | inv_1 | 7.94 | 1.15 | 0.144 | 1.68 | 0.212 |
+| ff_n40C_1v95 | inv_1 | 11.98 | 1.72 | 0.144 | 2.41 | 0.201 |
+| tt_025C_1v80 | nand2_1 | 10.87 | 1.29 | 0.119 | 1.90 | 0.175 |
+| ss_100C_1v60 | nand2_1 | 7.86 | 0.99 | 0.125 | 1.57 | 0.199 |
+| ff_n40C_1v95 | nand2_1 | 13.04 | 1.51 | 0.116 | 2.22 | 0.171 |
+| tt_025C_1v80 | nor2_1 | 9.00 | 1.29 | 0.144 | 1.88 | 0.209 |
+| ss_100C_1v60 | nor2_1 | 7.02 | 0.99 | 0.141 | 1.55 | 0.221 |
+| ff_n40C_1v95 | nor2_1 | 11.11 | 1.52 | 0.137 | 2.22 | 0.200 |
+| tt_025C_1v80 | xor2_1 | 22.49 | 2.60 | 0.116 | 4.07 | 0.181 |
+| ss_100C_1v60 | xor2_1 | 15.77 | 2.00 | 0.127 | 3.34 | 0.212 |
+| ff_n40C_1v95 | xor2_1 | 30.51 | 3.04 | 0.100 | 4.79 | 0.157 |
+
+Our CMOS cells take 1.5-1.7x the kit's energy per transition at tt, 50 kHz (4.5-4.6x at ss, 100 C: their
+svt pull-ups leak; the `_hvt` flavour does not).
+
+**Against the published figures** (`000_75c3545eebc37e79.txt`, Tables II-V, 45 nm; printed beside ours in
+the report for comparison only). The published CMOS AND (9.85 fJ at 50 kHz, NED 99 %, NSD 117 %) is close to
+our kit NAND2 on DC (10.87 fJ, NED 109 %, NSD 175 %). The published CCAL AND (4.98 fJ at 50 kHz) is closest
+in size to our PCG-integrated measure (b): NAND2 + inverter 1.90 + 2.02 = 3.92 fJ (the gate pins alone 2.75
+fJ); the published CCAL XOR 5.61 fJ against our XOR2 4.07 fJ (b), 2.60 fJ (a). The published NED of 1-11 %
+and NSD of 0.2-4.7 % resemble neither measure: per transition our (a) spans -5.9 to +12.0 fJ (NAND2, tt 50
+kHz) and (b) -5.0 to +12.9 fJ, because a falling output returns its charge to the clock and a rising one
+takes it; a NED that small needs a per-period figure dominated by a data-independent baseline several fJ
+large, which our generator (0.14 fJ per period with nothing on it) does not have.
+
+**Numerics.** Decks with a generator run at `pcg.SPICE_OPTIONS` (klu, gear, reltol 1e-5, abstol 1e-14,
+chgtol 1e-17) and T/1000; decks on ideal clocks at trapezoidal integration, reltol 1e-5, chgtol 1e-16,
+T/2000 (the static references and the candidate screens at reltol 1e-4, T/1000). No session stopped on
+"timestep too small". The run repeats every tt 50 kHz CCAL session at half the step and requires every
+per-period energy, pins and generator (DC + time base), to move by less than 0.1 fJ: largest change 0.026 fJ
+(NAND2). What it took: at ngspice's default tolerances the generator's per-period DC and time-base energies
+moved by up to 1.5 fJ when the step was halved, and the ideal-clock XNOR2 by 0.24 fJ at reltol 1e-4.
+
+**Run time.** 213-305 s wall with `--jobs 4` (90 ngspice sessions, 802-1164 s of session time; the machine
+shared, load 6-10) when the 72 generator calibrations come from the cache in `build/ccal/pcg/`; 585 s from an
+empty build folder (`python -m obpcell.flows.ccal build build/cold --jobs 4`: the calibrations, 8 per corner
+and frequency, take 374 s of it; the pool starts each corner and frequency's sessions as soon as its
+generators are done). The CI limit is 10 minutes on 8 cores.
+
+**Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
+about 20 s): on copies of the netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
+the NAND2 (held 1 at 0.55 V), VPC swapped with VPCB at the NAND2's and the XOR2's ports, the NAND2's B
+nfet tied to A (a NAND2 that is an inverter of A), the XOR2's first B nfet tied to A: each fails the
+functional check; the true inverter, NAND2 and XOR2 in the same deck pass. The helpers also work on
+Magic's net names (`VPCB.t0`). Further tests: the de Bruijn sequences hold every transition once (a plain
+count does not), NED/NSD by hand, every transcribed column of Tables II/IV recomputed (NED from Emin/Emax;
+the paper's own XOR 125 kHz CCAL NED of 1.1023 % disagrees with its Emin/Emax, 1.02 %, the one known
+exception) and Tables III/V from II/IV; on the build's report: every CCAL gate and the chain pass at every
+corner and frequency, every energy table recomputed from the per-transition energies (a copy with one
+figure changed fails), the generator measure present or its lock failure named, the step check, the targets.
+
+**Switching to the extracted netlists.** Once the cell build extracts the CCAL cells into
+`build/cells/ext/rc/obpcell__ccal_*.spice` (port order A, B, Y, VGND, VNB, VPB, VPC, VPCB, VPWR from their
+schematics), run `python -m obpcell.flows.ccal build --ccal-source extracted`; the functions come from
+`CELLS` when the cells are there (else from `CCAL_GATES` in `run.py`). `run.run(build, jobs,
+ccal_source=...)` takes the same switch; any other set of files can be given by editing `ccal_netlists`.
+
 ## Tools and versions
 
 Used where they lie on the machine: Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 (CLI),
