@@ -19,7 +19,6 @@
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -172,37 +171,17 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
     return tuple(lines)
 
 
-def _digest(*parts) -> str:
-    h = hashlib.sha256()
-    for p in parts:
-        h.update(p if isinstance(p, bytes) else str(p).encode())
-        h.update(b"\0")
-    return h.hexdigest()[:16]
-
-
 def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path) -> dict:
-    """A calibrated generator for one DUT (None: nothing attached), cached in build/ by the
-    generator's source, the DUT's netlists and the parameters; {'design': ...} or {'error': ...}."""
+    """A generator calibrated with one DUT attached (None: nothing attached): {'design': ...} or
+    {'error': ...}. Calibrated on every run, never cached (a cache keyed by some inputs goes
+    stale when another one, a model or a bench line, changes)."""
     lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
     tag = dut.tag if dut else bench.NOLOAD
-    key = _digest(Path(pcg.__file__).read_bytes(), corner, f_hz, tag, *lines,
-                  *[c.netlist.read_bytes() for c in (dut.cells if dut else [])])
-    cache = work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{key}.json"
-    if cache.is_file():
-        got = json.loads(cache.read_text())
-        if "design" in got:
-            got["design"] = pcg.PcgDesign(**got["design"])
-        return got
     try:
-        d = pcg.design(f_hz, corner, 0.0, workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}", load_lines=lines)
-        out = {"design": d}
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps({"design": asdict(d)}))
+        return {"design": pcg.design(f_hz, corner, 0.0, workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}",
+                                     load_lines=lines)}
     except pcg.PcgLockError as e:
-        out = {"error": str(e)}
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        cache.write_text(json.dumps(out))
-    return out
+        return {"error": str(e)}
 
 
 # ------------------------------------------------------------------ stage 3: sessions
@@ -281,7 +260,7 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
     gfut: dict[tuple[str, float, str], object] = {}
     if pcg is not None:
         log(f"stage 2: {len(groups) * (len(duts) + 1)} generators calibrated with their DUT attached "
-            f"(cached in {work / 'pcg'})")
+            f"({work / 'pcg'})")
         for c, f in groups:
             for d in [*duts, None]:
                 gfut[(c, f, d.tag if d else bench.NOLOAD)] = pool.submit(design_generator, pcg, c, f, d, work)
