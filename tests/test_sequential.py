@@ -28,7 +28,7 @@ def _cell(name: str, netlist: Path = Path("-"), ports: tuple = ()) -> S.SeqCell:
 # ------------------------------------------------------------------ modes, no simulation
 def test_every_flop_and_latch_kind_is_in_the_library():
     kinds = {n.removeprefix("obpcell__").removesuffix(HVT_SUFFIX).rsplit("_", 1)[0] for n in SEQ}
-    assert kinds == {"dfxtp", "dfrtp", "dlxtp", "sdfxtp", "edfxtp"}     # sedfxtp: see flops.DRIVES
+    assert kinds == {"dfxtp", "dfrtp", "dlxtp", "sdfxtp", "edfxtp", "sedfxtp"}
 
 
 @pytest.mark.parametrize("name", sorted(SEQ))

@@ -115,7 +115,4 @@ FLOPS = {
     "sedfxtp": (("CLK", "D", "DE", "SE", "SI"), sedfxtp, Sequential(FF, "CLK", "(SE&SI)|(!SE&DE&D)|(!SE&!DE&IQ)")),
 }
 DRIVES = {"dfxtp": (1,), "dfrtp": (1,), "dlxtp": (1,), "sdfxtp": (1, 2), "edfxtp": (1, 2),
-          # not in the library yet: drawn and signed off, but at ss with hvt pull-ups the
-          # extracted sedfxtp_2_hvt kept Q at 1 where its model loads D = 0 (DE = 1, SE = 0) in
-          # the function sequence: its five-stage data path is to be understood first
-          "sedfxtp": ()}
+          "sedfxtp": (1, 2)}

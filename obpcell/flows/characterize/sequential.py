@@ -8,7 +8,8 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       scan shift, enable off; clear asserted with the clock low, held through an edge, released
       with the clock high; a latch opaque, transparent and following, opaque again), one copy on
       the R+C netlist in ngspice at every corner, and the cell's Verilog model in Icarus with the
-      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND)
+      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND);
+      it runs after S4, the data moving twice the cell's largest measured setup before the edge
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
       with the energy of an edge that switches Q and of one that does not (clock-pin energy),
       input charges, leakage per (clock, state)
@@ -40,7 +41,7 @@ The constraint is the smallest passing offset, found by a bisection in rounds: r
 SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS (the largest is the push-out reference and
 must pass), each later round SEARCH_CYCLES offsets evenly inside the last (failing, passing)
 bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, so it errs late
-(safe) by less than one step, `resolution_ns()` = 15.6 ps. The offsets of one round run as
+(safe) by less than one step, `resolution_ns()` = 23.4 ps. The offsets of one round run as
 consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
 levels, reference edge): copies side by side in one deck would make every copy take the small
 time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
@@ -74,9 +75,13 @@ FN_SLEW_NS = 0.03                     # the function sequence's edges
 FN_LOAD_PF = 0.005
 CONSTRAINT_LOAD_PF = 0.005
 PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by this fraction
-SEARCH_RANGE_NS = (-0.75, 1.25)
+# The range's upper end is the push-out reference, so the data must have settled there: on
+# sedfxtp_2_hvt at ss (the longest data path, DE or D through the enable and scan muxes) Q's
+# delay is flat (716-718 ps) from a 1.75 ns setup offset on, while at the former 1.25 ns it was
+# still pushed out by 28 % (D falling, 0.4 ns data edge), which put that table 50 ps low.
+SEARCH_RANGE_NS = (-0.75, 2.25)
 SEARCH_CYCLES = 3                     # offsets per data slew and round
-SEARCH_ROUNDS = 4                     # 1 ns apart, then 250, 62.5 and 15.6 ps
+SEARCH_ROUNDS = 4                     # 1.5 ns apart, then 375, 94 and 23.4 ps
 FULL_SWING = 0.1
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
@@ -263,11 +268,22 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 
 
 # ------------------------------------------------------------------ S2: function
-# each sample 0.9 ns after the last event: Q settles within 10 % of its rail at ss
-FF_PERIOD_NS = 3.0          # inputs at +0.2, CLK rises at +1.4 (a scan mux's SE path at ss), falls at +2.2;
-                            # Q sampled at +1.3 and +2.9
-LATCH_PERIOD_NS = 5.0       # inputs +0.2 (opaque), GATE rises +1.0, data flipped +2.0 and back +3.0, GATE falls +3.9,
-                            # data flipped again +4.2 (opaque: the state stays the vector's)
+# A flop's cycle: inputs at +0.2, CLK rises `lead` later and stays high C_HIGH (the high time
+# every constraint bench captures with), Q sampled 0.1 ns before the edge and 0.7 ns after the
+# clock falls, the next cycle 0.1 ns later. A latch's: inputs +0.2 (opaque), GATE rises +1.0,
+# data flipped +2.0 and back +3.0, GATE falls `lead` later, data flipped again 0.3 ns after
+# (opaque: the state stays the vector's), sampled 0.9 ns after each event.
+# The lead is the cell's own (`function_lead_ns`): the sequence runs after the constraint
+# searches and gives the data FN_LEAD_FACTOR times the largest setup measured for the cell at
+# that corner, and never less than the former fixed leads below. Why twice: the tables hold one
+# pin moving with the other pins settled at one side vector; the sequence moves up to every data
+# pin at once, at every side vector. Measured on sedfxtp_2_hvt at ss: DE rising with SE falling
+# and SI = 1 (the scan mux's pull-up then through one pfet, not two) reached n1 1.39 ns after the
+# inputs moved, 9 % beyond the largest table value (1.28 ns, D falling), and Q's delay is within
+# 1 % of its settled value only 0.47 ns (37 %) beyond that boundary; at the former fixed 1.2 ns
+# lead the flop kept Q = 1 where its model loads 0.
+FN_LEAD_MIN_NS = {"ff": 1.2, "latch": 0.9}
+FN_LEAD_FACTOR = 2.0
 
 
 @dataclass(frozen=True)
@@ -281,11 +297,22 @@ def _ramp_half(slew: float) -> float:
     return slew / (SLEW_HI - SLEW_LO) / 2
 
 
-def function_sequence(sc: SeqCell) -> Sequence:
+def function_lead_ns(sc: SeqCell, largest_setup_ns: float | None = None) -> float:
+    """The time the function sequence leaves between the data and the edge that takes it (a
+    latch: GATE falling) for a cell whose largest measured setup (recovery) is given."""
+    floor = FN_LEAD_MIN_NS[sc.seq.kind]
+    return floor if largest_setup_ns is None else max(floor, round(FN_LEAD_FACTOR * largest_setup_ns, 3))
+
+
+def function_sequence(sc: SeqCell, lead_ns: float | None = None) -> Sequence:
     """Every data vector after each held state (a preload cycle, then the vector), then for a clear:
-    asserted with the clock low, held through an edge, released with the clock high, and a load."""
+    asserted with the clock low, held through an edge, released with the clock high, and a load.
+    The order of events and samples is the same for every lead: only their times move."""
     latch = sc.seq.kind == "latch"
-    period = LATCH_PERIOD_NS if latch else FF_PERIOD_NS
+    lead = function_lead_ns(sc) if lead_ns is None else lead_ns
+    edge = 0.2 + lead                           # ff: CLK rises; latch: data back at +3.0, GATE falls
+    close = 3.0 + lead
+    period = close + 1.1 if latch else edge + C_HIGH + 0.8
     clk = sc.seq.clock
     w = Wave({clk: 0, **sc.idle, **sc.preload(0)})
     samples: list[tuple[float, str]] = []
@@ -298,12 +325,12 @@ def function_sequence(sc: SeqCell) -> Sequence:
         act, idle, one = sc.clear_levels(True), sc.idle, sc.preload(1)
         cycles += [(one, "load 1", []),
                    (one, "clear asserted, clock low; held through an edge", [(0.3, act)]),
-                   (one, "clear released, clock high", [(1.8, idle)]),
+                   (one, "clear released, clock high", [(edge + C_HIGH / 2, idle)]),
                    (one, "load 1 after the clear", [])]
     t = 0.0
     # an unsampled first cycle: the state is defined from then on in both simulators
     w.set(t + 0.2, sc.preload(0), FN_SLEW_NS)
-    _clock_edge(w, sc, t + (1.0 if latch else 1.4), t + (3.9 if latch else 2.2), FN_SLEW_NS)
+    _clock_edge(w, sc, t + (1.0 if latch else edge), t + (close if latch else edge + C_HIGH), FN_SLEW_NS)
     t += period
     for k, (v, label, extra) in enumerate(cycles):
         w.set(t + 0.2, v, FN_SLEW_NS)
@@ -317,13 +344,13 @@ def function_sequence(sc: SeqCell) -> Sequence:
             w.set(t + 2.0, flipped, FN_SLEW_NS)
             samples.append((t + 2.9, f"cycle {k} ({label}): transparent, data flipped"))
             w.set(t + 3.0, v, FN_SLEW_NS)
-            w.add(t + 3.9, clk, 0, FN_SLEW_NS)
-            w.set(t + 4.2, flipped, FN_SLEW_NS)
-            samples.append((t + 4.9, f"cycle {k} ({label}): opaque after the close, data flipped"))
+            w.add(t + close, clk, 0, FN_SLEW_NS)
+            w.set(t + close + 0.3, flipped, FN_SLEW_NS)
+            samples.append((t + close + 1.0, f"cycle {k} ({label}): opaque after the close, data flipped"))
         else:
-            samples.append((t + 1.3, f"cycle {k} ({label}): before the edge"))
-            _clock_edge(w, sc, t + 1.4, t + 2.2, FN_SLEW_NS)
-            samples.append((t + 2.9, f"cycle {k} ({label}): after the edge"))
+            samples.append((t + edge - 0.1, f"cycle {k} ({label}): before the edge"))
+            _clock_edge(w, sc, t + edge, t + edge + C_HIGH, FN_SLEW_NS)
+            samples.append((t + edge + C_HIGH + 0.7, f"cycle {k} ({label}): after the edge"))
         t += period
     return Sequence(w, tuple(samples), t + 0.2)
 
@@ -336,9 +363,10 @@ class SeqFunctionProcedure:
     """S2: one copy walking the function sequence; Q sampled at each sample time."""
     name = "seqfunction"
 
-    def __init__(self, sc: SeqCell):
+    def __init__(self, sc: SeqCell, lead_ns: float | None = None):
         self.sc = sc
-        self.s = function_sequence(sc)
+        self.lead_ns = function_lead_ns(sc) if lead_ns is None else lead_ns
+        self.s = function_sequence(sc, self.lead_ns)
 
     def copies(self, cell: CellModel) -> int:
         return 1
@@ -425,8 +453,9 @@ def reference_levels(sc: SeqCell) -> list[int]:
     return out
 
 
-def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expected: dict) -> list[str]:
-    s = function_sequence(sc)
+def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expected: dict,
+                        lead_ns: float | None = None) -> list[str]:
+    s = function_sequence(sc, lead_ns)
     bad = []
     for k, ((t, what), got) in enumerate(zip(s.samples, volts)):
         want = expected.get((sc.name, k))
@@ -837,6 +866,7 @@ class SeqResult:
     leakage_nw: list[tuple[dict, float]]
     constraints: dict[str, list[list[float]]]         # check name -> [clock slew][data slew] ns
     functional: list[float] = field(default_factory=list)
+    fn_lead_ns: float | None = None                   # the function sequence's data-to-edge time
 
 
 def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
@@ -969,7 +999,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
 # ------------------------------------------------------------------ orchestration
 # The search's steps: chgtol 1e-15 C and steps up to 200 ps between edges. On the R+C dfxtp_1
 # (tt, 9 cycles) Q's crossings moved by 1.1 ps against 1e-16 C (8 ps at 1e-14 C), far inside the
-# search's 15.6 ps resolution, in half the time (1.2 s against 2.4 s).
+# search's resolution (then 15.6 ps), in half the time (1.2 s against 2.4 s).
 CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
 # The clock arcs, leakage and function sequence: chgtol 1e-15 C, steps up to 50 ps as the
 # combinational tables. The tables' 1e-19 C took 35.6 s for one clock slew of dfxtp_1 (7 loads),
@@ -981,7 +1011,8 @@ LEAK_STEPPING = Stepping(100000.0, 1e-15, 1.0)
 
 def first_round(sc: SeqCell, corner: Corner) -> list:
     """The sessions of one cell at one corner that need nothing else: clock arcs, side arcs,
-    leakage, the function sequence, and round 1 of every constraint search."""
+    leakage, and round 1 of every constraint search (the function sequence waits for the
+    searches: its lead is derived from them)."""
     m = sc.model
     st = SEQ_STEPPING
     out = [Session(m, corner, f"clk{i}", (ClockArcProcedure(sc, i),), st) for i in range(len(SEQ_SLEWS_NS))]
@@ -989,7 +1020,6 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
         out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
                 for i in range(len(SEQ_SLEWS_NS))]
     out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), LEAK_STEPPING))
-    out.append(Session(m, corner, "seqfunction", (SeqFunctionProcedure(sc),), st))
     for ch in checks(sc):
         for ci, dis in table_points(sc, ch).items():
             p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None) for di in dis})
@@ -1077,7 +1107,8 @@ class Search:
 def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path, work: Path, jobs: int,
                      verilog: Path | None) -> dict[tuple[str, str], SeqResult]:
     """S2-S4 for every sequential cell and corner: round 1 (with every other session) in one pool,
-    then each further round of the searches in its own; then the function check of every sample
+    then each further round of the searches in its own, then the function sequences (each with
+    the lead its cell's searches give) in one more; then the function check of every sample
     against the Verilog model (raises naming the first failing cell)."""
     times: dict[str, float] = {}
     r1 = [(sc, c, s) for sc in cells for c in corners for s in first_round(sc, c)]
@@ -1093,6 +1124,11 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
         else:
             by.setdefault((sc.name, c.name), []).append((s, m))
     refine(searches, fet_lib, work, jobs, times)
+    leads = {(sc.name, c.name): function_lead_ns(sc, largest_setup_ns(sc, c, searches)) for sc in cells for c in corners}
+    fn = [(sc, c, Session(sc.model, c, "seqfunction", (SeqFunctionProcedure(sc, leads[(sc.name, c.name)]),),
+                          SEQ_STEPPING)) for sc in cells for c in corners]
+    for (sc, c, s), m in zip(fn, run_pool([s for _, _, s in fn], fet_lib, work, jobs, times)):
+        by.setdefault((sc.name, c.name), []).append((s, m))
     work.mkdir(parents=True, exist_ok=True)
     (work / "seq_sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
     results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)],
@@ -1101,6 +1137,14 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
     if verilog is not None:
         check_function(cells, corners, results, verilog, work / "verilog")
     return results
+
+
+def largest_setup_ns(sc: SeqCell, corner: Corner, searches: dict) -> float | None:
+    """The cell's largest setup or recovery at the corner, over every pin, sense and slew
+    (each errs late by under one search step); None for a cell without one."""
+    vals = [v for (name, cname, kind, _), srch in searches.items() for v in srch.values()
+            if name == sc.name and cname == corner.name and kind.startswith(("setup_", "recovery_"))]
+    return max(vals) if vals else None
 
 
 def refine(searches: dict, fet_lib: Path, work: Path, jobs: int, times: dict) -> None:
@@ -1116,7 +1160,8 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
     """S2's comparison: every ngspice sample against the Verilog model's Q; raises on a mismatch."""
     expected = simulate_verilog(verilog, cells, work)
     bad = [(sc.name, c.name, msg) for sc in cells for c in corners
-           for msg in function_mismatches(sc, c, results[(sc.name, c.name)].functional, expected)]
+           for msg in function_mismatches(sc, c, results[(sc.name, c.name)].functional, expected,
+                                          results[(sc.name, c.name)].fn_lead_ns)]
     if bad:
         raise CharacterizationError(bad[0][0], bad[0][1], f"sequential function check against {verilog} failed: "
                                     + "; ".join(m for _, _, m in bad[:8]) + (f" ... ({len(bad)} in all)" if len(bad) > 8 else ""))
@@ -1124,7 +1169,7 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
 
 
 def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
-    clk, side, leak, fn, pin_caps = {}, {}, [], [], {}
+    clk, side, leak, fn, pin_caps, lead = {}, {}, [], [], {}, None
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1135,7 +1180,7 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
             leak = p.collect(sc.model, c, m)
             pin_caps = p.caps(c, m)
         elif isinstance(p, SeqFunctionProcedure):
-            fn = p.collect(sc.model, c, m)
+            fn, lead = p.collect(sc.model, c, m), p.lead_ns
     n = len(SEQ_SLEWS_NS)
     arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF, [clk[i] for i in range(n)])
     sides = [arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF, [rows[i] for i in range(n)])
@@ -1145,7 +1190,7 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
         for p, x in r["caps"].items():
             caps[p] = max(caps.get(p, 0.0), x)
     cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))] for ch in checks(sc)}
-    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn)
+    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn, lead)
 
 
 # ------------------------------------------------------------------ S6: re-simulation
