@@ -808,6 +808,76 @@ module obpcell__edfxtp_2 (CLK, D, DE, Q
     endspecify
 endmodule
 
+module obpcell__sedfxtp_1 (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_2 (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
 module obpcell__tap_2 (
 `ifdef USE_POWER_PINS
     VGND, VPWR
@@ -1660,6 +1730,76 @@ module obpcell__edfxtp_2_hvt (CLK, D, DE, Q
         $hold(posedge CLK, D, 0);
         $setup(DE, posedge CLK, 0);
         $hold(posedge CLK, DE, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_1_hvt (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
+        $width(posedge CLK, 0);
+        $width(negedge CLK, 0);
+    endspecify
+endmodule
+
+module obpcell__sedfxtp_2_hvt (CLK, D, DE, SE, SI, Q
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input CLK;
+    input D;
+    input DE;
+    input SE;
+    input SI;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VGND;
+    inout VNB;
+    inout VPB;
+    inout VPWR;
+`endif
+    reg IQ;
+    always @(posedge CLK) IQ <= (SE&SI)|(~SE&DE&D)|(~SE&~DE&IQ);
+    assign Q = IQ;
+    specify
+        (posedge CLK => (Q +: IQ)) = (0, 0);
+        $setup(D, posedge CLK, 0);
+        $hold(posedge CLK, D, 0);
+        $setup(DE, posedge CLK, 0);
+        $hold(posedge CLK, DE, 0);
+        $setup(SE, posedge CLK, 0);
+        $hold(posedge CLK, SE, 0);
+        $setup(SI, posedge CLK, 0);
+        $hold(posedge CLK, SI, 0);
         $width(posedge CLK, 0);
         $width(negedge CLK, 0);
     endspecify
