@@ -33,9 +33,9 @@ signoff: $(STAMP)
 	$(PY) -m obpcell.flows.pcell_signoff $(BUILD) --jobs $(JOBS)
 
 # row cells: GDS, DRC in two contexts x three engines, extraction, LVS, LEF check, kit XOR,
-# redundancy, pictures, DC checks; `make cells CELL=obpcell__inv_1` signs off one cell
+# redundancy, pictures, DC checks; `make cells CELL="obpcell__inv_1 obpcell__inv_2"` signs off only these
 cells: $(STAMP)
-	$(PY) -m obpcell.flows.cell_signoff $(BUILD) --jobs $(JOBS) $(if $(CELL),--cell $(CELL))
+	$(PY) -m obpcell.flows.cell_signoff $(BUILD) --jobs $(JOBS) $(foreach c,$(CELL),--cell $(c))
 
 # rewrite the committed LEF, Verilog and CDL in lib/ from the cell descriptions
 views: $(STAMP)

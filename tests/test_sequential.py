@@ -83,6 +83,30 @@ def test_function_sequence_exercises_every_mode():
     assert lv["cycle 3 (D=1 after 0): opaque, data set"] == 0
 
 
+def test_function_lead_is_twice_the_largest_measured_setup():
+    """The function sequence's data-to-edge time follows the cell's measured setup (never below
+    the former fixed leads); a longer lead moves the times and nothing else."""
+    sc = _cell("obpcell__sedfxtp_2_hvt")
+    assert S.function_lead_ns(sc) == S.FN_LEAD_MIN_NS["ff"] == S.function_lead_ns(sc, 0.3)
+    assert S.function_lead_ns(sc, 1.28) == pytest.approx(2.56)
+    assert S.function_lead_ns(_cell("obpcell__dlxtp_1"), 0.2) == S.FN_LEAD_MIN_NS["latch"]
+    for name in ("obpcell__sedfxtp_2_hvt", "obpcell__dfrtp_1", "obpcell__dlxtp_1"):
+        sc = _cell(name)
+        short, long_ = S.function_sequence(sc), S.function_sequence(sc, 2.56)
+        assert [w for _, w in short.samples] == [w for _, w in long_.samples]
+        assert long_.stop_ns > short.stop_ns
+        # the events keep their order: the same levels at every sample
+        assert S.reference_levels(sc) == S.reference_levels(sc, 2.56)
+        edge = sc.seq.clock
+        ev = sorted(long_.wave.events)
+        if sc.seq.kind == "ff":     # every rising clock edge lies the lead after the data moved
+            rises = [t for t, p, v, _ in ev if p == edge and v == 1]
+            data = sorted({t for t, p, _, _ in ev if p in sc.data_pins})
+            for t in rises:
+                before = [d for d in data if d < t]
+                assert before and t - max(before) == pytest.approx(2.56)
+
+
 # ------------------------------------------------------------------ the Verilog models (Icarus)
 def test_verilog_models_agree_with_the_sequential(tmp_path):
     """Every flop's and latch's Verilog model (as the view writes it) against the Sequential it is
@@ -144,27 +168,54 @@ def test_sequential_function_check_ran_on_every_flop(char_report):
             assert len(char_report["sequential_functional"][f"{name}/{c}"]) == n
 
 
-def test_function_check_catches_d_and_si_swapped(char_report, tmp_path):
-    """Planted fault: sdfxtp_1's R+C netlist with D and SI swapped in its port order fails
-    the comparison with the Verilog model; the netlist as extracted passes."""
-    net = ROOT / "build" / "cells" / "ext" / "rc" / "obpcell__sdfxtp_1.spice"
+@pytest.mark.parametrize("name", ["obpcell__sdfxtp_1", "obpcell__sedfxtp_1"])
+def test_function_check_catches_d_and_si_swapped(char_report, tmp_path, name):
+    """Planted fault: the scan flop's R+C netlist with D and SI swapped in its port order fails
+    the comparison with the Verilog model; the netlist as extracted passes. Both scan flops:
+    in sdfxtp D and SI meet in one mux, in sedfxtp D goes through the enable mux first."""
+    net = ROOT / "build" / "cells" / "ext" / "rc" / f"{name}.spice"
     text = net.read_text()
-    head = re.search(r"^\.subckt obpcell__sdfxtp_1 (.*)$", text, re.M)
+    head = re.search(rf"^\.subckt {name} (.*)$", text, re.M)
     ports = head.group(1).split()
     swapped = [{"D": "SI", "SI": "D"}.get(p, p) for p in ports]
-    bad = tmp_path / "sdfxtp_1_swapped.spice"
-    bad.write_text(text.replace(head.group(0), ".subckt obpcell__sdfxtp_1 " + " ".join(swapped)))
+    bad = tmp_path / f"{name}_swapped.spice"
+    bad.write_text(text.replace(head.group(0), f".subckt {name} " + " ".join(swapped)))
     verilog = ROOT / "build" / "cells" / "views" / "obpcell.v"
     from obpcell.flows.characterize.models import write_fet_lib
     fet = write_fet_lib(tmp_path / "fetlib")
     corner = CORNERS["tt_025C_1v80"]
-    expected = S.simulate_verilog(verilog, [_cell("obpcell__sdfxtp_1")], tmp_path / "iv")
+    expected = S.simulate_verilog(verilog, [_cell(name)], tmp_path / "iv")
     for netlist, should_fail in ((net, False), (bad, True)):
-        sc = _cell("obpcell__sdfxtp_1", netlist.resolve(), tuple(ports))
+        sc = _cell(name, netlist.resolve(), tuple(ports))
         p = S.SeqFunctionProcedure(sc)
         m = S.Session(sc.model, corner, "fn", (p,), S.SEQ_STEPPING).run(fet, tmp_path / netlist.stem)
         bad_rows = S.function_mismatches(sc, corner, p.collect(sc.model, corner, m), expected)
         assert bool(bad_rows) == should_fail, bad_rows[:3]
+
+
+def test_function_lead_from_the_setup_is_needed_by_the_scan_enable_flop_at_ss(char_report, tmp_path, monkeypatch):
+    """sedfxtp_2_hvt at ss (the longest data path: DE and SE change together, SI = 1) loads its
+    vector with the lead this run derived from its measured setup; with the former fixed bench
+    (data 1.2 ns before the edge, clock high 0.8 ns) it kept Q at 1 where the model loads 0."""
+    name, corner = "obpcell__sedfxtp_2_hvt", CORNERS["ss_100C_1v60"]
+    lead = char_report["sequential_fn_lead_ns"][f"{name}/{corner.name}"]
+    assert lead > S.FN_LEAD_MIN_NS["ff"]
+    net = (ROOT / "build" / "cells" / "ext" / "rc" / f"{name}.spice").resolve()
+    from obpcell.flows.characterize.dc import subckt_ports
+    from obpcell.flows.characterize.models import write_fet_lib
+    sc = _cell(name, net, tuple(subckt_ports(net.read_text(), name)))
+    fet = write_fet_lib(tmp_path / "fetlib")
+    expected = S.simulate_verilog(ROOT / "build" / "cells" / "views" / "obpcell.v", [sc], tmp_path / "iv")
+
+    def mismatches(lead_ns, tag):
+        p = S.SeqFunctionProcedure(sc, lead_ns)
+        m = S.Session(sc.model, corner, tag, (p,), S.SEQ_STEPPING).run(fet, tmp_path / tag)
+        return S.function_mismatches(sc, corner, p.collect(sc.model, corner, m), expected, lead_ns)
+
+    assert mismatches(lead, "derived") == []
+    monkeypatch.setattr(S, "C_HIGH", 0.8)
+    bad = mismatches(S.FN_LEAD_MIN_NS["ff"], "former")
+    assert bad and "D=0 DE=1 SE=0 SI=1 after 1" in bad[0], bad
 
 
 def test_sequential_resimulation_within_tolerance(char_report):

@@ -524,6 +524,7 @@ def seq_report(models: dict, seq_res: dict, seq_resim: list) -> dict:
     seqs = [seq_cell(m, CELLS[n]) for n, m in models.items() if CELLS[n].sequential is not None]
     return {"sequential": seqmod.summary(seq_res, seqs),
             "sequential_functional": {f"{n}/{c}": r.functional for (n, c), r in seq_res.items()},
+            "sequential_fn_lead_ns": {f"{n}/{c}": r.fn_lead_ns for (n, c), r in seq_res.items()},
             "seq_resim": [asdict(r) for r in seq_resim]}
 
 

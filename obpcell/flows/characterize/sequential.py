@@ -427,11 +427,11 @@ def simulate_verilog(verilog: Path, cells: list[SeqCell], work: Path) -> dict[tu
     return {(c, int(k)): v.lower() for c, k, v in _SQ.findall(out)}
 
 
-def reference_levels(sc: SeqCell) -> list[int]:
+def reference_levels(sc: SeqCell, lead_ns: float | None = None) -> list[int]:
     """What the Sequential itself says Q is at each sample (events in time order; an ff loads
     on the clock's rising level change, a latch follows while enabled, a clear forces 0): an
     independent check of the Verilog model, not of the layout."""
-    s = function_sequence(sc)
+    s = function_sequence(sc, lead_ns)
     lv = dict(s.wave.initial)
     iq = None
     acts = sorted([(t, 0, p, v) for t, p, v, _ in s.wave.events] + [(t, 1, k, None) for k, (t, _) in enumerate(s.samples)])
