@@ -158,7 +158,7 @@ the test suite holds it under 2 s.
 | `obpcell__dlxtp_1` | D latch, transparent while `GATE` is high: four NAND2 (gated SR) and the Q inverter |
 | `obpcell__sdfxtp_1`, `_2` | mux-D scan flop (D, SI, SE, CLK): inv(SE), aoi22 and an inverter onto the core's data NAND; `_2`: two-finger Q inverter |
 | `obpcell__edfxtp_1`, `_2` | enable flop (D, DE, CLK): the same mux takes D while DE is high, the stored qs while low |
-| (`sedfxtp_1`, `_2`) | scan-enable flop (D, DE, SI, SE, CLK): enable mux, then the scan mux, then the core; drawn and signed off (DRC, LVS) but **not in the library yet**: at ss with hvt pull-ups the extracted sedfxtp_2_hvt kept Q at 1 where the model loads 0 (`flops.DRIVES`) |
+| `obpcell__sedfxtp_1`, `_2` | scan-enable flop (D, DE, SI, SE, CLK): inv(DE), aoi22(qs&deb, D&DE) and an inverter (the enable mux), then the scan mux as in sdfxtp, onto the core's data NAND; `_2`: two-finger Q inverter |
 | `obpcell__tiehi_1`, `obpcell__tielo_1` | tie cells: a diode-connected device holds the gate of the output device |
 | `obpcell__tap_2` | substrate tap on VGND and well tap on VPWR, two licons and two mcons each, no logic |
 | `obpcell__fill_1`, `obpcell__fill_2` | fillers |
@@ -646,7 +646,7 @@ sweep): both route with 0 violations and pass the Icarus bench (24 operand pairs
 **Cells** (`obpcell/cells/flops.py`, `Sequential` in `CellSpec`). Every storage node is driven by a
 static complementary gate at all times: no transmission gate, no floating or ratioed node, so the
 flops are made of the stages the logic set already signs off (a yield-first choice; it costs area).
-14 cells in the library (7 and their `_hvt` twins; the scan-enable flop is held back, see the table)
+18 cells in the library (9 and their `_hvt` twins)
 pass the full row-cell sign-off in `make cells` (DRC x3 between
 taps and in arrays, LVS against `schematics/`, LEF, pin access >= 2 points, kit XOR, redundancy, PNG).
 Widths from the layout helper's `make cells` run: dfxtp_1 27 sites (2.53x the kit's area), dfrtp_1 33
@@ -671,7 +671,7 @@ falling); an offset passes when Q crosses 50 % once to the expected value with C
 that at the largest offset (10 % push-out), or, for a hold-type check, when Q never crosses; a
 bisection in 4 rounds of 3 offsets over -0.75..2.25 ns keeps the first passing offset (errs safe by
 < 23.4 ps); a window below the range keeps the range's lower end (safe). Planted faults: a halved
-setup table fails the re-simulation; sdfxtp_1 with D and SI swapped fails the function check; a cut
+setup table fails the re-simulation; sdfxtp_1 and sedfxtp_1 with D and SI swapped fail the function check; a cut
 storage loop (dfxtp_1 qb and n2, dlxtp_1 qs) fails LVS. Yosys `dfflibmap` maps `$_DFF_P_`,
 `$_DFF_PN0_`, `$_DFFE_PP_` and `$_DLATCH_P_` onto dfxtp_1, dfrtp_1, edfxtp_1 and dlxtp_1; it does not
 use the scan flops (a mux in `next_state` is not recognised). OpenROAD `clock_tree_synthesis` builds a
