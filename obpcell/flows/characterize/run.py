@@ -553,8 +553,9 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     """A developer's run of some cells: their sessions, the function check, a Liberty of just
     these cells and the re-simulation against it, all under build/char/partial/ (its own
     sim folders, lib/ and report.json), never in build/char/lib/ or build/reports/, so a
-    partial Liberty cannot reach `make liberty` or the tests. OpenSTA (a netlist of every cell)
-    and the kit comparison are left to the full run."""
+    partial Liberty cannot reach `make liberty` or the tests. A flop with a kit twin is compared
+    with it as in the full run (stage 7, tt; `comparison.md` beside the report); OpenSTA (a
+    netlist of every cell) and the combinational comparison are left to the full run."""
     unknown = [c for c in cells if c not in CELLS]
     if unknown:
         raise CharacterizationError(unknown[0], "-", f"not a library cell (known: {', '.join(CELLS)})")
@@ -575,10 +576,19 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     for r in resim:
         log_resim(r)
     seq_resim = resimulate_seq(models, seq_res, libs, fet_lib, work, jobs)
+    twins = {n: m for n, m in models.items() if n in _SEQ_KIT_TWINS}
+    seq_comp = compare_seq_with_kit(twins, widths, fet_lib, work, jobs) if twins else []
     report = {"elapsed_s": round(time.perf_counter() - t0, 1), "cells": names, "corners": corners,
               "libs": {c: str(p) for c, p in libs.items()}, "resim": [asdict(r) for r in resim],
-              "functional": functional_rows(models, results, expected), **seq_report(models, seq_res, seq_resim)}
+              "functional": functional_rows(models, results, expected), **seq_report(models, seq_res, seq_resim),
+              "seq_comparison": seq_comp}
     (work / "report.json").write_text(json.dumps(report, indent=1))
+    if seq_comp:
+        slew, load = COMPARE_POINT
+        (work / "comparison.md").write_text("\n".join(
+            [f"tt_025C_1v80, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF (partial run)", ""]
+            + seq_comparison_table(seq_comp)) + "\n")
+        log(f"  kit comparison: {work / 'comparison.md'}")
     log(f"done in {report['elapsed_s']} s; report {work / 'report.json'}")
     return report
 
