@@ -276,12 +276,13 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 # The lead is the cell's own (`function_lead_ns`): the sequence runs after the constraint
 # searches and gives the data FN_LEAD_FACTOR times the largest setup measured for the cell at
 # that corner, and never less than the former fixed leads below. Why twice: the tables hold one
-# pin moving with the other pins settled at one side vector; the sequence moves up to every data
-# pin at once, at every side vector. Measured on sedfxtp_2_hvt at ss: DE rising with SE falling
-# and SI = 1 (the scan mux's pull-up then through one pfet, not two) reached n1 1.39 ns after the
-# inputs moved, 9 % beyond the largest table value (1.28 ns, D falling), and Q's delay is within
-# 1 % of its settled value only 0.47 ns (37 %) beyond that boundary; at the former fixed 1.2 ns
-# lead the flop kept Q = 1 where its model loads 0.
+# pin moving with the other pins settled at one side vector, at the 10 % push-out boundary; the
+# sequence moves up to every data pin at once, at every side vector, and wants Q's delay settled.
+# Measured on sedfxtp_2_hvt at ss: DE rising with SE falling and SI = 1 (the scan mux's pull-up
+# then through one pfet, not two) reached the core 123 ps later than with SI = 0, the side value
+# DE's table is measured with; and with D falling (0.4 ns edge) Q's delay is 1.2 % above its
+# settled value at 1.5 ns and 0.3 % at 1.75 ns, against a boundary of 1.29 ns. With the former
+# fixed 1.2 ns lead (and 0.8 ns clock high) that flop kept Q = 1 where its model loads 0.
 FN_LEAD_MIN_NS = {"ff": 1.2, "latch": 0.9}
 FN_LEAD_FACTOR = 2.0
 

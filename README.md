@@ -15,7 +15,7 @@ make test     # the same build, then every test (this is what .ci/run calls)
 
 Other targets: `make char` (characterisation, Liberty, OpenSTA, comparison), `make liberty` (copy the
 characterised Liberty into the committed `lib/`), `make sweep` (PCell sweep GDS only), `make signoff` (PCell DRC, LVS, redundancy),
-`make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell), `make views`
+`make cells` (row-cell sign-off; `make cells CELL=obpcell__inv_1` for one cell, `CELL="a b"` for several), `make views`
 (rewrite the committed `lib/` views from the cell descriptions), `make synth` (map the test designs onto the kit and
 obpcell, prove and simulate them, time them), `make block` (the routed test block, below),
 `make block-orfs` (the same block through OpenROAD-flow-scripts; not part of `make test`), `make pictures`, `make clean`.
@@ -663,7 +663,9 @@ shapes, and the 18 flops build in 27 s of CPU (sdfxtp_1 took 130 s, dfrtp_1 over
 test of each model against its `Sequential`. A vector sequence per cell (load 0/1, hold, scan shift,
 enable off, reset asserted and released, latch transparent and opaque) runs in ngspice on the R+C
 netlist at tt, ss and ff and is compared sample by sample with Icarus running the same events on the
-Verilog view. Liberty `ff`/`latch` groups, CLK->Q tables (2 clock slews x 7 loads) with internal
+Verilog view; it runs after the constraint searches, the data of each cycle moving twice the cell's
+largest measured setup (at that corner) before the edge, never less than 1.2 ns (a latch: 0.9 ns before
+GATE falls), the clock high 1.2 ns as in the constraint benches (see the scan-enable flop below). Liberty `ff`/`latch` groups, CLK->Q tables (2 clock slews x 7 loads) with internal
 power, clock-pin energy, leakage per state (settled: 3 us deck), setup/hold of D and recovery/removal
 of RESET_B as 2 x 2 tables, SE/SI/DE one value each (at the slews where a static flop's constraint is
 largest). Criterion: the constrained pin moves at an offset from the reference edge (CLK rising, GATE
@@ -688,6 +690,67 @@ kit's cells from their SPICE netlists through the same benches:
 | dlxtp_1 (GATE) | 2.12x | 378 / 275 ps (1.38x) | 261 / 201 ps (1.30x) | 281 / 141 ps | -125 / -16 | 1.31x | 9.15x |
 | sdfxtp_1 | 2.64x | 385 / 256 ps (1.50x) | 372 / 205 ps (1.82x) | 281 / 141 ps | -109 / -47 | 1.28x | 6.61x |
 | edfxtp_1 | 2.38x | 461 / 237 ps (1.95x) | 371 / 313 ps (1.19x) | 406 / 172 ps | -125 / -47 | 1.40x | 6.91x |
+| sedfxtp_1 | 2.59x | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps | -281 / -94 | 1.57x | 5.72x |
+
+(sedfxtp_1: the `make char-cell` run below, setup search range -0.75..2.25 ns; the other rows are
+from the full run before it, with the range then 1.25 ns at the top.)
+
+**Scan-enable flop (sedfxtp, held back until this fix).** At ss with hvt pull-ups the extracted
+sedfxtp_2_hvt kept Q at 1 where its model loads 0 (cycle "D=0 DE=1 SE=0 SI=1 after 1": DE rises and
+SE falls together, 1.2 ns before the edge). Reproduced with `make cells CELL=obpcell__sedfxtp_2_hvt`
+and the function session alone; ngspice on the internal nodes (ss, hvt, times after the inputs moved):
+deb falls at 39 ps, en rises at 368 ps (two 0.42 um hvt pfets in series), e falls at 510 ps, mb rises at
+855 ps (its pull-up through SE's pfet alone, since SI = 1: 123 ps later than with SI = 0), data falls at
+991 ps, n4 rises at 1215 ps, 15 ps after the clock edge, n1 at 1388 ps. The flop then half-captured:
+n2 dipped to 0.95 V without crossing, n3 fell 563 ps after the edge and rose again when the clock fell (0.8 ns
+high), before qs/qb could flip. No contention, no weak or floating node, no race at the qs feedback (en
+does not depend on qs while DE is high): the cell is right and slow, a setup violation of the bench.
+Its measured setup at ss hvt is up to 1.29-1.31 ns (D falling, 0.4 ns data edge), more than the
+bench's fixed 1.2 ns. Two bench faults, fixed at their root:
+- the function sequence gave every flop 1.2 ns of data before the edge and 0.8 ns of clock high,
+  picked by hand. It now runs after the constraint searches and gives each cell at each corner
+  twice its largest measured setup (`function_lead_ns`; the lead is in the report,
+  `sequential_fn_lead_ns`), never less than before; the clock high is the constraint benches' 1.2 ns.
+  Why twice: the tables hold one pin moving with one side vector at the 10 % push-out boundary, the
+  sequence moves every data pin at once at every side vector and wants Q settled (the SI = 1 case
+  above reaches the core 123 ps later than SI = 0, the side value of DE's table; with D falling Q's
+  delay is still 1.2 % above settled at 1.5 ns, 0.3 % at 1.75 ns, against a 1.29 ns boundary). With the
+  former fixed bench the cycle above still fails (a test);
+- the setup search's reference (its largest offset, 1.25 ns) was not settled for this cell: at ss hvt
+  Q's delay is 716-718 ps from a 1.75 ns offset on, 914 ps at 1.25 ns with a 0.4 ns D fall, so the 10 %
+  push-out was measured against a pushed-out reference and the table came out 50 ps low. The range is now
+  -0.75..2.25 ns (the resolution 23.4 ps; every flop's tables move by up to a step).
+The clock arc's data (1.0 ns before its edges) is not quite settled for this cell at ss hvt either: SI
+falling 1.0 ns before the edge gives CLK->Q fall 728 ps against 716 ps settled (1.6 %); left as is.
+
+`make char-cell CELL="obpcell__sedfxtp_1 obpcell__sedfxtp_2 obpcell__sedfxtp_1_hvt obpcell__sedfxtp_2_hvt" JOBS=4`
+(`build/char/partial/report.json`; 1297 s on a machine loaded to 20, 4 workers): function check passes
+at tt, ss and ff, the re-simulation within tolerance (CLK->Q within 1.4 %, the setup boundary inside its
+margin); OpenSTA reads each partial Liberty and the committed tt Liberty with these four cells appended
+without a warning, and Yosys `dfflibmap` on that merged file maps the same four cells as before (the
+scan-enable flop is not a direct match). Function-sequence leads: 1.2 ns at tt and ff for all four
+(floor), at ss 1.92 ns (sedfxtp_1/_2) and 2.62 / 2.58 ns (sedfxtp_1_hvt / _2_hvt). Figures (clock slew
+50 ps, Q 10 fF for CLK->Q; D's setup and hold at clock and data slew 50 ps; DE, SE, SI one value each):
+
+| cell | corner | CLK->Q rise / fall ps | setup D rise / fall ps | hold D rise / fall ps | setup DE / SE / SI (worst sense) ps | leakage nW |
+|---|---|---|---|---|---|---|
+| sedfxtp_1 | tt | 486 / 370 | 445 / 563 | -281 / -398 | 586 / 516 / 516 | 0.537 |
+| sedfxtp_1 | ss | 762 / 598 | 703 / 844 | -445 / -609 | 938 / 703 / 703 | 3.24 |
+| sedfxtp_1 | ff | 353 / 256 | 305 / 398 | -188 / -281 | 398 / 375 / 375 | 0.187 |
+| sedfxtp_2 | tt | 484 / 383 | 445 / 563 | -281 / -398 | 586 / 516 / 516 | 0.793 |
+| sedfxtp_1_hvt | tt | 566 / 415 | 492 / 680 | -305 / -492 | 703 / 609 / 633 | 0.117 |
+| sedfxtp_1_hvt | ss | 942 / 721 | 867 / 1172 | -563 / -750 | 1242 / 984 / 984 | 0.101 |
+| sedfxtp_2_hvt | ss | 937 / 759 | 867 / 1148 | -563 / -750 | 1242 / 984 / 984 | 0.105 |
+
+(hold -750 ps: the search range's lower end, a safe bound.) Against the kit, the same run, tt, 50 ps, 10 fF:
+
+| ours / kit | area | CLK->Q rise | CLK->Q fall | setup | hold (ps) | energy/clock, Q toggling | leakage |
+|---|---|---|---|---|---|---|---|
+| sedfxtp_1 | 93.8 / 36.3 um2 (2.59x) | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps (2.18x) | -281 / -94 | 79.5 / 50.7 fJ (1.57x) | 0.537 / 0.094 nW (5.72x) |
+
+The scan-enable flop is the slowest of the set: its data path is five stages before the core (DE ->
+deb -> en -> e -> mb -> data -> n4), the two aoi22 pull-ups at 0.42 um with two pfets in series; widening
+them or folding the enable and scan muxes into one stage is the way to a shorter setup.
 
 The `_hvt` flops leak 0.14-0.20x the standard ones at tt (dfxtp_1_hvt 0.072 nW) and are 12-16 % slower
 CLK->Q. **The CLK->Q target (1.2x the kit) is not met (1.2-1.95x)**: the static core has three gates
