@@ -107,6 +107,53 @@ def test_function_lead_is_twice_the_largest_measured_setup():
                 assert before and t - max(before) == pytest.approx(2.56)
 
 
+def test_pin_power_deck_toggles_every_input_but_the_clock_alone_and_back():
+    """Each non-clock input rises and falls once, one pin at a time, the clock low throughout
+    after the preload edge; the energies of a pin that starts high are read as (rise, fall)."""
+    sc = _cell("obpcell__sedfxtp_1")
+    p = S.PinPowerProcedure(sc)
+    w = p.wave()
+    assert p.toggled() == ["D", "DE", "SE", "SI"]
+    moves = [(t, pin, v) for t, pin, v, _ in sorted(w.events) if pin != "CLK" and t >= p.T_START]
+    assert [pin for _, pin, _ in moves] == [x for x in p.toggled() for _ in (0, 1)]
+    assert all(w.level_at("CLK", t) == 0 for t, _, _ in moves)
+    m = {f"pe{e}_{x.lower()}": -v for x in p.toggled() for e, v in ((1, 1e-15), (2, 2e-15))}
+    got = p.collect(sc.model, CORNERS["tt_025C_1v80"], m)
+    hi = [x for x in p.toggled() if w.initial[x]]
+    assert hi == ["SE"] and got["SE"][0] > got["SE"][1] and got["D"][0] < got["D"][1]
+    with pytest.raises(S.CharacterizationError):       # a missing measurement stops the run
+        p.collect(sc.model, CORNERS["tt_025C_1v80"], {k: v for k, v in m.items() if k != "pe2_si"})
+
+
+def test_pulse_checks_shape_the_clock_and_the_benches_pulses_are_checked():
+    """min pulse width: a high pulse of the searched width from the reference edge, or (ff) a
+    low gap of that width before it; the latch has the high one only. A measured width above a
+    bench's own pulse stops the run (planted: 1.25 ns high against C_HIGH 1.2 ns)."""
+    sc = _cell("obpcell__dfxtp_1")
+    pc = {c.kind: c for c in S.pulse_checks(sc)}
+    assert set(pc) == {"pulse_high", "pulse_low"} and [c.kind for c in S.pulse_checks(_cell("obpcell__dlxtp_1"))] == ["pulse_high"]
+    for kind, c in pc.items():
+        w = S.ConstraintProcedure(sc, c, 0, {0: (0.3,)}).wave()
+        clk = sorted((t, v) for t, p, v, _ in w.events if p == "CLK")
+        i = [t for t, _ in clk].index(S.C_REF)
+        width = clk[i + 1][0] - S.C_REF if kind == "pulse_high" else S.C_REF - clk[i - 1][0]
+        assert width == pytest.approx(0.3) and clk[i][1] == 1
+        assert w.level_at("D", S.C_REF) == 1 and c.q0 == 0 and c.q1 == 1
+    assert S.round_offsets(None, S.PULSE_RANGE_NS)[0] == S.PULSE_RANGE_NS[0] > 0
+
+    class Fixed:
+        def __init__(self, v):
+            self.v = v
+
+        def values(self):
+            return [self.v]
+    ok = {("c", "ss", "pulse_high_CLK", 0): Fixed(0.5), ("c", "ss", "pulse_low_CLK", 0): Fixed(0.6),
+          ("c", "ss", "setup_D_rise", 0): Fixed(2.0)}
+    assert S.bench_pulse_problems(ok) == []
+    bad = S.bench_pulse_problems({**ok, ("c", "ss", "pulse_high_CLK", 0): Fixed(1.25)})
+    assert len(bad) == 1 and bad[0][:2] == ("c", "ss") and "pulse high" in bad[0][2]
+
+
 # ------------------------------------------------------------------ the Verilog models (Icarus)
 def test_verilog_models_agree_with_the_sequential(tmp_path):
     """Every flop's and latch's Verilog model (as the view writes it) against the Sequential it is
@@ -156,6 +203,12 @@ def test_liberty_sequential_groups(char_report, corner):
         if seq.clear:
             types = {t.attrs["timing_type"] for t in c.find("pin", "RESET_B")[0].find("timing")}
             assert types == {"recovery_rising", "removal_rising"}
+        mpw = [t for t in c.find("pin", seq.clock)[0].find("timing") if t.attrs["timing_type"] == "min_pulse_width"]
+        assert len(mpw) == 1 and float(mpw[0].find("rise_constraint")[0].attrs["values"][0][0]) > 0, name
+        assert bool(mpw[0].find("fall_constraint")) == (seq.kind == "ff"), name
+        for p in sc.data_pins + sc.clear_pins:     # each input's internal energy, toggling alone
+            pw = c.find("pin", p)[0].find("internal_power")
+            assert pw and pw[0].find("rise_power") and pw[0].find("fall_power"), (name, p)
         q = {t.attrs["related_pin"]: t.attrs["timing_type"] for t in c.find("pin", "Q")[0].find("timing")}
         assert q[seq.clock] == "rising_edge"
         assert float(c.attrs["cell_leakage_power"]) > 0 and c.find("pin", seq.clock)[0].find("internal_power")

@@ -58,7 +58,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from obpcell.cells.flops import Sequential
-from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
+from obpcell.flows.characterize.bench import (ADAPTIVE, CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
                                               Corner, Session, Stepping, _instance, _node, _ps)
 from obpcell.flows.characterize.boolean import evaluate, vectors
 from obpcell.flows.characterize.liberty import g5
@@ -169,8 +169,9 @@ class SeqCell:
 
 @dataclass(frozen=True)
 class Check:
-    """One constraint to search: `pin` moves before -> after at offset from the reference edge."""
-    kind: str            # setup, hold, recovery, removal
+    """One constraint to search: `pin` moves before -> after at offset from the reference edge
+    (a pulse check: the clock pulse, high or low, of width `offset` ends (starts) at it)."""
+    kind: str            # setup, hold, recovery, removal, pulse_high, pulse_low
     pin: str
     before: int
     criterion: str       # capture or keep
@@ -185,7 +186,11 @@ class Check:
 
     @property
     def name(self) -> str:
-        return f"{self.kind}_{self.pin}_{self.sense}"
+        return f"{self.kind}_{self.pin}" if self.pulse else f"{self.kind}_{self.pin}_{self.sense}"
+
+    @property
+    def pulse(self) -> bool:
+        return self.kind in PULSE_KINDS
 
 
 def checks(sc: SeqCell) -> list[Check]:
@@ -217,6 +222,22 @@ def checks(sc: SeqCell) -> list[Check]:
             out.append(Check(kind, cpin, cval, crit, dict(w), {**clock_idle, cpin: cval, **w}, 0,
                              1 if crit == "capture" else 0))
     return out
+
+
+PULSE_KINDS = ("pulse_high", "pulse_low")
+# Widths searched for the clock's min pulse width; the narrowest is longer than the fastest clock
+# edge's whole ramp (0.083 ns), the widest (the push-out reference) is C_HIGH and more.
+PULSE_RANGE_NS = (0.1, 2.2)
+
+
+def pulse_checks(sc: SeqCell) -> list[Check]:
+    """The clock's (a latch's enable's) narrowest pulse with which the cell still loads the
+    state its data gives (capture: 0 -> 1, Q within the push-out of the widest pulse): high,
+    the pulse whose rising edge captures; low (ff), the gap between the clock falling and the
+    capturing edge, data set while the clock was high."""
+    init = {sc.seq.clock: 0, **sc.idle, **sc.preload(0)}
+    kinds = PULSE_KINDS if sc.seq.kind == "ff" else PULSE_KINDS[:1]
+    return [Check(k, sc.seq.clock, 0, "capture", dict(sc.preload(1)), init, 0, 1) for k in kinds]
 
 
 # ------------------------------------------------------------------ waves
@@ -714,12 +735,68 @@ class SeqLeakageProcedure:
         return out
 
 
+class PinPowerProcedure:
+    """S3: the internal energy of each input pin but the clock: one copy, the clock low and
+    state 0 loaded by an edge, then each pin toggles alone and back, PIN_STEP_NS apart (Q does
+    not move); the supply energy of each edge is the pin's internal energy (its own charge comes
+    from its source, not from VPWR; a pin that only couples to VPWR gives a negative rise and a
+    positive fall). ADAPTIVE steps (chgtol 1e-19 C): on sedfxtp_1 at tt every pin's energies were
+    within 0.002 fJ of a 1 ps fixed-step run (D -1.456 / +2.239 fJ, SI +24.2 / +29.8 fJ)."""
+    name = "pinpower"
+    T_START = 2.5                # the preload edge at 0.5 ns, its clock falling at 1.5 ns
+    PIN_STEP_NS = 0.8
+
+    def __init__(self, sc: SeqCell):
+        self.sc = sc
+
+    def toggled(self) -> list[str]:
+        return [p for p in self.sc.model.inputs if p != self.sc.seq.clock]
+
+    def wave(self) -> Wave:
+        sc = self.sc
+        w = Wave({sc.seq.clock: 0, **sc.idle, **sc.preload(0)})
+        _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
+        for k, p in enumerate(self.toggled()):
+            t = self.T_START + 2 * k * self.PIN_STEP_NS
+            w.add(t, p, 1 - w.initial[p], DATA_SLEW_NS)
+            w.add(t + self.PIN_STEP_NS, p, w.initial[p], DATA_SLEW_NS)
+        return w
+
+    def copies(self, cell: CellModel) -> int:
+        return 1
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return self.T_START + (2 * len(self.toggled()) + 1) * self.PIN_STEP_NS
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        out = copy_lines("pp", cell, self.wave(), FN_LOAD_PF)
+        half = self.PIN_STEP_NS / 2
+        for k, p in enumerate(self.toggled()):
+            for e in (1, 2):
+                t = self.T_START + (2 * k + e - 1) * self.PIN_STEP_NS
+                out.append(f".meas tran pe{e}_{p.lower()} integ i(Vdd_pp) from={_ps(t - half)} to={_ps(t + half)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict[str, tuple[float, float]]:
+        """Pin -> (rise, fall) internal energy, pJ."""
+        out = {}
+        init = self.wave().initial
+        for p in self.toggled():
+            keys = [f"pe{e}_{p.lower()}" for e in (1, 2)]
+            miss = [k for k in keys if k not in m]
+            if miss:
+                raise CharacterizationError(cell.name, corner.name, f"no {miss[0]} (internal energy of {p})")
+            first, second = (-m[k] * corner.vdd * 1e12 for k in keys)
+            out[p] = (second, first) if init[p] else (first, second)
+        return out
+
+
 # ------------------------------------------------------------------ S4: constraints
-def round_offsets(bracket: tuple[float, float] | None) -> tuple[float, ...]:
-    """Round 1: SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS, both ends included (the upper end
-    is the push-out reference); later rounds: SEARCH_CYCLES strictly inside the bracket."""
+def round_offsets(bracket: tuple[float, float] | None, rng: tuple[float, float] | None = None) -> tuple[float, ...]:
+    """Round 1: SEARCH_CYCLES offsets evenly over the range (SEARCH_RANGE_NS), both ends included (the
+    upper end is the push-out reference); later rounds: SEARCH_CYCLES strictly inside the bracket."""
     if bracket is None:
-        lo, hi = SEARCH_RANGE_NS
+        lo, hi = rng or SEARCH_RANGE_NS
         return tuple(round(lo + (hi - lo) * k / (SEARCH_CYCLES - 1), 6) for k in range(SEARCH_CYCLES))
     fail, ok = bracket
     return tuple(round(fail + (ok - fail) * k / (SEARCH_CYCLES + 1), 6) for k in range(1, SEARCH_CYCLES + 1))
@@ -764,6 +841,9 @@ class ConstraintProcedure:
             ds = self.slews[di]
             if k:
                 w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p != sc.seq.clock})
+            if ch.pulse:
+                self._pulse(w, t0, o, cs)
+                continue
             if self.latch:
                 w.add(t0 + C_PRELOAD, sc.seq.clock, 1, cs)
                 w.add(t0 + C_REF, sc.seq.clock, 0, cs)
@@ -774,6 +854,19 @@ class ConstraintProcedure:
             w.add(t0 + C_SIDE, ch.pin, ch.before, ds)
             w.add(self.event_ns(t0, o), ch.pin, 1 - ch.before, ds)
         return w
+
+    def _pulse(self, w: Wave, t0: float, width: float, cs: float) -> None:
+        """A pulse check's cycle: the preload pulse (q0), the data that loads q1 at C_SIDE, then
+        a high pulse of `width` from C_REF, or (low) the clock high from the preload edge on,
+        falling `width` before the capturing edge at C_REF."""
+        sc, ch = self.sc, self.check
+        if ch.kind == "pulse_high":
+            _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_PRELOAD_END, cs)
+            _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + width, cs)
+        else:
+            _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_REF - width, cs)
+            _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + C_HIGH, cs)
+        w.set(t0 + C_SIDE, ch.data)
 
     def copies(self, cell: CellModel) -> int:
         return 1
@@ -868,6 +961,7 @@ class SeqResult:
     constraints: dict[str, list[list[float]]]         # check name -> [clock slew][data slew] ns
     functional: list[float] = field(default_factory=list)
     fn_lead_ns: float | None = None                   # the function sequence's data-to-edge time
+    pin_energy: dict = field(default_factory=dict)    # non-clock input -> (rise, fall) internal pJ
 
 
 def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
@@ -959,9 +1053,22 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
         if p == seq.clock:
             L.append("      clock : true ;")
+            pulse = {k: r.constraints.get(f"{k}_{p}") for k in PULSE_KINDS}
+            if any(pulse.values()):     # rise: the high pulse, fall: the low one (as the kit)
+                L += ["      timing () {", f'        related_pin : "{p}" ;', "        timing_type : min_pulse_width ;"]
+                for k, name in (("pulse_high", "rise_constraint"), ("pulse_low", "fall_constraint")):
+                    if pulse[k]:
+                        L += _tab(name, "scalar", pulse[k], "        ")
+                L.append("      }")
             L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
             L += _tab("rise_power", "seq_pwr_1d", [[e[0] for e in r.clock_energy]], "        ")
             L += _tab("fall_power", "seq_pwr_1d", [[e[1] for e in r.clock_energy]], "        ")
+            L.append("      }")
+        elif p in r.pin_energy:         # toggling alone, the clock low: Q does not move
+            rise, fall = r.pin_energy[p]
+            L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
+            L += _tab("rise_power", "scalar", [[rise]], "        ")
+            L += _tab("fall_power", "scalar", [[fall]], "        ")
             L.append("      }")
         for kind in ("setup", "hold", "recovery", "removal"):
             tabs = {s: r.constraints.get(f"{kind}_{p}_{s}") for s in ("rise", "fall")}
@@ -1021,9 +1128,11 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
         out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
                 for i in range(len(SEQ_SLEWS_NS))]
     out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), LEAK_STEPPING))
-    for ch in checks(sc):
+    out.append(Session(m, corner, "pinpower", (PinPowerProcedure(sc),), ADAPTIVE))
+    for ch in checks(sc) + pulse_checks(sc):
+        rng = PULSE_RANGE_NS if ch.pulse else SEARCH_RANGE_NS
         for ci, dis in table_points(sc, ch).items():
-            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None) for di in dis})
+            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None, rng) for di in dis})
             out.append(Session(m, corner, f"{ch.name}_c{ci}_r1", (p,), CONSTRAINT_STEPPING))
     return out
 
@@ -1041,6 +1150,8 @@ def table_points(sc: SeqCell, ch: Check) -> dict[int, list[int]]:
     fastest clock and slowest data edge, hold (and removal) with the slowest clock and fastest
     data edge; the Liberty gives it as a scalar, valid for every slew."""
     n = len(CONSTRAINT_SLEWS_NS)
+    if ch.pulse:                # the fast clock edge: the widest pulse range
+        return {0: [0]}
     if full_table(sc, ch):
         return {ci: list(range(n)) for ci in range(n)}
     return {0: [n - 1]} if ch.kind in ("setup", "recovery") else {n - 1: [0]}
@@ -1125,6 +1236,9 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
         else:
             by.setdefault((sc.name, c.name), []).append((s, m))
     refine(searches, fet_lib, work, jobs, times)
+    short = bench_pulse_problems(searches)
+    if short:
+        raise CharacterizationError(short[0][0], short[0][1], short[0][2])
     leads = {(sc.name, c.name): function_lead_ns(sc, largest_setup_ns(sc, c, searches)) for sc in cells for c in corners}
     fn = [(sc, c, Session(sc.model, c, "seqfunction", (SeqFunctionProcedure(sc, leads[(sc.name, c.name)]),),
                           SEQ_STEPPING)) for sc in cells for c in corners]
@@ -1138,6 +1252,28 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
     if verilog is not None:
         check_function(cells, corners, results, verilog, work / "verilog")
     return results
+
+
+def bench_pulses_ns() -> dict[str, float]:
+    """The narrowest clock pulses the benches themselves apply (high: the clock arc's and the
+    constraint and function benches' C_HIGH; low: the clock arc's gap between its edges)."""
+    gaps = [b - a for a, b in zip(ARC_EDGES_NS, ARC_EDGES_NS[1:])]
+    return {"pulse_high": min(ARC_HIGH_NS, C_HIGH), "pulse_low": min(gaps) - ARC_HIGH_NS}
+
+
+def bench_pulse_problems(searches: dict) -> list[tuple[str, str, str]]:
+    """(cell, corner, message) where a bench's own clock pulse is narrower than the cell's
+    measured min pulse width: the benches would characterise the cell with a clock its own
+    Liberty forbids. Their fixed clock shape is so checked in every run (the closest, measured:
+    dfrtp_1_hvt at ss, low 0.707 ns against the clock arc's 1.3 ns gap)."""
+    have = bench_pulses_ns()
+    out = []
+    for (name, cname, chname, _), srch in sorted(searches.items()):
+        kind = chname.rsplit("_", 1)[0]
+        if kind in have and srch.values()[0] > have[kind]:
+            out.append((name, cname, f"the benches' narrowest {kind.replace('_', ' ')} ({have[kind]} ns) is under "
+                                     f"the measured min pulse width {srch.values()[0]} ns"))
+    return out
 
 
 def largest_setup_ns(sc: SeqCell, corner: Corner, searches: dict) -> float | None:
@@ -1170,7 +1306,7 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
 
 
 def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
-    clk, side, leak, fn, pin_caps, lead = {}, {}, [], [], {}, None
+    clk, side, leak, fn, pin_caps, lead, pin_e = {}, {}, [], [], {}, None, {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1180,6 +1316,8 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
             pin_caps = p.caps(c, m)
+        elif isinstance(p, PinPowerProcedure):
+            pin_e = p.collect(sc.model, c, m)
         elif isinstance(p, SeqFunctionProcedure):
             fn, lead = p.collect(sc.model, c, m), p.lead_ns
     n = len(SEQ_SLEWS_NS)
@@ -1190,8 +1328,10 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
     for r in clk.values():
         for p, x in r["caps"].items():
             caps[p] = max(caps.get(p, 0.0), x)
-    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))] for ch in checks(sc)}
-    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn, lead)
+    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))]
+            for ch in checks(sc) + pulse_checks(sc)}
+    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn, lead,
+                     pin_e)
 
 
 # ------------------------------------------------------------------ S6: re-simulation

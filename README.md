@@ -762,8 +762,27 @@ from CLK to qb, all at the narrowest devices. Bench timings found too short at s
 the setup boundary within 10 % (at least two search steps) of the table: a copy that far below fails,
 one that far above passes (at the table value itself dfrtp_1 at ff failed by a hair).
 
-Not done yet: the full-library sequential figures in this README, min_pulse_width, data-pin internal
-power, constraint tables for SE/SI/DE, an LVS of the routed gcd.
+**Min pulse width and data-pin internal power.** The clock pin (a latch's GATE) has a
+`min_pulse_width` timing group (rise_constraint: the high pulse, fall_constraint: the low one; a latch
+the high one only), one value each at the fast clock edge: the same search and 10 % push-out criterion
+as the setup, over widths 0.1..2.2 ns (`pulse_checks`): high, a capturing pulse of that width; low, the
+clock falling that long before a capturing edge whose data was set while it was high. Every run then
+checks that no bench's own clock is narrower than the measured widths (`bench_pulse_problems`: the
+benches' narrowest high 1.2 ns, low 1.3 ns between the clock arc's edges; a run stops otherwise). Measured
+for the 18 flops and latches (the same searches alone, `make cells` of the 18, then `first_round` and
+`refine` of the pulse checks at every corner): high 100-510 ps (dlxtp_1 at ff .. sedfxtp_2_hvt at ss),
+low 215-707 ps (dfxtp_1 at ff .. dfrtp_1_hvt at ss, the closest to the benches: 1.84x under the clock
+arc's 1.3 ns); sedfxtp_1 at tt 248 / 297 ps. Each input but the clock has an `internal_power` group
+(scalar rise and fall): the supply energy of the pin toggling alone and back with the clock low
+(`PinPowerProcedure`, its own session with the tables' fine steps, within 0.002 fJ of a 1 ps fixed step);
+a pin that only couples to VPWR gives a negative rise and a positive fall (sedfxtp_1 at tt: D -1.46 /
++2.24 fJ; SI, which moves the scan mux and n4/n1 with SE high, +24.2 / +29.8 fJ). Both in the
+`make char-cell` run of the four scan-enable flops above (1081 s, 4 workers; OpenSTA reads the merged
+Liberty of all 92 cells at each corner, `report_checks` and `report_power` on the netlist of every cell
+with no problem).
+
+Not done yet: the full-library sequential figures in this README, constraint tables for SE/SI/DE (one
+value each: a 2 x 2 table per sense would take four times their searches), an LVS of the routed gcd.
 
 ## Tools and versions
 
