@@ -770,7 +770,8 @@ clock falling that long before a capturing edge whose data was set while it was 
 checks that no bench's own clock is narrower than the measured widths (`bench_pulse_problems`: the
 benches' narrowest high 1.2 ns, low 1.3 ns between the clock arc's edges; a run stops otherwise). Measured
 for the 18 flops and latches (the same searches alone, `make cells` of the 18, then `first_round` and
-`refine` of the pulse checks at every corner): high 100-510 ps (dlxtp_1 at ff .. sedfxtp_2_hvt at ss),
+`refine` of the pulse checks at every corner): high 100-510 ps (dlxtp_1 at ff, the range's lower end, a
+safe bound, .. sedfxtp_2_hvt at ss),
 low 215-707 ps (dfxtp_1 at ff .. dfrtp_1_hvt at ss, the closest to the benches: 1.84x under the clock
 arc's 1.3 ns); sedfxtp_1 at tt 248 / 297 ps. Each input but the clock has an `internal_power` group
 (scalar rise and fall): the supply energy of the pin toggling alone and back with the clock low
