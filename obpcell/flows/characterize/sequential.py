@@ -12,11 +12,13 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       it runs after S4, the data moving twice the cell's largest measured setup before the edge
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
       with the energy of an edge that switches Q and of one that does not (clock-pin energy),
-      input charges, leakage per (clock, state)
+      input charges, leakage per (clock, state), each other input's internal energy (toggling
+      alone, the clock low)
   S4. setup / hold (recovery / removal of RESET_B) per data pin and sense: the first data pin
       (D) and the clear over clock slew x data slew (2 x 2, CONSTRAINT_SLEWS_NS), the scan and
       enable pins one value each at the slews where a static flop's constraint is largest
-      (`table_points`), by the search below
+      (`table_points`), by the search below; the clock's min pulse width (high, and low for an
+      ff) by the same search over pulse widths, checked against the benches' own clock
   S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
   S6. re-simulation (fixed 2 ps step): one clock arc off the grid within 10 % of its table, and
       the first data pin's rising setup at a table point: passes at the table value, fails a
