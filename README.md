@@ -750,6 +750,10 @@ and 2.63 / 2.58 ns; ff 1.2 ns (the floor) for all four. Figures (clock slew
 |---|---|---|---|---|---|---|---|
 | sedfxtp_1 | 93.8 / 36.3 um2 (2.59x) | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps (2.18x) | -281 / -94 | 79.5 / 50.7 fJ (1.57x) | 0.537 / 0.094 nW (5.72x) |
 
+The block picks the four up with the other flops (`netlist.py` enumerates `CellSpec.sequential`): `make
+block JOBS=4` in this worktree, 776 cells (each sedfxtp twice), 0 detailed-router violations, DRC 0 / 0 / 0,
+LVS match, 808 s; `make cells` of all 92 cells passes (214 s, 4 workers).
+
 The scan-enable flop is the slowest of the set: its data path is five stages before the core (DE ->
 deb -> en -> e -> mb -> data -> n4), the two aoi22 pull-ups at 0.42 um with two pfets in series; widening
 them or folding the enable and scan muxes into one stage is the way to a shorter setup.
