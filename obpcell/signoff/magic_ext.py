@@ -151,7 +151,10 @@ def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Pa
     checkout lies. Why: with address randomisation off, Magic's heap layout still follows
     the length of every path and environment string it stores, and its extraction order
     follows the heap (the same library extracted from the working checkout and from a fresh
-    clone in another folder gave different R+C netlists). Keyed by the inputs' digest, locked against a twin run."""
+    clone in another folder gave different R+C netlists). Keyed by the inputs' digest, locked against a twin run;
+    the folder and its lock outlive the run (removing them let a twin that waited on the lock find no
+    folder: two parallel tests extracting the same dfxtp_1 failed with FileNotFoundError), only what the
+    run wrote is removed."""
     refs = {c: Path(r).read_bytes() for c, r in ref_spice.items()}
     h = hashlib.sha256(gds.read_bytes())
     for part in [mode, *cells, *(c.encode() + b"\0" + r for c, r in sorted(refs.items()))]:
@@ -173,7 +176,9 @@ def _fixed_stage(gds: Path, cells: list[str], mode: str, ref_spice: dict[str, Pa
             (out / "ext.tcl").write_text(script)
             yield stage, script
         finally:
-            shutil.rmtree(stage, ignore_errors=True)
+            for p in stage.iterdir():
+                if p.name != "lock":
+                    shutil.rmtree(p, ignore_errors=True) if p.is_dir() else p.unlink(missing_ok=True)
 
 
 def _fixed_env(k, stage: Path) -> dict[str, str]:

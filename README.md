@@ -819,6 +819,11 @@ Substitutions: none so far. gdstk is not used yet, so it is not installed.
   larger environment and gets the sign-off's netlists byte for byte. The committed-Liberty check compares
   text and integers exactly and real numbers within 0.1 % (+0.01 % of the row's largest), for the last
   digits that another host's libm can move.
+- The staging folder is keyed by the inputs' digest and locked, so two runs on the same inputs
+  (pytest -n: both storage-loop faults of dfxtp_1 extract the unfaulted cell) take turns; the first
+  one used to remove the folder with its lock, and the twin that had waited found no folder
+  (`FileNotFoundError: .../obpcell-magic-<digest>/out`). The folder and its lock now stay, only what a
+  run wrote is removed.
 - ngspice's default `chgtol` (1e-14 C) exceeds the charge of femtofarad cell nodes, which disables its
   truncation-error step control; `.options chgtol=1e-19 trtol=0.5` brings it back.
 
