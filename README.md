@@ -725,14 +725,16 @@ falling 1.0 ns before the edge gives CLK->Q fall 728 ps against 716 ps settled (
 
 `make char-cell CELL="obpcell__sedfxtp_1 obpcell__sedfxtp_2 obpcell__sedfxtp_1_hvt obpcell__sedfxtp_2_hvt" JOBS=4`
 (`build/char/partial/report.json` and `comparison.md`; 747 s with 4 workers, 1297 s for the same run
-with the machine loaded to 20): the function check passes at tt, ss and ff, the re-simulation is within
+with the machine loaded to 20, 1081 s with the pulse widths and input energies below, the figures here
+unchanged): the function check passes at tt, ss and ff, the re-simulation is within
 tolerance (CLK->Q within 2.1 %, the setup boundary inside its margin, 24 of 24); OpenSTA reads each partial
 Liberty, and the committed Liberty of each corner with these four cells appended, without a warning, and
 Yosys `dfflibmap` on the merged tt file takes the same four direct matches as on the committed one
 (dfxtp_1, dfrtp_1, edfxtp_1, dlxtp_1; the scan-enable flop is not one). Function-sequence leads
 (`sequential_fn_lead_ns`): tt 1.31 ns (sedfxtp_1, _2), 1.64 / 1.59 ns (_1_hvt / _2_hvt); ss 1.92 / 1.88 ns
 and 2.63 / 2.58 ns; ff 1.2 ns (the floor) for all four. Figures (clock slew
-50 ps, Q 10 fF for CLK->Q; D's setup and hold at clock and data slew 50 ps; DE, SE, SI one value each):
+50 ps, Q 10 fF for CLK->Q; D's setup and hold at clock and data slew 50 ps; DE, SE, SI one value each;
+every cell and corner in the report's `sequential`):
 
 | cell | corner | CLK->Q rise / fall ps | setup D rise / fall ps | hold D rise / fall ps | setup DE / SE / SI (worst sense) ps | leakage nW |
 |---|---|---|---|---|---|---|
