@@ -752,6 +752,10 @@ every cell and corner in the report's `sequential`):
 |---|---|---|---|---|---|---|---|
 | sedfxtp_1 | 93.8 / 36.3 um2 (2.59x) | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps (2.18x) | -281 / -94 | 79.5 / 50.7 fJ (1.57x) | 0.537 / 0.094 nW (5.72x) |
 
+All 18 flops and latches pass the new function sequence at tt, ss and ff both with the floor lead and
+with twice it (a scratch run of `SeqFunctionProcedure` against `lib/obpcell.v`, 162 s), so the full
+run's function check is not expected to stop on the cells already in the Liberty.
+
 The block picks the four up with the other flops (`netlist.py` enumerates `CellSpec.sequential`): `make
 block JOBS=4` in this worktree, 776 cells (each sedfxtp twice), 0 detailed-router violations, DRC 0 / 0 / 0,
 LVS match, 808 s; `make cells` of all 92 cells passes (214 s, 4 workers).
