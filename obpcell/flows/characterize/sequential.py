@@ -8,14 +8,17 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       scan shift, enable off; clear asserted with the clock low, held through an edge, released
       with the clock high; a latch opaque, transparent and following, opaque again), one copy on
       the R+C netlist in ngspice at every corner, and the cell's Verilog model in Icarus with the
-      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND)
+      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND);
+      it runs after S4, the data moving twice the cell's largest measured setup before the edge
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
       with the energy of an edge that switches Q and of one that does not (clock-pin energy),
-      input charges, leakage per (clock, state)
+      input charges, leakage per (clock, state), each other input's internal energy (toggling
+      alone, the clock low)
   S4. setup / hold (recovery / removal of RESET_B) per data pin and sense: the first data pin
       (D) and the clear over clock slew x data slew (2 x 2, CONSTRAINT_SLEWS_NS), the scan and
       enable pins one value each at the slews where a static flop's constraint is largest
-      (`table_points`), by the search below
+      (`table_points`), by the search below; the clock's min pulse width (high, and low for an
+      ff) by the same search over pulse widths, checked against the benches' own clock
   S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
   S6. re-simulation (fixed 2 ps step): one clock arc off the grid within 10 % of its table, and
       the first data pin's rising setup at a table point: passes at the table value, fails a
@@ -40,7 +43,7 @@ The constraint is the smallest passing offset, found by a bisection in rounds: r
 SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS (the largest is the push-out reference and
 must pass), each later round SEARCH_CYCLES offsets evenly inside the last (failing, passing)
 bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, so it errs late
-(safe) by less than one step, `resolution_ns()` = 15.6 ps. The offsets of one round run as
+(safe) by less than one step, `resolution_ns()` = 23.4 ps. The offsets of one round run as
 consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
 levels, reference edge): copies side by side in one deck would make every copy take the small
 time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
@@ -57,7 +60,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from obpcell.cells.flops import Sequential
-from obpcell.flows.characterize.bench import (CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
+from obpcell.flows.characterize.bench import (ADAPTIVE, CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
                                               Corner, Session, Stepping, _instance, _node, _ps)
 from obpcell.flows.characterize.boolean import evaluate, vectors
 from obpcell.flows.characterize.liberty import g5
@@ -74,9 +77,13 @@ FN_SLEW_NS = 0.03                     # the function sequence's edges
 FN_LOAD_PF = 0.005
 CONSTRAINT_LOAD_PF = 0.005
 PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by this fraction
-SEARCH_RANGE_NS = (-0.75, 1.25)
+# The range's upper end is the push-out reference, so the data must have settled there: on
+# sedfxtp_2_hvt at ss (the longest data path, DE or D through the enable and scan muxes) Q's
+# delay is flat (716-718 ps) from a 1.75 ns setup offset on, while at the former 1.25 ns it was
+# still pushed out by 28 % (D falling, 0.4 ns data edge), which put that table 50 ps low.
+SEARCH_RANGE_NS = (-0.75, 2.25)
 SEARCH_CYCLES = 3                     # offsets per data slew and round
-SEARCH_ROUNDS = 4                     # 1 ns apart, then 250, 62.5 and 15.6 ps
+SEARCH_ROUNDS = 4                     # 1.5 ns apart, then 375, 94 and 23.4 ps
 FULL_SWING = 0.1
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
@@ -164,8 +171,9 @@ class SeqCell:
 
 @dataclass(frozen=True)
 class Check:
-    """One constraint to search: `pin` moves before -> after at offset from the reference edge."""
-    kind: str            # setup, hold, recovery, removal
+    """One constraint to search: `pin` moves before -> after at offset from the reference edge
+    (a pulse check: the clock pulse, high or low, of width `offset` ends (starts) at it)."""
+    kind: str            # setup, hold, recovery, removal, pulse_high, pulse_low
     pin: str
     before: int
     criterion: str       # capture or keep
@@ -180,7 +188,11 @@ class Check:
 
     @property
     def name(self) -> str:
-        return f"{self.kind}_{self.pin}_{self.sense}"
+        return f"{self.kind}_{self.pin}" if self.pulse else f"{self.kind}_{self.pin}_{self.sense}"
+
+    @property
+    def pulse(self) -> bool:
+        return self.kind in PULSE_KINDS
 
 
 def checks(sc: SeqCell) -> list[Check]:
@@ -212,6 +224,22 @@ def checks(sc: SeqCell) -> list[Check]:
             out.append(Check(kind, cpin, cval, crit, dict(w), {**clock_idle, cpin: cval, **w}, 0,
                              1 if crit == "capture" else 0))
     return out
+
+
+PULSE_KINDS = ("pulse_high", "pulse_low")
+# Widths searched for the clock's min pulse width; the narrowest is longer than the fastest clock
+# edge's whole ramp (0.083 ns), the widest (the push-out reference) is C_HIGH and more.
+PULSE_RANGE_NS = (0.1, 2.2)
+
+
+def pulse_checks(sc: SeqCell) -> list[Check]:
+    """The clock's (a latch's enable's) narrowest pulse with which the cell still loads the
+    state its data gives (capture: 0 -> 1, Q within the push-out of the widest pulse): high,
+    the pulse whose rising edge captures; low (ff), the gap between the clock falling and the
+    capturing edge, data set while the clock was high."""
+    init = {sc.seq.clock: 0, **sc.idle, **sc.preload(0)}
+    kinds = PULSE_KINDS if sc.seq.kind == "ff" else PULSE_KINDS[:1]
+    return [Check(k, sc.seq.clock, 0, "capture", dict(sc.preload(1)), init, 0, 1) for k in kinds]
 
 
 # ------------------------------------------------------------------ waves
@@ -263,11 +291,23 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 
 
 # ------------------------------------------------------------------ S2: function
-# each sample 0.9 ns after the last event: Q settles within 10 % of its rail at ss
-FF_PERIOD_NS = 3.0          # inputs at +0.2, CLK rises at +1.4 (a scan mux's SE path at ss), falls at +2.2;
-                            # Q sampled at +1.3 and +2.9
-LATCH_PERIOD_NS = 5.0       # inputs +0.2 (opaque), GATE rises +1.0, data flipped +2.0 and back +3.0, GATE falls +3.9,
-                            # data flipped again +4.2 (opaque: the state stays the vector's)
+# A flop's cycle: inputs at +0.2, CLK rises `lead` later and stays high C_HIGH (the high time
+# every constraint bench captures with), Q sampled 0.1 ns before the edge and 0.7 ns after the
+# clock falls, the next cycle 0.1 ns later. A latch's: inputs +0.2 (opaque), GATE rises +1.0,
+# data flipped +2.0 and back +3.0, GATE falls `lead` later, data flipped again 0.3 ns after
+# (opaque: the state stays the vector's), sampled 0.9 ns after each event.
+# The lead is the cell's own (`function_lead_ns`): the sequence runs after the constraint
+# searches and gives the data FN_LEAD_FACTOR times the largest setup measured for the cell at
+# that corner, and never less than the former fixed leads below. Why twice: the tables hold one
+# pin moving with the other pins settled at one side vector, at the 10 % push-out boundary; the
+# sequence moves up to every data pin at once, at every side vector, and wants Q's delay settled.
+# Measured on sedfxtp_2_hvt at ss: DE rising with SE falling and SI = 1 (the scan mux's pull-up
+# then through one pfet, not two) reached the core 123 ps later than with SI = 0, the side value
+# DE's table is measured with; and with D falling (0.4 ns edge) Q's delay is 1.2 % above its
+# settled value at 1.5 ns and 0.3 % at 1.75 ns, against a boundary of 1.29 ns. With the former
+# fixed 1.2 ns lead (and 0.8 ns clock high) that flop kept Q = 1 where its model loads 0.
+FN_LEAD_MIN_NS = {"ff": 1.2, "latch": 0.9}
+FN_LEAD_FACTOR = 2.0
 
 
 @dataclass(frozen=True)
@@ -281,11 +321,22 @@ def _ramp_half(slew: float) -> float:
     return slew / (SLEW_HI - SLEW_LO) / 2
 
 
-def function_sequence(sc: SeqCell) -> Sequence:
+def function_lead_ns(sc: SeqCell, largest_setup_ns: float | None = None) -> float:
+    """The time the function sequence leaves between the data and the edge that takes it (a
+    latch: GATE falling) for a cell whose largest measured setup (recovery) is given."""
+    floor = FN_LEAD_MIN_NS[sc.seq.kind]
+    return floor if largest_setup_ns is None else max(floor, round(FN_LEAD_FACTOR * largest_setup_ns, 3))
+
+
+def function_sequence(sc: SeqCell, lead_ns: float | None = None) -> Sequence:
     """Every data vector after each held state (a preload cycle, then the vector), then for a clear:
-    asserted with the clock low, held through an edge, released with the clock high, and a load."""
+    asserted with the clock low, held through an edge, released with the clock high, and a load.
+    The order of events and samples is the same for every lead: only their times move."""
     latch = sc.seq.kind == "latch"
-    period = LATCH_PERIOD_NS if latch else FF_PERIOD_NS
+    lead = function_lead_ns(sc) if lead_ns is None else lead_ns
+    edge = 0.2 + lead                           # ff: CLK rises; latch: data back at +3.0, GATE falls
+    close = 3.0 + lead
+    period = close + 1.1 if latch else edge + C_HIGH + 0.8
     clk = sc.seq.clock
     w = Wave({clk: 0, **sc.idle, **sc.preload(0)})
     samples: list[tuple[float, str]] = []
@@ -298,12 +349,12 @@ def function_sequence(sc: SeqCell) -> Sequence:
         act, idle, one = sc.clear_levels(True), sc.idle, sc.preload(1)
         cycles += [(one, "load 1", []),
                    (one, "clear asserted, clock low; held through an edge", [(0.3, act)]),
-                   (one, "clear released, clock high", [(1.8, idle)]),
+                   (one, "clear released, clock high", [(edge + C_HIGH / 2, idle)]),
                    (one, "load 1 after the clear", [])]
     t = 0.0
     # an unsampled first cycle: the state is defined from then on in both simulators
     w.set(t + 0.2, sc.preload(0), FN_SLEW_NS)
-    _clock_edge(w, sc, t + (1.0 if latch else 1.4), t + (3.9 if latch else 2.2), FN_SLEW_NS)
+    _clock_edge(w, sc, t + (1.0 if latch else edge), t + (close if latch else edge + C_HIGH), FN_SLEW_NS)
     t += period
     for k, (v, label, extra) in enumerate(cycles):
         w.set(t + 0.2, v, FN_SLEW_NS)
@@ -317,13 +368,13 @@ def function_sequence(sc: SeqCell) -> Sequence:
             w.set(t + 2.0, flipped, FN_SLEW_NS)
             samples.append((t + 2.9, f"cycle {k} ({label}): transparent, data flipped"))
             w.set(t + 3.0, v, FN_SLEW_NS)
-            w.add(t + 3.9, clk, 0, FN_SLEW_NS)
-            w.set(t + 4.2, flipped, FN_SLEW_NS)
-            samples.append((t + 4.9, f"cycle {k} ({label}): opaque after the close, data flipped"))
+            w.add(t + close, clk, 0, FN_SLEW_NS)
+            w.set(t + close + 0.3, flipped, FN_SLEW_NS)
+            samples.append((t + close + 1.0, f"cycle {k} ({label}): opaque after the close, data flipped"))
         else:
-            samples.append((t + 1.3, f"cycle {k} ({label}): before the edge"))
-            _clock_edge(w, sc, t + 1.4, t + 2.2, FN_SLEW_NS)
-            samples.append((t + 2.9, f"cycle {k} ({label}): after the edge"))
+            samples.append((t + edge - 0.1, f"cycle {k} ({label}): before the edge"))
+            _clock_edge(w, sc, t + edge, t + edge + C_HIGH, FN_SLEW_NS)
+            samples.append((t + edge + C_HIGH + 0.7, f"cycle {k} ({label}): after the edge"))
         t += period
     return Sequence(w, tuple(samples), t + 0.2)
 
@@ -336,9 +387,10 @@ class SeqFunctionProcedure:
     """S2: one copy walking the function sequence; Q sampled at each sample time."""
     name = "seqfunction"
 
-    def __init__(self, sc: SeqCell):
+    def __init__(self, sc: SeqCell, lead_ns: float | None = None):
         self.sc = sc
-        self.s = function_sequence(sc)
+        self.lead_ns = function_lead_ns(sc) if lead_ns is None else lead_ns
+        self.s = function_sequence(sc, self.lead_ns)
 
     def copies(self, cell: CellModel) -> int:
         return 1
@@ -399,11 +451,11 @@ def simulate_verilog(verilog: Path, cells: list[SeqCell], work: Path) -> dict[tu
     return {(c, int(k)): v.lower() for c, k, v in _SQ.findall(out)}
 
 
-def reference_levels(sc: SeqCell) -> list[int]:
+def reference_levels(sc: SeqCell, lead_ns: float | None = None) -> list[int]:
     """What the Sequential itself says Q is at each sample (events in time order; an ff loads
     on the clock's rising level change, a latch follows while enabled, a clear forces 0): an
     independent check of the Verilog model, not of the layout."""
-    s = function_sequence(sc)
+    s = function_sequence(sc, lead_ns)
     lv = dict(s.wave.initial)
     iq = None
     acts = sorted([(t, 0, p, v) for t, p, v, _ in s.wave.events] + [(t, 1, k, None) for k, (t, _) in enumerate(s.samples)])
@@ -425,8 +477,9 @@ def reference_levels(sc: SeqCell) -> list[int]:
     return out
 
 
-def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expected: dict) -> list[str]:
-    s = function_sequence(sc)
+def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expected: dict,
+                        lead_ns: float | None = None) -> list[str]:
+    s = function_sequence(sc, lead_ns)
     bad = []
     for k, ((t, what), got) in enumerate(zip(s.samples, volts)):
         want = expected.get((sc.name, k))
@@ -684,12 +737,68 @@ class SeqLeakageProcedure:
         return out
 
 
+class PinPowerProcedure:
+    """S3: the internal energy of each input pin but the clock: one copy, the clock low and
+    state 0 loaded by an edge, then each pin toggles alone and back, PIN_STEP_NS apart (Q does
+    not move); the supply energy of each edge is the pin's internal energy (its own charge comes
+    from its source, not from VPWR; a pin that only couples to VPWR gives a negative rise and a
+    positive fall). ADAPTIVE steps (chgtol 1e-19 C): on sedfxtp_1 at tt every pin's energies were
+    within 0.002 fJ of a 1 ps fixed-step run (D -1.456 / +2.239 fJ, SI +24.2 / +29.8 fJ)."""
+    name = "pinpower"
+    T_START = 2.5                # the preload edge at 0.5 ns, its clock falling at 1.5 ns
+    PIN_STEP_NS = 0.8
+
+    def __init__(self, sc: SeqCell):
+        self.sc = sc
+
+    def toggled(self) -> list[str]:
+        return [p for p in self.sc.model.inputs if p != self.sc.seq.clock]
+
+    def wave(self) -> Wave:
+        sc = self.sc
+        w = Wave({sc.seq.clock: 0, **sc.idle, **sc.preload(0)})
+        _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
+        for k, p in enumerate(self.toggled()):
+            t = self.T_START + 2 * k * self.PIN_STEP_NS
+            w.add(t, p, 1 - w.initial[p], DATA_SLEW_NS)
+            w.add(t + self.PIN_STEP_NS, p, w.initial[p], DATA_SLEW_NS)
+        return w
+
+    def copies(self, cell: CellModel) -> int:
+        return 1
+
+    def stop_ns(self, cell: CellModel) -> float:
+        return self.T_START + (2 * len(self.toggled()) + 1) * self.PIN_STEP_NS
+
+    def deck(self, cell: CellModel, corner: Corner) -> list[str]:
+        out = copy_lines("pp", cell, self.wave(), FN_LOAD_PF)
+        half = self.PIN_STEP_NS / 2
+        for k, p in enumerate(self.toggled()):
+            for e in (1, 2):
+                t = self.T_START + (2 * k + e - 1) * self.PIN_STEP_NS
+                out.append(f".meas tran pe{e}_{p.lower()} integ i(Vdd_pp) from={_ps(t - half)} to={_ps(t + half)}")
+        return out
+
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict[str, tuple[float, float]]:
+        """Pin -> (rise, fall) internal energy, pJ."""
+        out = {}
+        init = self.wave().initial
+        for p in self.toggled():
+            keys = [f"pe{e}_{p.lower()}" for e in (1, 2)]
+            miss = [k for k in keys if k not in m]
+            if miss:
+                raise CharacterizationError(cell.name, corner.name, f"no {miss[0]} (internal energy of {p})")
+            first, second = (-m[k] * corner.vdd * 1e12 for k in keys)
+            out[p] = (second, first) if init[p] else (first, second)
+        return out
+
+
 # ------------------------------------------------------------------ S4: constraints
-def round_offsets(bracket: tuple[float, float] | None) -> tuple[float, ...]:
-    """Round 1: SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS, both ends included (the upper end
-    is the push-out reference); later rounds: SEARCH_CYCLES strictly inside the bracket."""
+def round_offsets(bracket: tuple[float, float] | None, rng: tuple[float, float] | None = None) -> tuple[float, ...]:
+    """Round 1: SEARCH_CYCLES offsets evenly over the range (SEARCH_RANGE_NS), both ends included (the
+    upper end is the push-out reference); later rounds: SEARCH_CYCLES strictly inside the bracket."""
     if bracket is None:
-        lo, hi = SEARCH_RANGE_NS
+        lo, hi = rng or SEARCH_RANGE_NS
         return tuple(round(lo + (hi - lo) * k / (SEARCH_CYCLES - 1), 6) for k in range(SEARCH_CYCLES))
     fail, ok = bracket
     return tuple(round(fail + (ok - fail) * k / (SEARCH_CYCLES + 1), 6) for k in range(1, SEARCH_CYCLES + 1))
@@ -734,6 +843,9 @@ class ConstraintProcedure:
             ds = self.slews[di]
             if k:
                 w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p != sc.seq.clock})
+            if ch.pulse:
+                self._pulse(w, t0, o, cs)
+                continue
             if self.latch:
                 w.add(t0 + C_PRELOAD, sc.seq.clock, 1, cs)
                 w.add(t0 + C_REF, sc.seq.clock, 0, cs)
@@ -744,6 +856,19 @@ class ConstraintProcedure:
             w.add(t0 + C_SIDE, ch.pin, ch.before, ds)
             w.add(self.event_ns(t0, o), ch.pin, 1 - ch.before, ds)
         return w
+
+    def _pulse(self, w: Wave, t0: float, width: float, cs: float) -> None:
+        """A pulse check's cycle: the preload pulse (q0), the data that loads q1 at C_SIDE, then
+        a high pulse of `width` from C_REF, or (low) the clock high from the preload edge on,
+        falling `width` before the capturing edge at C_REF."""
+        sc, ch = self.sc, self.check
+        if ch.kind == "pulse_high":
+            _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_PRELOAD_END, cs)
+            _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + width, cs)
+        else:
+            _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_REF - width, cs)
+            _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + C_HIGH, cs)
+        w.set(t0 + C_SIDE, ch.data)
 
     def copies(self, cell: CellModel) -> int:
         return 1
@@ -837,6 +962,8 @@ class SeqResult:
     leakage_nw: list[tuple[dict, float]]
     constraints: dict[str, list[list[float]]]         # check name -> [clock slew][data slew] ns
     functional: list[float] = field(default_factory=list)
+    fn_lead_ns: float | None = None                   # the function sequence's data-to-edge time
+    pin_energy: dict = field(default_factory=dict)    # non-clock input -> (rise, fall) internal pJ
 
 
 def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
@@ -928,9 +1055,22 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
         if p == seq.clock:
             L.append("      clock : true ;")
+            pulse = {k: r.constraints.get(f"{k}_{p}") for k in PULSE_KINDS}
+            if any(pulse.values()):     # rise: the high pulse, fall: the low one (as the kit)
+                L += ["      timing () {", f'        related_pin : "{p}" ;', "        timing_type : min_pulse_width ;"]
+                for k, name in (("pulse_high", "rise_constraint"), ("pulse_low", "fall_constraint")):
+                    if pulse[k]:
+                        L += _tab(name, "scalar", pulse[k], "        ")
+                L.append("      }")
             L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
             L += _tab("rise_power", "seq_pwr_1d", [[e[0] for e in r.clock_energy]], "        ")
             L += _tab("fall_power", "seq_pwr_1d", [[e[1] for e in r.clock_energy]], "        ")
+            L.append("      }")
+        elif p in r.pin_energy:         # toggling alone, the clock low: Q does not move
+            rise, fall = r.pin_energy[p]
+            L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
+            L += _tab("rise_power", "scalar", [[rise]], "        ")
+            L += _tab("fall_power", "scalar", [[fall]], "        ")
             L.append("      }")
         for kind in ("setup", "hold", "recovery", "removal"):
             tabs = {s: r.constraints.get(f"{kind}_{p}_{s}") for s in ("rise", "fall")}
@@ -969,7 +1109,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
 # ------------------------------------------------------------------ orchestration
 # The search's steps: chgtol 1e-15 C and steps up to 200 ps between edges. On the R+C dfxtp_1
 # (tt, 9 cycles) Q's crossings moved by 1.1 ps against 1e-16 C (8 ps at 1e-14 C), far inside the
-# search's 15.6 ps resolution, in half the time (1.2 s against 2.4 s).
+# search's resolution (then 15.6 ps), in half the time (1.2 s against 2.4 s).
 CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
 # The clock arcs, leakage and function sequence: chgtol 1e-15 C, steps up to 50 ps as the
 # combinational tables. The tables' 1e-19 C took 35.6 s for one clock slew of dfxtp_1 (7 loads),
@@ -981,7 +1121,8 @@ LEAK_STEPPING = Stepping(100000.0, 1e-15, 1.0)
 
 def first_round(sc: SeqCell, corner: Corner) -> list:
     """The sessions of one cell at one corner that need nothing else: clock arcs, side arcs,
-    leakage, the function sequence, and round 1 of every constraint search."""
+    leakage, and round 1 of every constraint search (the function sequence waits for the
+    searches: its lead is derived from them)."""
     m = sc.model
     st = SEQ_STEPPING
     out = [Session(m, corner, f"clk{i}", (ClockArcProcedure(sc, i),), st) for i in range(len(SEQ_SLEWS_NS))]
@@ -989,10 +1130,11 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
         out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
                 for i in range(len(SEQ_SLEWS_NS))]
     out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), LEAK_STEPPING))
-    out.append(Session(m, corner, "seqfunction", (SeqFunctionProcedure(sc),), st))
-    for ch in checks(sc):
+    out.append(Session(m, corner, "pinpower", (PinPowerProcedure(sc),), ADAPTIVE))
+    for ch in checks(sc) + pulse_checks(sc):
+        rng = PULSE_RANGE_NS if ch.pulse else SEARCH_RANGE_NS
         for ci, dis in table_points(sc, ch).items():
-            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None) for di in dis})
+            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None, rng) for di in dis})
             out.append(Session(m, corner, f"{ch.name}_c{ci}_r1", (p,), CONSTRAINT_STEPPING))
     return out
 
@@ -1010,6 +1152,8 @@ def table_points(sc: SeqCell, ch: Check) -> dict[int, list[int]]:
     fastest clock and slowest data edge, hold (and removal) with the slowest clock and fastest
     data edge; the Liberty gives it as a scalar, valid for every slew."""
     n = len(CONSTRAINT_SLEWS_NS)
+    if ch.pulse:                # the fast clock edge: the widest pulse range
+        return {0: [0]}
     if full_table(sc, ch):
         return {ci: list(range(n)) for ci in range(n)}
     return {0: [n - 1]} if ch.kind in ("setup", "recovery") else {n - 1: [0]}
@@ -1077,7 +1221,8 @@ class Search:
 def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path, work: Path, jobs: int,
                      verilog: Path | None) -> dict[tuple[str, str], SeqResult]:
     """S2-S4 for every sequential cell and corner: round 1 (with every other session) in one pool,
-    then each further round of the searches in its own; then the function check of every sample
+    then each further round of the searches in its own, then the function sequences (each with
+    the lead its cell's searches give) in one more; then the function check of every sample
     against the Verilog model (raises naming the first failing cell)."""
     times: dict[str, float] = {}
     r1 = [(sc, c, s) for sc in cells for c in corners for s in first_round(sc, c)]
@@ -1093,6 +1238,14 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
         else:
             by.setdefault((sc.name, c.name), []).append((s, m))
     refine(searches, fet_lib, work, jobs, times)
+    short = bench_pulse_problems(searches)
+    if short:
+        raise CharacterizationError(short[0][0], short[0][1], short[0][2])
+    leads = {(sc.name, c.name): function_lead_ns(sc, largest_setup_ns(sc, c, searches)) for sc in cells for c in corners}
+    fn = [(sc, c, Session(sc.model, c, "seqfunction", (SeqFunctionProcedure(sc, leads[(sc.name, c.name)]),),
+                          SEQ_STEPPING)) for sc in cells for c in corners]
+    for (sc, c, s), m in zip(fn, run_pool([s for _, _, s in fn], fet_lib, work, jobs, times)):
+        by.setdefault((sc.name, c.name), []).append((s, m))
     work.mkdir(parents=True, exist_ok=True)
     (work / "seq_sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
     results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)],
@@ -1101,6 +1254,36 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
     if verilog is not None:
         check_function(cells, corners, results, verilog, work / "verilog")
     return results
+
+
+def bench_pulses_ns() -> dict[str, float]:
+    """The narrowest clock pulses the benches themselves apply (high: the clock arc's and the
+    constraint and function benches' C_HIGH; low: the clock arc's gap between its edges)."""
+    gaps = [b - a for a, b in zip(ARC_EDGES_NS, ARC_EDGES_NS[1:])]
+    return {"pulse_high": min(ARC_HIGH_NS, C_HIGH), "pulse_low": min(gaps) - ARC_HIGH_NS}
+
+
+def bench_pulse_problems(searches: dict) -> list[tuple[str, str, str]]:
+    """(cell, corner, message) where a bench's own clock pulse is narrower than the cell's
+    measured min pulse width: the benches would characterise the cell with a clock its own
+    Liberty forbids. Their fixed clock shape is so checked in every run (the closest, measured:
+    dfrtp_1_hvt at ss, low 0.707 ns against the clock arc's 1.3 ns gap)."""
+    have = bench_pulses_ns()
+    out = []
+    for (name, cname, chname, _), srch in sorted(searches.items()):
+        kind = chname.rsplit("_", 1)[0]
+        if kind in have and srch.values()[0] > have[kind]:
+            out.append((name, cname, f"the benches' narrowest {kind.replace('_', ' ')} ({have[kind]} ns) is under "
+                                     f"the measured min pulse width {srch.values()[0]} ns"))
+    return out
+
+
+def largest_setup_ns(sc: SeqCell, corner: Corner, searches: dict) -> float | None:
+    """The cell's largest setup or recovery at the corner, over every pin, sense and slew
+    (each errs late by under one search step); None for a cell without one."""
+    vals = [v for (name, cname, kind, _), srch in searches.items() for v in srch.values()
+            if name == sc.name and cname == corner.name and kind.startswith(("setup_", "recovery_"))]
+    return max(vals) if vals else None
 
 
 def refine(searches: dict, fet_lib: Path, work: Path, jobs: int, times: dict) -> None:
@@ -1116,7 +1299,8 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
     """S2's comparison: every ngspice sample against the Verilog model's Q; raises on a mismatch."""
     expected = simulate_verilog(verilog, cells, work)
     bad = [(sc.name, c.name, msg) for sc in cells for c in corners
-           for msg in function_mismatches(sc, c, results[(sc.name, c.name)].functional, expected)]
+           for msg in function_mismatches(sc, c, results[(sc.name, c.name)].functional, expected,
+                                          results[(sc.name, c.name)].fn_lead_ns)]
     if bad:
         raise CharacterizationError(bad[0][0], bad[0][1], f"sequential function check against {verilog} failed: "
                                     + "; ".join(m for _, _, m in bad[:8]) + (f" ... ({len(bad)} in all)" if len(bad) > 8 else ""))
@@ -1124,7 +1308,7 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
 
 
 def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
-    clk, side, leak, fn, pin_caps = {}, {}, [], [], {}
+    clk, side, leak, fn, pin_caps, lead, pin_e = {}, {}, [], [], {}, None, {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1134,8 +1318,10 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
             pin_caps = p.caps(c, m)
+        elif isinstance(p, PinPowerProcedure):
+            pin_e = p.collect(sc.model, c, m)
         elif isinstance(p, SeqFunctionProcedure):
-            fn = p.collect(sc.model, c, m)
+            fn, lead = p.collect(sc.model, c, m), p.lead_ns
     n = len(SEQ_SLEWS_NS)
     arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF, [clk[i] for i in range(n)])
     sides = [arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF, [rows[i] for i in range(n)])
@@ -1144,8 +1330,10 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
     for r in clk.values():
         for p, x in r["caps"].items():
             caps[p] = max(caps.get(p, 0.0), x)
-    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))] for ch in checks(sc)}
-    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn)
+    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))]
+            for ch in checks(sc) + pulse_checks(sc)}
+    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn, lead,
+                     pin_e)
 
 
 # ------------------------------------------------------------------ S6: re-simulation
