@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs gcd synth test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs gcd synth pcg ccal test clean
 
-all: signoff cells char pictures block synth gcd
+all: signoff cells char pictures block synth gcd pcg ccal
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -69,6 +69,17 @@ block-orfs: block
 gcd: cells
 	$(PY) -m obpcell.flows.gcd $(BUILD) --jobs $(JOBS)
 
+# the 2N2P power-clock generator alone: lock at 50/125/250 kHz x tt/ss/ff, energy, sizing sweep,
+# time-base estimate, planted bad inductors; report build/reports/pcg.{md,json}
+pcg: $(STAMP)
+	$(PY) -m obpcell.flows.ccal.pcg $(BUILD) --jobs $(JOBS)
+
+# the CCAL gates (Magic R+C netlists of `make cells`) on their 2N2P generators at tt/ss/ff x 50/125/250 kHz:
+# function, swing, hold margin, chain, energy per transition beside the kit and our CMOS cells;
+# report build/reports/ccal.{md,json}
+ccal: cells
+	$(PY) -m obpcell.flows.ccal build $(BUILD) --jobs $(JOBS) --ccal-source extracted
+
 pictures: signoff
 	$(PY) -m obpcell.views.pictures $(BUILD)
 
@@ -80,7 +91,7 @@ synth: $(STAMP)
 # the build stages side by side once the cells are signed off (char keeps every core busy for most
 # of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest
 test:
-	$(MAKE) -j4 signoff cells char pictures block synth gcd
+	$(MAKE) -j4 signoff cells char pictures block synth gcd pcg ccal
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

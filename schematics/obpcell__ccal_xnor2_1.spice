@@ -4,11 +4,11 @@
 * included) hvt. Hand-written LVS reference.
 .subckt obpcell__ccal_xnor2_1 A B Y VGND VNB VPB VPC VPCB VPWR
 * stage 0, nand2: A and B pfets in parallel from VP0 to n1; n1 - A - m0 - B - VN0 in series
-XMP0A n1 A VP0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP0B n1 B VP0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP0A n1 A VP0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP0B n1 B VP0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN0A n1 A m0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN0B m0 B VN0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM10 VP0 VPCB VPC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM10 VP0 VPCB VPC VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XM20 VN0 VPC VPCB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 1, oai21: Y - A - p1 - B - VP1 in series beside the n1 pfet from Y to VP1;
 * A and B nfets in parallel from Y to m1, the n1 nfet from m1 to VN1

@@ -4,11 +4,11 @@
 * included) hvt. Hand-written LVS reference.
 .subckt obpcell__ccal_xor2_1 A B Y VGND VNB VPB VPC VPCB VPWR
 * stage 0, nor2: n1 - A - p0 - B - VP0 in series; A and B nfets in parallel from n1 to VN0
-XMP0A n1 A p0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP0B p0 B VP0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP0A n1 A p0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP0B p0 B VP0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN0A n1 A VN0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN0B n1 B VN0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XM10 VP0 VPCB VPC VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XM10 VP0 VPCB VPC VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XM20 VN0 VPC VPCB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * stage 1, aoi21: A and B pfets in parallel from Y to p1, the n1 pfet from p1 to VP1;
 * Y - A - m1 - B - VN1 in series beside the n1 nfet from Y to VN1

@@ -52,6 +52,10 @@ SIDES = ("left", "right")
 class CcalStageSpec(LogicStageSpec):
     """A logic stage between the virtual rails VN/VP with its header M1 and footer M2 beside it."""
     rails: tuple[str, str] = ("VN", "VP")
+    # pfet_01v8_hvt pull-ups and header: with pfet_01v8 the leakage through the off pfets into
+    # the falling VPC eats the held '1' (nand2 kept 0.121 V of margin at ss_100C_1v60, 50 kHz, on
+    # its 2N2P generator; the hold needs 0.15 V); hvt keeps 0.24 V (`make ccal`)
+    hvt: bool = True
     side: str = "left"              # where the header/footer block stands
     w_header_um: float = 1.0        # M1, pfet VPC -> VP, gate VPCB
     w_footer_um: float = 0.65       # M2, nfet VN -> VPCB, gate VPC
@@ -219,15 +223,13 @@ CCAL_CELLS: dict[str, CellSpec] = {s.name: s for s in (
     # in the hold half while n1 (gate capacitance only) and the second stage's floating VP/VN and
     # series nodes share charge with the held output, and n1's held levels (0.6 / 1.1 V) leave the
     # second stage's n1 devices weakly on: every device at 0.42 um keeps those nodes small (at
-    # 0.65/1.0 um the held '0' of xor2 rose to 0.767 V at tt, 125 kHz), and the second stage's
-    # pfets, header included, are hvt (with svt the held '1' of xnor2 fell to 1.048 V at tt, 50 kHz,
-    # header leakage into VPC; tests/cases/ccal_hold_check.py)
+    # 0.65/1.0 um the held '0' of xor2 rose to 0.767 V at tt, 125 kHz); the pfets are hvt as in
+    # every CCAL stage (with svt the held '1' of xnor2 fell to 1.048 V at tt, 50 kHz, header
+    # leakage into VPC; tests/cases/ccal_hold_check.py)
     _ccal("xor2_1", "AB", "(A&!B)|(!A&B)",
           (C(("p", "A", "B"), *W_XOR, out="n1", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]),
-           C(("p", ("s", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0],
-             hvt=True))),
+           C(("p", ("s", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]))),
     _ccal("xnor2_1", "AB", "(A&B)|(!A&!B)",
           (C(("s", "A", "B"), *W_XOR, out="n1", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]),
-           C(("s", ("p", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0],
-             hvt=True))),
+           C(("s", ("p", "A", "B"), "n1"), *W_XOR, side="right", w_header_um=W_XOR[1], w_footer_um=W_XOR[0]))),
 )}

@@ -405,8 +405,8 @@ def ring_calibrate(d: PcgDesign, fet_lib: Path, workdir: Path, load_lines: tuple
     return out
 
 
-def phase_trim(d: PcgDesign, fet_lib: Path, workdir: Path,
-               load_lines: tuple[str, ...] = ()) -> tuple[PcgDesign, PcgMeasurement]:
+def phase_trim(d: PcgDesign, fet_lib: Path, workdir: Path, load_lines: tuple[str, ...] = (),
+               periods: int = LOCK_PERIODS) -> tuple[PcgDesign, PcgMeasurement]:
     """Step 2, driven: while a switch holds its node at the rail the tank stops swinging, so a
     tank tuned exactly to f lags its clamps (VPC's peak at 0.27 T instead of T/4 with 10 %
     pulses) and the clamps then fight the inductor current; put VPC's peak on the clamp
@@ -427,7 +427,7 @@ def phase_trim(d: PcgDesign, fet_lib: Path, workdir: Path,
         l_next = min(max(l_next, d.l_h * (1 - TRIM_RANGE)), d.l_h * (1 + TRIM_RANGE))
         cur = replace(cur, l_h=l_next)
         m = measure(cur, fet_lib, workdir, f"trim{i}", TRIM_PERIODS, load_lines)
-    return cur, measure(cur, fet_lib, workdir, "lock", LOCK_PERIODS, load_lines)
+    return cur, measure(cur, fet_lib, workdir, "lock", periods, load_lines)
 
 
 TRIM_STEPS = 3
@@ -480,7 +480,7 @@ def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = D
         fet_lib = write_fet_lib(workdir / "models")
         if l_h is None:
             d = ring_calibrate(d, fet_lib, workdir, tuple(load_lines))
-            d, m = phase_trim(d, fet_lib, workdir, tuple(load_lines))
+            d, m = phase_trim(d, fet_lib, workdir, tuple(load_lines), periods)
         else:
             m = measure(d, fet_lib, workdir, "lock", periods, tuple(load_lines))
         d = replace(d, settle_periods=max(SETTLE_MIN_PERIODS, m.settle_periods))

@@ -171,17 +171,30 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
     return tuple(lines)
 
 
+# The tank of the reference's optimum (200 fF, Sec. V of 000_75c3545eebc37e79.txt) first; a DUT
+# that draws enough charge to bend the sine past the lock tolerances (THD of the two-level
+# XNOR2, the 4-stage chain) gets a generator with a larger tank: C_E is a design parameter of
+# the generator, sized for the load it drives, as L is.
+C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
+
+
 def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path) -> dict:
-    """A generator calibrated with one DUT attached (None: nothing attached): {'design': ...} or
-    {'error': ...}. Calibrated on every run, never cached (a cache keyed by some inputs goes
+    """A generator calibrated with one DUT attached (None: nothing attached), the first C_E of
+    `C_E_LADDER_F` with which it locks: {'design': ...} or {'error': ...} (every C_E tried, and why
+    each did not lock). Calibrated on every run, never cached (a cache keyed by some inputs goes
     stale when another one, a model or a bench line, changes)."""
     lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
     tag = dut.tag if dut else bench.NOLOAD
-    try:
-        return {"design": pcg.design(f_hz, corner, 0.0, workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}",
-                                     load_lines=lines)}
-    except pcg.PcgLockError as e:
-        return {"error": str(e)}
+    why = []
+    for i, c_e in enumerate(C_E_LADDER_F):
+        try:   # a larger tank settles more slowly: twice the lock run from the third step on
+            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines,
+                                          periods=pcg.LOCK_PERIODS * (2 if i >= 2 else 1),
+                                          workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{c_e * 1e15:g}f")
+            return {"design": d}
+        except pcg.PcgLockError as e:
+            why.append(str(e))
+    return {"error": " / ".join(why)}
 
 
 # ------------------------------------------------------------------ stage 3: sessions
