@@ -2,6 +2,7 @@
 # Run by obpcell/block/flow.py, which passes everything through the environment:
 #   OBP_PLATFORM_DIR  flow/platform/obpcell (its tcl files are sourced here)
 #   OBP_TECH_LEF OBP_SC_LEF OBP_LIB   technology LEF, cell LEF, tt Liberty
+#   OBP_PC_LEF                        (optional) LEF of the power-clocked cells, which have no Liberty
 #   OBP_VERILOG OBP_TOP               the block netlist and its top module
 #   OBP_OUT                           output folder (DEF, ODB, Verilog, DRT report)
 #   OBP_UTIL OBP_PLACE_DENSITY OBP_THREADS OBP_DRT_END_ITER
@@ -33,6 +34,9 @@ set_thread_count 1
 # ------------------------------------------------------------------ read
 read_lef [obp_env OBP_TECH_LEF]
 read_lef [obp_env OBP_SC_LEF]
+# the power-clocked (CCAL) cells: LEF only. No Liberty: nothing below times the design (no
+# timing-driven placement, no resizing, no CTS); link_design takes their masters from the LEF.
+if {[info exists ::env(OBP_PC_LEF)] && $::env(OBP_PC_LEF) ne ""} { read_lef $::env(OBP_PC_LEF) }
 read_liberty [obp_env OBP_LIB]
 read_verilog [obp_env OBP_VERILOG]
 link_design [obp_env OBP_TOP]
@@ -51,14 +55,22 @@ obp_stage floorplan
 source [obp_env TAPCELL_TCL $platform/tapcell.tcl]
 obp_stage tapcell
 
+# power-clocked cells FIRM in their own region of the bottom rows (pclock.tcl)
+source $platform/pclock.tcl
+obp_pc_place [obp_env BLOCK_FILL_CELLS]
+obp_stage pclock_place
+
 source [obp_env PDN_TCL $platform/pdn.tcl]
 pdngen
+# VPC/VPCB rails, straps and block pins, after pdngen (which draws VPWR/VGND only)
+obp_pc_feed
 obp_stage pdn
 
 # ------------------------------------------------------------------ place
 global_placement -density [obp_env OBP_PLACE_DENSITY 0.75]
 obp_stage global_place
 detailed_placement
+obp_pc_check
 obp_stage detailed_place
 # fill and decap before routing (the router sees decap_7's met1); ORFS's FILL_CELLS come after
 filler_placement [obp_env BLOCK_FILL_CELLS]
@@ -80,6 +92,8 @@ detailed_route -output_drc $drt_rpt -verbose 1 -droute_end_iter [obp_env OBP_DRT
 obp_stage detailed_route
 
 foreach n {VPWR VGND} { check_power_grid -net $n }
+if {[llength $::obp_pc_rows]} { foreach n {VPC VPCB} { check_power_grid -net $n } }
+obp_pc_dump $out/special_shapes.txt
 
 # ------------------------------------------------------------------ results
 set block [ord::get_db_block]

@@ -16,6 +16,9 @@ export PROCESS = 130
 export TECH_LEF  = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 export SC_LEF    = $(OBPCELL_ROOT)/lib/obpcell.lef
 export LIB_FILES = $(OBPCELL_ROOT)/lib/obpcell__tt_025C_1v80.lib $(ADDITIONAL_LIBS)
+# the power-clocked (CCAL) cells: LEF only, no Liberty; read by flow/block.tcl (pclock.tcl
+# places them in their own rows and feeds VPC/VPCB), not by ORFS
+export BLOCK_PC_LEF ?= $(OBPCELL_ROOT)/lib/obpcell_ccal.lef
 # written by `make cells` (obpcell/check_cells.py stage 1)
 export GDS_FILES = $(OBPCELL_ROOT)/build/cells/obpcell.gds $(ADDITIONAL_GDS)
 

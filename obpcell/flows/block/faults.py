@@ -2,7 +2,8 @@
 
 - a LEF with one signal pin's rectangles moved (the router then connects where the cell
   has no pin: LVS of the block must fail, and the LEF check must name the pin);
-- a block GDS with a met1 shape placed 0.10 um beside a routed met1 wire (met1.2 is 0.14).
+- a block GDS with a met1 shape placed 0.10 um beside a routed met1 wire (met1.2 is 0.14);
+- a block GDS with VPC and VPCB swapped at one power-clock row's feed (LVS must fail).
 """
 from __future__ import annotations
 
@@ -12,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 MET1 = (68, 20)
+VIA2 = (69, 44)
 
 
 class FaultError(RuntimeError):
@@ -65,3 +67,46 @@ def plant_met1_gap(gds: Path, top: str, out: Path, gap_nm: int = 100, w_nm: int 
                 ly.write(str(out))
                 return bar.to_dtype(ly.dbu)
     raise FaultError(f"{gds}: found no free spot beside a routed met1 wire")
+
+
+def swap_pc_feed(gds: Path, top: str, out: Path, dump) -> tuple[float, float]:
+    """Copy `gds` to `out` with VPC and VPCB swapped at the feed of one power-clock row (the
+    highest): the via2 between the VPC strap and that row's VPC rail moved onto the row's VPCB
+    rail (still under the VPC strap), and the VPCB strap's onto the VPC rail. Nothing is
+    shorted and every shape keeps its rules, so only LVS can see it: the row's cells get their
+    clocks the wrong way round. `dump` is the block's `power_clocks.Dump`; returns the two
+    rails' centres (um)."""
+    pins = {}
+    for p in dump.pins:
+        pins.setdefault(p.inst, {})[p.pin] = p.box
+    inst = max(pins, key=lambda i: pins[i]["VPC"][1])
+    y_pc = sum(pins[inst]["VPC"][1::2]) // 2
+    y_pcb = sum(pins[inst]["VPCB"][1::2]) // 2
+    straps = {s.net: s.box for s in dump.shapes
+              if s.net in ("VPC", "VPCB") and s.layer == "met3" and s.box[3] - s.box[1] > 5 * dump.dbu}
+    if set(straps) != {"VPC", "VPCB"}:
+        raise FaultError(f"{gds}: no met3 strap for VPC and VPCB in the dump")
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        raise FaultError(f"{gds}: no cell {top}")
+    s_um = 1.0 / ly.dbu * (1.0 / dump.dbu)        # dump units -> layout units
+    moves = {"VPC": (y_pc, y_pcb - y_pc), "VPCB": (y_pcb, y_pc - y_pcb)}
+    moved = {"VPC": 0, "VPCB": 0}
+    li = ly.find_layer(*VIA2)
+    for i in list(t.each_inst()):
+        c = ly.cell(i.cell_index)
+        # the DEF reader's via cells (the routing's and the special wires'), not the row cells
+        if c.name.startswith("obpcell__") or li is None or c.shapes(li).is_empty():
+            continue
+        d = i.trans.disp
+        for net, (y, dy) in moves.items():
+            x0, _, x1, _ = straps[net]
+            if x0 * s_um <= d.x <= x1 * s_um and abs(d.y - y * s_um) <= 0.25 / ly.dbu:
+                i.transform(db.Trans(0, round(dy * s_um)))
+                moved[net] += 1
+    if not all(moved.values()):
+        raise FaultError(f"{gds}: found no feed via2 to move ({moved})")
+    ly.write(str(out))
+    return y_pc / dump.dbu, y_pcb / dump.dbu

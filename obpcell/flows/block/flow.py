@@ -26,6 +26,8 @@ _REF = re.compile(r"\$\(([A-Za-z_][A-Za-z0-9_]*)\)")
 PLATFORM_VARS = ("PLACE_SITE", "TAP_CELL_NAME", "BLOCK_FILL_CELLS", "MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER",
                  "MIN_CLK_ROUTING_LAYER", "IO_PLACER_H", "IO_PLACER_V", "PDN_TCL", "MAKE_TRACKS",
                  "TAPCELL_TCL", "FASTROUTE_TCL")
+# the power-clocked cells' LEF (flow/platform/obpcell/pclock.tcl places and feeds them)
+PC_LEF_VAR = "BLOCK_PC_LEF"
 
 
 class FlowError(RuntimeError):
@@ -81,6 +83,7 @@ class FlowResult:
     vias: int | None = None
     drt_violations: int | None = None
     drt_by_type: dict[str, int] = field(default_factory=dict)
+    power_grid: dict[str, bool] = field(default_factory=dict)   # net -> check_power_grid found it connected
     wall_s: float = 0.0
 
     @property
@@ -113,6 +116,8 @@ def parse_log(text: str, res: FlowResult) -> None:
     m = re.findall(r"^Total number of vias = (\d+)", text, re.M)
     if m:
         res.vias = int(m[-1])
+    for net in re.findall(r"PSM-0040\] All shapes on net (\S+) are connected", text):
+        res.power_grid[net] = True
 
 
 def parse_drt_report(text: str) -> dict[str, int]:
@@ -139,12 +144,14 @@ def run_flow(verilog: Path, top: str, out_dir: Path, *, sc_lef: Path | None = No
         "OBP_LIB": cfg["LIB_FILES"].split()[0], "OBP_VERILOG": str(Path(verilog).resolve()), "OBP_TOP": top,
         "OBP_OUT": str(out_dir), "OBP_UTIL": str(util_pct), "OBP_PLACE_DENSITY": str(place_density),
         "OBP_THREADS": str(threads), "OBP_DRT_END_ITER": str(drt_end_iter),
+        "OBP_PC_LEF": cfg.get(PC_LEF_VAR, ""),
     })
-    for f in ("OBP_TECH_LEF", "OBP_SC_LEF", "OBP_LIB"):
+    for f in ("OBP_TECH_LEF", "OBP_SC_LEF", "OBP_LIB") + (("OBP_PC_LEF",) if env["OBP_PC_LEF"] else ()):
         if not Path(env[f]).is_file():
             raise FlowError(f"block flow: {f} not found: {env[f]}")
     log = out_dir / "openroad.log"
-    for stale in (out_dir / f"{top}.def", out_dir / f"{top}.odb", out_dir / f"{top}.routed.v", out_dir / "drt.rpt"):
+    for stale in (out_dir / f"{top}.def", out_dir / f"{top}.odb", out_dir / f"{top}.routed.v", out_dir / "drt.rpt",
+                  out_dir / "special_shapes.txt"):
         stale.unlink(missing_ok=True)
     cmd = [executable("openroad"), "-no_splash", "-no_init", "-exit", str(FLOW_TCL)]
     t0 = time.perf_counter()

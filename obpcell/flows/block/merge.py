@@ -89,10 +89,15 @@ def read_cells(gds: Path) -> db.Layout:
     return ly
 
 
-def def_options(tech_lef: Path, cell_lef: Path, cells: db.Layout) -> db.LoadLayoutOptions:
+def _lefs(cell_lef) -> list[Path]:
+    """One cell LEF or several (the row cells' and the power-clocked cells')."""
+    return [Path(cell_lef)] if isinstance(cell_lef, (str, Path)) else [Path(p) for p in cell_lef]
+
+
+def def_options(tech_lef: Path, cell_lef, cells: db.Layout) -> db.LoadLayoutOptions:
     opt = db.LoadLayoutOptions()
     cfg = lefdef_config(opt.lefdef_config)
-    cfg.lef_files = [str(Path(tech_lef).resolve()), str(Path(cell_lef).resolve())]
+    cfg.lef_files = [str(Path(tech_lef).resolve())] + [str(p.resolve()) for p in _lefs(cell_lef)]
     cfg.macro_layouts = [cells]
     cfg.macro_resolution_mode = 2        # always the GDS cell, never the LEF abstract
     opt.lefdef_config = cfg
@@ -110,9 +115,9 @@ def missing_macros(ly: db.Layout, cells: db.Layout, top: db.Cell) -> list[str]:
     return out
 
 
-def merge(def_file: Path, tech_lef: Path, cell_lef: Path, cells_gds: Path, out_gds: Path,
+def merge(def_file: Path, tech_lef: Path, cell_lef, cells_gds: Path, out_gds: Path,
           top_name: str) -> dict:
-    """Write out_gds; returns counts for the report. Raises MergeError on an empty macro,
+    """Write out_gds (`cell_lef`: one LEF path or a list); returns counts for the report. Raises MergeError on an empty macro,
     a DEF component without a GDS cell, or a top cell of another name."""
     out_gds = Path(out_gds).resolve()
     out_gds.parent.mkdir(parents=True, exist_ok=True)

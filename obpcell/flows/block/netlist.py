@@ -19,6 +19,12 @@ Their clock (or latch enable) pins hang on a clock tree written here, the clock 
 one clock buffer that drives `clock_fanout`-sized groups of leaf buffers (so the block
 needs no CTS and no Liberty timing for it); a pin of the clear expression (RESET_B) comes
 from its own input port, so the flops are not held cleared by logic.
+
+Power-clocked (CCAL) cells (`obpcell.cells.ccal.CCAL_CELLS`, no Liberty) are never taken from
+`cells` (the Liberty filter drops them); with `ccal_copies` > 0 they form a chain of their
+own, `ccal_copies` passes through the family from port `pc_in` to port `pc_out`, multi-input
+gates taking their extra inputs from earlier nets of that chain. The flow places them in the
+power-clock rows (flow/platform/obpcell/pclock.tcl).
 """
 from __future__ import annotations
 
@@ -122,6 +128,31 @@ def splice(order: list, extra: list) -> list:
     return out
 
 
+PC_IN, PC_OUT = "pc_in", "pc_out"
+
+
+def ccal_chain(specs: list[CellSpec], copies: int) -> list[Instance]:
+    """`copies` passes through the power-clocked cells from port pc_in to port pc_out: every
+    output drives the next gate, so every gate is placed, routed and compared by LVS."""
+    insts: list[Instance] = []
+    history = [PC_IN]
+    for p in range(copies):
+        for k, s in enumerate(specs):
+            if not s.power_clocked:
+                raise ValueError(f"block netlist: {s.name} is not a power-clocked cell")
+            conns = [(pin, history[-1 - j] if j < len(history) else history[0])
+                     for j, pin in enumerate(_inputs(s))]
+            name = f"pc{p}_{k}_{s.name.removeprefix('obpcell__')}"
+            outs = _outputs(s)
+            insts.append(Instance(name, s.name, tuple(conns + [(o, f"n_{name}_{o}") for o in outs])))
+            history.append(f"n_{name}_{outs[0]}")
+    if insts:
+        last = insts[-1]
+        insts[-1] = Instance(last.name, last.master, tuple((pin, PC_OUT if net == history[-1] else net)
+                                                            for pin, net in last.pins))
+    return insts
+
+
 def clock_tree(sinks: list[tuple[str, str]], buffer: CellSpec, fanout: int,
                port: str = CLOCK_PORT) -> tuple[list[Instance], dict[tuple[str, str], str]]:
     """Buffers from the clock port to every (instance, pin) of `sinks`: a root buffer, and
@@ -147,7 +178,8 @@ def clock_tree(sinks: list[tuple[str, str]], buffer: CellSpec, fanout: int,
 def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, passes: int = 1,
                   min_copies: int = 2, fanout: bool = True, top: str = TOP,
                   max_gates: int | None = None, flop_copies: int | None = None,
-                  clock_fanout: int = 8, clock_buffer: str = CLOCK_BUFFER) -> Netlist:
+                  clock_fanout: int = 8, clock_buffer: str = CLOCK_BUFFER, ccal_copies: int = 0,
+                  ccal_cells: dict[str, CellSpec] | None = None) -> Netlist:
     """Chains of the cells with inputs, a fan-out net into one more of each, ties on
     output ports.
 
@@ -223,6 +255,12 @@ def build_netlist(cells: dict[str, CellSpec] | None = None, chains: int = 4, pas
             port = f"{out.lower()}{k}_{s.name.removeprefix('obpcell__')}"
             outputs.append(port)
             insts.append(Instance(name, s.name, ((out, port),)))
+    if ccal_copies:
+        from obpcell.cells.ccal import CCAL_CELLS
+        pc = [s for s in (ccal_cells or CCAL_CELLS).values() if s.function]
+        insts.extend(ccal_chain(pc, ccal_copies))
+        inputs.append(PC_IN)
+        outputs.append(PC_OUT)
     return Netlist(top, tuple(inputs), tuple(outputs), tuple(insts))
 
 

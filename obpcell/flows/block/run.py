@@ -25,9 +25,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from obpcell.checks import lefcheck
+from obpcell.checks import lefcheck, power_clocks
 from obpcell.flows.block import netlist as blocknet
-from obpcell.flows.block.flow import PLATFORM_DIR, FlowResult, platform_config, run_flow
+from obpcell.flows.block.flow import PC_LEF_VAR, PLATFORM_DIR, FlowResult, platform_config, run_flow
 from obpcell.flows.block.lvs_netlist import parse_verilog, spice_netlist
 from obpcell.flows.block.merge import merge
 from obpcell.views.render import render_png
@@ -49,8 +49,10 @@ ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 # flip-flops and latches twice each on top. 10 chains, not 12 as before the flops: two
 # chains of logic cells take about the area of the 36 flops, so the block (and its DRC and
 # extraction time) stays the same size.
-SIZES = {"full": {"chains": 10, "passes": 4, "min_copies": 2, "max_gates": 800},
-         "small": {"chains": 1, "passes": 1, "min_copies": 1, "flop_copies": 0}}
+# The power-clocked (CCAL) gates form a chain of their own, twice through the family in the
+# full block, once in the small one (placed in the power-clock rows by pclock.tcl).
+SIZES = {"full": {"chains": 10, "passes": 4, "min_copies": 2, "max_gates": 800, "ccal_copies": 2},
+         "small": {"chains": 1, "passes": 1, "min_copies": 1, "flop_copies": 0, "ccal_copies": 1}}
 UTIL_PCT = {"full": 65, "small": 45}
 
 
@@ -78,6 +80,8 @@ class BlockResult:
     vias: int | None = None
     drt_violations: int | None = None
     drt_by_type: dict[str, int] = field(default_factory=dict)
+    power_grid: dict[str, bool] = field(default_factory=dict)            # net -> connected (check_power_grid)
+    power_clocks: dict = field(default_factory=dict)                     # obpcell.checks.power_clocks.summary
     drc: dict[str, dict[str, int]] = field(default_factory=dict)        # engine -> rule -> n
     drc_where: list[str] = field(default_factory=list)                   # first errors, with the cell under them
     lvs: str = "not run"
@@ -94,8 +98,10 @@ class BlockResult:
 
     @property
     def ok(self) -> bool:
+        pc_ok = not self.power_clocks.get("problems") and (
+            not self.power_clocks.get("cells") or all(self.power_grid.get(n) for n in power_clocks.PC_NETS))
         return (self.flow_ok and self.drt_violations == 0 and set(self.drc) == set(ENGINES)
-                and self.drc_total == 0 and self.lvs.startswith("match") and not self.lef_problems)
+                and self.drc_total == 0 and self.lvs.startswith("match") and not self.lef_problems and pc_ok)
 
 
 def _timed(res: BlockResult, stage: str, fn, *args, **kw):
@@ -153,7 +159,8 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     log("stage 2: LEF against the cell GDS")
     cells_ly = db.Layout()
     cells_ly.read(str(cells_gds))
-    res.lef_problems = _timed(res, "lefcheck", lefcheck.check, lef.read_text(), cells_ly)
+    lefs = [lef] + ([Path(cfg[PC_LEF_VAR])] if cfg.get(PC_LEF_VAR) else [])
+    res.lef_problems = _timed(res, "lefcheck", lambda: [p for f in lefs for p in lefcheck.check(f.read_text(), cells_ly)])
 
     log(f"stage 3: OpenROAD ({len(n.instances)} cells)")
     fr: FlowResult = _timed(res, "openroad", run_flow, v, top, work / "openroad", sc_lef=lef,
@@ -163,14 +170,19 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     res.core_area_um2 = fr.core_area_um2 if fr.core_um else None
     res.utilisation_pct, res.wire_length_um, res.vias = fr.utilisation_pct, fr.wire_length_um, fr.vias
     res.drt_violations, res.drt_by_type, res.openroad_stages_s = fr.drt_violations, fr.drt_by_type, fr.stages_s
+    res.power_grid = fr.power_grid
     if not fr.ok:
         log(f"OpenROAD failed: {fr.error}")
         return _finish(build, res, t0)
     log(f"routed: {fr.drt_violations} DRT violations, {fr.wire_length_um} um, {fr.vias} vias")
+    res.power_clocks = power_clocks.summary(power_clocks.read_dump((fr.out_dir / "special_shapes.txt").read_text()))
+    pc = res.power_clocks
+    log(f"power clocks: {pc['cells']} power-clocked cells, {pc['rails_met2']} met2 rails, {pc['straps_met3']} met3 "
+        f"straps, {pc['via2']} via2, {len(pc['problems'])} problems")
 
     log("stage 4: merge DEF and cell GDS")
     gds = work / f"{top}.gds"
-    _timed(res, "merge", merge, fr.out_dir / f"{top}.def", Path(cfg["TECH_LEF"]), lef, cells_gds, gds, top)
+    _timed(res, "merge", merge, fr.out_dir / f"{top}.def", Path(cfg["TECH_LEF"]), lefs, cells_gds, gds, top)
     res.gds = str(gds)
 
     log("stages 5-6: DRC (3 engines) and extraction in parallel, then LVS")
@@ -206,6 +218,7 @@ def _finish(build: Path, res: BlockResult, t0: float) -> BlockResult:
 
 def report_md(r: BlockResult) -> str:
     drc = {e: sum(v.values()) for e, v in r.drc.items()}
+    grid = ", ".join(f"{n} {'yes' if ok else 'no'}" for n, ok in r.power_grid.items()) or "-"
     lines = [f"# Routed block `{r.name}` ({r.size})", "",
              f"Verdict: **{'PASS' if r.ok else 'FAIL'}**", "",
              "| item | value |", "|---|---|",
@@ -219,6 +232,8 @@ def report_md(r: BlockResult) -> str:
              f"| wire length | {r.wire_length_um} um |",
              f"| vias | {r.vias} |",
              f"| detailed-router violations | {r.drt_violations} {r.drt_by_type or ''} |",
+             f"| power grid connected (check_power_grid) | {grid} |",
+             f"| power clocks VPC/VPCB | {_pc_line(r.power_clocks)} |",
              f"| DRC Magic drc(full) / KLayout mr / KLayout lydrc | "
              f"{drc.get('magic', '-')} / {drc.get('klayout_mr', '-')} / {drc.get('klayout_lydrc_feol', '-')} |",
              f"| LVS (netgen, routed Verilog + schematics) | {r.lvs} |",
@@ -237,6 +252,15 @@ def report_md(r: BlockResult) -> str:
     if r.png:
         lines += ["", f"![block]({Path(r.png).name})"]
     return "\n".join(lines) + "\n"
+
+
+def _pc_line(pc: dict) -> str:
+    if not pc or not pc.get("cells"):
+        return "no power-clocked cells"
+    probs = pc["problems"]
+    return (f"{pc['cells']} power-clocked cells ({len(pc['masters'])} masters) on {pc['rails_met2']} met2 rails, "
+            f"fed by {pc['straps_met3']} met3 straps with {pc['via2']} via2 from 2 block pins; special nets apart "
+            f"from VPWR/VGND: {'yes' if not probs else f'NO, {len(probs)} problems: {probs[:3]}'}")
 
 
 def write_reports(rep: Path, r: BlockResult) -> None:
