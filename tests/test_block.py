@@ -2,15 +2,19 @@
 from __future__ import annotations
 
 import dataclasses
+from pathlib import Path
 
 import pytest
 
 from obpcell.flows.block import faults, merge
 from obpcell.flows.block.flow import PLATFORM_DIR, parse_drt_report, platform_config, read_config_mk
 from obpcell.flows.block.lvs_netlist import LvsNetlistError, parse_verilog, spice_netlist
-from obpcell.flows.block.netlist import CLOCK_BUFFER, CLOCK_PORT, build_netlist, logic_cells, sequential_cells, verilog
+from obpcell.flows.block.netlist import (CLOCK_BUFFER, CLOCK_PORT, PC_IN, PC_OUT, build_netlist, logic_cells,
+                                         sequential_cells, verilog)
 from obpcell.flows.block.run import ENGINES, run_block
-from obpcell.cells.library import CELLS, Pin
+from obpcell.cells.ccal import CCAL_CELLS
+from obpcell.cells.library import CELLS, Pin, signoff_cells
+from obpcell.checks import power_clocks
 from obpcell.signoff.klayout_drc import run_klayout_drc
 from obpcell.signoff.magic_drc import run_magic_drc
 
@@ -34,6 +38,52 @@ def test_block_lvs_matches_routed_netlist(block_report):
 
 def test_every_library_cell_in_the_block_at_least_twice(block_report):
     assert {n: block_report["cells"].get(n, 0) for n in CELLS if block_report["cells"].get(n, 0) < 2} == {}
+
+
+def test_block_holds_every_ccal_gate_on_special_power_clock_nets(block_report):
+    """Every CCAL gate at least twice; VPC/VPCB special POWER nets with one block pin each,
+    connected (check_power_grid), no shape on a VPWR/VGND shape or on each other's, every CCAL
+    pin on a met2 rail of its own net (read again from OpenROAD's dump, not only the report)."""
+    cells = block_report["cells"]
+    assert {n: cells.get(n, 0) for n in CCAL_CELLS if cells.get(n, 0) < 2} == {}
+    pc = block_report["power_clocks"]
+    assert pc["cells"] == sum(cells[n] for n in CCAL_CELLS) and set(pc["masters"]) == set(CCAL_CELLS)
+    assert pc["problems"] == [] and pc["straps_met3"] == 2 and pc["rails_met2"] >= 4 and pc["via2"] >= 8
+    assert all(block_report["power_grid"].get(n) for n in ("VPWR", "VGND", "VPC", "VPCB")), block_report["power_grid"]
+    d = power_clocks.read_dump((BUILD / "block" / "block" / "openroad" / "special_shapes.txt").read_text())
+    assert power_clocks.check(d) == []
+    assert {n: d.nets[n][0] for n in ("VPC", "VPCB", "VPWR", "VGND")} == \
+        {"VPC": "POWER", "VPCB": "POWER", "VPWR": "POWER", "VGND": "GROUND"}
+    assert [d.nets[n][2] for n in ("VPC", "VPCB")] == [1, 1]
+    # the routed netlist (the LVS reference's source) carries VPC/VPCB as block ports on every CCAL gate
+    routed = parse_verilog((BUILD / "block" / "block" / "openroad" / "obpcell_block.routed.v").read_text(),
+                           "obpcell_block")
+    assert {"VPC", "VPCB"} <= set(routed.ports)
+    for i in routed.instances:
+        if i.master in CCAL_CELLS:
+            assert (i.conns["VPC"], i.conns["VPCB"]) == ("VPC", "VPCB"), i.name
+        else:
+            assert "VPC" not in i.conns.values() and "VPCB" not in i.conns.values(), i.name
+
+
+def test_power_clock_check_names_a_supply_shape_on_a_rail_and_a_gate_off_its_rail(block_report):
+    """Planted in the dump: a VPWR met2 box on a VPC rail, a VPCB via beside a VPC strap's,
+    a CCAL pin moved one row up (a row without tracks), a VPC pin on net VPCB."""
+    d = power_clocks.read_dump((BUILD / "block" / "block" / "openroad" / "special_shapes.txt").read_text())
+    rail = next(s for s in d.shapes if s.net == "VPC" and s.layer == "met2" and s.box[2] - s.box[0] > 5000)
+    bad = dataclasses.replace(d, shapes=d.shapes + [power_clocks.Shape("VPWR", "met2", rail.box)])
+    assert any("VPC met2" in p and "touches VPWR" in p for p in power_clocks.check(bad))
+    strap = next(s for s in d.shapes if s.net == "VPC" and s.layer == "met3" and s.box[3] - s.box[1] > 5000)
+    x1 = strap.box[2]
+    bad = dataclasses.replace(d, shapes=d.shapes + [power_clocks.Shape("VPCB", "met3", (x1, 0, x1 + 300, 300))])
+    assert any("touches VPCB met3" in p for p in power_clocks.check(bad))
+    p0 = d.pins[0]
+    up = dataclasses.replace(p0, box=(p0.box[0], p0.box[1] + 4 * 4080, p0.box[2], p0.box[3] + 4 * 4080))
+    probs = power_clocks.check(dataclasses.replace(d, pins=[up] + d.pins[1:]))
+    assert probs and all(p0.inst in p and "no VPC met2 rail" in p for p in probs), probs
+    wrong = dataclasses.replace(p0, net="VPCB")
+    assert any(p0.inst in p and "on net VPCB" in p for p in power_clocks.check(dataclasses.replace(d, pins=[wrong])))
+    assert power_clocks.check(dataclasses.replace(d, nets={k: v for k, v in d.nets.items() if k != "VPCB"}))
 
 
 def test_block_report_has_figures_and_picture(block_report):
@@ -68,7 +118,7 @@ def test_netlist_uses_every_logic_cell_twice_and_picks_up_new_cells():
 
 def _drivers_and_loads(n):
     """net -> driving (instance, pin) list, net -> loading (instance, pin) list."""
-    outs = {s.name: {p.name for p in s.signal_pins if p.direction == "OUTPUT"} for s in CELLS.values()}
+    outs = {s.name: {p.name for p in s.signal_pins if p.direction == "OUTPUT"} for s in signoff_cells().values()}
     drv, load = {}, {}
     for i in n.instances:
         for pin, net in i.pins:
@@ -90,7 +140,7 @@ def test_block_flops_are_clocked_by_the_buffer_tree_and_feed_the_chains():
     assert all(len(d) == 1 and net not in n.inputs for net, d in drv.items())
     assert all(net in drv or net in n.inputs for net in load)
     for i in n.instances:
-        s = CELLS[i.master]
+        s = signoff_cells()[i.master]
         if s.sequential is None:
             continue
         pins = dict(i.pins)
@@ -104,7 +154,7 @@ def test_block_flops_are_clocked_by_the_buffer_tree_and_feed_the_chains():
         assert load.get(pins["Q"]) or pins["Q"] in n.outputs
     # no flop pin left open
     for i in n.instances:
-        assert {p.name for p in CELLS[i.master].signal_pins} == {p for p, _ in i.pins}, i.name
+        assert {p.name for p in signoff_cells()[i.master].signal_pins} == {p for p, _ in i.pins}, i.name
     # the leaf buffers drive at most the fan-out asked for
     sinks = [len(load.get(net, [])) for net in {dict(b.pins)["X"] for b in n.instances if b.name.startswith("ck_")}]
     assert max(sinks) <= 8
@@ -154,6 +204,22 @@ def test_drt_report_counts_violations_by_type():
     assert parse_drt_report(rpt) == {"Metal Spacing": 1, "Short": 2}
 
 
+def test_full_netlist_chains_every_ccal_gate_twice_apart_from_the_cmos_cells():
+    from obpcell.flows.block.run import SIZES
+    n = build_netlist(**SIZES["full"])
+    counts = n.count_by_master()
+    assert all(counts.get(c, 0) >= 2 for c in CCAL_CELLS), counts
+    pc = [i for i in n.instances if i.master in CCAL_CELLS]
+    pc_out = {net for i in pc for p, net in i.pins if p == "Y"}
+    # CCAL inputs from the chain's port or another CCAL output; CCAL outputs drive only CCAL gates or pc_out
+    for i in pc:
+        assert all(net == PC_IN or net in pc_out for p, net in i.pins if p != "Y"), i
+    others = {net for i in n.instances if i.master not in CCAL_CELLS for _, net in i.pins}
+    assert not others & (pc_out | {PC_IN}) and PC_OUT in pc_out and PC_IN in n.inputs
+    with pytest.raises(ValueError, match="obpcell__inv_1.*not a power-clocked"):
+        build_netlist(ccal_copies=1, ccal_cells={"obpcell__inv_1": CELLS["obpcell__inv_1"]})
+
+
 # ------------------------------------------------------------------ planted faults
 def _output_pin(cell):
     return next(p.name for p in CELLS[cell].signal_pins if p.direction == "OUTPUT")
@@ -173,10 +239,35 @@ def test_moved_output_pin_in_the_lef_fails_the_block(tmp_path, cell_signoff):
     assert not r.ok
 
 
-def test_small_block_passes_with_the_true_lef(tmp_path, cell_signoff):
-    """The control for the moved-pin fault: the same small block with lib/obpcell.lef passes."""
-    r = run_block(tmp_path, "small", "block_small", None, threads=2)
-    assert r.ok, (r.flow_error, r.drt_violations, r.drc, r.drc_where[:5], r.lvs)
+@pytest.fixture(scope="module")
+def small_block(tmp_path_factory, cell_signoff):
+    d = tmp_path_factory.mktemp("small")
+    return d, run_block(d, "small", "block_small", None, threads=2)
+
+
+def test_small_block_passes_with_the_true_lef(small_block):
+    """The control for the moved-pin and swapped-feed faults: the small block (every CCAL gate once,
+    on its power clocks) with lib/obpcell.lef passes."""
+    _, r = small_block
+    assert r.ok, (r.flow_error, r.drt_violations, r.drc, r.drc_where[:5], r.lvs, r.power_clocks)
+    assert r.power_clocks["cells"] == len(CCAL_CELLS) and r.power_clocks["problems"] == []
+
+
+def test_swapped_power_clock_feed_fails_lvs(small_block, tmp_path):
+    """VPC and VPCB swapped at the feed of one power-clock row in the small block's GDS (the via2
+    of each strap moved onto the other net's rail of that row): no short, no DRC rule broken,
+    and LVS fails: that row's CCAL gates get their clocks the wrong way round."""
+    from obpcell.signoff.magic_ext import extract
+    from obpcell.signoff.netgen_lvs import run_lvs
+    d, r = small_block
+    work = d / "block" / "block_small"
+    dump = power_clocks.read_dump((work / "openroad" / "special_shapes.txt").read_text())
+    gds = tmp_path / "swap.gds"
+    faults.swap_pc_feed(Path(r.gds), "obpcell_block", gds, dump)
+    ref = work / "obpcell_block.lvs_ref.spice"
+    spice = extract(gds, ["obpcell_block"], tmp_path / "ext", "lvs", {"obpcell_block": ref})["obpcell_block"]
+    lvs = run_lvs(spice, "obpcell_block", ref, "obpcell_block", tmp_path / "lvs")
+    assert lvs.verdict not in ("match", "not run"), lvs.verdict
 
 
 def test_met1_spacing_fault_in_the_block_gds_fails_drc(tmp_path, block_report):

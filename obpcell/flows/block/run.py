@@ -154,6 +154,9 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     n = blocknet.build_netlist(**SIZES[size])
     v = work / f"{top}.v"
     v.write_text(blocknet.verilog(n))
+    # the same block without the power-clocked cells, for `make block-orfs` (ORFS has no
+    # power-clock step: it would place CCAL gates in any row, with no rails under their pins)
+    (work / f"{top}.cmos.v").write_text(blocknet.verilog(blocknet.build_netlist(**{**SIZES[size], "ccal_copies": 0})))
     res.netlist_cells = n.count_by_master()
 
     log("stage 2: LEF against the cell GDS")
