@@ -117,6 +117,16 @@ def check(d: Dump, pc_nets: tuple[str, ...] = PC_NETS) -> list[str]:
     return out
 
 
+def region_um(d: Dump, pc_nets: tuple[str, ...] = PC_NETS, margin_um: float = 2.0) -> tuple | None:
+    """The box (um) around the power clocks' shapes and pins, for a picture; None without them."""
+    boxes = [s.box for s in d.shapes if s.net in pc_nets] + [p.box for p in d.pins]
+    if not boxes:
+        return None
+    m = round(margin_um * d.dbu)
+    return tuple(v / d.dbu for v in (min(b[0] for b in boxes) - m, min(b[1] for b in boxes) - m,
+                                     max(b[2] for b in boxes) + m, max(b[3] for b in boxes) + m))
+
+
 def summary(d: Dump, pc_nets: tuple[str, ...] = PC_NETS) -> dict:
     """Counts for the block report."""
     mine = [s for s in d.shapes if s.net in pc_nets]

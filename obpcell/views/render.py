@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 
@@ -15,8 +16,9 @@ def kit_layer_props() -> Path | None:
 
 
 def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: int = 600,
-               hide: tuple[tuple[int, int], ...] = ()) -> Path:
-    """`hide` lists (layer, datatype) pairs not drawn (e.g. a block's prBoundary hatch)."""
+               hide: tuple[tuple[int, int], ...] = (), box_um: tuple[float, float, float, float] | None = None) -> Path:
+    """`hide` lists (layer, datatype) pairs not drawn (e.g. a block's prBoundary hatch);
+    `box_um` (x0, y0, x1, y1) zooms on a window instead of the whole cell."""
     view = lay.LayoutView()
     view.load_layout(str(gds))
     props = kit_layer_props()
@@ -35,7 +37,10 @@ def render_png(gds: Path, cell: str, png: Path, width_px: int = 800, height_px: 
                 view.set_layer_properties(it, lp)
             it.next()
     view.max_hier()
-    view.zoom_fit()
+    if box_um is None:
+        view.zoom_fit()
+    else:
+        view.zoom_box(db.DBox(*box_um))
     png.parent.mkdir(parents=True, exist_ok=True)
     tmp = png.with_suffix(".tmp.png")
     view.save_image(str(tmp), width_px, height_px)

@@ -91,6 +91,7 @@ class BlockResult:
     total_s: float = 0.0
     gds: str = ""
     png: str = ""
+    png_pclock: str = ""                                                 # the power-clock rows, zoomed
 
     @property
     def drc_total(self) -> int:
@@ -209,6 +210,11 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     png = build / "reports" / f"{name}.png"
     _timed(res, "png", render_png, gds, top, png, 1000, 1000, hide=((235, 4), (81, 4)))
     res.png = str(png)
+    box = power_clocks.region_um(power_clocks.read_dump((fr.out_dir / "special_shapes.txt").read_text()))
+    if box:
+        png_pc = build / "reports" / f"{name}_pclock.png"
+        _timed(res, "png_pclock", render_png, gds, top, png_pc, 1400, 700, hide=((235, 4), (81, 4)), box_um=box)
+        res.png_pclock = str(png_pc)
     return _finish(build, res, t0)
 
 
@@ -254,6 +260,8 @@ def report_md(r: BlockResult) -> str:
         lines += ["", "## LEF problems", ""] + [f"- {p}" for p in r.lef_problems]
     if r.png:
         lines += ["", f"![block]({Path(r.png).name})"]
+    if r.png_pclock:
+        lines += ["", f"![power-clock rows]({Path(r.png_pclock).name})"]
     return "\n".join(lines) + "\n"
 
 
