@@ -204,6 +204,31 @@ def test_drt_report_counts_violations_by_type():
     assert parse_drt_report(rpt) == {"Metal Spacing": 1, "Short": 2}
 
 
+def test_pclock_flow_refuses_a_ccal_gate_in_a_row_without_tracks(tmp_path):
+    """pclock.tcl on a tiny design: obp_pc_place puts two CCAL inverters in the power-clock rows and
+    obp_pc_check passes; one of them moved to a row above the region stops the flow with its name."""
+    import subprocess
+    from obpcell.signoff.openroad_lef import tech_lef
+    from obpcell.signoff.tools import executable, kit
+    (tmp_path / "top.v").write_text(
+        "module top (a, y);\n  input a; output y; wire n;\n"
+        "  obpcell__ccal_inv_1 u1 (.A(a), .Y(n));\n  obpcell__ccal_inv_1 u2 (.A(n), .Y(y));\nendmodule\n")
+    base = [f"read_lef {tech_lef()}", f"read_lef {ROOT / 'lib' / 'obpcell.lef'}",
+            f"read_lef {ROOT / 'lib' / 'obpcell_ccal.lef'}", "read_verilog top.v", "link_design top",
+            "initialize_floorplan -site obpcell_site -die_area {0 0 40 30} -core_area {4.14 4.08 35.88 24.48}",
+            f"source {PLATFORM_DIR / 'pclock.tcl'}",
+            "obp_pc_place {obpcell__fill_2 obpcell__fill_1}", "obp_pc_check", 'puts "CHECK1 ok"']
+    move = ["set i [[ord::get_db_block] findInst u2]", "$i setPlacementStatus PLACED",
+            "$i setLocation [lindex [$i getLocation] 0] 16320", "$i setOrient R0", "obp_pc_check", 'puts "CHECK2 ok"']
+    (tmp_path / "run.tcl").write_text("\n".join(base + move) + "\n")
+    p = subprocess.run([executable("openroad"), "-no_splash", "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
+                       capture_output=True, text=True, env=kit().env(), timeout=300)
+    out = p.stdout + p.stderr
+    assert "obp_pc_place: 2 power-clocked cells in 2 rows" in out and "CHECK1 ok" in out, out
+    assert "CHECK2 ok" not in out
+    assert "placed in a row without power-clock tracks: u2 (obpcell__ccal_inv_1)" in out, out
+
+
 def test_full_netlist_chains_every_ccal_gate_twice_apart_from_the_cmos_cells():
     from obpcell.flows.block.run import SIZES
     n = build_netlist(**SIZES["full"])
