@@ -43,7 +43,7 @@ The contact-redundancy report on any layout:
 | `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default), `chain.py` (`diff_chain`: gates on a given pitch along one diffusion, each S/D node bare, on li1 or on li1+met1, as many licons as fit); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
 | `obpcell/cells/` | row cells: `row.py` (frame, per-layer abutment clearances, fit errors), `stage.py` (an inverting n/p stage of any number of fingers built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell: Euler order, outer bands, fingers, spacers), `route.py` (met1 trunks for nets between stages, track search), `library.py` (one `CellSpec` per cell: a list of stages with named nets, and its builder), `contexts.py` (the DRC contexts, the array by edge kinds); each CMOS cell also in its `_hvt` flavour; `ccal.py` (the CCAL gate family on the power clocks VPC/VPCB, below) |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
-| `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted) |
+| `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted), `power_clocks.py` (the routed block's VPC/VPCB: special nets of their own, every CCAL pin on its rail) |
 | `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
 | `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function; sessions per arc and input slew; adaptive time steps), `boolean.py` (functions and arcs, both senses of a binate input), `liberty.py` (writer, reader, interpolation; non_unate groups), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
@@ -51,7 +51,7 @@ The contact-redundancy report on any layout:
 | `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
-| `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers), `tapcell.tcl`, `pdn.tcl`, `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
+| `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers; `BLOCK_PC_LEF`, the CCAL LEF the block reads), `tapcell.tcl`, `pdn.tcl`, `pclock.tcl` (CCAL rows and the VPC/VPCB rails, straps and pins: block flow only), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
 | `flow/block.tcl`, `flow/orfs/` | the OpenROAD Tcl flow of the test block (sources the platform's tcl files); an ORFS design config for the same block |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
 
@@ -435,7 +435,8 @@ with the Liberty, meets no cell the Liberty lacks.
 VPC and VPCB are `USE POWER`, `SHAPE ABUTMENT` on met2, like the rails on met1: OpenROAD reads both LEFs
 after the kit's technology LEF with no warning, and `add_global_connection`/`global_connect` tie the
 pins to special POWER nets (tested with two placed CCAL inverters); the met2 tracks of abutted cells
-form continuous wires (pdngen straps to them are not tried yet). The vias under the pins are in the OBS. There is no Liberty yet (item 5).
+form continuous wires. The vias under the pins are in the OBS. There is no Liberty: the routed block
+reads the LEF only (the documented substitute of item 5, in "Routed block", "CCAL gates in the block").
 
 **Registration.** `library.signoff_cells()` = `CELLS` + `ccal.CCAL_CELLS`: the cell sign-off (`make
 cells`, also `CELL=obpcell__ccal_inv_1`), its tests and the pictures take every one; `CELLS` stays the
@@ -471,8 +472,8 @@ the VPC/VPCB pins of two placed CCAL inverters to special POWER nets with `globa
 each stop with a `CellFitError` naming the cell; the inverter's hold check passes and, with VP cut in
 the schematic, fails ('1' falls); all six gates hold with 150 mV margin at tt and ss, 50 kHz (the slowest clock, 34 s).
 
-Missing: a Liberty (or substitute) and a placed-and-routed use of the family (item 5), the energy and
-swing benches (item 4, another helper); the cells are wide (the header/footer block and its two via
+Placed and routed in the test block on their own power-clock rows (item 5: "Routed block", "CCAL gates
+in the block"). Missing: the energy and swing benches (item 4, another helper); the cells are wide (the header/footer block and its two via
 stacks take about 4 sites per stage; the inverter is 9 sites where the CMOS one is 3), which a tighter
 block (M1/M2 sharing diffusion with the networks) could shrink.
 
@@ -689,13 +690,17 @@ buffers alone are reported as incomplete.
 1. Netlist (`obpcell/flows/block/netlist.py`, from `CELLS`, so a new cell is picked up): 12 chains that pass
    through every cell with inputs, each chain with its own stride so that different chains pair different
    cells, as many passes as keep the block under 800 gates (at least one per chain), a fan-out net into one
-   more of each, and two of each tie cell on output ports.
+   more of each, and two of each tie cell on output ports; and a chain of the CCAL gates, twice through
+   the family (below, "CCAL gates in the block").
 2. The LEF the flow reads is checked against the cells' GDS (`lefcheck`).
 3. OpenROAD (`flow/block.tcl`, settings from `flow/platform/obpcell/config.mk`): floorplan at 65 %
-   on `obpcell_site` with the core origin on the 0.46/0.34 um track grid, tracks, taps, PDN (met1
+   on `obpcell_site` with the core origin on the 0.46/0.34 um track grid, tracks, taps, the CCAL gates
+   FIRM in their power-clock rows, PDN (met1
    follow-pins, met4/met5 strap pairs, power pins on met5), global placement, detailed placement,
    `filler_placement` with `decap_7`, `fill_2`, `fill_1`, global route, detailed route on met1-met5
-   (li1 only inside cells). DEF, ODB and the routed Verilog with power pins and every physical cell.
+   (li1 only inside cells); after `pdngen`, the VPC/VPCB rails, straps and block pins. DEF, ODB, the
+   routed Verilog with power pins and every physical cell, and the special nets' shapes
+   (`special_shapes.txt`, checked by `obpcell/checks/power_clocks.py`).
 4. DEF + `build/cells/obpcell.gds` merged with `klayout.db` (macros always from the GDS; block pins
    as metal + pin shape + label).
 5. DRC of the merged GDS: Magic drc(full), kit `sky130A_mr.drc` (feol+beol), kit lydrc (FEOL on).
@@ -745,8 +750,91 @@ routed met1 wire in a copy of the block GDS: Magic reports met1.2 and the mr dec
 Unit tests cover the netlist generator (a two-input cell added to a copy of `CELLS` is chained
 without changes), the LVS reference, the `config.mk` reader and the committed `.lyt`.
 
-ORFS: `make block-orfs` runs OpenROAD-flow-scripts on the platform with the same netlist
-(`SYNTH_NETLIST_FILES`, `flow/orfs/config.mk`); measured: 21 s of tool time, 0 detailed-router
+### CCAL gates in the block (issue 10, item 5)
+
+The block holds every CCAL gate twice (the small block of the fault tests once), on their own power
+clocks: VPC and VPCB run as met2 rails over the cells' met2 tracks, are fed from two block pins, and
+never touch VPWR or VGND.
+
+- **Netlist.** `build_netlist(..., ccal_copies=2)`: a chain of its own, twice through the six gates
+  (`pc_in` -> inv -> buf -> nand2 -> nor2 -> xor2 -> xnor2 -> ... -> `pc_out`; a second input takes an
+  earlier net of the chain). The gates come from `ccal.CCAL_CELLS`, never from `cells`: the Liberty
+  filter still drops a CCAL cell handed to the CMOS chains (`tests/test_ccal.py`). The CMOS part (chains,
+  flops, clock tree, ties) is what it was. `make block-orfs` gets the CMOS-only netlist
+  (`obpcell_block.cmos.v`), because ORFS has no step that puts CCAL gates on rails.
+- **Rows** (`flow/platform/obpcell/pclock.tcl`, `obp_pc_place`, after the taps, before the PDN): a
+  power-clocked cell is one whose master has a `VPC` pin (no cell name is written in the flow). They go
+  FIRM, left to right, into the bottom rows of the core (at least two, so a mirrored row is
+  exercised; more if they need them), between the tap columns, and every gap of that span is filled
+  with fill cells, FIRM. The span of each row (the power-clock region) is full before global placement,
+  so no CMOS cell can land in it; the rest of those rows holds CMOS cells with their met1 rails only.
+  `obp_pc_check` (after detailed placement) stops the flow naming every power-clocked instance that
+  lies outside a rail's span (a row without power-clock tracks).
+- **Rails, straps, pins** (`obp_pc_feed`, after `pdngen`): per region row one met2 rail per net,
+  0.48 um, exactly over the cells' pin track (read from the LEF of the masters, mirrored in FS rows:
+  VPC at y = 1.53 um from the row's VGND edge, VPCB at 2.55 um), across the region's span, taps and fill
+  included; one vertical met3 strap (1.0 um) per net from the die's bottom edge over every rail of that
+  net, with two `M2M3_PR` via2 per crossing (none on the other net's rail); the strap's end on the die
+  edge is the block pin (met3). The strap's x is the first one clear of every met3 shape already there
+  (pdngen's via stacks under the met4 straps) by the met3 spacing. No CCAL filler cell is needed: the
+  rails are drawn across the whole span, over the taps and the fill (which hold no met2), so each row's
+  VPC/VPCB run continuously whatever lies between the gates; a CCAL filler would be needed only if the
+  tracks were to be joined by abutment alone.
+- **How the PDN and the router leave the tracks alone.** `VPC`/`VPCB` are special POWER nets
+  (`add_global_connection -net VPC -pin_pattern {^VPC$} -power`, same for VPCB). They are in no voltage
+  domain (`set_voltage_domain -power VPWR -ground VGND` only), so `pdngen` neither draws nor rips
+  their wires (pdngen cannot draw in-row rails anyway: `sim-route-tools.md` section 5); the rails and
+  straps are drawn after it. Global and detailed routing do not route special nets and take their
+  wires as obstructions: no signal wire enters a rail band or a strap (0 violations, LVS match).
+  `check_power_grid` finds every shape of VPC and VPCB connected to its pin (PSM-0040 in the log, read
+  into the report), and `obpcell/checks/power_clocks.py` reads OpenROAD's own shapes after routing
+  (`obp_pc_dump` -> `openroad/special_shapes.txt`): VPC/VPCB special POWER nets with one block pin each,
+  no shape of theirs touching a VPWR, VGND or each other's shape on any layer, and every CCAL pin track
+  covered by a rail of its own net.
+- **No Liberty (the documented substitute).** The block flow reads `lib/obpcell_ccal.lef`
+  (`BLOCK_PC_LEF` in the platform's `config.mk`) after the CMOS LEF and no Liberty for the family.
+  OpenROAD needs from a CCAL cell only its LEF: `link_design` takes the master from the LEF and warns
+  `[WARNING ORD-2011] LEF master obpcell__ccal_inv_1 has no liberty cell.` (once per CCAL master; the only
+  new messages); floorplan, placement, fill, routing and `write_verilog` use LEF data alone, and nothing in
+  `flow/block.tcl` times the design (no timing-driven placement, no repair, no CTS: the flops' clock tree
+  is written in the netlist). Why no timing: an NLDM table gives delay and output slew as functions of
+  input slew and load at a DC supply; a CCAL output is not driven from a DC rail but follows the power
+  clock in the evaluation half and holds in the other, so when it is valid is set by the VPC phase (full
+  rail at the VPC peak), not by the input slew, and its energy goes back and forth with the clock instead of
+  CV^2 from a rail. A Liberty arc would be a fiction that STA would then trust; the timing recipe is the
+  clock phase (issue 11). With no Liberty, synthesis cannot map onto CCAL gates either: CCAL logic is written
+  as a netlist. We ship no CCAL Liberty, so none has to survive OpenSTA.
+- **Picture.** `build/reports/block_pclock.png` (the power-clock region zoomed; the whole block in
+  `block.png`). A copy of the one from the run below: ![power-clock rows](docs/block_pclock.png)
+
+Measured (`make block JOBS=4`, 8 cores shared with another CI run, load 4-10; 14 min 1 s wall: the cell
+sign-off 227.9 s, then the block 611.5 s; `build/reports/block.md`): **PASS**. 779 netlist cells (767
+CMOS as before + 12 CCAL, 2 of each gate), 2021 placed with 252 `tap_2`, 340 `decap_7`, 453 `fill_2`,
+197 `fill_1` (8 of the fill cells placed by `obp_pc_place` in the region); 36 rows, core
+148.1 x 146.9 um = 21756 um2, 65 % / 70 % utilisation; the power-clock region is rows 1-2 (R0 and FS),
+x = 4.14-51.98 um, 12 gates and 4 met2 rails, VPC strap at x = 7.53 um and VPCB at 10.83 um, 8 via2;
+13852 um of wire, 4870 vias, **0 detailed-router violations** (detailed route 55.5 s, the OpenROAD run
+56.6 s, of which `obp_pc_place` 0.01 s and the PDN with `obp_pc_feed` 0.07 s); `check_power_grid`:
+VPWR, VGND, VPC, VPCB all connected; power-clock check: no problem; **DRC Magic drc(full) / KLayout mr /
+KLayout lydrc 0 / 0 / 0; LVS match** (extraction 236 s; the three DRC engines 554 s in parallel, the
+lydrc deck the long pole as before). An earlier run of the same block (4 threads, load about 10) took
+847.8 s with the same verdicts and figures. The small block with the six gates once: 142 cells, 0
+violations, 0 / 0 / 0, LVS match, 116 s (2 threads).
+
+Tests (`tests/test_block.py`): the block holds every CCAL gate at least twice; the report's power-clock
+summary has no problem, 2 straps, at least 4 rails and 8 via2, and `check_power_grid` connected
+VPWR, VGND, VPC and VPCB; re-read from `special_shapes.txt`, the check is clean, VPC/VPCB are POWER with one
+block pin each; in the routed Verilog (the LVS reference's source) every CCAL gate has VPC on `VPC` and VPCB
+on `VPCB`, and no other cell touches them. The netlist test checks that the CCAL chain stays apart from the
+CMOS chains and that a non-power-clocked cell handed to it is refused. Planted faults: in the dump, a VPWR
+met2 box on a VPC rail, a VPCB met3 box against a VPC strap, a CCAL pin moved four rows up (off every rail:
+the instance is named), a VPC pin on net VPCB and a missing VPCB net are each reported; in the small block's
+merged GDS, **VPC and VPCB swapped at the feed of the top power-clock row** (each strap's two via2 moved
+onto the other net's rail of that row, still under the strap: nothing shorted, no rule broken) makes
+netgen report "netlists do not match", while the same small block unfaulted passes (the control).
+
+ORFS: `make block-orfs` runs OpenROAD-flow-scripts on the platform with the same netlist less the CCAL
+chain (`SYNTH_NETLIST_FILES` = `obpcell_block.cmos.v`, `flow/orfs/config.mk`; not re-run since); measured: 21 s of tool time, 0 detailed-router
 violations, Magic and KLayout mr 0 errors on `6_final.gds`. Pitfall met: with 8 threads on a loaded
 machine, global placement of this small block spun for 35-65 s (0.01 s with one thread), so
 `block.tcl` places with one thread and routes with `JOBS`.
