@@ -811,22 +811,26 @@ Measured (`make block JOBS=4`, 8 cores shared with another CI run, load 4-10; 14
 sign-off 227.9 s, then the block 611.5 s; `build/reports/block.md`): **PASS**. 779 netlist cells (767
 CMOS as before + 12 CCAL, 2 of each gate), 2021 placed with 252 `tap_2`, 340 `decap_7`, 453 `fill_2`,
 197 `fill_1` (8 of the fill cells placed by `obp_pc_place` in the region); 36 rows, core
-148.1 x 146.9 um = 21756 um2, 65 % / 70 % utilisation; the power-clock region is rows 1-2 (R0 and FS),
+148.1 x 146.9 um = 21756 um2, 65 % / 70 % utilisation; the power-clock region is the bottom two rows (R0 and FS),
 x = 4.14-51.98 um, 12 gates and 4 met2 rails, VPC strap at x = 7.53 um and VPCB at 10.83 um, 8 via2;
 13852 um of wire, 4870 vias, **0 detailed-router violations** (detailed route 55.5 s, the OpenROAD run
 56.6 s, of which `obp_pc_place` 0.01 s and the PDN with `obp_pc_feed` 0.07 s); `check_power_grid`:
 VPWR, VGND, VPC, VPCB all connected; power-clock check: no problem; **DRC Magic drc(full) / KLayout mr /
-KLayout lydrc 0 / 0 / 0; LVS match** (extraction 236 s; the three DRC engines 554 s in parallel, the
-lydrc deck the long pole as before). An earlier run of the same block (4 threads, load about 10) took
-847.8 s with the same verdicts and figures. The small block with the six gates once: 142 cells, 0
-violations, 0 / 0 / 0, LVS match, 116 s (2 threads).
+KLayout lydrc 0 / 0 / 0; LVS match** (extraction 236 s and the three DRC engines 554 s, in parallel).
+An earlier run of the same block (`python -m obpcell.flows.block build --threads 4`, with a second
+block run sharing the machine by mistake) took 847.8 s with the same verdicts and figures. The small
+block with the six gates once (`python -m obpcell.flows.block build --small --threads 2`): 142 cells,
+0 violations, 0 / 0 / 0, LVS match, 116 s.
 
 Tests (`tests/test_block.py`): the block holds every CCAL gate at least twice; the report's power-clock
 summary has no problem, 2 straps, at least 4 rails and 8 via2, and `check_power_grid` connected
 VPWR, VGND, VPC and VPCB; re-read from `special_shapes.txt`, the check is clean, VPC/VPCB are POWER with one
 block pin each; in the routed Verilog (the LVS reference's source) every CCAL gate has VPC on `VPC` and VPCB
 on `VPCB`, and no other cell touches them. The netlist test checks that the CCAL chain stays apart from the
-CMOS chains and that a non-power-clocked cell handed to it is refused. Planted faults: in the dump, a VPWR
+CMOS chains and that a non-power-clocked cell handed to it is refused. Bad input: on a tiny design,
+`obp_pc_place` puts two CCAL inverters in the power-clock rows and `obp_pc_check` passes; one moved to a
+row above the region stops OpenROAD with "placed in a row without power-clock tracks: u2
+(obpcell__ccal_inv_1)". Planted faults: in the dump, a VPWR
 met2 box on a VPC rail, a VPCB met3 box against a VPC strap, a CCAL pin moved four rows up (off every rail:
 the instance is named), a VPC pin on net VPCB and a missing VPCB net are each reported; in the small block's
 merged GDS, **VPC and VPCB swapped at the feed of the top power-clock row** (each strap's two via2 moved
