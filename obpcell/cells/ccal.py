@@ -24,8 +24,10 @@ within the evaluation half, the study's section 5.3), each with its own header a
 virtual supply is shared or left floating between stages. The first stage's block stands on
 its left, the last one's on its right, so that the nets between stages never cross a block.
 
-These cells have no Liberty yet: they are signed off with the library (`signoff_cells`) but
-are not in `CELLS`, which the characterisation, synthesis, the routed block and gcd read.
+These cells have no Liberty (no NLDM arc describes an output that follows the power clock):
+they are signed off with the library (`signoff_cells`) but are not in `CELLS`, which the
+characterisation, synthesis, gcd and the routed block's CMOS chains read. The routed block
+takes them from here, LEF only, into rows of their own (flow/platform/obpcell/pclock.tcl).
 """
 from __future__ import annotations
 
