@@ -783,7 +783,7 @@ never touch VPWR or VGND.
 - **How the PDN and the router leave the tracks alone.** `VPC`/`VPCB` are special POWER nets
   (`add_global_connection -net VPC -pin_pattern {^VPC$} -power`, same for VPCB). They are in no voltage
   domain (`set_voltage_domain -power VPWR -ground VGND` only), so `pdngen` neither draws nor rips
-  their wires (pdngen cannot draw in-row rails anyway: `sim-route-tools.md` section 5); the rails and
+  their wires (pdngen cannot draw in-row rails anyway: `../shared/notes/sim-route-tools.md` section 5); the rails and
   straps are drawn after it. Global and detailed routing do not route special nets and take their
   wires as obstructions: no signal wire enters a rail band or a strap (0 violations, LVS match).
   `check_power_grid` finds every shape of VPC and VPCB connected to its pin (PSM-0040 in the log, read
