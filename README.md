@@ -838,8 +838,11 @@ onto the other net's rail of that row, still under the strap: nothing shorted, n
 netgen report "netlists do not match", while the same small block unfaulted passes (the control).
 
 ORFS: `make block-orfs` runs OpenROAD-flow-scripts on the platform with the same netlist less the CCAL
-chain (`SYNTH_NETLIST_FILES` = `obpcell_block.cmos.v`, `flow/orfs/config.mk`; not re-run since); measured: 21 s of tool time, 0 detailed-router
-violations, Magic and KLayout mr 0 errors on `6_final.gds`. Pitfall met: with 8 threads on a loaded
+chain (`SYNTH_NETLIST_FILES` = `obpcell_block.cmos.v`, `flow/orfs/config.mk`; re-run on it with
+`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/orfs/config.mk WORK_HOME=$PWD/build/orfs NUM_CORES=4`: exit 0,
+0 detailed-router violations, 281 s of tool time on the loaded machine, and ORFS's antenna report
+"Found 1 net violations" (no diode cell; not looked into)). Measured on an earlier, smaller block:
+21 s of tool time, 0 detailed-router violations, Magic and KLayout mr 0 errors on `6_final.gds`. Pitfall met: with 8 threads on a loaded
 machine, global placement of this small block spun for 35-65 s (0.01 s with one thread), so
 `block.tcl` places with one thread and routes with `JOBS`.
 
