@@ -679,7 +679,7 @@ MACRO obpcell__ccal_xor2_1
       RECT 1.410 0.380 1.600 0.730 ;
       RECT 1.870 0.380 2.060 2.200 ;
       RECT 2.895 0.380 3.085 0.730 ;
-      RECT 3.355 0.380 3.545 3.520 ;
+      RECT 3.355 0.380 3.545 3.480 ;
       RECT 3.815 0.380 4.005 0.730 ;
       RECT 4.735 0.380 4.925 0.730 ;
       RECT 6.575 0.380 6.765 0.730 ;
@@ -694,7 +694,7 @@ MACRO obpcell__ccal_xor2_1
       RECT 6.575 1.605 6.765 2.640 ;
       RECT 0.750 1.670 1.140 1.880 ;
       RECT 8.520 1.670 8.910 1.880 ;
-      RECT 0.950 1.880 1.140 3.700 ;
+      RECT 0.950 1.880 1.140 3.660 ;
       RECT 8.520 1.880 8.710 3.660 ;
       RECT 1.870 2.200 2.260 2.410 ;
       RECT 7.400 2.200 7.790 2.410 ;
@@ -706,11 +706,11 @@ MACRO obpcell__ccal_xor2_1
       RECT 5.655 3.200 5.845 3.550 ;
       RECT 6.115 3.200 6.305 3.900 ;
       RECT 6.575 3.200 6.765 3.550 ;
+      RECT 1.410 3.310 1.600 3.660 ;
+      RECT 2.895 3.310 3.085 3.660 ;
+      RECT 3.085 3.310 3.355 3.480 ;
+      RECT 3.815 3.310 4.005 3.660 ;
       RECT 8.060 3.310 8.250 3.660 ;
-      RECT 1.410 3.350 1.600 3.700 ;
-      RECT 2.895 3.350 3.085 3.700 ;
-      RECT 3.085 3.350 3.355 3.520 ;
-      RECT 3.815 3.350 4.005 3.700 ;
       RECT 4.735 3.730 6.115 3.900 ;
     LAYER mcon ;
       RECT 1.420 0.470 1.590 0.640 ;
@@ -734,9 +734,9 @@ MACRO obpcell__ccal_xor2_1
       RECT 3.825 2.805 3.995 2.975 ;
       RECT 4.745 2.805 4.915 2.975 ;
       RECT 6.585 3.290 6.755 3.460 ;
+      RECT 1.420 3.400 1.590 3.570 ;
+      RECT 3.825 3.400 3.995 3.570 ;
       RECT 8.070 3.400 8.240 3.570 ;
-      RECT 1.420 3.440 1.590 3.610 ;
-      RECT 3.825 3.440 3.995 3.610 ;
     LAYER met1 ;
       RECT 1.380 0.390 3.785 0.530 ;
       RECT 3.785 0.390 4.035 0.725 ;
@@ -763,9 +763,9 @@ MACRO obpcell__ccal_xor2_1
       RECT 3.755 2.820 4.675 2.960 ;
       RECT 3.755 2.960 4.065 3.015 ;
       RECT 6.545 3.205 6.795 3.550 ;
+      RECT 1.380 3.315 1.630 3.550 ;
+      RECT 3.785 3.315 4.035 3.690 ;
       RECT 8.030 3.315 8.280 3.690 ;
-      RECT 1.380 3.355 1.630 3.550 ;
-      RECT 3.785 3.355 4.035 3.690 ;
       RECT 1.380 3.550 3.785 3.690 ;
       RECT 6.545 3.550 8.030 3.690 ;
     LAYER via ;
@@ -883,7 +883,7 @@ MACRO obpcell__ccal_xnor2_1
       RECT 5.655 0.530 5.845 0.880 ;
       RECT 6.575 0.530 6.765 0.880 ;
       RECT 3.085 0.560 3.355 0.730 ;
-      RECT 3.355 0.560 3.545 3.700 ;
+      RECT 3.355 0.560 3.545 3.660 ;
       RECT 5.655 1.095 5.845 2.435 ;
       RECT 0.750 1.180 1.140 1.390 ;
       RECT 8.520 1.180 8.910 1.390 ;
@@ -893,7 +893,7 @@ MACRO obpcell__ccal_xnor2_1
       RECT 8.520 1.670 8.910 1.880 ;
       RECT 4.735 1.735 4.925 2.985 ;
       RECT 6.575 1.735 6.765 2.640 ;
-      RECT 0.950 1.880 1.140 3.700 ;
+      RECT 0.950 1.880 1.140 3.660 ;
       RECT 8.520 1.880 8.710 3.660 ;
       RECT 1.870 2.200 2.260 2.410 ;
       RECT 7.400 2.200 7.790 2.410 ;
@@ -901,12 +901,12 @@ MACRO obpcell__ccal_xnor2_1
       RECT 7.145 2.410 7.825 2.690 ;
       RECT 1.870 2.690 2.260 2.900 ;
       RECT 7.400 2.690 7.790 2.900 ;
+      RECT 1.410 3.310 1.600 3.660 ;
+      RECT 2.895 3.310 3.085 3.660 ;
+      RECT 3.815 3.310 4.005 3.660 ;
       RECT 4.735 3.310 4.925 3.660 ;
       RECT 6.575 3.310 6.765 3.660 ;
       RECT 8.060 3.310 8.250 3.660 ;
-      RECT 1.410 3.350 1.600 3.700 ;
-      RECT 2.895 3.350 3.085 3.700 ;
-      RECT 3.815 3.350 4.005 3.700 ;
     LAYER mcon ;
       RECT 1.420 0.470 1.590 0.640 ;
       RECT 3.825 0.470 3.995 0.640 ;
@@ -926,12 +926,12 @@ MACRO obpcell__ccal_xnor2_1
       RECT 7.585 2.465 7.755 2.635 ;
       RECT 3.825 2.805 3.995 2.975 ;
       RECT 4.745 2.805 4.915 2.975 ;
+      RECT 1.420 3.400 1.590 3.570 ;
+      RECT 2.905 3.400 3.075 3.570 ;
+      RECT 3.825 3.400 3.995 3.570 ;
       RECT 4.745 3.400 4.915 3.570 ;
       RECT 6.585 3.400 6.755 3.570 ;
       RECT 8.070 3.400 8.240 3.570 ;
-      RECT 1.420 3.440 1.590 3.610 ;
-      RECT 2.905 3.440 3.075 3.610 ;
-      RECT 3.825 3.440 3.995 3.610 ;
     LAYER met1 ;
       RECT 1.380 0.390 3.785 0.530 ;
       RECT 3.785 0.390 4.035 0.725 ;
@@ -955,12 +955,12 @@ MACRO obpcell__ccal_xnor2_1
       RECT 4.675 2.765 4.985 3.015 ;
       RECT 3.755 2.820 4.675 2.960 ;
       RECT 3.755 2.960 4.065 3.015 ;
+      RECT 1.380 3.315 1.630 3.550 ;
+      RECT 2.865 3.315 3.115 3.550 ;
+      RECT 3.785 3.315 4.035 3.690 ;
       RECT 4.705 3.315 4.955 3.550 ;
       RECT 6.545 3.315 6.795 3.550 ;
       RECT 8.030 3.315 8.280 3.690 ;
-      RECT 1.380 3.355 1.630 3.550 ;
-      RECT 2.865 3.355 3.115 3.550 ;
-      RECT 3.785 3.355 4.035 3.690 ;
       RECT 1.380 3.550 3.785 3.690 ;
       RECT 4.705 3.550 8.030 3.690 ;
     LAYER via ;

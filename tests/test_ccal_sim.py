@@ -7,7 +7,6 @@ build`, about 5-10 minutes) if it is missing or older than the sources.
 from __future__ import annotations
 
 import copy
-import fcntl
 import json
 import math
 import os
@@ -18,9 +17,8 @@ import pytest
 from obpcell.flows.ccal import bench, energy, faults, published
 from obpcell.flows.ccal.run import CCAL_GATES, CHAIN, REFERENCES, REQUIRED_CORNERS, ccal_model
 
-ROOT = Path(__file__).resolve().parents[1]
-BUILD = Path(os.environ.get("OBPCELL_BUILD", ROOT / "build"))
-CASES = ROOT / "tests" / "cases"
+from conftest import BUILD, _fresh_report
+
 
 
 # ------------------------------------------------------------------ stimulus and metrics
@@ -82,9 +80,10 @@ def _model(name: str, path: Path):
     return ccal_model(name, path)
 
 
-def _fault_plan(tmp: Path):
+def _fault_plan(tmp: Path, extracted: Path):
+    """The faults planted in copies of the drawn gates' R+C netlists (Magic's net names)."""
     from obpcell.flows.characterize.bench import CORNERS
-    gates = {n: _model(n, (CASES / f"{n.removeprefix('obpcell__')}.spice").resolve())
+    gates = {n: _model(n, (extracted / f"{n}.spice").resolve())
              for n in ("obpcell__ccal_inv_1", "obpcell__ccal_nand2_1", "obpcell__ccal_xor2_1")}
     planted = {}
 
@@ -107,10 +106,10 @@ def _fault_plan(tmp: Path):
 
 
 @pytest.fixture(scope="module")
-def fault_run(tmp_path_factory):
+def fault_run(tmp_path_factory, cell_build):
     from obpcell.flows.characterize.models import write_fet_lib
     tmp = tmp_path_factory.mktemp("ccal_faults")
-    plan, nets, true, planted = _fault_plan(tmp)
+    plan, nets, true, planted = _fault_plan(tmp, cell_build / "ext" / "rc")
     m, _ = bench.simulate(plan, write_fet_lib(tmp / "models"), nets, tmp / "sim", "faults")
     verdicts = {r.label: bench.judge(r, plan.corner.vdd) for r in bench.read(plan, m, "faults")}
     return verdicts, true, planted
@@ -144,22 +143,19 @@ def test_fault_helpers_on_extracted_names():
 
 
 # ------------------------------------------------------------------ the build's report
-def _newest_source() -> float:
-    dirs = [ROOT / "obpcell" / "flows" / "ccal", ROOT / "obpcell" / "flows" / "characterize"]
-    files = [p for d in dirs for p in d.rglob("*.py")] + list(CASES.glob("ccal_*.spice"))
-    return max(p.stat().st_mtime for p in files)
-
-
 @pytest.fixture(scope="module")
-def report() -> dict:
+def report(cell_build) -> dict:
+    """`make ccal`'s report on the drawn gates (their R+C netlists from the cell sign-off)."""
     from obpcell.flows.ccal import run
-    rep = BUILD / "reports" / "ccal.json"
-    BUILD.mkdir(parents=True, exist_ok=True)
-    with open(BUILD / ".ccal.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not rep.is_file() or rep.stat().st_mtime < _newest_source():
-            run.run(BUILD, min(4, os.cpu_count() or 2))
-        return json.loads(rep.read_text())
+    return _fresh_report(BUILD / "reports" / "ccal.json",
+                         lambda: run.run(BUILD, os.cpu_count() or 2, ccal_source="extracted"),
+                         sources=("obpcell", "schematics", "tests/cases"))
+
+
+def test_the_report_judges_the_drawn_gates(report):
+    assert report["ccal_source"] == "extracted"
+    for n, path in report["netlists"].items():
+        assert Path(path).parts[-3:] == ("ext", "rc", f"{n}.spice"), (n, path)
 
 
 def _ccal_runs(res: dict):

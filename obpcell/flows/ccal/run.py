@@ -247,7 +247,7 @@ def fmt(x, spec=".3f") -> str:
     return format(x, spec)
 
 
-def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES,
+def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_NAMES,
         freqs=bench.FREQS_HZ, candidates: bool = True, step_check: bool = True) -> dict:
     t0 = time.perf_counter()
     work = (build / "ccal").resolve()
@@ -330,7 +330,9 @@ def run(build: Path, jobs: int, ccal_source: str = "cases", corners=CORNER_NAMES
                 # over 7 minutes, one DUT 4-17 s
                 gd = g[d.tag]
                 warm = max(bench.WARMUP_PERIODS, math.ceil(pcg.settle_time_s(gd) * f) + 2)
-                div = pcg.STEPS_PER_PERIOD
+                # T/(2 x the generator's own step): at T/1000 the 4-stage chain's per-period
+                # energies moved 0.157 fJ when the step was halved (the limit is 0.1 fJ)
+                div = 2 * pcg.STEPS_PER_PERIOD
                 plan = Plan(CORNERS[c], f, [d], n_ccal, warm, div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
                 half = Plan(CORNERS[c], f, [d], n_ccal, warm, 2 * div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
             else:
@@ -607,7 +609,7 @@ def main(argv=None) -> int:
     ap.add_argument("command", choices=["build"])
     ap.add_argument("build_dir", nargs="?", type=Path, default=ROOT / "build")
     ap.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 2))
-    ap.add_argument("--ccal-source", choices=["cases", "extracted"], default="cases")
+    ap.add_argument("--ccal-source", choices=["cases", "extracted"], default="extracted")
     ap.add_argument("--no-candidates", action="store_true")
     ap.add_argument("--corner", action="append", choices=CORNER_NAMES, help="only this corner (repeatable)")
     ap.add_argument("--freq-khz", action="append", type=float, help="only this frequency (repeatable)")
