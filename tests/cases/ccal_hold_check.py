@@ -23,30 +23,13 @@ from pathlib import Path
 
 from obpcell.cells.ccal import CCAL_CELLS, HOLD_MARGIN_V
 from obpcell.cells.library import devices
+from obpcell.flows.ccal.bench import de_bruijn
 from obpcell.flows.characterize.models import write_fet_lib
 
 VDD = 1.8
 MID = VDD / 2
 CL_F = 10e-15
 WARMUP = 3
-
-
-def de_bruijn(k: int, n: int) -> list[int]:
-    """The de Bruijn sequence B(k, n): every n-tuple of k symbols once, cyclically."""
-    a, seq = [0] * k * n, []
-
-    def db(t, p):
-        if t > n:
-            if n % p == 0:
-                seq.extend(a[1:p + 1])
-        else:
-            a[t] = a[t - p]
-            db(t + 1, p)
-            for j in range(a[t - p] + 1, k):
-                a[t] = j
-                db(t + 1, t)
-    db(1, 1)
-    return seq
 
 
 def vectors(n_in: int) -> list[tuple[int, ...]]:

@@ -363,14 +363,23 @@ its own VP/VN, so no supply node is shared or left floating between stages; devi
 ```
 inv:    MP  Y  A    VP   pfet 1.0/0.15     MN  Y  A    VN   nfet 0.65/0.15
         M1  VP VPCB VPC  pfet 1.0/0.15     M2  VN VPC  VPCB nfet 0.65/0.15
+        (every pfet, M1 included, is sky130_fd_pr__pfet_01v8_hvt in every gate)
 buf:    inv(A -> n1) on VP0/VN0 with its M1/M2, inv(n1 -> Y) on VP1/VN1 with its M1/M2
 nand2:  MPA Y A VP, MPB Y B VP (parallel);  MNA Y A n1, MNB n1 B VN (series);  M1, M2 as inv
 nor2:   MPA Y A p1, MPB p1 B VP (series);   MNA Y A VN, MNB Y B VN (parallel);  M1, M2 as inv
 xor2:   nor2(A, B -> n1) on VP0/VN0 + M1/M2;  aoi21(A, B, n1 -> Y) on VP1/VN1 + M1/M2:
-        Y = !((A & B) | n1); every device 0.42 um; the second stage's pfets, its M1 included, hvt
+        Y = !((A & B) | n1); every device 0.42 um
 xnor2:  nand2(A, B -> n1) on VP0/VN0 + M1/M2; oai21(A, B, n1 -> Y) on VP1/VN1 + M1/M2:
-        Y = !((A | B) & n1); every device 0.42 um; the second stage's pfets, its M1 included, hvt
+        Y = !((A | B) & n1); every device 0.42 um
 ```
+
+**hvt pull-ups.** Every CCAL pfet, the header M1 included, is `pfet_01v8_hvt` (one hvtp band, as in the
+`_hvt` CMOS flavour). With `pfet_01v8` the family's bench on the drawn layouts and their 2N2P generator
+(`make ccal`, below) failed: at `ss_100C_1v60`, 50 kHz, the clocks swing to the corner's 1.6 V and the
+off pfets leak the held '1' into the falling VPC; nand2 kept 0.121 V of margin to mid-rail (0.15 V
+required). With hvt pfets the same run gives 0.200 V (inv 0.226, nor2 0.183 V). The schematic-level
+design check below was measured before that change, with svt pfets except where it says hvt, and with
+ideal 1.8 V clocks at every corner.
 
 **XOR2/XNOR2 topology and the hold check.** Single-rail CCAL has no complement inputs, and a two-level
 gate whose inner level has no header/footer of its own leaves that level's supply nodes floating. The
@@ -473,7 +482,7 @@ each stop with a `CellFitError` naming the cell; the inverter's hold check passe
 the schematic, fails ('1' falls); all six gates hold with 150 mV margin at tt and ss, 50 kHz (the slowest clock, 34 s).
 
 Placed and routed in the test block on their own power-clock rows (item 5: "Routed block", "CCAL gates
-in the block"). Missing: the energy and swing benches (item 4, another helper); the cells are wide (the header/footer block and its two via
+in the block"); simulated on their 2N2P generators in "CCAL simulation". The cells are wide (the header/footer block and its two via
 stacks take about 4 sites per stage; the inverter is 9 sites where the CMOS one is 3), which a tighter
 block (M1/M2 sharing diffusion with the networks) could shrink.
 
