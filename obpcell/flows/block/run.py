@@ -113,10 +113,17 @@ def _timed(res: BlockResult, stage: str, fn, *args, **kw):
         res.stages_s[stage] = round(time.perf_counter() - t0, 2)
 
 
+# Each tool on the whole block may take this long. Why so long: `make test` runs the block beside
+# the characterisation and the CCAL simulations, which keep every core busy; the FEOL deck that takes
+# 10.5 min on a quiet machine ran past 30 min there (a CI run stopped on the former 1800 s).
+BLOCK_TOOL_TIMEOUT_S = 5400
+
+
 def _drc(engine: str, gds: Path, top: str, work: Path) -> DrcResult:
     if engine == "magic":
-        return run_magic_drc(gds, top, work / "magic")
-    return run_klayout_drc(gds, top, work / engine, {"klayout_mr": "mr", "klayout_lydrc_feol": "lydrc_feol"}[engine])
+        return run_magic_drc(gds, top, work / "magic", timeout=BLOCK_TOOL_TIMEOUT_S)
+    return run_klayout_drc(gds, top, work / engine, {"klayout_mr": "mr", "klayout_lydrc_feol": "lydrc_feol"}[engine],
+                           timeout=BLOCK_TOOL_TIMEOUT_S)
 
 
 def where(errors, gds: Path, top: str, limit: int = 20) -> list[str]:
@@ -196,10 +203,10 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
         t_drc = time.perf_counter()
         drc_f = {e: pool.submit(_drc, e, gds, top, work / "drc") for e in ENGINES}
         t_ext = time.perf_counter()
-        ext_f = pool.submit(extract, gds, [top], work / "ext", "lvs", {top: ref})
+        ext_f = pool.submit(extract, gds, [top], work / "ext", "lvs", {top: ref}, timeout=BLOCK_TOOL_TIMEOUT_S)
         spice = ext_f.result()[top]
         res.stages_s["extract"] = round(time.perf_counter() - t_ext, 2)
-        lvs = _timed(res, "lvs", run_lvs, spice, top, ref, top, work / "lvs")
+        lvs = _timed(res, "lvs", run_lvs, spice, top, ref, top, work / "lvs", timeout=BLOCK_TOOL_TIMEOUT_S)
         res.lvs, res.lvs_report = lvs.verdict, str(lvs.out)
         drcs = {e: f.result() for e, f in drc_f.items()}
         res.stages_s["drc"] = round(time.perf_counter() - t_drc, 2)

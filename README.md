@@ -41,7 +41,7 @@ The contact-redundancy report on any layout:
 |---|---|
 | `obpcell/rules.py`, `geometry.py`, `template.py` | the core: the rule table: every SKY130 value the geometry uses, keyed (kind, layer, other layer) with its rule ID, the kit's layer names to GDS numbers, the 5 nm grid and the project margin (default 10 nm, added to every spacing, enclosure and extension; cut sizes and widths are never widened); geometry: layer-named geometry in integer nm, cut-array fitting (most cuts that fit, either one-direction enclosure), writing a cell; the row template (below) |
 | `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default), `chain.py` (`diff_chain`: gates on a given pitch along one diffusion, each S/D node bare, on li1 or on li1+met1, as many licons as fit); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
-| `obpcell/cells/` | row cells: `row.py` (frame, per-layer abutment clearances, fit errors), `stage.py` (an inverting n/p stage of any number of fingers built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell: Euler order, outer bands, fingers, spacers), `route.py` (met1 trunks for nets between stages, track search), `library.py` (one `CellSpec` per cell: a list of stages with named nets, and its builder), `contexts.py` (the DRC contexts, the array by edge kinds); each CMOS cell also in its `_hvt` flavour; `ccal.py` (the CCAL gate family on the power clocks VPC/VPCB, below) |
+| `obpcell/cells/` | row cells: `row.py` (frame, per-layer abutment clearances, fit errors), `stage.py` (an inverting n/p stage of any number of fingers built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell: Euler order, outer bands, fingers, spacers), `route.py` (met1 trunks for nets between stages, track search), `library.py` (one `CellSpec` per cell: a list of stages with named nets, and its builder), `contexts.py` (the DRC contexts, the array by edge kinds); `flops.py` (flip-flops and latches as static NAND stages, their `Sequential`); each CMOS cell also in its `_hvt` flavour; `ccal.py` (the CCAL gate family on the power clocks VPC/VPCB, below) |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
 | `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted), `power_clocks.py` (the routed block's VPC/VPCB: special nets of their own, every CCAL pin on its rail) |
 | `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
@@ -49,8 +49,9 @@ The contact-redundancy report on any layout:
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function; sessions per arc and input slew; adaptive time steps), `boolean.py` (functions and arcs, both senses of a binate input), `liberty.py` (writer, reader, interpolation; non_unate groups), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
 | `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
+| `obpcell/flows/ccal/` | the CCAL simulations (below): `pcg.py` (the 2N2P power-clock generator: Eq. 4 inductor, free-ring calibration and phase trim with its load attached, lock check, netlist lines for other benches), `pcg_report.py` (`make pcg`: lock at 50/125/250 kHz x tt/ss/ff, sizing sweep, time-base estimate, planted bad inductors), `bench.py` (de Bruijn stimulus, decks, pass marks), `energy.py` (per-period energies, Emin/Emax/Eavg, NED, NSD), `faults.py` (VP cut, clocks swapped, an input rewired, on copies of netlists), `published.py` (Tables II-V of the reference, for comparison only), `run.py` (`make ccal`: the stages and the report) |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
-| `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl`, `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
+| `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl` (the characterised library), `obpcell_ccal.lef`, `obpcell_ccal.v`, `obpcell_ccal.cdl` (the CCAL gates, no Liberty), `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers; `BLOCK_PC_LEF`, the CCAL LEF the block reads), `tapcell.tcl`, `pdn.tcl`, `pclock.tcl` (CCAL rows and the VPC/VPCB rails, straps and pins: block flow only), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
 | `flow/block.tcl`, `flow/orfs/` | the OpenROAD Tcl flow of the test block (sources the platform's tcl files); an ORFS design config for the same block |
 | `tests/` | pytest; `tests/cases/` holds test inputs the project writes, `tests/fixtures/` files taken from elsewhere (none yet) |
@@ -1162,8 +1163,8 @@ time-base estimate against the Liberty text. Swapping the two clamp pairs of the
 
 ## CCAL simulation
 
-`python -m obpcell.flows.ccal build [BUILD] [--jobs N] [--ccal-source cases|extracted]`
-(`obpcell/flows/ccal/run.py`; benches `bench.py`, metrics `energy.py`, planted faults `faults.py`, the
+`make ccal` (after `make cells`; part of `make test`) runs `python -m obpcell.flows.ccal build build --jobs N
+--ccal-source extracted` (`obpcell/flows/ccal/run.py`; benches `bench.py`, metrics `energy.py`, planted faults `faults.py`, the
 published figures `published.py`) writes `build/reports/ccal.{md,json}`; exit 1 if any check fails.
 
 **What runs.** The six CCAL gates (`obpcell__ccal_{inv,buf,nand2,nor2,xor2,xnor2}_1`), a 4-stage chain
@@ -1174,9 +1175,12 @@ reference point only; nothing of theirs is written anywhere else), and our `obpc
 (the R+C netlists of `make cells` if they are newer than its GDS, else these four built and extracted into
 `build/ccal/cmos/` the same way). Corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (models, temperature
 and supply: the clocks swing 0..V, VPB = VPWR = V), 50, 125 and 250 kHz, 10 fF loads. Each CCAL DUT has its
-own 2N2P generator (`pcg.py`, section above) calibrated with that DUT attached (cached in `build/ccal/pcg/`
-by the generator's source, the DUT's netlists and the parameters), and one generator runs with nothing on
-it; a generator that does not lock (`PcgLockError`) is listed in the report, no generator energy is written
+own 2N2P generator (`pcg.py`, section above) calibrated with that DUT attached, anew on every run (nothing
+is cached), and one generator runs with nothing on it. The tank starts at the reference's 200 fF and
+climbs a ladder (200, 400, 800, 1600 fF) until the generator locks with its DUT: the two-level XNOR2 bent
+the 200 fF sine to a THD of 3.1 % (limit 3 %) and the 4-stage chain to 7-8 % with an overshoot; C_E is a
+design parameter of the generator, sized for its load as L is; from 800 fF on, the lock run is twice as
+long (a larger tank settles more slowly). Each generator's C_E is in the report; a generator that does not lock (`PcgLockError`) is listed in the report, no generator energy is written
 from it, and its DUT runs on ideal sinusoids (`SIN(V/2 +-V/2 f)`). One ngspice session per DUT, corner and
 frequency (the generator's energies need its tight tolerances, `pcg.SPICE_OPTIONS`: a deck of all DUTs at
 those tolerances had not finished after 7 minutes, one DUT takes 4-25 s), one per corner and frequency for
@@ -1202,16 +1206,19 @@ alone; static CMOS: its DC supply. Emin, Emax, Eavg, NED = (Emax - Emin)/Emax, N
 2^(2n) transitions (Eq. 2-3). Per-period energies are negative where the load returns charge to a clock;
 over the closed de Bruijn loop Eavg is the dissipation, and NED can exceed 1.
 
-**Reading of the gates** (hand-written stand-ins `tests/cases/ccal_*.spice` until the cell build extracts the
-drawn cells): candidate A of the study, M1 pfet VPC -> VP gated by VPCB, M2 nfet VN -> VPCB gated by VPC, the
-CMOS pull-up from VP to Y and pull-down from Y to VN; n 0.42, p 0.84, L 0.15 um; buf = two inverters on one
-M1/M2. Two findings of this bench change the study's netlists:
+**The gates simulated are the drawn ones**: the Magic R+C netlists of `make cells`
+(`build/cells/ext/rc/obpcell__ccal_*.spice`; the report names each file and the tests check that they are the
+extracted ones), ports from their schematics, functions from the cell descriptions. Topology and sizes are in
+"CCAL gates" above. This bench was first run on hand-written stand-ins (`tests/cases/ccal_*.spice`, still
+runnable with `--ccal-source cases`: candidate A of the study, n 0.42, p 0.84, L 0.15 um), and two of its
+findings went into the layouts:
 * **Every pfet is `pfet_01v8_hvt`.** With svt pfets the held 1 follows VPC down in subthreshold at 100 C and
   the inverter keeps 0.149 V, the NAND2 0.110 V of margin at ss_100C_1v60, 50 kHz (candidate screen below;
   the buffer 0.070 V in a first trial); with hvt pfets 0.278 / 0.242 V, and the ss energy drops from 2.75 to
   1.13-1.15 fJ (inverter, leakage). The cells need one hvtp band over their pfets, as our `_hvt` flavour has.
-* **XOR2 / XNOR2: candidate `a2ltg`** keeps the margin, the two-level complex gate does not. Screen at 50 kHz
-  (the longest hold), ideal clocks, worst margin V / Eavg fJ:
+* **XOR2 / XNOR2: each level its own M1/M2** (`a2ls`, as drawn; `a2ltg`, the same with a clocked output
+  transmission gate, keeps more margin but is not drawn); the two-level complex gate with one M1/M2 does not
+  hold. Screen on the stand-ins at 50 kHz (the longest hold), ideal clocks, worst margin V / Eavg fJ:
 
 | candidate | XOR2 ss | XOR2 tt | XNOR2 ss | XNOR2 tt |
 |---|---|---|---|---|
@@ -1342,7 +1349,7 @@ and frequency, take 374 s of it; the pool starts each corner and frequency's ses
 generators are done). The CI limit is 10 minutes on 8 cores.
 
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
-about 20 s): on copies of the netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
+about 20 s): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
 the NAND2 (held 1 at 0.55 V), VPC swapped with VPCB at the NAND2's and the XOR2's ports, the NAND2's B
 nfet tied to A (a NAND2 that is an inverter of A), the XOR2's first B nfet tied to A: each fails the
 functional check; the true inverter, NAND2 and XOR2 in the same deck pass. The helpers also work on
@@ -1352,12 +1359,6 @@ the paper's own XOR 125 kHz CCAL NED of 1.1023 % disagrees with its Emin/Emax, 1
 exception) and Tables III/V from II/IV; on the build's report: every CCAL gate and the chain pass at every
 corner and frequency, every energy table recomputed from the per-transition energies (a copy with one
 figure changed fails), the generator measure present or its lock failure named, the step check, the targets.
-
-**Switching to the extracted netlists.** Once the cell build extracts the CCAL cells into
-`build/cells/ext/rc/obpcell__ccal_*.spice` (port order A, B, Y, VGND, VNB, VPB, VPC, VPCB, VPWR from their
-schematics), run `python -m obpcell.flows.ccal build --ccal-source extracted`; the functions come from
-`CELLS` when the cells are there (else from `CCAL_GATES` in `run.py`). `run.run(build, jobs,
-ccal_source=...)` takes the same switch; any other set of files can be given by editing `ccal_netlists`.
 
 ## Tools and versions
 
