@@ -218,10 +218,10 @@ def test_rc_extraction_of_the_library_is_repeatable(cell_build, tmp_path, monkey
     runs with address randomisation off, in a staging folder and an environment that do
     not depend on the caller (a fresh clone's Liberty rests on it)."""
     import shutil
-    from obpcell.cells.library import CELLS
+    from obpcell.cells.library import signoff_cells
     from obpcell.signoff.magic_ext import extract, fixed_addresses
     assert fixed_addresses()[-1] == "-R"
-    names = list(CELLS)
+    names = list(signoff_cells())   # the sign-off's cells in its order: Magic's heap follows both
     refs = {n: Path(__file__).resolve().parents[1] / "schematics" / f"{n}.spice" for n in names}
     elsewhere = tmp_path / ("a-folder-name-longer-than-any-checkout-" * 3)
     elsewhere.mkdir()

@@ -1234,94 +1234,115 @@ findings went into the layouts:
   M1/M2, aoi21 (oai21) with its own M1b/M2b on VP2/VN2, TN/TP to Y (`tests/cases/ccal_xor2_1.spice`). VP (M1's
   drain) is the node the fault test cuts.
 
-**Measured** (`python -m obpcell.flows.ccal build --jobs 4`, hand-written netlists, this session). Every gate
-and the chain pass every mark at every corner and frequency; the eight static references too. Worst margin
-to mid-rail through the hold half (V):
+**Measured** (`make ccal` inside a fresh-clone `CI=true bash .ci/run` of this session, 8 cores shared with
+the characterisation, the block and gcd; `build/reports/ccal.{md,json}`): the drawn gates' R+C netlists,
+each on its own 2N2P generator, which locked with every DUT at every corner and frequency (C_E 200 fF for
+inv, nand2, nor2, xor2; 400 fF for buf and xnor2; 800 fF for the chain). Every gate and the chain pass
+every mark at every corner and frequency; the eight static references too. Worst margin to mid-rail
+through the hold half (V):
 
-| gate | tt 50k | tt 125k | tt 250k | ss 50k | ss 125k | ss 250k | ff 50k | ff 125k | ff 250k | VOH/VOL held, worst |
-|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 0.314 | 0.329 | 0.341 | 0.278 | 0.298 | 0.315 | 0.333 | 0.345 | 0.355 | 1.078 / 0.642 |
-| buf_1 | 0.269 | 0.284 | 0.296 | 0.250 | 0.274 | 0.293 | 0.274 | 0.286 | 0.295 | 1.050 / 0.701 |
-| nand2_1 | 0.286 | 0.303 | 0.317 | 0.242 | 0.258 | 0.271 | 0.326 | 0.339 | 0.349 | 1.042 / 0.649 |
-| nor2_1 | 0.252 | 0.262 | 0.270 | 0.239 | 0.250 | 0.259 | 0.268 | 0.277 | 0.284 | 1.084 / 0.707 |
-| xor2_1 | 0.328 | 0.343 | 0.354 | 0.301 | 0.324 | 0.342 | 0.341 | 0.354 | 0.365 | 1.101 / 0.634 |
-| xnor2_1 | 0.318 | 0.334 | 0.347 | 0.277 | 0.299 | 0.317 | 0.331 | 0.345 | 0.356 | 1.077 / 0.644 |
-| nand2_1 -> xor2_1 -> nor2_1 -> inv_1 | 0.261 | 0.274 | 0.283 | 0.231 | 0.248 | 0.262 | 0.268 | 0.277 | 0.285 | 1.031 / 0.707 |
+| gate | tt 50k | tt 125k | tt 250k | ss 50k | ss 125k | ss 250k | ff 50k | ff 125k | ff 250k |
+|---|---|---|---|---|---|---|---|---|---|
+| `obpcell__ccal_inv_1` | 0.259 | 0.271 | 0.282 | 0.226 | 0.239 | 0.250 | 0.285 | 0.298 | 0.309 |
+| `obpcell__ccal_buf_1` | 0.284 | 0.299 | 0.310 | 0.254 | 0.271 | 0.285 | 0.304 | 0.316 | 0.326 |
+| `obpcell__ccal_nand2_1` | 0.227 | 0.236 | 0.244 | 0.200 | 0.210 | 0.219 | 0.247 | 0.256 | 0.265 |
+| `obpcell__ccal_nor2_1` | 0.205 | 0.212 | 0.219 | 0.183 | 0.192 | 0.199 | 0.220 | 0.226 | 0.233 |
+| `obpcell__ccal_xor2_1` | 0.189 | 0.199 | 0.207 | 0.196 | 0.206 | 0.215 | 0.192 | 0.201 | 0.207 |
+| `obpcell__ccal_xnor2_1` | 0.240 | 0.250 | 0.259 | 0.229 | 0.242 | 0.255 | 0.254 | 0.262 | 0.269 |
+| `obpcell__ccal_nand2_1 -> obpcell__ccal_xor2_1 -> obpcell__ccal_nor2_1 -> obpcell__ccal_inv_1` | 0.220 | 0.236 | 0.248 | 0.199 | 0.217 | 0.231 | 0.233 | 0.246 | 0.257 |
 
 Full rail at the peak everywhere (1.80/0.00 V tt, 1.60/0.00 V ss, 1.95/0.00 V ff). Held levels are not full
-rail (last column: the lowest held 1 and highest held 0 over all corners). The chain with only its fanout as
-load on the inner stages (no 10 fF) fails: its nor2 stage (stage 3) holds a 0 up to 0.80 V at tt and
-0.66 V at ss, 50 kHz (margin 0.10 / 0.14 V): its output node is a few fF, and the charge its inputs' changes
-share onto it is no longer diluted by 10 fF. The candidate screen reports it; it is not a pass mark, but
-a netlist with small inner nodes needs the output transmission gate of `a2ltg` (or a wire load).
+rail: the lowest held 1 / highest held 0 over all corners and frequencies are inv 1.086 / 0.690, buf
+1.081 / 0.671, nand2 1.033 / 0.728, nor2 1.060 / 0.755, xor2 1.034 / 0.783, xnor2 1.050 / 0.721 V (the
+marks are relative to the corner's V/2: 0.8 V at ss, 0.975 V at ff). The smallest margin is nor2's
+0.183 V (ss, 50 kHz). On the hand-written stand-ins the chain with only its fanout as load on the inner
+stages (no 10 fF) failed (stage 3 margin 0.10 V at tt, 0.14 V at ss, 50 kHz): a gate driving a few fF of
+gate input alone needs the output transmission gate of `a2ltg` or a wire load; not a pass mark here.
 
-Energy per transition, Eavg in fJ: (a) gate pins / (b) PCG integrated [NED / NSD of (a)]; static: DC supply;
-n.l. = the generator does not lock with this DUT (below). tt_025C_1v80:
+Energy per transition, Eavg in fJ: (a) gate pins / (b) PCG integrated [NED / NSD of (a)]; static: DC supply.
+
+tt_025C_1v80:
 
 | DUT | 50 kHz | 125 kHz | 250 kHz |
 |---|---|---|---|
-| `ccal inv_1` | 1.46 / 2.02 [1.45 / 3.80] | 1.61 / 2.11 [1.43 / 3.64] | 1.74 / 2.23 [1.42 / 3.51] |
-| `ccal buf_1` | 1.58 / 2.26 [1.21 / 2.32] | 1.76 / 2.37 [1.18 / 2.22] | 1.92 / 2.51 [1.16 / 2.15] |
-| `ccal nand2_1` | 1.29 / 1.90 [1.49 / 4.18] | 1.42 / 1.95 [1.47 / 4.04] | 1.53 / 2.04 [1.45 / 3.90] |
-| `ccal nor2_1` | 1.29 / 1.88 [1.43 / 4.31] | 1.43 / 1.96 [1.41 / 4.12] | 1.55 / 2.06 [1.39 / 3.97] |
-| `ccal xor2_1` | 2.60 / 4.07 [1.46 / 2.54] | 2.87 / 4.28 [1.44 / 2.44] | 3.11 / 4.60 [1.43 / 2.36] |
-| `ccal xnor2_1` | 2.50 / n.l. [1.39 / 2.48] | 2.74 / n.l. [1.37 / 2.39] | 2.97 / n.l. [1.35 / 2.31] |
-| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 6.30 / n.l. [1.28 / 1.41] | 6.98 / n.l. [1.26 / 1.37] | 7.60 / n.l. [1.24 / 1.34] |
-| `sky130_fd_sc_hd__inv_1` | 9.93 [1.02 / 1.76] | 9.86 [1.02 / 1.77] | 9.84 [1.02 / 1.78] |
+| `ccal inv_1` | 1.68 / 2.46 [1.47 / 3.97] | 1.85 / 2.55 [1.45 / 3.79] | 2.00 / 2.69 [1.44 / 3.65] |
+| `ccal buf_1` | 2.17 / 2.89 [0.98 / 1.48] | 2.41 / 3.09 [0.99 / 1.46] | 2.62 / 3.32 [0.99 / 1.43] |
+| `ccal nand2_1` | 1.51 / 2.34 [1.52 / 4.38] | 1.65 / 2.38 [1.50 / 4.22] | 1.78 / 2.50 [1.48 / 4.07] |
+| `ccal nor2_1` | 1.49 / 2.35 [1.49 / 4.53] | 1.65 / 2.41 [1.47 / 4.31] | 1.79 / 2.53 [1.45 / 4.14] |
+| `ccal xor2_1` | 2.40 / 3.68 [1.47 / 2.69] | 2.65 / 3.88 [1.45 / 2.56] | 2.87 / 4.00 [1.43 / 2.47] |
+| `ccal xnor2_1` | 2.52 / 3.15 [1.46 / 2.54] | 2.78 / 3.37 [1.43 / 2.44] | 3.00 / 3.61 [1.42 / 2.36] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 7.19 / 9.57 [1.46 / 1.69] | 7.96 / 10.54 [1.43 / 1.62] | 8.66 / 11.35 [1.41 / 1.57] |
+| `sky130_fd_sc_hd__inv_1` | 9.93 [1.02 / 1.76] | 9.87 [1.02 / 1.77] | 9.84 [1.02 / 1.78] |
 | `obpcell__inv_1` | 15.81 [1.00 / 1.04] | 12.74 [1.00 / 1.40] | 11.71 [1.00 / 1.57] |
 | `sky130_fd_sc_hd__nand2_1` | 10.87 [1.09 / 1.75] | 10.79 [1.10 / 1.77] | 10.75 [1.10 / 1.77] |
 | `obpcell__nand2_1` | 16.45 [1.09 / 1.15] | 13.36 [1.09 / 1.44] | 12.32 [1.09 / 1.60] |
 | `sky130_fd_sc_hd__nor2_1` | 9.00 [1.07 / 1.89] | 8.92 [1.08 / 1.91] | 8.89 [1.08 / 1.91] |
-| `obpcell__nor2_1` | 15.28 [1.11 / 1.23] | 12.83 [1.11 / 1.49] | 11.99 [1.11 / 1.62] |
-| `sky130_fd_sc_hd__xor2_1` | 22.49 [1.01 / 0.95] | 22.32 [1.02 / 0.96] | 22.24 [1.02 / 0.96] |
-| `obpcell__xor2_1` | 37.21 [0.97 / 0.60] | 32.07 [0.99 / 0.76] | 30.31 [0.99 / 0.83] |
+| `obpcell__nor2_1` | 15.28 [1.11 / 1.23] | 12.83 [1.11 / 1.49] | 12.00 [1.11 / 1.62] |
+| `sky130_fd_sc_hd__xor2_1` | 22.49 [1.01 / 0.95] | 22.33 [1.02 / 0.96] | 22.24 [1.02 / 0.96] |
+| `obpcell__xor2_1` | 37.21 [0.97 / 0.60] | 32.06 [0.99 / 0.76] | 30.32 [0.99 / 0.83] |
 
 ss_100C_1v60:
 
 | DUT | 50 kHz | 125 kHz | 250 kHz |
 |---|---|---|---|
-| `ccal inv_1` | 1.15 / 1.68 [1.44 / 3.74] | 1.33 / 1.75 [1.41 / 3.45] | 1.47 / 1.86 [1.39 / 3.28] |
-| `ccal buf_1` | 1.23 / 1.88 [1.22 / 2.44] | 1.45 / 2.00 [1.19 / 2.24] | 1.62 / 2.15 [1.16 / 2.13] |
-| `ccal nand2_1` | 0.99 / 1.57 [1.48 / 4.25] | 1.16 / 1.63 [1.45 / 3.86] | 1.29 / 1.72 [1.42 / 3.65] |
-| `ccal nor2_1` | 0.99 / 1.55 [1.42 / 4.35] | 1.17 / 1.63 [1.39 / 3.94] | 1.31 / 1.74 [1.36 / 3.73] |
-| `ccal xor2_1` | 2.00 / 3.34 [1.46 / 2.65] | 2.39 / 3.64 [1.42 / 2.38] | 2.67 / 3.88 [1.39 / 2.24] |
-| `ccal xnor2_1` | 1.90 / n.l. [1.38 / 2.61] | 2.27 / n.l. [1.35 / 2.34] | 2.54 / n.l. [1.32 / 2.21] |
-| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 4.97 / n.l. [1.27 / 1.42] | 5.94 / n.l. [1.23 / 1.31] | 6.68 / n.l. [1.20 / 1.26] |
+| `ccal inv_1` | 1.26 / 1.96 [1.47 / 4.00] | 1.45 / 2.04 [1.44 / 3.70] | 1.61 / 2.17 [1.42 / 3.50] |
+| `ccal buf_1` | 1.59 / 2.27 [0.99 / 1.57] | 1.86 / 2.47 [0.98 / 1.49] | 2.08 / 2.70 [0.98 / 1.44] |
+| `ccal nand2_1` | 1.13 / 1.90 [1.52 / 4.41] | 1.31 / 1.94 [1.49 / 4.08] | 1.44 / 2.05 [1.46 / 3.88] |
+| `ccal nor2_1` | 1.13 / 1.89 [1.49 / 4.54] | 1.31 / 1.95 [1.46 / 4.16] | 1.45 / 2.06 [1.44 / 3.94] |
+| `ccal xor2_1` | 2.07 / 3.10 [1.44 / 2.56] | 2.36 / 3.35 [1.41 / 2.39] | 2.61 / 3.55 [1.39 / 2.27] |
+| `ccal xnor2_1` | 2.18 / 2.79 [1.42 / 2.42] | 2.48 / 3.01 [1.40 / 2.27] | 2.73 / 3.26 [1.37 / 2.17] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 5.96 / 8.00 [1.41 / 1.60] | 6.87 / 9.05 [1.37 / 1.50] | 7.65 / 9.91 [1.34 / 1.44] |
 | `sky130_fd_sc_hd__inv_1` | 7.94 [1.01 / 1.74] | 7.83 [1.02 / 1.76] | 7.80 [1.02 / 1.77] |
 | `obpcell__inv_1` | 36.59 [1.00 / 0.63] | 19.56 [1.00 / 0.62] | 13.89 [1.00 / 0.88] |
-| `sky130_fd_sc_hd__nand2_1` | 7.86 [1.09 / 1.78] | 7.78 [1.09 / 1.80] | 7.73 [1.09 / 1.81] |
+| `sky130_fd_sc_hd__nand2_1` | 7.87 [1.08 / 1.78] | 7.78 [1.09 / 1.80] | 7.73 [1.09 / 1.80] |
 | `obpcell__nand2_1` | 36.30 [1.03 / 1.26] | 19.29 [1.07 / 1.02] | 13.60 [1.09 / 1.06] |
 | `sky130_fd_sc_hd__nor2_1` | 7.02 [1.07 / 1.92] | 6.92 [1.07 / 1.95] | 6.87 [1.07 / 1.96] |
 | `obpcell__nor2_1` | 32.62 [1.00 / 0.70] | 18.10 [1.07 / 0.81] | 13.25 [1.09 / 1.07] |
-| `sky130_fd_sc_hd__xor2_1` | 15.77 [1.00 / 1.03] | 15.48 [1.00 / 1.05] | 15.34 [1.01 / 1.05] |
+| `sky130_fd_sc_hd__xor2_1` | 15.77 [1.00 / 1.03] | 15.47 [1.00 / 1.05] | 15.34 [1.01 / 1.05] |
 | `obpcell__xor2_1` | 70.63 [0.83 / 0.46] | 39.96 [0.89 / 0.40] | 29.72 [0.94 / 0.53] |
 
-The generator with nothing attached takes 0.10 fJ DC + 0.04 fJ time base per period at 50 kHz tt (0.02 +
-0.03 at 250 kHz); (b) minus that baseline is in the report. The time-base energy here is that of the four
-ideal pulse sources (the gate charge of the switches); what our own CMOS buffers would take is in the
-generator's report. The generator does not lock by its own criteria with the XNOR2 attached (THD of VPC 3.2-3.4 %,
-limit 3 %) or the chain (THD 6.0-7.0 %, VPCB overshooting to 1.09 V/V), at any corner or frequency (its
-calibration holds the DUT's inputs at 0): those two run on ideal sinusoids, and no (b) figure is written for
-them.
+ff_n40C_1v95:
+
+| DUT | 50 kHz | 125 kHz | 250 kHz |
+|---|---|---|---|
+| `ccal inv_1` | 2.02 / 2.96 [1.48 / 4.03] | 2.18 / 3.02 [1.46 / 3.89] | 2.32 / 3.14 [1.45 / 3.77] |
+| `ccal buf_1` | 2.67 / 3.51 [0.99 / 1.45] | 2.90 / 3.67 [0.99 / 1.44] | 3.10 / 3.87 [0.99 / 1.42] |
+| `ccal nand2_1` | 1.80 / 2.72 [1.52 / 4.47] | 1.93 / 2.78 [1.50 / 4.35] | 2.05 / 2.87 [1.49 / 4.22] |
+| `ccal nor2_1` | 1.79 / 2.81 [1.49 / 4.61] | 1.95 / 2.84 [1.48 / 4.42] | 2.07 / 2.95 [1.47 / 4.29] |
+| `ccal xor2_1` | 2.66 / 4.13 [1.49 / 2.80] | 2.89 / 4.29 [1.47 / 2.70] | 3.08 / 4.36 [1.46 / 2.61] |
+| `ccal xnor2_1` | 2.79 / 3.52 [1.48 / 2.67] | 3.01 / 3.68 [1.46 / 2.59] | 3.21 / 3.89 [1.45 / 2.51] |
+| `ccal nand2_1 -> ccal xor2_1 -> ccal nor2_1 -> ccal inv_1` | 8.24 / 10.93 [1.51 / 1.76] | 8.94 / 11.88 [1.47 / 1.71] | 9.57 / 12.60 [1.45 / 1.66] |
+| `sky130_fd_sc_hd__inv_1` | 11.95 [1.01 / 1.73] | 11.87 [1.01 / 1.75] | 11.83 [1.01 / 1.76] |
+| `obpcell__inv_1` | 14.77 [1.00 / 1.53] | 14.03 [1.00 / 1.63] | 13.78 [1.00 / 1.67] |
+| `sky130_fd_sc_hd__nand2_1` | 13.09 [1.09 / 1.74] | 12.90 [1.10 / 1.77] | 12.86 [1.10 / 1.77] |
+| `obpcell__nand2_1` | 15.39 [1.09 / 1.59] | 14.62 [1.09 / 1.70] | 14.36 [1.09 / 1.73] |
+| `sky130_fd_sc_hd__nor2_1` | 11.14 [1.07 / 1.81] | 10.93 [1.07 / 1.85] | 10.90 [1.08 / 1.85] |
+| `obpcell__nor2_1` | 15.12 [1.09 / 1.57] | 14.52 [1.09 / 1.65] | 14.28 [1.09 / 1.69] |
+| `sky130_fd_sc_hd__xor2_1` | 30.55 [1.02 / 0.89] | 30.26 [1.02 / 0.90] | 30.16 [1.02 / 0.91] |
+| `obpcell__xor2_1` | 37.84 [0.99 / 0.81] | 36.57 [1.01 / 0.85] | 36.10 [1.02 / 0.87] |
+
+The generator with nothing attached takes 0.100 fJ DC + 0.043 fJ time base per period at 50 kHz tt; (b)
+minus that baseline is in the report. The time-base energy here is that of the four ideal pulse sources
+(the gate charge of the switches); what our own CMOS buffers would take is in the generator's report.
 
 **Targets at 50 kHz** (CCAL Eavg / the kit's static CMOS of the same function): all met.
 
-| corner | gate | kit Eavg fJ | CCAL (a) | ratio (<= 0.2) | CCAL (b) | ratio (<= 0.5) |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | 9.93 | 1.46 | 0.147 | 2.02 | 0.204 |
-| ss_100C_1v60 | inv_1 | 7.94 | 1.15 | 0.144 | 1.68 | 0.212 |
-| ff_n40C_1v95 | inv_1 | 11.98 | 1.72 | 0.144 | 2.41 | 0.201 |
-| tt_025C_1v80 | nand2_1 | 10.87 | 1.29 | 0.119 | 1.90 | 0.175 |
-| ss_100C_1v60 | nand2_1 | 7.86 | 0.99 | 0.125 | 1.57 | 0.199 |
-| ff_n40C_1v95 | nand2_1 | 13.04 | 1.51 | 0.116 | 2.22 | 0.171 |
-| tt_025C_1v80 | nor2_1 | 9.00 | 1.29 | 0.144 | 1.88 | 0.209 |
-| ss_100C_1v60 | nor2_1 | 7.02 | 0.99 | 0.141 | 1.55 | 0.221 |
-| ff_n40C_1v95 | nor2_1 | 11.11 | 1.52 | 0.137 | 2.22 | 0.200 |
-| tt_025C_1v80 | xor2_1 | 22.49 | 2.60 | 0.116 | 4.07 | 0.181 |
-| ss_100C_1v60 | xor2_1 | 15.77 | 2.00 | 0.127 | 3.34 | 0.212 |
-| ff_n40C_1v95 | xor2_1 | 30.51 | 3.04 | 0.100 | 4.79 | 0.157 |
+| corner | CCAL | kit | kit Eavg fJ | CCAL (a) | ratio (<= 0.2) | met | CCAL (b) | ratio (<= 0.5) | met |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | `obpcell__ccal_inv_1` | `sky130_fd_sc_hd__inv_1` | 9.931 | 1.676 | 0.169 | yes | 2.465 | 0.248 | yes |
+| ss_100C_1v60 | `obpcell__ccal_inv_1` | `sky130_fd_sc_hd__inv_1` | 7.940 | 1.256 | 0.158 | yes | 1.963 | 0.247 | yes |
+| ff_n40C_1v95 | `obpcell__ccal_inv_1` | `sky130_fd_sc_hd__inv_1` | 11.951 | 2.018 | 0.169 | yes | 2.962 | 0.248 | yes |
+| tt_025C_1v80 | `obpcell__ccal_nand2_1` | `sky130_fd_sc_hd__nand2_1` | 10.874 | 1.508 | 0.139 | yes | 2.342 | 0.215 | yes |
+| ss_100C_1v60 | `obpcell__ccal_nand2_1` | `sky130_fd_sc_hd__nand2_1` | 7.868 | 1.135 | 0.144 | yes | 1.901 | 0.242 | yes |
+| ff_n40C_1v95 | `obpcell__ccal_nand2_1` | `sky130_fd_sc_hd__nand2_1` | 13.094 | 1.804 | 0.138 | yes | 2.725 | 0.208 | yes |
+| tt_025C_1v80 | `obpcell__ccal_nor2_1` | `sky130_fd_sc_hd__nor2_1` | 8.997 | 1.493 | 0.166 | yes | 2.345 | 0.261 | yes |
+| ss_100C_1v60 | `obpcell__ccal_nor2_1` | `sky130_fd_sc_hd__nor2_1` | 7.023 | 1.125 | 0.160 | yes | 1.889 | 0.269 | yes |
+| ff_n40C_1v95 | `obpcell__ccal_nor2_1` | `sky130_fd_sc_hd__nor2_1` | 11.137 | 1.790 | 0.161 | yes | 2.809 | 0.252 | yes |
+| tt_025C_1v80 | `obpcell__ccal_xor2_1` | `sky130_fd_sc_hd__xor2_1` | 22.485 | 2.397 | 0.107 | yes | 3.677 | 0.164 | yes |
+| ss_100C_1v60 | `obpcell__ccal_xor2_1` | `sky130_fd_sc_hd__xor2_1` | 15.773 | 2.068 | 0.131 | yes | 3.096 | 0.196 | yes |
+| ff_n40C_1v95 | `obpcell__ccal_xor2_1` | `sky130_fd_sc_hd__xor2_1` | 30.546 | 2.662 | 0.087 | yes | 4.129 | 0.135 | yes |
 
-Our CMOS cells take 1.5-1.7x the kit's energy per transition at tt, 50 kHz (4.5-4.6x at ss, 100 C: their
+Our CMOS cells take 1.5-1.7x the kit's energy per transition at tt, 50 kHz (4.6x at ss, 100 C: their
 svt pull-ups leak; the `_hvt` flavour does not).
 
 **Against the published figures** (`000_75c3545eebc37e79.txt`, Tables II-V, 45 nm; printed beside ours in
@@ -1335,18 +1356,23 @@ takes it; a NED that small needs a per-period figure dominated by a data-indepen
 large, which our generator (0.14 fJ per period with nothing on it) does not have.
 
 **Numerics.** Decks with a generator run at `pcg.SPICE_OPTIONS` (klu, gear, reltol 1e-5, abstol 1e-14,
-chgtol 1e-17) and T/1000; decks on ideal clocks at trapezoidal integration, reltol 1e-5, chgtol 1e-16,
-T/2000 (the static references and the candidate screens at reltol 1e-4, T/1000). No session stopped on
-"timestep too small". The run repeats every tt 50 kHz CCAL session at half the step and requires every
-per-period energy, pins and generator (DC + time base), to move by less than 0.1 fJ: largest change 0.026 fJ
-(NAND2). What it took: at ngspice's default tolerances the generator's per-period DC and time-base energies
-moved by up to 1.5 fJ when the step was halved, and the ideal-clock XNOR2 by 0.24 fJ at reltol 1e-4.
+chgtol 1e-17) and T/2000, twice the generator's own step (at T/1000 the 4-stage chain's per-period energies
+moved 0.157 fJ when the step was halved); decks on ideal clocks at trapezoidal integration, reltol 1e-5,
+chgtol 1e-16, T/2000 (the static references and the candidate screens at reltol 1e-4, T/1000). No session
+stopped on "timestep too small". The run repeats every tt 50 kHz CCAL session at half the step and requires
+every per-period energy, pins and generator (DC + time base), to move by less than 0.1 fJ: largest change
+0.077 fJ (XOR2; the chain 0.071 fJ). What it took: at ngspice's default tolerances the generator's
+per-period DC and time-base energies moved by up to 1.5 fJ when the step was halved, and the ideal-clock
+XNOR2 by 0.24 fJ at reltol 1e-4.
 
-**Run time.** 213-305 s wall with `--jobs 4` (90 ngspice sessions, 802-1164 s of session time; the machine
-shared, load 6-10) when the 72 generator calibrations come from the cache in `build/ccal/pcg/`; 585 s from an
-empty build folder (`python -m obpcell.flows.ccal build build/cold --jobs 4`: the calibrations, 8 per corner
-and frequency, take 374 s of it; the pool starts each corner and frequency's sessions as soon as its
-generators are done). The CI limit is 10 minutes on 8 cores.
+**Run time.** In the fresh-clone CI run above: 1984 s wall (8 workers; 72 generator calibrations, 1659 s
+until the last, then 319 s of sessions, the longest the T/4000 step check of the chain, 546 s), the machine
+loaded to 20-24 by the characterisation and the block beside it. Alone on the machine the same run took
+682 s (8 workers, `python -m obpcell.flows.ccal build build --jobs 8`, before the step was doubled; the
+calibrations 629 s of it). **The issue's limit, 10 minutes on 8 cores, is not met**: the calibrations
+(each generator found with its DUT attached: two free-ring runs, up to four 12-period trims and a 20- or
+40-period lock run) are most of it; calibrating once per DUT and corner and scaling L with 1/f^2 for the
+other frequencies, or checking lock on the session's own run, would cut it.
 
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
 about 20 s): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
