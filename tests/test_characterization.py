@@ -328,8 +328,10 @@ _RATIO = re.compile(r"\(([0-9.]+)x\)")
 
 def geomean_row_problems(md: str) -> list[str]:
     """Each 'geometric mean' row of comparison.md against the geomean of its flavour's printed
-    ratios (2 decimals each, hence the 0.011 tolerance)."""
+    ratios (2 decimals each, hence the 0.011 tolerance); the combinational table only (the flop
+    tables below it have other columns and no geomean rows)."""
     import math
+    md = md.split("\n## Flip-flops and latches")[0]
     rows = [l for l in md.splitlines() if l.startswith("| `obpcell__")]
     out = []
     for which, pick in (("standard", lambda l: "_hvt`" not in l), ("hvt", lambda l: "_hvt`" in l)):

@@ -893,7 +893,7 @@ sweep): both route with 0 violations and pass the Icarus bench (24 operand pairs
 | total power (mW) | 1.789 | 1.535 | 1.17 |
 | ORFS run time (s, wall) | 121.4 | 134.2 | 0.90 |
 
-## Flip-flops and latches (issue 9, in progress)
+## Flip-flops and latches (issue 9)
 
 **Cells** (`obpcell/cells/flops.py`, `Sequential` in `CellSpec`). Every storage node is driven by a
 static complementary gate at all times: no transmission gate, no floating or ratioed node, so the
