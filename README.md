@@ -22,6 +22,14 @@ obpcell, prove and simulate them, time them), `make block` (the routed test bloc
 `JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
+**Run time of `make test`** (8 cores): the fresh-clone run of the session that added the scan-enable
+flops and the CCAL family spent 101 min in its build stages (19:13-20:54 UTC: cell sign-off 4.5 min, then
+side by side `make char` 96 min, the CCAL simulations 33 min, the routed block 36.5 min, gcd 19 min; other
+runs of the same session added load), then pytest. That is far over the project's 60-minute goal (issue
+8's target was 25 min). The long poles are the characterisation (92 cells x 3 corners; the flops' constraint,
+pulse-width and pin-power searches run in four dependent rounds) and the CCAL runs' 72 generator
+calibrations.
+
 One PCell instance from the command line (a bad parameter stops with the PCell, the
 parameter, the rule ID and the legal range, and writes nothing):
 
@@ -931,21 +939,19 @@ storage loop (dfxtp_1 qb and n2, dlxtp_1 qs) fails LVS. Yosys `dfflibmap` maps `
 use the scan flops (a mux in `next_state` is not recognised). OpenROAD `clock_tree_synthesis` builds a
 clkbuf_4 tree on the Liberty (`tests/test_sequential.py`).
 
-Measured in this session's `make liberty` (2409 s for all 88 cells x 3 corners on 8 cores, the
-block running beside it; `build/reports/comparison.md`), tt, clock and data slew 50 ps, Q 10 fF, the
-kit's cells from their SPICE netlists through the same benches:
+Measured in the fresh-clone `make test` of the session that brought the scan-enable flops in (`make char`
+of all 92 cells x 3 corners: 5777 s wall on 8 cores shared with the block, gcd and the CCAL runs;
+`build/reports/comparison.md`; the committed Liberty is that run's), tt, clock and data slew 50 ps, Q 10 fF,
+the kit's cells from their SPICE netlists through the same benches (setup and hold: D, the worse sense):
 
 | ours / kit | area | CLK->Q rise | CLK->Q fall | setup | hold (ps) | energy/clock, Q toggling | leakage |
 |---|---|---|---|---|---|---|---|
-| dfxtp_1 | 2.53x | 386 / 257 ps (1.50x) | 363 / 205 ps (1.77x) | 141 / 94 ps | 16 / -16 | 1.27x | 6.77x |
-| dfrtp_1 | 2.47x | 491 / 257 ps (1.91x) | 387 / 249 ps (1.56x) | 172 / 94 ps | 16 / -16 | 1.39x | 6.77x |
-| dlxtp_1 (GATE) | 2.12x | 378 / 275 ps (1.38x) | 261 / 201 ps (1.30x) | 281 / 141 ps | -125 / -16 | 1.31x | 9.15x |
-| sdfxtp_1 | 2.64x | 385 / 256 ps (1.50x) | 372 / 205 ps (1.82x) | 281 / 141 ps | -109 / -47 | 1.28x | 6.61x |
-| edfxtp_1 | 2.38x | 461 / 237 ps (1.95x) | 371 / 313 ps (1.19x) | 406 / 172 ps | -125 / -47 | 1.40x | 6.91x |
-| sedfxtp_1 | 2.59x | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps | -281 / -94 | 1.57x | 5.72x |
-
-(sedfxtp_1: the `make char-cell` run below, setup search range -0.75..2.25 ns; the other rows are
-from the full run before it, with the range then 1.25 ns at the top.)
+| dfxtp_1 | 2.53x | 386 / 257 ps (1.50x) | 363 / 205 ps (1.77x) | 141 / 94 ps (1.50x) | 23 / -23 | 1.27x | 6.77x |
+| dfrtp_1 | 2.47x | 491 / 257 ps (1.91x) | 387 / 249 ps (1.56x) | 188 / 94 ps (2.00x) | 23 / -23 | 1.39x | 6.77x |
+| dlxtp_1 (GATE) | 2.12x | 378 / 275 ps (1.38x) | 261 / 201 ps (1.30x) | 281 / 164 ps (1.71x) | -117 / -23 | 1.31x | 9.15x |
+| sdfxtp_1 | 2.64x | 385 / 256 ps (1.50x) | 372 / 205 ps (1.82x) | 281 / 141 ps (2.00x) | -117 / -47 | 1.28x | 6.61x |
+| edfxtp_1 | 2.38x | 461 / 237 ps (1.95x) | 371 / 313 ps (1.19x) | 398 / 164 ps (2.43x) | -117 / -47 | 1.40x | 6.91x |
+| sedfxtp_1 | 2.59x | 486 / 237 ps (2.06x) | 370 / 312 ps (1.19x) | 562 / 258 ps (2.18x) | -281 / -94 | 1.57x | 5.72x |
 
 **Scan-enable flop (sedfxtp, held back until this fix).** At ss with hvt pull-ups the extracted
 sedfxtp_2_hvt kept Q at 1 where its model loads 0 (cycle "D=0 DE=1 SE=0 SI=1 after 1": DE rises and
