@@ -888,7 +888,7 @@ Platform additions: `LATCH_MAP_FILE` (`cells_latch.v`: both latch polarities on 
 `CTS_BUF_LIST = obpcell__clkbuf_4`, post-route fill without decap; `obpcell/flows/gcd/platform.py`
 checks every cell and pin name in `config.mk` and the map against `CELLS`.
 
-Measured with the committed 88-cell Liberty (`make gcd`, 317 s wall, 8 cores; `build/reports/gcd.md`),
+Measured with the committed 92-cell Liberty (`python -m obpcell.flows.gcd build --jobs 8` = `make gcd`, 289 s wall, 8 cores shared with a CCAL run; `build/reports/gcd.md`),
 4 ns clock (ORFS's 1.1 ns closes on neither library; 3.5 ns failed on obpcell by 60 ps in the helper's
 sweep): both route with 0 violations and pass the Icarus bench (24 operand pairs); obpcell's
 `6_final.gds` DRC 0 / 0 / 0.
@@ -897,9 +897,9 @@ sweep): both route with 0 violations and pass the Icarus bench (24 operand pairs
 |---|---|---|---|
 | cell area (um2, without fill and taps) | 6741.5 | 3299.4 | 2.04 |
 | core area (um2) | 13505.5 | 5540.3 | 2.44 |
-| worst setup slack (ns) | 0.081 | 0.365 | - |
-| total power (mW) | 1.789 | 1.535 | 1.17 |
-| ORFS run time (s, wall) | 121.4 | 134.2 | 0.90 |
+| worst setup slack (ns) | 0.098 | 0.365 | - |
+| total power (mW) | 1.840 | 1.535 | 1.20 |
+| ORFS run time (s, wall) | 81.1 | 132.0 | 0.61 |
 
 ## Flip-flops and latches (issue 9)
 
