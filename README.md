@@ -1373,9 +1373,10 @@ XNOR2 by 0.24 fJ at reltol 1e-4.
 
 **Run time.** In the fresh-clone CI run above: 1984 s wall (8 workers; 72 generator calibrations, 1659 s
 until the last, then 319 s of sessions, the longest the T/4000 step check of the chain, 546 s), the machine
-loaded to 20-24 by the characterisation and the block beside it. Alone on the machine the same run took
+loaded to 20-24 by the characterisation and the block beside it. With the machine nearly to itself:
 682 s (8 workers, `python -m obpcell.flows.ccal build build --jobs 8`, before the step was doubled; the
-calibrations 629 s of it). **The issue's limit, 10 minutes on 8 cores, is not met**: the calibrations
+calibrations 629 s of it) and 784 s (6 workers, beside a gcd run for its first 5 minutes; calibrations
+598 s; PASS, and `tests/test_ccal_sim.py` 23 passed on it). **The issue's limit, 10 minutes on 8 cores, is not met**: the calibrations
 (each generator found with its DUT attached: two free-ring runs, up to four 12-period trims and a 20- or
 40-period lock run) are most of it; calibrating once per DUT and corner and scaling L with 1/f^2 for the
 other frequencies, or checking lock on the session's own run, would cut it.
