@@ -80,3 +80,12 @@ def block_report(cell_signoff) -> dict:
     from obpcell.flows.block.run import run_block
     return _fresh_report(BUILD / "reports" / "block.json", lambda: run_block(BUILD, "full", "block"),
                          sources=("obpcell", "schematics", "flow", "lib"))
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory) -> Path:
+    """The LEF, Verilog and CDL views written from the cell descriptions, both families."""
+    from obpcell.flows.cell_signoff import write_views
+    d = tmp_path_factory.mktemp("views")
+    write_views(d)
+    return d

@@ -18,7 +18,7 @@ from obpcell.cells.row import CellFitError
 from obpcell.checks.faults import cut_layer
 from obpcell.checks.lefcheck import parse_lef_pins
 from obpcell.flows.block.netlist import build_netlist
-from obpcell.flows.cell_signoff import CCAL_VIEWS, SCHEMATICS, write_views
+from obpcell.flows.cell_signoff import CCAL_VIEWS, SCHEMATICS
 from obpcell.geometry import emit
 from obpcell.rules import RuleTable
 from obpcell.signoff import openroad_lef
@@ -78,19 +78,6 @@ def test_committed_liberty_lef_verilog_and_platform_hold_no_ccal_cell():
 
 
 # ------------------------------------------------------------------ views
-@pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    d = tmp_path_factory.mktemp("views")
-    write_views(d)
-    return d
-
-
-@pytest.mark.parametrize("ext", ["lef", "v", "cdl"])
-def test_committed_ccal_views_equal_regenerated(regenerated, ext):
-    name = f"{CCAL_VIEWS}.{ext}"
-    assert (ROOT / "lib" / name).read_text() == (regenerated / name).read_text(), f"lib/{name} is stale: make views"
-
-
 def test_power_clock_pins_are_met2_tracks_across_the_cell(regenerated, ccal_gds):
     _, geoms = ccal_gds
     t = RowTemplate()

@@ -8,7 +8,7 @@ import pytest
 
 from obpcell.views import abstract as views
 from obpcell.cells.library import CELLS, build_cell, devices
-from obpcell.flows.cell_signoff import write_views
+from obpcell.flows.cell_signoff import CCAL_VIEWS
 from obpcell.rules import RuleTable
 from obpcell.signoff import openroad_lef
 from obpcell.template import RowTemplate
@@ -17,14 +17,7 @@ from obpcell.checks.lefcheck import parse_lef_pins
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    d = tmp_path_factory.mktemp("views")
-    write_views(d)
-    return d
-
-
-@pytest.mark.parametrize("name", ["obpcell.lef", "obpcell.v", "obpcell.cdl"])
+@pytest.mark.parametrize("name", [f"{stem}.{ext}" for stem in ("obpcell", CCAL_VIEWS) for ext in ("lef", "v", "cdl")])
 def test_committed_view_equals_regenerated(regenerated, name):
     assert (ROOT / "lib" / name).read_text() == (regenerated / name).read_text(), \
         f"lib/{name} is stale: run `make views`"
