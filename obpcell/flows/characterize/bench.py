@@ -321,7 +321,7 @@ def deck(cell: CellModel, corner: Corner, fet_lib: Path, procs: list, tail_ns: f
              f".include {cell.netlist}",
              f".param vdd={corner.vdd}",
              f".temp {corner.temp_c}",
-             ".options noacct" + stepping.options()]
+             ".options klu noacct" + stepping.options()]
     for p in procs:
         lines += p.deck(cell, corner)
     lines += [f".tran 2p {_ps(stop_ns(cell, procs) + tail_ns)} 0 {stepping.max_step_ps:g}p", ".end", ""]
@@ -389,15 +389,17 @@ class Session:
 
 
 def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_PF,
-             with_function: bool = True, stepping: Stepping = ADAPTIVE) -> list[Session]:
+             with_function: bool = True, stepping: Stepping = ADAPTIVE,
+             arc_indices: tuple[int, ...] | None = None) -> list[Session]:
     """A cell's work at one corner: a session per timing arc and input slew (one row of the
     tables: the loads' copies), one for leakage, one for the functional check. With steps
     that follow the edges, a deck holding only copies that switch together takes few steps:
     nand2_1's A->Y at tt took 3.4 s of CPU in 7 row sessions, 8.3 s as one 49-copy deck, and
     11 s as 49 one-copy decks. The split depends only on the cell, never on the number of
     workers, so the results are the same whatever the parallelism."""
+    arcs = range(len(cell.arcs)) if arc_indices is None else arc_indices
     out = [Session(cell, corner, f"arc{i}s{j}", (ArcProcedure(slews_ns, loads_pf, i, j),), stepping)
-           for i in range(len(cell.arcs)) for j in range(len(slews_ns))]
+           for i in arcs for j in range(len(slews_ns))]
     out.append(Session(cell, corner, "leakage", (LeakageProcedure(),), stepping))
     if with_function and cell.outputs:
         out.append(Session(cell, corner, "function", (FunctionProcedure(),), stepping))
@@ -412,7 +414,13 @@ def collect(cell: CellModel, corner: Corner, done: list[tuple[Session, dict[str,
         m.update(got)
     procs = {p.name: p for s, _ in done for p in s.procs}
     grid = procs.get("arcs")
-    arcs = ArcProcedure(grid.slews, grid.loads).collect(cell, corner, m) if grid else []
+    ran = {p.arc_index for s, _ in done for p in s.procs if p.name == "arcs"}     # None: every arc
+    if not grid:
+        arcs = []
+    elif None in ran:
+        arcs = ArcProcedure(grid.slews, grid.loads).collect(cell, corner, m)
+    else:       # the arcs the sessions ran (sessions(arc_indices=...)), in the cell's order
+        arcs = [r for i in sorted(ran) for r in ArcProcedure(grid.slews, grid.loads, i).collect(cell, corner, m)]
     leak = procs["leakage"].collect(cell, corner, m) if "leakage" in procs else []
     fn = procs["function"].collect(cell, corner, m) if "function" in procs else []
     return CellResult(cell.name, corner.name, arcs, leak, fn)

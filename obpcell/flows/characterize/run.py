@@ -113,11 +113,12 @@ def footprint(spec: CellSpec) -> str:
 
 
 def simulate_all(models: list[CellModel], corners: list[str], fet_lib: Path, work: Path, jobs: int,
-                 **grid) -> dict[tuple[str, str], CellResult]:
+                 select_arcs=None, **grid) -> dict[tuple[str, str], CellResult]:
     """Stage 2: every session of every (cell, corner) in its own ngspice, in parallel, the
     longest first so that no long session starts last; the per-session wall times go to
     `work/sessions.json`."""
-    plan = {(m.name, c): (m, sessions(m, CORNERS[c], **grid)) for m in models for c in corners}
+    plan = {(m.name, c): (m, sessions(m, CORNERS[c], arc_indices=select_arcs(m) if select_arcs else None, **grid))
+            for m in models for c in corners}
     todo = sorted(((k, i) for k, (_, ss) in plan.items() for i in range(len(ss))),
                   key=lambda ki: (-plan[ki[0]][1][ki[1]].cost(), ki))
     times: dict[str, float] = {}
@@ -254,7 +255,7 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
     rest on the adaptive steps they were simulated with."""
     slew, load = off_grid_point()
     timed = [m for m in models if m.arcs]
-    res = simulate_all(timed, list(lib_paths), fet_lib, work / "resim", jobs,
+    res = simulate_all(timed, list(lib_paths), fet_lib, work / "resim", jobs, select_arcs=first_pin_arcs,
                        slews_ns=(slew,), loads_pf=(load,), with_function=False, stepping=FIXED_2PS)
     out = []
     for (name, c), r in sorted(res.items()):
@@ -265,6 +266,13 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
         interp, ok = resim_compare(lib_paths[c].read_text(), name, a.arc.out, a.arc.pin, slew, load, sim)
         out.append(Resim(name, c, f"{a.arc.pin}->{a.arc.out}", slew, load, sim, interp, ok))
     return out
+
+
+def first_pin_arcs(cell: CellModel) -> tuple[int, ...]:
+    """The arcs the re-simulation compares: those of the first arc's pin and output (a binate
+    pin's table bounds all of them); the others are not simulated."""
+    a = cell.arcs[0]
+    return tuple(i for i, g in enumerate(cell.arcs) if (g.pin, g.out) == (a.pin, a.out))
 
 
 def kit_model(kit_cell: str, work: Path, twin: CellModel | None = None) -> CellModel:
