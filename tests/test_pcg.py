@@ -153,3 +153,22 @@ def test_time_base_driver_energy_from_liberty():
     assert e["leakage_fj"] == pytest.approx(4 * leak_nw * 1e-9 / 50e3 * 1e15)
     assert e["internal_fj"] > 0
     assert e["total_fj"] == pytest.approx(e["gate_qv_fj"] + e["leakage_fj"] + e["internal_fj"])
+
+
+def test_warm_start_from_another_frequency_stops_where_the_full_calibration_does(tmp_path):
+    """The CCAL run calibrates each DUT's generator from scratch at one frequency and starts the
+    others from that inductor carried by Eq. 4: the warm start must end where the full
+    calibration (Eq. 4, free ring, trim) ends, VPC peaking within PHASE_TOL of T/4; a start 3 %
+    off (planted) is trimmed back, not accepted as it is."""
+    ref = pcg.design(125e3, TT, LOAD, workdir=tmp_path / "ref")
+    start = pcg.scaled_l_h(ref, 250e3)
+    assert start == pytest.approx(ref.l_h * (125 / 250) ** 2, rel=1e-12)
+    full, m_full = pcg.design_and_measure(250e3, TT, LOAD, workdir=tmp_path / "full")
+    warm, m_warm = pcg.design_and_measure(250e3, TT, LOAD, l_start_h=start, workdir=tmp_path / "warm")
+    assert warm.l_start_h == start and warm.l_ring_h == 0 and full.l_start_h == 0
+    assert abs(m_warm.peak_phase - 0.25) <= pcg.PHASE_TOL, m_warm.peak_phase
+    assert warm.l_h == pytest.approx(full.l_h, rel=0.005)
+    off, m_off = pcg.design_and_measure(250e3, TT, LOAD, l_start_h=start * 1.03, workdir=tmp_path / "off")
+    assert (tmp_path / "off" / "trim0").is_dir()                     # the driven run was off: trimmed
+    assert abs(m_off.peak_phase - 0.25) <= pcg.PHASE_TOL, m_off.peak_phase
+    assert off.l_h == pytest.approx(full.l_h, rel=0.01)

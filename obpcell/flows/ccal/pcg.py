@@ -98,6 +98,7 @@ class PcgDesign:
     f_nat_hz: float = 0.0
     l_ring_h: float = 0.0
     settle_periods: int = SETTLE_MIN_PERIODS
+    l_start_h: float = 0.0       # a warm start's inductor (`scaled_l_h`), 0 after Eq. 4 and the free ring
 
     @property
     def period_s(self) -> float:
@@ -430,6 +431,24 @@ def phase_trim(d: PcgDesign, fet_lib: Path, workdir: Path, load_lines: tuple[str
     return cur, measure(cur, fet_lib, workdir, "lock", periods, load_lines)
 
 
+def scaled_l_h(d: PcgDesign, f_hz: float) -> float:
+    """Eq. 4 carried to another frequency: the same tank and load resonate at f_hz with L
+    scaled by (f / f_hz)^2 (the node capacitance does not depend on f)."""
+    return d.l_h * (d.f_hz / f_hz) ** 2
+
+
+def warm_trim(d: PcgDesign, fet_lib: Path, workdir: Path, load_lines: tuple[str, ...] = (),
+              periods: int = LOCK_PERIODS) -> tuple[PcgDesign, PcgMeasurement]:
+    """Calibration from a near inductor (`scaled_l_h` of the same load calibrated at another
+    frequency) instead of Eq. 4 and the free ring: the full driven run first; if VPC already
+    peaks within PHASE_TOL of T/4 that run is the design's measurement (the same stop as the
+    trim's), else the trim from there and a new driven run."""
+    m = measure(d, fet_lib, workdir, "warm", periods, load_lines)
+    if math.isfinite(m.peak_phase) and abs(m.peak_phase - 0.25) <= PHASE_TOL:
+        return d, m
+    return phase_trim(d, fet_lib, workdir, load_lines, periods)
+
+
 TRIM_STEPS = 3
 TRIM_PERIODS = 12          # a trim run: VPC's peak over its last 4 periods (settled after <= 7)
 TRIM_FIRST_STEP = 0.01     # the second point of the secant: L 1 % lower
@@ -456,9 +475,10 @@ def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = D
                        wn_um: float = DEFAULT_WN_UM, wp_um: float = DEFAULT_WP_UM, l_um: float = DEFAULT_L_UM,
                        pulse_frac: float = DEFAULT_PULSE_FRAC, workdir: Path | None = None,
                        l_h: float | None = None, load_lines: tuple[str, ...] = (),
-                       periods: int = LOCK_PERIODS) -> tuple[PcgDesign, PcgMeasurement]:
+                       periods: int = LOCK_PERIODS, l_start_h: float | None = None) -> tuple[PcgDesign, PcgMeasurement]:
     """`design` plus the driven run's measurement (`periods` long). `l_h` skips the
-    calibration and uses that inductor as given (to show what a wrong L does)."""
+    calibration and uses that inductor as given (to show what a wrong L does); `l_start_h`
+    replaces Eq. 4 and the free ring by that inductor and calibrates from it (`warm_trim`)."""
     if corner not in CORNERS:
         raise PcgLockError(f"2N2P-PCG: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     if not (f_hz > 0 and c_e_f >= 0 and load_f >= 0 and c_e_f + load_f > 0):
@@ -478,7 +498,10 @@ def design_and_measure(f_hz: float, corner: str, load_f: float, c_e_f: float = D
     try:
         workdir = Path(workdir)
         fet_lib = write_fet_lib(workdir / "models")
-        if l_h is None:
+        if l_h is None and l_start_h:
+            d, m = warm_trim(replace(d, l_h=l_start_h, l_start_h=l_start_h), fet_lib, workdir, tuple(load_lines),
+                             periods)
+        elif l_h is None:
             d = ring_calibrate(d, fet_lib, workdir, tuple(load_lines))
             d, m = phase_trim(d, fet_lib, workdir, tuple(load_lines), periods)
         else:

@@ -23,7 +23,7 @@ import json
 import math
 import os
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -32,7 +32,7 @@ from obpcell.checks.kitxor import kit_paths
 from obpcell.flows.characterize.bench import CORNERS, CellModel
 from obpcell.flows.characterize.dc import subckt_ports
 from obpcell.flows.characterize.models import write_fet_lib
-from obpcell.flows.ccal import bench, energy, published
+from obpcell.flows.ccal import bench, energy, pcg, published
 from obpcell.flows.ccal.bench import Dut, Plan
 
 ROOT = REPO_ROOT
@@ -178,23 +178,68 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
 C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
 
 
-def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path) -> dict:
-    """A generator calibrated with one DUT attached (None: nothing attached), the first C_E of
-    `C_E_LADDER_F` with which it locks: {'design': ...} or {'error': ...} (every C_E tried, and why
-    each did not lock). Calibrated on every run, never cached (a cache keyed by some inputs goes
-    stale when another one, a model or a bench line, changes)."""
+def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path, ref=None) -> dict:
+    """A generator calibrated with one DUT attached (None: nothing attached): {'design': ...} or
+    {'error': ...} (every C_E tried, and why each did not lock). Calibrated on every run, never
+    cached (a cache keyed by some inputs goes stale when another one, a model or a bench line,
+    changes). Without `ref` (the reference point, REF_CORNER and REF_F_HZ): Eq. 4, the free
+    ring and the trim, with the first C_E of `C_E_LADDER_F` that locks. With `ref` (that DUT's
+    reference result): its C_E, and its inductor carried to this frequency by Eq. 4
+    (`pcg.scaled_l_h`) as the start of the trim; the ladder from its start where that does
+    not lock."""
     lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
     tag = dut.tag if dut else bench.NOLOAD
     why = []
-    for i, c_e in enumerate(C_E_LADDER_F):
-        try:   # a larger tank settles more slowly: twice the lock run from the third step on
-            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines,
-                                          periods=pcg.LOCK_PERIODS * (2 if i >= 2 else 1),
+    if ref and "design" in ref:
+        r = ref["design"]
+        try:
+            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, r.c_e_f, load_lines=lines,
+                                          periods=lock_periods(pcg, r.c_e_f), l_start_h=pcg.scaled_l_h(r, f_hz),
+                                          workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{r.c_e_f * 1e15:g}f_warm")
+            return {"design": d}
+        except pcg.PcgLockError as e:
+            why.append(f"from the {REF_F_HZ / 1e3:g} kHz {REF_CORNER} inductor: {e}")
+    for c_e in C_E_LADDER_F:
+        try:
+            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines, periods=lock_periods(pcg, c_e),
                                           workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{c_e * 1e15:g}f")
             return {"design": d}
         except pcg.PcgLockError as e:
             why.append(str(e))
     return {"error": " / ".join(why)}
+
+
+def lock_periods(pcg, c_e_f: float) -> int:
+    """A larger tank settles more slowly: twice the lock run from the ladder's third step on."""
+    return pcg.LOCK_PERIODS * (2 if c_e_f >= C_E_LADDER_F[2] else 1)
+
+
+# Each DUT's generator is calibrated from scratch at one point (its C_E chosen there), and
+# from that inductor, scaled by Eq. 4, at every other corner and frequency: the free ring and
+# most trims are then not needed.
+REF_CORNER = "tt_025C_1v80"
+REF_F_HZ = 50e3            # the step check's frequency: its long sessions start first
+
+
+def then(pool: ThreadPoolExecutor, first: Future, fn, *args) -> Future:
+    """A future of fn(*args, ref=first.result()), submitted to `pool` once `first` is done (no
+    worker waits for it)."""
+    out: Future = Future()
+
+    def relay(g: Future) -> None:
+        if g.exception() is not None:
+            out.set_exception(g.exception())
+        else:
+            out.set_result(g.result())
+
+    def start(f: Future) -> None:
+        try:
+            pool.submit(fn, *args, ref=f.result()).add_done_callback(relay)
+        except BaseException as e:      # the reference failed, or the pool is shutting down
+            out.set_exception(e)
+
+    first.add_done_callback(start)
+    return out
 
 
 # ------------------------------------------------------------------ stage 3: sessions
@@ -260,10 +305,6 @@ def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_N
     statics = static_models(cmos, kit)
     duts = ccal_duts(ccal)
     sdu = [bench.single(f"s{i}", m, False) for i, m in enumerate(statics)]
-    try:
-        from obpcell.flows.ccal import pcg
-    except ImportError:
-        pcg = None
     t1 = time.perf_counter()
 
     # stages 2 and 3 share one pool: a corner and frequency's sessions start as soon as its
@@ -271,14 +312,14 @@ def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_N
     pool = ThreadPoolExecutor(max_workers=jobs)
     groups = [(c, f) for c in corners for f in freqs]
     gfut: dict[tuple[str, float, str], object] = {}
-    if pcg is not None:
-        log(f"stage 2: {len(groups) * (len(duts) + 1)} generators calibrated with their DUT attached "
-            f"({work / 'pcg'})")
+    log(f"stage 2: {len(groups) * (len(duts) + 1)} generators calibrated with their DUT attached ({work / 'pcg'})")
+    ref_group = (REF_CORNER, REF_F_HZ) if (REF_CORNER, REF_F_HZ) in groups else groups[0]
+    for d in [*duts, None]:
+        tag = d.tag if d else bench.NOLOAD
+        ref = gfut[(*ref_group, tag)] = pool.submit(design_generator, pcg, *ref_group, d, work)
         for c, f in groups:
-            for d in [*duts, None]:
-                gfut[(c, f, d.tag if d else bench.NOLOAD)] = pool.submit(design_generator, pcg, c, f, d, work)
-    else:
-        log("stage 2: no generator module (obpcell/flows/ccal/pcg.py): ideal clocks only")
+            if (c, f) != ref_group:
+                gfut[(c, f, tag)] = then(pool, ref, design_generator, pcg, c, f, d, work)
     done: dict[str, tuple[dict, float]] = {}
     errors: dict[str, str] = {}
     sessions: list[Session] = []
@@ -590,10 +631,15 @@ def markdown(res: dict) -> list[str]:
             "- `*_svt`: the inverter and NAND2 with pfet_01v8 (svt) pfets instead of pfet_01v8_hvt", ""]
     gens = res["generators"]
     if gens:
-        out += ["## Generators", "", "| corner/f/DUT | L H | settle periods | note |", "|---|---|---|---|"]
+        out += ["## Generators", "", f"Calibrated from scratch (Eq. 4, free ring, trim; C_E the first of the ladder "
+                f"that locks) at {REF_CORNER} {REF_F_HZ / 1e3:g} kHz; elsewhere from that inductor scaled by Eq. 4 "
+                f"(start), trimmed until VPC peaks within {pcg.PHASE_TOL} T of T/4.", "",
+                "| corner/f/DUT | C_E fF | start L H | L H | settle periods | note |", "|---|---|---|---|---|---|"]
         for k, g in gens.items():
-            out.append(f"| {k} | {fmt(g.get('l_h'), '.5g')} | {g.get('settle_periods', '-')} | "
-                       f"{g.get('error', '')[:120]} |")
+            c_e = g.get("c_e_f")
+            out.append(f"| {k} | {fmt(c_e * 1e15 if c_e else None, '.0f')} | "
+                       f"{fmt(g.get('l_start_h') or None, '.5g')} | {fmt(g.get('l_h'), '.5g')} | "
+                       f"{g.get('settle_periods', '-')} | {g.get('error', '')[:120]} |")
         out.append("")
     out += ["## Sessions", "", f"{len(res['session_wall_s'])} ngspice sessions, {res['jobs']} workers; "
             f"{sum(res['session_wall_s'].values()):.0f} s of session time in all.", "",
