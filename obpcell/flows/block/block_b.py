@@ -15,17 +15,20 @@ inverter) take them then. Every CCAL gate sits on the same VPC/VPCB pair (no pha
 Scan: se=1 shifts the whole chain by one flop per CLK period (L on the rising edge, C on the
 falling edge, so L7 -> C0 crosses half a period); se=0 at a falling edge captures the array.
 
-    python -m obpcell.flows.block.block_b out.v      # writes the Verilog
+    python -m obpcell.flows.block.block_b build [--threads 4]   # scan test, P&R, sign-off, reports
+    python -m obpcell.flows.block.block_b --verilog out.v       # only the Verilog
 """
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
 from obpcell.flows.block.netlist import Instance, Netlist, verilog
 
 TOP = "obpcell_block_b"
+COMMENT = "obpcell block B (issue 11), a written netlist from obpcell/flows/block/block_b.py"
 N_BITS = 8
 FLOP = "obpcell__sdfxtp_1"
 LAUNCH_CLOCK_BUFFER = "obpcell__clkbuf_4"     # CLK -> launch flops (rising edge)
@@ -102,7 +105,7 @@ def build_netlist(top: str = TOP) -> Netlist:
         si = lq[-1] if i == 0 else Q[i - 1]
         insts.append(Instance(capture_name(i), FLOP, (("CLK", ck_c), ("D", y2[i]), ("SE", SE), ("SI", si), ("Q", Q[i]))))
     insts.append(Instance("so_buf", SCAN_OUT_BUFFER, (("A", Q[-1]), ("X", SO))))
-    return Netlist(top, (CLK, SE, SI) + D, Q + (SO,), tuple(insts))
+    return Netlist(top, (CLK, SE, SI) + D, Q + (SO,), tuple(insts), COMMENT)
 
 
 def swap_pins(n: Netlist, a: tuple[str, str], b: tuple[str, str]) -> Netlist:
@@ -116,25 +119,50 @@ def swap_pins(n: Netlist, a: tuple[str, str], b: tuple[str, str]) -> Netlist:
     if missing:
         raise ValueError(f"block B: no instance pin {missing} in {n.top}")
     swap = {a: nets[b], b: nets[a]}
-    return Netlist(n.top, n.inputs, n.outputs, tuple(
-        Instance(i.name, i.master, tuple((p, swap.get((i.name, p), net)) for p, net in i.pins)) for i in n.instances))
+    return dataclasses.replace(n, instances=tuple(
+        Instance(i.name, i.master, tuple((p, swap.get((i.name, p), net)) for p, net in i.pins)) for i in n.instances),
+        comment=f"{n.comment}; planted fault: {a} and {b} swapped")
 
 
-def block_b_verilog(n: Netlist) -> str:
-    return verilog(n, "obpcell block B (issue 11), a written netlist from obpcell/flows/block/block_b.py")
+UTIL_PCT = 50   # floorplan utilisation target: 16 flops and the CCAL rows in a core of ~13 rows
+
+
+def run(build: Path, threads: int = 4, name: str = "block_b") -> tuple:
+    """Scan test (seconds) then place, route and sign off (run_block); reports
+    build/reports/<name>.{md,json,png} and <name>_scan.json. Returns (scan result, block result)."""
+    from obpcell.flows.block import scan_test
+    from obpcell.flows.block.run import log, run_block
+    build = Path(build).resolve()
+    n = build_netlist()
+    log(f"block B: gate-level scan test ({len(scan_test.scan_patterns())} scan + "
+        f"{len(scan_test.functional_patterns())} functional patterns)")
+    s = scan_test.run(n, build / "block" / name / "scan")
+    scan_test.write_report(s, build / "reports" / f"{name}_scan.json")
+    log(f"scan test: {'PASS' if s.ok else 'FAIL'} in {s.run_s} s, {len(s.mismatches)} mismatches {s.mismatches[:3]}")
+    r = run_block(build, size="block_b", name=name, threads=threads, netlist=n, util_pct=UTIL_PCT,
+                  refuse_pc_problems=True)
+    return s, r
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description="write block B's gate-level Verilog")
-    ap.add_argument("out", type=Path)
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("build", type=Path, nargs="?", help="build folder: scan test, place and route, sign-off")
+    ap.add_argument("--verilog", type=Path, help="only write the gate-level Verilog here")
+    ap.add_argument("--threads", type=int, default=4)
     a = ap.parse_args(argv)
-    n = build_netlist()
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_name(f".{a.out.name}.tmp")
-    tmp.write_text(block_b_verilog(n))
-    tmp.replace(a.out)
-    print(f"{a.out}: {len(n.instances)} instances {n.count_by_master()}")
-    return 0
+    if a.verilog:
+        n = build_netlist()
+        a.verilog.parent.mkdir(parents=True, exist_ok=True)
+        tmp = a.verilog.with_name(f".{a.verilog.name}.tmp")
+        tmp.write_text(verilog(n))
+        tmp.replace(a.verilog)
+        print(f"{a.verilog}: {len(n.instances)} instances {n.count_by_master()}")
+        return 0
+    if a.build is None:
+        ap.error("give a build folder or --verilog")
+    s, r = run(a.build, a.threads)
+    print((a.build / "reports" / "block_b.md").read_text())
+    return 0 if s.ok and r.ok else 1
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ from pathlib import Path
 import klayout.db as db
 
 from obpcell.checks import lefcheck, power_clocks
+from obpcell.cells.library import signoff_cells
 from obpcell.flows.block import netlist as blocknet
 from obpcell.flows.block.flow import PC_LEF_VAR, PLATFORM_DIR, FlowResult, platform_config, run_flow
 from obpcell.flows.block.lvs_netlist import parse_verilog, spice_netlist
@@ -144,27 +145,37 @@ def where(errors, gds: Path, top: str, limit: int = 20) -> list[str]:
 
 
 def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path | None = None,
-              threads: int = 8) -> BlockResult:
-    """The whole block flow into build/block/<name>/; the report into build/reports/<name>.*"""
+              threads: int = 8, netlist: blocknet.Netlist | None = None, util_pct: float | None = None,
+              refuse_pc_problems: bool = False) -> BlockResult:
+    """The whole block flow into build/block/<name>/; the report into build/reports/<name>.*
+
+    `netlist` (with `util_pct`): route that design instead of the generated test block of `size`
+    (`size` is then only a label); its masters are checked against the library before anything
+    is written (`NetlistError` names an unknown cell). `refuse_pc_problems`: stop after routing,
+    naming the instances, when a power-clocked cell is off its VPC/VPCB rails (otherwise the
+    problems only fail the verdict)."""
     t0 = time.perf_counter()
     build = Path(build).resolve()
+    n = netlist if netlist is not None else blocknet.build_netlist(**SIZES[size])
+    blocknet.check_masters(n, signoff_cells())
     work = build / "block" / name
     work.mkdir(parents=True, exist_ok=True)
     cfg = platform_config()
     cells_gds = Path(cfg["GDS_FILES"].split()[0])
     lef = Path(sc_lef).resolve() if sc_lef else Path(cfg["SC_LEF"])
-    res = BlockResult(name, size, str(lef), UTIL_PCT[size])
+    util = util_pct if util_pct is not None else UTIL_PCT[size]
+    res = BlockResult(name, size, str(lef), util)
     if not cells_gds.is_file():
         raise SystemExit(f"block: no cell GDS at {cells_gds}: run `make cells` first")
-    top = blocknet.TOP
+    top = n.top
 
-    log(f"stage 1: netlist ({size})")
-    n = blocknet.build_netlist(**SIZES[size])
+    log(f"stage 1: netlist ({size}, {len(n.instances)} instances)")
     v = work / f"{top}.v"
     v.write_text(blocknet.verilog(n))
-    # the same block without the power-clocked cells, for `make block-orfs` (ORFS has no
-    # power-clock step: it would place CCAL gates in any row, with no rails under their pins)
-    (work / f"{top}.cmos.v").write_text(blocknet.verilog(blocknet.build_netlist(**{**SIZES[size], "ccal_copies": 0})))
+    if netlist is None:
+        # the same block without the power-clocked cells, for `make block-orfs` (ORFS has no
+        # power-clock step: it would place CCAL gates in any row, with no rails under their pins)
+        (work / f"{top}.cmos.v").write_text(blocknet.verilog(blocknet.build_netlist(**{**SIZES[size], "ccal_copies": 0})))
     res.netlist_cells = n.count_by_master()
 
     log("stage 2: LEF against the cell GDS")
@@ -175,7 +186,7 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
 
     log(f"stage 3: OpenROAD ({len(n.instances)} cells)")
     fr: FlowResult = _timed(res, "openroad", run_flow, v, top, work / "openroad", sc_lef=lef,
-                              util_pct=UTIL_PCT[size], threads=threads)
+                              util_pct=util, threads=threads)
     res.flow_ok, res.flow_error = fr.ok, fr.error
     res.cells, res.rows, res.core_um, res.die_um = fr.cells, fr.rows, list(fr.core_um), list(fr.die_um)
     res.core_area_um2 = fr.core_area_um2 if fr.core_um else None
@@ -190,6 +201,11 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
     pc = res.power_clocks
     log(f"power clocks: {pc['cells']} power-clocked cells, {pc['rails_met2']} met2 rails, {pc['straps_met3']} met3 "
         f"straps, {pc['via2']} via2, {len(pc['problems'])} problems")
+    if refuse_pc_problems and pc["problems"]:
+        res.flow_ok = False
+        res.flow_error = refusal(pc["problems"])
+        log(res.flow_error)
+        return _finish(build, res, t0)
 
     log("stage 4: merge DEF and cell GDS")
     gds = work / f"{top}.gds"
@@ -223,6 +239,11 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
         _timed(res, "png_pclock", render_png, gds, top, png_pc, 1400, 700, hide=((235, 4), (81, 4)), box_um=box)
         res.png_pclock = str(png_pc)
     return _finish(build, res, t0)
+
+
+def refusal(problems: list[str]) -> str:
+    """The error that stops a flow whose power-clocked cells are not all on their rails."""
+    return f"refused: {len(problems)} power-clock problems (each names the instance): " + "; ".join(problems)
 
 
 def _finish(build: Path, res: BlockResult, t0: float) -> BlockResult:
