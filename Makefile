@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block block-orfs gcd synth pcg ccal test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb block-orfs gcd synth pcg ccal test clean
 
-all: signoff cells char pictures block synth gcd pcg ccal
+all: signoff cells char pictures block blockb synth gcd pcg ccal
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -59,6 +59,12 @@ liberty: char
 block: cells
 	$(PY) -m obpcell.flows.block $(BUILD) --threads $(JOBS)
 
+# block B (issue 11): 16 scan flops around a two-level CCAL XOR2/NAND2 array, a written netlist
+# (obpcell/flows/block/block_b.py); gate-level scan test (iverilog), then the block flow above;
+# reports build/reports/block_b.{md,json,png} and block_b_scan.json
+blockb: cells
+	$(PY) -m obpcell.flows.block.block_b $(BUILD) --threads $(JOBS)
+
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
 	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
@@ -91,7 +97,7 @@ synth: $(STAMP)
 # the build stages side by side once the cells are signed off (char keeps every core busy for most
 # of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest
 test:
-	$(MAKE) -j4 signoff cells char pictures block synth gcd pcg ccal
+	$(MAKE) -j4 signoff cells char pictures block blockb synth gcd pcg ccal
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

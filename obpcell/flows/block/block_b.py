@@ -25,7 +25,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from obpcell.flows.block.netlist import Instance, Netlist, verilog
+from obpcell.flows.block.netlist import Instance, Netlist, NetlistError, verilog
 
 TOP = "obpcell_block_b"
 COMMENT = "obpcell block B (issue 11), a written netlist from obpcell/flows/block/block_b.py"
@@ -127,13 +127,17 @@ def swap_pins(n: Netlist, a: tuple[str, str], b: tuple[str, str]) -> Netlist:
 UTIL_PCT = 50   # floorplan utilisation target: 16 flops and the CCAL rows in a core of ~13 rows
 
 
-def run(build: Path, threads: int = 4, name: str = "block_b") -> tuple:
+def run(build: Path, threads: int = 4, name: str = "block_b", netlist: Netlist | None = None) -> tuple:
     """Scan test (seconds) then place, route and sign off (run_block); reports
-    build/reports/<name>.{md,json,png} and <name>_scan.json. Returns (scan result, block result)."""
+    build/reports/<name>.{md,json,png} and <name>_scan.json. Returns (scan result, block result).
+    `netlist` replaces block B (tests: planted faults); its masters are checked first."""
+    from obpcell.cells.library import signoff_cells
     from obpcell.flows.block import scan_test
+    from obpcell.flows.block.netlist import check_masters
     from obpcell.flows.block.run import log, run_block
     build = Path(build).resolve()
-    n = build_netlist()
+    n = build_netlist() if netlist is None else netlist
+    check_masters(n, signoff_cells())
     log(f"block B: gate-level scan test ({len(scan_test.scan_patterns())} scan + "
         f"{len(scan_test.functional_patterns())} functional patterns)")
     s = scan_test.run(n, build / "block" / name / "scan")
@@ -160,7 +164,11 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if a.build is None:
         ap.error("give a build folder or --verilog")
-    s, r = run(a.build, a.threads)
+    try:
+        s, r = run(a.build, a.threads)
+    except NetlistError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     print((a.build / "reports" / "block_b.md").read_text())
     return 0 if s.ok and r.ok else 1
 
