@@ -221,3 +221,20 @@ def test_block_b_report_has_figures_picture_and_scan_verdict(block_b_report):
     assert (BUILD / "reports" / "block_b.png").read_bytes()[:4] == b"\x89PNG"
     scan = json.loads((BUILD / "reports" / "block_b_scan.json").read_text())
     assert scan["ok"] and scan["scan_captures_checked"] == 256 and scan["mismatches"] == []
+
+
+def test_block_b_with_power_clocks_swapped_at_one_row_feed_fails_lvs(block_b_report, tmp_path):
+    """Planted in a copy of block B's merged GDS: VPC and VPCB swapped at the feed of the top
+    power-clock row (faults.swap_pc_feed: each strap's via2 moved onto the other net's rail of that
+    row; nothing shorted, no rule broken). The report's own LVS of the true GDS (match) is the control."""
+    from obpcell.flows.block import faults
+    from obpcell.signoff.magic_ext import extract
+    from obpcell.signoff.netgen_lvs import run_lvs
+    assert block_b_report["lvs"] == "match"
+    dump = power_clocks.read_dump((WORK / "openroad" / "special_shapes.txt").read_text())
+    gds = tmp_path / "swap.gds"
+    faults.swap_pc_feed(Path(block_b_report["gds"]), block_b.TOP, gds, dump)
+    ref = WORK / f"{block_b.TOP}.lvs_ref.spice"
+    spice = extract(gds, [block_b.TOP], tmp_path / "ext", "lvs", {block_b.TOP: ref})[block_b.TOP]
+    lvs = run_lvs(spice, block_b.TOP, ref, block_b.TOP, tmp_path / "lvs")
+    assert lvs.verdict not in ("match", "not run"), lvs.verdict
