@@ -243,7 +243,7 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
 
 def refusal(problems: list[str]) -> str:
     """The error that stops a flow whose power-clocked cells are not all on their rails."""
-    return f"refused: {len(problems)} power-clock problems (each names the instance): " + "; ".join(problems)
+    return f"refused: {len(problems)} power-clock problems: " + "; ".join(problems)
 
 
 def _finish(build: Path, res: BlockResult, t0: float) -> BlockResult:

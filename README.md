@@ -989,8 +989,9 @@ tool run: `run_block` (and `block_b.run`, before the scan test) calls `netlist.c
 command line prints it and exits 2. A CCAL gate in a row without power-clock tracks: `obp_pc_check` in
 OpenROAD already stops the flow naming it (big-block test); block B's flow also turns any problem of
 `power_clocks.check` after routing into a refusal (`refuse_pc_problems=True`): it stops before the merge with
-`refused: 2 power-clock problems (each names the instance): instance ccal2_5 (obpcell__ccal_xor2_1) pin VPC
-at (...) is on no VPC met2 rail (a row without power-clock tracks); ...`.
+`refused: 2 power-clock problems: instance ccal2_5 (obpcell__ccal_xor2_1) pin VPC at (19.320, 38.010,
+28.980, 38.490) is on no VPC met2 rail (a row without power-clock tracks); instance ccal2_5 ... pin VPCB ...`
+(the planted case of the tests).
 
 Tests (`tests/test_block_b.py`, 16 tests, 15 s of pytest with the report present, most of it one extraction):
 the scan chain walked from si to so through all 16 flops in order; launch flops on the clock buffer from
