@@ -25,7 +25,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from obpcell.flows.block.netlist import Instance, Netlist, NetlistError, verilog
+from obpcell.cells.library import signoff_cells
+from obpcell.flows.block.netlist import Instance, Netlist, NetlistError, check_masters, verilog
 
 TOP = "obpcell_block_b"
 COMMENT = "obpcell block B (issue 11), a written netlist from obpcell/flows/block/block_b.py"
@@ -131,9 +132,7 @@ def run(build: Path, threads: int = 4, name: str = "block_b", netlist: Netlist |
     """Scan test (seconds) then place, route and sign off (run_block); reports
     build/reports/<name>.{md,json,png} and <name>_scan.json. Returns (scan result, block result).
     `netlist` replaces block B (tests: planted faults); its masters are checked first."""
-    from obpcell.cells.library import signoff_cells
-    from obpcell.flows.block import scan_test
-    from obpcell.flows.block.netlist import check_masters
+    from obpcell.flows.block import scan_test          # imports this module
     from obpcell.flows.block.run import log, run_block
     build = Path(build).resolve()
     n = build_netlist() if netlist is None else netlist
