@@ -106,6 +106,8 @@ def test_scan_test_fails_with_two_array_inputs_swapped(tmp_path):
     r = scan_test.run(bad, tmp_path)
     assert not r.ok and any(m.startswith("CAP") for m in r.mismatches) and \
         any(m.startswith("shift-out") for m in r.mismatches), r.mismatches[:3]
+    scan_test.write_report(r, tmp_path / "scan.json")
+    assert "Verdict: **FAIL**" in (tmp_path / "scan.md").read_text()
 
 
 def test_scan_test_fails_with_a_broken_scan_link(tmp_path):
@@ -221,6 +223,7 @@ def test_block_b_report_has_figures_picture_and_scan_verdict(block_b_report):
     assert (BUILD / "reports" / "block_b.png").read_bytes()[:4] == b"\x89PNG"
     scan = json.loads((BUILD / "reports" / "block_b_scan.json").read_text())
     assert scan["ok"] and scan["scan_captures_checked"] == 256 and scan["mismatches"] == []
+    assert "Verdict: **PASS**" in (BUILD / "reports" / "block_b_scan.md").read_text()
 
 
 def test_block_b_with_power_clocks_swapped_at_one_row_feed_fails_lvs(block_b_report, tmp_path):

@@ -12,6 +12,8 @@ Writes build/reports/block.{md,json} (or <name>.{md,json}); exit 1 unless the ro
 ended at 0 violations, every DRC engine at 0 and LVS matched.
 
     python -m obpcell.flows.block build [--small] [--lef L] [--name N]
+
+`run_block(..., netlist=...)` routes a design written elsewhere (block B: obpcell/flows/block/block_b.py).
 """
 from __future__ import annotations
 

@@ -172,8 +172,21 @@ def run(n: Netlist, work: Path, scan: list[int] | None = None, functional: list[
     return r
 
 
+def report_md(r: ScanResult) -> str:
+    lines = [f"# Gate-level scan test of `{r.top}`", "", f"Verdict: **{'PASS' if r.ok else 'FAIL'}**", "",
+             "| item | value |", "|---|---|",
+             f"| scan patterns (launch words shifted in, captured, read at q0..q7) | {r.scan_captures_checked} of {r.scan_patterns} |",
+             f"| captures read again through the chain at so | {r.shift_outs_checked} |",
+             f"| functional-mode patterns (d -> launch, capture, q) | {r.functional_checked} of {r.functional_patterns} |",
+             f"| mismatches | {len(r.mismatches)} |", f"| run time | {r.run_s} s |"]
+    lines += [""] + [f"- {m}" for m in r.mismatches[:20]] if r.mismatches else []
+    return "\n".join(lines) + "\n"
+
+
 def write_report(r: ScanResult, path: Path) -> None:
+    """`path` (JSON) and the same name with .md."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp")
-    tmp.write_text(json.dumps(dict(asdict(r), ok=r.ok), indent=1))
-    tmp.replace(path)
+    for p, text in ((path, json.dumps(dict(asdict(r), ok=r.ok), indent=1)), (path.with_suffix(".md"), report_md(r))):
+        tmp = p.with_name(f".{p.name}.tmp")
+        tmp.write_text(text)
+        tmp.replace(p)

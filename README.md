@@ -906,7 +906,7 @@ sweep): both route with 0 violations and pass the Icarus bench (24 operand pairs
 `make blockb` (after `make cells`; in `make all` and in `make test`'s build line) builds block B: a scan
 chain of our flops around a two-level array of CCAL gates, placed, routed and signed off with the routed-block
 flow above. Reports: `build/reports/block_b.{md,json}`, `block_b.png`, `block_b_pclock.png` (the power-clock
-rows) and `block_b_scan.json` (the gate-level scan test). Direct call:
+rows) and `block_b_scan.{md,json}` (the gate-level scan test). Direct call:
 `.venv/bin/python -m obpcell.flows.block.block_b build --threads 4`; only the Verilog:
 `.venv/bin/python -m obpcell.flows.block.block_b --verilog out.v`.
 
@@ -958,7 +958,8 @@ VPWR, VGND or each other, every CCAL pin on a rail of its own net) and `check_po
 nets connected.
 
 Measured (`make blockb JOBS=4`, 8 cores shared with another helper's runs; 3 min 17.5 s wall, of which the
-`cells` prerequisite 175.6 s and block B itself **21.1 s**; `build/reports/block_b.md`): **PASS**.
+`cells` prerequisite 175.6 s and block B itself **21.1 s**; a second run 3 min 43.6 s, cells 201.5 s, block B
+21.1 s, the same figures; `build/reports/block_b.md`): **PASS**.
 
 | item | value |
 |---|---|
@@ -973,7 +974,7 @@ Measured (`make blockb JOBS=4`, 8 cores shared with another helper's runs; 3 min
 | stages | scan test 0.09 s; lefcheck 0.17 s; OpenROAD 6.0 s; merge 0.03 s; DRC x3 14.4 s beside extraction 14.3 s; LVS 0.07 s; pictures 0.4 s |
 
 **Gate-level scan test** (`obpcell/flows/block/scan_test.py`, Icarus Verilog with `lib/obpcell.v` and
-`lib/obpcell_ccal.v`, run first by `make blockb`; 0.09 s). The bench only drives and prints; Python compares
+`lib/obpcell_ccal.v`, run first by `make blockb`; 0.09-0.11 s; report `build/reports/block_b_scan.{md,json}`). The bench only drives and prints; Python compares
 with `block_b.expected`. Per pattern (8 CLK periods of 8 us): se=1 and si = P[7] .. P[0] before the 8 rising
 edges, so the launch flops end holding P; so (= capture7) is sampled before each falling edge, bit 7 first,
 which reads out the previous capture while the next pattern goes in; **se goes low only around the 8th falling
@@ -993,7 +994,7 @@ OpenROAD already stops the flow naming it (big-block test); block B's flow also 
 28.980, 38.490) is on no VPC met2 rail (a row without power-clock tracks); instance ccal2_5 ... pin VPCB ...`
 (the planted case of the tests).
 
-Tests (`tests/test_block_b.py`, 16 tests, 15 s of pytest with the report present, most of it one extraction):
+Tests (`tests/test_block_b.py`, 16 tests, 11-15 s of pytest with the report present, most of it one extraction):
 the scan chain walked from si to so through all 16 flops in order; launch flops on the clock buffer from
 `clk`, capture flops on an inverter of `clk`; the array's two levels, every launch Q and level-1 output used,
 every level-2 output a capture D; the expected function against a hand-worked word; the scan test passes;
