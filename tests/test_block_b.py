@@ -241,3 +241,19 @@ def test_block_b_with_power_clocks_swapped_at_one_row_feed_fails_lvs(block_b_rep
     spice = extract(gds, [block_b.TOP], tmp_path / "ext", "lvs", {block_b.TOP: ref})[block_b.TOP]
     lvs = run_lvs(spice, block_b.TOP, ref, block_b.TOP, tmp_path / "lvs")
     assert lvs.verdict not in ("match", "not run"), lvs.verdict
+
+
+def test_routed_netlist_is_the_simulated_netlist(block_b_report):
+    """The routed Verilog (LVS reference's source) has every instance of the scan test's netlist with
+    the same master and the same nets on its signal pins, and no other logic: what LVS matched to the
+    layout is what the scan test simulated."""
+    routed = parse_verilog((WORK / "openroad" / f"{block_b.TOP}.routed.v").read_text(), block_b.TOP)
+    power = {"VPWR", "VGND", "VPB", "VNB", "VPC", "VPCB"}
+    got = {i.name: (i.master, {p: n for p, n in i.conns.items() if p not in power}) for i in routed.instances
+           if i.master in CCAL_CELLS or CELLS.get(i.master) is not None and CELLS[i.master].kind not in
+           ("tap", "fill", "decap")}
+    want = {i.name: (i.master, dict(i.pins)) for i in block_b.build_netlist().instances}
+    assert got == want
+    # planted: the netlist with two array inputs swapped is not what was routed
+    swapped = block_b.swap_pins(block_b.build_netlist(), ("ccal1_0", "A"), ("ccal1_2", "B"))
+    assert got != {i.name: (i.master, dict(i.pins)) for i in swapped.instances}

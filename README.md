@@ -994,12 +994,14 @@ OpenROAD already stops the flow naming it (big-block test); block B's flow also 
 28.980, 38.490) is on no VPC met2 rail (a row without power-clock tracks); instance ccal2_5 ... pin VPCB ...`
 (the planted case of the tests).
 
-Tests (`tests/test_block_b.py`, 16 tests, 11-15 s of pytest with the report present, most of it one extraction):
+Tests (`tests/test_block_b.py`, 17 tests, 11-15 s of pytest with the report present, most of it one extraction):
 the scan chain walked from si to so through all 16 flops in order; launch flops on the clock buffer from
 `clk`, capture flops on an inverter of `clk`; the array's two levels, every launch Q and level-1 output used,
 every level-2 output a capture D; the expected function against a hand-worked word; the scan test passes;
 from the report: 0 router violations, DRC 0 in all three engines, LVS match, every netlist cell placed, 16 CCAL
-gates on rails with no problem and VPC/VPCB only on CCAL gates in the routed Verilog, figures and PNG.
+gates on rails with no problem and VPC/VPCB only on CCAL gates in the routed Verilog, figures and PNG; the
+routed Verilog (LVS's reference) holds exactly the simulated netlist's logic instances, masters and signal nets
+(and not the swapped copy's), so what LVS matched to the layout is what the scan test simulated.
 Planted faults: two array inputs swapped (`swap_pins`: ccal1_0.A and ccal1_2.B) makes the scan test report
 mismatches at q and at so; a broken scan link (capture3.SI from capture1) passes at q but fails at so; an
 expected function with one bit flipped for one pattern gives exactly that pattern's two mismatches; a log
