@@ -935,8 +935,8 @@ scan test's patterns all come from it. 35 instances:
 **Timing recipe** (from `../shared/notes/ccal-study.md` sec. 1, 6, 9, 10; the margins and energies measured on
 the extracted block are part B's, the extracted simulation): CLK has the power clock's period, rises at
 the VPC minimum (t mod T = 3T/4) and falls at the VPC peak (T/4). The rising edge launches: the launch flops
-change the CCAL inputs in the hold half, where the study found launching cheapest (1.2-1.4 fJ per gate
-against 7-9 fJ at the peak). The falling edge captures: the capture flops, clocked through the inverter,
+change the CCAL inputs in the hold half, where the study found launching cheapest (1.21-1.41 fJ per gate
+per cycle at 125 kHz tt, against 7.42-9.19 fJ for inputs changing at the VPC peak; its section 6). The falling edge captures: the capture flops, clocked through the inverter,
 take the level-2 outputs at the VPC peak, where they are full rail. All 16 gates sit on the same VPC/VPCB
 pair (no phase alternation, which the study measured at ~2 pJ per stage). In scan mode (se=1) the chain
 moves one flop per CLK period: launch flops on the rising edge, capture flops on the falling one, so the
@@ -948,7 +948,7 @@ util_pct=, refuse_pc_problems=)` routes a handed-in netlist; the big block's cal
 rows (R0, FS, R0) with 7 fill cells in the gaps, draws one met2 rail per net per row (6 rails), a met3 strap
 per net (VPC at x = 7.53 um, VPCB at x = 10.83 um) with 12 via2 and a block pin each on the bottom edge. The
 CMOS cells (flops, clock buffer and inverter, scan-out buffer) are placed around them in the other rows and
-in those rows beyond the region, with their met1 rails only.
+in those rows beyond the region (`ck_launch` and `so_buf` in the third), with their met1 rails only.
 **How the PDN and the router leave the VPC/VPCB tracks alone:** the existing mechanism (section "CCAL gates
 in the block"): VPC and VPCB are special POWER nets (`add_global_connection ... -power`), in no voltage
 domain, so `pdngen` neither draws nor removes their wires; `obp_pc_feed` draws the rails and straps after
