@@ -1292,8 +1292,14 @@ reference point only; nothing of theirs is written anywhere else), and our `obpc
 `build/ccal/cmos/` the same way). Corners tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 (models, temperature
 and supply: the clocks swing 0..V, VPB = VPWR = V), 50, 125 and 250 kHz, 10 fF loads. Each CCAL DUT has its
 own 2N2P generator (`pcg.py`, section above) calibrated with that DUT attached, anew on every run (nothing
-is cached), and one generator runs with nothing on it. The tank starts at the reference's 200 fF and
-climbs a ladder (200, 400, 800, 1600 fF) until the generator locks with its DUT: the two-level XNOR2 bent
+is cached), and one generator runs with nothing on it. Each DUT's generator is calibrated from scratch
+(Eq. 4, free ring, trim) at one point, tt 50 kHz; at the other eight corner and frequency points it keeps
+that C_E and starts from that inductor carried by Eq. 4 (L x (50 kHz / f)^2, `pcg.scaled_l_h`): the full
+driven run first, which is the design's measurement if VPC already peaks within `pcg.PHASE_TOL` (0.002 T)
+of T/4, the same stop as the trim's; otherwise the trim from there and a new driven run; the ladder from
+scratch if that does not lock (`tests/test_pcg.py` checks that the warm start at 250 kHz ends within
+0.5 % of the full calibration's L and trims a planted 3 % error back). At the reference point the tank
+starts at the reference's 200 fF and climbs a ladder (200, 400, 800, 1600 fF) until the generator locks with its DUT: the two-level XNOR2 bent
 the 200 fF sine to a THD of 3.1 % (limit 3 %) and the 4-stage chain to 7-8 % with an overshoot; C_E is a
 design parameter of the generator, sized for its load as L is; from 800 fF on, the lock run is twice as
 long (a larger tank settles more slowly). Each generator's C_E is in the report; a generator that does not lock (`PcgLockError`) is listed in the report, no generator energy is written
