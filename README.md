@@ -22,13 +22,21 @@ obpcell, prove and simulate them, time them), `make block` (the routed test bloc
 `JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
-**Run time of `make test`** (8 cores): the fresh-clone run of the session that added the scan-enable
-flops and the CCAL family spent 101 min in its build stages (19:13-20:54 UTC: cell sign-off 4.5 min, then
-side by side `make char` 96 min, the CCAL simulations 33 min, the routed block 36.5 min, gcd 19 min; other
-runs of the same session added load), then pytest. That is far over the project's 60-minute goal (issue
-8's target was 25 min). The long poles are the characterisation (92 cells x 3 corners; the flops' constraint,
-pulse-width and pin-power searches run in four dependent rounds) and the CCAL runs' 72 generator
-calibrations.
+**Run time of `make test`** (8 cores, a KVM guest whose host took 10-20 % of the CPU as steal time):
+a fresh clone of `6b6839c`'s successor (KLU in the characterisation decks, the CCAL generators' warm
+start; before block B's simulation was added) ran `CI=true bash .ci/run` in **40 min 24 s** wall
+(`/usr/bin/time -v`: 12824 s user + 411 s system, so about 5.5 cores busy on average), exit 0:
+set-up and sign-off 3.6 min (cell sign-off 205 s; beside it `make pcg` 105 s, `make synth` 10 s), then
+side by side `make char` 1943 s (the long pole: 92 cells x 3 corners, 99 CPU-minutes when alone),
+the routed block 1213 s, gcd 751 s, the CCAL set 867 s, block B 71 s; then pytest 267 s (764 passed).
+The project's goal of 60 minutes holds; issue 8's target of 25 minutes does not: the run needs about
+220 CPU-minutes, more than 25 minutes of all eight cores. The session before this one measured 101
+minutes for the build stages alone; what brought it down: ngspice's KLU solver in every characterisation
+deck (`.options klu`: fa_1's arc session 6.2 -> 3.2 s of CPU, every measurement within 0.03 %; `make char`
+alone 177 -> 99 CPU-minutes with the next change), the re-simulation simulating only the arcs it compares,
+and the CCAL generators calibrated from scratch once per DUT and carried to the other corners and
+frequencies by Eq. 4 (below; the CCAL set alone 31 min at 4 workers -> 6 min 3 s at 8 workers, 41 -> 28
+CPU-minutes).
 
 One PCell instance from the command line (a bad parameter stops with the PCell, the
 parameter, the rule ID and the legal range, and writes nothing):
