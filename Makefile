@@ -9,6 +9,10 @@ PY     := $(VENV)/bin/python
 BUILD  := build
 JOBS   ?= $(shell nproc)
 STAMP  := $(VENV)/.installed
+# the long throughput stages (characterisation, gcd) run at a lower CPU priority, so that beside
+# them the stages with a wall-clock limit of their own (the CCAL set: 10 minutes) and the
+# routed blocks' single-threaded DRC decks get the cores first; on an idle machine it changes nothing
+BULK   := nice -n 10
 
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
@@ -43,7 +47,7 @@ views: $(STAMP)
 
 # characterisation at tt and ss: Liberty, OpenSTA check, re-simulation, comparison with the kit
 char: cells
-	$(PY) -m obpcell.flows.characterize $(BUILD) --jobs $(JOBS)
+	$(BULK) $(PY) -m obpcell.flows.characterize $(BUILD) --jobs $(JOBS)
 
 # characterise only some cells (CELL="obpcell__a obpcell__b"): build/char/partial/, never lib/
 char-cell: cells
@@ -73,7 +77,7 @@ block-orfs: block
 # sky130hd at one clock: DRC x3 of the obpcell GDS, both routed netlists simulated against the RTL;
 # report build/reports/gcd.{md,json} (cell and core area, slack, power, run time, ratios)
 gcd: cells
-	$(PY) -m obpcell.flows.gcd $(BUILD) --jobs $(JOBS)
+	$(BULK) $(PY) -m obpcell.flows.gcd $(BUILD) --jobs $(JOBS)
 
 # the 2N2P power-clock generator alone: lock at 50/125/250 kHz x tt/ss/ff, energy, sizing sweep,
 # time-base estimate, planted bad inductors; report build/reports/pcg.{md,json}

@@ -23,7 +23,7 @@ obpcell, prove and simulate them, time them), `make block` (the routed test bloc
 Everything under `build/` is rebuilt from source on every run and never committed.
 
 **Run time of `make test`** (8 cores, a KVM guest whose host took 10-20 % of the CPU as steal time):
-a fresh clone of `6b6839c`'s successor (KLU in the characterisation decks, the CCAL generators' warm
+a fresh clone of `d0f2ddb` (KLU in the characterisation decks, the CCAL generators' warm
 start; before block B's simulation was added) ran `CI=true bash .ci/run` in **40 min 24 s** wall
 (`/usr/bin/time -v`: 12824 s user + 411 s system, so about 5.5 cores busy on average), exit 0:
 set-up and sign-off 3.6 min (cell sign-off 205 s; beside it `make pcg` 105 s, `make synth` 10 s), then
