@@ -1495,15 +1495,15 @@ every per-period energy, pins and generator (DC + time base), to move by less th
 per-period DC and time-base energies moved by up to 1.5 fJ when the step was halved, and the ideal-clock
 XNOR2 by 0.24 fJ at reltol 1e-4.
 
-**Run time.** In the fresh-clone CI run above: 1984 s wall (8 workers; 72 generator calibrations, 1659 s
-until the last, then 319 s of sessions, the longest the T/4000 step check of the chain, 546 s), the machine
-loaded to 20-24 by the characterisation and the block beside it. With the machine nearly to itself:
-682 s (8 workers, `python -m obpcell.flows.ccal build build --jobs 8`, before the step was doubled; the
-calibrations 629 s of it) and 784 s (6 workers, beside a gcd run for its first 5 minutes; calibrations
-598 s; PASS, and `tests/test_ccal_sim.py` 23 passed on it). **The issue's limit, 10 minutes on 8 cores, is not met**: the calibrations
-(each generator found with its DUT attached: two free-ring runs, up to four 12-period trims and a 20- or
-40-period lock run) are most of it; calibrating once per DUT and corner and scaling L with 1/f^2 for the
-other frequencies, or checking lock on the session's own run, would cut it.
+**Run time.** Alone on the machine (`python -m obpcell.flows.ccal build build --jobs 8`, 23:51 UTC
+2026-12-16, load 5-10 from a helper's runs): **363 s wall** (6 min 3 s; 28 min 15 s of CPU), PASS:
+the 72 generators in 208 s (8 calibrated from scratch at tt 50 kHz, then 64 warm starts: 39 locked in
+their first driven run, 25 needed the trim), then 155 s of sessions (90 sessions). The same run before
+the warm start took 31 min wall at 4 workers under a load of 15-24 (40 min 27 s of CPU), of which
+26 min until the last generator. In the fresh-clone `make test` run above the CCAL set took 867 s
+beside the characterisation, the routed block and gcd (load about 20): `make test` now runs those
+throughput stages at a lower CPU priority (`BULK` in the Makefile) so that the CCAL set keeps its
+cores; its time in CI is stated in the run-time paragraph at the top.
 
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
 about 20 s): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
