@@ -305,13 +305,19 @@ _MEAS = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
 
 def simulate(plan: Plan, fet_lib: Path, netlists: list[Path], workdir: Path, label: str, pcg=None,
              timeout_s: float = 1500) -> tuple[dict[str, float], float]:
-    """One ngspice session in its own folder (a shared .spiceinit can be read half-written);
-    returns the measurements and the session's wall time."""
+    """One ngspice session of a plan; returns the measurements and the session's wall time."""
+    return simulate_deck(deck(plan, fet_lib, netlists, pcg), workdir, label, timeout_s)
+
+
+def simulate_deck(text: str, workdir: Path, label: str, timeout_s: float = 1500) -> tuple[dict[str, float], float]:
+    """One ngspice session of a deck in its own folder (a shared .spiceinit can be read
+    half-written); returns the measurements (`meas` results by lower-case name) and the
+    session's wall time. A non-zero exit or "timestep too small" raises BenchError."""
     import time
     workdir = (Path(workdir) / label).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     sp = workdir / f"{label}.sp"
-    sp.write_text(deck(plan, fet_lib, netlists, pcg))
+    sp.write_text(text)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     t0 = time.perf_counter()
     try:

@@ -178,13 +178,16 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
 C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
 
 
-def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path) -> dict:
-    """A generator calibrated with one DUT attached (None: nothing attached), the first C_E of
-    `C_E_LADDER_F` with which it locks: {'design': ...} or {'error': ...} (every C_E tried, and why
-    each did not lock). Calibrated on every run, never cached (a cache keyed by some inputs goes
-    stale when another one, a model or a bench line, changes)."""
-    lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
-    tag = dut.tag if dut else bench.NOLOAD
+def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
+                     lines: tuple[str, ...] | None = None, tag: str | None = None) -> dict:
+    """A generator calibrated with one DUT attached (None: nothing attached; or `lines`, any
+    load on nodes vpc/vpcb, under the name `tag`), the first C_E of `C_E_LADDER_F` with which it
+    locks: {'design': ...} or {'error': ...} (every C_E tried, and why each did not lock).
+    Calibrated on every run, never cached (a cache keyed by some inputs goes stale when another
+    one, a model or a bench line, changes)."""
+    if lines is None:
+        lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
+    tag = tag or (dut.tag if dut else bench.NOLOAD)
     why = []
     for i, c_e in enumerate(C_E_LADDER_F):
         try:   # a larger tank settles more slowly: twice the lock run from the third step on
