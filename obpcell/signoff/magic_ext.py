@@ -1,4 +1,6 @@
-"""Magic extraction to SPICE, for LVS ("lvs") or with R and C parasitics ("rc").
+"""Magic extraction to SPICE, for LVS ("lvs"), with R and C parasitics ("rc") or with C only
+("c": the lvs netlist, hierarchy kept, plus every capacitance; for a routed block, where R+C
+extraction of every net would be slow and the wires' resistance matters little at kHz clocks).
 
 One Magic session reads the GDS once and extracts every requested cell: start-up and GDS
 reading dominate the runtime for small cells, so a library is extracted in one call.
@@ -18,7 +20,7 @@ from pathlib import Path
 
 from obpcell.signoff.tools import executable, kit
 
-MODES = ("lvs", "rc")
+MODES = ("lvs", "rc", "c")
 SENTINEL = "OBP_MAGIC_EXT_DONE"
 
 # Per mode, the ext2spice (and extresist) commands after `extract all`. `%(out)s` is the
@@ -38,6 +40,11 @@ _MODE_TCL = {
         ext2spice rthresh 0
         ext2spice subcircuit top on
         ext2spice extresist on
+        ext2spice -o %(out)s
+""",
+    "c": """
+        ext2spice lvs
+        ext2spice cthresh 0
         ext2spice -o %(out)s
 """,
 }
@@ -139,6 +146,9 @@ def extract(gds: Path, cells: list[str], workdir: Path, mode: str,
     if mode == "rc":
         for path in outs.values():
             path.write_text(canonical_order(strip_floating_marks(path.read_text())))
+    elif mode == "c":
+        for path in outs.values():
+            path.write_text(strip_floating_marks(path.read_text()))
     return outs
 
 

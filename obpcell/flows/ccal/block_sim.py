@@ -170,14 +170,34 @@ def roles(block: Block) -> Roles:
     missing = sorted(set(f.name for f in flops) - set(f.name for f in chain))
     if missing:
         raise BlockSimError(f"{block.name}: flops off the scan chain: {', '.join(missing)}")
-    clock = chain[0].conns["CLK"]
-    launch = tuple(f for f in chain if f.conns["CLK"] == clock)
-    capture = tuple(f for f in chain if f.conns["CLK"] != clock)
+    launch = tuple(f for f in chain if f.conns["CLK"] == chain[0].conns["CLK"])
+    capture = tuple(f for f in chain if f.conns["CLK"] != chain[0].conns["CLK"])
     ses = {f.conns["SE"] for f in chain}
     if not capture or len(ses) != 1:
         raise BlockSimError(f"{block.name}: need launch flops on one clock, capture flops on another and one SE "
                             f"net; found {len(launch)} / {len(capture)} flops, SE nets {sorted(ses)}")
-    return Roles(tuple(chain), launch, capture, clock, ses.pop(), chain[0].conns["SI"], chain[-1].conns["Q"])
+    (root_l, inv_l), (root_c, inv_c) = (clock_root(block, launch[0].conns["CLK"]),
+                                        clock_root(block, capture[0].conns["CLK"]))
+    if root_l != root_c or inv_l == inv_c:
+        raise BlockSimError(f"{block.name}: launch and capture clocks must come from one net, one of them inverted; "
+                            f"launch from {root_l} ({inv_l} inversions), capture from {root_c} ({inv_c})")
+    return Roles(tuple(chain), launch, capture, root_l, ses.pop(), chain[0].conns["SI"], chain[-1].conns["Q"])
+
+
+def clock_root(block: Block, net: str) -> tuple[str, int]:
+    """Follow a clock net back through the buffers and inverters that drive it (cells with one
+    input A and an output X or Y) to the net nothing drives: (that net, inversions on the way)."""
+    inv = 0
+    for _ in range(len(block.instances) + 1):
+        drv = [i for i in block.instances for out in ("X", "Y")
+               if i.conns.get(out) == net and "A" in i.conns and "VPC" not in block.ports_of[i.master]]
+        if not drv:
+            return net, inv % 2
+        if len(drv) > 1:
+            raise BlockSimError(f"{block.name}: clock net {net} has {len(drv)} drivers")
+        inv += "Y" in drv[0].conns and drv[0].conns["Y"] == net
+        net = drv[0].conns["A"]
+    raise BlockSimError(f"{block.name}: clock net {net} loops")
 
 
 def _node(net: str) -> str:
@@ -228,6 +248,12 @@ def vectors(width: int, count: int) -> list[int]:
         s = (s >> 1) | (bit << 15)
         out.append(s & ((1 << width) - 1))
     return out[:count]
+
+
+def schedule_words(width: int, warmup: int, measured: int) -> list[int]:
+    """Warm-up words, then the measured ones starting with all zeros and all ones."""
+    allw = vectors(width, warmup + measured)
+    return allw[measured:] + allw[:measured]
 
 
 def bits(word: int, width: int) -> list[int]:
@@ -392,6 +418,9 @@ class SimSetup:
     launch: float = 0.75
     capture: float = 0.25
     steps_per_period: int = pcg.STEPS_PER_PERIOD
+    # tanks tried in turn: 16 gates drawing charge bend the reference's 200 fF sine (THD 15.4 %;
+    # 400 fF 10.1 %), so the block's generator starts larger (C_E is sized for its load, as L is)
+    c_e_ladder_f: tuple[float, ...] = (3200e-15, 6400e-15, 12800e-15)
 
 
 def block_deck(block: Block, r: Roles, sched: Schedule, words: list[int], setup: SimSetup, fet_lib: Path,
@@ -452,7 +481,8 @@ def design_for(block: Block, setup: SimSetup, subckt_file: Path, work: Path):
     from obpcell.flows.ccal import run as ccal_run
     from obpcell.flows.characterize.bench import CORNERS
     lines = calibration_lines(block, subckt_file, CORNERS[setup.corner].vdd)
-    got = ccal_run.design_generator(pcg, setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name)
+    got = ccal_run.design_generator(pcg, setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name,
+                                    ladder=setup.c_e_ladder_f)
     if "design" not in got:
         raise BlockSimError(f"{block.name}: no 2N2P generator locks with its CCAL gates attached: {got['error']}")
     return got["design"]
@@ -509,10 +539,10 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
     t_cal = time.perf_counter()
     if design is None:
         log(f"{label}: calibrating the 2N2P generator with {len(ccal_instances(block))} CCAL gates attached")
-        design = design_for(block, setup, subckt_file, work / "pcg")
+        design = design_for(block, setup, subckt_file, work)
     cal_s = time.perf_counter() - t_cal
     first = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz)) + 1
-    words = vectors(len(r.launch), first + setup.measured)
+    words = schedule_words(len(r.launch), first, setup.measured)
     expected = model_captures(Path(verilog), top, words, views, work / "model")
     sched = Schedule(setup.f_hz, len(words), setup.launch, setup.capture)
     log(f"{label}: ngspice, {len(block.instances)} instances, {len(words)} vectors ({first} warm-up), "
@@ -536,3 +566,392 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
         "ngspice_s": round(wall, 1), "calibration_s": round(cal_s, 1), "total_s": round(time.perf_counter() - t0, 1)})
     res["ok"] = not res["mismatches"] and not res["swing_failures"] and clocks_ok
     return res
+
+
+# ------------------------------------------------------------------ the timing recipe (a slice)
+FLOP = "obpcell__sdfxtp_1"
+SLICE_GATES = (("obpcell__ccal_xor2_1", "A^B"), ("obpcell__ccal_nand2_1", "!(A&B)"))
+SLICE_WORDS = 12                  # vectors per copy (the first ones warm up)
+SLICE_WARMUP = 3
+
+
+@dataclass(frozen=True)
+class SliceCopy:
+    """One copy of the slice with its own CLK (launch and capture phases), data, clock ammeters and
+    capture-flop supply; `ref`: a twin capture flop fed by an ideal full-swing D beside it."""
+    tag: str
+    launch: float
+    capture: float
+    ref: bool = False
+
+
+def slice_instances(c: SliceCopy) -> list[VInstance]:
+    """Launch flops A, B -> CCAL xor2(qa, qb) -> CCAL nand2(g1, qa) -> capture flop, the capture
+    flop clocked through an inverter, as in the block; the scan chain A -> B -> capture."""
+    t = c.tag
+    pw = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
+    pc = {**pw, "VPC": f"vpc_{t}", "VPCB": f"vpcb_{t}"}
+    cap = {"VPWR": f"vcap_{t}", "VPB": f"vcap_{t}", "VGND": "VGND", "VNB": "VGND"}
+    out = [VInstance(FLOP, f"la_{t}", {"CLK": f"clk_{t}", "D": f"da_{t}", "SE": "se", "SI": "si", "Q": f"qa_{t}", **pw}),
+           VInstance(FLOP, f"lb_{t}", {"CLK": f"clk_{t}", "D": f"db_{t}", "SE": "se", "SI": f"qa_{t}", "Q": f"qb_{t}", **pw}),
+           VInstance(SLICE_GATES[0][0], f"g1_{t}", {"A": f"qa_{t}", "B": f"qb_{t}", "Y": f"g1_{t}", **pc}),
+           VInstance(SLICE_GATES[1][0], f"g2_{t}", {"A": f"g1_{t}", "B": f"qa_{t}", "Y": f"g2_{t}", **pc}),
+           VInstance("obpcell__inv_1", f"ci_{t}", {"A": f"clk_{t}", "Y": f"clkn_{t}", **pw}),
+           VInstance(FLOP, f"cf_{t}", {"CLK": f"clkn_{t}", "D": f"g2_{t}", "SE": "se", "SI": f"qb_{t}", "Q": f"cq_{t}", **cap})]
+    if c.ref:
+        ref = {"VPWR": f"vref_{t}", "VPB": f"vref_{t}", "VGND": "VGND", "VNB": "VGND"}
+        out.append(VInstance(FLOP, f"cr_{t}", {"CLK": f"clkn_{t}", "D": f"dref_{t}", "SE": "se", "SI": f"qb_{t}",
+                                                "Q": f"crq_{t}", **ref}))
+    return out
+
+
+def slice_expected(a: int, b: int) -> int:
+    """The slice's function, from the gates' functions (obpcell.flows.ccal.run.CCAL_GATES)."""
+    from obpcell.flows.characterize.boolean import evaluate
+    g1 = evaluate(SLICE_GATES[0][1], {"A": a, "B": b})
+    return evaluate(SLICE_GATES[1][1], {"A": g1, "B": a})
+
+
+def slice_words(n: int) -> list[tuple[int, int]]:
+    """(a, b) per vector: de Bruijn order of the four vectors, so each old -> new pair occurs."""
+    seq = bench.de_bruijn(4, 2)
+    return [((s >> 1) & 1, s & 1) for s in (seq[k % len(seq)] for k in range(n))]
+
+
+def slice_deck(copies: list[SliceCopy], netlist_dir: Path, fet_lib: Path, subckt_file: Path, corner: str,
+               f_hz: float, words: list[tuple[int, int]], steps_per_period: int) -> str:
+    """All copies in one deck on ideal sinusoidal clocks (VPC peak at T/4), each on its own ammeters."""
+    from obpcell.flows.characterize.bench import CORNERS
+    c = CORNERS[corner]
+    vdd, T = c.vdd, 1.0 / f_hz
+    insts = [i for cp in copies for i in slice_instances(cp)]
+    block = Block("slice", tuple(insts), {m: subckt_ports((Path(netlist_dir) / f"{m}.spice").read_text(), m)
+                                           for m in {i.master for i in insts}}, "")
+    fixed = {"VPWR": "vpwr", "VGND": "0", "se": "se", "si": "si"}
+    lines = [f"* block B timing slice, {c.name}, {f_hz / 1e3:g} kHz, ideal clocks", f".lib {fet_lib} {c.models}",
+             f".include {subckt_file}", f".temp {c.temp_c:g}", bench.OPTIONS, f"Vvpwr vpwr 0 {vdd:g}",
+             "Vse se 0 0", "Vsi si 0 0", f"Vgpc gpc 0 SIN({vdd / 2:g} {vdd / 2:g} {f_hz:g})",
+             f"Vgpcb gpcb 0 SIN({vdd / 2:g} {-vdd / 2:g} {f_hz:g})"]
+    lets, meas = [], []
+    n = len(words)
+    for cp in copies:
+        t = cp.tag
+        s = Schedule(f_hz, n, cp.launch, cp.capture)
+        fixed.update({x: x for x in (f"vpc_{t}", f"vpcb_{t}", f"vcap_{t}", f"clk_{t}", f"da_{t}", f"db_{t}")})
+        lines += [f"Vam_pc_{t} gpc vpc_{t} 0", f"Vam_pcb_{t} gpcb vpcb_{t} 0", f"Vcap_{t} vcap_{t} 0 {vdd:g}",
+                  s.clock_line(f"clk_{t}", vdd)]
+        lines += s.data_lines(f"da_{t}", [w[0] for w in words], vdd) + s.data_lines(f"db_{t}", [w[1] for w in words], vdd)
+        lets += [f"let pp_{t} = v(vpc_{t})*i(vam_pc_{t}) + v(vpcb_{t})*i(vam_pcb_{t})",
+                 f"let pc_{t} = -v(vcap_{t})*i(vcap_{t})"]
+        names = ["pp", "pc"]
+        if cp.ref:
+            g2 = [slice_expected(*w) for w in words]
+            lines += [f"Vref_{t} vref_{t} 0 {vdd:g}"]
+            lines += bench._pwl(f"dref_{t}", f"dref_{t}", [g2[0]] + g2, vdd, T, (cp.launch - 0.75) * T + 1e-9)
+            lets.append(f"let pr_{t} = -v(vref_{t})*i(vref_{t})")
+            fixed.update({f"vref_{t}": f"vref_{t}", f"dref_{t}": f"dref_{t}"})
+            names.append("pr")
+        for k in range(SLICE_WARMUP, n - 1):
+            meas += [f"meas tran q_{t}_{k} find v(b_cq_{t}) at={bench._t(s.t_sample(k))}",
+                     f"meas tran d_{t}_{k} find v(b_g2_{t}) at={bench._t(s.t_capture(k) - CLK_EDGE_S)}"]
+            a, b = s.window(k)
+            meas += [f"meas tran e{x}_{t}_{k} integ {x}_{t} from={bench._t(a)} to={bench._t(b)}" for x in names]
+    nodes = node_map(block, fixed)
+    lines += flat_lines(block, nodes)
+    stop = max(Schedule(f_hz, n, cp.launch, cp.capture).stop_s for cp in copies)
+    step = T / steps_per_period
+    lines += [f".tran {bench._t(step / 10)} {bench._t(stop)} 0 {bench._t(step)}",
+              ".control", "set num_threads=1", "run"] + lets + meas + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_slice(m: dict[str, float], copies: list[SliceCopy], words: list[tuple[int, int]], vdd: float) -> list[dict]:
+    """Per copy: captured bits right, D within the peak margin of its rail at the capture edge, and
+    the mean energies per cycle (fJ) of the copy's gate pins, its capture flop's supply and the
+    reference flop's."""
+    out = []
+    for cp in copies:
+        t = cp.tag
+        ks = [k for k in range(SLICE_WARMUP, len(words) - 1) if f"q_{t}_{k}" in m]
+        if len(ks) != len(words) - 1 - SLICE_WARMUP:
+            raise BlockSimError(f"slice copy {t}: measurements missing (the transient ended early?)")
+        wrong, d_off = 0, 0.0
+        for k in ks:
+            e = slice_expected(*words[k])
+            wrong += int(m[f"q_{t}_{k}"] > vdd / 2) != e
+            d_off = max(d_off, abs(m[f"d_{t}_{k}"] - (vdd if e else 0.0)))
+        row = {"tag": t, "launch": cp.launch, "capture": cp.capture, "vectors": len(ks), "wrong": wrong,
+               "correct": wrong == 0, "worst_d_from_rail_v": d_off, "full_rail": d_off <= bench.PEAK_MARGIN_V}
+        for x, key in (("pp", "e_pins_fj"), ("pc", "e_capture_flop_fj"), ("pr", "e_ideal_flop_fj")):
+            vals = [m[f"e{x}_{t}_{k}"] * 1e15 for k in ks if f"e{x}_{t}_{k}" in m]
+            if vals:
+                row[key] = sum(vals) / len(vals)
+        out.append(row)
+    return out
+
+
+CAPTURE_SWEEP = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.2, 0.25, 0.35, 0.5, 0.65, 0.72, 0.74, 0.76)
+LAUNCH_SWEEP = (0.5, 0.625, 0.75, 0.875, 0.0, 0.1, 0.15, 0.2, 0.22, 0.24)
+SWEEP_STEPS_PER_PERIOD = 400
+
+
+def sweep_copies(capture: tuple[float, ...] = CAPTURE_SWEEP, launch: tuple[float, ...] = LAUNCH_SWEEP) -> list[SliceCopy]:
+    """Capture phases with launch at 3T/4, launch phases with capture at T/4; the nominal copy
+    (3T/4, T/4) once, with the ideal-input twin."""
+    out = [SliceCopy(f"c{k}", 0.75, p, ref=abs(p - 0.25) < 1e-9) for k, p in enumerate(capture)]
+    out += [SliceCopy(f"l{k}", p, 0.25) for k, p in enumerate(launch) if abs(p - 0.75) > 1e-9]
+    return out
+
+
+def slice_subckts(netlist_dir: Path, work: Path) -> Path:
+    masters = sorted({i.master for i in slice_instances(SliceCopy("x", 0.75, 0.25, True))})
+    out = Path(work).resolve() / "slice_cells.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join((Path(netlist_dir) / f"{m}.spice").read_text() for m in masters))
+    return out
+
+
+def run_slice_copy(cp: SliceCopy, netlist_dir: Path, fet_lib: Path, subckt_file: Path, work: Path,
+                   corner: str = DEFAULT_CORNER, f_hz: float = DEFAULT_F_HZ,
+                   steps_per_period: int = SWEEP_STEPS_PER_PERIOD) -> dict:
+    """One copy of the slice in its own ngspice session (ideal clocks); its row with the wall time."""
+    from obpcell.flows.characterize.bench import CORNERS
+    words = slice_words(SLICE_WORDS)
+    deck = slice_deck([cp], netlist_dir, fet_lib, subckt_file, corner, f_hz, words, steps_per_period)
+    m, wall = bench.simulate_deck(deck, work, f"slice_{cp.tag}", timeout_s=3600)
+    row = read_slice(m, [cp], words, CORNERS[corner].vdd)[0]
+    row["ngspice_s"] = round(wall, 1)
+    return row
+
+
+def window(rows: list[dict], key: str, nominal: float) -> dict:
+    """The run of consecutive sweep points around `nominal` (phase `key`) where capture is correct:
+    its ends and the first failing points beyond them (None: none tried)."""
+    pts = sorted(rows, key=lambda r: ((r[key] - nominal + 0.5) % 1.0))   # nominal in the middle
+    centre = next((k for k, r in enumerate(pts) if abs(r[key] - nominal) < 1e-9), None)
+    if centre is None or not pts[centre]["correct"]:
+        return {"ok": False}
+    lo = hi = centre
+    while lo > 0 and pts[lo - 1]["correct"]:
+        lo -= 1
+    while hi < len(pts) - 1 and pts[hi + 1]["correct"]:
+        hi += 1
+    return {"ok": True, "first_ok": pts[lo][key], "last_ok": pts[hi][key],
+            "fail_before": pts[lo - 1][key] if lo > 0 else None, "fail_after": pts[hi + 1][key] if hi < len(pts) - 1 else None}
+
+
+# ------------------------------------------------------------------ planted fault
+def with_vp_cut(block: Block, inst_name: str) -> Block:
+    """A copy of the block in which one CCAL gate instance has its VP cut (`faults.cut_vp` on a
+    copy of its master's subcircuit under a new name; the other instances keep the true cell)."""
+    from obpcell.flows.ccal import faults
+    inst = next((i for i in block.instances if i.name == inst_name), None)
+    if inst is None or "VPC" not in block.ports_of[inst.master]:
+        raise BlockSimError(f"{block.name}: no CCAL gate instance {inst_name}")
+    a, b = faults._subckt(block.subckts, inst.master)
+    cut = f"{inst.master}_vpcut"
+    sub = re.sub(rf"^(\.subckt\s+){re.escape(inst.master)}\b", rf"\g<1>{cut}", block.subckts[a:b], flags=re.I)
+    sub = faults.cut_vp(sub + ".ends\n", cut)
+    insts = tuple(VInstance(cut, i.name, i.conns) if i.name == inst_name else i for i in block.instances)
+    return Block(block.name, insts, {**block.ports_of, cut: block.ports_of[inst.master]},
+                 block.subckts + "\n* planted fault: VP cut in " + inst_name + "\n" + sub, block.extra,
+                 block.source + f"; planted fault: VP cut in {inst_name}")
+
+
+def fault_target(block: Block, r: Roles, expected: list[list[int]], first: int) -> str:
+    """The CCAL gate that drives the first capture flop the model expects a 1 from in the measured
+    vectors (a gate with VP cut cannot rise)."""
+    for i, f in enumerate(r.capture):
+        if any(expected[k][i] for k in range(first, len(expected))):
+            drv = [g for g in ccal_instances(block) if g.conns["Y"] == f.conns["D"]]
+            if drv:
+                return drv[0].name
+    raise BlockSimError(f"{block.name}: no capture flop fed by a CCAL gate expects a 1")
+
+
+# ------------------------------------------------------------------ the stage
+def extract_block_c(block_dir: Path, top: str, work: Path) -> Path:
+    """Magic's extraction of the routed block with every capacitance (`magic_ext` mode "c"; the
+    ports in the order of the block's LVS reference)."""
+    from obpcell.signoff.magic_ext import extract
+    block_dir = Path(block_dir).resolve()
+    gds, ref = block_dir / f"{top}.gds", block_dir / f"{top}.lvs_ref.spice"
+    for p in (gds, ref):
+        if not p.is_file():
+            raise BlockSimError(f"no {p}: run `make blockb` first")
+    return extract(gds, [top], work, "c", {top: ref})[top]
+
+
+def views(build: Path) -> list[Path]:
+    from obpcell import REPO_ROOT
+    out = [Path(build) / "cells" / "views" / "obpcell.v", REPO_ROOT / "lib" / "obpcell_ccal.v"]
+    missing = [str(p) for p in out if not p.is_file()]
+    if missing:
+        raise BlockSimError(f"no Verilog view {', '.join(missing)}: run `make cells` first")
+    return out
+
+
+def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted", jobs: int = 4,
+              setup: SimSetup | None = None, sweep: bool = True) -> dict:
+    """Extraction (or composition), the generator, then in one pool: the block session, the block
+    with one CCAL gate's VP cut, and the slice's sweep sessions."""
+    from concurrent.futures import ThreadPoolExecutor
+    from obpcell.flows.characterize.bench import CORNERS
+    from obpcell.flows.characterize.models import write_fet_lib
+    t0 = time.perf_counter()
+    setup = setup or SimSetup()
+    build, block_dir = Path(build).resolve(), Path(block_dir).resolve()
+    work = build / "block_b_sim"
+    verilog = block_dir / f"{top}.v"
+    if not verilog.is_file():
+        raise BlockSimError(f"no {verilog}: run `make blockb` first")
+    v = views(build)
+    stages: dict[str, float] = {}
+    t = time.perf_counter()
+    if source == "extracted":
+        log(f"Magic extraction with capacitances of {block_dir / (top + '.gds')}")
+        path = extract_block_c(block_dir, top, work / "ext")
+        block = extracted_block(path.read_text(), top, str(path))
+    elif source == "composed":
+        block = composed_block(verilog.read_text(), top, build / "cells" / "ext" / "rc")
+    else:
+        raise BlockSimError(f"unknown source {source!r} (extracted or composed)")
+    stages["netlist_s"] = round(time.perf_counter() - t, 1)
+    r = roles(block)
+    work.mkdir(parents=True, exist_ok=True)
+    subckt_file = work / "block_cells.spice"
+    subckt_file.write_text(block.subckts)
+    t = time.perf_counter()
+    log(f"calibrating the 2N2P generator with the block's {len(ccal_instances(block))} CCAL gates attached")
+    design = design_for(block, setup, subckt_file, work)
+    stages["calibration_s"] = round(time.perf_counter() - t, 1)
+    log(f"generator locked: {design.label()}")
+    first = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz)) + 1
+    words = schedule_words(len(r.launch), first, setup.measured)
+    expected = model_captures(verilog, top, words, v, work / "model")
+    target = fault_target(block, r, expected, first)
+    faulty = with_vp_cut(block, target)
+    fet_lib = write_fet_lib(work / "models")
+    slice_file = slice_subckts(build / "cells" / "ext" / "rc", work / "slice")
+    copies = sweep_copies() if sweep else []
+    t = time.perf_counter()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        main_f = pool.submit(simulate_block, block, verilog, top, setup, work / "main", v, design, "block")
+        fault_f = pool.submit(simulate_block, faulty, verilog, top, setup, work / "fault", v, design, "block_vpcut")
+        sl_f = [pool.submit(run_slice_copy, cp, build / "cells" / "ext" / "rc", fet_lib, slice_file, work / "slice",
+                            setup.corner, setup.f_hz) for cp in copies]
+        res_main, res_fault = main_f.result(), fault_f.result()
+        rows = [f.result() for f in sl_f]
+    stages["sessions_s"] = round(time.perf_counter() - t, 1)
+    for x in (res_main, res_fault):
+        x.pop("rows_text", None)
+    cap_rows = [x for x in rows if x["launch"] == 0.75]
+    launch_rows = [x for x in rows if x["capture"] == 0.25]
+    nominal = next((x for x in rows if x["launch"] == 0.75 and x["capture"] == 0.25), None)
+    out = {"top": top, "block_dir": str(block_dir), "source": source, "corner": setup.corner, "f_hz": setup.f_hz,
+           "vdd": CORNERS[setup.corner].vdd, "main": res_main,
+           "fault": {"instance": target, "result": res_fault, "detected": not res_fault["ok"]},
+           "sweep": {"clocks": "ideal sinusoids", "steps_per_period": SWEEP_STEPS_PER_PERIOD,
+                     "gates": [g for g, _ in SLICE_GATES], "capture": cap_rows, "launch": launch_rows,
+                     "capture_window": window(cap_rows, "capture", 0.25) if cap_rows else {},
+                     "launch_window": window(launch_rows, "launch", 0.75) if launch_rows else {},
+                     "nominal": nominal},
+           "stages_s": stages, "jobs": jobs}
+    out["ok"] = bool(res_main["ok"] and out["fault"]["detected"]
+                     and (not sweep or (nominal and nominal["correct"] and out["sweep"]["capture_window"].get("ok"))))
+    out["total_s"] = round(time.perf_counter() - t0, 1)
+    return out
+
+
+def fmt(x, spec: str = ".3f") -> str:
+    return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else format(x, spec)
+
+
+def report_md(rep: dict) -> str:
+    m, fl, sw = rep["main"], rep["fault"], rep["sweep"]
+    T_us = 1e6 / rep["f_hz"]
+    L = [f"# Block B: extracted ngspice simulation ({rep['top']})", "",
+         f"Verdict: **{'PASS' if rep['ok'] else 'FAIL'}**", "",
+         f"Netlist: {m['source']} ({m['instances']} instances: {m['launch_flops']} launch and {m['capture_flops']} "
+         f"capture flops, {m['ccal_gates']} CCAL gates). {rep['corner']}, {rep['f_hz'] / 1e3:g} kHz, VPWR {rep['vdd']:g} V; "
+         f"2N2P generator: {m['generator']['label']} (calibrated with the block's CCAL gates attached, inputs at 0 V); "
+         f"CLK rises at {m['launch_phase']:g} T, falls at {m['capture_phase']:g} T (VPC peak at 0.25 T); SE = SI = 0.", "",
+         "## Captured vectors against the Verilog model", "",
+         "| vector | d (hex) | model | captured | capture D at the edge, worst from rail (V) |", "|---|---|---|---|---|"]
+    for row in m["rows"]:
+        w = m["words"][row["vector"]]
+        worst = max(abs(d - (rep["vdd"] if e else 0.0)) for d, e in zip(row["d_v"], row["expected"]))
+        L.append(f"| {row['vector']} | {w:02x} | {''.join(map(str, row['expected']))} | "
+                 f"{''.join(map(str, row['captured']))} | {worst:.3f} |")
+    sw_v = m["clock_swing_v"]
+    e = m["energy_fj_per_cycle"]
+    L += ["", f"Mismatches: {len(m['mismatches'])} {m['mismatches'][:4]}; swing failures: {len(m['swing_failures'])} "
+          f"{m['swing_failures'][:4]}.",
+          f"VPC {fmt(sw_v['bvpc_min'])}..{fmt(sw_v['bvpc_max'])} V, VPCB {fmt(sw_v['bvpcb_min'])}..{fmt(sw_v['bvpcb_max'])} V "
+          f"at the block's pins ({'rail to rail' if m['clocks_ok'] else 'NOT rail to rail'}).",
+          f"Energy per cycle (fJ): VPWR (flops, clock buffers) {fmt(e['vpwr'], '.1f')}, the CCAL gates' VPC/VPCB pins "
+          f"{fmt(e['pins'], '.2f')}, generator DC {fmt(e['gen'], '.2f')}, its time base {fmt(e['tb'], '.2f')}.",
+          f"ngspice {m['ngspice_s']} s.", "",
+          "## Planted fault", "",
+          f"VP cut in `{fl['instance']}` (a copy of the block): {'detected' if fl['detected'] else 'NOT DETECTED'}: "
+          f"{len(fl['result']['mismatches'])} captured bits differ from the model, {len(fl['result']['swing_failures'])} "
+          f"swing failures (first: {(fl['result']['mismatches'] + fl['result']['swing_failures'] + ['none'])[0]}).", ""]
+    if sw["capture"] or sw["launch"]:
+        L += ["## Timing recipe (a slice on ideal clocks)", "",
+              f"Slice: launch flops A, B -> {sw['gates'][0]}(qa, qb) -> {sw['gates'][1]}(y1, qa) -> capture flop "
+              f"(clocked through an inverter), each phase in its own session, {SLICE_WORDS - SLICE_WARMUP - 1} vectors "
+              f"compared, max step T/{sw['steps_per_period']}.", "",
+              "| launch (T) | capture (T) | correct | D from rail at the edge (V) | gate pins fJ/cycle | capture flop VPWR fJ/cycle |",
+              "|---|---|---|---|---|---|"]
+        for x in sw["capture"] + sw["launch"]:
+            L.append(f"| {x['launch']:g} | {x['capture']:g} | {'yes' if x['correct'] else 'NO'} | "
+                     f"{x['worst_d_from_rail_v']:.3f} | {fmt(x.get('e_pins_fj'), '.2f')} | {fmt(x.get('e_capture_flop_fj'), '.1f')} |")
+        for name, key in (("capture", "capture_window"), ("launch", "launch_window")):
+            w = sw[key]
+            if w.get("ok"):
+                L.append(f"\n{name.capitalize()} correct from {w['first_ok']:g} T to {w['last_ok']:g} T "
+                         f"(fails at {fmt(w['fail_before'], 'g')} T and {fmt(w['fail_after'], 'g')} T; T = {T_us:g} us).")
+        n = sw["nominal"]
+        if n:
+            L.append(f"\nNominal (launch 0.75 T, capture 0.25 T): the capture flop reading the CCAL output takes "
+                     f"{fmt(n.get('e_capture_flop_fj'), '.1f')} fJ per cycle from VPWR; the same flop fed by an ideal "
+                     f"full-swing D {fmt(n.get('e_ideal_flop_fj'), '.1f')} fJ.")
+    L += ["", f"Run time: {rep['total_s']} s with {rep['jobs']} jobs ({', '.join(f'{k} {v}' for k, v in rep['stages_s'].items())}).", ""]
+    return "\n".join(L)
+
+
+def write_reports(rep: dict, reports: Path, name: str = "block_b_sim") -> None:
+    import json
+    reports.mkdir(parents=True, exist_ok=True)
+    for ext, text in (("json", json.dumps(rep, indent=1)), ("md", report_md(rep))):
+        tmp = reports / f".{name}.{ext}.tmp"
+        tmp.write_text(text)
+        tmp.replace(reports / f"{name}.{ext}")
+
+
+def main(argv=None) -> int:
+    import argparse
+    from obpcell.flows.block import block_b
+    ap = argparse.ArgumentParser(description="block B: extracted ngspice simulation against the Verilog model")
+    ap.add_argument("build", type=Path)
+    ap.add_argument("--block-dir", type=Path, help="default BUILD/block/block_b")
+    ap.add_argument("--source", choices=("extracted", "composed"), default="extracted")
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--measured", type=int, default=SimSetup.measured)
+    ap.add_argument("--no-sweep", action="store_true")
+    a = ap.parse_args(argv)
+    block_dir = a.block_dir or a.build / "block" / "block_b"
+    try:
+        rep = run_stage(a.build, block_dir, block_b.TOP, a.source, a.jobs, SimSetup(measured=a.measured),
+                        sweep=not a.no_sweep)
+    except BlockSimError as e:
+        print(f"error: {e}")
+        return 2
+    write_reports(rep, Path(a.build) / "reports")
+    print(report_md(rep))
+    return 0 if rep["ok"] else 1
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -179,9 +179,10 @@ C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
 
 
 def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
-                     lines: tuple[str, ...] | None = None, tag: str | None = None) -> dict:
+                     lines: tuple[str, ...] | None = None, tag: str | None = None,
+                     ladder: tuple[float, ...] = C_E_LADDER_F) -> dict:
     """A generator calibrated with one DUT attached (None: nothing attached; or `lines`, any
-    load on nodes vpc/vpcb, under the name `tag`), the first C_E of `C_E_LADDER_F` with which it
+    load on nodes vpc/vpcb, under the name `tag`), the first C_E of `ladder` with which it
     locks: {'design': ...} or {'error': ...} (every C_E tried, and why each did not lock).
     Calibrated on every run, never cached (a cache keyed by some inputs goes stale when another
     one, a model or a bench line, changes)."""
@@ -189,7 +190,7 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
         lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
     tag = tag or (dut.tag if dut else bench.NOLOAD)
     why = []
-    for i, c_e in enumerate(C_E_LADDER_F):
+    for i, c_e in enumerate(ladder):
         try:   # a larger tank settles more slowly: twice the lock run from the third step on
             d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines,
                                           periods=pcg.LOCK_PERIODS * (2 if i >= 2 else 1),
