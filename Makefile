@@ -13,9 +13,9 @@ STAMP  := $(VENV)/.installed
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb block-orfs gcd synth pcg ccal test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb blockb-sim block-orfs gcd synth pcg ccal test clean
 
-all: signoff cells char pictures block blockb synth gcd pcg ccal
+all: signoff cells char pictures block blockb blockb-sim synth gcd pcg ccal
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -65,6 +65,12 @@ block: cells
 blockb: cells
 	$(PY) -m obpcell.flows.block.block_b $(BUILD) --threads $(JOBS)
 
+# block B on ngspice (issue 11): Magic's extraction of the routed block with capacitances, on its
+# 2N2P generator at 125 kHz tt, against the Verilog model; a copy with one CCAL gate's VP cut; the
+# launch/capture phase sweep of a slice; report build/reports/block_b_sim.{md,json}
+blockb-sim: blockb
+	$(PY) -m obpcell.flows.ccal.block_sim $(BUILD) --jobs $(JOBS)
+
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
 	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
@@ -97,7 +103,7 @@ synth: $(STAMP)
 # the build stages side by side once the cells are signed off (char keeps every core busy for most
 # of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest
 test:
-	$(MAKE) -j4 signoff cells char pictures block blockb synth gcd pcg ccal
+	$(MAKE) -j4 signoff cells char pictures block blockb blockb-sim synth gcd pcg ccal
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

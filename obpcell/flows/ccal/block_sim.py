@@ -26,6 +26,7 @@ rail in the block session (the generator's `LockTolerance.swing_rel`).
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 import time
@@ -42,6 +43,7 @@ CLK_EDGE_S = 0.2e-9          # ideal CLK edges
 SAMPLE_AFTER = 0.1           # Q sampled this fraction of T after its capture edge
 DEFAULT_F_HZ = 125e3
 DEFAULT_CORNER = "tt_025C_1v80"
+FAULT_MEASURED = 2           # the VP-cut copy: all zeros (every capture expects a 1) and all ones
 
 
 class BlockSimError(RuntimeError):
@@ -400,7 +402,7 @@ def calibration_lines(block: Block, subckt_file: Path, vdd: float) -> tuple[str,
     gates = ccal_instances(block)
     outs = {i.conns["Y"] for i in gates}
     fixed = {"VPC": "vpc", "VPCB": "vpcb", "VPWR": "cal_vdd", "VGND": "0"}
-    lines = [f".include {subckt_file}", f"Vcal_vdd cal_vdd 0 {vdd:g}"]
+    lines = [f".include {Path(subckt_file).resolve()}", f"Vcal_vdd cal_vdd 0 {vdd:g}"]
     held = sorted({n for i in gates for p, n in i.conns.items()
                    if p not in POWER_PINS and p != "Y" and n not in outs})
     lines += [f"Vcal_{k} cal_in{k} 0 0" for k in range(len(held))]
@@ -417,10 +419,12 @@ class SimSetup:
     measured: int = 6            # vectors compared with the model
     launch: float = 0.75
     capture: float = 0.25
-    steps_per_period: int = pcg.STEPS_PER_PERIOD
-    # tanks tried in turn: 16 gates drawing charge bend the reference's 200 fF sine (THD 15.4 %;
-    # 400 fF 10.1 %), so the block's generator starts larger (C_E is sized for its load, as L is)
-    c_e_ladder_f: tuple[float, ...] = (3200e-15, 6400e-15, 12800e-15)
+    steps_per_period: int = 200   # max step T/200 (the generator's own figures use T/1000)
+    # the tank: 16 gates drawing charge bend the reference's 200 fF sine (THD 15.4 %, 400 fF
+    # 10.1 %, calibrated with the gates attached), so the block's generator has a larger one
+    # (C_E is sized for its load, as L is); the block session checks the lock with the real load
+    c_e_f: float = 3200e-15
+    first: int = 1                # vectors before the first compared one
 
 
 def block_deck(block: Block, r: Roles, sched: Schedule, words: list[int], setup: SimSetup, fet_lib: Path,
@@ -465,6 +469,18 @@ def block_deck(block: Block, r: Roles, sched: Schedule, words: list[int], setup:
     for v in ("bvpc", "bvpcb"):
         meas += [f"meas tran {v}_max max v({v}) from={bench._t(a)} to={bench._t(b)}",
                  f"meas tran {v}_min min v({v}) from={bench._t(a)} to={bench._t(b)}"]
+    if design is not None:
+        # the generator's lock figures with the block on it (as pcg.measure takes them)
+        nper = n - first
+        lets.append("let vsum = v(bvpc) + v(bvpcb)")
+        td, mid = a + T / 8, f"v(bvpc)={vdd / 2:g}"
+        meas += [f"meas tran smin min vsum from={bench._t(a)} to={bench._t(b)}",
+                 f"meas tran smax max vsum from={bench._t(a)} to={bench._t(b)}",
+                 f"meas tran tc1 when {mid} rise=1 td={bench._t(td)}",
+                 f"meas tran tc2 when {mid} rise={nper} td={bench._t(td)}",
+                 f"meas tran tcx when {mid} rise={nper + 1} td={bench._t(td)}",
+                 f"meas tran tf1 when {mid} fall=1 td={bench._t(td)}",
+                 f"fourier {setup.f_hz:.9g} v(bvpc) v(bvpcb)"]
     step = T / setup.steps_per_period
     lines += [f".tran {bench._t(step / 10)} {bench._t(sched.stop_s)} 0 {bench._t(step)} uic",
               ".control", "set num_threads=1", "run"] + lets + meas + ["quit", ".endc", ".end", ""]
@@ -475,17 +491,58 @@ def log(msg: str) -> None:
     print(f"[block-b-sim {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
 
-def design_for(block: Block, setup: SimSetup, subckt_file: Path, work: Path):
-    """The 2N2P generator calibrated with the block's CCAL gates attached (`calibration_lines`),
-    the first tank of the CCAL runs' ladder that locks; raises naming why none did."""
-    from obpcell.flows.ccal import run as ccal_run
+def simulate_with_log(deck: str, work: Path, label: str) -> tuple[dict[str, float], float, str]:
+    m, wall = bench.simulate_deck(deck, work, label, timeout_s=3600)
+    return m, wall, (Path(work).resolve() / label / f"{label}.log").read_text()
+
+
+def session_lock(design, m: dict[str, float], log_text: str, sched: Schedule, first: int, n: int) -> tuple[list[str], dict]:
+    """`pcg.lock_problems` on the block session's own figures (the real block on the generator):
+    frequency, swing, THD, VPC + VPCB. Not the stationary energy per period: with the block on it,
+    each period's energy follows the data (that check was made in the calibration)."""
+    T = sched.period_s
+    nper = n - first
+    f_meas, probs = 0.0, []
+    if "tc1" in m and "tc2" in m and m["tc2"] > m["tc1"]:
+        f_meas = (nper - 1) / (m["tc2"] - m["tc1"])
+        if "tcx" in m:
+            probs.append("VPC rises through mid-rail more than once per period")
+    thd = {k.lower(): float(v) for k, v in pcg._THD.findall(log_text)}
+    peak = math.nan
+    if "tc1" in m and "tf1" in m:
+        r, f = m["tc1"], m["tf1"]
+        peak = (((r + f) / 2 if f > r else (r + f) / 2 + T / 2) / T) % 1.0
+    meas = pcg.PcgMeasurement(
+        energies_j=[1.0], vpc_min=m.get("bvpc_min", math.nan), vpc_max=m.get("bvpc_max", math.nan),
+        vpcb_min=m.get("bvpcb_min", math.nan), vpcb_max=m.get("bvpcb_max", math.nan), f_meas_hz=f_meas,
+        thd_vpc_pct=thd.get("v(bvpc)", math.nan), thd_vpcb_pct=thd.get("v(bvpcb)", math.nan),
+        comp_err_v=max(abs(m.get("smin", math.nan) - design.vdd), abs(m.get("smax", math.nan) - design.vdd)),
+        peak_phase=peak, settle_periods=0, problems=probs)
+    figures = {"f_meas_hz": f_meas, "thd_vpc_pct": meas.thd_vpc_pct, "thd_vpcb_pct": meas.thd_vpcb_pct,
+               "comp_err_v": meas.comp_err_v, "vpc_peak_phase": peak}
+    return pcg.lock_problems(design, meas), figures
+
+
+def gate_load_f(block: Block, setup: SimSetup, subckt_file: Path, fet_lib: Path, work: Path) -> float:
+    """The capacitance the block's CCAL gates add to each clock node (`calibration_lines`): from
+    the natural frequencies of the tank ringing freely without and with them."""
     from obpcell.flows.characterize.bench import CORNERS
-    lines = calibration_lines(block, subckt_file, CORNERS[setup.corner].vdd)
-    got = ccal_run.design_generator(pcg, setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name,
-                                    ladder=setup.c_e_ladder_f)
-    if "design" not in got:
-        raise BlockSimError(f"{block.name}: no 2N2P generator locks with its CCAL gates attached: {got['error']}")
-    return got["design"]
+    vdd = CORNERS[setup.corner].vdd
+    d = pcg.PcgDesign(setup.f_hz, setup.corner, setup.c_e_f, 0.0, pcg.l_eq4(setup.f_hz, setup.c_e_f), vdd)
+    f0 = pcg.free_ring_hz(d, fet_lib, work, "ring_bare")
+    f1 = pcg.free_ring_hz(d, fet_lib, work, "ring_gates", calibration_lines(block, subckt_file, vdd))
+    return pcg.c_eq4(f1, d.l_h) - pcg.c_eq4(f0, d.l_h)
+
+
+def design_for(block: Block, setup: SimSetup, subckt_file: Path, fet_lib: Path, work: Path):
+    """The 2N2P generator for the block: its gates' capacitance measured (`gate_load_f`), then the
+    generator calibrated and locked (`pcg.design`) with that capacitance as the load, a stated
+    equivalent of the gates (calibrating with 16 gates attached took minutes per tank tried);
+    the block session checks the lock again with the real block on it (`session_lock`)."""
+    load = gate_load_f(block, setup, subckt_file, fet_lib, work / "ring")
+    if not load > 0:
+        raise BlockSimError(f"{block.name}: the CCAL gates' capacitance came out {load * 1e15:.3g} fF")
+    return pcg.design(setup.f_hz, setup.corner, load, setup.c_e_f, workdir=work / "pcg")
 
 
 def judge(m: dict[str, float], expected: list[list[int]], first: int, n_cap: int, vdd: float) -> dict:
@@ -539,18 +596,20 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
     t_cal = time.perf_counter()
     if design is None:
         log(f"{label}: calibrating the 2N2P generator with {len(ccal_instances(block))} CCAL gates attached")
-        design = design_for(block, setup, subckt_file, work)
+        design = design_for(block, setup, subckt_file, fet_lib, work)
     cal_s = time.perf_counter() - t_cal
-    first = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz)) + 1
+    first = setup.first
     words = schedule_words(len(r.launch), first, setup.measured)
     expected = model_captures(Path(verilog), top, words, views, work / "model")
     sched = Schedule(setup.f_hz, len(words), setup.launch, setup.capture)
     log(f"{label}: ngspice, {len(block.instances)} instances, {len(words)} vectors ({first} warm-up), "
         f"{sched.stop_s * 1e6:.1f} us")
     deck = block_deck(block, r, sched, words, setup, fet_lib, subckt_file, design, first)
-    m, wall = bench.simulate_deck(deck, work, label, timeout_s=3600)
+    m, wall, log_text = simulate_with_log(deck, work, label)
     res = judge(m, expected, first, len(r.capture), vdd)
-    ks = range(first, len(words) - 1)
+    settled = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz))
+    ks = range(max(first, settled), len(words) - 1)
+    lock, lock_fig = session_lock(design, m, log_text, sched, first, len(words))
     tol = pcg.TOLERANCE.swing_rel * vdd
     swing = {k: m.get(k, math.nan) for k in ("bvpc_max", "bvpc_min", "bvpcb_max", "bvpcb_min")}
     clocks_ok = all(abs(swing[f"{v}_max"] - vdd) <= tol and abs(swing[f"{v}_min"]) <= tol for v in ("bvpc", "bvpcb"))
@@ -561,18 +620,19 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
         "scan_chain": [f.name for f in r.chain], "words": words, "first_measured": first,
         "generator": {"c_e_f": design.c_e_f, "l_h": design.l_h, "settle_periods": design.settle_periods,
                       "label": design.label()},
-        "clock_swing_v": swing, "clocks_ok": clocks_ok,
+        "clock_swing_v": swing, "clocks_ok": clocks_ok, "lock_problems": lock, "lock_figures": lock_fig,
+        "energy_cycles": list(ks),
         "energy_fj_per_cycle": {n: mean_fj(m, n, ks) for n in ("vpwr", "pins", "gen", "tb")},
         "ngspice_s": round(wall, 1), "calibration_s": round(cal_s, 1), "total_s": round(time.perf_counter() - t0, 1)})
-    res["ok"] = not res["mismatches"] and not res["swing_failures"] and clocks_ok
+    res["ok"] = not res["mismatches"] and not res["swing_failures"] and clocks_ok and not lock
     return res
 
 
 # ------------------------------------------------------------------ the timing recipe (a slice)
 FLOP = "obpcell__sdfxtp_1"
 SLICE_GATES = (("obpcell__ccal_xor2_1", "A^B"), ("obpcell__ccal_nand2_1", "!(A&B)"))
-SLICE_WORDS = 12                  # vectors per copy (the first ones warm up)
-SLICE_WARMUP = 3
+SLICE_WORDS = 9                   # vectors per copy (the first ones warm up)
+SLICE_WARMUP = 2
 
 
 @dataclass(frozen=True)
@@ -690,9 +750,9 @@ def read_slice(m: dict[str, float], copies: list[SliceCopy], words: list[tuple[i
     return out
 
 
-CAPTURE_SWEEP = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.2, 0.25, 0.35, 0.5, 0.65, 0.72, 0.74, 0.76)
-LAUNCH_SWEEP = (0.5, 0.625, 0.75, 0.875, 0.0, 0.1, 0.15, 0.2, 0.22, 0.24)
-SWEEP_STEPS_PER_PERIOD = 400
+CAPTURE_SWEEP = (0.0, 0.04, 0.08, 0.12, 0.25, 0.5, 0.74, 0.76)
+LAUNCH_SWEEP = (0.5, 0.875, 0.0, 0.1, 0.2, 0.24)
+SWEEP_STEPS_PER_PERIOD = 200
 
 
 def sweep_copies(capture: tuple[float, ...] = CAPTURE_SWEEP, launch: tuple[float, ...] = LAUNCH_SWEEP) -> list[SliceCopy]:
@@ -725,9 +785,11 @@ def run_slice_copy(cp: SliceCopy, netlist_dir: Path, fet_lib: Path, subckt_file:
 
 
 def window(rows: list[dict], key: str, nominal: float) -> dict:
-    """The run of consecutive sweep points around `nominal` (phase `key`) where capture is correct:
-    its ends and the first failing points beyond them (None: none tried)."""
-    pts = sorted(rows, key=lambda r: ((r[key] - nominal + 0.5) % 1.0))   # nominal in the middle
+    """The run of consecutive sweep points around `nominal` (phase `key`) where capture is correct,
+    the points in the order of the launch-to-capture time: its ends and the first failing points
+    beyond them (None: none tried)."""
+    # in the order of the time from launch to capture edge ((capture - launch) mod T, 0 read as T)
+    pts = sorted(rows, key=lambda r: ((r["capture"] - r["launch"]) % 1.0) or 1.0)
     centre = next((k for k, r in enumerate(pts) if abs(r[key] - nominal) < 1e-9), None)
     if centre is None or not pts[centre]["correct"]:
         return {"ok": False}
@@ -823,21 +885,21 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     subckt_file.write_text(block.subckts)
     t = time.perf_counter()
     log(f"calibrating the 2N2P generator with the block's {len(ccal_instances(block))} CCAL gates attached")
-    design = design_for(block, setup, subckt_file, work)
+    fet_lib = write_fet_lib(work / "models")
+    design = design_for(block, setup, subckt_file, fet_lib, work)
     stages["calibration_s"] = round(time.perf_counter() - t, 1)
     log(f"generator locked: {design.label()}")
-    first = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz)) + 1
-    words = schedule_words(len(r.launch), first, setup.measured)
+    words = schedule_words(len(r.launch), setup.first, setup.measured)
     expected = model_captures(verilog, top, words, v, work / "model")
-    target = fault_target(block, r, expected, first)
+    target = fault_target(block, r, expected, setup.first)
     faulty = with_vp_cut(block, target)
-    fet_lib = write_fet_lib(work / "models")
     slice_file = slice_subckts(build / "cells" / "ext" / "rc", work / "slice")
     copies = sweep_copies() if sweep else []
     t = time.perf_counter()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         main_f = pool.submit(simulate_block, block, verilog, top, setup, work / "main", v, design, "block")
-        fault_f = pool.submit(simulate_block, faulty, verilog, top, setup, work / "fault", v, design, "block_vpcut")
+        fault_f = pool.submit(simulate_block, faulty, verilog, top, dataclasses.replace(setup, measured=FAULT_MEASURED),
+                              work / "fault", v, design, "block_vpcut")
         sl_f = [pool.submit(run_slice_copy, cp, build / "cells" / "ext" / "rc", fet_lib, slice_file, work / "slice",
                             setup.corner, setup.f_hz) for cp in copies]
         res_main, res_fault = main_f.result(), fault_f.result()

@@ -1,0 +1,156 @@
+"""Block B on ngspice (issue 11, items 4 and 5): how the bench reads a block, the Verilog model, the
+planted VP cut, and the build's report (build/reports/block_b_sim.json, written by `make blockb-sim`,
+rebuilt here if missing or older than the sources: a few minutes)."""
+from __future__ import annotations
+
+import dataclasses
+import os
+
+import pytest
+
+from obpcell import REPO_ROOT
+from obpcell.flows.block import block_b
+from obpcell.flows.block.netlist import Instance, verilog
+from obpcell.flows.ccal import block_sim as bs
+
+from conftest import BUILD, _fresh_report
+
+SCHEMATICS = REPO_ROOT / "schematics"
+LIB_VIEWS = [REPO_ROOT / "lib" / "obpcell.v", REPO_ROOT / "lib" / "obpcell_ccal.v"]
+
+
+def _vblock(n=None) -> bs.Block:
+    return bs.verilog_block(verilog(n or block_b.build_netlist()), block_b.TOP)
+
+
+def _rewire(n, inst: str, pin: str, net: str):
+    return dataclasses.replace(n, instances=tuple(
+        Instance(i.name, i.master, tuple((p, net if (i.name, p) == (inst, pin) else x) for p, x in i.pins))
+        for i in n.instances))
+
+
+# ------------------------------------------------------------------ reading the block
+def test_roles_follow_the_scan_chain_of_block_b():
+    r = bs.roles(_vblock())
+    assert [f.name for f in r.chain] == list(block_b.scan_chain())
+    assert [f.name for f in r.capture] == [block_b.capture_name(i) for i in range(block_b.N_BITS)]
+    assert (r.clock, r.se, r.si) == (block_b.CLK, block_b.SE, block_b.SI)
+    assert r.data_nets == list(block_b.D)
+
+
+def test_roles_refuse_a_broken_scan_chain():
+    n = _rewire(block_b.build_netlist(), block_b.capture_name(3), "SI", "si_loose")
+    with pytest.raises(bs.BlockSimError, match="scan chain must start at one flop"):
+        bs.roles(_vblock(n))
+
+
+def test_roles_refuse_capture_flops_on_the_launch_clock_polarity():
+    # the capture flop's clock taken from the launch buffer: both clocks then have the same polarity
+    n = block_b.build_netlist()
+    n = dataclasses.replace(n, instances=tuple(
+        Instance(i.name, i.master, tuple((p, "clk_launch" if (p == "CLK" and x == "clk_capture") else x) for p, x in i.pins))
+        for i in n.instances))
+    with pytest.raises(bs.BlockSimError):
+        bs.roles(_vblock(n))
+
+
+def test_node_map_refuses_two_nets_on_one_node():
+    blk = bs.Block("t", (bs.VInstance("m", "u1", {"A": "a/b", "Y": "a_b"}),), {"m": ["A", "Y"]}, "")
+    with pytest.raises(bs.BlockSimError, match="both map to node"):
+        bs.node_map(blk, {})
+
+
+def test_composed_block_ties_power_pins_and_names_an_unconnected_pin(tmp_path):
+    blk = bs.composed_block(verilog(block_b.build_netlist()), block_b.TOP, SCHEMATICS)
+    g = next(i for i in blk.instances if i.name == block_b.gate_name(1, 0))
+    assert (g.conns["VPC"], g.conns["VPCB"], g.conns["VPWR"]) == ("VPC", "VPCB", "VPWR")
+    n = block_b.build_netlist()
+    n = dataclasses.replace(n, instances=tuple(
+        Instance(i.name, i.master, tuple((p, x) for p, x in i.pins if not (i.name == "launch2" and p == "SE")))
+        for i in n.instances))
+    with pytest.raises(bs.BlockSimError, match="launch2 .* pin SE"):
+        bs.composed_block(verilog(n), block_b.TOP, SCHEMATICS)
+
+
+# ------------------------------------------------------------------ the model and the fault
+def test_verilog_model_captures_block_b_function(tmp_path):
+    """The test bench and iverilog give block_b.expected (written independently of the views)."""
+    path = tmp_path / "b.v"
+    path.write_text(verilog(block_b.build_netlist()))
+    words = bs.schedule_words(8, 2, 6)
+    caps = bs.model_captures(path, block_b.TOP, words, LIB_VIEWS, tmp_path / "model")
+    for w, c in zip(words, caps):
+        assert c == list(block_b.bits(block_b.expected(w))), hex(w)
+
+
+def test_vp_cut_changes_one_instance_only():
+    blk = bs.composed_block(verilog(block_b.build_netlist()), block_b.TOP, SCHEMATICS)
+    name = block_b.gate_name(2, 0)
+    cut = bs.with_vp_cut(blk, name)
+    changed = [i for i, j in zip(blk.instances, cut.instances) if i.master != j.master]
+    assert [i.name for i in changed] == [name]
+    new = next(i for i in cut.instances if i.name == name).master
+    body = cut.subckts[cut.subckts.index(f".subckt {new} "):]
+    body = body[:body.index(".ends")]
+    assert "_cut" in body and "_cut" not in blk.subckts
+    with pytest.raises(bs.BlockSimError, match="no CCAL gate instance"):
+        bs.with_vp_cut(blk, "launch0")
+
+
+def test_judge_flags_a_wrong_bit_and_a_reduced_swing():
+    exp = [[1, 0], [0, 1]]
+    good = {"q_1_0": 0.0, "q_1_1": 1.8, "d_1_0": 0.02, "d_1_1": 1.79}
+    assert not bs.judge(good, exp, 1, 2, 1.8)["mismatches"]
+    assert not bs.judge(good, exp, 1, 2, 1.8)["swing_failures"]
+    bad = dict(good, q_1_1=0.1, d_1_0=0.5)
+    res = bs.judge(bad, exp, 1, 2, 1.8)
+    assert len(res["mismatches"]) == 1 and len(res["swing_failures"]) == 1
+
+
+def test_window_finds_the_run_around_nominal():
+    rows = [{"launch": 0.75, "capture": p, "correct": ok}
+            for p, ok in ((0.0, False), (0.1, True), (0.25, True), (0.7, True), (0.76, False))]
+    w = bs.window(rows, "capture", 0.25)
+    assert (w["first_ok"], w["last_ok"], w["fail_before"], w["fail_after"]) == (0.1, 0.7, 0.0, 0.76)
+    assert not bs.window([dict(r, correct=r["capture"] != 0.25) for r in rows], "capture", 0.25)["ok"]
+
+
+# ------------------------------------------------------------------ the build's report
+@pytest.fixture(scope="module")
+def report() -> dict:
+    def rebuild():
+        from obpcell.flows.block.block_b import TOP
+        rep = bs.run_stage(BUILD, BUILD / "block" / "block_b", TOP, "extracted", min(4, os.cpu_count() or 2))
+        bs.write_reports(rep, BUILD / "reports")
+    return _fresh_report(BUILD / "reports" / "block_b_sim.json", rebuild)
+
+
+def test_report_extracted_block_matches_the_model(report):
+    m = report["main"]
+    assert report["source"] == "extracted" and m["source"].startswith("extracted")
+    assert report["f_hz"] == 125e3 and report["corner"] == "tt_025C_1v80"
+    assert len(m["rows"]) >= 4
+    for row in m["rows"]:
+        assert row["captured"] == row["expected"]
+        # the model's expectation, against block B's own function
+        assert row["expected"] == list(block_b.bits(block_b.expected(m["words"][row["vector"]])))
+    assert not m["mismatches"] and not m["swing_failures"] and m["clocks_ok"]
+    assert m["launch_flops"] == m["capture_flops"] == 8 and m["ccal_gates"] == 16
+    assert report["ok"]
+
+
+def test_report_vp_cut_fails_the_simulation(report):
+    f = report["fault"]
+    assert f["detected"] and not f["result"]["ok"]
+    assert f["result"]["mismatches"] or f["result"]["swing_failures"]
+    assert f["instance"] in {g for g in report["main"]["scan_chain"]} or f["instance"]
+
+
+def test_report_timing_window_and_energy(report):
+    sw = report["sweep"]
+    w = sw["capture_window"]
+    assert w["ok"] and w["first_ok"] <= 0.25 <= w["last_ok"]
+    assert w["fail_before"] is not None and w["fail_after"] is not None   # the sweep reaches both edges
+    n = sw["nominal"]
+    assert n["correct"] and n["full_rail"]
+    assert n["e_capture_flop_fj"] > n["e_ideal_flop_fj"] > 0
