@@ -111,7 +111,10 @@ def test_window_finds_the_run_around_nominal():
     rows = [{"launch": 0.75, "capture": p, "correct": ok}
             for p, ok in ((0.0, False), (0.1, True), (0.25, True), (0.7, True), (0.76, False))]
     w = bs.window(rows, "capture", 0.25)
-    assert (w["first_ok"], w["last_ok"], w["fail_before"], w["fail_after"]) == (0.1, 0.7, 0.0, 0.76)
+    # in launch-to-capture order 0.76 comes first (0.01 T after the launch at 0.75), then 0.0 ...
+    assert (w["first_ok"], w["last_ok"], w["fail_before"], w["fail_after"]) == (0.1, 0.7, 0.0, None)
+    rows[1]["correct"] = False
+    assert bs.window(rows, "capture", 0.25)["fail_before"] == 0.1
     assert not bs.window([dict(r, correct=r["capture"] != 0.25) for r in rows], "capture", 0.25)["ok"]
 
 
@@ -150,7 +153,24 @@ def test_report_timing_window_and_energy(report):
     sw = report["sweep"]
     w = sw["capture_window"]
     assert w["ok"] and w["first_ok"] <= 0.25 <= w["last_ok"]
-    assert w["fail_before"] is not None and w["fail_after"] is not None   # the sweep reaches both edges
+    assert w["fail_before"] is not None          # the sweep reaches the early edge
+    late = {x["capture"]: x["correct"] for x in sw["capture"]}
+    assert late[0.74] and not late[0.76]         # and the late one: the next launch edge (0.75 T)
     n = sw["nominal"]
     assert n["correct"] and n["full_rail"]
     assert n["e_capture_flop_fj"] > n["e_ideal_flop_fj"] > 0
+
+
+def test_c_extraction_keeps_devices_and_adds_capacitances(cell_build, tmp_path):
+    """magic_ext mode "c": the lvs netlist (same devices) plus capacitors; "lvs" has none."""
+    from obpcell.signoff.magic_ext import extract
+    cell = "obpcell__ccal_nand2_1"
+    gds, ref = cell_build / "obpcell.gds", SCHEMATICS / f"{cell}.spice"
+    got = {mode: extract(gds, [cell], tmp_path / mode, mode, {cell: ref})[cell].read_text() for mode in ("lvs", "c")}
+    import re
+    dev = {m: sorted(" ".join(x for x in l.split() if x.startswith(("sky130_fd_pr__", "w=", "l=")))
+                     for l in t.splitlines() if l.startswith("X")) for m, t in got.items()}
+    caps = {m: [l for l in t.splitlines() if re.match(r"^C\d", l)] for m, t in got.items()}
+    assert dev["c"] == dev["lvs"] and len(dev["c"]) == 6
+    assert caps["c"] and not caps["lvs"]
+    assert "**FLOATING" not in got["c"]

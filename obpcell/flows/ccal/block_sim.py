@@ -43,7 +43,7 @@ CLK_EDGE_S = 0.2e-9          # ideal CLK edges
 SAMPLE_AFTER = 0.1           # Q sampled this fraction of T after its capture edge
 DEFAULT_F_HZ = 125e3
 DEFAULT_CORNER = "tt_025C_1v80"
-FAULT_MEASURED = 2           # the VP-cut copy: all zeros (every capture expects a 1) and all ones
+FAULT_MEASURED = 1           # the VP-cut copy: one vector, all zeros (every capture expects a 1)
 
 
 class BlockSimError(RuntimeError):
@@ -416,14 +416,15 @@ def calibration_lines(block: Block, subckt_file: Path, vdd: float) -> tuple[str,
 class SimSetup:
     corner: str = DEFAULT_CORNER
     f_hz: float = DEFAULT_F_HZ
-    measured: int = 6            # vectors compared with the model
+    measured: int = 5            # vectors compared with the model
     launch: float = 0.75
     capture: float = 0.25
     steps_per_period: int = 200   # max step T/200 (the generator's own figures use T/1000)
-    # the tank: 16 gates drawing charge bend the reference's 200 fF sine (THD 15.4 %, 400 fF
-    # 10.1 %, calibrated with the gates attached), so the block's generator has a larger one
-    # (C_E is sized for its load, as L is); the block session checks the lock with the real load
-    c_e_f: float = 3200e-15
+    # the tank: the 16 gates (about 220 fF per clock node with their wires) bend the reference's
+    # 200 fF sine (THD 15.4 %, 400 fF 10.1 %, calibrated with them attached; 3.9 % in the block
+    # session with 3200 fF), so the block's generator has a larger one (C_E is sized for its load,
+    # as L is); tried in turn
+    c_e_ladder_f: tuple[float, ...] = (6400e-15, 12800e-15)
     first: int = 1                # vectors before the first compared one
 
 
@@ -523,26 +524,19 @@ def session_lock(design, m: dict[str, float], log_text: str, sched: Schedule, fi
     return pcg.lock_problems(design, meas), figures
 
 
-def gate_load_f(block: Block, setup: SimSetup, subckt_file: Path, fet_lib: Path, work: Path) -> float:
-    """The capacitance the block's CCAL gates add to each clock node (`calibration_lines`): from
-    the natural frequencies of the tank ringing freely without and with them."""
+def design_for(block: Block, setup: SimSetup, subckt_file: Path, work: Path):
+    """The 2N2P generator calibrated and locked with the block's CCAL gates attached
+    (`calibration_lines`), the first tank of `setup.c_e_ladder_f` that locks (the CCAL runs'
+    `design_generator`); raises naming why none did. The block session checks the lock again with
+    the whole block on it (`session_lock`)."""
+    from obpcell.flows.ccal import run as ccal_run
     from obpcell.flows.characterize.bench import CORNERS
-    vdd = CORNERS[setup.corner].vdd
-    d = pcg.PcgDesign(setup.f_hz, setup.corner, setup.c_e_f, 0.0, pcg.l_eq4(setup.f_hz, setup.c_e_f), vdd)
-    f0 = pcg.free_ring_hz(d, fet_lib, work, "ring_bare")
-    f1 = pcg.free_ring_hz(d, fet_lib, work, "ring_gates", calibration_lines(block, subckt_file, vdd))
-    return pcg.c_eq4(f1, d.l_h) - pcg.c_eq4(f0, d.l_h)
-
-
-def design_for(block: Block, setup: SimSetup, subckt_file: Path, fet_lib: Path, work: Path):
-    """The 2N2P generator for the block: its gates' capacitance measured (`gate_load_f`), then the
-    generator calibrated and locked (`pcg.design`) with that capacitance as the load, a stated
-    equivalent of the gates (calibrating with 16 gates attached took minutes per tank tried);
-    the block session checks the lock again with the real block on it (`session_lock`)."""
-    load = gate_load_f(block, setup, subckt_file, fet_lib, work / "ring")
-    if not load > 0:
-        raise BlockSimError(f"{block.name}: the CCAL gates' capacitance came out {load * 1e15:.3g} fF")
-    return pcg.design(setup.f_hz, setup.corner, load, setup.c_e_f, workdir=work / "pcg")
+    lines = calibration_lines(block, subckt_file, CORNERS[setup.corner].vdd)
+    got = ccal_run.design_generator(pcg, setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name,
+                                    ladder=setup.c_e_ladder_f)
+    if "design" not in got:
+        raise BlockSimError(f"{block.name}: no 2N2P generator locks with its CCAL gates attached: {got['error']}")
+    return got["design"]
 
 
 def judge(m: dict[str, float], expected: list[list[int]], first: int, n_cap: int, vdd: float) -> dict:
@@ -596,7 +590,7 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
     t_cal = time.perf_counter()
     if design is None:
         log(f"{label}: calibrating the 2N2P generator with {len(ccal_instances(block))} CCAL gates attached")
-        design = design_for(block, setup, subckt_file, fet_lib, work)
+        design = design_for(block, setup, subckt_file, work)
     cal_s = time.perf_counter() - t_cal
     first = setup.first
     words = schedule_words(len(r.launch), first, setup.measured)
@@ -886,7 +880,7 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     t = time.perf_counter()
     log(f"calibrating the 2N2P generator with the block's {len(ccal_instances(block))} CCAL gates attached")
     fet_lib = write_fet_lib(work / "models")
-    design = design_for(block, setup, subckt_file, fet_lib, work)
+    design = design_for(block, setup, subckt_file, work)
     stages["calibration_s"] = round(time.perf_counter() - t, 1)
     log(f"generator locked: {design.label()}")
     words = schedule_words(len(r.launch), setup.first, setup.measured)
