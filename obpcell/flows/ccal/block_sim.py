@@ -395,6 +395,16 @@ def ccal_instances(block: Block) -> list[VInstance]:
     return [i for i in block.instances if "VPC" in block.ports_of[i.master]]
 
 
+def logic_inputs(master: str) -> list[str]:
+    """A cell's logic inputs: the ports of its hand-written schematic less power pins and Y (an
+    extracted subcircuit also has internal nets as ports, e.g. VP and VN: never to be driven)."""
+    from obpcell import REPO_ROOT
+    path = REPO_ROOT / "schematics" / f"{master}.spice"
+    if not path.is_file():
+        raise BlockSimError(f"no schematic for {master} at {path}")
+    return [p for p in subckt_ports(path.read_text(), master) if p not in POWER_PINS and p != "Y"]
+
+
 def calibration_lines(block: Block, subckt_file: Path, vdd: float) -> tuple[str, ...]:
     """The load the generator is calibrated with: the block's CCAL gates on nodes vpc/vpcb, wired
     to each other as in the block, every input a flop drives held at 0 V (the gates' own
@@ -403,8 +413,7 @@ def calibration_lines(block: Block, subckt_file: Path, vdd: float) -> tuple[str,
     outs = {i.conns["Y"] for i in gates}
     fixed = {"VPC": "vpc", "VPCB": "vpcb", "VPWR": "cal_vdd", "VGND": "0"}
     lines = [f".include {Path(subckt_file).resolve()}", f"Vcal_vdd cal_vdd 0 {vdd:g}"]
-    held = sorted({n for i in gates for p, n in i.conns.items()
-                   if p not in POWER_PINS and p != "Y" and n not in outs})
+    held = sorted({i.conns[p] for i in gates for p in logic_inputs(i.master) if i.conns[p] not in outs})
     lines += [f"Vcal_{k} cal_in{k} 0 0" for k in range(len(held))]
     fixed.update({n: f"cal_in{k}" for k, n in enumerate(held)})
     sub = Block(block.name, tuple(gates), block.ports_of, "")
@@ -420,11 +429,10 @@ class SimSetup:
     launch: float = 0.75
     capture: float = 0.25
     steps_per_period: int = 200   # max step T/200 (the generator's own figures use T/1000)
-    # the tank: the 16 gates (about 220 fF per clock node with their wires) bend the reference's
-    # 200 fF sine (THD 15.4 %, 400 fF 10.1 %, calibrated with them attached; 3.9 % in the block
-    # session with 3200 fF), so the block's generator has a larger one (C_E is sized for its load,
-    # as L is); tried in turn
-    c_e_ladder_f: tuple[float, ...] = (6400e-15, 12800e-15)
+    # the tank: the 16 gates bend the reference's 200 fF sine (THD 15.4 %, 400 fF 10.1 %, 1600 fF
+    # 3.2 %, calibrated with them attached; 3200 fF 1.9 %), so the block's generator has a larger
+    # one (C_E is sized for its load, as L is); tried in turn
+    c_e_ladder_f: tuple[float, ...] = (3200e-15, 6400e-15)
     first: int = 1                # vectors before the first compared one
 
 

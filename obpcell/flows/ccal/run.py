@@ -176,6 +176,7 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
 # XNOR2, the 4-stage chain) gets a generator with a larger tank: C_E is a design parameter of
 # the generator, sized for the load it drives, as L is.
 C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
+LONG_LOCK_C_E_F = 800e-15
 
 
 def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
@@ -190,10 +191,10 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
         lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
     tag = tag or (dut.tag if dut else bench.NOLOAD)
     why = []
-    for i, c_e in enumerate(ladder):
-        try:   # a larger tank settles more slowly: twice the lock run from the third step on
+    for c_e in ladder:
+        try:   # a larger tank settles more slowly: twice the lock run from 800 fF on
             d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines,
-                                          periods=pcg.LOCK_PERIODS * (2 if i >= 2 else 1),
+                                          periods=pcg.LOCK_PERIODS * (2 if c_e >= LONG_LOCK_C_E_F else 1),
                                           workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{c_e * 1e15:g}f")
             return {"design": d}
         except pcg.PcgLockError as e:
