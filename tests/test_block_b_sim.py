@@ -83,18 +83,19 @@ def test_verilog_model_captures_block_b_function(tmp_path):
         assert c == list(block_b.bits(block_b.expected(w))), hex(w)
 
 
-def test_vp_cut_changes_one_instance_only():
+@pytest.mark.parametrize("kind, mark", [("cut_vp", "_cut"), ("swap_clocks", "VPCB VPC VPWR")])
+def test_fault_changes_one_instance_only(kind, mark):
     blk = bs.composed_block(verilog(block_b.build_netlist()), block_b.TOP, SCHEMATICS)
     name = block_b.gate_name(2, 0)
-    cut = bs.with_vp_cut(blk, name)
-    changed = [i for i, j in zip(blk.instances, cut.instances) if i.master != j.master]
+    bad = bs.with_fault(blk, name, kind)
+    changed = [i for i, j in zip(blk.instances, bad.instances) if i.master != j.master]
     assert [i.name for i in changed] == [name]
-    new = next(i for i in cut.instances if i.name == name).master
-    body = cut.subckts[cut.subckts.index(f".subckt {new} "):]
+    new = next(i for i in bad.instances if i.name == name).master
+    body = bad.subckts[bad.subckts.index(f".subckt {new} "):]
     body = body[:body.index(".ends")]
-    assert "_cut" in body and "_cut" not in blk.subckts
+    assert mark in body and mark not in blk.subckts
     with pytest.raises(bs.BlockSimError, match="no CCAL gate instance"):
-        bs.with_vp_cut(blk, "launch0")
+        bs.with_fault(blk, "launch0", kind)
 
 
 def test_judge_flags_a_wrong_bit_and_a_reduced_swing():
@@ -142,11 +143,12 @@ def test_report_extracted_block_matches_the_model(report):
     assert report["ok"]
 
 
-def test_report_vp_cut_fails_the_simulation(report):
+def test_report_planted_fault_fails_the_simulation(report):
     f = report["fault"]
+    assert f["kind"] in bs.FAULTS and f["instance"]
     assert f["detected"] and not f["result"]["ok"]
     assert f["result"]["mismatches"] or f["result"]["swing_failures"]
-    assert f["instance"] in {g for g in report["main"]["scan_chain"]} or f["instance"]
+    assert f["result"]["source"].endswith(f"planted fault: {f['kind']} in {f['instance']}")
 
 
 def test_report_timing_window_and_energy(report):

@@ -43,7 +43,8 @@ CLK_EDGE_S = 0.2e-9          # ideal CLK edges
 SAMPLE_AFTER = 0.1           # Q sampled this fraction of T after its capture edge
 DEFAULT_F_HZ = 125e3
 DEFAULT_CORNER = "tt_025C_1v80"
-FAULT_MEASURED = 1           # the VP-cut copy: one vector, all zeros (every capture expects a 1)
+FAULT_KIND = "swap_clocks"   # the planted fault of the stage (with_fault)
+FAULT_MEASURED = 2           # its vectors: all zeros, all ones
 
 
 class BlockSimError(RuntimeError):
@@ -805,32 +806,40 @@ def window(rows: list[dict], key: str, nominal: float) -> dict:
 
 
 # ------------------------------------------------------------------ planted fault
-def with_vp_cut(block: Block, inst_name: str) -> Block:
-    """A copy of the block in which one CCAL gate instance has its VP cut (`faults.cut_vp` on a
-    copy of its master's subcircuit under a new name; the other instances keep the true cell)."""
+FAULTS = ("swap_clocks", "cut_vp")
+
+
+def with_fault(block: Block, inst_name: str, kind: str = "swap_clocks") -> Block:
+    """A copy of the block in which one CCAL gate instance is faulty: `faults.swap_clocks` (its VPC
+    and VPCB pins on the other clock: the gate wired to the wrong tracks) or `faults.cut_vp` (its
+    header cut from VP) on a copy of its master's subcircuit under a new name; the other instances
+    keep the true cell. The CI run uses swap_clocks: with VP cut, the floating pull-up network made
+    ngspice 24x slower on the block (806 s for the first 4 us against 34 s)."""
     from obpcell.flows.ccal import faults
+    if kind not in FAULTS:
+        raise BlockSimError(f"unknown fault {kind!r} (one of {', '.join(FAULTS)})")
     inst = next((i for i in block.instances if i.name == inst_name), None)
     if inst is None or "VPC" not in block.ports_of[inst.master]:
         raise BlockSimError(f"{block.name}: no CCAL gate instance {inst_name}")
     a, b = faults._subckt(block.subckts, inst.master)
-    cut = f"{inst.master}_vpcut"
-    sub = re.sub(rf"^(\.subckt\s+){re.escape(inst.master)}\b", rf"\g<1>{cut}", block.subckts[a:b], flags=re.I)
-    sub = faults.cut_vp(sub + ".ends\n", cut)
-    insts = tuple(VInstance(cut, i.name, i.conns) if i.name == inst_name else i for i in block.instances)
-    return Block(block.name, insts, {**block.ports_of, cut: block.ports_of[inst.master]},
-                 block.subckts + "\n* planted fault: VP cut in " + inst_name + "\n" + sub, block.extra,
-                 block.source + f"; planted fault: VP cut in {inst_name}")
+    new = f"{inst.master}_{kind}"
+    sub = re.sub(rf"^(\.subckt\s+){re.escape(inst.master)}\b", rf"\g<1>{new}", block.subckts[a:b], flags=re.I)
+    sub = getattr(faults, kind)(sub + ".ends\n", new)
+    insts = tuple(VInstance(new, i.name, i.conns) if i.name == inst_name else i for i in block.instances)
+    return Block(block.name, insts, {**block.ports_of, new: block.ports_of[inst.master]},
+                 block.subckts + f"\n* planted fault: {kind} in {inst_name}\n" + sub, block.extra,
+                 block.source + f"; planted fault: {kind} in {inst_name}")
 
 
 def fault_target(block: Block, r: Roles, expected: list[list[int]], first: int) -> str:
-    """The CCAL gate that drives the first capture flop the model expects a 1 from in the measured
-    vectors (a gate with VP cut cannot rise)."""
+    """The CCAL gate that drives a capture flop whose model value changes between two vectors, the
+    second one measured (a gate evaluating in the wrong half, or unable to rise, then shows)."""
     for i, f in enumerate(r.capture):
-        if any(expected[k][i] for k in range(first, len(expected))):
+        if any(expected[k][i] != expected[k - 1][i] for k in range(max(first, 1), len(expected))):
             drv = [g for g in ccal_instances(block) if g.conns["Y"] == f.conns["D"]]
             if drv:
                 return drv[0].name
-    raise BlockSimError(f"{block.name}: no capture flop fed by a CCAL gate expects a 1")
+    raise BlockSimError(f"{block.name}: no capture flop fed by a CCAL gate changes value in the measured vectors")
 
 
 # ------------------------------------------------------------------ the stage
@@ -893,15 +902,16 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     log(f"generator locked: {design.label()}")
     words = schedule_words(len(r.launch), setup.first, setup.measured)
     expected = model_captures(verilog, top, words, v, work / "model")
-    target = fault_target(block, r, expected, setup.first)
-    faulty = with_vp_cut(block, target)
+    fault_words = schedule_words(len(r.launch), setup.first, FAULT_MEASURED)
+    target = fault_target(block, r, model_captures(verilog, top, fault_words, v, work / "model_fault"), setup.first)
+    faulty = with_fault(block, target, FAULT_KIND)
     slice_file = slice_subckts(build / "cells" / "ext" / "rc", work / "slice")
     copies = sweep_copies() if sweep else []
     t = time.perf_counter()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         main_f = pool.submit(simulate_block, block, verilog, top, setup, work / "main", v, design, "block")
         fault_f = pool.submit(simulate_block, faulty, verilog, top, dataclasses.replace(setup, measured=FAULT_MEASURED),
-                              work / "fault", v, design, "block_vpcut")
+                              work / "fault", v, design, f"block_{FAULT_KIND}")
         sl_f = [pool.submit(run_slice_copy, cp, build / "cells" / "ext" / "rc", fet_lib, slice_file, work / "slice",
                             setup.corner, setup.f_hz) for cp in copies]
         res_main, res_fault = main_f.result(), fault_f.result()
@@ -914,7 +924,7 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     nominal = next((x for x in rows if x["launch"] == 0.75 and x["capture"] == 0.25), None)
     out = {"top": top, "block_dir": str(block_dir), "source": source, "corner": setup.corner, "f_hz": setup.f_hz,
            "vdd": CORNERS[setup.corner].vdd, "main": res_main,
-           "fault": {"instance": target, "result": res_fault, "detected": not res_fault["ok"]},
+           "fault": {"kind": FAULT_KIND, "instance": target, "result": res_fault, "detected": not res_fault["ok"]},
            "sweep": {"clocks": "ideal sinusoids", "steps_per_period": SWEEP_STEPS_PER_PERIOD,
                      "gates": [g for g, _ in SLICE_GATES], "capture": cap_rows, "launch": launch_rows,
                      "capture_window": window(cap_rows, "capture", 0.25) if cap_rows else {},
@@ -957,7 +967,8 @@ def report_md(rep: dict) -> str:
           f"{fmt(e['pins'], '.2f')}, generator DC {fmt(e['gen'], '.2f')}, its time base {fmt(e['tb'], '.2f')}.",
           f"ngspice {m['ngspice_s']} s.", "",
           "## Planted fault", "",
-          f"VP cut in `{fl['instance']}` (a copy of the block): {'detected' if fl['detected'] else 'NOT DETECTED'}: "
+          f"{fl['kind']} in `{fl['instance']}` (a copy of the block: {'its VPC and VPCB pins on the other clock' if fl['kind'] == 'swap_clocks' else 'its header cut from VP'}): "
+          f"{'detected' if fl['detected'] else 'NOT DETECTED'}: "
           f"{len(fl['result']['mismatches'])} captured bits differ from the model, {len(fl['result']['swing_failures'])} "
           f"swing failures (first: {(fl['result']['mismatches'] + fl['result']['swing_failures'] + ['none'])[0]}).", ""]
     if sw["capture"] or sw["launch"]:
