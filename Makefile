@@ -66,7 +66,7 @@ blockb: cells
 	$(PY) -m obpcell.flows.block.block_b $(BUILD) --threads $(JOBS)
 
 # block B on ngspice (issue 11): Magic's extraction of the routed block with capacitances, on its
-# 2N2P generator at 125 kHz tt, against the Verilog model; a copy with one CCAL gate's VP cut; the
+# 2N2P generator at 125 kHz tt, against the Verilog model; a copy with one CCAL gate's VPC/VPCB swapped; the
 # launch/capture phase sweep of a slice; report build/reports/block_b_sim.{md,json}
 blockb-sim: blockb
 	$(PY) -m obpcell.flows.ccal.block_sim $(BUILD) --jobs $(JOBS)

@@ -610,8 +610,9 @@ def simulate_block(block: Block, verilog: Path, top: str, setup: SimSetup, work:
     deck = block_deck(block, r, sched, words, setup, fet_lib, subckt_file, design, first)
     m, wall, log_text = simulate_with_log(deck, work, label)
     res = judge(m, expected, first, len(r.capture), vdd)
-    settled = int(math.ceil(pcg.settle_time_s(design) * setup.f_hz))
-    ks = range(max(first, settled), len(words) - 1)
+    # every compared cycle with a whole window (the generator's own DC energy per period had not
+    # settled to its 0.05 fJ tolerance before `design.settle_periods`: that figure is indicative)
+    ks = range(first, len(words) - 1)
     lock, lock_fig = session_lock(design, m, log_text, sched, first, len(words))
     tol = pcg.TOLERANCE.swing_rel * vdd
     swing = {k: m.get(k, math.nan) for k in ("bvpc_max", "bvpc_min", "bvpcb_max", "bvpcb_min")}
@@ -867,7 +868,7 @@ def views(build: Path) -> list[Path]:
 def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted", jobs: int = 4,
               setup: SimSetup | None = None, sweep: bool = True) -> dict:
     """Extraction (or composition), the generator, then in one pool: the block session, the block
-    with one CCAL gate's VP cut, and the slice's sweep sessions."""
+    with one CCAL gate faulty (FAULT_KIND), and the slice's sweep sessions."""
     from concurrent.futures import ThreadPoolExecutor
     from obpcell.flows.characterize.bench import CORNERS
     from obpcell.flows.characterize.models import write_fet_lib
@@ -965,6 +966,9 @@ def report_md(rep: dict) -> str:
           f"at the block's pins ({'rail to rail' if m['clocks_ok'] else 'NOT rail to rail'}).",
           f"Energy per cycle (fJ): VPWR (flops, clock buffers) {fmt(e['vpwr'], '.1f')}, the CCAL gates' VPC/VPCB pins "
           f"{fmt(e['pins'], '.2f')}, generator DC {fmt(e['gen'], '.2f')}, its time base {fmt(e['tb'], '.2f')}.",
+          f"Generator with the block on it: {m['lock_figures']['f_meas_hz'] / 1e3:.2f} kHz, THD {fmt(m['lock_figures']['thd_vpc_pct'], '.2f')} / "
+          f"{fmt(m['lock_figures']['thd_vpcb_pct'], '.2f')} %, |VPC + VPCB - VDD| <= {fmt(m['lock_figures']['comp_err_v'])} V, VPC peak at "
+          f"{fmt(m['lock_figures']['vpc_peak_phase'])} T; lock problems: {m['lock_problems'] or 'none'}.",
           f"ngspice {m['ngspice_s']} s.", "",
           "## Planted fault", "",
           f"{fl['kind']} in `{fl['instance']}` (a copy of the block: {'its VPC and VPCB pins on the other clock' if fl['kind'] == 'swap_clocks' else 'its header cut from VP'}): "
@@ -978,14 +982,19 @@ def report_md(rep: dict) -> str:
               f"compared, max step T/{sw['steps_per_period']}.", "",
               "| launch (T) | capture (T) | correct | D from rail at the edge (V) | gate pins fJ/cycle | capture flop VPWR fJ/cycle |",
               "|---|---|---|---|---|---|"]
-        for x in sw["capture"] + sw["launch"]:
+        for x in sw["capture"] + [x for x in sw["launch"] if x not in sw["capture"]]:
             L.append(f"| {x['launch']:g} | {x['capture']:g} | {'yes' if x['correct'] else 'NO'} | "
                      f"{x['worst_d_from_rail_v']:.3f} | {fmt(x.get('e_pins_fj'), '.2f')} | {fmt(x.get('e_capture_flop_fj'), '.1f')} |")
         for name, key in (("capture", "capture_window"), ("launch", "launch_window")):
             w = sw[key]
+            rows = sw[name]
+            bad = sorted({x[name] for x in rows if not x["correct"]})
             if w.get("ok"):
-                L.append(f"\n{name.capitalize()} correct from {w['first_ok']:g} T to {w['last_ok']:g} T "
-                         f"(fails at {fmt(w['fail_before'], 'g')} T and {fmt(w['fail_after'], 'g')} T; T = {T_us:g} us).")
+                L.append(f"\n{name.capitalize()} phases correct (a run around the nominal, in launch-to-capture order): "
+                         f"{w['first_ok']:g} T to {w['last_ok']:g} T; failing points tried: "
+                         f"{', '.join(f'{b:g} T' for b in bad) or 'none'} (T = {T_us:g} us).")
+            else:
+                L.append(f"\n{name.capitalize()}: the nominal point is not correct.")
         n = sw["nominal"]
         if n:
             L.append(f"\nNominal (launch 0.75 T, capture 0.25 T): the capture flop reading the CCAL output takes "
