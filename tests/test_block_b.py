@@ -106,6 +106,8 @@ def test_scan_test_fails_with_two_array_inputs_swapped(tmp_path):
     r = scan_test.run(bad, tmp_path)
     assert not r.ok and any(m.startswith("CAP") for m in r.mismatches) and \
         any(m.startswith("shift-out") for m in r.mismatches), r.mismatches[:3]
+    scan_test.write_report(r, tmp_path / "scan.json")
+    assert "Verdict: **FAIL**" in (tmp_path / "scan.md").read_text()
 
 
 def test_scan_test_fails_with_a_broken_scan_link(tmp_path):
@@ -221,3 +223,37 @@ def test_block_b_report_has_figures_picture_and_scan_verdict(block_b_report):
     assert (BUILD / "reports" / "block_b.png").read_bytes()[:4] == b"\x89PNG"
     scan = json.loads((BUILD / "reports" / "block_b_scan.json").read_text())
     assert scan["ok"] and scan["scan_captures_checked"] == 256 and scan["mismatches"] == []
+    assert "Verdict: **PASS**" in (BUILD / "reports" / "block_b_scan.md").read_text()
+
+
+def test_block_b_with_power_clocks_swapped_at_one_row_feed_fails_lvs(block_b_report, tmp_path):
+    """Planted in a copy of block B's merged GDS: VPC and VPCB swapped at the feed of the top
+    power-clock row (faults.swap_pc_feed: each strap's via2 moved onto the other net's rail of that
+    row; nothing shorted, no rule broken). The report's own LVS of the true GDS (match) is the control."""
+    from obpcell.flows.block import faults
+    from obpcell.signoff.magic_ext import extract
+    from obpcell.signoff.netgen_lvs import run_lvs
+    assert block_b_report["lvs"] == "match"
+    dump = power_clocks.read_dump((WORK / "openroad" / "special_shapes.txt").read_text())
+    gds = tmp_path / "swap.gds"
+    faults.swap_pc_feed(Path(block_b_report["gds"]), block_b.TOP, gds, dump)
+    ref = WORK / f"{block_b.TOP}.lvs_ref.spice"
+    spice = extract(gds, [block_b.TOP], tmp_path / "ext", "lvs", {block_b.TOP: ref})[block_b.TOP]
+    lvs = run_lvs(spice, block_b.TOP, ref, block_b.TOP, tmp_path / "lvs")
+    assert lvs.verdict not in ("match", "not run"), lvs.verdict
+
+
+def test_routed_netlist_is_the_simulated_netlist(block_b_report):
+    """The routed Verilog (LVS reference's source) has every instance of the scan test's netlist with
+    the same master and the same nets on its signal pins, and no other logic: what LVS matched to the
+    layout is what the scan test simulated."""
+    routed = parse_verilog((WORK / "openroad" / f"{block_b.TOP}.routed.v").read_text(), block_b.TOP)
+    power = {"VPWR", "VGND", "VPB", "VNB", "VPC", "VPCB"}
+    got = {i.name: (i.master, {p: n for p, n in i.conns.items() if p not in power}) for i in routed.instances
+           if i.master in CCAL_CELLS or CELLS.get(i.master) is not None and CELLS[i.master].kind not in
+           ("tap", "fill", "decap")}
+    want = {i.name: (i.master, dict(i.pins)) for i in block_b.build_netlist().instances}
+    assert got == want
+    # planted: the netlist with two array inputs swapped is not what was routed
+    swapped = block_b.swap_pins(block_b.build_netlist(), ("ccal1_0", "A"), ("ccal1_2", "B"))
+    assert got != {i.name: (i.master, dict(i.pins)) for i in swapped.instances}

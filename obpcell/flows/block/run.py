@@ -12,6 +12,8 @@ Writes build/reports/block.{md,json} (or <name>.{md,json}); exit 1 unless the ro
 ended at 0 violations, every DRC engine at 0 and LVS matched.
 
     python -m obpcell.flows.block build [--small] [--lef L] [--name N]
+
+`run_block(..., netlist=...)` routes a design written elsewhere (block B: obpcell/flows/block/block_b.py).
 """
 from __future__ import annotations
 
@@ -243,7 +245,7 @@ def run_block(build: Path, size: str = "full", name: str = "block", sc_lef: Path
 
 def refusal(problems: list[str]) -> str:
     """The error that stops a flow whose power-clocked cells are not all on their rails."""
-    return f"refused: {len(problems)} power-clock problems (each names the instance): " + "; ".join(problems)
+    return f"refused: {len(problems)} power-clock problems: " + "; ".join(problems)
 
 
 def _finish(build: Path, res: BlockResult, t0: float) -> BlockResult:
