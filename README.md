@@ -1503,7 +1503,7 @@ exception) and Tables III/V from II/IV; on the build's report: every CCAL gate a
 corner and frequency, every energy table recomputed from the per-transition energies (a copy with one
 figure changed fails), the generator measure present or its lock failure named, the step check, the targets.
 
-## Block B on ngspice (issue 11, items 4 and 5 of the simulation; `make blockb-sim`)
+## CCAL block B on ngspice (issue 11, part B: extracted simulation, timing recipe; `make blockb-sim`)
 
 `make blockb-sim` (after `make blockb`; part of `make all` and `make test`) runs
 `python -m obpcell.flows.ccal.block_sim build --jobs N` (module `obpcell/flows/ccal/block_sim.py`) and writes
