@@ -176,19 +176,23 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
 # XNOR2, the 4-stage chain) gets a generator with a larger tank: C_E is a design parameter of
 # the generator, sized for the load it drives, as L is.
 C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
+LONG_LOCK_C_E_F = 800e-15
 
 
-def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path, ref=None) -> dict:
-    """A generator calibrated with one DUT attached (None: nothing attached): {'design': ...} or
-    {'error': ...} (every C_E tried, and why each did not lock). Calibrated on every run, never
-    cached (a cache keyed by some inputs goes stale when another one, a model or a bench line,
-    changes). Without `ref` (the reference point, REF_CORNER and REF_F_HZ): Eq. 4, the free
-    ring and the trim, with the first C_E of `C_E_LADDER_F` that locks. With `ref` (that DUT's
-    reference result): its C_E, and its inductor carried to this frequency by Eq. 4
-    (`pcg.scaled_l_h`) as the start of the trim; the ladder from its start where that does
-    not lock."""
-    lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
-    tag = dut.tag if dut else bench.NOLOAD
+def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path, ref=None,
+                     lines: tuple[str, ...] | None = None, tag: str | None = None,
+                     ladder: tuple[float, ...] = C_E_LADDER_F) -> dict:
+    """A generator calibrated with one DUT attached (None: nothing attached; or `lines`, any
+    load on nodes vpc/vpcb, under the name `tag`): {'design': ...} or {'error': ...} (every C_E
+    tried, and why each did not lock). Calibrated on every run, never cached (a cache keyed by
+    some inputs goes stale when another one, a model or a bench line, changes). Without `ref`
+    (the reference point, REF_CORNER and REF_F_HZ): Eq. 4, the free ring and the trim, with the
+    first C_E of `ladder` that locks. With `ref` (that DUT's reference result): its C_E, and its
+    inductor carried to this frequency by Eq. 4 (`pcg.scaled_l_h`) as the start of the trim;
+    the ladder from its start where that does not lock."""
+    if lines is None:
+        lines = calibration_lines(dut, CORNERS[corner].vdd) if dut else ()
+    tag = tag or (dut.tag if dut else bench.NOLOAD)
     why = []
     if ref and "design" in ref:
         r = ref["design"]
@@ -199,7 +203,7 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
             return {"design": d}
         except pcg.PcgLockError as e:
             why.append(f"from the {REF_F_HZ / 1e3:g} kHz {REF_CORNER} inductor: {e}")
-    for c_e in C_E_LADDER_F:
+    for c_e in ladder:
         try:
             d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines, periods=lock_periods(pcg, c_e),
                                           workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{c_e * 1e15:g}f")
@@ -210,8 +214,8 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
 
 
 def lock_periods(pcg, c_e_f: float) -> int:
-    """A larger tank settles more slowly: twice the lock run from the ladder's third step on."""
-    return pcg.LOCK_PERIODS * (2 if c_e_f >= C_E_LADDER_F[2] else 1)
+    """A larger tank settles more slowly: twice the lock run from 800 fF on."""
+    return pcg.LOCK_PERIODS * (2 if c_e_f >= LONG_LOCK_C_E_F else 1)
 
 
 # Each DUT's generator is calibrated from scratch at one point (its C_E chosen there), and
