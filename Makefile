@@ -105,9 +105,11 @@ synth: $(STAMP)
 	$(PY) -m obpcell.flows.synth $(BUILD) --jobs $(JOBS)
 
 # the build stages side by side once the cells are signed off (char keeps every core busy for most
-# of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest
+# of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest;
+# the stages with a time limit of their own or a single-threaded long pole first, char and gcd
+# (BULK) at a lower CPU priority beside them
 test:
-	$(MAKE) -j4 signoff cells char pictures block blockb blockb-sim synth gcd pcg ccal
+	$(MAKE) -j6 signoff cells ccal block blockb blockb-sim char gcd pictures synth pcg
 	$(PY) -m pytest -q -n $(JOBS) tests
 
 clean:

@@ -227,7 +227,7 @@ def test_block_b_report_has_figures_picture_and_scan_verdict(block_b_report):
 
 
 def test_block_b_with_power_clocks_swapped_at_one_row_feed_fails_lvs(block_b_report, tmp_path):
-    """Planted in a copy of block B's merged GDS: VPC and VPCB swapped at the feed of the top
+    """Planted in a copy of block B's merged GDS: VPC and VPCB swapped at the feed of the lowest
     power-clock row (faults.swap_pc_feed: each strap's via2 moved onto the other net's rail of that
     row; nothing shorted, no rule broken). The report's own LVS of the true GDS (match) is the control."""
     from obpcell.flows.block import faults

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import dataclasses
 import os
+from pathlib import Path
 
 import pytest
 
@@ -144,8 +145,9 @@ def test_report_extracted_block_matches_the_model(report):
 
 
 def test_report_planted_fault_fails_the_simulation(report):
+    """The issue's fault: VPC and VPCB swapped at one row's feed in a copy of the routed GDS."""
     f = report["fault"]
-    assert f["kind"] in bs.FAULTS and f["instance"]
+    assert f["kind"] == bs.ROW_FAULT and f["instance"]
     assert f["detected"] and not f["result"]["ok"]
     assert f["result"]["mismatches"] or f["result"]["swing_failures"]
     assert f["result"]["source"].endswith(f"planted fault: {f['kind']} in {f['instance']}")
@@ -161,6 +163,27 @@ def test_report_timing_window_and_energy(report):
     n = sw["nominal"]
     assert n["correct"] and n["full_rail"]
     assert n["e_capture_flop_fj"] > n["e_ideal_flop_fj"] > 0
+
+
+def test_row_feed_fault_swaps_the_clocks_of_every_gate_of_one_row_and_no_other(report):
+    """Read back from the extraction of the faulty GDS: the CCAL gates of the row named in the
+    report (OpenROAD's dump: the gates whose VPC pin is centred on that rail) have VPC and VPCB
+    the other way round (each pin on the other clock net, not on a signal: no short), every other
+    gate keeps them; the row holds a gate that drives a capture flop."""
+    import re
+    from obpcell.checks import power_clocks
+    from obpcell.flows.block.block_b import TOP
+    src = report["fault"]["result"]["source"]
+    net = Path(src.split(";")[0].removeprefix("extracted: "))
+    blk = bs.extracted_block(net.read_text(), TOP, str(net))
+    gates = bs.ccal_instances(blk)
+    swapped = [g.name for g in gates if (g.conns["VPC"], g.conns["VPCB"]) == ("VPCB", "VPC")]
+    kept = [g.name for g in gates if (g.conns["VPC"], g.conns["VPCB"]) == ("VPC", "VPCB")]
+    dump = power_clocks.read_dump((BUILD / "block" / "block_b" / "openroad" / "special_shapes.txt").read_text())
+    y_um = float(re.search(r"VPC rail at y = ([0-9.]+) um", report["fault"]["instance"]).group(1))
+    row = {p.inst for p in dump.pins if p.pin == "VPC" and abs((p.box[1] + p.box[3]) / 2 / dump.dbu - y_um) < 0.01}
+    assert row & {f"ccal2_{i}" for i in range(block_b.N_BITS)}      # a level-2 gate: it drives a capture flop
+    assert len(swapped) == len(row) >= 2 and len(swapped) + len(kept) == len(gates) == 16
 
 
 def test_c_extraction_keeps_devices_and_adds_capacitances(cell_build, tmp_path):

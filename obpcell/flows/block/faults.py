@@ -69,23 +69,31 @@ def plant_met1_gap(gds: Path, top: str, out: Path, gap_nm: int = 100, w_nm: int 
     raise FaultError(f"{gds}: found no free spot beside a routed met1 wire")
 
 
-def swap_pc_feed(gds: Path, top: str, out: Path, dump) -> tuple[float, float]:
+def swap_pc_feed(gds: Path, top: str, out: Path, dump, insts: set[str] | None = None) -> tuple[float, float]:
     """Copy `gds` to `out` with VPC and VPCB swapped at the feed of one power-clock row (the
-    highest): the via2 between the VPC strap and that row's VPC rail moved onto the row's VPCB
-    rail (still under the VPC strap), and the VPCB strap's onto the VPC rail. Nothing is
-    shorted and every shape keeps its rules, so only LVS can see it: the row's cells get their
-    clocks the wrong way round. `dump` is the block's `power_clocks.Dump`; returns the two
-    rails' centres (um)."""
+    lowest with both rails under both met3 straps: each strap ends at its own net's top rail, so
+    in the highest row one moved via would leave its strap and land on whatever signal wire runs
+    above it; with `insts`, the lowest such row holding one of these instances; FaultError if no
+    row qualifies): the via2 between the VPC strap and that row's VPC rail
+    moved onto the row's VPCB rail (still under the VPC strap), and the VPCB strap's onto the VPC
+    rail. Nothing is shorted and every shape keeps its rules, so only LVS can see it: the row's
+    cells get their clocks the wrong way round (tests/test_block_b_sim.py reads it back from the
+    extraction). `dump` is the block's `power_clocks.Dump`; returns the two rails' centres (um)."""
     pins = {}
     for p in dump.pins:
         pins.setdefault(p.inst, {})[p.pin] = p.box
-    inst = max(pins, key=lambda i: pins[i]["VPC"][1])
-    y_pc = sum(pins[inst]["VPC"][1::2]) // 2
-    y_pcb = sum(pins[inst]["VPCB"][1::2]) // 2
     straps = {s.net: s.box for s in dump.shapes
               if s.net in ("VPC", "VPCB") and s.layer == "met3" and s.box[3] - s.box[1] > 5 * dump.dbu}
     if set(straps) != {"VPC", "VPCB"}:
         raise FaultError(f"{gds}: no met3 strap for VPC and VPCB in the dump")
+    # each row's two rail centres; the row must lie under both straps with a via's reach to spare
+    reach = dump.dbu // 2
+    rows = sorted({(sum(b["VPC"][1::2]) // 2, sum(b["VPCB"][1::2]) // 2) for i, b in pins.items()
+                   if insts is None or i in insts})
+    inside = [r for r in rows if all(box[1] + reach <= y <= box[3] - reach for box in straps.values() for y in r)]
+    if not inside:
+        raise FaultError(f"{gds}: no power-clock row lies under both met3 straps (rails {rows}, straps {straps})")
+    y_pc, y_pcb = inside[0]
     ly = db.Layout()
     ly.read(str(gds))
     t = ly.cell(top)

@@ -807,7 +807,11 @@ def window(rows: list[dict], key: str, nominal: float) -> dict:
 
 
 # ------------------------------------------------------------------ planted fault
-FAULTS = ("swap_clocks", "cut_vp")
+FAULTS = ("swap_clocks", "cut_vp")          # on one gate of a netlist (with_fault)
+ROW_FAULT = "swap_pc_feed"                  # in the routed GDS, one power-clock row (row_feed_fault)
+FAULT_DOC = {"swap_pc_feed": "a copy of the routed GDS (VPC and VPCB swapped at one row's feed, extracted again):",
+             "swap_clocks": "a copy of the block (its VPC and VPCB pins on the other clock):",
+             "cut_vp": "a copy of the block (its header cut from VP):"}
 
 
 def with_fault(block: Block, inst_name: str, kind: str = "swap_clocks") -> Block:
@@ -841,6 +845,25 @@ def fault_target(block: Block, r: Roles, expected: list[list[int]], first: int) 
             if drv:
                 return drv[0].name
     raise BlockSimError(f"{block.name}: no capture flop fed by a CCAL gate changes value in the measured vectors")
+
+
+def row_feed_fault(block_dir: Path, top: str, work: Path, insts: set[str] | None = None) -> tuple[str, Block]:
+    """The routed block with VPC and VPCB swapped at the feed of a power-clock row (the lowest
+    holding one of `insts`, by their names in the routed netlist; `obpcell.flows.block.faults.
+    swap_pc_feed`: the two via2 between the met3 straps and that row's met2 rails moved onto the
+    other rail), extracted as the block itself is: every CCAL gate of the row gets its clocks
+    the wrong way round. Returns (a description, the block)."""
+    from obpcell.checks import power_clocks
+    from obpcell.flows.block import faults as block_faults
+    from obpcell.signoff.magic_ext import extract
+    block_dir, work = Path(block_dir).resolve(), Path(work).resolve()
+    dump = power_clocks.read_dump((block_dir / "openroad" / "special_shapes.txt").read_text())
+    work.mkdir(parents=True, exist_ok=True)
+    gds = work / f"{top}_pc_feed_swapped.gds"
+    y_pc, y_pcb = block_faults.swap_pc_feed(block_dir / f"{top}.gds", top, gds, dump, insts)
+    net = extract(gds, [top], work, "c", {top: block_dir / f"{top}.lvs_ref.spice"})[top]
+    what = f"the power-clock row with its VPC rail at y = {y_pc:.2f} um, VPCB at {y_pcb:.2f} um"
+    return what, extracted_block(net.read_text(), top, f"{net}; planted fault: {ROW_FAULT} in {what}")
 
 
 # ------------------------------------------------------------------ the stage
@@ -904,15 +927,24 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     words = schedule_words(len(r.launch), setup.first, setup.measured)
     expected = model_captures(verilog, top, words, v, work / "model")
     fault_words = schedule_words(len(r.launch), setup.first, FAULT_MEASURED)
-    target = fault_target(block, r, model_captures(verilog, top, fault_words, v, work / "model_fault"), setup.first)
-    faulty = with_fault(block, target, FAULT_KIND)
+    if source == "extracted":
+        # the issue's fault: a copy of the routed block with VPC and VPCB swapped at one
+        # power-clock row's feed, made in the GDS and extracted again
+        # the row of a gate that drives a capture flop: at the capture edge it holds, off the rail
+        routed = verilog_block((block_dir / "openroad" / f"{top}.routed.v").read_text(), top)
+        drivers = {g.name for g in ccal_instances(routed) if g.conns["Y"] in {f.conns["D"] for f in roles(routed).capture}}
+        target, faulty = row_feed_fault(block_dir, top, work / "fault_ext", drivers)
+        kind = ROW_FAULT
+    else:
+        target = fault_target(block, r, model_captures(verilog, top, fault_words, v, work / "model_fault"), setup.first)
+        faulty, kind = with_fault(block, target, FAULT_KIND), FAULT_KIND
     slice_file = slice_subckts(build / "cells" / "ext" / "rc", work / "slice")
     copies = sweep_copies() if sweep else []
     t = time.perf_counter()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         main_f = pool.submit(simulate_block, block, verilog, top, setup, work / "main", v, design, "block")
         fault_f = pool.submit(simulate_block, faulty, verilog, top, dataclasses.replace(setup, measured=FAULT_MEASURED),
-                              work / "fault", v, design, f"block_{FAULT_KIND}")
+                              work / "fault", v, design, f"block_{kind}")
         sl_f = [pool.submit(run_slice_copy, cp, build / "cells" / "ext" / "rc", fet_lib, slice_file, work / "slice",
                             setup.corner, setup.f_hz) for cp in copies]
         res_main, res_fault = main_f.result(), fault_f.result()
@@ -925,7 +957,7 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     nominal = next((x for x in rows if x["launch"] == 0.75 and x["capture"] == 0.25), None)
     out = {"top": top, "block_dir": str(block_dir), "source": source, "corner": setup.corner, "f_hz": setup.f_hz,
            "vdd": CORNERS[setup.corner].vdd, "main": res_main,
-           "fault": {"kind": FAULT_KIND, "instance": target, "result": res_fault, "detected": not res_fault["ok"]},
+           "fault": {"kind": kind, "instance": target, "result": res_fault, "detected": not res_fault["ok"]},
            "sweep": {"clocks": "ideal sinusoids", "steps_per_period": SWEEP_STEPS_PER_PERIOD,
                      "gates": [g for g, _ in SLICE_GATES], "capture": cap_rows, "launch": launch_rows,
                      "capture_window": window(cap_rows, "capture", 0.25) if cap_rows else {},
@@ -971,7 +1003,7 @@ def report_md(rep: dict) -> str:
           f"{fmt(m['lock_figures']['vpc_peak_phase'])} T; lock problems: {m['lock_problems'] or 'none'}.",
           f"ngspice {m['ngspice_s']} s.", "",
           "## Planted fault", "",
-          f"{fl['kind']} in `{fl['instance']}` (a copy of the block: {'its VPC and VPCB pins on the other clock' if fl['kind'] == 'swap_clocks' else 'its header cut from VP'}): "
+          f"{fl['kind']} in {FAULT_DOC.get(fl['kind'], fl['kind'])} `{fl['instance']}`: "
           f"{'detected' if fl['detected'] else 'NOT DETECTED'}: "
           f"{len(fl['result']['mismatches'])} captured bits differ from the model, {len(fl['result']['swing_failures'])} "
           f"swing failures (first: {(fl['result']['mismatches'] + fl['result']['swing_failures'] + ['none'])[0]}).", ""]

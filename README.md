@@ -859,8 +859,9 @@ row above the region stops OpenROAD with "placed in a row without power-clock tr
 (obpcell__ccal_inv_1)". Planted faults: in the dump, a VPWR
 met2 box on a VPC rail, a VPCB met3 box against a VPC strap, a CCAL pin moved four rows up (off every rail:
 the instance is named), a VPC pin on net VPCB and a missing VPCB net are each reported; in the small block's
-merged GDS, **VPC and VPCB swapped at the feed of the top power-clock row** (each strap's two via2 moved
-onto the other net's rail of that row, still under the strap: nothing shorted, no rule broken) makes
+merged GDS, **VPC and VPCB swapped at the feed of one power-clock row** (the lowest row with both rails
+under both met3 straps; each strap's two via2 moved onto the other net's rail of that row, still under the
+strap: nothing shorted, no rule broken) makes
 netgen report "netlists do not match", while the same small block unfaulted passes (the control).
 
 ORFS: `make block-orfs` runs OpenROAD-flow-scripts on the platform with the same netlist less the CCAL
@@ -1016,8 +1017,8 @@ expected function with one bit flipped for one pattern gives exactly that patter
 cut short is no pass; a kit cell in the netlist stops before OpenROAD (checked with a stand-in `run_flow`
 that fails the test if reached) and leaves nothing written; block B's flow on its own routed result with
 ccal2_5's pins moved six rows up in the special-shape dump (a stand-in `run_flow` copying the real results)
-is refused by name, before the merge; and VPC/VPCB swapped at the top power-clock row's feed in a copy of
-block B's GDS makes netgen report "Netlists do not match" (the report's own LVS is the control).
+is refused by name, before the merge; and VPC/VPCB swapped at one power-clock row's feed (the lowest, which both
+straps pass over) in a copy of block B's GDS makes netgen report "Netlists do not match" (the report's own LVS is the control).
 
 ## Flip-flops and latches (issue 9)
 
@@ -1572,16 +1573,20 @@ rail at the capture edge:
 
 Energy per cycle over the 4 compared cycles with a whole window: **VPWR 13.3 pJ** (the 16 flops, the clock buffer and inverter, the decaps), the 16 CCAL gates' VPC/VPCB pins 46.2 fJ, the generator's DC supply 82 fJ (indicative, below) and its time base 0.41 fJ. The block's energy is its flops': the capture flops reading held CCAL levels (the slice below: 1.2-5.9 pJ per flop and cycle against 42 fJ with a full-swing input).
 
-**Planted fault** (in the same run, in CI): a copy of the block in which one level-2 gate (`obpcell__ccal_xor2_1_1`,
-the gate before capture flop 1) has its VPC and VPCB pins on the other clock (`faults.swap_clocks` on a renamed
-copy of its subcircuit: the gate wired to the wrong tracks): it evaluates in the hold half, so at the capture edge
-its output holds the previous word's value at a held level: D 1.29 V and 1.04 V where full rail was expected, and
-capture flop 1 takes a 1 where the model has 0 (0xFF): **FAIL, as it must** (the generator's THD rose to 5-6 %
-with it). The brief's other fault, **VP cut** (`faults.cut_vp`, `with_fault(..., "cut_vp")`), is implemented and
-unit-tested but not in CI: with the pull-up network floating, ngspice needed 806 s for the first 4 us of the block
-(34 s unfaulted; the same 806 s with the header removed instead of cut, 28 s with the clocks swapped), which would
-make one session last hours. Not "at one row's feed" either: the extracted block has one VPC net for all rows, so a
-row's feed can only be swapped in the GDS (as `make blockb`'s LVS fault does).
+**Planted fault** (in the same run, in CI): **VPC and VPCB swapped at one power-clock row's feed** in a copy of
+the routed GDS (`faults.swap_pc_feed`, the fault `make blockb`'s LVS test also uses: in the lowest row that lies
+under both met3 straps and holds a gate driving a capture flop, here the middle row, VPC rail at y = 10.71 um, the
+two straps' via2 moved onto the other net's rail), extracted again like the block itself
+(`block_sim.row_feed_fault`). Read back from that extraction (`tests/test_block_b_sim.py`): the row's 6 CCAL gates
+have VPC on net VPCB and VPCB on net VPC, the other 10 keep theirs, nothing else changed. Simulated on the same
+generator (00 then FF): the row's level-2 gates evaluate in the hold half, so at the capture edge their outputs sit
+at held levels: 6 swing failures and 1 captured bit wrong (vector 2, capture flop 1: 1 where the model has 0):
+**FAIL, as it must**. An earlier form of the fault moved the vias of the *highest* row, where each strap ends at its
+own net's rail: one moved via left its strap and shorted the row's VPCB rail to a flop's Q wire (the read-back test
+found it; LVS had only said "do not match"); `swap_pc_feed` now refuses a row not under both straps. Also
+implemented and unit-tested, not in CI: one gate's clocks swapped (`with_fault(..., "swap_clocks")`) and **VP cut**
+(`faults.cut_vp`): with the pull-up network floating, ngspice needed 806 s for the first 4 us of the block (34 s
+unfaulted), which would make one session last hours.
 
 **Timing recipe, measured** on a slice (launch flops A, B -> CCAL xor2(qa, qb) -> CCAL nand2(y1, qa) -> capture
 flop clocked through an inverter; the cells' R+C netlists of `make cells`; ideal sinusoidal clocks, so that each
@@ -1625,9 +1630,10 @@ a twin fed by an ideal full-swing D each on a supply of their own):
   the VPC peak (T/4)**, the only instant at which D is at full rail; a flop reading CCAL outputs needs a latch or
   transmission gate that is open only around the peak (study section 9: 10-18 fJ) if the picojoules matter.
 
-**Run time:** 668 s wall (11 min 8 s, `/usr/bin/time`) with `--jobs 4` on the loaded machine (extraction 11 s,
-calibration 169 s, then in one pool of 4: the block session 487 s, the faulty copy 250 s, the 14 slice sessions
-23-34 s each; an earlier identical run 706 s). `make blockb` before it took 36 s. The block session is
+**Run time:** 708 s wall with `--jobs 8` (`python -m obpcell.flows.ccal.block_sim build --jobs 8`, 01:16 UTC
+2026-12-17, the machine otherwise idle; extraction 12 s, calibration 186 s, then in one pool: the block session,
+the faulty copy and the 14 slice sessions 498 s; 26 CPU-minutes); 668 s with `--jobs 4` on a loaded machine
+before the row fault. `make blockb` before it took 36 s. The block session is
 the long pole: 984 transistors at the generator's tolerances for 6.8 periods. Tests: `tests/test_block_b_sim.py`
 (`.venv/bin/python -m pytest -q tests/test_block_b_sim.py`): the scan chain, launch and capture flops and clock
 root found in block B's Verilog; a broken scan link, capture flops on the launch clock's polarity, two nets on one
