@@ -22,21 +22,23 @@ obpcell, prove and simulate them, time them), `make block` (the routed test bloc
 `JOBS=N` sets the parallelism (default `nproc`).
 Everything under `build/` is rebuilt from source on every run and never committed.
 
-**Run time of `make test`** (8 cores, a KVM guest whose host took 10-20 % of the CPU as steal time):
-a fresh clone of `d0f2ddb` (KLU in the characterisation decks, the CCAL generators' warm
-start; before block B's simulation was added) ran `CI=true bash .ci/run` in **40 min 24 s** wall
-(`/usr/bin/time -v`: 12824 s user + 411 s system, so about 5.5 cores busy on average), exit 0:
-set-up and sign-off 3.6 min (cell sign-off 205 s; beside it `make pcg` 105 s, `make synth` 10 s), then
-side by side `make char` 1943 s (the long pole: 92 cells x 3 corners, 99 CPU-minutes when alone),
-the routed block 1213 s, gcd 751 s, the CCAL set 867 s, block B 71 s; then pytest 267 s (764 passed).
-The project's goal of 60 minutes holds; issue 8's target of 25 minutes does not: the run needs about
-220 CPU-minutes, more than 25 minutes of all eight cores. The session before this one measured 101
-minutes for the build stages alone; what brought it down: ngspice's KLU solver in every characterisation
-deck (`.options klu`: fa_1's arc session 6.2 -> 3.2 s of CPU, every measurement within 0.03 %; `make char`
-alone 177 -> 99 CPU-minutes with the next change), the re-simulation simulating only the arcs it compares,
-and the CCAL generators calibrated from scratch once per DUT and carried to the other corners and
-frequencies by Eq. 4 (below; the CCAL set alone 31 min at 4 workers -> 6 min 3 s at 8 workers, 41 -> 28
-CPU-minutes).
+**Run time of `make test`** (8 cores, a KVM guest whose host takes 10-20 % of the CPU as steal time):
+a fresh clone of `93878b9` ran `CI=true bash .ci/run` (with `../shared` beside it) in **29 min 1 s** wall,
+01:32-02:01 UTC 2026-12-17, exit 0 (`/usr/bin/time -v`: 12173 s user + 347 s system, about 7 cores busy on
+average). Set-up and sign-off 2.6 min (cell sign-off 147 s; beside it `make pcg` 60 s, `make synth`, the
+PCell sign-off 24 s); then side by side the **CCAL set 396 s**, block B 33 s and its extracted simulation
+790 s, the routed block 626 s, gcd 752 s and `make char` 1436 s (the long pole: 92 cells x 3 corners, at
+`nice -n 10` so that the stages with limits of their own keep their cores); then pytest 150 s (779 passed).
+The project's goal of 60 minutes holds; issue 8's target of 25 minutes does not: the run needs about 210
+CPU-minutes, more than 25 minutes of all eight cores. The session before this one measured 101 minutes for
+the build stages alone; an earlier run of this session (`d0f2ddb`, without block B's simulation, without
+the ordering) took 40 min 24 s. What brought it down: ngspice's KLU solver in every characterisation deck
+(`.options klu`: fa_1's arc session 6.2 -> 3.2 s of CPU, every measurement within 0.03 %; `make char` alone
+177 -> 99 CPU-minutes with the next change), the re-simulation simulating only the arcs it compares, the
+CCAL generators calibrated from scratch once per DUT and carried to the other corners and frequencies by
+Eq. 4 (below; the CCAL set alone 31 min at 4 workers -> 6 min 3 s at 8 workers, 41 -> 28 CPU-minutes), and
+`make test` starting the CCAL set and the blocks before the characterisation and gcd, which run at a lower
+CPU priority (`BULK` in the Makefile).
 
 One PCell instance from the command line (a bad parameter stops with the PCell, the
 parameter, the rule ID and the legal range, and writes nothing):
@@ -1502,9 +1504,10 @@ the 72 generators in 208 s (8 calibrated from scratch at tt 50 kHz, then 64 warm
 their first driven run, 25 needed the trim), then 155 s of sessions (90 sessions). The same run before
 the warm start took 31 min wall at 4 workers under a load of 15-24 (40 min 27 s of CPU), of which
 26 min until the last generator. In the fresh-clone `make test` run above the CCAL set took 867 s
-beside the characterisation, the routed block and gcd (load about 20): `make test` now runs those
-throughput stages at a lower CPU priority (`BULK` in the Makefile) so that the CCAL set keeps its
-cores; its time in CI is stated in the run-time paragraph at the top.
+beside the characterisation, the routed block and gcd (load about 20): `make test` now starts it
+first and runs those throughput stages at a lower CPU priority (`BULK` in the Makefile), and **in the
+final fresh-clone run (`93878b9`, run-time paragraph at the top) the CCAL set took 396 s** (6.6 min,
+PASS), within the issue's 10 minutes on 8 cores.
 
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
 about 20 s): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
