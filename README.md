@@ -67,7 +67,7 @@ The contact-redundancy report on any layout:
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function; sessions per arc and input slew; adaptive time steps), `boolean.py` (functions and arcs, both senses of a binate input), `liberty.py` (writer, reader, interpolation; non_unate groups), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `dc.py` (ngspice DC checks of ties, fills and decap) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `block_b.py` (block B, a written netlist, its function and expected outputs), `scan_test.py` (block B's gate-level scan test), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
 | `obpcell/flows/synth/` | synthesis of combinational RTL onto a Liberty (below): `library.py` (Liberty + Verilog models), `cells.py` (computed dont_use, ties, enough cells), `yosys.py`, `netlist.py` (cell check), `flow.py` (the stages), `faults.py`, `report.py`, `run.py` |
-| `obpcell/flows/ccal/` | the CCAL simulations (below): `pcg.py` (the 2N2P power-clock generator: Eq. 4 inductor, free-ring calibration and phase trim with its load attached, lock check, netlist lines for other benches), `pcg_report.py` (`make pcg`: lock at 50/125/250 kHz x tt/ss/ff, sizing sweep, time-base estimate, planted bad inductors), `bench.py` (de Bruijn stimulus, decks, pass marks), `energy.py` (per-period energies, Emin/Emax/Eavg, NED, NSD), `faults.py` (VP cut, clocks swapped, an input rewired, on copies of netlists), `published.py` (Tables II-V of the reference, for comparison only), `run.py` (`make ccal`: the stages and the report) |
+| `obpcell/flows/ccal/` | the CCAL simulations (below): `pcg.py` (the 2N2P power-clock generator: Eq. 4 inductor, free-ring calibration and phase trim with its load attached, lock check, netlist lines for other benches), `pcg_report.py` (`make pcg`: lock at 50/125/250 kHz x tt/ss/ff, sizing sweep, time-base estimate, planted bad inductors), `bench.py` (de Bruijn stimulus, decks, pass marks), `energy.py` (per-period energies, Emin/Emax/Eavg, NED, NSD), `faults.py` (VP cut, clocks swapped, an input rewired, on copies of netlists), `published.py` (Tables II-V of the reference, for comparison only), `run.py` (`make ccal`: the stages and the report), `block_sim.py` (`make blockb-sim`: block B extracted with capacitances on its 2N2P generator against the Verilog model, the row-feed fault, the launch/capture phase sweep of a slice) |
 | `schematics/` | hand-written LVS references, one per cell (not derived from the layout) |
 | `lib/` | committed views: `obpcell.lef`, `obpcell.v`, `obpcell.cdl` (the characterised library), `obpcell_ccal.lef`, `obpcell_ccal.v`, `obpcell_ccal.cdl` (the CCAL gates, no Liberty), `obpcell__tt_025C_1v80.lib`, `obpcell__ss_100C_1v60.lib`, `obpcell__ff_n40C_1v95.lib`; the tests demand that they equal what the build writes |
 | `flow/platform/obpcell/` | OpenROAD-flow-scripts platform: `config.mk` (the kit's technology LEF where it lies, our LEF, Liberty and GDS, site, taps, fill, ties, layers; `BLOCK_PC_LEF`, the CCAL LEF the block reads), `tapcell.tcl`, `pdn.tcl`, `pclock.tcl` (CCAL rows and the VPC/VPCB rails, straps and pins: block flow only), `make_tracks.tcl`, `setRC.tcl`, `fastroute.tcl`, `obpcell.lyt` (KLayout LEF/DEF layer map, written by `obpcell/flows/block/merge.py`) |
