@@ -73,20 +73,28 @@ def subckt_ports(spice: str, cell: str) -> list[str]:
     return m.group(1).split()
 
 
+def cell_subckts(masters, folder: Path, top: str, error=LvsNetlistError,
+                 kind: str = "schematic") -> tuple[list[str], dict[str, list[str]]]:
+    """Every master's subcircuit file <folder>/<master>.spice, in name order, and its port
+    order; a missing file raises `error` naming the block, the master and the path."""
+    texts, ports_of = [], {}
+    for m in sorted(set(masters)):
+        path = Path(folder) / f"{m}.spice"
+        if not path.is_file():
+            raise error(f"{top}: no {kind} for {m} at {path}")
+        text = path.read_text()
+        ports_of[m] = subckt_ports(text, m)
+        texts.append(text)
+    return texts, ports_of
+
+
 def spice_netlist(mod: VModule, schematics_dir: Path) -> str:
     """Schematics of every master used, then `.subckt top ports` with one X line per
     instance. A schematic pin the Verilog leaves unconnected is an error naming the
     instance (it would otherwise float silently and LVS would compare a different circuit)."""
-    masters = sorted({i.master for i in mod.instances})
+    texts, ports_of = cell_subckts((i.master for i in mod.instances), schematics_dir, mod.name)
     parts = [f"* LVS reference of {mod.name}: routed Verilog + hand-written cell schematics\n"]
-    ports_of = {}
-    for m in masters:
-        path = Path(schematics_dir) / f"{m}.spice"
-        if not path.is_file():
-            raise LvsNetlistError(f"{mod.name}: no schematic for {m} at {path}")
-        text = path.read_text()
-        ports_of[m] = subckt_ports(text, m)
-        parts.append(text.rstrip() + "\n")
+    parts += [t.rstrip() + "\n" for t in texts]
     lines = [f".subckt {mod.name} {' '.join(mod.ports)}"]
     for i in sorted(mod.instances, key=lambda i: i.name):
         nets = []

@@ -33,7 +33,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from obpcell.flows.block.lvs_netlist import VInstance, parse_verilog, subckt_ports
+from obpcell.flows.block.lvs_netlist import VInstance, cell_subckts, parse_verilog, subckt_ports
 from obpcell.flows.ccal import bench, pcg
 
 FLOP_PINS = ("CLK", "D", "SE", "SI", "Q")
@@ -70,15 +70,7 @@ def composed_block(verilog_text: str, top: str, netlist_dir: Path) -> Block:
     the R+C netlists of `make cells`); power pins, absent from the Verilog, tied by
     `POWER_PINS`."""
     mod = parse_verilog(verilog_text, top)
-    masters = sorted({i.master for i in mod.instances})
-    texts, ports_of = [], {}
-    for m in masters:
-        p = Path(netlist_dir) / f"{m}.spice"
-        if not p.is_file():
-            raise BlockSimError(f"{top}: no netlist for cell {m} at {p}")
-        t = p.read_text()
-        ports_of[m] = subckt_ports(t, m)
-        texts.append(t)
+    texts, ports_of = cell_subckts((i.master for i in mod.instances), netlist_dir, top, BlockSimError, "netlist")
     insts = []
     for i in mod.instances:
         conns = dict(i.conns)
