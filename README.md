@@ -29,8 +29,12 @@ average). Set-up and sign-off 2.6 min (cell sign-off 147 s; beside it `make pcg`
 PCell sign-off 24 s); then side by side the **CCAL set 396 s**, block B 33 s and its extracted simulation
 790 s, the routed block 626 s, gcd 752 s and `make char` 1436 s (the long pole: 92 cells x 3 corners, at
 `nice -n 10` so that the stages with limits of their own keep their cores); then pytest 150 s (779 passed).
+A second fresh-clone run on the final `9ea7c23` (one refactor later, 02:08-02:46 UTC) took **37 min 43 s**,
+exit 0, 779 passed, in an hour when the host gave less: the same work took 15665 s of user CPU, the cell
+sign-off 202 s, the CCAL set 547 s (9.1 min), the routed block 801 s, gcd 954 s, block B's simulation
+1072 s, `make char` 1855 s, pytest 194 s.
 The project's goal of 60 minutes holds; issue 8's target of 25 minutes does not: the run needs about 210
-CPU-minutes, more than 25 minutes of all eight cores. The session before this one measured 101 minutes for
+CPU-minutes (on a good hour), more than 25 minutes of all eight cores. The session before this one measured 101 minutes for
 the build stages alone; an earlier run of this session (`d0f2ddb`, without block B's simulation, without
 the ordering) took 40 min 24 s. What brought it down: ngspice's KLU solver in every characterisation deck
 (`.options klu`: fa_1's arc session 6.2 -> 3.2 s of CPU, every measurement within 0.03 %; `make char` alone
@@ -1506,8 +1510,9 @@ the warm start took 31 min wall at 4 workers under a load of 15-24 (40 min 27 s 
 26 min until the last generator. In the fresh-clone `make test` run above the CCAL set took 867 s
 beside the characterisation, the routed block and gcd (load about 20): `make test` now starts it
 first and runs those throughput stages at a lower CPU priority (`BULK` in the Makefile), and **in the
-final fresh-clone run (`93878b9`, run-time paragraph at the top) the CCAL set took 396 s** (6.6 min,
-PASS), within the issue's 10 minutes on 8 cores.
+fresh-clone runs of `93878b9` and `9ea7c23` (run-time paragraph at the top) the CCAL set took 396 s and
+547 s** (6.6 and 9.1 min, PASS), within the issue's 10 minutes on 8 cores; the second in an hour when the
+host's CPU was about a quarter slower for the same work, so the margin is thin on a busy host.
 
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks,
 about 20 s): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
