@@ -533,7 +533,7 @@ def design_for(block: Block, setup: SimSetup, subckt_file: Path, work: Path):
     from obpcell.flows.ccal import run as ccal_run
     from obpcell.flows.characterize.bench import CORNERS
     lines = calibration_lines(block, subckt_file, CORNERS[setup.corner].vdd)
-    got = ccal_run.design_generator(pcg, setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name,
+    got = ccal_run.design_generator(setup.corner, setup.f_hz, None, work, lines=lines, tag=block.name,
                                     ladder=setup.c_e_ladder_f)
     if "design" not in got:
         raise BlockSimError(f"{block.name}: no 2N2P generator locks with its CCAL gates attached: {got['error']}")

@@ -179,7 +179,7 @@ C_E_LADDER_F = (200e-15, 400e-15, 800e-15, 1600e-15)
 LONG_LOCK_C_E_F = 800e-15
 
 
-def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path, ref=None,
+def design_generator(corner: str, f_hz: float, dut: Dut | None, work: Path, ref=None,
                      lines: tuple[str, ...] | None = None, tag: str | None = None,
                      ladder: tuple[float, ...] = C_E_LADDER_F) -> dict:
     """A generator calibrated with one DUT attached (None: nothing attached; or `lines`, any
@@ -198,14 +198,14 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
         r = ref["design"]
         try:
             d, _ = pcg.design_and_measure(f_hz, corner, 0.0, r.c_e_f, load_lines=lines,
-                                          periods=lock_periods(pcg, r.c_e_f), l_start_h=pcg.scaled_l_h(r, f_hz),
+                                          periods=lock_periods(r.c_e_f), l_start_h=pcg.scaled_l_h(r, f_hz),
                                           workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{r.c_e_f * 1e15:g}f_warm")
             return {"design": d}
         except pcg.PcgLockError as e:
             why.append(f"from the {REF_F_HZ / 1e3:g} kHz {REF_CORNER} inductor: {e}")
     for c_e in ladder:
         try:
-            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines, periods=lock_periods(pcg, c_e),
+            d, _ = pcg.design_and_measure(f_hz, corner, 0.0, c_e, load_lines=lines, periods=lock_periods(c_e),
                                           workdir=work / "pcg" / f"{corner}_{f_hz / 1e3:g}k_{tag}_{c_e * 1e15:g}f")
             return {"design": d}
         except pcg.PcgLockError as e:
@@ -213,7 +213,7 @@ def design_generator(pcg, corner: str, f_hz: float, dut: Dut | None, work: Path,
     return {"error": " / ".join(why)}
 
 
-def lock_periods(pcg, c_e_f: float) -> int:
+def lock_periods(c_e_f: float) -> int:
     """A larger tank settles more slowly: twice the lock run from 800 fF on."""
     return pcg.LOCK_PERIODS * (2 if c_e_f >= LONG_LOCK_C_E_F else 1)
 
@@ -320,10 +320,10 @@ def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_N
     ref_group = (REF_CORNER, REF_F_HZ) if (REF_CORNER, REF_F_HZ) in groups else groups[0]
     for d in [*duts, None]:
         tag = d.tag if d else bench.NOLOAD
-        ref = gfut[(*ref_group, tag)] = pool.submit(design_generator, pcg, *ref_group, d, work)
+        ref = gfut[(*ref_group, tag)] = pool.submit(design_generator, *ref_group, d, work)
         for c, f in groups:
             if (c, f) != ref_group:
-                gfut[(c, f, tag)] = then(pool, ref, design_generator, pcg, c, f, d, work)
+                gfut[(c, f, tag)] = then(pool, ref, design_generator, c, f, d, work)
     done: dict[str, tuple[dict, float]] = {}
     errors: dict[str, str] = {}
     sessions: list[Session] = []
@@ -365,8 +365,7 @@ def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_N
                 gens[k] = fu.result()
         g = {k[2]: v["design"] for k, v in gens.items() if k[:2] == (c, f) and "design" in v}
         nbad = sum(1 for k, v in gens.items() if k[:2] == (c, f) and "error" in v)
-        if gfut:
-            log(f"  generators {key}: {len(g)} locked, {nbad} did not")
+        log(f"  generators {key}: {len(g)} locked, {nbad} did not")
         batch = []
         for d in duts:
             if d.tag in g:
