@@ -17,7 +17,7 @@ BULK   := nice -n 10
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb blockb-sim block-orfs gcd synth pcg ccal test clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb blockb-sim block-orfs gcd synth pcg ccal test unmet release clean
 
 all: signoff cells char pictures block blockb blockb-sim synth gcd pcg ccal
 
@@ -63,21 +63,21 @@ liberty: char
 block: cells
 	$(PY) -m obpcell.flows.block $(BUILD) --threads $(JOBS)
 
-# block B (issue 11): 16 scan flops around a two-level CCAL XOR2/NAND2 array, a written netlist
+# block B: 16 scan flops around a two-level CCAL XOR2/NAND2 array, a written netlist
 # (obpcell/flows/block/block_b.py); gate-level scan test (iverilog), then the block flow above;
 # reports build/reports/block_b.{md,json,png} and block_b_scan.json
 blockb: cells
 	$(PY) -m obpcell.flows.block.block_b $(BUILD) --threads $(JOBS)
 
-# block B on ngspice (issue 11): Magic's extraction of the routed block with capacitances, on its
-# 2N2P generator at 125 kHz tt, against the Verilog model; a copy with one CCAL gate's VPC/VPCB swapped; the
+# block B on ngspice: Magic's extraction of the routed block with capacitances, on its
+# 2N2P generator at the specification's block B corner and frequency, against the Verilog model; a copy with one CCAL gate's VPC/VPCB swapped; the
 # launch/capture phase sweep of a slice; report build/reports/block_b_sim.{md,json}
 blockb-sim: blockb
 	$(PY) -m obpcell.flows.ccal.block_sim $(BUILD) --jobs $(JOBS)
 
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
-	$(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
+	env $$($(PY) -m obpcell.spec sdc-env block_orfs) $(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
 
 # ORFS's gcd (its RTL where ORFS keeps it) through flow/platform/obpcell and through the kit's
 # sky130hd at one clock: DRC x3 of the obpcell GDS, both routed netlists simulated against the RTL;
@@ -105,12 +105,26 @@ synth: $(STAMP)
 	$(PY) -m obpcell.flows.synth $(BUILD) --jobs $(JOBS)
 
 # the build stages side by side once the cells are signed off (char keeps every core busy for most
-# of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest;
-# the stages with a time limit of their own or a single-threaded long pole first, char and gcd
-# (BULK) at a lower CPU priority beside them
+# of the run; block's long pole is one single-threaded DRC deck, gcd two ORFS runs), then pytest,
+# then the unmet list; the stages with a time limit of their own or a single-threaded long pole
+# first, char and gcd (BULK) at a lower CPU priority beside them. Each step's wall and CPU time
+# goes to build/reports/ci_time.json for the specification's CI limits.
+CI_CLOCK := $(PYTHON) -m obpcell.flows.ci_clock
 test:
-	$(MAKE) -j6 signoff cells ccal block blockb blockb-sim char gcd pictures synth pcg
-	$(PY) -m pytest -q -n $(JOBS) tests
+	$(CI_CLOCK) --reset $(BUILD)/reports build -- $(MAKE) -j6 signoff cells ccal block blockb blockb-sim char gcd pictures synth pcg \
+	  || { $(MAKE) --no-print-directory unmet; exit 1; }
+	$(CI_CLOCK) $(BUILD)/reports pytest -- $(PY) -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/reports/pytest.xml tests; \
+	  rc=$$?; $(MAKE) --no-print-directory unmet; exit $$rc
+
+# the specification's unmet list (spec/obpcell.toml against build/reports, lib/ and the last test
+# run): every target not met, every cell, row, block, study and fault not built; never fails
+unmet: $(STAMP)
+	$(PY) -m obpcell.flows.unmet --build $(BUILD)
+
+# a release (lib/ and the specification in build/release/obpcell-<version>): refused, with the
+# list, while the unmet list holds a row
+release: $(STAMP)
+	$(PY) -m obpcell.flows.unmet --build $(BUILD) --release $(BUILD)/release
 
 clean:
 	rm -rf $(BUILD)

@@ -107,3 +107,34 @@ def cell_names(spec: dict | None = None, family: str | None = None, version: str
             continue
         out += [f"{CELL_PREFIX}{n}{suf}" for suf in fam["flavours"] for n in fam["names"]]
     return out
+
+
+# the SDC files of the routed flows hold no values: the flow passes these from the specification
+SDC_ENV = {"OBP_SDC_CLOCK_PORT": "clock_port", "OBP_SDC_PERIOD_NS": "period_ns",
+           "OBP_SDC_IO_FRACTION": "io_fraction"}
+
+
+def sdc_env(name: str, spec: dict | None = None) -> dict[str, str]:
+    """Environment for an SDC file of the flows (flow/gcd/constraint.sdc, flow/orfs/constraint.sdc):
+    the values of the specification's [sdc.<name>]."""
+    s = value(f"sdc.{name}", spec)
+    return {var: f"{s[key]:g}" if isinstance(s[key], float) else str(s[key]) for var, key in SDC_ENV.items()}
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m obpcell.spec get KEY` prints a value; `... sdc-env NAME` prints VAR=value words
+    for a make recipe (`env $$(...) make ...`)."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) == 2 and args[0] == "get":
+        print(value(args[1]))
+        return 0
+    if len(args) == 2 and args[0] == "sdc-env":
+        print(" ".join(f"{k}={v}" for k, v in sdc_env(args[1]).items()))
+        return 0
+    print("usage: python -m obpcell.spec get KEY | sdc-env NAME", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

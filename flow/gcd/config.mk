@@ -2,7 +2,7 @@
 # The RTL is read where ORFS keeps it ($FLOW_HOME/designs/src/gcd), never copied; the
 # settings are those of ORFS's own designs/sky130hd/gcd/config.mk, so that the kit run
 # (that file, unchanged, with SDC_FILE below on the make line) and this one differ
-# only in the platform. The clock period comes from GCD_CLOCK_PERIOD (constraint.sdc).
+# only in the platform. The clock comes from the specification (constraint.sdc, [sdc.gcd]).
 OBPCELL_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/../..)
 
 export DESIGN_NAME     = gcd

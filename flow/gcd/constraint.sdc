@@ -1,17 +1,18 @@
-# gcd constraints for both runs of `make gcd` (obpcell and the kit's sky130hd): ORFS's
-# designs/sky130hd/gcd/constraint.sdc with the clock period taken from GCD_CLOCK_PERIOD
-# (ns), so that both libraries are timed against the same clock (default 4 ns, the
-# shortest of 3, 3.5, 4 and 5 ns on which both closed; ORFS's own 1.1 ns closes on neither).
+# gcd constraints for both runs of `make gcd` (obpcell and the kit's sky130hd): the shape of ORFS's
+# designs/sky130hd/gcd/constraint.sdc. The values are the specification's [sdc.gcd]
+# (spec/obpcell.toml), passed by the flow as OBP_SDC_* environment variables (obpcell.spec.sdc_env),
+# so that both libraries are timed against the same clock and this file holds no copy of them.
+foreach obp_var {OBP_SDC_CLOCK_PORT OBP_SDC_PERIOD_NS OBP_SDC_IO_FRACTION} {
+  if {![info exists ::env($obp_var)] || $::env($obp_var) eq ""} {
+    error "constraint.sdc: $obp_var is not set (the flow passes spec/obpcell.toml \[sdc.gcd\])"
+  }
+}
 current_design gcd
 
 set clk_name core_clock
-set clk_port_name clk
-if {[info exists ::env(GCD_CLOCK_PERIOD)] && $::env(GCD_CLOCK_PERIOD) ne ""} {
-  set clk_period $::env(GCD_CLOCK_PERIOD)
-} else {
-  set clk_period 4.0
-}
-set clk_io_pct 0.2
+set clk_port_name $::env(OBP_SDC_CLOCK_PORT)
+set clk_period $::env(OBP_SDC_PERIOD_NS)
+set clk_io_pct $::env(OBP_SDC_IO_FRACTION)
 
 set clk_port [get_ports $clk_port_name]
 

@@ -134,12 +134,13 @@ def candidate_ys(t: RowTemplate) -> list[int]:
 
 
 def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Trunk],
-          pins: dict[str, db.Box]) -> None:
+          pins: dict[str, db.Box]) -> int:
     """Draw every trunk into g on the track assignment that fits the rules, leaves every pin
     its access tracks, and takes the fewest access points (depth first over the trunks, each
-    trunk's tracks checked against the cell and the trunks before it; `_search`)."""
+    trunk's tracks checked against the cell and the trunks before it; `_search`). Returns the
+    number of search steps it took (the cost a search that walks every assignment would blow up)."""
     if not trunks:
-        return
+        return 0
     fits: list[list[Drawn]] = []
     for tr in trunks:
         opts, reasons = [], []
@@ -158,7 +159,7 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
                                      f"{max(b.right for b in tr.terminals) / 1000:.3f} um fits ("
                                      + "; ".join(reasons) + ")")
         fits.append(opts)
-    combo = _search(rt, t, fits, pins, {p: access_tracks(t, g, b) for p, b in pins.items()})
+    combo, steps = _search(rt, t, fits, pins, {p: access_tracks(t, g, b) for p, b in pins.items()})
     if isinstance(combo, tuple) and combo and combo[0] == "short":
         raise CellFitError(cell, f"net(s) {', '.join(tr.net for tr in trunks)} cannot be routed on li1 or "
                                  f"met1: every choice of met1 tracks leaves pin {combo[1]} {combo[2]} router "
@@ -172,6 +173,7 @@ def route(rt: RuleTable, t: RowTemplate, cell: str, g: Geometry, trunks: list[Tr
                                  + f" from the trunks of {', '.join(tr.net for tr in trunks[:combo])}")
     for tr, d in zip(trunks, combo):
         _add(g, tr.net, d)
+    return steps
 
 
 def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[str, db.Box],
@@ -183,7 +185,8 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
     best so far, left a pin too few (both only grow with more trunks) or left a later trunk no
     option, which gives the exhaustive search's answer without walking every assignment.
     Returns the options, or ("short", pin, tracks) for the most a pin can keep when no
-    assignment leaves every pin its tracks, or the index of the trunk no assignment reaches."""
+    assignment leaves every pin its tracks, or the index of the trunk no assignment reaches;
+    and the number of search steps (calls of the three walks) taken."""
     r0 = RuleTable(margin_nm=0)
     slots = [(p, y) for p, ys in free.items() for y in ys]
     pin_bits = [(p, len(free[p]), sum(1 << k for k, (q, _) in enumerate(slots) if q == p)) for p in free]
@@ -217,6 +220,7 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
         return w, least
 
     best: list = [None, None]          # lost, choice
+    steps = [0]
 
     def bits(m: int):
         while m:
@@ -225,6 +229,7 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
             m ^= low
 
     def walk(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
+        steps[0] += 1
         lost = mask.bit_count()
         if (best[0] is not None and lost >= best[0]) or (pin_bits and worst(mask)[1] < PIN_TRACKS):
             return
@@ -252,6 +257,7 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
 
     def keeps(p_bits: int, total: int, order: list[int], k: int, mask: int, allowed: tuple[int, ...]) -> bool:
         """Some choice of the trunks in `order` (from the k-th on) leaves the pin PIN_TRACKS."""
+        steps[0] += 1
         if total - (mask & p_bits).bit_count() < PIN_TRACKS:
             return False
         if k == len(order):
@@ -266,13 +272,14 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
            for _, total, p_bits in pin_bits):
         walk((), 0, tuple(full))
     if best[1] is not None:
-        return tuple(fits[i][a] for i, a in enumerate(best[1]))
+        return tuple(fits[i][a] for i, a in enumerate(best[1])), steps[0]
     # no assignment keeps every pin's tracks: the most a pin can keep, or where the trunks jam
     short: list = [None, -1]
     deepest = 0
 
     def most(chosen: tuple[int, ...], mask: int, allowed: tuple[int, ...]) -> None:
         nonlocal deepest
+        steps[0] += 1
         i = len(chosen)
         deepest = max(deepest, i)
         # (walk found no assignment that leaves every pin PIN_TRACKS: one track short is the most)
@@ -289,8 +296,8 @@ def _search(rt: RuleTable, t: RowTemplate, fits: list[list[Drawn]], pins: dict[s
 
     most((), 0, tuple(full))
     if short[0] is not None:
-        return ("short", short[0], short[1])
-    return deepest
+        return ("short", short[0], short[1]), steps[0]
+    return deepest, steps[0]
 
 
 def _gap2(a: db.Box, b: db.Box) -> int:

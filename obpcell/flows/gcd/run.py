@@ -2,7 +2,7 @@
 
 Stages:
   1. both ORFS runs in parallel, from synthesis to the routed, merged GDS, at one clock
-     period (GCD_CLOCK_PERIOD in flow/gcd/constraint.sdc): obpcell with flow/gcd/config.mk,
+     period (the specification's [sdc.gcd], passed to flow/gcd/constraint.sdc): obpcell with flow/gcd/config.mk,
      the kit with ORFS's own designs/sky130hd/gcd/config.mk (read where it lies) and our SDC
   2. DRC of obpcell's 6_final.gds: Magic drc(full), kit sky130A_mr.drc, kit lydrc (FEOL on)
   3. Icarus: each routed netlist against the RTL (tests/cases/gcd_tb.v); obpcell on
@@ -25,7 +25,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 from obpcell.flows.block.run import ENGINES, _drc
 from obpcell.flows.block.flow import platform_config
 from obpcell.flows.gcd import sim
@@ -34,11 +34,8 @@ from obpcell.flows.gcd.orfs import OrfsRun, flow_home, run_orfs
 
 OBP_CONFIG = REPO_ROOT / "flow" / "gcd" / "config.mk"
 SDC = REPO_ROOT / "flow" / "gcd" / "constraint.sdc"
-# the clock both libraries are timed against (ns). ORFS's own gcd clock (1.1 ns) closes on
-# neither (the kit: -1.53 ns worst slack); of 3, 3.5, 4 and 5 ns, 4 is the shortest on which
-# both ended with positive setup slack (measured with the flop timing of the first
-# characterised dfxtp_1: obpcell -0.373 / -0.060 / +0.125 ns, kit -0.165 / +0.061 / +0.365 ns).
-PERIOD_NS = 4.0
+# the clock both libraries are timed against (ns): the specification's, with its reason there
+PERIOD_NS = spec.value("sdc.gcd.period_ns")
 
 
 def preflight(cfg: dict[str, str]) -> list[str]:
@@ -99,7 +96,7 @@ def run_gcd(build: Path, period_ns: float = PERIOD_NS, jobs: int = 4, obp_vars: 
     build = Path(build).resolve()
     work = build / "gcd"
     res = GcdResult(period_ns)
-    env = {"GCD_CLOCK_PERIOD": f"{period_ns:g}"}
+    env = {**spec.sdc_env("gcd"), "OBP_SDC_PERIOD_NS": f"{period_ns:g}"}
     cores = max(1, jobs // 2)
 
     cfg = platform_config()
