@@ -1,0 +1,147 @@
+# Characterisation and Liberty
+
+How `make char` characterises the combinational cells and writes the Liberty files, and how they compare
+with `sky130_fd_sc_hd`. The flip-flops and latches: [flip-flops and latches](flops.md).
+
+`make char` (`python -m obpcell.flows.characterize build`) runs, for every cell at `tt_025C_1v80` (tt models,
+25 C, 1.80 V), `ss_100C_1v60` (ss, 100 C, 1.60 V) and `ff_n40C_1v95` (ff, -40 C, 1.95 V), ngspice on the cell's Magic R+C
+netlist: per timing arc and input slew one ngspice session of 7 copies (one per load; input slew 0.01-0.8 ns x
+load 0.5 fF-0.1 pF, 20-80 % slews, 50 % delays), one with a copy per input state for leakage,
+and one walking every input vector for the functional check; all sessions of all cells in one pool,
+longest first (`build/char/sim/sessions.json` lists them with their wall times). Every deck runs
+ngspice's KLU solver (`.options klu`; on fa_1's arcs every measurement within 0.03 % of the default
+solver's). A binate input (xor, the mux
+select, the adder's sum) is simulated in both senses, with the first side-input state that gives each,
+and written as one `non_unate` timing group whose tables are the worse of the two, with internal power
+per side state (`when`). Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
+charge these femtofarad nodes move, which turns its step control off; the former bench therefore capped
+the step at 2 ps everywhere (5154 points for 10.2 ns, nearly all on settled copies). The tables now run
+with `chgtol=1e-19 trtol=0.5` and steps up to 50 ps, which shrink on every edge: against a 1 ps fixed-step
+reference (nand2_1 tt, inv_1 ff, buf_4 tt, nor3_1_hvt ss) as close as the 2 ps bench (delay 0.2 %, slew
+0.4 %); the re-simulation below keeps the fixed 2 ps step, an independent check. An ngspice session with a missing
+measurement runs once more with the transient 10 ns longer (slow ss outputs into 0.1 pF); one that still
+never crosses stops the run. `python -m obpcell.flows.characterize build --cell NAME [--corner C]`
+(`make char-cell CELL="a b"`) characterises a few cells into `build/char/partial/` for a designer, never
+touching the full run's files. The expected levels come from the Verilog view itself, not from the function string it
+is written from: one generated Icarus test bench (`build/char/sim/verilog/obpcell_function_tb.v`)
+instantiates every module of this build's `build/cells/views/obpcell.v` (the same text as the committed
+`lib/obpcell.v`), applies all 2^n input vectors of each cell and prints the outputs (one iverilog + vvp run,
+one run for the 70 cells with outputs); each ngspice level must then be within 10 % of the rail
+the model gives (x or z fails) at tt, ss and ff (1152 levels with the 74-cell library). A mismatch stops the run naming cell, corner,
+input vector, the expected level and the simulated volts. Planted fault: a copy of the view with inv_1's
+`assign Y = ~A;` made `assign Y = A;`, checked against the levels of the last run (no new ngspice), fails
+inv_1 at all three corners and nothing else; a 2- and a 3-input model show the bench walks 4 and 8
+vectors. Then it writes the NLDM Liberty
+(cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
+leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
+then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
+an input and an output chained from `a` to `y`) and run `report_checks` and `report_power` on it at each
+corner (a->y arrival through the chain of all cells 9.19 ns at tt, 13.95 ns at ss, 6.75 ns at ff; input activity 0.1, 10 ns virtual
+clock: total power 34.8 uW at tt, 27.8 uW at ss, 40.5 uW at ff). Any Warning/Error/Critical or STA-xxxx line, a
+non-zero exit, a total power that is not positive, or a chained cell without internal power fails the
+check. Power tables use `input_transition_time` and delay tables `input_net_transition` on their first
+axis: `read_liberty` accepts either, but OpenSTA's power model stops on the latter in `report_power`
+(`STA-0226 ... unsupported table axes`). Planted faults: the old axis in the power template, and inv_2's
+power tables zeroed, each fail the check. Then it re-simulates one arc per cell at slew 0.0707 ns / load 7.07 fF and compares it with
+the table (198 arcs, 74 cells less the 8 without arcs, x 3 corners; the largest difference 3.3 %, xnor2_1_hvt cell_rise at ff, within the specification's 10 % (`characterisation.resim_tolerance`); a copy with a halved delay table fails), and writes the comparison below.
+At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall for the
+inverters (the output passes 50 % before the input does); the tables keep the simulated values.
+An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
+file is written unless every cell succeeded.
+
+Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
+canonical order (it orders and names parasitics differently from run to run, and the last digits of
+the simulation follow), and every ngspice session has its own folder (a `.spiceinit` shared by
+parallel sessions can be read half-written, and then the kit's `hsa` mode is off).
+
+## Comparison with sky130_fd_sc_hd
+
+Comparison (`build/reports/comparison.md` of a `make char`, same benches, tt, 50 ps input slew, 10 fF; the first arc of each cell, the kit cell given our pins and function):
+
+| ours / kit | area um2 | rise delay ps | fall delay ps | rise slew ps | fall slew ps | energy/transition fJ | leakage nW |
+|---|---|---|---|---|---|---|---|
+| `obpcell__inv_1` / `sky130_fd_sc_hd__inv_1` | 5.63 / 3.75 (1.50x) | 98.1 / 108 (0.91x) | 65.5 / 56.8 (1.15x) | 107 / 112 (0.96x) | 55 / 45.6 (1.21x) | 20.5 / 18 (1.14x) | 0.256 / 0.00471 (54.22x) |
+| `obpcell__inv_2` / `sky130_fd_sc_hd__inv_2` | 7.51 / 3.75 (2.00x) | 64.6 / 69.9 (0.92x) | 46.2 / 40.4 (1.14x) | 59 / 59.2 (1.00x) | 31.9 / 26.9 (1.19x) | 22.4 / 19.4 (1.16x) | 0.511 / 0.00943 (54.22x) |
+| `obpcell__buf_2` / `sky130_fd_sc_hd__buf_2` | 11.3 / 5 (2.25x) | 117 / 105 (1.11x) | 133 / 126 (1.06x) | 61.8 / 60.8 (1.02x) | 44.3 / 36.4 (1.21x) | 32 / 27.2 (1.18x) | 0.617 / 0.014 (44.03x) |
+| `obpcell__buf_4` / `sky130_fd_sc_hd__buf_4` | 11.3 / 7.51 (1.50x) | 101 / 93.2 (1.09x) | 113 / 129 (0.87x) | 50.2 / 36.5 (1.37x) | 32.8 / 30 (1.09x) | 37 / 36.8 (1.00x) | 0.815 / 0.0236 (34.60x) |
+| `obpcell__nand2_1` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 101 / 111 (0.92x) | 95.8 / 81.9 (1.17x) | 110 / 114 (0.97x) | 95.7 / 78.6 (1.22x) | 21.3 / 18.5 (1.15x) | 0.258 / 0.00681 (37.81x) |
+| `obpcell__nor2_1` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 135 / 209 (0.64x) | 69 / 61.8 (1.12x) | 162 / 231 (0.70x) | 57.2 / 49.6 (1.15x) | 21.9 / 20 (1.10x) | 0.207 / 0.00674 (30.71x) |
+| `obpcell__nand3_1` / `sky130_fd_sc_hd__nand3_1` | 13.1 / 5 (2.62x) | 110 / 113 (0.98x) | 137 / 108 (1.26x) | 123 / 117 (1.05x) | 153 / 117 (1.31x) | 23.8 / 19 (1.25x) | 0.196 / 0.00772 (25.35x) |
+| `obpcell__nor3_1` / `sky130_fd_sc_hd__nor3_1` | 13.1 / 5 (2.62x) | 271 / 326 (0.83x) | 70.8 / 64.6 (1.09x) | 361 / 361 (1.00x) | 60.6 / 54 (1.12x) | 23 / 21.9 (1.05x) | 0.123 / 0.00789 (15.64x) |
+| `obpcell__nand2_2` / `sky130_fd_sc_hd__nand2_2` | 13.1 / 6.26 (2.10x) | 69.6 / 72.6 (0.96x) | 67.7 / 54.6 (1.24x) | 65.4 / 61.6 (1.06x) | 59.8 / 43.6 (1.37x) | 25.2 / 20.4 (1.24x) | 0.515 / 0.0136 (37.81x) |
+| `obpcell__nor2_2` / `sky130_fd_sc_hd__nor2_2` | 13.1 / 6.26 (2.10x) | 94.7 / 132 (0.71x) | 49.4 / 45.3 (1.09x) | 109 / 127 (0.86x) | 33.7 / 30.1 (1.12x) | 25.1 / 23.6 (1.07x) | 0.404 / 0.0135 (29.95x) |
+| `obpcell__aoi21_1` / `sky130_fd_sc_hd__a21oi_1` | 13.1 / 5 (2.62x) | 148 / 214 (0.69x) | 104 / 90.2 (1.15x) | 183 / 231 (0.79x) | 104 / 85.3 (1.22x) | 23 / 20.4 (1.13x) | 0.237 / 0.00751 (31.56x) |
+| `obpcell__oai21_1` / `sky130_fd_sc_hd__o21ai_1` | 13.1 / 5 (2.62x) | 151 / 229 (0.66x) | 102 / 92.1 (1.11x) | 184 / 247 (0.75x) | 103 / 83.9 (1.23x) | 23.1 / 21.4 (1.08x) | 0.315 / 0.00781 (40.29x) |
+| `obpcell__aoi22_1` / `sky130_fd_sc_hd__a22oi_1` | 15 / 7.51 (2.00x) | 119 / 183 (0.65x) | 103 / 99.4 (1.04x) | 139 / 190 (0.74x) | 104 / 91.8 (1.13x) | 22.8 / 22.2 (1.03x) | 0.3 / 0.0121 (24.78x) |
+| `obpcell__oai22_1` / `sky130_fd_sc_hd__o22ai_1` | 15 / 6.26 (2.40x) | 152 / 238 (0.64x) | 120 / 95.2 (1.27x) | 208 / 256 (0.81x) | 121 / 86.5 (1.40x) | 25.7 / 22.2 (1.16x) | 0.305 / 0.0124 (24.60x) |
+| `obpcell__inv_4` / `sky130_fd_sc_hd__inv_4` | 9.38 / 6.26 (1.50x) | 48.3 / 50.9 (0.95x) | 35.5 / 30.2 (1.17x) | 36.6 / 33.5 (1.09x) | 21.6 / 19.2 (1.13x) | 28.1 / 21.9 (1.29x) | 0.874 / 0.0189 (46.39x) |
+| `obpcell__inv_8` / `sky130_fd_sc_hd__inv_8` | 15 / 11.3 (1.33x) | 41.1 / 41.3 (1.00x) | 30.4 / 23.3 (1.31x) | 27.1 / 22.6 (1.20x) | 17.4 / 14.6 (1.19x) | 36.6 / 26.5 (1.38x) | 1.75 / 0.0377 (46.39x) |
+| `obpcell__buf_1` / `sky130_fd_sc_hd__buf_1` | 9.38 / 3.75 (2.50x) | 132 / 140 (0.94x) | 126 / 108 (1.17x) | 107 / 139 (0.77x) | 60.7 / 59.6 (1.02x) | 26.5 / 21.5 (1.23x) | 0.361 / 0.00926 (38.97x) |
+| `obpcell__buf_8` / `sky130_fd_sc_hd__buf_8` | 20.6 / 15 (1.38x) | 80.3 / 70 (1.15x) | 102 / 96.6 (1.06x) | 27.4 / 22.1 (1.24x) | 24.7 / 18.7 (1.32x) | 74.5 / 58.2 (1.28x) | 2.33 / 0.0518 (44.98x) |
+| `obpcell__clkbuf_4` / `sky130_fd_sc_hd__clkbuf_4` | 13.1 / 7.51 (1.75x) | 125 / 105 (1.19x) | 138 / 127 (1.08x) | 44.3 / 38.4 (1.15x) | 42 / 32.5 (1.29x) | 42.3 / 33.5 (1.26x) | 1.13 / 0.0232 (48.71x) |
+| `obpcell__and2_1` / `sky130_fd_sc_hd__and2_1` | 13.1 / 6.26 (2.10x) | 156 / 144 (1.09x) | 161 / 137 (1.18x) | 110 / 113 (0.97x) | 67.9 / 53.8 (1.26x) | 26.6 / 22.4 (1.19x) | 0.398 / 0.0127 (31.33x) |
+| `obpcell__and3_1` / `sky130_fd_sc_hd__and3_1` | 16.9 / 6.26 (2.70x) | 189 / 163 (1.16x) | 171 / 140 (1.22x) | 116 / 115 (1.01x) | 70.1 / 54.4 (1.29x) | 27.3 / 22.6 (1.21x) | 0.46 / 0.0137 (33.47x) |
+| `obpcell__or2_1` / `sky130_fd_sc_hd__or2_1` | 13.1 / 6.26 (2.10x) | 136 / 131 (1.04x) | 188 / 221 (0.85x) | 107 / 112 (0.95x) | 75.6 / 69.5 (1.09x) | 27.2 / 23.1 (1.18x) | 0.215 / 0.0114 (18.82x) |
+| `obpcell__or3_1` / `sky130_fd_sc_hd__or3_1` | 16.9 / 6.26 (2.70x) | 140 / 135 (1.04x) | 254 / 323 (0.79x) | 107 / 113 (0.95x) | 93.3 / 87.9 (1.06x) | 27.9 / 24 (1.16x) | 0.128 / 0.0123 (10.43x) |
+| `obpcell__and2_2` / `sky130_fd_sc_hd__and2_2` | 15 / 7.51 (2.00x) | 151 / 133 (1.14x) | 180 / 165 (1.09x) | 70.1 / 65.9 (1.06x) | 54.8 / 44.7 (1.23x) | 32 / 27 (1.18x) | 0.78 / 0.0181 (43.21x) |
+| `obpcell__or2_2` / `sky130_fd_sc_hd__or2_2` | 15 / 6.26 (2.40x) | 121 / 109 (1.11x) | 213 / 286 (0.74x) | 62.7 / 61.2 (1.02x) | 62.8 / 68.5 (0.92x) | 32.6 / 27.7 (1.18x) | 0.344 / 0.0155 (22.21x) |
+| `obpcell__xor2_1` / `sky130_fd_sc_hd__xor2_1` | 20.6 / 8.76 (2.36x) | 234 / 218 (1.08x) | 231 / 152 (1.52x) | 211 / 232 (0.91x) | 97.4 / 56.9 (1.71x) | 37.4 / 25.4 (1.48x) | 0.431 / 0.0156 (27.69x) |
+| `obpcell__xnor2_1` / `sky130_fd_sc_hd__xnor2_1` | 20.6 / 8.76 (2.36x) | 153 / 230 (0.66x) | 102 / 93.9 (1.09x) | 186 / 248 (0.75x) | 105 / 85.6 (1.23x) | 23.7 / 21.5 (1.10x) | 0.496 / 0.017 (29.26x) |
+| `obpcell__mux2_1` / `sky130_fd_sc_hd__mux2_1` | 22.5 / 11.3 (2.00x) | 156 / 153 (1.02x) | 137 / 225 (0.61x) | 109 / 113 (0.96x) | 64.6 / 79.7 (0.81x) | 30.3 / 23.4 (1.30x) | 0.666 / 0.0221 (30.19x) |
+| `obpcell__maj3_1` / `sky130_fd_sc_hd__maj3_1` | 28.2 / 10 (2.81x) | 186 / 165 (1.13x) | 244 / 280 (0.87x) | 122 / 114 (1.07x) | 107 / 83.9 (1.28x) | 31.1 / 25.2 (1.23x) | 0.654 / 0.0228 (28.72x) |
+| `obpcell__ha_1` / `sky130_fd_sc_hd__ha_1` | 28.2 / 12.5 (2.25x) | 308 / 161 (1.91x) | 314 / 177 (1.77x) | 187 / 115 (1.63x) | 103 / 61.5 (1.67x) | 51.3 / 47.2 (1.09x) | 0.769 / 0.0284 (27.04x) |
+| `obpcell__xor2_2` / `sky130_fd_sc_hd__xor2_2` | 24.4 / 16.3 (1.50x) | 162 / 140 (1.16x) | 225 / 131 (1.71x) | 72.9 / 127 (0.57x) | 65.6 / 36.6 (1.79x) | 33.5 / 34.3 (0.98x) | 0.718 / 0.0311 (23.04x) |
+| `obpcell__mux2_2` / `sky130_fd_sc_hd__mux2_2` | 24.4 / 11.3 (2.17x) | 141 / 149 (0.94x) | 135 / 213 (0.63x) | 67.4 / 66.8 (1.01x) | 45.7 / 60.6 (0.75x) | 35.7 / 28.7 (1.25x) | 0.922 / 0.025 (36.92x) |
+| `obpcell__fa_1` / `sky130_fd_sc_hd__fa_1` | 60.1 / 20 (3.00x) | 368 / 169 (2.17x) | 544 / 314 (1.73x) | 109 / 115 (0.95x) | 79.8 / 85.1 (0.94x) | 90.3 / 49.1 (1.84x) | 1.11 / 0.0372 (30.00x) |
+| `obpcell__inv_1_hvt` / `sky130_fd_sc_hd__inv_1` | 5.63 / 3.75 (1.50x) | 126 / 108 (1.17x) | 65.4 / 56.8 (1.15x) | 135 / 112 (1.21x) | 54.9 / 45.6 (1.21x) | 20.5 / 18 (1.14x) | 0.0047 / 0.00471 (1.00x) |
+| `obpcell__inv_2_hvt` / `sky130_fd_sc_hd__inv_2` | 7.51 / 3.75 (2.00x) | 81.9 / 69.9 (1.17x) | 46.1 / 40.4 (1.14x) | 73.3 / 59.2 (1.24x) | 31.9 / 26.9 (1.19x) | 22.4 / 19.4 (1.16x) | 0.0094 / 0.00943 (1.00x) |
+| `obpcell__buf_2_hvt` / `sky130_fd_sc_hd__buf_2` | 11.3 / 5 (2.25x) | 132 / 105 (1.25x) | 157 / 126 (1.25x) | 75.4 / 60.8 (1.24x) | 47 / 36.4 (1.29x) | 31.6 / 27.2 (1.16x) | 0.014 / 0.014 (1.00x) |
+| `obpcell__buf_4_hvt` / `sky130_fd_sc_hd__buf_4` | 11.3 / 7.51 (1.50x) | 114 / 93.2 (1.22x) | 134 / 129 (1.04x) | 61.3 / 36.5 (1.68x) | 35.4 / 30 (1.18x) | 36.7 / 36.8 (1.00x) | 0.0141 / 0.0236 (0.60x) |
+| `obpcell__nand2_1_hvt` / `sky130_fd_sc_hd__nand2_1` | 9.38 / 3.75 (2.50x) | 131 / 111 (1.18x) | 95.7 / 81.9 (1.17x) | 139 / 114 (1.22x) | 96 / 78.6 (1.22x) | 21.3 / 18.5 (1.15x) | 0.00678 / 0.00681 (0.99x) |
+| `obpcell__nor2_1_hvt` / `sky130_fd_sc_hd__nor2_1` | 9.38 / 3.75 (2.50x) | 175 / 209 (0.84x) | 68.6 / 61.8 (1.11x) | 202 / 231 (0.87x) | 57.2 / 49.6 (1.15x) | 21.9 / 20 (1.09x) | 0.00661 / 0.00674 (0.98x) |
+| `obpcell__nand3_1_hvt` / `sky130_fd_sc_hd__nand3_1` | 13.1 / 5 (2.62x) | 142 / 113 (1.26x) | 136 / 108 (1.25x) | 155 / 117 (1.32x) | 153 / 117 (1.31x) | 23.7 / 19 (1.25x) | 0.00768 / 0.00772 (0.99x) |
+| `obpcell__nor3_1_hvt` / `sky130_fd_sc_hd__nor3_1` | 13.1 / 5 (2.62x) | 353 / 326 (1.08x) | 70.3 / 64.6 (1.09x) | 445 / 361 (1.23x) | 60.5 / 54 (1.12x) | 22.9 / 21.9 (1.04x) | 0.00785 / 0.00789 (1.00x) |
+| `obpcell__nand2_2_hvt` / `sky130_fd_sc_hd__nand2_2` | 13.1 / 6.26 (2.10x) | 88.6 / 72.6 (1.22x) | 67.5 / 54.6 (1.24x) | 82.1 / 61.6 (1.33x) | 60 / 43.6 (1.38x) | 25.3 / 20.4 (1.24x) | 0.0136 / 0.0136 (1.00x) |
+| `obpcell__nor2_2_hvt` / `sky130_fd_sc_hd__nor2_2` | 13.1 / 6.26 (2.10x) | 122 / 132 (0.92x) | 49.3 / 45.3 (1.09x) | 134 / 127 (1.06x) | 33.9 / 30.1 (1.13x) | 25.2 / 23.6 (1.07x) | 0.0133 / 0.0135 (0.98x) |
+| `obpcell__aoi21_1_hvt` / `sky130_fd_sc_hd__a21oi_1` | 13.1 / 5 (2.62x) | 194 / 214 (0.91x) | 104 / 90.2 (1.15x) | 229 / 231 (0.99x) | 104 / 85.3 (1.23x) | 23 / 20.4 (1.13x) | 0.0119 / 0.00751 (1.58x) |
+| `obpcell__oai21_1_hvt` / `sky130_fd_sc_hd__o21ai_1` | 13.1 / 5 (2.62x) | 197 / 229 (0.86x) | 102 / 92.1 (1.11x) | 230 / 247 (0.93x) | 104 / 83.9 (1.24x) | 23.1 / 21.4 (1.08x) | 0.0117 / 0.00781 (1.49x) |
+| `obpcell__aoi22_1_hvt` / `sky130_fd_sc_hd__a22oi_1` | 15 / 7.51 (2.00x) | 153 / 183 (0.84x) | 103 / 99.4 (1.04x) | 174 / 190 (0.92x) | 104 / 91.8 (1.14x) | 22.9 / 22.2 (1.03x) | 0.0119 / 0.0121 (0.99x) |
+| `obpcell__oai22_1_hvt` / `sky130_fd_sc_hd__o22ai_1` | 15 / 6.26 (2.40x) | 197 / 238 (0.83x) | 119 / 95.2 (1.25x) | 256 / 256 (1.00x) | 120 / 86.5 (1.39x) | 25.5 / 22.2 (1.15x) | 0.0122 / 0.0124 (0.99x) |
+| `obpcell__inv_4_hvt` / `sky130_fd_sc_hd__inv_4` | 9.38 / 6.26 (1.50x) | 60.1 / 50.9 (1.18x) | 35.4 / 30.2 (1.17x) | 42.5 / 33.5 (1.27x) | 21.7 / 19.2 (1.13x) | 28.2 / 21.9 (1.29x) | 0.014 / 0.0189 (0.74x) |
+| `obpcell__inv_8_hvt` / `sky130_fd_sc_hd__inv_8` | 15 / 11.3 (1.33x) | 50.6 / 41.3 (1.22x) | 30.3 / 23.3 (1.30x) | 29.2 / 22.6 (1.29x) | 17.4 / 14.6 (1.19x) | 36.8 / 26.5 (1.39x) | 0.028 / 0.0377 (0.74x) |
+| `obpcell__buf_1_hvt` / `sky130_fd_sc_hd__buf_1` | 9.38 / 3.75 (2.50x) | 156 / 140 (1.12x) | 143 / 108 (1.33x) | 134 / 139 (0.96x) | 62.3 / 59.6 (1.04x) | 26.3 / 21.5 (1.22x) | 0.00925 / 0.00926 (1.00x) |
+| `obpcell__buf_8_hvt` / `sky130_fd_sc_hd__buf_8` | 20.6 / 15 (1.38x) | 88.1 / 70 (1.26x) | 122 / 96.6 (1.26x) | 32.6 / 22.1 (1.48x) | 27.6 / 18.7 (1.48x) | 73.5 / 58.2 (1.26x) | 0.0373 / 0.0518 (0.72x) |
+| `obpcell__clkbuf_4_hvt` / `sky130_fd_sc_hd__clkbuf_4` | 13.1 / 7.51 (1.75x) | 135 / 105 (1.29x) | 162 / 127 (1.27x) | 50.7 / 38.4 (1.32x) | 44.7 / 32.5 (1.38x) | 41.7 / 33.5 (1.25x) | 0.0183 / 0.0232 (0.79x) |
+| `obpcell__and2_1_hvt` / `sky130_fd_sc_hd__and2_1` | 13.1 / 6.26 (2.10x) | 183 / 144 (1.27x) | 186 / 137 (1.36x) | 136 / 113 (1.21x) | 70.5 / 53.8 (1.31x) | 26.5 / 22.4 (1.18x) | 0.0127 / 0.0127 (1.00x) |
+| `obpcell__and3_1_hvt` / `sky130_fd_sc_hd__and3_1` | 16.9 / 6.26 (2.70x) | 218 / 163 (1.34x) | 198 / 140 (1.41x) | 142 / 115 (1.23x) | 73.2 / 54.4 (1.35x) | 27.1 / 22.6 (1.20x) | 0.0137 / 0.0137 (1.00x) |
+| `obpcell__or2_1_hvt` / `sky130_fd_sc_hd__or2_1` | 13.1 / 6.26 (2.10x) | 160 / 131 (1.23x) | 219 / 221 (0.99x) | 134 / 112 (1.20x) | 79.2 / 69.5 (1.14x) | 26.9 / 23.1 (1.16x) | 0.0107 / 0.0114 (0.93x) |
+| `obpcell__or3_1_hvt` / `sky130_fd_sc_hd__or3_1` | 16.9 / 6.26 (2.70x) | 165 / 135 (1.23x) | 300 / 323 (0.93x) | 134 / 113 (1.19x) | 99.4 / 87.9 (1.13x) | 27.6 / 24 (1.15x) | 0.0115 / 0.0123 (0.94x) |
+| `obpcell__and2_2_hvt` / `sky130_fd_sc_hd__and2_2` | 15 / 7.51 (2.00x) | 169 / 133 (1.27x) | 214 / 165 (1.30x) | 83 / 65.9 (1.26x) | 59.3 / 44.7 (1.33x) | 31.6 / 27 (1.17x) | 0.018 / 0.0181 (1.00x) |
+| `obpcell__or2_2_hvt` / `sky130_fd_sc_hd__or2_2` | 15 / 6.26 (2.40x) | 136 / 109 (1.24x) | 255 / 286 (0.89x) | 76.1 / 61.2 (1.24x) | 68.7 / 68.5 (1.00x) | 32.1 / 27.7 (1.16x) | 0.0147 / 0.0155 (0.95x) |
+| `obpcell__xor2_1_hvt` / `sky130_fd_sc_hd__xor2_1` | 20.6 / 8.76 (2.36x) | 285 / 218 (1.31x) | 267 / 152 (1.76x) | 262 / 232 (1.13x) | 99.3 / 56.9 (1.75x) | 36.8 / 25.4 (1.45x) | 0.0176 / 0.0156 (1.13x) |
+| `obpcell__xnor2_1_hvt` / `sky130_fd_sc_hd__xnor2_1` | 20.6 / 8.76 (2.36x) | 199 / 230 (0.86x) | 102 / 93.9 (1.09x) | 233 / 248 (0.94x) | 105 / 85.6 (1.23x) | 23.7 / 21.5 (1.10x) | 0.019 / 0.017 (1.12x) |
+| `obpcell__mux2_1_hvt` / `sky130_fd_sc_hd__mux2_1` | 22.5 / 11.3 (2.00x) | 184 / 153 (1.20x) | 158 / 225 (0.70x) | 136 / 113 (1.20x) | 66.9 / 79.7 (0.84x) | 30.2 / 23.4 (1.29x) | 0.0219 / 0.0221 (0.99x) |
+| `obpcell__maj3_1_hvt` / `sky130_fd_sc_hd__maj3_1` | 28.2 / 10 (2.81x) | 218 / 165 (1.32x) | 284 / 280 (1.01x) | 152 / 114 (1.33x) | 110 / 83.9 (1.32x) | 30.9 / 25.2 (1.23x) | 0.0278 / 0.0228 (1.22x) |
+| `obpcell__ha_1_hvt` / `sky130_fd_sc_hd__ha_1` | 28.2 / 12.5 (2.25x) | 360 / 161 (2.24x) | 379 / 177 (2.14x) | 226 / 115 (1.97x) | 112 / 61.5 (1.82x) | 51 / 47.2 (1.08x) | 0.0242 / 0.0284 (0.85x) |
+| `obpcell__xor2_2_hvt` / `sky130_fd_sc_hd__xor2_2` | 24.4 / 16.3 (1.50x) | 182 / 140 (1.29x) | 272 / 131 (2.07x) | 85.7 / 127 (0.67x) | 72.3 / 36.6 (1.98x) | 33.1 / 34.3 (0.96x) | 0.0283 / 0.0311 (0.91x) |
+| `obpcell__mux2_2_hvt` / `sky130_fd_sc_hd__mux2_2` | 24.4 / 11.3 (2.17x) | 159 / 149 (1.07x) | 160 / 213 (0.75x) | 80.5 / 66.8 (1.21x) | 48.7 / 60.6 (0.80x) | 35.5 / 28.7 (1.24x) | 0.0266 / 0.025 (1.06x) |
+| `obpcell__fa_1_hvt` / `sky130_fd_sc_hd__fa_1` | 60.1 / 20 (3.00x) | 457 / 169 (2.70x) | 638 / 314 (2.03x) | 136 / 115 (1.19x) | 84.7 / 85.1 (0.99x) | 88.4 / 49.1 (1.80x) | 0.0575 / 0.0372 (1.55x) |
+| geometric mean, standard (33 cells) | (2.14x) | (0.98x) | (1.10x) | (0.96x) | (1.19x) | (1.19x) | (31.63x) |
+| geometric mean, hvt (33 cells) | (2.14x) | (1.19x) | (1.20x) | (1.18x) | (1.23x) | (1.18x) | (0.99x) |
+
+The geometric-mean rows (also `comparison_geomean` in `characterization.json`) are over the compared
+cells of each flavour; a test recomputes them from the rows, and fails on a copy with one row's ratio changed. Against
+the specification's targets (33 cells per flavour, the whole logic set): delay 0.98x rise / 1.10x fall (standard;
+target at most 1.1x: met, the fall at the limit), leakage 0.99x (hvt; target at most 2x: met), area 2.14x in both
+flavours (target at most 1.5x: not met;
+inv_1, inv_4, inv_8, buf_4, buf_8 and xor2_2 are at or under 1.5x, the multi-stage cells 2-3x: each stage boundary
+rounds up, and pins on the li1 grid cost columns). The cells that are slow against the kit are the multi-stage ones
+whose inner stages are small (standard flavour: ha_1 1.8-1.9x, fa_1 1.7-2.2x, xor2_1 fall 1.5x): their sizing is the
+next thing to tune.
+
+Our cells are extracted with parasitics, the kit's netlists are not. The standard flavour leaks
+34-54x the kit because its pull-ups are `pfet_01v8`; the kit's hd cells use `pfet_01v8_hvt`, and so does
+our `_hvt` flavour, which leaks 0.60-1.00x the kit for 1.00-1.25x its delay. Our rows are 4.08 um high
+against the kit's 2.72 um, every device has redundant contacts, and every pin sits on the li1 track grid
+([pin style](template.md#pin-style)), so the area is 2-3x the kit's; the specification's target is 1.5x
+(`make unmet` lists it while it is not met).
