@@ -112,7 +112,7 @@ every cell and corner in the report's `sequential`):
 |---|---|---|---|---|---|---|---|
 | sedfxtp_1 | 93.8 / 36.3 um2 (2.59x) | 486 / 237 ps (2.06x) | 371 / 312 ps (1.19x) | 562 / 258 ps (2.18x) | -281 / -94 | 79.5 / 50.7 fJ (1.57x) | 0.537 / 0.094 nW (5.72x) |
 
-All 18 flops and latches pass the new function sequence at tt, ss and ff both with the floor lead and
+All 18 flops and latches pass the function sequence at tt, ss and ff both with the floor lead and
 with twice it (a separate run of `SeqFunctionProcedure` against `lib/obpcell.v`), so the full
 run's function check is not expected to stop on the cells already in the Liberty.
 
