@@ -117,7 +117,7 @@ Tests: `tests/test_block_b_sim.py`
 (`.venv/bin/python -m pytest -q tests/test_block_b_sim.py`): the scan chain, launch and capture flops and clock
 root found in block B's Verilog; a broken scan link, capture flops on the launch clock's polarity, two nets on one
 node and an unconnected pin are refused by name; the iverilog bench reproduces `block_b.expected`; each planted
-fault changes exactly one instance; the verdict flags a wrong bit and a reduced swing; the window search; the new
+fault changes exactly one instance; the verdict flags a wrong bit and a reduced swing; the window search; the
 `c` extraction mode keeps the LVS devices and adds capacitors; and on the build's report: extracted source, at least
 4 words all equal to the model and to `block_b.expected`, clocks and lock, the fault detected, the capture window
 around T/4 with failing points on both sides, the capture flop's energy above its ideal-input twin's.
