@@ -123,6 +123,6 @@ fault changes exactly one instance; the verdict flags a wrong bit and a reduced 
 around T/4 with failing points on both sides, the capture flop's energy above its ideal-input twin's.
 
 Doubtful or left: the block runs at tt, 125 kHz only; the extraction has no wire resistance; the generator's own
-DC energy per cycle is indicative (its 0.05 fJ settling takes 16 periods with the 3200 fF tank, the block's ngspice
-session runs 6.8); the sweep runs on ideal sinusoids, not on the generator; the composed-netlist path
+DC energy per cycle is indicative (its 0.05 fJ settling takes 16 periods with the 3200 fF tank, the block's
+ngspice session runs 6.8); the sweep runs on ideal sinusoids, not on the generator; the composed-netlist path
 (`--source composed`) was used for the slice but its full-block run was not completed; VP cut is not in CI (above).
