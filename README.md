@@ -40,11 +40,11 @@ Everything under `build/` is rebuilt from source and never committed. `JOBS=N` s
 
 ## Cells
 
-| family | cells (each CMOS cell also as `<name>_hvt`) |
+| family | cells (every name after `obpcell__`) |
 |---|---|
-| CMOS logic | `obpcell__` inv_1/2/4/8, buf_1/2/4/8, clkbuf_4, nand2_1/2, nor2_1/2, nand3_1, nor3_1, and2_1/2, and3_1, or2_1/2, or3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, xor2_1/2, xnor2_1, mux2_1/2, maj3_1, ha_1, fa_1, tiehi_1, tielo_1 |
-| flip-flops and latches | dfxtp_1, dfrtp_1, dlxtp_1, sdfxtp_1/2, edfxtp_1/2, sedfxtp_1/2 |
-| physical | tap_2, fill_1, fill_2, decap_7 (svt only) |
+| CMOS logic, svt and `_hvt` | inv_1/2/4/8, buf_1/2/4/8, clkbuf_4, nand2_1/2, nor2_1/2, nand3_1, nor3_1, and2_1/2, and3_1, or2_1/2, or3_1, aoi21_1, oai21_1, aoi22_1, oai22_1, xor2_1/2, xnor2_1, mux2_1/2, maj3_1, ha_1, fa_1, tiehi_1, tielo_1 |
+| flip-flops and latches, svt and `_hvt` | dfxtp_1, dfrtp_1, dlxtp_1, sdfxtp_1/2, edfxtp_1/2, sedfxtp_1/2 |
+| physical | tap_2, fill_1, fill_2, decap_7 |
 | CCAL (on VPC/VPCB) | ccal_inv_1, ccal_buf_1, ccal_nand2_1, ccal_nor2_1, ccal_xor2_1, ccal_xnor2_1 (no Liberty) |
 
 The standard flavour has `pfet_01v8` pull-ups, the `_hvt` flavour `pfet_01v8_hvt`; both share one LEF,
@@ -62,7 +62,7 @@ of each flavour (`build/reports/comparison.md`), and the CCAL energies at 50 kHz
 | delay rise / fall, standard flavour | 0.98x / 1.10x | at most 1.1x | yes |
 | delay rise / fall, hvt flavour | 1.19x / 1.20x | - | - |
 | leakage, hvt flavour (standard flavour: 31.6x) | 0.99x | at most 2x | yes |
-| clock-to-Q, flip-flops and latches | 1.19-2.06x | at most 1.2x | no |
+| clock-to-Q rise and fall, six flop and latch types, standard flavour | 1.19-2.06x | at most 1.2x | no |
 | CCAL Eavg at the gate pins / kit static gate (inv, nand2, nor2, xor2) | 0.087-0.169 | at most 0.2 | yes |
 | CCAL Eavg with the 2N2P generator integrated / kit static gate | 0.135-0.269 | at most 0.5 | yes |
 
