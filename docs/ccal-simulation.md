@@ -219,7 +219,7 @@ Makefile).
 **Planted faults** (`tests/test_ccal_sim.py`, one ngspice session of its own, tt 250 kHz, ideal clocks): on copies of the drawn gates' R+C netlists (`faults.py`), VP cut (M1's drain moved to a new node) in the inverter and
 the NAND2 (held 1 at 0.55 V), VPC swapped with VPCB at the NAND2's and the XOR2's ports, the NAND2's B
 nfet tied to A (a NAND2 that is an inverter of A), the XOR2's first B nfet tied to A: each fails the
-functional check; the true inverter, NAND2 and XOR2 in the same deck pass. The helpers also work on
+functional check; the true inverter, NAND2 and XOR2 in the same deck pass. The fault functions also work on
 Magic's net names (`VPCB.t0`). Further tests: the de Bruijn sequences hold every transition once (a plain
 count does not), NED/NSD by hand, every transcribed column of Tables II/IV recomputed (NED from Emin/Emax;
 the paper's own XOR 125 kHz CCAL NED of 1.1023 % disagrees with its Emin/Emax, 1.02 %, the one known
