@@ -77,7 +77,7 @@ blockb-sim: blockb
 
 # the same block through OpenROAD-flow-scripts on our platform (not part of `make test`)
 block-orfs: block
-	env $$($(PY) -m obpcell.spec sdc-env block_orfs) $(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
+	env $$($(PY) -m obpcell.spec sdc-env block_orfs) ABC_CLOCK_PERIOD_IN_PS= $(MAKE) -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(CURDIR)/$(BUILD)/orfs NUM_CORES=$(JOBS)
 
 # ORFS's gcd (its RTL where ORFS keeps it) through flow/platform/obpcell and through the kit's
 # sky130hd at one clock: DRC x3 of the obpcell GDS, both routed netlists simulated against the RTL;

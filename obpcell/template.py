@@ -80,7 +80,7 @@ def pclock_tracks(t: RowTemplate, width: int) -> Geometry:
 
 
 def template_picture_geometry(rt: RuleTable, t: RowTemplate, sites: int = 4) -> Geometry:
-    """A template cell for the README picture: frame, power-clock tracks and pin grid marks."""
+    """A template cell for the row-template picture (docs/row_template.png): frame, power-clock tracks and pin grid marks."""
     width = sites * t.site_w
     g = frame(rt, t, width)
     g.merge(pclock_tracks(t, width))

@@ -3,7 +3,7 @@
 Both FETs come from the PCell with `gate_contact="external"` and `drain_metal=False`;
 the pfet is mirrored so that its source strap faces VPWR. Sources run to the rails on
 met1, which is the only met1 a stage draws: the router needs the rest (the pin style of
-the README). Every drain strip gets a li1 column from the nfet drain to the pfet drain
+docs/template.md). Every drain strip gets a li1 column from the nfet drain to the pfet drain
 through the gap; the gate is contacted in the gap a li1 spacing left of the first drain
 column (any number of fingers). A first stage's gate gets a li1 pin column on the pin grid
 over the met1 tracks of the gap, as far left as the cell edge allows; an output that is a

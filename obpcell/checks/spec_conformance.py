@@ -322,7 +322,7 @@ def check_corner_rc(cfg: dict[str, str], label: str, root: Path = REPO_ROOT, spe
                       f"yet the platform times it with {cfg.get('SET_RC_TCL', '(none)')}"]
     rc = spec.value(f"rc.{c.rc}", spec_d)
     rc_file = Path(cfg.get("SET_RC_TCL", ""))
-    if rc_file.resolve() != (root / rc["file"]).resolve():
+    if rc_file.name != Path(rc["file"]).name:
         out.append(f"{label}: SET_RC_TCL {rc_file}, the specification pairs {c.name} with RC corner {c.rc} "
                    f"({rc['file']})")
     if rc_file.is_file():

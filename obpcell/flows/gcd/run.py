@@ -96,7 +96,10 @@ def run_gcd(build: Path, period_ns: float = PERIOD_NS, jobs: int = 4, obp_vars: 
     build = Path(build).resolve()
     work = build / "gcd"
     res = GcdResult(period_ns)
-    env = {**spec.sdc_env("gcd"), "OBP_SDC_PERIOD_NS": f"{period_ns:g}"}
+    # ORFS takes ABC's delay target from the SDC's text with sed unless given; ours holds no value
+    # (the specification's comes through OBP_SDC_*), so both runs get none, as when the
+    # specification's period was chosen
+    env = {**spec.sdc_env("gcd"), "OBP_SDC_PERIOD_NS": f"{period_ns:g}", "ABC_CLOCK_PERIOD_IN_PS": ""}
     cores = max(1, jobs // 2)
 
     cfg = platform_config()
