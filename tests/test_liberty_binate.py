@@ -1,10 +1,12 @@
 """Binate inputs (xor, mux select, adder sum): both senses characterised, one non_unate
 timing group bounding them, read back by the parser; unate cells keep their one arc."""
+from obpcell import spec
 from obpcell.flows.characterize.bench import ArcResult, CellResult, CORNERS
 from obpcell.flows.characterize.boolean import arcs
-from obpcell.flows.characterize.liberty import LibCell, parse, table, write_liberty
+from obpcell.flows.characterize.liberty import DEFAULT_MAX_TRANSITION_NS, LibCell, parse, table, write_liberty
 
-SLEWS, LOADS = (0.01, 0.1), (0.001, 0.01)
+SLEWS, LOADS = (0.01, DEFAULT_MAX_TRANSITION_NS), (0.001, 0.01)    # the largest slew: the Liberty's max transition
+TT = spec.corner("tt").name
 
 
 def _result(cell, found, scale):
@@ -13,13 +15,13 @@ def _result(cell, found, scale):
         f = scale[k]
         t = [[f * (1 + i + j) for j in range(2)] for i in range(2)]
         out.append(ArcResult(a, SLEWS, LOADS, t, t, t, t, t, t, t, t, 0.001))
-    return CellResult(cell, "tt_025C_1v80", out, [({"A": 0, "B": 0}, 1.0)], [])
+    return CellResult(cell, TT, out, [({"A": 0, "B": 0}, 1.0)], [])
 
 
 def _lib(functions, found, scale):
     cell = LibCell("c", 1.0, "c", ("VPWR", "VGND"), ("A", "B"), tuple(functions), functions,
                    _result("c", found, scale))
-    return parse(write_liberty("l", CORNERS["tt_025C_1v80"], SLEWS, LOADS, [cell]))
+    return parse(write_liberty("l", CORNERS[TT], SLEWS, LOADS, [cell]))
 
 
 def test_xor_inputs_have_both_senses():

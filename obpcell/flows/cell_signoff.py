@@ -52,12 +52,17 @@ from obpcell.signoff import pin_access
 from obpcell.signoff.tools import kit
 from obpcell.template import RowTemplate
 from obpcell import REPO_ROOT
+from obpcell import spec as specification
 
 ROOT = REPO_ROOT
 SCHEMATICS = ROOT / "schematics"
 TAP = "obpcell__tap_2"
 ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
 CONTEXTS = ("tapped", "array")
+# the verdict: the specification's sign-off limits
+DRC_ERRORS_MAX = specification.value("signoff.drc_errors_max")       # per cell, context and engine
+LVS_VERDICT = specification.value("signoff.lvs")
+SINGLE_CUTS_MAX = specification.value("signoff.single_cuts_max")
 
 
 @dataclass
@@ -84,7 +89,8 @@ class CellResult:
 
     @property
     def ok(self) -> bool:
-        return (self.drc_total == 0 and self.lvs.startswith("match") and not self.lef and self.single_cuts == 0
+        return (all(sum(v.values()) <= DRC_ERRORS_MAX for v in self.drc.values())
+                and self.lvs.startswith(LVS_VERDICT) and not self.lef and self.single_cuts <= SINGLE_CUTS_MAX
                 and self.kit_xor_ok and all(d["ok"] for d in self.dc) and not self.pin_access_problems)
 
 

@@ -28,11 +28,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.signoff.tools import executable, kit
 
 ORIENTS = ("R0", "MX")
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
-MIN_ON_GRID = 2
+MIN_ON_GRID = spec.value("signoff.min_access_points")     # per signal pin and orientation
 SITE_NAME = "obpcell_site"
 SITE_W_NM, ROW_H_NM = 460, 4080
 GAP_SITES = 4                    # empty sites between neighbouring cells in a row

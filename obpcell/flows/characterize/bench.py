@@ -21,17 +21,18 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.signoff.tools import executable, kit
 from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, vectors
 
-SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.8)
-LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+SLEWS_NS = tuple(spec.value("characterisation.slews_ns"))
+LOADS_PF = tuple(spec.value("characterisation.loads_pf"))
 T1_NS = 0.2          # first input edge
 HOLD_NS = 5.0        # time from the first edge to the second, and from the second to the end
 FN_PERIOD_NS = 2.0   # functional check: one input vector per period
 FN_EDGE_NS = 0.05
-FN_LOAD_PF = 0.005
-SLEW_LO, SLEW_HI = 0.2, 0.8      # Liberty slew thresholds (fraction of VDD)
+FN_LOAD_PF = spec.value("characterisation.function_load_pf")
+SLEW_LO, SLEW_HI = spec.value("characterisation.slew_thresholds")    # Liberty slew thresholds (fraction of VDD)
 TAIL_NS = 2 * HOLD_NS            # a session's second try: the transient this much longer
 
 
@@ -68,11 +69,12 @@ class Corner:
     vdd: float
 
 
-CORNERS = {
-    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 25.0, 1.8),
-    "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 100.0, 1.6),
-    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
-}
+def bench_corners() -> dict[str, Corner]:
+    """Every corner of the specification as the benches see it, keyed by its Liberty name."""
+    return {n: Corner(n, c.process, c.temp_c, c.vdd_v) for n, c in spec.corners().items()}
+
+
+CORNERS = bench_corners()
 
 
 class CharacterizationError(RuntimeError):
@@ -371,7 +373,7 @@ class Session:
 
     def run(self, fet_lib: Path, workdir: Path) -> dict[str, float]:
         """The session's measurements. If an output has not finished its last transition when
-        the transient ends (a weak cell into 0.1 pF at ss rises for ~5 ns after the second
+        the transient ends (a weak cell into the largest load at ss rises for ~5 ns after the second
         edge), the session runs once more with the transient TAIL_NS longer; the deck is
         otherwise the same, and an output that still never crosses stops the run as before."""
         m = simulate(self.cell, self.corner, fet_lib, list(self.procs), workdir, self.label, 0.0, self.stepping)

@@ -1,9 +1,10 @@
 """DC checks of ties, fills and decaps on their R+C extracted netlists, with ngspice.
 
-- tie: the output sits at its rail (|V(out) - rail| < 1 mV) at each corner;
-- fill and decap: the current between the rails at the operating point is leakage only;
+- tie: the output sits at its rail (within the specification's tie tolerance) at each corner;
+- fill and decap: the current between the rails at the operating point is leakage only (below
+  the specification's limit);
 - decap: its capacitance between VPWR and VGND from a small-signal AC analysis at 1 MHz.
-Corners follow the kit's Liberty naming: tt_025C_1v80 and ss_100C_1v60.
+The corners are the specification's DC corners (characterisation.dc_corners).
 """
 from __future__ import annotations
 
@@ -13,12 +14,13 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.characterize.bench import CORNERS
 from obpcell.signoff.tools import executable, kit
 
-DC_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")   # names in obpcell.characterize.bench.CORNERS
-TIE_TOLERANCE_V = 1e-3
-LEAKAGE_LIMIT_A = 1e-9
+DC_CORNERS = spec.corner_names("characterisation.dc_corners")   # Liberty names, keys of bench.CORNERS
+TIE_TOLERANCE_V = spec.value("characterisation.tie_tolerance_v")
+LEAKAGE_LIMIT_A = spec.value("characterisation.fill_leakage_limit_a")
 AC_FREQ_HZ = 1e6
 
 

@@ -10,8 +10,14 @@ import bisect
 import re
 from dataclasses import dataclass, field
 
+from obpcell import spec
 from obpcell.flows.characterize.boolean import timing_sense
 from obpcell.flows.characterize.bench import SLEW_HI, SLEW_LO, CellResult, Corner
+
+DEFAULT_MAX_TRANSITION_NS = spec.value("liberty.default_max_transition_ns")
+MAX_CAPACITANCE_PF = spec.value("liberty.max_capacitance_pf")
+COMMITTED_REL_TOLERANCE = spec.value("liberty.committed_rel_tolerance")
+COMMITTED_LINE_FLOOR = spec.value("liberty.committed_line_floor")
 
 POWER_PG = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
             "VPB": ("nwell", "device_layer"), "VNB": ("pwell", "device_layer")}
@@ -19,8 +25,9 @@ POWER_PG = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
 
 # Delay tables take the input slew as `input_net_transition`; OpenSTA's power model accepts
 # only `input_transition_time` there (with the other axis it stops in report_power, STA-0226).
-TEMPLATES = (("lu_table_template", "del_7x7", "input_net_transition"),
-             ("power_lut_template", "pwr_7x7", "input_transition_time"))
+# Each template is named by its prefix and the table's size, <prefix>_<slews>x<loads>.
+TEMPLATES = (("lu_table_template", "del", "input_net_transition"),
+             ("power_lut_template", "pwr", "input_transition_time"))
 
 
 def g5(v: float) -> str:
@@ -39,7 +46,7 @@ class LibCell:
     outputs: tuple[str, ...]
     functions: dict
     result: CellResult | None       # None: a physical cell with no simulation (leakage 0)
-    max_capacitance_pf: float = 0.1
+    max_capacitance_pf: float = MAX_CAPACITANCE_PF
     lines: list[str] | None = None  # a cell group written elsewhere (a flip-flop or latch: sequential.py)
 
 
@@ -52,11 +59,21 @@ def _when(state: dict) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
 
 
+def max_transition_ns(slews: tuple) -> float:
+    """The specification's default_max_transition, which must be the largest slew of the tables:
+    beyond it every table would be extrapolated."""
+    if DEFAULT_MAX_TRANSITION_NS != max(slews):
+        raise ValueError(f"the specification's default_max_transition_ns {DEFAULT_MAX_TRANSITION_NS:g} is not the "
+                         f"largest characterised slew {max(slews):g} ns")
+    return DEFAULT_MAX_TRANSITION_NS
+
+
 def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cells: list[LibCell],
                   extra_templates: tuple[str, ...] = ()) -> str:
     v = corner.vdd
     idx1 = ", ".join(g5(s) for s in slews)
     idx2 = ", ".join(g5(c) for c in loads)
+    dims = f"{len(slews)}x{len(loads)}"
     L = [f"library ({lib_name}) {{",
          "  comment : \"obpcell, characterised with ngspice on Magic R+C extracted netlists\" ;",
          "  delay_model : table_lookup ;",
@@ -76,16 +93,16 @@ def write_liberty(lib_name: str, corner: Corner, slews: tuple, loads: tuple, cel
          "  slew_derate_from_library : 1 ;",
          "  default_cell_leakage_power : 0 ;", "  default_fanout_load : 1 ;",
          "  default_inout_pin_cap : 0 ;", "  default_input_pin_cap : 0 ;", "  default_output_pin_cap : 0 ;",
-         "  default_leakage_power_density : 0 ;", f"  default_max_transition : {g5(slews[-1])} ;"]
+         "  default_leakage_power_density : 0 ;", f"  default_max_transition : {g5(max_transition_ns(slews))} ;"]
     for pg, (_, _) in POWER_PG.items():
         L.append(f"  voltage_map ({pg}, {g5(v if pg in ('VPWR', 'VPB') else 0)}) ;")
-    for kind, name, axis_1 in TEMPLATES:
-        L += [f"  {kind} ({name}) {{", f"    variable_1 : {axis_1} ;",
+    for kind, prefix, axis_1 in TEMPLATES:
+        L += [f"  {kind} ({prefix}_{dims}) {{", f"    variable_1 : {axis_1} ;",
               "    variable_2 : total_output_net_capacitance ;",
               f'    index_1 ("{idx1}") ;', f'    index_2 ("{idx2}") ;', "  }"]
     L += list(extra_templates)
     for c in cells:
-        L += _cell(c, v)
+        L += _cell(c, v, dims)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -101,7 +118,7 @@ def pg_lines(pg_pins: tuple[str, ...]) -> list[str]:
     return L
 
 
-def _cell(c: LibCell, v: float) -> list[str]:
+def _cell(c: LibCell, v: float, dims: str) -> list[str]:
     if c.lines is not None:
         return c.lines
     r = c.result
@@ -128,7 +145,7 @@ def _cell(c: LibCell, v: float) -> list[str]:
         for pin in c.inputs:
             group = [a for a in arcs if a.arc.out == o and a.arc.pin == pin]
             if group:
-                L += _timing(group)
+                L += _timing(group, dims)
         L.append("    }")
     L.append("  }")
     return L
@@ -140,7 +157,7 @@ def _worst(group: list, name: str) -> list[list[float]]:
     return [[max(t[i][j] for t in tables) for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
 
 
-def _timing(group: list) -> list[str]:
+def _timing(group: list, dims: str) -> list[str]:
     """One timing group per (input, output): a unate arc's own tables, or for a binate input
     (both senses seen) non_unate with the worst of its arcs; internal power per arc, with
     the side inputs as its `when` where the pin has more than one."""
@@ -149,15 +166,15 @@ def _timing(group: list) -> list[str]:
          f"        timing_sense : {timing_sense({a.arc.unate for a in group})} ;",
          "        timing_type : combinational ;"]
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(name, "del_7x7", _worst(group, name), "        ")
+        L += _table(name, f"del_{dims}", _worst(group, name), "        ")
     L.append("      }")
     for a in group:
         L += ["      internal_power () {", f'        related_pin : "{pin}" ;']
         if len(group) > 1:
             L.append(f'        when : "{_when(dict(a.arc.side))}" ;')
         L.append("        related_pg_pin : VPWR ;")
-        L += _table("rise_power", "pwr_7x7", a.rise_energy, "        ")
-        L += _table("fall_power", "pwr_7x7", a.fall_energy, "        ")
+        L += _table("rise_power", f"pwr_{dims}", a.rise_energy, "        ")
+        L += _table("fall_power", f"pwr_{dims}", a.fall_energy, "        ")
         L.append("      }")
     return L
 
@@ -279,7 +296,8 @@ def interpolate(i1: list[float], i2: list[float], rows: list[list[float]], x: fl
 _NUM = re.compile(r"(?<![\w.])-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?(?![\w.])")
 
 
-def first_difference(a: str, b: str, rel: float = 1e-3, floor: float = 1e-4) -> str | None:
+def first_difference(a: str, b: str, rel: float = COMMITTED_REL_TOLERANCE,
+                     floor: float = COMMITTED_LINE_FLOOR) -> str | None:
     """Where two Liberty texts differ beyond float noise, or None.
 
     The text between numbers and every integer must be identical; a real number

@@ -1,4 +1,4 @@
-"""Characterisation of the row cells at tt and ss, in numbered stages.
+"""Characterisation of the row cells at the specification's corners, in numbered stages.
 
   1. the R+C netlists that the row-cell sign-off extracted (`make cells` runs first), the
      cell widths from the same GDS, a FET-only model library
@@ -10,11 +10,13 @@
   4. one Liberty file per corner, written only when every cell succeeded
   5. OpenSTA reads each Liberty (no warning allowed), times a netlist of every cell and
      evaluates its power (report_power: positive total, internal power in every switching cell)
-  6. re-simulation: one arc per cell at an off-grid slew and load, within 10 % of the table
-  7. the comparison with sky130_fd_sc_hd inv_1, inv_2, buf_2, buf_4 from the same benches
+  6. re-simulation: one arc per cell at an off-grid slew and load, within the specification's
+     re-simulation tolerance of the table
+  7. the comparison with sky130_fd_sc_hd inv_1, inv_2, buf_2, buf_4 from the same benches, at the
+     specification's comparison corner, slew and load
 
     python -m obpcell.flows.characterize build [--jobs N]
-    python -m obpcell.flows.characterize build --cell obpcell__nand3_1 [--cell ...] [--corner tt_025C_1v80]
+    python -m obpcell.flows.characterize build --cell obpcell__nand3_1 [--cell ...] [--corner LIBERTY_CORNER_NAME]
 """
 from __future__ import annotations
 
@@ -42,14 +44,19 @@ from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEW
                                               CharacterizationError, collect, sessions)
 from obpcell.flows.characterize import sequential as seqmod
 from obpcell.flows.characterize import verilog_model
-from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, pg_lines, table, write_liberty
+from obpcell.flows.characterize.liberty import (MAX_CAPACITANCE_PF, LibCell, interpolate, parse, pg_lines, table,
+                                                write_liberty)
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
 from obpcell import REPO_ROOT
+from obpcell import spec as specification
 
 ROOT = REPO_ROOT
 LIB_PREFIX = "obpcell"
-RESIM_TOLERANCE = 0.10
+RESIM_TOLERANCE = specification.value("characterisation.resim_tolerance")
+CHAR_CORNERS = specification.corner_names("characterisation.corners")      # the Liberty files written
+COMPARE_CORNER = specification.corner_name("characterisation.compare_corner")
+TIMING_CORNER = specification.corner_name("flows.timing_corner")     # the Liberty the routed flows time with
 _KIT_TWINS = {"obpcell__inv_1": "sky130_fd_sc_hd__inv_1", "obpcell__inv_2": "sky130_fd_sc_hd__inv_2",
               "obpcell__buf_2": "sky130_fd_sc_hd__buf_2", "obpcell__buf_4": "sky130_fd_sc_hd__buf_4",
               "obpcell__nand2_1": "sky130_fd_sc_hd__nand2_1", "obpcell__nor2_1": "sky130_fd_sc_hd__nor2_1",
@@ -70,7 +77,8 @@ _SEQ_KIT_TWINS = {f"obpcell__{c}": f"sky130_fd_sc_hd__{c}"
 KIT_PIN_NAMES = {"SCD": "SI", "SCE": "SE"}
 # both flavours beside the same kit cell (the kit's hd cells have hvt pull-ups)
 COMPARE = {**_KIT_TWINS, **{o + HVT_SUFFIX: k for o, k in _KIT_TWINS.items()}}
-COMPARE_POINT = (0.05, 0.01)      # input slew (ns), load (pF)
+COMPARE_POINT = (specification.value("characterisation.compare_slew_ns"),       # input slew (ns), load (pF)
+                 specification.value("characterisation.compare_load_pf"))
 FOOTPRINTS = {"CORE TIEHIGH": "tiehi", "CORE TIELOW": "tielo", "CORE WELLTAP": "tap"}
 
 
@@ -199,11 +207,12 @@ def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: d
             area = widths[m.name] * t.height / 1e6
             if s.sequential is not None:
                 sc = seq_cell(m, s)
-                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)], max(LOADS_PF))
+                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)],
+                                            MAX_CAPACITANCE_PF)
                 cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs, {}, None, lines=lines))
                 continue
             cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs,
-                                 m.functions, results[(m.name, c)], max(LOADS_PF)))
+                                 m.functions, results[(m.name, c)], MAX_CAPACITANCE_PF))
         texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells,
                                  tuple(seqmod.templates()) if seqs else ())
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -294,19 +303,19 @@ def kit_model(kit_cell: str, work: Path, twin: CellModel | None = None) -> CellM
 
 def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_lib: Path, work: Path,
                      jobs: int) -> list[dict]:
-    """Stage 7: ours and the kit's through the same benches at tt, 50 ps / 10 fF."""
+    """Stage 7: ours and the kit's through the same benches at COMPARE_CORNER and COMPARE_POINT."""
     t = RowTemplate()
     kit_w = kit_widths(kit_paths()[1])
     pairs = [(models[o], kit_model(k, work / "kit", models[o])) for o, k in COMPARE.items() if o in models]
     allm = [m for p in pairs for m in p]
-    res = simulate_all(allm, ["tt_025C_1v80"], fet_lib, work / "compare", jobs,
+    res = simulate_all(allm, [COMPARE_CORNER], fet_lib, work / "compare", jobs,
                        slews_ns=(COMPARE_POINT[0],), loads_pf=(COMPARE_POINT[1],), with_function=False)
     rows = []
     for ours, theirs in pairs:
         row = {"ours_name": ours.name, "kit_name": theirs.name}
         for who, m, area in (("ours", ours, widths[ours.name] * t.height / 1e6),
                              ("kit", theirs, kit_w[theirs.name] * 2720 / 1e6)):
-            r = res[(m.name, "tt_025C_1v80")]
+            r = res[(m.name, COMPARE_CORNER)]
             a = r.arcs[0]
             row[who] = {"area_um2": area,
                         "delay_rise_ps": a.cell_rise[0][0] * 1e3, "delay_fall_ps": a.cell_fall[0][0] * 1e3,
@@ -317,9 +326,10 @@ def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_l
     return rows
 
 
-def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
+def kit_seq_model(kit_cell: str, work: Path, twin: CellModel, process: str) -> CellModel:
     """The kit's flip-flop or latch from its own SPICE netlist, inside a wrapper subcircuit with
-    our pin names (SCD -> SI, SCE -> SE) so the same benches drive it."""
+    our pin names (SCD -> SI, SCE -> SE) so the same benches drive it; `process` is the kit's
+    model section of the corner it runs at."""
     base = kit_paths()[0].parents[1] / "spice" / "sky130_fd_sc_hd.spice"
     text = base.read_text()
     start = text.index(f".subckt {kit_cell} ")
@@ -333,9 +343,9 @@ def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
     work.mkdir(parents=True, exist_ok=True)
     path = (work / f"{wrap}.spice").resolve()
     # the kit's flops use sky130_fd_pr__special_nfet_01v8 (not in the continuous FET models):
-    # its tt model, the only corner the comparison runs at
+    # its model at the comparison's corner, the only one the comparison runs at
     pr = kit().pdk_root / kit().pdk / "libs.ref" / "sky130_fd_pr" / "spice"
-    special = [pr / f"sky130_fd_pr__special_nfet_01v8__{f}.spice" for f in ("tt.pm3", "mismatch.corner")]
+    special = [pr / f"sky130_fd_pr__special_nfet_01v8__{f}.spice" for f in (f"{process}.pm3", "mismatch.corner")]
     inc = "".join(f".include {f}\n" for f in special) if "special_nfet_01v8" in text[start:end] else ""
     path.write_text(inc + text[start:end] + f"\n.subckt {wrap} {' '.join(ours)}\nX0 {' '.join(ours)} {kit_cell}\n.ends\n")
     return CellModel(wrap, tuple(twin.inputs), tuple(twin.outputs), {}, path, tuple(ours))
@@ -343,17 +353,18 @@ def kit_seq_model(kit_cell: str, work: Path, twin: CellModel) -> CellModel:
 
 def compare_seq_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_lib: Path, work: Path,
                          jobs: int) -> list[dict]:
-    """Stage 7 for the flip-flops and latches: ours and the kit's at tt through the same benches
-    (sequential.compare_point at the comparison's slew and load)."""
+    """Stage 7 for the flip-flops and latches: ours and the kit's at COMPARE_CORNER through the
+    same benches (sequential.compare_point at the comparison's slew and load)."""
     t = RowTemplate()
     kit_w = kit_widths(kit_paths()[1])
     pairs = [(o, k) for o, k in _SEQ_KIT_TWINS.items() if o in models]
+    corner = CORNERS[COMPARE_CORNER]
     cells = []
     for o, k in pairs:
         cells.append(seq_cell(models[o], CELLS[o]))
-        cells.append(seqmod.SeqCell(kit_seq_model(k, work / "kit", models[o]), CELLS[o].sequential))
+        cells.append(seqmod.SeqCell(kit_seq_model(k, work / "kit", models[o], corner.models), CELLS[o].sequential))
     slew, load = COMPARE_POINT
-    got = seqmod.compare_point(cells, CORNERS["tt_025C_1v80"], slew, load, fet_lib, work / "compare_seq", jobs)
+    got = seqmod.compare_point(cells, corner, slew, load, fet_lib, work / "compare_seq", jobs)
     rows = []
     for o, k in pairs:
         rows.append({"ours_name": o, "kit_name": k,
@@ -455,7 +466,7 @@ def sta_check(libs: dict[str, Path], specs: list[CellSpec], work: Path) -> dict:
 
 def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
     t0 = time.perf_counter()
-    corners = corners or list(CORNERS)
+    corners = corners or list(CHAR_CORNERS)
     work = build / "char"
     names = list(liberty_cells())
     log(f"stage 1: R+C netlists of {len(names)} cells from the row-cell sign-off, FET model library")
@@ -504,13 +515,14 @@ def run(build: Path, jobs: int, corners: list[str] | None = None) -> dict:
 
 
 def sequential_tools(build: Path, libs: dict, work: Path) -> dict:
-    """Stage 5 for the flip-flops and latches: Yosys dfflibmap and OpenROAD CTS on the tt Liberty."""
+    """Stage 5 for the flip-flops and latches: Yosys dfflibmap and OpenROAD CTS on the Liberty of
+    the routed flows' timing corner."""
     from obpcell.flows.block.flow import PLATFORM_DIR, platform_config
-    tt = libs["tt_025C_1v80"]
-    m = seqmod.dfflibmap(tt, work / "dfflibmap")
+    lib = libs[TIMING_CORNER]
+    m = seqmod.dfflibmap(lib, work / "dfflibmap")
     log(f"  dfflibmap: direct matches {m.direct}; small design mapped onto {m.mapped}, left {m.left}")
     cfg = platform_config(PLATFORM_DIR)
-    c = seqmod.cts_check(cfg["TECH_LEF"], build / "cells" / "views" / "obpcell.lef", tt, PLATFORM_DIR,
+    c = seqmod.cts_check(cfg["TECH_LEF"], build / "cells" / "views" / "obpcell.lef", lib, PLATFORM_DIR,
                          cfg["PLACE_SITE"], work / "cts")
     log(f"  OpenROAD clock_tree_synthesis with {seqmod.CTS_BUFFER}: {c.buffers} buffers, problems {c.problems}")
     return {"dfflibmap": asdict(m), "cts": {"buffers": c.buffers, "problems": c.problems, "log": str(c.log)}}
@@ -562,13 +574,13 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     these cells and the re-simulation against it, all under build/char/partial/ (its own
     sim folders, lib/ and report.json), never in build/char/lib/ or build/reports/, so a
     partial Liberty cannot reach `make liberty` or the tests. A flop with a kit twin is compared
-    with it as in the full run (stage 7, tt; `comparison.md` beside the report); OpenSTA (a
+    with it as in the full run (stage 7; `comparison.md` beside the report); OpenSTA (a
     netlist of every cell) and the combinational comparison are left to the full run."""
     unknown = [c for c in cells if c not in liberty_cells()]
     if unknown:
         raise CharacterizationError(unknown[0], "-", f"not a characterised library cell (known: {', '.join(liberty_cells())})")
     t0 = time.perf_counter()
-    corners = corners or list(CORNERS)
+    corners = corners or list(CHAR_CORNERS)
     work = build / "char" / PARTIAL
     names = list(dict.fromkeys(cells))
     nets, widths = signed_off_cells(build, names)
@@ -594,7 +606,7 @@ def run_cells(build: Path, jobs: int, cells: list[str], corners: list[str] | Non
     if seq_comp:
         slew, load = COMPARE_POINT
         (work / "comparison.md").write_text("\n".join(
-            [f"tt_025C_1v80, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF (partial run)", ""]
+            [f"{COMPARE_CORNER}, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF (partial run)", ""]
             + seq_comparison_table(seq_comp)) + "\n")
         log(f"  kit comparison: {work / 'comparison.md'}")
     log(f"done in {report['elapsed_s']} s; report {work / 'report.json'}")
@@ -611,19 +623,22 @@ def write_reports(rep: Path, report: dict) -> None:
     (rep / "characterization.json").write_text(json.dumps(report, indent=1))
     slew, load = COMPARE_POINT
     lines = ["# Comparison with sky130_fd_sc_hd", "",
-             f"tt_025C_1v80, input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF; ours from R+C extracted netlists, "
+             f"{COMPARE_CORNER}, input slew {slew * 1e3:g} ps, load {load * 1e3:g} fF; ours from R+C extracted netlists, "
              "the kit's from its own SPICE netlists; the same ngspice benches and FET models.", ""]
     lines += comparison_table(report["comparison"])
     if report.get("seq_comparison"):
         lines += ["", "## Flip-flops and latches", "",
-                  f"Same run, tt_025C_1v80, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF; the kit's "
-                  "cells from their SPICE netlists (scan pins SCD / SCE as SI / SE). Setup and hold: the first data "
-                  "pin, the worse of its two senses, by the search of `sequential.py` (10 % clock-to-Q push-out); "
+                  f"Same run, {COMPARE_CORNER}, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF; the "
+                  "kit's cells from their SPICE netlists (scan pins SCD / SCE as SI / SE). Setup and hold: the first "
+                  f"data pin, the worse of its two senses, by the search of `sequential.py` ({seqmod.PUSHOUT * 100:g} % "
+                  "clock-to-Q push-out); "
                   "energy per clock: supply energy of one clock cycle with Q toggling every cycle (mean of a rise "
                   "and a fall cycle) and with Q held.", ""]
         lines += seq_comparison_table(report["seq_comparison"])
     if report.get("sequential"):
-        lines += ["", "### hvt against standard flavour (clock slew 0.05 ns, Q load 10 fF, every corner)", ""]
+        s_ns, q_pf = seqmod.REPORT_POINT
+        lines += ["", f"### hvt against standard flavour (clock slew {s_ns:g} ns, Q load {q_pf * 1e3:g} fF, every corner)",
+                  ""]
         lines += hvt_table(report["sequential"])
     (rep / "comparison.md").write_text("\n".join(lines) + "\n")
 
@@ -635,7 +650,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", action="append", default=[], metavar="NAME",
                     help=f"only this cell (repeatable): a Liberty of these cells in <build>/char/{PARTIAL}/lib, "
                          "no OpenSTA, no kit comparison, the committed and full-run files untouched")
-    ap.add_argument("--corner", action="append", default=[], choices=list(CORNERS),
+    ap.add_argument("--corner", action="append", default=[], choices=list(CHAR_CORNERS),
                     help="with --cell: only this corner (repeatable)")
     a = ap.parse_args(argv)
     try:

@@ -8,7 +8,7 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       scan shift, enable off; clear asserted with the clock low, held through an edge, released
       with the clock high; a latch opaque, transparent and following, opaque again), one copy on
       the R+C netlist in ngspice at every corner, and the cell's Verilog model in Icarus with the
-      same events; every sample must agree (a 1 within 10 % of VPWR, a 0 within 10 % of VGND);
+      same events; every sample must agree (a 1 within FULL_SWING of VDD of VPWR, a 0 of VGND);
       it runs after S4, the data moving twice the cell's largest measured setup before the edge
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
       with the energy of an edge that switches Q and of one that does not (clock-pin energy),
@@ -20,22 +20,22 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       (`table_points`), by the search below; the clock's min pulse width (high, and low for an
       ff) by the same search over pulse widths, checked against the benches' own clock
   S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
-  S6. re-simulation (fixed 2 ps step): one clock arc off the grid within 10 % of its table, and
-      the first data pin's rising setup at a table point: passes at the table value, fails a
-      margin (10 %, at least two search steps) below it
+  S6. re-simulation (fixed 2 ps step): one clock arc off the grid within RESIM_TOLERANCE of its
+      table, and the first data pin's rising setup at a table point: passes at the table value,
+      fails a margin (RESIM_TOLERANCE, at least two search steps) below it
   S7. Yosys `dfflibmap -liberty`: which internal flop / latch types map onto our cells
   S8. OpenROAD: a shift register of flops placed and given a clock tree of our clkbuf_4
   S9. the comparison with the kit's flops at one slew and load (run.py stage 7)
 
 Setup / hold criterion (the one the tables hold). The cell is preloaded with the old state;
 the constrained pin moves at `offset` before (setup, recovery) or after (hold, removal) the
-reference edge (CLK rising; GATE falling for a latch), 50 % to 50 %, Q loaded with 5 fF. A
-cycle passes when
+reference edge (CLK rising; GATE falling for a latch), 50 % to 50 %, Q loaded with
+CONSTRAINT_LOAD_PF. A cycle passes when
 
   capture (ff setup and hold where the pin's level decides a new state, recovery, latch setup):
       Q crosses 50 % once, to the value the Sequential says, and its delay from the reference
-      (the clock edge; for a latch's setup the data edge) is at most 1.10x the delay of the same
-      check at the largest offset (10 % clock-to-Q push-out);
+      (the clock edge; for a latch's setup the data edge) is at most (1 + PUSHOUT) times the delay
+      of the same check at the largest offset (clock-to-Q push-out);
   keep (latch hold, removal, an enable pin whose late level would change the held state): Q
       never crosses 50 % (the held state survives).
 
@@ -59,6 +59,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.cells.flops import Sequential
 from obpcell.flows.characterize.bench import (ADAPTIVE, CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
                                               Corner, Session, Stepping, _instance, _node, _ps)
@@ -69,14 +70,14 @@ from obpcell.signoff.iverilog import compile_and_run
 STATE = "IQ"
 # Slews: two per axis (time: the whole sequential run of 18 cells x 3 corners is to stay near
 # 8 minutes on 8 cores); the tables interpolate linearly between them as OpenSTA does.
-SEQ_SLEWS_NS = (0.05, 0.4)            # clock (enable, clear) slews of the clock-to-Q tables (x 7 Q loads)
-CONSTRAINT_SLEWS_NS = (0.05, 0.4)     # clock x data slews of the constraint tables (2 x 2)
+SEQ_SLEWS_NS = tuple(spec.value("characterisation.seq_slews_ns"))     # clock-to-Q tables (x the Q loads)
+CONSTRAINT_SLEWS_NS = tuple(spec.value("characterisation.constraint_slews_ns"))     # clock x data slews
 SEQ_LOADS_PF = LOADS_PF               # Q loads of the clock-to-Q tables
 DATA_SLEW_NS = 0.05                   # side and preload edges
 FN_SLEW_NS = 0.03                     # the function sequence's edges
-FN_LOAD_PF = 0.005
-CONSTRAINT_LOAD_PF = 0.005
-PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by this fraction
+FN_LOAD_PF = spec.value("characterisation.function_load_pf")
+CONSTRAINT_LOAD_PF = spec.value("characterisation.constraint_load_pf")
+PUSHOUT = spec.value("characterisation.setup_pushout")     # setup / hold: clock-to-Q may grow by this fraction
 # The range's upper end is the push-out reference, so the data must have settled there: on
 # sedfxtp_2_hvt at ss (the longest data path, DE or D through the enable and scan muxes) Q's
 # delay is flat (716-718 ps) from a 1.75 ns setup offset on, while at the former 1.25 ns it was
@@ -84,7 +85,7 @@ PUSHOUT = 0.10                        # setup / hold: clock-to-Q may grow by thi
 SEARCH_RANGE_NS = (-0.75, 2.25)
 SEARCH_CYCLES = 3                     # offsets per data slew and round
 SEARCH_ROUNDS = 4                     # 1.5 ns apart, then 375, 94 and 23.4 ps
-FULL_SWING = 0.1
+FULL_SWING = spec.value("characterisation.function_swing")
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
 # move with fast edges 1.2 ns before the preload edge: a scan flop's SE path (inverter, mux,
@@ -96,7 +97,7 @@ C_SIDE = 2.9             # side pins and the constrained pin take their "before"
 C_WATCH = 3.3            # from here on a crossing of Q counts
 C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
 C_HIGH = 1.2             # the clock's high time after the reference edge (ff): at ss with hvt pull-ups and a 0.4 ns clock edge, 0.6 ns did not let the scan and enable flops capture
-CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, 5 fF) before the next cycle
+CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, CONSTRAINT_LOAD_PF) before the next cycle
 
 
 # ------------------------------------------------------------------ S1: modes
@@ -299,7 +300,7 @@ def _clock_edge(w: Wave, sc: SeqCell, t_rise: float, t_fall: float, slew: float)
 # The lead is the cell's own (`function_lead_ns`): the sequence runs after the constraint
 # searches and gives the data FN_LEAD_FACTOR times the largest setup measured for the cell at
 # that corner, and never less than the former fixed leads below. Why twice: the tables hold one
-# pin moving with the other pins settled at one side vector, at the 10 % push-out boundary; the
+# pin moving with the other pins settled at one side vector, at the PUSHOUT boundary; the
 # sequence moves up to every data pin at once, at every side vector, and wants Q's delay settled.
 # Measured on sedfxtp_2_hvt at ss: DE rising with SE falling and SI = 1 (the scan mux's pull-up
 # then through one pfet, not two) reached the core 123 ps later than with SI = 0, the side value
@@ -603,7 +604,7 @@ class SideArcProcedure:
     transparent (rises at T_ON, falls at T_OFF), or the clear's RESET_B->Q (Q preloaded to 1 by a
     clock edge, the clear asserted at T_ON and released at T_OFF: Q falls only)."""
     name = "sidearc"
-    T_PRE, T_ON, T_OFF, T_END = 0.5, 5.0, 8.0, 11.0     # at ss (hvt) Q into 0.1 pF is not at 80 % by 3 ns
+    T_PRE, T_ON, T_OFF, T_END = 0.5, 5.0, 8.0, 11.0     # at ss (hvt) Q into the largest load is not at 80 % by 3 ns
 
     def __init__(self, sc: SeqCell, pin: str, kind: str, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
         self.sc, self.pin, self.kind, self.si = sc, pin, kind, slew_index
@@ -1337,7 +1338,7 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
 
 
 # ------------------------------------------------------------------ S6: re-simulation
-RESIM_TOLERANCE = 0.10
+RESIM_TOLERANCE = spec.value("characterisation.resim_tolerance")
 RESIM_CONSTRAINT_POINT = (0, 1)      # (clock, data) slew index: fast clock, slow data, the largest setup
 
 
@@ -1369,7 +1370,7 @@ def resim_point() -> tuple[float, float]:
 
 
 def resim_margin_ns(value: float) -> float:
-    """How far from the table the re-simulated boundary may lie: 10 % of the value, at least two
+    """How far from the table the re-simulated boundary may lie: RESIM_TOLERANCE of the value, at least two
     search steps (the table errs late by under one step, and the re-simulation's own steps move
     the edge: at the table value itself dfrtp_1 at ff failed by a hair with 2 ps steps)."""
     return max(RESIM_TOLERANCE * abs(value), 2 * resolution_ns())
@@ -1433,12 +1434,16 @@ def resimulate(cells: list[SeqCell], lib_texts: dict[str, str], fet_lib: Path, w
     return out
 
 
+# the report's clock slew and Q load: the kit comparison's (each a point of its table)
+REPORT_POINT = (spec.value("characterisation.compare_slew_ns"), spec.value("characterisation.compare_load_pf"))
+
+
 def summary(results: dict, cells: list[SeqCell]) -> dict:
-    """For the report: per cell and corner, clock-to-Q at clock slew 0.05 ns and 10 fF, the
-    constraints at their first table point (clock and data slew 0.05 ns; a scan or enable
+    """For the report: per cell and corner, clock-to-Q at the comparison's clock slew and Q load
+    (REPORT_POINT, table points), the constraints at their first table point (a scan or enable
     pin's single value), leakage and clock-pin energy."""
-    mid = SEQ_SLEWS_NS.index(0.05)
-    li = SEQ_LOADS_PF.index(0.01)
+    mid = SEQ_SLEWS_NS.index(REPORT_POINT[0])
+    li = SEQ_LOADS_PF.index(REPORT_POINT[1])
     out = {}
     for (name, c), r in sorted(results.items()):
         a = r.clock_arc
@@ -1492,6 +1497,7 @@ def dfflibmap(liberty: Path, work: Path) -> DfflibmapResult:
 
 # ------------------------------------------------------------------ S8: OpenROAD clock tree synthesis
 CTS_FLOPS = 48
+CTS_PERIOD_NS = spec.value("characterisation.cts_period_ns")
 CTS_BUFFER = "obpcell__clkbuf_4"
 
 
@@ -1508,7 +1514,7 @@ def cts_tcl(tech_lef: Path, sc_lef: Path, liberty: Path, verilog: Path, platform
     return "\n".join([
         f"read_lef {tech_lef}", f"read_lef {sc_lef}", f"read_liberty {liberty}", f"read_verilog {verilog}",
         "link_design cts_top", f"source {platform / 'setRC.tcl'}",
-        "create_clock -name clk -period 5 [get_ports clk]",
+        f"create_clock -name clk -period {CTS_PERIOD_NS:g} [get_ports clk]",
         "set_input_delay 0 -clock clk [get_ports d]", "set_output_delay 0 -clock clk [get_ports y]",
         f"initialize_floorplan -site {site} -utilization 30 -aspect_ratio 1.0 -core_space {{4.08 4.08 4.14 4.14}}",
         f"source {platform / 'make_tracks.tcl'}",

@@ -10,9 +10,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from obpcell import spec as specification
 from obpcell.cells.library import CellSpec
 
 TOP = "all_cells"
+PERIOD_NS = specification.value("characterisation.sta_period_ns")
+INPUT_SLEW_NS = specification.value("characterisation.sta_input_transition_ns")
+LOAD_PF = specification.value("characterisation.sta_load_pf")
 
 
 @dataclass(frozen=True)
@@ -84,7 +88,7 @@ def all_cells_netlist(specs: list[CellSpec], top: str = TOP) -> StaNetlist:
     return StaNetlist("\n".join(lines) + "\n", tuple(inputs), tuple(outputs), switching)
 
 
-def sdc(n: StaNetlist, period_ns: float = 10.0, slew_ns: float = 0.05, load_pf: float = 0.01) -> str:
+def sdc(n: StaNetlist, period_ns: float = PERIOD_NS, slew_ns: float = INPUT_SLEW_NS, load_pf: float = LOAD_PF) -> str:
     """A clock on the clock port if the netlist has flip-flops or latches (else a virtual one),
     zero I/O delays, one input slew and one load on every port."""
     data = [p for p in n.inputs if p != CLOCK_PORT]

@@ -15,12 +15,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.characterize.boolean import vectors
 from obpcell.signoff.iverilog import compile_and_run
 
 TB_TOP = "obpcell_function_tb"
 STEP_NS = 1
-FULL_SWING = 0.1                 # an output must come within 10 % of its rail
+FULL_SWING = spec.value("characterisation.function_swing")     # an output within this fraction of VDD of its rail
 
 
 @dataclass(frozen=True)
@@ -74,8 +75,8 @@ def _fmt(vec: dict) -> str:
 def mismatches(ports: Ports, corner: str, vdd: float, levels_v: list[tuple[dict, str, float]],
                expected: dict[tuple[str, int, str], str]) -> list[str]:
     """Simulated output levels (input vector, output, volts) of one cell at one corner against
-    the Verilog model: a 1 must be within 10 % of VPWR, a 0 within 10 % of VGND; an x, a z or
-    a missing Verilog result fails too."""
+    the Verilog model: a 1 must be within FULL_SWING of VDD of VPWR, a 0 within it of VGND; an x,
+    a z or a missing Verilog result fails too."""
     index = {tuple(sorted(v.items())): j for j, v in enumerate(vectors(list(ports.inputs)))}
     bad = []
     for vec, o, got in levels_v:

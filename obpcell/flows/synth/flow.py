@@ -6,7 +6,8 @@
   3. proof: a SAT miter of the RTL against the mapped netlist on the cells' Verilog models
   4. simulation: Icarus, RTL and mapped netlist side by side (exhaustive up to 16 input bits,
      else corner and seeded random vectors)
-  5. timing: OpenSTA on the same Liberty, input slew 50 ps, load 10 fF, a virtual clock
+  5. timing: OpenSTA on the same Liberty, a virtual clock, one input slew and one load, the
+     specification's synthesis SDC
 
 Work files for (library, design) go to WORK/<library>/<design>/.
 """
@@ -19,6 +20,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.characterize.boolean import evaluate
 from obpcell.signoff import sta
 from obpcell.flows.synth.cells import LibraryCells
@@ -30,9 +32,9 @@ from obpcell.flows.synth.yosys import YosysError, quote, run_yosys
 EXHAUSTIVE_MAX_BITS = 16
 RANDOM_VECTORS = 4096
 SEED = 20240808
-INPUT_SLEW_NS = 0.05
-LOAD_PF = 0.01
-CLOCK_PERIOD_NS = 10.0
+INPUT_SLEW_NS = spec.value("sdc.synth.input_transition_ns")
+LOAD_PF = spec.value("sdc.synth.load_pf")
+CLOCK_PERIOD_NS = spec.value("sdc.synth.period_ns")
 
 
 class SynthError(RuntimeError):

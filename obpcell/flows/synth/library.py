@@ -11,11 +11,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from obpcell.signoff.tools import kit
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 
 ROOT = REPO_ROOT
 KIT_LIB = "sky130_fd_sc_hd"
 OBP_LIB = "obpcell"
+CORNER = spec.corner_name("flows.timing_corner")     # the Liberty both libraries are mapped and timed with
 
 
 @dataclass(frozen=True)
@@ -28,7 +29,7 @@ class CellLibrary:
     sat_defines: tuple[str, ...]
 
 
-def kit_hd(corner: str = "tt_025C_1v80") -> CellLibrary:
+def kit_hd(corner: str = CORNER) -> CellLibrary:
     ref = kit().pdk_root / kit().pdk / "libs.ref" / KIT_LIB
     models = ref / "verilog" / f"{KIT_LIB}.v"
     return CellLibrary(KIT_LIB, ref / "lib" / f"{KIT_LIB}__{corner}.lib",
@@ -36,7 +37,7 @@ def kit_hd(corner: str = "tt_025C_1v80") -> CellLibrary:
                        (models,), ("FUNCTIONAL", "UNIT_DELAY="))
 
 
-def obpcell(corner: str = "tt_025C_1v80", lib_dir: Path = ROOT / "lib") -> CellLibrary:
+def obpcell(corner: str = CORNER, lib_dir: Path = ROOT / "lib") -> CellLibrary:
     models = Path(lib_dir) / f"{OBP_LIB}.v"
     return CellLibrary(OBP_LIB, Path(lib_dir) / f"{OBP_LIB}__{corner}.lib", (models,), (), (models,), ())
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from obpcell.flows.synth.flow import INPUT_SLEW_NS, LOAD_PF, DesignResult
+from obpcell.flows.synth.library import CORNER
 
 
 def _f(v, fmt: str) -> str:
@@ -59,7 +60,7 @@ def markdown(results: list[DesignResult], ours: str, kit: str, skips: dict[str, 
              "Yosys `synth -flatten`, `abc -liberty` (default script) with a dont_use list computed from the Liberty, "
              "ties by `hilomap`, `opt_clean -purge`, `stat -liberty`. Proof: Yosys SAT miter of the RTL against the "
              "mapped netlist on the cells' Verilog models. Simulation: Icarus, RTL and mapped netlist side by side. "
-             f"Timing: OpenSTA, tt_025C_1v80 Liberty, input slew {INPUT_SLEW_NS * 1e3:g} ps, load {LOAD_PF * 1e3:g} fF, "
+             f"Timing: OpenSTA, {CORNER} Liberty, input slew {INPUT_SLEW_NS * 1e3:g} ps, load {LOAD_PF * 1e3:g} fF, "
              "virtual clock, no wires.", ""]
     lines += results_table(results) + [""]
     lines += [f"## {ours} against {kit}", ""]
