@@ -1,9 +1,10 @@
-"""Planted fault of the issue: two inputs of an asymmetric cell swapped in the layout (aoi21's
+"""Planted fault: two inputs of an asymmetric cell swapped in the layout (aoi21's
 A1 with B1, mux2's S with A0) must fail the extracted-netlist simulation against the Verilog
 model; the true layout must pass the same route. tt only, one ngspice run each (a few seconds)."""
 import klayout.db as db
 import pytest
 
+from obpcell import spec as specification
 from obpcell.cells.library import build_cell, spec
 from obpcell.checks.faults import swap_pin_labels
 from obpcell.flows.characterize import bench, verilog_model
@@ -15,7 +16,7 @@ from obpcell.signoff.magic_ext import extract
 from obpcell.template import RowTemplate
 from obpcell.views import abstract as views
 
-CORNER = "tt_025C_1v80"
+CORNER = specification.corner("tt").name
 # cell, the two pins swapped, an input vector where the swap must show
 CASES = [("obpcell__aoi21_1", "A1", "B1", "A1=1 A2=0 B1=0: Y: the Verilog model expects 1"),
          # A0=1 A1=0 S=0 selects A0 (1); swapped, S sees 1 and A0 sees 0: X follows A1 (0)

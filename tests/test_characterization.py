@@ -1,18 +1,21 @@
-"""Acceptance of the characterisation: Liberty at tt and ss, OpenSTA, re-simulation, comparison."""
+"""Acceptance of the characterisation: Liberty at every corner, OpenSTA, re-simulation, comparison."""
 import re
 from pathlib import Path
 
 import pytest
 
+from obpcell import spec as specification
 from obpcell.cells.library import CELLS
-from obpcell.flows.characterize.bench import CORNERS, CellModel, CharacterizationError, characterize
+from obpcell.flows.characterize.bench import CORNERS, LOADS_PF, SLEWS_NS, CellModel, CharacterizationError, characterize
 from obpcell.flows.characterize.liberty import first_difference, parse, table
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.run import build_liberty, lib_path, resim_compare
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, instance_name, sdc
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+CORNER_NAMES = list(specification.corner_names("characterisation.corners"))
+TT = specification.corner("tt")       # the corner the single-corner tests run at
+DIMS = f"{len(SLEWS_NS)}x{len(LOADS_PF)}"     # the tables' size, in their template names
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -25,14 +28,15 @@ def test_committed_liberty_equals_regenerated(char_report, corner):
 
 def test_liberty_staleness_check_can_fail():
     """Planted faults: a 1 % table entry, a renamed cell and a changed integer are stale; the last digit is not."""
-    text = (ROOT / "lib" / "obpcell__tt_025C_1v80.lib").read_text()
+    text = (ROOT / "lib" / f"obpcell__{TT.name}.lib").read_text()
     m = re.search(r'"(0\.0\d{4,})', text)
     old = m.group(1)
     assert first_difference(text, text.replace(m.group(0), '"' + f"{float(old) * 1.01:.5g}", 1))
     last = old[:-1] + str((int(old[-1]) + 1) % 10)
     assert first_difference(text, text.replace(m.group(0), '"' + last, 1)) is None
     assert first_difference(text, text.replace("obpcell__nand2_1", "obpcell__nand2_9", 1))
-    assert first_difference(text, text.replace("(7x7", "(6x7", 1).replace("_7x7", "_6x7", 1))
+    other = f"{len(SLEWS_NS) - 1}x{len(LOADS_PF)}"
+    assert first_difference(text, text.replace(f"({DIMS}", f"({other}", 1).replace(f"_{DIMS}", f"_{other}", 1))
     assert first_difference(text, text + "\n")
 
 
@@ -49,7 +53,8 @@ def test_liberty_content(char_report, corner):
     assert float(inv.find("pin", "A")[0].attrs["capacitance"]) > 0
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         i1, i2, rows = table(lib, "obpcell__inv_1", "Y", "A", name)
-        assert len(i1) == len(i2) == 7 and len(rows) == 7 and all(len(r) == 7 for r in rows)
+        assert len(i1) == len(SLEWS_NS) and len(i2) == len(LOADS_PF)
+        assert len(rows) == len(SLEWS_NS) and all(len(r) == len(LOADS_PF) for r in rows)
         if "transition" in name:
             assert all(v > 0 for r in rows for v in r)
         else:   # at ff a 0.8 ns input edge into a tiny load is passed before it is half way: < 0
@@ -70,7 +75,7 @@ def test_opensta_reads_times_and_evaluates_power_of_every_cell(char_report, corn
 
 
 def test_power_template_uses_the_axis_opensta_evaluates(char_report):
-    lib = parse(Path(char_report["libs"]["tt_025C_1v80"]).read_text())
+    lib = parse(Path(char_report["libs"][TT.name]).read_text())
     assert lib.find("power_lut_template")[0].attrs["variable_1"] == "input_transition_time"
     assert lib.find("lu_table_template")[0].attrs["variable_1"] == "input_net_transition"
 
@@ -107,8 +112,8 @@ def test_sta_check_fails_on_the_old_power_axis(char_report, tmp_path):
     """Planted fault: the power template on `input_net_transition`, which read_liberty accepts
     and report_power refuses (STA-0226)."""
     from obpcell.signoff import sta
-    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
-    at = text.index("power_lut_template (pwr_7x7)")
+    text = Path(char_report["libs"][TT.name]).read_text()
+    at = text.index(f"power_lut_template (pwr_{DIMS})")
     end = text.index("}", at)
     assert "input_transition_time" in text[at:end]
     bad = text[:at] + text[at:end].replace("input_transition_time", "input_net_transition") + text[end:]
@@ -121,10 +126,10 @@ def test_sta_check_fails_on_the_old_power_axis(char_report, tmp_path):
 
 def test_sta_check_fails_on_zero_internal_power(char_report, tmp_path):
     """Planted fault: every power table of inv_2 zeroed; its internal power must show as missing."""
-    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    text = Path(char_report["libs"][TT.name]).read_text()
     start = text.index("cell (obpcell__inv_2)")
     end = text.index("cell (", start + 1)
-    block = re.sub(r"((?:rise|fall)_power \(pwr_7x7\) \{\s*values \( \\\n)(.*?)(\);)",
+    block = re.sub(rf"((?:rise|fall)_power \(pwr_{DIMS}\) \{{\s*values \( \\\n)(.*?)(\);)",
                    lambda m: m.group(1) + re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", "0", m.group(2)) + m.group(3),
                    text[start:end], flags=re.S)
     assert block != text[start:end]
@@ -148,7 +153,7 @@ def test_functional_check_covered_every_vector(char_report):
             assert len(rows) == 2 ** n_in * len(spec.function)
 
 
-def test_resimulation_within_10_percent(char_report):
+def test_resimulation_within_tolerance(char_report):
     rs = char_report["resim"]
     timed = [n for n, s in CELLS.items() if any(p.direction == "INPUT" for p in s.signal_pins)
              and s.sequential is None]      # flip-flops and latches: test_sequential.py
@@ -157,13 +162,13 @@ def test_resimulation_within_10_percent(char_report):
 
 
 def test_resimulation_catches_a_halved_delay_table(char_report):
-    r = next(x for x in char_report["resim"] if x["cell"] == "obpcell__inv_1" and x["corner"] == "tt_025C_1v80")
-    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    r = next(x for x in char_report["resim"] if x["cell"] == "obpcell__inv_1" and x["corner"] == TT.name)
+    text = Path(char_report["libs"][TT.name]).read_text()
     _, ok = resim_compare(text, "obpcell__inv_1", "Y", "A", r["slew_ns"], r["load_pf"], r["simulated"])
     assert ok
     # halve the cell_rise table of inv_1 (the first one in its Y pin)
     start = text.index("cell (obpcell__inv_1)")
-    at = text.index("cell_rise (del_7x7)", start)
+    at = text.index(f"cell_rise (del_{DIMS})", start)
     end = text.index("}", at)
     block = text[at:end]
     halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}",
@@ -176,11 +181,11 @@ def test_resimulation_catches_a_halved_delay_table(char_report):
 def test_comparison_report(char_report):
     from obpcell.flows.characterize.run import _KIT_TWINS
     rows = char_report["comparison"]
-    # every cell of issue 8's logic set beside its kit twin, in both flavours
-    issue_set = ("inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 clkbuf_4 nand2_1 nand3_1 nor2_1 nor3_1 and2_1 and3_1 "
+    # every cell of the logic set beside its kit twin, in both flavours
+    logic_set = ("inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 clkbuf_4 nand2_1 nand3_1 nor2_1 nor3_1 and2_1 and3_1 "
                  "or2_1 or3_1 xor2_1 xnor2_1 mux2_1 maj3_1 nand2_2 nor2_2 and2_2 or2_2 xor2_2 mux2_2 ha_1 fa_1").split()
     kit_names = {"aoi21_1": "a21oi_1", "oai21_1": "o21ai_1", "aoi22_1": "a22oi_1", "oai22_1": "o22ai_1"}
-    for c in issue_set + list(kit_names):
+    for c in logic_set + list(kit_names):
         assert _KIT_TWINS.get(f"obpcell__{c}") == f"sky130_fd_sc_hd__{kit_names.get(c, c)}", c
     assert [(r["ours_name"], r["kit_name"]) for r in rows] == \
         [(o + fl, k) for fl in ("", "_hvt") for o, k in _KIT_TWINS.items()]
@@ -196,21 +201,21 @@ def test_output_that_never_crosses_50_percent_stops_with_cell_corner_and_arc(tmp
     model = CellModel("broken_inv", ("A",), ("Y",), {"Y": "!A"}, net, ("A", "Y", "VGND", "VNB", "VPB", "VPWR"))
     lib = write_fet_lib(tmp_path / "fetlib")
     with pytest.raises(CharacterizationError) as e:
-        characterize(model, CORNERS["tt_025C_1v80"], lib, tmp_path / "sim", slews_ns=(0.05,), loads_pf=(0.01,))
+        characterize(model, CORNERS[TT.name], lib, tmp_path / "sim", slews_ns=(0.05,), loads_pf=(0.01,))
     msg = str(e.value)
-    assert "broken_inv" in msg and "tt_025C_1v80" in msg and "A->Y" in msg
+    assert "broken_inv" in msg and TT.name in msg and "A->Y" in msg
     # through the Liberty stage: nothing is written
     out = tmp_path / "lib"
     with pytest.raises(CharacterizationError):
         build_liberty([model], {"broken_inv": CELLS["obpcell__inv_1"]}, {"broken_inv": 1380},
-                      ["tt_025C_1v80"], lib, tmp_path / "sim2", out, 2, verilog=ROOT / "lib" / "obpcell.v")
-    assert not lib_path(out, "tt_025C_1v80").exists() and not (out.exists() and any(out.iterdir()))
+                      [TT.name], lib, tmp_path / "sim2", out, 2, verilog=ROOT / "lib" / "obpcell.v")
+    assert not lib_path(out, TT.name).exists() and not (out.exists() and any(out.iterdir()))
 
 
 def test_sta_lint_sees_a_short_table_row(char_report, tmp_path):
     from obpcell.signoff import sta
-    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
-    at = text.index("cell_rise (del_7x7)")
+    text = Path(char_report["libs"][TT.name]).read_text()
+    at = text.index(f"cell_rise (del_{DIMS})")
     row = text.index('"', text.index("values", at))
     end = text.index(",", row)
     bad = text[:row + 1] + text[end + 1:].lstrip()          # drop the first number of the first row
@@ -294,8 +299,8 @@ def test_planted_verilog_fault_fails_the_function_check(char_report, tmp_path):
     fails = function_failures(models, levels, verilog_model.simulate(bad, model_ports(models), tmp_path / "bad"))
     assert {(c, k) for c, k, _ in fails} == {("obpcell__inv_1", k) for k in CORNER_NAMES}
     assert len(fails) == 2 * len(CORNER_NAMES)
-    msg = next(m for c, k, m in fails if k == "tt_025C_1v80" and "A=0" in m)
-    assert "obpcell__inv_1 at tt_025C_1v80, inputs A=0: Y" in msg and "expects 0" in msg and "1.800 V" in msg
+    msg = next(m for c, k, m in fails if k == TT.name and "A=0" in m)
+    assert f"obpcell__inv_1 at {TT.name}, inputs A=0: Y" in msg and "expects 0" in msg and f"{TT.vdd_v:.3f} V" in msg
 
 
 def test_verilog_testbench_walks_every_vector_of_multi_input_cells(tmp_path):
@@ -314,12 +319,13 @@ def test_verilog_testbench_walks_every_vector_of_multi_input_cells(tmp_path):
     for c in cells:
         vecs = list(vectors(list(c.inputs)))
         assert all(got[(c.cell, j, "Y")] == str(evaluate(fn[c.cell], v)) for j, v in enumerate(vecs))
-        right = [(v, "Y", 1.8 * evaluate(fn[c.cell], v)) for v in vecs]
-        assert verilog_model.mismatches(c, "tt", 1.8, right, got) == []
-        wrong = right[:-1] + [(vecs[-1], "Y", 1.8 - right[-1][2])]      # last vector's level flipped
-        bad = verilog_model.mismatches(c, "tt", 1.8, wrong, got)
+        vdd = TT.vdd_v
+        right = [(v, "Y", vdd * evaluate(fn[c.cell], v)) for v in vecs]
+        assert verilog_model.mismatches(c, TT.name, vdd, right, got) == []
+        wrong = right[:-1] + [(vecs[-1], "Y", vdd - right[-1][2])]      # last vector's level flipped
+        bad = verilog_model.mismatches(c, TT.name, vdd, wrong, got)
         assert len(bad) == 1 and c.cell in bad[0] and "A" in bad[0]
-        assert verilog_model.mismatches(c, "tt", 1.8, right[:-1], got)   # a missing vector fails too
+        assert verilog_model.mismatches(c, TT.name, vdd, right[:-1], got)   # a missing vector fails too
 
 
 # ------------------------------------------------ geometric means of the comparison
@@ -373,21 +379,21 @@ def test_partial_run_of_one_cell_writes_only_its_own_folder(char_report):
     the full run's Liberty files are left as they were."""
     from obpcell.flows.characterize.run import PARTIAL, main
     full = {c: Path(p).read_bytes() for c, p in char_report["libs"].items()}
-    assert main([str(ROOT / "build"), "--jobs", "2", "--cell", "obpcell__inv_1", "--corner", "tt_025C_1v80"]) == 0
-    part = ROOT / "build" / "char" / PARTIAL / "lib" / "obpcell__tt_025C_1v80.lib"
+    assert main([str(ROOT / "build"), "--jobs", "2", "--cell", "obpcell__inv_1", "--corner", TT.name]) == 0
+    part = ROOT / "build" / "char" / PARTIAL / "lib" / f"obpcell__{TT.name}.lib"
     assert {c.args[0] for c in parse(part.read_text()).find("cell")} == {"obpcell__inv_1"}
     assert {c: Path(p).read_bytes() for c, p in char_report["libs"].items()} == full
     with pytest.raises(SystemExit):
-        main([str(ROOT / "build"), "--corner", "tt_025C_1v80"])      # --corner alone would be a partial Liberty
+        main([str(ROOT / "build"), "--corner", TT.name])      # --corner alone would be a partial Liberty
     assert main([str(ROOT / "build"), "--cell", "obpcell__no_such_cell"]) == 1
 
 
 def test_sessions_split_a_cell_by_arc_and_slew_whatever_the_workers():
     from obpcell.flows.characterize.bench import ADAPTIVE, FIXED_2PS, SLEWS_NS, deck, sessions
     model = CellModel("obpcell__nand3_1", ("A", "B", "C"), ("Y",), {"Y": "!(A&B&C)"}, Path("-"), ("A", "B", "C", "Y"))
-    ss = sessions(model, CORNERS["tt_025C_1v80"])
+    ss = sessions(model, CORNERS[TT.name])
     assert [s.label for s in ss] == [f"arc{a}s{j}" for a in range(3) for j in range(len(SLEWS_NS))] + ["leakage", "function"]
-    text = deck(model, CORNERS["tt_025C_1v80"], Path("lib"), list(ss[0].procs))
+    text = deck(model, CORNERS[TT.name], Path("lib"), list(ss[0].procs))
     assert text.count("\nVin_") == 7 and ".tran 2p 10200p 0 50p" in text and "chgtol=1e-19" in text
-    ref = deck(model, CORNERS["tt_025C_1v80"], Path("lib"), list(ss[0].procs), stepping=FIXED_2PS)
+    ref = deck(model, CORNERS[TT.name], Path("lib"), list(ss[0].procs), stepping=FIXED_2PS)
     assert ".tran 2p 10200p 0 2p" in ref and "chgtol" not in ref and ADAPTIVE != FIXED_2PS

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from obpcell import spec as specification
 from obpcell.cells.library import CELLS, HVT_SUFFIX
 from obpcell.flows.characterize import sequential as S
 from obpcell.flows.characterize.bench import CORNERS, CellModel
@@ -14,7 +15,8 @@ from obpcell.flows.characterize.liberty import parse
 from obpcell.views.abstract import verilog_library
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNER_NAMES = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+CORNER_NAMES = list(specification.corner_names("characterisation.corners"))
+TT = specification.corner("tt").name      # the corner the single-corner tests run at
 SEQ = {n: s for n, s in CELLS.items() if s.sequential is not None}
 
 
@@ -118,11 +120,11 @@ def test_pin_power_deck_toggles_every_input_but_the_clock_alone_and_back():
     assert [pin for _, pin, _ in moves] == [x for x in p.toggled() for _ in (0, 1)]
     assert all(w.level_at("CLK", t) == 0 for t, _, _ in moves)
     m = {f"pe{e}_{x.lower()}": -v for x in p.toggled() for e, v in ((1, 1e-15), (2, 2e-15))}
-    got = p.collect(sc.model, CORNERS["tt_025C_1v80"], m)
+    got = p.collect(sc.model, CORNERS[TT], m)
     hi = [x for x in p.toggled() if w.initial[x]]
     assert hi == ["SE"] and got["SE"][0] > got["SE"][1] and got["D"][0] < got["D"][1]
     with pytest.raises(S.CharacterizationError):       # a missing measurement stops the run
-        p.collect(sc.model, CORNERS["tt_025C_1v80"], {k: v for k, v in m.items() if k != "pe2_si"})
+        p.collect(sc.model, CORNERS[TT], {k: v for k, v in m.items() if k != "pe2_si"})
 
 
 def test_pulse_checks_shape_the_clock_and_the_benches_pulses_are_checked():
@@ -236,7 +238,7 @@ def test_function_check_catches_d_and_si_swapped(char_report, tmp_path, name):
     verilog = ROOT / "build" / "cells" / "views" / "obpcell.v"
     from obpcell.flows.characterize.models import write_fet_lib
     fet = write_fet_lib(tmp_path / "fetlib")
-    corner = CORNERS["tt_025C_1v80"]
+    corner = CORNERS[TT]
     expected = S.simulate_verilog(verilog, [_cell(name)], tmp_path / "iv")
     for netlist, should_fail in ((net, False), (bad, True)):
         sc = _cell(name, netlist.resolve(), tuple(ports))
@@ -250,7 +252,7 @@ def test_function_lead_from_the_setup_is_needed_by_the_scan_enable_flop_at_ss(ch
     """sedfxtp_2_hvt at ss (the longest data path: DE and SE change together, SI = 1) loads its
     vector with the lead this run derived from its measured setup; with the former fixed bench
     (data 1.2 ns before the edge, clock high 0.8 ns) it kept Q at 1 where the model loads 0."""
-    name, corner = "obpcell__sedfxtp_2_hvt", CORNERS["ss_100C_1v60"]
+    name, corner = "obpcell__sedfxtp_2_hvt", CORNERS[specification.corner("ss").name]
     lead = char_report["sequential_fn_lead_ns"][f"{name}/{corner.name}"]
     assert lead > S.FN_LEAD_MIN_NS["ff"]
     net = (ROOT / "build" / "cells" / "ext" / "rc" / f"{name}.spice").resolve()
@@ -292,19 +294,19 @@ def test_sequential_resimulation_catches_a_halved_setup_table(char_report, tmp_p
     from obpcell.flows.characterize.bench import FIXED_2PS
     from obpcell.flows.characterize.models import write_fet_lib
     name = "obpcell__dfxtp_1"
-    text = Path(char_report["libs"]["tt_025C_1v80"]).read_text()
+    text = Path(char_report["libs"][TT]).read_text()
     net = (ROOT / "build" / "cells" / "ext" / "rc" / f"{name}.spice").resolve()
     from obpcell.flows.characterize.dc import subckt_ports
     sc = _cell(name, net, tuple(subckt_ports(net.read_text(), name)))
     fet = write_fet_lib(tmp_path / "fetlib")
-    got = S.resimulate([sc], {"tt_025C_1v80": _halve_setup(text, name)}, fet, tmp_path / "resim", 2, FIXED_2PS)
+    got = S.resimulate([sc], {TT: _halve_setup(text, name)}, fet, tmp_path / "resim", 2, FIXED_2PS)
     setup = [r for r in got if "setup" in r.what]
     assert setup and not setup[0].ok
     assert all(r.ok for r in got if "setup" not in r.what)       # the clock arc was not touched
 
 
 def test_dfflibmap_maps_plain_reset_enable_flops_and_the_latch(char_report, tmp_path):
-    lib = Path(char_report["libs"]["tt_025C_1v80"])
+    lib = Path(char_report["libs"][TT])
     r = S.dfflibmap(lib, tmp_path / "ok")
     assert r.left == []
     assert {t: c.removesuffix(HVT_SUFFIX) for t, c in r.direct.items()} == {
@@ -332,7 +334,7 @@ def test_cts_builds_a_clock_tree_with_our_buffer(char_report, tmp_path):
     from obpcell.flows.block.flow import PLATFORM_DIR, platform_config
     cfg = platform_config(PLATFORM_DIR)
     lef = ROOT / "build" / "cells" / "views" / "obpcell.lef"
-    lib = Path(char_report["libs"]["tt_025C_1v80"])
+    lib = Path(char_report["libs"][TT])
     r = S.cts_check(cfg["TECH_LEF"], lef, lib, PLATFORM_DIR, cfg["PLACE_SITE"], tmp_path / "ok")
     assert r.problems == [] and r.buffers and r.buffers > 0, r
     # planted fault: the clock buffer's LEF macro gone -> OpenROAD cannot build the tree
