@@ -188,10 +188,10 @@ def _world(tmp_path: Path, d: dict, overrides: dict | None = None) -> unmet.Sour
                             "ours": {c: 100.0 * v for c in a["columns"]}, "kit": {c: 100.0 for c in a["columns"]}})
         elif t["measure"] == "ccal_energy_ratio":
             for g in ("obpcell__ccal_inv_1", "obpcell__ccal_xor2_1"):
-                for c in d["ccal"]["corners"]:
+                for c in (spec.corner(k, d).name for k in d["ccal"]["corners"]):
                     r = next((x for x in ccal_rows if x["ccal"] == g and x["corner"] == c), None)
                     if r is None:
-                        r = {"ccal": g, "corner": spec.corner(c, d).name}
+                        r = {"ccal": g, "corner": c}
                         ccal_rows.append(r)
                     r[a["column"]] = v
         elif t["measure"] == "ci_minutes":

@@ -12,8 +12,10 @@ specification's.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
+import tempfile
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -46,11 +48,13 @@ class ConformanceError(RuntimeError):
 
 def tcl_commands(script: str, env: dict[str, str] | None = None, workdir: Path | None = None) -> list[list[str]]:
     """Run a Tcl script (SDC or set_layer_rc) under the recorder; the recorded commands as word lists."""
-    import os
     full_env = {k: v for k, v in os.environ.items() if not k.startswith("OBP_SDC_")}
     full_env.update(env or {})
-    p = subprocess.run(["tclsh"], input=_RECORDER_TCL + "\n" + script + "\n", capture_output=True, text=True,
-                       env=full_env, cwd=workdir)
+    # from a file, not standard input: tclsh reading its standard input goes on past an error
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "script.tcl"
+        f.write_text(_RECORDER_TCL + "\n" + script + "\n")
+        p = subprocess.run(["tclsh", str(f)], capture_output=True, text=True, env=full_env, cwd=workdir or d)
     if p.returncode != 0:
         raise ConformanceError(f"tclsh could not evaluate the script: {p.stderr.strip() or p.stdout.strip()}")
     out = []
@@ -186,6 +190,15 @@ def check_sdc(label: str, v: SdcValues, want: dict, derates: list) -> list[str]:
     return out
 
 
+SDC_COMMANDS = ("create_clock", "set_input_delay", "set_output_delay", "set_load", "set_driving_cell",
+                "set_input_transition", "set_timing_derate")
+
+
+def sdc_lines(script: str) -> str:
+    """The SDC commands of a larger tool script (one command a line)."""
+    return "".join(line + "\n" for line in script.splitlines() if line.strip().split(" ")[0] in SDC_COMMANDS)
+
+
 @dataclass(frozen=True)
 class SdcSource:
     """One SDC the flows use: a label, its text, the environment it is read with, the spec entry."""
@@ -200,6 +213,7 @@ def sdc_sources(build: Path | None = None, root: Path = REPO_ROOT, spec_d: dict 
     (synthesis and the library's OpenSTA check, from their writers) and, where a build exists, the
     SDC files ORFS wrote into its results."""
     from obpcell.cells.library import CELLS, liberty_cells
+    from obpcell.flows.characterize.sequential import cts_tcl
     from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as sta_sdc
     from obpcell.flows.synth.flow import sdc as synth_sdc
     out = []
@@ -210,9 +224,13 @@ def sdc_sources(build: Path | None = None, root: Path = REPO_ROOT, spec_d: dict 
     net = all_cells_netlist([CELLS[n] for n in liberty_cells()])
     out.append(SdcSource("library OpenSTA check (obpcell.flows.characterize.sta_netlist.sdc)", sta_sdc(net), {},
                          "library_sta"))
+    cts = cts_tcl(Path("tech.lef"), Path("cells.lef"), Path("cells.lib"), Path("cts.v"), Path("platform"), "site")
+    out.append(SdcSource("clock tree check (obpcell.flows.characterize.sequential.cts_tcl)", sdc_lines(cts), {},
+                         "cts_check"))
     if build is not None:
         for f in sorted((Path(build) / "gcd").glob("*/results/*/gcd/*/*.sdc")):
-            out.append(SdcSource(str(f), f.read_text(), {}, "gcd"))
+            # copies of constraint.sdc read with the flow's environment; write_sdc's own are literal
+            out.append(SdcSource(str(f), f.read_text(), spec.sdc_env("gcd", spec_d), "gcd"))
     return out
 
 

@@ -1497,7 +1497,7 @@ def dfflibmap(liberty: Path, work: Path) -> DfflibmapResult:
 
 # ------------------------------------------------------------------ S8: OpenROAD clock tree synthesis
 CTS_FLOPS = 48
-CTS_PERIOD_NS = spec.value("characterisation.cts_period_ns")
+CTS_PERIOD_NS = spec.value("sdc.cts_check.period_ns")
 CTS_BUFFER = "obpcell__clkbuf_4"
 
 

@@ -14,9 +14,9 @@ from obpcell import spec as specification
 from obpcell.cells.library import CellSpec
 
 TOP = "all_cells"
-PERIOD_NS = specification.value("characterisation.sta_period_ns")
-INPUT_SLEW_NS = specification.value("characterisation.sta_input_transition_ns")
-LOAD_PF = specification.value("characterisation.sta_load_pf")
+PERIOD_NS = specification.value("sdc.library_sta.period_ns")
+INPUT_SLEW_NS = specification.value("sdc.library_sta.input_transition_ns")
+LOAD_PF = specification.value("sdc.library_sta.load_pf")
 
 
 @dataclass(frozen=True)
@@ -35,7 +35,7 @@ def _outs(spec: CellSpec) -> list[str]:
     return [p.name for p in spec.signal_pins if p.direction == "OUTPUT"]
 
 
-CLOCK_PORT = "clk"
+CLOCK_PORT = specification.value("sdc.library_sta.clock_port")
 
 
 def _chain_first(spec: CellSpec) -> list[str]:
