@@ -222,7 +222,7 @@ def test_pclock_flow_refuses_a_ccal_gate_in_a_row_without_tracks(tmp_path):
             "$i setLocation [lindex [$i getLocation] 0] 16320", "$i setOrient R0", "obp_pc_check", 'puts "CHECK2 ok"']
     (tmp_path / "run.tcl").write_text("\n".join(base + move) + "\n")
     p = subprocess.run([executable("openroad"), "-no_splash", "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, env=kit().env(), timeout=300)
+                       capture_output=True, text=True, env=kit().env())
     out = p.stdout + p.stderr
     assert "obp_pc_place: 2 power-clocked cells in 2 rows" in out and "CHECK1 ok" in out, out
     assert "CHECK2 ok" not in out

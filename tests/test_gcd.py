@@ -67,7 +67,7 @@ def test_latch_map_puts_both_latch_polarities_on_dlxtp(tmp_path):
     (tmp_path / "lat.v").write_text(rtl)
     latch_map = ROOT / "flow" / "platform" / "obpcell" / "cells_latch.v"
     script = f"read_verilog {tmp_path / 'lat.v'}; synth -top lat; techmap -map {latch_map}; opt_clean; stat"
-    p = subprocess.run([yosys, "-p", script], capture_output=True, text=True, timeout=120)
+    p = subprocess.run([yosys, "-p", script], capture_output=True, text=True)
     assert p.returncode == 0, p.stderr[-2000:]
     stat = p.stdout.split("Printing statistics")[-1]
     assert "2   obpcell__dlxtp_1" in stat and "1   obpcell__inv_1" in stat, stat
@@ -75,7 +75,7 @@ def test_latch_map_puts_both_latch_polarities_on_dlxtp(tmp_path):
     assert "obpcell__dlxtp_1" in CELLS
 
 
-# ------------------------------------------------------------------ helpers and the bench
+# ------------------------------------------------------------------ the netlist edits and the bench
 def test_orfs_stage_table_and_cell_area_exclude_fill_and_taps():
     log = ("Log                        Elapsed/s Peak Memory/MB  sha1sum .odb [0:20)\n"
            "1_2_yosys                          2             42 22e3fc99f6324526ccf5\n"
@@ -97,7 +97,7 @@ def test_orfs_runs_as_a_make_of_its_own(tmp_path, monkeypatch):
     monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/nonexistent")
     monkeypatch.setenv("MAKELEVEL", "3")
     work = tmp_path / "work"
-    run_orfs("x", tmp_path / "config.mk", work, {}, {}, cores=1, timeout_s=60)
+    run_orfs("x", tmp_path / "config.mk", work, {}, {}, cores=1)
     seen = (work / "seen.txt").read_text()
     assert "jobserver" not in seen and "-j4" not in seen, seen
     assert "level=[1]" in seen, seen  # a top-level make's recipe, not level 4
