@@ -19,7 +19,8 @@ make test   # builds and runs every test (this is what .ci/run calls)
 ```
 
 `make test` runs the build stages side by side once the cells are signed off (the CCAL set and the
-blocks first, the characterisation and gcd at a lower CPU priority beside them), then pytest.
+blocks first, the characterisation and gcd at a lower CPU priority beside them), then pytest, then
+prints the unmet list.
 Everything under `build/` is rebuilt from source and never committed. `JOBS=N` sets the parallelism
 (default `nproc`). Other targets:
 
@@ -70,7 +71,9 @@ of each flavour (`build/reports/comparison.md`), and the CCAL energies at 50 kHz
 
 `spec/obpcell.toml` holds every corner, load, frequency, limit and target of the library, and every
 cell, row, block, study and planted fault to build; the flows read their values from it through
-`obpcell/spec.py`. `make unmet` prints what is not met or not built yet.
+`obpcell/spec.py`, and a test compares every SDC, derate, Liberty limit and corner-RC pair the flows
+use with it. `make unmet` prints what is not met or not built yet
+([the specification and the unmet list](docs/specification.md)).
 
 ## Reports
 
@@ -89,10 +92,13 @@ Every report is written by a build under `build/reports/`:
 | `gcd.{md,json}` | ORFS's gcd on obpcell and on sky130hd: area, slack, power, DRC, simulation |
 | `pcg.{md,json}` | the 2N2P generator: lock, energy, sizing sweep, time base, bad inputs |
 | `ccal.{md,json}` | the CCAL gates on their generators: function, swing, hold margin, energy, targets |
+| `unmet.{md,json}` | the specification's targets not met and deliverables not built |
+| `ci_time.json`, `pytest.xml` | wall and CPU time of each step of `make test`; the test run's JUnit results |
 
 ## Documentation
 
 - [Where the code is](docs/modules.md)
+- [The specification and the unmet list](docs/specification.md)
 - [Row template and pin style](docs/template.md)
 - [PCells](docs/pcells.md)
 - [Row cells](docs/cells.md): logic stages, cells of several stages, antenna data, flavours

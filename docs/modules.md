@@ -9,9 +9,9 @@ One row per folder of the source tree, with what each module does.
 | `obpcell/pcells/` | one module per PCell, each with `*_params` (checks, errors) apart from `draw_*` (geometry): `fet.py` (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`: W, L, fingers, shared ends, S/D contact rows and columns, gate contact top/bottom/both/none, gate cut count), `tap.py` (ptap, ntap), `guard_ring.py` (p+ ring, n+ ring in nwell), `via_stack.py` (poly/li1/met1/met2 up to li1..met3, two cuts per level by default), `chain.py` (`diff_chain`: gates on a given pitch along one diffusion, each S/D node bare, on li1 or on li1+met1, as many licons as fit); `reference.py` (FET reference netlists written from the parameters, not from the layout); `cli.py` (one PCell from the command line) |
 | `obpcell/cells/` | row cells: `row.py` (frame, per-layer abutment clearances, fit errors), `stage.py` (an inverting n/p stage of any number of fingers built from the FET PCell), `logic.py` (a multi-input complementary stage from a series/parallel pull-down expression, drawn with the chain PCell: Euler order, outer bands, fingers, spacers), `route.py` (met1 trunks for nets between stages, track search), `library.py` (one `CellSpec` per cell: a list of stages with named nets, and its builder), `contexts.py` (the DRC contexts, the array by edge kinds); `flops.py` (flip-flops and latches as static NAND stages, their `Sequential`); each CMOS cell also in its `_hvt` flavour; `ccal.py` (the CCAL gate family on the power clocks VPC/VPCB, [CCAL gates](ccal.md)) |
 | `obpcell/views/` | `abstract.py`: LEF (SITE, macros, li1 pins with their real shapes, antenna areas measured from the layout, met1 rails, OBS), Verilog and CDL written from the cell descriptions; committed in `lib/`; `pictures.py`, `render.py`: PNGs of the template, sample PCells, cells and the block |
-| `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted), `power_clocks.py` (the routed block's VPC/VPCB: special nets of their own, every CCAL pin on its rail) |
+| `obpcell/checks/` | one module per check: `redundancy.py` (single cuts where a second would fit, per cell and net, read from the layout), `lefcheck.py` (LEF pins against labelled GDS shapes), `kitxor.py` (XOR of diff/poly/met1 against every same-width `sky130_fd_sc_hd` cell), `faults.py` (planted faults on copies: a spacing 5 nm below its rule, one cut of a pair deleted, a node's contacts deleted), `power_clocks.py` (the routed block's VPC/VPCB: special nets of their own, every CCAL pin on its rail), `spec_conformance.py` (the flows' SDC, derates, Liberty limits and corner-RC pairs against the specification), `wording.py` (the project files' wording and hygiene rules) |
 | `obpcell/signoff/` | one wrapper per tool: `magic_drc.py`, `klayout_drc.py` (kit `sky130A_mr.drc` with feol+beol, kit `sky130A.lydrc` with FEOL switched on in a run-time copy), `magic_ext.py`, `netgen_lvs.py`; `sta.py` (OpenSTA: strict `read_liberty` (any Warning or Error line counts); `report_checks` and `report_power` on a netlist of every cell); `openroad_lef.py` (OpenROAD reads the kit's technology LEF and ours (any WARNING/ERROR counts) and reports the antenna figures it kept); `pin_access.py` (OpenROAD pin access on every cell alone); `iverilog.py` (Icarus compile and run, used by synthesis and by the characterisation's function check) |
-| `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`) |
+| `obpcell/flows/` | the staged runs: `sweep.py` (the PCell sweep: 186 instances of 7 PCells at margins 0 and 10 nm), `pcell_signoff.py` (the sweep sign-off in stages; writes `build/reports/pcell_signoff.{md,json}` and `pcell_redundancy.txt`), `cell_signoff.py` (the row-cell sign-off in numbered stages; writes `build/reports/cells_summary.{md,json}` and `build/reports/cells/*.png`), `unmet.py` (the unmet list and the release), `ci_clock.py` (wall and CPU time of each step of `make test`) |
 | `obpcell/flows/characterize/` | characterisation in numbered stages (`run.py`): `models.py` (a FET-only copy of the kit's combined models, made at run time), `bench.py` (ngspice decks and a registry of measurement procedures: arcs, leakage, function; sessions per arc and input slew; adaptive time steps), `boolean.py` (functions and arcs, both senses of a binate input), `liberty.py` (writer, reader, interpolation; non_unate groups), `sta_netlist.py` (a netlist of every cell, written from `CELLS`); `sequential.py` (the flip-flops and latches: function sequence, CLK->Q, constraints, pulse widths; [flip-flops and latches](flops.md)); `dc.py` (ngspice DC checks of ties, fills and decap), `verilog_model.py` (the function check's expected levels, from simulating the Verilog view) |
 | `obpcell/flows/block/` | the routed block: `netlist.py` (the block netlist, generated from `CELLS`), `block_b.py` (block B, a written netlist, its function and expected outputs), `scan_test.py` (block B's gate-level scan test), `flow.py` (runs `block.tcl` with the platform's `config.mk` settings), `merge.py` (DEF + cell GDS with `klayout.db`), `lvs_netlist.py` (LVS reference from the routed Verilog and `schematics/`), `faults.py` (planted faults), `run.py` (the stages and the report) |
 | `obpcell/flows/gcd/` | ORFS's gcd on the obpcell platform and on sky130hd ([gcd](gcd.md)): `run.py` (the stages and the report), `orfs.py` (the ORFS runs), `platform.py` (the platform's cell and pin names checked against `CELLS`), `sim.py` (the routed netlists simulated against the RTL) |
