@@ -57,7 +57,7 @@ from obpcell import spec as specification
 ROOT = REPO_ROOT
 SCHEMATICS = ROOT / "schematics"
 TAP = "obpcell__tap_2"
-ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
+ENGINES = tuple(specification.value("signoff.drc_engines"))
 CONTEXTS = ("tapped", "array")
 # the verdict: the specification's sign-off limits
 DRC_ERRORS_MAX = specification.value("signoff.drc_errors_max")       # per cell, context and engine

@@ -34,8 +34,12 @@ from obpcell.signoff.magic_drc import run_magic_drc
 from obpcell.signoff.magic_ext import extract
 from obpcell.signoff.netgen_lvs import run_lvs
 from obpcell.flows.sweep import Case, write_sweep
+from obpcell import spec
 
-ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
+ENGINES = tuple(spec.value("signoff.drc_engines"))
+DRC_ERRORS_MAX = spec.value("signoff.drc_errors_max")       # per case and engine
+LVS_VERDICT = spec.value("signoff.lvs")
+SINGLE_CUTS_MAX = spec.value("signoff.single_cuts_max")
 FETS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 
 
@@ -53,8 +57,8 @@ class CaseResult:
 
     @property
     def ok(self) -> bool:
-        return (all(not v for v in self.drc.values()) and self.lvs in (None, "match")
-                and self.devices in (None, "ok") and self.single_cuts == 0)
+        return (all(sum(v.values()) <= DRC_ERRORS_MAX for v in self.drc.values()) and self.lvs in (None, LVS_VERDICT)
+                and self.devices in (None, "ok") and self.single_cuts <= SINGLE_CUTS_MAX)
 
 
 def log(msg: str) -> None:

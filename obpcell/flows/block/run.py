@@ -39,11 +39,15 @@ from obpcell.signoff.klayout_drc import run_klayout_drc
 from obpcell.signoff.magic_drc import run_magic_drc
 from obpcell.signoff.magic_ext import extract
 from obpcell.signoff.netgen_lvs import run_lvs
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 
 ROOT = REPO_ROOT
 SCHEMATICS = ROOT / "schematics"
-ENGINES = ("magic", "klayout_mr", "klayout_lydrc_feol")
+ENGINES = tuple(spec.value("signoff.drc_engines"))
+# the verdict: the specification's sign-off limits
+DRC_ERRORS_MAX = spec.value("signoff.drc_errors_max")       # per block and engine
+DRT_VIOLATIONS_MAX = spec.value("signoff.drt_violations_max")
+LVS_VERDICT = spec.value("signoff.lvs")
 # the full block and the small one the planted-fault tests route: netlist shape and the
 # floorplan utilisation of the logic cells (the taps come on top: in a core of 3 rows
 # they take a larger share, so the small block is floorplanned looser). The full block keeps
@@ -104,8 +108,9 @@ class BlockResult:
     def ok(self) -> bool:
         pc_ok = not self.power_clocks.get("problems") and (
             not self.power_clocks.get("cells") or all(self.power_grid.get(n) for n in power_clocks.PC_NETS))
-        return (self.flow_ok and self.drt_violations == 0 and set(self.drc) == set(ENGINES)
-                and self.drc_total == 0 and self.lvs.startswith("match") and not self.lef_problems and pc_ok)
+        return (self.flow_ok and self.drt_violations <= DRT_VIOLATIONS_MAX and set(self.drc) == set(ENGINES)
+                and all(sum(v.values()) <= DRC_ERRORS_MAX for v in self.drc.values())
+                and self.lvs.startswith(LVS_VERDICT) and not self.lef_problems and pc_ok)
 
 
 def _timed(res: BlockResult, stage: str, fn, *args, **kw):

@@ -26,7 +26,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from obpcell import REPO_ROOT, spec
-from obpcell.flows.block.run import ENGINES, _drc
+from obpcell.flows.block.run import DRC_ERRORS_MAX, DRT_VIOLATIONS_MAX, ENGINES, _drc
 from obpcell.flows.block.flow import platform_config
 from obpcell.flows.gcd import sim
 from obpcell.flows.gcd.platform import check_config
@@ -79,8 +79,8 @@ class GcdResult:
     @property
     def ok(self) -> bool:
         o = self.obpcell
-        return (bool(o.get("ok")) and o.get("drt_violations") == 0 and set(self.drc) == set(ENGINES)
-                and self.drc_total == 0 and bool(self.sky130hd.get("ok"))
+        return (bool(o.get("ok")) and o.get("drt_violations", 1) <= DRT_VIOLATIONS_MAX and set(self.drc) == set(ENGINES)
+                and all(sum(v.values()) <= DRC_ERRORS_MAX for v in self.drc.values()) and bool(self.sky130hd.get("ok"))
                 and all(v.startswith("GCD_TB PASS") for v in self.sim.values()) and len(self.sim) == 2)
 
 
