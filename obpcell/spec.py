@@ -49,7 +49,7 @@ def value(dotted: str, spec: dict | None = None):
 
 @dataclass(frozen=True)
 class Corner:
-    """A PVT corner: key (tt), Liberty name (tt_025C_1v80), the kit's model section, temperature,
+    """A PVT corner: key (tt), Liberty name, the kit's model section, temperature,
     supply, and the RC corner it is timed with ("" = none)."""
     key: str
     name: str
@@ -69,7 +69,7 @@ def corners(spec: dict | None = None) -> dict[str, Corner]:
 
 
 def corner(key_or_name: str, spec: dict | None = None) -> Corner:
-    """One corner by its key (tt) or Liberty name (tt_025C_1v80)."""
+    """One corner by its key or its Liberty name."""
     for c in corners(spec).values():
         if key_or_name in (c.key, c.name):
             return c

@@ -362,3 +362,40 @@ def test_every_corner_of_the_flows_is_a_corner_of_the_specification():
         spec.corner_name(key)
     with pytest.raises(spec.SpecError, match="nokit"):
         spec.corner("nokit")
+
+
+# the literal copies a flow must not hold: a corner's Liberty name, a power-clock frequency, the CCAL
+# load; the platform's config.mk names its Liberty file, which the conformance check compares
+LITERAL_EXEMPT = {"flow/platform/obpcell/config.mk"}
+
+
+def literal_copies(files: list[Path], root: Path = ROOT) -> list[str]:
+    d = spec.load()
+    pats = [re.escape(c.name) for c in spec.corners(d).values()]
+    pats += [rf"\b{f / 1e3:g}e3\b" for f in d["ccal"]["frequencies_hz"]]
+    pats += [rf"\b{d['ccal']['load_f'] * 1e15:g}e-15\b"]
+    rx = re.compile("|".join(pats))
+    out = []
+    for f in files:
+        for n, line in enumerate(f.read_text().splitlines(), 1):
+            m = rx.search(line)
+            if m:
+                out.append(f"{f.relative_to(root)}:{n}: {m.group(0)}")
+    return out
+
+
+def _flow_files() -> list[Path]:
+    files = [p for p in (ROOT / "obpcell").rglob("*.py") if "__pycache__" not in p.parts]
+    files += [p for p in (ROOT / "flow").rglob("*") if p.suffix in (".tcl", ".sdc", ".mk")]
+    return [p for p in files if str(p.relative_to(ROOT)) not in LITERAL_EXEMPT]
+
+
+def test_no_flow_holds_a_second_copy_of_a_corner_or_a_frequency():
+    assert literal_copies(_flow_files()) == []
+
+
+def test_the_literal_scan_sees_a_planted_copy(tmp_path):
+    f = tmp_path / "bench.py"
+    f.write_text(f'FREQS_HZ = (50e3, 125e3)\nCORNER = "{spec.corner("ss").name}"\nLOAD_F = 10e-15\n')
+    got = literal_copies([f], tmp_path)
+    assert [g.split(": ")[1] for g in got] == ["50e3", spec.corner("ss").name, "10e-15"], got
