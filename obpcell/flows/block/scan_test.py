@@ -19,13 +19,14 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 from obpcell.flows.block import block_b
 from obpcell.flows.block.netlist import Netlist, verilog
 from obpcell.signoff.iverilog import compile_and_run
 
 MODELS = (REPO_ROOT / "lib" / "obpcell.v", REPO_ROOT / "lib" / "obpcell_ccal.v")
-PERIOD_NS = 8000          # 125 kHz, the power-clock frequency of the extracted simulation
+# one CLK period per power-clock period of block B's extracted simulation, in whole ns
+PERIOD_NS = round(1e9 / spec.value("ccal.block_b_frequency_hz"))
 N = block_b.N_BITS
 
 

@@ -14,7 +14,8 @@ Timing (t mod T; ../shared/notes/ccal-study.md, sections 2 and 6):
   The vector applied at (p-1)T + 3T/4 is evaluated in period p: its output must be full rail at
   pT + T/4 and on the right side of mid-rail through [pT + T/2, (p+1)T], which holds the next edge.
   Energy of the transition v_p -> v_p+1: E = integral of V_P I_P over [pT + 3T/4, (p+1)T + 3T/4]
-  (Eq. 5 of 000_75c3545eebc37e79.txt), one period that holds exactly one input change.
+  (Single-Rail Adiabatic Logic ..., Sec. III-B, Eq. 5), one period that holds exactly one input
+  change.
   Sequences: a de Bruijn sequence of the 2^n input vectors, so one cyclic pass holds each of the
   2^(2n) old -> new transitions once; shorter sequences repeat to the session's length.
 """
@@ -25,12 +26,13 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.characterize.bench import CellModel, Corner
 from obpcell.flows.characterize.boolean import evaluate
 from obpcell.signoff.tools import executable, kit
 
-FREQS_HZ = (50e3, 125e3, 250e3)
-LOAD_F = 10e-15
+FREQS_HZ = tuple(spec.value("ccal.frequencies_hz"))
+LOAD_F = spec.value("ccal.load_f")
 EDGE_S = 1e-9
 STAGGER_S = 0.5e-9
 R_SRC_OHM = 100.0
@@ -50,8 +52,8 @@ OPTIONS = ".options chgtol=1e-16 reltol=1e-5"
 SCREEN_OPTIONS = ".options chgtol=1e-16 reltol=1e-4"
 SCREEN_STEP_DIV = 1000
 # pass marks (volts from the rails / from mid-rail)
-PEAK_MARGIN_V = 0.1           # at the VPC peak: VOH >= V - 0.1, VOL <= 0.1
-HOLD_MARGIN_V = 0.15          # through the hold half: >= V/2 + 0.15 for a 1, <= V/2 - 0.15 for a 0
+PEAK_MARGIN_V = spec.value("ccal.peak_margin_v")   # at the VPC peak: VOH >= V - this, VOL <= this
+HOLD_MARGIN_V = spec.value("ccal.hold_margin_v")   # through the hold half: >= V/2 + this (1), <= V/2 - this (0)
 CLOCK_PINS = ("VPC", "VPCB")
 
 
@@ -134,7 +136,7 @@ def single(tag: str, cell: CellModel, clocked: bool) -> Dut:
 def chain(tag: str, cells: list[CellModel], load_every_stage: bool = True) -> Dut:
     """Stages on one VPC/VPCB pair; stage 1 reads the primary inputs A (B), stage k its first
     input from stage k-1 and any second input from a primary input (B, then A, alternately),
-    so every stage switches. load_every_stage: the bench's 10 fF on every stage output (each
+    so every stage switches. load_every_stage: the bench's LOAD_F on every stage output (each
     stage as loaded as a gate alone, plus the next gate), else on the last one only (inner held
     nodes as small as a fanout of one makes them)."""
     prim = ("A", "B")

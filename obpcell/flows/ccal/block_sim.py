@@ -1,6 +1,7 @@
-"""ngspice simulation of block B (issue 11, items 4 and 5): scan flops launching into two levels
-of CCAL gates, captured by scan flops, on a 2N2P power-clock generator, compared with the
-Verilog model of the same block.
+"""ngspice simulation of block B: scan flops launching into two levels of CCAL gates, captured
+by scan flops, on a 2N2P power-clock generator, compared with the Verilog model of the same
+block. Corner and frequency: the specification's (`ccal.block_b_corner`,
+`ccal.block_b_frequency_hz`).
 
 What is simulated: the block's netlist, either composed from the cells' own netlists
 following the block's gate-level Verilog (`composed_block`) or Magic's extraction of the
@@ -33,6 +34,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.block.lvs_netlist import VInstance, cell_subckts, parse_verilog, subckt_ports
 from obpcell.flows.ccal import bench, pcg
 
@@ -41,8 +43,8 @@ FLOP_PINS = ("CLK", "D", "SE", "SI", "Q")
 POWER_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND", "VPC": "VPC", "VPCB": "VPCB"}
 CLK_EDGE_S = 0.2e-9          # ideal CLK edges
 SAMPLE_AFTER = 0.1           # Q sampled this fraction of T after its capture edge
-DEFAULT_F_HZ = 125e3
-DEFAULT_CORNER = "tt_025C_1v80"
+DEFAULT_F_HZ = spec.value("ccal.block_b_frequency_hz")
+DEFAULT_CORNER = spec.corner_name("ccal.block_b_corner")
 FAULT_KIND = "swap_clocks"   # the planted fault of the stage (with_fault)
 FAULT_MEASURED = 2           # its vectors: all zeros, all ones
 
@@ -422,9 +424,9 @@ class SimSetup:
     launch: float = 0.75
     capture: float = 0.25
     steps_per_period: int = 200   # max step T/200 (the generator's own figures use T/1000)
-    # the tank: the 16 gates bend the reference's 200 fF sine (THD 15.4 %, 400 fF 10.1 %, 1600 fF
-    # 3.2 %, calibrated with them attached; 3200 fF 1.9 %), so the block's generator has a larger
-    # one (C_E is sized for its load, as L is); tried in turn
+    # the tank: the 16 gates bend the default tank's sine (pcg.DEFAULT_C_E_F, 200 fF: THD 15.4 %;
+    # 400 fF 10.1 %, 1600 fF 3.2 %, calibrated with them attached; 3200 fF 1.9 %), so the block's
+    # generator has a larger one (C_E is sized for its load, as L is); tried in turn
     c_e_ladder_f: tuple[float, ...] = (3200e-15, 6400e-15)
     first: int = 1                # vectors before the first compared one
 
@@ -920,7 +922,7 @@ def run_stage(build: Path, block_dir: Path, top: str, source: str = "extracted",
     expected = model_captures(verilog, top, words, v, work / "model")
     fault_words = schedule_words(len(r.launch), setup.first, FAULT_MEASURED)
     if source == "extracted":
-        # the issue's fault: a copy of the routed block with VPC and VPCB swapped at one
+        # the planted fault: a copy of the routed block with VPC and VPCB swapped at one
         # power-clock row's feed, made in the GDS and extracted again
         # the row of a gate that drives a capture flop: at the capture edge it holds, off the rail
         routed = verilog_block((block_dir / "openroad" / f"{top}.routed.v").read_text(), top)

@@ -1,15 +1,18 @@
-"""Energy per transition and the reference's balance metrics (000_75c3545eebc37e79.txt, Eq. 2-3):
-NED = (Emax - Emin) / Emax and NSD = sigma_E / Eavg, sigma over the N transitions (Eq. 3
-divides by N). Per-period energies can be negative (charge a gate returns to its clock); over
-a closed de Bruijn loop the mean is the true dissipation, so NED above 1 is possible and is
-reported as measured.
+"""Energy per transition and the balance metrics of the single-rail CCAL paper (Single-Rail
+Adiabatic Logic ..., Sec. II-B, Eq. 2-3): NED = (Emax - Emin) / Emax and NSD = sigma_E / Eavg,
+sigma over the N transitions (Eq. 3 divides by N). Per-period energies can be negative (charge a
+gate returns to its clock); over a closed de Bruijn loop the mean is the true dissipation, so NED
+above 1 is possible and is reported as measured.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import asdict, dataclass
 
-STEP_CHECK_FJ = 0.1      # halving the time step may move a per-period energy by less than this
+from obpcell import spec
+
+# halving the time step may move a per-period energy by less than this
+STEP_CHECK_FJ = spec.value("ccal.step_check_fj")
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,5 @@
-"""The synchronous 2N2P power-clock generator (2N2P-PCG) of 000_75c3545eebc37e79.txt, Sec. II-C
+"""The synchronous 2N2P power-clock generator (2N2P-PCG) of Single-Rail Adiabatic Logic for
+Energy-Efficient and CPA-Resistant Cryptographic Circuit in Low-Frequency Medical Devices, Sec. II-C
 (Fig. 3-4, Eq. 4; its reference [51], Mahmoodi-Meimand and Afzali-Kusha, ISCAS 2001), for
 simulation only.
 
@@ -40,7 +41,7 @@ from obpcell.signoff.tools import executable, kit
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-DEFAULT_C_E_F = 200e-15      # the reference's optimum tank capacitor (Sec. V)
+DEFAULT_C_E_F = 200e-15      # the paper's optimum tank capacitor (Single-Rail Adiabatic Logic ..., Sec. V)
 # Switch sizes and time-base pulse width: chosen by the sweep of the report (pcg_report.py)
 # for the lowest DC energy per period of the unloaded generator at tt and ss among the points
 # that still lock with L 1 % off (narrower pulses do not); the report fails if its pick differs.

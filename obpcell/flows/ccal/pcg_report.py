@@ -1,15 +1,16 @@
 """Report of the 2N2P power-clock generator: `python -m obpcell.flows.ccal.pcg BUILD`.
 
 Writes BUILD/reports/pcg.{md,json}:
-  lock       calibrated generators at 50, 125 and 250 kHz at every corner with LOAD_F per node
+  lock       calibrated generators at every CCAL frequency and corner with LOAD_F per node
              standing for CCAL gates: L (Eq. 4, free-ring, phase-trimmed), frequency error,
              VPC/VPCB extremes, THD, complementarity, VPC's peak position, settling
   no load    the same without load: the generator's own DC energy per period, and what four
              CMOS time-base drivers (our Liberty's buf_1) would take
-  sweep      switch W/L and pulse width at 50 kHz (the longest period: leakage per period is
-             worst), tt and ss, each point also run with L 1 % off both ways; the pick
-  bad input  planted wrong inductors (4x, 1/4x) and tiny tank capacitors (1 fF, 5 fF): each must
-             be reported as not locked, with no energy figure
+  sweep      switch W/L and pulse width at SWEEP_F_HZ (the longest period: leakage per period is
+             worst) at SWEEP_CORNERS, each point also run with L 1 % off both ways; the pick
+  bad input  planted wrong inductors (4x, 1/4x) and tiny tank capacitors (1 fF, 5 fF) at BAD_F_HZ
+             and BAD_CORNER: each must be reported as not locked, with no energy figure
+Corners, frequencies and the load come from the specification (spec/obpcell.toml, [ccal]).
 Every ngspice session runs in its own folder under BUILD/pcg (emptied at the start: nothing
 is kept from an earlier run).
 """
@@ -26,14 +27,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
+from obpcell import spec
 from obpcell.flows.ccal import pcg
 from obpcell.flows.characterize import liberty
 
-FREQS_HZ = (50e3, 125e3, 250e3)
-CORNER_NAMES = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
-SWEEP_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-SWEEP_F_HZ = 50e3
-LOAD_F = 10e-15           # per node: one CCAL gate whose 10 fF output follows VPC while it evaluates
+FREQS_HZ = tuple(spec.value("ccal.frequencies_hz"))
+CORNER_NAMES = spec.corner_names("ccal.corners")
+SWEEP_CORNERS = spec.corner_names("ccal.pcg_sweep_corners")
+SWEEP_F_HZ = spec.value("ccal.pcg_sweep_frequency_hz")
+LOAD_F = spec.value("ccal.load_f")   # per node: one CCAL gate whose loaded output follows VPC while it evaluates
 SWEEP_SIZES = ((0.42, 0.84, 0.15), (0.42, 0.84, 0.5), (0.84, 1.68, 0.5))
 SWEEP_PULSES = (0.02, 0.05, 0.08, 0.10)
 DETUNE_PERIODS = 32       # a detuned tank settles more slowly (up to ~20 periods)
@@ -42,8 +44,10 @@ STEP_TOL_FJ = 0.05        # a quarter of the time step may move a DC energy per 
 TIE_FJ = 0.1              # DC energies closer than this are a tie (step halving moves them ~0.01 fJ)
 DRIVER = "obpcell__buf_1"
 DRIVER_SLEW_NS = 0.1      # the driver's own input slew for its Liberty internal energy
-# planted bad inputs at 125 kHz tt: (name, L as a multiple of Eq. 4 given without calibration, or
-# None: calibrated as `design` does, with that C_E)
+# planted bad inputs at BAD_F_HZ and BAD_CORNER: (name, L as a multiple of Eq. 4 given without
+# calibration, or None: calibrated as `design` does, with that C_E)
+BAD_F_HZ = spec.value("ccal.pcg_bad_input_frequency_hz")
+BAD_CORNER = spec.corner_name("ccal.pcg_bad_input_corner")
 BAD = (("L x4 (tank at f/2)", 4.0, pcg.DEFAULT_C_E_F), ("L / 4 (tank at 2f)", 0.25, pcg.DEFAULT_C_E_F),
        ("C_E = 1 fF", None, 1e-15), ("C_E = 5 fF", None, 5e-15))
 REPO = Path(__file__).resolve().parents[3]
@@ -162,7 +166,7 @@ def step_job(args) -> dict:
 
 def bad_job(args) -> dict:
     name, k, c_e_f, work = args
-    f_hz, corner = 125e3, "tt_025C_1v80"
+    f_hz, corner = BAD_F_HZ, BAD_CORNER
     l_h = None if k is None else pcg.l_eq4(f_hz, c_e_f + LOAD_F) * k
     return bad_input_row(name, f_hz, corner, LOAD_F, l_h, Path(work) / f"bad_{len(name)}_{c_e_f * 1e15:g}_{k}",
                          c_e_f)
@@ -259,7 +263,7 @@ def _f(x, fmt=".3f") -> str:
 
 def markdown(res: dict) -> list[str]:
     tol = res["tolerance"]
-    out = ["# 2N2P power-clock generator (synchronous, 000_75c3545eebc37e79.txt Sec. II-C)", "",
+    out = ["# 2N2P power-clock generator (synchronous, Single-Rail Adiabatic Logic ..., Sec. II-C)", "",
            f"C_E = {res['c_e_ff']:g} fF per node; switches W_n/W_p/L = {res['defaults']['wn_um']:g}/"
            f"{res['defaults']['wp_um']:g}/{res['defaults']['l_um']:g} um; time-base pulse "
            f"{res['defaults']['pulse_frac'] * 100:g} % of T per switch; VPC/VPCB swing 0..VDD of the corner. "
@@ -327,8 +331,9 @@ def markdown(res: dict) -> list[str]:
                f"{ch['pulse_frac'] * 100:g} % ({ch['e_dc_worst_fj']:.3f} fJ worst corner). " if ch else "No point qualifies. ")
             + ("The code's defaults are the pick." if res["defaults_are_pick"] else
                "**The code's defaults are NOT the sweep's pick.**"), "",
-            "## Planted bad inputs (125 kHz, tt, 10 fF load; the L cases without calibration, the C_E cases "
-            "calibrated as `design` does)", ""]
+            f"## Planted bad inputs ({BAD_F_HZ / 1e3:g} kHz, {spec.corner(BAD_CORNER).key}, "
+            f"{LOAD_F * 1e15:g} fF load; the L cases without calibration, the C_E cases calibrated as `design` does)",
+            ""]
     for r in res["bad_input"]:
         if r["status"] == "locked":
             out.append(f"- {r['case']}: **locked** (the check missed it), DC energy {r.get('e_dc_fj', math.nan):.3f} fJ")

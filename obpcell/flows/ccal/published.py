@@ -1,13 +1,15 @@
-"""The published gate figures of 000_75c3545eebc37e79.txt (45 nm, 10 fF, 2N2P-PCG integrated),
-Tables II (AND) and IV (XOR), energies in fJ, NED/NSD in %; Tables III and V (saving of CCAL's
-Eavg in %). Printed beside our figures for comparison only, never used as a pass mark.
-In the text file the 125 and 250 kHz columns of Table II are scattered around the Table III
-caption; each value here was placed by recomputing its NED from Emin and Emax (a test does it
-for every column).
+"""The published gate figures of the single-rail CCAL paper (SOURCE; the paper's own process, its
+own LOAD_FF, 2N2P-PCG integrated), Tables II (AND) and IV (XOR), energies in fJ, NED/NSD in %;
+Tables III and V (saving of CCAL's Eavg in %). Printed beside our figures for comparison only,
+never used as a pass mark. In the paper's text the 125 and 250 kHz columns of Table II are
+scattered around the Table III caption; each value here was placed by recomputing its NED from
+Emin and Emax (a test does it for every column).
 """
 from __future__ import annotations
 
-SOURCE = "000_75c3545eebc37e79.txt"
+SOURCE = ("Single-Rail Adiabatic Logic for Energy-Efficient and CPA-Resistant Cryptographic Circuit "
+          "in Low-Frequency Medical Devices, Sec. III-B")
+LOAD_FF = 10             # the paper's gate load (Sec. III-B), a fact of the paper, not our bench's
 FAMILIES = ("CMOS", "2-EE-SPFAL", "2-SPGAL", "CCAL")
 METRICS = ("e_min_fj", "e_max_fj", "e_avg_fj", "ned_pct", "nsd_pct")
 

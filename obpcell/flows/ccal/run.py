@@ -9,9 +9,10 @@
      and one with nothing attached (obpcell.flows.ccal.pcg)
   3. ngspice, in the same pool: per corner, frequency and CCAL DUT (six gates, the 4-stage chain)
      one session on its own generator (the generator's tolerances make a deck of all DUTs slow),
-     the generator alone, one session of the static CMOS references on DC; the tt 50 kHz CCAL
-     sessions again at half the time step; the XOR2/XNOR2 topology candidates, the svt flavour
-     and the chain with fanout-only inner loads on ideal clocks at tt and ss, 50 kHz
+     the generator alone, one session of the static CMOS references on DC; the CCAL sessions of
+     the step-check corner and frequency again at half the time step; the XOR2/XNOR2 topology
+     candidates, the svt flavour and the chain with fanout-only inner loads on ideal clocks at the
+     candidate corners and frequency (every corner, frequency and limit: spec/obpcell.toml, [ccal])
   4. pass marks, energies, NED/NSD, the step check, the targets; build/reports/ccal.{md,json}
 
     python -m obpcell.flows.ccal build [--jobs N] [--ccal-source cases|extracted]
@@ -27,7 +28,7 @@ from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 from obpcell.checks.kitxor import kit_paths
 from obpcell.flows.characterize.bench import CORNERS, CellModel
 from obpcell.flows.characterize.dc import subckt_ports
@@ -37,10 +38,10 @@ from obpcell.flows.ccal.bench import Dut, Plan
 
 ROOT = REPO_ROOT
 CASES = ROOT / "tests" / "cases"
-CORNER_NAMES = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+CORNER_NAMES = spec.corner_names("ccal.corners")
 REQUIRED_CORNERS = CORNER_NAMES          # every corner must pass the function and swing marks
-STEP_CHECK_CORNER = "tt_025C_1v80"
-STEP_CHECK_FREQS = (50e3,)       # the longest absolute step
+STEP_CHECK_CORNER = spec.corner_name("ccal.step_check_corner")
+STEP_CHECK_FREQS = tuple(spec.value("ccal.step_check_frequencies_hz"))   # the longest absolute step
 # the CCAL gates: inputs, function of Y (until their CellSpecs are in obpcell/cells/library.py)
 CCAL_GATES = {"obpcell__ccal_inv_1": (("A",), "!A"), "obpcell__ccal_buf_1": (("A",), "A"),
               "obpcell__ccal_nand2_1": (("A", "B"), "!(A&B)"), "obpcell__ccal_nor2_1": (("A", "B"), "!(A|B)"),
@@ -58,11 +59,13 @@ CANDIDATE_DOC = {"a2l": "nor2/nand2 -> aoi21/oai21 (the CMOS xor2 structure), on
                  "ainv": "inverters make Ab, Bb; one complex gate; one header/footer",
                  "a2ltg": "a2ls plus a clocked transmission gate (n gate VPC, p gate VPCB) from the second level to Y",
                  "c2": "each level a split-level core on VPC/VPCB behind a clocked transmission gate (study C2)"}
-# the hold is longest at 50 kHz (the worst case in every trial)
-CANDIDATE_RUNS = (("tt_025C_1v80", 50e3), ("ss_100C_1v60", 50e3))
-TARGET_PIN = 0.2           # CCAL Eavg / kit static Eavg at 50 kHz, gate pins
-TARGET_PCG = 0.5           # the same with the generator integrated
-TARGET_F_HZ = 50e3
+# at the slowest clock: the hold is longest there (the worst case in every trial)
+CANDIDATE_RUNS = tuple((c, spec.value("ccal.candidate_frequency_hz"))
+                       for c in spec.corner_names("ccal.candidate_corners"))
+TARGET_PIN = spec.target("ccal_energy_pins")["limit"]        # CCAL Eavg / kit static Eavg at TARGET_F_HZ, gate pins
+TARGET_PCG = spec.target("ccal_energy_generator")["limit"]   # the same with the generator integrated
+TARGET_F_HZ = spec.value("ccal.target_frequency_hz")
+PUBLISHED_CORNER = spec.corner_name("ccal.published_corner")  # ours beside the published figures
 
 
 def log(msg: str) -> None:
@@ -155,7 +158,7 @@ def static_models(cmos: dict[str, Path], kit: dict[str, Path]) -> list[CellModel
 
 # ------------------------------------------------------------------ stage 2: generators
 def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
-    """The DUT on the generator's nodes vpc/vpcb, inputs at 0, its 10 fF load: what the
+    """The DUT on the generator's nodes vpc/vpcb, inputs at 0, its load (bench.LOAD_F): what the
     generator is calibrated with."""
     lines = [f".include {p}" for p in sorted({c.netlist for c in dut.cells})]
     lines += [f"Vcal_body cal_body 0 {vdd:g}"]
@@ -171,7 +174,7 @@ def calibration_lines(dut: Dut, vdd: float) -> tuple[str, ...]:
     return tuple(lines)
 
 
-# The tank of the reference's optimum (200 fF, Sec. V of 000_75c3545eebc37e79.txt) first; a DUT
+# The tank of the paper's optimum (200 fF, Single-Rail Adiabatic Logic ..., Sec. V) first; a DUT
 # that draws enough charge to bend the sine past the lock tolerances (THD of the two-level
 # XNOR2, the 4-stage chain) gets a generator with a larger tank: C_E is a design parameter of
 # the generator, sized for the load it drives, as L is.
@@ -221,8 +224,8 @@ def lock_periods(c_e_f: float) -> int:
 # Each DUT's generator is calibrated from scratch at one point (its C_E chosen there), and
 # from that inductor, scaled by Eq. 4, at every other corner and frequency: the free ring and
 # most trims are then not needed.
-REF_CORNER = "tt_025C_1v80"
-REF_F_HZ = 50e3            # the step check's frequency: its long sessions start first
+REF_CORNER = STEP_CHECK_CORNER
+REF_F_HZ = STEP_CHECK_FREQS[0]   # the step check's frequency: its long sessions start first
 
 
 def then(pool: ThreadPoolExecutor, first: Future, fn, *args) -> Future:
@@ -375,7 +378,7 @@ def run(build: Path, jobs: int, ccal_source: str = "extracted", corners=CORNER_N
                 gd = g[d.tag]
                 warm = max(bench.WARMUP_PERIODS, math.ceil(pcg.settle_time_s(gd) * f) + 2)
                 # T/(2 x the generator's own step): at T/1000 the 4-stage chain's per-period
-                # energies moved 0.157 fJ when the step was halved (the limit is 0.1 fJ)
+                # energies moved 0.157 fJ when the step was halved (more than energy.STEP_CHECK_FJ allows)
                 div = 2 * pcg.STEPS_PER_PERIOD
                 plan = Plan(CORNERS[c], f, [d], n_ccal, warm, div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
                 half = Plan(CORNERS[c], f, [d], n_ccal, warm, 2 * div, "2N2P", {d.tag: gd}, pcg.SPICE_OPTIONS)
@@ -528,7 +531,7 @@ def markdown(res: dict) -> list[str]:
             f"{pm['peak_margin_v']:g} V and VOL <= {pm['peak_margin_v']:g} V; through the whole hold half [T/2, T] "
             f"(which holds the next input edge at 3T/4) a 1 at or above V/2 + {pm['hold_margin_v']:g} V and a 0 at "
             f"or below V/2 - {pm['hold_margin_v']:g} V. Static CMOS: the same marks on the settled output. Required at "
-            f"{', '.join(pm['required_corners'])}, 50/125/250 kHz.", "",
+            f"{', '.join(pm['required_corners'])}, {'/'.join(f'{f / 1e3:g}' for f in bench.FREQS_HZ)} kHz.", "",
             "## Function and swing, worst case per gate over corners and frequencies", "",
             "| DUT | runs | pass | VOH at peak min | VOL at peak max | VOH hold min | VOL hold max | margin to mid-rail min |",
             "|---|---|---|---|---|---|---|---|"]
@@ -578,8 +581,9 @@ def markdown(res: dict) -> list[str]:
                                        f"**{fmt(e['e_avg_fj'])}** | {fmt(e['ned'])} | {fmt(e['nsd'])} |")
             out.append("")
     out += ["## Time-step check", "",
-            "The tt CCAL sessions again at half the maximum time step; the largest change of any per-period energy "
-            f"(pins and generator DC) must stay below {energy.STEP_CHECK_FJ} fJ.", "",
+            f"The {spec.corner(STEP_CHECK_CORNER).key} CCAL sessions again at half the maximum time step; the "
+            "largest change of any per-period energy (pins and generator DC) must stay below "
+            f"{energy.STEP_CHECK_FJ} fJ.", "",
             "| session | steps | largest change fJ | ok |", "|---|---|---|---|"]
     for k, v in res["step_check"].items():
         for lab, x in v["per_dut"].items():
@@ -597,7 +601,8 @@ def markdown(res: dict) -> list[str]:
                    f"{fmt(t.get('ccal_pcg_eavg_fj'))} | {fmt(rg, '.3f')} | "
                    f"{'-' if rg is None else 'yes' if rg <= TARGET_PCG else 'no'} |")
     out += ["", "## Published figures (comparison only, never a pass mark)", "",
-            f"From `{published.SOURCE}` (45 nm, 10 fF, 2N2P-PCG integrated), beside ours at tt (our (b) column is "
+            f"From {published.SOURCE} (the paper's own process, {published.LOAD_FF:g} fF, 2N2P-PCG integrated), "
+            f"beside ours at {spec.corner(PUBLISHED_CORNER).key} (our (b) column is "
             "the PCG-integrated measure; the published CCAL gate is AND, ours the nearest single gate, NAND2).", ""]
     ours_for = {"AND (Table II)": ("obpcell__ccal_nand2_1", "obpcell__nand2_1", "sky130_fd_sc_hd__nand2_1"),
                 "XOR (Table IV)": ("obpcell__ccal_xor2_1", "obpcell__xor2_1", "sky130_fd_sc_hd__xor2_1")}
@@ -606,8 +611,8 @@ def markdown(res: dict) -> list[str]:
         for f_k, fams in tab.items():
             for fam, vals in fams.items():
                 out.append(f"| {f_k} | published {fam} | " + " | ".join(f"{v:g}" for v in vals) + " |")
-            cs = res["sessions"].get(f"ccal_tt_025C_1v80_{f_k:g}k")
-            ss = res["sessions"].get(f"static_tt_025C_1v80_{f_k:g}k")
+            cs = res["sessions"].get(f"ccal_{PUBLISHED_CORNER}_{f_k:g}k")
+            ss = res["sessions"].get(f"static_{PUBLISHED_CORNER}_{f_k:g}k")
             for name, sess, key in ((ours_for[gate][0], cs, "pin"), (ours_for[gate][0], cs, "pcg"),
                                     (ours_for[gate][1], ss, "pin"), (ours_for[gate][2], ss, "pin")):
                 d = next((d for d in (sess or {}).get("duts", {}).values() if d["label"] == name), None)
