@@ -1,6 +1,7 @@
 """The CCAL gate family: single-rail clocked CMOS adiabatic logic on the power clocks VPC/VPCB.
 
-Reading of the published topology (../shared/references/000_75c3545eebc37e79.txt Sec. III and
+Reading of the published topology (Single-Rail Adiabatic Logic for Energy-Efficient and
+CPA-Resistant Cryptographic Circuit in Low-Frequency Medical Devices, Sec. III-A, Fig. 6, and
 ../shared/notes/ccal-study.md, candidate A): the ordinary CMOS pull-up network runs from the
 virtual supply VP to the output and the pull-down network from the output to the virtual
 ground VN; the header M1 (pfet, VPC -> VP, gate VPCB) and the footer M2 (nfet, VN -> VPCB,
@@ -55,8 +56,8 @@ class CcalStageSpec(LogicStageSpec):
     """A logic stage between the virtual rails VN/VP with its header M1 and footer M2 beside it."""
     rails: tuple[str, str] = ("VN", "VP")
     # pfet_01v8_hvt pull-ups and header: with pfet_01v8 the leakage through the off pfets into
-    # the falling VPC eats the held '1' (nand2 kept 0.121 V of margin at ss_100C_1v60, 50 kHz, on
-    # its 2N2P generator; the hold needs 0.15 V); hvt keeps 0.24 V (`make ccal`)
+    # the falling VPC eats the held '1' (nand2 kept 0.121 V of margin at ss, 50 kHz, on its 2N2P
+    # generator, under the specification's ccal.hold_margin_v); hvt keeps 0.24 V (`make ccal`)
     hvt: bool = True
     side: str = "left"              # where the header/footer block stands
     w_header_um: float = 1.0        # M1, pfet VPC -> VP, gate VPCB

@@ -1,4 +1,4 @@
-"""Block B: a scan chain around a two-level CCAL XOR2/NAND2 array (issue 11), a written netlist.
+"""Block B: a scan chain around a two-level CCAL XOR2/NAND2 array, a written netlist.
 
 The function lives here once, as data (`LEVEL1`, `LEVEL2`): the gate-level Verilog, the expected
 captured values (`expected`) and the scan test's patterns all come from it. Not synthesised:
@@ -29,7 +29,7 @@ from obpcell.cells.library import signoff_cells
 from obpcell.flows.block.netlist import Instance, Netlist, NetlistError, check_masters, verilog
 
 TOP = "obpcell_block_b"
-COMMENT = "obpcell block B (issue 11), a written netlist from obpcell/flows/block/block_b.py"
+COMMENT = "obpcell block B, a written netlist from obpcell/flows/block/block_b.py"
 N_BITS = 8
 FLOP = "obpcell__sdfxtp_1"
 LAUNCH_CLOCK_BUFFER = "obpcell__clkbuf_4"     # CLK -> launch flops (rising edge)
