@@ -1,4 +1,4 @@
-"""Block B (issue 11): the netlist's structure, the gate-level scan test, the routed block's report,
+"""Block B: the netlist's structure, the gate-level scan test, the routed block's report,
 and planted faults (swapped array inputs, a wrong expected value, a cell the library lacks, a CCAL
 gate off its power-clock rails)."""
 from __future__ import annotations

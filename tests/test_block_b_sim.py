@@ -1,6 +1,7 @@
-"""Block B on ngspice (issue 11, items 4 and 5): how the bench reads a block, the Verilog model, the
-planted VP cut, and the build's report (build/reports/block_b_sim.json, written by `make blockb-sim`,
-rebuilt here if missing or older than the sources: a few minutes)."""
+"""Block B on ngspice: how the bench reads a block, the Verilog model, the planted faults (a gate's
+VP cut, its power clocks swapped, one row's feed swapped), and the build's report
+(build/reports/block_b_sim.json, written by `make blockb-sim`, rebuilt here if missing or older than
+the sources: a few minutes)."""
 from __future__ import annotations
 
 import dataclasses
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from obpcell import REPO_ROOT
+from obpcell import REPO_ROOT, spec
 from obpcell.flows.block import block_b
 from obpcell.flows.block.netlist import Instance, verilog
 from obpcell.flows.ccal import block_sim as bs
@@ -100,12 +101,13 @@ def test_fault_changes_one_instance_only(kind, mark):
 
 
 def test_judge_flags_a_wrong_bit_and_a_reduced_swing():
+    vdd, margin_v = spec.corner(bs.DEFAULT_CORNER).vdd_v, spec.value("ccal.peak_margin_v")
     exp = [[1, 0], [0, 1]]
-    good = {"q_1_0": 0.0, "q_1_1": 1.8, "d_1_0": 0.02, "d_1_1": 1.79}
-    assert not bs.judge(good, exp, 1, 2, 1.8)["mismatches"]
-    assert not bs.judge(good, exp, 1, 2, 1.8)["swing_failures"]
-    bad = dict(good, q_1_1=0.1, d_1_0=0.5)
-    res = bs.judge(bad, exp, 1, 2, 1.8)
+    good = {"q_1_0": 0.0, "q_1_1": vdd, "d_1_0": margin_v / 5, "d_1_1": vdd - margin_v / 10}
+    assert not bs.judge(good, exp, 1, 2, vdd)["mismatches"]
+    assert not bs.judge(good, exp, 1, 2, vdd)["swing_failures"]
+    bad = dict(good, q_1_1=0.0, d_1_0=5 * margin_v)     # a 0 captured for a 1; a D too far from its rail
+    res = bs.judge(bad, exp, 1, 2, vdd)
     assert len(res["mismatches"]) == 1 and len(res["swing_failures"]) == 1
 
 
@@ -133,7 +135,8 @@ def report() -> dict:
 def test_report_extracted_block_matches_the_model(report):
     m = report["main"]
     assert report["source"] == "extracted" and m["source"].startswith("extracted")
-    assert report["f_hz"] == 125e3 and report["corner"] == "tt_025C_1v80"
+    assert report["f_hz"] == spec.value("ccal.block_b_frequency_hz")
+    assert report["corner"] == spec.corner_name("ccal.block_b_corner")
     assert len(m["rows"]) >= 4
     for row in m["rows"]:
         assert row["captured"] == row["expected"]
@@ -145,7 +148,7 @@ def test_report_extracted_block_matches_the_model(report):
 
 
 def test_report_planted_fault_fails_the_simulation(report):
-    """The issue's fault: VPC and VPCB swapped at one row's feed in a copy of the routed GDS."""
+    """The planted fault: VPC and VPCB swapped at one row's feed in a copy of the routed GDS."""
     f = report["fault"]
     assert f["kind"] == bs.ROW_FAULT and f["instance"]
     assert f["detected"] and not f["result"]["ok"]

@@ -1,5 +1,5 @@
-"""The CCAL gate family (issue 10, items 2 and 3): registration, views, planted faults, bad input,
-and the schematic-level hold check of the chosen topologies.
+"""The CCAL gate family: registration, views, planted faults, bad input, and the schematic-level
+hold check of the chosen topologies.
 
 The sign-off itself (3 DRC engines in both contexts, LVS, LEF, redundancy, kit XOR, pin access,
 pictures) runs for these cells in `tests/test_cells_signoff.py` with every other cell.
@@ -12,7 +12,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from obpcell.cells.ccal import CCAL_CELLS, HOLD_MARGIN_V, CcalStageSpec
+from obpcell import spec
+from obpcell.cells.ccal import CCAL_CELLS, CcalStageSpec
 from obpcell.cells.library import CELLS, build_cell, devices, liberty_cells, signoff_cells
 from obpcell.cells.row import CellFitError
 from obpcell.checks.faults import cut_layer
@@ -191,10 +192,12 @@ def hold():
 def test_inverter_holds_its_level_and_a_cut_vp_is_caught(hold, tmp_path):
     from obpcell.flows.characterize.models import write_fet_lib
     lib = write_fet_lib(tmp_path / "models")
-    ok = hold.check("obpcell__ccal_inv_1", tmp_path, lib, "tt", 125e3)
+    tt, f_hz = spec.corner("tt").process, spec.value("ccal.hold_check_frequency_hz")
+    margin_v = spec.value("ccal.hold_margin_v")
+    ok = hold.check("obpcell__ccal_inv_1", tmp_path, lib, tt, f_hz)
     assert ok["ok"], ok
-    assert ok["voh_hold_min"] >= 0.9 + HOLD_MARGIN_V and ok["vol_hold_max"] <= 0.9 - HOLD_MARGIN_V
-    cut = hold.check("obpcell__ccal_inv_1", tmp_path, lib, "tt", 125e3, cut="VP")
+    assert ok["voh_hold_min"] >= hold.MID + margin_v and ok["vol_hold_max"] <= hold.MID - margin_v
+    cut = hold.check("obpcell__ccal_inv_1", tmp_path, lib, tt, f_hz, cut="VP")
     assert not cut["ok"] and any("'1' falls" in f for f in cut["fails"]), cut
 
 
@@ -221,7 +224,7 @@ def test_openroad_ties_the_power_clocks_to_special_nets(regenerated, tmp_path):
         '  puts "NET $n [$net isSpecial] [$net getSigType] [llength [$net getITerms]]"',
         "}", ""]))
     p = subprocess.run([executable("openroad"), "-no_splash", "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
-                       capture_output=True, text=True, env=kit().env(), timeout=300)
+                       capture_output=True, text=True, env=kit().env())
     nets = re.findall(r"^NET (\S+) (\S+) (\S+) (\S+)$", p.stdout, re.M)
     assert nets == [("VPC", "1", "POWER", "2"), ("VPCB", "1", "POWER", "2")], p.stdout + p.stderr
     assert not re.search(r"ERROR", p.stdout + p.stderr)
@@ -235,14 +238,16 @@ def test_swapping_vpc_and_vpcb_fails_lvs(ccal_gds, tmp_path):
     assert not _lvs(f.gds, cell, tmp_path)
 
 
-def test_every_gate_holds_at_tt_and_ss_at_50_khz(hold, tmp_path):
-    # the slowest clock of the three is the worst for the held levels (leakage through the hold half)
+def test_every_gate_holds_at_the_hold_check_corners_at_the_slowest_clock(hold, tmp_path):
+    # the slowest CCAL clock is the worst for the held levels (leakage through the hold half)
     from concurrent.futures import ThreadPoolExecutor
     from obpcell.flows.characterize.models import write_fet_lib
     lib = write_fet_lib(tmp_path / "models")
-    jobs = [(n, c) for n in NAMES for c in ("tt", "ss")]
+    f_hz = min(spec.value("ccal.frequencies_hz"))
+    margin_v = spec.value("ccal.hold_margin_v")
+    jobs = [(n, c) for n in NAMES for c in hold.CORNERS]
     with ThreadPoolExecutor(3) as pool:
-        res = list(pool.map(lambda j: hold.check(j[0], tmp_path, lib, j[1], 50e3), jobs))
+        res = list(pool.map(lambda j: hold.check(j[0], tmp_path, lib, j[1], f_hz), jobs))
     assert [r for r in res if not r["ok"]] == []
-    assert min(r["voh_hold_min"] for r in res) >= 0.9 + HOLD_MARGIN_V
-    assert max(r["vol_hold_max"] for r in res) <= 0.9 - HOLD_MARGIN_V
+    assert min(r["voh_hold_min"] for r in res) >= hold.MID + margin_v
+    assert max(r["vol_hold_max"] for r in res) <= hold.MID - margin_v

@@ -1,8 +1,8 @@
 """CCAL gate simulation: stimulus, metrics, published figures, planted faults, the build's report.
 
-The planted-fault test runs one short ngspice session of its own (ideal clocks, tt, 250 kHz);
-the report tests read build/reports/ccal.json, rebuilt here (`python -m obpcell.flows.ccal
-build`, about 5-10 minutes) if it is missing or older than the sources.
+The planted-fault test runs one short ngspice session of its own (ideal clocks, tt, the fastest
+CCAL clock); the report tests read build/reports/ccal.json, rebuilt here (`python -m
+obpcell.flows.ccal build`, about 5-10 minutes) if it is missing or older than the sources.
 """
 from __future__ import annotations
 
@@ -14,8 +14,9 @@ from pathlib import Path
 
 import pytest
 
+from obpcell import spec
 from obpcell.flows.ccal import bench, energy, faults, published
-from obpcell.flows.ccal.run import CCAL_GATES, CHAIN, REFERENCES, REQUIRED_CORNERS, ccal_model
+from obpcell.flows.ccal.run import CCAL_GATES, CHAIN, REFERENCES, ccal_model
 
 from conftest import BUILD, _fresh_report
 
@@ -101,7 +102,8 @@ def _fault_plan(tmp: Path, extracted: Path):
     plant("obpcell__ccal_xor2_1", "btoa", faults.rewire_gate(t["obpcell__ccal_xor2_1"], "obpcell__ccal_xor2_1", "B", "A"))
     plant("obpcell__ccal_xor2_1", "clkswap", faults.swap_clocks(t["obpcell__ccal_xor2_1"], "obpcell__ccal_xor2_1"))
     duts = [bench.single(f"t{i}", m, True) for i, m in enumerate([*gates.values(), *planted.values()])]
-    plan = bench.Plan(CORNERS["tt_025C_1v80"], 250e3, duts, 16, bench.WARMUP_PERIODS, step_div=1000)
+    f_hz = max(spec.value("ccal.frequencies_hz"))
+    plan = bench.Plan(CORNERS[spec.corner("tt").name], f_hz, duts, 16, bench.WARMUP_PERIODS, step_div=1000)
     return plan, sorted({d.cells[0].netlist for d in duts}), set(gates), set(planted)
 
 
@@ -169,12 +171,12 @@ def test_report_every_ccal_gate_and_the_chain_pass(report):
     for label, s in _ccal_runs(report):
         for d in s["duts"].values():
             seen.add((d["label"], s["corner"], s["f_hz"]))
-            if s["corner"] in REQUIRED_CORNERS:
+            if s["corner"] in spec.corner_names("ccal.corners"):
                 assert d["verdict"]["ok"], f"{label} {d['label']}: {d['verdict']['first_failure']}"
-                assert d["verdict"]["worst_margin_v"] >= bench.HOLD_MARGIN_V
+                assert d["verdict"]["worst_margin_v"] >= spec.value("ccal.hold_margin_v")
     chain_label = " -> ".join(CHAIN)
-    for c in REQUIRED_CORNERS:
-        for f in bench.FREQS_HZ:
+    for c in spec.corner_names("ccal.corners"):
+        for f in spec.value("ccal.frequencies_hz"):
             for g in [*CCAL_GATES, chain_label]:
                 assert (g, c, f) in seen, f"{g} not simulated at {c} {f / 1e3:g} kHz"
     assert not report["errors"]
@@ -231,10 +233,10 @@ def test_report_generator_integrated_energy(report):
 def test_report_step_check(report):
     assert report["step_check"], "no time-step check in the run"
     for k, v in report["step_check"].items():
-        assert v["max_change_fj"] < energy.STEP_CHECK_FJ, k
+        assert v["max_change_fj"] < spec.value("ccal.step_check_fj"), k
 
 
 def test_report_targets_listed(report):
     got = {(t["corner"], t["kit"]) for t in report["summary"]["targets"]}
     for kit_cell, _ in REFERENCES.values():
-        assert ("tt_025C_1v80", kit_cell) in got
+        assert (spec.corner("tt").name, kit_cell) in got

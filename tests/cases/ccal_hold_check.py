@@ -1,16 +1,18 @@
-"""Schematic-level design check of the CCAL gate topologies: the held level (issue 10, item 2).
+"""Schematic-level design check of the CCAL gate topologies: the held level.
 
-Not the simulation bench of the family (that is item 4's): a quick ngspice check, made before
-drawing, that each topology chosen for `obpcell/cells/ccal.py` holds its output at least
-HOLD_MARGIN_V on the right side of mid-rail through the whole hold half, with its inputs
-changing in that half. Ideal sine clocks VPC = 0.9 + 0.9 sin(wt), VPCB = 0.9 - 0.9 sin(wt),
-inputs 0/1.8 V changing at t mod T = 3T/4 (the VPC minimum, mid-hold) in a de Bruijn order
-(every old -> new transition once), 10 fF on the output, devices at the library's sizes.
+Not the simulation bench of the family (that is `obpcell.flows.ccal`): a quick ngspice check,
+made before drawing, that each topology chosen for `obpcell/cells/ccal.py` holds its output at
+least HOLD_MARGIN_V on the right side of mid-rail through the whole hold half, with its inputs
+changing in that half. Ideal sine clocks VPC = MID + MID sin(wt), VPCB = MID - MID sin(wt),
+inputs 0/VDD changing at t mod T = 3T/4 (the VPC minimum, mid-hold) in a de Bruijn order
+(every old -> new transition once), CL_F on the output, devices at the library's sizes. A corner
+here is a model section only: VDD is the tt corner's supply at every one. Corners, frequency,
+load and margin: the specification's [ccal] (hold_check_corners, hold_check_frequency_hz).
 
 The netlists are written from the same stage lists (`ccal.CCAL_STAGES`) as the layouts'
 schematics, so a topology change here is a topology change there.
 
-    PYTHONPATH=. .venv/bin/python tests/cases/ccal_hold_check.py build/ccal_hold [--corner tt --corner ss] [--freq 125e3]
+    PYTHONPATH=. .venv/bin/python tests/cases/ccal_hold_check.py build/ccal_hold [--corner tt ...] [--freq F_HZ ...]
 """
 from __future__ import annotations
 
@@ -21,14 +23,18 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from obpcell.cells.ccal import CCAL_CELLS, HOLD_MARGIN_V
+from obpcell import spec
+from obpcell.cells.ccal import CCAL_CELLS
 from obpcell.cells.library import devices
 from obpcell.flows.ccal.bench import de_bruijn
 from obpcell.flows.characterize.models import write_fet_lib
 
-VDD = 1.8
+VDD = spec.corner("tt").vdd_v
 MID = VDD / 2
-CL_F = 10e-15
+CL_F = spec.value("ccal.load_f")
+HOLD_MARGIN_V = spec.value("ccal.hold_margin_v")
+CORNERS = tuple(spec.corner(k).process for k in spec.value("ccal.hold_check_corners"))
+FREQ_HZ = spec.value("ccal.hold_check_frequency_hz")
 WARMUP = 3
 
 
@@ -82,7 +88,7 @@ def check(name: str, work: Path, fet_lib: Path, corner: str, freq: float, cut: s
     (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     text, vecs, expected = deck(name, fet_lib, corner, freq, cut)
     (d / "deck.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=900)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
     (d / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not (d / "out.txt").is_file():
         return {"cell": name, "corner": corner, "freq": freq, "ok": False, "error": f"ngspice failed, see {d}"}
@@ -113,7 +119,7 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=4)
     a = ap.parse_args(argv)
     fet_lib = write_fet_lib(a.work / "models")
-    jobs = list(itertools.product(a.cell or list(CCAL_CELLS), a.corner or ["tt", "ss"], a.freq or [125e3]))
+    jobs = list(itertools.product(a.cell or list(CCAL_CELLS), a.corner or list(CORNERS), a.freq or [FREQ_HZ]))
     with ThreadPoolExecutor(a.jobs) as pool:
         res = list(pool.map(lambda j: check(j[0], a.work, fet_lib, j[1], j[2]), jobs))
     for r in res:
