@@ -133,7 +133,7 @@ def test_planted_fault_fails_function(fault_run, fault):
 
 
 def test_fault_helpers_on_extracted_names():
-    """Magic names the pieces of a net NET.t0, NET.n1: the helpers find VPC/VPCB/B through them."""
+    """Magic names the pieces of a net NET.t0, NET.n1: the fault functions find VPC/VPCB/B through them."""
     text = (".subckt g A B Y VGND VNB VPB VPC VPCB VPWR\n"
             "X0 VP.t1 VPCB.t0 VPC.t2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15\n"
             "X1 Y.t0 B.t1 a_1_2# VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")

@@ -1,4 +1,4 @@
-"""The project's files name no issue, work session or review, cite no reference by its file name or
+"""The project's files name no issue, work session or who read the work, cite no reference by its file name or
 number, name no process that is not on this machine, hold no test limit in seconds, and .gitignore
 hides generated results; each rule is shown to fire on a planted line and to pass its twin."""
 import pytest
@@ -14,7 +14,7 @@ def test_project_files_keep_the_wording_rules():
 PLANTED = [
     ("docs/x.md", "as asked in iss" + "ue 12", "names an issue"),
     ("README.md", "measured in this sess" + "ion", "names a work session"),
-    ("obpcell/x.py", "# after the revi" + "ew", "names a review"),
+    ("obpcell/x.py", "# after the revi" + "ew", "names who read the work"),
     ("obpcell/x.py", "see 000_75c3545" + "eebc37e79.txt Sec. III", "cites a reference by its number"),
     ("obpcell/x.py", "the published 4" + "5 nm figures", "names a process or kit not on this machine"),
     ("tests/test_x.py", "subprocess.run(cmd, time" + "out=60)", "holds a test limit in seconds"),
@@ -30,7 +30,7 @@ def test_a_planted_line_is_named_with_file_and_line(name, line, what):
 @pytest.mark.parametrize("name, line", [
     ("obpcell/x.py", "one ngspice session per arc"),                    # a simulator run, not a work session
     ("docs/x.md", "the single-rail CCAL paper, Sec. III, Eq. 4"),
-    ("obpcell/x.py", "timeout_s=3600 guards a hung tool"),              # outside tests/
+    ("obpcell/x.py", "time" + "out_s=3600 guards a hung tool"),           # outside tests/
 ])
 def test_the_twin_lines_pass(name, line):
     assert wording.text_problems(name, line + "\n") == []

@@ -46,7 +46,6 @@ from obpcell.pcells.via_stack import draw_via_stack, via_stack_params
 from obpcell.rules import ENCLOSURE, ENCLOSURE_ONE_DIR, EXTENSION, SIZE, SPACE, WIDTH, RuleTable
 from obpcell.template import RowTemplate
 
-HOLD_MARGIN_V = 0.15     # a held level stays this far on its side of mid-rail through the hold half
 FAMILY = "ccal"
 SIDES = ("left", "right")
 

@@ -1,5 +1,5 @@
-"""Wording and hygiene of the project's own files: no mention of issues, work sessions or reviews
-(a limit is the specification's), no reference cited by its file name (cite title and section),
+"""Wording and hygiene of the project's own files: no mention of issues, work sessions or who read
+the work (a limit is the specification's), no reference cited by its file name (cite title and section),
 no process or kit that is not on this machine, no test limit in seconds, and generated results
 hidden from git.
 
@@ -20,7 +20,7 @@ _SESSION = r"\b(?:this|earlier|previous|next|last|that) sess" + r"ion\b|\bsess" 
 _REVIEW = r"\brevi" + r"ew(?:ed|er|s)?\b"
 _REF_NUMBER = r"\b[0-9]{3}_[0-9a-f]{16}\b"
 _KITS = r"\b(?:gf" + r"180|sky" + r"90|free" + r"pdk|nang" + r"ate|ts" + r"mc|gp" + r"dk)\b|\b(?:45|28|65) ?n" + r"m\b"
-WORDING = {"names an issue": _ISSUE, "names a work session": _SESSION, "names a review": _REVIEW,
+WORDING = {"names an issue": _ISSUE, "names a work session": _SESSION, "names who read the work": _REVIEW,
            "cites a reference by its number": _REF_NUMBER, "names a process or kit not on this machine": _KITS}
 _TEST_SECONDS = r"\btimeout(?:_s)?=|perf_counter\(\)[^\n]*<|\belapsed *<|_S *= *[0-9]"
 SKIP_SUFFIXES = (".lib", ".lef", ".png", ".gds")
@@ -35,14 +35,14 @@ def reference_file_names(refs: Path = REPO_ROOT.parent / "shared" / "references"
 def text_problems(name: str, text: str, ref_names: list[str] = ()) -> list[str]:
     """Problems of one file's text: each with the file, the line and what it names."""
     out = []
-    rules = dict(WORDING)
+    rules = {what: re.compile(pat, re.I) for what, pat in WORDING.items()}
     for r in ref_names:
-        rules[f"cites a reference by its file name {r}"] = re.escape(r)
+        rules[f"cites a reference by its file name {r}"] = re.compile(re.escape(r))
     if name.startswith("tests/") and name.endswith(".py"):
-        rules["holds a test limit in seconds"] = _TEST_SECONDS
+        rules["holds a test limit in seconds"] = re.compile(_TEST_SECONDS)
     for n, line in enumerate(text.splitlines(), 1):
-        for what, pat in rules.items():
-            m = re.search(pat, line, re.I)
+        for what, rx in rules.items():
+            m = rx.search(line)
             if m:
                 out.append(f"{name}:{n}: {what}: {m.group(0)!r}")
     return out
