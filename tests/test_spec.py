@@ -293,6 +293,15 @@ def test_missing_report_failed_fault_test_and_failed_cell_are_rows(tmp_path):
     assert ("cell", cs["cells"][3]["name"]) in names
 
 
+def _drop_open_rows(d: dict, open_names: set[str]) -> None:
+    """The specification without every target, cell family and item that the list names."""
+    d["targets"] = [t for t in d["targets"] if t["name"] not in open_names]
+    d["cells"] = [f for f in d["cells"] if not any(f"{spec.CELL_PREFIX}{n}{s}" in open_names
+                                                 for n in f["names"] for s in f["flavours"])]
+    for key in ("rows", "blocks", "studies", "faults"):
+        d[key] = [x for x in d[key] if x["name"] not in open_names]
+
+
 def test_release_refuses_on_rows_and_passes_without_the_open_rows(tmp_path):
     d = spec_copy.load()
     src = _world(tmp_path / "w", d, overrides={"area_standard": 2.0})
@@ -309,11 +318,7 @@ def test_release_refuses_on_rows_and_passes_without_the_open_rows(tmp_path):
     rows = unmet.unmet(unmet.Sources(build / "reports", d, lib=ROOT / "lib", junit=build / "reports" / "pytest.xml"))
     open_names = {r.name for r in rows}
     assert {"area_standard", "obpcell__nokit_gate_1"} <= open_names
-    d["targets"] = [t for t in d["targets"] if t["name"] not in open_names]
-    d["cells"] = [f for f in d["cells"] if not any(f"{spec.CELL_PREFIX}{n}{s}" in open_names
-                                                 for n in f["names"] for s in f["flavours"])]
-    for key in ("rows", "blocks", "studies", "faults"):
-        d[key] = [x for x in d[key] if x["name"] not in open_names]
+    _drop_open_rows(d, open_names)
     clean = spec_copy.write(d, tmp_path / "spec_clean.toml")
     assert unmet.main(args + ["--spec", str(clean)]) == 0
     out = tmp_path / "rel" / f"obpcell-{d['version']}"
@@ -399,3 +404,33 @@ def test_the_literal_scan_sees_a_planted_copy(tmp_path):
     f.write_text(f'FREQS_HZ = (50e3, 125e3)\nCORNER = "{spec.corner("ss").name}"\nLOAD_F = 10e-15\n')
     got = literal_copies([f], tmp_path)
     assert [g.split(": ")[1] for g in got] == ["50e3", spec.corner("ss").name, "10e-15"], got
+
+
+def _build_sources(d: dict) -> unmet.Sources:
+    return unmet.Sources(BUILD / "reports", d, junit=BUILD / "reports" / "pytest.xml")
+
+
+@pytest.mark.parametrize("target", ["area_standard", "ccal_energy_pins"])
+def test_the_build_target_moved_just_past_its_measured_value(target):
+    """On the build's own figures: the limit just under the worst measured item lists the target,
+    just over it does not."""
+    d = spec_copy.load()
+    t = next(x for x in d["targets"] if x["name"] == target)
+    items = unmet.MEASURES[t["measure"]](_build_sources(d), **t["args"])
+    worst = max(v for _, v, _ in items)
+    for limit, listed in ((worst * 0.999, True), (worst * 1.001, False)):
+        t["limit"] = limit
+        assert (("target", target) in _names(unmet.unmet(_build_sources(d)))) is listed, (limit, worst)
+
+
+def test_the_build_lists_a_cell_that_does_not_exist_and_releases_without_the_open_rows(tmp_path):
+    d = spec_copy.load()
+    d["cells"].append({"family": "ghost", "flavours": [""], "evidence": ["cell", "liberty"], "names": ["nokit_inv_1"]})
+    rows = unmet.unmet(_build_sources(d))
+    assert ("cell", "obpcell__nokit_inv_1") in _names(rows)
+    args = ["--build", str(BUILD), "--release", str(tmp_path / "rel")]
+    assert unmet.main(args + ["--spec", str(spec_copy.write(d, tmp_path / "spec.toml"))]) == 1
+    open_names = {r.name for r in rows}
+    _drop_open_rows(d, open_names)
+    assert unmet.main(args + ["--spec", str(spec_copy.write(d, tmp_path / "clean.toml"))]) == 0
+    assert (tmp_path / "rel" / f"obpcell-{d['version']}" / "lib").is_dir()
