@@ -3,8 +3,10 @@
 `make gcd` (part of `make test`) runs ORFS's gcd (`$FLOW_HOME/designs/src/gcd/gcd.v`,
 read where it lies) twice in parallel at one clock: on `flow/platform/obpcell` with
 `flow/gcd/config.mk` (ORFS's sky130hd gcd settings) and on the kit's sky130hd with ORFS's own
-`designs/sky130hd/gcd/config.mk`, both with `flow/gcd/constraint.sdc` (ORFS's SDC, period from
-`GCD_CLOCK_PERIOD`, which the flow sets: 4 ns, the specification's `sdc.gcd.period_ns`). Then Magic, KLayout mr and KLayout lydrc on obpcell's
+`designs/sky130hd/gcd/config.mk`, both with `flow/gcd/constraint.sdc` (ORFS's SDC shape; the clock
+port, period and I/O fraction are the specification's `[sdc.gcd]`, 4 ns, passed by the flow as
+`OBP_SDC_*` environment variables; ORFS would read ABC's delay target out of the SDC's text, so the
+flow gives it none, `ABC_CLOCK_PERIOD_IN_PS` empty, as when the period was chosen). Then Magic, KLayout mr and KLayout lydrc on obpcell's
 `6_final.gds`, and Icarus runs each routed netlist beside the RTL (`tests/cases/gcd_tb.v`:
 24 operand pairs, handshake outputs compared every cycle, results against the bench's own
 gcd); obpcell on `lib/obpcell.v`, the kit on its models. Report `build/reports/gcd.{md,json}`.
