@@ -389,11 +389,121 @@ def test_partial_run_of_one_cell_writes_only_its_own_folder(char_report):
 
 
 def test_sessions_split_a_cell_by_arc_and_slew_whatever_the_workers():
-    from obpcell.flows.characterize.bench import ADAPTIVE, FIXED_2PS, SLEWS_NS, deck, sessions
+    from obpcell.flows.characterize.bench import ADAPTIVE, FIXED_2PS, HOLD_NS, SLEWS_NS, T1_NS, deck, sessions
     model = CellModel("obpcell__nand3_1", ("A", "B", "C"), ("Y",), {"Y": "!(A&B&C)"}, Path("-"), ("A", "B", "C", "Y"))
     ss = sessions(model, CORNERS[TT.name])
     assert [s.label for s in ss] == [f"arc{a}s{j}" for a in range(3) for j in range(len(SLEWS_NS))] + ["leakage", "function"]
     text = deck(model, CORNERS[TT.name], Path("lib"), list(ss[0].procs))
-    assert text.count("\nVin_") == 7 and ".tran 2p 10200p 0 50p" in text and "chgtol=1e-19" in text
+    stop = f"{(T1_NS + 2 * HOLD_NS) * 1e3:g}p"
+    assert text.count("\nVin_") == 7 and f".tran 2p {stop} 0 50p" in text and "chgtol=1e-19" in text
     ref = deck(model, CORNERS[TT.name], Path("lib"), list(ss[0].procs), stepping=FIXED_2PS)
-    assert ".tran 2p 10200p 0 2p" in ref and "chgtol" not in ref and ADAPTIVE != FIXED_2PS
+    assert f".tran 2p {stop} 0 2p" in ref and "chgtol" not in ref and ADAPTIVE != FIXED_2PS
+
+
+# ------------------------------------------------ energy windows and the split of an event's energy
+def _arc_measurements(model: CellModel, proc, total_pj, vdd: float, unsettled: tuple = ()) -> dict:
+    """Fabricated measurements of an ArcProcedure: delays and slews of 0.1 ns, each edge's supply
+    energy total_pj(arc, edge, load), every output at its new rail when the windows close
+    (except the (arc index, edge, output) in `unsettled`, left half way)."""
+    from obpcell.flows.characterize.boolean import levels_after
+    m = {}
+    for ai, arc in proc._arcs(model):
+        for si, _ in proc._slews():
+            for li, c in enumerate(proc.loads):
+                tag = f"a{ai}s{si}l{li}"
+                for k in ("dr", "df", "tr", "tf"):
+                    m[f"{tag}_{k}"] = 1e-10
+                for e in (1, 2):
+                    m[f"{tag}_e{e}"] = -total_pj(arc, e, c) / vdd * 1e-12
+                    for o, lvl in levels_after(model.functions, arc, 1 if e == 1 else 0).items():
+                        half = (ai, e, o) in unsettled
+                        m[f"{tag}_v{e}_{o.lower()}"] = vdd / 2 if half else lvl * vdd
+    return m
+
+
+def test_energy_window_closes_only_when_every_output_has_settled():
+    """An arc whose output is not at its rail when an energy window closes stops (a session then
+    runs again with windows twice as long: `longer`); the windows are HOLD_NS long."""
+    from obpcell.flows.characterize.bench import HOLD_NS, ArcProcedure, ENERGY_SETTLE, settled
+    model = CellModel("inv", ("A",), ("Y",), {"Y": "!A"}, Path("-"), ("A", "Y"))
+    proc = ArcProcedure((0.1,), (0.01,))
+    vdd = TT.vdd_v
+    ok = _arc_measurements(model, proc, lambda a, e, c: 0.02, vdd)
+    r = proc.collect(model, CORNERS[TT.name], ok)[0]
+    assert r.rise_energy[0][0] == pytest.approx(0.02 - 0.01 * vdd * vdd) and r.fall_energy[0][0] == pytest.approx(0.02)
+    bad = _arc_measurements(model, proc, lambda a, e, c: 0.02, vdd, unsettled=((0, 2, "Y"),))
+    with pytest.raises(CharacterizationError, match="energy window"):
+        proc.collect(model, CORNERS[TT.name], bad)
+    assert proc.longer().hold_ns == 2 * proc.hold_ns == 2 * HOLD_NS
+    assert settled(vdd * (1 - ENERGY_SETTLE / 2), 1, vdd) and not settled(vdd * (1 - 2 * ENERGY_SETTLE), 1, vdd)
+
+
+def test_a_session_whose_windows_close_early_runs_again_with_longer_windows(monkeypatch, tmp_path):
+    from obpcell.flows.characterize import bench
+    model = CellModel("inv", ("A",), ("Y",), {"Y": "!A"}, tmp_path / "none.spice", ("A", "Y"))
+    proc = bench.ArcProcedure((0.1,), (0.01,))
+    vdd = TT.vdd_v
+    holds = []
+
+    def fake(cell, corner, fet_lib, procs, workdir, label=None, tail_ns=0.0, stepping=None):
+        holds.append(procs[0].hold_ns)
+        return _arc_measurements(model, proc, lambda a, e, c: 0.02, vdd,
+                                 unsettled=((0, 1, "Y"),) if len(holds) == 1 else ())
+    monkeypatch.setattr(bench, "simulate", fake)
+    s = bench.Session(model, CORNERS[TT.name], "arc0s0", (proc,))
+    m = s.run(tmp_path, tmp_path)
+    assert holds == [bench.HOLD_NS, 2 * bench.HOLD_NS] and s.complete(m)
+
+
+def test_full_adder_groups_that_fire_for_an_event_sum_to_its_energy_once():
+    """fa_1: A rising with B != CIN moves SUM and COUT; each group holds half of the event's
+    internal energy (its supply energy less C V^2 for COUT, the output that rises), not the
+    whole. Through the Liberty writer and reader: for every input edge at every side vector,
+    the groups whose output moves and whose `when` holds sum to the event's internal energy."""
+    from obpcell.flows.characterize.bench import ArcProcedure, CellResult
+    from obpcell.flows.characterize.boolean import evaluate, vectors
+    from obpcell.flows.characterize.liberty import LibCell, write_liberty
+    spec = CELLS["obpcell__fa_1"]
+    ins = tuple(p.name for p in spec.signal_pins if p.direction == "INPUT")
+    outs = tuple(p.name for p in spec.signal_pins if p.direction == "OUTPUT")
+    fn = dict(spec.function)
+    model = CellModel("fa", ins, outs, fn, Path("-"), ins + outs)
+    slews, loads, vdd = (0.01, 0.8), (0.0005, 0.1), TT.vdd_v
+
+    def total(pin, side, rising, c):
+        """The supply energy of one event: the same whichever arc's session simulates it."""
+        k = sum(v << i for i, (_, v) in enumerate(sorted(side.items())))
+        moved = [o for o in outs if evaluate(fn[o], {**side, pin: 1}) != evaluate(fn[o], {**side, pin: 0})]
+        rises = [o for o in moved if evaluate(fn[o], {**side, pin: int(rising)}) == 1]
+        return 0.03 + 0.001 * k + 0.002 * ins.index(pin) + 0.004 * rising + len(rises) * c * vdd * vdd
+
+    proc = ArcProcedure(slews, loads)
+    m = _arc_measurements(model, proc, lambda a, e, c: total(a.pin, dict(a.side), e == 1, c), vdd)
+    res = CellResult("fa", TT.name, proc.collect(model, CORNERS[TT.name], m), [({}, 1.0)], [])
+    text = write_liberty("l", CORNERS[TT.name], slews, loads,
+                         [LibCell("fa", 1.0, "fa", ("VPWR", "VGND"), ins, outs, fn, res)])
+    cell = parse(text).find("cell", "fa")[0]
+    simulated = {(a.pin, a.side) for a in model.arcs}
+    for pin in ins:
+        others = [x for x in ins if x != pin]
+        for side in vectors(others):
+            for rising in (True, False):
+                got = 0.0
+                internal = total(pin, side, rising, loads[-1])
+                for o in outs:
+                    before = evaluate(fn[o], {**side, pin: int(not rising)})
+                    after = evaluate(fn[o], {**side, pin: int(rising)})
+                    if before == after:
+                        continue
+                    internal -= loads[-1] * vdd * vdd * after
+                    fired = [g for g in cell.find("pin", o)[0].find("internal_power")
+                             if g.attrs["related_pin"] == pin and evaluate(g.attrs.get("when", "1"), side)]
+                    assert len(fired) == 1, (pin, side, o)
+                    tab = fired[0].find("rise_power" if after else "fall_power")[0]
+                    got += float(tab.attrs["values"][0][-1].split(",")[-1])
+                if not got:
+                    continue
+                if (pin, tuple(sorted(side.items()))) in simulated:
+                    assert got == pytest.approx(internal, rel=1e-4), (pin, side, rising)
+                else:                               # a vector of the same sense stands for it
+                    assert got == pytest.approx(internal, abs=0.01), (pin, side, rising)

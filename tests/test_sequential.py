@@ -109,51 +109,233 @@ def test_function_lead_is_twice_the_largest_measured_setup():
                 assert before and t - max(before) == pytest.approx(2.56)
 
 
-def test_pin_power_deck_toggles_every_input_but_the_clock_alone_and_back():
-    """Each non-clock input rises and falls once, one pin at a time, the clock low throughout
-    after the preload edge; the energies of a pin that starts high are read as (rise, fall)."""
+def test_every_side_vector_is_a_check_of_its_own():
+    """Setup / hold per side vector: sdfxtp_1's D with SI = 0 and 1, sedfxtp_1's SE rising in all
+    six vectors that make it decide the state; a latch keeps one (its only data pin); each
+    variant's levels sensitise the pin (capture: the two levels load different states)."""
+    def entries(name):
+        out = {}
+        for c in S.checks(_cell(name)):
+            out.setdefault(c.entry, []).append(c)
+        return out
+    sd = entries("obpcell__sdfxtp_1")
+    assert [c.data["SI"] for c in sd["setup_D_rise"]] == [0, 1]
+    assert [c.name for c in sd["setup_D_rise"]] == ["setup_D_rise", "setup_D_rise_v1"]
+    assert sorted((c.data["D"], c.data["SI"]) for c in sd["setup_SE_rise"]) == [(0, 1), (1, 0)]
+    sed = entries("obpcell__sedfxtp_1")
+    assert len(sed["setup_SE_rise"]) == 6
+    assert len({tuple(sorted(c.data.items())) + (c.q0,) for c in sed["setup_SE_rise"]}) == 6
+    assert all(len(v) == 1 for v in entries("obpcell__dlxtp_1").values())
     sc = _cell("obpcell__sedfxtp_1")
-    p = S.PinPowerProcedure(sc)
+    for c in S.checks(sc):
+        if c.criterion == "capture" and c.kind == "setup":
+            assert sc.next_state({**c.data, c.pin: 1 - c.before}, c.q0) == c.q1 != c.q0
+            assert sc.next_state(c.data, c.q0) == c.q0
+
+
+def test_pulse_width_is_searched_capturing_a_1_and_a_0():
+    """min_pulse_width: both captures for each pulse (sdfxtp_1 at tt loads a 1 with a 0.166 ns
+    high pulse but a 0 only from 0.233 ns); the latch has the high pulse only."""
+    got = {(c.kind, c.q0, c.q1, c.variant) for c in S.pulse_checks(_cell("obpcell__sdfxtp_1"))}
+    assert got == {("pulse_high", 0, 1, 0), ("pulse_high", 1, 0, 1), ("pulse_low", 0, 1, 0), ("pulse_low", 1, 0, 1)}
+    latch = S.pulse_checks(_cell("obpcell__dlxtp_1"))
+    assert [(c.kind, c.q1) for c in latch] == [("pulse_high", 1), ("pulse_high", 0)]
+    assert {c.entry for c in latch} == {"pulse_high_GATE"}
+    sc = _cell("obpcell__sdfxtp_1")
+    for c in S.pulse_checks(sc):        # the preload loads q0, the data q1
+        assert all(sc.next_state(c.data, q) == c.q1 for q in (0, 1))
+        assert all(sc.next_state({p: c.initial[p] for p in sc.data_pins}, q) == c.q0 for q in (0, 1))
+
+
+def _fabricated(proc, boundary: float) -> dict:
+    """A constraint session's measurements: Q crosses once, 0.3 ns after the edge, at every
+    offset at or above `boundary`, and never below it."""
+    return {f"k{k}_x1": (proc.t0(k) + S.C_REF + 0.3) * 1e-9
+            for k, (_, _, o) in enumerate(proc.cycles()) if o >= boundary}
+
+
+def _search_all(searches: dict, boundaries: dict) -> list[int]:
+    """The orchestration of run_searches on fabricated sessions: sessions per round."""
+    rounds = []
+    while True:
+        S.release(searches)
+        todo = [(k, s.session()) for k, s in searches.items() if s.active()]
+        if not todo:
+            return rounds
+        rounds.append(len(todo))
+        for k, sess in todo:
+            searches[k].update(sess.procs[0], _fabricated(sess.procs[0], boundaries[k[2]]))
+        S.prune(searches)
+
+
+def test_search_reaches_the_resolution_and_takes_the_worst_side_vector():
+    """Every search ends with a bracket no wider than the specification's resolution around its
+    boundary; a side vector that passes at the first one's value stops after its verify round;
+    one that fails is searched on, and the entry is the largest."""
+    res = specification.value("characterisation.constraint_resolution_ps") * 1e-3
+    assert S.RESOLUTION_NS == res and S.resolution_ns() <= res < 0.0234
+    sc = _cell("obpcell__sdfxtp_1")
+    corner = CORNERS[TT]
+    chs = [c for c in S.checks(sc) if c.entry in ("setup_SI_fall", "setup_SE_rise")]
+    srch = S.make_searches(sc, corner, chs, lambda ch: {0: [1]})
+    bounds = {"setup_SI_fall": 0.609, "setup_SI_fall_v1": 0.722,     # the second side vector binds
+              "setup_SE_rise": 0.5, "setup_SE_rise_v1": 0.3}         # dominated: passes at the first's value
+    _search_all(srch, bounds)
+    by = {k[2]: s for k, s in srch.items()}
+    for name, s in by.items():
+        fail, ok = s.brackets[1]
+        assert bounds[name] <= ok, name                                  # never unsafe
+        assert ok - fail <= res * (1 + 1e-9) or fail == ok, name
+    assert by["setup_SI_fall_v1"].brackets[1][0] < 0.722                # the binding one's own boundary
+    assert by["setup_SE_rise_v1"].rounds == 1                           # its verify round only
+    assert by["setup_SI_fall_v1"].rounds == 4          # 113 ps above the first: a 288 ps bracket, 3 more rounds
+    vals = S.entry_values(srch)
+    assert vals[(sc.name, corner.name, "setup_SI_fall", 0)] == by["setup_SI_fall_v1"].values()
+    assert vals[(sc.name, corner.name, "setup_SE_rise", 0)] == by["setup_SE_rise"].values()
+    assert S.worst_variants(srch)[(sc.name, corner.name, "setup_SI_fall", 0)] == [1]
+
+
+def test_prune_stops_a_side_vector_below_another_ones_failing_end():
+    sc = _cell("obpcell__sedfxtp_1")
+    chs = [c for c in S.checks(sc) if c.entry == "setup_SE_rise"][:3]
+    srch = S.make_searches(sc, CORNERS[TT], chs, lambda ch: {0: [0]})
+    a, b, c = srch.values()
+    for s, br in ((a, (0.30, 0.30)), (b, (0.50, 0.60)), (c, (0.10, 0.45))):
+        s.rounds, s.brackets, s.start = 3, {0: br}, {}
+    S.prune(srch)
+    assert c.stopped == {0} and not b.stopped and a.finished()      # c passes (0.45) below b's fail (0.5)
+
+
+def test_keep_criterion_holds_q_within_the_glitch_limit():
+    """A keep cycle fails when Q crosses 50 %, and also when it glitches past the keep limit
+    without crossing (dlxtp_1's hold at tt: Q down to 1.25 V, 31 %, at the former table value)."""
+    vdd = 1.8
+    assert S.KEEP_GLITCH == specification.value("characterisation.keep_glitch")
+    assert S.keep_ok({"k0_qmin": 0.95 * vdd, "k0_qmax": vdd}, 0, 1, vdd)
+    assert not S.keep_ok({"k0_qmin": 0.7 * vdd, "k0_qmax": vdd}, 0, 1, vdd)
+    assert not S.keep_ok({"k0_x1": 1e-9, "k0_qmin": 0.0, "k0_qmax": vdd}, 0, 1, vdd)
+    assert S.keep_ok({"k0_qmin": 0.0, "k0_qmax": 0.05 * vdd}, 0, 0, vdd)
+    assert not S.keep_ok({"k0_qmin": 0.0, "k0_qmax": 0.2 * vdd}, 0, 0, vdd)
+    assert not S.keep_ok({}, 0, 1, vdd)                                 # no level measured: no pass
+    sc = _cell("obpcell__dlxtp_1")
+    ch = next(c for c in S.checks(sc) if c.entry == "hold_D_fall")
+    model = CellModel(sc.name, ("D", "GATE"), ("Q",), {}, Path("-"), ("D", "GATE", "Q", "VGND", "VNB", "VPB", "VPWR"))
+    deck = "\n".join(S.ConstraintProcedure(sc, ch, 0, {0: (0.1, 0.2)}).deck(model, CORNERS[TT]))
+    assert "k1_qmin min v(cs_q)" in deck and "k1_qmax max v(cs_q)" in deck
+
+
+def test_constraint_cycles_follow_a_warm_up():
+    """The first cycle of a session starts after a clock pulse in a cycle's end levels, not
+    from the DC operating point (18 ps of Q delay apart on sdfxtp_1 at ss)."""
+    sc = _cell("obpcell__sdfxtp_1")
+    ch = next(c for c in S.checks(sc) if c.name == "setup_SI_fall_v1")
+    p = S.ConstraintProcedure(sc, ch, 0, {1: (0.7, 0.8)})
     w = p.wave()
-    assert p.toggled() == ["D", "DE", "SE", "SI"]
-    moves = [(t, pin, v) for t, pin, v, _ in sorted(w.events) if pin != "CLK" and t >= p.T_START]
-    assert [pin for _, pin, _ in moves] == [x for x in p.toggled() for _ in (0, 1)]
-    assert all(w.level_at("CLK", t) == 0 for t, _, _ in moves)
-    m = {f"pe{e}_{x.lower()}": -v for x in p.toggled() for e, v in ((1, 1e-15), (2, 2e-15))}
+    clk = sorted(t for t, pin, v, _ in w.events if pin == "CLK" and v == 1)
+    assert clk[0] == S.WARM_PULSE_NS[0] < p.t0(0) and p.t0(1) - p.t0(0) == S.CYCLE_NS
+    assert w.initial["SI"] == 1 - ch.before and w.level_at("SI", p.t0(0) + S.C_SIDE) == ch.before
+
+
+def _replay(sc, w, t_at):
+    """(Q, input levels) at t_at by the Sequential's own semantics over the wave's events."""
+    from obpcell.flows.characterize.boolean import evaluate
+    lv, iq = dict(w.initial), None
+    for t, p, v, _ in sorted(w.events):
+        if t > t_at:
+            break
+        rising = p == sc.seq.clock and lv[p] == 0 and v == 1
+        lv[p] = v
+        data = {d: lv[d] for d in sc.data_pins}
+        if sc.seq.clear and evaluate(sc.seq.clear, lv):
+            iq = 0
+        elif sc.seq.kind == "latch":
+            if lv[sc.seq.clock]:
+                iq = sc.next_state(data, iq or 0)
+        elif rising:
+            iq = sc.next_state(data, iq or 0)
+    return iq, lv
+
+
+def test_pin_power_states_leave_q_alone_and_cover_every_state():
+    """The states each input's energy is measured in: dfxtp's CLK with (D, Q) = (0, 0) and (1, 1);
+    sdfxtp's SE with D != SI among them (23 fJ at tt against -0.4 fJ with D = SI); no clear
+    asserted on a held 1, no latch data pin while it is open. The walk reaches each state (the
+    Sequential's own semantics replay its events) and Q stays; the energies read back as
+    (rise, fall), the largest over states per pin."""
+    st = S.power_states(_cell("obpcell__dfxtp_1"))
+    assert {(dict(s.levels)["D"], s.q) for s in st if s.pin == "CLK"} == {(0, 0), (1, 1)} and len(st) == 6
+    sd = [s for s in S.power_states(_cell("obpcell__sdfxtp_1")) if s.pin == "SE"]
+    assert any(dict(s.levels)["D"] != dict(s.levels)["SI"] for s in sd) and len(sd) == 16
+    assert not [s for s in S.power_states(_cell("obpcell__dfrtp_1")) if s.pin == "RESET_B" and s.q == 1]
+    assert not [s for s in S.power_states(_cell("obpcell__dlxtp_1")) if s.pin == "D" and dict(s.levels)["GATE"]]
+    for name in ("obpcell__dfxtp_1", "obpcell__dfrtp_1", "obpcell__dlxtp_1", "obpcell__sedfxtp_1"):
+        sc = _cell(name)
+        for si in (0, 1):
+            p = S.StatePowerProcedure(sc, si)
+            w, edges = p.walk()
+            states = p.states()
+            assert {e[0] for e in edges} == set(range(len(states)))
+            assert si == 0 or {s.pin for s in states} == {sc.seq.clock}
+            for k, e, a, b in edges:
+                if e == 1:
+                    q, lv = _replay(sc, w, a)
+                    assert q == states[k].q and all(lv[x] == y for x, y in states[k].levels), (name, states[k])
+                assert _replay(sc, w, b)[0] == states[k].q, (name, states[k])
+    sc = _cell("obpcell__dfrtp_1")
+    p = S.StatePowerProcedure(sc, 0)
+    m = {}
+    for k, s in enumerate(p.states()):
+        m[f"sp{k}e1"], m[f"sp{k}e2"], m[f"sp{k}q"] = -(k + 1) * 1e-15, -2 * (k + 1) * 1e-15, s.q * 1.8
     got = p.collect(sc.model, CORNERS[TT], m)
-    hi = [x for x in p.toggled() if w.initial[x]]
-    assert hi == ["SE"] and got["SE"][0] > got["SE"][1] and got["D"][0] < got["D"][1]
-    with pytest.raises(S.CharacterizationError):       # a missing measurement stops the run
-        p.collect(sc.model, CORNERS[TT], {k: v for k, v in m.items() if k != "pe2_si"})
+    k_rb = max(k for k, s in enumerate(p.states()) if s.pin == "RESET_B")     # RESET_B starts high: falls first
+    assert got["pins"]["RESET_B"] == pytest.approx((2 * (k_rb + 1) * 1.8e-3, (k_rb + 1) * 1.8e-3))
+    with pytest.raises(S.CharacterizationError):       # Q moved in a state: the walk is wrong
+        p.collect(sc.model, CORNERS[TT], {**m, "sp0q": 0.9})
+
+
+def test_event_energy_is_split_with_the_pin_that_causes_it():
+    """Q's clock-arc energy is the event's less the clock pin's written rise and fall (they fire
+    for the same event); a side arc's less the written energy of the pin's edge that moves Q."""
+    rows = [(0.3, 0.3, 0.04, 0.04, 0.045, 0.043)]
+    assert S.split_clock_rows(rows, 0.004, 0.021)[0][4:] == pytest.approx((0.020, 0.018))
+    side = [(1, 0.3, 0.04, 0.031, 0.33, 0.03, 0.038)]
+    assert S.split_side_rows(side, (-0.0014, 0.0024))[0][3::3] == pytest.approx((0.0324, 0.0356))
+    assert S.pin_edge_energy({"D": (0.001, 0.002)}, "D", 0) == 0.002
 
 
 def test_pulse_checks_shape_the_clock_and_the_benches_pulses_are_checked():
     """min pulse width: a high pulse of the searched width from the reference edge, or (ff) a
-    low gap of that width before it; the latch has the high one only. A measured width above a
-    bench's own pulse stops the run (planted: 1.25 ns high against C_HIGH 1.2 ns)."""
+    low gap of that width before it. A measured width above a bench's own pulse stops the run
+    (planted: 1.25 ns high against C_HIGH 1.2 ns), the larger of the two captures counting."""
     sc = _cell("obpcell__dfxtp_1")
-    pc = {c.kind: c for c in S.pulse_checks(sc)}
-    assert set(pc) == {"pulse_high", "pulse_low"} and [c.kind for c in S.pulse_checks(_cell("obpcell__dlxtp_1"))] == ["pulse_high"]
-    for kind, c in pc.items():
-        w = S.ConstraintProcedure(sc, c, 0, {0: (0.3,)}).wave()
-        clk = sorted((t, v) for t, p, v, _ in w.events if p == "CLK")
-        i = [t for t, _ in clk].index(S.C_REF)
-        width = clk[i + 1][0] - S.C_REF if kind == "pulse_high" else S.C_REF - clk[i - 1][0]
+    for c in S.pulse_checks(sc):
+        p = S.ConstraintProcedure(sc, c, 0, {0: (0.3,)})
+        w = p.wave()
+        t_ref = p.t0(0) + S.C_REF
+        clk = sorted((t, v) for t, pin, v, _ in w.events if pin == "CLK")
+        i = [t for t, _ in clk].index(t_ref)
+        width = clk[i + 1][0] - t_ref if c.kind == "pulse_high" else t_ref - clk[i - 1][0]
         assert width == pytest.approx(0.3) and clk[i][1] == 1
-        assert w.level_at("D", S.C_REF) == 1 and c.q0 == 0 and c.q1 == 1
+        assert w.level_at("D", t_ref) == c.q1
     assert S.round_offsets(None, S.PULSE_RANGE_NS)[0] == S.PULSE_RANGE_NS[0] > 0
-
-    class Fixed:
-        def __init__(self, v):
-            self.v = v
-
-        def values(self):
-            return [self.v]
-    ok = {("c", "ss", "pulse_high_CLK", 0): Fixed(0.5), ("c", "ss", "pulse_low_CLK", 0): Fixed(0.6),
-          ("c", "ss", "setup_D_rise", 0): Fixed(2.0)}
+    ok = {("c", "ss", "pulse_high_CLK", 0): [0.5], ("c", "ss", "pulse_low_CLK", 0): [0.6],
+          ("c", "ss", "setup_D_rise", 0): [2.0]}
     assert S.bench_pulse_problems(ok) == []
-    bad = S.bench_pulse_problems({**ok, ("c", "ss", "pulse_high_CLK", 0): Fixed(1.25)})
+    bad = S.bench_pulse_problems({**ok, ("c", "ss", "pulse_high_CLK", 0): [1.25]})
     assert len(bad) == 1 and bad[0][:2] == ("c", "ss") and "pulse high" in bad[0][2]
+
+
+def test_sequential_max_capacitance_comes_from_q_s_transition_tables():
+    """Q's max_capacitance: where its transition (every arc, rise and fall, the clock-slew axis
+    extended to the max transition) reaches default_max_transition."""
+    loads, slews = S.SEQ_LOADS_PF, S.SEQ_SLEWS_NS
+    row = [0.1 + 8.0 * c for c in loads]              # 0.8 ns at 87.5 fF
+    arc = S.ArcTables("CLK", "rising_edge", slews, loads, rise_transition=[row, row], fall_transition=[row, row])
+    r = S.SeqResult("c", TT, arc, [], [], {}, [], {})
+    assert S.seq_max_capacitance_pf(r) == pytest.approx(0.0875)
+    arc.rise_transition = [row, [0.15 + 8.0 * c for c in loads]]      # slower with the clock's slew
+    f = (max(specification.value("characterisation.slews_ns")) - slews[0]) / (slews[1] - slews[0])
+    assert S.seq_max_capacitance_pf(r) == pytest.approx((0.8 - 0.1 - 0.05 * f) / 8.0)
 
 
 # ------------------------------------------------------------------ the Verilog models (Icarus)

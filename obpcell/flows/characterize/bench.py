@@ -23,17 +23,25 @@ from pathlib import Path
 
 from obpcell import spec
 from obpcell.signoff.tools import executable, kit
-from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, vectors
+from obpcell.flows.characterize.boolean import Arc, arcs as find_arcs, levels_after, switching, vectors
 
 SLEWS_NS = tuple(spec.value("characterisation.slews_ns"))
 LOADS_PF = tuple(spec.value("characterisation.loads_pf"))
 T1_NS = 0.2          # first input edge
-HOLD_NS = 5.0        # time from the first edge to the second, and from the second to the end
+# Time from the first edge to the second, and from the second to the end: each edge's energy
+# window. It closes only when every output has settled (within ENERGY_SETTLE of its rail, checked
+# at the window's end; a session that misses it runs again with windows twice as long): with
+# 5 ns, nor3_1 at ss (0.8 ns input edge, 0.1 pF) closed its rising window on an output still
+# charging, -57.4 fJ of internal energy against +11.7 fJ settled.
+HOLD_NS = 20.0
+DELAY_HOLD_NS = 5.0  # the windows of a session that compares delays only (the re-simulation's fixed 2 ps steps)
+LEAK_END_NS = 10.2   # the leakage deck's length (its average: the last 2 ns)
+ENERGY_SETTLE = spec.value("characterisation.energy_settle_fraction")
 FN_PERIOD_NS = 2.0   # functional check: one input vector per period
 FN_EDGE_NS = 0.05
 FN_LOAD_PF = spec.value("characterisation.function_load_pf")
 SLEW_LO, SLEW_HI = spec.value("characterisation.slew_thresholds")    # Liberty slew thresholds (fraction of VDD)
-TAIL_NS = 2 * HOLD_NS            # a session's second try: the transient this much longer
+TAIL_NS = 10.0                   # a session's second try (a procedure without longer windows): the transient this much longer
 
 
 @dataclass(frozen=True)
@@ -150,14 +158,28 @@ def _ps(t_ns: float) -> str:
 
 
 class ArcProcedure:
-    """Delay, transition, energy and input charge over a slew x load grid, per arc."""
+    """Delay, transition, energy and input charge over a slew x load grid, per arc.
+
+    Energy (internal, of one input edge): VDD times the integral of VPWR's current (VPWR and VPB
+    share the copy's supply source) from 0.1 ns before the input edge until every output has
+    settled (the window: HOLD_NS), less C V^2 for each output that rises in that event (the
+    energy its load stores, released to VGND when it falls). VGND's current is not counted, and
+    leakage over the window (under 0.05 fJ in 20 ns) is not subtracted. Where an event moves more
+    than one output (a full adder's A moving SUM and COUT) the internal energy is split evenly
+    between the groups of the outputs that move, so that the groups that fire for one event sum
+    to its energy once."""
     name = "arcs"
 
     def __init__(self, slews_ns=SLEWS_NS, loads_pf=LOADS_PF, arc_index: int | None = None,
-                 slew_index: int | None = None):
+                 slew_index: int | None = None, hold_ns: float = HOLD_NS):
         self.slews, self.loads = tuple(slews_ns), tuple(loads_pf)
         self.arc_index = arc_index      # one arc of the cell, or all of them
         self.slew_index = slew_index    # one row of the grid, or all of them
+        self.hold_ns = hold_ns          # each edge's energy window
+
+    def longer(self) -> "ArcProcedure":
+        """The same procedure with energy windows twice as long (a session's second try)."""
+        return ArcProcedure(self.slews, self.loads, self.arc_index, self.slew_index, 2 * self.hold_ns)
 
     def _arcs(self, cell: CellModel) -> list[tuple[int, Arc]]:
         """(index in cell.arcs, arc): the index names the deck's tags whichever session runs it."""
@@ -170,13 +192,14 @@ class ArcProcedure:
         return len(self._arcs(cell)) * len(self._slews()) * len(self.loads)
 
     def stop_ns(self, cell: CellModel) -> float:
-        return T1_NS + 2 * HOLD_NS
+        return T1_NS + 2 * self.hold_ns
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         out = []
         vh = corner.vdd / 2
         lo, hi = SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
-        t1, t2 = T1_NS, T1_NS + HOLD_NS
+        t1, t2 = T1_NS, T1_NS + self.hold_ns
+        ends = {1: t2 - 0.1, 2: t2 + self.hold_ns - 0.1}      # each energy window's end
         for ai, arc in self._arcs(cell):
             for si, s in self._slews():
                 ramp = s / (SLEW_HI - SLEW_LO)
@@ -196,11 +219,12 @@ class ArcProcedure:
                         f".meas tran {tag}_d{second[0]} trig v({pin}) val={vh} fall=1 targ v({o}) val={vh} {second}=1",
                         f".meas tran {tag}_tr trig v({o}) val={lo} rise=1 targ v({o}) val={hi} rise=1",
                         f".meas tran {tag}_tf trig v({o}) val={hi} fall=1 targ v({o}) val={lo} fall=1",
-                        f".meas tran {tag}_e{first[0]} integ i(Vdd_{tag}) from={_ps(t1 - 0.1)} to={_ps(t2 - 0.1)}",
-                        f".meas tran {tag}_e{second[0]} integ i(Vdd_{tag}) from={_ps(t2 - 0.1)} "
-                        f"to={_ps(t2 + HOLD_NS - 0.1)}",
+                        f".meas tran {tag}_e1 integ i(Vdd_{tag}) from={_ps(t1 - 0.1)} to={_ps(ends[1])}",
+                        f".meas tran {tag}_e2 integ i(Vdd_{tag}) from={_ps(t2 - 0.1)} to={_ps(ends[2])}",
                         f".meas tran {tag}_q integ i(Vin_{tag}) from={_ps(t1 - 0.05)} to={_ps(t2 - 0.1)}",
                     ]
+                    out += [f".meas tran {tag}_v{e}_{op.lower()} find v({_node(tag, op)}) at={_ps(t)}"
+                            for e, t in ends.items() for op in cell.outputs]
         return out
 
     def collect(self, cell: CellModel, corner: Corner, m: dict[str, float]) -> list[ArcResult]:
@@ -208,35 +232,66 @@ class ArcProcedure:
         v = corner.vdd
         for ai, arc in self._arcs(cell):
             r = ArcResult(arc, self.slews, self.loads)
+            # edge 1: the pin rises; edge 2: it falls. The arc's output rises at one of them.
+            events = {e: switching(cell.functions, arc, e == 1) for e in (1, 2)}
+            rise_edge = 1 if arc.unate == "positive_unate" else 2
             for si, _ in self._slews():
-                rows = {k: [] for k in ("dr", "df", "tr", "tf", "er", "ef")}
+                rows = {k: [] for k in ("dr", "df", "tr", "tf", "e1", "e2")}
                 for li, c in enumerate(self.loads):
                     tag = f"a{ai}s{si}l{li}"
                     for k in rows:
                         key = f"{tag}_{k}"
                         if key not in m:
                             what = {"dr": "cell_rise", "df": "cell_fall", "tr": "rise_transition",
-                                    "tf": "fall_transition", "er": "rise energy", "ef": "fall energy"}[k]
+                                    "tf": "fall_transition", "e1": "rising-input energy",
+                                    "e2": "falling-input energy"}[k]
                             raise CharacterizationError(
                                 cell.name, corner.name,
                                 f"arc {arc.pin}->{arc.out} {what} at slew {self.slews[si]} ns, load "
                                 f"{c} pF: the output never crossed its threshold (no {key})")
                         rows[k].append(m[key])
+                    for e in (1, 2):
+                        want = levels_after(cell.functions, arc, 1 if e == 1 else 0)
+                        for op, lvl in want.items():
+                            got = m.get(f"{tag}_v{e}_{op.lower()}")
+                            if not settled(got, lvl, v):
+                                raise CharacterizationError(
+                                    cell.name, corner.name,
+                                    f"arc {arc.pin}->{arc.out} at slew {self.slews[si]} ns, load {c} pF: {op} "
+                                    f"{'unknown' if got is None else f'{got:.4f} V'} at the end of an energy "
+                                    f"window, not within {ENERGY_SETTLE:g} VDD of {lvl * v:g} V")
                 r.cell_rise.append([x * 1e9 for x in rows["dr"]])
                 r.cell_fall.append([x * 1e9 for x in rows["df"]])
                 r.rise_transition.append([x * 1e9 for x in rows["tr"]])
                 r.fall_transition.append([x * 1e9 for x in rows["tf"]])
-                e_r = [-x * v * 1e12 for x in rows["er"]]
-                e_f = [-x * v * 1e12 for x in rows["ef"]]
-                r.rise_total_energy.append(e_r)
-                r.fall_total_energy.append(e_f)
-                # charging the load takes C V^2 from VPWR on a rising output; the rest is internal
-                r.rise_energy.append([e - c * v * v for e, c in zip(e_r, self.loads)])
-                r.fall_energy.append(list(e_f))
+                total = {e: [-x * v * 1e12 for x in rows[f"e{e}"]] for e in (1, 2)}
+                share = {e: [split_event_energy(t, c, v, *events[e]) for t, c in zip(total[e], self.loads)]
+                         for e in (1, 2)}
+                fall_edge = 3 - rise_edge
+                r.rise_total_energy.append(total[rise_edge])
+                r.fall_total_energy.append(total[fall_edge])
+                r.rise_energy.append(share[rise_edge])
+                r.fall_energy.append(share[fall_edge])
             mid = f"a{ai}s{len(self.slews) // 2}l{len(self.loads) // 2}_q"
             r.input_cap_pf = -m[mid] / v * 1e12 if mid in m else 0.0
             res.append(r)
         return res
+
+
+def settled(volts: float | None, level: int, vdd: float, fraction: float = ENERGY_SETTLE) -> bool:
+    """Is a node within `fraction` of VDD of the rail of `level` (an energy window may close)?"""
+    return volts is not None and abs(volts - level * vdd) <= fraction * vdd
+
+
+def split_event_energy(e_total_pj: float, c_pf: float, vdd: float, rising: tuple, falling: tuple) -> float:
+    """One output group's internal energy (pJ) of an event whose supply energy is `e_total_pj`:
+    the event's internal energy (the total less C V^2 for every output that rises, each loaded
+    with `c_pf`) shared evenly by the outputs that switch, so the groups that fire for the event
+    sum to its energy once."""
+    n = len(rising) + len(falling)
+    if n == 0:
+        raise ValueError("an event that switches no output has no output group to carry its energy")
+    return (e_total_pj - len(rising) * c_pf * vdd * vdd) / n
 
 
 class LeakageProcedure:
@@ -246,11 +301,11 @@ class LeakageProcedure:
         return 2 ** len(cell.inputs)
 
     def stop_ns(self, cell: CellModel) -> float:
-        return T1_NS + 2 * HOLD_NS
+        return LEAK_END_NS
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         out = []
-        t_end = T1_NS + 2 * HOLD_NS
+        t_end = LEAK_END_NS
         for j, vec in enumerate(vectors(list(cell.inputs))):
             tag = f"lk{j}"
             out += _instance(tag, cell, {})
@@ -372,14 +427,16 @@ class Session:
         return sum(p.copies(self.cell) for p in self.procs) * stop_ns(self.cell, self.procs) * size
 
     def run(self, fet_lib: Path, workdir: Path) -> dict[str, float]:
-        """The session's measurements. If an output has not finished its last transition when
-        the transient ends (a weak cell into the largest load at ss rises for ~5 ns after the second
-        edge), the session runs once more with the transient TAIL_NS longer; the deck is
-        otherwise the same, and an output that still never crosses stops the run as before."""
+        """The session's measurements. If a measurement is missing or an energy window closed
+        before every output settled (a weak cell into the largest load at ss), the session runs
+        once more: procedures with energy windows (`longer()`) with windows twice as long, the
+        others with the transient TAIL_NS longer; a second miss stops the run when collected."""
         m = simulate(self.cell, self.corner, fet_lib, list(self.procs), workdir, self.label, 0.0, self.stepping)
         if self.complete(m):
             return m
-        return simulate(self.cell, self.corner, fet_lib, list(self.procs), workdir, self.label, TAIL_NS, self.stepping)
+        procs = [p.longer() if hasattr(p, "longer") else p for p in self.procs]
+        tail = 0.0 if all(hasattr(p, "longer") for p in self.procs) else TAIL_NS
+        return simulate(self.cell, self.corner, fet_lib, procs, workdir, f"{self.label}_longer", tail, self.stepping)
 
     def complete(self, m: dict[str, float]) -> bool:
         try:
@@ -392,7 +449,7 @@ class Session:
 
 def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_PF,
              with_function: bool = True, stepping: Stepping = ADAPTIVE,
-             arc_indices: tuple[int, ...] | None = None) -> list[Session]:
+             arc_indices: tuple[int, ...] | None = None, hold_ns: float = HOLD_NS) -> list[Session]:
     """A cell's work at one corner: a session per timing arc and input slew (one row of the
     tables: the loads' copies), one for leakage, one for the functional check. With steps
     that follow the edges, a deck holding only copies that switch together takes few steps:
@@ -400,7 +457,7 @@ def sessions(cell: CellModel, corner: Corner, slews_ns=SLEWS_NS, loads_pf=LOADS_
     11 s as 49 one-copy decks. The split depends only on the cell, never on the number of
     workers, so the results are the same whatever the parallelism."""
     arcs = range(len(cell.arcs)) if arc_indices is None else arc_indices
-    out = [Session(cell, corner, f"arc{i}s{j}", (ArcProcedure(slews_ns, loads_pf, i, j),), stepping)
+    out = [Session(cell, corner, f"arc{i}s{j}", (ArcProcedure(slews_ns, loads_pf, i, j, hold_ns),), stepping)
            for i in arcs for j in range(len(slews_ns))]
     out.append(Session(cell, corner, "leakage", (LeakageProcedure(),), stepping))
     if with_function and cell.outputs:

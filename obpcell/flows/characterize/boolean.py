@@ -119,3 +119,41 @@ def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
 def timing_sense(senses: set[str]) -> str:
     """Liberty timing_sense of one (input, output) pair from the senses of its arcs."""
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def levels_after(functions: dict[str, str], arc: Arc, pin_level: int) -> dict[str, int]:
+    """Every output's level with the arc's side inputs held and its pin at `pin_level`."""
+    v = {**dict(arc.side), arc.pin: pin_level}
+    return {o: evaluate(e, v) for o, e in sorted(functions.items())}
+
+
+def switching(functions: dict[str, str], arc: Arc, rising_input: bool) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """(rising outputs, falling outputs) when the arc's pin rises (or falls) with its side inputs
+    held: every output that moves in that event, not only the arc's own (a full adder's A moves
+    SUM and COUT together for some side vectors)."""
+    before = levels_after(functions, arc, 0 if rising_input else 1)
+    after = levels_after(functions, arc, 1 if rising_input else 0)
+    rise = tuple(o for o in before if after[o] > before[o])
+    fall = tuple(o for o in before if after[o] < before[o])
+    return rise, fall
+
+
+def sense_vectors(inputs: list[str], functions: dict[str, str], arc: Arc) -> list[dict[str, int]]:
+    """Every side vector with which the arc's pin moves its output in the arc's sense (the
+    vectors an internal_power group measured at `arc.side` stands for), checked to move the
+    same outputs in the same directions as `arc.side` does (else one measured energy cannot
+    stand for them all)."""
+    others = [i for i in inputs if i != arc.pin]
+    expr = functions[arc.out]
+    want = (switching(functions, arc, True), switching(functions, arc, False))
+    out = []
+    for side in vectors(others):
+        lo, hi = evaluate(expr, {**side, arc.pin: 0}), evaluate(expr, {**side, arc.pin: 1})
+        if lo == hi or ("positive_unate" if hi > lo else "negative_unate") != arc.unate:
+            continue
+        a = Arc(arc.pin, arc.out, arc.unate, tuple(sorted(side.items())))
+        if (switching(functions, a, True), switching(functions, a, False)) != want:
+            raise FunctionError(f"{arc.pin}->{arc.out} ({arc.unate}): side vector {side} moves other outputs than "
+                                f"{dict(arc.side)}; one energy cannot stand for both")
+        out.append(side)
+    return out

@@ -11,11 +11,11 @@ import re
 from dataclasses import dataclass, field
 
 from obpcell import spec
-from obpcell.flows.characterize.boolean import timing_sense
+from obpcell.flows.characterize.boolean import sense_vectors, timing_sense
 from obpcell.flows.characterize.bench import SLEW_HI, SLEW_LO, CellResult, Corner
 
 DEFAULT_MAX_TRANSITION_NS = spec.value("liberty.default_max_transition_ns")
-MAX_CAPACITANCE_PF = spec.value("liberty.max_capacitance_pf")
+MAX_LOAD_PF = spec.value("liberty.max_load_pf")
 COMMITTED_REL_TOLERANCE = spec.value("liberty.committed_rel_tolerance")
 COMMITTED_LINE_FLOOR = spec.value("liberty.committed_line_floor")
 
@@ -46,7 +46,7 @@ class LibCell:
     outputs: tuple[str, ...]
     functions: dict
     result: CellResult | None       # None: a physical cell with no simulation (leakage 0)
-    max_capacitance_pf: float = MAX_CAPACITANCE_PF
+    max_capacitance_pf: float | None = None     # None: from the cell's own transition tables
     lines: list[str] | None = None  # a cell group written elsewhere (a flip-flop or latch: sequential.py)
 
 
@@ -57,6 +57,33 @@ def _table(name: str, template: str, rows: list[list[float]], indent: str) -> li
 
 def _when(state: dict) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
+
+
+def max_capacitance_pf(transition_tables: list, loads: tuple, max_transition_ns: float,
+                       cap_pf: float = MAX_LOAD_PF) -> float:
+    """An output's max_capacitance: the largest load at which every transition table it drives
+    (every arc, rise and fall, every input-slew row) stays within `max_transition_ns`, linear
+    between the table's loads, at most `cap_pf`. A design that keeps every slew within the
+    Liberty's max transition then never drives the cell beyond what it was measured to meet
+    (a weak nor3_1 reaches 0.8 ns near 26 fF at tt, an inv_8 not by 0.1 pF)."""
+    best = min(cap_pf, loads[-1])
+    for tab in transition_tables:
+        for row in tab:
+            best = min(best, _row_limit(row, loads, max_transition_ns))
+    return best
+
+
+def _row_limit(row: list, loads: tuple, limit: float) -> float:
+    """The load at which one row (transition against load, rising) reaches `limit`: linear
+    between the loads around it, extrapolated below the first (never below 0), the last load if
+    it never does."""
+    for k in range(len(loads)):
+        if row[k] > limit:
+            j = max(k, 1)
+            slope = (row[j] - row[j - 1]) / (loads[j] - loads[j - 1])
+            x = loads[j - 1] + (limit - row[j - 1]) / slope if slope > 0 else loads[j - 1]
+            return max(0.0, min(x, loads[k]))
+    return loads[-1]
 
 
 def max_transition_ns(slews: tuple) -> float:
@@ -140,15 +167,26 @@ def _cell(c: LibCell, v: float, dims: str) -> list[str]:
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;", "    }"]
     for o in c.outputs:
         L += [f"    pin ({o}) {{", "      direction : output ;", f'      function : "{c.functions[o]}" ;',
-              f"      max_capacitance : {g5(c.max_capacitance_pf)} ;",
+              f"      max_capacitance : {g5(_max_cap(c, o))} ;",
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
         for pin in c.inputs:
             group = [a for a in arcs if a.arc.out == o and a.arc.pin == pin]
             if group:
-                L += _timing(group, dims)
+                L += _timing(group, dims, c.inputs, c.functions)
         L.append("    }")
     L.append("  }")
     return L
+
+
+def _max_cap(c: LibCell, out: str) -> float:
+    """The cell's own max_capacitance of `out` (LibCell.max_capacitance_pf when given)."""
+    if c.max_capacitance_pf is not None:
+        return c.max_capacitance_pf
+    arcs = [a for a in (c.result.arcs if c.result else []) if a.arc.out == out]
+    if not arcs:
+        return MAX_LOAD_PF
+    tabs = [t for a in arcs for t in (a.rise_transition, a.fall_transition)]
+    return max_capacitance_pf(tabs, arcs[0].loads_pf, DEFAULT_MAX_TRANSITION_NS)
 
 
 def _worst(group: list, name: str) -> list[list[float]]:
@@ -157,10 +195,12 @@ def _worst(group: list, name: str) -> list[list[float]]:
     return [[max(t[i][j] for t in tables) for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
 
 
-def _timing(group: list, dims: str) -> list[str]:
+def _timing(group: list, dims: str, inputs: tuple = (), functions: dict | None = None) -> list[str]:
     """One timing group per (input, output): a unate arc's own tables, or for a binate input
-    (both senses seen) non_unate with the worst of its arcs; internal power per arc, with
-    the side inputs as its `when` where the pin has more than one."""
+    (both senses seen) non_unate with the worst of its arcs; internal power per arc, where the
+    pin has more than one, with a `when` of every side vector that moves the output in the
+    arc's sense (a full adder's A moves SUM falling with B != CIN: both vectors fire the same
+    group, each event's groups then sum to its energy)."""
     pin = group[0].arc.pin
     L = ["      timing () {", f'        related_pin : "{pin}" ;',
          f"        timing_sense : {timing_sense({a.arc.unate for a in group})} ;",
@@ -171,12 +211,24 @@ def _timing(group: list, dims: str) -> list[str]:
     for a in group:
         L += ["      internal_power () {", f'        related_pin : "{pin}" ;']
         if len(group) > 1:
-            L.append(f'        when : "{_when(dict(a.arc.side))}" ;')
+            L.append(f'        when : "{_when_any(_sides(a.arc, inputs, functions))}" ;')
         L.append("        related_pg_pin : VPWR ;")
         L += _table("rise_power", f"pwr_{dims}", a.rise_energy, "        ")
         L += _table("fall_power", f"pwr_{dims}", a.fall_energy, "        ")
         L.append("      }")
     return L
+
+
+def _sides(arc, inputs: tuple, functions: dict | None) -> list[dict]:
+    """The side vectors an arc's power group stands for: every one of its sense (its own only
+    when the cell's functions are not given)."""
+    if not functions or arc.out not in functions:
+        return [dict(arc.side)]
+    return sense_vectors(list(inputs), functions, arc)
+
+
+def _when_any(sides: list[dict]) -> str:
+    return _when(sides[0]) if len(sides) == 1 else " | ".join(f"({_when(s)})" for s in sides)
 
 
 # ------------------------------------------------------------------ reading

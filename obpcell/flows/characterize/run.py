@@ -40,12 +40,11 @@ from obpcell.rules import layer
 from obpcell.signoff import sta
 from obpcell.signoff.tools import kit
 from obpcell.template import RowTemplate
-from obpcell.flows.characterize.bench import (CORNERS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel, CellResult,
-                                              CharacterizationError, collect, sessions)
+from obpcell.flows.characterize.bench import (CORNERS, DELAY_HOLD_NS, FIXED_2PS, LOADS_PF, SLEWS_NS, CellModel,
+                                              CellResult, CharacterizationError, collect, sessions)
 from obpcell.flows.characterize import sequential as seqmod
 from obpcell.flows.characterize import verilog_model
-from obpcell.flows.characterize.liberty import (MAX_CAPACITANCE_PF, LibCell, interpolate, parse, pg_lines, table,
-                                                write_liberty)
+from obpcell.flows.characterize.liberty import LibCell, interpolate, parse, pg_lines, table, write_liberty
 from obpcell.flows.characterize.models import write_fet_lib
 from obpcell.flows.characterize.sta_netlist import all_cells_netlist, sdc as netlist_sdc
 from obpcell import REPO_ROOT
@@ -207,12 +206,11 @@ def build_liberty(models: list[CellModel], specs: dict[str, CellSpec], widths: d
             area = widths[m.name] * t.height / 1e6
             if s.sequential is not None:
                 sc = seq_cell(m, s)
-                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)],
-                                            MAX_CAPACITANCE_PF)
+                lines = seqmod.liberty_cell(sc, area, footprint(s), pg_lines(pg), seq_res[(m.name, c)])
                 cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs, {}, None, lines=lines))
                 continue
             cells.append(LibCell(m.name, area, footprint(s), pg, m.inputs, m.outputs,
-                                 m.functions, results[(m.name, c)], MAX_CAPACITANCE_PF))
+                                 m.functions, results[(m.name, c)]))
         texts[c] = write_liberty(f"{LIB_PREFIX}__{c}", CORNERS[c], SLEWS_NS, LOADS_PF, cells,
                                  tuple(seqmod.templates()) if seqs else ())
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -265,7 +263,8 @@ def resimulate(models, lib_paths, fet_lib, work, jobs) -> list[Resim]:
     slew, load = off_grid_point()
     timed = [m for m in models if m.arcs]
     res = simulate_all(timed, list(lib_paths), fet_lib, work / "resim", jobs, select_arcs=first_pin_arcs,
-                       slews_ns=(slew,), loads_pf=(load,), with_function=False, stepping=FIXED_2PS)
+                       slews_ns=(slew,), loads_pf=(load,), with_function=False, stepping=FIXED_2PS,
+                       hold_ns=DELAY_HOLD_NS)
     out = []
     for (name, c), r in sorted(res.items()):
         a = r.arcs[0]
@@ -630,10 +629,10 @@ def write_reports(rep: Path, report: dict) -> None:
         lines += ["", "## Flip-flops and latches", "",
                   f"Same run, {COMPARE_CORNER}, clock and data slew {slew * 1e3:g} ps, Q load {load * 1e3:g} fF; the "
                   "kit's cells from their SPICE netlists (scan pins SCD / SCE as SI / SE). Setup and hold: the first "
-                  f"data pin, the worse of its two senses, by the search of `sequential.py` ({seqmod.PUSHOUT * 100:g} % "
-                  "clock-to-Q push-out); "
+                  f"data pin, the worst of its senses and side vectors, by the search of `sequential.py` "
+                  f"({seqmod.PUSHOUT * 100:g} % clock-to-Q push-out); "
                   "energy per clock: supply energy of one clock cycle with Q toggling every cycle (mean of a rise "
-                  "and a fall cycle) and with Q held.", ""]
+                  "and a fall cycle, Q settled) and with Q held (the largest over the states that hold).", ""]
         lines += seq_comparison_table(report["seq_comparison"])
     if report.get("sequential"):
         s_ns, q_pf = seqmod.REPORT_POINT

@@ -11,18 +11,20 @@ Liberty groups, in numbered stages (after lctime), all derived from the cell's `
       same events; every sample must agree (a 1 within FULL_SWING of VDD of VPWR, a 0 of VGND);
       it runs after S4, the data moving twice the cell's largest measured setup before the edge
   S3. the clock arc (CLK->Q, or GATE->Q and D->Q of a latch; RESET_B->Q): CLK slew x Q load,
-      with the energy of an edge that switches Q and of one that does not (clock-pin energy),
-      input charges, leakage per (clock, state), each other input's internal energy (toggling
-      alone, the clock low)
-  S4. setup / hold (recovery / removal of RESET_B) per data pin and sense: the first data pin
-      (D) and the clear over clock slew x data slew (2 x 2, CONSTRAINT_SLEWS_NS), the scan and
-      enable pins one value each at the slews where a static flop's constraint is largest
-      (`table_points`), by the search below; the clock's min pulse width (high, and low for an
-      ff) by the same search over pulse widths, checked against the benches' own clock
+      each event's energy window closing only when Q has settled; input charges, leakage per
+      (clock, state); each input's internal energy (the clock's per clock slew) in every state
+      in which its edges leave Q alone, the largest written (`power_states`)
+  S4. setup / hold (recovery / removal of RESET_B) per data pin, sense and side vector (every
+      vector of the other data pins and held state with which the pin decides the state, the
+      largest value written): the first data pin (D) and the clear over clock slew x data slew
+      (2 x 2, CONSTRAINT_SLEWS_NS), the scan and enable pins one value each at the slews where a
+      static flop's constraint is largest (`table_points`), by the search below; the clock's min
+      pulse width (high, and low for an ff), capturing a 1 and a 0, by the same search over pulse
+      widths, checked against the benches' own clock
   S5. the Liberty text: ff / latch groups, pin functions IQ, timing and power groups
   S6. re-simulation (fixed 2 ps step): one clock arc off the grid within RESIM_TOLERANCE of its
-      table, and the first data pin's rising setup at a table point: passes at the table value,
-      fails a margin (RESIM_TOLERANCE, at least two search steps) below it
+      table, and the first data pin's rising setup at a table point over each of its side
+      vectors: every one passes at the table value plus a margin, one fails the margin below it
   S7. Yosys `dfflibmap -liberty`: which internal flop / latch types map onto our cells
   S8. OpenROAD: a shift register of flops placed and given a clock tree of our clkbuf_4
   S9. the comparison with the kit's flops at one slew and load (run.py stage 7)
@@ -37,18 +39,26 @@ CONSTRAINT_LOAD_PF. A cycle passes when
       (the clock edge; for a latch's setup the data edge) is at most (1 + PUSHOUT) times the delay
       of the same check at the largest offset (clock-to-Q push-out);
   keep (latch hold, removal, an enable pin whose late level would change the held state): Q
-      never crosses 50 % (the held state survives).
+      never crosses 50 % and stays within KEEP_GLITCH of VDD of its held level (a storage node
+      that crosses and recovers leaves a glitch on Q: dlxtp_1's hold, D falling, at tt showed a
+      31 % glitch on Q 11 ps inside the offset that never crossed 50 %).
 
 The constraint is the smallest passing offset, found by a bisection in rounds: round 1 tries
 SEARCH_CYCLES offsets evenly over SEARCH_RANGE_NS (the largest is the push-out reference and
 must pass), each later round SEARCH_CYCLES offsets evenly inside the last (failing, passing)
-bracket; after SEARCH_ROUNDS rounds the table holds the bracket's passing end, so it errs late
-(safe) by less than one step, `resolution_ns()` = 23.4 ps. The offsets of one round run as
-consecutive cycles of ONE copy of the cell in one ngspice session (each cycle: preload, side
-levels, reference edge): copies side by side in one deck would make every copy take the small
-time steps of every other copy's edges (42 copies of dfxtp_1 ran for minutes; 13 cycles of
-one copy take about a second). A range with no passing offset stops the run naming cell, corner,
-check and slews; one with no failing offset keeps the range's lower end (a safe bound).
+bracket, until the bracket is no wider than the specification's constraint resolution
+(`resolution_ns()`, 5.9 ps: 5 rounds); the table holds the bracket's passing end, so it errs
+late (safe) by less than that. Side vectors: the first (`Check.variant` 0) is searched so;
+every other one then runs its own reference and the first one's value: passing there, its
+boundary lies at or below it (dominated); failing, it is searched from the (value, reference]
+bracket to the same resolution, and a side vector whose passing end lies at or below another's
+failing end stops (`prune`). The entry is the largest passing end over its side vectors.
+The offsets of one round run as consecutive cycles of ONE copy of the cell in one ngspice session
+(each cycle: preload, side levels, reference edge): copies side by side in one deck would make
+every copy take the small time steps of every other copy's edges (42 copies of dfxtp_1 ran for
+minutes; 13 cycles of one copy take about a second). A range with no passing offset stops the
+run naming cell, corner, check and slews; one with no failing offset keeps the range's lower end
+(a safe bound).
 """
 from __future__ import annotations
 
@@ -61,10 +71,11 @@ from pathlib import Path
 
 from obpcell import spec
 from obpcell.cells.flops import Sequential
-from obpcell.flows.characterize.bench import (ADAPTIVE, CORNERS, LOADS_PF, SLEW_HI, SLEW_LO, CellModel, CharacterizationError,
-                                              Corner, Session, Stepping, _instance, _node, _ps)
+from obpcell.flows.characterize.bench import (CORNERS, DELAY_HOLD_NS, ENERGY_SETTLE, HOLD_NS, LOADS_PF, SLEW_HI, SLEW_LO,
+                                              CellModel, CharacterizationError, Corner, Session, Stepping, _instance,
+                                              _node, _ps, settled)
 from obpcell.flows.characterize.boolean import evaluate, vectors
-from obpcell.flows.characterize.liberty import g5
+from obpcell.flows.characterize.liberty import DEFAULT_MAX_TRANSITION_NS, g5, max_capacitance_pf
 from obpcell.signoff.iverilog import compile_and_run
 
 STATE = "IQ"
@@ -84,7 +95,8 @@ PUSHOUT = spec.value("characterisation.setup_pushout")     # setup / hold: clock
 # still pushed out by 28 % (D falling, 0.4 ns data edge), which put that table 50 ps low.
 SEARCH_RANGE_NS = (-0.75, 2.25)
 SEARCH_CYCLES = 3                     # offsets per data slew and round
-SEARCH_ROUNDS = 4                     # 1.5 ns apart, then 375, 94 and 23.4 ps
+RESOLUTION_NS = spec.value("characterisation.constraint_resolution_ps") * 1e-3   # the last step at most this
+KEEP_GLITCH = spec.value("characterisation.keep_glitch")     # keep: Q within this fraction of VDD of its level
 FULL_SWING = spec.value("characterisation.function_swing")
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
@@ -98,6 +110,13 @@ C_WATCH = 3.3            # from here on a crossing of Q counts
 C_REF = C_WATCH + SEARCH_RANGE_NS[1] + 0.4      # the reference edge: CLK rising, GATE falling
 C_HIGH = 1.2             # the clock's high time after the reference edge (ff): at ss with hvt pull-ups and a 0.4 ns clock edge, 0.6 ns did not let the scan and enable flops capture
 CYCLE_NS = C_REF + SEARCH_RANGE_NS[1] + 0.4 + 2.0   # Q settles (ss, CONSTRAINT_LOAD_PF) before the next cycle
+# Before the first cycle, a clock pulse in the levels a cycle ends with: the first cycle then
+# follows a cycle's history as every other does. From the DC operating point, sdfxtp_1's SI
+# falling (D = 1) at ss at a 0.7135 ns setup showed Q 18 ps later in the first cycle of a
+# session than in a later one (622.8 against 605.1 ps: a fail against a pass at the push-out
+# limit of 618 ps), so a search's verdict near its boundary depended on the cycle's place.
+WARM_PULSE_NS = (0.3, 1.5)
+WARM_NS = 3.0
 
 
 # ------------------------------------------------------------------ S1: modes
@@ -147,33 +166,40 @@ class SeqCell:
         raise CharacterizationError(self.name, "-", f"no data vector loads {state} regardless of {STATE} "
                                                     f"(next_state '{self.seq.next_state}')")
 
-    def sensitise(self, pin: str, before: int, when: str) -> tuple[dict[str, int], int, str]:
-        """(other data pins, held state q0, criterion) with which `pin` moving from `before` decides
-        the state at the edge. Capture, preferred: the edge must move Q (setup: q0 is what `before`
-        loads and the new level loads the other; hold: q0 is what the new level would load, the
-        edge loads the other). Keep, where no capture exists (an enable's DE falling before the
-        edge, rising after it): the edge must leave q0, which the wrong level would change."""
+    def sensitisations(self, pin: str, before: int, when: str) -> list[tuple[dict[str, int], int, str]]:
+        """Every (other data pins, held state q0, criterion) with which `pin` moving from `before`
+        decides the state at the edge. Capture, preferred: the edge must move Q (setup: q0 is what
+        `before` loads and the new level loads the other; hold: q0 is what the new level would
+        load, the edge loads the other). Keep, where no capture exists (an enable's DE falling
+        before the edge, rising after it): the edge must leave q0, which the wrong level would
+        change. Each side vector is a path of its own into the core (sdfxtp_1's SI falling at ss
+        needs 113 ps more setup with D = 1 than with D = 0), so every one is searched."""
         others = [p for p in self.data_pins if p != pin]
-        found = {}
+        found: dict[str, list] = {"capture": [], "keep": []}
         for side in vectors(others):
             for q0 in (0, 1):
                 nb = self.next_state({**side, pin: before}, q0)
                 na = self.next_state({**side, pin: 1 - before}, q0)
                 edge, wrong = (nb, na) if when == "hold" else (na, nb)
                 if edge != q0 and wrong == q0:
-                    found.setdefault("capture", (side, q0))
+                    found["capture"].append((side, q0, "capture"))
                 elif edge == q0 and wrong != q0:
-                    found.setdefault("keep", (side, q0))
-        for crit in ("capture", "keep"):
-            if crit in found:
-                return (*found[crit], crit)
-        raise CharacterizationError(self.name, "-", f"no side values make {pin} decide the state")
+                    found["keep"].append((side, q0, "keep"))
+        got = found["capture"] or found["keep"]
+        if not got:
+            raise CharacterizationError(self.name, "-", f"no side values make {pin} decide the state")
+        return got
+
+    def sensitise(self, pin: str, before: int, when: str) -> tuple[dict[str, int], int, str]:
+        """The first of `sensitisations` (the arcs' side vector; a check's variant 0)."""
+        return self.sensitisations(pin, before, when)[0]
 
 
 @dataclass(frozen=True)
 class Check:
     """One constraint to search: `pin` moves before -> after at offset from the reference edge
-    (a pulse check: the clock pulse, high or low, of width `offset` ends (starts) at it)."""
+    (a pulse check: the clock pulse, high or low, of width `offset` ends (starts) at it), with
+    one side vector (`variant`); the Liberty entry is the largest over its variants."""
     kind: str            # setup, hold, recovery, removal, pulse_high, pulse_low
     pin: str
     before: int
@@ -182,14 +208,20 @@ class Check:
     initial: dict        # every input pin's level at t=0 (preload)
     q0: int              # Q before the reference edge
     q1: int              # Q the capture criterion expects
+    variant: int = 0     # which side vector (pulses: 0 captures a 1, 1 a 0)
 
     @property
     def sense(self) -> str:
         return "rise" if self.before == 0 else "fall"
 
     @property
-    def name(self) -> str:
+    def entry(self) -> str:
+        """The Liberty entry the check bounds (its variants share it)."""
         return f"{self.kind}_{self.pin}" if self.pulse else f"{self.kind}_{self.pin}_{self.sense}"
+
+    @property
+    def name(self) -> str:
+        return self.entry + (f"_v{self.variant}" if self.variant else "")
 
     @property
     def pulse(self) -> bool:
@@ -197,24 +229,25 @@ class Check:
 
 
 def checks(sc: SeqCell) -> list[Check]:
-    """Every constraint of the cell: setup and hold of each data pin in both senses; for a clear,
-    recovery and removal of its release."""
+    """Every constraint of the cell: setup and hold of each data pin in both senses, one check per
+    side vector; for a clear, recovery and removal of its release."""
     out = []
     latch = sc.seq.kind == "latch"
     clock_idle = {sc.seq.clock: 0}
     for pin in sc.data_pins:
         for kind in ("setup", "hold"):
             for before in (0, 1):
-                side, q0, crit = sc.sensitise(pin, before, kind)
-                data = {**side, pin: before}
-                if latch:       # transparent until the reference edge: the state is the data's
-                    q0, crit = sc.next_state(data, q0), ("keep" if kind == "hold" else "capture")
-                pre = data if latch else sc.preload(q0)
-                if crit == "keep":
-                    q1 = q0
-                else:
-                    q1 = sc.next_state(data if kind == "hold" else {**data, pin: 1 - before}, q0)
-                out.append(Check(kind, pin, before, crit, data, {**clock_idle, **sc.idle, **pre}, q0, q1))
+                found = sc.sensitisations(pin, before, kind)
+                for variant, (side, q0, crit) in enumerate(found[:1] if latch else found):
+                    data = {**side, pin: before}
+                    if latch:       # transparent until the reference edge: the state is the data's
+                        q0, crit = sc.next_state(data, q0), ("keep" if kind == "hold" else "capture")
+                    pre = data if latch else sc.preload(q0)
+                    if crit == "keep":
+                        q1 = q0
+                    else:
+                        q1 = sc.next_state(data if kind == "hold" else {**data, pin: 1 - before}, q0)
+                    out.append(Check(kind, pin, before, crit, data, {**clock_idle, **sc.idle, **pre}, q0, q1, variant))
     if sc.seq.clear and not latch:
         act = sc.clear_levels(True)
         if len(act) != 1:
@@ -235,12 +268,17 @@ PULSE_RANGE_NS = (0.1, 2.2)
 
 def pulse_checks(sc: SeqCell) -> list[Check]:
     """The clock's (a latch's enable's) narrowest pulse with which the cell still loads the
-    state its data gives (capture: 0 -> 1, Q within the push-out of the widest pulse): high,
-    the pulse whose rising edge captures; low (ff), the gap between the clock falling and the
-    capturing edge, data set while the clock was high."""
-    init = {sc.seq.clock: 0, **sc.idle, **sc.preload(0)}
+    state its data gives, Q within the push-out of the widest pulse: high, the pulse whose rising
+    edge captures; low (ff), the gap between the clock falling and the capturing edge, data set
+    while the clock was high. Each captures a 1 (variant 0) and a 0 (variant 1): on sdfxtp_1 at
+    tt a 0.166 ns high pulse loads a 1 and Q never falls with a 0 below 0.233 ns."""
     kinds = PULSE_KINDS if sc.seq.kind == "ff" else PULSE_KINDS[:1]
-    return [Check(k, sc.seq.clock, 0, "capture", dict(sc.preload(1)), init, 0, 1) for k in kinds]
+    out = []
+    for k in kinds:
+        for variant, (q0, q1) in enumerate(((0, 1), (1, 0))):
+            init = {sc.seq.clock: 0, **sc.idle, **sc.preload(q0)}
+            out.append(Check(k, sc.seq.clock, q0, "capture", dict(sc.preload(q1)), init, q0, q1, variant))
+    return out
 
 
 # ------------------------------------------------------------------ waves
@@ -495,12 +533,18 @@ def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expecte
 
 
 # ------------------------------------------------------------------ S3: clock arcs, leakage
-# clock arc deck: preload 0, Q rises at the 2nd edge, falls at the 3rd, the 4th switches nothing
-ARC_EDGES_NS = (0.5, 3.0, 6.0, 9.0)
+# clock arc deck: the 1st edge preloads 0, Q rises at the 2nd and falls at the 3rd; each edge's
+# energy window (HOLD_NS, the combinational arcs' own) ends 1 ns before the data moves for the
+# next edge, or at the end
 ARC_HIGH_NS = 1.2
-ARC_DATA_NS = (None, 2.0, 5.0, None)      # data vector changes before edges 2 and 3
-ARC_END_NS = 11.0
+ARC_DATA_LEAD_NS = 1.0                    # the data vector changes this long before edges 2 and 3
 CAP_STEP_NS = 0.6                         # leakage deck: after it, each input pin toggles once for its charge
+
+
+def arc_times(window_ns: float = HOLD_NS) -> tuple[tuple, tuple, float]:
+    """(clock edges, data changes before them (None: none), end) of the clock arc's deck (ns)."""
+    edges = (0.5, 3.0, 3.0 + window_ns)
+    return edges, (None, edges[1] - ARC_DATA_LEAD_NS, edges[2] - ARC_DATA_LEAD_NS), edges[2] + window_ns
 
 
 @dataclass
@@ -518,16 +562,30 @@ class ArcTables:
     fall_energy: list = field(default_factory=list)
 
 
+def _q_settled(cell: CellModel, corner: Corner, m: dict, key: str, level: int, what: str) -> None:
+    """Raise unless Q was within ENERGY_SETTLE of its rail when an energy window closed."""
+    got = m.get(key)
+    if not settled(got, level, corner.vdd):
+        raise CharacterizationError(cell.name, corner.name, f"{what}: Q {'unknown' if got is None else f'{got:.4f} V'} "
+                                    f"at the end of its energy window, not within {ENERGY_SETTLE:g} VDD of "
+                                    f"{level * corner.vdd:g} V")
+
+
 class ClockArcProcedure:
-    """S3: one clock (enable) slew, a copy per Q load. Edge 2 loads 1, edge 3 loads 0, edge 4
-    loads the held 0 again; Q's internal energy per edge is the supply energy of that clock cycle
-    less the energy of cycle 4 (which switches the clock and nothing else: the clock pin's
-    internal energy, rise and fall) and, rising, less C V^2. Then
-    every input pin toggles once, alone, with the clock low, for its input charge."""
+    """S3: one clock (enable) slew, a copy per Q load. Edge 2 loads 1, edge 3 loads 0. The
+    supply energy of each clock cycle (the clock's rise and fall, Q switching) from just before
+    its edge until Q has settled, less C V^2 when Q rises, is the event's internal energy; the
+    clock pin's own (written on the clock pin, `StatePowerProcedure`) is subtracted when the
+    cell is assembled, so that the clock pin's groups and Q's sum to the event once."""
     name = "clockarc"
 
-    def __init__(self, sc: SeqCell, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
+    def __init__(self, sc: SeqCell, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF,
+                 window_ns: float = HOLD_NS):
         self.sc, self.si, self.slews, self.loads = sc, slew_index, tuple(slews), tuple(loads)
+        self.window_ns = window_ns
+
+    def longer(self) -> "ClockArcProcedure":
+        return ClockArcProcedure(self.sc, self.si, self.slews, self.loads, 2 * self.window_ns)
 
     @property
     def slew(self) -> float:
@@ -536,10 +594,11 @@ class ClockArcProcedure:
     def wave(self) -> Wave:
         sc = self.sc
         v0, v1 = sc.preload(0), sc.preload(1)
+        edges, data, _ = arc_times(self.window_ns)
         w = Wave({sc.seq.clock: 0, **sc.idle, **v0})
-        for k, t in enumerate(ARC_EDGES_NS):
-            if ARC_DATA_NS[k] is not None:
-                w.set(ARC_DATA_NS[k], v1 if k == 1 else v0)
+        for k, t in enumerate(edges):
+            if data[k] is not None:
+                w.set(data[k], v1 if k == 1 else v0)
             _clock_edge(w, sc, t, t + ARC_HIGH_NS, self.slew)
         return w
 
@@ -547,14 +606,17 @@ class ClockArcProcedure:
         return len(self.loads)
 
     def stop_ns(self, cell: CellModel) -> float:
-        return ARC_END_NS
+        return arc_times(self.window_ns)[2]
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         sc, out = self.sc, []
         vh, lo, hi = corner.vdd / 2, SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
         w = self.wave()
         half = _ramp_half(self.slew)
-        e = ARC_EDGES_NS
+        e, data, end = arc_times(self.window_ns)
+        # windows from just before one edge to just before the next event: an edge, the clock's
+        # fall after it and Q settling, whatever Q's load makes it last
+        windows = {"er": (e[1] - half - 0.05, data[2] - 0.15), "ef": (e[2] - half - 0.05, end - 0.1)}
         for li, c in enumerate(self.loads):
             tag = f"ck{self.si}l{li}"
             q = _node(tag, sc.out)
@@ -565,50 +627,57 @@ class ClockArcProcedure:
                     f"targ v({q}) val={hi} rise=1 td={_ps(e[1] - half)}",
                     f".meas tran {tag}_tf trig v({q}) val={hi} fall=1 td={_ps(e[2] - half)} "
                     f"targ v({q}) val={lo} fall=1 td={_ps(e[2] - half)}"]
-            # windows from just before one edge to just before the next event: an edge and the
-            # clock's fall after it, whatever Q's load makes it last
-            for k, (a, b) in {"er": (e[1] - half, ARC_DATA_NS[2] - 0.1), "ef": (e[2] - half, e[3] - half),
-                              "ckr": (e[3] - half, e[3] + ARC_HIGH_NS - half),
-                              "ckf": (e[3] + ARC_HIGH_NS - half, ARC_END_NS - 0.1)}.items():
-                out.append(f".meas tran {tag}_{k} integ i(Vdd_{tag}) from={_ps(a - 0.05)} to={_ps(b - 0.05)}")
-            if li == 0:
-                t_ck = e[3] - half - 0.05
-                out.append(f".meas tran {tag}_qclk integ i(V{sc.seq.clock.lower()}_{tag}) "
-                           f"from={_ps(t_ck)} to={_ps(t_ck + ARC_HIGH_NS)}")
+            for k, (a, b) in windows.items():
+                out += [f".meas tran {tag}_{k} integ i(Vdd_{tag}) from={_ps(a)} to={_ps(b)}",
+                        f".meas tran {tag}_{k}q find v({q}) at={_ps(b)}"]
         return out
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict:
-        """{'rows': per load (rise delay, fall delay, rise slew, fall slew ns, rise / fall internal pJ),
-        'clock_energy': (rise, fall) pJ, 'caps': pin -> pF}."""
+        """{'rows': per load (rise delay, fall delay, rise slew, fall slew ns, rise / fall internal
+        pJ of the whole event, the clock pin's energy included)}."""
         v = corner.vdd
+        e = arc_times(self.window_ns)[0]
         rows = []
         for li, c in enumerate(self.loads):
             tag = f"ck{self.si}l{li}"
-            need = [f"{tag}_{k}" for k in ("tqr", "tqf", "tr", "tf", "er", "ef", "ckr", "ckf")]
+            need = [f"{tag}_{k}" for k in ("tqr", "tqf", "tr", "tf", "er", "ef")]
             miss = [k for k in need if k not in m]
+            what = f"{self.sc.seq.clock}->{self.sc.out} at slew {self.slew} ns, load {c} pF"
             if miss:
-                raise CharacterizationError(cell.name, corner.name, f"{self.sc.seq.clock}->{self.sc.out} at slew "
-                                            f"{self.slew} ns, load {c} pF: no {miss[0]} (Q never switched)")
-            ck = -(m[f"{tag}_ckr"] + m[f"{tag}_ckf"]) * v * 1e12     # a clock cycle that switches nothing
-            rows.append((m[f"{tag}_tqr"] * 1e9 - ARC_EDGES_NS[1], m[f"{tag}_tqf"] * 1e9 - ARC_EDGES_NS[2],
+                raise CharacterizationError(cell.name, corner.name, f"{what}: no {miss[0]} (Q never switched)")
+            _q_settled(cell, corner, m, f"{tag}_erq", 1, what + ", Q rising")
+            _q_settled(cell, corner, m, f"{tag}_efq", 0, what + ", Q falling")
+            rows.append((m[f"{tag}_tqr"] * 1e9 - e[1], m[f"{tag}_tqf"] * 1e9 - e[2],
                          m[f"{tag}_tr"] * 1e9, m[f"{tag}_tf"] * 1e9,
-                         -m[f"{tag}_er"] * v * 1e12 - ck - c * v * v, -m[f"{tag}_ef"] * v * 1e12 - ck))
-        t0 = f"ck{self.si}l0"
-        caps = {self.sc.seq.clock: abs(m.get(f"{t0}_qclk", 0.0)) / v * 1e12}
-        return {"rows": rows, "clock_energy": (-m[f"{t0}_ckr"] * v * 1e12, -m[f"{t0}_ckf"] * v * 1e12),
-                "caps": caps}
+                         -m[f"{tag}_er"] * v * 1e12 - c * v * v, -m[f"{tag}_ef"] * v * 1e12))
+        return {"rows": rows}
 
 
 class SideArcProcedure:
     """S3: an arc from a non-clock pin, one slew, a copy per Q load: a latch's D->Q while
     transparent (rises at T_ON, falls at T_OFF), or the clear's RESET_B->Q (Q preloaded to 1 by a
-    clock edge, the clear asserted at T_ON and released at T_OFF: Q falls only)."""
+    clock edge, the clear asserted at T_ON and released at T_OFF: Q falls only). Each event's
+    window (HOLD_NS) closes with Q settled; the pin's own energy (written on the pin) is
+    subtracted when the cell is assembled."""
     name = "sidearc"
-    T_PRE, T_ON, T_OFF, T_END = 0.5, 5.0, 8.0, 11.0     # at ss (hvt) Q into the largest load is not at 80 % by 3 ns
+    T_PRE, T_ON = 0.5, 5.0
 
-    def __init__(self, sc: SeqCell, pin: str, kind: str, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF):
+    def __init__(self, sc: SeqCell, pin: str, kind: str, slew_index: int, slews=SEQ_SLEWS_NS, loads=SEQ_LOADS_PF,
+                 window_ns: float = HOLD_NS):
         self.sc, self.pin, self.kind, self.si = sc, pin, kind, slew_index
         self.slews, self.loads = tuple(slews), tuple(loads)
+        self.window_ns = window_ns
+
+    def longer(self) -> "SideArcProcedure":
+        return SideArcProcedure(self.sc, self.pin, self.kind, self.si, self.slews, self.loads, 2 * self.window_ns)
+
+    @property
+    def t_off(self) -> float:
+        return self.T_ON + self.window_ns
+
+    @property
+    def t_end(self) -> float:
+        return self.t_off + (self.window_ns if self.kind == "combinational" else 0.5)
 
     def wave(self) -> tuple[Wave, int]:
         """(wave, Q's first move: 1 rise, 0 fall)."""
@@ -619,46 +688,50 @@ class SideArcProcedure:
             w.add(self.T_PRE, sc.seq.clock, 1, DATA_SLEW_NS)
             first = sc.next_state({**side, self.pin: 1}, 0)
             w.add(self.T_ON, self.pin, 1, s)
-            w.add(self.T_OFF, self.pin, 0, s)
+            w.add(self.t_off, self.pin, 0, s)
             return w, first
         one, act = sc.preload(1), sc.clear_levels(True)
         w = Wave({sc.seq.clock: 0, **sc.idle, **one})
         _clock_edge(w, sc, self.T_PRE, self.T_PRE + ARC_HIGH_NS, DATA_SLEW_NS)
         w.set(self.T_ON, act, s)
-        w.set(self.T_OFF, sc.idle, s)
+        w.set(self.t_off, sc.idle, s)
         return w, 0
 
     def copies(self, cell: CellModel) -> int:
         return len(self.loads)
 
     def stop_ns(self, cell: CellModel) -> float:
-        return self.T_END
+        return self.t_end
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         vh, lo, hi = corner.vdd / 2, SLEW_LO * corner.vdd, SLEW_HI * corner.vdd
         w, first = self.wave()
         half = _ramp_half(self.slews[self.si])
+        t_on, t_off = self.T_ON, self.t_off
         out = []
         for li, c in enumerate(self.loads):
             tag = f"sa{self.si}l{li}"
             q = _node(tag, self.sc.out)
             out += copy_lines(tag, cell, w, c)
             d1, d2 = ("rise", "fall") if first else ("fall", "rise")
-            out += [f".meas tran {tag}_t1 when v({q})={vh} {d1}=1 td={_ps(self.T_ON - half)}",
-                    f".meas tran {tag}_s1 trig v({q}) val={lo if first else hi} {d1}=1 td={_ps(self.T_ON - half)} "
-                    f"targ v({q}) val={hi if first else lo} {d1}=1 td={_ps(self.T_ON - half)}",
-                    f".meas tran {tag}_e1 integ i(Vdd_{tag}) from={_ps(self.T_ON - half - 0.05)} "
-                    f"to={_ps(self.T_OFF - half - 0.05)}"]
+            out += [f".meas tran {tag}_t1 when v({q})={vh} {d1}=1 td={_ps(t_on - half)}",
+                    f".meas tran {tag}_s1 trig v({q}) val={lo if first else hi} {d1}=1 td={_ps(t_on - half)} "
+                    f"targ v({q}) val={hi if first else lo} {d1}=1 td={_ps(t_on - half)}",
+                    f".meas tran {tag}_e1 integ i(Vdd_{tag}) from={_ps(t_on - half - 0.05)} "
+                    f"to={_ps(t_off - half - 0.05)}",
+                    f".meas tran {tag}_e1q find v({q}) at={_ps(t_off - half - 0.05)}"]
             if self.kind == "combinational":
-                out += [f".meas tran {tag}_t2 when v({q})={vh} {d2}=1 td={_ps(self.T_OFF - half)}",
-                        f".meas tran {tag}_s2 trig v({q}) val={hi if first else lo} {d2}=1 td={_ps(self.T_OFF - half)} "
-                        f"targ v({q}) val={lo if first else hi} {d2}=1 td={_ps(self.T_OFF - half)}",
-                        f".meas tran {tag}_e2 integ i(Vdd_{tag}) from={_ps(self.T_OFF - half - 0.05)} "
-                        f"to={_ps(self.T_END - 0.05)}"]
+                out += [f".meas tran {tag}_t2 when v({q})={vh} {d2}=1 td={_ps(t_off - half)}",
+                        f".meas tran {tag}_s2 trig v({q}) val={hi if first else lo} {d2}=1 td={_ps(t_off - half)} "
+                        f"targ v({q}) val={lo if first else hi} {d2}=1 td={_ps(t_off - half)}",
+                        f".meas tran {tag}_e2 integ i(Vdd_{tag}) from={_ps(t_off - half - 0.05)} "
+                        f"to={_ps(self.t_end - 0.05)}",
+                        f".meas tran {tag}_e2q find v({q}) at={_ps(self.t_end - 0.05)}"]
         return out
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple]:
-        """Per load: (delay, transition, internal pJ) of Q's first move, then of its second (None for a clear)."""
+        """Per load: (delay, transition, internal pJ) of Q's first move, then of its second (None
+        for a clear); the energies are the whole events', the pin's own included."""
         v = corner.vdd
         _, first = self.wave()
         rows = []
@@ -666,14 +739,16 @@ class SideArcProcedure:
             tag = f"sa{self.si}l{li}"
             keys = ("t1", "s1", "e1") + (("t2", "s2", "e2") if self.kind == "combinational" else ())
             miss = [k for k in keys if f"{tag}_{k}" not in m]
+            what = f"{self.pin}->{self.sc.out} at slew {self.slews[self.si]} ns, load {c} pF"
             if miss:
-                raise CharacterizationError(cell.name, corner.name, f"{self.pin}->{self.sc.out} at slew "
-                                            f"{self.slews[self.si]} ns, load {c} pF: no {miss[0]}")
+                raise CharacterizationError(cell.name, corner.name, f"{what}: no {miss[0]}")
+            _q_settled(cell, corner, m, f"{tag}_e1q", first, what)
             e1 = -m[f"{tag}_e1"] * v * 1e12 - (c * v * v if first else 0)
             row = [m[f"{tag}_t1"] * 1e9 - self.T_ON, m[f"{tag}_s1"] * 1e9, e1]
             if self.kind == "combinational":
+                _q_settled(cell, corner, m, f"{tag}_e2q", 1 - first, what)
                 e2 = -m[f"{tag}_e2"] * v * 1e12 - (0 if first else c * v * v)
-                row += [m[f"{tag}_t2"] * 1e9 - self.T_OFF, m[f"{tag}_s2"] * 1e9, e2]
+                row += [m[f"{tag}_t2"] * 1e9 - self.t_off, m[f"{tag}_s2"] * 1e9, e2]
             rows.append((first, *row))
         return rows
 
@@ -738,60 +813,195 @@ class SeqLeakageProcedure:
         return out
 
 
-class PinPowerProcedure:
-    """S3: the internal energy of each input pin but the clock: one copy, the clock low and
-    state 0 loaded by an edge, then each pin toggles alone and back, PIN_STEP_NS apart (Q does
-    not move); the supply energy of each edge is the pin's internal energy (its own charge comes
-    from its source, not from VPWR; a pin that only couples to VPWR gives a negative rise and a
-    positive fall). ADAPTIVE steps (chgtol 1e-19 C): on sedfxtp_1 at tt every pin's energies were
-    within 0.002 fJ of a 1 ps fixed-step run (D -1.456 / +2.239 fJ, SI +24.2 / +29.8 fJ)."""
-    name = "pinpower"
-    T_START = 2.5                # the preload edge at 0.5 ns, its clock falling at 1.5 ns
-    PIN_STEP_NS = 0.8
+@dataclass(frozen=True)
+class PinState:
+    """One state in which `pin`'s edges (to the other level and back) leave Q alone: every
+    input's level before the first edge (the pin's own at its start), and the held state."""
+    pin: str
+    levels: tuple            # ((input, level), ...), sorted
+    q: int
 
-    def __init__(self, sc: SeqCell):
-        self.sc = sc
+    @property
+    def start(self) -> int:
+        return dict(self.levels)[self.pin]
 
-    def toggled(self) -> list[str]:
-        return [p for p in self.sc.model.inputs if p != self.sc.seq.clock]
 
-    def wave(self) -> Wave:
-        sc = self.sc
-        w = Wave({sc.seq.clock: 0, **sc.idle, **sc.preload(0)})
-        _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
-        for k, p in enumerate(self.toggled()):
-            t = self.T_START + 2 * k * self.PIN_STEP_NS
-            w.add(t, p, 1 - w.initial[p], DATA_SLEW_NS)
-            w.add(t + self.PIN_STEP_NS, p, w.initial[p], DATA_SLEW_NS)
-        return w
+def _data(sc: SeqCell, levels: dict) -> dict:
+    return {p: levels[p] for p in sc.data_pins}
+
+
+def clear_active(sc: SeqCell, levels: dict) -> bool:
+    return bool(sc.seq.clear) and bool(evaluate(sc.seq.clear, levels))
+
+
+def holds(sc: SeqCell, levels: dict, q: int) -> bool:
+    """Is q what the cell holds with these input levels standing (a clear forces 0, an open
+    latch follows its data; an ff keeps any state between clock edges)?"""
+    if clear_active(sc, levels):
+        return q == 0
+    if sc.seq.kind == "latch" and levels[sc.seq.clock]:
+        return sc.next_state(_data(sc, levels), q) == q
+    return True
+
+
+def power_states(sc: SeqCell) -> list[PinState]:
+    """Every state in which an input's edges leave Q alone, per input: each level of the other
+    inputs (the clock's too) and each held state that the levels keep, where the input moving
+    to its other level and back keeps it as well. The clock: each data vector and state with
+    next_state = state (its rise loads what is held). Excluded because Q moves: a clear asserted
+    on a held 1, a latch's data pin while it is open. The pins start low, a clear at its
+    inactive level. The energies differ by state (dfxtp_1's CLK at tt: 2.9 fJ with Q = 0, up to
+    4.7 fJ with Q = 1; sdfxtp_1's SE rising 23 fJ with D != SI, -0.4 fJ with D = SI), and the
+    Liberty, which has one value per pin and edge, takes the largest."""
+    out = []
+    clk = sc.seq.clock
+    for p in sc.model.inputs:
+        others = [x for x in sc.model.inputs if x != p]
+        start = 0 if p == clk else sc.idle.get(p, 0)
+        for vec in vectors(others):
+            for q in (0, 1):
+                lv, moved = {**vec, p: start}, {**vec, p: 1 - start}
+                if not (holds(sc, lv, q) and holds(sc, moved, q)):
+                    continue
+                if (p == clk and sc.seq.kind == "ff" and not clear_active(sc, moved)
+                        and sc.next_state(_data(sc, moved), q) != q):
+                    continue
+                out.append(PinState(p, tuple(sorted(lv.items())), q))
+    return out
+
+
+class StatePowerProcedure:
+    """S3: the internal energy of each input's edges in every state of `power_states` (the data
+    and clear pins in the session of the first clock slew, the clock's at its own slew): one copy
+    walks the states, loading each held state once by a clock pulse, moving the other inputs
+    between states (edges not measured), then the pin up and back. The supply energy (VPWR and
+    VPB) of each edge, from just before it to just before the next event, is the pin's internal
+    energy in that state (its own charge comes from its source, not from VPWR: a pin that only
+    couples to VPWR gives a negative rise and a positive fall). Q's level is checked after every
+    toggle. POWER_STEPPING steps."""
+    name = "statepower"
+    T_START = 0.5
+    SET_NS = 0.8              # other inputs move (not measured), internal nodes settle
+    STEP_NS = 1.0             # a data pin's edge and the time its energy window lasts
+    LOAD_LEAD_NS = 2.5        # a state's preload vector before its loading clock edge (setup at ss: up to 1.3 ns)
+    LOAD_AFTER_NS = 1.5       # after the loading pulse's fall
+
+    def __init__(self, sc: SeqCell, clock_slew_index: int, slews=SEQ_SLEWS_NS, with_data: bool | None = None):
+        self.sc, self.si, self.slews = sc, clock_slew_index, tuple(slews)
+        self.with_data = clock_slew_index == 0 if with_data is None else with_data     # the other pins' states too
+
+    @property
+    def clock_slew(self) -> float:
+        return self.slews[self.si]
+
+    def states(self) -> list[PinState]:
+        """The states this procedure walks, held state first, then the clock level, in input order."""
+        clk = self.sc.seq.clock
+        order = {p: k for k, p in enumerate(self.sc.model.inputs)}
+        got = [st for st in power_states(self.sc) if self.with_data or st.pin == clk]
+        return sorted(got, key=lambda st: (st.q, dict(st.levels)[clk], order[st.pin], st.levels))
+
+    def walk(self) -> tuple[Wave, list[tuple[int, int, float, float]]]:
+        """The copy's wave and its measured edges: (state index, edge 1 or 2, window start, end)."""
+        sc, clk = self.sc, self.sc.seq.clock
+        cur = {clk: 0, **sc.idle, **sc.preload(0)}
+        w = Wave(dict(cur))
+        t, q_now, edges = self.T_START, None, []
+
+        def put(at: float, levels: dict, slew: float = DATA_SLEW_NS) -> None:
+            for p, v in levels.items():
+                if cur[p] != v:
+                    w.add(at, p, v, slew)
+                    cur[p] = v
+
+        for k, st in enumerate(self.states()):
+            lv = dict(st.levels)
+            if st.q != q_now:           # load the state: clock low, the preload vector, a pulse
+                if cur[clk]:
+                    put(t, {clk: 0})
+                    t += self.SET_NS
+                put(t, {**sc.idle, **sc.preload(st.q)})
+                t += self.LOAD_LEAD_NS
+                put(t, {clk: 1})
+                put(t + ARC_HIGH_NS, {clk: 0})
+                t += ARC_HIGH_NS + self.LOAD_AFTER_NS
+                q_now = st.q
+            if lv[clk] != cur[clk]:     # an ff's clock raised on its preload vector (it loads what is held)
+                if lv[clk]:
+                    put(t, {**sc.idle, **sc.preload(st.q)})
+                    t += self.SET_NS
+                put(t, {clk: lv[clk]})
+                t += self.SET_NS
+            rest = {p: v for p, v in lv.items() if p != clk and cur[p] != v}
+            if rest:
+                put(t, rest)
+                t += self.SET_NS
+            if st.pin == clk:
+                slew, step = self.clock_slew, ARC_HIGH_NS
+            else:
+                slew, step = DATA_SLEW_NS, self.STEP_NS
+            half = _ramp_half(slew)
+            put(t, {st.pin: 1 - st.start}, slew)
+            put(t + step, {st.pin: st.start}, slew)
+            edges += [(k, 1, t - half - 0.05, t + step - half - 0.05),
+                      (k, 2, t + step - half - 0.05, t + 2 * step - half - 0.05)]
+            t += 2 * step
+        self._stop = t
+        return w, edges
 
     def copies(self, cell: CellModel) -> int:
         return 1
 
     def stop_ns(self, cell: CellModel) -> float:
-        return self.T_START + (2 * len(self.toggled()) + 1) * self.PIN_STEP_NS
+        self.walk()
+        return self._stop
+
+    def cap_state(self) -> int | None:
+        """The clock state whose rising edge gives the clock pin's input charge: the data vector
+        that loads 0, the clear inactive, Q = 0 (the state of the former idle clock cycle)."""
+        sts = self.states()
+        want = {**self.sc.idle, **self.sc.preload(0), self.sc.seq.clock: 0}
+        for k, st in enumerate(sts):
+            if st.pin == self.sc.seq.clock and dict(st.levels) == want and st.q == 0:
+                return k
+        return next((k for k, st in enumerate(sts) if st.pin == self.sc.seq.clock), None)
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
-        out = copy_lines("pp", cell, self.wave(), FN_LOAD_PF)
-        half = self.PIN_STEP_NS / 2
-        for k, p in enumerate(self.toggled()):
-            for e in (1, 2):
-                t = self.T_START + (2 * k + e - 1) * self.PIN_STEP_NS
-                out.append(f".meas tran pe{e}_{p.lower()} integ i(Vdd_pp) from={_ps(t - half)} to={_ps(t + half)}")
+        w, edges = self.walk()
+        out = copy_lines("sp", cell, w, FN_LOAD_PF)
+        q = _node("sp", self.sc.out)
+        cap = self.cap_state()
+        for k, e, a, b in edges:
+            out.append(f".meas tran sp{k}e{e} integ i(Vdd_sp) from={_ps(a)} to={_ps(b)}")
+            if e == 2:
+                out.append(f".meas tran sp{k}q find v({q}) at={_ps(b)}")
+            if k == cap and e == 1:
+                out.append(f".meas tran spcap integ i(V{self.sc.seq.clock.lower()}_sp) from={_ps(a)} to={_ps(b)}")
         return out
 
-    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict[str, tuple[float, float]]:
-        """Pin -> (rise, fall) internal energy, pJ."""
-        out = {}
-        init = self.wave().initial
-        for p in self.toggled():
-            keys = [f"pe{e}_{p.lower()}" for e in (1, 2)]
-            miss = [k for k in keys if k not in m]
+    def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict:
+        """{'states': [(state, rise pJ, fall pJ)], 'pins': input -> (rise, fall) the largest over its
+        states, 'caps': {clock: pF} (the clock's input charge / VDD)}."""
+        v = corner.vdd
+        rows = []
+        for k, st in enumerate(self.states()):
+            keys = [f"sp{k}e{e}" for e in (1, 2)] + [f"sp{k}q"]
+            miss = [x for x in keys if x not in m]
+            what = f"{st.pin} in state {_fmt(dict(st.levels))} Q={st.q}"
             if miss:
-                raise CharacterizationError(cell.name, corner.name, f"no {miss[0]} (internal energy of {p})")
-            first, second = (-m[k] * corner.vdd * 1e12 for k in keys)
-            out[p] = (second, first) if init[p] else (first, second)
-        return out
+                raise CharacterizationError(cell.name, corner.name, f"no {miss[0]} (internal energy of {what})")
+            if abs(m[f"sp{k}q"] - st.q * v) > FULL_SWING * v:
+                raise CharacterizationError(cell.name, corner.name, f"{what}: Q {m[f'sp{k}q']:.3f} V after the "
+                                            f"toggle, not the held {st.q}")
+            first, second = (-m[x] * v * 1e12 for x in keys[:2])
+            rise, fall = (second, first) if st.start else (first, second)
+            rows.append((st, rise, fall))
+        pins: dict[str, tuple[float, float]] = {}
+        for st, rise, fall in rows:
+            r0, f0 = pins.get(st.pin, (rise, fall))
+            pins[st.pin] = (max(r0, rise), max(f0, fall))
+        caps = {self.sc.seq.clock: abs(m["spcap"]) / v * 1e12} if "spcap" in m else {}
+        return {"states": rows, "pins": pins, "caps": caps}
 
 
 # ------------------------------------------------------------------ S4: constraints
@@ -805,9 +1015,33 @@ def round_offsets(bracket: tuple[float, float] | None, rng: tuple[float, float] 
     return tuple(round(fail + (ok - fail) * k / (SEARCH_CYCLES + 1), 6) for k in range(1, SEARCH_CYCLES + 1))
 
 
+def rounds_needed(width_ns: float, resolution: float = RESOLUTION_NS) -> int:
+    """Rounds after round 1 (its offsets `width_ns` apart) until the step is at most `resolution`."""
+    n = 0
+    while width_ns > resolution * (1 + 1e-9):
+        width_ns /= SEARCH_CYCLES + 1
+        n += 1
+    return n
+
+
 def resolution_ns() -> float:
+    """The searches' last step over SEARCH_RANGE_NS (at most the specification's resolution):
+    1.5 ns apart in round 1, then 375, 94, 23.4 and 5.9 ps."""
     lo, hi = SEARCH_RANGE_NS
-    return (hi - lo) / (SEARCH_CYCLES - 1) / (SEARCH_CYCLES + 1) ** (SEARCH_ROUNDS - 1)
+    first = (hi - lo) / (SEARCH_CYCLES - 1)
+    return first / (SEARCH_CYCLES + 1) ** rounds_needed(first)
+
+
+def keep_ok(m: dict, k: int, q0: int, vdd: float, glitch: float = KEEP_GLITCH) -> bool:
+    """The keep criterion of cycle k: Q never crossed 50 % and stayed within `glitch` of VDD of
+    its held level q0 (a storage node that crosses and recovers shows on Q before it crosses)."""
+    if f"k{k}_x1" in m:
+        return False
+    if q0:
+        low = m.get(f"k{k}_qmin")
+        return low is not None and low >= (1 - glitch) * vdd
+    high = m.get(f"k{k}_qmax")
+    return high is not None and high <= glitch * vdd
 
 
 class ConstraintProcedure:
@@ -835,15 +1069,22 @@ class ConstraintProcedure:
         early = self.check.kind in ("setup", "recovery")
         return t0 + (C_REF - offset if early else C_REF + offset)
 
+    def t0(self, k: int) -> float:
+        """Cycle k's start: after the warm-up."""
+        return WARM_NS + k * CYCLE_NS
+
     def wave(self) -> Wave:
         sc, ch = self.sc, self.check
         cs = self.slews[self.ci]
-        w = Wave({**ch.initial})
+        # the warm-up: the levels a cycle ends with, and a clock pulse in them, so that the
+        # first cycle follows the same history as every other (not the DC operating point)
+        end = {**ch.initial, **ch.data} if ch.pulse else {**ch.initial, **ch.data, ch.pin: 1 - ch.before}
+        w = Wave(end)
+        _clock_edge(w, sc, WARM_PULSE_NS[0], WARM_PULSE_NS[1], cs)
         for k, (di, _, o) in enumerate(self.cycles()):
-            t0 = k * CYCLE_NS
+            t0 = self.t0(k)
             ds = self.slews[di]
-            if k:
-                w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p != sc.seq.clock})
+            w.set(t0 + C_INIT, {p: v for p, v in ch.initial.items() if p != sc.seq.clock})
             if ch.pulse:
                 self._pulse(w, t0, o, cs)
                 continue
@@ -875,23 +1116,26 @@ class ConstraintProcedure:
         return 1
 
     def stop_ns(self, cell: CellModel) -> float:
-        return len(self.cycles()) * CYCLE_NS
+        return self.t0(len(self.cycles()))
 
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         vh = corner.vdd / 2
         q = _node("cs", self.sc.out)
         out = copy_lines("cs", cell, self.wave(), CONSTRAINT_LOAD_PF)
         for k, _ in enumerate(self.cycles()):
-            a, b = k * CYCLE_NS + C_WATCH, (k + 1) * CYCLE_NS
+            a, b = self.t0(k) + C_WATCH, self.t0(k + 1)
             out += [f".meas tran k{k}_x1 when v({q})={vh} cross=1 from={_ps(a)} to={_ps(b)}",
                     f".meas tran k{k}_x2 when v({q})={vh} cross=2 from={_ps(a)} to={_ps(b)}"]
+            if self.check.criterion == "keep":
+                out += [f".meas tran k{k}_qmin min v({q}) from={_ps(a)} to={_ps(b)}",
+                        f".meas tran k{k}_qmax max v({q}) from={_ps(a)} to={_ps(b)}"]
         return out
 
     def _delay(self, m: dict, k: int, offset: float) -> float | None:
         """Q's crossing after the reference (the clock edge; a latch's data edge for its setup)."""
         if f"k{k}_x1" not in m:
             return None
-        t0 = k * CYCLE_NS
+        t0 = self.t0(k)
         t_ref = self.event_ns(t0, offset) if (self.latch and self.check.kind == "setup") else t0 + C_REF
         return m[f"k{k}_x1"] * 1e9 - t_ref
 
@@ -909,10 +1153,10 @@ class ConstraintProcedure:
                 raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset {o} ns "
                                             f"(clock slew {self.slews[self.ci]} ns, data slew {self.slews[di]} ns) "
                                             f"Q does not settle to {ch.q1}")
-            if ch.criterion == "keep" and d is not None:
+            if ch.criterion == "keep" and not keep_ok(m, k, ch.q0, corner.vdd):
                 raise CharacterizationError(cell.name, corner.name, f"{ch.name}: at the reference offset {o} ns "
                                             f"(clock slew {self.slews[self.ci]} ns, data slew {self.slews[di]} ns) "
-                                            f"Q loses its state")
+                                            f"Q loses its state (or glitches past {KEEP_GLITCH:g} VDD)")
             refs[di] = d
         return refs
 
@@ -923,7 +1167,7 @@ class ConstraintProcedure:
         out: dict[int, list] = {}
         for k, (di, oi, o) in enumerate(self.cycles()):
             if ch.criterion == "keep":
-                ok = f"k{k}_x1" not in m
+                ok = keep_ok(m, k, ch.q0, corner.vdd)
             else:
                 d = self._delay(m, k, o)
                 ok = d is not None and f"k{k}_x2" not in m and d <= (1 + PUSHOUT) * refs[di]
@@ -961,10 +1205,12 @@ class SeqResult:
     clock_energy: list[tuple[float, float]]           # per clock slew: (rise, fall) pJ, Q not switching
     caps: dict[str, float]
     leakage_nw: list[tuple[dict, float]]
-    constraints: dict[str, list[list[float]]]         # check name -> [clock slew][data slew] ns
+    constraints: dict[str, list[list[float]]]         # entry -> [clock slew][data slew] ns, the largest over its side vectors
     functional: list[float] = field(default_factory=list)
     fn_lead_ns: float | None = None                   # the function sequence's data-to-edge time
-    pin_energy: dict = field(default_factory=dict)    # non-clock input -> (rise, fall) internal pJ
+    pin_energy: dict = field(default_factory=dict)    # non-clock input -> (rise, fall) internal pJ, the largest over its states
+    worst_variant: dict = field(default_factory=dict)  # entry -> [clock slew][data slew] the side vector that binds
+    power_states: int = 0                             # states the pin energies were measured in
 
 
 def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
@@ -1028,8 +1274,27 @@ def _when(state: dict) -> str:
 CONSTRAINT_TYPES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
 
 
-def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[str], r: SeqResult,
-                 max_cap_pf: float) -> list[str]:
+def seq_max_capacitance_pf(r: SeqResult) -> float:
+    """Q's max_capacitance from the cell's own transition tables (every arc, rise and fall), the
+    clock-slew axis extended linearly to the Liberty's max transition as STA reads it (the arcs
+    are measured at SEQ_SLEWS_NS only)."""
+    tabs = []
+    for a in [r.clock_arc] + r.side_arcs:
+        for t in (a.rise_transition, a.fall_transition):
+            if t:
+                tabs.append(t + [_extend(a.slews, t, DEFAULT_MAX_TRANSITION_NS)] if a.slews[-1] < DEFAULT_MAX_TRANSITION_NS
+                            else t)
+    return max_capacitance_pf(tabs, r.clock_arc.loads, DEFAULT_MAX_TRANSITION_NS)
+
+
+def _extend(slews: tuple, rows: list, at: float) -> list[float]:
+    """The row at slew `at` beyond the table, linear in the last two rows."""
+    a, b = slews[-2], slews[-1]
+    f = (at - a) / (b - a)
+    return [x + (y - x) * f for x, y in zip(rows[-2], rows[-1])]
+
+
+def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[str], r: SeqResult) -> list[str]:
     """S5: one cell group."""
     seq = sc.seq
     L = [f"  cell ({sc.name}) {{", f"    area : {g5(area_um2)} ;", f'    cell_footprint : "{footprint}" ;']
@@ -1067,7 +1332,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
             L += _tab("rise_power", "seq_pwr_1d", [[e[0] for e in r.clock_energy]], "        ")
             L += _tab("fall_power", "seq_pwr_1d", [[e[1] for e in r.clock_energy]], "        ")
             L.append("      }")
-        elif p in r.pin_energy:         # toggling alone, the clock low: Q does not move
+        elif p in r.pin_energy:         # the largest over the states in which its edges leave Q alone
             rise, fall = r.pin_energy[p]
             L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
             L += _tab("rise_power", "scalar", [[rise]], "        ")
@@ -1085,7 +1350,7 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
             L.append("      }")
         L.append("    }")
     L += [f"    pin ({sc.out}) {{", "      direction : output ;", f'      function : "{STATE}" ;',
-          f"      max_capacitance : {g5(max_cap_pf)} ;", "      related_power_pin : VPWR ;",
+          f"      max_capacitance : {g5(seq_max_capacitance_pf(r))} ;", "      related_power_pin : VPWR ;",
           "      related_ground_pin : VGND ;"]
     for a in [r.clock_arc] + r.side_arcs:
         sense = {"rising_edge": "non_unate", "combinational": "positive_unate", "clear": "positive_unate"}[a.kind]
@@ -1118,12 +1383,16 @@ CONSTRAINT_STEPPING = Stepping(200.0, 1e-15, 1.0)
 # smallest load's Q slew 1.6 ps (4.5 %) off; the re-simulation (fixed 2 ps step) checks the tables.
 SEQ_STEPPING = Stepping(50.0, 1e-15, 1.0)
 LEAK_STEPPING = Stepping(100000.0, 1e-15, 1.0)
+# The pins' energies by state: chgtol 1e-16 C. On sdfxtp_1 at tt (56 states) every edge's energy
+# was within 0.03 fJ of the tables' ADAPTIVE steps (1e-19 C, trtol 0.5) in a third of the time
+# (7.9 s against 25 s); 1e-15 C was within 0.12 fJ in 5 s.
+POWER_STEPPING = Stepping(50.0, 1e-16, 1.0)
 
 
 def first_round(sc: SeqCell, corner: Corner) -> list:
     """The sessions of one cell at one corner that need nothing else: clock arcs, side arcs,
-    leakage, and round 1 of every constraint search (the function sequence waits for the
-    searches: its lead is derived from them)."""
+    leakage, the pins' energies by state (the constraint searches' first round runs in the same
+    pool; the function sequence waits for the searches: its lead is derived from them)."""
     m = sc.model
     st = SEQ_STEPPING
     out = [Session(m, corner, f"clk{i}", (ClockArcProcedure(sc, i),), st) for i in range(len(SEQ_SLEWS_NS))]
@@ -1131,12 +1400,20 @@ def first_round(sc: SeqCell, corner: Corner) -> list:
         out += [Session(m, corner, f"{kind}_{pin}{i}", (SideArcProcedure(sc, pin, kind, i),), st)
                 for i in range(len(SEQ_SLEWS_NS))]
     out.append(Session(m, corner, "seqleakage", (SeqLeakageProcedure(sc),), LEAK_STEPPING))
-    out.append(Session(m, corner, "pinpower", (PinPowerProcedure(sc),), ADAPTIVE))
-    for ch in checks(sc) + pulse_checks(sc):
+    out += [Session(m, corner, f"statepower{i}", (StatePowerProcedure(sc, i),), POWER_STEPPING)
+            for i in range(len(SEQ_SLEWS_NS))]
+    return out
+
+
+def make_searches(sc: SeqCell, corner: Corner, checks_=None, points=None, slews=CONSTRAINT_SLEWS_NS) -> dict:
+    """Every search of a cell at a corner, keyed (cell, corner, check name, clock slew index):
+    each check (every side vector, both pulse captures) at each clock slew of its table points
+    (`points`: check -> {clock slew index: data slew indices}, default `table_points`)."""
+    out = {}
+    for ch in (checks(sc) + pulse_checks(sc)) if checks_ is None else checks_:
         rng = PULSE_RANGE_NS if ch.pulse else SEARCH_RANGE_NS
-        for ci, dis in table_points(sc, ch).items():
-            p = ConstraintProcedure(sc, ch, ci, {di: round_offsets(None, rng) for di in dis})
-            out.append(Session(m, corner, f"{ch.name}_c{ci}_r1", (p,), CONSTRAINT_STEPPING))
+        for ci, dis in (table_points(sc, ch) if points is None else points(ch)).items():
+            out[(sc.name, corner.name, ch.name, ci)] = Search(sc, corner, ch, ci, tuple(dis), rng, slews=tuple(slews))
     return out
 
 
@@ -1190,68 +1467,183 @@ def run_pool(todo: list, fet_lib: Path, work: Path, jobs: int, times: dict) -> l
 
 @dataclass
 class Search:
-    """One constraint search (check, clock slew): its bracket per data slew, round after round."""
+    """One constraint search (check with one side vector, clock slew): its bracket per data
+    slew, round after round, until the bracket is no wider than RESOLUTION_NS. A side vector
+    other than the first (`Check.variant` > 0) waits for the first one's values and starts from
+    them (`start_from`)."""
     sc: SeqCell
     corner: Corner
     check: Check
     ci: int
+    dis: tuple                                  # data slew indices searched
+    rng: tuple = SEARCH_RANGE_NS
     ref_delay: dict | None = None
-    brackets: dict = field(default_factory=dict)
+    brackets: dict = field(default_factory=dict)     # data slew -> (failing, passing) offset
+    start: dict | None = None                   # data slew -> the first round's offsets (None: over rng)
+    stopped: set = field(default_factory=set)   # data slews left: dominated by another side vector
+    rounds: int = 0
     slews: tuple = CONSTRAINT_SLEWS_NS
 
-    def update(self, proc: ConstraintProcedure, m: dict, first: bool) -> None:
-        got = proc.collect(self.sc.model, self.corner, m)
+    @property
+    def key(self) -> tuple:
+        return (self.sc.name, self.corner.name, self.check.name, self.ci)
+
+    @property
+    def group(self) -> tuple:
+        """The entry and clock slew the search shares with its other side vectors."""
+        return (self.sc.name, self.corner.name, self.check.entry, self.ci)
+
+    @property
+    def waiting(self) -> bool:
+        return self.rounds == 0 and self.check.variant > 0 and self.start is None
+
+    def active(self) -> list[int]:
+        """The data slews the next round runs (none: finished, or waiting)."""
+        if self.waiting:
+            return []
+        if self.rounds == 0:
+            return [di for di in self.dis if di not in self.stopped]
+        return [di for di in self.dis if di not in self.stopped
+                and self.brackets[di][1] - self.brackets[di][0] > RESOLUTION_NS * (1 + 1e-9)]
+
+    def finished(self) -> bool:
+        return not self.waiting and not self.active()
+
+    def start_from(self, values: dict[int, float]) -> None:
+        """A further side vector's first round: its own push-out reference (the range's top), the
+        first side vector's value v per data slew, and v + 4, 16 and 64 resolutions. Passing at
+        v, its boundary lies at or below v (done: v stands for it); failing, it is searched from
+        the bracket the other offsets give (a side vector that binds usually lies within 100 ps
+        of the first: 1 or 2 more rounds instead of 5 from (v, top])."""
+        top = self.rng[1]
+        self.start = {di: tuple(sorted({round(o, 6) for o in [v] + [v + k * RESOLUTION_NS for k in (4, 16, 64)]
+                                        if o < top - 1e-9} | {top}))
+                      for di, v in values.items()}
+
+    def offsets(self, di: int) -> tuple:
+        if self.rounds == 0:
+            return self.start[di] if self.start else round_offsets(None, self.rng)
+        return round_offsets(self.brackets[di])
+
+    def session(self):
+        offs = {di: self.offsets(di) for di in self.active()}
+        p = ConstraintProcedure(self.sc, self.check, self.ci, offs, dict(self.ref_delay) if self.ref_delay else None,
+                                self.slews)
+        return Session(self.sc.model, self.corner, f"{self.check.name}_c{self.ci}_r{self.rounds + 1}", (p,),
+                       CONSTRAINT_STEPPING)
+
+    def update(self, proc: ConstraintProcedure, m: dict) -> None:
+        first = self.rounds == 0
         if first:
             self.ref_delay = proc.references(self.sc.model, self.corner, m)
+        got = proc.collect(self.sc.model, self.corner, m)
         for di, verdicts in got.items():
             what = (f"{self.check.name} at clock slew {self.slews[self.ci]} ns, "
                     f"data slew {self.slews[di]} ns")
             self.brackets[di] = boundary(self.sc.name, self.corner.name, what, verdicts,
                                          None if first else self.brackets[di])
-
-    def session(self, rnd: int):
-        offs = {di: round_offsets(b) for di, b in sorted(self.brackets.items())}
-        p = ConstraintProcedure(self.sc, self.check, self.ci, offs, dict(self.ref_delay), self.slews)
-        return Session(self.sc.model, self.corner, f"{self.check.name}_c{self.ci}_r{rnd}", (p,), CONSTRAINT_STEPPING)
+        self.rounds += 1
 
     def values(self) -> list[float]:
-        """Per data slew: the first passing offset of the last round (errs late by < one step)."""
-        return [self.brackets[di][1] for di in sorted(self.brackets)]
+        """Per data slew: the bracket's passing end (errs late by under RESOLUTION_NS)."""
+        return [self.brackets[di][1] for di in sorted(self.dis)]
+
+
+def release(searches: dict) -> None:
+    """Start every waiting side vector whose first side vector (same entry, clock slew) is done."""
+    base = {s.group: s for s in searches.values() if s.check.variant == 0}
+    for s in searches.values():
+        b = base.get(s.group)
+        if s.waiting and b is not None and b.finished():
+            s.start_from(dict(zip(sorted(b.dis), b.values())))
+
+
+def prune(searches: dict) -> None:
+    """Stop a side vector's data slew once its passing end lies at or below another side
+    vector's failing end: its boundary is then below that one's, which stays in the search
+    (exact: the entry is their largest value)."""
+    groups: dict = {}
+    for s in searches.values():
+        groups.setdefault(s.group, []).append(s)
+    for members in groups.values():
+        for s in members:
+            for di in s.active() if s.rounds else []:
+                ok = s.brackets[di][1]
+                if any(o is not s and di in o.brackets and o.brackets[di][0] < o.brackets[di][1]
+                       and o.brackets[di][0] >= ok for o in members):
+                    s.stopped.add(di)
+
+
+def run_searches(searches: dict, fet_lib: Path, work: Path, jobs: int, times: dict, extra: list = ()) -> list[dict]:
+    """Every search to its resolution, each round of all of them one pool: the first side vectors
+    first, the others (`release`) once theirs are done, `prune` after every round. `extra`
+    sessions run in the first pool; their measurements are returned."""
+    extra_m: list[dict] = []
+    first = True
+    while True:
+        release(searches)
+        todo = [(k, srch.session()) for k, srch in searches.items() if srch.active()]
+        if not todo and not (first and extra):
+            break
+        got = run_pool(([s for s in extra] if first else []) + [s for _, s in todo], fet_lib, work, jobs, times)
+        if first:
+            extra_m, got = got[:len(extra)], got[len(extra):]
+            first = False
+        for (k, s), m in zip(todo, got):
+            searches[k].update(s.procs[0], m)
+        prune(searches)
+    return extra_m
+
+
+def entry_values(searches: dict) -> dict[tuple, list[float]]:
+    """(cell, corner, entry, clock slew index) -> per data slew the largest value over the
+    entry's side vectors (the binding one)."""
+    out: dict = {}
+    for s in searches.values():
+        v = s.values()
+        old = out.get(s.group)
+        out[s.group] = v if old is None else [max(a, b) for a, b in zip(old, v)]
+    return out
+
+
+def worst_variants(searches: dict) -> dict[tuple, list[int]]:
+    """(cell, corner, entry, clock slew index) -> per data slew the side vector that binds."""
+    best: dict = {}
+    for s in sorted(searches.values(), key=lambda x: x.check.variant):
+        for j, v in enumerate(s.values()):
+            cur = best.setdefault(s.group, {}).get(j)
+            if cur is None or v > cur[0]:
+                best[s.group][j] = (v, s.check.variant)
+    return {g: [d[j][1] for j in sorted(d)] for g, d in best.items()}
 
 
 def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path, work: Path, jobs: int,
                      verilog: Path | None) -> dict[tuple[str, str], SeqResult]:
-    """S2-S4 for every sequential cell and corner: round 1 (with every other session) in one pool,
-    then each further round of the searches in its own, then the function sequences (each with
-    the lead its cell's searches give) in one more; then the function check of every sample
-    against the Verilog model (raises naming the first failing cell)."""
+    """S2-S4 for every sequential cell and corner: the arcs, leakage and pin energies with the
+    searches' first round in one pool, then each further round of the searches in its own, then
+    the function sequences (each with the lead its cell's searches give) in one more; then the
+    function check of every sample against the Verilog model (raises naming the first failing
+    cell)."""
     times: dict[str, float] = {}
     r1 = [(sc, c, s) for sc in cells for c in corners for s in first_round(sc, c)]
-    got1 = run_pool([s for _, _, s in r1], fet_lib, work, jobs, times)
+    searches = {k: v for sc in cells for c in corners for k, v in make_searches(sc, c).items()}
+    got1 = run_searches(searches, fet_lib, work, jobs, times, [s for _, _, s in r1])
     by: dict = {}
-    searches: dict = {}
     for (sc, c, s), m in zip(r1, got1):
-        p = s.procs[0]
-        if isinstance(p, ConstraintProcedure):
-            srch = Search(sc, c, p.check, p.ci)
-            srch.update(p, m, True)
-            searches[(sc.name, c.name, p.check.name, p.ci)] = srch
-        else:
-            by.setdefault((sc.name, c.name), []).append((s, m))
-    refine(searches, fet_lib, work, jobs, times)
-    short = bench_pulse_problems(searches)
+        by.setdefault((sc.name, c.name), []).append((s, m))
+    values = entry_values(searches)
+    short = bench_pulse_problems(values)
     if short:
         raise CharacterizationError(short[0][0], short[0][1], short[0][2])
-    leads = {(sc.name, c.name): function_lead_ns(sc, largest_setup_ns(sc, c, searches)) for sc in cells for c in corners}
+    leads = {(sc.name, c.name): function_lead_ns(sc, largest_setup_ns(sc, c, values)) for sc in cells for c in corners}
     fn = [(sc, c, Session(sc.model, c, "seqfunction", (SeqFunctionProcedure(sc, leads[(sc.name, c.name)]),),
                           SEQ_STEPPING)) for sc in cells for c in corners]
     for (sc, c, s), m in zip(fn, run_pool([s for _, _, s in fn], fet_lib, work, jobs, times)):
         by.setdefault((sc.name, c.name), []).append((s, m))
     work.mkdir(parents=True, exist_ok=True)
     (work / "seq_sessions.json").write_text(json.dumps(dict(sorted(times.items(), key=lambda kv: -kv[1])), indent=1))
-    results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)],
-                                           {k[2:]: v for k, v in searches.items() if k[:2] == (sc.name, c.name)})
-               for sc in cells for c in corners}
+    worst = worst_variants(searches)
+    results = {(sc.name, c.name): assemble(sc, c, by[(sc.name, c.name)], values, worst) for sc in cells for c in corners}
     if verilog is not None:
         check_function(cells, corners, results, verilog, work / "verilog")
     return results
@@ -1260,40 +1652,33 @@ def characterize_all(cells: list[SeqCell], corners: list[Corner], fet_lib: Path,
 def bench_pulses_ns() -> dict[str, float]:
     """The narrowest clock pulses the benches themselves apply (high: the clock arc's and the
     constraint and function benches' C_HIGH; low: the clock arc's gap between its edges)."""
-    gaps = [b - a for a, b in zip(ARC_EDGES_NS, ARC_EDGES_NS[1:])]
+    edges = arc_times()[0]
+    gaps = [b - a for a, b in zip(edges, edges[1:])]
     return {"pulse_high": min(ARC_HIGH_NS, C_HIGH), "pulse_low": min(gaps) - ARC_HIGH_NS}
 
 
-def bench_pulse_problems(searches: dict) -> list[tuple[str, str, str]]:
+def bench_pulse_problems(values: dict) -> list[tuple[str, str, str]]:
     """(cell, corner, message) where a bench's own clock pulse is narrower than the cell's
-    measured min pulse width: the benches would characterise the cell with a clock its own
-    Liberty forbids. Their fixed clock shape is so checked in every run (the closest, measured:
-    dfrtp_1_hvt at ss, low 0.707 ns against the clock arc's 1.3 ns gap)."""
+    measured min pulse width (`values`: entry_values, the larger of capturing a 1 and a 0): the
+    benches would characterise the cell with a clock its own Liberty forbids. Their fixed clock
+    shape is so checked in every run (the closest, measured: dfrtp_1_hvt at ss, low 0.707 ns
+    against the clock arc's 1.3 ns gap)."""
     have = bench_pulses_ns()
     out = []
-    for (name, cname, chname, _), srch in sorted(searches.items()):
-        kind = chname.rsplit("_", 1)[0]
-        if kind in have and srch.values()[0] > have[kind]:
+    for (name, cname, entry, _), vals in sorted(values.items()):
+        kind = entry.rsplit("_", 1)[0]
+        if kind in have and max(vals) > have[kind]:
             out.append((name, cname, f"the benches' narrowest {kind.replace('_', ' ')} ({have[kind]} ns) is under "
-                                     f"the measured min pulse width {srch.values()[0]} ns"))
+                                     f"the measured min pulse width {max(vals)} ns"))
     return out
 
 
-def largest_setup_ns(sc: SeqCell, corner: Corner, searches: dict) -> float | None:
-    """The cell's largest setup or recovery at the corner, over every pin, sense and slew
-    (each errs late by under one search step); None for a cell without one."""
-    vals = [v for (name, cname, kind, _), srch in searches.items() for v in srch.values()
-            if name == sc.name and cname == corner.name and kind.startswith(("setup_", "recovery_"))]
+def largest_setup_ns(sc: SeqCell, corner: Corner, values: dict) -> float | None:
+    """The cell's largest setup or recovery at the corner, over every pin, sense, side vector
+    and slew (each errs late by under RESOLUTION_NS); None for a cell without one."""
+    vals = [v for (name, cname, entry, _), vs in values.items() for v in vs
+            if name == sc.name and cname == corner.name and entry.startswith(("setup_", "recovery_"))]
     return max(vals) if vals else None
-
-
-def refine(searches: dict, fet_lib: Path, work: Path, jobs: int, times: dict) -> None:
-    """Rounds 2.. of every search, each round one pool."""
-    for rnd in range(2, SEARCH_ROUNDS + 1):
-        todo = [(k, srch.session(rnd)) for k, srch in searches.items()]
-        got = run_pool([s for _, s in todo], fet_lib, work, jobs, times)
-        for (k, s), m in zip(todo, got):
-            searches[k].update(s.procs[0], m, False)
 
 
 def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, verilog: Path, work: Path) -> dict:
@@ -1308,8 +1693,36 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
     return expected
 
 
-def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
-    clk, side, leak, fn, pin_caps, lead, pin_e = {}, {}, [], [], {}, None, {}
+def pin_edge_energy(pin_e: dict, pin: str, to_level: int) -> float:
+    """The written internal energy (pJ) of `pin`'s edge to `to_level` (rise to 1, fall to 0)."""
+    rise, fall = pin_e.get(pin, (0.0, 0.0))
+    return rise if to_level else fall
+
+
+def split_clock_rows(rows: list[tuple], clock_rise_pj: float, clock_fall_pj: float) -> list[tuple]:
+    """Q's internal energy per clock event: the event's (a clock rise and fall moving Q) less the
+    clock pin's written rise and fall, which fire for the same event; the groups then sum to the
+    event's energy once (each event's energy split, not copied)."""
+    ck = clock_rise_pj + clock_fall_pj
+    return [(*r[:4], r[4] - ck, r[5] - ck) for r in rows]
+
+
+def split_side_rows(rows: list[tuple], edge_pj: tuple[float, float]) -> list[tuple]:
+    """A side arc's rows (first, t1, s1, e1[, t2, s2, e2]) less the pin's written energy of the
+    edge that causes each move (`edge_pj`: first edge, second edge)."""
+    out = []
+    for r in rows:
+        r = list(r)
+        r[3] -= edge_pj[0]
+        if len(r) > 4:
+            r[6] -= edge_pj[1]
+        out.append(tuple(r))
+    return out
+
+
+def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | None = None) -> SeqResult:
+    """One cell's SeqResult from its sessions' measurements and the searches' entry values."""
+    clk, side, leak, fn, pin_caps, lead, states = {}, {}, [], [], {}, None, {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1319,22 +1732,39 @@ def assemble(sc: SeqCell, c: Corner, done: list, searches: dict) -> SeqResult:
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
             pin_caps = p.caps(c, m)
-        elif isinstance(p, PinPowerProcedure):
-            pin_e = p.collect(sc.model, c, m)
+        elif isinstance(p, StatePowerProcedure):
+            states[p.si] = p.collect(sc.model, c, m)
         elif isinstance(p, SeqFunctionProcedure):
             fn, lead = p.collect(sc.model, c, m), p.lead_ns
     n = len(SEQ_SLEWS_NS)
-    arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF, [clk[i] for i in range(n)])
-    sides = [arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF, [rows[i] for i in range(n)])
-             for (pin, kind), rows in side.items()]
+    clock = sc.seq.clock
+    clock_e = [states[i]["pins"][clock] for i in range(n)]
+    pin_e = {p: e for p, e in states[0]["pins"].items() if p != clock}
+    arc = arc_from_clock(sc, SEQ_SLEWS_NS, SEQ_LOADS_PF,
+                         [{"rows": split_clock_rows(clk[i]["rows"], *clock_e[i])} for i in range(n)])
+    sides = []
+    for (pin, kind), rows in side.items():
+        if kind == "combinational":     # the pin rises, then falls
+            edges = (pin_edge_energy(pin_e, pin, 1), pin_edge_energy(pin_e, pin, 0))
+        else:                           # the clear asserted
+            act = sc.clear_levels(True)[pin]
+            edges = (pin_edge_energy(pin_e, pin, act), 0.0)
+        sides.append(arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF,
+                                   [split_side_rows(rows[i], edges) for i in range(n)]))
     caps: dict[str, float] = dict(pin_caps)
-    for r in clk.values():
+    for r in states.values():
         for p, x in r["caps"].items():
             caps[p] = max(caps.get(p, 0.0), x)
-    cons = {ch.name: [searches[(ch.name, ci)].values() for ci in sorted(table_points(sc, ch))]
-            for ch in checks(sc) + pulse_checks(sc)}
-    return SeqResult(sc.name, c.name, arc, sides, [clk[i]["clock_energy"] for i in range(n)], caps, leak, cons, fn, lead,
-                     pin_e)
+    cons, bind = {}, {}
+    for ch in checks(sc) + pulse_checks(sc):
+        if ch.variant:
+            continue
+        cis = sorted(table_points(sc, ch))
+        cons[ch.entry] = [values[(sc.name, c.name, ch.entry, ci)] for ci in cis]
+        if worst:
+            bind[ch.entry] = [worst[(sc.name, c.name, ch.entry, ci)] for ci in cis]
+    return SeqResult(sc.name, c.name, arc, sides, clock_e, caps, leak, cons, fn, lead, pin_e, bind,
+                     sum(len(r["states"]) for r in states.values()))
 
 
 # ------------------------------------------------------------------ S6: re-simulation
@@ -1371,31 +1801,37 @@ def resim_point() -> tuple[float, float]:
 
 def resim_margin_ns(value: float) -> float:
     """How far from the table the re-simulated boundary may lie: RESIM_TOLERANCE of the value, at least two
-    search steps (the table errs late by under one step, and the re-simulation's own steps move
-    the edge: at the table value itself dfrtp_1 at ff failed by a hair with 2 ps steps)."""
-    return max(RESIM_TOLERANCE * abs(value), 2 * resolution_ns())
+    of the specification's constraint resolutions (the table errs late by under one, and the
+    re-simulation's own steps move the edge: at the table value itself dfrtp_1 at ff failed by a
+    hair with 2 ps steps)."""
+    return max(RESIM_TOLERANCE * abs(value), 2 * RESOLUTION_NS)
 
 
 def resim_sessions(sc: SeqCell, corner: Corner, lib_text: str, stepping) -> tuple[list, dict]:
     """The clock arc at an off-grid slew and load, and the first data pin's rising setup at the
-    table point RESIM_CONSTRAINT_POINT: the boundary must lie within the margin of the table
-    value (a copy the margin above it passes, one the margin below fails)."""
+    table point RESIM_CONSTRAINT_POINT over each of its side vectors: every one must pass the
+    margin above the table value, and one must fail the margin below it (the table is the
+    largest over them)."""
     from obpcell.flows.characterize.liberty import parse
     lib = parse(lib_text)
     slew, load = resim_point()
-    ch = next(c for c in checks(sc) if c.kind == "setup")
+    first = next(c for c in checks(sc) if c.kind == "setup")
+    variants = [c for c in checks(sc) if c.entry == first.entry]
     typ = f"setup_{'rising' if sc.seq.kind == 'ff' else 'falling'}"
     ci, di = RESIM_CONSTRAINT_POINT
-    v = constraint_table(lib, sc.name, ch.pin, typ, f"{ch.sense}_constraint")[ci][di]
+    v = constraint_table(lib, sc.name, first.pin, typ, f"{first.sense}_constraint")[ci][di]
     m = resim_margin_ns(v)
     offs = (round(v - m, 6), round(min(v + m, SEARCH_RANGE_NS[1]), 6), SEARCH_RANGE_NS[1])
-    arc = Session(sc.model, corner, "resim_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), stepping)
-    con = Session(sc.model, corner, f"resim_{ch.name}", (ConstraintProcedure(sc, ch, ci, {di: offs}),), stepping)
-    return [arc, con], {"check": ch, "value": v, "offsets": offs, "slew": slew, "load": load}
+    arc = Session(sc.model, corner, "resim_clk", (ClockArcProcedure(sc, 0, (slew,), (load,), DELAY_HOLD_NS),), stepping)
+    cons = [Session(sc.model, corner, f"resim_{ch.name}", (ConstraintProcedure(sc, ch, ci, {di: offs}),), stepping)
+            for ch in variants]
+    return [arc, *cons], {"check": first, "value": v, "offsets": offs, "slew": slew, "load": load}
 
 
-def resim_judge(sc: SeqCell, corner: Corner, lib_text: str, info: dict, m_arc: dict, m_con: dict,
-                arc_proc, con_proc) -> list[SeqResim]:
+def resim_judge(sc: SeqCell, corner: Corner, lib_text: str, info: dict, m_arc: dict, m_cons: list[dict],
+                arc_proc, con_procs: list) -> list[SeqResim]:
+    """The clock arc's delays against the table, and the setup: passes above for every side
+    vector, fails below for at least one."""
     from obpcell.flows.characterize.liberty import interpolate, parse, table
     lib = parse(lib_text)
     r = arc_proc.collect(sc.model, corner, m_arc)["rows"][0]
@@ -1404,33 +1840,35 @@ def resim_judge(sc: SeqCell, corner: Corner, lib_text: str, info: dict, m_arc: d
     ok = all(abs(tab[k] - sim[k]) <= RESIM_TOLERANCE * abs(sim[k]) for k in sim)
     out = [SeqResim(sc.name, corner.name, f"{sc.seq.clock}->{sc.out} at {info['slew']} ns, {info['load']} pF",
                     sim, tab, ok)]
-    verdicts = dict(con_proc.collect(sc.model, corner, m_con)[RESIM_CONSTRAINT_POINT[1]])
+    verdicts = [dict(p.collect(sc.model, corner, m)[RESIM_CONSTRAINT_POINT[1]]) for p, m in zip(con_procs, m_cons)]
     v = info["value"]
     low, high = info["offsets"][0], info["offsets"][1]
-    ok = verdicts[high] and not verdicts[low]
-    out.append(SeqResim(sc.name, corner.name, f"{info['check'].name} at clock slew "
+    above = all(vd[high] for vd in verdicts)
+    below = any(not vd[low] for vd in verdicts)
+    out.append(SeqResim(sc.name, corner.name, f"{info['check'].entry} ({len(verdicts)} side vectors) at clock slew "
                         f"{CONSTRAINT_SLEWS_NS[RESIM_CONSTRAINT_POINT[0]]} ns, data slew "
                         f"{CONSTRAINT_SLEWS_NS[RESIM_CONSTRAINT_POINT[1]]} ns: table {v * 1e3:.1f} ps; "
                         f"passes at {high * 1e3:.1f} ps, fails at {low * 1e3:.1f} ps",
-                        {"passes_above": verdicts[high], "fails_below": not verdicts[low]},
-                        {"value_ns": v, "below_ns": low, "above_ns": high}, ok))
+                        {"passes_above": above, "fails_below": below},
+                        {"value_ns": v, "below_ns": low, "above_ns": high}, above and below))
     return out
 
 
 def resimulate(cells: list[SeqCell], lib_texts: dict[str, str], fet_lib: Path, work: Path, jobs: int,
                stepping) -> list[SeqResim]:
-    """S6: per cell and corner, one clock arc and one setup against the Liberty, with `stepping`
-    (the fixed 2 ps step of the combinational re-simulation)."""
+    """S6: per cell and corner, one clock arc and one setup (every side vector) against the
+    Liberty, with `stepping` (the fixed 2 ps step of the combinational re-simulation)."""
     plan = []
     for sc in cells:
         for c, text in lib_texts.items():
             ss, info = resim_sessions(sc, CORNERS[c], text, stepping)
             plan.append((sc, c, text, info, ss))
     got = run_pool([s for *_, ss in plan for s in ss], fet_lib, work, jobs, {})
-    out = []
-    for k, (sc, c, text, info, ss) in enumerate(plan):
-        out += resim_judge(sc, CORNERS[c], text, info, got[2 * k], got[2 * k + 1],
-                           ss[0].procs[0], ss[1].procs[0])
+    out, k = [], 0
+    for sc, c, text, info, ss in plan:
+        ms = got[k:k + len(ss)]
+        k += len(ss)
+        out += resim_judge(sc, CORNERS[c], text, info, ms[0], ms[1:], ss[0].procs[0], [s.procs[0] for s in ss[1:]])
     return out
 
 
@@ -1450,8 +1888,12 @@ def summary(results: dict, cells: list[SeqCell]) -> dict:
         out[f"{name}/{c}"] = {
             "clk_to_q_rise_ps": a.cell_rise[mid][li] * 1e3, "clk_to_q_fall_ps": a.cell_fall[mid][li] * 1e3,
             "constraints_ps": {k: v[0][0] * 1e3 for k, v in r.constraints.items()},
+            "binding_side_vector": {k: v[0][0] for k, v in r.worst_variant.items()},
             "leakage_nw": sum(x for _, x in r.leakage_nw) / len(r.leakage_nw),
-            "clock_energy_fj": [x * 1e3 for x in r.clock_energy[mid]]}
+            "clock_energy_fj": [x * 1e3 for x in r.clock_energy[mid]],
+            "pin_energy_fj": {p: [x * 1e3 for x in e] for p, e in r.pin_energy.items()},
+            "power_states": r.power_states,
+            "max_capacitance_pf": seq_max_capacitance_pf(r)}
     return out
 
 
@@ -1564,38 +2006,33 @@ COMPARE_CHECKS = ("setup", "hold")
 def compare_point(cells: list[SeqCell], corner: Corner, slew: float, load: float, fet_lib: Path, work: Path,
                   jobs: int) -> dict[str, dict]:
     """Every cell through the same benches at one clock / data slew and Q load: clock-to-Q,
-    energy per clock cycle (Q toggling every cycle, and Q held), leakage, and the first data
-    pin's setup and hold (the worse of its two senses)."""
+    energy per clock cycle (Q toggling every cycle, and Q held: the clock's largest energy over
+    the states that hold), leakage, and the first data pin's setup and hold (the worst of its
+    senses and side vectors)."""
     todo, searches = [], {}
     for sc in cells:
         todo += [(sc, Session(sc.model, corner, "cmp_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), SEQ_STEPPING)),
-                 (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), LEAK_STEPPING))]
+                 (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), LEAK_STEPPING)),
+                 (sc, Session(sc.model, corner, "cmp_clkpower", (StatePowerProcedure(sc, 0, (slew,), with_data=False),),
+                              POWER_STEPPING))]
         pin = sc.data_pins[0]
-        for ch in checks(sc):
-            if ch.pin == pin and ch.kind in COMPARE_CHECKS:
-                p = ConstraintProcedure(sc, ch, 0, {0: round_offsets(None)}, None, (slew,))
-                todo.append((sc, Session(sc.model, corner, f"cmp_{ch.name}_r1", (p,), CONSTRAINT_STEPPING)))
-    got = run_pool([s for _, s in todo], fet_lib, work, jobs, {})
+        chs = [ch for ch in checks(sc) if ch.pin == pin and ch.kind in COMPARE_CHECKS]
+        searches.update(make_searches(sc, corner, chs, lambda ch: {0: [0]}, (slew,)))
+    got = run_searches(searches, fet_lib, work, jobs, {}, [s for _, s in todo])
     rows: dict[str, dict] = {sc.name: {} for sc in cells}
+    v = corner.vdd
     for (sc, s), m in zip(todo, got):
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
-            r = p.collect(sc.model, corner, m)
-            row = r["rows"][0]
-            v = corner.vdd
-            ck = sum(r["clock_energy"])
+            row = p.collect(sc.model, corner, m)["rows"][0]
             rows[sc.name].update(clk_q_rise_ps=row[0] * 1e3, clk_q_fall_ps=row[1] * 1e3,
-                                 energy_toggle_fj=((row[4] + load * v * v) + row[5]) / 2 * 1e3 + ck * 1e3,
-                                 energy_idle_fj=ck * 1e3)
-        elif isinstance(p, SeqLeakageProcedure):
+                                 energy_toggle_fj=((row[4] + load * v * v) + row[5]) / 2 * 1e3)
+        elif isinstance(p, StatePowerProcedure):
+            rows[sc.name]["energy_idle_fj"] = sum(p.collect(sc.model, corner, m)["pins"][sc.seq.clock]) * 1e3
+        else:
             lk = p.collect(sc.model, corner, m)
             rows[sc.name]["leakage_nw"] = sum(x for _, x in lk) / len(lk)
-        else:
-            srch = Search(sc, corner, p.check, 0, slews=(slew,))
-            srch.update(p, m, True)
-            searches[(sc.name, p.check.name)] = srch
-    refine(searches, fet_lib, work, jobs, {})
-    for (name, chname), srch in searches.items():
-        key = f"{chname.split('_')[0]}_ps"
-        rows[name][key] = max(rows[name].get(key, -1e9), srch.values()[0] * 1e3)
+    for (name, _, entry, _), vals in entry_values(searches).items():
+        key = f"{entry.split('_')[0]}_ps"
+        rows[name][key] = max(rows[name].get(key, -1e9), vals[0] * 1e3)
     return rows
