@@ -22,6 +22,7 @@ import pytest
 
 from obpcell import spec
 from obpcell.checks import spec_conformance as sc
+from obpcell.flows.characterize import liberty
 from obpcell.flows import unmet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,15 +96,27 @@ def _tt_lib() -> str:
     return (ROOT / "lib" / f"obpcell__{spec.corner('tt').name}.lib").read_text()
 
 
-def test_planted_max_capacitance_of_one_pin_is_named():
-    text = _tt_lib()
-    i = text.index("cell (\"obpcell__nand2_1\")") if "cell (\"obpcell__nand2_1\")" in text else \
-        text.index("cell (obpcell__nand2_1)")
+def _plant_max_cap(text: str, cell: str, value: str) -> str:
+    i = text.index(f"cell ({cell})")
     j = text.index("max_capacitance", i)
-    planted = text[:j] + re.sub(r"max_capacitance : [0-9.e-]+", "max_capacitance : 0.11", text[j:], count=1)
-    problems = sc.check_liberty("planted tt", planted)
-    assert len(problems) == 1 and "obpcell__nand2_1 pin Y max_capacitance 0.11 pF" in problems[0], problems
+    return text[:j] + re.sub(r"max_capacitance : [0-9.e-]+", f"max_capacitance : {value}", text[j:], count=1)
+
+
+def test_planted_max_capacitance_of_one_pin_is_named():
+    """Each output's max_capacitance is the load its own transition tables reach the max
+    transition at (at most the specification's max_load_pf): nand2_1's Y reaches 0.8 ns under
+    0.1 pF, so 0.11 (above the cap) and 0.1 (the former value of every pin) are both named."""
+    text = _tt_lib()
     assert sc.check_liberty("tt", text) == []
+    for value in ("0.11", "0.1"):
+        problems = sc.check_liberty("planted tt", _plant_max_cap(text, "obpcell__nand2_1", value))
+        assert len(problems) == 1 and f"obpcell__nand2_1 pin Y max_capacitance {value} pF" in problems[0], problems
+    lib = liberty.parse(text)
+    y = lib.find("cell", "obpcell__nand2_1")[0].find("pin", "Y")[0]
+    assert float(y.attrs["max_capacitance"]) < spec.value("liberty.max_load_pf")
+    inv1, inv8 = (float(lib.find("cell", f"obpcell__inv_{k}")[0].find("pin", "Y")[0].attrs["max_capacitance"])
+                  for k in (1, 8))
+    assert inv1 < inv8 == spec.value("liberty.max_load_pf")
 
 
 def test_planted_default_max_transition_and_corner_are_named():

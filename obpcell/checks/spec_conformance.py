@@ -242,7 +242,8 @@ def check_sdc_source(s: SdcSource, spec_d: dict | None = None) -> list[str]:
 # ------------------------------------------------------------------ Liberty limits
 def check_liberty(label: str, text: str, spec_d: dict | None = None) -> list[str]:
     """A Liberty's corner (its operating conditions against the specification's corner of that
-    name), default_max_transition and every output pin's max_capacitance."""
+    name), default_max_transition and every output pin's max_capacitance (the load its own
+    transition tables reach default_max_transition at, at most the specification's max_load_pf)."""
     lib = liberty.parse(text)
     out = []
     name = lib.attrs.get("default_operating_conditions", "")
@@ -258,15 +259,57 @@ def check_liberty(label: str, text: str, spec_d: dict | None = None) -> list[str
     got = float(lib.attrs.get("default_max_transition", "nan"))
     if not _close(got, lim["default_max_transition_ns"]):
         out.append(f"{label}: default_max_transition {got:g} ns, the specification's {lim['default_max_transition_ns']:g} ns")
+    mt = float(lib.attrs.get("default_max_transition", "nan"))
     for cell in lib.find("cell"):
         for pin in cell.find("pin"):
             if pin.attrs.get("direction") != "output":
                 continue
             got = float(pin.attrs.get("max_capacitance", "nan"))
-            if not _close(got, lim["max_capacitance_pf"]):
-                out.append(f"{label}: {cell.args[0]} pin {pin.args[0]} max_capacitance {got:g} pF, "
-                           f"the specification's {lim['max_capacitance_pf']:g} pF")
+            want = drive_limit_pf(lib, pin, mt, lim["max_load_pf"])
+            # recomputed from the tables' 5 significant digits: within the committed-file tolerance
+            if not abs(got - want) <= lim["committed_rel_tolerance"] * max(abs(want), 1e-6):
+                out.append(f"{label}: {cell.args[0]} pin {pin.args[0]} max_capacitance {got:g} pF, its own "
+                           f"transition tables reach default_max_transition {mt:g} ns at {want:.5g} pF "
+                           f"(at most the specification's {lim['max_load_pf']:g} pF)")
     return out
+
+
+def drive_limit_pf(lib, pin, max_transition_ns: float, cap_pf: float) -> float:
+    """The largest load at which every transition table of an output pin (every timing group,
+    rise and fall, every row of input slew, a table's rows extended linearly in slew to
+    `max_transition_ns` when its slews stop short of it) stays within `max_transition_ns`,
+    linear between the loads; at most `cap_pf`. Computed here from the Liberty's own tables,
+    apart from the writer's code."""
+    best = cap_pf
+    for t in pin.find("timing"):
+        for g in t.groups:
+            if g.kind not in ("rise_transition", "fall_transition"):
+                continue
+            tmpl = (lib.find("lu_table_template", g.args[0]) or [None])[0]
+            if tmpl is None:
+                continue
+            slews = liberty.numbers(tmpl.attrs["index_1"][0][0])
+            loads = liberty.numbers(tmpl.attrs["index_2"][0][0])
+            rows = [liberty.numbers(r) for r in g.attrs["values"][0]]
+            best = min(best, loads[-1])
+            if slews[-1] < max_transition_ns and len(rows) > 1:
+                f = (max_transition_ns - slews[-2]) / (slews[-1] - slews[-2])
+                rows.append([a + (b - a) * f for a, b in zip(rows[-2], rows[-1])])
+            for row in rows:
+                best = min(best, _load_at(row, loads, max_transition_ns))
+    return best
+
+
+def _load_at(row: list[float], loads: list[float], limit: float) -> float:
+    """Where a rising row of transitions against load reaches `limit` (linear; the last load if never)."""
+    for k, v in enumerate(row):
+        if v > limit:
+            j = max(k, 1)
+            dv = row[j] - row[j - 1]
+            if dv <= 0:
+                return loads[j - 1]
+            return max(0.0, min(loads[k], loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / dv))
+    return loads[-1]
 
 
 def liberty_files(root: Path = REPO_ROOT) -> list[Path]:
