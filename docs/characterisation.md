@@ -13,14 +13,14 @@ ngspice's KLU solver (`.options klu`; on fa_1's arcs every measurement within 0.
 solver's). A binate input (xor, the mux
 select, the adder's sum) is simulated in both senses, with the first side-input state that gives each,
 and written as one `non_unate` timing group whose tables are the worse of the two, with internal power
-per side state (`when`). Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
+per sense (`when`: every side state of that sense, below). Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
 charge these femtofarad nodes move, which turns its step control off; the former bench therefore capped
 the step at 2 ps everywhere (5154 points for 10.2 ns, nearly all on settled copies). The tables now run
 with `chgtol=1e-19 trtol=0.5` and steps up to 50 ps, which shrink on every edge: against a 1 ps fixed-step
 reference (nand2_1 tt, inv_1 ff, buf_4 tt, nor3_1_hvt ss) as close as the 2 ps bench (delay 0.2 %, slew
 0.4 %); the re-simulation below keeps the fixed 2 ps step, an independent check. An ngspice session with a missing
-measurement runs once more with the transient 10 ns longer (slow ss outputs into 0.1 pF); one that still
-never crosses stops the run. `python -m obpcell.flows.characterize build --cell NAME [--corner C]`
+measurement, or an energy window that closed before every output settled (below), runs once more with
+its energy windows twice as long (40 ns); one that still misses stops the run. `python -m obpcell.flows.characterize build --cell NAME [--corner C]`
 (`make char-cell CELL="a b"`) characterises a few cells into `build/char/partial/` for a designer, never
 touching the full run's files. The expected levels come from the Verilog view itself, not from the function string it
 is written from: one generated Icarus test bench (`build/char/sim/verilog/obpcell_function_tb.v`)
@@ -32,7 +32,7 @@ input vector, the expected level and the simulated volts. Planted fault: a copy 
 `assign Y = ~A;` made `assign Y = A;`, checked against the levels of the last run (no new ngspice), fails
 inv_1 at all three corners and nothing else; a 2- and a 3-input model show the bench walks 4 and 8
 vectors. Then it writes the NLDM Liberty
-(cell_rise/fall, rise/fall_transition, internal power with the load's C V^2 removed, input capacitance,
+(cell_rise/fall, rise/fall_transition, internal power as defined below, input capacitance,
 leakage per state, pg_pins, functions, footprints, area), has OpenSTA read each file (no warning),
 then link a netlist written from `CELLS` (`build/char/sta/all_cells.v`: every cell once, the cells with
 an input and an output chained from `a` to `y`) and run `report_checks` and `report_power` on it at each
@@ -48,6 +48,39 @@ At ff a 0.8 ns input edge into the smallest loads gives a negative cell_fall for
 inverters (the output passes 50 % before the input does); the tables keep the simulated values.
 An output that never crosses its threshold stops the run with the cell, corner and arc; no Liberty
 file is written unless every cell succeeded.
+
+## Internal energy, its windows and its split; max_capacitance
+
+Energy of an event (an input edge, the other inputs held): VDD times the integral of the current of
+the copy's own supply source, which feeds VPWR and VPB together, from 0.1 ns before the input edge
+until the window closes, less C V^2 for each output that rises in that event (the energy its load
+stores, which the fall later returns to VGND). VGND's current is not counted; leakage over the window
+(under 0.05 fJ in 20 ns) is not subtracted. Each edge's window is 20 ns (`bench.HOLD_NS`; the
+flip-flops' clock and side arcs the same) and closes only when every output is within 0.2 % of VDD of
+its new rail (`characterisation.energy_settle_fraction`, checked at the window's end in every copy);
+a copy that is not there runs again with 40 ns windows. With the former 5 ns, nor3_1 at ss (0.8 ns
+input edge, 0.1 pF) closed the rising window on an output still charging: -57.4 fJ written against
++11.7 fJ settled; the flip-flops' 1.85 ns after the clock gave Q rise_power -5.7 fJ at 0.1 pF on
+dfxtp_1 (tt) against +20.1 fJ now. The re-simulation, which compares delays only, keeps 5 ns windows.
+
+An event that moves several outputs (fa_1's A rising with B != CIN moves SUM and COUT) is one energy:
+its internal energy (less C V^2 for every output that rises) is shared evenly by the groups of the
+outputs that move, so the groups that fire for it sum to it once (formerly each held the whole
+event, and the falling output's group also the other output's C V^2: 2-19x the event). A pin with
+several arcs to one output writes one group per sense, its `when` every side vector of that sense
+(fa_1's SUM from A falling: `(!B & CIN) | (B & !CIN)`; the vectors of a sense move the same outputs,
+checked), so every event fires one group per output that moves. A flip-flop's or latch's Q group
+holds the event less the energy the clock pin's groups (rise and fall) write for the same clock
+pulse; a latch's D->Q and the clear's RESET_B->Q less the pin's own edge; the pins' energies are the
+largest over every state in which their edges leave Q alone ([flip-flops](flops.md)).
+
+`max_capacitance` of each output: the largest load at which every transition table of the output
+(every arc, rise and fall, every input-slew row; a flip-flop's clock-slew axis extended linearly to
+the 0.8 ns max transition, as STA reads it) stays within `default_max_transition`, linear between the
+table's loads, at most `liberty.max_load_pf` (0.1 pF). Formerly every output carried 0.1 pF whatever
+its drive. At tt inv_1 84 fF, nor3_1 26 fF, fa_1 SUM 49 fF, dfxtp_1's Q 88 fF; at ss 67, 19, 37
+and 69 fF; inv_8, buf_8 and clkbuf_4 0.1 pF. The specification check (`spec_conformance.check_liberty`)
+recomputes it from each committed file's own tables with its own code.
 
 Two facts make the Liberty files reproducible byte for byte: Magic's R+C netlists are put in a
 canonical order (it orders and names parasitics differently from run to run, and the last digits of

@@ -26,13 +26,28 @@ netlist at tt, ss and ff and is compared sample by sample with Icarus running th
 Verilog view; it runs after the constraint searches, the data of each cycle moving twice the cell's
 largest measured setup (at that corner) before the edge, never less than 1.2 ns (a latch: 0.9 ns before
 GATE falls), the clock high 1.2 ns as in the constraint benches (see the scan-enable flop below). Liberty `ff`/`latch` groups, CLK->Q tables (2 clock slews x 7 loads) with internal
-power, clock-pin energy, leakage per state (settled: 3 us deck), setup/hold of D and recovery/removal
-of RESET_B as 2 x 2 tables, SE/SI/DE one value each (at the slews where a static flop's constraint is
-largest). Criterion: the constrained pin moves at an offset from the reference edge (CLK rising, GATE
-falling); an offset passes when Q crosses 50 % once to the expected value with CLK->Q at most 1.10x
-that at the largest offset (10 % push-out), or, for a hold-type check, when Q never crosses; a
-bisection in 4 rounds of 3 offsets over -0.75..2.25 ns keeps the first passing offset (errs safe by
-< 23.4 ps); a window below the range keeps the range's lower end (safe). Planted faults: a halved
+power (each event's window closing when Q has settled, less the clock pin's written energy: see
+[characterisation](characterisation.md)), clock-pin and data-pin energy by state (below), leakage per
+state (settled: 3 us deck), setup/hold of D and recovery/removal of RESET_B as 2 x 2 tables, SE/SI/DE
+one value each (at the slews where a static flop's constraint is largest). Criterion: the constrained
+pin moves at an offset from the reference edge (CLK rising, GATE falling); an offset passes when Q
+crosses 50 % once to the expected value with CLK->Q at most 1.10x that at the largest offset (10 %
+push-out), or, for a hold-type (keep) check, when Q never crosses and stays within 10 % of VDD of its
+held level (`characterisation.keep_glitch`: dlxtp_1's hold, D falling, at tt showed Q down to 1.25 V,
+a 31 % glitch, at the former table value -0.258 ns, where Q never crossed 50 %; now -0.240 ns). Every
+side vector with which the pin decides the state is a check of its own (`Check.variant`: sdfxtp_1's D
+with SI = 0 and 1, sedfxtp_1's SE rising in six), the table the largest: the first side vector is
+searched in rounds of 3 offsets over -0.75..2.25 ns until the bracket is at most
+`characterisation.constraint_resolution_ps` (6 ps: 5 rounds, the last step 5.9 ps; formerly 4 rounds,
+23.4 ps); each other one then runs its own reference, the first one's value v and v + 24, 96 and
+384 ps: passing at v it is done (its boundary lies at or below v), failing it is searched on from its
+bracket, and a side vector whose passing end lies at or below another's failing end stops. The table
+keeps the first passing offset (errs safe by < 6 ps); a window below the range keeps the range's lower
+end (safe). Each ngspice session of the search starts with a clock pulse in the levels a cycle ends
+with: from the DC operating point the first cycle of sdfxtp_1's SI-falling search at ss showed Q
+18 ps later than the same offset as a later cycle (a fail against a pass at the push-out limit).
+Side vectors that bind (partial run below): sdfxtp_1's SI falling at ss 705 ps with D = 1 against
+609 ps with D = 0 (the table held 609); SE rising 685 against 598 ps. Planted faults: a halved
 setup table fails the re-simulation; sdfxtp_1 and sedfxtp_1 with D and SI swapped fail the function check; a cut
 storage loop (dfxtp_1 qb and n2, dlxtp_1 qs) fails LVS. Yosys `dfflibmap` maps `$_DFF_P_`,
 `$_DFF_PN0_`, `$_DFFE_PP_` and `$_DLATCH_P_` onto dfxtp_1, dfrtp_1, edfxtp_1 and dlxtp_1; it does not
@@ -80,7 +95,7 @@ bench's fixed 1.2 ns. Two bench faults, fixed at their root:
 - the setup search's reference (its largest offset, 1.25 ns) was not settled for this cell: at ss hvt
   Q's delay is 716-718 ps from a 1.75 ns offset on, 914 ps at 1.25 ns with a 0.4 ns D fall, so the 10 %
   push-out was measured against a pushed-out reference and the table came out 50 ps low. The range is now
-  -0.75..2.25 ns (the resolution 23.4 ps; every flop's tables move by up to a step).
+  -0.75..2.25 ns (then at a 23.4 ps resolution; every flop's tables moved by up to a step).
 The clock arc's data (1.0 ns before its edges) is not quite settled for this cell at ss hvt either: SI
 falling 1.0 ns before the edge gives CLK->Q fall 728 ps against 716 ps settled (1.6 %); left as is.
 
@@ -132,27 +147,32 @@ from CLK to qb, all at the narrowest devices. Bench timings found too short at s
 the setup boundary within 10 % (at least two search steps) of the table: a copy that far below fails,
 one that far above passes (at the table value itself dfrtp_1 at ff failed by a hair).
 
-## Min pulse width and data-pin internal power
+## Min pulse width and pin internal power
 
 The clock pin (a latch's GATE) has a
 `min_pulse_width` timing group (rise_constraint: the high pulse, fall_constraint: the low one; a latch
 the high one only), one value each at the fast clock edge: the same search and 10 % push-out criterion
 as the setup, over widths 0.1..2.2 ns (`pulse_checks`): high, a capturing pulse of that width; low, the
-clock falling that long before a capturing edge whose data was set while it was high. Every run then
-checks that no bench's own clock is narrower than the measured widths (`bench_pulse_problems`: the
-benches' narrowest high 1.2 ns, low 1.3 ns between the clock arc's edges; a run stops otherwise). Measured
-for the 18 flops and latches (the same searches alone, `make cells` of the 18, then `first_round` and
-`refine` of the pulse checks at every corner): high 100-510 ps (dlxtp_1 at ff, the range's lower end, a
-safe bound, .. sedfxtp_2_hvt at ss),
-low 215-707 ps (dfxtp_1 at ff .. dfrtp_1_hvt at ss, the closest to the benches: 1.84x under the clock
-arc's 1.3 ns); sedfxtp_1 at tt 248 / 297 ps. Each input but the clock has an `internal_power` group
-(scalar rise and fall): the supply energy of the pin toggling alone and back with the clock low
-(`PinPowerProcedure`, its own ngspice session with the tables' fine steps, within 0.002 fJ of a 1 ps fixed step);
-a pin that only couples to VPWR gives a negative rise and a positive fall (sedfxtp_1 at tt: D -1.46 /
-+2.24 fJ; SI, which moves the scan mux and n4/n1 with SE high, +24.2 / +29.8 fJ). Both in the
-`make char-cell` run of the four scan-enable flops above (OpenSTA reads the merged
-Liberty of all 92 cells at each corner, `report_checks` and `report_power` on the netlist of every cell
-with no problem).
+clock falling that long before a capturing edge whose data was set while it was high; each capturing a
+1 and a 0 (two side vectors of one entry, the larger written). Capturing a 0 takes the wider pulse:
+sdfxtp_1 at tt loaded a 1 from 0.166 ns but Q never fell below 0.233 ns, so the former table (0.166 ns,
+capturing a 1 only) was 70 ps short; now 0.239 ns (ss 0.297 -> 0.412 ns; dfxtp_1 at ss 0.297 ->
+0.399 ns, at ff 0.116 -> 0.149 ns). Every run then checks that no bench's own clock is narrower than the
+measured widths (`bench_pulse_problems`: the benches' narrowest high 1.2 ns, low 1.3 ns between the
+clock arc's edges; a run stops otherwise).
+
+Each input has an `internal_power` group (the clock's per clock slew, the others scalar, rise and
+fall): the supply energy of the pin's edge in the state where it is largest, over every state in which
+its edges leave Q alone (`power_states`: every level of the other inputs, the clock's included, and
+every held state they keep; the clock: each data vector and state with next_state = state; not a
+clear asserted on a held 1, not a latch's data pin while it is open). One copy walks the states
+(`StatePowerProcedure`, chgtol 1e-16 C: within 0.03 fJ of the tables' steps on sdfxtp_1), each state
+loaded once by a clock pulse, Q checked after every toggle: dfxtp_1 6 states, dfrtp_1 14, dlxtp_1 4,
+sdfxtp_1 56, edfxtp_1 22, sedfxtp_1 148. The former single state (clock low, Q = 0) was the lowest
+for many pins: dfxtp_1's CLK rise at tt 2.90 fJ, with Q = 1 3.88 fJ; dlxtp_1's GATE 0.42 against
+5.33 fJ; sdfxtp_1's SE rise -0.44 fJ with D = SI against +28.0 fJ with D != SI (SI -1.2 -> +24.5 fJ).
+A pin that only couples to VPWR still gives a negative rise and a positive fall (dlxtp_1's D, opaque:
+-1.44 / +2.41 fJ).
 
 Not done yet: the full-library sequential figures on this page (every cell and corner is in the
 report's `sequential`), constraint tables for SE/SI/DE (one

@@ -9,7 +9,7 @@
 | `[flows]` | the corner the routed flows time with, the platform's supply voltages |
 | `[sdc.*]` | every SDC the flows use: clock port and period, I/O delay as a fraction of the period, driving cell, load, input transition |
 | `[derates]` | every timing derate a flow applies (none) |
-| `[characterisation]`, `[liberty]` | corners, slews, loads, thresholds, re-simulation tolerance, comparison point, DC limits; `default_max_transition`, `max_capacitance` |
+| `[characterisation]`, `[liberty]` | corners, slews, loads, thresholds, re-simulation tolerance, comparison point, DC limits, the constraint search's resolution and keep criterion, the energy windows' settling; `default_max_transition`, the cap on `max_capacitance` |
 | `[signoff]` | the verdicts a cell or block needs: DRC errors per engine, LVS, single cuts, access points, router violations |
 | `[ccal]` | corners, power-clock frequencies, load, swing and hold marks, step check, block B's corner and frequency |
 | `[ci]` | wall and CPU limits of `make test` |
@@ -29,7 +29,8 @@ flow's environment, the SDC the synthesis flow, the library's OpenSTA check and 
 write, and the SDC files ORFS wrote into a build's gcd results), evaluated by `tclsh` with each command
 recorded, so a value computed in Tcl is checked as the tool sees it; every `set_timing_derate`; the
 corner, `default_max_transition` and every output pin's `max_capacitance` of the committed Liberty
-files; and the corner-RC pair of the platform (the Liberty in `LIB_FILES` is the timing corner's, that
+files (the load at which the pin's own transition tables reach `default_max_transition`, at most
+`liberty.max_load_pf`, recomputed from each file's tables); and the corner-RC pair of the platform (the Liberty in `LIB_FILES` is the timing corner's, that
 corner's RC corner file is the one `SET_RC_TCL` sources and holds the specification's values, the
 supply is the corner's). Each problem names the file, the entry and both values. `tests/test_spec.py`
 runs it and plants one value off in copies (a clock period, one output delay, a derate, a load, one
