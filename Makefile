@@ -17,9 +17,9 @@ BULK   := nice -n 10
 export PYTHONPATH := $(CURDIR)
 export PDK ?= sky130A
 
-.PHONY: all venv sweep signoff cells views char char-cell liberty pictures block blockb blockb-sim block-orfs gcd synth pcg ccal test unmet release clean
+.PHONY: all venv sweep signoff cells views char char-cell liberty libcheck pictures block blockb blockb-sim block-orfs gcd synth pcg ccal test unmet release clean
 
-all: signoff cells char pictures block blockb blockb-sim synth gcd pcg ccal
+all: signoff cells char libcheck pictures block blockb blockb-sim synth gcd pcg ccal
 
 venv: $(STAMP)
 $(STAMP): requirements.txt
@@ -56,6 +56,13 @@ char-cell: cells
 # copy the characterised Liberty files into the committed lib/
 liberty: char
 	cp $(BUILD)/char/lib/obpcell__*.lib lib/
+
+# the independent check of the committed Liberty files: its own ngspice benches (no code shared with
+# the characterisation) on the extracted netlists of the specification's sample cells at every
+# corner, every entry type at two table points or more; report build/reports/liberty_check.{md,json},
+# fails on any entry out of its tolerance
+libcheck: cells
+	$(BULK) $(PY) -m obpcell.flows.libcheck $(BUILD) --jobs $(JOBS)
 
 # the routed test block: every logic cell >= 2 times, OpenROAD place and route
 # (flow/block.tcl, platform flow/platform/obpcell), GDS merge, DRC x3, extraction, LVS;
@@ -111,7 +118,7 @@ synth: $(STAMP)
 # goes to build/reports/ci_time.json for the specification's CI limits.
 CI_CLOCK := $(PYTHON) -m obpcell.flows.ci_clock
 test:
-	$(CI_CLOCK) --reset $(BUILD)/reports build -- $(MAKE) -j6 signoff cells ccal block blockb blockb-sim char gcd pictures synth pcg \
+	$(CI_CLOCK) --reset $(BUILD)/reports build -- $(MAKE) -j6 signoff cells ccal block blockb blockb-sim char libcheck gcd pictures synth pcg \
 	  || { $(MAKE) --no-print-directory unmet; exit 1; }
 	$(CI_CLOCK) $(BUILD)/reports pytest -- $(PY) -m pytest -q -n $(JOBS) --junitxml=$(BUILD)/reports/pytest.xml tests; \
 	  rc=$$?; $(MAKE) --no-print-directory unmet; exit $$rc
