@@ -223,6 +223,8 @@ def cell_rows(corner: str, lib: L.Node, lib_cell: L.Node, res: list[dict], tol: 
     rows += limit_rows(ctx, info, lib, lib_cell, edges, temps, u, tol, vdd)
     rows += function_rows(ctx, info, lib_cell, edges, tol, vdd, set_)
     for r in res:
+        if r.get("error"):
+            rows.append(Row(corner, lib_cell.name, "simulation", r["sid"], None, None, None, "", False, r["error"]))
         if r.get("unsettled"):
             rows.append(Row(corner, lib_cell.name, "energy window", r["sid"], None, None, None,
                             f"{tol.settle:g} x VDD", False, "not settled: " + "; ".join(r["unsettled"][:3])))
@@ -779,12 +781,19 @@ def coverage(libs: dict[str, L.Node], rows: list[Row], set_: P.Settings) -> list
         for r in rows:
             if r.corner == corner:
                 for t in _row_types(r.entry):
-                    have[t] += 1
+                    have[t] += _weight(r)
         for t in sorted(present_types(libs[corner], set_.cells)):
             n = have.get(t, 0)
             out.append(Row(corner, "(coverage)", t, "", None, n, None, ">= 2 compared", n >= 2,
                            "" if n >= 2 else "the entry type is compared fewer than twice"))
     return out
+
+
+def _weight(r: Row) -> int:
+    """Compared values in a row: a function row counts its settled levels."""
+    if r.point.endswith("settled levels"):
+        return int(r.point.split()[0])
+    return 1
 
 
 def _row_types(entry: str) -> set[str]:
@@ -867,10 +876,11 @@ def hints_from(results: list[dict], set_: P.Settings, tol: Tol) -> dict:
                  f"{c['clock_slew_ns']:g}/{c['data_slew_ns']:g}"
             vk = " ".join(f"{k}={x}" for k, x in sorted(c["side"].items())) + f" Q{c['q0']}->{c['q1']} {c['criterion']}"
             ok, _ = probe_verdict(p, refs.get(c["ref_key"]), tol, vdd, c.get("latch", False))
-            cur = latest[ek].get(vk, float("-inf"))
-            latest[ek][vk] = max(cur, p["offset_ns"] if not ok else float("-inf"))
+            lo, first_pass = latest[ek].get(vk, (float("-inf"), float("inf")))
+            latest[ek][vk] = (max(lo, p["offset_ns"]) if not ok else lo, min(first_pass, p["offset_ns"]) if ok else first_pass)
         for ek, vs in latest.items():
-            top = max(vs.values())
-            binding[ek] = sorted(vk for vk, x in vs.items() if x >= top - 1e-9)
+            # one binding side vector per entry: the latest failing cycle, then the latest first
+            # passing one, then the name (the full corner's cycles bracket each variant's boundary)
+            binding[ek] = [max(vs, key=lambda vk: (vs[vk][0], vs[vk][1], vk))]
         out[cell] = {"clock_states": cs, "pin_states": ps, "binding": dict(binding)}
     return out

@@ -283,6 +283,17 @@ def comb_session(info: CellInfo, corner: str, point: Point, pi: int, tag: str, s
                    gap_scale=scale, meta={"point": pi, "slew_ns": point.slew_ns, "load_pf": point.load_pf})
 
 
+def clear_levels(info: CellInfo) -> dict:
+    """The levels of the clear's own pins that assert it (the first such vector of them)."""
+    s = info.seq
+    pins = [p for p in info.data_pins() if p in s.clear.names]
+    idle = {p: 0 for p in info.data_pins()}
+    for v in vectors(pins):
+        if s.clear({**idle, **v, s.clock: 0}):
+            return v
+    raise L.LibertyError(f"{info.name}: no levels of {pins} assert the clear")
+
+
 def preload(info: CellInfo, q: int) -> dict:
     """A data vector (clock at 0, clear inactive) whose clock edge loads q whatever the state."""
     s = info.seq
@@ -332,9 +343,9 @@ def seq_session(info: CellInfo, corner: str, point: Point, pi: int, set_: Settin
                 _cycle(w, preload(info, q0), point.slew_ns, set_, gap, pi)
             _cycle(w, v, point.slew_ns, set_, gap, pi)
     if s.clear is not None:
-        act = next(v for v in vectors(info.data_pins()) if s.clear({**v, clk: 0}))
         idle = preload(info, 1)
-        clear_pins = [p for p in info.data_pins() if act[p] != idle[p]]
+        act = clear_levels(info)
+        clear_pins = list(act)
         for clock_level in (0, 1):
             _cycle(w, idle, point.slew_ns, set_, gap, pi)
             if clock_level:
@@ -412,11 +423,11 @@ def _seq_limit(info: CellInfo, corner: str, point: Point, set_: Settings, tag: s
     _cycle(w, preload(info, 1), point.slew_ns, set_, gap, -1)
     _cycle(w, preload(info, 0), point.slew_ns, set_, gap, -1)
     if s.clear is not None:
-        act = next(v for v in vectors(info.data_pins()) if s.clear({**v, clk: 0}))
         idle = preload(info, 1)
+        act = clear_levels(info)
         _cycle(w, idle, point.slew_ns, set_, gap, -1)
-        w.move({p: act[p] for p in info.data_pins() if act[p] != idle[p]}, point.slew_ns, gap, "clear", -1)
-        w.move({p: idle[p] for p in info.data_pins() if act[p] != idle[p]}, point.slew_ns, gap, "clear", -1)
+        w.move(act, point.slew_ns, gap, "clear", -1)
+        w.move({p: idle[p] for p in act}, point.slew_ns, gap, "clear", -1)
     if s.kind == "latch":
         w.move({clk: 1}, point.slew_ns, gap, "clock", -1)
         for d in info.data_pins():
@@ -426,10 +437,11 @@ def _seq_limit(info: CellInfo, corner: str, point: Point, set_: Settings, tag: s
     return Session("", info.name, corner, "limit", [w.copy()], w.t + 0.1, w.edges, gap_scale=scale)
 
 
-def leak_session(info: CellInfo, corner: str, set_: Settings, tag: str) -> Session:
+def leak_session(info: CellInfo, corner: str, set_: Settings, tag: str, whens: list | None = None) -> Session:
     """Every state held `leak_settle_ns`: a combinational cell, a copy per input vector on constant
     inputs (from its operating point); a sequential cell, one copy walking the (inputs, state)
-    pairs that can hold (a clear holds 0, an open latch its data), each loaded by a clock pulse."""
+    pairs that can hold (a clear holds 0, an open latch its data), each loaded by a clock pulse
+    (whens given: only the pairs that satisfy one of these Liberty conditions)."""
     hold = set_.leak_settle_ns
     if info.seq is None:
         copies, edges = [], []
@@ -452,6 +464,9 @@ def leak_session(info: CellInfo, corner: str, set_: Settings, tag: str) -> Sessi
                 if s.clear is not None and s.clear(lv) and q == 1:
                     continue
                 if s.kind == "latch" and clock_level == 1 and predict(info, lv, lv, q) != q:
+                    continue
+                env = {**lv, **outputs_of(info, lv, q)}
+                if whens is not None and not any(wh(env) for wh in whens):
                     continue
                 w.move(v, set_.data_slew_ns, 0.3, "load", -1, record=False)
                 w.t += hold
@@ -538,7 +553,7 @@ def constraint_checks(info: CellInfo, lib_cell: L.Node) -> list[Check]:
                     for side, q0, q1, crit in sensitisations(info, pname, rising, kind):
                         out.append(Check(tt, pname, rising, g.attrs["related_pin"], tuple(sorted(side.items())), q0, q1, crit))
                 elif tt in ("recovery_rising", "removal_rising"):
-                    act = next(v for v in vectors(info.data_pins()) if s.clear({**v, s.clock: 0}))
+                    act = clear_levels(info)
                     if act[pname] == (1 if rising else 0):
                         continue
                     load1 = preload(info, 1)
@@ -760,7 +775,8 @@ def cell_sessions(corner: str, lib: L.Node, lib_cell: L.Node, pins: list[str], s
             out += constraint_sessions(info, corner, lib_cell, temps, set_, skipped, binding)
         if phase == 2:
             return out, skipped
-        out.append([leak_session(info, corner, set_, "leak")])
+        whens = None if states_full else [L.expr(g.attrs["when"]) for g in lib_cell.find("leakage_power") if "when" in g.attrs]
+        out.append([leak_session(info, corner, set_, "leak", whens or None)])
     for load in sorted(set(limit_loads(info, lib_cell, temps, set_))):
         for o in info.outputs[:1]:
             slew = largest_index(lib_cell, temps, o, "input_net_transition")

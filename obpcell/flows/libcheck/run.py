@@ -100,7 +100,8 @@ def simulate_all(jobs: list[dict], work: Path, n_workers: int, progress=print) -
         done = S.run_jobs([jobs[i] for i in todo], work / "run", n_workers, progress)
         for i, r in zip(todo, done):
             results[i] = r
-            (cache / f"{keys[i]}.json").write_text(json.dumps(r))
+            if not r.get("error"):
+                (cache / f"{keys[i]}.json").write_text(json.dumps(r))
     counts = {"sessions": len(jobs), "simulated": len(todo),
               "edges": sum(len(r["edges"]) for r in results),
               "cycles": sum(len(r["probes"]) for r in results),
@@ -125,8 +126,8 @@ def run(build: Path, lib_dir: Path = REPO_ROOT / "lib", n_workers: int = 4, prog
     set_ = P.settings()
     texts = read_libs(lib_dir, set_.corners)
     libs = {c: L.read_liberty(t) for c, t in texts.items()}
-    work = Path(build) / "libcheck"
-    netdir = Path(build) / "cells" / "ext" / "rc"
+    work = Path(build).resolve() / "libcheck"
+    netdir = Path(build).resolve() / "cells" / "ext" / "rc"
     jobs, skipped = plan_jobs(libs, netdir, set_, 1)
     results, counts = simulate_all(jobs, work, n_workers, progress)
     ref = next((c for c in set_.corners if c in set_.full_state_corners and c in set_.full_side_corners), None)

@@ -8,16 +8,13 @@ settled at the end of an energy window runs again with its quiet times doubled (
 """
 from __future__ import annotations
 
-import hashlib
-import json
 import os
 import re
 import resource
 import shutil
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from multiprocessing import Manager
 from pathlib import Path
 
@@ -26,9 +23,6 @@ from obpcell.flows.libcheck import deck as D
 from obpcell.flows.libcheck import plan as P
 from obpcell.flows.libcheck import waves as W
 from obpcell.signoff.tools import executable, kit
-
-MAX_RERUNS = 2
-
 
 def safe_name(sid: str) -> str:
     return re.sub(r"[^A-Za-z0-9_.-]+", "_", sid)
@@ -153,10 +147,15 @@ def _run_ngspice(text: str, folder: Path, name: str) -> tuple[Path, float]:
 
 
 def run_one(job: dict, folders) -> dict:
-    """One session in a free worker folder, rerun with longer quiet times while unsettled."""
+    """One session in a free worker folder, rerun with longer quiet times while unsettled; a
+    session ngspice could not finish gives a result that names the error (a failing row)."""
     folder = Path(folders.get())
     try:
         return _run_session(job, folder)
+    except (RuntimeError, W.WaveError) as e:
+        s = job["sessions"][0]
+        return {"sid": s.sid, "cell": s.cell, "corner": s.corner, "kind": s.kind, "meta": s.meta, "edges": [],
+                "probes": [], "error": str(e), "reruns": [], "unsettled": [], "cpu_s": 0.0, "time_points": 0}
     finally:
         folders.put(str(folder))
 
@@ -203,7 +202,7 @@ def run_jobs(jobs: list[dict], work: Path, n_workers: int, progress=print) -> li
         with ProcessPoolExecutor(max_workers=n_workers) as ex:
             futs = {ex.submit(run_one, jobs[i], folders): i for i in order}
             done = 0
-            for fut in _as_completed(futs):
+            for fut in as_completed(futs):
                 i = futs[fut]
                 results[i] = fut.result()
                 done += 1
@@ -212,7 +211,3 @@ def run_jobs(jobs: list[dict], work: Path, n_workers: int, progress=print) -> li
                          f"{', rerun x' + str(len(r['reruns'])) if r['reruns'] else ''})")
     return results
 
-
-def _as_completed(futs):
-    from concurrent.futures import as_completed
-    return as_completed(futs)
