@@ -138,7 +138,8 @@ def deck(cell: str, netlist: Path, pins: list[str], tech: Path, process: str, te
         lines += copy_lines(c, cell, pins, vdd)
         vecs += vectors(c, pins)
     step = num.max_step_ps
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+    # one thread per ngspice (the check runs many side by side); a fixed seed, though nothing here draws one
+    lines += [".control", "set num_threads=1", "set rndseed=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"tran 1p {stop_ns * 1e3:.1f}p 0 {step:g}p"]
     lines += [f"wrdata {wave_file} {' '.join(vecs)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -400,10 +400,13 @@ def pin_session(info: CellInfo, corner: str, set_: Settings, tag: str, states: l
 
 
 def limit_session(info: CellInfo, corner: str, slew_ns: float, load_pf: float, set_: Settings, tag: str,
-                  scale: float = 1.0) -> Session:
+                  scale: float = 1.0, top_load_pf: float | None = None) -> Session:
     """The largest input slew into one load: a combinational cell's whole walk; a sequential
-    cell's Q rising and falling from the clock, the clear, a latch's data."""
-    point = Point(slew_ns, load_pf, set_.limit_gap_ns)
+    cell's Q rising and falling from the clock, the clear, a latch's data. The quiet time after
+    each edge is limit_gap_ns at the tables' largest load, in proportion below it (never under
+    the pin walks'; an unsettled window reruns longer)."""
+    gap = set_.limit_gap_ns if not top_load_pf else max(set_.pin_gap_ns, set_.limit_gap_ns * load_pf / top_load_pf)
+    point = Point(slew_ns, load_pf, gap)
     if info.seq is None:
         s = comb_session(info, corner, point, -1, tag, scale)
     else:
@@ -738,19 +741,28 @@ def largest_index(lib_cell: L.Node, temps: dict, out: str, variable: str) -> flo
     return max(vals)
 
 
+def reference_corner(set_: Settings) -> str | None:
+    """The corner walked in full (every state, every side vector) whose results name the states
+    and side vectors the others walk."""
+    return next((c for c in set_.corners if c in set_.full_state_corners and c in set_.full_side_corners), None)
+
+
 def cell_sessions(corner: str, lib: L.Node, lib_cell: L.Node, pins: list[str], set_: Settings, phase: int,
                   hints: dict | None = None) -> tuple[list[list[Session]], list[dict]]:
     """(sessions, each with its reruns' variants; probes not simulated and why) of one cell at a
-    corner. Phase 1: everything that needs nothing else; phase 2, at a corner that does not walk
-    every state (full_state_corners) or every side vector (full_side_corners): the clock and pin
-    states and the constraints' side vectors that a full corner's results named (hints: the
-    worst states, the binding side vectors), everything where there are no hints."""
+    corner. Phase 1: everything that needs nothing else. Phase 2, from the reference corner's
+    results (hints: the worst clock and data-pin states, each constraint's binding side vector):
+    the clock's own energy at the second all-state point of the reference corner, and at the
+    other corners; the pin walk of the other corners; the constraints of the other corners (at a
+    full_side_corner every side vector must pass at the value plus the margin, the binding one
+    also fail at the value less the tolerance; elsewhere the binding one alone). Without hints
+    phase 2 walks everything."""
     info = cell_info(lib_cell, pins)
     temps = L.templates(lib)
     out: list[list[Session]] = []
     skipped: list[dict] = []
+    ref = corner == reference_corner(set_)
     states_full = corner in set_.full_state_corners
-    sides_full = corner in set_.full_side_corners
     h = (hints or {}).get(info.name)
     if info.seq is None:
         if phase == 2:
@@ -762,17 +774,19 @@ def cell_sessions(corner: str, lib: L.Node, lib_cell: L.Node, pins: list[str], s
             out.append(_scaled(lambda k, pi=pi, p=p: comb_session(info, corner, p, pi, f"p{pi}", k)))
         out.append([leak_session(info, corner, set_, "leak")])
     else:
-        clock_states = None if states_full or h is None else set(h["clock_states"])
+        clock_states = None if h is None else set(h["clock_states"])
+        first_all = set_.seq_all_state_points[0] if set_.seq_all_state_points else None
         for pi, p in enumerate(set_.seq_points):
-            needs = pi in set_.seq_all_state_points and not states_full
-            if (phase == 2) == needs:
-                out.append(_scaled(lambda k, pi=pi, p=p: seq_session(info, corner, p, pi, set_, f"p{pi}", clock_states, k)))
-        if (phase == 2) == (not states_full):
-            pstates = None if states_full or h is None else [(p, b, q) for p, b, q in h["pin_states"]]
+            later = pi in set_.seq_all_state_points and not (ref and pi == first_all)
+            if (phase == 2) == later:
+                out.append(_scaled(lambda k, pi=pi, p=p: seq_session(info, corner, p, pi, set_, f"p{pi}",
+                                                                     clock_states if later else None, k)))
+        if (phase == 2) == (not ref):
+            pstates = None if ref or h is None else [(p, b, q) for p, b, q in h["pin_states"]]
             out.append([pin_session(info, corner, set_, "walk", pstates)])
-        if (phase == 2) == (not sides_full):
-            binding = None if sides_full or h is None else h["binding"]
-            out += constraint_sessions(info, corner, lib_cell, temps, set_, skipped, binding)
+            binding = None if ref or h is None else h["binding"]
+            out += constraint_sessions(info, corner, lib_cell, temps, set_, skipped, binding,
+                                       all_safe=corner in set_.full_side_corners)
         if phase == 2:
             return out, skipped
         whens = None if states_full else [L.expr(g.attrs["when"]) for g in lib_cell.find("leakage_power") if "when" in g.attrs]
@@ -780,8 +794,9 @@ def cell_sessions(corner: str, lib: L.Node, lib_cell: L.Node, pins: list[str], s
     for load in sorted(set(limit_loads(info, lib_cell, temps, set_))):
         for o in info.outputs[:1]:
             slew = largest_index(lib_cell, temps, o, "input_net_transition")
-            out.append(_scaled(lambda k, load=load, slew=slew: limit_session(info, corner, slew, load, set_,
-                                                                             f"c{load * 1e3:.4g}fF", k)))
+            top = largest_index(lib_cell, temps, o, "total_output_net_capacitance")
+            out.append(_scaled(lambda k, load=load, slew=slew, top=top: limit_session(
+                info, corner, slew, load, set_, f"c{load * 1e3:.4g}fF", k, top)))
     return out, skipped
 
 
@@ -810,21 +825,22 @@ def variant_key(ch: Check) -> str:
 
 
 def constraint_sessions(info: CellInfo, corner: str, lib_cell: L.Node, temps: dict, set_: Settings,
-                        skipped: list, binding: dict | None = None) -> list[list[Session]]:
-    """Every probe of the cell's constraints (binding given: of the side vectors it names per entry),
-    split in sessions of at most cycles_per_session cycles."""
+                        skipped: list, binding: dict | None = None, all_safe: bool = True) -> list[list[Session]]:
+    """Every probe of the cell's constraints, split in sessions of at most cycles_per_session
+    cycles. binding given (the side vector(s) per entry that bind): the other side vectors only
+    their reference and the value plus the margin (all_safe), or nothing."""
     probes = []
     checks = constraint_checks(info, lib_cell)
     refs: set = set()
     for ch in checks:
         for cs, ds in constraint_slews(lib_cell, temps, ch, set_):
-            if binding is not None and entry_key(ch, cs, ds) in binding and variant_key(ch) not in binding[entry_key(ch, cs, ds)]:
+            bound = binding is None or entry_key(ch, cs, ds) not in binding or variant_key(ch) in binding[entry_key(ch, cs, ds)]
+            if not bound and not all_safe:
                 continue
-
             v = constraint_value(lib_cell, temps, ch, cs, ds)
             rk = ref_key(ch, cs, ds)
             for role, off in probe_offsets(v, set_).items():
-                if role == "ref" and (ch.criterion == "keep" or rk in refs):
+                if role == "ref" and (ch.criterion == "keep" or rk in refs) or role == "tight" and not bound:
                     continue
                 if ch.timing_type == "min_pulse_width" and off < ramp_ns(cs) + 0.002:
                     skipped.append({"check": {**ch.as_dict(), "clock_slew_ns": cs, "data_slew_ns": ds},

@@ -130,7 +130,7 @@ def run(build: Path, lib_dir: Path = REPO_ROOT / "lib", n_workers: int = 4, prog
     netdir = Path(build).resolve() / "cells" / "ext" / "rc"
     jobs, skipped = plan_jobs(libs, netdir, set_, 1)
     results, counts = simulate_all(jobs, work, n_workers, progress)
-    ref = next((c for c in set_.corners if c in set_.full_state_corners and c in set_.full_side_corners), None)
+    ref = P.reference_corner(set_)
     hints = J.hints_from([r for r in results if r["corner"] == ref], set_, J.tolerances()) if ref else None
     jobs2, skipped2 = plan_jobs(libs, netdir, set_, 2, hints)
     results2, counts2 = simulate_all(jobs2, work, n_workers, progress)

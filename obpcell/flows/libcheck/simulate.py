@@ -24,6 +24,7 @@ from obpcell.flows.libcheck import plan as P
 from obpcell.flows.libcheck import waves as W
 from obpcell.signoff.tools import executable, kit
 
+
 def safe_name(sid: str) -> str:
     return re.sub(r"[^A-Za-z0-9_.-]+", "_", sid)
 
