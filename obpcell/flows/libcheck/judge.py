@@ -1,11 +1,11 @@
 """The verdicts: every entry of the Liberty files for the sample cells against the measured
 events (no ngspice here), one row per compared value.
 
-Energy definition (every internal_power comparison): the energy of an event is VDD times the
-integral of the VPWR and VPB currents from the start of the input's ramp (50 ps before it) until
-the next event's ramp, every output having settled within settle_fraction x VDD of its rail by
-then; less C V^2 for every output that rises in the event (the load's share, which a timer counts
-as switching power). Leakage over the window is not subtracted (under 0.1 fJ for the sample's
+The energy of an event (every internal_power comparison) is VDD times the integral of the VPWR
+and VPB currents from 50 ps before the input's ramp begins until 50 ps before the next event's
+ramp begins, every output having settled within settle_fraction x VDD of its rail by then; less
+C V^2 for every output that rises in the event (the load's share, which a timer counts as
+switching power). Leakage over the window is not subtracted (under 0.1 fJ for the sample's
 windows at its corners). A Liberty describes the same event as the sum of the groups that fire:
 the input pin's own internal_power (its `when` holding), and for every output that toggles, each of
 its internal_power groups related to that pin whose `when` holds (rise_power if the output rises,
@@ -645,6 +645,8 @@ def constraint_rows(ctx, info, lib_cell, probes, skipped, temps, u: Units, tol: 
         hi = max((b[1] for b in brackets if b[1] is not None), default=None)
         head = ("unsafe: a side vector fails at the value + " + f"{m * 1e3:g} ps; " if safe is False else
                 "pessimistic: every side vector passes at the value - " + f"{band * 1e3:.1f} ps; " if tight is False else
+                "pessimistic where probed: the binding side vector passes at the value - " + f"{band * 1e3:.1f} ps, "
+                "the others were not probed there; " if tight is None and False in tights else
                 "the value lies where no simulated cycle decides; " if not ok else "")
         rows.append(Row(corner, cell, entry, where, v, [lo, hi], None, f"+{m * 1e3:g} / -{band * 1e3:.1f} ps", ok,
                         head + "; ".join(notes)))
@@ -672,7 +674,7 @@ def limit_rows(ctx, info, lib, lib_cell, edges, temps, u: Units, tol: Tol, vdd) 
             return max(vals) if vals else None
         w = worst(cmax)
         ok = w is not None and w <= mt * (1 + tol.delay_rel)
-        rows.append(Row(corner, cell, f"pin({oname}) max_capacitance", f"slew {slew:g} ns into {cmax * 1e3:g} fF",
+        rows.append(Row(corner, cell, f"pin({oname}) max_capacitance", f"slew {slew:g} ns into max_capacitance {cmax * 1e3:g} fF",
                         mt, w, _ratio(w, mt) if w else None, f"{tol.delay_rel:.0%}", ok,
                         "not simulated at this load" if w is None else "" if ok else
                         f"a transition of {w:.3f} ns at max_capacitance exceeds max_transition {mt:g} ns"))

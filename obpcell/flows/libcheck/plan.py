@@ -644,24 +644,15 @@ def _probe_cycle(w: Walk, info: CellInfo, ch: Check, cs: float, ds: float, role:
     latch = s.kind == "latch"
     if ch.timing_type == "min_pulse_width":
         return _pulse_cycle(w, info, ch, cs, role, off, set_)
-    start = w.t
     before = 0 if ch.rising else 1
     if latch:
         data = {**side, ch.pin: before}
         w.move({**data, clk: 0}, fast, 0.3, "load", record=False)
         w.move({clk: 1}, fast, 1.0, "load", record=False)
     else:
-        pre = preload(info, ch.q0)
-        if ch.timing_type in ("recovery_rising", "removal_rising"):
-            w.move({**pre, clk: 0}, fast, 0.3, "load", record=False)
-            w.move({clk: 1}, fast, 1.0, "load", record=False)
-            w.move({clk: 0}, fast, 0.3, "load", record=False)
-            w.move({**side, ch.pin: before}, fast, 0.3, "load", record=False)
-        else:
-            w.move({**pre, clk: 0}, fast, 0.3, "load", record=False)
-            w.move({clk: 1}, fast, 1.0, "load", record=False)
-            w.move({clk: 0}, fast, 0.3, "load", record=False)
-            w.move({**side, ch.pin: before}, fast, 0.3, "load", record=False)
+        _preload(w, info, ch.q0, set_)
+        w.move({clk: 0}, fast, 0.3, "load", record=False)
+        w.move({**side, ch.pin: before}, fast, 1.0, "load", record=False)
     watch0 = w.t + 1.0
     t_ref = watch0 + ref + ramp_ns(ds) + 0.3
     late = ch.timing_type.startswith(("setup", "recovery"))
@@ -685,6 +676,14 @@ def _probe_cycle(w: Walk, info: CellInfo, ch: Check, cs: float, ds: float, role:
     return Probe(w.tag, chd, role, off, round(t_ref, 4), round(t_data, 4), round(watch0, 4), round(t_end, 4))
 
 
+def _preload(w: Walk, info: CellInfo, q: int, set_: Settings) -> None:
+    """Q loaded with q whatever it was: the preload vector, the clock rising seq_lead_ns later
+    (a latch: its enable opening) and staying high reference_offset_ns."""
+    clk = info.seq.clock
+    w.move({**preload(info, q), clk: 0}, set_.data_slew_ns, set_.seq_lead_ns, "load", record=False)
+    w.move({clk: 1}, set_.data_slew_ns, set_.reference_offset_ns, "load", record=False)
+
+
 def _pulse_cycle(w: Walk, info: CellInfo, ch: Check, cs: float, role: str, width: float, set_: Settings) -> Probe:
     """min_pulse_width: high (rise_constraint), the clock pulse whose rising edge captures is
     `width` wide (a latch: the enable open that long); low (fall_constraint), the clock low for
@@ -694,15 +693,14 @@ def _pulse_cycle(w: Walk, info: CellInfo, ch: Check, cs: float, role: str, width
     clk = s.clock
     fast = set_.data_slew_ns
     ref = set_.reference_offset_ns
-    v0, v1 = preload(info, ch.q0), preload(info, ch.q1)
-    w.move({**v0, clk: 0}, fast, 0.3, "load", record=False)
-    w.move({clk: 1}, fast, 1.0, "load", record=False)
+    v1 = preload(info, ch.q1)
+    _preload(w, info, ch.q0, set_)
     c = w.drives[clk]
     if ch.rising:               # high pulse
         w.move({clk: 0}, fast, 0.3, "load", record=False)
         w.move(v1, fast, 0.3, "load", record=False)
         watch0 = w.t + 1.0
-        t_ref = watch0 + 0.3 + ramp_ns(cs)
+        t_ref = w.t + set_.seq_lead_ns
         c.edges += [(round(t_ref, 4), 1, cs), (round(t_ref + width, 4), 0, cs)]
         t_end = t_ref + max(width, ref) + ramp_ns(cs) + 3.0
     else:                       # low pulse: data set while the clock is high

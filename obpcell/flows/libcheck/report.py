@@ -51,9 +51,9 @@ def markdown(rep: dict) -> str:
            f"fail. Corners {', '.join(rep['corners'])}; {len(rep['cells'])} cells.", "",
            f"Run: {c.get('sessions')} ngspice sessions ({c.get('simulated')} simulated, the rest from the cache), "
            f"{c.get('edges')} measured edges, {c.get('cycles')} constraint cycles, {c.get('reruns')} reruns; "
-           f"CPU {c.get('cpu_s', 0):.0f} s (ngspice and measurement {c.get('ngspice_cpu_s', 0):.0f} s), "
-           f"wall {c.get('wall_s', 0):.0f} s.", "",
-           "Energy: " + rep["energy_definition"], "",
+           f"CPU of this run {c.get('cpu_s', 0):.0f} s, wall {c.get('wall_s', 0):.0f} s; CPU of the simulations "
+           f"it holds, cached ones included: {c.get('ngspice_cpu_s', 0):.0f} s.", "",
+           rep["energy_definition"], "",
            "Tolerances: " + ", ".join(f"{k} {v:g}" for k, v in rep["tolerances"].items()), ""]
     head = ["| corner | cell | entry | point | Liberty | independent | ratio | tolerance | verdict | why |",
             "|---|---|---|---|---|---|---|---|---|---|"]
