@@ -145,3 +145,126 @@ our `_hvt` flavour, which leaks 0.60-1.00x the kit for 1.00-1.25x its delay. Our
 against the kit's 2.72 um, every device has redundant contacts, and every pin sits on the li1 track grid
 ([pin style](template.md#pin-style)), so the area is 2-3x the kit's; the specification's target is 1.5x
 (`make unmet` lists it while it is not met).
+
+## The independent check of the Liberty files
+
+`make libcheck` (`python -m obpcell.flows.libcheck build [--jobs N]`, after `make cells`; in `make all`
+and among the build stages of `make test`) checks every entry type of the committed `lib/obpcell__*.lib`
+against a simulation of its own, and writes `build/reports/liberty_check.{md,json}`: every compared
+value with the Liberty's number, the independent one, their ratio, the tolerance and the verdict, the
+failing rows first, the coverage of entry types per corner and the run's size. It exits 1 on any
+failing row. The re-simulation above uses the characterisation's own deck writer and measurements, so a
+mistake shared by both (a swapped rise and fall, a wrong supply, a minimum for a maximum) passes it;
+this check shares no code with the characterisation (`obpcell/flows/libcheck/`: its own Liberty
+reader, interpolation and boolean grammar, deck writer, waveform processing and verdicts; a test
+scans its imports and fails on any of `obpcell.flows.characterize` or `obpcell.cells`). It shares the
+extracted R+C netlists (`build/cells/ext/rc`), the kit's models, the specification and the tool paths.
+What it simulates is derived from the Liberty's own claims (pins, `function`, `ff`/`latch`) and from
+the specification's `[libcheck]` section (sample cells, corners, table points, tolerances, the run's
+counts).
+
+The sample: inv_1, inv_8, nand2_1 and nand2_1_hvt, nor3_1, xor2_1, mux2_1, aoi21_1, fa_1, clkbuf_4,
+dfxtp_1, dfrtp_1, dlxtp_1, sdfxtp_1, edfxtp_1, sedfxtp_1 at tt, ss and ff: every family, both
+flavours, every timing type (combinational, rising_edge, clear, setup and hold rising and falling,
+recovery, removal, min_pulse_width) and every sense.
+
+Benches. The kit's `combined/continuous` model files are included whole (`models_fet.spice`, 2 MB,
+loads in 0.2 s), each copy of the cell on its own VPWR and VPB sources (the supply energy is their
+sum, so an energy taken from one of them only shows), ideal PWL ramps whose 20-80 % time is the slew,
+and ngspice writes every accepted time point (`wrdata`); there is no `.meas`: crossings (linear
+between points), slews, integrals and settling are measured in Python. Numerics of its own: `klu`,
+trapezoidal, `reltol=3e-4` (1e-3 put the 20-80 % time of a flop's Q into 0.5 fF 8 % off),
+`chgtol=1e-18`, steps up to 500 ps; the constraint cycles, which only time Q's 50 % crossing,
+`reltol=1e-3` (within 2 ps of 1e-4); leakage holds Gear with steps up to 1 us (trapezoidal
+integration rings on such steps: inv_1's leakage came out 22 % high). One ngspice per session, one
+thread each, in its worker's own folder; no random numbers (a fixed `rndseed`).
+- Combinational: per table point one copy walks an Euler circuit of the input hypercube, so every
+  input edge happens once in every state of the other inputs (nand2_1: 8 edges, a 3-input cell 24),
+  each followed by a quiet time (4, 6 and 30 ns at the three points). Points: (0.01 ns, 0.5 fF),
+  (0.1 ns, 10 fF), (0.8 ns, 0.1 pF) at every corner, and (0.0707 ns, 7.07 fF) between the index
+  points at tt. Leakage: a copy per input vector on constant inputs, from its operating point.
+- Sequential: per clock point ((0.05 ns, 0.5 fF), (0.4 ns, 10 fF), (0.05 ns, 0.1 pF)) one copy clocks
+  every data vector after each held state (the data 3 ns before the edge), asserts and releases the
+  clear with the clock low and high, and opens a latch with its data toggling at the point's slew;
+  a pin walk toggles every data pin alone, at 0.05 ns, in every state that leaves Q alone (each held
+  state, the clock low and high; a clear only on a held 0). Leakage: every (inputs, state) held 30 us,
+  the mean over the last 10 us (a state of nand2_1's stack settles in more than 3 us; a flop's
+  leakage moves by up to 11 % between 3 and 30 us).
+- Constraints: per check and side vector, cycles of one copy: a preload (the state loaded with the
+  data settled, the clock high 2.5 ns), the side levels, then the constrained pin's edge at an offset
+  from the reference edge. Three offsets: the reference (2.5 ns, shared by a setup and a hold that
+  capture the same level), the Liberty's value plus 5 ps, and the value less max(20 %, one search
+  step of the specification's `constraint_resolution_ps` plus 5 ps). Every side vector that makes the
+  pin decide the state (every capture pair; the keep pairs where no capture exists) is probed.
+  Criteria: capture, Q crosses 50 % once to the new state, ends there, and its delay from the
+  reference edge (a latch's setup: from the data edge) is at most 1 + `setup_pushout` times the
+  reference's; keep (a latch's hold, removal, an enable pin), Q never crosses and stays within
+  `keep_glitch` x VDD of its level. min_pulse_width: high and low pulses, capturing 0 and 1.
+- tt is walked in full; its results name the two worst states of each clock and data-pin edge and
+  each constraint's binding side vector, which ss and ff walk (at ss every side vector is still
+  probed at the value plus 5 ps).
+- Limits: the arcs' largest input slew into each output's `max_capacitance` and into 1.2 x it where
+  that is within the tables.
+
+Energy definition (every internal_power comparison): the energy of an event is VDD times the
+integral of the VPWR and VPB currents from 50 ps before the input's ramp begins until 50 ps before the
+next event's ramp begins, every output having settled within 0.1 % of VDD of its rail by then (a
+window that has not reruns the session with its quiet times doubled), less C V^2 for every output
+that rises in the event. Leakage over a window is not subtracted (under 0.1 fJ). The Liberty's
+figure for the same event is the sum of the groups that fire: the input pin's own internal_power (its
+`when` holding) and, for every output that toggles, each of its groups related to that pin whose
+`when` holds (rise_power if it rises, fall_power if it falls). For a clock edge that moves Q the
+event is the whole pulse (rising and falling clock edges against the clock pin's rise and fall
+power and Q's group). A group without `when` that covers events of different energy must lie within
+their range, widened by the tolerance; an input pin's own power (no output toggling) must match the
+worst state it covers.
+
+| entry | compared with | tolerance |
+|---|---|---|
+| cell_rise, cell_fall, rise/fall_transition | 50 % delay and 20-80 % slew of every edge of the arc's pin that moves the output that way; the table must match the worst side vector (both senses of a non_unate arc) | 10 % (0.5 ps at least) |
+| timing_sense, timing_type | the directions the output moved in; Q moving on the clock's rising edges only | exact |
+| internal_power (output and pin) | the energies above | 20 % or max(0.3 fJ, 0.5 % C V^2) |
+| capacitance, rise_/fall_capacitance | the input source's charge per full edge / VDD, the worst edge of the pin (rise, fall) at (0.1 ns, 10 fF), a flop's data pins in their pin walk | 10 % |
+| leakage_power (each when), cell_leakage_power | the held states that satisfy the when (mean); the mean over every state the cell can hold (ss, ff: over the when states) | 25 % |
+| setup/hold rising and falling, recovery, removal, min_pulse_width | passes at the value + 5 ps for every side vector; fails at the value less the band for the binding one | +5 ps / -max(20 %, 11 ps) |
+| max_capacitance | transition at (largest slew, max_capacitance) within default_max_transition; above it at 1.2 x | 10 % |
+| function, ff next_state/clocked_on/clear, latch enable/data_in | the settled output after every event against the Liberty (SE=1 captures SI, DE=0 holds, the clear wins over the clock, a latch transparent and opaque) | 10 % of VDD |
+| nom_voltage, nom_temperature, operating_conditions, voltage_map, thresholds | the specification's corner and slew thresholds | exact |
+
+The run on this machine (8 cores, 6 workers, the Liberty files committed with this check):
+272 ngspice sessions, 4444 measured edges, 1038 constraint cycles, no rerun; 828 s of CPU (13.8
+CPU-minutes, sedfxtp_1 45 % of it), 215 s wall. A second run with the same netlists and Liberty
+files takes its measurements from the cache (`build/libcheck`, keyed by deck, netlist and the
+measuring code): 3 s. The specification's `max_sessions`, `max_edges` and `max_cycles` bound the run
+(a test compares the report's counts).
+
+What it finds in the Liberty files committed with it (547 of 3366 compared values fail; the
+report lists each):
+- delay tables from the first side vector, not the worst: aoi21_1 B1 cell_rise 160.6 ps against 209.6 ps
+  (tt, 0.1 ns, 10 fF), mux2_1 A0 cell_fall 154.9 against 192.2 ps, fa_1 COUT from A 386.7 against
+  456.7 ps (70 values, all corners);
+- the data pin D of every flop and the latch 2.1-2.3x its capacitance (dfxtp_1 tt 4.96 fF against
+  2.14 fF), fa_1 A 10 % under its worst edge;
+- min_pulse_width high unsafe for the pulse that captures 0: dfxtp_1 tt 0.182 ns (Q does not fall
+  below 0.22 ns), sdfxtp_1 tt 0.166 ns, ss 0.297 ns, dfxtp_1 ff 0.116 ns; edfxtp_1, dfrtp_1, sedfxtp_1 too;
+- setup and hold unsafe for another side vector: sdfxtp_1 SI fall at ss 0.609 ns fails with D=1,
+  sedfxtp_1 D fall 0.5625 ns fails with SI=1, edfxtp_1 and sedfxtp_1 DE keep checks; dlxtp_1
+  hold_falling D fall: at the table's -0.258 ns + 5 ps Q dips to 1.37 V (tt), at every corner;
+- constraints on the 23.4 ps search lattice more pessimistic than 20 % or 11 ps (22 values);
+- Q rise_power at 0.1 pF: dfxtp_1 clock pulse 16.2 fJ in the Liberty against 45.0 fJ (tt), -25.7
+  against 36.0 fJ (ss); nor3_1 A rise_power at (0.8 ns, 0.1 pF) -29.8 against +14.6 fJ (tt);
+- fa_1: the groups that fire for one event sum to up to 34x its energy (A rising with B=0, CIN=1:
+  157.7 against 62.4 fJ at 10 fF), and SUM's groups have no `when` for two of the four side states;
+- pin energy of the least state: dfxtp_1 CLK rise 2.90 against 3.89 fJ, dlxtp_1 GATE rise 0.42 against
+  5.35 fJ, sdfxtp_1 SE rise -0.44 against +28.2 fJ, sedfxtp_1 D fall 2.24 against 45.9 fJ;
+- max_capacitance 0.1 pF on outputs whose transition at 0.8 ns into it is beyond 0.8 ns: inv_1
+  0.94 ns, nor3_1 at ss 3.52 ns (inv_8 and clkbuf_4 meet it).
+Leakage, functions, senses and the headers agree everywhere.
+
+Planted copies (`plant.py`, judged against the run's stored measurements, no new ngspice), each
+failing the check with a row that names the planted entry: nand2_1's Y/A cell_rise x 2; inv_1's
+cell_rise and cell_fall swapped; nand2_1's Y/A timing_sense made positive_unate at ss; dfxtp_1's
+setup_rising tables replaced by its hold_rising ones (unsafe by 0.09-0.36 ns); the ss file carrying the
+ff file's nor3_1; fa_1's COUT/A rise_power with its sign flipped; sdfxtp_1's two leakage states with
+the largest ratio (0.743 and 0.229 nW) swapped (`tests/test_libcheck.py`, the specification's
+`[[faults]]`).
