@@ -375,3 +375,45 @@ def test_planted_leakage_state_moved_to_another_when_is_named(committed, indepen
     p, rows = _planted(committed, independent, "move_leakage")
     hit = _named(p, rows, base_rows)
     assert hit and all(_far(r, J.tolerances().leakage_rel) for r in hit)
+
+
+# ------------------------------------------------------------------ the verdicts on synthetic events
+def _edge(rising_in: bool, delay: float, energy_fj: float, charge_fc: float, vdd=1.8, load=0.01, slew=0.1):
+    out_rises = not rising_in
+    return {"kind": "arc", "pins": ["A"], "rising": rising_in, "slew_ns": slew, "load_pf": load, "point": 1,
+            "before": {"A": 0 if rising_in else 1}, "q": None, "q_next": None, "t0": 0.0, "t1": 5.0,
+            "energy_fj": energy_fj, "charge_fc": charge_fc,
+            "outputs": {"Y": {"v0": 0.0 if out_rises else vdd, "v1": vdd if out_rises else 0.0, "n_cross": 1,
+                              "rising": out_rises, "delay_ns": delay, "transition_ns": delay, "settled_ns": 2.0}}}
+
+
+def _inv_rows(edges, leak=(1.0, 3.0)):
+    lib = L.read_liberty((CASES / "inv.lib").read_text())
+    cell = L.cells(lib)["x_inv"]
+    info = P.cell_info(cell, ["A", "Y"])
+    tol = J.tolerances()
+    temps, u = L.templates(lib), J.Units(lib)
+    ctx = ("tt", "x_inv")
+    rows = J.timing_rows(ctx, info, cell, edges, temps, u, tol, 1.8)
+    rows += J.power_rows(ctx, info, cell, edges, temps, u, tol, 1.8)
+    leaks = [{"before": {"A": a}, "q": None, "leak_nw": x} for a, x in zip((0, 1), leak)]
+    rows += J.leakage_rows(ctx, info, cell, leaks, u, tol, 1.8)
+    return {r.entry: r for r in rows}
+
+
+def test_a_matching_inverter_passes_every_verdict():
+    # A rising: Y falls after 0.05 ns (table), its event 2 fJ; A falling: Y rises after 0.1 ns and
+    # the event takes 10 fJ plus the load's C V^2 (10 fF x 1.8^2 = 32.4 fJ)
+    rows = _inv_rows([_edge(True, 0.05, 2.0, 3.6), _edge(False, 0.1, 42.4, -3.6)])
+    assert all(r.ok for r in rows.values()), [r for r in rows.values() if not r.ok]
+    assert rows["pin(Y) timing(A) timing_sense"].independent == "negative_unate"
+    assert rows["pin(Y) internal_power(A) rise_power"].independent == pytest.approx(10.0)
+
+
+def test_each_wrong_number_of_the_inverter_is_named():
+    # cell_rise 30 % longer, the rise event without the load's C V^2 (its energy counted twice),
+    # and one leakage state 2x (so the mean over the states too)
+    rows = _inv_rows([_edge(True, 0.05, 2.0, 3.6), _edge(False, 0.13, 74.8, -3.6)], leak=(1.0, 6.0))
+    bad = sorted(e for e, r in rows.items() if not r.ok)
+    assert bad == ["cell_leakage_power", "leakage_power(when A)", "pin(Y) internal_power(A) rise_power",
+                   "pin(Y) timing(A) cell_rise", "pin(Y) timing(A) rise_transition"]
