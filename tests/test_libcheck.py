@@ -295,7 +295,8 @@ def test_every_entry_type_is_compared_twice_at_every_corner(liberty_check):
 
 
 def test_the_run_stays_within_its_counts(liberty_check):
-    c, lim = liberty_check["counts"], liberty_check["limits"]
+    c = liberty_check["counts"]
+    lim = {k: spec.value(f"libcheck.{k}") for k in ("max_sessions", "max_edges", "max_cycles")}
     assert c["sessions"] <= lim["max_sessions"]
     assert c["edges"] <= lim["max_edges"]
     assert c["cycles"] <= lim["max_cycles"]

@@ -257,10 +257,10 @@ class Walk:
         t50 = self.t + h + 0.05
         before = dict(self.levels)
         after = {**self.levels, **moved}
-        q_next = predict(self.info, before, after, self.q) if self.info.seq and self.q is not None else None
-        if self.info.seq and self.q is None:
-            q_next = predict(self.info, before, after, 0)
-            q_next = q_next if q_next == predict(self.info, before, after, 1) else None
+        q_next = None
+        if self.info.seq is not None:       # an unknown state stays unknown unless the event sets it
+            nxt = {predict(self.info, before, after, q) for q in ((self.q,) if self.q is not None else (0, 1))}
+            q_next = nxt.pop() if len(nxt) == 1 else None
         for p, v in moved.items():
             self.drives[p].edges.append((round(t50, 4), v, slew))
         end = t50 + h + gap
