@@ -67,16 +67,20 @@ class Settings:
 def settings(d: dict | None = None) -> Settings:
     """The [libcheck] section (cells with the library's prefix, corners by key)."""
     v = lambda k: spec.value(f"libcheck.{k}", d)
-    pts = lambda k: tuple(Point(*map(float, p)) for p in v(k))
+    c = lambda k: spec.value(f"characterisation.{k}", d)
+    loads = c("loads_pf")
+    grid = lambda k, slews: tuple(Point(float(slews[i]), float(loads[j]), float(g)) for i, j, g in v(k))
+    cslew = c("constraint_slews_ns")
+    pair = lambda ij: (float(cslew[ij[0]]), float(cslew[ij[1]]))
     return Settings(
-        cells=tuple(f"{spec.CELL_PREFIX}{c}" for c in v("cells")), corners=tuple(v("corners")),
-        arc_points=pts("arc_points"), offgrid_points=pts("offgrid_points"),
-        offgrid_corners=tuple(v("offgrid_corners")), seq_points=pts("seq_points"),
+        cells=tuple(f"{spec.CELL_PREFIX}{x}" for x in v("cells")), corners=tuple(v("corners")),
+        arc_points=grid("arc_points", c("slews_ns")), offgrid_points=tuple(Point(*map(float, p)) for p in v("offgrid_points")),
+        offgrid_corners=tuple(v("offgrid_corners")), seq_points=grid("seq_points", c("seq_slews_ns")),
         seq_all_state_points=tuple(v("seq_all_state_points")), full_state_corners=tuple(v("full_state_corners")),
         capacitance_point=int(v("capacitance_point")), data_slew_ns=v("data_slew_ns"), pin_gap_ns=v("pin_gap_ns"),
-        seq_lead_ns=v("seq_lead_ns"), constraint_points=tuple(tuple(p) for p in v("constraint_points")),
-        scalar_setup_slews_ns=tuple(v("scalar_setup_slews_ns")), scalar_hold_slews_ns=tuple(v("scalar_hold_slews_ns")),
-        pulse_slew_ns=v("pulse_slew_ns"), constraint_load_pf=spec.value("characterisation.constraint_load_pf", d),
+        seq_lead_ns=v("seq_lead_ns"), constraint_points=tuple(pair(p) for p in v("constraint_points")),
+        scalar_setup_slews_ns=pair(v("scalar_setup_slews")), scalar_hold_slews_ns=pair(v("scalar_hold_slews")),
+        pulse_slew_ns=float(c("seq_slews_ns")[v("pulse_slew")]), constraint_load_pf=spec.value("characterisation.constraint_load_pf", d),
         reference_offset_ns=v("reference_offset_ns"), constraint_margin_ps=v("constraint_margin_ps"),
         constraint_rel=v("constraint_rel"), constraint_step_ps=spec.value("characterisation.constraint_resolution_ps", d),
         limit_gap_ns=v("limit_gap_ns"), limit_over=v("limit_over"), leak_settle_ns=v("leak_settle_ns"),
