@@ -232,8 +232,8 @@ worst state it covers.
 | nom_voltage, nom_temperature, operating_conditions, voltage_map, thresholds | the specification's corner and slew thresholds | exact |
 
 The run on this machine (8 cores, 6 workers, the Liberty files committed with this check):
-272 ngspice sessions, 4444 measured edges, 1038 constraint cycles, no rerun; 793-828 s of CPU in
-three runs (13.2-13.8 CPU-minutes, sedfxtp_1 about 45 % of it), 205-215 s wall. A second run with the same netlists and Liberty
+272 ngspice sessions, 4444 measured edges, 1038 constraint cycles, no rerun; 709-828 s of CPU in
+four runs (11.8-13.8 CPU-minutes, sedfxtp_1 about 45 % of it), 184-215 s wall. A second run with the same netlists and Liberty
 files takes its measurements from the cache (`build/libcheck`, keyed by deck, netlist and the
 measuring code): 3 s. The specification's `max_sessions`, `max_edges` and `max_cycles` bound the run
 (a test compares the report's counts).
