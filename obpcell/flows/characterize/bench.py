@@ -9,7 +9,7 @@ deck and reads its results back. Splitting a cell's work into sessions lets a po
 it over cores (longest first), and keeps each transient as short as its own procedure
 needs: the functional walk of a 3-input cell is 16.7 ns long, the arcs need 10.2 ns.
 
-  arcs      cell_rise/fall, rise/fall_transition, internal energy, input charge
+  arcs      cell_rise/fall, rise/fall_transition, internal energy, input charge (each edge)
   leakage   supply current in every input state
   function  the output levels across every input vector; `verilog_model` says what they
             should be, from the cells' Verilog view
@@ -119,7 +119,8 @@ class ArcResult:
     fall_energy: list[list[float]] = field(default_factory=list)
     rise_total_energy: list[list[float]] = field(default_factory=list)  # pJ drawn from VPWR
     fall_total_energy: list[list[float]] = field(default_factory=list)
-    input_cap_pf: float = 0.0
+    input_cap_pf: float = 0.0        # the pin's charge / VDD on its rising edge
+    input_cap_fall_pf: float = 0.0   # and on its falling edge
 
 
 @dataclass
@@ -222,6 +223,7 @@ class ArcProcedure:
                         f".meas tran {tag}_e1 integ i(Vdd_{tag}) from={_ps(t1 - 0.1)} to={_ps(ends[1])}",
                         f".meas tran {tag}_e2 integ i(Vdd_{tag}) from={_ps(t2 - 0.1)} to={_ps(ends[2])}",
                         f".meas tran {tag}_q integ i(Vin_{tag}) from={_ps(t1 - 0.05)} to={_ps(t2 - 0.1)}",
+                        f".meas tran {tag}_qf integ i(Vin_{tag}) from={_ps(t2 - 0.05)} to={_ps(ends[2])}",
                     ]
                     out += [f".meas tran {tag}_v{e}_{op.lower()} find v({_node(tag, op)}) at={_ps(t)}"
                             for e, t in ends.items() for op in cell.outputs]
@@ -272,8 +274,9 @@ class ArcProcedure:
                 r.fall_total_energy.append(total[fall_edge])
                 r.rise_energy.append(share[rise_edge])
                 r.fall_energy.append(share[fall_edge])
-            mid = f"a{ai}s{len(self.slews) // 2}l{len(self.loads) // 2}_q"
-            r.input_cap_pf = -m[mid] / v * 1e12 if mid in m else 0.0
+            mid = f"a{ai}s{len(self.slews) // 2}l{len(self.loads) // 2}"
+            r.input_cap_pf = -m[f"{mid}_q"] / v * 1e12 if f"{mid}_q" in m else 0.0
+            r.input_cap_fall_pf = m[f"{mid}_qf"] / v * 1e12 if f"{mid}_qf" in m else 0.0
             res.append(r)
         return res
 

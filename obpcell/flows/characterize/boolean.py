@@ -98,20 +98,20 @@ def vectors(inputs: list[str]):
 
 
 def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
-    """The arcs the function makes sensitive: per (input, output), one arc per sense it
-    shows (a binate pin such as an xor input gives a positive and a negative one), each
-    with the first side-input vector that sensitises it in that sense."""
+    """The arcs the function makes sensitive: per (input, output), one arc per side-input vector
+    that makes the pin move the output, in the order of `vectors` (a binate pin such as an xor
+    input gives arcs of both senses). Every vector is simulated: the first one alone can be the
+    fast one (aoi21's B1 with A1 = A2 = 0 has both pull-up paths of A on; with one of them off
+    the output rises later), and a table must bound them all."""
     out = []
     for o, expr in sorted(functions.items()):
         for pin in inputs:
             others = [i for i in inputs if i != pin]
-            seen = set()
             for side in vectors(others):
                 lo = evaluate(expr, {**side, pin: 0})
                 hi = evaluate(expr, {**side, pin: 1})
-                sense = "positive_unate" if hi > lo else "negative_unate"
-                if lo != hi and sense not in seen:
-                    seen.add(sense)
+                if lo != hi:
+                    sense = "positive_unate" if hi > lo else "negative_unate"
                     out.append(Arc(pin, o, sense, tuple(sorted(side.items()))))
     return out
 
@@ -136,24 +136,3 @@ def switching(functions: dict[str, str], arc: Arc, rising_input: bool) -> tuple[
     rise = tuple(o for o in before if after[o] > before[o])
     fall = tuple(o for o in before if after[o] < before[o])
     return rise, fall
-
-
-def sense_vectors(inputs: list[str], functions: dict[str, str], arc: Arc) -> list[dict[str, int]]:
-    """Every side vector with which the arc's pin moves its output in the arc's sense (the
-    vectors an internal_power group measured at `arc.side` stands for), checked to move the
-    same outputs in the same directions as `arc.side` does (else one measured energy cannot
-    stand for them all)."""
-    others = [i for i in inputs if i != arc.pin]
-    expr = functions[arc.out]
-    want = (switching(functions, arc, True), switching(functions, arc, False))
-    out = []
-    for side in vectors(others):
-        lo, hi = evaluate(expr, {**side, arc.pin: 0}), evaluate(expr, {**side, arc.pin: 1})
-        if lo == hi or ("positive_unate" if hi > lo else "negative_unate") != arc.unate:
-            continue
-        a = Arc(arc.pin, arc.out, arc.unate, tuple(sorted(side.items())))
-        if (switching(functions, a, True), switching(functions, a, False)) != want:
-            raise FunctionError(f"{arc.pin}->{arc.out} ({arc.unate}): side vector {side} moves other outputs than "
-                                f"{dict(arc.side)}; one energy cannot stand for both")
-        out.append(side)
-    return out

@@ -11,7 +11,7 @@ import re
 from dataclasses import dataclass, field
 
 from obpcell import spec
-from obpcell.flows.characterize.boolean import sense_vectors, timing_sense
+from obpcell.flows.characterize.boolean import timing_sense
 from obpcell.flows.characterize.bench import SLEW_HI, SLEW_LO, CellResult, Corner
 
 DEFAULT_MAX_TRANSITION_NS = spec.value("liberty.default_max_transition_ns")
@@ -161,9 +161,10 @@ def _cell(c: LibCell, v: float, dims: str) -> list[str]:
     L += pg_lines(c.pg_pins)
     arcs = r.arcs if r else []
     for p in c.inputs:
-        cap = max((a.input_cap_pf for a in arcs if a.arc.pin == p), default=0.0)
-        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(cap)} ;",
-              f"      rise_capacitance : {g5(cap)} ;", f"      fall_capacitance : {g5(cap)} ;",
+        rise = max((a.input_cap_pf for a in arcs if a.arc.pin == p), default=0.0)
+        fall = max((a.input_cap_fall_pf for a in arcs if a.arc.pin == p), default=0.0)
+        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(max(rise, fall))} ;",
+              f"      rise_capacitance : {g5(rise)} ;", f"      fall_capacitance : {g5(fall)} ;",
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;", "    }"]
     for o in c.outputs:
         L += [f"    pin ({o}) {{", "      direction : output ;", f'      function : "{c.functions[o]}" ;',
@@ -172,7 +173,7 @@ def _cell(c: LibCell, v: float, dims: str) -> list[str]:
         for pin in c.inputs:
             group = [a for a in arcs if a.arc.out == o and a.arc.pin == pin]
             if group:
-                L += _timing(group, dims, c.inputs, c.functions)
+                L += _timing(group, dims)
         L.append("    }")
     L.append("  }")
     return L
@@ -195,12 +196,11 @@ def _worst(group: list, name: str) -> list[list[float]]:
     return [[max(t[i][j] for t in tables) for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
 
 
-def _timing(group: list, dims: str, inputs: tuple = (), functions: dict | None = None) -> list[str]:
-    """One timing group per (input, output): a unate arc's own tables, or for a binate input
-    (both senses seen) non_unate with the worst of its arcs; internal power per arc, where the
-    pin has more than one, with a `when` of every side vector that moves the output in the
-    arc's sense (a full adder's A moves SUM falling with B != CIN: both vectors fire the same
-    group, each event's groups then sum to its energy)."""
+def _timing(group: list, dims: str) -> list[str]:
+    """One timing group per (input, output): the worst, element by element, of the arcs of every
+    side vector (non_unate where both senses are seen); internal power per arc, where the pin
+    has more than one, with the `when` of its side vector (each event then fires one group per
+    output it moves, and those sum to its energy)."""
     pin = group[0].arc.pin
     L = ["      timing () {", f'        related_pin : "{pin}" ;',
          f"        timing_sense : {timing_sense({a.arc.unate for a in group})} ;",
@@ -211,24 +211,12 @@ def _timing(group: list, dims: str, inputs: tuple = (), functions: dict | None =
     for a in group:
         L += ["      internal_power () {", f'        related_pin : "{pin}" ;']
         if len(group) > 1:
-            L.append(f'        when : "{_when_any(_sides(a.arc, inputs, functions))}" ;')
+            L.append(f'        when : "{_when(dict(a.arc.side))}" ;')
         L.append("        related_pg_pin : VPWR ;")
         L += _table("rise_power", f"pwr_{dims}", a.rise_energy, "        ")
         L += _table("fall_power", f"pwr_{dims}", a.fall_energy, "        ")
         L.append("      }")
     return L
-
-
-def _sides(arc, inputs: tuple, functions: dict | None) -> list[dict]:
-    """The side vectors an arc's power group stands for: every one of its sense (its own only
-    when the cell's functions are not given)."""
-    if not functions or arc.out not in functions:
-        return [dict(arc.side)]
-    return sense_vectors(list(inputs), functions, arc)
-
-
-def _when_any(sides: list[dict]) -> str:
-    return _when(sides[0]) if len(sides) == 1 else " | ".join(f"({_when(s)})" for s in sides)
 
 
 # ------------------------------------------------------------------ reading

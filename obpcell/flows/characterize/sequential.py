@@ -538,7 +538,6 @@ def function_mismatches(sc: SeqCell, corner: Corner, volts: list[float], expecte
 # next edge, or at the end
 ARC_HIGH_NS = 1.2
 ARC_DATA_LEAD_NS = 1.0                    # the data vector changes this long before edges 2 and 3
-CAP_STEP_NS = 0.6                         # leakage deck: after it, each input pin toggles once for its charge
 
 
 def arc_times(window_ns: float = HOLD_NS) -> tuple[tuple, tuple, float]:
@@ -755,8 +754,9 @@ class SideArcProcedure:
 
 class SeqLeakageProcedure:
     """S3: leakage with the state loaded and held, the clock low and high (a latch's enable high
-    makes it transparent: the state is then the data's); then, in the first copy, each input
-    pin but the clock toggles once, alone, for its input charge (the clock's is the clock arc's)."""
+    makes it transparent: the state is then the data's). The input charges are StatePowerProcedure's:
+    with this deck's 100 ns steps a pin's edge charge came out 2.1-2.3x too large (the current's
+    integral over a step that ends long after the edge)."""
     name = "seqleakage"
     # Leakage after the state is loaded: the stacked internal nodes settle through leakage
     # currents for microseconds (dfxtp_1, CLK low, Q 1: 4.5 nA averaged 2.5-4.5 ns after the
@@ -774,10 +774,7 @@ class SeqLeakageProcedure:
         return len(self.states())
 
     def stop_ns(self, cell: CellModel) -> float:
-        return self.T_END + (len(cell.inputs) + 1) * CAP_STEP_NS
-
-    def toggled(self) -> list[str]:
-        return [p for p in self.sc.model.inputs if p != self.sc.seq.clock]
+        return self.T_END
 
     def when(self, ck: int, q: int) -> dict:
         return {**self.sc.idle, **self.sc.preload(q), self.sc.seq.clock: ck, self.sc.out: q}
@@ -790,19 +787,9 @@ class SeqLeakageProcedure:
             _clock_edge(w, sc, 0.5, 1.5, DATA_SLEW_NS)
             if ck:
                 w.add(2.5, sc.seq.clock, 1, DATA_SLEW_NS)
-            if j == 0:
-                for k, p in enumerate(self.toggled()):
-                    t = self.T_END + (k + 1) * CAP_STEP_NS
-                    w.add(t, p, 1 - w.level_at(p, t), DATA_SLEW_NS)
-                    out.append(f".meas tran cap_{p.lower()} integ i(V{p.lower()}_{tag}) "
-                               f"from={_ps(t - CAP_STEP_NS / 2)} to={_ps(t + CAP_STEP_NS / 2)}")
             out += copy_lines(tag, cell, w, FN_LOAD_PF)
             out.append(f".meas tran {tag}_i avg i(Vdd_{tag}) from={_ps(self.T_END - 1000)} to={_ps(self.T_END)}")
         return out
-
-    def caps(self, corner: Corner, m: dict) -> dict[str, float]:
-        """Input capacitance (pF) of each toggled pin: |charge| / VDD."""
-        return {p: abs(m[f"cap_{p.lower()}"]) / corner.vdd * 1e12 for p in self.toggled() if f"cap_{p.lower()}" in m}
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple[dict, float]]:
         out = []
@@ -956,32 +943,22 @@ class StatePowerProcedure:
         self.walk()
         return self._stop
 
-    def cap_state(self) -> int | None:
-        """The clock state whose rising edge gives the clock pin's input charge: the data vector
-        that loads 0, the clear inactive, Q = 0 (the state of the former idle clock cycle)."""
-        sts = self.states()
-        want = {**self.sc.idle, **self.sc.preload(0), self.sc.seq.clock: 0}
-        for k, st in enumerate(sts):
-            if st.pin == self.sc.seq.clock and dict(st.levels) == want and st.q == 0:
-                return k
-        return next((k for k, st in enumerate(sts) if st.pin == self.sc.seq.clock), None)
-
     def deck(self, cell: CellModel, corner: Corner) -> list[str]:
         w, edges = self.walk()
         out = copy_lines("sp", cell, w, FN_LOAD_PF)
         q = _node("sp", self.sc.out)
-        cap = self.cap_state()
+        sts = self.states()
         for k, e, a, b in edges:
             out.append(f".meas tran sp{k}e{e} integ i(Vdd_sp) from={_ps(a)} to={_ps(b)}")
+            out.append(f".meas tran sp{k}c{e} integ i(V{sts[k].pin.lower()}_sp) from={_ps(a)} to={_ps(b)}")
             if e == 2:
                 out.append(f".meas tran sp{k}q find v({q}) at={_ps(b)}")
-            if k == cap and e == 1:
-                out.append(f".meas tran spcap integ i(V{self.sc.seq.clock.lower()}_sp) from={_ps(a)} to={_ps(b)}")
         return out
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> dict:
         """{'states': [(state, rise pJ, fall pJ)], 'pins': input -> (rise, fall) the largest over its
-        states, 'caps': {clock: pF} (the clock's input charge / VDD)}."""
+        states, 'caps': input -> (rise, fall) pF, the pin's charge / VDD on its rising and on its
+        falling edge, the largest over its states}."""
         v = corner.vdd
         rows = []
         for k, st in enumerate(self.states()):
@@ -1000,7 +977,16 @@ class StatePowerProcedure:
         for st, rise, fall in rows:
             r0, f0 = pins.get(st.pin, (rise, fall))
             pins[st.pin] = (max(r0, rise), max(f0, fall))
-        caps = {self.sc.seq.clock: abs(m["spcap"]) / v * 1e12} if "spcap" in m else {}
+        caps: dict[str, tuple[float, float]] = {}
+        for k, st in enumerate(self.states()):
+            first, second = (f"sp{k}c{e}" for e in (1, 2))
+            if first not in m or second not in m:
+                raise CharacterizationError(cell.name, corner.name, f"no input charge of {st.pin} in state "
+                                            f"{_fmt(dict(st.levels))} Q={st.q}")
+            # the source's current is negative while it charges the pin
+            up, down = (-m[first], m[second]) if not st.start else (-m[second], m[first])
+            r0, f0 = caps.get(st.pin, (0.0, 0.0))
+            caps[st.pin] = (max(r0, up / v * 1e12), max(f0, down / v * 1e12))
         return {"states": rows, "pins": pins, "caps": caps}
 
 
@@ -1203,7 +1189,7 @@ class SeqResult:
     clock_arc: ArcTables
     side_arcs: list[ArcTables]
     clock_energy: list[tuple[float, float]]           # per clock slew: (rise, fall) pJ, Q not switching
-    caps: dict[str, float]
+    caps: dict[str, tuple[float, float]]             # input -> (rise, fall) pF, the largest over its states
     leakage_nw: list[tuple[dict, float]]
     constraints: dict[str, list[list[float]]]         # entry -> [clock slew][data slew] ns, the largest over its side vectors
     functional: list[float] = field(default_factory=list)
@@ -1315,9 +1301,9 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
               f'      data_in : "{seq.next_state}" ;', "    }"]
     edge = "rising" if seq.kind == "ff" else "falling"
     for p in sc.model.inputs:
-        cap = r.caps.get(p, 0.0)
-        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(cap)} ;",
-              f"      rise_capacitance : {g5(cap)} ;", f"      fall_capacitance : {g5(cap)} ;",
+        rise, fall = r.caps.get(p, (0.0, 0.0))
+        L += [f"    pin ({p}) {{", "      direction : input ;", f"      capacitance : {g5(max(rise, fall))} ;",
+              f"      rise_capacitance : {g5(rise)} ;", f"      fall_capacitance : {g5(fall)} ;",
               "      related_power_pin : VPWR ;", "      related_ground_pin : VGND ;"]
         if p == seq.clock:
             L.append("      clock : true ;")
@@ -1722,7 +1708,7 @@ def split_side_rows(rows: list[tuple], edge_pj: tuple[float, float]) -> list[tup
 
 def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | None = None) -> SeqResult:
     """One cell's SeqResult from its sessions' measurements and the searches' entry values."""
-    clk, side, leak, fn, pin_caps, lead, states = {}, {}, [], [], {}, None, {}
+    clk, side, leak, fn, lead, states = {}, {}, [], [], None, {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
@@ -1731,7 +1717,6 @@ def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | Non
             side.setdefault((p.pin, p.kind), {})[p.si] = p.collect(sc.model, c, m)
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
-            pin_caps = p.caps(c, m)
         elif isinstance(p, StatePowerProcedure):
             states[p.si] = p.collect(sc.model, c, m)
         elif isinstance(p, SeqFunctionProcedure):
@@ -1751,10 +1736,11 @@ def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | Non
             edges = (pin_edge_energy(pin_e, pin, act), 0.0)
         sides.append(arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF,
                                    [split_side_rows(rows[i], edges) for i in range(n)]))
-    caps: dict[str, float] = dict(pin_caps)
+    caps: dict[str, tuple[float, float]] = {}
     for r in states.values():
-        for p, x in r["caps"].items():
-            caps[p] = max(caps.get(p, 0.0), x)
+        for p, (up, down) in r["caps"].items():
+            r0, f0 = caps.get(p, (0.0, 0.0))
+            caps[p] = (max(r0, up), max(f0, down))
     cons, bind = {}, {}
     for ch in checks(sc) + pulse_checks(sc):
         if ch.variant:

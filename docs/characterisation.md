@@ -10,10 +10,15 @@ load 0.5 fF-0.1 pF, 20-80 % slews, 50 % delays), one with a copy per input state
 and one walking every input vector for the functional check; all sessions of all cells in one pool,
 longest first (`build/char/sim/sessions.json` lists them with their wall times). Every deck runs
 ngspice's KLU solver (`.options klu`; on fa_1's arcs every measurement within 0.03 % of the default
-solver's). A binate input (xor, the mux
-select, the adder's sum) is simulated in both senses, with the first side-input state that gives each,
-and written as one `non_unate` timing group whose tables are the worse of the two, with internal power
-per sense (`when`: every side state of that sense, below). Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
+solver's). Every side-input vector that makes a pin move an output is an arc of its own, simulated over the
+whole grid (aoi21_1's B1 with A1 A2 = 00, 01 and 10; fa_1's A with four B CIN vectors to SUM and two to
+COUT): one timing group per (pin, output) holds, element by element, the largest of its arcs' tables,
+`non_unate` where both senses occur (xor, the mux select, the adder's sum); with the first sensitising
+vector alone the tables were up to 10 % fast (aoi21_1's B1, mux2_1's A0, fa_1's COUT, found by the
+independent check below). Internal power is one group per arc, its `when` that side vector. Input
+capacitance: the pin's charge over its rising and over its falling edge (/ VDD) at the grid's middle point,
+the largest over the pin's arcs, written as `rise_capacitance` and `fall_capacitance`, `capacitance` the
+larger of the two. Time steps: ngspice's default charge tolerance (1e-14 C) is larger than the
 charge these femtofarad nodes move, which turns its step control off; the former bench therefore capped
 the step at 2 ps everywhere (5154 points for 10.2 ns, nearly all on settled copies). The tables now run
 with `chgtol=1e-19 trtol=0.5` and steps up to 50 ps, which shrink on every edge: against a 1 ps fixed-step
@@ -66,10 +71,8 @@ dfxtp_1 (tt) against +20.1 fJ now. The re-simulation, which compares delays only
 An event that moves several outputs (fa_1's A rising with B != CIN moves SUM and COUT) is one energy:
 its internal energy (less C V^2 for every output that rises) is shared evenly by the groups of the
 outputs that move, so the groups that fire for it sum to it once (formerly each held the whole
-event, and the falling output's group also the other output's C V^2: 2-19x the event). A pin with
-several arcs to one output writes one group per sense, its `when` every side vector of that sense
-(fa_1's SUM from A falling: `(!B & CIN) | (B & !CIN)`; the vectors of a sense move the same outputs,
-checked), so every event fires one group per output that moves. A flip-flop's or latch's Q group
+event, and the falling output's group also the other output's C V^2: 2-19x the event). Each side
+vector's arc has its own group (`when`), so every event fires one group per output that moves. A flip-flop's or latch's Q group
 holds the event less the energy the clock pin's groups (rise and fall) write for the same clock
 pulse; a latch's D->Q and the clear's RESET_B->Q less the pin's own edge; the pins' energies are the
 largest over every state in which their edges leave Q alone ([flip-flops](flops.md)).

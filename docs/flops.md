@@ -27,7 +27,10 @@ Verilog view; it runs after the constraint searches, the data of each cycle movi
 largest measured setup (at that corner) before the edge, never less than 1.2 ns (a latch: 0.9 ns before
 GATE falls), the clock high 1.2 ns as in the constraint benches (see the scan-enable flop below). Liberty `ff`/`latch` groups, CLK->Q tables (2 clock slews x 7 loads) with internal
 power (each event's window closing when Q has settled, less the clock pin's written energy: see
-[characterisation](characterisation.md)), clock-pin and data-pin energy by state (below), leakage per
+[characterisation](characterisation.md)), clock-pin and data-pin energy by state (below), input
+capacitance from the same walk (each pin's charge over its rising and its falling edge / VDD, the
+largest over every state in which its edges leave Q alone; formerly the data pins' came from one toggle
+at the end of the 3 us leakage deck, whose 100 ns steps put it 2.1-2.3x too high), leakage per
 state (settled: 3 us deck), setup/hold of D and recovery/removal of RESET_B as 2 x 2 tables, SE/SI/DE
 one value each (at the slews where a static flop's constraint is largest). Criterion: the constrained
 pin moves at an offset from the reference edge (CLK rising, GATE falling); an offset passes when Q
