@@ -228,7 +228,9 @@ def sdc_sources(build: Path | None = None, root: Path = REPO_ROOT, spec_d: dict 
     out.append(SdcSource("clock tree check (obpcell.flows.characterize.sequential.cts_tcl)", sdc_lines(cts), {},
                          "cts_check"))
     if build is not None:
-        for f in sorted((Path(build) / "gcd").glob("*/results/*/gcd/*/*.sdc")):
+        # the SDC of each ORFS stage (1_synth.sdc ... 6_final.sdc); ORFS's updated_clks.sdc is no
+        # constraint but a report: the period at which the routed design would just fail
+        for f in sorted((Path(build) / "gcd").glob("*/results/*/gcd/*/[0-9]_*.sdc")):
             # copies of constraint.sdc read with the flow's environment; write_sdc's own are literal
             out.append(SdcSource(str(f), f.read_text(), spec.sdc_env("gcd", spec_d), "gcd"))
     return out
