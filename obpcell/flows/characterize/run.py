@@ -307,7 +307,8 @@ def compare_with_kit(models: dict[str, CellModel], widths: dict[str, int], fet_l
     kit_w = kit_widths(kit_paths()[1])
     pairs = [(models[o], kit_model(k, work / "kit", models[o])) for o, k in COMPARE.items() if o in models]
     allm = [m for p in pairs for m in p]
-    res = simulate_all(allm, [COMPARE_CORNER], fet_lib, work / "compare", jobs,
+    # the first arc only (the rows read nothing else): every side vector is an arc of its own
+    res = simulate_all(allm, [COMPARE_CORNER], fet_lib, work / "compare", jobs, select_arcs=lambda m: (0,),
                        slews_ns=(COMPARE_POINT[0],), loads_pf=(COMPARE_POINT[1],), with_function=False)
     rows = []
     for ours, theirs in pairs:
