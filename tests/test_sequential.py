@@ -263,7 +263,10 @@ def test_pin_power_states_leave_q_alone_and_cover_every_state():
     Sequential's own semantics replay its events) and Q stays; the energies read back as
     (rise, fall), the largest over states per pin."""
     st = S.power_states(_cell("obpcell__dfxtp_1"))
-    assert {(dict(s.levels)["D"], s.q) for s in st if s.pin == "CLK"} == {(0, 0), (1, 1)} and len(st) == 6
+    assert {(dict(s.levels)["D"], s.q) for s in st if s.pin == "CLK" and not s.fall_only} == {(0, 0), (1, 1)}
+    # the clock falling with D != Q, set while it was high (the master opens on new data)
+    assert {(dict(s.levels)["D"], dict(s.levels)["CLK"], s.q) for s in st if s.fall_only} == {(1, 1, 0), (0, 1, 1)}
+    assert len(st) == 8
     sd = [s for s in S.power_states(_cell("obpcell__sdfxtp_1")) if s.pin == "SE"]
     assert any(dict(s.levels)["D"] != dict(s.levels)["SI"] for s in sd) and len(sd) == 16
     assert not [s for s in S.power_states(_cell("obpcell__dfrtp_1")) if s.pin == "RESET_B" and s.q == 1]
@@ -286,11 +289,20 @@ def test_pin_power_states_leave_q_alone_and_cover_every_state():
     m = {}
     for k, s in enumerate(p.states()):
         m[f"sp{k}e1"], m[f"sp{k}e2"], m[f"sp{k}q"] = -(k + 1) * 1e-15, -2 * (k + 1) * 1e-15, s.q * 1.8
+        m[f"sp{k}c1"], m[f"sp{k}c2"] = -(k + 1) * 1.8e-15, 2 * (k + 1) * 1.8e-15
+        for e in (1, 2):
+            m[f"sp{k}i{e}a"], m[f"sp{k}i{e}b"] = -1e-9, -1e-9          # leakage only
     got = p.collect(sc.model, CORNERS[TT], m)
     k_rb = max(k for k, s in enumerate(p.states()) if s.pin == "RESET_B")     # RESET_B starts high: falls first
     assert got["pins"]["RESET_B"] == pytest.approx((2 * (k_rb + 1) * 1.8e-3, (k_rb + 1) * 1.8e-3))
+    k_d = max(k for k, s in enumerate(p.states()) if s.pin == "D")          # D starts low: rises first
+    assert got["caps"]["D"] == pytest.approx(((k_d + 1) * 1e-3, 2 * (k_d + 1) * 1e-3))
+    k_fall = max(k for k, s in enumerate(p.states()) if s.fall_only)        # the clock falls in it, alone
+    assert got["pins"]["CLK"][1] >= (k_fall + 1) * 1.8e-3
     with pytest.raises(S.CharacterizationError):       # Q moved in a state: the walk is wrong
         p.collect(sc.model, CORNERS[TT], {**m, "sp0q": 0.9})
+    with pytest.raises(S.CharacterizationError, match="had not settled"):     # current still flowing at a window's end
+        p.collect(sc.model, CORNERS[TT], {**m, "sp0i1a": -2e-6})
 
 
 def test_event_energy_is_split_with_the_pin_that_causes_it():

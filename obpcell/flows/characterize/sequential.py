@@ -98,6 +98,8 @@ SEARCH_CYCLES = 3                     # offsets per data slew and round
 RESOLUTION_NS = spec.value("characterisation.constraint_resolution_ps") * 1e-3   # the last step at most this
 KEEP_GLITCH = spec.value("characterisation.keep_glitch")     # keep: Q within this fraction of VDD of its level
 FULL_SWING = spec.value("characterisation.function_swing")
+# an energy window's ends: the supply current at most this (nodes settled, leakage only)
+SETTLE_CURRENT_A = spec.value("characterisation.energy_settle_current_a")
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
 # move with fast edges 1.2 ns before the preload edge: a scan flop's SE path (inverter, mux,
@@ -254,9 +256,13 @@ def checks(sc: SeqCell) -> list[Check]:
             raise CharacterizationError(sc.name, "-", "recovery / removal need a one-pin clear")
         (cpin, cval), = act.items()
         w = sc.preload(1)
-        for kind, crit in (("recovery", "capture"), ("removal", "keep")):
-            out.append(Check(kind, cpin, cval, crit, dict(w), {**clock_idle, cpin: cval, **w}, 0,
-                             1 if crit == "capture" else 0))
+        out.append(Check("recovery", cpin, cval, "capture", dict(w), {**clock_idle, cpin: cval, **w}, 0, 1))
+        # removal: Q loaded 0 by a clock edge with the clear inactive, then the clear asserted and
+        # the data moving to 1 together, 3 ns before the edge (the cycle's side levels). With the
+        # clear held from the cycle's start and the data at 1 throughout, dfrtp_1's boundary came
+        # 4-7 ps earlier (tt -8 against -4 ps, ff -5 against +2 ps, clock and clear at 0.4 ns).
+        idle = {**sc.clear_levels(False), **sc.preload(0)}
+        out.append(Check("removal", cpin, cval, "keep", dict(w), {**clock_idle, **idle}, 0, 0))
     return out
 
 
@@ -720,6 +726,9 @@ class SideArcProcedure:
                     f"to={_ps(t_off - half - 0.05)}",
                     f".meas tran {tag}_e1q find v({q}) at={_ps(t_off - half - 0.05)}"]
             if self.kind == "combinational":
+                src = f"V{self.pin.lower()}_{tag}"
+                out += [f".meas tran {tag}_c1 integ i({src}) from={_ps(t_on - half - 0.05)} to={_ps(t_off - half - 0.05)}",
+                        f".meas tran {tag}_c2 integ i({src}) from={_ps(t_off - half - 0.05)} to={_ps(self.t_end - 0.05)}"]
                 out += [f".meas tran {tag}_t2 when v({q})={vh} {d2}=1 td={_ps(t_off - half)}",
                         f".meas tran {tag}_s2 trig v({q}) val={hi if first else lo} {d2}=1 td={_ps(t_off - half)} "
                         f"targ v({q}) val={lo if first else hi} {d2}=1 td={_ps(t_off - half)}",
@@ -727,6 +736,19 @@ class SideArcProcedure:
                         f"to={_ps(self.t_end - 0.05)}",
                         f".meas tran {tag}_e2q find v({q}) at={_ps(self.t_end - 0.05)}"]
         return out
+
+    def caps(self, corner: Corner, m: dict) -> tuple[float, float] | None:
+        """A latch data pin's (rise, fall) input capacitance (pF) while Q follows it, at the
+        middle load: the pin's charge / VDD (the Miller charge of the nodes that move with it
+        included: dlxtp_1's D 2.29 fF here, 1.87-1.93 fF with the latch closed)."""
+        if self.kind != "combinational":
+            return None
+        tag = f"sa{self.si}l{len(self.loads) // 2}"
+        _, first = self.wave()
+        if f"{tag}_c1" not in m or f"{tag}_c2" not in m:
+            raise CharacterizationError(self.sc.name, corner.name, f"no input charge of {self.pin} ({tag})")
+        up, down = -m[f"{tag}_c1"], m[f"{tag}_c2"]      # the pin rises first
+        return up / corner.vdd * 1e12, down / corner.vdd * 1e12
 
     def collect(self, cell: CellModel, corner: Corner, m: dict) -> list[tuple]:
         """Per load: (delay, transition, internal pJ) of Q's first move, then of its second (None
@@ -803,10 +825,13 @@ class SeqLeakageProcedure:
 @dataclass(frozen=True)
 class PinState:
     """One state in which `pin`'s edges (to the other level and back) leave Q alone: every
-    input's level before the first edge (the pin's own at its start), and the held state."""
+    input's level before the first edge (the pin's own at its start), and the held state.
+    fall_only: a flip-flop's clock high with data that the next rising edge would load (set while
+    the clock was high): only its falling edge is measured."""
     pin: str
     levels: tuple            # ((input, level), ...), sorted
     q: int
+    fall_only: bool = False
 
     @property
     def start(self) -> int:
@@ -839,7 +864,10 @@ def power_states(sc: SeqCell) -> list[PinState]:
     on a held 1, a latch's data pin while it is open. The pins start low, a clear at its
     inactive level. The energies differ by state (dfxtp_1's CLK at tt: 2.9 fJ with Q = 0, up to
     4.7 fJ with Q = 1; sdfxtp_1's SE rising 23 fJ with D != SI, -0.4 fJ with D = SI), and the
-    Liberty, which has one value per pin and edge, takes the largest."""
+    Liberty, which has one value per pin and edge, takes the largest. A flip-flop's clock also
+    falls with data that differ from the state, set while it was high (the master then opens on
+    new data: dfrtp_1's CLK fall at tt 35 fJ with D = 1 and Q = 0, 21 fJ with D = Q): those
+    states are fall-only."""
     out = []
     clk = sc.seq.clock
     for p in sc.model.inputs:
@@ -852,6 +880,9 @@ def power_states(sc: SeqCell) -> list[PinState]:
                     continue
                 if (p == clk and sc.seq.kind == "ff" and not clear_active(sc, moved)
                         and sc.next_state(_data(sc, moved), q) != q):
+                    high = {**vec, p: 1}
+                    if holds(sc, high, q):
+                        out.append(PinState(p, tuple(sorted(high.items())), q, True))
                     continue
                 out.append(PinState(p, tuple(sorted(lv.items())), q))
     return out
@@ -868,14 +899,23 @@ class StatePowerProcedure:
     toggle. POWER_STEPPING steps."""
     name = "statepower"
     T_START = 0.5
-    SET_NS = 0.8              # other inputs move (not measured), internal nodes settle
+    # other inputs move (not measured) and every node settles: with 0.8 ns, sedfxtp_1 at ss after
+    # D, DE, SE and SI moved together still drew current when the clock rose, 20.3 fJ written
+    # against 2.95 fJ settled; every window's ends are checked (SETTLE_CURRENT_A)
+    SET_NS = 2.0
     STEP_NS = 1.0             # a data pin's edge and the time its energy window lasts
     LOAD_LEAD_NS = 2.5        # a state's preload vector before its loading clock edge (setup at ss: up to 1.3 ns)
     LOAD_AFTER_NS = 1.5       # after the loading pulse's fall
 
-    def __init__(self, sc: SeqCell, clock_slew_index: int, slews=SEQ_SLEWS_NS, with_data: bool | None = None):
+    def __init__(self, sc: SeqCell, clock_slew_index: int, slews=SEQ_SLEWS_NS, with_data: bool | None = None,
+                 scale: float = 1.0):
         self.sc, self.si, self.slews = sc, clock_slew_index, tuple(slews)
         self.with_data = clock_slew_index == 0 if with_data is None else with_data     # the other pins' states too
+        self.scale = scale          # every time of the walk (a session's second try: 2)
+
+    def longer(self) -> "StatePowerProcedure":
+        """The same walk with every time twice as long (a window whose ends were not quiet)."""
+        return StatePowerProcedure(self.sc, self.si, self.slews, self.with_data, 2 * self.scale)
 
     @property
     def clock_slew(self) -> float:
@@ -901,38 +941,41 @@ class StatePowerProcedure:
                     w.add(at, p, v, slew)
                     cur[p] = v
 
+        x = self.scale
         for k, st in enumerate(self.states()):
             lv = dict(st.levels)
             if st.q != q_now:           # load the state: clock low, the preload vector, a pulse
                 if cur[clk]:
                     put(t, {clk: 0})
-                    t += self.SET_NS
+                    t += self.SET_NS * x
                 put(t, {**sc.idle, **sc.preload(st.q)})
-                t += self.LOAD_LEAD_NS
+                t += self.LOAD_LEAD_NS * x
                 put(t, {clk: 1})
                 put(t + ARC_HIGH_NS, {clk: 0})
-                t += ARC_HIGH_NS + self.LOAD_AFTER_NS
+                t += ARC_HIGH_NS + self.LOAD_AFTER_NS * x
                 q_now = st.q
             if lv[clk] != cur[clk]:     # an ff's clock raised on its preload vector (it loads what is held)
                 if lv[clk]:
                     put(t, {**sc.idle, **sc.preload(st.q)})
-                    t += self.SET_NS
+                    t += self.SET_NS * x
                 put(t, {clk: lv[clk]})
-                t += self.SET_NS
+                t += self.SET_NS * x
             rest = {p: v for p, v in lv.items() if p != clk and cur[p] != v}
             if rest:
                 put(t, rest)
-                t += self.SET_NS
+                t += self.SET_NS * x
             if st.pin == clk:
-                slew, step = self.clock_slew, ARC_HIGH_NS
+                slew, step = self.clock_slew, ARC_HIGH_NS * x
             else:
-                slew, step = DATA_SLEW_NS, self.STEP_NS
+                slew, step = DATA_SLEW_NS, self.STEP_NS * x
             half = _ramp_half(slew)
             put(t, {st.pin: 1 - st.start}, slew)
-            put(t + step, {st.pin: st.start}, slew)
-            edges += [(k, 1, t - half - 0.05, t + step - half - 0.05),
-                      (k, 2, t + step - half - 0.05, t + 2 * step - half - 0.05)]
-            t += 2 * step
+            edges.append((k, 1, t - half - 0.05, t + step - half - 0.05))
+            if not st.fall_only:        # and back
+                put(t + step, {st.pin: st.start}, slew)
+                edges.append((k, 2, t + step - half - 0.05, t + 2 * step - half - 0.05))
+                t += step
+            t += step
         self._stop = t
         return w, edges
 
@@ -951,7 +994,8 @@ class StatePowerProcedure:
         for k, e, a, b in edges:
             out.append(f".meas tran sp{k}e{e} integ i(Vdd_sp) from={_ps(a)} to={_ps(b)}")
             out.append(f".meas tran sp{k}c{e} integ i(V{sts[k].pin.lower()}_sp) from={_ps(a)} to={_ps(b)}")
-            if e == 2:
+            out += [f".meas tran sp{k}i{e}{end} find i(Vdd_sp) at={_ps(t)}" for end, t in (("a", a), ("b", b))]
+            if e == (1 if sts[k].fall_only else 2):
                 out.append(f".meas tran sp{k}q find v({q}) at={_ps(b)}")
         return out
 
@@ -961,33 +1005,37 @@ class StatePowerProcedure:
         falling edge, the largest over its states}."""
         v = corner.vdd
         rows = []
+        caps: dict[str, tuple[float, float]] = {}
         for k, st in enumerate(self.states()):
-            keys = [f"sp{k}e{e}" for e in (1, 2)] + [f"sp{k}q"]
-            miss = [x for x in keys if x not in m]
+            es = (1,) if st.fall_only else (1, 2)
+            keys = [f"sp{k}{x}{e}{end}" for e in es for x, end in (("e", ""), ("c", ""), ("i", "a"), ("i", "b"))]
+            miss = [x for x in keys + [f"sp{k}q"] if x not in m]
             what = f"{st.pin} in state {_fmt(dict(st.levels))} Q={st.q}"
             if miss:
                 raise CharacterizationError(cell.name, corner.name, f"no {miss[0]} (internal energy of {what})")
             if abs(m[f"sp{k}q"] - st.q * v) > FULL_SWING * v:
                 raise CharacterizationError(cell.name, corner.name, f"{what}: Q {m[f'sp{k}q']:.3f} V after the "
                                             f"toggle, not the held {st.q}")
-            first, second = (-m[x] * v * 1e12 for x in keys[:2])
-            rise, fall = (second, first) if st.start else (first, second)
+            loud = [x for x in keys if x.startswith(f"sp{k}i") and abs(m[x]) > SETTLE_CURRENT_A]
+            if loud:
+                raise CharacterizationError(cell.name, corner.name, f"{what}: supply current {abs(m[loud[0]]):.3g} A "
+                                            f"at an end of its energy window ({loud[0]}), over {SETTLE_CURRENT_A:g} A: "
+                                            f"the nodes had not settled")
+            energy = {e: -m[f"sp{k}e{e}"] * v * 1e12 for e in es}
+            charge = {e: m[f"sp{k}c{e}"] / v * 1e12 for e in es}   # the source's current is negative while it charges
+            up_e, down_e = (2, 1) if st.start else (1, 2)
+            rise, fall = energy.get(up_e), energy.get(down_e)
             rows.append((st, rise, fall))
+            r0, f0 = caps.get(st.pin, (0.0, 0.0))
+            caps[st.pin] = (max(r0, -charge.get(up_e, 0.0)), max(f0, charge.get(down_e, 0.0)))
         pins: dict[str, tuple[float, float]] = {}
         for st, rise, fall in rows:
+            if st.fall_only:
+                continue
             r0, f0 = pins.get(st.pin, (rise, fall))
             pins[st.pin] = (max(r0, rise), max(f0, fall))
-        caps: dict[str, tuple[float, float]] = {}
-        for k, st in enumerate(self.states()):
-            first, second = (f"sp{k}c{e}" for e in (1, 2))
-            if first not in m or second not in m:
-                raise CharacterizationError(cell.name, corner.name, f"no input charge of {st.pin} in state "
-                                            f"{_fmt(dict(st.levels))} Q={st.q}")
-            # the source's current is negative while it charges the pin
-            up, down = (-m[first], m[second]) if not st.start else (-m[second], m[first])
-            r0, f0 = caps.get(st.pin, (0.0, 0.0))
-            caps[st.pin] = (max(r0, up / v * 1e12), max(f0, down / v * 1e12))
-        return {"states": rows, "pins": pins, "caps": caps}
+        new = [fall for st, _, fall in rows if st.fall_only]
+        return {"states": rows, "pins": pins, "caps": caps, "fall_only": max(new) if new else None}
 
 
 # ------------------------------------------------------------------ S4: constraints
@@ -1197,6 +1245,7 @@ class SeqResult:
     pin_energy: dict = field(default_factory=dict)    # non-clock input -> (rise, fall) internal pJ, the largest over its states
     worst_variant: dict = field(default_factory=dict)  # entry -> [clock slew][data slew] the side vector that binds
     power_states: int = 0                             # states the pin energies were measured in
+    clock_fall_new: list = field(default_factory=list)  # per clock slew: the clock's fall pJ with data that differ from Q (ff)
 
 
 def arc_from_clock(sc: SeqCell, slews, loads, per_slew: list[dict]) -> ArcTables:
@@ -1314,10 +1363,17 @@ def liberty_cell(sc: SeqCell, area_um2: float, footprint: str, pg_lines: list[st
                     if pulse[k]:
                         L += _tab(name, "scalar", pulse[k], "        ")
                 L.append("      }")
-            L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
-            L += _tab("rise_power", "seq_pwr_1d", [[e[0] for e in r.clock_energy]], "        ")
-            L += _tab("fall_power", "seq_pwr_1d", [[e[1] for e in r.clock_energy]], "        ")
-            L.append("      }")
+            rise = [[e[0] for e in r.clock_energy]]
+            groups = [(None, [[e[1] for e in r.clock_energy]])]
+            if r.clock_fall_new:        # a flip-flop: the fall with data that equal Q, and with data that differ
+                same, differ = clock_power_whens(sc)
+                groups = [(same, groups[0][1]), (differ, [r.clock_fall_new])]
+            for when, fall in groups:
+                L += ["      internal_power () {"] + ([f'        when : "{when}" ;'] if when else [])
+                L += ["        related_pg_pin : VPWR ;"]
+                L += _tab("rise_power", "seq_pwr_1d", rise, "        ")
+                L += _tab("fall_power", "seq_pwr_1d", fall, "        ")
+                L.append("      }")
         elif p in r.pin_energy:         # the largest over the states in which its edges leave Q alone
             rise, fall = r.pin_energy[p]
             L += ["      internal_power () {", "        related_pg_pin : VPWR ;"]
@@ -1679,6 +1735,16 @@ def check_function(cells: list[SeqCell], corners: list[Corner], results: dict, v
     return expected
 
 
+def clock_power_whens(sc: SeqCell) -> tuple[str, str]:
+    """`when` of a flip-flop's two clock power groups: the state the next rising edge loads (the
+    clear's 0 while it is active) equals Q, and differs from it (the master opens on new data
+    when the clock falls). Written on Q, a port, as OpenSTA reads a `when`."""
+    nxt = re.sub(rf"\b{STATE}\b", sc.out, sc.seq.next_state)
+    e = f"!({sc.seq.clear}) & ({nxt})" if sc.seq.clear else nxt
+    q = sc.out
+    return f"(({e}) & {q}) | (!({e}) & !{q})", f"(({e}) & !{q}) | (!({e}) & {q})"
+
+
 def pin_edge_energy(pin_e: dict, pin: str, to_level: int) -> float:
     """The written internal energy (pJ) of `pin`'s edge to `to_level` (rise to 1, fall to 0)."""
     rise, fall = pin_e.get(pin, (0.0, 0.0))
@@ -1708,13 +1774,15 @@ def split_side_rows(rows: list[tuple], edge_pj: tuple[float, float]) -> list[tup
 
 def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | None = None) -> SeqResult:
     """One cell's SeqResult from its sessions' measurements and the searches' entry values."""
-    clk, side, leak, fn, lead, states = {}, {}, [], [], None, {}
+    clk, side, leak, fn, lead, states, side_caps = {}, {}, [], [], None, {}, {}
     for s, m in done:
         p = s.procs[0]
         if isinstance(p, ClockArcProcedure):
             clk[p.si] = p.collect(sc.model, c, m)
         elif isinstance(p, SideArcProcedure):
             side.setdefault((p.pin, p.kind), {})[p.si] = p.collect(sc.model, c, m)
+            if p.si == len(SEQ_SLEWS_NS) // 2 and p.caps(c, m) is not None:
+                side_caps[p.pin] = p.caps(c, m)
         elif isinstance(p, SeqLeakageProcedure):
             leak = p.collect(sc.model, c, m)
         elif isinstance(p, StatePowerProcedure):
@@ -1737,7 +1805,7 @@ def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | Non
         sides.append(arc_from_side(pin, kind, SEQ_SLEWS_NS, SEQ_LOADS_PF,
                                    [split_side_rows(rows[i], edges) for i in range(n)]))
     caps: dict[str, tuple[float, float]] = {}
-    for r in states.values():
+    for r in [*states.values(), {"caps": side_caps}]:
         for p, (up, down) in r["caps"].items():
             r0, f0 = caps.get(p, (0.0, 0.0))
             caps[p] = (max(r0, up), max(f0, down))
@@ -1749,8 +1817,9 @@ def assemble(sc: SeqCell, c: Corner, done: list, values: dict, worst: dict | Non
         cons[ch.entry] = [values[(sc.name, c.name, ch.entry, ci)] for ci in cis]
         if worst:
             bind[ch.entry] = [worst[(sc.name, c.name, ch.entry, ci)] for ci in cis]
+    new = [states[i]["fall_only"] for i in range(n)]
     return SeqResult(sc.name, c.name, arc, sides, clock_e, caps, leak, cons, fn, lead, pin_e, bind,
-                     sum(len(r["states"]) for r in states.values()))
+                     sum(len(r["states"]) for r in states.values()), new if None not in new else [])
 
 
 # ------------------------------------------------------------------ S6: re-simulation
