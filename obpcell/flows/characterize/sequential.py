@@ -211,6 +211,7 @@ class Check:
     q0: int              # Q before the reference edge
     q1: int              # Q the capture criterion expects
     variant: int = 0     # which side vector (pulses: 0 captures a 1, 1 a 0)
+    preload_slew_ns: float | None = None     # the preload pulse's edges (None: the check's clock slew)
 
     @property
     def sense(self) -> str:
@@ -257,12 +258,16 @@ def checks(sc: SeqCell) -> list[Check]:
         (cpin, cval), = act.items()
         w = sc.preload(1)
         out.append(Check("recovery", cpin, cval, "capture", dict(w), {**clock_idle, cpin: cval, **w}, 0, 1))
-        # removal: Q loaded 0 by a clock edge with the clear inactive, then the clear asserted and
-        # the data moving to 1 together, 3 ns before the edge (the cycle's side levels). With the
-        # clear held from the cycle's start and the data at 1 throughout, dfrtp_1's boundary came
-        # 4-7 ps earlier (tt -8 against -4 ps, ff -5 against +2 ps, clock and clear at 0.4 ns).
+        # removal: Q loaded 0 by a fast clock pulse with the clear inactive, then the clear asserted
+        # and the data moving to 1 together, 3 ns before the edge (the cycle's side levels): the
+        # nodes left floating while the clear is asserted remember how they were set, and this
+        # history gives the latest boundary found. dfrtp_1 at ss, clock and clear at 0.4 ns: Q kept
+        # from -29 ps on with the clear held from the cycle's start and the data at 1 throughout,
+        # from -25 ps with the clear asserted as the data move, from -19 ps with that and a fast
+        # preload pulse (tt -8, -4, -4 ps; ff -5, +2, +2 ps).
         idle = {**sc.clear_levels(False), **sc.preload(0)}
-        out.append(Check("removal", cpin, cval, "keep", dict(w), {**clock_idle, **idle}, 0, 0))
+        out.append(Check("removal", cpin, cval, "keep", dict(w), {**clock_idle, **idle}, 0, 0,
+                         preload_slew_ns=DATA_SLEW_NS))
     return out
 
 
@@ -1126,7 +1131,7 @@ class ConstraintProcedure:
                 w.add(t0 + C_PRELOAD, sc.seq.clock, 1, cs)
                 w.add(t0 + C_REF, sc.seq.clock, 0, cs)
             else:
-                _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_PRELOAD_END, cs)
+                _clock_edge(w, sc, t0 + C_PRELOAD, t0 + C_PRELOAD_END, ch.preload_slew_ns or cs)
                 _clock_edge(w, sc, t0 + C_REF, t0 + C_REF + C_HIGH, cs)
             w.set(t0 + C_SIDE, {p: v for p, v in ch.data.items() if p != ch.pin})
             w.add(t0 + C_SIDE, ch.pin, ch.before, ds)

@@ -175,7 +175,31 @@ sdfxtp_1 56, edfxtp_1 22, sedfxtp_1 148. The former single state (clock low, Q =
 for many pins: dfxtp_1's CLK rise at tt 2.90 fJ, with Q = 1 3.88 fJ; dlxtp_1's GATE 0.42 against
 5.33 fJ; sdfxtp_1's SE rise -0.44 fJ with D = SI against +28.0 fJ with D != SI (SI -1.2 -> +24.5 fJ).
 A pin that only couples to VPWR still gives a negative rise and a positive fall (dlxtp_1's D, opaque:
--1.44 / +2.41 fJ).
+-1.44 / +2.41 fJ). Between the states the other inputs move and every node settles for 2 ns; each
+window's ends are checked to draw at most `characterisation.energy_settle_current_a` (1 uA) from the
+supply, and a walk that misses it runs again with every time doubled. With the former 0.8 ns,
+sedfxtp_1 at ss (clock 0.4 ns) still drew current when the clock rose after D, DE, SE and SI had moved
+together: 20.3 fJ written against 2.95 fJ settled; its D and SE rise came out 41.2 and 29.1 fJ against
+29.6 and 21.9 fJ. A flip-flop's clock also falls with data that differ from Q, set while it was high:
+the master then opens on new data (dfrtp_1 at tt 35.2 fJ, against 21-22 fJ with the data equal to
+Q). Those states are walked too (fall only, `PinState.fall_only`) and the clock pin has two power
+groups: `when` the state the next edge loads equals Q (the clear's 0 while it is active), and `when`
+it differs; each rise_power is the same. Q's clock-arc energy is the event less the first group's rise
+and fall, which fire for the same pulse.
+
+Input capacitance comes from the same walk: each pin's charge over its rising and its falling edge
+(/ VDD), the largest over its states, as `rise_capacitance` and `fall_capacitance` (`capacitance` the
+larger). A latch's data pin also while the latch is open, at the side arc's middle slew and load: the
+nodes that follow it add their Miller charge (dlxtp_1's D at tt 2.29 fF, 1.87-1.93 fF closed).
+
+Removal of the clear is searched with Q loaded 0 by a fast clock pulse (0.05 ns edges) with the clear
+inactive, then the clear asserted and the data moving to 1 together 3 ns before the edge: nodes left
+floating while the clear is asserted remember how they were set, and this history gives the latest
+boundary found. dfrtp_1 at ss, clock and clear at 0.4 ns: Q kept from -29 ps on with the clear held from
+the cycle's start and the data at 1 throughout, from -25 ps with the clear asserted as the data move,
+from -19 ps with that and the fast preload pulse (tt -8, -4, -4 ps; ff -5, +2, +2 ps). Near the boundary
+the outcome is not monotonic in the offset: with the first history at tt, 0.4 ns, Q keeps at -14 ps,
+loads at -11 ps and keeps from -8 ps on; the search keeps the first passing offset it meets.
 
 Not done yet: the full-library sequential figures on this page (every cell and corner is in the
 report's `sequential`), constraint tables for SE/SI/DE (one
