@@ -364,7 +364,8 @@ def compare_seq_with_kit(models: dict[str, CellModel], widths: dict[str, int], f
         cells.append(seq_cell(models[o], CELLS[o]))
         cells.append(seqmod.SeqCell(kit_seq_model(k, work / "kit", models[o], corner.models), CELLS[o].sequential))
     slew, load = COMPARE_POINT
-    got = seqmod.compare_point(cells, corner, slew, load, fet_lib, work / "compare_seq", jobs)
+    got = seqmod.compare_point(cells, corner, slew, load, fet_lib, work / "compare_seq", jobs,
+                               others=frozenset(c.name for c in cells[1::2]))       # the kit's
     rows = []
     for o, k in pairs:
         rows.append({"ours_name": o, "kit_name": k,

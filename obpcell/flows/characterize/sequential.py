@@ -98,8 +98,12 @@ SEARCH_CYCLES = 3                     # offsets per data slew and round
 RESOLUTION_NS = spec.value("characterisation.constraint_resolution_ps") * 1e-3   # the last step at most this
 KEEP_GLITCH = spec.value("characterisation.keep_glitch")     # keep: Q within this fraction of VDD of its level
 FULL_SWING = spec.value("characterisation.function_swing")
-# an energy window's ends: the supply current at most this (nodes settled, leakage only)
+# an energy window's ends: the supply current at most this (nodes settled, leakage only), or
+# changing by at most SETTLE_DRIFT_A over the SETTLE_LOOK_NS before (a stationary current: the
+# kit's dfrtp_1 draws 1.17 uA with the clock low, D = 0 and Q = 1)
 SETTLE_CURRENT_A = spec.value("characterisation.energy_settle_current_a")
+SETTLE_DRIFT_A = spec.value("characterisation.energy_settle_drift_a")
+SETTLE_LOOK_NS = 0.25
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
 # move with fast edges 1.2 ns before the preload edge: a scan flop's SE path (inverter, mux,
@@ -913,14 +917,17 @@ class StatePowerProcedure:
     LOAD_AFTER_NS = 1.5       # after the loading pulse's fall
 
     def __init__(self, sc: SeqCell, clock_slew_index: int, slews=SEQ_SLEWS_NS, with_data: bool | None = None,
-                 scale: float = 1.0):
+                 scale: float = 1.0, settled: bool = True):
         self.sc, self.si, self.slews = sc, clock_slew_index, tuple(slews)
         self.with_data = clock_slew_index == 0 if with_data is None else with_data     # the other pins' states too
         self.scale = scale          # every time of the walk (a session's second try: 2)
+        # the windows' ends checked (the kit's cells in the comparison are not: its dfrtp_1 rings
+        # by +-1.2 uA 2.4 ns after the clock falls with D = 0 and Q = 1)
+        self.settled = settled
 
     def longer(self) -> "StatePowerProcedure":
         """The same walk with every time twice as long (a window whose ends were not quiet)."""
-        return StatePowerProcedure(self.sc, self.si, self.slews, self.with_data, 2 * self.scale)
+        return StatePowerProcedure(self.sc, self.si, self.slews, self.with_data, 2 * self.scale, self.settled)
 
     @property
     def clock_slew(self) -> float:
@@ -999,7 +1006,8 @@ class StatePowerProcedure:
         for k, e, a, b in edges:
             out.append(f".meas tran sp{k}e{e} integ i(Vdd_sp) from={_ps(a)} to={_ps(b)}")
             out.append(f".meas tran sp{k}c{e} integ i(V{sts[k].pin.lower()}_sp) from={_ps(a)} to={_ps(b)}")
-            out += [f".meas tran sp{k}i{e}{end} find i(Vdd_sp) at={_ps(t)}" for end, t in (("a", a), ("b", b))]
+            out += [f".meas tran sp{k}{x}{e}{end} find i(Vdd_sp) at={_ps(t - dt)}"
+                    for end, t in (("a", a), ("b", b)) for x, dt in (("i", 0.0), ("j", SETTLE_LOOK_NS))]
             if e == (1 if sts[k].fall_only else 2):
                 out.append(f".meas tran sp{k}q find v({q}) at={_ps(b)}")
         return out
@@ -1013,7 +1021,8 @@ class StatePowerProcedure:
         caps: dict[str, tuple[float, float]] = {}
         for k, st in enumerate(self.states()):
             es = (1,) if st.fall_only else (1, 2)
-            keys = [f"sp{k}{x}{e}{end}" for e in es for x, end in (("e", ""), ("c", ""), ("i", "a"), ("i", "b"))]
+            keys = [f"sp{k}{x}{e}{end}" for e in es
+                    for x, end in (("e", ""), ("c", ""), ("i", "a"), ("i", "b"), ("j", "a"), ("j", "b"))]
             miss = [x for x in keys + [f"sp{k}q"] if x not in m]
             what = f"{st.pin} in state {_fmt(dict(st.levels))} Q={st.q}"
             if miss:
@@ -1021,11 +1030,14 @@ class StatePowerProcedure:
             if abs(m[f"sp{k}q"] - st.q * v) > FULL_SWING * v:
                 raise CharacterizationError(cell.name, corner.name, f"{what}: Q {m[f'sp{k}q']:.3f} V after the "
                                             f"toggle, not the held {st.q}")
-            loud = [x for x in keys if x.startswith(f"sp{k}i") and abs(m[x]) > SETTLE_CURRENT_A]
+            loud = [x for x in keys if self.settled and x.startswith(f"sp{k}i") and abs(m[x]) > SETTLE_CURRENT_A
+                    and abs(m[x] - m[x.replace(f"sp{k}i", f"sp{k}j", 1)]) > SETTLE_DRIFT_A]
             if loud:
-                raise CharacterizationError(cell.name, corner.name, f"{what}: supply current {abs(m[loud[0]]):.3g} A "
-                                            f"at an end of its energy window ({loud[0]}), over {SETTLE_CURRENT_A:g} A: "
-                                            f"the nodes had not settled")
+                x = loud[0]
+                raise CharacterizationError(cell.name, corner.name, f"{what}: supply current {abs(m[x]):.3g} A at an "
+                                            f"end of its energy window ({x}), over {SETTLE_CURRENT_A:g} A and "
+                                            f"{abs(m[x] - m[x.replace(f'sp{k}i', f'sp{k}j', 1)]):.3g} A from "
+                                            f"{SETTLE_LOOK_NS:g} ns before: the nodes had not settled")
             energy = {e: -m[f"sp{k}e{e}"] * v * 1e12 for e in es}
             charge = {e: m[f"sp{k}c{e}"] / v * 1e12 for e in es}   # the source's current is negative while it charges
             up_e, down_e = (2, 1) if st.start else (1, 2)
@@ -2064,7 +2076,7 @@ COMPARE_CHECKS = ("setup", "hold")
 
 
 def compare_point(cells: list[SeqCell], corner: Corner, slew: float, load: float, fet_lib: Path, work: Path,
-                  jobs: int) -> dict[str, dict]:
+                  jobs: int, others: frozenset = frozenset()) -> dict[str, dict]:
     """Every cell through the same benches at one clock / data slew and Q load: clock-to-Q,
     energy per clock cycle (Q toggling every cycle, and Q held: the clock's largest energy over
     the states that hold), leakage, and the first data pin's setup and hold (the worst of its
@@ -2073,7 +2085,8 @@ def compare_point(cells: list[SeqCell], corner: Corner, slew: float, load: float
     for sc in cells:
         todo += [(sc, Session(sc.model, corner, "cmp_clk", (ClockArcProcedure(sc, 0, (slew,), (load,)),), SEQ_STEPPING)),
                  (sc, Session(sc.model, corner, "cmp_leak", (SeqLeakageProcedure(sc),), LEAK_STEPPING)),
-                 (sc, Session(sc.model, corner, "cmp_clkpower", (StatePowerProcedure(sc, 0, (slew,), with_data=False),),
+                 (sc, Session(sc.model, corner, "cmp_clkpower",
+                              (StatePowerProcedure(sc, 0, (slew,), with_data=False, settled=sc.name not in others),),
                               POWER_STEPPING))]
         pin = sc.data_pins[0]
         chs = [ch for ch in checks(sc) if ch.pin == pin and ch.kind in COMPARE_CHECKS]
