@@ -369,7 +369,8 @@ def test_planted_corner_carrying_another_corners_values_is_named(committed, inde
 def test_planted_internal_power_sign_flip_is_named(committed, independent, base_rows):
     p, rows = _planted(committed, independent, "flip_power")
     hit = _named(p, rows, base_rows)
-    assert hit and any(r.liberty is not None and r.liberty < 0 for r in hit)
+    # the event's groups (COUT's flipped share and SUM's) now sum to about nothing
+    assert hit and all(r.liberty is not None and _far(r, J.tolerances().power_rel) for r in hit)
 
 
 def test_planted_leakage_state_moved_to_another_when_is_named(committed, independent, base_rows):

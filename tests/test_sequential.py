@@ -562,3 +562,26 @@ def test_hvt_flops_leak_less(char_report):
         name, c = key.split("/")
         if name.endswith(HVT_SUFFIX):
             assert h["leakage_nw"] < s[f"{name.removesuffix(HVT_SUFFIX)}/{c}"]["leakage_nw"], key
+
+
+def test_clock_power_whens_split_every_state_in_two():
+    """A flip-flop's clock has two power groups: the data the next edge loads equal Q, and differ
+    from it (the clock falling with new data opens the master on them: dfrtp_1 at tt 35 fJ against
+    21 fJ). Exactly one `when` holds in every state, and the second holds where a clock edge would
+    move Q; a `when` written without the clear misses the cleared states."""
+    from obpcell.flows.characterize.boolean import evaluate, vectors
+    for name in ("obpcell__dfxtp_1", "obpcell__dfrtp_1", "obpcell__sdfxtp_1", "obpcell__sedfxtp_1"):
+        sc = _cell(name)
+        same, differ = S.clock_power_whens(sc)
+        for vec in vectors([p for p in sc.model.inputs if p != sc.seq.clock]):
+            for q in (0, 1):
+                if not S.holds(sc, {**vec, sc.seq.clock: 0}, q):      # a clear asserted on a held 1
+                    continue
+                env = {**vec, sc.out: q}
+                moves = not S.clear_active(sc, vec) and sc.next_state(vec, q) != q
+                assert (evaluate(same, env), evaluate(differ, env)) == (int(not moves), int(moves)), (name, env)
+    sc = _cell("obpcell__dfrtp_1")
+    nxt = sc.seq.next_state.replace(S.STATE, sc.out)
+    planted = f"(({nxt}) & {sc.out}) | (!({nxt}) & !{sc.out})"      # the clear left out
+    assert evaluate(planted, {"D": 1, "RESET_B": 0, sc.out: 0}) != evaluate(S.clock_power_whens(sc)[0],
+                                                                          {"D": 1, "RESET_B": 0, sc.out: 0})

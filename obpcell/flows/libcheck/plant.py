@@ -134,11 +134,16 @@ def corner_swap(texts: dict, corner: str, other: str) -> Plant:
 
 
 def flip_power(texts: dict, corner: str) -> Plant:
-    """fa_1 COUT/A rise_power with its sign flipped."""
+    """fa_1 COUT/A rise_power with its sign flipped (the first such group: one per side vector,
+    named with its `when`)."""
     cell = "obpcell__fa_1"
     t = texts[corner]
+    a, b = pin_span(t, cell, "COUT")
+    ga, gb = group_span(t, a, b, r"\binternal_power\s*\(\s*\)", _related("A", None))
+    w = re.search(r'when\s*:\s*"([^"]*)"', t[ga:gb])
     sp = table_span(t, cell, "COUT", "internal_power", "A", "rise_power")
-    return Plant("flip_power", corner, cell, "pin(COUT) internal_power(A) rise_power",
+    label = f"A when {w.group(1)}" if w else "A"
+    return Plant("flip_power", corner, cell, f"pin(COUT) internal_power({label}) rise_power",
                  {**texts, corner: _replace(t, sp, map_values(t[sp[0]:sp[1]], lambda x: -x))})
 
 

@@ -29,7 +29,8 @@ Everything under `build/` is rebuilt from source and never committed. `JOBS=N` s
 - `make views`: rewrite the committed LEF, Verilog and CDL in `lib/` from the cell descriptions
 - `make char`: characterisation at tt, ss and ff, Liberty, OpenSTA, comparison with the kit;
   `make char-cell CELL="..."`: a few cells into `build/char/partial/`; `make liberty`: copy the
-  characterised Liberty into `lib/`
+  characterised Liberty into `lib/`; `make libcheck`: every entry type of the committed Liberty files
+  against an independent simulation
 - `make synth`: map the test designs onto the kit and obpcell, prove, simulate and time them
 - `make block`, `make blockb`, `make blockb-sim`, `make gcd`: the routed blocks and their simulation;
   `make block-orfs`: the test block through OpenROAD-flow-scripts (not part of `make test`)
@@ -85,6 +86,7 @@ Every report is written by a build under `build/reports/`:
 | `cells_summary.{md,json}`, `cells/*.png` | row-cell sign-off: DRC x3 in two contexts, LVS, LEF, cuts, kit XOR, pin access |
 | `row_template.png`, `pcells/*.png` | pictures of the row template and sample PCells |
 | `characterization.json`, `comparison.md` | characterisation, OpenSTA checks, re-simulation, comparison with the kit |
+| `liberty_check.{md,json}` | the independent check of the committed Liberty files: every compared value |
 | `synthesis.{md,json}` | the test designs mapped onto the kit and obpcell: area, proof, simulation, timing |
 | `block.{md,json,png}`, `block_pclock.png` | the routed test block: routing, power clocks, DRC x3, LVS |
 | `block_b.{md,json,png}`, `block_b_pclock.png`, `block_b_scan.{md,json}` | block B: routing, sign-off, gate-level scan test |

@@ -267,20 +267,19 @@ worst state it covers.
 | function, ff next_state/clocked_on/clear, latch enable/data_in | the settled output after every event against the Liberty (SE=1 captures SI, DE=0 holds, the clear wins over the clock, a latch transparent and opaque) | 10 % of VDD |
 | nom_voltage, nom_temperature, operating_conditions, voltage_map, thresholds | the specification's corner and slew thresholds | exact |
 
-The run on this machine (8 cores, 6 workers, the Liberty files committed with this check):
-272 ngspice sessions, 4444 measured edges, 1038 constraint cycles, no rerun; 709-828 s of CPU in
-four runs (11.8-13.8 CPU-minutes, sedfxtp_1 about 45 % of it), 184-215 s wall. A second run with the same netlists and Liberty
-files takes its measurements from the cache (`build/libcheck`, keyed by deck, netlist and the
-measuring code): 3 s. The specification's `max_sessions`, `max_edges` and `max_cycles` bound the run
-(a test compares the report's counts).
+The run on this machine (8 cores, the Liberty files committed with this check): 325 ngspice sessions,
+5269 measured edges, 1037 constraint cycles, no rerun; 555 s of CPU (9.3 CPU-minutes), 83 s wall with 8
+workers. A second run with the same netlists and Liberty files takes its measurements from the cache
+(`build/libcheck`, keyed by deck, netlist and the measuring code): 9-23 s. The specification's
+`max_sessions`, `max_edges` and `max_cycles` bound the run (a test compares the report's counts).
 
-What it finds in the Liberty files committed with it (547 of 3366 compared values fail; the
-report lists each):
+What it found in the Liberty files of the former characterisation (547 of 3366 compared values
+failed), each now fixed in the characterisation, never in the check:
 - delay tables from the first side vector, not the worst: aoi21_1 B1 cell_rise 160.6 ps against 209.6 ps
   (tt, 0.1 ns, 10 fF), mux2_1 A0 cell_fall 154.9 against 192.2 ps, fa_1 COUT from A 386.7 against
-  456.7 ps (70 values, all corners);
+  456.7 ps (70 values, all corners): every side vector is now an arc;
 - the data pin D of every flop and the latch 2.1-2.3x its capacitance (dfxtp_1 tt 4.96 fF against
-  2.14 fF), fa_1 A 10 % under its worst edge;
+  2.14 fF: a toggle in the 100 ns steps of the leakage deck), fa_1 A 10 % under its worst edge;
 - min_pulse_width high unsafe for the pulse that captures 0: dfxtp_1 tt 0.182 ns (Q does not fall
   below 0.22 ns), sdfxtp_1 tt 0.166 ns, ss 0.297 ns, dfxtp_1 ff 0.116 ns; edfxtp_1, dfrtp_1, sedfxtp_1 too;
 - setup and hold unsafe for another side vector: sdfxtp_1 SI fall at ss 0.609 ns fails with D=1,
@@ -289,13 +288,18 @@ report lists each):
 - constraints on the 23.4 ps search lattice more pessimistic than 20 % or 11 ps (22 values);
 - Q rise_power at 0.1 pF: dfxtp_1 clock pulse 16.2 fJ in the Liberty against 45.0 fJ (tt), -25.7
   against 36.0 fJ (ss); nor3_1 A rise_power at (0.8 ns, 0.1 pF) -29.8 against +14.6 fJ (tt);
-- fa_1: the groups that fire for one event sum to up to 34x its energy (A rising with B=0, CIN=1:
-  157.7 against 62.4 fJ at 10 fF), and SUM's groups have no `when` for two of the four side states;
+- fa_1: the groups that fire for one event summed to up to 34x its energy (A rising with B=0, CIN=1:
+  157.7 against 62.4 fJ at 10 fF), and SUM's groups had no `when` for two of the four side states;
 - pin energy of the least state: dfxtp_1 CLK rise 2.90 against 3.89 fJ, dlxtp_1 GATE rise 0.42 against
   5.35 fJ, sdfxtp_1 SE rise -0.44 against +28.2 fJ, sedfxtp_1 D fall 2.24 against 45.9 fJ;
 - max_capacitance 0.1 pF on outputs whose transition at 0.8 ns into it is beyond 0.8 ns: inv_1
   0.94 ns, nor3_1 at ss 3.52 ns (inv_8 and clkbuf_4 meet it).
-Leakage, functions, senses and the headers agree everywhere.
+The first regeneration with those fixes left 24 of 4001: dfrtp_1's clock falling with D != Q (35 fJ
+against 22 fJ written), sedfxtp_1's clock and pin energies at ss from a state walk that had not settled
+(20.3 fJ against 3.0 fJ), dlxtp_1's D while the latch is open (2.29 against 1.95 fF) and dfrtp_1's
+removal (see [flip-flops](flops.md)); the second left the removal at ss with clock and clear at 0.4 ns
+(unsafe by 5 ps more than the margin), fixed by the preload history. Leakage, functions, senses and
+the headers agreed everywhere throughout.
 
 Planted copies (`plant.py`, judged against the run's stored measurements, no new ngspice), each
 failing the check with a row that names the planted entry: nand2_1's Y/A cell_rise x 2; inv_1's
