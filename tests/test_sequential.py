@@ -291,8 +291,7 @@ def test_pin_power_states_leave_q_alone_and_cover_every_state():
         m[f"sp{k}e1"], m[f"sp{k}e2"], m[f"sp{k}q"] = -(k + 1) * 1e-15, -2 * (k + 1) * 1e-15, s.q * 1.8
         m[f"sp{k}c1"], m[f"sp{k}c2"] = -(k + 1) * 1.8e-15, 2 * (k + 1) * 1.8e-15
         for e in (1, 2):
-            for x in "ij":
-                m[f"sp{k}{x}{e}a"], m[f"sp{k}{x}{e}b"] = -1e-9, -1e-9          # leakage only
+            m[f"sp{k}i{e}a"], m[f"sp{k}i{e}b"] = -1e-9, -1e-9          # leakage only
     got = p.collect(sc.model, CORNERS[TT], m)
     k_rb = max(k for k, s in enumerate(p.states()) if s.pin == "RESET_B")     # RESET_B starts high: falls first
     assert got["pins"]["RESET_B"] == pytest.approx((2 * (k_rb + 1) * 1.8e-3, (k_rb + 1) * 1.8e-3))
@@ -304,8 +303,8 @@ def test_pin_power_states_leave_q_alone_and_cover_every_state():
         p.collect(sc.model, CORNERS[TT], {**m, "sp0q": 0.9})
     with pytest.raises(S.CharacterizationError, match="had not settled"):     # current still flowing at a window's end
         p.collect(sc.model, CORNERS[TT], {**m, "sp0i1a": -2e-6})
-    # a stationary current (the same 0.25 ns before) is settled
-    p.collect(sc.model, CORNERS[TT], {**m, "sp0i1a": -2e-6, "sp0j1a": -2.05e-6})
+    # the kit's cells in the comparison are not checked (its dfrtp_1 rings by +-1.2 uA)
+    S.StatePowerProcedure(sc, 0, settled=False).collect(sc.model, CORNERS[TT], {**m, "sp0i1a": -2e-6})
 
 
 def test_event_energy_is_split_with_the_pin_that_causes_it():

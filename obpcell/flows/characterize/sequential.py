@@ -98,12 +98,8 @@ SEARCH_CYCLES = 3                     # offsets per data slew and round
 RESOLUTION_NS = spec.value("characterisation.constraint_resolution_ps") * 1e-3   # the last step at most this
 KEEP_GLITCH = spec.value("characterisation.keep_glitch")     # keep: Q within this fraction of VDD of its level
 FULL_SWING = spec.value("characterisation.function_swing")
-# an energy window's ends: the supply current at most this (nodes settled, leakage only), or
-# changing by at most SETTLE_DRIFT_A over the SETTLE_LOOK_NS before (a stationary current: the
-# kit's dfrtp_1 draws 1.17 uA with the clock low, D = 0 and Q = 1)
+# an energy window's ends: the supply current at most this (nodes settled, leakage only)
 SETTLE_CURRENT_A = spec.value("characterisation.energy_settle_current_a")
-SETTLE_DRIFT_A = spec.value("characterisation.energy_settle_drift_a")
-SETTLE_LOOK_NS = 0.25
 
 # a constraint cycle's time line (ns from the cycle's start, 50 % points). The preload levels
 # move with fast edges 1.2 ns before the preload edge: a scan flop's SE path (inverter, mux,
@@ -1006,8 +1002,7 @@ class StatePowerProcedure:
         for k, e, a, b in edges:
             out.append(f".meas tran sp{k}e{e} integ i(Vdd_sp) from={_ps(a)} to={_ps(b)}")
             out.append(f".meas tran sp{k}c{e} integ i(V{sts[k].pin.lower()}_sp) from={_ps(a)} to={_ps(b)}")
-            out += [f".meas tran sp{k}{x}{e}{end} find i(Vdd_sp) at={_ps(t - dt)}"
-                    for end, t in (("a", a), ("b", b)) for x, dt in (("i", 0.0), ("j", SETTLE_LOOK_NS))]
+            out += [f".meas tran sp{k}i{e}{end} find i(Vdd_sp) at={_ps(t)}" for end, t in (("a", a), ("b", b))]
             if e == (1 if sts[k].fall_only else 2):
                 out.append(f".meas tran sp{k}q find v({q}) at={_ps(b)}")
         return out
@@ -1021,8 +1016,7 @@ class StatePowerProcedure:
         caps: dict[str, tuple[float, float]] = {}
         for k, st in enumerate(self.states()):
             es = (1,) if st.fall_only else (1, 2)
-            keys = [f"sp{k}{x}{e}{end}" for e in es
-                    for x, end in (("e", ""), ("c", ""), ("i", "a"), ("i", "b"), ("j", "a"), ("j", "b"))]
+            keys = [f"sp{k}{x}{e}{end}" for e in es for x, end in (("e", ""), ("c", ""), ("i", "a"), ("i", "b"))]
             miss = [x for x in keys + [f"sp{k}q"] if x not in m]
             what = f"{st.pin} in state {_fmt(dict(st.levels))} Q={st.q}"
             if miss:
@@ -1030,14 +1024,11 @@ class StatePowerProcedure:
             if abs(m[f"sp{k}q"] - st.q * v) > FULL_SWING * v:
                 raise CharacterizationError(cell.name, corner.name, f"{what}: Q {m[f'sp{k}q']:.3f} V after the "
                                             f"toggle, not the held {st.q}")
-            loud = [x for x in keys if self.settled and x.startswith(f"sp{k}i") and abs(m[x]) > SETTLE_CURRENT_A
-                    and abs(m[x] - m[x.replace(f"sp{k}i", f"sp{k}j", 1)]) > SETTLE_DRIFT_A]
+            loud = [x for x in keys if self.settled and x.startswith(f"sp{k}i") and abs(m[x]) > SETTLE_CURRENT_A]
             if loud:
-                x = loud[0]
-                raise CharacterizationError(cell.name, corner.name, f"{what}: supply current {abs(m[x]):.3g} A at an "
-                                            f"end of its energy window ({x}), over {SETTLE_CURRENT_A:g} A and "
-                                            f"{abs(m[x] - m[x.replace(f'sp{k}i', f'sp{k}j', 1)]):.3g} A from "
-                                            f"{SETTLE_LOOK_NS:g} ns before: the nodes had not settled")
+                raise CharacterizationError(cell.name, corner.name, f"{what}: supply current {abs(m[loud[0]]):.3g} A "
+                                            f"at an end of its energy window ({loud[0]}), over {SETTLE_CURRENT_A:g} A: "
+                                            f"the nodes had not settled")
             energy = {e: -m[f"sp{k}e{e}"] * v * 1e12 for e in es}
             charge = {e: m[f"sp{k}c{e}"] / v * 1e12 for e in es}   # the source's current is negative while it charges
             up_e, down_e = (2, 1) if st.start else (1, 2)
