@@ -99,7 +99,7 @@ def _unit(text: str, table: dict) -> float:
     return float(num) * table[t[len(num):]]
 
 
-# ------------------------------------------------------------------ helpers over the events
+# ------------------------------------------------------------------ functions over the events
 def _edges(results: list[dict]) -> list[dict]:
     return [e for r in results for e in r["edges"]]
 

@@ -9,7 +9,8 @@
 | `[flows]` | the corner the routed flows time with, the platform's supply voltages |
 | `[sdc.*]` | every SDC the flows use: clock port and period, I/O delay as a fraction of the period, driving cell, load, input transition |
 | `[derates]` | every timing derate a flow applies (none) |
-| `[characterisation]`, `[liberty]` | corners, slews, loads, thresholds, re-simulation tolerance, comparison point, DC limits, the constraint search's resolution and keep criterion, the energy windows' settling; `default_max_transition`, the cap on `max_capacitance` |
+| `[characterisation]`, `[liberty]` | corners, slews, loads, thresholds, re-simulation tolerance, comparison point, DC limits, the constraint search's resolution and keep criterion, the energy windows' settling (output level, supply current); `default_max_transition`, the cap on `max_capacitance` |
+| `[libcheck]` | the independent check of the Liberty files: sample cells, corners, table points, its own numerics, tolerances per entry type, the run's counts |
 | `[signoff]` | the verdicts a cell or block needs: DRC errors per engine, LVS, single cuts, access points, router violations |
 | `[ccal]` | corners, power-clock frequencies, load, swing and hold marks, step check, block B's corner and frequency |
 | `[ci]` | wall and CPU limits of `make test` |
